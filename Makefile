@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+CORNER ?= typical
+N ?= 29
+BLOCK ?= ring
+RUN ?= build/run/$(BLOCK)-$(CORNER)
+PYTHON ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist bench loop test signoff clean
+
+all: netlist
+
+# NETLISTS
+# xschem comments out the top subcircuit lines; they are restored so that the
+# leaf cells can be included as subcircuits.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist/tmp-$* $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/tmp-$* $<
+	@test -s build/netlist/tmp-$*/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlist/tmp-$*/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@rm -rf build/netlist/tmp-$*
+
+# BENCHES
+bench: netlist
+	tclsh tools/bench.tcl $(BLOCK) $(CORNER) $(RUN)
+
+loop: netlist
+	N=$(N) tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
+
+# TESTS AND SIGN-OFF
+test:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf build
