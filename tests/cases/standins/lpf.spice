@@ -1,0 +1,17 @@
+.subckt lpf UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS
+Sup VREG sw1 UP VSS switch
+Sdn sw1 VSS DN VSS switch
+R1 sw1 N1 100k
+C1 N1 VSS 0.1p
+S2 N1 sw2 P2 VSS switch
+R2 sw2 VTUNE 20k
+C2 VTUNE VSS 0.3p
+S3 VTUNE sw3 P3 VSS switch
+R3 sw3 N3 4.1k
+C3 N3 VSS 12p
+Bhalf half VSS V=V(VREG)/2
+Sp1 N1 half PRESET VSS switch
+Sp2 VTUNE half PRESET VSS switch
+Sp3 N3 half PRESET VSS switch
+.model switch sw(vt={vdd/2} vh=0.05 ron=100 roff=1e12)
+.ends
