@@ -56,7 +56,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     set vcc $env(SIGNOFF_VCC)
 } elseif {$standins} {
     # Typical corner for a test run outside the sign-off command
-    set work [file join $root build loop-standins]
+    set work [file normalize [setting SIGNOFF_DIR [file join $root build loop-standins]]]
     file mkdir $work
     set corner typical
     set vdd 1.2
@@ -128,9 +128,10 @@ proc bits {value width} {
     return $levels
 }
 
-# Writes one deck. A search run forces VTUNE from a DC source; a loop run starts every
-# filter node at vtune by .ic and lets the PFD close the loop.
-proc write_deck {path mode vtune refDelay refPeriod enableTime stop measures saves} {
+# A search deck holds C3 at vtune from a DC source, a loop deck starts it there by .ic and
+# lets the PFD close the loop. VTUNE and N1 start at the levels that the previous search
+# run found in its quiet part of the cycle.
+proc write_deck {path mode vtune start reference enableTime stop measures saves} {
     global header cellFiles modulus preset vdd vcc maxStep standins
     set text "umber-pulse loop N=$modulus ($mode)\n"
     append text ".include $header\n"
@@ -165,17 +166,21 @@ proc write_deck {path mode vtune refDelay refPeriod enableTime stop measures sav
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
     append text "vPFDEN PFDEN 0 PWL(0 0 $enableTime 0 [expr {$enableTime + 100e-12}] $vdd)\n"
 
-    append text "\n* REFERENCE\n"
-    set high [expr {$refPeriod / 2 - 100e-12}]
-    append text "vsource SOURCE 0 PULSE(0 $vdd $refDelay 100p 100p $high $refPeriod)\n"
-    append text "rsource SOURCE REFIN 50\n"
+    append text "\n* START-UP KICK\n"
+    append text "* A 60 ps pull on one ring output moves the ring off its balanced operating point,\n"
+    append text "* which an .ic on the outputs cannot do without stopping the operating point.\n"
+    append text "ikick xdut.ph0n 0 PULSE(0 200u 10p 20p 20p 60p 1)\n"
 
+    append text "\n* REFERENCE\n"
+    append text "vsource SOURCE 0 $reference\nrsource SOURCE REFIN 50\n"
+
+    append text "\n* FILTER\n"
     if {$mode eq "search"} {
-        append text "vforce xdut.vtune 0 $vtune\n"
-        append text ".ic v(xdut.xlpf.n1)=$vtune v(xdut.xlpf.n3)=$vtune\n"
+        append text "vforce xdut.xlpf.n3 0 $vtune\n"
     } else {
-        append text ".ic v(xdut.vtune)=$vtune v(xdut.xlpf.n1)=$vtune v(xdut.xlpf.n3)=$vtune\n"
+        append text ".ic v(xdut.xlpf.n3)=$vtune\n"
     }
+    append text ".ic v(xdut.vtune)=[dict get $start vtune] v(xdut.xlpf.n1)=[dict get $start n1]\n"
 
     append text "\n.options method=trap\n"
     append text ".save [join $saves]\n"
@@ -232,79 +237,113 @@ proc simulate {name wanted} {
 cd $work
 
 # LOCK VOLTAGE SEARCH
-# Every search run also offers REF to the PFD at four skews around the expected lock
-# phase (REF runs slightly fast against DIV) and records how far each PFD action
-# moves N1. The lock phase is the skew at which N1 does not move.
+# The search forces the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
+# switch holds VTUNE a few millivolts off N3, so a loop started from a forced VTUNE would
+# open with a frequency error of some hundred ppm.
+#
+# A search run counts two DIV periods with the PFD held off, and then finds the lock
+# phase. REF is offered at one skew to DIV for three cycles and at a skew 60 ps later
+# for three more, and the charge that the forcing source gives N3 is taken over the last
+# cycle of each. In lock that charge is zero, and the skew that gives zero sets the start
+# of the loop run. Charge injection and the switch ratio of the filter move it far from
+# the overlap formula.
 set half [expr {$vdd / 2}]
-set searchEdges 4
-set sweep 40e-12 ;# skew step from one REF cycle to the next
-set freqSaves {v(div) v(ref) v(source) v(xdut.up) v(xdut.dn) v(xdut.vreg) v(xdut.xlpf.n1)}
+set skewStep 60e-12
+set searchSaves {v(ckip) v(ckin) v(div) v(ref) v(source) v(xdut.up) v(xdut.dn) v(xdut.vreg) v(xdut.vtune) v(xdut.xlpf.n1) vforce#branch}
 
-# The DIV edges of a run are predicted from the last two runs, linearly in VTUNE.
 proc search_run {index vtune previous older} {
-    global settleTime searchEdges period sweep half freqSaves
+    global settleTime period skewStep half searchSaves vdd modulus
     if {$previous eq ""} {
         set anchor [expr {$settleTime + 5e-9}]
         set divPeriod $period
         set skew 0.0
         set receiver 100e-12
+        set start [dict create vtune $vtune n1 $vtune]
     } else {
         set anchor [dict get $previous div1]
         set divPeriod [dict get $previous divperiod]
         set skew [dict get $previous skewguess]
         set receiver [dict get $previous receiver]
-        if {$older ne ""} {
+        set offset [expr {$vtune - [dict get $previous vtune]}]
+        set start [dict create vtune [expr {[dict get $previous quietvtune] + $offset}] \
+            n1 [expr {[dict get $previous quietn1] + $offset}]]
+        # DIV edges follow VTUNE linearly over the last two runs. After the first run they
+        # are scaled from t = 0 to the REF rate that the run aims at.
+        if {$older eq ""} {
+            set anchor [expr {$anchor * $period / $divPeriod}]
+            set divPeriod $period
+        } else {
             set shift [expr {[dict get $previous div1] - [dict get $older div1]}]
             set span [expr {[dict get $previous vtune] - [dict get $older vtune]}]
             if {abs($shift) < $period / 4 && $span != 0} {
-                set ratio [expr {($vtune - [dict get $previous vtune]) / $span}]
+                set ratio [expr {$offset / $span}]
                 set anchor [expr {$anchor + $ratio * $shift}]
                 set divPeriod [expr {$divPeriod + $ratio * ($divPeriod - [dict get $older divperiod])}]
             }
         }
     }
-    set refPeriod [expr {$divPeriod - $sweep}]
-    set firstRef [expr {$anchor - $skew + 1.5 * $sweep}]
-    set stop [expr {max($settleTime + ($searchEdges + 0.3) * $period * 1.1, $firstRef + 3 * $refPeriod + 2.5e-9)}]
 
+    # REF EDGES
+    set edges {}
+    set points {0 0}
+    for {set m 0} {$m < 6} {incr m} {
+        set edge [expr {$anchor + ($m + 2) * $divPeriod - $skew - ($m >= 3 ? $skewStep : 0)}]
+        lappend edges $edge
+        set rise [expr {$edge - $receiver - 50e-12}]
+        set fall [expr {$rise + $period / 2}]
+        lappend points $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+    }
+    set stop [expr {[lindex $edges end] + 8e-9}]
+
+    # MEASURES
     set measures {}
     set wanted {}
-    for {set k 1} {$k <= $searchEdges} {incr k} {
+    foreach k {1 2 3} {
         lappend measures "meas tran div$k when v(div)=$half rise=$k td=$settleTime"
         lappend wanted div$k
     }
-    for {set m 0} {$m < 4} {incr m} {
-        set edge [expr {$firstRef + $m * $refPeriod}]
+    set outputEdges [expr {2 * $modulus + 1}]
+    lappend measures "meas tran outfirst when v(ckip)=v(ckin) rise=1 td=$settleTime"
+    lappend measures "meas tran outlast when v(ckip)=v(ckin) rise=$outputEdges td=$settleTime"
+    lappend wanted outfirst outlast
+    lappend measures "meas tran quietvtune find v(xdut.vtune) when v(div)=$half rise=2 td=$settleTime"
+    lappend measures "meas tran quietn1 find v(xdut.xlpf.n1) when v(div)=$half rise=2 td=$settleTime"
+    lappend wanted quietvtune quietn1
+    for {set m 0} {$m < 6} {incr m} {
+        set edge [lindex $edges $m]
         lappend measures "meas tran ref$m when v(ref)=$half rise=1 td=[expr {$edge - 1e-9}]"
         lappend measures "meas tran near$m when v(div)=$half rise=1 td=[expr {$edge - 5e-9}]"
-        lappend measures "meas tran before$m find v(xdut.xlpf.n1) at=[expr {$edge - 1e-9}]"
-        lappend measures "meas tran after$m find v(xdut.xlpf.n1) at=[expr {$edge + 2e-9}]"
-        lappend wanted ref$m near$m before$m after$m
+        lappend measures "meas tran charge$m integ i(vforce) from=[expr {$edge - 2e-9}] to=[expr {$edge + $period - 2e-9}]"
+        lappend wanted ref$m near$m charge$m
     }
-    set edge [expr {$firstRef + $refPeriod}]
+    set edge [lindex $edges 1]
     foreach name {up dn} {
         lappend measures "meas tran ${name}rise when v(xdut.$name)=$half rise=1 td=[expr {$edge - 1e-9}]"
         lappend measures "meas tran ${name}fall when v(xdut.$name)=$half fall=1 td=[expr {$edge - 1e-9}]"
         lappend wanted ${name}rise ${name}fall
     }
     lappend measures "meas tran sourcerise when v(source)=$half rise=2"
+    lappend measures "meas tran refrise when v(ref)=$half rise=2"
     lappend measures "meas tran vreg avg v(xdut.vreg) from=$settleTime to=$stop"
-    lappend wanted sourcerise vreg
+    lappend wanted sourcerise refrise vreg
 
-    write_deck search$index.sp search $vtune [expr {$firstRef - $receiver - 50e-12}] $refPeriod \
-        [expr {$firstRef - 1e-9}] $stop $measures $freqSaves
+    write_deck search$index.sp search $vtune $start "PWL($points)" [expr {[lindex $edges 0] - 1e-9}] \
+        $stop $measures $searchSaves
     set values [simulate search$index $wanted]
     dict set values vtune $vtune
+    dict set values start $start
 
-    set divPeriod [expr {([dict get $values div$searchEdges] - [dict get $values div1]) / ($searchEdges - 1)}]
+    # FREQUENCY
+    # Taken from the output over two DIV periods, so that the ripple of each period averages out
+    set divPeriod [expr {([dict get $values outlast] - [dict get $values outfirst]) / 2}]
     dict set values divperiod $divPeriod
     dict set values error [expr {$divPeriod - $period}]
     dict set values ppm [expr {($period / $divPeriod - 1.0) * 1e6}]
-    dict set values receiver [expr {[dict get $values ref1] - [dict get $values sourcerise]}]
+    dict set values receiver [expr {[dict get $values refrise] - [dict get $values sourcerise]}]
 
     # RESET DELAY AND FIRST SKEW GUESS
-    # The output that rises second lasts tr. The first guess assumes the R1 end sits at
-    # VREG/2 while both switches conduct, and is replaced by the fit below where there is one.
+    # The output that rises second lasts tr. The guess takes the R1 end to VREG/2 while
+    # both switches conduct, and the fit below replaces it wherever it can.
     set widths {}
     foreach name {up dn} {
         lappend widths [expr {[dict get $values ${name}fall] - [dict get $values ${name}rise]}]
@@ -314,28 +353,42 @@ proc search_run {index vtune previous older} {
     dict set values resetdelay $resetDelay
     dict set values skewguess [expr {$resetDelay * ($v - 0.5) / ($v >= 0.5 ? 1 - $v : $v)}]
 
-    # LOCK PHASE FIT
+    # LOCK PHASE
+    # The charge of a segment settles over several cycles as it spreads from N1 through
+    # VTUNE to N3, so each segment is carried to its settled value from its three cycles
+    # as a single-pole approach. The fit is kept only where the skews came out as planned,
+    # so that DIV ran at the REF rate, and only where it does not reach far beyond them.
     set skews {}
-    set moves {}
-    for {set m 0} {$m < 4} {incr m} {
+    set charges {}
+    for {set m 0} {$m < 6} {incr m} {
         lappend skews [expr {[dict get $values near$m] - [dict get $values ref$m]}]
-        lappend moves [expr {[dict get $values after$m] - [dict get $values before$m]}]
-    }
-    set meanSkew [expr {[tcl::mathop::+ {*}$skews] / 4.0}]
-    set meanMove [expr {[tcl::mathop::+ {*}$moves] / 4.0}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $skews y $moves {
-        set sxx [expr {$sxx + ($x - $meanSkew) ** 2}]
-        set sxy [expr {$sxy + ($x - $meanSkew) * ($y - $meanMove)}]
+        lappend charges [dict get $values charge$m]
     }
     dict set values skews $skews
-    dict set values moves $moves
-    # A fit that reaches beyond the swept skews is not trusted, but it centres the next sweep.
-    if {$sxx > 0 && $sxy > 0} {
-        set lockSkew [expr {$meanSkew - $meanMove * $sxx / $sxy}]
+    dict set values charges $charges
+    set settled {}
+    foreach first {0 3} {
+        lassign [lrange $charges $first [expr {$first + 2}]] q0 q1 q2
+        set q $q2
+        if {$q1 != $q0} {
+            set ratio [expr {($q2 - $q1) / ($q1 - $q0)}]
+            if {$ratio > 0 && $ratio < 0.95} {
+                set q [expr {$q2 + ($q2 - $q1) * $ratio / (1 - $ratio)}]
+            }
+        }
+        lappend settled $q
+    }
+    lassign $settled chargeEarly chargeLate
+    dict set values settled $settled
+    set early [lindex $skews 2]
+    set late [lindex $skews 5]
+    set planned [expr {abs([lindex $skews 1] - [lindex $skews 0]) < 0.1 * $skewStep
+        && abs([lindex $skews 2] - [lindex $skews 1]) < 0.1 * $skewStep
+        && abs($late - $early - $skewStep) < 0.3 * $skewStep}]
+    if {$planned && $chargeLate != $chargeEarly} {
+        set lockSkew [expr {$early - $chargeEarly * ($late - $early) / ($chargeLate - $chargeEarly)}]
         dict set values skewguess $lockSkew
-        if {abs($lockSkew - $meanSkew) < 3 * $sweep} {
+        if {abs($lockSkew - $early) < 3 * $skewStep} {
             dict set values lockskew $lockSkew
         }
     }
@@ -353,7 +406,7 @@ for {set index 1} {$index <= $maxRuns} {incr index} {
     if {$index >= 2} {
         set xPrevious [lindex $voltages end-1]
         set ePrevious [dict get [lindex $runs end-1] error]
-        if {$e != $ePrevious} {
+        if {$e != $ePrevious && $x != $xPrevious} {
             set slope [expr {($e - $ePrevious) / ($x - $xPrevious)}]
         }
     }
@@ -373,16 +426,34 @@ set searchSeconds 0.0
 foreach run $runs {
     set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
 }
-if {$vlock eq ""} {
-    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV in $maxRuns runs: $voltages"
-}
+
+# RECORD
 set final [lindex $runs end]
+set handle [open [file join $work loop.summary] w]
+puts $handle "corner $corner N $modulus cycles $cycles band [dict get $preset band] gain [dict get $preset gain]"
+foreach voltage $voltages run $runs {
+    set line [format "search %.6f V  %+9.1f ppm  %6.1f s  skews" $voltage [dict get $run ppm] [dict get $run cpu]]
+    foreach skew [dict get $run skews] charge [dict get $run charges] {
+        append line [format "  %.1f ps %+.3f fC" [expr {$skew * 1e12}] [expr {$charge * 1e15}]]
+    }
+    append line [format "  settled %+.3f %+.3f fC" {*}[lmap charge [dict get $run settled] {expr {$charge * 1e15}}]]
+    puts $handle $line
+}
+puts $handle [format "reset delay %.1f ps  vreg %.4f V  receiver %.1f ps" [expr {[dict get $final resetdelay] * 1e12}] \
+    [dict get $final vreg] [expr {[dict get $final receiver] * 1e12}]]
+close $handle
+if {$vlock eq ""} {
+    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV with a lock phase in $maxRuns runs: $voltages"
+}
 
 # LOCK PHASE
 set lockSkew [dict get $final lockskew]
 set firstRef [expr {[dict get $final div1] - $lockSkew - $startErrorPs * 1e-12}]
 set refDelay [expr {$firstRef - [dict get $final receiver] - 50e-12}]
 set loopStop [expr {$firstRef + $cycles * $period + 0.5e-9}]
+set handle [open [file join $work loop.summary] a]
+puts $handle [format "lock skew %.1f ps  first REF edge %.4f ns" [expr {$lockSkew * 1e12}] [expr {$firstRef * 1e9}]]
+close $handle
 
 # CLOSED LOOP
 set windowStart [expr {$firstRef + ($cycles - $last) * $period}]
@@ -393,7 +464,8 @@ set loopMeasures [list \
     "set wr_vecnames" \
     "wrdata loop.data v(ckip)-v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune)"]
 set loopSaves {v(ckip) v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
-write_deck loop.sp loop $vlock $refDelay $period [expr {$firstRef - 1e-9}] $loopStop $loopMeasures $loopSaves
+set high [expr {$period / 2 - 100e-12}]
+write_deck loop.sp loop $vlock [dict get $final start] "PULSE(0 $vdd $refDelay 100p 100p $high $period)" [expr {$firstRef - 1e-9}] $loopStop $loopMeasures $loopSaves
 set loop [simulate loop {ivcc ivdd}]
 set power [expr {-([dict get $loop ivcc] * $vcc + [dict get $loop ivdd] * $vdd) * 1e3}]
 
@@ -412,17 +484,3 @@ puts "search_iterations = [llength $runs]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
 puts "loop_cpu_s = [format %.1f [dict get $loop cpu]]"
 
-set handle [open [file join $work loop.summary] w]
-puts $handle "corner $corner N $modulus cycles $cycles"
-puts $handle "band [dict get $preset band] gain [dict get $preset gain]"
-foreach voltage $voltages run $runs {
-    puts $handle [format "search %.6f V  %+.1f ppm  %.1f s" $voltage [dict get $run ppm] [dict get $run cpu]]
-}
-puts $handle [format "reset delay %.1f ps  vreg %.4f V  receiver %.1f ps" [expr {[dict get $final resetdelay] * 1e12}] \
-    [dict get $final vreg] [expr {[dict get $final receiver] * 1e12}]]
-puts $handle [format "lock skew %.1f ps" [expr {$lockSkew * 1e12}]]
-foreach skew [dict get $final skews] move [dict get $final moves] {
-    puts $handle [format "  skew %7.1f ps  N1 moves %+.3f mV" [expr {$skew * 1e12}] [expr {$move * 1e3}]]
-}
-puts $handle [format "first REF edge %.4f ns" [expr {$firstRef * 1e9}]]
-close $handle

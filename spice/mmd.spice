@@ -17,7 +17,7 @@ xc4 O3 VDD P3 MO4 O4 VDD VSS div23_tspc ; cell 4, last cell, so its MI is held h
 * DIV rises on the falling edge of O3 that finds MO3 low and comes eight VCO periods before
 * MO4 rises, so the PFD works in the quiet part of the cycle, clear of P2 and P3. MO3 changes
 * on the other clock edge, so the flop never races it.
-xdinv O3 O3B VDD VSS sg13g2_inv_1 ; falling O3 as the flop clock
+xdinv O3B O3 VDD VSS sg13g2_inv_1 ; falling O3 as the flop clock
 xdflop DIVQ DIVN O3B MO3 VDD VDD VSS sg13g2_dfrbp_1 ; reset held off
 xdbuf DIV DIVN VDD VSS sg13g2_buf_2 ; drives the PFD and the logic counter
 .ends

@@ -30,20 +30,20 @@ C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 860.0 30.0 0 1 {name=l11 lab=T}
 C {lab_pin.sym} 860.0 0.0 0 1 {name=l12 lab=VSS}
 T {tail, about 1.4 mA} 880 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R1 body=VSS w=4e-6 l=2e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R1 body=VSS w=4e-6 l=2.2e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 -30.0 0 1 {name=l13 lab=T}
 C {lab_pin.sym} 1260.0 30.0 0 1 {name=l14 lab=VSS}
-T {0.2 V of degeneration holds VCE under 1.5 V} 1300 -70 0 0 0.2 0.2 {}
+T {0.24 V of degeneration holds VCE under 1.5 V} 1300 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=Q4 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1700.0 -30.0 0 1 {name=l15 lab=IB}
 C {lab_pin.sym} 1660.0 0.0 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} 1700.0 30.0 0 1 {name=l17 lab=EB}
 C {lab_pin.sym} 1700.0 0.0 0 1 {name=l18 lab=VSS}
 T {IB reference} 1720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 body=VSS w=1e-6 l=15.9e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 body=VSS w=1e-6 l=22.8e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=EB}
 C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=VSS}
-T {matches the tail drop at 50 uA} 40 190 0 0 0.2 0.2 {}
+T {0.3 V at 50 uA} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R3 body=VSS w=4e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=VCC}
 C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=OUTN}

@@ -33,12 +33,12 @@ C {lab_pin.sym} 400.0 0.0 0 0 {name=l6 lab=UPB}
 C {lab_pin.sym} 440.0 -30.0 0 1 {name=l7 lab=VREG}
 C {lab_pin.sym} 440.0 0.0 0 1 {name=l8 lab=VDD}
 T {about 1.5 kOhm at VGS -1 V, a few percent of R1} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MDN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MDN w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 -30.0 0 1 {name=l9 lab=SW}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 lab=DN}
 C {lab_pin.sym} 860.0 30.0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860.0 0.0 0 1 {name=l12 lab=VSS}
-T {on-resistance matched to the UP p device for a centred overlap} 880 -70 0 0 0.2 0.2 {}
+T {matches the UP side in the reset overlap, so SW sits near VREG/2 (0.49 to 0.61 V over corners)} 880 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 30.0 0 1 {name=l13 lab=SW}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 lab=DNB}
@@ -149,10 +149,10 @@ C {sg13g2_pr/rppd.sym} 1680 1040 0 0 {name=R2 body=VSS w=0.5e-6 l=34.4e-6 m=1 b=
 C {lab_pin.sym} 1680.0 1010.0 0 1 {name=l77 lab=N2}
 C {lab_pin.sym} 1680.0 1070.0 0 1 {name=l78 lab=VTUNE}
 T {18.7 kOhm plus the switch makes R2} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 w=13e-6 l=13e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 w=11.7e-6 l=11.7e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 1270.0 0 1 {name=l79 lab=VTUNE}
 C {lab_pin.sym} 0.0 1330.0 0 1 {name=l80 lab=VSS}
-T {256 fF, the v2i gate and wiring bring C2 to 0.3 pF} 40 1230 0 0 0.2 0.2 {}
+T {207 fF, the v2i gate (45 to 140 fF) and wiring bring C2 to about 0.3 pF} 40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=R3 body=VSS w=1e-6 l=14e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 1270.0 0 1 {name=l81 lab=VTUNE}
 C {lab_pin.sym} 420.0 1330.0 0 1 {name=l82 lab=N3A}
@@ -175,12 +175,12 @@ C {lab_pin.sym} 1660.0 1300.0 0 0 {name=l92 lab=P3DN}
 C {lab_pin.sym} 1700.0 1330.0 0 1 {name=l93 lab=N3A}
 C {lab_pin.sym} 1700.0 1300.0 0 1 {name=l94 lab=VSS}
 T {half-size dummy, takes back the n channel charge sent towards VTUNE} 1720 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M3DP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M3DP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1590.0 0 1 {name=l95 lab=N3A}
 C {lab_pin.sym} -20.0 1560.0 0 0 {name=l96 lab=P3DP}
 C {lab_pin.sym} 20.0 1530.0 0 1 {name=l97 lab=N3A}
 C {lab_pin.sym} 20.0 1560.0 0 1 {name=l98 lab=VDD}
-T {half-size dummy for the p device} 40 1490 0 0 0.2 0.2 {}
+T {dummy, 3u gave the lowest ripple over VTUNE 0.3 to 0.7 V} 40 1490 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 1560 0 0 {name=x7 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 460.0 1560.0 0 1 {name=l99 lab=P3DN}
 C {lab_pin.sym} 380.0 1560.0 0 0 {name=l100 lab=P3}
@@ -197,12 +197,12 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1680 1560 0 0 {name=x4 prefix=sg13g2_ VDD=V
 C {lab_pin.sym} 1720.0 1560.0 0 1 {name=l105 lab=PRESETB}
 C {lab_pin.sym} 1640.0 1560.0 0 0 {name=l106 lab=PRESET}
 T {static} 1720 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1850.0 0 1 {name=l107 lab=MIDT}
 C {lab_pin.sym} -20.0 1820.0 0 0 {name=l108 lab=PRESETB}
 C {lab_pin.sym} 20.0 1790.0 0 1 {name=l109 lab=VREG}
 C {lab_pin.sym} 20.0 1820.0 0 1 {name=l110 lab=VDD}
-T {divider off outside preset} 40 1750 0 0 0.2 0.2 {}
+T {drops about as much as the n switch below, keeping MID at VREG/2} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=RPT body=VSS w=0.5e-6 l=38.6e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 1790.0 0 1 {name=l111 lab=MIDT}
 C {lab_pin.sym} 420.0 1850.0 0 1 {name=l112 lab=MID}
@@ -211,7 +211,7 @@ C {sg13g2_pr/rppd.sym} 840 1820 0 0 {name=RPB body=VSS w=0.5e-6 l=38.6e-6 m=1 b=
 C {lab_pin.sym} 840.0 1790.0 0 1 {name=l113 lab=MID}
 C {lab_pin.sym} 840.0 1850.0 0 1 {name=l114 lab=MIDB}
 T {20 kOhm, 25 uA from VREG only while PRESET is high} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=MPB w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=MPB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 1790.0 0 1 {name=l115 lab=MIDB}
 C {lab_pin.sym} 1240.0 1820.0 0 0 {name=l116 lab=PRESET}
 C {lab_pin.sym} 1280.0 1850.0 0 1 {name=l117 lab=VSS}

@@ -21,36 +21,36 @@ C {opin.sym} -560 280 0 0 {name=p13 lab=PH3N}
 C {iopin.sym} -560 320 0 0 {name=p14 lab=VCC}
 C {iopin.sym} -560 360 0 0 {name=p15 lab=VDD}
 C {iopin.sym} -560 400 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 body=VSS w=10e-6 l=1.65e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 body=VSS w=10e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 -30.0 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 0.0 30.0 0 1 {name=l2 lab=TOP}
-T {50 Ohm drops the ring about 0.2 V to keep every VCE under 1.5 V} 40 -70 0 0 0.2 0.2 {}
+T {100 Ohm lowers the ring by about 0.3 V, so that no VCE reaches 1.5 V at the fast corner} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 0 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 440.0 -30.0 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 400.0 0.0 0 0 {name=l4 lab=IB}
 C {lab_pin.sym} 440.0 30.0 0 1 {name=l5 lab=EB1}
 C {lab_pin.sym} 440.0 0.0 0 1 {name=l6 lab=VSS}
-T {IB reference for the input pair tails} 460 -70 0 0 0.2 0.2 {}
+T {IB reference for the input tails} 460 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R2 body=VSS w=1e-6 l=18.2e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 -30.0 0 1 {name=l7 lab=EB1}
 C {lab_pin.sym} 840.0 30.0 0 1 {name=l8 lab=VSS}
-T {0.25 V of degeneration sets the tail ratio} 880 -70 0 0 0.2 0.2 {}
+T {0.24 V of degeneration} 880 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=Q2 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1280.0 -30.0 0 1 {name=l9 lab=ITUNE}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l10 lab=ITUNE}
 C {lab_pin.sym} 1280.0 30.0 0 1 {name=l11 lab=EB2}
 C {lab_pin.sym} 1280.0 0.0 0 1 {name=l12 lab=VSS}
 T {ITUNE reference for the latch tails} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R3 body=VSS w=1e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R3 body=VSS w=1e-6 l=15e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l13 lab=EB2}
 C {lab_pin.sym} 1680.0 30.0 0 1 {name=l14 lab=VSS}
-T {light degeneration keeps the ITUNE pin low for the v2i output} 1720 -70 0 0 0.2 0.2 {}
+T {0.19 V of degeneration keeps the latch current stiff against VCC} 1720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Q11 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20.0 230.0 0 1 {name=l15 lab=PH0N}
 C {lab_pin.sym} -20.0 260.0 0 0 {name=l16 lab=PH3N}
 C {lab_pin.sym} 20.0 290.0 0 1 {name=l17 lab=EI0}
 C {lab_pin.sym} 20.0 260.0 0 1 {name=l18 lab=VSS}
-T {input pair, single emitter near peak fT at 0.6 mA} 40 190 0 0 0.2 0.2 {}
+T {input pair, one emitter at 0.5 mA} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 260 0 0 {name=Q12 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 440.0 230.0 0 1 {name=l19 lab=PH0P}
 C {lab_pin.sym} 400.0 260.0 0 0 {name=l20 lab=PH3P}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 860.0 230.0 0 1 {name=l23 lab=PH0N}
 C {lab_pin.sym} 820.0 260.0 0 0 {name=l24 lab=PH0P}
 C {lab_pin.sym} 860.0 290.0 0 1 {name=l25 lab=EL0}
 C {lab_pin.sym} 860.0 260.0 0 1 {name=l26 lab=VSS}
-T {latch, its current from ITUNE sets the delay} 880 190 0 0 0.2 0.2 {}
+T {latch, its share of the stage current sets the delay} 880 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 260 0 0 {name=Q14 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1280.0 230.0 0 1 {name=l27 lab=PH0P}
 C {lab_pin.sym} 1240.0 260.0 0 0 {name=l28 lab=PH0N}
@@ -74,33 +74,33 @@ C {lab_pin.sym} 1700.0 230.0 0 1 {name=l31 lab=EI0}
 C {lab_pin.sym} 1660.0 260.0 0 0 {name=l32 lab=IB}
 C {lab_pin.sym} 1700.0 290.0 0 1 {name=l33 lab=TI0}
 C {lab_pin.sym} 1700.0 260.0 0 1 {name=l34 lab=VSS}
-T {input tail, 12 times IB} 1720 190 0 0 0.2 0.2 {}
+T {input tail, 10 times IB} 1720 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R11 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 490.0 0 1 {name=l35 lab=TI0}
 C {lab_pin.sym} 0.0 550.0 0 1 {name=l36 lab=VSS}
-T {tail degeneration, 0.25 V} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 520 0 0 {name=Q16 Nx=4 model=npn13G2 spiceprefix=X}
+T {input tail degeneration, 0.24 V} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 420 520 0 0 {name=Q16 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 440.0 490.0 0 1 {name=l37 lab=EL0}
 C {lab_pin.sym} 400.0 520.0 0 0 {name=l38 lab=ITUNE}
 C {lab_pin.sym} 440.0 550.0 0 1 {name=l39 lab=TL0}
 C {lab_pin.sym} 440.0 520.0 0 1 {name=l40 lab=VSS}
-T {latch tail, five times ITUNE} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=2.8e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail, four times ITUNE. It runs denser than its reference, so its current falls when hot and offsets the slow corner} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=10.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 490.0 0 1 {name=l41 lab=TL0}
 C {lab_pin.sym} 840.0 550.0 0 1 {name=l42 lab=VSS}
 T {latch tail degeneration} 880 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=R13 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1260 520 0 0 {name=R13 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 1260.0 490.0 0 1 {name=l43 lab=TOP}
 C {lab_pin.sym} 1260.0 550.0 0 1 {name=l44 lab=PH0N}
-T {450 Ohm load, about 0.35 V swing} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R14 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {440 Ohm load. rhigh, because its negative temperature coefficient offsets the slow corner} 1300 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1680 520 0 0 {name=R14 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 1680.0 490.0 0 1 {name=l45 lab=TOP}
 C {lab_pin.sym} 1680.0 550.0 0 1 {name=l46 lab=PH0P}
 T {load} 1720 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C11 w=5.2e-6 l=5.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 750.0 0 1 {name=l47 lab=PH0P}
 C {lab_pin.sym} 0.0 810.0 0 1 {name=l48 lab=VSS}
-T {fixed load, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
+T {fixed 40 fF, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=C12 w=5.2e-6 l=5.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 750.0 0 1 {name=l49 lab=PH0N}
 C {lab_pin.sym} 420.0 810.0 0 1 {name=l50 lab=VSS}
@@ -108,7 +108,7 @@ T {fixed load} 460 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=C13 w=2.45e-6 l=2.45e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 750.0 0 1 {name=l51 lab=PH0P}
 C {lab_pin.sym} 840.0 810.0 0 1 {name=l52 lab=K0P0}
-T {band bit 0, unit cell 9 fF} 880 710 0 0 0.2 0.2 {}
+T {band bit 0, 9 fF unit} 880 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=M11 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 750.0 0 1 {name=l53 lab=K0P0}
 C {lab_pin.sym} 1240.0 780.0 0 0 {name=l54 lab=SW0}
@@ -202,26 +202,26 @@ C {lab_pin.sym} 20.0 1790.0 0 1 {name=l107 lab=EI1}
 C {lab_pin.sym} -20.0 1820.0 0 0 {name=l108 lab=IB}
 C {lab_pin.sym} 20.0 1850.0 0 1 {name=l109 lab=TI1}
 C {lab_pin.sym} 20.0 1820.0 0 1 {name=l110 lab=VSS}
-T {input tail, 12 times IB} 40 1750 0 0 0.2 0.2 {}
+T {input tail} 40 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R21 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 1790.0 0 1 {name=l111 lab=TI1}
 C {lab_pin.sym} 420.0 1850.0 0 1 {name=l112 lab=VSS}
-T {tail degeneration, 0.25 V} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 1820 0 0 {name=Q26 Nx=4 model=npn13G2 spiceprefix=X}
+T {degeneration} 460 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 1820 0 0 {name=Q26 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 860.0 1790.0 0 1 {name=l113 lab=EL1}
 C {lab_pin.sym} 820.0 1820.0 0 0 {name=l114 lab=ITUNE}
 C {lab_pin.sym} 860.0 1850.0 0 1 {name=l115 lab=TL1}
 C {lab_pin.sym} 860.0 1820.0 0 1 {name=l116 lab=VSS}
-T {latch tail, five times ITUNE} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=2.8e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail} 880 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=10.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l117 lab=TL1}
 C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l118 lab=VSS}
-T {latch tail degeneration} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=R23 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {degeneration} 1300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1680 1820 0 0 {name=R23 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 1680.0 1790.0 0 1 {name=l119 lab=TOP}
 C {lab_pin.sym} 1680.0 1850.0 0 1 {name=l120 lab=PH1N}
 T {load} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R24 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R24 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 0.0 2050.0 0 1 {name=l121 lab=TOP}
 C {lab_pin.sym} 0.0 2110.0 0 1 {name=l122 lab=PH1P}
 T {load} 40 2010 0 0 0.2 0.2 {}
@@ -296,7 +296,7 @@ T {bank switch} 1720 2530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0.0 2830.0 0 1 {name=l163 lab=PH1P}
 C {lab_pin.sym} 0.0 2890.0 0 1 {name=l164 lab=VSS}
-T {wire estimate, about 80 um of Metal2 to the next stage, buffer and bank} 40 2790 0 0 0.2 0.2 {}
+T {wire estimate} 40 2790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 2860 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 420.0 2830.0 0 1 {name=l165 lab=PH1N}
 C {lab_pin.sym} 420.0 2890.0 0 1 {name=l166 lab=VSS}
@@ -330,26 +330,26 @@ C {lab_pin.sym} 440.0 3090.0 0 1 {name=l183 lab=EI2}
 C {lab_pin.sym} 400.0 3120.0 0 0 {name=l184 lab=IB}
 C {lab_pin.sym} 440.0 3150.0 0 1 {name=l185 lab=TI2}
 C {lab_pin.sym} 440.0 3120.0 0 1 {name=l186 lab=VSS}
-T {input tail, 12 times IB} 460 3050 0 0 0.2 0.2 {}
+T {input tail} 460 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 3120 0 0 {name=R31 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 3090.0 0 1 {name=l187 lab=TI2}
 C {lab_pin.sym} 840.0 3150.0 0 1 {name=l188 lab=VSS}
-T {tail degeneration, 0.25 V} 880 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 3120 0 0 {name=Q36 Nx=4 model=npn13G2 spiceprefix=X}
+T {degeneration} 880 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1260 3120 0 0 {name=Q36 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1280.0 3090.0 0 1 {name=l189 lab=EL2}
 C {lab_pin.sym} 1240.0 3120.0 0 0 {name=l190 lab=ITUNE}
 C {lab_pin.sym} 1280.0 3150.0 0 1 {name=l191 lab=TL2}
 C {lab_pin.sym} 1280.0 3120.0 0 1 {name=l192 lab=VSS}
-T {latch tail, five times ITUNE} 1300 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=2.8e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail} 1300 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=10.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 3090.0 0 1 {name=l193 lab=TL2}
 C {lab_pin.sym} 1680.0 3150.0 0 1 {name=l194 lab=VSS}
-T {latch tail degeneration} 1720 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3380 0 0 {name=R33 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {degeneration} 1720 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 3380 0 0 {name=R33 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 0.0 3350.0 0 1 {name=l195 lab=TOP}
 C {lab_pin.sym} 0.0 3410.0 0 1 {name=l196 lab=PH2N}
 T {load} 40 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 3380 0 0 {name=R34 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 420 3380 0 0 {name=R34 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 420.0 3350.0 0 1 {name=l197 lab=TOP}
 C {lab_pin.sym} 420.0 3410.0 0 1 {name=l198 lab=PH2P}
 T {load} 460 3310 0 0 0.2 0.2 {}
@@ -424,7 +424,7 @@ T {bank switch} 40 4090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 420 4160 0 0 {name=CW5 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 420.0 4130.0 0 1 {name=l239 lab=PH2P}
 C {lab_pin.sym} 420.0 4190.0 0 1 {name=l240 lab=VSS}
-T {wire estimate, about 80 um of Metal2 to the next stage, buffer and bank} 460 4090 0 0 0.2 0.2 {}
+T {wire estimate} 460 4090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 4160 0 0 {name=CW6 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 840.0 4130.0 0 1 {name=l241 lab=PH2N}
 C {lab_pin.sym} 840.0 4190.0 0 1 {name=l242 lab=VSS}
@@ -458,26 +458,26 @@ C {lab_pin.sym} 860.0 4390.0 0 1 {name=l259 lab=EI3}
 C {lab_pin.sym} 820.0 4420.0 0 0 {name=l260 lab=IB}
 C {lab_pin.sym} 860.0 4450.0 0 1 {name=l261 lab=TI3}
 C {lab_pin.sym} 860.0 4420.0 0 1 {name=l262 lab=VSS}
-T {input tail, 12 times IB} 880 4350 0 0 0.2 0.2 {}
+T {input tail} 880 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 4420 0 0 {name=R41 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 4390.0 0 1 {name=l263 lab=TI3}
 C {lab_pin.sym} 1260.0 4450.0 0 1 {name=l264 lab=VSS}
-T {tail degeneration, 0.25 V} 1300 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 4420 0 0 {name=Q46 Nx=4 model=npn13G2 spiceprefix=X}
+T {degeneration} 1300 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1680 4420 0 0 {name=Q46 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1700.0 4390.0 0 1 {name=l265 lab=EL3}
 C {lab_pin.sym} 1660.0 4420.0 0 0 {name=l266 lab=ITUNE}
 C {lab_pin.sym} 1700.0 4450.0 0 1 {name=l267 lab=TL3}
 C {lab_pin.sym} 1700.0 4420.0 0 1 {name=l268 lab=VSS}
-T {latch tail, five times ITUNE} 1720 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=2.8e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail} 1720 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=10.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 4650.0 0 1 {name=l269 lab=TL3}
 C {lab_pin.sym} 0.0 4710.0 0 1 {name=l270 lab=VSS}
-T {latch tail degeneration} 40 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 4680 0 0 {name=R43 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {degeneration} 40 4610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 4680 0 0 {name=R43 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 420.0 4650.0 0 1 {name=l271 lab=TOP}
 C {lab_pin.sym} 420.0 4710.0 0 1 {name=l272 lab=PH3N}
 T {load} 460 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 4680 0 0 {name=R44 body=VSS w=2e-6 l=3.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 840 4680 0 0 {name=R44 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 840.0 4650.0 0 1 {name=l273 lab=TOP}
 C {lab_pin.sym} 840.0 4710.0 0 1 {name=l274 lab=PH3P}
 T {load} 880 4610 0 0 0.2 0.2 {}
@@ -552,7 +552,7 @@ T {bank switch} 460 5390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 5460 0 0 {name=CW7 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 840.0 5430.0 0 1 {name=l315 lab=PH3P}
 C {lab_pin.sym} 840.0 5490.0 0 1 {name=l316 lab=VSS}
-T {wire estimate, about 80 um of Metal2 to the next stage, buffer and bank} 880 5390 0 0 0.2 0.2 {}
+T {wire estimate} 880 5390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 5460 0 0 {name=CW8 C=10f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1260.0 5430.0 0 1 {name=l317 lab=PH3N}
 C {lab_pin.sym} 1260.0 5490.0 0 1 {name=l318 lab=VSS}
@@ -562,7 +562,7 @@ C {lab_pin.sym} 1700.0 5490.0 0 1 {name=l319 lab=SW0}
 C {lab_pin.sym} 1660.0 5460.0 0 0 {name=l320 lab=VDD}
 C {lab_pin.sym} 1700.0 5430.0 0 1 {name=l321 lab=VCC}
 C {lab_pin.sym} 1700.0 5460.0 0 1 {name=l322 lab=VCC}
-T {weak pull-up, lets the switch gate reach VCC} 1720 5390 0 0 0.2 0.2 {}
+T {weak pull-up to VCC, a few uA while B0 is high} 1720 5390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 5720 0 0 {name=M2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 5690.0 0 1 {name=l323 lab=SW0}
 C {lab_pin.sym} -20.0 5720.0 0 0 {name=l324 lab=B0}
@@ -574,22 +574,22 @@ C {lab_pin.sym} 440.0 5750.0 0 1 {name=l327 lab=SW1}
 C {lab_pin.sym} 400.0 5720.0 0 0 {name=l328 lab=VDD}
 C {lab_pin.sym} 440.0 5690.0 0 1 {name=l329 lab=VCC}
 C {lab_pin.sym} 440.0 5720.0 0 1 {name=l330 lab=VCC}
-T {weak pull-up, lets the switch gate reach VCC} 460 5650 0 0 0.2 0.2 {}
+T {weak pull-up} 460 5650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 5720 0 0 {name=M4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 5690.0 0 1 {name=l331 lab=SW1}
 C {lab_pin.sym} 820.0 5720.0 0 0 {name=l332 lab=B1}
 C {lab_pin.sym} 860.0 5750.0 0 1 {name=l333 lab=VSS}
 C {lab_pin.sym} 860.0 5720.0 0 1 {name=l334 lab=VSS}
-T {level shifter, B1 high removes the capacitors} 880 5650 0 0 0.2 0.2 {}
+T {level shifter} 880 5650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 5720 0 0 {name=M5 w=0.5u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 5750.0 0 1 {name=l335 lab=SW2}
 C {lab_pin.sym} 1240.0 5720.0 0 0 {name=l336 lab=VDD}
 C {lab_pin.sym} 1280.0 5690.0 0 1 {name=l337 lab=VCC}
 C {lab_pin.sym} 1280.0 5720.0 0 1 {name=l338 lab=VCC}
-T {weak pull-up, lets the switch gate reach VCC} 1300 5650 0 0 0.2 0.2 {}
+T {weak pull-up} 1300 5650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5720 0 0 {name=M6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 5690.0 0 1 {name=l339 lab=SW2}
 C {lab_pin.sym} 1660.0 5720.0 0 0 {name=l340 lab=B2}
 C {lab_pin.sym} 1700.0 5750.0 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 1700.0 5720.0 0 1 {name=l342 lab=VSS}
-T {level shifter, B2 high removes the capacitors} 1720 5650 0 0 0.2 0.2 {}
+T {level shifter} 1720 5650 0 0 0.2 0.2 {}
