@@ -24,21 +24,24 @@ set fref 100e6
 set startErrorPs 50
 set tolerance 0.3e-3 ;# lock voltage, V
 set maxRuns 8
-set settleTime 15e-9 ;# start-up of ring and divider before the search counts DIV edges
+set settleTime 8e-9 ;# start-up of ring and divider before a search run counts
 
 if {$modulus < 24 || $modulus > 29} {
     fail "N = $modulus is outside 24 to 29"
 }
+if {$cycles < $last + 1} {
+    fail "CYCLES = $cycles leaves no start before the last $last periods"
+}
 set period [expr {1.0 / $fref}]
-set vcoPeriod [expr {$period / $modulus}]
-set maxStep [expr {$vcoPeriod / 200.0}]
+set maxStep [expr {$period / $modulus / 200.0}]
 
-# Band and gain codes, and a first lock-voltage guess, by corner. They stand in for
-# the band search and gain choice of the logic, which hold them during the run.
+# Band and gain codes and a first lock-voltage guess by corner, read off the ring bench
+# for 2.9 GHz. They stand in for the band search and gain choice of the logic. The slow
+# corner locks above mid-rail, where Vx is smaller, so it takes a smaller R1.
 set presets {
-    typical {band 6 gain 4 guess 0.50}
-    slow    {band 6 gain 4 guess 0.50}
-    fast    {band 6 gain 4 guess 0.50}
+    typical {band 6 gain 4 guess 0.48}
+    slow    {band 7 gain 6 guess 0.65}
+    fast    {band 3 gain 4 guess 0.49}
 }
 
 # ENVIRONMENT
@@ -118,7 +121,7 @@ foreach path $cellFiles {
     }
 }
 
-# DECK
+# DECKS
 proc bits {value width} {
     global vdd
     set levels {}
@@ -128,24 +131,57 @@ proc bits {value width} {
     return $levels
 }
 
-# A search deck holds C3 at vtune from a DC source, a loop deck starts it there by .ic and
-# lets the PFD close the loop. VTUNE and N1 start at the levels that the previous search
-# run found in its quiet part of the cycle.
-proc write_deck {path mode vtune start reference enableTime stop measures saves} {
-    global header cellFiles modulus preset vdd vcc maxStep standins
-    set text "umber-pulse loop N=$modulus ($mode)\n"
-    append text ".include $header\n"
+# REF through 50 ohm with 100 ps edges at the given rising edges. The source rests at
+# mid-supply until 5 ns before the first edge, so that the coupling capacitor of the
+# receiver starts at its running charge.
+proc reference {edges} {
+    global vdd period
+    set points [list 0 [expr {$vdd / 2}]]
+    set first [lindex $edges 0]
+    lappend points [expr {$first - 5e-9}] [expr {$vdd / 2}] [expr {$first - 4.9e-9}] 0
+    foreach edge $edges {
+        set fall [expr {$edge + $period / 2}]
+        lappend points $edge 0 [expr {$edge + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+    }
+    return "vsource SOURCE 0 PWL($points)\nrsource SOURCE REFIN 50\n"
+}
+
+proc deck_head {mode} {
+    global header cellFiles modulus standins
+    set text "umber-pulse loop N=$modulus ($mode)\n.include $header\n"
     foreach file $cellFiles {
         append text ".include $file\n"
     }
     if {$standins} {
         append text ".param modulus=$modulus\n"
     }
+    return $text
+}
+
+proc deck_tail {stop measures saves} {
+    global maxStep
+    set text "\n.options method=trap\n.save [join $saves]\n.control\nset num_threads=1\n"
+    append text "tran [expr {$maxStep * 10}] $stop 0 $maxStep\n"
+    append text [join $measures \n]\n
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The whole IP. A search deck holds C3 at vtune from a DC source and leaves the PFD
+# off, a loop deck starts C3 there by .ic and closes the loop at the first REF edge.
+# VTUNE and N1 start at the quiet levels of the last search run, set through the far
+# ends of R3 and R1 because an .ic on VTUNE itself stops the operating point.
+proc write_deck {path mode vtune start refEdges stop measures saves} {
+    global modulus preset vdd
+    set text [deck_head $mode]
 
     append text "\n* DEVICE\n"
-    set program [bits [expr {$modulus - 16}] 4]
-    set band [bits [dict get $preset band] 3]
-    set gain [bits [dict get $preset gain] 3]
     append text "xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN"
     append text " CKIP CKIN CKQP CKQN REF DIV WIDE VCC VDD VSS umber_pulse\n"
     foreach pin {CKIP CKIN CKQP CKQN REF DIV WIDE} {
@@ -154,46 +190,86 @@ proc write_deck {path mode vtune start reference enableTime stop measures saves}
 
     append text "\n* SUPPLIES AND CONTROL BITS\n"
     append text "vvcc VCC 0 {vcc}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
-    foreach pin {P3 P2 P1 P0} level $program {
+    foreach pin {P3 P2 P1 P0} level [bits [expr {$modulus - 16}] 4] {
         append text "v$pin $pin 0 $level\n"
     }
-    foreach pin {B2 B1 B0} level $band {
+    foreach pin {B2 B1 B0} level [bits [dict get $preset band] 3] {
         append text "v$pin $pin 0 $level\n"
     }
-    foreach pin {GAIN2 GAIN1 GAIN0} level $gain {
+    foreach pin {GAIN2 GAIN1 GAIN0} level [bits [dict get $preset gain] 3] {
         append text "v$pin $pin 0 $level\n"
     }
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
-    append text "vPFDEN PFDEN 0 PWL(0 0 $enableTime 0 [expr {$enableTime + 100e-12}] $vdd)\n"
 
     append text "\n* START-UP KICK\n"
     append text "* A 60 ps pull on one ring output moves the ring off its balanced operating point,\n"
     append text "* which an .ic on the outputs cannot do without stopping the operating point.\n"
     append text "ikick xdut.ph0n 0 PULSE(0 200u 10p 20p 20p 60p 1)\n"
 
-    append text "\n* REFERENCE\n"
-    append text "vsource SOURCE 0 $reference\nrsource SOURCE REFIN 50\n"
-
-    append text "\n* FILTER\n"
+    append text "\n* REFERENCE AND FILTER\n"
     if {$mode eq "search"} {
+        append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
         append text "vforce xdut.xlpf.n3 0 $vtune\n"
+        append text ".ic"
     } else {
-        append text ".ic v(xdut.xlpf.n3)=$vtune\n"
+        set enable [expr {[lindex $refEdges 0] - 1e-9}]
+        append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
+        append text [reference $refEdges]
+        append text ".ic v(xdut.xlpf.n3)=$vtune"
     }
-    append text ".ic v(xdut.vtune)=[dict get $start vtune] v(xdut.xlpf.n1)=[dict get $start n1]\n"
+    append text " v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
 
-    append text "\n.options method=trap\n"
-    append text ".save [join $saves]\n"
-    append text ".control\nset num_threads=1\n"
-    append text "tran [expr {$maxStep * 10}] $stop 0 $maxStep\n"
-    append text [join $measures \n]\n
-    append text ".endc\n.end\n"
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    write_file $path "$text[deck_tail $stop $measures $saves]"
 }
 
-# RUN
+# The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
+# from sources at the timing that the search found, and C3 held at vtune. The lock
+# phase depends on these blocks only.
+proc write_phase_deck {path vtune start timing refEdges divEdges stop measures saves} {
+    global preset vdd period
+    set text [deck_head phase]
+
+    append text "\n* DEVICE\n"
+    append text "xrefrx REFIN REF VDD VSS refrx\n"
+    append text "xpfd REF DIV PFDEN WIN1 WIN0 UP UPB DN DNB WIDE VDD VSS pfd\n"
+    append text "xlpf UP UPB DN DNB R2ON R2ONB R3ON R3ONB PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS lpf\n"
+    append text "xldo EN VREF IB0 VREG VCC VSS ldo\n"
+    append text "xbias EN IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VREF VCC VSS bias\n"
+    append text "xv2i VTUNE IB1 ITUNE VCC VSS v2i\n"
+    append text "xpulsegen MO2 MO3 MO4 R2ON R2ONB R3ON R3ONB VDD VSS pulsegen\n"
+    foreach pin {REF WIDE} {
+        append text "xload$pin $pin 0 cap_cmim w=8.1u l=8.1u\n"
+    }
+
+    append text "\n* SUPPLIES AND CONTROL BITS\n"
+    append text "vvcc VCC 0 {vcc}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\nvitune ITUNE 0 [dict get $timing itune]\n"
+    foreach pin {GAIN2 GAIN1 GAIN0} level [bits [dict get $preset gain] 3] {
+        append text "v$pin $pin 0 $level\n"
+    }
+    append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
+    set enable [expr {[lindex $refEdges 0] - 1e-9}]
+    append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
+
+    append text "\n* DIVIDER PULSES\n"
+    foreach name {div mo2 mo3 mo4} {
+        set points {0 0}
+        foreach edge $divEdges {
+            set rise [expr {$edge + [dict get $timing ${name}rise] - 15e-12}]
+            set fall [expr {$rise + [dict get $timing ${name}width]}]
+            lappend points $rise 0 [expr {$rise + 30e-12}] $vdd $fall $vdd [expr {$fall + 30e-12}] 0
+        }
+        append text "v$name ${name}source 0 PWL($points)\nr$name ${name}source [string toupper $name] 50\n"
+    }
+
+    append text "\n* REFERENCE AND FILTER\n"
+    append text [reference $refEdges]
+    append text "vforce xlpf.n3 0 $vtune\n"
+    append text ".ic v(xlpf.n3a)=[dict get $start vtune] v(xlpf.r1a)=[dict get $start n1]\n"
+
+    write_file $path "$text[deck_tail $stop $measures $saves]"
+}
+
+# RUNS
 proc child_seconds {} {
     global ticks
     set handle [open /proc/self/stat]
@@ -235,168 +311,53 @@ proc simulate {name wanted} {
 }
 
 cd $work
+set half [expr {$vdd / 2}]
 
 # LOCK VOLTAGE SEARCH
 # The search forces the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
-# switch holds VTUNE a few millivolts off N3, so a loop started from a forced VTUNE would
-# open with a frequency error of some hundred ppm.
-#
-# A search run counts two DIV periods with the PFD held off, and then finds the lock
-# phase. REF is offered at one skew to DIV for three cycles and at a skew 60 ps later
-# for three more, and the charge that the forcing source gives N3 is taken over the last
-# cycle of each. In lock that charge is zero, and the skew that gives zero sets the start
-# of the loop run. Charge injection and the switch ratio of the filter move it far from
-# the overlap formula.
-set half [expr {$vdd / 2}]
-set skewStep 60e-12
-set searchSaves {v(ckip) v(ckin) v(div) v(ref) v(source) v(xdut.up) v(xdut.dn) v(xdut.vreg) v(xdut.vtune) v(xdut.xlpf.n1) vforce#branch}
-
-proc search_run {index vtune previous older} {
-    global settleTime period skewStep half searchSaves vdd modulus
+# switch holds VTUNE some millivolts off N3, so a loop started from a forced VTUNE would
+# open with a frequency error of some hundred ppm. A run counts the output over one DIV
+# period, which holds one ripple period of VTUNE.
+proc search_run {index vtune previous} {
+    global settleTime period half modulus
     if {$previous eq ""} {
-        set anchor [expr {$settleTime + 5e-9}]
-        set divPeriod $period
-        set skew 0.0
-        set receiver 100e-12
         set start [dict create vtune $vtune n1 $vtune]
     } else {
-        set anchor [dict get $previous div1]
-        set divPeriod [dict get $previous divperiod]
-        set skew [dict get $previous skewguess]
-        set receiver [dict get $previous receiver]
         set offset [expr {$vtune - [dict get $previous vtune]}]
         set start [dict create vtune [expr {[dict get $previous quietvtune] + $offset}] \
             n1 [expr {[dict get $previous quietn1] + $offset}]]
-        # DIV edges follow VTUNE linearly over the last two runs. After the first run they
-        # are scaled from t = 0 to the REF rate that the run aims at.
-        if {$older eq ""} {
-            set anchor [expr {$anchor * $period / $divPeriod}]
-            set divPeriod $period
-        } else {
-            set shift [expr {[dict get $previous div1] - [dict get $older div1]}]
-            set span [expr {[dict get $previous vtune] - [dict get $older vtune]}]
-            if {abs($shift) < $period / 4 && $span != 0} {
-                set ratio [expr {$offset / $span}]
-                set anchor [expr {$anchor + $ratio * $shift}]
-                set divPeriod [expr {$divPeriod + $ratio * ($divPeriod - [dict get $older divperiod])}]
-            }
-        }
     }
+    set stop [expr {$settleTime + 1.3 * $period}]
 
-    # REF EDGES
-    set edges {}
-    set points {0 0}
-    for {set m 0} {$m < 6} {incr m} {
-        set edge [expr {$anchor + ($m + 2) * $divPeriod - $skew - ($m >= 3 ? $skewStep : 0)}]
-        lappend edges $edge
-        set rise [expr {$edge - $receiver - 50e-12}]
-        set fall [expr {$rise + $period / 2}]
-        lappend points $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+    set measures [list \
+        "meas tran div1 when v(div)=$half rise=1 td=$settleTime" \
+        "meas tran outfirst when v(ckip)=v(ckin) rise=1 td=$settleTime" \
+        "meas tran outlast when v(ckip)=v(ckin) rise=[expr {$modulus + 1}] td=$settleTime" \
+        "meas tran quietvtune find v(xdut.vtune) when v(div)=$half rise=1 td=$settleTime" \
+        "meas tran quietn1 find v(xdut.xlpf.n1) when v(div)=$half rise=1 td=$settleTime" \
+        "meas tran itune avg v(xdut.itune) from=$settleTime to=$stop"]
+    set wanted {div1 outfirst outlast quietvtune quietn1 itune}
+    foreach name {mo2 mo3 mo4} {
+        lappend measures "meas tran ${name}up when v(xdut.$name)=$half rise=1 td=$settleTime"
+        lappend measures "meas tran ${name}down when v(xdut.$name)=$half fall=1 td=$settleTime"
+        lappend wanted ${name}up ${name}down
     }
-    set stop [expr {[lindex $edges end] + 8e-9}]
+    lappend measures "meas tran divdown when v(div)=$half fall=1 td=$settleTime"
+    lappend wanted divdown
+    set saves {v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.vtune) v(xdut.xlpf.n1) v(xdut.itune)}
 
-    # MEASURES
-    set measures {}
-    set wanted {}
-    foreach k {1 2 3} {
-        lappend measures "meas tran div$k when v(div)=$half rise=$k td=$settleTime"
-        lappend wanted div$k
-    }
-    set outputEdges [expr {2 * $modulus + 1}]
-    lappend measures "meas tran outfirst when v(ckip)=v(ckin) rise=1 td=$settleTime"
-    lappend measures "meas tran outlast when v(ckip)=v(ckin) rise=$outputEdges td=$settleTime"
-    lappend wanted outfirst outlast
-    lappend measures "meas tran quietvtune find v(xdut.vtune) when v(div)=$half rise=2 td=$settleTime"
-    lappend measures "meas tran quietn1 find v(xdut.xlpf.n1) when v(div)=$half rise=2 td=$settleTime"
-    lappend wanted quietvtune quietn1
-    for {set m 0} {$m < 6} {incr m} {
-        set edge [lindex $edges $m]
-        lappend measures "meas tran ref$m when v(ref)=$half rise=1 td=[expr {$edge - 1e-9}]"
-        lappend measures "meas tran near$m when v(div)=$half rise=1 td=[expr {$edge - 5e-9}]"
-        lappend measures "meas tran charge$m integ i(vforce) from=[expr {$edge - 2e-9}] to=[expr {$edge + $period - 2e-9}]"
-        lappend wanted ref$m near$m charge$m
-    }
-    set edge [lindex $edges 1]
-    foreach name {up dn} {
-        lappend measures "meas tran ${name}rise when v(xdut.$name)=$half rise=1 td=[expr {$edge - 1e-9}]"
-        lappend measures "meas tran ${name}fall when v(xdut.$name)=$half fall=1 td=[expr {$edge - 1e-9}]"
-        lappend wanted ${name}rise ${name}fall
-    }
-    lappend measures "meas tran sourcerise when v(source)=$half rise=2"
-    lappend measures "meas tran refrise when v(ref)=$half rise=2"
-    lappend measures "meas tran vreg avg v(xdut.vreg) from=$settleTime to=$stop"
-    lappend wanted sourcerise refrise vreg
-
-    write_deck search$index.sp search $vtune $start "PWL($points)" [expr {[lindex $edges 0] - 1e-9}] \
-        $stop $measures $searchSaves
+    write_deck search$index.sp search $vtune $start {} $stop $measures $saves
     set values [simulate search$index $wanted]
     dict set values vtune $vtune
     dict set values start $start
-
-    # FREQUENCY
-    # Taken from the output over two DIV periods, so that the ripple of each period averages out
-    set divPeriod [expr {([dict get $values outlast] - [dict get $values outfirst]) / 2}]
-    dict set values divperiod $divPeriod
+    set divPeriod [expr {[dict get $values outlast] - [dict get $values outfirst]}]
     dict set values error [expr {$divPeriod - $period}]
     dict set values ppm [expr {($period / $divPeriod - 1.0) * 1e6}]
-    dict set values receiver [expr {[dict get $values refrise] - [dict get $values sourcerise]}]
-
-    # RESET DELAY AND FIRST SKEW GUESS
-    # The output that rises second lasts tr. The guess takes the R1 end to VREG/2 while
-    # both switches conduct, and the fit below replaces it wherever it can.
-    set widths {}
-    foreach name {up dn} {
-        lappend widths [expr {[dict get $values ${name}fall] - [dict get $values ${name}rise]}]
-    }
-    set resetDelay [tcl::mathfunc::min {*}$widths]
-    set v [expr {$vtune / [dict get $values vreg]}]
-    dict set values resetdelay $resetDelay
-    dict set values skewguess [expr {$resetDelay * ($v - 0.5) / ($v >= 0.5 ? 1 - $v : $v)}]
-
-    # LOCK PHASE
-    # The charge of a segment settles over several cycles as it spreads from N1 through
-    # VTUNE to N3, so each segment is carried to its settled value from its three cycles
-    # as a single-pole approach. The fit is kept only where the skews came out as planned,
-    # so that DIV ran at the REF rate, and only where it does not reach far beyond them.
-    set skews {}
-    set charges {}
-    for {set m 0} {$m < 6} {incr m} {
-        lappend skews [expr {[dict get $values near$m] - [dict get $values ref$m]}]
-        lappend charges [dict get $values charge$m]
-    }
-    dict set values skews $skews
-    dict set values charges $charges
-    set settled {}
-    foreach first {0 3} {
-        lassign [lrange $charges $first [expr {$first + 2}]] q0 q1 q2
-        set q $q2
-        if {$q1 != $q0} {
-            set ratio [expr {($q2 - $q1) / ($q1 - $q0)}]
-            if {$ratio > 0 && $ratio < 0.95} {
-                set q [expr {$q2 + ($q2 - $q1) * $ratio / (1 - $ratio)}]
-            }
-        }
-        lappend settled $q
-    }
-    lassign $settled chargeEarly chargeLate
-    dict set values settled $settled
-    set early [lindex $skews 2]
-    set late [lindex $skews 5]
-    set planned [expr {abs([lindex $skews 1] - [lindex $skews 0]) < 0.1 * $skewStep
-        && abs([lindex $skews 2] - [lindex $skews 1]) < 0.1 * $skewStep
-        && abs($late - $early - $skewStep) < 0.3 * $skewStep}]
-    if {$planned && $chargeLate != $chargeEarly} {
-        set lockSkew [expr {$early - $chargeEarly * ($late - $early) / ($chargeLate - $chargeEarly)}]
-        dict set values skewguess $lockSkew
-        if {abs($lockSkew - $early) < 3 * $skewStep} {
-            dict set values lockskew $lockSkew
-        }
-    }
     return $values
 }
 
 set voltages [list [dict get $preset guess]]
-set runs [list [search_run 0 [lindex $voltages 0] {} {}]]
+set runs [list [search_run 0 [lindex $voltages 0] {}]]
 set vlock {}
 # The first step assumes a tuning slope of 0.5 /V; the secant takes over from there.
 set slope [expr {-0.5 * $period}]
@@ -411,7 +372,7 @@ for {set index 1} {$index <= $maxRuns} {incr index} {
         }
     }
     set step [expr {-$e / $slope}]
-    if {$index >= 2 && abs($step) < $tolerance && [dict exists [lindex $runs end] lockskew]} {
+    if {$index >= 2 && abs($step) < $tolerance} {
         set vlock $x
         break
     }
@@ -420,56 +381,146 @@ for {set index 1} {$index <= $maxRuns} {incr index} {
     }
     set step [expr {max(-0.15, min(0.15, $step))}]
     lappend voltages [expr {max(0.05, min(0.95, $x + $step))}]
-    lappend runs [search_run $index [lindex $voltages end] [lindex $runs end] [lindex $runs end-1]]
+    lappend runs [search_run $index [lindex $voltages end] [lindex $runs end]]
 }
-set searchSeconds 0.0
-foreach run $runs {
-    set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
-}
-
-# RECORD
 set final [lindex $runs end]
+
 set handle [open [file join $work loop.summary] w]
 puts $handle "corner $corner N $modulus cycles $cycles band [dict get $preset band] gain [dict get $preset gain]"
 foreach voltage $voltages run $runs {
-    set line [format "search %.6f V  %+9.1f ppm  %6.1f s  skews" $voltage [dict get $run ppm] [dict get $run cpu]]
-    foreach skew [dict get $run skews] charge [dict get $run charges] {
-        append line [format "  %.1f ps %+.3f fC" [expr {$skew * 1e12}] [expr {$charge * 1e15}]]
-    }
-    append line [format "  settled %+.3f %+.3f fC" {*}[lmap charge [dict get $run settled] {expr {$charge * 1e15}}]]
-    puts $handle $line
+    puts $handle [format "search %.6f V  %+9.1f ppm  %6.1f s  quiet VTUNE %.5f V  N1 %.5f V" $voltage \
+        [dict get $run ppm] [dict get $run cpu] [dict get $run quietvtune] [dict get $run quietn1]]
 }
-puts $handle [format "reset delay %.1f ps  vreg %.4f V  receiver %.1f ps" [expr {[dict get $final resetdelay] * 1e12}] \
-    [dict get $final vreg] [expr {[dict get $final receiver] * 1e12}]]
 close $handle
 if {$vlock eq ""} {
-    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV with a lock phase in $maxRuns runs: $voltages"
+    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV in $maxRuns runs: $voltages"
 }
 
 # LOCK PHASE
-set lockSkew [dict get $final lockskew]
-set firstRef [expr {[dict get $final div1] - $lockSkew - $startErrorPs * 1e-12}]
-set refDelay [expr {$firstRef - [dict get $final receiver] - 50e-12}]
-set loopStop [expr {$firstRef + $cycles * $period + 0.5e-9}]
-set handle [open [file join $work loop.summary] a]
-puts $handle [format "lock skew %.1f ps  first REF edge %.4f ns" [expr {$lockSkew * 1e12}] [expr {$firstRef * 1e9}]]
-close $handle
+# REF is offered at one skew to DIV for five cycles and at a skew 60 ps later for five
+# more, and the charge that the forcing source gives N3 is taken over each cycle. That
+# charge settles over several cycles as it spreads from N1 through VTUNE, so each segment
+# is carried to its settled value from its last three cycles as a single-pole approach.
+# In lock the charge is zero, and the skew that gives zero sets the start of the loop
+# run. Charge injection and the switch ratio of the filter move it well away from the
+# overlap formula, so the first guess is zero and a second pass recentres the skews.
+set timing [dict create itune [dict get $final itune]]
+foreach name {div mo2 mo3 mo4} {
+    set up [expr {$name eq "div" ? [dict get $final div1] : [dict get $final ${name}up]}]
+    dict set timing ${name}rise [expr {fmod($up - [dict get $final div1] + 2 * $period, $period)}]
+    dict set timing ${name}width [expr {fmod([dict get $final ${name}down] - $up + 2 * $period, $period)}]
+}
+set skewStep 60e-12
+set segment 5
+set divEdges {}
+for {set m 0} {$m <= 2 * $segment} {incr m} {
+    lappend divEdges [expr {15e-9 + $m * $period}]
+}
+set skewGuess 0.0
+set refLag 100e-12 ;# source edge start to REF crossing, measured from the first pass on
+set phaseSeconds 0.0
+set phaseSaves {v(source) v(ref) v(div) v(up) v(dn) vforce#branch}
+for {set pass 0} {$pass < 3} {incr pass} {
+    set refEdges {}
+    set measures {}
+    set wanted {}
+    for {set m 0} {$m < 2 * $segment} {incr m} {
+        set skew [expr {$skewGuess + ($m < $segment ? -0.5 : 0.5) * $skewStep}]
+        set edge [expr {[lindex $divEdges $m] - $skew}]
+        lappend refEdges [expr {$edge - $refLag}]
+        lappend measures "meas tran ref$m when v(ref)=$half rise=1 td=[expr {$edge - 1e-9}]"
+        lappend measures "meas tran div$m when v(div)=$half rise=1 td=[expr {$edge - 1e-9}]"
+        lappend measures "meas tran charge$m integ i(vforce) from=[expr {$edge - 2e-9}] to=[expr {$edge + $period - 2e-9}]"
+        lappend wanted ref$m div$m charge$m
+    }
+    set edge [lindex $divEdges 1]
+    foreach name {up dn} {
+        lappend measures "meas tran ${name}rise when v($name)=$half rise=1 td=[expr {$edge - 1.5e-9}]"
+        lappend measures "meas tran ${name}fall when v($name)=$half fall=1 td=[expr {$edge - 1.5e-9}]"
+        lappend wanted ${name}rise ${name}fall
+    }
+    set edge [expr {[lindex $refEdges 1] - 0.5e-9}]
+    lappend measures "meas tran sourcerise when v(source)=$half rise=1 td=$edge"
+    lappend measures "meas tran refrise when v(ref)=$half rise=1 td=$edge"
+    lappend wanted sourcerise refrise
+    set stop [expr {[lindex $divEdges end] + 0.5e-9}]
+    write_phase_deck phase$pass.sp $vlock [dict get $final start] $timing $refEdges $divEdges $stop $measures $phaseSaves
+    set phase [simulate phase$pass $wanted]
+    set phaseSeconds [expr {$phaseSeconds + [dict get $phase cpu]}]
+
+    set skews {}
+    set charges {}
+    for {set m 0} {$m < 2 * $segment} {incr m} {
+        lappend skews [expr {[dict get $phase div$m] - [dict get $phase ref$m]}]
+        lappend charges [dict get $phase charge$m]
+    }
+    set settled {}
+    foreach first [list [expr {$segment - 3}] [expr {2 * $segment - 3}]] {
+        lassign [lrange $charges $first [expr {$first + 2}]] q0 q1 q2
+        set q $q2
+        if {$q1 != $q0} {
+            set ratio [expr {($q2 - $q1) / ($q1 - $q0)}]
+            if {$ratio > 0 && $ratio < 0.95} {
+                set q [expr {$q2 + ($q2 - $q1) * $ratio / (1 - $ratio)}]
+            }
+        }
+        lappend settled $q
+    }
+    lassign $settled chargeEarly chargeLate
+    set early [lindex $skews [expr {$segment - 1}]]
+    set late [lindex $skews end]
+    set handle [open [file join $work loop.summary] a]
+    set line [format "phase pass %d  %.1f s  skews" $pass [dict get $phase cpu]]
+    foreach skew $skews charge $charges {
+        append line [format "  %.1f ps %+.3f fC" [expr {$skew * 1e12}] [expr {$charge * 1e15}]]
+    }
+    puts $handle [format "%s  settled %+.3f %+.3f fC" $line [expr {$chargeEarly * 1e15}] [expr {$chargeLate * 1e15}]]
+    close $handle
+    if {$chargeLate == $chargeEarly} {
+        fail "lock phase: the charge into C3 does not depend on the skew"
+    }
+    set lockSkew [expr {$early - $chargeEarly * ($late - $early) / ($chargeLate - $chargeEarly)}]
+    if {abs($lockSkew - ($early + $late) / 2) < $skewStep} {
+        break
+    }
+    set skewGuess $lockSkew
+    set refLag [expr {[dict get $phase refrise] - [dict get $phase sourcerise] + 50e-12}]
+}
+if {$pass == 3} {
+    fail "lock phase did not settle within the swept skews in three passes"
+}
+set receiver [expr {[dict get $phase refrise] - [dict get $phase sourcerise]}]
+set resetDelay [expr {min([dict get $phase upfall] - [dict get $phase uprise], [dict get $phase dnfall] - [dict get $phase dnrise])}]
 
 # CLOSED LOOP
+set firstRef [expr {[dict get $final div1] - $lockSkew - $startErrorPs * 1e-12}]
+set refEdges {}
+for {set m 0} {$m <= $cycles} {incr m} {
+    lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
+}
+set loopStop [expr {$firstRef + $cycles * $period + 0.5e-9}]
 set windowStart [expr {$firstRef + ($cycles - $last) * $period}]
 set windowEnd [expr {$firstRef + $cycles * $period}]
-set loopMeasures [list \
+set handle [open [file join $work loop.summary] a]
+puts $handle [format "lock skew %.1f ps  reset delay %.1f ps  receiver %.1f ps  first REF edge %.4f ns" \
+    [expr {$lockSkew * 1e12}] [expr {$resetDelay * 1e12}] [expr {$receiver * 1e12}] [expr {$firstRef * 1e9}]]
+close $handle
+
+set measures [list \
     "meas tran ivcc avg i(vvcc) from=$windowStart to=$windowEnd" \
     "meas tran ivdd avg i(vvdd) from=$windowStart to=$windowEnd" \
     "set wr_vecnames" \
     "wrdata loop.data v(ckip)-v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune)"]
-set loopSaves {v(ckip) v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
-set high [expr {$period / 2 - 100e-12}]
-write_deck loop.sp loop $vlock [dict get $final start] "PULSE(0 $vdd $refDelay 100p 100p $high $period)" [expr {$firstRef - 1e-9}] $loopStop $loopMeasures $loopSaves
+set saves {v(ckip) v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
+write_deck loop.sp loop $vlock [dict get $final start] $refEdges $loopStop $measures $saves
 set loop [simulate loop {ivcc ivdd}]
 set power [expr {-([dict get $loop ivcc] * $vcc + [dict get $loop ivdd] * $vdd) * 1e3}]
 
 # FIGURES
+set searchSeconds 0.0
+foreach run $runs {
+    set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
+}
 set env(PYTHONPATH) [file join $root python]
 if {[catch {exec python3 -m umber_pulse.loop_figures --data [file join $work loop.data] \
         --n $modulus --fref $fref --vdd $vdd --cycles $cycles --last $last \
@@ -482,5 +533,5 @@ puts "start_freq_ppm = [format %.4g [dict get $final ppm]]"
 puts "vlock_v = [format %.6g $vlock]"
 puts "search_iterations = [llength $runs]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
+puts "phase_cpu_s = [format %.1f $phaseSeconds]"
 puts "loop_cpu_s = [format %.1f [dict get $loop cpu]]"
-

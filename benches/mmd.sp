@@ -186,19 +186,19 @@ set errv = "$&errors"
 let n_meas_24 = (n_a+n_b)/2
 echo "n_meas_24 = $&n_meas_24"
 
-* N = 29 AT 4.5 GHZ
+* N = 29 AT 5.0 GHZ
 alter vp3 dc=$vddv
 alter vp2 dc=$vddv
 alter vp1 dc=0
 alter vp0 dc=$vddv
-alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 8.61111e-11 2.22222e-10 ]
-alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 8.61111e-11 2.22222e-10 ]
-tran 4.44p 30.07n uic
+alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
+alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
+tran 4p 28.07n uic
 meas tran t29_fmax_a when v(div)=$half rise=2
 meas tran t29_fmax_b when v(div)=$half rise=3
 meas tran t29_fmax_c when v(div)=$half rise=4
-let n_a = (t29_fmax_b-t29_fmax_a)*4.5e+09
-let n_b = (t29_fmax_c-t29_fmax_b)*4.5e+09
+let n_a = (t29_fmax_b-t29_fmax_a)*5e+09
+let n_b = (t29_fmax_c-t29_fmax_b)*5e+09
 let errors = $errv
 if abs(n_a-29) > 0.25 or abs(n_b-29) > 0.25
   let errors = errors + 1
@@ -207,19 +207,19 @@ set errv = "$&errors"
 let n_meas_29_fmax = (n_a+n_b)/2
 echo "n_meas_29_fmax = $&n_meas_29_fmax"
 
-* N = 24 AT 4.5 GHZ
+* N = 24 AT 5.0 GHZ
 alter vp3 dc=$vddv
 alter vp2 dc=0
 alter vp1 dc=0
 alter vp0 dc=0
-alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 8.61111e-11 2.22222e-10 ]
-alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 8.61111e-11 2.22222e-10 ]
-tran 4.44p 30.07n uic
+alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
+alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
+tran 4p 28.07n uic
 meas tran t24_fmax_a when v(div)=$half rise=2
 meas tran t24_fmax_b when v(div)=$half rise=3
 meas tran t24_fmax_c when v(div)=$half rise=4
-let n_a = (t24_fmax_b-t24_fmax_a)*4.5e+09
-let n_b = (t24_fmax_c-t24_fmax_b)*4.5e+09
+let n_a = (t24_fmax_b-t24_fmax_a)*5e+09
+let n_b = (t24_fmax_c-t24_fmax_b)*5e+09
 let errors = $errv
 if abs(n_a-24) > 0.25 or abs(n_b-24) > 0.25
   let errors = errors + 1

@@ -7,7 +7,7 @@ VDDR VDDR 0 {vdd}
 VDD VDD 0 {vdd}
 
 * INPUT
-* A 1.2 V square wave or a 0.4 Vpp sine about ground, from 50 ohm.
+* A 1.2 V square wave, or a sine about ground of 0.4 Vpp and of 1.2 Vpp, from 50 ohm.
 VSQ S1 0 PULSE(0 {square*vdd} 5n 100p 100p 4.9n 10n)
 VSIN S2 S1 SIN(0 {sine*0.2} 100meg 0 0 0)
 RSRC S2 REFIN 50
@@ -24,14 +24,18 @@ xc1 REF 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 
 .control
 set num_threads=1
-let fig = vector(16)
+let fig = vector(24)
 
 * The input coupling settles within 50 ns, and the cycle after 150 ns is measured.
 let kind = 0
-while kind < 2
+while kind < 3
   if kind = 1
     alterparam square = 0
     alterparam sine = 1
+    reset
+  end
+  if kind = 2
+    alterparam sine = 3
     reset
   end
   tran 10p 200n 0 20p
@@ -84,5 +88,9 @@ let f = fig[11]*1e12
 echo "fall_sine_ps = $&f"
 let f = fig[12]*1e6
 echo "power_sine_uw = $&f"
+let f = fig[16]*1e9
+echo "delay_large_sine_ns = $&f"
+let f = fig[17]*100
+echo "duty_large_sine_pct = $&f"
 .endc
 .end

@@ -14,10 +14,12 @@ xc3 CK3 MO4 P2 MO3 O3 VDD VSS div23_tspc ; cell 3, 725 MHz or less in lock
 xc4 O3 VDD P3 MO4 O4 VDD VSS div23_tspc ; cell 4, last cell, so its MI is held high
 
 * DIV
-* DIV rises on the falling edge of O3 that finds MO3 low and comes eight VCO periods before
-* MO4 rises, so the PFD works in the quiet part of the cycle, clear of P2 and P3. MO3 changes
-* on the other clock edge, so the flop never races it.
+* DIV rises on the falling edge of O3 that finds MO3 and MO4 both low, eight VCO periods
+* before MO4 rises, so the PFD works in the quiet part of the cycle, clear of P2 and P3.
+* MO4 covers the rise of MO3, so the flop input that must read high settles several VCO
+* periods ahead of its clock edge.
 xdinv O3B O3 VDD VSS sg13g2_inv_1 ; falling O3 as the flop clock
-xdflop DIVQ DIVN O3B MO3 VDD VDD VSS sg13g2_dfrbp_1 ; reset held off
+xdor MOX MO3 MO4 VDD VSS sg13g2_or2_1 ; high from MO4 rise to MO3 fall
+xdflop DIVQ DIVN O3B MOX VDD VDD VSS sg13g2_dfrbp_1 ; reset held off
 xdbuf DIV DIVN VDD VSS sg13g2_buf_2 ; drives the PFD and the logic counter
 .ends

@@ -246,13 +246,13 @@ C {lab_pin.sym} 1240.0 1820.0 0 0 {name=l154 lab=QAB}
 C {lab_pin.sym} 1280.0 1790.0 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1280.0 1820.0 0 1 {name=l156 lab=VDD}
 T {twice the n width for equal edges} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1820 0 0 {name=MO3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1820 0 0 {name=MO3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1790.0 0 1 {name=l157 lab=MO}
 C {lab_pin.sym} 1660.0 1820.0 0 0 {name=l158 lab=QMB}
 C {lab_pin.sym} 1700.0 1850.0 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1700.0 1820.0 0 1 {name=l160 lab=VSS}
-T {MO drives the converter or cell 3 and the pulse logic} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MO4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MO drives the converter or cell 3, the pulse logic and the DIV flop, about 140 fF in the bench} 1720 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MO4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2110.0 0 1 {name=l161 lab=MO}
 C {lab_pin.sym} -20.0 2080.0 0 0 {name=l162 lab=QMB}
 C {lab_pin.sym} 20.0 2050.0 0 1 {name=l163 lab=VDD}

@@ -22,250 +22,258 @@ C {iopin.sym} -560 320 0 0 {name=p14 lab=VREG}
 C {iopin.sym} -560 360 0 0 {name=p15 lab=VDD}
 C {iopin.sym} -560 400 0 0 {name=p16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MUN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=SW}
+C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=U}
 C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=UP}
 C {lab_pin.sym} 20.0 30.0 0 1 {name=l3 lab=VREG}
 C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=VSS}
-T {balances the p device's channel charge, conducts little at VREG} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MUP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 30.0 0 1 {name=l5 lab=SW}
+T {partner of the p switch, cancels part of its channel charge} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MUP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 30.0 0 1 {name=l5 lab=U}
 C {lab_pin.sym} 400.0 0.0 0 0 {name=l6 lab=UPB}
 C {lab_pin.sym} 440.0 -30.0 0 1 {name=l7 lab=VREG}
 C {lab_pin.sym} 440.0 0.0 0 1 {name=l8 lab=VDD}
-T {about 1.5 kOhm at VGS -1 V, a few percent of R1} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MDN w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 -30.0 0 1 {name=l9 lab=SW}
+T {about 2.5 kOhm, small next to RU} 460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MDN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860.0 -30.0 0 1 {name=l9 lab=D}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l10 lab=DN}
 C {lab_pin.sym} 860.0 30.0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860.0 0.0 0 1 {name=l12 lab=VSS}
-T {matches the UP side in the reset overlap, so SW sits near VREG/2 (0.49 to 0.61 V over corners)} 880 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MDP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 30.0 0 1 {name=l13 lab=SW}
+T {about 1.5 kOhm, small next to RD} 880 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MDP w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 30.0 0 1 {name=l13 lab=D}
 C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 lab=DNB}
 C {lab_pin.sym} 1280.0 -30.0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280.0 0.0 0 1 {name=l16 lab=VDD}
-T {charge balance only, off near ground} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R1 body=VSS w=0.5e-6 l=91.8e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l17 lab=SW}
-C {lab_pin.sym} 1680.0 30.0 0 1 {name=l18 lab=R1C}
-T {fixed part of R1, minimum width keeps the end capacitance near 9 fF} 1720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R12 body=VSS w=0.5e-6 l=76.5e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=R1C}
-C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=R1B}
-T {GAIN2 segment, 38.8 kOhm} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R11 body=VSS w=0.5e-6 l=36.1e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=R1B}
-C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=R1A}
-T {GAIN1 segment, 18 kOhm} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R10 body=VSS w=0.5e-6 l=17.1e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=R1A}
-C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=N1}
-T {GAIN0 segment, 8.3 kOhm, steps of at most 1.17 over 2.3 to 1} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=MG2N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 230.0 0 1 {name=l25 lab=R1C}
-C {lab_pin.sym} 1240.0 260.0 0 0 {name=l26 lab=GAIN2}
-C {lab_pin.sym} 1280.0 290.0 0 1 {name=l27 lab=R1B}
-C {lab_pin.sym} 1280.0 260.0 0 1 {name=l28 lab=VSS}
-T {bypass, placed on the N1 side where the swing is small} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MG2P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 290.0 0 1 {name=l29 lab=R1C}
-C {lab_pin.sym} 1660.0 260.0 0 0 {name=l30 lab=GAIN2B}
-C {lab_pin.sym} 1700.0 230.0 0 1 {name=l31 lab=R1B}
-C {lab_pin.sym} 1700.0 260.0 0 1 {name=l32 lab=VDD}
-T {bypass} 1720 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MG1N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 490.0 0 1 {name=l33 lab=R1B}
-C {lab_pin.sym} -20.0 520.0 0 0 {name=l34 lab=GAIN1}
-C {lab_pin.sym} 20.0 550.0 0 1 {name=l35 lab=R1A}
-C {lab_pin.sym} 20.0 520.0 0 1 {name=l36 lab=VSS}
-T {bypass} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MG1P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 550.0 0 1 {name=l37 lab=R1B}
-C {lab_pin.sym} 400.0 520.0 0 0 {name=l38 lab=GAIN1B}
-C {lab_pin.sym} 440.0 490.0 0 1 {name=l39 lab=R1A}
-C {lab_pin.sym} 440.0 520.0 0 1 {name=l40 lab=VDD}
+T {partner, mirrors the UP side so that U and D carry equal capacitance} 1300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RU body=VSS w=0.5e-6 l=75.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l17 lab=U}
+C {lab_pin.sym} 1680.0 30.0 0 1 {name=l18 lab=SW}
+T {39 kOhm of R1 on each side limits the crowbar current when UP and DN turn off a few ps apart} 1720 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD body=VSS w=0.5e-6 l=75.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=D}
+C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=SW}
+T {equal to RU, so the reset overlap pulls SW to VREG/2} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R1 body=VSS w=0.5e-6 l=13.9e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=SW}
+C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=R1C}
+T {fixed part of R1 after RU or RD} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R12 body=VSS w=0.5e-6 l=76.5e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=R1C}
+C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=R1B}
+T {GAIN2 segment, 38.8 kOhm} 880 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R11 body=VSS w=0.5e-6 l=36.1e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=R1B}
+C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=R1A}
+T {GAIN1 segment, 18 kOhm} 1300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 260 0 0 {name=R10 body=VSS w=0.5e-6 l=17.1e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=R1A}
+C {lab_pin.sym} 1680.0 290.0 0 1 {name=l28 lab=N1}
+T {GAIN0 segment, 8.3 kOhm, steps of at most 1.17 over 2.3 to 1} 1720 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MG2N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 490.0 0 1 {name=l29 lab=R1C}
+C {lab_pin.sym} -20.0 520.0 0 0 {name=l30 lab=GAIN2}
+C {lab_pin.sym} 20.0 550.0 0 1 {name=l31 lab=R1B}
+C {lab_pin.sym} 20.0 520.0 0 1 {name=l32 lab=VSS}
+T {bypass, placed on the N1 side where the swing is small} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MG2P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 550.0 0 1 {name=l33 lab=R1C}
+C {lab_pin.sym} 400.0 520.0 0 0 {name=l34 lab=GAIN2B}
+C {lab_pin.sym} 440.0 490.0 0 1 {name=l35 lab=R1B}
+C {lab_pin.sym} 440.0 520.0 0 1 {name=l36 lab=VDD}
 T {bypass} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MG0N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 490.0 0 1 {name=l41 lab=R1A}
-C {lab_pin.sym} 820.0 520.0 0 0 {name=l42 lab=GAIN0}
-C {lab_pin.sym} 860.0 550.0 0 1 {name=l43 lab=N1}
-C {lab_pin.sym} 860.0 520.0 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MG1N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860.0 490.0 0 1 {name=l37 lab=R1B}
+C {lab_pin.sym} 820.0 520.0 0 0 {name=l38 lab=GAIN1}
+C {lab_pin.sym} 860.0 550.0 0 1 {name=l39 lab=R1A}
+C {lab_pin.sym} 860.0 520.0 0 1 {name=l40 lab=VSS}
 T {bypass} 880 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 520 0 0 {name=MG0P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 550.0 0 1 {name=l45 lab=R1A}
-C {lab_pin.sym} 1240.0 520.0 0 0 {name=l46 lab=GAIN0B}
-C {lab_pin.sym} 1280.0 490.0 0 1 {name=l47 lab=N1}
-C {lab_pin.sym} 1280.0 520.0 0 1 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 520 0 0 {name=MG1P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 550.0 0 1 {name=l41 lab=R1B}
+C {lab_pin.sym} 1240.0 520.0 0 0 {name=l42 lab=GAIN1B}
+C {lab_pin.sym} 1280.0 490.0 0 1 {name=l43 lab=R1A}
+C {lab_pin.sym} 1280.0 520.0 0 1 {name=l44 lab=VDD}
 T {bypass} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1680 520 0 0 {name=x1 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 1720.0 520.0 0 1 {name=l49 lab=GAIN2B}
-C {lab_pin.sym} 1640.0 520.0 0 0 {name=l50 lab=GAIN2}
-T {static, bypass p gates} 1720 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 780 0 0 {name=x2 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 40.0 780.0 0 1 {name=l51 lab=GAIN1B}
-C {lab_pin.sym} -40.0 780.0 0 0 {name=l52 lab=GAIN1}
-T {static} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 780 0 0 {name=x3 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 460.0 780.0 0 1 {name=l53 lab=GAIN0B}
-C {lab_pin.sym} 380.0 780.0 0 0 {name=l54 lab=GAIN0}
-T {static} 460 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=C1 w=7.6e-6 l=7.6e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840.0 750.0 0 1 {name=l55 lab=N1}
-C {lab_pin.sym} 840.0 810.0 0 1 {name=l56 lab=VSS}
-T {88 fF plus about 12 fF of switch, resistor and wire on N1} 880 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=M2N w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 750.0 0 1 {name=l57 lab=N1}
-C {lab_pin.sym} 1240.0 780.0 0 0 {name=l58 lab=P2}
-C {lab_pin.sym} 1280.0 810.0 0 1 {name=l59 lab=N2}
-C {lab_pin.sym} 1280.0 780.0 0 1 {name=l60 lab=VSS}
-T {about 1.5 kOhm at mid-rail, under a tenth of R2} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=M2P w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 810.0 0 1 {name=l61 lab=N1}
-C {lab_pin.sym} 1660.0 780.0 0 0 {name=l62 lab=P2B}
-C {lab_pin.sym} 1700.0 750.0 0 1 {name=l63 lab=N2}
-C {lab_pin.sym} 1700.0 780.0 0 1 {name=l64 lab=VDD}
-T {complementary, carries the upper half of the range} 1720 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M2DN w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1010.0 0 1 {name=l65 lab=N2}
-C {lab_pin.sym} -20.0 1040.0 0 0 {name=l66 lab=P2DN}
-C {lab_pin.sym} 20.0 1070.0 0 1 {name=l67 lab=N2}
-C {lab_pin.sym} 20.0 1040.0 0 1 {name=l68 lab=VSS}
-T {half-size dummy, takes back the n channel charge sent towards VTUNE} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M2DP w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 1070.0 0 1 {name=l69 lab=N2}
-C {lab_pin.sym} 400.0 1040.0 0 0 {name=l70 lab=P2DP}
-C {lab_pin.sym} 440.0 1010.0 0 1 {name=l71 lab=N2}
-C {lab_pin.sym} 440.0 1040.0 0 1 {name=l72 lab=VDD}
-T {half-size dummy for the p device} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 1040 0 0 {name=x5 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 880.0 1040.0 0 1 {name=l73 lab=P2DN}
-C {lab_pin.sym} 800.0 1040.0 0 0 {name=l74 lab=P2}
-T {each dummy follows its own main gate, so skew between P2 and P2B does not matter} 880 970 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 1040 0 0 {name=x6 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 1300.0 1040.0 0 1 {name=l75 lab=P2DP}
-C {lab_pin.sym} 1220.0 1040.0 0 0 {name=l76 lab=P2B}
-T {dummy drive} 1300 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1040 0 0 {name=R2 body=VSS w=0.5e-6 l=34.4e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1680.0 1010.0 0 1 {name=l77 lab=N2}
-C {lab_pin.sym} 1680.0 1070.0 0 1 {name=l78 lab=VTUNE}
-T {18.7 kOhm plus the switch makes R2} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C2 w=11.7e-6 l=11.7e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0.0 1270.0 0 1 {name=l79 lab=VTUNE}
-C {lab_pin.sym} 0.0 1330.0 0 1 {name=l80 lab=VSS}
-T {207 fF, the v2i gate (45 to 140 fF) and wiring bring C2 to about 0.3 pF} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=R3 body=VSS w=1e-6 l=14e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 420.0 1270.0 0 1 {name=l81 lab=VTUNE}
-C {lab_pin.sym} 420.0 1330.0 0 1 {name=l82 lab=N3A}
-T {3.7 kOhm plus the switch makes R3} 460 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=M3N w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 1270.0 0 1 {name=l83 lab=N3A}
-C {lab_pin.sym} 820.0 1300.0 0 0 {name=l84 lab=P3}
-C {lab_pin.sym} 860.0 1330.0 0 1 {name=l85 lab=N3}
-C {lab_pin.sym} 860.0 1300.0 0 1 {name=l86 lab=VSS}
-T {0.3 to 0.6 kOhm with the p device, on the C3 side of R3} 880 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=M3P w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 1330.0 0 1 {name=l87 lab=N3A}
-C {lab_pin.sym} 1240.0 1300.0 0 0 {name=l88 lab=P3B}
-C {lab_pin.sym} 1280.0 1270.0 0 1 {name=l89 lab=N3}
-C {lab_pin.sym} 1280.0 1300.0 0 1 {name=l90 lab=VDD}
-T {wider than the n device for the upper half of the VTUNE range} 1300 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=M3DN w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 1270.0 0 1 {name=l91 lab=N3A}
-C {lab_pin.sym} 1660.0 1300.0 0 0 {name=l92 lab=P3DN}
-C {lab_pin.sym} 1700.0 1330.0 0 1 {name=l93 lab=N3A}
-C {lab_pin.sym} 1700.0 1300.0 0 1 {name=l94 lab=VSS}
-T {half-size dummy, takes back the n channel charge sent towards VTUNE} 1720 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M3DP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1590.0 0 1 {name=l95 lab=N3A}
-C {lab_pin.sym} -20.0 1560.0 0 0 {name=l96 lab=P3DP}
-C {lab_pin.sym} 20.0 1530.0 0 1 {name=l97 lab=N3A}
-C {lab_pin.sym} 20.0 1560.0 0 1 {name=l98 lab=VDD}
-T {dummy, 3u gave the lowest ripple over VTUNE 0.3 to 0.7 V} 40 1490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 1560 0 0 {name=x7 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 460.0 1560.0 0 1 {name=l99 lab=P3DN}
-C {lab_pin.sym} 380.0 1560.0 0 0 {name=l100 lab=P3}
-T {each dummy follows its own main gate, which keeps the VTUNE ripple low for 50 ps of P3 to P3B skew} 460 1490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 1560 0 0 {name=x8 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 880.0 1560.0 0 1 {name=l101 lab=P3DP}
-C {lab_pin.sym} 800.0 1560.0 0 0 {name=l102 lab=P3B}
-T {dummy drive} 880 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1560 0 0 {name=C3 w=44.7e-6 l=44.7e-6 m=4 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1260.0 1530.0 0 1 {name=l103 lab=N3}
-C {lab_pin.sym} 1260.0 1590.0 0 1 {name=l104 lab=VSS}
-T {12 pF in four plates} 1300 1490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1680 1560 0 0 {name=x4 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 1720.0 1560.0 0 1 {name=l105 lab=PRESETB}
-C {lab_pin.sym} 1640.0 1560.0 0 0 {name=l106 lab=PRESET}
-T {static} 1720 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1850.0 0 1 {name=l107 lab=MIDT}
-C {lab_pin.sym} -20.0 1820.0 0 0 {name=l108 lab=PRESETB}
-C {lab_pin.sym} 20.0 1790.0 0 1 {name=l109 lab=VREG}
-C {lab_pin.sym} 20.0 1820.0 0 1 {name=l110 lab=VDD}
-T {drops about as much as the n switch below, keeping MID at VREG/2} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=RPT body=VSS w=0.5e-6 l=38.6e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 420.0 1790.0 0 1 {name=l111 lab=MIDT}
-C {lab_pin.sym} 420.0 1850.0 0 1 {name=l112 lab=MID}
-T {20 kOhm} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1820 0 0 {name=RPB body=VSS w=0.5e-6 l=38.6e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 1790.0 0 1 {name=l113 lab=MID}
-C {lab_pin.sym} 840.0 1850.0 0 1 {name=l114 lab=MIDB}
-T {20 kOhm, 25 uA from VREG only while PRESET is high} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=MPB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 1790.0 0 1 {name=l115 lab=MIDB}
-C {lab_pin.sym} 1240.0 1820.0 0 0 {name=l116 lab=PRESET}
-C {lab_pin.sym} 1280.0 1850.0 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 1280.0 1820.0 0 1 {name=l118 lab=VSS}
-T {opens with the top switch, so MID floats at VREG/2 on release} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1820 0 0 {name=MQ1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 1790.0 0 1 {name=l119 lab=N1}
-C {lab_pin.sym} 1660.0 1820.0 0 0 {name=l120 lab=PRESET}
-C {lab_pin.sym} 1700.0 1850.0 0 1 {name=l121 lab=MID}
-C {lab_pin.sym} 1700.0 1820.0 0 1 {name=l122 lab=VSS}
-T {small, N1 and VTUNE hold little charge} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MQ1P w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 2110.0 0 1 {name=l123 lab=N1}
-C {lab_pin.sym} -20.0 2080.0 0 0 {name=l124 lab=PRESETB}
-C {lab_pin.sym} 20.0 2050.0 0 1 {name=l125 lab=MID}
-C {lab_pin.sym} 20.0 2080.0 0 1 {name=l126 lab=VDD}
-T {small, N1 and VTUNE hold little charge} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=MQ2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440.0 2050.0 0 1 {name=l127 lab=VTUNE}
-C {lab_pin.sym} 400.0 2080.0 0 0 {name=l128 lab=PRESET}
-C {lab_pin.sym} 440.0 2110.0 0 1 {name=l129 lab=MID}
-C {lab_pin.sym} 440.0 2080.0 0 1 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MG0N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700.0 490.0 0 1 {name=l45 lab=R1A}
+C {lab_pin.sym} 1660.0 520.0 0 0 {name=l46 lab=GAIN0}
+C {lab_pin.sym} 1700.0 550.0 0 1 {name=l47 lab=N1}
+C {lab_pin.sym} 1700.0 520.0 0 1 {name=l48 lab=VSS}
+T {bypass} 1720 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MG0P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20.0 810.0 0 1 {name=l49 lab=R1A}
+C {lab_pin.sym} -20.0 780.0 0 0 {name=l50 lab=GAIN0B}
+C {lab_pin.sym} 20.0 750.0 0 1 {name=l51 lab=N1}
+C {lab_pin.sym} 20.0 780.0 0 1 {name=l52 lab=VDD}
+T {bypass} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 780 0 0 {name=x1 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 460.0 780.0 0 1 {name=l53 lab=GAIN2B}
+C {lab_pin.sym} 380.0 780.0 0 0 {name=l54 lab=GAIN2}
+T {static, bypass p gates} 460 710 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 780 0 0 {name=x2 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 880.0 780.0 0 1 {name=l55 lab=GAIN1B}
+C {lab_pin.sym} 800.0 780.0 0 0 {name=l56 lab=GAIN1}
+T {static} 880 710 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 780 0 0 {name=x3 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 1300.0 780.0 0 1 {name=l57 lab=GAIN0B}
+C {lab_pin.sym} 1220.0 780.0 0 0 {name=l58 lab=GAIN0}
+T {static} 1300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C1 w=7.6e-6 l=7.6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1680.0 750.0 0 1 {name=l59 lab=N1}
+C {lab_pin.sym} 1680.0 810.0 0 1 {name=l60 lab=VSS}
+T {88 fF plus about 12 fF of switch, resistor and wire on N1} 1720 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M2N w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 1010.0 0 1 {name=l61 lab=N1}
+C {lab_pin.sym} -20.0 1040.0 0 0 {name=l62 lab=P2}
+C {lab_pin.sym} 20.0 1070.0 0 1 {name=l63 lab=N2}
+C {lab_pin.sym} 20.0 1040.0 0 1 {name=l64 lab=VSS}
+T {about 1.5 kOhm at mid-rail, under a tenth of R2} 40 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M2P w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 1070.0 0 1 {name=l65 lab=N1}
+C {lab_pin.sym} 400.0 1040.0 0 0 {name=l66 lab=P2B}
+C {lab_pin.sym} 440.0 1010.0 0 1 {name=l67 lab=N2}
+C {lab_pin.sym} 440.0 1040.0 0 1 {name=l68 lab=VDD}
+T {complementary, carries the upper half of the range} 460 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=M2DN w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860.0 1010.0 0 1 {name=l69 lab=N2}
+C {lab_pin.sym} 820.0 1040.0 0 0 {name=l70 lab=P2DN}
+C {lab_pin.sym} 860.0 1070.0 0 1 {name=l71 lab=N2}
+C {lab_pin.sym} 860.0 1040.0 0 1 {name=l72 lab=VSS}
+T {half-size dummy, takes back the n channel charge sent towards VTUNE} 880 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=M2DP w=0.75u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 1070.0 0 1 {name=l73 lab=N2}
+C {lab_pin.sym} 1240.0 1040.0 0 0 {name=l74 lab=P2DP}
+C {lab_pin.sym} 1280.0 1010.0 0 1 {name=l75 lab=N2}
+C {lab_pin.sym} 1280.0 1040.0 0 1 {name=l76 lab=VDD}
+T {half-size dummy for the p device} 1300 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1680 1040 0 0 {name=x5 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 1720.0 1040.0 0 1 {name=l77 lab=P2DN}
+C {lab_pin.sym} 1640.0 1040.0 0 0 {name=l78 lab=P2}
+T {each dummy follows its own main gate, so skew between P2 and P2B does not matter} 1720 970 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1300 0 0 {name=x6 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 40.0 1300.0 0 1 {name=l79 lab=P2DP}
+C {lab_pin.sym} -40.0 1300.0 0 0 {name=l80 lab=P2B}
+T {dummy drive} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=R2 body=VSS w=0.5e-6 l=34.4e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 420.0 1270.0 0 1 {name=l81 lab=N2}
+C {lab_pin.sym} 420.0 1330.0 0 1 {name=l82 lab=VTUNE}
+T {18.7 kOhm plus the switch makes R2} 460 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C2 w=11.7e-6 l=11.7e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 840.0 1270.0 0 1 {name=l83 lab=VTUNE}
+C {lab_pin.sym} 840.0 1330.0 0 1 {name=l84 lab=VSS}
+T {207 fF, the v2i gate (45 to 140 fF) and wiring bring C2 to about 0.3 pF} 880 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=R3 body=VSS w=1e-6 l=14e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260.0 1270.0 0 1 {name=l85 lab=VTUNE}
+C {lab_pin.sym} 1260.0 1330.0 0 1 {name=l86 lab=N3A}
+T {3.7 kOhm plus the switch makes R3} 1300 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=M3N w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700.0 1270.0 0 1 {name=l87 lab=N3A}
+C {lab_pin.sym} 1660.0 1300.0 0 0 {name=l88 lab=P3}
+C {lab_pin.sym} 1700.0 1330.0 0 1 {name=l89 lab=N3}
+C {lab_pin.sym} 1700.0 1300.0 0 1 {name=l90 lab=VSS}
+T {0.3 to 0.6 kOhm with the p device, on the C3 side of R3} 1720 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M3P w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20.0 1590.0 0 1 {name=l91 lab=N3A}
+C {lab_pin.sym} -20.0 1560.0 0 0 {name=l92 lab=P3B}
+C {lab_pin.sym} 20.0 1530.0 0 1 {name=l93 lab=N3}
+C {lab_pin.sym} 20.0 1560.0 0 1 {name=l94 lab=VDD}
+T {wider than the n device for the upper half of the VTUNE range} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=M3DN w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440.0 1530.0 0 1 {name=l95 lab=N3A}
+C {lab_pin.sym} 400.0 1560.0 0 0 {name=l96 lab=P3DN}
+C {lab_pin.sym} 440.0 1590.0 0 1 {name=l97 lab=N3A}
+C {lab_pin.sym} 440.0 1560.0 0 1 {name=l98 lab=VSS}
+T {half-size dummy, takes back the n channel charge sent towards VTUNE} 460 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=M3DP w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860.0 1590.0 0 1 {name=l99 lab=N3A}
+C {lab_pin.sym} 820.0 1560.0 0 0 {name=l100 lab=P3DP}
+C {lab_pin.sym} 860.0 1530.0 0 1 {name=l101 lab=N3A}
+C {lab_pin.sym} 860.0 1560.0 0 1 {name=l102 lab=VDD}
+T {dummy, 3u gave the lowest ripple over VTUNE 0.3 to 0.7 V} 880 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 1560 0 0 {name=x7 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 1300.0 1560.0 0 1 {name=l103 lab=P3DN}
+C {lab_pin.sym} 1220.0 1560.0 0 0 {name=l104 lab=P3}
+T {each dummy follows its own main gate, which keeps the VTUNE ripple low for 50 ps of P3 to P3B skew} 1300 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1680 1560 0 0 {name=x8 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 1720.0 1560.0 0 1 {name=l105 lab=P3DP}
+C {lab_pin.sym} 1640.0 1560.0 0 0 {name=l106 lab=P3B}
+T {dummy drive} 1720 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=C3 w=44.7e-6 l=44.7e-6 m=4 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0.0 1790.0 0 1 {name=l107 lab=N3}
+C {lab_pin.sym} 0.0 1850.0 0 1 {name=l108 lab=VSS}
+T {12 pF in four plates} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 1820 0 0 {name=x4 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 460.0 1820.0 0 1 {name=l109 lab=PRESETB}
+C {lab_pin.sym} 380.0 1820.0 0 0 {name=l110 lab=PRESET}
+T {static} 460 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1820 0 0 {name=MPT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860.0 1850.0 0 1 {name=l111 lab=MIDT}
+C {lab_pin.sym} 820.0 1820.0 0 0 {name=l112 lab=PRESETB}
+C {lab_pin.sym} 860.0 1790.0 0 1 {name=l113 lab=VREG}
+C {lab_pin.sym} 860.0 1820.0 0 1 {name=l114 lab=VDD}
+T {drops about as much as the n switch below, keeping MID at VREG/2} 880 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=RPT body=VSS w=0.5e-6 l=38.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l115 lab=MIDT}
+C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l116 lab=MID}
+T {20 kOhm} 1300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=RPB body=VSS w=0.5e-6 l=38.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1680.0 1790.0 0 1 {name=l117 lab=MID}
+C {lab_pin.sym} 1680.0 1850.0 0 1 {name=l118 lab=MIDB}
+T {20 kOhm, 25 uA from VREG only while PRESET is high} 1720 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MPB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 2050.0 0 1 {name=l119 lab=MIDB}
+C {lab_pin.sym} -20.0 2080.0 0 0 {name=l120 lab=PRESET}
+C {lab_pin.sym} 20.0 2110.0 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 20.0 2080.0 0 1 {name=l122 lab=VSS}
+T {opens with the top switch, so MID floats at VREG/2 on release} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2080 0 0 {name=MQ1N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440.0 2050.0 0 1 {name=l123 lab=N1}
+C {lab_pin.sym} 400.0 2080.0 0 0 {name=l124 lab=PRESET}
+C {lab_pin.sym} 440.0 2110.0 0 1 {name=l125 lab=MID}
+C {lab_pin.sym} 440.0 2080.0 0 1 {name=l126 lab=VSS}
 T {small, N1 and VTUNE hold little charge} 460 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2080 0 0 {name=MQ2P w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860.0 2110.0 0 1 {name=l131 lab=VTUNE}
-C {lab_pin.sym} 820.0 2080.0 0 0 {name=l132 lab=PRESETB}
-C {lab_pin.sym} 860.0 2050.0 0 1 {name=l133 lab=MID}
-C {lab_pin.sym} 860.0 2080.0 0 1 {name=l134 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2080 0 0 {name=MQ1P w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860.0 2110.0 0 1 {name=l127 lab=N1}
+C {lab_pin.sym} 820.0 2080.0 0 0 {name=l128 lab=PRESETB}
+C {lab_pin.sym} 860.0 2050.0 0 1 {name=l129 lab=MID}
+C {lab_pin.sym} 860.0 2080.0 0 1 {name=l130 lab=VDD}
 T {small, N1 and VTUNE hold little charge} 880 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2080 0 0 {name=MQ3N w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 2050.0 0 1 {name=l135 lab=N3}
-C {lab_pin.sym} 1240.0 2080.0 0 0 {name=l136 lab=PRESET}
-C {lab_pin.sym} 1280.0 2110.0 0 1 {name=l137 lab=MID}
-C {lab_pin.sym} 1280.0 2080.0 0 1 {name=l138 lab=VSS}
-T {settles 12 pF within about 0.7 us} 1300 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2080 0 0 {name=MQ3P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 2110.0 0 1 {name=l139 lab=N3}
-C {lab_pin.sym} 1660.0 2080.0 0 0 {name=l140 lab=PRESETB}
-C {lab_pin.sym} 1700.0 2050.0 0 1 {name=l141 lab=MID}
-C {lab_pin.sym} 1700.0 2080.0 0 1 {name=l142 lab=VDD}
-T {settles 12 pF} 1720 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2340 0 0 {name=CW1 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0.0 2310.0 0 1 {name=l143 lab=SW}
-C {lab_pin.sym} 0.0 2370.0 0 1 {name=l144 lab=VSS}
-T {wire estimate, about 20 um of Metal2} 40 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2340 0 0 {name=CW2 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420.0 2310.0 0 1 {name=l145 lab=N1}
-C {lab_pin.sym} 420.0 2370.0 0 1 {name=l146 lab=VSS}
-T {wire estimate} 460 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2340 0 0 {name=CW3 C=8f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840.0 2310.0 0 1 {name=l147 lab=VTUNE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2080 0 0 {name=MQ2N w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 2050.0 0 1 {name=l131 lab=VTUNE}
+C {lab_pin.sym} 1240.0 2080.0 0 0 {name=l132 lab=PRESET}
+C {lab_pin.sym} 1280.0 2110.0 0 1 {name=l133 lab=MID}
+C {lab_pin.sym} 1280.0 2080.0 0 1 {name=l134 lab=VSS}
+T {small, N1 and VTUNE hold little charge} 1300 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2080 0 0 {name=MQ2P w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700.0 2110.0 0 1 {name=l135 lab=VTUNE}
+C {lab_pin.sym} 1660.0 2080.0 0 0 {name=l136 lab=PRESETB}
+C {lab_pin.sym} 1700.0 2050.0 0 1 {name=l137 lab=MID}
+C {lab_pin.sym} 1700.0 2080.0 0 1 {name=l138 lab=VDD}
+T {small, N1 and VTUNE hold little charge} 1720 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MQ3N w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 2310.0 0 1 {name=l139 lab=N3}
+C {lab_pin.sym} -20.0 2340.0 0 0 {name=l140 lab=PRESET}
+C {lab_pin.sym} 20.0 2370.0 0 1 {name=l141 lab=MID}
+C {lab_pin.sym} 20.0 2340.0 0 1 {name=l142 lab=VSS}
+T {settles 12 pF within about 0.7 us} 40 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2340 0 0 {name=MQ3P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 2370.0 0 1 {name=l143 lab=N3}
+C {lab_pin.sym} 400.0 2340.0 0 0 {name=l144 lab=PRESETB}
+C {lab_pin.sym} 440.0 2310.0 0 1 {name=l145 lab=MID}
+C {lab_pin.sym} 440.0 2340.0 0 1 {name=l146 lab=VDD}
+T {settles 12 pF} 460 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 2340 0 0 {name=CW1 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840.0 2310.0 0 1 {name=l147 lab=SW}
 C {lab_pin.sym} 840.0 2370.0 0 1 {name=l148 lab=VSS}
-T {wire estimate, about 50 um of Metal2 to the v2i} 880 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2340 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260.0 2310.0 0 1 {name=l149 lab=N3}
+T {wire estimate, about 20 um of Metal2} 880 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 2340 0 0 {name=CW2 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260.0 2310.0 0 1 {name=l149 lab=N1}
 C {lab_pin.sym} 1260.0 2370.0 0 1 {name=l150 lab=VSS}
-T {wire estimate across the C3 plates} 1300 2270 0 0 0.2 0.2 {}
+T {wire estimate} 1300 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 2340 0 0 {name=CW3 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680.0 2310.0 0 1 {name=l151 lab=VTUNE}
+C {lab_pin.sym} 1680.0 2370.0 0 1 {name=l152 lab=VSS}
+T {wire estimate, about 50 um of Metal2 to the v2i} 1720 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0.0 2570.0 0 1 {name=l153 lab=N3}
+C {lab_pin.sym} 0.0 2630.0 0 1 {name=l154 lab=VSS}
+T {wire estimate across the C3 plates} 40 2530 0 0 0.2 0.2 {}

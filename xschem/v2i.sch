@@ -36,28 +36,28 @@ C {lab_pin.sym} 1660.0 0.0 0 0 {name=l14 lab=BP}
 C {lab_pin.sym} 1700.0 -30.0 0 1 {name=l15 lab=VCC}
 C {lab_pin.sym} 1700.0 0.0 0 1 {name=l16 lab=VCC}
 T {mirror reference, long for flicker and output resistance} 1720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M2 w=11.2u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M2 w=12.8u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 290.0 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20.0 260.0 0 0 {name=l18 lab=BP}
 C {lab_pin.sym} 20.0 230.0 0 1 {name=l19 lab=VCC}
 C {lab_pin.sym} 20.0 260.0 0 1 {name=l20 lab=VCC}
-T {pair tail, 35 uA} 40 190 0 0 0.2 0.2 {}
+T {pair tail, 40 uA} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M3 w=16u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 290.0 0 1 {name=l21 lab=REF}
 C {lab_pin.sym} 400.0 260.0 0 0 {name=l22 lab=BP}
 C {lab_pin.sym} 440.0 230.0 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 440.0 260.0 0 1 {name=l24 lab=VCC}
 T {reference leg, 50 uA} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M4 w=9.6u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M4 w=8.64u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 290.0 0 1 {name=l25 lab=ITUNE}
 C {lab_pin.sym} 820.0 260.0 0 0 {name=l26 lab=BP}
 C {lab_pin.sym} 860.0 230.0 0 1 {name=l27 lab=VCC}
 C {lab_pin.sym} 860.0 260.0 0 1 {name=l28 lab=VCC}
-T {30 uA floor, the ring's fastest setting} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R3 body=VSS w=1e-6 l=38.2e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {27 uA floor, the ring's fastest setting} 880 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 260 0 0 {name=R3 body=VSS w=1e-6 l=6.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 1260.0 230.0 0 1 {name=l29 lab=REF}
 C {lab_pin.sym} 1260.0 290.0 0 1 {name=l30 lab=VSS}
-T {10 kOhm puts the pair midpoint near 0.5 V} 1300 190 0 0 0.2 0.2 {}
+T {10 kOhm puts the pair midpoint near 0.5 V. rhigh, so the midpoint does not rise when hot} 1300 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=M5 w=80u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 290.0 0 1 {name=l31 lab=ITUNE}
 C {lab_pin.sym} 1660.0 260.0 0 0 {name=l32 lab=VTUNE}
@@ -70,11 +70,11 @@ C {lab_pin.sym} -20.0 520.0 0 0 {name=l36 lab=REF}
 C {lab_pin.sym} 20.0 490.0 0 1 {name=l37 lab=S2}
 C {lab_pin.sym} 20.0 520.0 0 1 {name=l38 lab=VCC}
 T {reference side, matched to the input} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 520 0 0 {name=R4 body=VSS w=1e-6 l=20e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 420 520 0 0 {name=R4 body=VSS w=1e-6 l=3.1e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 420.0 490.0 0 1 {name=l39 lab=S1}
 C {lab_pin.sym} 420.0 550.0 0 1 {name=l40 lab=TAIL}
-T {5.3 kOhm degeneration, steering ends near 0.85 V} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R5 body=VSS w=1e-6 l=20e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {4.5 kOhm degeneration, steering ends near 0.85 V. rhigh holds the gain up when hot} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 840 520 0 0 {name=R5 body=VSS w=1e-6 l=3.1e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 840.0 490.0 0 1 {name=l41 lab=S2}
 C {lab_pin.sym} 840.0 550.0 0 1 {name=l42 lab=TAIL}
 T {degeneration} 880 450 0 0 0.2 0.2 {}

@@ -1,13 +1,14 @@
 .subckt lpf UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS
 Sup VREG sw1 UP VSS switch
 Sdn sw1 VSS DN VSS switch
-R1 sw1 N1 100k
+R1 sw1 R1A 90k
+R1end R1A N1 10k
 C1 N1 VSS 0.1p
 S2 N1 sw2 P2 VSS switch
 R2 sw2 VTUNE 20k
 C2 VTUNE VSS 0.3p
-S3 VTUNE sw3 P3 VSS switch
-R3 sw3 N3 4.1k
+R3 VTUNE N3A 4.1k
+S3 N3A N3 P3 VSS switch
 C3 N3 VSS 12p
 Bhalf half VSS V=V(VREG)/2
 Sp1 N1 half PRESET VSS switch
