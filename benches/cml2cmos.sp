@@ -1,4 +1,4 @@
-cml2cmos bench: a 1.1 GHz clock and a 0.5 ns pulse, each through 50 ohm
+cml2cmos bench, a 1.1 GHz clock and a 0.5 ns pulse through 50 ohm
 .param fclk=1.1e9 mode=0
 .param tedge=30p
 

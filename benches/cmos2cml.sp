@@ -1,4 +1,4 @@
-cmos2cml bench: a 1.1 GHz square from a kit inverter through 50 ohm, into the MI input of a divider cell
+cmos2cml bench, a 1.1 GHz square through 50 ohm into the MI input of a divider cell
 .param fclk=1.1e9
 .param tedge=50p
 

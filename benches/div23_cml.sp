@@ -1,4 +1,4 @@
-div23_cml bench: one cell clocked through 50 ohm, loaded by a second cell as its next stage
+div23_cml bench, one cell clocked through 50 ohm and loaded by a second cell
 .param fin=5e9 pbit=0
 .param tedge={0.15/fin}
 
@@ -59,10 +59,8 @@ let tpair1 = 0
 meas tran tpair1 trig dn val=0 rise=3 targ dn val=0 rise=7
 let ratio_p1 = tpair1*5e9/4-2
 print ratio_p1
-meas tran morise5 when dm=0 rise=4
-let mofall5 = 0
-meas tran mofall5 when dm=0 fall=1 td=$&morise5
-let mohigh5 = mofall5-morise5
+let mohigh5 = 0
+meas tran mohigh5 trig dm val=0 rise=4 targ dm val=0 fall=4
 let mo_width_periods_5g = mohigh5*5e9
 print mo_width_periods_5g
 let pdut = (i(Vdut)+50e-6)*v(vcc)
@@ -160,10 +158,8 @@ alterparam fin = 2e9
 reset
 tran 10p 22n 0 5p
 let dm = v(mop)-v(mon)
-meas tran morise2 when dm=0 rise=4
-let mofall2 = 0
-meas tran mofall2 when dm=0 fall=1 td=$&morise2
-let mohigh2 = mofall2-morise2
+let mohigh2 = 0
+meas tran mohigh2 trig dm val=0 rise=4 targ dm val=0 fall=4
 let mo_width_periods = mohigh2*2e9
 print mo_width_periods
 

@@ -51,7 +51,7 @@ meas tran tp1_725m_b when v(o)=$half rise=6
 let ratio_p1_725m = (tp1_725m_b-tp1_725m_a)*7.25e+08/4
 echo "ratio_p1_725m = $&ratio_p1_725m"
 meas tran idut avg i(vdut) from=$&tp1_725m_a to=$&tp1_725m_b
-let power_mw = -idut*$vddv*1e3
+let power_mw = idut*$vddv*1e3
 echo "power_mw = $&power_mw"
 
 * P = 0 AT 725 MHZ

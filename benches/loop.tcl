@@ -150,7 +150,9 @@ proc deck_head {mode} {
     global header cellFiles modulus standins
     set text "umber-pulse loop N=$modulus ($mode)\n.include $header\n"
     foreach file $cellFiles {
-        append text ".include $file\n"
+        if {$mode ne "start" || [file tail $file] ne "mmd.spice"} {
+            append text ".include $file\n"
+        }
     }
     if {$standins} {
         append text ".param modulus=$modulus\n"
@@ -158,10 +160,10 @@ proc deck_head {mode} {
     return $text
 }
 
-proc deck_tail {stop measures saves} {
+proc deck_tail {stop measures saves {start ""}} {
     global maxStep
     set text "\n.options method=trap\n.save [join $saves]\n.control\nset num_threads=1\n"
-    append text "tran [expr {$maxStep * 10}] $stop 0 $maxStep\n"
+    append text "tran [expr {$maxStep * 10}] $stop 0 $maxStep $start\n"
     append text [join $measures \n]\n
     append text ".endc\n.end\n"
     return $text
@@ -174,9 +176,12 @@ proc write_file {path text} {
 }
 
 # The whole IP. A search deck holds C3 at vtune from a DC source and leaves the PFD
-# off, a loop deck starts C3 there by .ic and closes the loop at the first REF edge.
-# VTUNE and N1 start at the quiet levels of the last search run, set through the far
-# ends of R3 and R1 because an .ic on VTUNE itself stops the operating point.
+# off, a loop deck starts C3 there and closes the loop at the first REF edge. VTUNE and
+# N1 start at the quiet levels of the last search run.
+#
+# The latch loops of the divider have no operating point that ngspice can find, so these
+# runs start with uic from the state in start.spice, the operating point of the IP with
+# the divider cut out. The divider starts from zero.
 proc write_deck {path mode vtune start refEdges stop measures saves} {
     global modulus preset vdd
     set text [deck_head $mode]
@@ -202,24 +207,65 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
 
     append text "\n* START-UP KICK\n"
-    append text "* A 60 ps pull on one ring output moves the ring off its balanced operating point,\n"
-    append text "* which an .ic on the outputs cannot do without stopping the operating point.\n"
+    append text "* A 60 ps pull on one ring output moves the ring off the balanced state it starts in.\n"
     append text "ikick xdut.ph0n 0 PULSE(0 200u 10p 20p 20p 60p 1)\n"
 
     append text "\n* REFERENCE AND FILTER\n"
     if {$mode eq "search"} {
         append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
         append text "vforce xdut.xlpf.n3 0 $vtune\n"
-        append text ".ic"
-    } else {
+    } elseif {$mode eq "loop"} {
         set enable [expr {[lindex $refEdges 0] - 1e-9}]
         append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
         append text [reference $refEdges]
-        append text ".ic v(xdut.xlpf.n3)=$vtune"
+    } else {
+        append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
     }
-    append text " v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
+    if {$mode eq "start"} {
+        append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=$vtune v(xdut.xlpf.r1a)=$vtune\n"
+        append text "\n* DIVIDER CUT OUT\n"
+        append text ".subckt mmd CKP CKN P3 P2 P1 P0 DIV MO2 MO3 MO4 IB0 IB1 IB2 IB3 IB4 VCC VDD VSS\n"
+        foreach pin {DIV MO2 MO3 MO4} {
+            append text "r$pin $pin VSS 1k\n"
+        }
+        foreach pin {IB0 IB1 IB2 IB3 IB4} {
+            append text "r$pin $pin VSS 20k ; about the pin level of a consumer\n"
+        }
+        append text ".ends\n"
+        write_file $path "$text\n.control\nset num_threads=1\nop\nwrnodev start.ic\n.endc\n.end\n"
+        return
+    }
+    append text ".include [file join [pwd] start.spice]\n.ic"
+    if {$mode eq "loop"} {
+        append text " v(xdut.xlpf.n3)=$vtune"
+    }
+    foreach node {vtune xlpf.n2 xlpf.n3a} {
+        append text " v(xdut.$node)=[dict get $start vtune]"
+    }
+    foreach node {n1 r1a r1b r1c sw u d} {
+        append text " v(xdut.xlpf.$node)=[dict get $start n1]"
+    }
+    append text \n
 
-    write_file $path "$text[deck_tail $stop $measures $saves]"
+    write_file $path "$text[deck_tail $stop $measures $saves uic]"
+}
+
+# Keeps the start state as .ic lines, less the divider, whose nets start at zero, and
+# the filter nodes, which every deck sets itself.
+proc keep_start {} {
+    set handle [open start.ic]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach {all name value} [regexp -all -inline -line {^\.ic v\((\S+)\) = (\S+)$} $text] {
+        if {![regexp {^xdut\.(xmmd\.|div$|mo[234]$|vtune$|xlpf\.)} $name] && $name ne "div"} {
+            lappend lines ".ic v($name)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        fail "the start state holds no node"
+    }
+    write_file start.spice [join $lines \n]\n
 }
 
 # The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
@@ -312,6 +358,11 @@ proc simulate {name wanted} {
 
 cd $work
 set half [expr {$vdd / 2}]
+
+# START STATE
+write_deck start.sp start [dict get $preset guess] {} {} {} {} {}
+set startRun [simulate start {}]
+keep_start
 
 # LOCK VOLTAGE SEARCH
 # The search forces the filter's C3 node N3, not VTUNE itself. Charge injected by the R3

@@ -2,14 +2,16 @@ pulsegen bench, divider chain and pulse generator in lock
 .include $ROOT/spice/mmd.spice
 
 * SUPPLIES AND BIAS
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* The supplies ramp up because the latch loops have no DC operating point that ngspice
+* can find, so every run starts from zero with uic.
+vcc vcc 0 pwl(0 0 0.5n {vcc})
+vdd vdd 0 pwl(0 0 0.5n {vdd})
 vreg vreg 0 1.0
-ib0 vcc ib0 50u
-ib1 vcc ib1 50u
-ib2 vcc ib2 50u
-ib3 vcc ib3 50u
-ib4 vcc ib4 50u
+ib0 vcc ib0 pwl(0 0 0.5n 50u)
+ib1 vcc ib1 pwl(0 0 0.5n 50u)
+ib2 vcc ib2 pwl(0 0 0.5n 50u)
+ib3 vcc ib3 pwl(0 0 0.5n 50u)
+ib4 vcc ib4 pwl(0 0 0.5n 50u)
 
 * CLOCK AT CMLBUF LEVELS THROUGH 50 OHM
 vckp ckps 0 pulse({vcc-0.375} {vcc-0.025} 0 35p 35p {0.5/2.9e9-35p} {1/2.9e9})
@@ -41,8 +43,8 @@ set gapv = 1
 
 * N = 29 AT 2.9 GHZ
 tran 6.9p 42n uic
-let vdd_now = v(vdd)[0]
-let vcc_now = v(vcc)[0]
+let vdd_now = v(vdd)[length(v(vdd))-1]
+let vcc_now = v(vcc)[length(v(vcc))-1]
 set vddv = "$&vdd_now"
 let hi_now = vcc_now-0.025
 let lo_now = vcc_now-0.375

@@ -8,7 +8,7 @@ Vbias vbias 0 {vcc}
 Vdd vdd 0 {vdd}
 
 * TUNING AND BAND
-.param vtune=0.5 band=4 dvcc=0
+.param vtune=0.5 band=4
 .param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
 Vtune tune_src 0 {vtune}
 Rtune tune_src vtune 10k
@@ -56,8 +56,9 @@ set num_threads=1
 set vce = 0
 
 * FREQUENCY OVER BAND AND VTUNE
-* Frequencies are kept in the const plot, so that every run can reach them. A failed
-* measure leaves its name undefined and its figure empty.
+* Each run is timed over ten periods after 3 ns of start-up. Frequencies are kept in the
+* const plot, so that every later run can reach them. A failed measure leaves its name
+* undefined and its figure empty.
 foreach band 0 1 2 3 4 5 6 7
   foreach vpct 20 50 80
     let vt = $vpct / 100
@@ -201,10 +202,10 @@ let f = 10 / (tb - ta) / 1e9
 set value = "$&f"
 meas tran i_ring avg i(Vcc) from=3n to=10.5n
 meas tran i_buf avg i(Vccb) from=3n to=10.5n
-let power = -i_ring * $vcc_nominal * 1000
-set power_ring = "$&power"
-let power = -i_buf * $vcc_nominal * 1000
-set power_buf = "$&power"
+let power_core = -i_ring * $vcc_nominal * 1000
+set power_ring = "$&power_core"
+let power_buffers = -i_buf * $vcc_nominal * 1000
+set power_buf = "$&power_buffers"
 setplot const
 let f_kv_hi = $value
 
@@ -246,14 +247,13 @@ echo "f_low_ghz = $&f_b0_v20"
 echo "f_high_ghz = $&f_b7_v80"
 
 * Overlap of bands k and k+1 is f(k, 0.8 V) - f(k+1, 0.2 V) over the larger of their two ranges.
-let overlap = 1e9
 foreach band 0 1 2 3 4 5 6
   let upper = $band + 1
   let range_a = f_b{$band}_v80 - f_b{$band}_v20
   let range_b = f_b{$&upper}_v80 - f_b{$&upper}_v20
-  let share = 100 * (f_b{$band}_v80 - f_b{$&upper}_v20) / max(range_a, range_b)
-  let overlap = min(overlap, share)
+  let share{$band} = 100 * (f_b{$band}_v80 - f_b{$&upper}_v20) / max(range_a, range_b)
 end
+let overlap = min(share0, min(share1, min(share2, min(share3, min(share4, min(share5, share6))))))
 echo "overlap_pct = $&overlap"
 echo "f_fixed_ghz = $&f_b4_v50"
 echo "f_sat_ghz = $&f_sat"

@@ -1,5 +1,3 @@
-// Phase-domain ring oscillator, output buffer and divider, fitted to the transistor cells.
-
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -37,7 +35,7 @@ module vcodiv(vtune, div, mo2, mo3, mo4, ckp, ckn, vdd, vss);
 
     parameter real rout = 10 from (0:inf);
 
-    real dv, fdev, c, level, clock;
+    real dv, fdev, running, c, level, clock;
 
     // Works on the shorter of the high and low intervals, so that the cosine stays close to
     // linear over the edges even for pulses that last nearly a whole period.
@@ -64,13 +62,12 @@ module vcodiv(vtune, div, mo2, mo3, mo4, ckp, ckn, vdd, vss);
     analog begin
         // PHASE
         // The node holds only the departure from the f0 ramp, so it stays small and keeps its
-        // absolute tolerance. It is held at zero for the operating point.
+        // absolute tolerance. It is held at zero until t > 0, because analysis("static") is not
+        // raised in every operating point that ngspice solves through OSDI.
         dv = V(vtune, vss) - v0;
         fdev = kv * dv + k2 * dv * dv;
-        if (analysis("static"))
-            I(drift) <+ V(drift);
-        else
-            I(drift) <+ 1e-12 * (ddt(V(drift)) - fdev);
+        running = $abstime > 0;
+        I(drift) <+ 1e-12 * ddt(V(drift)) - running * 1e-12 * fdev + (1 - running) * V(drift);
         c = f0 * $abstime + V(drift) + c0;
 
         // DIVIDER OUTPUTS

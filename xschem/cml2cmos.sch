@@ -88,131 +88,103 @@ C {lab_pin.sym} 1660.0 520.0 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 1700.0 490.0 0 1 {name=l45 lab=VCC}
 C {lab_pin.sym} 1700.0 520.0 0 1 {name=l46 lab=VCC}
 T {0.2 mA tail} 1720 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPA w=10e-6 l=0.45e-6 ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 810.0 0 1 {name=l47 lab=va}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MPA w=20e-6 l=0.45e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20.0 810.0 0 1 {name=l47 lab=sa}
 C {lab_pin.sym} -20.0 780.0 0 0 {name=l48 lab=ip2}
 C {lab_pin.sym} 20.0 750.0 0 1 {name=l49 lab=ps}
 C {lab_pin.sym} 20.0 780.0 0 1 {name=l50 lab=VCC}
 T {PMOS pair steers the tail down into the VDD domain} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MPB2 w=10e-6 l=0.45e-6 ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 810.0 0 1 {name=l51 lab=vb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MPB2 w=20e-6 l=0.45e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 810.0 0 1 {name=l51 lab=sb}
 C {lab_pin.sym} 400.0 780.0 0 0 {name=l52 lab=in2}
 C {lab_pin.sym} 440.0 750.0 0 1 {name=l53 lab=ps}
 C {lab_pin.sym} 440.0 780.0 0 1 {name=l54 lab=VCC}
 T {PMOS pair steers the tail down into the VDD domain} 460 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=RVA body=VSS w=0.5e-6 l=9.57e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 750.0 0 1 {name=l55 lab=va}
-C {lab_pin.sym} 840.0 810.0 0 1 {name=l56 lab=VSS}
-T {5.0 k turns the tail into a 0 to 1 V swing, safe for thin oxide} 880 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=RVB body=VSS w=0.5e-6 l=9.57e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260.0 750.0 0 1 {name=l57 lab=vb}
-C {lab_pin.sym} 1260.0 810.0 0 1 {name=l58 lab=VSS}
-T {5.0 k turns the tail into a 0 to 1 V swing, safe for thin oxide} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=M1AN w=1.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 750.0 0 1 {name=l59 lab=xa}
-C {lab_pin.sym} 1660.0 780.0 0 0 {name=l60 lab=va}
-C {lab_pin.sym} 1700.0 810.0 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 1700.0 780.0 0 1 {name=l62 lab=VSS}
-T {threshold near the middle of the swing} 1720 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M1AP w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1070.0 0 1 {name=l63 lab=xa}
-C {lab_pin.sym} -20.0 1040.0 0 0 {name=l64 lab=va}
-C {lab_pin.sym} 20.0 1010.0 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 20.0 1040.0 0 1 {name=l66 lab=VDD}
-T {threshold near the middle of the swing} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=M1BN w=1.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440.0 1010.0 0 1 {name=l67 lab=xb}
-C {lab_pin.sym} 400.0 1040.0 0 0 {name=l68 lab=vb}
-C {lab_pin.sym} 440.0 1070.0 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 440.0 1040.0 0 1 {name=l70 lab=VSS}
-T {threshold near the middle of the swing} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=M1BP w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860.0 1070.0 0 1 {name=l71 lab=xb}
-C {lab_pin.sym} 820.0 1040.0 0 0 {name=l72 lab=vb}
-C {lab_pin.sym} 860.0 1010.0 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 860.0 1040.0 0 1 {name=l74 lab=VDD}
-T {threshold near the middle of the swing} 880 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=MXAN w=0.15e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 1010.0 0 1 {name=l75 lab=xb}
-C {lab_pin.sym} 1240.0 1040.0 0 0 {name=l76 lab=xa}
-C {lab_pin.sym} 1280.0 1070.0 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 1280.0 1040.0 0 1 {name=l78 lab=VSS}
-T {weak cross coupling keeps the halves complementary} 1300 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=MXAP w=0.15e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l79 lab=xb}
-C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l80 lab=xa}
-C {lab_pin.sym} 1700.0 1010.0 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1700.0 1040.0 0 1 {name=l82 lab=VDD}
-T {weak cross coupling keeps the halves complementary} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MXBN w=0.15e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1270.0 0 1 {name=l83 lab=xa}
-C {lab_pin.sym} -20.0 1300.0 0 0 {name=l84 lab=xb}
-C {lab_pin.sym} 20.0 1330.0 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 20.0 1300.0 0 1 {name=l86 lab=VSS}
-T {weak cross coupling keeps the halves complementary} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=MXBP w=0.15e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 1330.0 0 1 {name=l87 lab=xa}
-C {lab_pin.sym} 400.0 1300.0 0 0 {name=l88 lab=xb}
-C {lab_pin.sym} 440.0 1270.0 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 440.0 1300.0 0 1 {name=l90 lab=VDD}
-T {weak cross coupling keeps the halves complementary} 460 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1300 0 0 {name=M2N w=1.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 1270.0 0 1 {name=l91 lab=ya}
-C {lab_pin.sym} 820.0 1300.0 0 0 {name=l92 lab=xa}
-C {lab_pin.sym} 860.0 1330.0 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 860.0 1300.0 0 1 {name=l94 lab=VSS}
-T {taper} 880 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=M2P w=3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 1330.0 0 1 {name=l95 lab=ya}
-C {lab_pin.sym} 1240.0 1300.0 0 0 {name=l96 lab=xa}
-C {lab_pin.sym} 1280.0 1270.0 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 1280.0 1300.0 0 1 {name=l98 lab=VDD}
-T {taper} 1300 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=M2BN w=1.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 1270.0 0 1 {name=l99 lab=yb}
-C {lab_pin.sym} 1660.0 1300.0 0 0 {name=l100 lab=xb}
-C {lab_pin.sym} 1700.0 1330.0 0 1 {name=l101 lab=VSS}
-C {lab_pin.sym} 1700.0 1300.0 0 1 {name=l102 lab=VSS}
-T {matches the load on xa} 1720 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M2BP w=3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 1590.0 0 1 {name=l103 lab=yb}
-C {lab_pin.sym} -20.0 1560.0 0 0 {name=l104 lab=xb}
-C {lab_pin.sym} 20.0 1530.0 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 20.0 1560.0 0 1 {name=l106 lab=VDD}
-T {matches the load on xa} 40 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=M3N w=5e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440.0 1530.0 0 1 {name=l107 lab=OUT}
-C {lab_pin.sym} 400.0 1560.0 0 0 {name=l108 lab=ya}
-C {lab_pin.sym} 440.0 1590.0 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 440.0 1560.0 0 1 {name=l110 lab=VSS}
-T {drives 100 fF} 460 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=M3P w=10e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860.0 1590.0 0 1 {name=l111 lab=OUT}
-C {lab_pin.sym} 820.0 1560.0 0 0 {name=l112 lab=ya}
-C {lab_pin.sym} 860.0 1530.0 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 860.0 1560.0 0 1 {name=l114 lab=VDD}
-T {drives 100 fF} 880 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1560 0 0 {name=CW1 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260.0 1530.0 0 1 {name=l115 lab=ip2}
-C {lab_pin.sym} 1260.0 1590.0 0 1 {name=l116 lab=VSS}
-T {wire estimate, about 20 um of Metal2} 1300 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1560 0 0 {name=CW2 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680.0 1530.0 0 1 {name=l117 lab=in2}
-C {lab_pin.sym} 1680.0 1590.0 0 1 {name=l118 lab=VSS}
-T {wire estimate, about 20 um of Metal2} 1720 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=CW3 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0.0 1790.0 0 1 {name=l119 lab=ps}
-C {lab_pin.sym} 0.0 1850.0 0 1 {name=l120 lab=VSS}
-T {wire estimate, about 15 um of Metal2} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1820 0 0 {name=CW4 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420.0 1790.0 0 1 {name=l121 lab=va}
-C {lab_pin.sym} 420.0 1850.0 0 1 {name=l122 lab=VSS}
-T {wire estimate, about 25 um of Metal2} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1820 0 0 {name=CW5 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840.0 1790.0 0 1 {name=l123 lab=vb}
-C {lab_pin.sym} 840.0 1850.0 0 1 {name=l124 lab=VSS}
-T {wire estimate, about 25 um of Metal2} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1820 0 0 {name=CW6 C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l125 lab=OUT}
-C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l126 lab=VSS}
-T {wire estimate, about 35 um of Metal2} 1300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=MNA w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860.0 750.0 0 1 {name=l55 lab=sa}
+C {lab_pin.sym} 820.0 780.0 0 0 {name=l56 lab=sa}
+C {lab_pin.sym} 860.0 810.0 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 860.0 780.0 0 1 {name=l58 lab=VSS}
+T {diode holds sa near 0.5 V, safe for thin oxide} 880 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=MNB w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 750.0 0 1 {name=l59 lab=sb}
+C {lab_pin.sym} 1240.0 780.0 0 0 {name=l60 lab=sb}
+C {lab_pin.sym} 1280.0 810.0 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1280.0 780.0 0 1 {name=l62 lab=VSS}
+T {diode holds sb near 0.5 V, safe for thin oxide} 1300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=MNZ w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700.0 750.0 0 1 {name=l63 lab=z}
+C {lab_pin.sym} 1660.0 780.0 0 0 {name=l64 lab=sa}
+C {lab_pin.sym} 1700.0 810.0 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1700.0 780.0 0 1 {name=l66 lab=VSS}
+T {pulls z down with the INN side current} 1720 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNC w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 1010.0 0 1 {name=l67 lab=pc}
+C {lab_pin.sym} -20.0 1040.0 0 0 {name=l68 lab=sb}
+C {lab_pin.sym} 20.0 1070.0 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 20.0 1040.0 0 1 {name=l70 lab=VSS}
+T {copies the INP side current} 40 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=MPC w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 1070.0 0 1 {name=l71 lab=pc}
+C {lab_pin.sym} 400.0 1040.0 0 0 {name=l72 lab=pc}
+C {lab_pin.sym} 440.0 1010.0 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 440.0 1040.0 0 1 {name=l74 lab=VDD}
+T {PMOS diode} 460 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=MPZ w=2.3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860.0 1070.0 0 1 {name=l75 lab=z}
+C {lab_pin.sym} 820.0 1040.0 0 0 {name=l76 lab=pc}
+C {lab_pin.sym} 860.0 1010.0 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 860.0 1040.0 0 1 {name=l78 lab=VDD}
+T {pushes z up, 15 percent wider than its diode so that both edges of z come equally late} 880 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=M2N w=1.5e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280.0 1010.0 0 1 {name=l79 lab=y}
+C {lab_pin.sym} 1240.0 1040.0 0 0 {name=l80 lab=z}
+C {lab_pin.sym} 1280.0 1070.0 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 1280.0 1040.0 0 1 {name=l82 lab=VSS}
+T {taper} 1300 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=M2P w=3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l83 lab=y}
+C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l84 lab=z}
+C {lab_pin.sym} 1700.0 1010.0 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1700.0 1040.0 0 1 {name=l86 lab=VDD}
+T {taper} 1720 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M3N w=5e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20.0 1270.0 0 1 {name=l87 lab=OUT}
+C {lab_pin.sym} -20.0 1300.0 0 0 {name=l88 lab=y}
+C {lab_pin.sym} 20.0 1330.0 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 20.0 1300.0 0 1 {name=l90 lab=VSS}
+T {drives 100 fF} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=M3P w=10e-6 l=0.13e-6 ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440.0 1330.0 0 1 {name=l91 lab=OUT}
+C {lab_pin.sym} 400.0 1300.0 0 0 {name=l92 lab=y}
+C {lab_pin.sym} 440.0 1270.0 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 440.0 1300.0 0 1 {name=l94 lab=VDD}
+T {drives 100 fF} 460 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1300 0 0 {name=CW1 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840.0 1270.0 0 1 {name=l95 lab=ip2}
+C {lab_pin.sym} 840.0 1330.0 0 1 {name=l96 lab=VSS}
+T {wire estimate, about 20 um of Metal2} 880 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1300 0 0 {name=CW2 C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260.0 1270.0 0 1 {name=l97 lab=in2}
+C {lab_pin.sym} 1260.0 1330.0 0 1 {name=l98 lab=VSS}
+T {wire estimate, about 20 um of Metal2} 1300 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1300 0 0 {name=CW3 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680.0 1270.0 0 1 {name=l99 lab=ps}
+C {lab_pin.sym} 1680.0 1330.0 0 1 {name=l100 lab=VSS}
+T {wire estimate, about 15 um of Metal2} 1720 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CW4 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0.0 1530.0 0 1 {name=l101 lab=sa}
+C {lab_pin.sym} 0.0 1590.0 0 1 {name=l102 lab=VSS}
+T {wire estimate, about 25 um of Metal2} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1560 0 0 {name=CW5 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420.0 1530.0 0 1 {name=l103 lab=sb}
+C {lab_pin.sym} 420.0 1590.0 0 1 {name=l104 lab=VSS}
+T {wire estimate, about 25 um of Metal2} 460 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1560 0 0 {name=CW6 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 840.0 1530.0 0 1 {name=l105 lab=z}
+C {lab_pin.sym} 840.0 1590.0 0 1 {name=l106 lab=VSS}
+T {wire estimate, about 15 um of Metal1} 880 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1560 0 0 {name=CW7 C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260.0 1530.0 0 1 {name=l107 lab=OUT}
+C {lab_pin.sym} 1260.0 1590.0 0 1 {name=l108 lab=VSS}
+T {wire estimate, about 35 um of Metal2} 1300 1490 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 400.0 0.0 0 0 {name=l4 lab=nb}
 C {lab_pin.sym} 440.0 30.0 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 440.0 0.0 0 1 {name=l6 lab=VSS}
 T {mirror input at 50 uA, low overdrive} 460 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MT w=24e-6 l=0.5e-6 ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MT w=24e-6 l=0.5e-6 ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 -30.0 0 1 {name=l7 lab=ns}
 C {lab_pin.sym} 820.0 0.0 0 0 {name=l8 lab=nb}
 C {lab_pin.sym} 860.0 30.0 0 1 {name=l9 lab=VSS}

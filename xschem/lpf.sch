@@ -45,64 +45,64 @@ C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 lab=DNB}
 C {lab_pin.sym} 1280.0 -30.0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280.0 0.0 0 1 {name=l16 lab=VDD}
 T {partner, mirrors the UP side so that U and D carry equal capacitance} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RU body=VSS w=0.5e-6 l=75.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RU body=VSS w=0.5e-6 l=56.7e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l17 lab=U}
 C {lab_pin.sym} 1680.0 30.0 0 1 {name=l18 lab=SW}
-T {39 kOhm of R1 on each side limits the crowbar current when UP and DN turn off a few ps apart} 1720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD body=VSS w=0.5e-6 l=75.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {29 kOhm of R1 on each side limits the crowbar current when UP and DN turn off a few ps apart} 1720 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD body=VSS w=0.5e-6 l=56.7e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=D}
 C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=SW}
 T {equal to RU, so the reset overlap pulls SW to VREG/2} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R1 body=VSS w=0.5e-6 l=13.9e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=SW}
-C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=R1C}
-T {fixed part of R1 after RU or RD} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R12 body=VSS w=0.5e-6 l=76.5e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=R1C}
-C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=R1B}
-T {GAIN2 segment, 38.8 kOhm} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R11 body=VSS w=0.5e-6 l=36.1e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=R1B}
-C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=R1A}
-T {GAIN1 segment, 18 kOhm} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 260 0 0 {name=R10 body=VSS w=0.5e-6 l=17.1e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=R1A}
-C {lab_pin.sym} 1680.0 290.0 0 1 {name=l28 lab=N1}
-T {GAIN0 segment, 8.3 kOhm, steps of at most 1.17 over 2.3 to 1} 1720 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R1 body=VSS w=0.5e-6 l=10.4e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=R1C}
+C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=N1}
+T {fixed part of R1 next to C1} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R12 body=VSS w=0.5e-6 l=95e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=R1B}
+C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=R1C}
+T {GAIN2 segment, 49 kOhm, far from SW where a kOhm moves the charge least} 880 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R11 body=VSS w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=R1A}
+C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=R1B}
+T {GAIN1 segment, 21 kOhm} 1300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 260 0 0 {name=R10 body=VSS w=0.5e-6 l=13e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=SW}
+C {lab_pin.sym} 1680.0 290.0 0 1 {name=l28 lab=R1A}
+T {GAIN0 segment, 7 kOhm, next to SW where it counts most for sub-ns pulses} 1720 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MG2N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 490.0 0 1 {name=l29 lab=R1C}
+C {lab_pin.sym} 20.0 490.0 0 1 {name=l29 lab=R1B}
 C {lab_pin.sym} -20.0 520.0 0 0 {name=l30 lab=GAIN2}
-C {lab_pin.sym} 20.0 550.0 0 1 {name=l31 lab=R1B}
+C {lab_pin.sym} 20.0 550.0 0 1 {name=l31 lab=R1C}
 C {lab_pin.sym} 20.0 520.0 0 1 {name=l32 lab=VSS}
-T {bypass, placed on the N1 side where the swing is small} 40 450 0 0 0.2 0.2 {}
+T {bypass, about 0.7 kOhm at mid-rail} 40 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MG2P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 550.0 0 1 {name=l33 lab=R1C}
+C {lab_pin.sym} 440.0 550.0 0 1 {name=l33 lab=R1B}
 C {lab_pin.sym} 400.0 520.0 0 0 {name=l34 lab=GAIN2B}
-C {lab_pin.sym} 440.0 490.0 0 1 {name=l35 lab=R1B}
+C {lab_pin.sym} 440.0 490.0 0 1 {name=l35 lab=R1C}
 C {lab_pin.sym} 440.0 520.0 0 1 {name=l36 lab=VDD}
 T {bypass} 460 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MG1N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 490.0 0 1 {name=l37 lab=R1B}
+C {lab_pin.sym} 860.0 490.0 0 1 {name=l37 lab=R1A}
 C {lab_pin.sym} 820.0 520.0 0 0 {name=l38 lab=GAIN1}
-C {lab_pin.sym} 860.0 550.0 0 1 {name=l39 lab=R1A}
+C {lab_pin.sym} 860.0 550.0 0 1 {name=l39 lab=R1B}
 C {lab_pin.sym} 860.0 520.0 0 1 {name=l40 lab=VSS}
 T {bypass} 880 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 520 0 0 {name=MG1P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 550.0 0 1 {name=l41 lab=R1B}
+C {lab_pin.sym} 1280.0 550.0 0 1 {name=l41 lab=R1A}
 C {lab_pin.sym} 1240.0 520.0 0 0 {name=l42 lab=GAIN1B}
-C {lab_pin.sym} 1280.0 490.0 0 1 {name=l43 lab=R1A}
+C {lab_pin.sym} 1280.0 490.0 0 1 {name=l43 lab=R1B}
 C {lab_pin.sym} 1280.0 520.0 0 1 {name=l44 lab=VDD}
 T {bypass} 1300 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MG0N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 490.0 0 1 {name=l45 lab=R1A}
+C {lab_pin.sym} 1700.0 490.0 0 1 {name=l45 lab=SW}
 C {lab_pin.sym} 1660.0 520.0 0 0 {name=l46 lab=GAIN0}
-C {lab_pin.sym} 1700.0 550.0 0 1 {name=l47 lab=N1}
+C {lab_pin.sym} 1700.0 550.0 0 1 {name=l47 lab=R1A}
 C {lab_pin.sym} 1700.0 520.0 0 1 {name=l48 lab=VSS}
 T {bypass} 1720 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MG0P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 810.0 0 1 {name=l49 lab=R1A}
+C {lab_pin.sym} 20.0 810.0 0 1 {name=l49 lab=SW}
 C {lab_pin.sym} -20.0 780.0 0 0 {name=l50 lab=GAIN0B}
-C {lab_pin.sym} 20.0 750.0 0 1 {name=l51 lab=N1}
+C {lab_pin.sym} 20.0 750.0 0 1 {name=l51 lab=R1A}
 C {lab_pin.sym} 20.0 780.0 0 1 {name=l52 lab=VDD}
 T {bypass} 40 710 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 780 0 0 {name=x1 prefix=sg13g2_ VDD=VDD VSS=VSS}

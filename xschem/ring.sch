@@ -41,10 +41,10 @@ C {lab_pin.sym} 1240.0 0.0 0 0 {name=l10 lab=ITUNE}
 C {lab_pin.sym} 1280.0 30.0 0 1 {name=l11 lab=EB2}
 C {lab_pin.sym} 1280.0 0.0 0 1 {name=l12 lab=VSS}
 T {ITUNE reference for the latch tails} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R3 body=VSS w=1e-6 l=15e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R3 body=VSS w=1e-6 l=20.9e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l13 lab=EB2}
 C {lab_pin.sym} 1680.0 30.0 0 1 {name=l14 lab=VSS}
-T {0.19 V of degeneration keeps the latch current stiff against VCC} 1720 -70 0 0 0.2 0.2 {}
+T {0.26 V of degeneration, close to the input tails, so that VCC moves both tail currents alike} 1720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Q11 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20.0 230.0 0 1 {name=l15 lab=PH0N}
 C {lab_pin.sym} -20.0 260.0 0 0 {name=l16 lab=PH3N}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 440.0 490.0 0 1 {name=l37 lab=EL0}
 C {lab_pin.sym} 400.0 520.0 0 0 {name=l38 lab=ITUNE}
 C {lab_pin.sym} 440.0 550.0 0 1 {name=l39 lab=TL0}
 C {lab_pin.sym} 440.0 520.0 0 1 {name=l40 lab=VSS}
-T {latch tail, five times ITUNE. It runs denser than its reference, so its current falls when hot and offsets the slow corner} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=9.3e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail, 5.5 times ITUNE. It runs denser than its reference, so its current falls when hot and offsets the slow corner} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 490.0 0 1 {name=l41 lab=TL0}
 C {lab_pin.sym} 840.0 550.0 0 1 {name=l42 lab=VSS}
 T {latch tail degeneration} 880 450 0 0 0.2 0.2 {}
@@ -97,11 +97,11 @@ C {sg13g2_pr/rhigh.sym} 1680 520 0 0 {name=R14 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 
 C {lab_pin.sym} 1680.0 490.0 0 1 {name=l45 lab=TOP}
 C {lab_pin.sym} 1680.0 550.0 0 1 {name=l46 lab=PH0P}
 T {load} 1720 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C11 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C11 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 750.0 0 1 {name=l47 lab=PH0P}
 C {lab_pin.sym} 0.0 810.0 0 1 {name=l48 lab=VSS}
-T {fixed 36 fF, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=C12 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+T {fixed 27 fF, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=C12 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 750.0 0 1 {name=l49 lab=PH0N}
 C {lab_pin.sym} 420.0 810.0 0 1 {name=l50 lab=VSS}
 T {fixed load} 460 710 0 0 0.2 0.2 {}
@@ -109,17 +109,17 @@ C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=C13 w=2.4e-6 l=2.4e-6 m=1 model=cap
 C {lab_pin.sym} 840.0 750.0 0 1 {name=l51 lab=PH0P}
 C {lab_pin.sym} 840.0 810.0 0 1 {name=l52 lab=K0P0}
 T {band bit 0, 8.7 fF unit} 880 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=M11 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=M11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 750.0 0 1 {name=l53 lab=K0P0}
 C {lab_pin.sym} 1240.0 780.0 0 0 {name=l54 lab=SW0}
 C {lab_pin.sym} 1280.0 810.0 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1280.0 780.0 0 1 {name=l56 lab=VSS}
-T {bank switch, width scaled with its capacitor} 1300 710 0 0 0.2 0.2 {}
+T {bank switch, 4 um per unit. Its resistance follows the VCC-level gate, and a wide switch keeps that out of the frequency} 1300 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C14 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 750.0 0 1 {name=l57 lab=PH0N}
 C {lab_pin.sym} 1680.0 810.0 0 1 {name=l58 lab=K0N0}
 T {band bit 0} 1720 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M12 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M12 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1010.0 0 1 {name=l59 lab=K0N0}
 C {lab_pin.sym} -20.0 1040.0 0 0 {name=l60 lab=SW0}
 C {lab_pin.sym} 20.0 1070.0 0 1 {name=l61 lab=VSS}
@@ -129,7 +129,7 @@ C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=C15 w=2.4e-6 l=2.4e-6 m=2 model=ca
 C {lab_pin.sym} 420.0 1010.0 0 1 {name=l63 lab=PH0P}
 C {lab_pin.sym} 420.0 1070.0 0 1 {name=l64 lab=K0P1}
 T {band bit 1} 460 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=M13 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=M13 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 1010.0 0 1 {name=l65 lab=K0P1}
 C {lab_pin.sym} 820.0 1040.0 0 0 {name=l66 lab=SW1}
 C {lab_pin.sym} 860.0 1070.0 0 1 {name=l67 lab=VSS}
@@ -139,7 +139,7 @@ C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=C16 w=2.4e-6 l=2.4e-6 m=2 model=c
 C {lab_pin.sym} 1260.0 1010.0 0 1 {name=l69 lab=PH0N}
 C {lab_pin.sym} 1260.0 1070.0 0 1 {name=l70 lab=K0N1}
 T {band bit 1} 1300 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=M14 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=M14 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1010.0 0 1 {name=l71 lab=K0N1}
 C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l72 lab=SW1}
 C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l73 lab=VSS}
@@ -149,7 +149,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C17 w=2.4e-6 l=2.4e-6 m=4 model=cap_
 C {lab_pin.sym} 0.0 1270.0 0 1 {name=l75 lab=PH0P}
 C {lab_pin.sym} 0.0 1330.0 0 1 {name=l76 lab=K0P2}
 T {band bit 2} 40 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=M15 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1300 0 0 {name=M15 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 1270.0 0 1 {name=l77 lab=K0P2}
 C {lab_pin.sym} 400.0 1300.0 0 0 {name=l78 lab=SW2}
 C {lab_pin.sym} 440.0 1330.0 0 1 {name=l79 lab=VSS}
@@ -159,7 +159,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C18 w=2.4e-6 l=2.4e-6 m=4 model=ca
 C {lab_pin.sym} 840.0 1270.0 0 1 {name=l81 lab=PH0N}
 C {lab_pin.sym} 840.0 1330.0 0 1 {name=l82 lab=K0N2}
 T {band bit 2} 880 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=M16 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=M16 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 1270.0 0 1 {name=l83 lab=K0N2}
 C {lab_pin.sym} 1240.0 1300.0 0 0 {name=l84 lab=SW2}
 C {lab_pin.sym} 1280.0 1330.0 0 1 {name=l85 lab=VSS}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 820.0 1820.0 0 0 {name=l114 lab=ITUNE}
 C {lab_pin.sym} 860.0 1850.0 0 1 {name=l115 lab=TL1}
 C {lab_pin.sym} 860.0 1820.0 0 1 {name=l116 lab=VSS}
 T {latch tail} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=9.3e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l117 lab=TL1}
 C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l118 lab=VSS}
 T {degeneration} 1300 1750 0 0 0.2 0.2 {}
@@ -225,11 +225,11 @@ C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R24 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 mo
 C {lab_pin.sym} 0.0 2050.0 0 1 {name=l121 lab=TOP}
 C {lab_pin.sym} 0.0 2110.0 0 1 {name=l122 lab=PH1P}
 T {load} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2080 0 0 {name=C21 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2080 0 0 {name=C21 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 2050.0 0 1 {name=l123 lab=PH1P}
 C {lab_pin.sym} 420.0 2110.0 0 1 {name=l124 lab=VSS}
 T {fixed load} 460 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=C22 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=C22 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 2050.0 0 1 {name=l125 lab=PH1N}
 C {lab_pin.sym} 840.0 2110.0 0 1 {name=l126 lab=VSS}
 T {fixed load} 880 2010 0 0 0.2 0.2 {}
@@ -237,7 +237,7 @@ C {sg13g2_pr/cap_cmim.sym} 1260 2080 0 0 {name=C23 w=2.4e-6 l=2.4e-6 m=1 model=c
 C {lab_pin.sym} 1260.0 2050.0 0 1 {name=l127 lab=PH1P}
 C {lab_pin.sym} 1260.0 2110.0 0 1 {name=l128 lab=K1P0}
 T {band bit 0} 1300 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=M21 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=M21 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 2050.0 0 1 {name=l129 lab=K1P0}
 C {lab_pin.sym} 1660.0 2080.0 0 0 {name=l130 lab=SW0}
 C {lab_pin.sym} 1700.0 2110.0 0 1 {name=l131 lab=VSS}
@@ -247,7 +247,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=C24 w=2.4e-6 l=2.4e-6 m=1 model=cap_
 C {lab_pin.sym} 0.0 2310.0 0 1 {name=l133 lab=PH1N}
 C {lab_pin.sym} 0.0 2370.0 0 1 {name=l134 lab=K1N0}
 T {band bit 0} 40 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2340 0 0 {name=M22 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2340 0 0 {name=M22 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 2310.0 0 1 {name=l135 lab=K1N0}
 C {lab_pin.sym} 400.0 2340.0 0 0 {name=l136 lab=SW0}
 C {lab_pin.sym} 440.0 2370.0 0 1 {name=l137 lab=VSS}
@@ -257,7 +257,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 2340 0 0 {name=C25 w=2.4e-6 l=2.4e-6 m=2 model=ca
 C {lab_pin.sym} 840.0 2310.0 0 1 {name=l139 lab=PH1P}
 C {lab_pin.sym} 840.0 2370.0 0 1 {name=l140 lab=K1P1}
 T {band bit 1} 880 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=M23 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2340 0 0 {name=M23 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 2310.0 0 1 {name=l141 lab=K1P1}
 C {lab_pin.sym} 1240.0 2340.0 0 0 {name=l142 lab=SW1}
 C {lab_pin.sym} 1280.0 2370.0 0 1 {name=l143 lab=VSS}
@@ -267,7 +267,7 @@ C {sg13g2_pr/cap_cmim.sym} 1680 2340 0 0 {name=C26 w=2.4e-6 l=2.4e-6 m=2 model=c
 C {lab_pin.sym} 1680.0 2310.0 0 1 {name=l145 lab=PH1N}
 C {lab_pin.sym} 1680.0 2370.0 0 1 {name=l146 lab=K1N1}
 T {band bit 1} 1720 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=M24 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=M24 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2570.0 0 1 {name=l147 lab=K1N1}
 C {lab_pin.sym} -20.0 2600.0 0 0 {name=l148 lab=SW1}
 C {lab_pin.sym} 20.0 2630.0 0 1 {name=l149 lab=VSS}
@@ -277,7 +277,7 @@ C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C27 w=2.4e-6 l=2.4e-6 m=4 model=ca
 C {lab_pin.sym} 420.0 2570.0 0 1 {name=l151 lab=PH1P}
 C {lab_pin.sym} 420.0 2630.0 0 1 {name=l152 lab=K1P2}
 T {band bit 2} 460 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2600 0 0 {name=M25 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2600 0 0 {name=M25 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 2570.0 0 1 {name=l153 lab=K1P2}
 C {lab_pin.sym} 820.0 2600.0 0 0 {name=l154 lab=SW2}
 C {lab_pin.sym} 860.0 2630.0 0 1 {name=l155 lab=VSS}
@@ -287,7 +287,7 @@ C {sg13g2_pr/cap_cmim.sym} 1260 2600 0 0 {name=C28 w=2.4e-6 l=2.4e-6 m=4 model=c
 C {lab_pin.sym} 1260.0 2570.0 0 1 {name=l157 lab=PH1N}
 C {lab_pin.sym} 1260.0 2630.0 0 1 {name=l158 lab=K1N2}
 T {band bit 2} 1300 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2600 0 0 {name=M26 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2600 0 0 {name=M26 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 2570.0 0 1 {name=l159 lab=K1N2}
 C {lab_pin.sym} 1660.0 2600.0 0 0 {name=l160 lab=SW2}
 C {lab_pin.sym} 1700.0 2630.0 0 1 {name=l161 lab=VSS}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 1240.0 3120.0 0 0 {name=l190 lab=ITUNE}
 C {lab_pin.sym} 1280.0 3150.0 0 1 {name=l191 lab=TL2}
 C {lab_pin.sym} 1280.0 3120.0 0 1 {name=l192 lab=VSS}
 T {latch tail} 1300 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=9.3e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 3090.0 0 1 {name=l193 lab=TL2}
 C {lab_pin.sym} 1680.0 3150.0 0 1 {name=l194 lab=VSS}
 T {degeneration} 1720 3050 0 0 0.2 0.2 {}
@@ -353,11 +353,11 @@ C {sg13g2_pr/rhigh.sym} 420 3380 0 0 {name=R34 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 
 C {lab_pin.sym} 420.0 3350.0 0 1 {name=l197 lab=TOP}
 C {lab_pin.sym} 420.0 3410.0 0 1 {name=l198 lab=PH2P}
 T {load} 460 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 3380 0 0 {name=C31 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 3380 0 0 {name=C31 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 3350.0 0 1 {name=l199 lab=PH2P}
 C {lab_pin.sym} 840.0 3410.0 0 1 {name=l200 lab=VSS}
 T {fixed load} 880 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 3380 0 0 {name=C32 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 3380 0 0 {name=C32 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 3350.0 0 1 {name=l201 lab=PH2N}
 C {lab_pin.sym} 1260.0 3410.0 0 1 {name=l202 lab=VSS}
 T {fixed load} 1300 3310 0 0 0.2 0.2 {}
@@ -365,7 +365,7 @@ C {sg13g2_pr/cap_cmim.sym} 1680 3380 0 0 {name=C33 w=2.4e-6 l=2.4e-6 m=1 model=c
 C {lab_pin.sym} 1680.0 3350.0 0 1 {name=l203 lab=PH2P}
 C {lab_pin.sym} 1680.0 3410.0 0 1 {name=l204 lab=K2P0}
 T {band bit 0} 1720 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=M31 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=M31 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 3610.0 0 1 {name=l205 lab=K2P0}
 C {lab_pin.sym} -20.0 3640.0 0 0 {name=l206 lab=SW0}
 C {lab_pin.sym} 20.0 3670.0 0 1 {name=l207 lab=VSS}
@@ -375,7 +375,7 @@ C {sg13g2_pr/cap_cmim.sym} 420 3640 0 0 {name=C34 w=2.4e-6 l=2.4e-6 m=1 model=ca
 C {lab_pin.sym} 420.0 3610.0 0 1 {name=l209 lab=PH2N}
 C {lab_pin.sym} 420.0 3670.0 0 1 {name=l210 lab=K2N0}
 T {band bit 0} 460 3570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3640 0 0 {name=M32 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3640 0 0 {name=M32 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 3610.0 0 1 {name=l211 lab=K2N0}
 C {lab_pin.sym} 820.0 3640.0 0 0 {name=l212 lab=SW0}
 C {lab_pin.sym} 860.0 3670.0 0 1 {name=l213 lab=VSS}
@@ -385,7 +385,7 @@ C {sg13g2_pr/cap_cmim.sym} 1260 3640 0 0 {name=C35 w=2.4e-6 l=2.4e-6 m=2 model=c
 C {lab_pin.sym} 1260.0 3610.0 0 1 {name=l215 lab=PH2P}
 C {lab_pin.sym} 1260.0 3670.0 0 1 {name=l216 lab=K2P1}
 T {band bit 1} 1300 3570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3640 0 0 {name=M33 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3640 0 0 {name=M33 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 3610.0 0 1 {name=l217 lab=K2P1}
 C {lab_pin.sym} 1660.0 3640.0 0 0 {name=l218 lab=SW1}
 C {lab_pin.sym} 1700.0 3670.0 0 1 {name=l219 lab=VSS}
@@ -395,7 +395,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C36 w=2.4e-6 l=2.4e-6 m=2 model=cap_
 C {lab_pin.sym} 0.0 3870.0 0 1 {name=l221 lab=PH2N}
 C {lab_pin.sym} 0.0 3930.0 0 1 {name=l222 lab=K2N1}
 T {band bit 1} 40 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3900 0 0 {name=M34 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3900 0 0 {name=M34 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 3870.0 0 1 {name=l223 lab=K2N1}
 C {lab_pin.sym} 400.0 3900.0 0 0 {name=l224 lab=SW1}
 C {lab_pin.sym} 440.0 3930.0 0 1 {name=l225 lab=VSS}
@@ -405,7 +405,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 3900 0 0 {name=C37 w=2.4e-6 l=2.4e-6 m=4 model=ca
 C {lab_pin.sym} 840.0 3870.0 0 1 {name=l227 lab=PH2P}
 C {lab_pin.sym} 840.0 3930.0 0 1 {name=l228 lab=K2P2}
 T {band bit 2} 880 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3900 0 0 {name=M35 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3900 0 0 {name=M35 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 3870.0 0 1 {name=l229 lab=K2P2}
 C {lab_pin.sym} 1240.0 3900.0 0 0 {name=l230 lab=SW2}
 C {lab_pin.sym} 1280.0 3930.0 0 1 {name=l231 lab=VSS}
@@ -415,7 +415,7 @@ C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=C38 w=2.4e-6 l=2.4e-6 m=4 model=c
 C {lab_pin.sym} 1680.0 3870.0 0 1 {name=l233 lab=PH2N}
 C {lab_pin.sym} 1680.0 3930.0 0 1 {name=l234 lab=K2N2}
 T {band bit 2} 1720 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4160 0 0 {name=M36 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4160 0 0 {name=M36 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 4130.0 0 1 {name=l235 lab=K2N2}
 C {lab_pin.sym} -20.0 4160.0 0 0 {name=l236 lab=SW2}
 C {lab_pin.sym} 20.0 4190.0 0 1 {name=l237 lab=VSS}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1660.0 4420.0 0 0 {name=l266 lab=ITUNE}
 C {lab_pin.sym} 1700.0 4450.0 0 1 {name=l267 lab=TL3}
 C {lab_pin.sym} 1700.0 4420.0 0 1 {name=l268 lab=VSS}
 T {latch tail} 1720 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=9.3e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 4650.0 0 1 {name=l269 lab=TL3}
 C {lab_pin.sym} 0.0 4710.0 0 1 {name=l270 lab=VSS}
 T {degeneration} 40 4610 0 0 0.2 0.2 {}
@@ -481,11 +481,11 @@ C {sg13g2_pr/rhigh.sym} 840 4680 0 0 {name=R44 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 
 C {lab_pin.sym} 840.0 4650.0 0 1 {name=l273 lab=TOP}
 C {lab_pin.sym} 840.0 4710.0 0 1 {name=l274 lab=PH3P}
 T {load} 880 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 4680 0 0 {name=C41 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 4680 0 0 {name=C41 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 4650.0 0 1 {name=l275 lab=PH3P}
 C {lab_pin.sym} 1260.0 4710.0 0 1 {name=l276 lab=VSS}
 T {fixed load} 1300 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 4680 0 0 {name=C42 w=4.85e-6 l=4.85e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 4680 0 0 {name=C42 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 4650.0 0 1 {name=l277 lab=PH3N}
 C {lab_pin.sym} 1680.0 4710.0 0 1 {name=l278 lab=VSS}
 T {fixed load} 1720 4610 0 0 0.2 0.2 {}
@@ -493,7 +493,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 4940 0 0 {name=C43 w=2.4e-6 l=2.4e-6 m=1 model=cap_
 C {lab_pin.sym} 0.0 4910.0 0 1 {name=l279 lab=PH3P}
 C {lab_pin.sym} 0.0 4970.0 0 1 {name=l280 lab=K3P0}
 T {band bit 0} 40 4870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 4940 0 0 {name=M41 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4940 0 0 {name=M41 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 4910.0 0 1 {name=l281 lab=K3P0}
 C {lab_pin.sym} 400.0 4940.0 0 0 {name=l282 lab=SW0}
 C {lab_pin.sym} 440.0 4970.0 0 1 {name=l283 lab=VSS}
@@ -503,7 +503,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 4940 0 0 {name=C44 w=2.4e-6 l=2.4e-6 m=1 model=ca
 C {lab_pin.sym} 840.0 4910.0 0 1 {name=l285 lab=PH3N}
 C {lab_pin.sym} 840.0 4970.0 0 1 {name=l286 lab=K3N0}
 T {band bit 0} 880 4870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4940 0 0 {name=M42 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4940 0 0 {name=M42 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 4910.0 0 1 {name=l287 lab=K3N0}
 C {lab_pin.sym} 1240.0 4940.0 0 0 {name=l288 lab=SW0}
 C {lab_pin.sym} 1280.0 4970.0 0 1 {name=l289 lab=VSS}
@@ -513,7 +513,7 @@ C {sg13g2_pr/cap_cmim.sym} 1680 4940 0 0 {name=C45 w=2.4e-6 l=2.4e-6 m=2 model=c
 C {lab_pin.sym} 1680.0 4910.0 0 1 {name=l291 lab=PH3P}
 C {lab_pin.sym} 1680.0 4970.0 0 1 {name=l292 lab=K3P1}
 T {band bit 1} 1720 4870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 5200 0 0 {name=M43 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5200 0 0 {name=M43 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 5170.0 0 1 {name=l293 lab=K3P1}
 C {lab_pin.sym} -20.0 5200.0 0 0 {name=l294 lab=SW1}
 C {lab_pin.sym} 20.0 5230.0 0 1 {name=l295 lab=VSS}
@@ -523,7 +523,7 @@ C {sg13g2_pr/cap_cmim.sym} 420 5200 0 0 {name=C46 w=2.4e-6 l=2.4e-6 m=2 model=ca
 C {lab_pin.sym} 420.0 5170.0 0 1 {name=l297 lab=PH3N}
 C {lab_pin.sym} 420.0 5230.0 0 1 {name=l298 lab=K3N1}
 T {band bit 1} 460 5130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 5200 0 0 {name=M44 w=2u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 5200 0 0 {name=M44 w=4u l=0.45u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 5170.0 0 1 {name=l299 lab=K3N1}
 C {lab_pin.sym} 820.0 5200.0 0 0 {name=l300 lab=SW1}
 C {lab_pin.sym} 860.0 5230.0 0 1 {name=l301 lab=VSS}
@@ -533,7 +533,7 @@ C {sg13g2_pr/cap_cmim.sym} 1260 5200 0 0 {name=C47 w=2.4e-6 l=2.4e-6 m=4 model=c
 C {lab_pin.sym} 1260.0 5170.0 0 1 {name=l303 lab=PH3P}
 C {lab_pin.sym} 1260.0 5230.0 0 1 {name=l304 lab=K3P2}
 T {band bit 2} 1300 5130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5200 0 0 {name=M45 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5200 0 0 {name=M45 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 5170.0 0 1 {name=l305 lab=K3P2}
 C {lab_pin.sym} 1660.0 5200.0 0 0 {name=l306 lab=SW2}
 C {lab_pin.sym} 1700.0 5230.0 0 1 {name=l307 lab=VSS}
@@ -543,7 +543,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 5460 0 0 {name=C48 w=2.4e-6 l=2.4e-6 m=4 model=cap_
 C {lab_pin.sym} 0.0 5430.0 0 1 {name=l309 lab=PH3N}
 C {lab_pin.sym} 0.0 5490.0 0 1 {name=l310 lab=K3N2}
 T {band bit 2} 40 5390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 5460 0 0 {name=M46 w=2u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 5460 0 0 {name=M46 w=4u l=0.45u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 5430.0 0 1 {name=l311 lab=K3N2}
 C {lab_pin.sym} 400.0 5460.0 0 0 {name=l312 lab=SW2}
 C {lab_pin.sym} 440.0 5490.0 0 1 {name=l313 lab=VSS}
