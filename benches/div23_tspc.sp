@@ -1,9 +1,11 @@
 div23_tspc bench, one cell with its real loads
 * SUPPLIES
-vdd vdd 0 {vdd}
+* The supplies ramp up and every run starts with uic, because the operating point of the
+* converter load does not converge at every corner.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
 vdut vdd vddut 0
-vcc vcc 0 {vcc}
-ib vcc ib 50u
+vcc vcc 0 pwl(0 0 0.5n {vcc})
+ib vcc ib pwl(0 0 0.5n 50u)
 
 * CLOCK THROUGH 50 OHM, MI HELD ACTIVE
 vck cks 0 pulse(0 {vdd} 0 50p 50p {0.5/1.15e9-50p} {1/1.15e9})
@@ -23,31 +25,31 @@ set num_threads=1
 option method=trap
 
 * P = 0 AT 1150 MHZ
-tran 17.39p 20.94n
-let vdd_now = v(vdd)[0]
+tran 17.39p 23.68n uic
+let vdd_now = v(vdd)[length(v(vdd))-1]
 set vddv = "$&vdd_now"
 let half_now = vdd_now/2
 set half = "$&half_now"
-meas tran tp0_a when v(o)=$half rise=2
-meas tran tp0_b when v(o)=$half rise=6
+meas tran tp0_a when v(o)=$half rise=3
+meas tran tp0_b when v(o)=$half rise=7
 let ratio_p0 = (tp0_b-tp0_a)*1.15e+09/4
 echo "ratio_p0 = $&ratio_p0"
 
 * P = 1 AT 1150 MHZ
 alter vp dc=$vddv
 alter @vck[pulse] = [ 0 $vddv 0 5e-11 5e-11 3.84783e-10 8.69565e-10 ]
-tran 17.39p 20.94n
-meas tran tp1_a when v(o)=$half rise=2
-meas tran tp1_b when v(o)=$half rise=6
+tran 17.39p 23.68n uic
+meas tran tp1_a when v(o)=$half rise=3
+meas tran tp1_b when v(o)=$half rise=7
 let ratio_p1 = (tp1_b-tp1_a)*1.15e+09/4
 echo "ratio_p1 = $&ratio_p1"
 
 * P = 1 AT 725 MHZ
 alter vp dc=$vddv
 alter @vck[pulse] = [ 0 $vddv 0 5e-11 5e-11 6.39655e-10 1.37931e-09 ]
-tran 27.59p 33.17n
-meas tran tp1_725m_a when v(o)=$half rise=2
-meas tran tp1_725m_b when v(o)=$half rise=6
+tran 27.59p 36.93n uic
+meas tran tp1_725m_a when v(o)=$half rise=3
+meas tran tp1_725m_b when v(o)=$half rise=7
 let ratio_p1_725m = (tp1_725m_b-tp1_725m_a)*7.25e+08/4
 echo "ratio_p1_725m = $&ratio_p1_725m"
 meas tran idut avg i(vdut) from=$&tp1_725m_a to=$&tp1_725m_b
@@ -57,9 +59,9 @@ echo "power_mw = $&power_mw"
 * P = 0 AT 725 MHZ
 alter vp dc=0
 alter @vck[pulse] = [ 0 $vddv 0 5e-11 5e-11 6.39655e-10 1.37931e-09 ]
-tran 27.59p 33.17n
-meas tran tp0_725m_a when v(o)=$half rise=2
-meas tran tp0_725m_b when v(o)=$half rise=6
+tran 27.59p 36.93n uic
+meas tran tp0_725m_a when v(o)=$half rise=3
+meas tran tp0_725m_b when v(o)=$half rise=7
 let ratio_p0_725m = (tp0_725m_b-tp0_725m_a)*7.25e+08/4
 echo "ratio_p0_725m = $&ratio_p0_725m"
 .endc

@@ -19,7 +19,7 @@ set kit [file join [setting PDK_ROOT /opt/pdk] ihp-sg13g2]
 set standins [expr {[lsearch -exact $argv --standins] >= 0}]
 set modulus [setting N 29]
 set cycles [setting CYCLES 40]
-set last 10
+set last [expr {$cycles >= 20 ? 10 : $cycles / 2}] ;# settled periods at the end
 set fref 100e6
 set startErrorPs 50
 set tolerance 0.3e-3 ;# lock voltage, V
@@ -29,8 +29,8 @@ set settleTime 8e-9 ;# start-up of ring and divider before a search run counts
 if {$modulus < 24 || $modulus > 29} {
     fail "N = $modulus is outside 24 to 29"
 }
-if {$cycles < $last + 1} {
-    fail "CYCLES = $cycles leaves no start before the last $last periods"
+if {$cycles < 11} {
+    fail "CYCLES = $cycles, but the correction is taken after ten periods"
 }
 set period [expr {1.0 / $fref}]
 set maxStep [expr {$period / $modulus / 200.0}]
@@ -150,9 +150,7 @@ proc deck_head {mode} {
     global header cellFiles modulus standins
     set text "umber-pulse loop N=$modulus ($mode)\n.include $header\n"
     foreach file $cellFiles {
-        if {$mode ne "start" || [file tail $file] ne "mmd.spice"} {
-            append text ".include $file\n"
-        }
+        append text ".include $file\n"
     }
     if {$standins} {
         append text ".param modulus=$modulus\n"
@@ -160,10 +158,13 @@ proc deck_head {mode} {
     return $text
 }
 
-proc deck_tail {stop measures saves {start ""}} {
+proc deck_tail {stop measures saves {step ""}} {
     global maxStep
+    if {$step eq ""} {
+        set step $maxStep
+    }
     set text "\n.options method=trap\n.save [join $saves]\n.control\nset num_threads=1\n"
-    append text "tran [expr {$maxStep * 10}] $stop 0 $maxStep $start\n"
+    append text "tran [expr {$step * 10}] $stop 0 $step\n"
     append text [join $measures \n]\n
     append text ".endc\n.end\n"
     return $text
@@ -176,12 +177,9 @@ proc write_file {path text} {
 }
 
 # The whole IP. A search deck holds C3 at vtune from a DC source and leaves the PFD
-# off, a loop deck starts C3 there and closes the loop at the first REF edge. VTUNE and
-# N1 start at the quiet levels of the last search run.
-#
-# The latch loops of the divider have no operating point that ngspice can find, so these
-# runs start with uic from the state in start.spice, the operating point of the IP with
-# the divider cut out. The divider starts from zero.
+# off, a loop deck starts C3 there by .ic and closes the loop at the first REF edge.
+# VTUNE and N1 start at the quiet levels of the last search run, set through the far
+# ends of R3 and R1 because an .ic on VTUNE itself stops the operating point.
 proc write_deck {path mode vtune start refEdges stop measures saves} {
     global modulus preset vdd
     set text [deck_head $mode]
@@ -207,65 +205,48 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
 
     append text "\n* START-UP KICK\n"
-    append text "* A 60 ps pull on one ring output moves the ring off the balanced state it starts in.\n"
+    append text "* A 60 ps pull on one ring output moves the ring off its balanced operating point,\n"
+    append text "* which an .ic on the outputs cannot do without stopping the operating point.\n"
     append text "ikick xdut.ph0n 0 PULSE(0 200u 10p 20p 20p 60p 1)\n"
 
     append text "\n* REFERENCE AND FILTER\n"
     if {$mode eq "search"} {
         append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
         append text "vforce xdut.xlpf.n3 0 $vtune\n"
-    } elseif {$mode eq "loop"} {
+        append text ".ic"
+    } else {
         set enable [expr {[lindex $refEdges 0] - 1e-9}]
         append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
         append text [reference $refEdges]
-    } else {
-        append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
+        append text ".ic v(xdut.xlpf.n3)=$vtune"
     }
-    if {$mode eq "start"} {
-        append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=$vtune v(xdut.xlpf.r1a)=$vtune\n"
-        append text "\n* DIVIDER CUT OUT\n"
-        append text ".subckt mmd CKP CKN P3 P2 P1 P0 DIV MO2 MO3 MO4 IB0 IB1 IB2 IB3 IB4 VCC VDD VSS\n"
-        foreach pin {DIV MO2 MO3 MO4} {
-            append text "r$pin $pin VSS 1k\n"
-        }
-        foreach pin {IB0 IB1 IB2 IB3 IB4} {
-            append text "r$pin $pin VSS 20k ; about the pin level of a consumer\n"
-        }
-        append text ".ends\n"
-        write_file $path "$text\n.control\nset num_threads=1\nop\nwrnodev start.ic\n.endc\n.end\n"
-        return
-    }
-    append text ".include [file join [pwd] start.spice]\n.ic"
-    if {$mode eq "loop"} {
-        append text " v(xdut.xlpf.n3)=$vtune"
-    }
-    foreach node {vtune xlpf.n2 xlpf.n3a} {
-        append text " v(xdut.$node)=[dict get $start vtune]"
-    }
-    foreach node {n1 r1a r1b r1c sw u d} {
-        append text " v(xdut.xlpf.$node)=[dict get $start n1]"
-    }
-    append text \n
+    append text " v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
 
-    write_file $path "$text[deck_tail $stop $measures $saves uic]"
+    if {[file exists nodeset.spice]} {
+        append text ".include [file join [pwd] nodeset.spice]\n"
+    }
+
+    write_file $path "$text[deck_tail $stop $measures $saves]"
 }
 
-# Keeps the start state as .ic lines, less the divider, whose nets start at zero, and
-# the filter nodes, which every deck sets itself.
-proc keep_start {} {
-    set handle [open start.ic]
+# Every search run hands its operating point to the next run as .nodeset lines, the
+# filter nodes excepted, so that the latches of the divider and the PFD start the loop
+# run in the state that the last search run had. Their operating point is otherwise a
+# matter of luck and moves the DIV edges by whole VCO periods.
+proc keep_nodeset {log} {
+    set handle [open $log]
     set text [read $handle]
     close $handle
+    if {![regexp {Initial Transient Solution\n-+\n\nNode\s+Voltage\n-+\s+-+\n(.*?)\n\s*\n} $text -> block]} {
+        return
+    }
     set lines {}
-    foreach {all name value} [regexp -all -inline -line {^\.ic v\((\S+)\) = (\S+)$} $text] {
-        if {![regexp {^xdut\.(xmmd\.|div$|mo[234]$|vtune$|xlpf\.)} $name] && $name ne "div"} {
-            lappend lines ".ic v($name)=$value"
+    foreach {all name value} [regexp -all -inline -line {^(\S+)\s+(\S+)$} $block] {
+        if {[string first # $name] < 0 && ![regexp {^xdut\.(vtune|xlpf\.(n1|n3|n3a|r1a))$} $name]} {
+            lappend lines ".nodeset v($name)=$value"
         }
     }
-    if {![llength $lines]} {
-        fail "the start state holds no node"
-    }
-    write_file start.spice [join $lines \n]\n
+    write_file nodeset.spice [join $lines \n]\n
 }
 
 # The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
@@ -312,7 +293,8 @@ proc write_phase_deck {path vtune start timing refEdges divEdges stop measures s
     append text "vforce xlpf.n3 0 $vtune\n"
     append text ".ic v(xlpf.n3a)=[dict get $start vtune] v(xlpf.r1a)=[dict get $start n1]\n"
 
-    write_file $path "$text[deck_tail $stop $measures $saves]"
+    # No oscillator here, so the step is left to the edges
+    write_file $path "$text[deck_tail $stop $measures $saves 10e-12]"
 }
 
 # RUNS
@@ -358,11 +340,7 @@ proc simulate {name wanted} {
 
 cd $work
 set half [expr {$vdd / 2}]
-
-# START STATE
-write_deck start.sp start [dict get $preset guess] {} {} {} {} {}
-set startRun [simulate start {}]
-keep_start
+file delete nodeset.spice
 
 # LOCK VOLTAGE SEARCH
 # The search forces the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
@@ -399,6 +377,7 @@ proc search_run {index vtune previous} {
 
     write_deck search$index.sp search $vtune $start {} $stop $measures $saves
     set values [simulate search$index $wanted]
+    keep_nodeset search$index.log
     dict set values vtune $vtune
     dict set values start $start
     set divPeriod [expr {[dict get $values outlast] - [dict get $values outfirst]}]

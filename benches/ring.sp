@@ -65,7 +65,7 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam band = $band
     alterparam vtune = $&vt
     reset
-    tran 4p 10.5n 0 4p
+    tran 4p 12n 0 4p
     meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
     meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
     unset value
@@ -126,7 +126,7 @@ end
 alterparam band = 7
 alterparam vtune = 1.0
 reset
-tran 4p 10.5n 0 4p
+tran 4p 12n 0 4p
 meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
 unset value
@@ -183,7 +183,7 @@ let f_sat = $value
 alterparam band = 4
 alterparam vtune = 0.45
 reset
-tran 4p 10.5n 0 4p
+tran 4p 12n 0 4p
 meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
 unset value
@@ -194,14 +194,14 @@ let f_kv_lo = $value
 
 alterparam vtune = 0.55
 reset
-tran 4p 10.5n 0 4p
+tran 4p 12n 0 4p
 meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
 unset value
 let f = 10 / (tb - ta) / 1e9
 set value = "$&f"
-meas tran i_ring avg i(Vcc) from=3n to=10.5n
-meas tran i_buf avg i(Vccb) from=3n to=10.5n
+meas tran i_ring avg i(Vcc) from=3n to=12n
+meas tran i_buf avg i(Vccb) from=3n to=12n
 let power_core = -i_ring * $vcc_nominal * 1000
 set power_ring = "$&power_core"
 let power_buffers = -i_buf * $vcc_nominal * 1000
@@ -214,7 +214,7 @@ let vcc_step = $vcc_nominal * 1.05
 alterparam vtune = 0.5
 alterparam vcc = $&vcc_step
 reset
-tran 4p 10.5n 0 4p
+tran 4p 12n 0 4p
 meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
 unset value
@@ -226,7 +226,7 @@ let f_vcc_hi = $value
 let vcc_step = $vcc_nominal * 0.95
 alterparam vcc = $&vcc_step
 reset
-tran 4p 10.5n 0 4p
+tran 4p 12n 0 4p
 meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
 unset value

@@ -306,15 +306,15 @@ proc settle::bits {value width vdd} {
 #   vdd, vcc           corner supplies
 #   modulus, band, gain
 #   model              dict from settle::fit
-#   ic                 .ic voltages by node, e.g. {vtune 0.48 xlpf.n1 0.48 xlpf.n3 0.48}
+#   ic                 .ic voltages by node, e.g. {vtune 0.45 xlpf.n1 0.45 xlpf.n3 0.45}
 #   itune              ring input voltage from the search run, held by a DC source
-#   reference          source of the REF input, e.g. PULSE(0 1.2 16n 100p 100p 4.9n 10n)
+#   refedge, period    first rising mid-level crossing of the REF source, and its period
 #   enable             time at which the PFD is enabled
 #   divedge            time of the first DIV rise that the model must give
 #   stop, maxstep, data
 proc settle::deck {path options} {
-    foreach key {header netlists osdi vdd vcc modulus band gain model ic itune reference enable
-            divedge stop maxstep data} {
+    foreach key {header netlists osdi vdd vcc modulus band gain model ic itune refedge period
+            enable divedge stop maxstep data} {
         if {![dict exists $options $key]} {
             error "settle::deck needs the option $key"
         }
@@ -332,6 +332,13 @@ proc settle::deck {path options} {
         set c0 [expr {$c0 + $modulus}]
     }
     dict set model c0 $c0
+
+    # The receiver input sits at the inverter threshold in the operating point, which leaves
+    # REF high before the first edge and its coupling node tens of nanoseconds from centre.
+    # It is started at its settled low level instead.
+    if {![dict exists $ic xrefrx.x]} {
+        dict set ic xrefrx.x 0
+    }
     dict set model ckcommon [expr {$vcc - [dict get $model ckamplitude] / 2}]
 
     set text "umber-pulse settling run N=$modulus band $band gain $gain (fitted oscillator and divider)\n"
@@ -376,10 +383,17 @@ proc settle::deck {path options} {
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
     append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
 
-    append text "\n* REFERENCE\n"
-    append text "vsource SOURCE 0 $reference\nrsource SOURCE REFIN 50\n"
+    # REFERENCE
+    # The source has no corners, so it sets no breakpoints. With a PWL or PULSE source the
+    # runs stopped at a REF corner after 30 ns with a step of a few ulps of the time, because
+    # the least step that ngspice allows falls below the resolution of the time there.
+    set steepness [expr {0.35 * $period / 100e-12}]
+    set gate [expr {$refedge - $period / 4}]
+    append text "\n* REFERENCE, 100 PS EDGES\n"
+    append text "bsource SOURCE 0 V=[expr {$vdd / 2}]*(1+tanh($steepness*sin(6.283185307179586*(time-$refedge)/$period)))*(time>$gate)\n"
+    append text "rsource SOURCE REFIN 50\n"
 
-    append text "\n* FILTER\n.ic"
+    append text "\n* START VOLTAGES\n.ic"
     dict for {node value} $ic {
         append text " v($node)=$value"
     }

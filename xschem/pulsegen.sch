@@ -56,36 +56,36 @@ C {lab_pin.sym} 400.0 260.0 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 440.0 290.0 0 1 {name=l27 lab=MO3T}
 C {lab_pin.sym} 440.0 260.0 0 1 {name=l28 lab=VSS}
 T {pass gate for the NOR} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=M8 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 290.0 0 1 {name=l29 lab=MO3}
 C {lab_pin.sym} 820.0 260.0 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 860.0 230.0 0 1 {name=l31 lab=MO3T}
 C {lab_pin.sym} 860.0 260.0 0 1 {name=l32 lab=VDD}
-T {pass gate, p half} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=M9 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {p side widened for a faster rising edge} 880 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=M9 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 230.0 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 1240.0 260.0 0 0 {name=l34 lab=MO4B}
 C {lab_pin.sym} 1280.0 290.0 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1280.0 260.0 0 1 {name=l36 lab=VSS}
 T {NOR, X2 is P2 before the output stage} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M10 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M10 w=0.7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 230.0 0 1 {name=l37 lab=X2}
 C {lab_pin.sym} 1660.0 260.0 0 0 {name=l38 lab=MO3T}
 C {lab_pin.sym} 1700.0 290.0 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1700.0 260.0 0 1 {name=l40 lab=VSS}
 T {NOR, second pull-down} 1720 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M11 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M11 w=3.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 550.0 0 1 {name=l41 lab=X2}
 C {lab_pin.sym} -20.0 520.0 0 0 {name=l42 lab=MO4B}
 C {lab_pin.sym} 20.0 490.0 0 1 {name=l43 lab=N1}
 C {lab_pin.sym} 20.0 520.0 0 1 {name=l44 lab=VDD}
-T {series pair, four times the n width} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=M12 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pair, wide so that P2B keeps pace with P2} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=M12 w=3.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 550.0 0 1 {name=l45 lab=N1}
 C {lab_pin.sym} 400.0 520.0 0 0 {name=l46 lab=MO3T}
 C {lab_pin.sym} 440.0 490.0 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 440.0 520.0 0 1 {name=l48 lab=VDD}
-T {series pair, four times the n width} 460 450 0 0 0.2 0.2 {}
+T {series pair, wide so that P2B keeps pace with P2} 460 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 490.0 0 1 {name=l49 lab=X2B}
 C {lab_pin.sym} 820.0 520.0 0 0 {name=l50 lab=MO4T}
@@ -140,12 +140,12 @@ C {lab_pin.sym} -20.0 1040.0 0 0 {name=l82 lab=MO2}
 C {lab_pin.sym} 20.0 1070.0 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20.0 1040.0 0 1 {name=l84 lab=VSS}
 T {P3 is cell 2 MO, two VCO periods} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M22 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=M22 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 1070.0 0 1 {name=l85 lab=N3}
 C {lab_pin.sym} 400.0 1040.0 0 0 {name=l86 lab=MO2}
 C {lab_pin.sym} 440.0 1010.0 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 440.0 1040.0 0 1 {name=l88 lab=VDD}
-T {equal edges, so the width is kept} 460 970 0 0 0.2 0.2 {}
+T {strong pull-up trims the P3 width back towards two VCO periods} 460 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=M23 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 1010.0 0 1 {name=l89 lab=P3}
 C {lab_pin.sym} 820.0 1040.0 0 0 {name=l90 lab=N3}
@@ -164,12 +164,12 @@ C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l99 lab=N4}
 C {lab_pin.sym} 1700.0 1040.0 0 1 {name=l100 lab=VSS}
 T {pass gate matches the inverter delay} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M26 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M26 w=2.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1330.0 0 1 {name=l101 lab=MO2}
 C {lab_pin.sym} -20.0 1300.0 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 20.0 1270.0 0 1 {name=l103 lab=N4}
 C {lab_pin.sym} 20.0 1300.0 0 1 {name=l104 lab=VDD}
-T {pass gate, p half} 40 1230 0 0 0.2 0.2 {}
+T {p side 2.5 times the n side, so both edges pass alike} 40 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1300 0 0 {name=M27 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 1270.0 0 1 {name=l105 lab=P3B}
 C {lab_pin.sym} 400.0 1300.0 0 0 {name=l106 lab=N4}

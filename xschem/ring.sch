@@ -79,43 +79,43 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R11 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 mode
 C {lab_pin.sym} 0.0 490.0 0 1 {name=l35 lab=TI0}
 C {lab_pin.sym} 0.0 550.0 0 1 {name=l36 lab=VSS}
 T {input tail degeneration, 0.24 V} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 520 0 0 {name=Q16 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 420 520 0 0 {name=Q16 Nx=6 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 440.0 490.0 0 1 {name=l37 lab=EL0}
 C {lab_pin.sym} 400.0 520.0 0 0 {name=l38 lab=ITUNE}
 C {lab_pin.sym} 440.0 550.0 0 1 {name=l39 lab=TL0}
 C {lab_pin.sym} 440.0 520.0 0 1 {name=l40 lab=VSS}
-T {latch tail, 5.5 times ITUNE. It runs denser than its reference, so its current falls when hot and offsets the slow corner} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {latch tail, six times ITUNE at the current density of its reference, so the ratio holds over temperature} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R12 body=VSS w=4e-6 l=13.8e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 490.0 0 1 {name=l41 lab=TL0}
 C {lab_pin.sym} 840.0 550.0 0 1 {name=l42 lab=VSS}
 T {latch tail degeneration} 880 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 520 0 0 {name=R13 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=R13 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 490.0 0 1 {name=l43 lab=TOP}
 C {lab_pin.sym} 1260.0 550.0 0 1 {name=l44 lab=PH0N}
-T {440 Ohm load. rhigh, because its negative temperature coefficient offsets the slow corner} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1680 520 0 0 {name=R14 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+T {440 Ohm load, about 0.3 V swing. rppd, because rhigh would add a strong temperature coefficient} 1300 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R14 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 490.0 0 1 {name=l45 lab=TOP}
 C {lab_pin.sym} 1680.0 550.0 0 1 {name=l46 lab=PH0P}
 T {load} 1720 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C11 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C11 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 750.0 0 1 {name=l47 lab=PH0P}
 C {lab_pin.sym} 0.0 810.0 0 1 {name=l48 lab=VSS}
-T {fixed 27 fF, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=C12 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+T {fixed 14 fF, sets the band span with the bank} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 780 0 0 {name=C12 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 750.0 0 1 {name=l49 lab=PH0N}
 C {lab_pin.sym} 420.0 810.0 0 1 {name=l50 lab=VSS}
 T {fixed load} 460 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=C13 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=C13 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 750.0 0 1 {name=l51 lab=PH0P}
 C {lab_pin.sym} 840.0 810.0 0 1 {name=l52 lab=K0P0}
-T {band bit 0, 8.7 fF unit} 880 710 0 0 0.2 0.2 {}
+T {band bit 0, 10 fF unit} 880 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 780 0 0 {name=M11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 750.0 0 1 {name=l53 lab=K0P0}
 C {lab_pin.sym} 1240.0 780.0 0 0 {name=l54 lab=SW0}
 C {lab_pin.sym} 1280.0 810.0 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1280.0 780.0 0 1 {name=l56 lab=VSS}
 T {bank switch, 4 um per unit. Its resistance follows the VCC-level gate, and a wide switch keeps that out of the frequency} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C14 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C14 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 750.0 0 1 {name=l57 lab=PH0N}
 C {lab_pin.sym} 1680.0 810.0 0 1 {name=l58 lab=K0N0}
 T {band bit 0} 1720 710 0 0 0.2 0.2 {}
@@ -125,7 +125,7 @@ C {lab_pin.sym} -20.0 1040.0 0 0 {name=l60 lab=SW0}
 C {lab_pin.sym} 20.0 1070.0 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 20.0 1040.0 0 1 {name=l62 lab=VSS}
 T {bank switch} 40 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=C15 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=C15 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 1010.0 0 1 {name=l63 lab=PH0P}
 C {lab_pin.sym} 420.0 1070.0 0 1 {name=l64 lab=K0P1}
 T {band bit 1} 460 970 0 0 0.2 0.2 {}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 820.0 1040.0 0 0 {name=l66 lab=SW1}
 C {lab_pin.sym} 860.0 1070.0 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 860.0 1040.0 0 1 {name=l68 lab=VSS}
 T {bank switch} 880 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=C16 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1040 0 0 {name=C16 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 1010.0 0 1 {name=l69 lab=PH0N}
 C {lab_pin.sym} 1260.0 1070.0 0 1 {name=l70 lab=K0N1}
 T {band bit 1} 1300 970 0 0 0.2 0.2 {}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l72 lab=SW1}
 C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1700.0 1040.0 0 1 {name=l74 lab=VSS}
 T {bank switch} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C17 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C17 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 1270.0 0 1 {name=l75 lab=PH0P}
 C {lab_pin.sym} 0.0 1330.0 0 1 {name=l76 lab=K0P2}
 T {band bit 2} 40 1230 0 0 0.2 0.2 {}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 400.0 1300.0 0 0 {name=l78 lab=SW2}
 C {lab_pin.sym} 440.0 1330.0 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 440.0 1300.0 0 1 {name=l80 lab=VSS}
 T {bank switch} 460 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C18 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C18 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 1270.0 0 1 {name=l81 lab=PH0N}
 C {lab_pin.sym} 840.0 1330.0 0 1 {name=l82 lab=K0N2}
 T {band bit 2} 880 1230 0 0 0.2 0.2 {}
@@ -207,33 +207,33 @@ C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R21 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 m
 C {lab_pin.sym} 420.0 1790.0 0 1 {name=l111 lab=TI1}
 C {lab_pin.sym} 420.0 1850.0 0 1 {name=l112 lab=VSS}
 T {degeneration} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 1820 0 0 {name=Q26 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 840 1820 0 0 {name=Q26 Nx=6 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 860.0 1790.0 0 1 {name=l113 lab=EL1}
 C {lab_pin.sym} 820.0 1820.0 0 0 {name=l114 lab=ITUNE}
 C {lab_pin.sym} 860.0 1850.0 0 1 {name=l115 lab=TL1}
 C {lab_pin.sym} 860.0 1820.0 0 1 {name=l116 lab=VSS}
 T {latch tail} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=R22 body=VSS w=4e-6 l=13.8e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l117 lab=TL1}
 C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l118 lab=VSS}
 T {degeneration} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1680 1820 0 0 {name=R23 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=R23 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 1790.0 0 1 {name=l119 lab=TOP}
 C {lab_pin.sym} 1680.0 1850.0 0 1 {name=l120 lab=PH1N}
 T {load} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R24 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R24 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 2050.0 0 1 {name=l121 lab=TOP}
 C {lab_pin.sym} 0.0 2110.0 0 1 {name=l122 lab=PH1P}
 T {load} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2080 0 0 {name=C21 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2080 0 0 {name=C21 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 2050.0 0 1 {name=l123 lab=PH1P}
 C {lab_pin.sym} 420.0 2110.0 0 1 {name=l124 lab=VSS}
 T {fixed load} 460 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=C22 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 2080 0 0 {name=C22 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 2050.0 0 1 {name=l125 lab=PH1N}
 C {lab_pin.sym} 840.0 2110.0 0 1 {name=l126 lab=VSS}
 T {fixed load} 880 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2080 0 0 {name=C23 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 2080 0 0 {name=C23 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 2050.0 0 1 {name=l127 lab=PH1P}
 C {lab_pin.sym} 1260.0 2110.0 0 1 {name=l128 lab=K1P0}
 T {band bit 0} 1300 2010 0 0 0.2 0.2 {}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1660.0 2080.0 0 0 {name=l130 lab=SW0}
 C {lab_pin.sym} 1700.0 2110.0 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1700.0 2080.0 0 1 {name=l132 lab=VSS}
 T {bank switch} 1720 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=C24 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=C24 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 2310.0 0 1 {name=l133 lab=PH1N}
 C {lab_pin.sym} 0.0 2370.0 0 1 {name=l134 lab=K1N0}
 T {band bit 0} 40 2270 0 0 0.2 0.2 {}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 400.0 2340.0 0 0 {name=l136 lab=SW0}
 C {lab_pin.sym} 440.0 2370.0 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 440.0 2340.0 0 1 {name=l138 lab=VSS}
 T {bank switch} 460 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2340 0 0 {name=C25 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 2340 0 0 {name=C25 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 2310.0 0 1 {name=l139 lab=PH1P}
 C {lab_pin.sym} 840.0 2370.0 0 1 {name=l140 lab=K1P1}
 T {band bit 1} 880 2270 0 0 0.2 0.2 {}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 1240.0 2340.0 0 0 {name=l142 lab=SW1}
 C {lab_pin.sym} 1280.0 2370.0 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1280.0 2340.0 0 1 {name=l144 lab=VSS}
 T {bank switch} 1300 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2340 0 0 {name=C26 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 2340 0 0 {name=C26 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 2310.0 0 1 {name=l145 lab=PH1N}
 C {lab_pin.sym} 1680.0 2370.0 0 1 {name=l146 lab=K1N1}
 T {band bit 1} 1720 2270 0 0 0.2 0.2 {}
@@ -273,7 +273,7 @@ C {lab_pin.sym} -20.0 2600.0 0 0 {name=l148 lab=SW1}
 C {lab_pin.sym} 20.0 2630.0 0 1 {name=l149 lab=VSS}
 C {lab_pin.sym} 20.0 2600.0 0 1 {name=l150 lab=VSS}
 T {bank switch} 40 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C27 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 2600 0 0 {name=C27 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 2570.0 0 1 {name=l151 lab=PH1P}
 C {lab_pin.sym} 420.0 2630.0 0 1 {name=l152 lab=K1P2}
 T {band bit 2} 460 2530 0 0 0.2 0.2 {}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 820.0 2600.0 0 0 {name=l154 lab=SW2}
 C {lab_pin.sym} 860.0 2630.0 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 860.0 2600.0 0 1 {name=l156 lab=VSS}
 T {bank switch} 880 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2600 0 0 {name=C28 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 2600 0 0 {name=C28 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 2570.0 0 1 {name=l157 lab=PH1N}
 C {lab_pin.sym} 1260.0 2630.0 0 1 {name=l158 lab=K1N2}
 T {band bit 2} 1300 2530 0 0 0.2 0.2 {}
@@ -335,33 +335,33 @@ C {sg13g2_pr/rppd.sym} 840 3120 0 0 {name=R31 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 m
 C {lab_pin.sym} 840.0 3090.0 0 1 {name=l187 lab=TI2}
 C {lab_pin.sym} 840.0 3150.0 0 1 {name=l188 lab=VSS}
 T {degeneration} 880 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 3120 0 0 {name=Q36 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1260 3120 0 0 {name=Q36 Nx=6 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1280.0 3090.0 0 1 {name=l189 lab=EL2}
 C {lab_pin.sym} 1240.0 3120.0 0 0 {name=l190 lab=ITUNE}
 C {lab_pin.sym} 1280.0 3150.0 0 1 {name=l191 lab=TL2}
 C {lab_pin.sym} 1280.0 3120.0 0 1 {name=l192 lab=VSS}
 T {latch tail} 1300 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=R32 body=VSS w=4e-6 l=13.8e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 3090.0 0 1 {name=l193 lab=TL2}
 C {lab_pin.sym} 1680.0 3150.0 0 1 {name=l194 lab=VSS}
 T {degeneration} 1720 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 3380 0 0 {name=R33 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 3380 0 0 {name=R33 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 3350.0 0 1 {name=l195 lab=TOP}
 C {lab_pin.sym} 0.0 3410.0 0 1 {name=l196 lab=PH2N}
 T {load} 40 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 3380 0 0 {name=R34 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 3380 0 0 {name=R34 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 3350.0 0 1 {name=l197 lab=TOP}
 C {lab_pin.sym} 420.0 3410.0 0 1 {name=l198 lab=PH2P}
 T {load} 460 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 3380 0 0 {name=C31 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 3380 0 0 {name=C31 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 3350.0 0 1 {name=l199 lab=PH2P}
 C {lab_pin.sym} 840.0 3410.0 0 1 {name=l200 lab=VSS}
 T {fixed load} 880 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 3380 0 0 {name=C32 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 3380 0 0 {name=C32 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 3350.0 0 1 {name=l201 lab=PH2N}
 C {lab_pin.sym} 1260.0 3410.0 0 1 {name=l202 lab=VSS}
 T {fixed load} 1300 3310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 3380 0 0 {name=C33 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 3380 0 0 {name=C33 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 3350.0 0 1 {name=l203 lab=PH2P}
 C {lab_pin.sym} 1680.0 3410.0 0 1 {name=l204 lab=K2P0}
 T {band bit 0} 1720 3310 0 0 0.2 0.2 {}
@@ -371,7 +371,7 @@ C {lab_pin.sym} -20.0 3640.0 0 0 {name=l206 lab=SW0}
 C {lab_pin.sym} 20.0 3670.0 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 20.0 3640.0 0 1 {name=l208 lab=VSS}
 T {bank switch} 40 3570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3640 0 0 {name=C34 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 3640 0 0 {name=C34 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 3610.0 0 1 {name=l209 lab=PH2N}
 C {lab_pin.sym} 420.0 3670.0 0 1 {name=l210 lab=K2N0}
 T {band bit 0} 460 3570 0 0 0.2 0.2 {}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 820.0 3640.0 0 0 {name=l212 lab=SW0}
 C {lab_pin.sym} 860.0 3670.0 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 860.0 3640.0 0 1 {name=l214 lab=VSS}
 T {bank switch} 880 3570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 3640 0 0 {name=C35 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 3640 0 0 {name=C35 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 3610.0 0 1 {name=l215 lab=PH2P}
 C {lab_pin.sym} 1260.0 3670.0 0 1 {name=l216 lab=K2P1}
 T {band bit 1} 1300 3570 0 0 0.2 0.2 {}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1660.0 3640.0 0 0 {name=l218 lab=SW1}
 C {lab_pin.sym} 1700.0 3670.0 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 1700.0 3640.0 0 1 {name=l220 lab=VSS}
 T {bank switch} 1720 3570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C36 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=C36 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 3870.0 0 1 {name=l221 lab=PH2N}
 C {lab_pin.sym} 0.0 3930.0 0 1 {name=l222 lab=K2N1}
 T {band bit 1} 40 3830 0 0 0.2 0.2 {}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 400.0 3900.0 0 0 {name=l224 lab=SW1}
 C {lab_pin.sym} 440.0 3930.0 0 1 {name=l225 lab=VSS}
 C {lab_pin.sym} 440.0 3900.0 0 1 {name=l226 lab=VSS}
 T {bank switch} 460 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 3900 0 0 {name=C37 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 3900 0 0 {name=C37 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 3870.0 0 1 {name=l227 lab=PH2P}
 C {lab_pin.sym} 840.0 3930.0 0 1 {name=l228 lab=K2P2}
 T {band bit 2} 880 3830 0 0 0.2 0.2 {}
@@ -411,7 +411,7 @@ C {lab_pin.sym} 1240.0 3900.0 0 0 {name=l230 lab=SW2}
 C {lab_pin.sym} 1280.0 3930.0 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 1280.0 3900.0 0 1 {name=l232 lab=VSS}
 T {bank switch} 1300 3830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=C38 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 3900 0 0 {name=C38 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 3870.0 0 1 {name=l233 lab=PH2N}
 C {lab_pin.sym} 1680.0 3930.0 0 1 {name=l234 lab=K2N2}
 T {band bit 2} 1720 3830 0 0 0.2 0.2 {}
@@ -463,33 +463,33 @@ C {sg13g2_pr/rppd.sym} 1260 4420 0 0 {name=R41 body=VSS w=4e-6 l=5.9e-6 m=1 b=0 
 C {lab_pin.sym} 1260.0 4390.0 0 1 {name=l263 lab=TI3}
 C {lab_pin.sym} 1260.0 4450.0 0 1 {name=l264 lab=VSS}
 T {degeneration} 1300 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 4420 0 0 {name=Q46 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1680 4420 0 0 {name=Q46 Nx=6 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 1700.0 4390.0 0 1 {name=l265 lab=EL3}
 C {lab_pin.sym} 1660.0 4420.0 0 0 {name=l266 lab=ITUNE}
 C {lab_pin.sym} 1700.0 4450.0 0 1 {name=l267 lab=TL3}
 C {lab_pin.sym} 1700.0 4420.0 0 1 {name=l268 lab=VSS}
 T {latch tail} 1720 4350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=12.5e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 4680 0 0 {name=R42 body=VSS w=4e-6 l=13.8e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 4650.0 0 1 {name=l269 lab=TL3}
 C {lab_pin.sym} 0.0 4710.0 0 1 {name=l270 lab=VSS}
 T {degeneration} 40 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 4680 0 0 {name=R43 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 4680 0 0 {name=R43 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 4650.0 0 1 {name=l271 lab=TOP}
 C {lab_pin.sym} 420.0 4710.0 0 1 {name=l272 lab=PH3N}
 T {load} 460 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 4680 0 0 {name=R44 body=VSS w=2e-6 l=0.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 4680 0 0 {name=R44 body=VSS w=2e-6 l=3.1e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 4650.0 0 1 {name=l273 lab=TOP}
 C {lab_pin.sym} 840.0 4710.0 0 1 {name=l274 lab=PH3P}
 T {load} 880 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 4680 0 0 {name=C41 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 4680 0 0 {name=C41 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 4650.0 0 1 {name=l275 lab=PH3P}
 C {lab_pin.sym} 1260.0 4710.0 0 1 {name=l276 lab=VSS}
 T {fixed load} 1300 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 4680 0 0 {name=C42 w=4.2e-6 l=4.2e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 4680 0 0 {name=C42 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 4650.0 0 1 {name=l277 lab=PH3N}
 C {lab_pin.sym} 1680.0 4710.0 0 1 {name=l278 lab=VSS}
 T {fixed load} 1720 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4940 0 0 {name=C43 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4940 0 0 {name=C43 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 4910.0 0 1 {name=l279 lab=PH3P}
 C {lab_pin.sym} 0.0 4970.0 0 1 {name=l280 lab=K3P0}
 T {band bit 0} 40 4870 0 0 0.2 0.2 {}
@@ -499,7 +499,7 @@ C {lab_pin.sym} 400.0 4940.0 0 0 {name=l282 lab=SW0}
 C {lab_pin.sym} 440.0 4970.0 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 440.0 4940.0 0 1 {name=l284 lab=VSS}
 T {bank switch} 460 4870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 4940 0 0 {name=C44 w=2.4e-6 l=2.4e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 4940 0 0 {name=C44 w=2.55e-6 l=2.55e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 4910.0 0 1 {name=l285 lab=PH3N}
 C {lab_pin.sym} 840.0 4970.0 0 1 {name=l286 lab=K3N0}
 T {band bit 0} 880 4870 0 0 0.2 0.2 {}
@@ -509,7 +509,7 @@ C {lab_pin.sym} 1240.0 4940.0 0 0 {name=l288 lab=SW0}
 C {lab_pin.sym} 1280.0 4970.0 0 1 {name=l289 lab=VSS}
 C {lab_pin.sym} 1280.0 4940.0 0 1 {name=l290 lab=VSS}
 T {bank switch} 1300 4870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 4940 0 0 {name=C45 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 4940 0 0 {name=C45 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 4910.0 0 1 {name=l291 lab=PH3P}
 C {lab_pin.sym} 1680.0 4970.0 0 1 {name=l292 lab=K3P1}
 T {band bit 1} 1720 4870 0 0 0.2 0.2 {}
@@ -519,7 +519,7 @@ C {lab_pin.sym} -20.0 5200.0 0 0 {name=l294 lab=SW1}
 C {lab_pin.sym} 20.0 5230.0 0 1 {name=l295 lab=VSS}
 C {lab_pin.sym} 20.0 5200.0 0 1 {name=l296 lab=VSS}
 T {bank switch} 40 5130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 5200 0 0 {name=C46 w=2.4e-6 l=2.4e-6 m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 5200 0 0 {name=C46 w=2.55e-6 l=2.55e-6 m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 5170.0 0 1 {name=l297 lab=PH3N}
 C {lab_pin.sym} 420.0 5230.0 0 1 {name=l298 lab=K3N1}
 T {band bit 1} 460 5130 0 0 0.2 0.2 {}
@@ -529,7 +529,7 @@ C {lab_pin.sym} 820.0 5200.0 0 0 {name=l300 lab=SW1}
 C {lab_pin.sym} 860.0 5230.0 0 1 {name=l301 lab=VSS}
 C {lab_pin.sym} 860.0 5200.0 0 1 {name=l302 lab=VSS}
 T {bank switch} 880 5130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 5200 0 0 {name=C47 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 5200 0 0 {name=C47 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1260.0 5170.0 0 1 {name=l303 lab=PH3P}
 C {lab_pin.sym} 1260.0 5230.0 0 1 {name=l304 lab=K3P2}
 T {band bit 2} 1300 5130 0 0 0.2 0.2 {}
@@ -539,7 +539,7 @@ C {lab_pin.sym} 1660.0 5200.0 0 0 {name=l306 lab=SW2}
 C {lab_pin.sym} 1700.0 5230.0 0 1 {name=l307 lab=VSS}
 C {lab_pin.sym} 1700.0 5200.0 0 1 {name=l308 lab=VSS}
 T {bank switch} 1720 5130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5460 0 0 {name=C48 w=2.4e-6 l=2.4e-6 m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 5460 0 0 {name=C48 w=2.55e-6 l=2.55e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0.0 5430.0 0 1 {name=l309 lab=PH3N}
 C {lab_pin.sym} 0.0 5490.0 0 1 {name=l310 lab=K3N2}
 T {band bit 2} 40 5390 0 0 0.2 0.2 {}

@@ -54,10 +54,10 @@ C {lab_pin.sym} 820.0 260.0 0 0 {name=l26 lab=BP}
 C {lab_pin.sym} 860.0 230.0 0 1 {name=l27 lab=VCC}
 C {lab_pin.sym} 860.0 260.0 0 1 {name=l28 lab=VCC}
 T {27 uA floor, the ring's fastest setting} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1260 260 0 0 {name=R3 body=VSS w=1e-6 l=6.5e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R3 body=VSS w=1e-6 l=38.2e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 230.0 0 1 {name=l29 lab=REF}
 C {lab_pin.sym} 1260.0 290.0 0 1 {name=l30 lab=VSS}
-T {10 kOhm puts the pair midpoint near 0.5 V. rhigh, so the midpoint does not rise when hot} 1300 190 0 0 0.2 0.2 {}
+T {10 kOhm puts the pair midpoint near 0.5 V} 1300 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=M5 w=80u l=0.45u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 290.0 0 1 {name=l31 lab=ITUNE}
 C {lab_pin.sym} 1660.0 260.0 0 0 {name=l32 lab=VTUNE}
@@ -70,11 +70,11 @@ C {lab_pin.sym} -20.0 520.0 0 0 {name=l36 lab=REF}
 C {lab_pin.sym} 20.0 490.0 0 1 {name=l37 lab=S2}
 C {lab_pin.sym} 20.0 520.0 0 1 {name=l38 lab=VCC}
 T {reference side, matched to the input} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 520 0 0 {name=R4 body=VSS w=1e-6 l=3.1e-6 m=1 b=0 model=rhigh spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 520 0 0 {name=R4 body=VSS w=1e-6 l=17e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 490.0 0 1 {name=l39 lab=S1}
 C {lab_pin.sym} 420.0 550.0 0 1 {name=l40 lab=TAIL}
-T {4.5 kOhm degeneration, steering ends near 0.85 V. rhigh holds the gain up when hot} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 840 520 0 0 {name=R5 body=VSS w=1e-6 l=3.1e-6 m=1 b=0 model=rhigh spiceprefix=X}
+T {4.5 kOhm degeneration, steering ends near 0.85 V} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 520 0 0 {name=R5 body=VSS w=1e-6 l=17e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 490.0 0 1 {name=l41 lab=S2}
 C {lab_pin.sym} 840.0 550.0 0 1 {name=l42 lab=TAIL}
 T {degeneration} 880 450 0 0 0.2 0.2 {}
