@@ -53,10 +53,14 @@ echo ib_min_ua = $&ibmin_ua
 echo ib_max_ua = $&ibmax_ua
 
 * REFERENCE AND START-UP
+* start-up ends when VREF is last outside 1% of its final value
 meas tran vref_v find v(vref) at=2.9u
-meas tran t_up when v(vref)=0.99 rise=1
-let startup = 1e9*(t_up - 400n)
+let outside = abs(v(vref) - vref_v) gt 0.01*vref_v
+let startup = 1e9*(vecmax(time*outside) - 400n)
 echo startup_ns = $&startup
+meas tran ib_start find i(v0) at=0.9u
+let ratio = ib_start/ilo0
+echo ib_ratio_at_500ns = $&ratio
 
 * POWER
 * The output currents are left out, because they are counted where they flow.

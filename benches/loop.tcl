@@ -35,12 +35,12 @@ if {$cycles < 11} {
 set period [expr {1.0 / $fref}]
 set maxStep [expr {$period / $modulus / 200.0}]
 
-# Band and gain codes and a first lock-voltage guess by corner, read off the ring bench
-# for 2.9 GHz. They stand in for the band search and gain choice of the logic. The slow
-# corner locks above mid-rail, where Vx is smaller, so it takes a smaller R1.
+# Band and gain codes and a first lock-voltage guess by corner for 2.9 GHz, from the ring
+# bench and earlier loop runs. They stand in for the band search and gain choice of the
+# logic. The ring tunes least at the slow corner, so that corner takes a smaller R1.
 set presets {
-    typical {band 6 gain 4 guess 0.48}
-    slow    {band 7 gain 6 guess 0.65}
+    typical {band 6 gain 4 guess 0.46}
+    slow    {band 7 gain 6 guess 0.56}
     fast    {band 3 gain 4 guess 0.49}
 }
 
@@ -427,7 +427,7 @@ if {$vlock eq ""} {
 }
 
 # LOCK PHASE
-# REF is offered at one skew to DIV for five cycles and at a skew 60 ps later for five
+# REF is offered at one skew to DIV for seven cycles and at a skew 60 ps later for seven
 # more, and the charge that the forcing source gives N3 is taken over each cycle. That
 # charge settles over several cycles as it spreads from N1 through VTUNE, so each segment
 # is carried to its settled value from its last three cycles as a single-pole approach.
@@ -441,7 +441,7 @@ foreach name {div mo2 mo3 mo4} {
     dict set timing ${name}width [expr {fmod([dict get $final ${name}down] - $up + 2 * $period, $period)}]
 }
 set skewStep 60e-12
-set segment 5
+set segment 7
 set divEdges {}
 for {set m 0} {$m <= 2 * $segment} {incr m} {
     lappend divEdges [expr {15e-9 + $m * $period}]
@@ -450,7 +450,7 @@ set skewGuess 0.0
 set refLag 100e-12 ;# source edge start to REF crossing, measured from the first pass on
 set phaseSeconds 0.0
 set phaseSaves {v(source) v(ref) v(div) v(up) v(dn) vforce#branch}
-for {set pass 0} {$pass < 3} {incr pass} {
+for {set pass 0} {$pass < 4} {incr pass} {
     set refEdges {}
     set measures {}
     set wanted {}
@@ -516,8 +516,8 @@ for {set pass 0} {$pass < 3} {incr pass} {
     set skewGuess $lockSkew
     set refLag [expr {[dict get $phase refrise] - [dict get $phase sourcerise] + 50e-12}]
 }
-if {$pass == 3} {
-    fail "lock phase did not settle within the swept skews in three passes"
+if {$pass == 4} {
+    fail "lock phase did not settle within the swept skews in four passes"
 }
 set receiver [expr {[dict get $phase refrise] - [dict get $phase sourcerise]}]
 set resetDelay [expr {min([dict get $phase upfall] - [dict get $phase uprise], [dict get $phase dnfall] - [dict get $phase dnrise])}]

@@ -69,13 +69,13 @@ C {sg13g2_pr/rsil.sym} 840 260 0 0 {name=RT body=VSS w=0.5e-6 l=133.5e-6 m=1 b=0
 C {lab_pin.sym} 840.0 230.0 0 1 {name=l27 lab=RT}
 C {lab_pin.sym} 840.0 290.0 0 1 {name=l28 lab=VSS}
 T {other half, its 3100 ppm/K offsets the fall of mobility with temperature} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MP1 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MP1 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 290.0 0 1 {name=l29 lab=PG}
 C {lab_pin.sym} 1240.0 260.0 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 1280.0 230.0 0 1 {name=l31 lab=VCC}
 C {lab_pin.sym} 1280.0 260.0 0 1 {name=l32 lab=VCC}
 T {0.3 V overdrive leaves the outputs saturated up to 1.6 V} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MP2 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MP2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 290.0 0 1 {name=l33 lab=NG}
 C {lab_pin.sym} 1660.0 260.0 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 1700.0 230.0 0 1 {name=l35 lab=VCC}
@@ -103,19 +103,19 @@ C {lab_pin.sym} 1240.0 520.0 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 1280.0 490.0 0 1 {name=l49 lab=VCC}
 C {lab_pin.sym} 1280.0 520.0 0 1 {name=l50 lab=VCC}
 T {weak start-up pull-up} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MS2 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MS2 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 490.0 0 1 {name=l51 lab=SU}
 C {lab_pin.sym} 1660.0 520.0 0 0 {name=l52 lab=NG}
 C {lab_pin.sym} 1700.0 550.0 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1700.0 520.0 0 1 {name=l54 lab=VSS}
-T {releases the start-up once NG is up} 1720 450 0 0 0.2 0.2 {}
+T {a tenth of MN1, releases the start-up only once the core carries several uA} 1720 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MS3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 750.0 0 1 {name=l55 lab=SU}
 C {lab_pin.sym} -20.0 780.0 0 0 {name=l56 lab=X}
 C {lab_pin.sym} 20.0 810.0 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 20.0 780.0 0 1 {name=l58 lab=VSS}
 T {no start-up while disabled} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=MS4 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 750.0 0 1 {name=l59 lab=PG}
 C {lab_pin.sym} 400.0 780.0 0 0 {name=l60 lab=SU}
 C {lab_pin.sym} 440.0 810.0 0 1 {name=l61 lab=NG}
@@ -171,7 +171,7 @@ C {sg13g2_pr/cap_cmim.sym} 420 1300 0 0 {name=CR w=20e-6 l=20e-6 m=1 model=cap_c
 C {lab_pin.sym} 420.0 1270.0 0 1 {name=l91 lab=VREF}
 C {lab_pin.sym} 420.0 1330.0 0 1 {name=l92 lab=VSS}
 T {0.6 pF, filters the reference} 460 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=MA5 w=6.4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=MA5 w=3.2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 1330.0 0 1 {name=l93 lab=TB}
 C {lab_pin.sym} 820.0 1300.0 0 0 {name=l94 lab=PG}
 C {lab_pin.sym} 860.0 1270.0 0 1 {name=l95 lab=VCC}
@@ -241,102 +241,102 @@ C {lab_pin.sym} 1240.0 1820.0 0 0 {name=l136 lab=SV}
 C {lab_pin.sym} 1280.0 1850.0 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 1280.0 1820.0 0 1 {name=l138 lab=VSS}
 T {weak pull on PB to leave the zero state} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1820 0 0 {name=MO0 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1820 0 0 {name=MO0 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1850.0 0 1 {name=l139 lab=IB0}
 C {lab_pin.sym} 1660.0 1820.0 0 0 {name=l140 lab=PG}
 C {lab_pin.sym} 1700.0 1790.0 0 1 {name=l141 lab=VCC}
 C {lab_pin.sym} 1700.0 1820.0 0 1 {name=l142 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MO1 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1720 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MO1 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2110.0 0 1 {name=l143 lab=IB1}
 C {lab_pin.sym} -20.0 2080.0 0 0 {name=l144 lab=PG}
 C {lab_pin.sym} 20.0 2050.0 0 1 {name=l145 lab=VCC}
 C {lab_pin.sym} 20.0 2080.0 0 1 {name=l146 lab=VCC}
-T {50 uA output, 1:1 with MP1} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2080 0 0 {name=MO2 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2080 0 0 {name=MO2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 2110.0 0 1 {name=l147 lab=IB2}
 C {lab_pin.sym} 400.0 2080.0 0 0 {name=l148 lab=PG}
 C {lab_pin.sym} 440.0 2050.0 0 1 {name=l149 lab=VCC}
 C {lab_pin.sym} 440.0 2080.0 0 1 {name=l150 lab=VCC}
-T {50 uA output, 1:1 with MP1} 460 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MO3 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 460 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2080 0 0 {name=MO3 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 2110.0 0 1 {name=l151 lab=IB3}
 C {lab_pin.sym} 820.0 2080.0 0 0 {name=l152 lab=PG}
 C {lab_pin.sym} 860.0 2050.0 0 1 {name=l153 lab=VCC}
 C {lab_pin.sym} 860.0 2080.0 0 1 {name=l154 lab=VCC}
-T {50 uA output, 1:1 with MP1} 880 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2080 0 0 {name=MO4 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 880 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2080 0 0 {name=MO4 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 2110.0 0 1 {name=l155 lab=IB4}
 C {lab_pin.sym} 1240.0 2080.0 0 0 {name=l156 lab=PG}
 C {lab_pin.sym} 1280.0 2050.0 0 1 {name=l157 lab=VCC}
 C {lab_pin.sym} 1280.0 2080.0 0 1 {name=l158 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1300 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2080 0 0 {name=MO5 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1300 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2080 0 0 {name=MO5 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 2110.0 0 1 {name=l159 lab=IB5}
 C {lab_pin.sym} 1660.0 2080.0 0 0 {name=l160 lab=PG}
 C {lab_pin.sym} 1700.0 2050.0 0 1 {name=l161 lab=VCC}
 C {lab_pin.sym} 1700.0 2080.0 0 1 {name=l162 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1720 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=MO6 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1720 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=MO6 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2370.0 0 1 {name=l163 lab=IB6}
 C {lab_pin.sym} -20.0 2340.0 0 0 {name=l164 lab=PG}
 C {lab_pin.sym} 20.0 2310.0 0 1 {name=l165 lab=VCC}
 C {lab_pin.sym} 20.0 2340.0 0 1 {name=l166 lab=VCC}
-T {50 uA output, 1:1 with MP1} 40 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2340 0 0 {name=MO7 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 40 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2340 0 0 {name=MO7 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 2370.0 0 1 {name=l167 lab=IB7}
 C {lab_pin.sym} 400.0 2340.0 0 0 {name=l168 lab=PG}
 C {lab_pin.sym} 440.0 2310.0 0 1 {name=l169 lab=VCC}
 C {lab_pin.sym} 440.0 2340.0 0 1 {name=l170 lab=VCC}
-T {50 uA output, 1:1 with MP1} 460 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2340 0 0 {name=MO8 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 460 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2340 0 0 {name=MO8 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 2370.0 0 1 {name=l171 lab=IB8}
 C {lab_pin.sym} 820.0 2340.0 0 0 {name=l172 lab=PG}
 C {lab_pin.sym} 860.0 2310.0 0 1 {name=l173 lab=VCC}
 C {lab_pin.sym} 860.0 2340.0 0 1 {name=l174 lab=VCC}
-T {50 uA output, 1:1 with MP1} 880 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2340 0 0 {name=MO9 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 880 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2340 0 0 {name=MO9 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 2370.0 0 1 {name=l175 lab=IB9}
 C {lab_pin.sym} 1240.0 2340.0 0 0 {name=l176 lab=PG}
 C {lab_pin.sym} 1280.0 2310.0 0 1 {name=l177 lab=VCC}
 C {lab_pin.sym} 1280.0 2340.0 0 1 {name=l178 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1300 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2340 0 0 {name=MO10 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1300 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2340 0 0 {name=MO10 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 2370.0 0 1 {name=l179 lab=IB10}
 C {lab_pin.sym} 1660.0 2340.0 0 0 {name=l180 lab=PG}
 C {lab_pin.sym} 1700.0 2310.0 0 1 {name=l181 lab=VCC}
 C {lab_pin.sym} 1700.0 2340.0 0 1 {name=l182 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1720 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MO11 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1720 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MO11 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2630.0 0 1 {name=l183 lab=IB11}
 C {lab_pin.sym} -20.0 2600.0 0 0 {name=l184 lab=PG}
 C {lab_pin.sym} 20.0 2570.0 0 1 {name=l185 lab=VCC}
 C {lab_pin.sym} 20.0 2600.0 0 1 {name=l186 lab=VCC}
-T {50 uA output, 1:1 with MP1} 40 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2600 0 0 {name=MO12 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 40 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 2600 0 0 {name=MO12 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440.0 2630.0 0 1 {name=l187 lab=IB12}
 C {lab_pin.sym} 400.0 2600.0 0 0 {name=l188 lab=PG}
 C {lab_pin.sym} 440.0 2570.0 0 1 {name=l189 lab=VCC}
 C {lab_pin.sym} 440.0 2600.0 0 1 {name=l190 lab=VCC}
-T {50 uA output, 1:1 with MP1} 460 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2600 0 0 {name=MO13 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 460 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2600 0 0 {name=MO13 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 2630.0 0 1 {name=l191 lab=IB13}
 C {lab_pin.sym} 820.0 2600.0 0 0 {name=l192 lab=PG}
 C {lab_pin.sym} 860.0 2570.0 0 1 {name=l193 lab=VCC}
 C {lab_pin.sym} 860.0 2600.0 0 1 {name=l194 lab=VCC}
-T {50 uA output, 1:1 with MP1} 880 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2600 0 0 {name=MO14 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 880 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2600 0 0 {name=MO14 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 2630.0 0 1 {name=l195 lab=IB14}
 C {lab_pin.sym} 1240.0 2600.0 0 0 {name=l196 lab=PG}
 C {lab_pin.sym} 1280.0 2570.0 0 1 {name=l197 lab=VCC}
 C {lab_pin.sym} 1280.0 2600.0 0 1 {name=l198 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1300 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2600 0 0 {name=MO15 w=32u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1300 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2600 0 0 {name=MO15 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 2630.0 0 1 {name=l199 lab=IB15}
 C {lab_pin.sym} 1660.0 2600.0 0 0 {name=l200 lab=PG}
 C {lab_pin.sym} 1700.0 2570.0 0 1 {name=l201 lab=VCC}
 C {lab_pin.sym} 1700.0 2600.0 0 1 {name=l202 lab=VCC}
-T {50 uA output, 1:1 with MP1} 1720 2530 0 0 0.2 0.2 {}
+T {50 uA output, 1:1 with MP1, short to keep the gate line near 1.5 pF} 1720 2530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW1 C=40f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0.0 2830.0 0 1 {name=l203 lab=PG}
 C {lab_pin.sym} 0.0 2890.0 0 1 {name=l204 lab=VSS}

@@ -173,7 +173,7 @@ C {lab_pin.sym} 440.0 1330.0 0 1 {name=l105 lab=M1}
 C {lab_pin.sym} 400.0 1300.0 0 0 {name=l106 lab=MI}
 C {lab_pin.sym} 440.0 1270.0 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 440.0 1300.0 0 1 {name=l108 lab=VDD}
-T {flop M on the falling clock edge, so MO leads the previous cell sampling edge by one and a half of its periods} 460 1230 0 0 0.2 0.2 {}
+T {flop M on the falling clock edge, so the MI of the previous cell settles one and a half of its clock periods before that cell reads it} 460 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=MM2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 1330.0 0 1 {name=l109 lab=M1}
 C {lab_pin.sym} 820.0 1300.0 0 0 {name=l110 lab=O}

@@ -160,7 +160,7 @@ T {18.7 kOhm plus the switch makes R2} 460 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=C2 w=11.7e-6 l=11.7e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840.0 1270.0 0 1 {name=l83 lab=VTUNE}
 C {lab_pin.sym} 840.0 1330.0 0 1 {name=l84 lab=VSS}
-T {207 fF, the v2i gate (45 to 140 fF) and wiring bring C2 to about 0.3 pF} 880 1230 0 0 0.2 0.2 {}
+T {207 fF, the v2i gate (about 65 fF) and 20 fF of switches, resistor ends and wire make C2 about 0.29 pF} 880 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=R3 body=VSS w=1e-6 l=14e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1270.0 0 1 {name=l85 lab=VTUNE}
 C {lab_pin.sym} 1260.0 1330.0 0 1 {name=l86 lab=N3A}
