@@ -33,8 +33,10 @@ build/netlist/%.spice: xschem/%.sch
 bench: netlist
 	tclsh tools/bench.tcl $(BLOCK) $(CORNER) $(RUN)
 
+# Every one of the 40 periods on transistors: about two hours a corner on one thread.
+# CI runs the loop bench as two runs instead (LOOP_RUNS=two, the default).
 loop: netlist
-	N=$(N) tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
+	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
 
 # TESTS AND SIGN-OFF
 test:

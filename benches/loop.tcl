@@ -18,8 +18,16 @@ set root [file normalize [pwd]]
 set kit [file join [setting PDK_ROOT /opt/pdk] ihp-sg13g2]
 set standins [expr {[lsearch -exact $argv --standins] >= 0}]
 set modulus [setting N 29]
+# Two runs by default, as CI runs it: the settling run of CYCLES periods with the fitted
+# oscillator and divider, then ten periods on transistors alone started in lock. With
+# LOOP_RUNS=transistor every one of the CYCLES periods runs on transistors (make loop).
+set arrangement [setting LOOP_RUNS two]
+if {$arrangement ni {two transistor}} {
+    fail "LOOP_RUNS = $arrangement, not two or transistor"
+}
 set cycles [setting CYCLES 40]
 set last [expr {$cycles >= 20 ? 10 : $cycles / 2}] ;# settled periods at the end
+set transistorCycles [expr {$arrangement eq "two" ? 11 : $cycles}] ;# ten after the step, and the edge that ends them
 set fref 100e6
 set startErrorPs 50
 set tolerance 0.3e-3 ;# lock voltage, V
@@ -34,6 +42,10 @@ if {$cycles < 11} {
 }
 set period [expr {1.0 / $fref}]
 set maxStep [expr {$period / $modulus / 200.0}]
+# The two-run figures of the transistor run (count, correction, spur, gaps) and of the
+# settling run (lock, TIE of a smooth model clock) hold at 100 points a VCO cycle, which
+# halves their CPU time.
+set shortStep [expr {$period / $modulus / 100.0}]
 
 # Band and gain codes and a first lock-voltage guess by corner for 2.9 GHz, from the ring
 # bench and earlier loop runs. They stand in for the band search and gain choice of the
@@ -176,10 +188,13 @@ proc write_file {path text} {
     close $handle
 }
 
-# The whole IP. A search deck holds C3 at vtune from a DC source and leaves the PFD
-# off, a loop deck starts C3 there by .ic and closes the loop at the first REF edge.
-# VTUNE and N1 start at the quiet levels of the last search run, set through the far
-# ends of R3 and R1 because an .ic on VTUNE itself stops the operating point.
+# The whole IP with C3 started at vtune. A search deck leaves the PFD off, so that C3 holds
+# VTUNE for the few periods it runs, and a loop deck closes the loop at the first REF edge.
+# The two decks are alike up to that edge, so both find the same operating point and the
+# divider starts alike. Set apart, they found different latch states and put DIV whole
+# VCO periods apart. VTUNE and N1 start at the quiet levels of the last search run, set
+# through the far ends of R3 and R1 because an .ic on VTUNE itself stops the operating
+# point.
 proc write_deck {path mode vtune start refEdges stop measures saves} {
     global modulus preset vdd
     set text [deck_head $mode]
@@ -212,41 +227,14 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     append text "\n* REFERENCE AND FILTER\n"
     if {$mode eq "search"} {
         append text "vPFDEN PFDEN 0 0\nvsource SOURCE 0 [expr {$vdd / 2}]\nrsource SOURCE REFIN 50\n"
-        append text "vforce xdut.xlpf.n3 0 $vtune\n"
-        append text ".ic"
     } else {
         set enable [expr {[lindex $refEdges 0] - 1e-9}]
         append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
         append text [reference $refEdges]
-        append text ".ic v(xdut.xlpf.n3)=$vtune"
     }
-    append text " v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
-
-    if {[file exists nodeset.spice]} {
-        append text ".include [file join [pwd] nodeset.spice]\n"
-    }
+    append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
 
     write_file $path "$text[deck_tail $stop $measures $saves]"
-}
-
-# Every search run hands its operating point to the next run as .nodeset lines, the
-# filter nodes excepted, so that the latches of the divider and the PFD start the loop
-# run in the state that the last search run had. Their operating point is otherwise a
-# matter of luck and moves the DIV edges by whole VCO periods.
-proc keep_nodeset {log} {
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {![regexp {Initial Transient Solution\n-+\n\nNode\s+Voltage\n-+\s+-+\n(.*?)\n\s*\n} $text -> block]} {
-        return
-    }
-    set lines {}
-    foreach {all name value} [regexp -all -inline -line {^(\S+)\s+(\S+)$} $block] {
-        if {[string first # $name] < 0 && ![regexp {^xdut\.(vtune|xlpf\.(n1|n3|n3a|r1a))$} $name]} {
-            lappend lines ".nodeset v($name)=$value"
-        }
-    }
-    write_file nodeset.spice [join $lines \n]\n
 }
 
 # The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
@@ -340,14 +328,14 @@ proc simulate {name wanted} {
 
 cd $work
 set half [expr {$vdd / 2}]
-file delete nodeset.spice
 
 # LOCK VOLTAGE SEARCH
-# The search forces the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
-# switch holds VTUNE some millivolts off N3, so a loop started from a forced VTUNE would
-# open with a frequency error of some hundred ppm. A run counts the output over one DIV
-# period, which holds one ripple period of VTUNE.
-proc search_run {index vtune previous} {
+# The search sets the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
+# switch holds VTUNE some millivolts off N3, so a loop started from a set VTUNE would
+# open with a frequency error of some hundred ppm. With the PFD off, C3 (12 pF) moves by
+# some microvolts over a search run. A run counts the output over one DIV period, which
+# holds one ripple period of VTUNE.
+proc search_run {index vtune previous {span 1.3} {data ""}} {
     global settleTime period half modulus
     if {$previous eq ""} {
         set start [dict create vtune $vtune n1 $vtune]
@@ -356,7 +344,7 @@ proc search_run {index vtune previous} {
         set start [dict create vtune [expr {[dict get $previous quietvtune] + $offset}] \
             n1 [expr {[dict get $previous quietn1] + $offset}]]
     }
-    set stop [expr {$settleTime + 1.3 * $period}]
+    set stop [expr {$settleTime + $span * $period}]
 
     set measures [list \
         "meas tran div1 when v(div)=$half rise=1 td=$settleTime" \
@@ -364,8 +352,9 @@ proc search_run {index vtune previous} {
         "meas tran outlast when v(ckip)=v(ckin) rise=[expr {$modulus + 1}] td=$settleTime" \
         "meas tran quietvtune find v(xdut.vtune) when v(div)=$half rise=1 td=$settleTime" \
         "meas tran quietn1 find v(xdut.xlpf.n1) when v(div)=$half rise=1 td=$settleTime" \
-        "meas tran itune avg v(xdut.itune) from=$settleTime to=$stop"]
-    set wanted {div1 outfirst outlast quietvtune quietn1 itune}
+        "meas tran itune avg v(xdut.itune) from=$settleTime to=$stop" \
+        "meas tran vtuneavg avg v(xdut.vtune) from=$settleTime to=$stop"]
+    set wanted {div1 outfirst outlast quietvtune quietn1 itune vtuneavg}
     foreach name {mo2 mo3 mo4} {
         lappend measures "meas tran ${name}up when v(xdut.$name)=$half rise=1 td=$settleTime"
         lappend measures "meas tran ${name}down when v(xdut.$name)=$half fall=1 td=$settleTime"
@@ -373,11 +362,14 @@ proc search_run {index vtune previous} {
     }
     lappend measures "meas tran divdown when v(div)=$half fall=1 td=$settleTime"
     lappend wanted divdown
+    if {$data ne ""} {
+        lappend measures "set wr_vecnames" \
+            "wrdata $data v(ckip)-v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4)"
+    }
     set saves {v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.vtune) v(xdut.xlpf.n1) v(xdut.itune)}
 
     write_deck search$index.sp search $vtune $start {} $stop $measures $saves
     set values [simulate search$index $wanted]
-    keep_nodeset search$index.log
     dict set values vtune $vtune
     dict set values start $start
     set divPeriod [expr {[dict get $values outlast] - [dict get $values outfirst]}]
@@ -424,6 +416,22 @@ foreach voltage $voltages run $runs {
 close $handle
 if {$vlock eq ""} {
     fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV in $maxRuns runs: $voltages"
+}
+
+# OSCILLATOR AND DIVIDER FIT
+# One more open-loop run at the lock voltage, long enough for a whole DIV period after
+# start-up, gives the edge phases. The search runs give the tuning law, each at the VTUNE
+# that it measured, because the R3 switch holds VTUNE some millivolts off the forced N3.
+if {$arrangement eq "two"} {
+    source [file join $root benches settle.tcl]
+    set fitRun [search_run fit $vlock $final 2.3 fit.data]
+    set points {}
+    foreach run [concat $runs [list $fitRun]] {
+        lappend points [list [dict get $run vtuneavg] [expr {$modulus / ($period + [dict get $run error])}]]
+    }
+    if {[catch {settle::fit $points [file join $work fit.data] $settleTime} model]} {
+        fail "oscillator and divider fit: $model"
+    }
 }
 
 # LOCK PHASE
@@ -522,15 +530,58 @@ if {$pass == 4} {
 set receiver [expr {[dict get $phase refrise] - [dict get $phase sourcerise]}]
 set resetDelay [expr {min([dict get $phase upfall] - [dict get $phase uprise], [dict get $phase dnfall] - [dict get $phase dnrise])}]
 
-# CLOSED LOOP
 set firstRef [expr {[dict get $final div1] - $lockSkew - $startErrorPs * 1e-12}]
+set env(PYTHONPATH) [file join $root python]
+
+# Runs the figure extraction on a wrdata file and returns its figures as a dict
+proc figures_of {data cycles last extra} {
+    global modulus fref vdd startErrorPs
+    if {[catch {exec python3 -m umber_pulse.loop_figures --data $data --n $modulus --fref $fref \
+            --vdd $vdd --cycles $cycles --last $last --start-error-ps $startErrorPs {*}$extra 2>@1} text]} {
+        fail "loop figures of [file tail $data]: $text"
+    }
+    set figures {}
+    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# SETTLING RUN
+# The fitted oscillator and divider stand in for v2i current, ring, buffers and divider,
+# with every other block on transistors and the same start as the transistor run.
+if {$arrangement eq "two"} {
+    set osdi [file join $work vcodiv.osdi]
+    if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
+        fail "openvaf: $message"
+    }
+    set start [dict get $final start]
+    set options [dict create header $header netlists $cellFiles osdi $osdi vdd $vdd vcc $vcc \
+        modulus $modulus band [dict get $preset band] gain [dict get $preset gain] model $model \
+        ic [dict create vtune [dict get $start vtune] xlpf.n1 [dict get $start n1] xlpf.n3 $vlock] \
+        itune [dict get $fitRun itune] refedge [expr {$firstRef - $receiver}] period $period \
+        enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge [dict get $final div1] \
+        stop [expr {$firstRef + $cycles * $period + 0.5e-9}] maxstep $shortStep data settle.data]
+    if {[catch {settle::deck settle.sp $options} message]} {
+        fail "settling deck: $message"
+    }
+    set settle [simulate settle {}]
+    set settleFigures [figures_of [file join $work settle.data] $cycles $last {}]
+}
+
+# CLOSED LOOP ON TRANSISTORS
+set loopCycles $transistorCycles
+if {$arrangement eq "two"} {
+    set maxStep $shortStep
+}
 set refEdges {}
-for {set m 0} {$m <= $cycles} {incr m} {
+for {set m 0} {$m <= $loopCycles} {incr m} {
     lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
 }
-set loopStop [expr {$firstRef + $cycles * $period + 0.5e-9}]
-set windowStart [expr {$firstRef + ($cycles - $last) * $period}]
-set windowEnd [expr {$firstRef + $cycles * $period}]
+set loopStop [expr {$firstRef + $loopCycles * $period + 0.5e-9}]
+set loopLast [expr {$arrangement eq "two" ? $loopCycles - 1 : $last}]
+set windowStart [expr {$firstRef + ($loopCycles - $loopLast) * $period}]
+set windowEnd [expr {$firstRef + $loopCycles * $period}]
 set handle [open [file join $work loop.summary] a]
 puts $handle [format "lock skew %.1f ps  reset delay %.1f ps  receiver %.1f ps  first REF edge %.4f ns" \
     [expr {$lockSkew * 1e12}] [expr {$resetDelay * 1e12}] [expr {$receiver * 1e12}] [expr {$firstRef * 1e9}]]
@@ -547,17 +598,29 @@ set loop [simulate loop {ivcc ivdd}]
 set power [expr {-([dict get $loop ivcc] * $vcc + [dict get $loop ivdd] * $vdd) * 1e3}]
 
 # FIGURES
+# Two runs: lock and TIE come from the settling run, every other figure from the
+# transistor run, whose correction is taken against the lock phase found above.
 set searchSeconds 0.0
 foreach run $runs {
     set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
 }
-set env(PYTHONPATH) [file join $root python]
-if {[catch {exec python3 -m umber_pulse.loop_figures --data [file join $work loop.data] \
-        --n $modulus --fref $fref --vdd $vdd --cycles $cycles --last $last \
-        --start-error-ps $startErrorPs 2>@1} figures]} {
-    fail "loop figures: $figures"
+if {$arrangement eq "two"} {
+    set transistorFigures [figures_of [file join $work loop.data] $loopCycles $loopLast \
+        [list --settled-ps [expr {$lockSkew * 1e12}]]]
+    foreach name {lock_ppm tie_pp_ps} {
+        puts "$name = [dict get $settleFigures $name]"
+    }
+    foreach name {count_error correction_pct start_error_ps spur_dbc gap_ps} {
+        puts "$name = [dict get $transistorFigures $name]"
+    }
+    puts "settle_start_error_ps = [dict get $settleFigures start_error_ps]"
+    puts "settle_cpu_s = [format %.1f [dict get $settle cpu]]"
+    puts "fit_cpu_s = [format %.1f [dict get $fitRun cpu]]"
+} else {
+    dict for {name value} [figures_of [file join $work loop.data] $loopCycles $loopLast {}] {
+        puts "$name = $value"
+    }
 }
-puts $figures
 puts "power_mw = [format %.4g $power]"
 puts "start_freq_ppm = [format %.4g [dict get $final ppm]]"
 puts "vlock_v = [format %.6g $vlock]"

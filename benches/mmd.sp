@@ -70,6 +70,7 @@ let power_mw = -(icc*vcc_now + idd*vdd_now)*1e3
 echo "power_mw = $&power_mw"
 
 * LARGEST HBT COLLECTOR-EMITTER VOLTAGE
+* The vce_all lines are written by tools/vce_lines.tcl from spice/mmd.spice and the cell netlists.
 let late = time gt 5e-9
 let vce_all = vector(92)
 let vce_all[0] = vecmax(v(xmmd.xc1.nb,xmmd.xc1.eb0)*late) $ c1_b0
@@ -188,19 +189,38 @@ set errv = "$&errors"
 let n_meas_24 = (n_a+n_b)/2
 echo "n_meas_24 = $&n_meas_24"
 
-* N = 29 AT 5.0 GHZ
+* HIGHEST REACHABLE VCO FREQUENCY
+* The ring saturates near 3.5, 4.1 and 4.9 GHz at the slow, typical and fast corners, so the
+* clock runs about 5% above that, picked by the supply of the corner.
+let vdd_here = $vddv
+let fmax = 4.3e9
+if vdd_here < 1.17
+  let fmax = 3.6e9
+end
+if vdd_here > 1.23
+  let fmax = 5.0e9
+end
+let fmax_ghz = fmax/1e9
+echo "fmax_ghz = $&fmax_ghz"
+let half_period = 0.5/fmax-25e-12
+let period = 1/fmax
+set hp = "$&half_period"
+set pp = "$&period"
+set fmaxv = "$&fmax"
+
+* N = 29 AT FMAX
 alter vp3 dc=$vddv
 alter vp2 dc=$vddv
 alter vp1 dc=0
 alter vp0 dc=$vddv
-alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
-alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
-tran 4p 28.07n uic
+alter @vckp[pulse] = [ $lo $hi 0 25p 25p $hp $pp ]
+alter @vckn[pulse] = [ $hi $lo 0 25p 25p $hp $pp ]
+tran 4p 36.07n uic
 meas tran t29_fmax_a when v(div)=$half rise=2
 meas tran t29_fmax_b when v(div)=$half rise=3
 meas tran t29_fmax_c when v(div)=$half rise=4
-let n_a = (t29_fmax_b-t29_fmax_a)*5e+09
-let n_b = (t29_fmax_c-t29_fmax_b)*5e+09
+let n_a = (t29_fmax_b-t29_fmax_a)*$fmaxv
+let n_b = (t29_fmax_c-t29_fmax_b)*$fmaxv
 let errors = $errv
 if abs(n_a-29) > 0.25 or abs(n_b-29) > 0.25
   let errors = errors + 1
@@ -209,19 +229,19 @@ set errv = "$&errors"
 let n_meas_29_fmax = (n_a+n_b)/2
 echo "n_meas_29_fmax = $&n_meas_29_fmax"
 
-* N = 24 AT 5.0 GHZ
+* N = 24 AT FMAX
 alter vp3 dc=$vddv
 alter vp2 dc=0
 alter vp1 dc=0
 alter vp0 dc=0
-alter @vckp[pulse] = [ $lo $hi 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
-alter @vckn[pulse] = [ $hi $lo 0 2.5e-11 2.5e-11 7.5e-11 2e-10 ]
-tran 4p 28.07n uic
+alter @vckp[pulse] = [ $lo $hi 0 25p 25p $hp $pp ]
+alter @vckn[pulse] = [ $hi $lo 0 25p 25p $hp $pp ]
+tran 4p 36.07n uic
 meas tran t24_fmax_a when v(div)=$half rise=2
 meas tran t24_fmax_b when v(div)=$half rise=3
 meas tran t24_fmax_c when v(div)=$half rise=4
-let n_a = (t24_fmax_b-t24_fmax_a)*5e+09
-let n_b = (t24_fmax_c-t24_fmax_b)*5e+09
+let n_a = (t24_fmax_b-t24_fmax_a)*$fmaxv
+let n_b = (t24_fmax_c-t24_fmax_b)*$fmaxv
 let errors = $errv
 if abs(n_a-24) > 0.25 or abs(n_b-24) > 0.25
   let errors = errors + 1

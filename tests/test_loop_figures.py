@@ -115,6 +115,17 @@ def test_correction_sign_does_not_follow_the_step_sign():
     assert start == pytest.approx(-50e-12, rel=1e-9)
 
 
+def test_correction_against_a_given_settled_skew():
+    errors = 0.2e-9 + 50e-12 * 0.8 ** np.arange(11)
+    value, start = lf.correction(errors, 11, 10, 10, settled=0.2e-9)
+    assert value == pytest.approx(100.0 * (1.0 - 0.8 ** 10), abs=1e-9)
+    assert start == pytest.approx(50e-12, rel=1e-9)
+    value, start = lf.correction(errors, 11, 10, 10, settled=0.19e-9)
+    later = 0.2e-9 + 50e-12 * 0.8 ** 10 - 0.19e-9
+    assert start == pytest.approx(60e-12, rel=1e-9)
+    assert value == pytest.approx(100.0 * (1.0 - later / 60e-12), abs=1e-9)
+
+
 def test_phase_errors_pair_each_ref_with_the_nearest_div():
     ref = TREF * np.arange(5) + 1e-9
     div = ref + np.array([50e-12, -30e-12, 10e-12, 0.0, -2e-12])

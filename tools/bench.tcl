@@ -134,7 +134,8 @@ switch -- $bench {
         set composed [lindex $deck 0]\n
         append composed ".include [file join $runDir header.spice]\n"
         append composed ".include [file join $runDir cells.spice]\n"
-        append composed [join [lrange $deck 1 end] \n]
+        # Decks name the project root as $ROOT, which the sign-off command fills in too
+        append composed [string map [list {$ROOT} $root] [join [lrange $deck 1 end] \n]]
         set handle [open [file join $runDir $bench.sp] w]
         puts -nonewline $handle $composed
         close $handle

@@ -44,19 +44,23 @@ C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2 body=VSS w=1e-6 l=22.8e-6 m=1 b=0 mode
 C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=EB}
 C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=VSS}
 T {0.3 V at 50 uA} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R3 body=VSS w=4e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R5 body=VSS w=4e-6 l=1.4e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=VCC}
-C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=OUTN}
-T {250 Ohm load, 0.35 V swing into 100 fF} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R4 body=VSS w=4e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=VCC}
-C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=OUTP}
-T {load} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 260 0 0 {name=CW1 C=8f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=OUTP}
-C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=VSS}
-T {wire estimate, about 60 um of Metal3 to the pin} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 260 0 0 {name=CW2 C=8f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=OUTN}
+C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=TOP}
+T {110 Ohm drop. The off transistor of the pair would otherwise see 1.55 V cold} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R3 body=VSS w=4e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=TOP}
+C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=OUTN}
+T {250 Ohm load, 0.35 V swing into 100 fF} 880 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R4 body=VSS w=4e-6 l=3.6e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=TOP}
+C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=OUTP}
+T {load} 1300 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 260 0 0 {name=CW1 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 1680.0 290.0 0 1 {name=l28 lab=VSS}
-T {wire estimate} 1720 190 0 0 0.2 0.2 {}
+T {wire estimate, about 60 um of Metal3 to the pin} 1720 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW2 C=8f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0.0 490.0 0 1 {name=l29 lab=OUTN}
+C {lab_pin.sym} 0.0 550.0 0 1 {name=l30 lab=VSS}
+T {wire estimate} 40 450 0 0 0.2 0.2 {}

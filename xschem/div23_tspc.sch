@@ -156,13 +156,13 @@ C {lab_pin.sym} 1240.0 1040.0 0 0 {name=l94 lab=YS}
 C {lab_pin.sym} 1280.0 1070.0 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1280.0 1040.0 0 1 {name=l96 lab=VSS}
 T {as in flop A} 1300 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MC1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MC1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1010.0 0 1 {name=l97 lab=CKB}
 C {lab_pin.sym} 1660.0 1040.0 0 0 {name=l98 lab=CK}
 C {lab_pin.sym} 1700.0 1070.0 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1700.0 1040.0 0 1 {name=l100 lab=VSS}
 T {local inverted clock for flop M} 1720 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MC2 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MC2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1330.0 0 1 {name=l101 lab=CKB}
 C {lab_pin.sym} -20.0 1300.0 0 0 {name=l102 lab=CK}
 C {lab_pin.sym} 20.0 1270.0 0 1 {name=l103 lab=VDD}
@@ -216,24 +216,24 @@ C {lab_pin.sym} 1240.0 1560.0 0 0 {name=l134 lab=CKB}
 C {lab_pin.sym} 1280.0 1590.0 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1280.0 1560.0 0 1 {name=l136 lab=VSS}
 T {as in flop A} 1300 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=MM9 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=MM9 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1590.0 0 1 {name=l137 lab=QMB}
 C {lab_pin.sym} 1660.0 1560.0 0 0 {name=l138 lab=YM}
 C {lab_pin.sym} 1700.0 1530.0 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 1700.0 1560.0 0 1 {name=l140 lab=VDD}
-T {as in flop A} 1720 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MM10 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wider than in flop A, because the MO path sets the delay of the loop back to cell 2} 1720 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MM10 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1790.0 0 1 {name=l141 lab=QMB}
 C {lab_pin.sym} -20.0 1820.0 0 0 {name=l142 lab=CKB}
 C {lab_pin.sym} 20.0 1850.0 0 1 {name=l143 lab=M4}
 C {lab_pin.sym} 20.0 1820.0 0 1 {name=l144 lab=VSS}
-T {as in flop A} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MM11 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {widened with XMM9} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MM11 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440.0 1790.0 0 1 {name=l145 lab=M4}
 C {lab_pin.sym} 400.0 1820.0 0 0 {name=l146 lab=YM}
 C {lab_pin.sym} 440.0 1850.0 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 440.0 1820.0 0 1 {name=l148 lab=VSS}
-T {as in flop A} 460 1750 0 0 0.2 0.2 {}
+T {widened with XMM9} 460 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=MO1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860.0 1790.0 0 1 {name=l149 lab=O}
 C {lab_pin.sym} 820.0 1820.0 0 0 {name=l150 lab=QAB}
@@ -246,13 +246,13 @@ C {lab_pin.sym} 1240.0 1820.0 0 0 {name=l154 lab=QAB}
 C {lab_pin.sym} 1280.0 1790.0 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1280.0 1820.0 0 1 {name=l156 lab=VDD}
 T {twice the n width for equal edges} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1820 0 0 {name=MO3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1820 0 0 {name=MO3 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 1790.0 0 1 {name=l157 lab=MO}
 C {lab_pin.sym} 1660.0 1820.0 0 0 {name=l158 lab=QMB}
 C {lab_pin.sym} 1700.0 1850.0 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 1700.0 1820.0 0 1 {name=l160 lab=VSS}
 T {MO drives the converter or cell 3, the pulse logic and the DIV flop, about 140 fF in the bench} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MO4 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MO4 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20.0 2110.0 0 1 {name=l161 lab=MO}
 C {lab_pin.sym} -20.0 2080.0 0 0 {name=l162 lab=QMB}
 C {lab_pin.sym} 20.0 2050.0 0 1 {name=l163 lab=VDD}

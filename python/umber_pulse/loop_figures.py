@@ -122,16 +122,19 @@ def phase_errors(ref_edges, div_edges, count):
     return errors
 
 
-def correction(errors, cycles, last, after):
+def correction(errors, cycles, last, after, settled=None):
     """Share of the start phase error removed after `after` REF periods, in %.
 
     The error of each period is taken from its settled value, the mean over
-    the last `last` of `cycles` periods.  A positive result means the loop
-    moved the phase the right way.
+    the last `last` of `cycles` periods unless `settled` gives it.  A run that
+    starts in lock and lasts only ten periods takes it from the lock phase
+    found before the run.  A positive result means the loop moved the phase
+    the right way.
     """
     if not 0 < after < len(errors):
         raise FigureError(f"--after {after} needs that many REF periods and one more")
-    settled = np.mean(errors[cycles - last:cycles])
+    if settled is None:
+        settled = np.mean(errors[cycles - last:cycles])
     start = errors[0] - settled
     later = errors[after] - settled
     if start == 0.0:
@@ -243,7 +246,7 @@ def pulse_gaps(activity, p2, p3, window):
 
 # WHOLE RUN
 
-def loop_figures(waves, n, fref, vdd, cycles, last, after=10):
+def loop_figures(waves, n, fref, vdd, cycles, last, after=10, settled=None):
     if len(waves.values) < len(LOOP_VECTORS):
         raise FigureError(f"{len(waves.values)} vectors, the loop run writes at least "
                           f"{len(LOOP_VECTORS)} ({' '.join(LOOP_VECTORS)})")
@@ -264,7 +267,7 @@ def loop_figures(waves, n, fref, vdd, cycles, last, after=10):
 
     window = reference_window(ref_edges, cycles, last)
     errors = phase_errors(ref_edges, div_edges, cycles)
-    correction_pct, start = correction(errors, cycles, last, after)
+    correction_pct, start = correction(errors, cycles, last, after, settled)
 
     intervals = {}
     for name, signal in (("UP", up), ("DN", dn), ("P2", p2), ("P3", p3)):
@@ -300,12 +303,15 @@ def main(argv=None):
                         help="REF periods after which the correction is taken")
     parser.add_argument("--start-error-ps", type=float, default=50.0,
                         help="phase step the run starts with (ps)")
+    parser.add_argument("--settled-ps", type=float, default=None,
+                        help="settled DIV minus REF skew (ps), for a run started in lock")
     arguments = parser.parse_args(argv)
+    settled = None if arguments.settled_ps is None else arguments.settled_ps * 1e-12
 
     try:
         waves = read_wrdata(arguments.data, min_rows=10)
         figures = loop_figures(waves, arguments.n, arguments.fref, arguments.vdd,
-                               arguments.cycles, arguments.last, arguments.after)
+                               arguments.cycles, arguments.last, arguments.after, settled)
     except (WaveError, FigureError) as error:
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1
