@@ -233,6 +233,7 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
         append text [reference $refEdges]
     }
     append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
+    append text [hints]
 
     write_file $path "$text[deck_tail $stop $measures $saves]"
 }
@@ -327,6 +328,90 @@ proc simulate {name wanted} {
 }
 
 cd $work
+
+# OPERATING POINT HINTS
+# ngspice finds no operating point for the whole IP from scratch. The ring rests balanced,
+# so the divider's first CML cell sees no clock difference and the latch loop of the chain
+# has no single solution to converge on. Every whole-IP deck therefore holds the divider
+# clock apart while the operating point is found (.ic, released at t = 0) and starts from
+# the node voltages of two partial solutions: the IP without its divider, and the divider
+# alone with its clock held apart. Neither partial deck enters a run.
+set hintFile {}
+proc hints {} {
+    global hintFile vcc
+    if {$hintFile eq ""} {
+        return ""
+    }
+    return ".include $hintFile\n.ic v(xdut.ckdp)=[expr {$vcc - 0.15}] v(xdut.ckdn)=[expr {$vcc - 0.5}]\n"
+}
+
+proc operating_point {name text} {
+    global work
+    write_file $name.sp "$text\n.control\nset num_threads=1\nop\nprint all > $name.txt\n.endc\n.end\n"
+    simulate $name {}
+    set handle [open [file join $work $name.txt]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set voltages {}
+    foreach line $lines {
+        if {[regexp {^([A-Za-z_][\w.]*) = (\S+)$} $line -> node value] && ![string match *#* $node]
+                && ![string match n.* $node] && [string is double -strict $value]} {
+            dict set voltages $node $value
+        }
+    }
+    if {![dict size $voltages]} {
+        fail "$name: no node voltages in its operating point"
+    }
+    return $voltages
+}
+
+if {!$standins} {
+    set handle [open [file join $root spice umber_pulse.spice]]
+    set top [read $handle]
+    close $handle
+    if {![regsub -line {^xmmd .*$} $top {} top]} {
+        fail "no xmmd instance in spice/umber_pulse.spice"
+    }
+    regsub {\.subckt umber_pulse } $top {.subckt umber_nodivider } top
+    regsub {\.ends} $top "rdiv DIV VSS 10k\nrmo2 MO2 VSS 10k\nrmo3 MO3 VSS 10k\nrmo4 MO4 VSS 10k\nrib7 IB7 VSS 20k\nrib8 IB8 VSS 20k\nrib9 IB9 VSS 20k\nrib10 IB10 VSS 20k\nrib11 IB11 VSS 20k\n.ends" top
+    write_file nodivider.spice $top
+    set guess [dict get $preset guess]
+    write_deck hintip.sp search $guess [dict create vtune $guess n1 $guess] {} 1e-9 {} {}
+    set handle [open hintip.sp]
+    set text [read $handle]
+    close $handle
+    regsub { umber_pulse\n} $text " umber_nodivider\n" text
+    regsub {\n\.options.*$} $text "" text
+    set ipVoltages [operating_point hintip "$text\n.include [file join $work nodivider.spice]"]
+
+    set text "umber-pulse divider operating point\n.include $header\n"
+    foreach file $cellFiles {
+        append text ".include $file\n"
+    }
+    append text "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\nvckp ckp 0 {vcc-0.15}\nvckn ckn 0 {vcc-0.5}\n"
+    foreach pin {p3 p2 p1 p0} level [bits [expr {$modulus - 16}] 4] {
+        append text "v$pin $pin 0 $level\n"
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        append text "ib$k vcc ib$k 50u\n"
+    }
+    append text "xmmd ckp ckn p3 p2 p1 p0 div mo2 mo3 mo4 ib0 ib1 ib2 ib3 ib4 vcc vdd 0 mmd\n"
+    set dividerVoltages [operating_point hintmmd $text]
+
+    set hintFile [file join $work nodeset.spice]
+    set handle [open $hintFile w]
+    dict for {node value} $ipVoltages {
+        if {[string match xdut.* $node] && ![string match xdut.xmmd.* $node]} {
+            puts $handle ".nodeset v($node)=$value"
+        }
+    }
+    dict for {node value} $dividerVoltages {
+        if {[string match xmmd.* $node]} {
+            puts $handle ".nodeset v(xdut.$node)=$value"
+        }
+    }
+    close $handle
+}
 set half [expr {$vdd / 2}]
 
 # LOCK VOLTAGE SEARCH

@@ -107,7 +107,13 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Compensate the ring bias over temperature and budget the remaining drift in v and
        loop gain. A row selects band and gain at each temperature extreme and then
        checks lock and bandwidth at the other.
-     - Not built yet (needs the logic and the model). Listed on the pending list.
+     - Still open and listed. The ring bench at the typical process with .temp set to
+       -40 C and 125 C (run outside CI) moves band 4 at VTUNE = 0.5 V from 2.916 GHz to
+       2.595 GHz, which is -11% or about -670 ppm/K, far more than the case assumed. Held
+       in lock, that needs about 0.19 V more VTUNE at the measured Kv, so a loop locked
+       at v = 0.7 when cold runs into the v2i saturation at v = 0.85 before it is hot.
+       The fix needs a temperature-compensated ring bias, and the row needs the logic
+       and the model.
    * - C2
      - A band search of three windows with a decision after each measures at most 7 of
        the 8 bands, so an end band is never counted. At the fast corner with N = 24 the
