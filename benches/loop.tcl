@@ -124,7 +124,10 @@ if {$standins} {
         lappend cellFiles [file join $root spice mmd.spice]
     }
 } else {
-    lappend cellFiles $netlist [file join $root spice mmd.spice]
+    # The divider's own DIV gates are kit cells that no leaf cell uses, so the sign-off
+    # netlist leaves them out. Including the whole library again only redefines cells.
+    lappend cellFiles $netlist [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        [file join $root spice mmd.spice]
 }
 lappend cellFiles [file join $root spice umber_pulse.spice]
 foreach path $cellFiles {

@@ -66,7 +66,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - A 10-cycle transistor run is timed first. If 40 cycles with the search do not fit
        in 30 minutes a corner, CI runs the settling run on the fitted model and ten
        transistor cycles started in lock.
-     - Recorded timing of the 10-cycle run (README).
+     - Recorded timing of the 10-cycle run (README): 1817 s of CPU at typical, so the loop
+       bench runs the two runs in CI and `make loop` keeps the 40-cycle transistor run.
    * - R6
      - The divider was checked below the highest frequency that the VCO can reach, and
        a divider that dropped edges drove the VCO further up and latched.
@@ -75,8 +76,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
        that capped frequency at every corner and at the fast-passives, slow-MOS
        crossing. Loss of lock restarts from the preset, and after an error the loop
        stays open.
-     - mmd bench at the capped frequency. The crossing run and the logic case
-       "divider stalls" are not built yet.
+     - mmd bench at about 5% above the ring's saturated frequency at each corner (rows
+       mmd_count_29_fmax and mmd_count_24_fmax), div23_cml bench (div23_cml_fmax). The
+       crossing run on the final netlists and the logic case "divider stalls" are not
+       built yet.
    * - R7
      - A reset delay near 150 ps is not reachable with the kit flip-flops.
      - Minor
@@ -96,7 +99,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Minor
      - Tails are degenerated, and every CML bench prints its largest collector-emitter
        voltage.
-     - ring, cmlbuf, div23_cml and mmd benches (vce_max_v).
+     - ring, cmlbuf, div23_cml and mmd benches (vce_max_v), with rows div23_cml_vce and
+       mmd_vce at every corner.
    * - C1
      - Band and gain are chosen at one temperature. Enabled at -40 C with the lock at
        v = 0.7, the ring slows as the chip heats to 125 C and v rises to about 0.76.
@@ -131,5 +135,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Serious
      - W is a fixed base delay longer than the longest in-lock UP or DN pulse at each
        corner, plus the phase-error window selected by WIN1..WIN0.
-     - pfd bench: every WIN code with the in-lock offsets of v = 0.3 and v = 0.7 must
-       leave WIDE clear, and every code must flag errors beyond its window.
+     - pfd bench at every corner, rows pfd_wide_in_lock and pfd_wide_miss: every WIN code
+       with the in-lock offsets of v = 0.3 and v = 0.7 leaves WIDE clear, and every code
+       flags errors beyond its window, both signs and DIV leading by 8 ns. The shortest
+       window is 0.25 to 0.35 ns longer than the longest in-lock pulse at each corner.

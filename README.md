@@ -4,15 +4,15 @@ umber-pulse is an integer-N clock synthesizer IP on IHP SG13G2 for the DRAM PHY 
 memory controller. It multiplies a 100 MHz reference by N = 24 to 29 and gives four
 quadrature phases at 2.4 to 2.9 GHz, taken straight from the stages of a four-stage
 npn13G2 CML ring with a 3-bit band bank. The loop filter is a switched-resistor network
-with no charge pump: the PFD switches C1 to a regulated 1.0 V rail or to ground through
+with no charge pump. The PFD switches C1 to a regulated 1.0 V rail or to ground through
 R1, and non-overlapping pulses cut from the divider's stage outputs gate R2 and R3, so
-that ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
+ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ```
  REFIN - refrx - REF -+---------- pfd -- UP/DN --+        VREG (1.0 V) - ldo - bias
                       |           ^ DIV          v
                       |                         lpf -- VTUNE -- v2i -- ITUNE -- ring -- PH0..PH3 -- cmlbuf x4 -- CKI, CKQ
-                      |           P2, P3 - pulsegen <- stage pulses <- mmd <- cmlbuf (stage 1) <-+
+                      |           P2, P3 - pulsegen <- MO2..MO4 <- mmd <- cmlbuf (stage 1) <-+
                       +- control logic (not built yet): band, gain, preset, enable, lock, error
 ```
 
@@ -22,39 +22,77 @@ RESULTS_TABLE
 
 ## Use
 
-The project needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice, xschem, tclsh, python3
-with numpy, pytest and matplotlib, and the sign-off command `signoff`, which is the
-project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. While rows
-stand on the pending list (signoff/pending) it ends with SIGNOFF OPEN.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, tclsh,
+and python3 with numpy, pytest and matplotlib. Sign-off is the command `signoff`, which
+the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
+signed off. While rows stand on the pending list (signoff/pending) a clean run ends with
+SIGNOFF OPEN.
 
-Run the main job (netlists from the schematics, then every bench at every corner under
-the sign-off command):
+Run the main job, which netlists the schematics and runs every bench at every corner
+under the sign-off command (about an hour on eight cores):
 
     make signoff
 
-Pass the tests (the measurement code and its checks):
+Pass the tests of the measurement code and the fitted model:
 
     make test
-
-Other targets:
 
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of every leaf schematic in build/netlist |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command |
-| `make loop CORNER=typical N=29` | the closed transistor loop with its lock-voltage search |
-| `make test` | pytest on the measurement package |
+| `make loop CORNER=typical N=29` | the closed loop with all 40 periods on transistors |
+| `make test` | pytest on python/umber_pulse and the fitted model |
 | `make signoff` | `signoff run signoff/pll.toml` |
 
-## Layout
+.ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
+list and runs `signoff run` on each configuration in signoff/.
+
+## The loop bench
+
+benches/loop.tcl runs at N = 29. An open-loop transistor search (v2i, ring, buffers and
+divider with C3 held) finds the lock voltage to 0.3 mV by the secant method on the DIV
+period. A small deck of the PFD, filter, pulse generator, bias, regulator and v2i, fed
+with DIV and the modulus pulses at the timing that the search measured, finds the lock
+phase as the skew at which no net charge enters C3. Every filter node then starts at
+the lock voltage by .ic, and the reference starts 50 ps off that phase.
+
+A 10-cycle run of the whole IP on transistors took 1817 s of CPU at the typical corner
+(200 points a VCO cycle, one thread, 15 s of CPU a simulated nanosecond), so 40 cycles
+with the search would take about two hours a corner. The bench therefore uses the
+specification's two runs:
+
+- the settling run: 40 reference periods with the oscillator and divider replaced by
+  models/vcodiv.va, a phase-domain Verilog-A model fitted at that corner to the search
+  runs (tuning law, DIV and modulus pulse phases, edge times), and every other block on
+  transistors. It gives `lock_ppm` and `tie_pp_ps`.
+- the transistor run: eleven REF edges (ten periods after the step) with every leaf cell
+  on transistors, started in lock. It gives `count_error`, `correction_pct` (taken
+  against the lock phase found before the run), `spur_dbc`, `gap_ps` and `power_mw`.
+
+`make loop` runs all 40 periods on transistors instead. It was not run to the end on
+the final netlists, so no result of it is recorded yet.
+
+The transistor deck contains no ideal element between the blocks. Static control bits
+(band, gain, N, window, enables) come from DC sources, because the control logic is not
+built yet. The deck holds the divider clock 0.35 V apart by .ic while the operating
+point is found, because ngspice finds none with the ring balanced, and the whole-IP
+deck also starts the ring with a 60 ps, 200 uA current pulse into one ring output at
+t = 0. Both act before the first REF edge only.
+
+## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic a block, sizes explained beside each device |
 | spice/ | the levels above the leaf cells: mmd.spice and umber_pulse.spice |
-| benches/ | ngspice decks for every leaf cell, and the loop bench (loop.tcl) |
+| models/ | the fitted oscillator and divider in Verilog-A for the settling run |
+| benches/ | an ngspice deck for every leaf cell, the loop bench and its fit procedures |
 | python/umber_pulse/ | the effective-resistance bench and the spur, TIE and lock-frequency extraction |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| tests/ | pytest tests, with inputs written here in tests/cases/ (stand-in blocks among them) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes, plots |
-| tools/ | the schematic placer and the bench runner |
+| doc/ | design review table, datasheet, failure notes and plots |
+| tools/ | the schematic placer, the bench runner and the VCE probe writer |
+
+The leaf schematics were first written as SPICE subcircuits and placed by
+tools/spice2sch.tcl; the schematics are the source from then on.

@@ -1,1 +1,1 @@
-The loop bench cannot yet start the whole IP on transistors. With the block netlists of 08:27 to 08:33 UTC the operating point of the loop deck failed in gmin, source and transient stepping in every start configuration tried (typical), and a deck of spice/mmd.spice alone with a static clock and 50 uA on each IB pin fails the same way. The same deck converges with the divider replaced by its stand-in in tests/cases/standins, and a loop deck with the netlists of 08:17 UTC converged too, so the trigger lies in the divider chain as it changed after 08:17. Two ways round it failed: starting from zero with ramped supplies, as the divider's own bench does, left VREF near 0 V and the ring still at the end of a 30 ns run, and a uic start from the operating point of the IP with the divider cut out stopped at the first time point in an npn of the bias block. Not fixed. Until the divider has an operating point that ngspice finds, the loop bench runs the whole IP only with the stand-in divider (`--standins mmd`).
+With the divider netlists after 08:27 UTC, ngspice found no operating point for the whole IP at the typical corner: gmin, source and transient stepping all ended in NaN after about five minutes, while the IP with the divider replaced by its stand-in converged in 2 s and the divider alone, with its clock held apart, converged in 8 s. The ring rests balanced at its operating point, so the first CML divider cell sees no clock difference and the latch loop of the chain has no single solution to converge on. Starting from zero with ramped supplies did not help, because the bias and reference take 0.5 to 0.9 us to start. The loop bench now solves the two partial circuits first (the IP without its divider, and the divider alone with its clock held 0.35 V apart), writes their node voltages as .nodeset lines, and holds the divider clock apart by .ic while the whole IP's operating point is found. The .ic is released at t = 0, so the simulated circuit is the whole IP. With both measures the whole-IP operating point converged at typical (deck tranB in a scratch run, and the first search run of the loop bench). The .ic alone failed, and the .nodeset lines alone were not tried.
