@@ -350,7 +350,9 @@ proc hints {} {
 
 proc operating_point {name text} {
     global work
-    write_file $name.sp "$text\n.control\nset num_threads=1\nop\nprint all > $name.txt\n.endc\n.end\n"
+    # Straight to gmin stepping: the first plain Newton pass ran the divider's HBTs into
+    # a NaN temperature at the fast corner.
+    write_file $name.sp "$text\n.control\nset num_threads=1\nset noopiter\nop\nprint all > $name.txt\n.endc\n.end\n"
     simulate $name {}
     set handle [open [file join $work $name.txt]]
     set lines [split [read $handle] \n]
