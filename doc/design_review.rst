@@ -76,10 +76,12 @@ covers a finding is not built yet, the finding says so and stands on the pending
        that capped frequency at every corner and at the fast-passives, slow-MOS
        crossing. Loss of lock restarts from the preset, and after an error the loop
        stays open.
-     - mmd bench at about 5% above the ring's saturated frequency at each corner (rows
-       mmd_count_29_fmax and mmd_count_24_fmax), div23_cml bench (div23_cml_fmax). The
-       crossing run on the final netlists and the logic case "divider stalls" are not
-       built yet.
+     - Still open. The mmd bench clocks the divider at 4.3, 3.6 and 5.0 GHz at typical,
+       slow and fast (rows mmd_count_29_fmax and mmd_count_24_fmax), but the final ring
+       reaches 4.70 and 6.00 GHz at typical and fast with the v2i saturated, so only the
+       slow corner is covered. A scratch run at typical and 5.0 GHz counted 28 for 29, and
+       the cell 3 to cell 2 feedback path (0.91 ns at slow) limits the chain. The crossing
+       run and the logic case "divider stalls" are not built yet.
    * - R7
      - A reset delay near 150 ps is not reachable with the kit flip-flops.
      - Minor

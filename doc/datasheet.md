@@ -33,10 +33,33 @@ estimated wire loads. Nothing is drawn or extracted yet.
 
 ## Ring frequency
 
-Ring bench (v2i, ring and four buffers), schematic, frequency in GHz at VTUNE 0.2, 0.5
-and 0.8 V.
+Ring bench (v2i, ring and four buffers) in `signoff run signoff/pll.toml` on commit
+edb1545 (the CI run of the final netlists), schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band
+code 7 is the fastest. The fast-to-slow ratio at band 4 and VTUNE 0.5 V is 1.72, against
+the 1.5 that the plan assumed, so the bands were widened to cover both ends. The supply
+sensitivity misses the plan's 0.2 %/V, mostly through the band switches, whose gate drive
+follows VCC.
 
-RING_TABLE
+| Band | typical 0.2 | typical 0.5 | typical 0.8 | slow 0.2 | slow 0.5 | slow 0.8 | fast 0.2 | fast 0.5 | fast 0.8 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.676 | 2.025 | 2.428 | 1.337 | 1.552 | 1.811 | 2.093 | 2.633 | 3.174 |
+| 1 | 1.804 | 2.177 | 2.607 | 1.436 | 1.666 | 1.941 | 2.253 | 2.830 | 3.409 |
+| 2 | 1.952 | 2.354 | 2.813 | 1.551 | 1.796 | 2.089 | 2.439 | 3.060 | 3.679 |
+| 3 | 2.127 | 2.560 | 3.052 | 1.685 | 1.949 | 2.261 | 2.658 | 3.330 | 3.994 |
+| 4 | 2.337 | 2.805 | 3.333 | 1.844 | 2.127 | 2.461 | 2.921 | 3.651 | 4.365 |
+| 5 | 2.591 | 3.100 | 3.666 | 2.034 | 2.339 | 2.696 | 3.242 | 4.038 | 4.804 |
+| 6 | 2.906 | 3.458 | 4.062 | 2.265 | 2.592 | 2.972 | 3.643 | 4.512 | 5.330 |
+| 7 | 3.304 | 3.898 | 4.536 | 2.546 | 2.896 | 3.298 | 4.154 | 5.099 | 5.961 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| f_fixed_ghz | 2.805 | 2.127 | 3.651 |
+| f_sat_ghz | 4.695 | 3.496 | 5.997 |
+| kv_ghz_per_v | 1.776 | 1.076 | 2.748 |
+| power_ring_mw | 7.908 | 7.003 | 8.402 |
+| power_buf_mw | 14.03 | 11.81 | 15.51 |
+| vce_max_v | 1.272 | 1.214 | 1.373 |
+| vcc_sens_pct_per_v | -1.514 | -3.852 | -0.7127 |
 
 ## Block figures
 
