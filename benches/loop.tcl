@@ -41,19 +41,19 @@ if {$cycles < 11} {
     fail "CYCLES = $cycles, but the correction is taken after ten periods"
 }
 set period [expr {1.0 / $fref}]
-set maxStep [expr {$period / $modulus / 200.0}]
-# The two-run figures of the transistor run (count, correction, spur, gaps) and of the
-# settling run (lock, TIE of a smooth model clock) hold at 100 points a VCO cycle, which
-# halves their CPU time.
+# The two-run figures of the transistor run (count, correction, spur, gaps), the search
+# periods and the settling run (lock, TIE of a smooth model clock) hold at 100 points a
+# VCO cycle, which halves their CPU time. The 40-cycle transistor run keeps 200.
 set shortStep [expr {$period / $modulus / 100.0}]
+set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
-# Band and gain codes and a first lock-voltage guess by corner for 2.9 GHz, from the ring
-# bench and earlier loop runs. They stand in for the band search and gain choice of the
+# Band and gain codes and a first lock-voltage guess by corner for 2.9 GHz, read off the ring
+# bench table. They stand in for the band search and gain choice of the
 # logic. The ring tunes least at the slow corner, so that corner takes a smaller R1.
 set presets {
-    typical {band 6 gain 4 guess 0.46}
-    slow    {band 7 gain 6 guess 0.56}
-    fast    {band 3 gain 4 guess 0.49}
+    typical {band 4 gain 4 guess 0.55}
+    slow    {band 7 gain 6 guess 0.50}
+    fast    {band 2 gain 4 guess 0.42}
 }
 
 # ENVIRONMENT
