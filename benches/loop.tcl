@@ -173,12 +173,12 @@ proc deck_head {mode} {
     return $text
 }
 
-proc deck_tail {stop measures saves {step ""}} {
+proc deck_tail {stop measures saves {step ""} {controls ""}} {
     global maxStep
     if {$step eq ""} {
         set step $maxStep
     }
-    set text "\n.options method=trap\n.save [join $saves]\n.control\nset num_threads=1\n"
+    set text "\n.options method=trap\n.save [join $saves]\n.control\nset num_threads=1\n$controls"
     append text "tran [expr {$step * 10}] $stop 0 $step\n"
     append text [join $measures \n]\n
     append text ".endc\n.end\n"
@@ -238,7 +238,7 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
     append text [hints]
 
-    write_file $path "$text[deck_tail $stop $measures $saves]"
+    write_file $path "$text[deck_tail $stop $measures $saves {} $::opControls]"
 }
 
 # The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
@@ -340,6 +340,7 @@ cd $work
 # the node voltages of two partial solutions: the IP without its divider, and the divider
 # alone with its clock held apart. Neither partial deck enters a run.
 set hintFile {}
+set opControls ""
 proc hints {} {
     global hintFile vcc
     if {$hintFile eq ""} {
@@ -416,6 +417,22 @@ if {!$standins} {
         }
     }
     close $handle
+}
+
+# The first plain Newton pass of the whole IP can run an npn13G2 into a NaN temperature
+# (typical corner, band 4), while going straight to gmin stepping fails at the fast
+# corner. A short probe picks the way that converges, and every whole-IP deck of the
+# corner then uses it, so that search and loop decks start from the same solution.
+if {!$standins} {
+    set guess [dict get $preset guess]
+    write_deck opprobe.sp search $guess [dict create vtune $guess n1 $guess] {} 20e-12 {} {}
+    catch {exec ngspice -b opprobe.sp -o opprobe.log 2>@1}
+    set handle [open opprobe.log]
+    set log [read $handle]
+    close $handle
+    if {![regexp {Initial Transient Solution} $log] || [regexp {could not be simulated|solution failed} $log]} {
+        set opControls "set noopiter\n"
+    }
 }
 set half [expr {$vdd / 2}]
 

@@ -18,7 +18,62 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from schematic netlists with estimated wire loads, under
+`signoff run` at the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V;
+slow: ss and wcs, 125 C, -5%; fast: ff and bcs, -40 C, +5%). The block rows come from
+the run of every block bench at commit 7c9a5e2, whose netlists are the final ones. The
+loop rows come from the loop bench's two runs (below), which did not finish within this
+session on the final netlists; a dash marks a figure that no run has given yet. The last
+rows are the project's own, from the block benches.
+
+| Row | Limit | Typical | Slow | Fast | Made by | Status |
+|---|---|---|---|---|---|---|
+| lock_typical | max 100 ppm | - |  |  | loop bench, settling run | not measured |
+| lock | max 100 ppm | - | - | - | loop bench, settling run | not measured |
+| transistor_count | max 0 | - | - | - | loop bench, transistor run | not measured |
+| transistor_correction | min 1 % | - | - | - | loop bench, transistor run | not measured |
+| band_low | max 2.4 GHz | 1.676 | 1.337 | 2.093 | ring bench | met |
+| band_high | min 2.9 GHz | 4.536 | 3.298 | 5.961 | ring bench | met |
+| band_overlap | min 10 % | 61.53 | 56.61 | 65.08 | ring bench | met |
+| ref_spur | max -35 dBc | - | - | - | loop bench, transistor run | not measured |
+| det_jitter | max 6 ps | - | - | - | loop bench, settling run | not measured |
+| r3_on_time | max 1.0 ns | 0.7111 | 0.7164 | 0.7034 | reff bench | met |
+| r3_multiplication | min 10 | 14.22 | 14.05 | 14.41 | reff bench | met |
+| pulse_gap | min 0 ps | - | - | - | loop bench, transistor run | not measured |
+| bandwidth | min 1.5, max 3.0 MHz | - | - | - | model, not built yet | not measured |
+| phase_margin | min 50 deg | - | - | - | model, not built yet | not measured |
+| lock_time | max 10 us | - | - | - | model, not built yet | not measured |
+| integrated_jitter | max 10 ps |  | - |  | model, not built yet | not measured |
+| model_agreement | max 20 % | - | - | - | model comparison, not built yet | not measured |
+| power | max 50 mW | - |  |  | loop bench, transistor run | not measured |
+| quadrature | min -5, max 5 ps | - | - | - | mismatch bench, not built yet | not measured (stretch) |
+| supply_jitter | max 3 ps | - | - | - | model, not built yet | not measured (stretch) |
+| logic_bench | max 0 | - |  |  | logic bench, not built yet | not measured |
+| logic_reset | max 0 | - |  |  | logic bench, not built yet | not measured |
+| logic_setup | min 0 ns | - |  |  | logic flow, not built yet | not measured |
+| logic_hold | min 0 ns | - |  |  | logic flow, not built yet | not measured |
+| logic_route | max 0 | - |  |  | logic flow, not built yet | not measured |
+| pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
+| pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
+| pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
+| refrx_duty_square | min 45, max 55 % | 50.81 | 51.09 | 50.54 | refrx bench | met |
+| refrx_duty_sine | min 45, max 55 % | 53.71 | 53.36 | 54.01 | refrx bench | met |
+| div23_cml_ratio2 | min 1.95, max 2.05 | 2 | 1.999 | 2 | div23_cml bench | met |
+| div23_cml_ratio3 | min 2.95, max 3.05 | 3 | 3 | 3 | div23_cml bench | met |
+| div23_cml_fmax | min 5 GHz | 9 | 6.5 | 10 | div23_cml bench | met |
+| div23_cml_vce | max 1.5 V | 1.326 | 1.199 | 1.413 | div23_cml bench | met |
+| cml2cmos_width | min -40, max 40 ps | 7.576 | -3.215 | 14.57 | cml2cmos bench | met |
+| ldo_vreg | min 0.97, max 1.03 V | 0.997 | 0.9951 | 0.9987 | ldo bench | met |
+| bias_vref | min 0.97, max 1.03 V | 1.001 | 1.001 | 0.9994 | bias bench | met |
+| bias_current_low | min 35 uA | 49.75 | 44.07 | 59.46 | bias bench | met |
+| bias_current_high | max 65 uA | 50.15 | 44.5 | 59.9 | bias bench | met |
+| div23_tspc_ratio2 | min 1.95, max 2.05 | 2 | 2 | 2 | div23_tspc bench | met |
+| div23_tspc_ratio3 | min 2.95, max 3.05 | 3 | 3 | 3 | div23_tspc bench | met |
+| mmd_count_29_fmax | min 28.5, max 29.5 | 29 | 29 | 29 | mmd bench | met |
+| mmd_count_24_fmax | min 23.5, max 24.5 | 24 | 24 | 24 | mmd bench | met |
+| mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
+| pulse_gaps_open_loop | min 500 ps | 774.2 | 679.5 | 834.6 | pulsegen bench | met |
+| r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
 
 ## Use
 

@@ -34,7 +34,8 @@ estimated wire loads. Nothing is drawn or extracted yet.
 ## Ring frequency
 
 Ring bench (v2i, ring and four buffers) in `signoff run signoff/pll.toml` on commit
-edb1545 (the CI run of the final netlists), schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band
+edb1545 (the ring bench finished, the run was stopped later for a loop-bench change),
+schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band
 code 7 is the fastest. The fast-to-slow ratio at band 4 and VTUNE 0.5 V is 1.72, against
 the 1.5 that the plan assumed, so the bands were widened to cover both ends. The supply
 sensitivity misses the plan's 0.2 %/V, mostly through the band switches, whose gate drive
@@ -63,4 +64,19 @@ follows VCC.
 
 ## Block figures
 
-BLOCK_TABLE
+The rows of every block bench, their limits and their figures at each corner are in the
+results table of the README. The figures below come from the block engineers' own
+`make bench` runs at typical, outside the sign-off command.
+
+| Block | Figure at typical |
+|---|---|
+| refrx | 0.22 ns delay and 50.8% duty from a square input, 0.41 ns and 53.7% from a 0.4 Vpp sine |
+| pfd | reset delay 0.39 ns, lock window 1.25 to 1.77 ns over WIN codes, 132 uW |
+| lpf | preset 0.498 V, R1 about 112 to 39 kOhm over GAIN codes, C3 12 pF |
+| ldo | VREG 0.997 V, 0.27 mW |
+| bias | 50 uA outputs (49.7 to 50.2 uA), VREF 1.0015 V, 0.34 mW |
+| v2i | ITUNE 66.6 uA at 0 V to 26.9 uA at 1.0 V, saturating at VTUNE 0.85 V, 69 fF input |
+| cmlbuf | 358 mV swing, 20.7 ps delay, 1.40 mA |
+| div23_cml | divides to 9 GHz, 3.76 mW |
+| cml2cmos | 423 ps delay, +7.6 ps width error on a 0.5 ns pulse, 1.47 mW |
+| mmd with pulse generator | 10.99 mW at N = 29 |
