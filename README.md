@@ -22,8 +22,8 @@ Every figure is from schematic netlists with estimated wire loads, under
 `signoff run` at the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V;
 slow: ss and wcs, 125 C, -5%; fast: ff and bcs, -40 C, +5%). The block rows come from
 the run of every block bench at commit 7c9a5e2, whose netlists are the final ones. The
-loop rows come from the loop bench's two runs (below), which did not finish within this
-session on the final netlists; a dash marks a figure that no run has given yet. The last
+loop rows belong to the loop bench's two runs (below), which have not finished a whole
+run on the final netlists yet; a dash marks a figure that no run has given. The last
 rows are the project's own, from the block benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
@@ -83,8 +83,8 @@ the project needs and does not contain. Only a run whose last line is SIGNOFF PA
 signed off. While rows stand on the pending list (signoff/pending) a clean run ends with
 SIGNOFF OPEN.
 
-Run the main job, which netlists the schematics and runs every bench at every corner
-under the sign-off command (about an hour on eight cores):
+Run the main job, which netlists the schematics and runs every bench of the sign-off
+configuration at every corner (about 15 minutes on eight cores):
 
     make signoff
 
@@ -125,8 +125,14 @@ specification's two runs:
   on transistors, started in lock. It gives `count_error`, `correction_pct` (taken
   against the lock phase found before the run), `spur_dbc`, `gap_ps` and `power_mw`.
 
-`make loop` runs all 40 periods on transistors instead. It was not run to the end on
-the final netlists, so no result of it is recorded yet.
+`make loop` runs all 40 periods on transistors instead. Neither arrangement has finished
+a whole run on the final netlists yet, so no loop figure is recorded here, and the loop
+bench is not yet a bench of signoff/pll.toml: its rows stand on the pending list until a
+whole run at each corner is recorded. `make bench BLOCK=loop CORNER=typical` runs the
+two-run arrangement outside the sign-off command (about 45 minutes a corner on one thread
+at 100 points a VCO cycle). Once a whole run is recorded, the bench joins the
+configuration as `[[bench]]` loop with `command = "tclsh benches/loop.tcl"`, every leaf
+cell under `cell` and `minutes = 100`.
 
 The transistor deck contains no ideal element between the blocks. Static control bits
 (band, gain, N, window, enables) come from DC sources, because the control logic is not
