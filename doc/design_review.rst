@@ -58,7 +58,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
        (secant on the DIV period) and starts every filter node there by .ic before the
        50 ps step.
      - loop bench (start frequency error, lock, det_jitter and transistor_correction
-       rows).
+       rows). The bench is built; it is not yet in the sign-off configuration, because
+       no whole run on the final netlists is recorded yet.
    * - R5
      - The 40-cycle transistor run had no measured CPU time and did not fit the 30-minute
        budget on paper.
@@ -87,7 +88,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Minor
      - tr, the PFD activity window and W are budgeted from the kit cells (tr about
        0.35 ns typical and 0.5 ns slow), with gaps to P2 kept above 1.5 ns.
-     - pfd bench (tr at every corner), pulse_gap row of the loop bench.
+     - pfd bench (tr at every corner), pulsegen bench (row pulse_gaps_open_loop at every
+       corner), and the pulse_gap row of the loop bench once that bench is in CI.
    * - R8
      - The search's count resolution (one count in 128 cycles is 0.78%) can keep the
        farther band, moving the lock point by 0.1 V.

@@ -134,6 +134,11 @@ at 100 points a VCO cycle). Once a whole run is recorded, the bench joins the
 configuration as `[[bench]]` loop with `command = "tclsh benches/loop.tcl"`, every leaf
 cell under `cell` and `minutes = 100`.
 
+doc/lock_transient.png shows the phase error, frequency error and VTUNE of a 40-cycle
+run at typical from an earlier version of the bench, with the divider replaced by its
+stand-in and a start error of 303 ps, as its title says. It is not a figure of the final
+netlists.
+
 The transistor deck contains no ideal element between the blocks. Static control bits
 (band, gain, N, window, enables) come from DC sources, because the control logic is not
 built yet. The deck holds the divider clock 0.35 V apart by .ic while the operating
