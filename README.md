@@ -21,10 +21,10 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 Every figure is from schematic netlists with estimated wire loads, under
 `signoff run` at the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V;
 slow: ss and wcs, 125 C, -5%; fast: ff and bcs, -40 C, +5%). The block rows come from
-the run of every block bench at commit 7c9a5e2, whose netlists are the final ones. The
-loop rows belong to the loop bench's two runs (below), which have not finished a whole
-run on the final netlists yet; a dash marks a figure that no run has given. The last
-rows are the project's own, from the block benches.
+`.ci/run` on a fresh clone of commit a3afd8c (SIGNOFF OPEN, 26 of 44 rows met, the rest
+on the pending list). The loop rows belong to the loop bench's two runs (below), which
+have not finished a whole run on the final netlists yet; a dash marks a figure that no
+run has given. The last rows are the project's own, from the block benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
