@@ -112,7 +112,8 @@ with DIV and the modulus pulses at the timing that the search measured, finds th
 phase as the skew at which no net charge enters C3. Every filter node then starts at
 the lock voltage by .ic, and the reference starts 50 ps off that phase.
 
-A 10-cycle run of the whole IP on transistors took 1817 s of CPU at the typical corner
+A 10-cycle run of the whole IP on transistors (netlists of an earlier version, typical
+corner) took 1817 s of CPU
 (200 points a VCO cycle, one thread, 15 s of CPU a simulated nanosecond), so 40 cycles
 with the search would take about two hours a corner. The bench therefore uses the
 specification's two runs:
