@@ -185,6 +185,13 @@ proc deck_tail {stop measures saves {step ""} {controls ""}} {
     return $text
 }
 
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -355,11 +362,8 @@ proc operating_point {name text} {
     # a NaN temperature at the fast corner.
     write_file $name.sp "$text\n.control\nset num_threads=1\nset noopiter\nop\nprint all > $name.txt\n.endc\n.end\n"
     simulate $name {}
-    set handle [open [file join $work $name.txt]]
-    set lines [split [read $handle] \n]
-    close $handle
     set voltages {}
-    foreach line $lines {
+    foreach line [split [read_file [file join $work $name.txt]] \n] {
         if {[regexp {^([A-Za-z_][\w.]*) = (\S+)$} $line -> node value] && ![string match *#* $node]
                 && ![string match n.* $node] && [string is double -strict $value]} {
             dict set voltages $node $value
@@ -372,9 +376,7 @@ proc operating_point {name text} {
 }
 
 if {!$standins} {
-    set handle [open [file join $root spice umber_pulse.spice]]
-    set top [read $handle]
-    close $handle
+    set top [read_file [file join $root spice umber_pulse.spice]]
     if {![regsub -line {^xmmd .*$} $top {} top]} {
         fail "no xmmd instance in spice/umber_pulse.spice"
     }
@@ -383,17 +385,12 @@ if {!$standins} {
     write_file nodivider.spice $top
     set guess [dict get $preset guess]
     write_deck hintip.sp search $guess [dict create vtune $guess n1 $guess] {} 1e-9 {} {}
-    set handle [open hintip.sp]
-    set text [read $handle]
-    close $handle
+    set text [read_file hintip.sp]
     regsub { umber_pulse\n} $text " umber_nodivider\n" text
     regsub {\n\.options.*$} $text "" text
     set ipVoltages [operating_point hintip "$text\n.include [file join $work nodivider.spice]"]
 
-    set text "umber-pulse divider operating point\n.include $header\n"
-    foreach file $cellFiles {
-        append text ".include $file\n"
-    }
+    set text [deck_head "divider operating point"]
     append text "vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\nvckp ckp 0 {vcc-0.15}\nvckn ckn 0 {vcc-0.5}\n"
     foreach pin {p3 p2 p1 p0} level [bits [expr {$modulus - 16}] 4] {
         append text "v$pin $pin 0 $level\n"
@@ -417,19 +414,14 @@ if {!$standins} {
         }
     }
     close $handle
-}
 
-# The first plain Newton pass of the whole IP can run an npn13G2 into a NaN temperature
-# (typical corner, band 4), while going straight to gmin stepping fails at the fast
-# corner. A short probe picks the way that converges, and every whole-IP deck of the
-# corner then uses it, so that search and loop decks start from the same solution.
-if {!$standins} {
-    set guess [dict get $preset guess]
+    # The first plain Newton pass of the whole IP can run an npn13G2 into a NaN temperature
+    # (typical corner, band 4), while going straight to gmin stepping fails at the fast
+    # corner. A short probe picks the way that converges, and every whole-IP deck of the
+    # corner then uses it, so that search and loop decks start from the same solution.
     write_deck opprobe.sp search $guess [dict create vtune $guess n1 $guess] {} 20e-12 {} {}
     catch {exec ngspice -b opprobe.sp -o opprobe.log 2>@1}
-    set handle [open opprobe.log]
-    set log [read $handle]
-    close $handle
+    set log [read_file opprobe.log]
     if {![regexp {Initial Transient Solution} $log] || [regexp {could not be simulated|solution failed} $log]} {
         set opControls "set noopiter\n"
     }
