@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop test signoff clean
+.PHONY: all netlist bench loop logic test signoff clean
 
 all: netlist
 
@@ -37,6 +37,18 @@ bench: netlist
 # CI runs the loop bench as two runs instead (LOOP_RUNS=two, the default).
 loop: netlist
 	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
+
+# LOGIC
+# The gain table comes from the model when it has filled models/gain_table.csv, and from
+# the stand-in table in tests/cases until then.
+GAIN_TABLE := $(firstword $(wildcard models/gain_table.csv) tests/cases/gain_table.csv)
+
+rtl/gain_table.svh: $(GAIN_TABLE) tools/gain_rom.tcl
+	tclsh tools/gain_rom.tcl $(GAIN_TABLE) $@
+
+# The logic bench runs the reset test first.
+logic: netlist rtl/gain_table.svh
+	tclsh benches/logic.tcl
 
 # TESTS AND SIGN-OFF
 test:
