@@ -47,9 +47,10 @@ set corners {
 }
 
 # CASES
-# Each run lists the cases that it checks. Times are in microseconds.
+# Each run lists the cases that it checks. Times are in microseconds, and the drift is
+# the ring's fractional speed-up between drift_start and drift_end.
 set runs {
-    typical_n29 {corner typical script 1 n 29 stop 17
+    typical_n29 {corner typical script 1 n 29 stop 20
                  cases {lock_n29 gain_typical_n29 window_0 window_1 window_2 window_3 refused_n gain_override}}
     typical_n24 {corner typical n 24 stop 9 cases {lock_n24}}
     slow_n27    {corner slow n 27 stop 10 cases {lock_slow_n27 gain_slow_n27}}
@@ -57,6 +58,7 @@ set runs {
     start_fast  {corner typical n 26 stop 9 vtune_start 1.0 cases {vco_start_fast}}
     no_band     {corner typical n 29 stop 7 speed 0.55 cases {no_band}}
     drift       {corner typical n 26 stop 12 drift_start 7 drift_end 8 drift 0.05 cases {drift_after_lock}}
+    drift_slow  {corner typical n 26 stop 14 drift_start 7 drift_end 11 drift 0.04 cases {drift_after_lock_slow}}
     ref_stop    {corner typical n 26 stop 16 ref_off 7 ref_on 8 cases {ref_stop}}
     div_stall   {corner typical n 26 stop 16 div_off 7 div_on 7.5 cases {div_stall}}
     n_rewritten {corner typical script 2 n 29 n_second 24 stop 16 cases {n_rewritten}}
@@ -358,7 +360,7 @@ proc check_case {name run} {
                 if {abs($vtune - 0.5) > 0.01} {miss "VTUNE at $vtune V, not at VREG/2"}
             }
         }
-        drift_after_lock {
+        drift_after_lock* {
             set locked [check_lock $run]
             set start [expr {[dict get $run drift_start]*1000.0}]
             set end [expr {[dict get $run stop]*1000.0 - 20}]

@@ -1,0 +1,97 @@
+# Control logic
+
+ctrl (rtl/ctrl.sv) is clocked by REF and reset by rst_n, with a two-flop reset synchroniser. It holds the start-up sequencer, the band search, the gain choice, lock detection with its REF watchdog, and the register block. The filter preset is asserted from reset, so VTUNE sits at VREG/2 before the sequence starts.
+
+## Sequence
+
+Setting enable turns on bias and regulator and starts a wait of 160 REF cycles, in which the preset settles. The band search follows. The kept band and its gain code are then set, the preset is released and the PFD is enabled. Clearing enable returns to idle at once (preset asserted, PFD and bias off, error cleared).
+
+| Step | REF cycles |
+|---|---|
+| wait for bias, regulator and preset | 160 |
+| search windows 1 and 2 (bands 4, then 2 or 6) | 8 + 64 each |
+| search window 3 (an odd band) | 8 + 128 |
+| window 4 (band 0, or a recount of the kept band), when needed | 8 + 128 |
+| lock detection after the PFD is enabled | at least 64 |
+
+The 8 cycles before each window let the ring settle on its new band and the DIV count pass the synchroniser.
+
+## Band search
+
+A 10-bit counter clocked by DIV is passed to the REF domain in Gray code through two flip-flops, so a sample taken while it changes is off by one count at most. Each window takes the difference of two samples. A count above the target (64 or 128) steps to a slower band, that is a lower code. The search keeps the band whose count, scaled to 128 cycles, is nearest 128, and a 128-cycle count wins a tie.
+
+Three decisions reach seven bands. A fourth window counts band 0 when the third window counted band 1 and found it fast. Otherwise, when the kept band was counted only in a 64-cycle window, the fourth window recounts it for 128 cycles. The residual r = |C - 128| is therefore always the kept band's own 128-cycle count. When r exceeds 16 counts (12.5% of frequency) error is raised, and the loop stays open with the preset asserted until enable is cleared or N or the band register is written.
+
+With the band override set the search is skipped, and the forced band gets one 128-cycle window for its residual.
+
+## Gain code
+
+The code is read from the (N, band) table of models/gain_table.csv, which tools/gain_rom.tcl turns into rtl/gain_table.svh (`make rtl/gain_table.svh`). It is raised by one at r >= raise1 and by two at r >= raise2, saturating at 7. The gain override replaces the output code at once and needs no restart.
+
+## Lock
+
+Lock is declared after 32 consecutive REF cycles without WIDE and a 64-cycle DIV count of 63 to 65. Four consecutive cycles with WIDE, or a 64-cycle count outside 63 to 65, drop lock and restart the sequence from the preset. The codes are not searched again while locked.
+
+REF toggles a flag that the DIV domain watches. After 8 DIV cycles with no change the DIV domain drops the lock output at once, and the flag stays set until the REF domain has left lock. When REF returns the REF domain sees the flag and restarts the sequence.
+
+## Registers
+
+The port is synchronous to REF: reg_write with reg_address and reg_write_data writes on the rising edge, and reg_read_data follows reg_address without a clock. Bits not listed read 0.
+
+| Address | Bits | Field | Reset | Access | Notes |
+|---|---|---|---|---|---|
+| 0 | 0 | enable | 0 | read/write | starts the sequence; 0 returns to idle |
+| 0 | 2:1 | WIN | 0 | read/write | lock-window code to the PFD, applied at once |
+| 1 | 4:0 | N | 24 | read/write | 24 to 29; another value is refused, N and the loop are left alone and refused is set; an accepted write restarts the sequence |
+| 2 | 2:0 | forced band | 4 | read/write | used when the band override is set |
+| 2 | 7 | band override | 0 | read/write | a write restarts the sequence |
+| 3 | 2:0 | forced gain | 4 | read/write | used when the gain override is set |
+| 3 | 7 | gain override | 0 | read/write | applied at once |
+| 4 | 0 | lock | 0 | read only | writes ignored |
+| 4 | 1 | error | 0 | read only | writes ignored |
+| 4 | 2 | refused | 0 | read only | set by a refused N, cleared by the next accepted N |
+| 5 | 2:0 | band | 4 | read only | band code driven to the ring |
+| 5 | 6:4 | gain | 4 | read only | gain code driven to the filter |
+| 6 | 7:0 | residual | -128 | read only | kept band's 128-cycle count minus 128, two's complement, saturating at 127 |
+| 7 | | | 0 | none | writes ignored |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | REF |
+| rst_n | in | asynchronous reset, active low |
+| div | in | DIV from the divider |
+| wide | in | PFD lock-window flag |
+| reg_write, reg_address<2:0>, reg_write_data<7:0> | in | register writes |
+| reg_read_data<7:0> | out | register read-back |
+| bias_enable | out | EN of bias and regulator |
+| preset | out | filter preset |
+| pfd_enable | out | PFDEN |
+| band<2:0> | out | B2..B0 |
+| gain<2:0> | out | GAIN2..GAIN0 |
+| window<1:0> | out | WIN1, WIN0 |
+| modulus<3:0> | out | P3..P0 = N - 16 |
+| lock, error | out | status |
+
+## Verification
+
+`make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 of the gain code and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. The script checks each case against the band table and the gain table, not against ctrl's own choices.
+
+| Case | Corner, N | What is checked |
+|---|---|---|
+| lock_n24, lock_n29 | typical, 24 and 29 | lock within 10 us of enable, lock point 0.25 to 0.75 V, nearest band, count and gain code |
+| gain_typical_n29, gain_slow_n27 | typical 29, slow 27 | gain code against the table for the kept band's own 128-cycle count |
+| lock_slow_n27 | slow, 27 | as lock_n24 |
+| band_zero_window | fast, 24 | band 0 reached by the fourth window |
+| vco_start_fast | typical, 26 | VTUNE at VREG at power-up; preset settles before the search |
+| no_band | typical, 29, ring at 0.55 of its table | error set, no lock, preset held, PFD off, VTUNE at VREG/2 |
+| drift_after_lock | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
+| drift_after_lock_slow | typical, 26 | the same with 4% within 4 us |
+| ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart and relock |
+| div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock |
+| n_rewritten | typical, 29 then 24 | lock dropped, modulus 8, relock with the band and gain for N = 24 |
+| refused_n | typical, 29 | N = 31 refused, refused flag set, modulus and lock kept |
+| band_override | typical, 29, band 5 | band 5 kept and locked, gain from the table for band 5 |
+| gain_override | typical, 29, gain 2 | gain pins and read-back at 2, lock kept |
+| window_0 to window_3 | typical, 29 | WIN pins follow each code, lock held |
