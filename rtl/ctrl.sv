@@ -35,7 +35,7 @@ module ctrl (
   localparam logic [2:0] ADDRESS_CODES    = 3'd5;
   localparam logic [2:0] ADDRESS_RESIDUAL = 3'd6;
 
-  // RESET SYNCHRONISER
+  // RESET SYNCHRONISERS
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -45,13 +45,23 @@ module ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // DIV domain
+  logic [1:0] div_reset_sync;
+  logic       div_reset_n;
+
+  always_ff @(posedge div or negedge rst_n)
+    if (!rst_n) div_reset_sync <= 2'b00;
+    else        div_reset_sync <= {div_reset_sync[0], 1'b1};
+
+  assign div_reset_n = div_reset_sync[1];
+
   // DIV CYCLE COUNTER
   // A free-running binary count in the DIV domain, passed to REF as Gray code so that a
   // sample taken mid-change is off by one count at most.
   logic [9:0] div_count, div_gray, gray_meta, gray_sync, div_sample;
 
-  always_ff @(posedge div or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge div or negedge div_reset_n)
+    if (!div_reset_n) begin
       div_count <= '0;
       div_gray  <= '0;
     end else begin
@@ -87,8 +97,8 @@ module ctrl (
     if (!reset_n) ref_toggle <= 1'b0;
     else          ref_toggle <= ~ref_toggle;
 
-  always_ff @(posedge div or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge div or negedge div_reset_n)
+    if (!div_reset_n) begin
       toggle_sync   <= '0;
       toggle_seen   <= 1'b0;
       silent_cycles <= '0;
