@@ -95,3 +95,9 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | band_override | typical, 29, band 5 | band 5 kept and locked, gain from the table for band 5 |
 | gain_override | typical, 29, gain 2 | gain pins and read-back at 2, lock kept |
 | window_0 to window_3 | typical, 29 | WIN pins follow each code, lock held |
+
+## Results
+
+`signoff sim signoff/pll.toml logic --corner typical` on commit 832ed4b, with the model's first fill of the gain table, printed reset_unknown = 0 and failures = 1, and took 153 s of CPU (202 s wall) on one thread. Nineteen cases passed. drift_after_lock failed: with gain code 1 from the table (N = 26, band 3, residual 2) the ramp of 5% in 1 us left a phase error of 1.44 ns in the model, above the 1.42 ns window of WIN code 1, so lock was dropped and the sequence restarted. The same drift over 4 us (drift_after_lock_slow) kept lock and codes.
+
+Lock came 5.10 to 7.11 us after enable in the model (typical N = 26 and 29, slow N = 27, fast N = 24), and 4.28 us with the band forced. With the band-search fault of tests/faults applied to a copy, `tclsh benches/logic.tcl` printed failures = 10.
