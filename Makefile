@@ -46,8 +46,10 @@ GAIN_TABLE := $(firstword $(wildcard models/gain_table.csv) tests/cases/gain_tab
 rtl/gain_table.svh: $(GAIN_TABLE) tools/gain_rom.tcl
 	tclsh tools/gain_rom.tcl $(GAIN_TABLE) $@
 
-# Lint and a generic synthesis first; the logic bench runs the reset test before its cases.
+# Generator tests, lint and a generic synthesis first; the logic bench runs the reset test
+# before its cases.
 logic: netlist rtl/gain_table.svh
+	tclsh tests/logic/gain_rom_test.tcl
 	verilator --lint-only -Wall -Irtl rtl/ctrl.sv
 	TMPDIR=/tmp yosys -q -p "read_slang -I rtl rtl/ctrl.sv; synth -top ctrl"
 	tclsh benches/logic.tcl
