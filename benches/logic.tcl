@@ -60,6 +60,7 @@ set runs {
     drift       {corner typical n 26 stop 12 drift_start 7 drift_end 8 drift 0.05 cases {drift_after_lock}}
     drift_slow  {corner typical n 26 stop 14 drift_start 7 drift_end 11 drift 0.04 cases {drift_after_lock_slow}}
     ref_stop    {corner typical n 26 stop 16 ref_off 7 ref_on 8 cases {ref_stop}}
+    ref_search  {corner typical n 26 stop 14 ref_off 3 ref_on 3.3 cases {ref_stop_in_search}}
     div_stall   {corner typical n 26 stop 16 div_off 7 div_on 7.5 cases {div_stall}}
     n_rewritten {corner typical script 2 n 29 n_second 24 stop 16 cases {n_rewritten}}
     band_forced {corner typical script 3 n 29 band_force 5 stop 9 cases {band_override}}
@@ -397,6 +398,17 @@ proc check_case {name run} {
                 }
             } elseif {$locked ne ""} {
                 miss "locked only after REF stopped"
+            }
+        }
+        ref_stop_in_search {
+            set back [expr {[dict get $run ref_on]*1000.0}]
+            if {[first_at lock 1 0] ne "" && [first_at lock 1 0] < $back} {
+                miss "locked before REF stopped"
+            } elseif {[changes preset [expr {[dict get $run ref_off]*1000.0}] [expr {$back + 100}]] != 0} {
+                miss "PFD enabled while REF was stopped"
+            } else {
+                set locked [check_lock $run]
+                if {$locked ne ""} {check_codes $run $locked}
             }
         }
         div_stall {

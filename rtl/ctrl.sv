@@ -82,20 +82,29 @@ module ctrl (
     for (int i = 0; i < 10; i++) div_sample[i] = ^(gray_sync >> i);
 
   // REF WATCHDOG
-  // REF toggles a flag that the DIV domain watches. Eight DIV cycles without a change
-  // drop lock at once, and the flag stays set until the REF domain has left lock.
+  // REF toggles a flag every second cycle, so that a DIV clock down to half of REF still
+  // sees every change, and the DIV domain watches it. Eight DIV cycles without a change
+  // drop lock at once, and the flag stays set until the REF domain has gone back to its
+  // wait, so that a search window that REF missed is never used.
   logic       ref_toggle;
+  logic       ref_divide;
   logic [1:0] toggle_sync;
   logic       toggle_seen;
   logic [3:0] silent_cycles;
   logic       ref_missing;
-  logic [1:0] locked_sync;
+  logic [1:0] active_sync;
   logic [1:0] missing_sync;
   logic       locked;
+  logic       active;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) ref_toggle <= 1'b0;
-    else          ref_toggle <= ~ref_toggle;
+    if (!reset_n) begin
+      ref_divide <= 1'b0;
+      ref_toggle <= 1'b0;
+    end else begin
+      ref_divide <= ~ref_divide;
+      if (ref_divide) ref_toggle <= ~ref_toggle;
+    end
 
   always_ff @(posedge div or negedge div_reset_n)
     if (!div_reset_n) begin
@@ -103,17 +112,17 @@ module ctrl (
       toggle_seen   <= 1'b0;
       silent_cycles <= '0;
       ref_missing   <= 1'b0;
-      locked_sync   <= '0;
+      active_sync   <= '0;
     end else begin
       toggle_sync <= {toggle_sync[0], ref_toggle};
       toggle_seen <= toggle_sync[1];
-      locked_sync <= {locked_sync[0], locked};
+      active_sync <= {active_sync[0], active};
 
       if (toggle_sync[1] != toggle_seen)   silent_cycles <= '0;
       else if (silent_cycles != 4'd8)      silent_cycles <= silent_cycles + 4'd1;
 
       if (silent_cycles == 4'd8)           ref_missing <= 1'b1;
-      else if (!locked_sync[1])            ref_missing <= 1'b0;
+      else if (!active_sync[1])            ref_missing <= 1'b0;
     end
 
   always_ff @(posedge clk or negedge reset_n)
@@ -229,7 +238,7 @@ module ctrl (
   logic       lose_lock;
 
   assign count_near = (lock_count >= 10'd63) && (lock_count <= 10'd65);
-  assign lose_lock  = (wide_run == 3'(WIDE_CYCLES)) || (count_valid && !count_near) || missing_sync[1];
+  assign lose_lock  = (wide_run == 3'(WIDE_CYCLES)) || (count_valid && !count_near);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -254,7 +263,7 @@ module ctrl (
     end else if (!enable) begin
       state <= IDLE;
       error <= 1'b0;
-    end else if (restart_request) begin
+    end else if (restart_request || (active && missing_sync[1])) begin
       state <= WAIT;
       timer <= '0;
       error <= 1'b0;
@@ -376,6 +385,7 @@ module ctrl (
 
   // OUTPUTS
   assign locked      = (state == LOCKED);
+  assign active      = !(state == IDLE || state == WAIT || state == FAILED);
   assign lock        = locked && !ref_missing;
   assign gain        = gain_override ? gain_forced : gain_chosen;
   assign bias_enable = enable;

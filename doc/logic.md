@@ -32,7 +32,7 @@ The code is read from the (N, band) table of models/gain_table.csv, which tools/
 
 Lock is declared after 32 consecutive REF cycles without WIDE and a 64-cycle DIV count of 63 to 65. Four consecutive cycles with WIDE, or a 64-cycle count outside 63 to 65, drop lock and restart the sequence from the preset. The codes are not searched again while locked.
 
-REF toggles a flag that the DIV domain watches. After 8 DIV cycles with no change the DIV domain drops the lock output at once, and the flag stays set until the REF domain has left lock. When REF returns the REF domain sees the flag and restarts the sequence.
+REF toggles a flag every second cycle, and the DIV domain watches it, so a DIV clock down to half of REF still sees every change. After 8 DIV cycles with no change the DIV domain drops the lock output at once and holds a missing-REF flag. When REF returns during the search or in the closed loop, the REF domain sees the flag and restarts the sequence, so a window that REF missed is never used. The flag clears once the REF domain is back in its wait.
 
 ## Registers
 
@@ -89,6 +89,7 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | drift_after_lock | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
 | drift_after_lock_slow | typical, 26 | the same with 4% within 4 us |
 | ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart and relock |
+| ref_stop_in_search | typical, 26 | REF stopped for 0.3 us in the second search window: restart, then lock on the nearest band with its own count and gain |
 | div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock |
 | n_rewritten | typical, 29 then 24 | lock dropped, modulus 8, relock with the band and gain for N = 24 |
 | refused_n | typical, 29 | N = 31 refused, refused flag set, modulus and lock kept |
