@@ -99,6 +99,8 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 
 ## Results
 
-`signoff sim signoff/pll.toml logic --corner typical` on commit 832ed4b, with the model's first fill of the gain table, printed reset_unknown = 0 and failures = 1, and took 153 s of CPU (202 s wall) on one thread. Nineteen cases passed. drift_after_lock failed: with gain code 1 from the table (N = 26, band 3, residual 2) the ramp of 5% in 1 us left a phase error of 1.44 ns in the model, above the 1.42 ns window of WIN code 1, so lock was dropped and the sequence restarted. The same drift over 4 us (drift_after_lock_slow) kept lock and codes.
+`signoff sim signoff/pll.toml logic --corner typical` on commit e100467, with the model's first fill of the gain table, printed reset_unknown = 0 and failures = 1, and took 146 s of CPU (191 s wall) on one thread. Twenty of the 21 cases passed. drift_after_lock failed: with gain code 1 from the table (N = 26, band 3, residual 2) the ramp of 5% in 1 us left a phase error of 1.46 ns in the model (10 ns samples), above the 1.42 ns window of WIN code 1, so lock was dropped and the sequence restarted. The same drift over 4 us (drift_after_lock_slow) kept lock and codes.
 
-Lock came 5.10 to 7.11 us after enable in the model (typical N = 26 and 29, slow N = 27, fast N = 24), and 4.28 us with the band forced. With the band-search fault of tests/faults applied to a copy, `tclsh benches/logic.tcl` printed failures = 10.
+In that run lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.28 us with the band forced, and 8.34 us when REF stopped in the search.
+
+With the band-search fault of tests/faults applied to a copy of commit e100467, `tclsh benches/logic.tcl` printed failures = 11. On commit 832ed4b the fault runner of `signoff run signoff/pll.toml --only faults -j 1` gave logic_bench = 10 with the fault planted, and it was stopped during its clean pass, which reruns every row of the configuration.
