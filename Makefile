@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop test signoff clean
+.PHONY: all netlist bench loop model test signoff clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ bench: netlist
 # CI runs the loop bench as two runs instead (LOOP_RUNS=two, the default).
 loop: netlist
 	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
+
+# Behavioural model and per-period loop at one corner, outside the sign-off command
+model: netlist
+	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
 # TESTS AND SIGN-OFF
 test:

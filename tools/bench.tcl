@@ -123,6 +123,9 @@ switch -- $bench {
     reff {
         set command [list python3 -m umber_pulse.reff]
     }
+    model {
+        set command [list tclsh benches/model.tcl]
+    }
     default {
         set deckPath benches/$bench.sp
         if {![file exists $deckPath]} {
