@@ -38,7 +38,7 @@ bench: netlist
 loop: netlist
 	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
 
-# Behavioural model and per-period loop at one corner, outside the sign-off command
+# Model bench (fitted per-period loop) at one corner, outside the sign-off command
 model: netlist
 	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
