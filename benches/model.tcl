@@ -7,7 +7,7 @@ proc fail {message} {
 
 # SETTINGS
 set root [file normalize [pwd]]
-set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
 set fref 100e6
 set period [expr {1.0 / $fref}]
 set moduli {24 25 26 27 28 29}
