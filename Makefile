@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop logic test signoff clean
+.PHONY: all netlist bench loop model logic test signoff clean
 
 all: netlist
 
@@ -38,13 +38,13 @@ bench: netlist
 loop: netlist
 	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
 
-# LOGIC
-# The gain table comes from the model when it has filled models/gain_table.csv, and from
-# the stand-in table in tests/cases until then.
-GAIN_TABLE := $(firstword $(wildcard models/gain_table.csv) tests/cases/gain_table.csv)
+# Model bench (fitted per-period loop) at one corner, outside the sign-off command
+model: netlist
+	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
-rtl/gain_table.svh: $(GAIN_TABLE) tools/gain_rom.tcl
-	tclsh tools/gain_rom.tcl $(GAIN_TABLE) $@
+# LOGIC
+rtl/gain_table.svh: models/gain_table.csv tools/gain_rom.tcl
+	tclsh tools/gain_rom.tcl models/gain_table.csv $@
 
 # Generator tests, lint and a generic synthesis first; the logic bench runs the reset test
 # before its cases.
