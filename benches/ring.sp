@@ -235,6 +235,33 @@ set value = "$&f"
 setplot const
 let f_vcc_lo = $value
 
+* TEMPERATURE DRIFT AT BAND 4, VTUNE 0.5
+* The temperature is set after each reset, because reset restores the corner's .temp.
+alterparam vcc = $vcc_nominal
+alterparam band = 4
+alterparam vtune = 0.5
+reset
+option temp = -40
+tran 4p 12n 0 4p
+meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
+meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
+unset value
+let f = 10 / (tb - ta) / 1e9
+set value = "$&f"
+setplot const
+let f_cold = $value
+
+reset
+option temp = 125
+tran 4p 12n 0 4p
+meas tran ta when v(ph0p)=v(ph0n) rise=1 from=3n
+meas tran tb when v(ph0p)=v(ph0n) rise=11 from=3n
+unset value
+let f = 10 / (tb - ta) / 1e9
+set value = "$&f"
+setplot const
+let f_hot = $value
+
 * FIGURES
 foreach band 0 1 2 3 4 5 6 7
   foreach vpct 20 50 80
@@ -264,5 +291,9 @@ echo "power_buf_mw = $power_buf"
 echo "vce_max_v = $vce"
 let sensitivity = 100 * (f_vcc_hi - f_vcc_lo) / f_b4_v50 / (0.1 * $vcc_nominal)
 echo "vcc_sens_pct_per_v = $&sensitivity"
+echo "f_cold_ghz = $&f_cold"
+echo "f_hot_ghz = $&f_hot"
+let drift = 100 * (f_hot - f_cold) / f_cold
+echo "drift_pct = $&drift"
 .endc
 .end
