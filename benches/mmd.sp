@@ -193,12 +193,12 @@ echo "n_meas_24 = $&n_meas_24"
 * The ring saturates near 3.5, 4.1 and 4.9 GHz at the slow, typical and fast corners, so the
 * clock runs about 5% above that, picked by the supply of the corner.
 let vdd_here = $vddv
-let fmax = 4.3e9
+let fmax = 4.93e9
 if vdd_here < 1.17
-  let fmax = 3.6e9
+  let fmax = 3.71e9
 end
 if vdd_here > 1.23
-  let fmax = 5.0e9
+  let fmax = 6.3e9
 end
 let fmax_ghz = fmax/1e9
 echo "fmax_ghz = $&fmax_ghz"
@@ -209,12 +209,14 @@ set pp = "$&period"
 set fmaxv = "$&fmax"
 
 * N = 29 AT FMAX
+* The clock starts 1 ns late, after the supply ramp. An edge during the ramp stalled the
+* time step in a cml2cmos bias npn at 4.5 GHz (typical) and 6.3 GHz (fast).
 alter vp3 dc=$vddv
 alter vp2 dc=$vddv
 alter vp1 dc=0
 alter vp0 dc=$vddv
-alter @vckp[pulse] = [ $lo $hi 0 25p 25p $hp $pp ]
-alter @vckn[pulse] = [ $hi $lo 0 25p 25p $hp $pp ]
+alter @vckp[pulse] = [ $lo $hi 1n 25p 25p $hp $pp ]
+alter @vckn[pulse] = [ $hi $lo 1n 25p 25p $hp $pp ]
 tran 4p 36.07n uic
 meas tran t29_fmax_a when v(div)=$half rise=2
 meas tran t29_fmax_b when v(div)=$half rise=3
@@ -234,8 +236,8 @@ alter vp3 dc=$vddv
 alter vp2 dc=0
 alter vp1 dc=0
 alter vp0 dc=0
-alter @vckp[pulse] = [ $lo $hi 0 25p 25p $hp $pp ]
-alter @vckn[pulse] = [ $hi $lo 0 25p 25p $hp $pp ]
+alter @vckp[pulse] = [ $lo $hi 1n 25p 25p $hp $pp ]
+alter @vckn[pulse] = [ $hi $lo 1n 25p 25p $hp $pp ]
 tran 4p 36.07n uic
 meas tran t24_fmax_a when v(div)=$half rise=2
 meas tran t24_fmax_b when v(div)=$half rise=3
