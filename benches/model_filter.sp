@@ -106,6 +106,9 @@ XQring ITUNE ITUNE 0 0 npn13G2 Nx=1
 .control
 set num_threads=1
 option method=trap
+* The first plain Newton pass runs the v2i's mirror npn13G2 into a start that the slow
+* corner cannot leave, so the operating point goes straight to gmin stepping.
+set noopiter
 tran 10p 95n 0 25p
 set wr_singlescale
 set wr_vecnames
