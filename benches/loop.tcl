@@ -47,14 +47,11 @@ set period [expr {1.0 / $fref}]
 set shortStep [expr {$period / $modulus / 100.0}]
 set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
-# Band and gain codes and a first lock-voltage guess by corner for 2.9 GHz, read off the ring
-# bench table. They stand in for the band search and gain choice of the
-# logic. The ring tunes least at the slow corner, so that corner takes a smaller R1.
-set presets {
-    typical {band 4 gain 4 guess 0.55}
-    slow    {band 7 gain 6 guess 0.50}
-    fast    {band 2 gain 4 guess 0.42}
-}
+set jobs [setting LOOP_JOBS 2] ;# ngspice processes side by side for the transistor pair
+set lockCycles 50 ;# periods of a settling run that looks for the lock skew
+set lockRuns 3
+set bandShift 0.1 ;# VTUNE step for the tuning slope of the kept band, V
+set gainTable [file join $root models gain_table.csv]
 
 # ENVIRONMENT
 if {[info exists env(SIGNOFF_HEADER)]} {
@@ -94,10 +91,6 @@ if {![info exists env(SPICE_USERINIT_DIR)] && ![file exists [file join $work .sp
     file copy [file join $kit libs.tech ngspice .spiceinit] [file join $work .spiceinit]
 }
 set env(PDK) ihp-sg13g2
-if {![dict exists $presets $corner]} {
-    fail "no band and gain preset for corner $corner"
-}
-set preset [dict get $presets $corner]
 
 # CELLS
 # The stand-ins replace the listed blocks (all of them by default) and never enter a sign-off run.
@@ -204,9 +197,9 @@ proc write_file {path text} {
 # divider starts alike. Set apart, they found different latch states and put DIV whole
 # VCO periods apart. VTUNE and N1 start at the quiet levels of the last search run, set
 # through the far ends of R3 and R1 because an .ic on VTUNE itself stops the operating
-# point.
+# point. The operating-point controls are filled in when the deck is run.
 proc write_deck {path mode vtune start refEdges stop measures saves} {
-    global modulus preset vdd
+    global modulus band gain vdd deckText
     set text [deck_head $mode]
 
     append text "\n* DEVICE\n"
@@ -221,10 +214,10 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     foreach pin {P3 P2 P1 P0} level [bits [expr {$modulus - 16}] 4] {
         append text "v$pin $pin 0 $level\n"
     }
-    foreach pin {B2 B1 B0} level [bits [dict get $preset band] 3] {
+    foreach pin {B2 B1 B0} level [bits $band 3] {
         append text "v$pin $pin 0 $level\n"
     }
-    foreach pin {GAIN2 GAIN1 GAIN0} level [bits [dict get $preset gain] 3] {
+    foreach pin {GAIN2 GAIN1 GAIN0} level [bits $gain 3] {
         append text "v$pin $pin 0 $level\n"
     }
     append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
@@ -245,55 +238,56 @@ proc write_deck {path mode vtune start refEdges stop measures saves} {
     append text ".ic v(xdut.xlpf.n3)=$vtune v(xdut.xlpf.n3a)=[dict get $start vtune] v(xdut.xlpf.r1a)=[dict get $start n1]\n"
     append text [hints]
 
-    write_file $path "$text[deck_tail $stop $measures $saves {} $::opControls]"
+    dict set deckText [file rootname $path] "$text[deck_tail $stop $measures $saves {} @OPCONTROLS@]"
 }
 
-# The PFD, filter and pulse generator alone, with DIV and the divider's stage pulses
-# from sources at the timing that the search found, and C3 held at vtune. The lock
-# phase depends on these blocks only.
-proc write_phase_deck {path vtune start timing refEdges divEdges stop measures saves} {
-    global preset vdd period
-    set text [deck_head phase]
+# Ring, v2i, buffers, bias, regulator and filter with the filter's preset asserted, so that
+# VTUNE sits at VREG/2 as it does while the logic counts. A zero-volt source between VTUNE
+# and the v2i gate can move the gate by shift. The divider's bias pins see its load.
+proc write_band_deck {path bands shift} {
+    global vdd
+    set text [deck_head "band frequencies"]
 
     append text "\n* DEVICE\n"
-    append text "xrefrx REFIN REF VDD VSS refrx\n"
-    append text "xpfd REF DIV PFDEN WIN1 WIN0 UP UPB DN DNB WIDE VDD VSS pfd\n"
-    append text "xlpf UP UPB DN DNB R2ON R2ONB R3ON R3ONB PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS lpf\n"
-    append text "xldo EN VREF IB0 VREG VCC VSS ldo\n"
-    append text "xbias EN IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VREF VCC VSS bias\n"
-    append text "xv2i VTUNE IB1 ITUNE VCC VSS v2i\n"
-    append text "xpulsegen MO2 MO3 MO4 R2ON R2ONB R3ON R3ONB VDD VSS pulsegen\n"
-    foreach pin {REF WIDE} {
+    set pins {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend pins IB$k
+    }
+    append text "xbias VDD [join $pins] VREF VCC VSS bias\n"
+    append text "xldo VDD VREF IB0 VREG VCC VSS ldo\n"
+    append text "xlpf VSS VDD VSS VDD VSS VDD VSS VDD VDD VSS VSS VSS VTUNE VREG VDD VSS lpf\n"
+    append text "vshift GATE VTUNE {shift}\n"
+    append text "xv2i GATE IB1 ITUNE VCC VSS v2i\n"
+    append text "xring ITUNE IB2 B2 B1 B0 PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N VCC VDD VSS ring\n"
+    append text "xbuf0 PH0P PH0N CKIP CKIN IB3 VCC VSS cmlbuf\n"
+    append text "xbuf1 PH1P PH1N CKDP CKDN IB4 VCC VSS cmlbuf\n"
+    append text "xbuf2 PH2P PH2N CKQP CKQN IB5 VCC VSS cmlbuf\n"
+    append text "xbuf3 PH3P PH3N SPAREP SPAREN IB6 VCC VSS cmlbuf\n"
+    foreach pin {CKIP CKIN CKDP CKDN CKQP CKQN} {
         append text "xload$pin $pin 0 cap_cmim w=8.1u l=8.1u\n"
     }
-
-    append text "\n* SUPPLIES AND CONTROL BITS\n"
-    append text "vvcc VCC 0 {vcc}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\nvitune ITUNE 0 [dict get $timing itune]\n"
-    foreach pin {GAIN2 GAIN1 GAIN0} level [bits [dict get $preset gain] 3] {
-        append text "v$pin $pin 0 $level\n"
-    }
-    append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
-    set enable [expr {[lindex $refEdges 0] - 1e-9}]
-    append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
-
-    append text "\n* DIVIDER PULSES\n"
-    foreach name {div mo2 mo3 mo4} {
-        set points {0 0}
-        foreach edge $divEdges {
-            set rise [expr {$edge + [dict get $timing ${name}rise] - 15e-12}]
-            set fall [expr {$rise + [dict get $timing ${name}width]}]
-            lappend points $rise 0 [expr {$rise + 30e-12}] $vdd $fall $vdd [expr {$fall + 30e-12}] 0
-        }
-        append text "v$name ${name}source 0 PWL($points)\nr$name ${name}source [string toupper $name] 50\n"
+    for {set k 7} {$k < 12} {incr k} {
+        append text "rib$k IB$k VSS 20k\n"
     }
 
-    append text "\n* REFERENCE AND FILTER\n"
-    append text [reference $refEdges]
-    append text "vforce xlpf.n3 0 $vtune\n"
-    append text ".ic v(xlpf.n3a)=[dict get $start vtune] v(xlpf.r1a)=[dict get $start n1]\n"
+    append text "\n* SUPPLIES AND BAND\n"
+    append text "vvcc VCC 0 {vcc}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
+    append text ".param band=[lindex $bands 0] shift=$shift\n"
+    append text ".param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}\n"
+    append text "vB2 B2 0 {vdd*bit2}\nvB1 B1 0 {vdd*bit1}\nvB0 B0 0 {vdd*bit0}\n"
+    append text "ikick PH0N 0 PULSE(0 200u 10p 20p 20p 60p 1)\n"
 
-    # No oscillator here, so the step is left to the edges
-    write_file $path "$text[deck_tail $stop $measures $saves 10e-12]"
+    # Each band is timed over six output periods after 3 ns of start-up, with its own
+    # measure names so that a failed measure cannot pass on an earlier value.
+    append text "\n.options method=trap\n.save v(ckip) v(ckin) v(gate) v(vreg)\n.control\nset num_threads=1\n"
+    append text "foreach band [join $bands]\n"
+    append text "  alterparam band = \$band\n  reset\n  tran 4p 9n 0 4p\n"
+    append text "  meas tran first\$band when v(ckip)=v(ckin) rise=2 td=3n\n"
+    append text "  meas tran last\$band when v(ckip)=v(ckin) rise=8 td=3n\n"
+    append text "  meas tran gate\$band avg v(gate) from=3n to=9n\n"
+    append text "  meas tran vreg\$band avg v(vreg) from=3n to=9n\n"
+    append text "end\n.endc\n.end\n"
+    write_file $path $text
 }
 
 # RUNS
@@ -306,17 +300,37 @@ proc child_seconds {} {
 }
 set ticks [exec getconf CLK_TCK]
 
-# Runs ngspice on a deck in the work folder and returns its measures and its CPU time.
-proc simulate {name wanted} {
+# Runs ngspice on the named decks of the work folder, at most $jobs at a time, and returns
+# for each its exit status, its output and its CPU time. A child's CPU time is counted
+# when its pipe is closed, so the pipes are closed one by one.
+proc run_decks {names} {
+    global jobs
+    set results {}
+    set queue $names
+    while {[llength $queue]} {
+        set batch [lrange $queue 0 [expr {$jobs - 1}]]
+        set queue [lrange $queue $jobs end]
+        set pipes {}
+        foreach name $batch {
+            dict set pipes $name [open "|ngspice -b $name.sp -o $name.log 2>@1" r]
+        }
+        foreach name $batch {
+            set pipe [dict get $pipes $name]
+            set before [child_seconds]
+            set output [read $pipe]
+            set status [catch {close $pipe} message]
+            dict set results $name [list $status "$output$message" [expr {[child_seconds] - $before}]]
+        }
+    }
+    return $results
+}
+
+# Measures of a finished run, or a failure
+proc check_run {name status output seconds wanted} {
     global work
-    set before [child_seconds]
-    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} output]
-    set seconds [expr {[child_seconds] - $before}]
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
+    set log [read_file [file join $work $name.log]]
     if {$status} {
-        fail "ngspice failed on $name: [lindex [split $output \n] end]"
+        fail "ngspice failed on $name: [lindex [split [string trim $output] \n] end]"
     }
     regsub -all -line {^\s*Error: measure.*$|^.*meas\w*\s.*failed!.*$} $log {} checked
     foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted}
@@ -337,7 +351,150 @@ proc simulate {name wanted} {
     return $values
 }
 
+proc simulate {name wanted} {
+    lassign [dict get [run_decks [list $name]] $name] status output seconds
+    return [check_run $name $status $output $seconds $wanted]
+}
+
+# Whole-IP decks: the operating point of the whole IP converges along one path at one
+# start and along another at the next (V(C3) 0.566 V at typical ran an npn13G2 into a NaN
+# temperature under the path that had served the two runs before it). A deck whose
+# operating point fails is run again along the next path, and the path that served last
+# is tried first on the next deck, so that search and loop decks start alike. The CPU
+# time of failed attempts is counted in the deck's own.
+set opPaths [list "" "set noopiter\n" "option gminsteps=100\noption srcsteps=100\n" \
+    "set noopiter\noption gminsteps=100\noption srcsteps=100\n"]
+set opFirst 0
+set opLog {}
+proc simulate_ip {names wanted} {
+    global deckText opPaths opFirst opLog work
+    set results {}
+    set spent {}
+    set pending $names
+    for {set attempt 0} {$attempt < [llength $opPaths] && [llength $pending]} {incr attempt} {
+        set path [expr {($opFirst + $attempt) % [llength $opPaths]}]
+        foreach name $pending {
+            write_file $name.sp [string map [list @OPCONTROLS@ [lindex $opPaths $path]] [dict get $deckText $name]]
+        }
+        set finished [run_decks $pending]
+        set pending {}
+        dict for {name result} $finished {
+            lassign $result status output seconds
+            dict incr spent $name 0
+            dict set spent $name [expr {[dict get $spent $name] + $seconds}]
+            set log [read_file [file join $work $name.log]]
+            if {![regexp {Initial Transient Solution} $log]} {
+                lappend opLog "$name path $path failed"
+                lappend pending $name
+                continue
+            }
+            lappend opLog "$name path $path"
+            set opFirst $path
+            dict set results $name [check_run $name $status $output [dict get $spent $name] $wanted]
+        }
+    }
+    if {[llength $pending]} {
+        fail "no operating point for [join $pending {, }] along any of [llength $opPaths] paths, see [lindex $pending 0].log"
+    }
+    return $results
+}
+
 cd $work
+
+# BAND AND GAIN
+# The band is the one whose output frequency at VTUNE = VREG/2 comes nearest N x fref, as
+# the logic's search keeps it, and the residual r = |C - 128| is that band's count of DIV
+# cycles in 128 REF cycles against 128. The gain code comes from the gain table for N and
+# the band, raised by one at r >= raise1 and by two at r >= raise2, up to 7.
+set target [expr {$modulus * $fref}]
+set bands {0 1 2 3 4 5 6 7}
+write_band_deck bands.sp $bands 0
+set bandRun [simulate bands {}]
+set bandSeconds [dict get $bandRun cpu]
+set best {}
+set handle [open [file join $work loop.summary] w]
+foreach candidate $bands {
+    foreach key [list first$candidate last$candidate gate$candidate vreg$candidate] {
+        if {![dict exists $bandRun $key] || ![string is double -strict [dict get $bandRun $key]]} {
+            fail "bands: measure $key failed, see bands.log"
+        }
+    }
+    set frequency [expr {6.0 / ([dict get $bandRun last$candidate] - [dict get $bandRun first$candidate])}]
+    dict set bandFrequency $candidate $frequency
+    puts $handle [format "band %d  %.4f GHz at VTUNE %.4f V (VREG %.4f V)" $candidate [expr {$frequency * 1e-9}] \
+        [dict get $bandRun gate$candidate] [dict get $bandRun vreg$candidate]]
+    if {$best eq "" || abs($frequency - $target) < abs([dict get $bandFrequency $best] - $target)} {
+        set best $candidate
+    }
+}
+close $handle
+set band $best
+set vmid [dict get $bandRun gate$band]
+set bandCount [expr {round(128.0 * [dict get $bandFrequency $band] / $target)}]
+set residual [expr {abs($bandCount - 128)}]
+
+proc gain_code {path modulus band residual} {
+    if {![file readable $path]} {
+        fail "cannot read the gain table $path"
+    }
+    set lines [split [string trim [read_file $path]] \n]
+    if {![string match "# generated by tools/gain_table.tcl*" [lindex $lines 0]]} {
+        fail "$path does not begin with its generator line"
+    }
+    if {[string trim [lindex $lines 1]] ne "n,band,gain,raise1,raise2"} {
+        fail "$path: header is not n,band,gain,raise1,raise2"
+    }
+    set rows [lrange $lines 2 end]
+    if {[llength $rows] != 48} {
+        fail "$path holds [llength $rows] rows, not 48"
+    }
+    set found {}
+    foreach row $rows {
+        set fields [split [string trim $row] ,]
+        if {[llength $fields] != 5} {
+            fail "$path: row \"$row\" does not have five fields"
+        }
+        foreach field $fields {
+            if {![string is integer -strict $field]} {
+                fail "$path: row \"$row\" is not whole numbers"
+            }
+        }
+        lassign $fields n b code raise1 raise2
+        if {$n == $modulus && $b == $band} {
+            if {$found ne ""} {
+                fail "$path holds N = $modulus, band $band twice"
+            }
+            set found [list $code $raise1 $raise2]
+        }
+    }
+    if {$found eq ""} {
+        fail "$path has no row for N = $modulus, band $band"
+    }
+    lassign $found code raise1 raise2
+    if {$code < 0 || $code > 7} {
+        fail "$path: gain code $code for N = $modulus, band $band is outside 0 to 7"
+    }
+    set raised [expr {$code + ($residual >= $raise1) + ($residual >= $raise2)}]
+    return [list [expr {min($raised, 7)}] $code $raise1 $raise2]
+}
+lassign [gain_code $gainTable $modulus $band $residual] gain tableGain raise1 raise2
+
+# The kept band once more with the v2i gate moved up by bandShift gives the tuning slope,
+# which sets the first search voltage and the first secant step.
+write_band_deck slope.sp [list $band] $bandShift
+set slopeRun [simulate slope [list first$band last$band gate$band]]
+set bandSeconds [expr {$bandSeconds + [dict get $slopeRun cpu]}]
+set slopeFrequency [expr {6.0 / ([dict get $slopeRun last$band] - [dict get $slopeRun first$band])}]
+set tuning [expr {($slopeFrequency - [dict get $bandFrequency $band]) / ([dict get $slopeRun gate$band] - $vmid)}]
+if {$tuning <= 0} {
+    fail "band $band does not tune up with VTUNE ([format %.4g $tuning] Hz/V)"
+}
+set guess [expr {max(0.15, min(0.9, $vmid + ($target - [dict get $bandFrequency $band]) / $tuning))}]
+set handle [open [file join $work loop.summary] a]
+puts $handle [format "kept band %d  count %d  residual %d  table gain %d raise %d %d  gain %d" \
+    $band $bandCount $residual $tableGain $raise1 $raise2 $gain]
+puts $handle [format "slope %.4f GHz/V  first search voltage %.4f V" [expr {$tuning * 1e-9}] $guess]
+close $handle
 
 # OPERATING POINT HINTS
 # ngspice finds no operating point for the whole IP from scratch. The ring rests balanced,
@@ -347,7 +504,7 @@ cd $work
 # the node voltages of two partial solutions: the IP without its divider, and the divider
 # alone with its clock held apart. Neither partial deck enters a run.
 set hintFile {}
-set opControls ""
+set hintSeconds 0.0
 proc hints {} {
     global hintFile vcc
     if {$hintFile eq ""} {
@@ -383,11 +540,11 @@ if {!$standins} {
     regsub {\.subckt umber_pulse } $top {.subckt umber_nodivider } top
     regsub {\.ends} $top "rdiv DIV VSS 10k\nrmo2 MO2 VSS 10k\nrmo3 MO3 VSS 10k\nrmo4 MO4 VSS 10k\nrib7 IB7 VSS 20k\nrib8 IB8 VSS 20k\nrib9 IB9 VSS 20k\nrib10 IB10 VSS 20k\nrib11 IB11 VSS 20k\n.ends" top
     write_file nodivider.spice $top
-    set guess [dict get $preset guess]
     write_deck hintip.sp search $guess [dict create vtune $guess n1 $guess] {} 1e-9 {} {}
-    set text [read_file hintip.sp]
+    set text [string map {@OPCONTROLS@ ""} [dict get $deckText hintip]]
     regsub { umber_pulse\n} $text " umber_nodivider\n" text
     regsub {\n\.options.*$} $text "" text
+    set before [child_seconds]
     set ipVoltages [operating_point hintip "$text\n.include [file join $work nodivider.spice]"]
 
     set text [deck_head "divider operating point"]
@@ -400,6 +557,8 @@ if {!$standins} {
     }
     append text "xmmd ckp ckn p3 p2 p1 p0 div mo2 mo3 mo4 ib0 ib1 ib2 ib3 ib4 vcc vdd 0 mmd\n"
     set dividerVoltages [operating_point hintmmd $text]
+
+    set hintSeconds [expr {[child_seconds] - $before}]
 
     set hintFile [file join $work nodeset.spice]
     set handle [open $hintFile w]
@@ -420,10 +579,13 @@ if {!$standins} {
     # corner. A short probe picks the way that converges, and every whole-IP deck of the
     # corner then uses it, so that search and loop decks start from the same solution.
     write_deck opprobe.sp search $guess [dict create vtune $guess n1 $guess] {} 20e-12 {} {}
+    write_file opprobe.sp [string map {@OPCONTROLS@ ""} [dict get $deckText opprobe]]
+    set before [child_seconds]
     catch {exec ngspice -b opprobe.sp -o opprobe.log 2>@1}
+    set hintSeconds [expr {$hintSeconds + [child_seconds] - $before}]
     set log [read_file opprobe.log]
     if {![regexp {Initial Transient Solution} $log] || [regexp {could not be simulated|solution failed} $log]} {
-        set opControls "set noopiter\n"
+        set opFirst 1
     }
 }
 set half [expr {$vdd / 2}]
@@ -468,7 +630,7 @@ proc search_run {index vtune previous {span 1.3} {data ""}} {
     set saves {v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.vtune) v(xdut.xlpf.n1) v(xdut.itune)}
 
     write_deck search$index.sp search $vtune $start {} $stop $measures $saves
-    set values [simulate search$index $wanted]
+    set values [dict get [simulate_ip [list search$index] $wanted] search$index]
     dict set values vtune $vtune
     dict set values start $start
     set divPeriod [expr {[dict get $values outlast] - [dict get $values outfirst]}]
@@ -477,11 +639,12 @@ proc search_run {index vtune previous {span 1.3} {data ""}} {
     return $values
 }
 
-set voltages [list [dict get $preset guess]]
-set runs [list [search_run 0 [lindex $voltages 0] {}]]
+
+set voltages [list $guess]
+set runs [list [search_run 0 $guess {}]]
 set vlock {}
-# The first step assumes a tuning slope of 0.5 /V; the secant takes over from there.
-set slope [expr {-0.5 * $period}]
+# The first step takes the slope of the band runs; the secant takes over from there.
+set slope [expr {-$period * $tuning / $target}]
 for {set index 1} {$index <= $maxRuns} {incr index} {
     set x [lindex $voltages end]
     set e [dict get [lindex $runs end] error]
@@ -506,8 +669,8 @@ for {set index 1} {$index <= $maxRuns} {incr index} {
 }
 set final [lindex $runs end]
 
-set handle [open [file join $work loop.summary] w]
-puts $handle "corner $corner N $modulus cycles $cycles band [dict get $preset band] gain [dict get $preset gain]"
+set handle [open [file join $work loop.summary] a]
+puts $handle "corner $corner N $modulus cycles $cycles band $band gain $gain"
 foreach voltage $voltages run $runs {
     puts $handle [format "search %.6f V  %+9.1f ppm  %6.1f s  quiet VTUNE %.5f V  N1 %.5f V" $voltage \
         [dict get $run ppm] [dict get $run cpu] [dict get $run quietvtune] [dict get $run quietn1]]
@@ -521,123 +684,27 @@ if {$vlock eq ""} {
 # One more open-loop run at the lock voltage, long enough for a whole DIV period after
 # start-up, gives the edge phases. The search runs give the tuning law, each at the VTUNE
 # that it measured, because the R3 switch holds VTUNE some millivolts off the forced N3.
-if {$arrangement eq "two"} {
-    source [file join $root benches settle.tcl]
-    set fitRun [search_run fit $vlock $final 2.3 fit.data]
-    set points {}
-    foreach run [concat $runs [list $fitRun]] {
-        lappend points [list [dict get $run vtuneavg] [expr {$modulus / ($period + [dict get $run error])}]]
-    }
-    if {[catch {settle::fit $points [file join $work fit.data] $settleTime} model]} {
-        fail "oscillator and divider fit: $model"
-    }
+source [file join $root benches settle.tcl]
+set fitRun [search_run fit $vlock $final 2.3 fit.data]
+set points {}
+foreach run [concat $runs [list $fitRun]] {
+    lappend points [list [dict get $run vtuneavg] [expr {$modulus / ($period + [dict get $run error])}]]
 }
-
-# LOCK PHASE
-# REF is offered at one skew to DIV for seven cycles and at a skew 60 ps later for seven
-# more, and the charge that the forcing source gives N3 is taken over each cycle. That
-# charge settles over several cycles as it spreads from N1 through VTUNE, so each segment
-# is carried to its settled value from its last three cycles as a single-pole approach.
-# In lock the charge is zero, and the skew that gives zero sets the start of the loop
-# run. Charge injection and the switch ratio of the filter move it well away from the
-# overlap formula, so the first guess is zero and a second pass recentres the skews.
-set timing [dict create itune [dict get $final itune]]
-foreach name {div mo2 mo3 mo4} {
-    set up [expr {$name eq "div" ? [dict get $final div1] : [dict get $final ${name}up]}]
-    dict set timing ${name}rise [expr {fmod($up - [dict get $final div1] + 2 * $period, $period)}]
-    dict set timing ${name}width [expr {fmod([dict get $final ${name}down] - $up + 2 * $period, $period)}]
+if {[catch {settle::fit $points [file join $work fit.data] $settleTime} model]} {
+    fail "oscillator and divider fit: $model"
 }
-set skewStep 60e-12
-set segment 7
-set divEdges {}
-for {set m 0} {$m <= 2 * $segment} {incr m} {
-    lappend divEdges [expr {15e-9 + $m * $period}]
+set osdi [file join $work vcodiv.osdi]
+if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
+    fail "openvaf: $message"
 }
-set skewGuess 0.0
-set refLag 100e-12 ;# source edge start to REF crossing, measured from the first pass on
-set phaseSeconds 0.0
-set phaseSaves {v(source) v(ref) v(div) v(up) v(dn) vforce#branch}
-for {set pass 0} {$pass < 4} {incr pass} {
-    set refEdges {}
-    set measures {}
-    set wanted {}
-    for {set m 0} {$m < 2 * $segment} {incr m} {
-        set skew [expr {$skewGuess + ($m < $segment ? -0.5 : 0.5) * $skewStep}]
-        set edge [expr {[lindex $divEdges $m] - $skew}]
-        lappend refEdges [expr {$edge - $refLag}]
-        lappend measures "meas tran ref$m when v(ref)=$half rise=1 td=[expr {$edge - 1e-9}]"
-        lappend measures "meas tran div$m when v(div)=$half rise=1 td=[expr {$edge - 1e-9}]"
-        lappend measures "meas tran charge$m integ i(vforce) from=[expr {$edge - 2e-9}] to=[expr {$edge + $period - 2e-9}]"
-        lappend wanted ref$m div$m charge$m
-    }
-    set edge [lindex $divEdges 1]
-    foreach name {up dn} {
-        lappend measures "meas tran ${name}rise when v($name)=$half rise=1 td=[expr {$edge - 1.5e-9}]"
-        lappend measures "meas tran ${name}fall when v($name)=$half fall=1 td=[expr {$edge - 1.5e-9}]"
-        lappend wanted ${name}rise ${name}fall
-    }
-    set edge [expr {[lindex $refEdges 1] - 0.5e-9}]
-    lappend measures "meas tran sourcerise when v(source)=$half rise=1 td=$edge"
-    lappend measures "meas tran refrise when v(ref)=$half rise=1 td=$edge"
-    lappend wanted sourcerise refrise
-    set stop [expr {[lindex $divEdges end] + 0.5e-9}]
-    write_phase_deck phase$pass.sp $vlock [dict get $final start] $timing $refEdges $divEdges $stop $measures $phaseSaves
-    set phase [simulate phase$pass $wanted]
-    set phaseSeconds [expr {$phaseSeconds + [dict get $phase cpu]}]
-
-    set skews {}
-    set charges {}
-    for {set m 0} {$m < 2 * $segment} {incr m} {
-        lappend skews [expr {[dict get $phase div$m] - [dict get $phase ref$m]}]
-        lappend charges [dict get $phase charge$m]
-    }
-    set settled {}
-    foreach first [list [expr {$segment - 3}] [expr {2 * $segment - 3}]] {
-        lassign [lrange $charges $first [expr {$first + 2}]] q0 q1 q2
-        set q $q2
-        if {$q1 != $q0} {
-            set ratio [expr {($q2 - $q1) / ($q1 - $q0)}]
-            if {$ratio > 0 && $ratio < 0.95} {
-                set q [expr {$q2 + ($q2 - $q1) * $ratio / (1 - $ratio)}]
-            }
-        }
-        lappend settled $q
-    }
-    lassign $settled chargeEarly chargeLate
-    set early [lindex $skews [expr {$segment - 1}]]
-    set late [lindex $skews end]
-    set handle [open [file join $work loop.summary] a]
-    set line [format "phase pass %d  %.1f s  skews" $pass [dict get $phase cpu]]
-    foreach skew $skews charge $charges {
-        append line [format "  %.1f ps %+.3f fC" [expr {$skew * 1e12}] [expr {$charge * 1e15}]]
-    }
-    puts $handle [format "%s  settled %+.3f %+.3f fC" $line [expr {$chargeEarly * 1e15}] [expr {$chargeLate * 1e15}]]
-    close $handle
-    if {$chargeLate == $chargeEarly} {
-        fail "lock phase: the charge into C3 does not depend on the skew"
-    }
-    set lockSkew [expr {$early - $chargeEarly * ($late - $early) / ($chargeLate - $chargeEarly)}]
-    if {abs($lockSkew - ($early + $late) / 2) < $skewStep} {
-        break
-    }
-    set skewGuess $lockSkew
-    set refLag [expr {[dict get $phase refrise] - [dict get $phase sourcerise] + 50e-12}]
-}
-if {$pass == 4} {
-    fail "lock phase did not settle within the swept skews in four passes"
-}
-set receiver [expr {[dict get $phase refrise] - [dict get $phase sourcerise]}]
-set resetDelay [expr {min([dict get $phase upfall] - [dict get $phase uprise], [dict get $phase dnfall] - [dict get $phase dnrise])}]
-
-set firstRef [expr {[dict get $final div1] - $lockSkew - $startErrorPs * 1e-12}]
 set env(PYTHONPATH) [file join $root python]
 
-# Runs the figure extraction on a wrdata file and returns its figures as a dict
-proc figures_of {data cycles last extra} {
-    global modulus fref vdd startErrorPs
-    if {[catch {exec python3 -m umber_pulse.loop_figures --data $data --n $modulus --fref $fref \
-            --vdd $vdd --cycles $cycles --last $last --start-error-ps $startErrorPs {*}$extra 2>@1} text]} {
-        fail "loop figures of [file tail $data]: $text"
+# Runs the figure extraction and returns its figures as a dict
+proc figures_of {arguments} {
+    global modulus fref vdd
+    if {[catch {exec python3 -m umber_pulse.loop_figures --n $modulus --fref $fref --vdd $vdd \
+            {*}$arguments 2>@1} text]} {
+        fail "loop figures: $text"
     }
     set figures {}
     foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
@@ -646,84 +713,148 @@ proc figures_of {data cycles last extra} {
     return $figures
 }
 
-# SETTLING RUN
-# The fitted oscillator and divider stand in for v2i current, ring, buffers and divider,
-# with every other block on transistors and the same start as the transistor run.
-if {$arrangement eq "two"} {
-    set osdi [file join $work vcodiv.osdi]
-    if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
-        fail "openvaf: $message"
-    }
+# Settling run with the fitted oscillator and divider, every other block on transistors,
+# from REF placed skew before the first DIV edge that the search run found
+proc settle_run {name skew periods} {
+    global header cellFiles osdi vdd vcc modulus band gain model final vlock fitRun period \
+        receiver shortStep work
+    set firstRef [expr {[dict get $final div1] - $skew}]
     set start [dict get $final start]
     set options [dict create header $header netlists $cellFiles osdi $osdi vdd $vdd vcc $vcc \
-        modulus $modulus band [dict get $preset band] gain [dict get $preset gain] model $model \
+        modulus $modulus band $band gain $gain model $model \
         ic [dict create vtune [dict get $start vtune] xlpf.n1 [dict get $start n1] xlpf.n3 $vlock] \
         itune [dict get $fitRun itune] refedge [expr {$firstRef - $receiver}] period $period \
         enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge [dict get $final div1] \
-        stop [expr {$firstRef + $cycles * $period + 0.5e-9}] maxstep $shortStep data settle.data]
-    if {[catch {settle::deck settle.sp $options} message]} {
-        fail "settling deck: $message"
+        stop [expr {$firstRef + $periods * $period + 0.5e-9}] maxstep $shortStep data $name.data]
+    if {[catch {settle::deck $name.sp $options} message]} {
+        fail "settling deck $name: $message"
     }
-    set settle [simulate settle {}]
-    set settleFigures [figures_of [file join $work settle.data] $cycles $last {}]
+    set values [simulate $name {refrise}]
+    dict set values receiver [expr {[dict get $values refrise] - ($firstRef - $receiver)}]
+    return $values
+}
+
+# LOCK SKEW
+# The settling run is started from a first guess and run long enough to settle, and its
+# settled DIV minus REF skew is taken as the lock skew. Charge injection and the switch
+# ratio of the filter set that skew, which no formula gives to 10 ps. A run whose last
+# ten periods still drift by more than 2 ps is repeated from its settled skew. The
+# receiver delay from source to REF is measured in the same run.
+set receiver 100e-12
+set lockSkew 0.0
+set lockSeconds 0.0
+for {set attempt 0} {$attempt < $lockRuns} {incr attempt} {
+    set lockRun [settle_run lockskew$attempt $lockSkew $lockCycles]
+    set lockSeconds [expr {$lockSeconds + [dict get $lockRun cpu]}]
+    set receiver [dict get $lockRun receiver]
+    set lockFigures [figures_of [list --data lockskew$attempt.data --cycles $lockCycles --last 10 \
+        --start-error-ps 0]]
+    set drift [expr {[dict get $lockFigures settled_ps] - [dict get $lockFigures previous_settled_ps]}]
+    set lockSkew [expr {[dict get $lockFigures settled_ps] * 1e-12}]
+    set handle [open [file join $work loop.summary] a]
+    puts $handle [format "lock skew run %d  %.1f s  settled skew %.2f ps  drift %.2f ps  receiver %.1f ps" \
+        $attempt [dict get $lockRun cpu] [expr {$lockSkew * 1e12}] $drift [expr {$receiver * 1e12}]]
+    close $handle
+    if {abs($drift) <= 2.0} {
+        break
+    }
+}
+if {$attempt == $lockRuns} {
+    fail "the settling run did not settle in $lockRuns runs of $lockCycles periods"
+}
+
+# SETTLING RUN
+# Started exactly startErrorPs off the lock skew: DIV lags its lock position, so REF leads.
+set step [expr {$startErrorPs * 1e-12}]
+if {$arrangement eq "two"} {
+    set settle [settle_run settle [expr {$lockSkew + $step}] $cycles]
+    set settleFigures [figures_of [list --data settle.data --cycles $cycles --last $last \
+        --start-error-ps $startErrorPs]]
 }
 
 # CLOSED LOOP ON TRANSISTORS
-set loopCycles $transistorCycles
+# Two runs: ten periods started startErrorPs either side of the lock skew, side by side.
+# With LOOP_RUNS=transistor, one run of CYCLES periods started above it.
 if {$arrangement eq "two"} {
-    set maxStep $shortStep
+    set loopCycles $transistorCycles
+    set loopLast [expr {$loopCycles - 1}]
+    set starts [dict create loop_plus $step loop_minus [expr {-$step}]]
+} else {
+    set loopCycles $cycles
+    set loopLast $last
+    set starts [dict create loop_plus $step]
 }
-set refEdges {}
-for {set m 0} {$m <= $loopCycles} {incr m} {
-    lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
+dict for {name offset} $starts {
+    set firstRef [expr {[dict get $final div1] - $lockSkew - $offset}]
+    set refEdges {}
+    for {set m 0} {$m <= $loopCycles} {incr m} {
+        lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
+    }
+    set loopStop [expr {$firstRef + $loopCycles * $period + 0.5e-9}]
+    set windowStart [expr {$firstRef + ($loopCycles - $loopLast) * $period}]
+    set windowEnd [expr {$firstRef + $loopCycles * $period}]
+    set measures [list \
+        "meas tran ivcc avg i(vvcc) from=$windowStart to=$windowEnd" \
+        "meas tran ivdd avg i(vvdd) from=$windowStart to=$windowEnd" \
+        "meas tran sourcerise when v(source)=$half rise=1 td=[expr {$firstRef - 1e-9}]" \
+        "meas tran refrise when v(ref)=$half rise=1 td=[expr {$firstRef - 1e-9}]" \
+        "set wr_vecnames" \
+        "wrdata $name.data v(ckip)-v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune)"]
+    set saves {v(ckip) v(ckin) v(source) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
+    write_deck $name.sp loop $vlock [dict get $final start] $refEdges $loopStop $measures $saves
 }
-set loopStop [expr {$firstRef + $loopCycles * $period + 0.5e-9}]
-set loopLast [expr {$arrangement eq "two" ? $loopCycles - 1 : $last}]
-set windowStart [expr {$firstRef + ($loopCycles - $loopLast) * $period}]
-set windowEnd [expr {$firstRef + $loopCycles * $period}]
+set loops [simulate_ip [dict keys $starts] {ivcc ivdd sourcerise refrise}]
+set plus [dict get $loops loop_plus]
+set power [expr {-([dict get $plus ivcc] * $vcc + [dict get $plus ivdd] * $vdd) * 1e3}]
 set handle [open [file join $work loop.summary] a]
-puts $handle [format "lock skew %.1f ps  reset delay %.1f ps  receiver %.1f ps  first REF edge %.4f ns" \
-    [expr {$lockSkew * 1e12}] [expr {$resetDelay * 1e12}] [expr {$receiver * 1e12}] [expr {$firstRef * 1e9}]]
+dict for {name values} $loops {
+    puts $handle [format "%s  %.1f s  receiver %.1f ps" $name [dict get $values cpu] \
+        [expr {([dict get $values refrise] - [dict get $values sourcerise] + 50e-12) * 1e12}]]
+}
+puts $handle "operating points: [join $opLog {; }]"
 close $handle
 
-set measures [list \
-    "meas tran ivcc avg i(vvcc) from=$windowStart to=$windowEnd" \
-    "meas tran ivdd avg i(vvdd) from=$windowStart to=$windowEnd" \
-    "set wr_vecnames" \
-    "wrdata loop.data v(ckip)-v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune)"]
-set saves {v(ckip) v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
-write_deck loop.sp loop $vlock [dict get $final start] $refEdges $loopStop $measures $saves
-set loop [simulate loop {ivcc ivdd}]
-set power [expr {-([dict get $loop ivcc] * $vcc + [dict get $loop ivdd] * $vdd) * 1e3}]
-
 # FIGURES
-# Two runs: lock and TIE come from the settling run, every other figure from the
-# transistor run, whose correction is taken against the lock phase found above.
+# Two runs: lock and TIE come from the settling run. Count, spur and gaps are the worse of
+# the two transistor runs, and the correction and the transistor loop's own lock skew come
+# from the difference of their phase errors, in which the lock skew cancels.
 set searchSeconds 0.0
 foreach run $runs {
     set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
 }
 if {$arrangement eq "two"} {
-    set transistorFigures [figures_of [file join $work loop.data] $loopCycles $loopLast \
-        [list --settled-ps [expr {$lockSkew * 1e12}]]]
+    set pairFigures [figures_of [list --data loop_plus.data --minus loop_minus.data --cycles $loopCycles \
+        --last $loopLast --start-error-ps $startErrorPs --model settle.data --model-cycles $cycles \
+        --model-last $last]]
     foreach name {lock_ppm tie_pp_ps} {
         puts "$name = [dict get $settleFigures $name]"
     }
-    foreach name {count_error correction_pct start_error_ps spur_dbc gap_ps} {
-        puts "$name = [dict get $transistorFigures $name]"
+    foreach name {count_error correction_pct spur_dbc gap_ps start_error_plus_ps start_error_minus_ps
+            lock_skew_ps step_error_pct} {
+        puts "$name = [dict get $pairFigures $name]"
     }
     puts "settle_start_error_ps = [dict get $settleFigures start_error_ps]"
+    puts "settle_lock_skew_ps = [format %.2f [expr {$lockSkew * 1e12}]]"
     puts "settle_cpu_s = [format %.1f [dict get $settle cpu]]"
-    puts "fit_cpu_s = [format %.1f [dict get $fitRun cpu]]"
+    puts "loop_minus_cpu_s = [format %.1f [dict get $loops loop_minus cpu]]"
 } else {
-    dict for {name value} [figures_of [file join $work loop.data] $loopCycles $loopLast {}] {
+    dict for {name value} [figures_of [list --data loop_plus.data --cycles $loopCycles --last $loopLast \
+            --start-error-ps $startErrorPs]] {
         puts "$name = $value"
     }
 }
 puts "power_mw = [format %.4g $power]"
+puts "band = $band"
+puts "gain = $gain"
+puts "residual = $residual"
+puts "band_count = $bandCount"
 puts "start_freq_ppm = [format %.4g [dict get $final ppm]]"
 puts "vlock_v = [format %.6g $vlock]"
+puts "vmid_v = [format %.6g $vmid]"
 puts "search_iterations = [llength $runs]"
+puts "band_cpu_s = [format %.1f $bandSeconds]"
+puts "hint_cpu_s = [format %.1f $hintSeconds]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
-puts "phase_cpu_s = [format %.1f $phaseSeconds]"
-puts "loop_cpu_s = [format %.1f [dict get $loop cpu]]"
+puts "fit_cpu_s = [format %.1f [dict get $fitRun cpu]]"
+puts "lock_skew_cpu_s = [format %.1f $lockSeconds]"
+puts "loop_plus_cpu_s = [format %.1f [dict get $plus cpu]]"

@@ -405,6 +405,7 @@ proc settle::deck {path options} {
     append text "tran [expr {$maxstep * 10}] $stop 0 $maxstep\n"
     append text "set wr_vecnames\n"
     append text "wrdata $data v(ckp)-v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3)\n"
+    append text "meas tran refrise when v(ref)=[expr {$vdd / 2}] rise=1 td=$gate\n"
     append text ".endc\n.end\n"
 
     set handle [open $path w]

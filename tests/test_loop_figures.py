@@ -252,7 +252,8 @@ def test_merged_activity():
 
 # WHOLE RUN
 
-def write_loop_run(path, ppm=0.0, start_error=50e-12, cycles=40, extra=0.0, drop=None, stop=None):
+def write_loop_run(path, ppm=0.0, start_error=50e-12, cycles=40, extra=0.0, drop=None, stop=None,
+                   decay=0.8, offset=0.2e-9, p3_start=6e-9):
     """A run in the loop bench's wrdata layout, with known figures."""
     fc = N * FREF * (1.0 + ppm * 1e-6)
     stop = stop if stop is not None else (cycles + 0.5) * TREF
@@ -261,15 +262,14 @@ def write_loop_run(path, ppm=0.0, start_error=50e-12, cycles=40, extra=0.0, drop
     if drop is not None:
         out = np.where(np.abs(time - drop) < 0.6 / fc, -0.4, out)
     ref_edges = 1e-9 + TREF * np.arange(cycles + 1)
-    offset = 0.2e-9
-    errors = offset + start_error * 0.8 ** np.arange(cycles + 1)
+    errors = offset + start_error * decay ** np.arange(cycles + 1)
     ref = trapezoid(time, [(edge, edge + TREF / 2) for edge in ref_edges], rise=100e-12)
     div = trapezoid(time, [(edge + error, edge + error + TREF / 2)
                            for edge, error in zip(ref_edges, errors)])
     up = trapezoid(time, [(edge, edge + offset + 0.35e-9) for edge in ref_edges])
     dn = trapezoid(time, [(edge + offset, edge + offset + 0.35e-9) for edge in ref_edges])
     p2 = trapezoid(time, [(edge + 3e-9, edge + 5e-9) for edge in ref_edges])
-    p3 = trapezoid(time, [(edge + 6e-9, edge + 6.69e-9) for edge in ref_edges])
+    p3 = trapezoid(time, [(edge + p3_start, edge + p3_start + 0.69e-9) for edge in ref_edges])
     vectors = [out, ref, div, up, dn, p2, p3]
     if extra:
         vectors.append(np.full_like(time, extra))
@@ -296,8 +296,8 @@ def test_whole_run(tmp_path, capsys):
     path = write_loop_run(tmp_path / "loop.data", ppm=30.0, extra=0.55)
     code, figures, error = run_main(path, capsys)
     assert code == 0, error
-    assert list(figures) == ["lock_ppm", "count_error", "tie_pp_ps", "start_error_ps",
-                             "correction_pct", "spur_dbc", "gap_ps"]
+    assert list(figures) == ["lock_ppm", "count_error", "tie_pp_ps", "spur_dbc", "gap_ps",
+                             "start_error_ps", "correction_pct", "settled_ps", "previous_settled_ps"]
     assert figures["lock_ppm"] == pytest.approx(30.0, abs=1.0)
     assert figures["count_error"] == 0
     assert figures["tie_pp_ps"] == pytest.approx(30e-6 * 10 * TREF * 1e12, rel=0.05)
@@ -305,6 +305,9 @@ def test_whole_run(tmp_path, capsys):
     assert figures["correction_pct"] == pytest.approx(100.0 * (1.0 - 0.8 ** 10), abs=0.1)
     assert figures["spur_dbc"] < -80.0
     assert figures["gap_ps"] == pytest.approx(1000.0, abs=0.5)
+    assert figures["settled_ps"] == pytest.approx(200.0 + 50.0 * np.mean(0.8 ** np.arange(30, 40)), abs=0.1)
+    assert figures["previous_settled_ps"] == pytest.approx(200.0 + 50.0 * np.mean(0.8 ** np.arange(20, 30)),
+                                                           abs=0.1)
 
 
 def test_whole_run_with_a_dropped_cycle(tmp_path, capsys):
@@ -354,3 +357,119 @@ def test_command_line_exit_code(tmp_path):
     result = subprocess.run(command[:4] + [str(CASES / "garbled_ragged.data"), "--n", "29"],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0 and "ragged" in result.stderr
+
+
+# TRANSISTOR PAIR
+
+def run_pair(plus, minus, capsys, *extra):
+    arguments = ["--data", str(plus), "--minus", str(minus), "--n", str(N), "--cycles", "11",
+                 "--last", "10", "--start-error-ps", "50", *extra]
+    code = lf.main(arguments)
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def test_pair_known_answer():
+    # Lock skew 230 ps, starts 60 ps either side of it, decay 0.7 a period
+    steps = 0.7 ** np.arange(11)
+    plus = 230e-12 + 60e-12 * steps
+    minus = 230e-12 - 60e-12 * steps
+    pair = lf.pair_response(plus, minus, 10)
+    assert pair["correction_pct"] == pytest.approx(100.0 * (1.0 - 0.7 ** 10))
+    assert pair["lock_skew"] == pytest.approx(230e-12)
+    assert pair["start_plus"] == pytest.approx(60e-12)
+    assert pair["start_minus"] == pytest.approx(-60e-12)
+    assert np.allclose(pair["response"], steps)
+
+
+def test_pair_common_drift_cancels_in_the_correction():
+    # A transient shared by both runs leaves the difference and the correction alone
+    steps = 0.8 ** np.arange(11)
+    drift = 15e-12 * (1.0 - 0.5 ** np.arange(11))
+    pair = lf.pair_response(100e-12 + 50e-12 * steps + drift, 100e-12 - 50e-12 * steps + drift, 10)
+    assert pair["correction_pct"] == pytest.approx(100.0 * (1.0 - 0.8 ** 10))
+
+
+def test_pair_that_grows_has_a_negative_correction():
+    steps = 1.05 ** np.arange(11)
+    pair = lf.pair_response(50e-12 * steps, -50e-12 * steps, 10)
+    assert pair["correction_pct"] == pytest.approx(100.0 * (1.0 - 1.05 ** 10))
+    assert pair["correction_pct"] < 0
+
+
+def test_pair_that_does_not_move_fails():
+    with pytest.raises(lf.FigureError):
+        lf.pair_response(np.full(11, 50e-12), np.full(11, -50e-12), 10)
+    with pytest.raises(lf.FigureError):
+        lf.pair_response(np.full(11, 50e-12), np.full(11, 50e-12), 10)
+
+
+def test_step_error_known_answer():
+    response = 0.8 ** np.arange(11)
+    model = 300e-12 + 40e-12 * 0.7 ** np.arange(41)
+    expected = 100.0 * np.max(np.abs(0.8 ** np.arange(11) - 0.7 ** np.arange(11)))
+    assert lf.step_error(response, model, 300e-12) == pytest.approx(expected)
+    # The model's start error sets its scale, so its sign and size drop out
+    flipped = 300e-12 - 90e-12 * 0.7 ** np.arange(41)
+    assert lf.step_error(response, flipped, 300e-12) == pytest.approx(expected)
+    assert lf.step_error(response, 0.8 ** np.arange(11), 0.0) == pytest.approx(0.0)
+
+
+def test_pair_whole_runs(tmp_path, capsys):
+    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=50e-12)
+    minus = write_loop_run(tmp_path / "minus.data", cycles=11, start_error=-50e-12)
+    model = write_loop_run(tmp_path / "model.data", cycles=40, start_error=50e-12, decay=0.75, offset=0.3e-9)
+    code, figures, error = run_pair(plus, minus, capsys, "--model", str(model))
+    assert code == 0, error
+    assert list(figures) == ["count_error", "correction_pct", "spur_dbc", "gap_ps", "start_error_plus_ps",
+                             "start_error_minus_ps", "lock_skew_ps", "step_error_pct"]
+    assert figures["count_error"] == 0
+    assert figures["correction_pct"] == pytest.approx(100.0 * (1.0 - 0.8 ** 10), abs=0.1)
+    assert figures["start_error_plus_ps"] == pytest.approx(50.0, abs=0.1)
+    assert figures["start_error_minus_ps"] == pytest.approx(-50.0, abs=0.1)
+    assert figures["lock_skew_ps"] == pytest.approx(200.0, abs=0.1)
+    steps = np.arange(11)
+    expected = 100.0 * np.max(np.abs(0.8 ** steps - 0.75 ** steps))
+    assert figures["step_error_pct"] == pytest.approx(expected, abs=0.2)
+    assert figures["gap_ps"] == pytest.approx(1000.0, abs=0.5)
+
+
+@pytest.mark.parametrize("dropped", ["plus", "minus"])
+def test_pair_takes_the_worse_count(tmp_path, capsys, dropped):
+    runs = {}
+    for name, sign in (("plus", 1), ("minus", -1)):
+        drop = 1e-9 + 5.5 * TREF if name == dropped else None
+        runs[name] = write_loop_run(tmp_path / f"{name}.data", cycles=11, start_error=sign * 50e-12, drop=drop)
+    code, figures, error = run_pair(runs["plus"], runs["minus"], capsys)
+    assert code == 0, error
+    assert figures["count_error"] == 1
+
+
+@pytest.mark.parametrize("early", ["plus", "minus"])
+def test_pair_takes_the_smaller_gap(tmp_path, capsys, early):
+    runs = {}
+    for name, sign in (("plus", 1), ("minus", -1)):
+        p3_start = 5.8e-9 if name == early else 6e-9
+        runs[name] = write_loop_run(tmp_path / f"{name}.data", cycles=11, start_error=sign * 50e-12,
+                                    p3_start=p3_start)
+    code, figures, error = run_pair(runs["plus"], runs["minus"], capsys)
+    assert code == 0, error
+    # P3 moved 200 ps earlier leaves 800 ps after P2
+    assert figures["gap_ps"] == pytest.approx(800.0, abs=0.5)
+
+
+def test_pair_started_off_the_step_fails(tmp_path, capsys):
+    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=50e-12)
+    minus = write_loop_run(tmp_path / "minus.data", cycles=11, start_error=-5e-12)
+    code, figures, error = run_pair(plus, minus, capsys)
+    assert code == 1 and "start error" in error
+
+
+def test_pair_with_a_garbled_run_fails(tmp_path, capsys):
+    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=50e-12)
+    code, figures, error = run_pair(plus, CASES / "garbled_ragged.data", capsys)
+    assert code == 1 and error.startswith("loop_figures:") and not figures

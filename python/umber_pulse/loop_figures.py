@@ -246,7 +246,8 @@ def pulse_gaps(activity, p2, p3, window):
 
 # WHOLE RUN
 
-def loop_figures(waves, n, fref, vdd, cycles, last, after=10, settled=None):
+def run_edges(waves, vdd):
+    """Output, REF and DIV rising edges and the UP/DN, P2 and P3 spans of a loop run."""
     if len(waves.values) < len(LOOP_VECTORS):
         raise FigureError(f"{len(waves.values)} vectors, the loop run writes at least "
                           f"{len(LOOP_VECTORS)} ({' '.join(LOOP_VECTORS)})")
@@ -261,39 +262,133 @@ def loop_figures(waves, n, fref, vdd, cycles, last, after=10, settled=None):
             raise FigureError(f"{name} never rises through {threshold:g} V")
         return found
 
-    out_edges = edges("the output", out, 0.0, 0.05 * swing)
-    ref_edges = edges("REF", ref, vdd / 2, hysteresis)
-    div_edges = edges("DIV", div, vdd / 2, hysteresis)
-
-    window = reference_window(ref_edges, cycles, last)
-    errors = phase_errors(ref_edges, div_edges, cycles)
-    correction_pct, start = correction(errors, cycles, last, after, settled)
-
+    run = {
+        "time": time,
+        "out": out,
+        "out_edges": edges("the output", out, 0.0, 0.05 * swing),
+        "ref_edges": edges("REF", ref, vdd / 2, hysteresis),
+        "div_edges": edges("DIV", div, vdd / 2, hysteresis),
+    }
     intervals = {}
     for name, signal in (("UP", up), ("DN", dn), ("P2", p2), ("P3", p3)):
         intervals[name] = high_intervals(time, signal, vdd / 2, hysteresis)
     for name in ("P2", "P3"):
         if len(intervals[name]) == 0:
             raise FigureError(f"{name} never rises through {vdd / 2:g} V")
-    activity = merge_intervals(intervals["UP"], intervals["DN"])
-    if len(activity) == 0:
+    run["activity"] = merge_intervals(intervals["UP"], intervals["DN"])
+    if len(run["activity"]) == 0:
         raise FigureError("neither UP nor DN ever rises")
+    run["p2"] = intervals["P2"]
+    run["p3"] = intervals["P3"]
+    return run
 
+
+def window_figures(run, n, fref, cycles, last):
+    window = reference_window(run["ref_edges"], cycles, last)
     return {
-        "lock_ppm": lock_ppm(out_edges, window, n, fref),
-        "count_error": count_error(out_edges, window, n, time[0])[0],
-        "tie_pp_ps": tie_pp(out_edges, window, n)[0] * 1e12,
-        "start_error_ps": start * 1e12,
-        "correction_pct": correction_pct,
-        "spur_dbc": spur_dbc(time, out, window, n),
-        "gap_ps": pulse_gaps(activity, intervals["P2"], intervals["P3"], window)[0] * 1e12,
+        "lock_ppm": lock_ppm(run["out_edges"], window, n, fref),
+        "count_error": count_error(run["out_edges"], window, n, run["time"][0])[0],
+        "tie_pp_ps": tie_pp(run["out_edges"], window, n)[0] * 1e12,
+        "spur_dbc": spur_dbc(run["time"], run["out"], window, n),
+        "gap_ps": pulse_gaps(run["activity"], run["p2"], run["p3"], window)[0] * 1e12,
     }
+
+
+def loop_figures(waves, n, fref, vdd, cycles, last, after=10, settled=None):
+    run = run_edges(waves, vdd)
+    errors = phase_errors(run["ref_edges"], run["div_edges"], cycles)
+    correction_pct, start = correction(errors, cycles, last, after, settled)
+    figures = window_figures(run, n, fref, cycles, last)
+    figures["start_error_ps"] = start * 1e12
+    figures["correction_pct"] = correction_pct
+    figures["settled_ps"] = np.mean(errors[cycles - last:cycles]) * 1e12
+    if cycles >= 2 * last:
+        figures["previous_settled_ps"] = np.mean(errors[cycles - 2 * last:cycles - last]) * 1e12
+    return figures
+
+
+# TRANSISTOR PAIR
+
+def pair_response(errors_plus, errors_minus, after):
+    """Correction and lock skew of two runs started either side of lock.
+
+    Both runs start from the same state but for the REF phase, so in a linear
+    loop their phase errors about the unknown lock skew s decay by the same
+    factor a(k), and their difference d(k) = a(k) d(0) holds no s.  The
+    correction is 100 (1 - |d(after)| / |d(0)|), and s follows from either
+    run: e(after) - s = a (e(0) - s).
+    """
+    errors_plus = np.asarray(errors_plus, dtype=float)
+    errors_minus = np.asarray(errors_minus, dtype=float)
+    if not 0 < after < min(len(errors_plus), len(errors_minus)):
+        raise FigureError(f"--after {after} needs that many REF periods and one more in both runs")
+    difference = errors_plus[:after + 1] - errors_minus[:after + 1]
+    if difference[0] == 0.0:
+        raise FigureError("both runs start at the same phase error, the pair is undefined")
+    response = difference / difference[0]
+    decay = response[after]
+    if abs(1.0 - decay) < 1e-3:
+        raise FigureError("the pair did not move towards lock, its lock skew is undefined")
+    skew = (errors_plus[after] - decay * errors_plus[0]) / (1.0 - decay)
+    return {
+        "correction_pct": 100.0 * (1.0 - abs(decay)),
+        "lock_skew": skew,
+        "start_plus": errors_plus[0] - skew,
+        "start_minus": errors_minus[0] - skew,
+        "response": response,
+    }
+
+
+def step_error(response, model_errors, model_settled):
+    """Largest difference of two normalised phase-step responses, in %.
+
+    The model's response is its phase error less its settled skew, over its
+    start error, taken at the same REF edges as the transistor response.
+    """
+    model_errors = np.asarray(model_errors[:len(response)], dtype=float)
+    if len(model_errors) < len(response):
+        raise FigureError("the model run is shorter than the transistor response")
+    model_start = model_errors[0] - model_settled
+    if model_start == 0.0:
+        raise FigureError("the model run starts in lock, its step response is undefined")
+    model_response = (model_errors - model_settled) / model_start
+    return 100.0 * float(np.max(np.abs(np.asarray(response) - model_response)))
+
+
+def pair_figures(plus, minus, n, fref, vdd, cycles, last, after=10, model=None,
+                 model_cycles=40, model_last=10):
+    worst = {}
+    errors = []
+    for waves in (plus, minus):
+        run = run_edges(waves, vdd)
+        figures = window_figures(run, n, fref, cycles, last)
+        for name, pick in (("count_error", max), ("spur_dbc", max), ("gap_ps", min)):
+            worst[name] = figures[name] if name not in worst else pick(worst[name], figures[name])
+        errors.append(phase_errors(run["ref_edges"], run["div_edges"], after + 1))
+    pair = pair_response(errors[0], errors[1], after)
+    result = {
+        "count_error": worst["count_error"],
+        "correction_pct": pair["correction_pct"],
+        "spur_dbc": worst["spur_dbc"],
+        "gap_ps": worst["gap_ps"],
+        "start_error_plus_ps": pair["start_plus"] * 1e12,
+        "start_error_minus_ps": pair["start_minus"] * 1e12,
+        "lock_skew_ps": pair["lock_skew"] * 1e12,
+    }
+    if model is not None:
+        model_run = run_edges(model, vdd)
+        model_errors = phase_errors(model_run["ref_edges"], model_run["div_edges"], model_cycles)
+        settled = np.mean(model_errors[model_cycles - model_last:model_cycles])
+        result["step_error_pct"] = step_error(pair["response"], model_errors, settled)
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m umber_pulse.loop_figures",
                                      description="Lock, TIE, spur and pulse-gap figures of a loop run.")
-    parser.add_argument("--data", required=True, help="wrdata file of the loop run")
+    parser.add_argument("--data", required=True, help="wrdata file of the loop run (with --minus, the run started above lock)")
+    parser.add_argument("--minus", help="wrdata file of the run started below lock, for a transistor pair")
+    parser.add_argument("--model", help="wrdata file of the settling run, for the step error of a pair")
     parser.add_argument("--n", type=int, required=True, help="division ratio")
     parser.add_argument("--fref", type=float, default=100e6, help="reference frequency (Hz)")
     parser.add_argument("--vdd", type=float, default=1.2, help="logic rail (V)")
@@ -301,17 +396,30 @@ def main(argv=None):
     parser.add_argument("--last", type=int, default=10, help="settled REF periods at the end")
     parser.add_argument("--after", type=int, default=10,
                         help="REF periods after which the correction is taken")
+    parser.add_argument("--model-cycles", type=int, default=40, help="REF periods in the settling run")
+    parser.add_argument("--model-last", type=int, default=10, help="settled REF periods of the settling run")
     parser.add_argument("--start-error-ps", type=float, default=50.0,
-                        help="phase step the run starts with (ps)")
+                        help="phase step the run starts with (ps), 0 for a run from a guess")
     parser.add_argument("--settled-ps", type=float, default=None,
                         help="settled DIV minus REF skew (ps), for a run started in lock")
     arguments = parser.parse_args(argv)
     settled = None if arguments.settled_ps is None else arguments.settled_ps * 1e-12
+    if arguments.model and not arguments.minus:
+        parser.error("--model needs --minus")
 
     try:
         waves = read_wrdata(arguments.data, min_rows=10)
-        figures = loop_figures(waves, arguments.n, arguments.fref, arguments.vdd,
-                               arguments.cycles, arguments.last, arguments.after, settled)
+        if arguments.minus:
+            minus = read_wrdata(arguments.minus, min_rows=10)
+            model = read_wrdata(arguments.model, min_rows=10) if arguments.model else None
+            figures = pair_figures(waves, minus, arguments.n, arguments.fref, arguments.vdd,
+                                   arguments.cycles, arguments.last, arguments.after, model,
+                                   arguments.model_cycles, arguments.model_last)
+            starts = [figures["start_error_plus_ps"], -figures["start_error_minus_ps"]]
+        else:
+            figures = loop_figures(waves, arguments.n, arguments.fref, arguments.vdd,
+                                   arguments.cycles, arguments.last, arguments.after, settled)
+            starts = [figures["start_error_ps"]]
     except (WaveError, FigureError) as error:
         print(f"loop_figures: {error}", file=sys.stderr)
         return 1
@@ -325,11 +433,11 @@ def main(argv=None):
     # The correction is a ratio to the start error, so it means nothing when
     # the run did not start with the step it was given.
     expected = abs(arguments.start_error_ps)
-    measured = abs(figures["start_error_ps"])
-    if expected > 0 and not 0.5 * expected <= measured <= 2.0 * expected:
-        print(f"loop_figures: start error {figures['start_error_ps']:.2f} ps is not near "
-              f"the {arguments.start_error_ps:g} ps step the run should start with", file=sys.stderr)
-        return 1
+    for start in starts:
+        if expected > 0 and not 0.5 * expected <= abs(start) <= 2.0 * expected:
+            print(f"loop_figures: start error {start:.2f} ps is not near "
+                  f"the {arguments.start_error_ps:g} ps step the run should start with", file=sys.stderr)
+            return 1
     return 0
 
 
