@@ -463,10 +463,21 @@ def test_pair_takes_the_smaller_gap(tmp_path, capsys, early):
 
 
 def test_pair_started_off_the_step_fails(tmp_path, capsys):
-    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=50e-12)
+    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=10e-12)
     minus = write_loop_run(tmp_path / "minus.data", cycles=11, start_error=-5e-12)
     code, figures, error = run_pair(plus, minus, capsys)
     assert code == 1 and "start error" in error
+
+
+def test_pair_off_its_own_lock_skew_keeps_its_figures(tmp_path, capsys):
+    # Both runs 30 ps late against the skew the bench expected: the pair still spans 100 ps
+    plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=80e-12)
+    minus = write_loop_run(tmp_path / "minus.data", cycles=11, start_error=-20e-12)
+    code, figures, error = run_pair(plus, minus, capsys)
+    assert code == 0, error
+    assert figures["start_error_plus_ps"] == pytest.approx(80.0, abs=0.1)
+    assert figures["start_error_minus_ps"] == pytest.approx(-20.0, abs=0.1)
+    assert figures["correction_pct"] == pytest.approx(100.0 * (1.0 - 0.8 ** 10), abs=0.1)
 
 
 def test_pair_with_a_garbled_run_fails(tmp_path, capsys):

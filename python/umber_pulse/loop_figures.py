@@ -415,7 +415,7 @@ def main(argv=None):
             figures = pair_figures(waves, minus, arguments.n, arguments.fref, arguments.vdd,
                                    arguments.cycles, arguments.last, arguments.after, model,
                                    arguments.model_cycles, arguments.model_last)
-            starts = [figures["start_error_plus_ps"], -figures["start_error_minus_ps"]]
+            starts = [0.5 * (figures["start_error_plus_ps"] - figures["start_error_minus_ps"])]
         else:
             figures = loop_figures(waves, arguments.n, arguments.fref, arguments.vdd,
                                    arguments.cycles, arguments.last, arguments.after, settled)
@@ -431,7 +431,8 @@ def main(argv=None):
             print(f"{name} = {value:.6g}")
 
     # The correction is a ratio to the start error, so it means nothing when
-    # the run did not start with the step it was given.
+    # the run did not start with the step it was given.  A pair is checked on
+    # half the difference of its start errors, because its lock skew is its own.
     expected = abs(arguments.start_error_ps)
     for start in starts:
         if expected > 0 and not 0.5 * expected <= abs(start) <= 2.0 * expected:
