@@ -380,7 +380,9 @@ proc simulate_ip {names wanted} {
         set pending {}
         dict for {name result} $finished {
             lassign $result status output seconds
-            dict incr spent $name 0
+            if {![dict exists $spent $name]} {
+                dict set spent $name 0.0
+            }
             dict set spent $name [expr {[dict get $spent $name] + $seconds}]
             set log [read_file [file join $work $name.log]]
             if {![regexp {Initial Transient Solution} $log]} {
