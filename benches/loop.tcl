@@ -360,21 +360,26 @@ proc simulate {name wanted} {
 # start and along another at the next (V(C3) 0.566 V at typical ran an npn13G2 into a NaN
 # temperature under the path that had served the two runs before it). A deck whose
 # operating point fails is run again along the next path, and the path that served last
-# is tried first on the next deck, so that search and loop decks start alike. The CPU
+# is tried first on the next deck, so that search and loop decks start alike. The last
+# two paths hold every hinted node by .ic while the operating point is found, which leaves
+# ngspice only the device-internal nodes to solve, and release them at t = 0. The CPU
 # time of failed attempts is counted in the deck's own.
-set opPaths [list "" "set noopiter\n" "option gminsteps=100\noption srcsteps=100\n" \
-    "set noopiter\noption gminsteps=100\noption srcsteps=100\n"]
+set opPaths [list {"" nodeset} {"set noopiter\n" nodeset} {"option gminsteps=100\noption srcsteps=100\n" nodeset} \
+    {"set noopiter\noption gminsteps=100\noption srcsteps=100\n" nodeset} {"" clamp} {"set noopiter\n" clamp}]
 set opFirst 0
 set opLog {}
 proc simulate_ip {names wanted} {
-    global deckText opPaths opFirst opLog work
+    global deckText opPaths opFirst opLog work hintFile clampFile
     set results {}
     set spent {}
     set pending $names
     for {set attempt 0} {$attempt < [llength $opPaths] && [llength $pending]} {incr attempt} {
         set path [expr {($opFirst + $attempt) % [llength $opPaths]}]
         foreach name $pending {
-            write_file $name.sp [string map [list @OPCONTROLS@ [lindex $opPaths $path]] [dict get $deckText $name]]
+            lassign [lindex $opPaths $path] controls kind
+            set include [expr {$kind eq "clamp" ? $clampFile : $hintFile}]
+            write_file $name.sp [string map [list @OPCONTROLS@ $controls @HINTS@ ".include $include"] \
+                [dict get $deckText $name]]
         }
         set finished [run_decks $pending]
         set pending {}
@@ -512,7 +517,7 @@ proc hints {} {
     if {$hintFile eq ""} {
         return ""
     }
-    return ".include $hintFile\n.ic v(xdut.ckdp)=[expr {$vcc - 0.15}] v(xdut.ckdn)=[expr {$vcc - 0.5}]\n"
+    return "@HINTS@\n.ic v(xdut.ckdp)=[expr {$vcc - 0.15}] v(xdut.ckdn)=[expr {$vcc - 0.5}]\n"
 }
 
 proc operating_point {name text} {
@@ -562,32 +567,47 @@ if {!$standins} {
 
     set hintSeconds [expr {[child_seconds] - $before}]
 
-    set hintFile [file join $work nodeset.spice]
-    set handle [open $hintFile w]
+    set hinted {}
     dict for {node value} $ipVoltages {
         if {[string match xdut.* $node] && ![string match xdut.xmmd.* $node]} {
-            puts $handle ".nodeset v($node)=$value"
+            dict set hinted $node $value
         }
     }
     dict for {node value} $dividerVoltages {
         if {[string match xmmd.* $node]} {
-            puts $handle ".nodeset v(xdut.$node)=$value"
+            dict set hinted xdut.$node $value
+        }
+    }
+    set hintFile [file join $work nodeset.spice]
+    set handle [open $hintFile w]
+    dict for {node value} $hinted {
+        puts $handle ".nodeset v($node)=$value"
+    }
+    close $handle
+
+    # The same voltages as .ic lines hold every node but those that each deck sets itself
+    set clampFile [file join $work clamp.spice]
+    set handle [open $clampFile w]
+    dict for {node value} $hinted {
+        if {$node ni {xdut.xlpf.n3 xdut.xlpf.n3a xdut.xlpf.r1a xdut.xlpf.n1 xdut.vtune xdut.ckdp xdut.ckdn}} {
+            puts $handle ".ic v($node)=$value"
         }
     }
     close $handle
 
     # The first plain Newton pass of the whole IP can run an npn13G2 into a NaN temperature
     # (typical corner, band 4), while going straight to gmin stepping fails at the fast
-    # corner. A short probe picks the way that converges, and every whole-IP deck of the
-    # corner then uses it, so that search and loop decks start from the same solution.
+    # corner. A short probe tries the plain path with the .nodeset hints. Where it fails,
+    # every deck of the corner starts with the hints held by .ic, because at typical
+    # (band 4, gain 1) all four .nodeset paths then failed on the first search run too.
     write_deck opprobe.sp search $guess [dict create vtune $guess n1 $guess] {} 20e-12 {} {}
-    write_file opprobe.sp [string map {@OPCONTROLS@ ""} [dict get $deckText opprobe]]
+    write_file opprobe.sp [string map [list @OPCONTROLS@ "" @HINTS@ ".include $hintFile"] [dict get $deckText opprobe]]
     set before [child_seconds]
     catch {exec ngspice -b opprobe.sp -o opprobe.log 2>@1}
     set hintSeconds [expr {$hintSeconds + [child_seconds] - $before}]
     set log [read_file opprobe.log]
     if {![regexp {Initial Transient Solution} $log] || [regexp {could not be simulated|solution failed} $log]} {
-        set opFirst 1
+        set opFirst 4
     }
 }
 set half [expr {$vdd / 2}]
