@@ -585,11 +585,14 @@ if {!$standins} {
     }
     close $handle
 
-    # The same voltages as .ic lines hold every node but those that each deck sets itself
+    # The same voltages as .ic lines hold every node but the filter's and the divider clock,
+    # which each deck sets itself. The hint deck solves a plain operating point, which
+    # ignores the .ic on C3, so its filter voltages (C3 at 0.70 V for 0.56 V asked, typical)
+    # would start every search run at one VTUNE.
     set clampFile [file join $work clamp.spice]
     set handle [open $clampFile w]
     dict for {node value} $hinted {
-        if {$node ni {xdut.xlpf.n3 xdut.xlpf.n3a xdut.xlpf.r1a xdut.xlpf.n1 xdut.vtune xdut.ckdp xdut.ckdn}} {
+        if {![string match xdut.xlpf.* $node] && $node ni {xdut.vtune xdut.ckdp xdut.ckdn}} {
             puts $handle ".ic v($node)=$value"
         }
     }
