@@ -47,7 +47,7 @@ set period [expr {1.0 / $fref}]
 set shortStep [expr {$period / $modulus / 100.0}]
 set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
-set jobs [setting LOOP_JOBS 2] ;# ngspice processes side by side for the transistor pair
+set jobs [setting LOOP_JOBS 3] ;# ngspice processes side by side: the transistor pair and the settling run
 set lockCycles 50 ;# periods of a settling run that looks for the lock skew
 set lockRuns 3
 set bandShift 0.1 ;# VTUNE step for the tuning slope of the kept band, V
@@ -739,10 +739,12 @@ proc figures_of {arguments} {
 }
 
 # Settling run with the fitted oscillator and divider, every other block on transistors,
-# from REF placed skew before the first DIV edge that the search run found
-proc settle_run {name skew periods} {
+# from REF placed skew before the first DIV edge that the search run found. With a pipe
+# variable given, ngspice is left running on that pipe and the run is taken in by
+# settle_finish.
+proc settle_run {name skew periods maxstep {pipeVariable ""}} {
     global header cellFiles osdi vdd vcc modulus band gain model final vlock fitRun period \
-        receiver shortStep work
+        receiver work
     set firstRef [expr {[dict get $final div1] - $skew}]
     set start [dict get $final start]
     set options [dict create header $header netlists $cellFiles osdi $osdi vdd $vdd vcc $vcc \
@@ -750,12 +752,26 @@ proc settle_run {name skew periods} {
         ic [dict create vtune [dict get $start vtune] xlpf.n1 [dict get $start n1] xlpf.n3 $vlock] \
         itune [dict get $fitRun itune] refedge [expr {$firstRef - $receiver}] period $period \
         enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge [dict get $final div1] \
-        stop [expr {$firstRef + $periods * $period + 0.5e-9}] maxstep $shortStep data $name.data]
+        stop [expr {$firstRef + $periods * $period + 0.5e-9}] maxstep $maxstep data $name.data]
     if {[catch {settle::deck $name.sp $options} message]} {
         fail "settling deck $name: $message"
     }
+    if {$pipeVariable ne ""} {
+        upvar $pipeVariable pipe
+        set pipe [open "|ngspice -b $name.sp -o $name.log 2>@1" r]
+        return [dict create refedge [expr {$firstRef - $receiver}]]
+    }
     set values [simulate $name {refrise}]
     dict set values receiver [expr {[dict get $values refrise] - ($firstRef - $receiver)}]
+    return $values
+}
+
+proc settle_finish {name pipe started} {
+    set before [child_seconds]
+    set output [read $pipe]
+    set status [catch {close $pipe} message]
+    set values [check_run $name $status "$output$message" [expr {[child_seconds] - $before}] {refrise}]
+    dict set values receiver [expr {[dict get $values refrise] - [dict get $started refedge]}]
     return $values
 }
 
@@ -764,12 +780,14 @@ proc settle_run {name skew periods} {
 # settled DIV minus REF skew is taken as the lock skew. Charge injection and the switch
 # ratio of the filter set that skew, which no formula gives to 10 ps. A run whose last
 # ten periods still drift by more than 2 ps is repeated from its settled skew. The
-# receiver delay from source to REF is measured in the same run.
+# receiver delay from source to REF is measured in the same run. It runs at 50 points a
+# VCO cycle, half the step of the runs for the figures, because only its DIV and REF
+# edges are used.
 set receiver 100e-12
 set lockSkew 0.0
 set lockSeconds 0.0
 for {set attempt 0} {$attempt < $lockRuns} {incr attempt} {
-    set lockRun [settle_run lockskew$attempt $lockSkew $lockCycles]
+    set lockRun [settle_run lockskew$attempt $lockSkew $lockCycles [expr {2 * $shortStep}]]
     set lockSeconds [expr {$lockSeconds + [dict get $lockRun cpu]}]
     set receiver [dict get $lockRun receiver]
     set lockFigures [figures_of [list --data lockskew$attempt.data --cycles $lockCycles --last 10 \
@@ -790,11 +808,15 @@ if {$attempt == $lockRuns} {
 
 # SETTLING RUN
 # Started exactly startErrorPs off the lock skew: DIV lags its lock position, so REF leads.
+# With three jobs or more it runs beside the two transistor runs.
 set step [expr {$startErrorPs * 1e-12}]
+set settlePipe ""
 if {$arrangement eq "two"} {
-    set settle [settle_run settle [expr {$lockSkew + $step}] $cycles]
-    set settleFigures [figures_of [list --data settle.data --cycles $cycles --last $last \
-        --start-error-ps $startErrorPs]]
+    if {$jobs >= 3} {
+        set settleStart [settle_run settle [expr {$lockSkew + $step}] $cycles $shortStep settlePipe]
+    } else {
+        set settle [settle_run settle [expr {$lockSkew + $step}] $cycles $shortStep]
+    }
 }
 
 # CLOSED LOOP ON TRANSISTORS
@@ -829,6 +851,13 @@ dict for {name offset} $starts {
     write_deck $name.sp loop $vlock [dict get $final start] $refEdges $loopStop $measures $saves
 }
 set loops [simulate_ip [dict keys $starts] {ivcc ivdd sourcerise refrise}]
+if {$settlePipe ne ""} {
+    set settle [settle_finish settle $settlePipe $settleStart]
+}
+if {$arrangement eq "two"} {
+    set settleFigures [figures_of [list --data settle.data --cycles $cycles --last $last \
+        --start-error-ps $startErrorPs]]
+}
 set plus [dict get $loops loop_plus]
 set power [expr {-([dict get $plus ivcc] * $vcc + [dict get $plus ivdd] * $vdd) * 1e3}]
 set handle [open [file join $work loop.summary] a]
