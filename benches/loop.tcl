@@ -739,7 +739,9 @@ proc figures_of {arguments} {
 }
 
 # Settling run with the fitted oscillator and divider, every other block on transistors,
-# from REF placed skew before the first DIV edge that the search run found. With a pipe
+# from REF placed skew before the first DIV edge that the search run found. It runs 2 ns
+# past the last REF edge, because at slow the PFD activity of that edge starts 0.4 ns
+# after REF, later still in the lock-skew run whose receiver delay is a guess. With a pipe
 # variable given, ngspice is left running on that pipe and the run is taken in by
 # settle_finish.
 proc settle_run {name skew periods maxstep {pipeVariable ""}} {
@@ -752,7 +754,7 @@ proc settle_run {name skew periods maxstep {pipeVariable ""}} {
         ic [dict create vtune [dict get $start vtune] xlpf.n1 [dict get $start n1] xlpf.n3 $vlock] \
         itune [dict get $fitRun itune] refedge [expr {$firstRef - $receiver}] period $period \
         enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge [dict get $final div1] \
-        stop [expr {$firstRef + $periods * $period + 0.5e-9}] maxstep $maxstep data $name.data]
+        stop [expr {$firstRef + $periods * $period + 2e-9}] maxstep $maxstep data $name.data]
     if {[catch {settle::deck $name.sp $options} message]} {
         fail "settling deck $name: $message"
     }
@@ -837,7 +839,7 @@ dict for {name offset} $starts {
     for {set m 0} {$m <= $loopCycles} {incr m} {
         lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
     }
-    set loopStop [expr {$firstRef + $loopCycles * $period + 0.5e-9}]
+    set loopStop [expr {$firstRef + $loopCycles * $period + 1e-9}]
     set windowStart [expr {$firstRef + ($loopCycles - $loopLast) * $period}]
     set windowEnd [expr {$firstRef + $loopCycles * $period}]
     set measures [list \
