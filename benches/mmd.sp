@@ -189,9 +189,10 @@ set errv = "$&errors"
 let n_meas_24 = (n_a+n_b)/2
 echo "n_meas_24 = $&n_meas_24"
 
-* HIGHEST REACHABLE VCO FREQUENCY
-* The ring saturates near 3.5, 4.1 and 4.9 GHz at the slow, typical and fast corners, so the
-* clock runs about 5% above that, picked by the supply of the corner.
+* HIGHEST CHECKED VCO FREQUENCY
+* The clock runs at 3.6, 4.3 and 5.0 GHz at the slow, typical and fast corners, picked by the
+* corner's supply. The ring bench prints the ring's saturated frequency (f_sat_ghz), which at
+* typical and fast lies above these clocks.
 let vdd_here = $vddv
 let fmax = 4.3e9
 if vdd_here < 1.17
