@@ -1,7 +1,7 @@
 pfd testbench
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0
 .param e12=0 e13=0 e14=0 e15=0 e16=0 e17=0 e18=0 e19=0 e20=0 e21=0 e22=0 e23=0
-.param enoff=1
+.param enoff=1 preset_level=1 start_n1=0.5
 .options method=trap
 
 * SUPPLIES
@@ -46,7 +46,7 @@ RDIV DIVS DIV 50
 VEN EN 0 PWL(0 0 2n 0 2.1n {vdd} {enoff} {vdd} {enoff+0.1n} 0)
 VW0 WIN0 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 VW1 WIN1 0 PULSE(0 {vdd} 20n 100p 100p 19.9n 40n)
-VPRE PRESET 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+VPRE PRESET 0 PWL(0 {preset_level*vdd} 2n {preset_level*vdd} 2.1n 0)
 VP2 P2B 0 {vdd}
 VP3 P3B 0 {vdd}
 
@@ -61,8 +61,10 @@ xc2 UPB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc3 DN 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc4 DNB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc5 WIDE 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
+.ic v(xlpf.n1)={start_n1}
 
 .save v(VDDP) v(REF) v(DIV) v(EN) v(UP) v(UPB) v(DN) v(DNB) v(WIDE) v(xdut.act) v(xdut.actd) i(VDDP)
+.save v(xlpf.n1)
 
 .control
 set num_threads=1
@@ -189,13 +191,55 @@ while step < 6
   let step = step + 1
 end
 
-* IN-LOCK OFFSETS AND PHASE ERRORS BEYOND THE WINDOW
-* Cycle 4t + code: t = 0 lag and t = 1 lead by the static offset at v = 0.7 and 0.3,
+* LOCK SKEW AT V = 0.7 AND 0.3
+* With the preset off, C1 starts at v x VREG, and the DIV delay that leaves N1 where it was
+* over the third cycle is found by bisection. P2 is off, so R1 is the only path into C1.
+* A skew at the end of the search range counts as an in-lock failure.
+alterparam preset_level = 0
+let skew = vector(2)
+let k = 0
+while k < 2
+  let vn1 = 0.7 - 0.4*k
+  alterparam start_n1 = $&vn1
+  let low = -1.5n
+  let high = 1.5n
+  let step = 0
+  while step < 8
+    let mid = (low + high)/2
+    alterparam e0 = $&mid
+    alterparam e1 = $&mid
+    alterparam e2 = $&mid
+    reset
+    tran 10p 33n 0 20p
+    meas tran n1_before find v(xlpf.n1) at=22n > /dev/null
+    meas tran n1_after find v(xlpf.n1) at=32n > /dev/null
+    if n1_after > n1_before
+      let high = mid
+    else
+      let low = mid
+    end
+    destroy all
+    let step = step + 1
+  end
+  let skew[k] = (low + high)/2
+  if abs(skew[k]) > 1.45n
+    let inlock_fails[0] = inlock_fails + 1
+  end
+  let k = k + 1
+end
+alterparam preset_level = 1
+alterparam start_n1 = 0.5
+alterparam e0 = 0
+alterparam e1 = 0
+alterparam e2 = 0
+
+* IN-LOCK SKEWS AND PHASE ERRORS BEYOND THE WINDOW
+* Cycle 4t + code: t = 0 lag and t = 1 lead by the measured lock skew at v = 0.7 and 0.3,
 * t = 2 lag and t = 3 lead by the line delay + 150 ps, t = 4 a lead of 200 ps, t = 5 a lead of 8 ns.
 let c = 0
 while c < 4
-  let lag_lock = tr*0.4/0.3
-  let lead_lock = -lag_lock
+  let lag_lock = skew[0]
+  let lead_lock = skew[1]
   let lag_wide = line[c] + 150p
   let lead_wide = -lag_wide
   let lead_short = -200p
@@ -272,6 +316,10 @@ let f = fig[5]*1e12
 echo "updn_skew_ps = $&f"
 let f = fig[8]*1e9
 echo "activity_end_ns = $&f"
+let f = skew[0]*1e9
+echo "lock_skew_70_ns = $&f"
+let f = skew[1]*1e9
+echo "lock_skew_30_ns = $&f"
 let f = fig[0]*1e9
 echo "wide_delay_ns = $&f"
 let f = line*1e9
