@@ -251,9 +251,9 @@ def test_command_fails_when_ngspice_fails(tmp_path):
     assert result.stdout == ""
 
 
-def test_retry_deck_ramps_the_supplies_slower():
+def test_retry_deck_takes_a_smaller_step():
     probes = ("xlpf.n3", "xlpf.n3a", "@r.xlpf.xc3.r1[i]")
     text = reff.deck("/h/header.spice", "/n/cells.spice", "/p/spice/mmd.spice", "/k/cells.spice",
-                     "out.data", 24, -1, probes, {}, reff.RETRY_RAMP)
-    assert "vcc vcc 0 pwl(0 0 2e-09 {vcc})" in text and "ibring vcc ibring pwl(0 0 2e-09 50u)" in text
-    assert "vcc vcc 0 pwl(0 0 5e-10 {vcc})" in make_deck()
+                     "out.data", 24, -1, probes, {}, reff.RETRY_STEP)
+    assert "tran 5p 5.7000e-08 0 4e-12 uic" in text
+    assert "tran 5p 5.7000e-08 0 5e-12 uic" in make_deck()

@@ -20,8 +20,8 @@ SETTLE = 12e-9  # divider start-up, left out of the analysis
 PERIODS = 3  # whole periods analysed in each run
 SAMPLE_LEAD = 0.2e-9  # the held VTUNE - N3 is read this long before P3 rises
 GRID_STEP = 1e-12
-RAMP = 0.5e-9  # supply ramp
-RETRY_RAMP = 2e-9  # supply ramp of the one retry after a failed start
+MAX_STEP = 5e-12
+RETRY_STEP = 4e-12  # largest time step of the one retry after a failed start
 
 CELLS = ("lpf", "pulsegen", "v2i", "ring", "div23_cml", "div23_tspc", "cml2cmos", "cmos2cml")
 LPF_NODES = ("up", "upb", "dn", "dnb", "p2", "p2b", "p3", "p3b", "preset",
@@ -259,7 +259,7 @@ def modulus_bits(modulus):
     return [(program >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def deck(header, netlist, mmd, stdcells, data, modulus, sign, probes, held, ramp=RAMP):
+def deck(header, netlist, mmd, stdcells, data, modulus, sign, probes, held, max_step=MAX_STEP):
     n3, n3a, current = probes
     period = 1.0 / (modulus * REFERENCE_HZ)
     high = period / 2 - CLOCK_EDGE
@@ -284,16 +284,16 @@ def deck(header, netlist, mmd, stdcells, data, modulus, sign, probes, held, ramp
 * SUPPLIES AND BIAS
 * The supplies ramp up because the divider's latch loops have no DC operating point
 * that ngspice can find, so the run starts from zero with uic.
-vcc vcc 0 pwl(0 0 {ramp:.3g} {{vcc}})
-vdd vdd 0 pwl(0 0 {ramp:.3g} {{vdd}})
-vreg vreg 0 pwl(0 0 {ramp:.3g} 1.0)
-ib0 vcc ib0 pwl(0 0 {ramp:.3g} 50u)
-ib1 vcc ib1 pwl(0 0 {ramp:.3g} 50u)
-ib2 vcc ib2 pwl(0 0 {ramp:.3g} 50u)
-ib3 vcc ib3 pwl(0 0 {ramp:.3g} 50u)
-ib4 vcc ib4 pwl(0 0 {ramp:.3g} 50u)
-ibv2i vcc ibv2i pwl(0 0 {ramp:.3g} 50u)
-ibring vcc ibring pwl(0 0 {ramp:.3g} 50u)
+vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+vreg vreg 0 pwl(0 0 0.5n 1.0)
+ib0 vcc ib0 pwl(0 0 0.5n 50u)
+ib1 vcc ib1 pwl(0 0 0.5n 50u)
+ib2 vcc ib2 pwl(0 0 0.5n 50u)
+ib3 vcc ib3 pwl(0 0 0.5n 50u)
+ib4 vcc ib4 pwl(0 0 0.5n 50u)
+ibv2i vcc ibv2i pwl(0 0 0.5n 50u)
+ibring vcc ibring pwl(0 0 0.5n 50u)
 
 * CLOCK AT CMLBUF LEVELS THROUGH {SOURCE_OHMS:g} OHM
 vckp ckps 0 pulse({{vcc-0.375}} {{vcc-0.025}} 0 {CLOCK_EDGE} {CLOCK_EDGE} {high:.6e} {period:.6e})
@@ -311,11 +311,11 @@ xcdiv div 0 cap_cmim w=8.17u l=8.17u m=1
 * FILTER WITH THE PFD IDLE, VTUNE INTO THE V2I AND RING
 xlpf {' '.join(LPF_NODES)} lpf
 vup up 0 0
-vupb upb 0 pwl(0 0 {ramp:.3g} {{vdd}})
+vupb upb 0 pwl(0 0 0.5n {{vdd}})
 vdn dn 0 0
-vdnb dnb 0 pwl(0 0 {ramp:.3g} {{vdd}})
+vdnb dnb 0 pwl(0 0 0.5n {{vdd}})
 vpreset preset 0 0
-vgain2 gain2 0 pwl(0 0 {ramp:.3g} {{vdd}})
+vgain2 gain2 0 pwl(0 0 0.5n {{vdd}})
 vgain1 gain1 0 0
 vgain0 gain0 0 0
 xv2i vtune ibv2i itune vcc 0 v2i
@@ -330,7 +330,7 @@ xl0n ph0n 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 .control
 set num_threads=1
 set wr_vecnames
-tran 5p {stop:.4e} 0 5p uic
+tran 5p {stop:.4e} 0 {max_step:.3g} uic
 let into_c3 = {current}
 wrdata {data} v(p3) v(vtune)-v({n3}) v(vtune)-v({n3a}) into_c3
 .endc
@@ -393,14 +393,15 @@ def main():
                     run_ngspice(deck_path, directory)
                 except FigureError as error:
                     # The ring's start from zero with uic can stop on "Timestep too small"
-                    # at the fast corner, so such a run is repeated once with a slower ramp.
+                    # in its first 40 ps at the fast corner, depending on the step sequence
+                    # alone, so such a run is repeated once with a smaller largest step.
                     if "timestep too small" not in str(error).lower():
                         raise
-                    print(f"reff: {error}; repeated with the supplies ramped over "
-                          f"{RETRY_RAMP * 1e9:g} ns", file=sys.stderr)
+                    print(f"reff: {error}; repeated with a largest step of "
+                          f"{RETRY_STEP * 1e12:g} ps", file=sys.stderr)
                     deck_path = directory / f"{stem}_retry.sp"
                     deck_path.write_text(deck(header, netlist, mmd, stdcells, data.name, modulus,
-                                              sign, probes, held, RETRY_RAMP))
+                                              sign, probes, held, RETRY_STEP))
                     run_ngspice(deck_path, directory)
                 pair.append(data)
             files[modulus] = tuple(pair)
