@@ -23,7 +23,6 @@ GRID_STEP = 1e-12
 MAX_STEP = 5e-12
 RETRY_STEP = 4e-12  # largest time step of the one retry after a failed start
 
-CELLS = ("lpf", "pulsegen", "v2i", "ring", "div23_cml", "div23_tspc", "cml2cmos", "cmos2cml")
 LPF_NODES = ("up", "upb", "dn", "dnb", "p2", "p2b", "p3", "p3b", "preset",
              "gain2", "gain1", "gain0", "vtune", "vreg", "vdd", "0")
 PROBES = ("p3", "gap", "drop", "current")
