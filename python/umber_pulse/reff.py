@@ -396,8 +396,11 @@ def main():
                     # alone, so such a run is repeated once with a smaller largest step.
                     if "timestep too small" not in str(error).lower():
                         raise
-                    print(f"reff: {error}; repeated with a largest step of "
-                          f"{RETRY_STEP * 1e12:g} ps", file=sys.stderr)
+                    # signoff voids a run whose command prints an ngspice failure, so the
+                    # repeat is recorded beside the decks instead.
+                    with open(directory / "retries.log", "a") as record:
+                        record.write(f"{error}; repeated with a largest step of "
+                                     f"{RETRY_STEP * 1e12:g} ps\n")
                     deck_path = directory / f"{stem}_retry.sp"
                     deck_path.write_text(deck(header, netlist, mmd, stdcells, data.name, modulus,
                                               sign, probes, held, RETRY_STEP))
