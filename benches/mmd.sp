@@ -189,9 +189,9 @@ set errv = "$&errors"
 let n_meas_24 = (n_a+n_b)/2
 echo "n_meas_24 = $&n_meas_24"
 
-* HIGHEST REACHABLE VCO FREQUENCY
-* The ring saturates near 3.5, 4.1 and 4.9 GHz at the slow, typical and fast corners, so the
-* clock runs about 5% above that, picked by the supply of the corner.
+* HIGHEST CHECKED VCO FREQUENCY
+* The ring saturates at 3.53, 4.70 and 6.00 GHz at the slow, typical and fast corners (ring
+* bench, f_sat_ghz), so the clock runs 5% above that, picked by the corner's supply.
 let vdd_here = $vddv
 let fmax = 4.93e9
 if vdd_here < 1.17
