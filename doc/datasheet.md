@@ -33,50 +33,57 @@ estimated wire loads. Nothing is drawn or extracted yet.
 
 ## Ring frequency
 
-Ring bench (v2i, ring and four buffers) in `signoff run signoff/pll.toml` on commit
-edb1545 (the ring bench finished, the run was stopped later for a loop-bench change),
-schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band
-code 7 is the fastest. The fast-to-slow ratio at band 4 and VTUNE 0.5 V is 1.72, against
-the 1.5 that the plan assumed, so the bands were widened to cover both ends. The supply
-sensitivity misses the plan's 0.2 %/V, mostly through the band switches, whose gate drive
-follows VCC.
+Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --corner typical|slow|fast` on commit f9b7657 (the compensated v2i), schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band code 7 is the fastest. The v2i's reference follows a divided diode voltage, so a fixed code and VTUNE move the ring by 3% or less from -40 to 125 C (drift_pct, band 4 at 0.5 V, at the process of each corner), and the fast-to-slow ratio at band 4 and VTUNE 0.5 V is 1.46. The supply sensitivity misses the plan's 0.2 %/V, mostly through the band switches, whose gate drive follows VCC.
 
 | Band | typical 0.2 | typical 0.5 | typical 0.8 | slow 0.2 | slow 0.5 | slow 0.8 | fast 0.2 | fast 0.5 | fast 0.8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.676 | 2.025 | 2.428 | 1.337 | 1.552 | 1.811 | 2.093 | 2.633 | 3.174 |
-| 1 | 1.804 | 2.177 | 2.607 | 1.436 | 1.666 | 1.941 | 2.253 | 2.830 | 3.409 |
-| 2 | 1.952 | 2.354 | 2.813 | 1.551 | 1.796 | 2.089 | 2.439 | 3.060 | 3.679 |
-| 3 | 2.127 | 2.560 | 3.052 | 1.685 | 1.949 | 2.261 | 2.658 | 3.330 | 3.994 |
-| 4 | 2.337 | 2.805 | 3.333 | 1.844 | 2.127 | 2.461 | 2.921 | 3.651 | 4.365 |
-| 5 | 2.591 | 3.100 | 3.666 | 2.034 | 2.339 | 2.696 | 3.242 | 4.038 | 4.804 |
-| 6 | 2.906 | 3.458 | 4.062 | 2.265 | 2.592 | 2.972 | 3.643 | 4.512 | 5.330 |
-| 7 | 3.304 | 3.898 | 4.536 | 2.546 | 2.896 | 3.298 | 4.154 | 5.099 | 5.961 |
+| 0 | 1.675 | 2.023 | 2.426 | 1.435 | 1.679 | 1.918 | 1.968 | 2.409 | 3.016 |
+| 1 | 1.802 | 2.175 | 2.605 | 1.540 | 1.800 | 2.055 | 2.119 | 2.591 | 3.240 |
+| 2 | 1.950 | 2.351 | 2.810 | 1.663 | 1.940 | 2.211 | 2.294 | 2.803 | 3.499 |
+| 3 | 2.125 | 2.557 | 3.050 | 1.805 | 2.102 | 2.390 | 2.501 | 3.052 | 3.802 |
+| 4 | 2.334 | 2.802 | 3.330 | 1.973 | 2.291 | 2.598 | 2.750 | 3.350 | 4.159 |
+| 5 | 2.589 | 3.096 | 3.663 | 2.173 | 2.514 | 2.841 | 3.054 | 3.710 | 4.585 |
+| 6 | 2.904 | 3.454 | 4.059 | 2.414 | 2.779 | 3.125 | 3.435 | 4.156 | 5.099 |
+| 7 | 3.301 | 3.894 | 4.533 | 2.707 | 3.095 | 3.458 | 3.925 | 4.715 | 5.721 |
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| f_fixed_ghz | 2.805 | 2.127 | 3.651 |
-| f_sat_ghz | 4.695 | 3.496 | 5.997 |
-| kv_ghz_per_v | 1.776 | 1.076 | 2.748 |
-| power_ring_mw | 7.908 | 7.003 | 8.402 |
+| f_fixed_ghz | 2.802 | 2.291 | 3.35 |
+| f_sat_ghz | 4.695 | 3.533 | 5.995 |
+| kv_ghz_per_v | 1.774 | 1.121 | 2.555 |
+| drift_pct | -0.7444 | -1.823 | 0.1833 |
+| power_ring_mw | 7.82 | 6.554 | 8.744 |
 | power_buf_mw | 14.03 | 11.81 | 15.51 |
-| vce_max_v | 1.272 | 1.214 | 1.373 |
-| vcc_sens_pct_per_v | -1.514 | -3.852 | -0.7127 |
+| vce_max_v | 1.272 | 1.225 | 1.372 |
+| vcc_sens_pct_per_v | -1.386 | -2.659 | -0.6835 |
+
+## Loop dynamics (model)
+
+The model bench fits a per-period model of the loop to each corner's block netlists (doc/model.md). On commit 0fa2647 it gave a closed-loop bandwidth of 2.98 to 3.74 MHz at typical, 2.16 to 3.73 MHz at slow and 4.18 to 5.33 MHz at fast over N = 24 to 29, with a phase margin of 48.8 to 60.6 degrees. The bandwidth window of 1.5 to 3 MHz is not met at typical and fast, because the R1 trim range of the filter is too low. These are model figures. No transistor loop run on the current netlists is recorded.
+
+## Control logic
+
+ctrl (rtl/ctrl.sv) runs on REF. Its register port is synchronous to REF: reg_write with reg_address and reg_write_data writes on the rising edge, and reg_read_data follows reg_address without a clock. Bits not listed read 0.
+
+| Address | Bits | Field | Reset | Access | A refused or ignored write |
+|---|---|---|---|---|---|
+| 0 | 0 | enable | 0 | read/write | 1 starts the sequence, 0 returns to idle (preset on, PFD and bias off, error cleared) |
+| 0 | 2:1 | WIN | 0 | read/write | applied at once |
+| 1 | 4:0 | N | 24 | read/write | 24 to 29 are accepted and restart the sequence; any other value is refused, N and the loop stay as they were and refused is set |
+| 2 | 2:0 | forced band | 4 | read/write | used with the band override |
+| 2 | 7 | band override | 0 | read/write | a write restarts the sequence |
+| 3 | 2:0 | forced gain | 4 | read/write | used with the gain override |
+| 3 | 7 | gain override | 0 | read/write | applied at once |
+| 4 | 0 | lock | 0 | read only | writes ignored |
+| 4 | 1 | error | 0 | read only | writes ignored |
+| 4 | 2 | refused | 0 | read only | cleared by the next accepted N |
+| 5 | 2:0 | band | 4 | read only | writes ignored |
+| 5 | 6:4 | gain | 4 | read only | writes ignored |
+| 6 | 7:0 | residual (kept band's 128-cycle count minus 128, two's complement, saturating at 127) | -128 | read only | writes ignored |
+| 7 | | none | 0 | none | writes ignored |
+
+In the logic bench (`make logic`, commit 0fa2647) the loop locked 5.1 to 7.8 us after enable in its behavioural model, and 20 of its 21 cases passed (doc/logic.md).
 
 ## Block figures
 
-The rows of every block bench, their limits and their figures at each corner are in the
-results table of the README. The figures below come from the block engineers' own
-`make bench` runs at typical, outside the sign-off command.
-
-| Block | Figure at typical |
-|---|---|
-| refrx | 0.22 ns delay and 50.8% duty from a square input, 0.41 ns and 53.7% from a 0.4 Vpp sine |
-| pfd | reset delay 0.39 ns, lock window 1.25 to 1.77 ns over WIN codes, 132 uW |
-| lpf | preset 0.498 V, R1 about 112 to 39 kOhm over GAIN codes, C3 12 pF |
-| ldo | VREG 0.997 V, 0.27 mW |
-| bias | 50 uA outputs (49.7 to 50.2 uA), VREF 1.0015 V, 0.34 mW |
-| v2i | ITUNE 66.6 uA at 0 V to 26.9 uA at 1.0 V, saturating at VTUNE 0.85 V, 69 fF input |
-| cmlbuf | 358 mV swing, 20.7 ps delay, 1.40 mA |
-| div23_cml | divides to 9 GHz, 3.76 mW |
-| cml2cmos | 423 ps delay, +7.6 ps width error on a 0.5 ns pulse, 1.47 mW |
-| mmd with pulse generator | 10.99 mW at N = 29 |
+The rows of every block bench, their limits and their figures at each corner are in the results table of the README, from the CI run it names.

@@ -33,17 +33,19 @@ and without arguments it runs the ring and lpf benches itself.
 
 ## Results
 
-These come from `make model CORNER=typical|slow|fast` with the table as committed, every N at code 0.
+These come from `make model CORNER=typical|slow|fast` on commit 0fa2647, with the compensated v2i and the table as committed (refilled from the ring, lpf and model benches of that v2i, the model runs having used the previous table). Band and code are those of the run; a code above 0 comes from a raise for the residual.
 
-| N | typical bw_mhz | typical pm_deg | slow bw_mhz | slow pm_deg | fast bw_mhz | fast pm_deg |
-|---|---|---|---|---|---|---|
-| 24 | 3.43 | 56.2 | 2.15 | 60.4 | 4.15 | 53.2 |
-| 25 | 3.68 | 52.3 | 2.01 | 59.8 | 4.38 | 51.9 |
-| 26 | 3.50 | 54.7 | 2.50 | 56.7 | 4.45 | 51.5 |
-| 27 | 3.74 | 50.3 | 1.58 | 63.5 | 4.89 | 50.9 |
-| 28 | 3.56 | 52.1 | 1.68 | 61.5 | 4.61 | 49.6 |
-| 29 | 3.00 | 57.1 | 2.11 | 58.9 | 4.95 | 48.8 |
+| N | typical band, code | bw_mhz | pm_deg | slow band, code | bw_mhz | pm_deg | fast band, code | bw_mhz | pm_deg |
+|---|---|---|---|---|---|---|---|---|---|
+| 24 | 2, 0 | 3.41 | 56.3 | 4, 2 | 2.29 | 60.6 | 0, 0 | 4.18 | 54.4 |
+| 25 | 3, 0 | 3.67 | 52.4 | 5, 0 | 2.36 | 57.0 | 1, 0 | 4.30 | 52.5 |
+| 26 | 3, 0 | 3.48 | 54.9 | 5, 3 | 2.87 | 56.3 | 1, 0 | 5.33 | 48.8 |
+| 27 | 4, 0 | 3.74 | 50.3 | 6, 2 | 2.74 | 56.4 | 2, 0 | 4.58 | 49.6 |
+| 28 | 4, 0 | 3.55 | 52.2 | 6, 0 | 2.16 | 58.6 | 2, 0 | 4.59 | 50.3 |
+| 29 | 4, 0 | 2.98 | 57.2 | 6, 6 | 3.73 | 51.9 | 2, 0 | 4.93 | 49.6 |
 
-Only the slow corner lies inside 1.5 to 3 MHz. At typical and fast the lowest code still gives too much loop gain, so R1 over its eight codes must rise by about 1.6 (typical) to 2 (fast) before the table can centre those corners. The supply jitter is 72 to 90 ps at typical, 248 to 314 ps at slow and 23 to 28 ps at fast, from supply sensitivities of −2.2 to −5.5 %/V, against 3 ps.
+The slow corner lies inside 1.5 to 3 MHz except at N = 29, where the refill raised band 6 to code 6 for a residual that the previous table did not see, so the table wants another pass of the generator with the model run on its own codes. At typical and fast the lowest code still gives too much loop gain, so R1 over its eight codes must rise by about 1.6 (typical) to 2 (fast) before the table can centre those corners. Phase margin misses 50 degrees at fast for N = 26, 27 and 29 (48.8 to 49.6 degrees). The supply jitter is 68 to 86 ps at typical, 125 to 222 ps at slow and 20 to 26 ps at fast, against 3 ps, from the ring's measured supply sensitivity. Each corner took 660 to 770 s of CPU with other runs on the machine.
 
-With the P3 fault (tests/faults/p3_wrong_stage.patch) the P3 gate shrinks from 0.66 to 0.81 ns to 0.25 to 0.37 ns, and at slow the bench gives 3.30 to 4.61 MHz and 19 to 44 degrees.
+Before the v2i was compensated (commit 366dc92, every N at code 0) the bench gave 3.00 to 3.74 MHz at typical, 1.58 to 2.50 MHz at slow and 4.15 to 4.95 MHz at fast.
+
+With the P3 fault (tests/faults/p3_wrong_stage.patch) applied to a copy of commit 366dc92, the P3 gate shrank from 0.66 to 0.81 ns to 0.25 to 0.37 ns, and at slow the bench gave 3.30 to 4.61 MHz and 19 to 44 degrees. The sign-off faults check cannot catch it while the clean bandwidth row misses at typical and fast.
