@@ -13,46 +13,49 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
                       |           ^ DIV          v
                       |                         lpf -- VTUNE -- v2i -- ITUNE -- ring -- PH0..PH3 -- cmlbuf x4 -- CKI, CKQ
                       |           P2, P3 - pulsegen <- MO2..MO4 <- mmd <- cmlbuf (stage 1) <-+
-                      +- control logic (not built yet): band, gain, preset, enable, lock, error
+                      +- ctrl (rtl/ctrl.sv, REF clock): band, gain, preset, enables, lock, error
 ```
 
 ## Results
 
-Every figure is from schematic netlists with estimated wire loads, under
-`signoff run` at the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V;
-slow: ss and wcs, 125 C, -5%; fast: ff and bcs, -40 C, +5%). The block rows come from
-`.ci/run` on a fresh clone of commit a3afd8c (SIGNOFF OPEN, 26 of 44 rows met, the rest
-on the pending list). The loop rows belong to the loop bench's two runs (below), which
-have not finished a whole run on the final netlists yet; a dash marks a figure that no
-run has given. The last rows are the project's own, from the block benches.
+Every figure is from schematic netlists with estimated wire loads, under `signoff run` at
+the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs,
+125 C, -5%; fast: ff and bcs, -40 C, +5%). The table comes from `.ci/run` on a fresh clone
+of commit e1e1add (SIGNOFF OPEN, 28 of 45 rows met, every other row on the pending list).
+The bandwidth, phase margin and supply jitter are figures of the per-period model that the
+model bench fits to the block netlists. The loop rows are not measured, because the loop
+bench is not yet a bench of the sign-off configuration (see below). A dash marks a figure
+that no run has given, and a range gives the least and greatest of the values printed for
+N = 24 to 29. The last rows are the project's own, from the block benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | - |  |  | loop bench, settling run | not measured |
-| lock | max 100 ppm | - | - | - | loop bench, settling run | not measured |
-| transistor_count | max 0 | - | - | - | loop bench, transistor run | not measured |
-| transistor_correction | min 1 % | - | - | - | loop bench, transistor run | not measured |
-| band_low | max 2.4 GHz | 1.676 | 1.337 | 2.093 | ring bench | met |
-| band_high | min 2.9 GHz | 4.536 | 3.298 | 5.961 | ring bench | met |
-| band_overlap | min 10 % | 61.53 | 56.61 | 65.08 | ring bench | met |
-| ref_spur | max -35 dBc | - | - | - | loop bench, transistor run | not measured |
-| det_jitter | max 6 ps | - | - | - | loop bench, settling run | not measured |
-| r3_on_time | max 1.0 ns | 0.7111 | 0.7164 | 0.7034 | reff bench | met |
-| r3_multiplication | min 10 | 14.22 | 14.05 | 14.41 | reff bench | met |
-| pulse_gap | min 0 ps | - | - | - | loop bench, transistor run | not measured |
-| bandwidth | min 1.5, max 3.0 MHz | - | - | - | model, not built yet | not measured |
-| phase_margin | min 50 deg | - | - | - | model, not built yet | not measured |
-| lock_time | max 10 us | - | - | - | model, not built yet | not measured |
-| integrated_jitter | max 10 ps |  | - |  | model, not built yet | not measured |
-| model_agreement | max 20 % | - | - | - | model comparison, not built yet | not measured |
-| power | max 50 mW | - |  |  | loop bench, transistor run | not measured |
-| quadrature | min -5, max 5 ps | - | - | - | mismatch bench, not built yet | not measured (stretch) |
-| supply_jitter | max 3 ps | - | - | - | model, not built yet | not measured (stretch) |
-| logic_bench | max 0 | - |  |  | logic bench, not built yet | not measured |
-| logic_reset | max 0 | - |  |  | logic bench, not built yet | not measured |
-| logic_setup | min 0 ns | - |  |  | logic flow, not built yet | not measured |
-| logic_hold | min 0 ns | - |  |  | logic flow, not built yet | not measured |
-| logic_route | max 0 | - |  |  | logic flow, not built yet | not measured |
+| lock_typical | max 100 ppm | - |  |  | loop bench | not measured |
+| lock | max 100 ppm | - | - | - | loop bench | not measured |
+| transistor_count | max 0 | - | - | - | loop bench | not measured |
+| transistor_correction | min 1 % | - | - | - | loop bench | not measured |
+| band_low | max 2.4 GHz | 1.675 | 1.435 | 1.968 | ring bench | met |
+| band_high | min 2.9 GHz | 4.533 | 3.458 | 5.721 | ring bench | met |
+| band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
+| ref_spur | max -35 dBc | - | - | - | loop bench | not measured |
+| det_jitter | max 6 ps | - | - | - | loop bench | not measured |
+| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | 0.8679 | reff bench | met |
+| r3_multiplication | min 10 | 18.23 | 18.87 | 18.4 | reff bench | met |
+| pulse_gap | min 0 ps | - | - | - | loop bench | not measured |
+| bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
+| phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
+| lock_time | max 10 us | - | - | - | model bench | not measured |
+| integrated_jitter | max 10 ps |  | - |  | model bench | not measured |
+| model_agreement | max 20 % | - | - | - | loop bench | not measured |
+| power | max 50 mW | - |  |  | loop bench | not measured |
+| quadrature | min -5, max 5 ps | - | - | - | mismatch bench | not measured (stretch) |
+| supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | missed (stretch) |
+| logic_bench | max 0 | 1 |  |  | logic bench | missed |
+| logic_reset | max 0 | 0 |  |  | logic bench | met |
+| logic_setup | min 0 ns | - |  |  | logic flow | not measured |
+| logic_hold | min 0 ns | - |  |  | logic flow | not measured |
+| logic_route | max 0 | - |  |  | logic flow | not measured |
+| ring_drift | min -3, max 3 % | -0.7444 | -1.823 | 0.1833 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -75,20 +78,25 @@ run has given. The last rows are the project's own, from the block benches.
 | pulse_gaps_open_loop | min 500 ps | 774.2 | 679.5 | 834.6 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
 
+
+The ring alone is also judged by signoff/ring.toml, whose one row (ring_top_band, the
+top of the fastest band) is held to the schematic until the ring is drawn.
+
 ## Use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, tclsh,
-and python3 with numpy, pytest and matplotlib. Sign-off is the command `signoff`, which
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Icarus
+Verilog, Verilator, Yosys, tclsh, and python3 with numpy, pytest and matplotlib (.ci/run
+puts the Python packages in a venv under build/). Sign-off is the command `signoff`, which
 the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows stand on the pending list (signoff/pending) a clean run ends with
 SIGNOFF OPEN.
 
 Run the main job, which netlists the schematics and runs every bench of the sign-off
-configuration at every corner (about 15 minutes on eight cores):
+configurations at every corner, with the planted faults:
 
     make signoff
 
-Pass the tests of the measurement code and the fitted model:
+Pass the tests of the measurement code, the fitted model and the loop figures:
 
     make test
 
@@ -96,56 +104,76 @@ Pass the tests of the measurement code and the fitted model:
 |---|---|
 | `make netlist` | xschem netlists of every leaf schematic in build/netlist |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command |
-| `make loop CORNER=typical N=29` | the closed loop with all 40 periods on transistors |
-| `make test` | pytest on python/umber_pulse and the fitted model |
-| `make signoff` | `signoff run signoff/pll.toml` |
+| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, supply jitter for N = 24 to 29) |
+| `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench |
+| `make loop CORNER=typical N=29` | the closed loop with all 40 periods on transistors (not run) |
+| `make test` | pytest on python/umber_pulse, the fitted model and the loop figures |
+| `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 
 .ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
-list and runs `signoff run` on each configuration in signoff/.
+list and runs `signoff run` on each configuration in signoff/. On a fresh clone of commit e1e1add it took 3646 s on
+eight cores, with a loop-bench run at low priority on the same machine.
+
+## Control logic and model
+
+rtl/ctrl.sv holds the start-up sequencer (preset asserted from reset, 160-cycle wait),
+the band search of three windows and a fourth that counts band 0 or recounts the kept
+band, the gain code from the (N, band) table corrected by the kept band's residual, lock
+and loss of lock, the DIV-domain REF watchdog and the register block. doc/logic.md has
+its ports, registers and the cases of the logic bench, which closes the loop around a
+behavioural model in ngspice and runs ctrl through d_cosim.
+
+models/gain_table.csv is written by tools/gain_table.tcl from the ring, lpf and model
+benches, and the logic (through rtl/gain_table.svh, written by tools/gain_rom.tcl), the
+model and the loop bench read it. The model bench (benches/model.tcl) measures the
+blocks on each corner's netlists and fits a per-period model of the switched-resistor
+loop, with the loop delay. doc/model.md describes it. Its bandwidths are model figures,
+not transistor figures.
 
 ## The loop bench
 
-benches/loop.tcl runs at N = 29. An open-loop transistor search (v2i, ring, buffers and
-divider with C3 held) finds the lock voltage to 0.3 mV by the secant method on the DIV
-period. A small deck of the PFD, filter, pulse generator, bias, regulator and v2i, fed
-with DIV and the modulus pulses at the timing that the search measured, finds the lock
-phase as the skew at which no net charge enters C3. Every filter node then starts at
-the lock voltage by .ic, and the reference starts 50 ps off that phase.
+benches/loop.tcl runs at N = 29 and is not yet a bench of the sign-off configuration.
 
-A 10-cycle run of the whole IP on transistors (netlists of an earlier version, typical
-corner) took 1817 s of CPU
-(200 points a VCO cycle, one thread, 15 s of CPU a simulated nanosecond), so 40 cycles
-with the search would take about two hours a corner. The bench therefore uses the
-specification's two runs:
+- Band and gain are chosen as the logic chooses them. A deck of bias, regulator, filter
+  (preset asserted), v2i, ring and buffers measures all eight bands at VTUNE = VREG/2,
+  the band nearest N x 100 MHz is kept, and the gain code comes from the table for
+  (N, band), raised by the residual count.
+- An open-loop transistor search of the whole IP (PFD off, C3 held) finds the lock
+  voltage to 0.3 mV by the secant method on the DIV period. A whole-IP deck whose
+  operating point fails is run again along the next of six operating-point paths.
+- The oscillator and divider model (models/vcodiv.va) is fitted to the search runs. A
+  50-period settling run with that model and every other block on transistors gives the
+  lock skew (the mean DIV minus REF skew of its last ten periods).
+- The settling run for the figures starts 50 ps off that skew and gives `lock_ppm` and
+  `tie_pp_ps`. Two ten-period transistor runs start 50 ps either side of it. They give
+  `count_error`, `spur_dbc` and `gap_ps` (the worse of the two), `power_mw` (the +50 ps
+  run), and `correction_pct` from the difference of their phase errors, in which the lock
+  skew cancels. Each run's start error is printed against the lock skew that the pair
+  gives.
+- `step_error_pct` is 100 x the largest |d(k)/d(0) - m(k)/m(0)| over REF edges k = 0 to 10,
+  where d(k) is the +50 ps run's DIV minus REF error less the -50 ps run's, and m(k) is the
+  settling run's error less its settled skew.
 
-- the settling run: 40 reference periods with the oscillator and divider replaced by
-  models/vcodiv.va, a phase-domain Verilog-A model fitted at that corner to the search
-  runs (tuning law, DIV and modulus pulse phases, edge times), and every other block on
-  transistors. It gives `lock_ppm` and `tie_pp_ps`.
-- the transistor run: eleven REF edges (ten periods after the step) with every leaf cell
-  on transistors, started in lock. It gives `count_error`, `correction_pct` (taken
-  against the lock phase found before the run), `spur_dbc`, `gap_ps` and `power_mw`.
-
-`make loop` runs all 40 periods on transistors instead. Neither arrangement has finished
-a whole run on the final netlists yet, so no loop figure is recorded here, and the loop
-bench is not yet a bench of signoff/pll.toml: its rows stand on the pending list until a
-whole run at each corner is recorded. `make bench BLOCK=loop CORNER=typical` runs the
-two-run arrangement outside the sign-off command (about 45 minutes a corner on one thread
-at 100 points a VCO cycle). Once a whole run is recorded, the bench joins the
-configuration as `[[bench]]` loop with `command = "tclsh benches/loop.tcl"`, every leaf
-cell under `cell` and `minutes = 100`.
+No whole run of this arrangement on the current netlists is recorded. The runs made so
+far (`signoff sim signoff/pll.toml loop`, commit 4a3bc8d, netlists before the v2i was
+compensated, one thread) put the cost of a corner at 80 to 100 minutes with three
+processes. At fast the five search runs took 292 to 310 s of CPU each, the lock-skew run
+1715 s at 100 points a VCO cycle (it now runs at 50), and the bench reached its 100-minute
+limit inside the first transistor run. At slow the six search runs took 328 to 345 s
+each. That is too close to the 120 minutes of CI, so the loop rows stand pending until the
+bench is cheaper.
 
 doc/lock_transient.png shows the phase error, frequency error and VTUNE of a 40-cycle
-run at typical from an earlier version of the bench, with the divider replaced by its
-stand-in and a start error of 303 ps, as its title says. It is not a figure of the final
+run at typical from an early version of the bench, with the divider replaced by its
+stand-in and a start error of 303 ps, as its title says. It is not a figure of the current
 netlists.
 
-The transistor deck contains no ideal element between the blocks. Static control bits
-(band, gain, N, window, enables) come from DC sources, because the control logic is not
-built yet. The deck holds the divider clock 0.35 V apart by .ic while the operating
-point is found, because ngspice finds none with the ring balanced, and the whole-IP
-deck also starts the ring with a 60 ps, 200 uA current pulse into one ring output at
-t = 0. Both act before the first REF edge only.
+The transistor decks contain no ideal element between the blocks. Static control bits
+(band, gain, N, window, enables) come from DC sources at the values that the logic would
+drive. The deck holds the divider clock 0.35 V apart by .ic while the operating point is
+found, because ngspice finds none with the ring balanced, and the whole-IP deck also
+starts the ring with a 60 ps, 200 uA current pulse into one ring output at t = 0. Both
+act before the first REF edge only.
 
 ## Layout of the repository
 
@@ -153,13 +181,14 @@ t = 0. Both act before the first REF edge only.
 |---|---|
 | xschem/ | leaf cells, one schematic a block, sizes explained beside each device |
 | spice/ | the levels above the leaf cells: mmd.spice and umber_pulse.spice |
-| models/ | the fitted oscillator and divider in Verilog-A for the settling run |
-| benches/ | an ngspice deck for every leaf cell, the loop bench and its fit procedures |
+| rtl/ | the control logic and its generated gain table |
+| models/ | the gain table and the fitted oscillator and divider in Verilog-A |
+| benches/ | an ngspice deck for every leaf cell, the model, logic and loop benches |
 | python/umber_pulse/ | the effective-resistance bench and the spur, TIE and lock-frequency extraction |
-| tests/ | pytest tests, with inputs written here in tests/cases/ (stand-in blocks among them) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, datasheet, failure notes and plots |
-| tools/ | the schematic placer, the bench runner and the VCE probe writer |
+| tests/ | pytest tests, logic generator tests, planted faults in tests/faults/, inputs written here in tests/cases/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, datasheet, logic and model notes, failure notes and plots |
+| tools/ | the schematic placer, the bench runner, the gain-table generators and the VCE probe writer |
 
 The leaf schematics were first written as SPICE subcircuits and placed by
 tools/spice2sch.tcl; the schematics are the source from then on.
