@@ -111,8 +111,9 @@ Pass the tests of the measurement code, the fitted model and the loop figures:
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 
 .ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
-list and runs `signoff run` on each configuration in signoff/. On a fresh clone of commit e1e1add it took 3646 s on
-eight cores, with a loop-bench run at low priority on the same machine.
+list and runs `signoff run` on each configuration in signoff/. On a fresh clone of commit
+e1e1add it took 3646 s on eight cores, with a loop-bench run at low priority on the same
+machine.
 
 ## Control logic and model
 
