@@ -60,6 +60,7 @@ test:
 
 signoff: netlist
 	signoff run signoff/pll.toml
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build
