@@ -47,9 +47,9 @@ set period [expr {1.0 / $fref}]
 set shortStep [expr {$period / $modulus / 100.0}]
 set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
-set jobs [setting LOOP_JOBS 3] ;# ngspice processes side by side: the transistor pair and the settling run
+set jobs [setting LOOP_JOBS 2] ;# transistor runs side by side, beside the settling run
 set lockCycles 50 ;# periods of a settling run that looks for the lock skew
-set lockRuns 3
+set lockRuns 2
 set bandShift 0.1 ;# VTUNE step for the tuning slope of the kept band, V
 set gainTable [file join $root models gain_table.csv]
 
@@ -575,20 +575,137 @@ if {!$standins} {
 set half [expr {$vdd / 2}]
 
 # LOCK VOLTAGE SEARCH
-# The search sets the filter's C3 node N3, not VTUNE itself. Charge injected by the R3
-# switch holds VTUNE some millivolts off N3, so a loop started from a set VTUNE would
-# open with a frequency error of some hundred ppm. With the PFD off, C3 (12 pF) moves by
-# some microvolts over a search run. A run counts the output over one DIV period, which
-# holds one ripple period of VTUNE.
-proc search_run {index vtune previous {span 1.3} {data ""}} {
-    global settleTime period half modulus
-    if {$previous eq ""} {
-        set start [dict create vtune $vtune n1 $vtune]
-    } else {
-        set offset [expr {$vtune - [dict get $previous vtune]}]
-        set start [dict create vtune [expr {[dict get $previous quietvtune] + $offset}] \
-            n1 [expr {[dict get $previous quietn1] + $offset}]]
+# One whole-IP run with the PFD off and VTUNE held by a source through 1 ohm. The secant
+# runs inside ngspice, which pauses the transient at the end of each level, moves the
+# source and resumes, so the operating point is solved once. A level is timed over N
+# output periods from 0.5 ns after its step, which is one DIV period.
+set levelTime 11.5e-9
+set levelSettle 0.5e-9
+proc write_session {name vtune slope} {
+    global settleTime levelTime levelSettle period modulus tolerance maxRuns deckText
+    write_deck $name.sp search $vtune [dict create vtune $vtune n1 $vtune] {} 1e-9 {} {}
+    set text [dict get $deckText $name]
+    set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
+    append text "\n* VTUNE HELD\nvforce FORCE 0 DC $vtune\nrforce FORCE xdut.vtune 1\n"
+    append text "\n.options method=trap\n.save v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.itune)\n"
+    append text ".control\nset num_threads=1\n@OPCONTROLS@"
+    set stop [expr {$settleTime + $levelTime}]
+    append text "let vt = $vtune\nlet slope = $slope\nlet k = 0\nlet converged = 0\n"
+    append text "let tstart = $settleTime\nlet tstop = $stop\n"
+    append text "stop when time = $stop\n"
+    set maxStep [expr {$period / $modulus / 100.0}]
+    append text "tran [expr {$maxStep * 10}] [expr {$settleTime + ($maxRuns + 3) * $levelTime}] 0 $maxStep\n"
+    append text [string map [list @N@ [expr {$modulus + 1}] @PERIOD@ $period @TOLERANCE@ $tolerance \
+        @MAXRUNS@ $maxRuns @LEVEL@ $levelTime @SETTLE@ $levelSettle @FIT@ [expr {2.2 * $period}]] {while k < @MAXRUNS@
+  meas tran first when v(ckip)=v(ckin) rise=1 td=$&tstart
+  meas tran last when v(ckip)=v(ckin) rise=@N@ td=$&tstart
+  let err = last - first - @PERIOD@
+  if k > 0
+    if vt <> vlast
+      let slope = (err - errlast) / (vt - vlast)
+    end
+  end
+  let step = -err / slope
+  echo searchlevel $&k $&vt $&err
+  if k > 0
+    if abs(step) < @TOLERANCE@
+      let converged = 1
+      break
+    end
+  end
+  if step > 0.15
+    let step = 0.15
+  end
+  if step < -0.15
+    let step = -0.15
+  end
+  let vlast = vt
+  let errlast = err
+  let vt = vt + step
+  if vt > 0.95
+    let vt = 0.95
+  end
+  if vt < 0.05
+    let vt = 0.05
+  end
+  alter vforce dc = $&vt
+  let k = k + 1
+  let tstart = tstop + @SETTLE@
+  let tstop = tstop + @LEVEL@
+  delete all
+  stop when time = $&tstop
+  resume
+end
+echo searchresult $&converged $&vt $&err
+if converged > 0
+  let tfit = tstart + @FIT@
+  delete all
+  stop when time = $&tfit
+  resume
+  meas tran itune avg v(xdut.itune) from=$&tstart to=$&tfit
+  echo searchfit $&tstart
+  set wr_vecnames
+  wrdata fit.data v(ckip)-v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4)
+end
+}]
+    append text ".endc\n.end\n"
+    dict set deckText $name $text
+}
+
+write_session search [format %.6f $guess] [expr {-$period * $tuning / $target}]
+set session [dict get [simulate_ip search {}] search]
+set levels {}
+foreach {all index voltage error} [regexp -all -inline -line {^searchlevel (\d+) (\S+) (\S+)$} \
+        [read_file [file join $work search.log]]] {
+    if {![string is double -strict $voltage] || ![string is double -strict $error]} {
+        fail "search: unreadable level $index, see search.log"
     }
+    lappend levels [list $voltage $error]
+}
+if {![regexp -line {^searchresult (\S+) (\S+) (\S+)$} [read_file [file join $work search.log]] -> converged vlock lockError]} {
+    fail "search: no result line, see search.log"
+}
+set searchSeconds [dict get $session cpu]
+set handle [open [file join $work loop.summary] a]
+puts $handle "corner $corner N $modulus cycles $cycles band $band gain $gain"
+foreach level $levels {
+    lassign $level voltage error
+    puts $handle [format "search %.6f V  %+9.1f ppm" $voltage [expr {($period / ($period + $error) - 1.0) * 1e6}]]
+}
+puts $handle [format "search run %.1f s" $searchSeconds]
+close $handle
+if {!$converged || [llength $levels] < 2} {
+    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV in $maxRuns levels, see search.log"
+}
+
+# OSCILLATOR AND DIVIDER FIT
+# The search goes on at the lock voltage for a whole DIV period, which gives the edge
+# phases. Its levels give the tuning law, the lock voltage last.
+source [file join $root benches settle.tcl]
+set searchLog [read_file [file join $work search.log]]
+if {![regexp -line {^searchfit (\S+)$} $searchLog -> fitStart] || ![string is double -strict $fitStart]
+        || ![dict exists $session itune]} {
+    fail "search: no fit period at the lock voltage, see search.log"
+}
+set points {}
+foreach level $levels {
+    lassign $level voltage error
+    lappend points [list $voltage [expr {$modulus / ($period + $error)}]]
+}
+if {[catch {settle::fit $points [file join $work fit.data] $fitStart} model]} {
+    fail "oscillator and divider fit: $model"
+}
+set osdi [file join $work vcodiv.osdi]
+if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
+    fail "openvaf: $message"
+}
+
+# ALIGNMENT RUN
+# An open-loop run of the whole IP from the lock state that the settling run found. It
+# is the transistor runs' own circuit up to their first REF edge, so its first DIV edge
+# places their REF edges, and its DIV period is their start frequency error.
+proc search_run {index vtune start {span 1.3} {data ""}} {
+    global settleTime period half modulus
     set stop [expr {$settleTime + $span * $period}]
 
     set measures [list \
@@ -623,64 +740,6 @@ proc search_run {index vtune previous {span 1.3} {data ""}} {
     return $values
 }
 
-
-set voltages [list $guess]
-set runs [list [search_run 0 $guess {}]]
-set vlock {}
-# The first step takes the slope of the band runs; the secant takes over from there.
-set slope [expr {-$period * $tuning / $target}]
-for {set index 1} {$index <= $maxRuns} {incr index} {
-    set x [lindex $voltages end]
-    set e [dict get [lindex $runs end] error]
-    if {$index >= 2} {
-        set xPrevious [lindex $voltages end-1]
-        set ePrevious [dict get [lindex $runs end-1] error]
-        if {$e != $ePrevious && $x != $xPrevious} {
-            set slope [expr {($e - $ePrevious) / ($x - $xPrevious)}]
-        }
-    }
-    set step [expr {-$e / $slope}]
-    if {$index >= 2 && abs($step) < $tolerance} {
-        set vlock $x
-        break
-    }
-    if {$index == $maxRuns} {
-        break
-    }
-    set step [expr {max(-0.15, min(0.15, $step))}]
-    lappend voltages [expr {max(0.05, min(0.95, $x + $step))}]
-    lappend runs [search_run $index [lindex $voltages end] [lindex $runs end]]
-}
-set final [lindex $runs end]
-
-set handle [open [file join $work loop.summary] a]
-puts $handle "corner $corner N $modulus cycles $cycles band $band gain $gain"
-foreach voltage $voltages run $runs {
-    puts $handle [format "search %.6f V  %+9.1f ppm  %6.1f s  quiet VTUNE %.5f V  N1 %.5f V" $voltage \
-        [dict get $run ppm] [dict get $run cpu] [dict get $run quietvtune] [dict get $run quietn1]]
-}
-close $handle
-if {$vlock eq ""} {
-    fail "lock voltage search did not settle to [expr {$tolerance * 1e3}] mV in $maxRuns runs: $voltages"
-}
-
-# OSCILLATOR AND DIVIDER FIT
-# One more open-loop run at the lock voltage, long enough for a whole DIV period after
-# start-up, gives the edge phases. The search runs give the tuning law, each at the VTUNE
-# that it measured, because the R3 switch holds VTUNE some millivolts off the forced N3.
-source [file join $root benches settle.tcl]
-set fitRun [search_run fit $vlock $final 2.3 fit.data]
-set points {}
-foreach run [concat $runs [list $fitRun]] {
-    lappend points [list [dict get $run vtuneavg] [expr {$modulus / ($period + [dict get $run error])}]]
-}
-if {[catch {settle::fit $points [file join $work fit.data] $settleTime} model]} {
-    fail "oscillator and divider fit: $model"
-}
-set osdi [file join $work vcodiv.osdi]
-if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
-    fail "openvaf: $message"
-}
 set env(PYTHONPATH) [file join $root python]
 
 # Runs the figure extraction and returns its figures as a dict
@@ -703,17 +762,17 @@ proc figures_of {arguments} {
 # after REF, later still in the lock-skew run whose receiver delay is a guess. With a pipe
 # variable given, ngspice is left running on that pipe and the run is taken in by
 # settle_finish.
-proc settle_run {name skew periods maxstep {pipeVariable ""}} {
-    global header cellFiles osdi vdd vcc modulus band gain model final vlock fitRun period \
-        receiver work
-    set firstRef [expr {[dict get $final div1] - $skew}]
-    set start [dict get $final start]
+proc settle_run {name skew state periods maxstep {pipeVariable ""}} {
+    global header cellFiles osdi vdd vcc modulus band gain model session period receiver work \
+        modelDivEdge
+    set firstRef [expr {$modelDivEdge - $skew}]
+    set stop [expr {$firstRef + $periods * $period + 2e-9}]
     set options [dict create header $header netlists $cellFiles osdi $osdi vdd $vdd vcc $vcc \
         modulus $modulus band $band gain $gain model $model \
-        ic [dict create vtune [dict get $start vtune] xlpf.n1 [dict get $start n1] xlpf.n3 $vlock] \
-        itune [dict get $fitRun itune] refedge [expr {$firstRef - $receiver}] period $period \
-        enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge [dict get $final div1] \
-        stop [expr {$firstRef + $periods * $period + 2e-9}] maxstep $maxstep data $name.data]
+        ic [dict create vtune [dict get $state vtune] xlpf.n1 [dict get $state n1] xlpf.n3 [dict get $state n3]] \
+        itune [dict get $session itune] refedge [expr {$firstRef - $receiver}] period $period \
+        enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge $modelDivEdge \
+        stop $stop maxstep $maxstep data $name.data probe [expr {$firstRef + ($periods - 1) * $period - 0.7e-9}]]
     if {[catch {settle::deck $name.sp $options} message]} {
         fail "settling deck $name: $message"
     }
@@ -722,7 +781,7 @@ proc settle_run {name skew periods maxstep {pipeVariable ""}} {
         set pipe [open "|ngspice -b $name.sp -o $name.log 2>@1" r]
         return [dict create refedge [expr {$firstRef - $receiver}]]
     }
-    set values [simulate $name {refrise}]
+    set values [simulate $name {refrise endvtune endn1 endn3}]
     dict set values receiver [expr {[dict get $values refrise] - ($firstRef - $receiver)}]
     return $values
 }
@@ -737,48 +796,59 @@ proc settle_finish {name pipe started} {
 }
 
 # LOCK SKEW
-# The settling run is started from a first guess and run long enough to settle, and its
-# settled DIV minus REF skew is taken as the lock skew. Charge injection and the switch
-# ratio of the filter set that skew, which no formula gives to 10 ps. A run whose last
-# ten periods still drift by more than 2 ps is repeated from its settled skew. The
-# receiver delay from source to REF is measured in the same run. It runs at 50 points a
-# VCO cycle, half the step of the runs for the figures, because only its DIV and REF
-# edges are used.
+# A settling run from every filter node at the lock voltage and REF at the first DIV
+# edge, long enough to leave only the slow tail of the C3 zero, gives the lock skew by
+# extrapolating that tail over its last three blocks of ten periods, and the lock state
+# of the filter (VTUNE, N1 and C3 one REF period before its end, 0.7 ns ahead of REF).
+# Charge injection and the switch ratio of the filter set the skew, which no formula
+# gives to 10 ps, and hold VTUNE some millivolts off C3. A run whose extrapolation lies
+# more than 10 ps beyond its last block, or that rings, is repeated once from its end
+# state and the extrapolated skew. The receiver delay from source to REF is measured in
+# the same run. It runs at 50 points a VCO cycle, because only its DIV and REF edges and
+# the quiet filter voltages are used.
 set receiver 100e-12
+set modelDivEdge [expr {$settleTime + 2e-9}]
 set lockSkew 0.0
+set lockState [dict create vtune $vlock n1 $vlock n3 $vlock]
 set lockSeconds 0.0
 for {set attempt 0} {$attempt < $lockRuns} {incr attempt} {
-    set lockRun [settle_run lockskew$attempt $lockSkew $lockCycles [expr {2 * $shortStep}]]
+    set lockRun [settle_run lockskew$attempt $lockSkew $lockState $lockCycles [expr {2 * $shortStep}]]
     set lockSeconds [expr {$lockSeconds + [dict get $lockRun cpu]}]
     set receiver [dict get $lockRun receiver]
+    set lockState [dict create vtune [dict get $lockRun endvtune] n1 [dict get $lockRun endn1] \
+        n3 [dict get $lockRun endn3]]
     set lockFigures [figures_of [list --data lockskew$attempt.data --cycles $lockCycles --last 10 \
         --start-error-ps 0]]
-    set drift [expr {[dict get $lockFigures settled_ps] - [dict get $lockFigures previous_settled_ps]}]
-    set lockSkew [expr {[dict get $lockFigures settled_ps] * 1e-12}]
+    set settled [dict get $lockFigures settled_ps]
+    set drift [expr {$settled - [dict get $lockFigures previous_settled_ps]}]
+    set extrapolated [dict get $lockFigures extrapolated_ps]
+    set ratio [dict get $lockFigures settling_ratio]
+    if {abs($extrapolated - $settled) > 100.0} {
+        set extrapolated $settled
+    }
+    set lockSkew [expr {$extrapolated * 1e-12}]
     set handle [open [file join $work loop.summary] a]
-    puts $handle [format "lock skew run %d  %.1f s  settled skew %.2f ps  drift %.2f ps  receiver %.1f ps" \
-        $attempt [dict get $lockRun cpu] [expr {$lockSkew * 1e12}] $drift [expr {$receiver * 1e12}]]
+    puts $handle [format "lock skew run %d  %.1f s  last block %.2f ps  drift %.2f ps  ratio %.3f  extrapolated %.2f ps  receiver %.1f ps" \
+        $attempt [dict get $lockRun cpu] $settled $drift $ratio $extrapolated [expr {$receiver * 1e12}]]
+    puts $handle [format "lock state  VTUNE %.5f V  N1 %.5f V  C3 %.5f V" [dict get $lockState vtune] \
+        [dict get $lockState n1] [dict get $lockState n3]]
     close $handle
-    if {abs($drift) <= 2.0} {
+    if {abs($extrapolated - $settled) <= 10.0 && $ratio >= 0.0} {
         break
     }
 }
-if {$attempt == $lockRuns} {
-    fail "the settling run did not settle in $lockRuns runs of $lockCycles periods"
-}
+set lockAttempts [expr {min($attempt + 1, $lockRuns)}]
 
 # SETTLING RUN
-# Started exactly startErrorPs off the lock skew: DIV lags its lock position, so REF leads.
-# With three jobs or more it runs beside the two transistor runs.
+# Started from the lock state, exactly startErrorPs off the lock skew: DIV lags its lock
+# position, so REF leads. It runs beside the alignment run and the two transistor runs.
 set step [expr {$startErrorPs * 1e-12}]
 set settlePipe ""
 if {$arrangement eq "two"} {
-    if {$jobs >= 3} {
-        set settleStart [settle_run settle [expr {$lockSkew + $step}] $cycles $shortStep settlePipe]
-    } else {
-        set settle [settle_run settle [expr {$lockSkew + $step}] $cycles $shortStep]
-    }
+    set settleStart [settle_run settle [expr {$lockSkew + $step}] $lockState $cycles $shortStep settlePipe]
 }
+set alignRun [search_run align [dict get $lockState n3] $lockState]
+set startPpm [dict get $alignRun ppm]
 
 # CLOSED LOOP ON TRANSISTORS
 # Two runs: ten periods started startErrorPs either side of the lock skew, side by side.
@@ -793,7 +863,7 @@ if {$arrangement eq "two"} {
     set starts [dict create loop_plus $step]
 }
 dict for {name offset} $starts {
-    set firstRef [expr {[dict get $final div1] - $lockSkew - $offset}]
+    set firstRef [expr {[dict get $alignRun div1] - $lockSkew - $offset}]
     set refEdges {}
     for {set m 0} {$m <= $loopCycles} {incr m} {
         lappend refEdges [expr {$firstRef - $receiver - 50e-12 + $m * $period}]
@@ -809,7 +879,7 @@ dict for {name offset} $starts {
         "set wr_vecnames" \
         "wrdata $name.data v(ckip)-v(ckin) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune)"]
     set saves {v(ckip) v(ckin) v(source) v(ref) v(div) v(xdut.up) v(xdut.dn) v(xdut.r2on) v(xdut.r3on) v(xdut.vtune) vvcc#branch vvdd#branch}
-    write_deck $name.sp loop $vlock [dict get $final start] $refEdges $loopStop $measures $saves
+    write_deck $name.sp loop [dict get $lockState n3] $lockState $refEdges $loopStop $measures $saves
 }
 set loops [simulate_ip [dict keys $starts] {ivcc ivdd sourcerise refrise}]
 if {$settlePipe ne ""} {
@@ -822,6 +892,8 @@ if {$arrangement eq "two"} {
 set plus [dict get $loops loop_plus]
 set power [expr {-([dict get $plus ivcc] * $vcc + [dict get $plus ivdd] * $vdd) * 1e3}]
 set handle [open [file join $work loop.summary] a]
+puts $handle [format "alignment run  %.1f s  %+.1f ppm  first DIV edge %.1f ps" [dict get $alignRun cpu] \
+    $startPpm [expr {[dict get $alignRun div1] * 1e12}]]
 dict for {name values} $loops {
     puts $handle [format "%s  %.1f s  receiver %.1f ps" $name [dict get $values cpu] \
         [expr {([dict get $values refrise] - [dict get $values sourcerise] + 50e-12) * 1e12}]]
@@ -833,10 +905,6 @@ close $handle
 # Two runs: lock and TIE come from the settling run. Count, spur and gaps are the worse of
 # the two transistor runs, and the correction and the transistor loop's own lock skew come
 # from the difference of their phase errors, in which the lock skew cancels.
-set searchSeconds 0.0
-foreach run $runs {
-    set searchSeconds [expr {$searchSeconds + [dict get $run cpu]}]
-}
 if {$arrangement eq "two"} {
     set pairFigures [figures_of [list --data loop_plus.data --minus loop_minus.data --cycles $loopCycles \
         --last $loopLast --start-error-ps $startErrorPs --model settle.data --model-cycles $cycles \
@@ -863,13 +931,18 @@ puts "band = $band"
 puts "gain = $gain"
 puts "residual = $residual"
 puts "band_count = $bandCount"
-puts "start_freq_ppm = [format %.4g [dict get $final ppm]]"
+puts "start_freq_ppm = [format %.4g $startPpm]"
+puts "search_freq_ppm = [format %.4g [expr {($period / ($period + $lockError) - 1.0) * 1e6}]]"
 puts "vlock_v = [format %.6g $vlock]"
+puts "lock_vtune_v = [format %.6g [dict get $lockState vtune]]"
+puts "lock_c3_v = [format %.6g [dict get $lockState n3]]"
 puts "vmid_v = [format %.6g $vmid]"
-puts "search_iterations = [llength $runs]"
+puts "search_levels = [llength $levels]"
 puts "band_cpu_s = [format %.1f $bandSeconds]"
 puts "hint_cpu_s = [format %.1f $hintSeconds]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
-puts "fit_cpu_s = [format %.1f [dict get $fitRun cpu]]"
+puts "align_cpu_s = [format %.1f [dict get $alignRun cpu]]"
 puts "lock_skew_cpu_s = [format %.1f $lockSeconds]"
+puts "lock_skew_runs = $lockAttempts"
+puts "lock_skew_drift_ps = [format %.3g $drift]"
 puts "loop_plus_cpu_s = [format %.1f [dict get $plus cpu]]"

@@ -312,6 +312,7 @@ proc settle::bits {value width vdd} {
 #   enable             time at which the PFD is enabled
 #   divedge            time of the first DIV rise that the model must give
 #   stop, maxstep, data
+#   probe              optional time at which the filter voltages are printed
 proc settle::deck {path options} {
     foreach key {header netlists osdi vdd vcc modulus band gain model ic itune refedge period
             enable divedge stop maxstep data} {
@@ -400,12 +401,18 @@ proc settle::deck {path options} {
     append text "\n"
 
     append text "\n.options method=trap\n"
-    append text ".save v(ckp) v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3)\n"
+    append text ".save v(ckp) v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3) v(vtune) v(xlpf.n1) v(xlpf.n3)\n"
     append text ".control\npre_osdi $osdi\nset num_threads=1\n"
     append text "tran [expr {$maxstep * 10}] $stop 0 $maxstep\n"
     append text "set wr_vecnames\n"
     append text "wrdata $data v(ckp)-v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3)\n"
     append text "meas tran refrise when v(ref)=[expr {$vdd / 2}] rise=1 td=$gate\n"
+    if {[dict exists $options probe]} {
+        set probe [dict get $options probe]
+        append text "meas tran endvtune find v(vtune) at=$probe\n"
+        append text "meas tran endn1 find v(xlpf.n1) at=$probe\n"
+        append text "meas tran endn3 find v(xlpf.n3) at=$probe\n"
+    }
     append text ".endc\n.end\n"
 
     set handle [open $path w]
