@@ -46,10 +46,14 @@ model: netlist
 rtl/gain_table.svh: models/gain_table.csv tools/gain_rom.tcl
 	tclsh tools/gain_rom.tcl models/gain_table.csv $@
 
+benches/logic_bands.tcl: tests/cases/ring_figures.txt tools/logic_bands.tcl
+	tclsh tools/logic_bands.tcl tests/cases/ring_figures.txt $@
+
 # Generator tests, lint and a generic synthesis first; the logic bench runs the reset test
 # before its cases.
-logic: netlist rtl/gain_table.svh
+logic: netlist rtl/gain_table.svh benches/logic_bands.tcl
 	tclsh tests/logic/gain_rom_test.tcl
+	tclsh tests/logic/logic_bands_test.tcl
 	verilator --lint-only -Wall -Irtl rtl/ctrl.sv
 	TMPDIR=/tmp yosys -q -p "read_slang -I rtl rtl/ctrl.sv; synth -top ctrl"
 	tclsh benches/logic.tcl

@@ -26,24 +26,12 @@ if {[catch {exec tclsh [file join $root benches logic_reset.tcl] 2>@1} output]} 
 puts $output
 
 # CORNERS
-# Ring bench frequencies (GHz) at VTUNE 0.2, 0.5 and 0.8 V for bands 0 to 7, and the
-# PFD lock window at WIN codes 0 and 3.
-set corners {
-    typical {
-        vdd 1.2
-        bands {{1.676 2.025 2.428} {1.804 2.177 2.607} {1.952 2.354 2.813} {2.127 2.560 3.052}
-               {2.337 2.805 3.333} {2.591 3.100 3.666} {2.906 3.458 4.062} {3.304 3.898 4.536}}
-    }
-    slow {
-        vdd 1.14
-        bands {{1.337 1.552 1.811} {1.436 1.666 1.941} {1.551 1.796 2.089} {1.685 1.949 2.261}
-               {1.844 2.127 2.461} {2.034 2.339 2.696} {2.265 2.592 2.972} {2.546 2.896 3.298}}
-    }
-    fast {
-        vdd 1.26
-        bands {{2.093 2.633 3.174} {2.253 2.830 3.409} {2.439 3.060 3.679} {2.658 3.330 3.994}
-               {2.921 3.651 4.365} {3.242 4.038 4.804} {3.643 4.512 5.330} {4.154 5.099 5.961}}
-    }
+# The ring bench's band table at each corner comes from benches/logic_bands.tcl. The PFD
+# lock window is given at WIN codes 0 and 3.
+source [file join $root benches logic_bands.tcl]
+set corners {}
+foreach {corner vdd} {typical 1.2 slow 1.14 fast 1.26} {
+    dict set corners $corner [dict create vdd $vdd bands [dict get $ring_bands $corner bands]]
 }
 
 # CASES
@@ -490,7 +478,7 @@ dict for {name run} $runs {
 
     # model parameters
     set corner [dict get $run corner]
-    set lines [list "* case $name, corner $corner" ".param vdd = [dict get $corners $corner vdd] vreg = 1.0 fref = 100e6"]
+    set lines [list "* case $name, corner $corner" "* band table from [dict get $ring_bands $corner run]" ".param vdd = [dict get $corners $corner vdd] vreg = 1.0 fref = 100e6"]
     set band 0
     foreach triple [dict get $corners $corner bands] {
         lassign $triple a b c
