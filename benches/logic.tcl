@@ -47,6 +47,7 @@ set runs {
     no_band     {corner typical n 29 stop 7 speed 0.55 cases {no_band}}
     drift       {corner typical n 26 stop 12 drift_start 7 drift_end 8 drift 0.05 cases {drift_after_lock}}
     drift_slow  {corner typical n 26 stop 14 drift_start 7 drift_end 11 drift 0.04 cases {drift_after_lock_slow}}
+    drift_reach {corner typical n 26 stop 18 drift_start 7 drift_end 8 drift 0.05 cases {drift_past_reach}}
     ref_stop    {corner typical n 26 stop 16 ref_off 7 ref_on 8 cases {ref_stop}}
     ref_search  {corner typical n 26 stop 14 ref_off 3 ref_on 3.3 cases {ref_stop_in_search}}
     div_stall   {corner typical n 26 stop 16 div_off 7 div_on 7.5 cases {div_stall}}
@@ -190,6 +191,14 @@ proc vtune_at {t} {
     set value ""
     foreach sample $::waves {
         if {[lindex $sample 0] <= $t} {set value [lindex $sample 1]}
+    }
+    return $value
+}
+
+proc error_at {t} {
+    set value ""
+    foreach sample $::waves {
+        if {[lindex $sample 0] <= $t} {set value [lindex $sample 2]}
     }
     return $value
 }
@@ -365,6 +374,40 @@ proc check_case {name run} {
                     set after [vtune_at $end]
                     if {$before - $after < 0.03} {
                         miss "VTUNE moved from $before to $after V, the loop did not follow"
+                    }
+                }
+            }
+        }
+        drift_past_reach {
+            set locked [check_lock $run]
+            set start [expr {[dict get $run drift_start]*1000.0}]
+            if {$locked eq "" || $locked > $start} {
+                miss "not locked before the drift"
+            } else {
+                set dropped [first_at lock 0 $start]
+                set end [expr {[dict get $run drift_end]*1000.0}]
+                if {$dropped eq "" || $dropped > $end + 200} {
+                    miss "lock not dropped while the loop fell behind"
+                } else {
+                    # DIV leads while the ring speeds up, so e is negative (DN side).
+                    set error [error_at [expr {$dropped - 10}]]
+                    if {$error eq "" || $error*10 > -[lindex $::window_ns 0]} {
+                        miss "lock dropped at a phase error of [format %.2f [expr {$error*10}]] ns, not with DIV leading past the window"
+                    }
+                    set preset [first_at preset 1 [expr {$dropped - 20}]]
+                    if {$preset eq "" || $preset - $dropped > 20} {
+                        miss "sequence not restarted when lock was dropped"
+                    }
+                    set relocked [first_at lock 1 $dropped]
+                    if {$relocked eq ""} {
+                        miss "no lock on the drifted ring"
+                    } else {
+                        set vtune [vtune_at [expr {$relocked + 500}]]
+                        if {$vtune eq "" || $vtune < 0.25 || $vtune > 0.75} {
+                            miss "lock point $vtune V outside 0.25 to 0.75 V on the drifted ring"
+                        }
+                        set drifted [dict replace $run speed [expr {[dict get $run speed]*(1 + [dict get $run drift])}]]
+                        check_codes $drifted $relocked
                     }
                 }
             }

@@ -110,6 +110,10 @@ module logic_cosim #(
       end
       default: begin
         wait_lock();
+        forever begin
+          wait (lock === 1'b0);
+          wait_lock();
+        end
       end
     endcase
   end
