@@ -55,6 +55,19 @@ set runs {
     band_forced {corner typical script 3 n 29 band_force 5 stop 9 cases {band_override}}
 }
 
+# DRIFT SWEEP
+# With LOGIC_DRIFT_SWEEP=1 the bench runs only the 5% drift of drift_after_lock over
+# longer ramps and prints each run's peak phase error, to find the rate that the loop holds.
+set drift_sweep [setting LOGIC_DRIFT_SWEEP 0]
+if {$drift_sweep} {
+    set runs {}
+    foreach ramp {1.0 1.25 1.5 1.75 2.0 2.5 3.0} {
+        set end [expr {7 + $ramp}]
+        dict set runs drift_ramp_$ramp [list corner typical n 26 stop [expr {$end + 2.5}] \
+            drift_start 7 drift_end $end drift 0.05 cases [list drift_after_lock_ramp_$ramp]]
+    }
+}
+
 set window_ns {1.25 1.77}
 set lock_limit_us 10.0
 set reach 16
@@ -570,6 +583,20 @@ dict for {name run} $runs {
             puts "case $case: failed ([join $misses {; }])"
         }
         lappend results $case
+    }
+    if {$drift_sweep} {
+        set start [expr {[dict get $run drift_start]*1000.0}]
+        set peak 0
+        foreach sample $waves {
+            if {[lindex $sample 0] >= $start} {
+                if {[first_at lock 0 $start] ne "" && [lindex $sample 0] > [first_at lock 0 $start]} break
+                set peak [expr {max($peak, abs([lindex $sample 2]))}]
+            }
+        }
+        set rate [expr {100*[dict get $run drift]/([dict get $run drift_end] - [dict get $run drift_start])}]
+        set dropped [first_at lock 0 $start]
+        puts "  ramp [format %.2f $rate] %/us: peak phase error [format %.2f [expr {$peak*10}]] ns while locked,\
+            [expr {$dropped eq {} ? {lock held} : "lock dropped at $dropped ns"}]"
     }
     set locked [first_at lock 1 0]
     if {$locked ne "" && [mark enable] ne ""} {

@@ -78,6 +78,8 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 
 `make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 of the gain code and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. The script checks each case against the band table and the gain table, not against ctrl's own choices.
 
+The band tables are the figures that the ring bench printed at each corner, kept in tests/cases/ring_figures.txt with the run that gave them. tools/logic_bands.tcl turns them into benches/logic_bands.tcl (`make benches/logic_bands.tcl`), and tests/logic/logic_bands_test.tcl checks that it refuses a missing, repeated, garbled or non-rising figure.
+
 | Case | Corner, N | What is checked |
 |---|---|---|
 | lock_n24, lock_n29 | typical, 24 and 29 | lock within 10 us of enable, lock point 0.25 to 0.75 V, nearest band, count and gain code |
@@ -88,6 +90,7 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | no_band | typical, 29, ring at 0.55 of its table | error set, no lock, preset held, PFD off, VTUNE at VREG/2 |
 | drift_after_lock | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
 | drift_after_lock_slow | typical, 26 | the same with 4% within 4 us |
+| drift_past_reach | typical, 26 | ring 5% faster within 1 us after lock: lock dropped with DIV leading past the window, sequence restarted, relock on the nearest band of the drifted ring with its own count and gain |
 | ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart and relock |
 | ref_stop_in_search | typical, 26 | REF stopped for 0.3 us in the second search window: restart, then lock on the nearest band with its own count and gain |
 | div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock |
@@ -96,6 +99,24 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | band_override | typical, 29, band 5 | band 5 kept and locked, gain from the table for band 5 |
 | gain_override | typical, 29, gain 2 | gain pins and read-back at 2, lock kept |
 | window_0 to window_3 | typical, 29 | WIN pins follow each code, lock held |
+
+## Drift in lock
+
+The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop has Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² is 2.1e13 /s² and a ramp of 5% per us needs about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
+
+`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked. On commit ae2c13b it gave (81 s wall):
+
+| 5% ramp over | Rate | Peak phase error while locked | Lock at WIN code 1 (1.42 ns) |
+|---|---|---|---|
+| 1.0 us | 5.0 %/us | 1.47 ns | dropped at 7.69 us |
+| 1.25 us | 4.0 %/us | 1.45 ns | dropped at 8.08 us |
+| 1.5 us | 3.3 %/us | 1.37 ns | held |
+| 1.75 us | 2.9 %/us | 1.22 ns | held |
+| 2.0 us | 2.5 %/us | 1.10 ns | held |
+| 2.5 us | 2.0 %/us | 0.90 ns | held |
+| 3.0 us | 1.7 %/us | 0.76 ns | held |
+
+A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz and fz = 0.25 MHz a 5%/us ramp needs about 1.7 ns, which only WIN code 3 would hold, and at the 2.1 MHz of the budget the loop holds about 3%/us. The drift that the loop must hold in use is far slower. The compensated ring moves by 3% or less over the whole range from -40 to 125 C, which a die crosses in milliseconds at the least. drift_after_lock therefore asks more than the loop can give and stays in the bench as a listed failure, and drift_past_reach checks what the logic does when a drift outruns the loop.
 
 ## Results
 
