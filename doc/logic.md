@@ -120,10 +120,6 @@ A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz an
 
 ## Results
 
-`make logic` on commit 0fa2647, with the gain table refilled on the compensated v2i, printed reset_unknown = 0 and failures = 1 (21 cases in 238 s wall, with other simulations on the machine). Lock came 5.10 to 7.75 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.28 us with the band forced, and 8.34 us when REF stopped in the search. drift_after_lock failed again: lock was lost during the 5% ramp in 1 us and the sequence restarted, while the same drift over 4 us (drift_after_lock_slow) kept lock and codes.
+`make logic` on commit ae2c13b, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 230 s wall, 186 s of user and 40 s of system CPU. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
 
-The first run, `signoff sim signoff/pll.toml logic --corner typical` on commit e100467 with the model's first fill of the table, gave the same two figures in 146 s of CPU (191 s wall). There drift_after_lock ran with gain code 1 (N = 26, band 3, residual 2), and the ramp left a phase error of 1.46 ns in the model (10 ns samples), above the 1.42 ns window of WIN code 1.
-
-The behavioural ring of the bench holds each corner's band frequencies from the ring bench before the v2i was compensated, which moved the slow and fast bands by about 8%, so its slow and fast cases are not yet on the current ring.
-
-With the band-search fault of tests/faults applied to a copy of commit e100467, `tclsh benches/logic.tcl` printed failures = 11. On commit 832ed4b the fault runner of `signoff run signoff/pll.toml --only faults -j 1` gave logic_bench = 10 with the fault planted, and it was stopped during its clean pass, which reruns every row of the configuration.
+With the band-search fault of tests/faults applied to a copy of commit ae2c13b, `tclsh benches/logic.tcl` printed failures = 12, against 1 on the clean copy. The faults check of `signoff run` was not run on this commit.
