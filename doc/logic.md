@@ -104,7 +104,7 @@ The band tables are the figures that the ring bench printed at each corner, kept
 
 The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop has Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² is 2.1e13 /s² and a ramp of 5% per us needs about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
 
-`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked. On commit 2779163 it gave (98 s wall):
+`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked, and no failures figure. On commit 2779163 it gave (98 s wall), and the same figures after the sweep's output was reworded:
 
 | 5% ramp over | Rate | Peak phase error while locked | Lock at WIN code 1 (1.42 ns) |
 |---|---|---|---|
@@ -121,5 +121,7 @@ A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz an
 ## Results
 
 `make logic` on commit 2779163, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 218 s, and 221 s wall with 181 s of user and 38 s of system CPU for the whole target. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
+
+`signoff sim signoff/pll.toml logic --corner typical` on commit 0f0dd3a read reset_unknown = 0 and failures = 1 (logic_reset met, logic_bench missed) in 242 s wall, 191 s of user and 37 s of system CPU.
 
 With the band-search fault of tests/faults applied to a copy of commit ae2c13b, `tclsh benches/logic.tcl` printed failures = 12, against 1 on the clean copy. The faults check of `signoff run` was not run on this commit.
