@@ -26,24 +26,12 @@ if {[catch {exec tclsh [file join $root benches logic_reset.tcl] 2>@1} output]} 
 puts $output
 
 # CORNERS
-# Ring bench frequencies (GHz) at VTUNE 0.2, 0.5 and 0.8 V for bands 0 to 7, and the
-# PFD lock window at WIN codes 0 and 3.
-set corners {
-    typical {
-        vdd 1.2
-        bands {{1.676 2.025 2.428} {1.804 2.177 2.607} {1.952 2.354 2.813} {2.127 2.560 3.052}
-               {2.337 2.805 3.333} {2.591 3.100 3.666} {2.906 3.458 4.062} {3.304 3.898 4.536}}
-    }
-    slow {
-        vdd 1.14
-        bands {{1.337 1.552 1.811} {1.436 1.666 1.941} {1.551 1.796 2.089} {1.685 1.949 2.261}
-               {1.844 2.127 2.461} {2.034 2.339 2.696} {2.265 2.592 2.972} {2.546 2.896 3.298}}
-    }
-    fast {
-        vdd 1.26
-        bands {{2.093 2.633 3.174} {2.253 2.830 3.409} {2.439 3.060 3.679} {2.658 3.330 3.994}
-               {2.921 3.651 4.365} {3.242 4.038 4.804} {3.643 4.512 5.330} {4.154 5.099 5.961}}
-    }
+# The ring bench's band table at each corner comes from benches/logic_bands.tcl. The PFD
+# lock window is given at WIN codes 0 and 3.
+source [file join $root benches logic_bands.tcl]
+set corners {}
+foreach {corner vdd} {typical 1.2 slow 1.14 fast 1.26} {
+    dict set corners $corner [dict create vdd $vdd bands [dict get $ring_bands $corner bands]]
 }
 
 # CASES
@@ -59,11 +47,25 @@ set runs {
     no_band     {corner typical n 29 stop 7 speed 0.55 cases {no_band}}
     drift       {corner typical n 26 stop 12 drift_start 7 drift_end 8 drift 0.05 cases {drift_after_lock}}
     drift_slow  {corner typical n 26 stop 14 drift_start 7 drift_end 11 drift 0.04 cases {drift_after_lock_slow}}
+    drift_reach {corner typical n 26 stop 18 drift_start 7 drift_end 8 drift 0.05 cases {drift_past_reach}}
     ref_stop    {corner typical n 26 stop 16 ref_off 7 ref_on 8 cases {ref_stop}}
     ref_search  {corner typical n 26 stop 14 ref_off 3 ref_on 3.3 cases {ref_stop_in_search}}
     div_stall   {corner typical n 26 stop 16 div_off 7 div_on 7.5 cases {div_stall}}
     n_rewritten {corner typical script 2 n 29 n_second 24 stop 16 cases {n_rewritten}}
     band_forced {corner typical script 3 n 29 band_force 5 stop 9 cases {band_override}}
+}
+
+# DRIFT SWEEP
+# With LOGIC_DRIFT_SWEEP=1 the bench runs only the 5% drift of drift_after_lock over
+# longer ramps and prints each run's peak phase error, to find the rate that the loop holds.
+set drift_sweep [setting LOGIC_DRIFT_SWEEP 0]
+if {$drift_sweep} {
+    set runs {}
+    foreach ramp {1.0 1.25 1.5 1.75 2.0 2.5 3.0} {
+        set end [expr {7 + $ramp}]
+        dict set runs drift_ramp_$ramp [list corner typical n 26 stop [expr {$end + 2.5}] \
+            drift_start 7 drift_end $end drift 0.05 cases [list drift_after_lock_ramp_$ramp]]
+    }
 }
 
 set window_ns {1.25 1.77}
@@ -202,6 +204,14 @@ proc vtune_at {t} {
     set value ""
     foreach sample $::waves {
         if {[lindex $sample 0] <= $t} {set value [lindex $sample 1]}
+    }
+    return $value
+}
+
+proc error_at {t} {
+    set value ""
+    foreach sample $::waves {
+        if {[lindex $sample 0] <= $t} {set value [lindex $sample 2]}
     }
     return $value
 }
@@ -381,6 +391,40 @@ proc check_case {name run} {
                 }
             }
         }
+        drift_past_reach {
+            set locked [check_lock $run]
+            set start [expr {[dict get $run drift_start]*1000.0}]
+            if {$locked eq "" || $locked > $start} {
+                miss "not locked before the drift"
+            } else {
+                set dropped [first_at lock 0 $start]
+                set end [expr {[dict get $run drift_end]*1000.0}]
+                if {$dropped eq "" || $dropped > $end + 200} {
+                    miss "lock not dropped while the loop fell behind"
+                } else {
+                    # DIV leads while the ring speeds up, so e is negative (DN side).
+                    set error [error_at [expr {$dropped - 10}]]
+                    if {$error eq "" || $error*10 > -[lindex $::window_ns 0]} {
+                        miss "lock dropped at a phase error of [format %.2f [expr {$error*10}]] ns, not with DIV leading past the window"
+                    }
+                    set preset [first_at preset 1 [expr {$dropped - 20}]]
+                    if {$preset eq "" || $preset - $dropped > 20} {
+                        miss "sequence not restarted when lock was dropped"
+                    }
+                    set relocked [first_at lock 1 $dropped]
+                    if {$relocked eq ""} {
+                        miss "no lock on the drifted ring"
+                    } else {
+                        set vtune [vtune_at [expr {$relocked + 500}]]
+                        if {$vtune eq "" || $vtune < 0.25 || $vtune > 0.75} {
+                            miss "lock point $vtune V outside 0.25 to 0.75 V on the drifted ring"
+                        }
+                        set drifted [dict replace $run speed [expr {[dict get $run speed]*(1 + [dict get $run drift])}]]
+                        check_codes $drifted $relocked
+                    }
+                }
+            }
+        }
         ref_stop {
             set locked [check_lock $run]
             set stop [expr {[dict get $run ref_off]*1000.0}]
@@ -490,7 +534,7 @@ dict for {name run} $runs {
 
     # model parameters
     set corner [dict get $run corner]
-    set lines [list "* case $name, corner $corner" ".param vdd = [dict get $corners $corner vdd] vreg = 1.0 fref = 100e6"]
+    set lines [list "* case $name, corner $corner" "* band table from [dict get $ring_bands $corner run]" ".param vdd = [dict get $corners $corner vdd] vreg = 1.0 fref = 100e6"]
     set band 0
     foreach triple [dict get $corners $corner bands] {
         lassign $triple a b c
@@ -540,6 +584,20 @@ dict for {name run} $runs {
         }
         lappend results $case
     }
+    if {$drift_sweep} {
+        set start [expr {[dict get $run drift_start]*1000.0}]
+        set dropped [first_at lock 0 $start]
+        set peak 0
+        foreach sample $waves {
+            if {[lindex $sample 0] >= $start} {
+                if {$dropped ne "" && [lindex $sample 0] > $dropped} break
+                set peak [expr {max($peak, abs([lindex $sample 2]))}]
+            }
+        }
+        set rate [expr {100*[dict get $run drift]/([dict get $run drift_end] - [dict get $run drift_start])}]
+        puts "  ramp [format %.2f $rate] %/us: peak phase error [format %.2f [expr {$peak*10}]] ns while locked,\
+            [expr {$dropped eq {} ? {lock held} : "lock dropped at $dropped ns"}]"
+    }
     set locked [first_at lock 1 0]
     if {$locked ne "" && [mark enable] ne ""} {
         puts "  lock from enable [format %.2f [expr {($locked - [mark enable])/1000.0}]] us"
@@ -550,4 +608,10 @@ if {[llength $results] == 0} {
     fail "no case selected"
 }
 puts "[llength $results] cases in [format %.0f [expr {([clock milliseconds] - $start_time)/1000.0}]] s"
+
+# The sweep prints no failures figure, so that a sign-off run never reads its cases.
+if {$drift_sweep} {
+    puts "drift sweep: $failures of [llength $results] ramps failed the drift_after_lock check"
+    exit 0
+}
 puts "failures = $failures"

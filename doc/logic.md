@@ -78,6 +78,8 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 
 `make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 of the gain code and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. The script checks each case against the band table and the gain table, not against ctrl's own choices.
 
+The band tables are the figures that the ring bench printed at each corner, kept in tests/cases/ring_figures.txt with the run that gave them. tools/logic_bands.tcl turns them into benches/logic_bands.tcl (`make benches/logic_bands.tcl`), and tests/logic/logic_bands_test.tcl checks that it refuses a missing, repeated, garbled or non-rising figure.
+
 | Case | Corner, N | What is checked |
 |---|---|---|
 | lock_n24, lock_n29 | typical, 24 and 29 | lock within 10 us of enable, lock point 0.25 to 0.75 V, nearest band, count and gain code |
@@ -88,6 +90,7 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | no_band | typical, 29, ring at 0.55 of its table | error set, no lock, preset held, PFD off, VTUNE at VREG/2 |
 | drift_after_lock | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
 | drift_after_lock_slow | typical, 26 | the same with 4% within 4 us |
+| drift_past_reach | typical, 26 | ring 5% faster within 1 us after lock: lock dropped with DIV leading past the window, sequence restarted, relock on the nearest band of the drifted ring with its own count and gain |
 | ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart and relock |
 | ref_stop_in_search | typical, 26 | REF stopped for 0.3 us in the second search window: restart, then lock on the nearest band with its own count and gain |
 | div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock |
@@ -97,12 +100,28 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | gain_override | typical, 29, gain 2 | gain pins and read-back at 2, lock kept |
 | window_0 to window_3 | typical, 29 | WIN pins follow each code, lock held |
 
+## Drift in lock
+
+The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop has Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² is 2.1e13 /s² and a ramp of 5% per us needs about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
+
+`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked, and no failures figure. On commit 2779163 it gave (98 s wall), and the same figures after the sweep's output was reworded:
+
+| 5% ramp over | Rate | Peak phase error while locked | Lock at WIN code 1 (1.42 ns) |
+|---|---|---|---|
+| 1.0 us | 5.0 %/us | 1.47 ns | dropped at 7.69 us |
+| 1.25 us | 4.0 %/us | 1.45 ns | dropped at 8.08 us |
+| 1.5 us | 3.3 %/us | 1.37 ns | held |
+| 1.75 us | 2.9 %/us | 1.22 ns | held |
+| 2.0 us | 2.5 %/us | 1.10 ns | held |
+| 2.5 us | 2.0 %/us | 0.90 ns | held |
+| 3.0 us | 1.7 %/us | 0.76 ns | held |
+
+A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz and fz = 0.25 MHz a 5%/us ramp needs about 1.7 ns, which only WIN code 3 would hold, and at the 2.1 MHz of the budget the loop holds about 3%/us. The drift that the loop must hold in use is far slower. The compensated ring moves by 3% or less over the whole range from -40 to 125 C, which a die crosses in milliseconds at the least. drift_after_lock therefore asks more than the loop can give and stays in the bench as a listed failure, and drift_past_reach checks what the logic does when a drift outruns the loop.
+
 ## Results
 
-`make logic` on commit 0fa2647, with the gain table refilled on the compensated v2i, printed reset_unknown = 0 and failures = 1 (21 cases in 238 s wall, with other simulations on the machine). Lock came 5.10 to 7.75 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.28 us with the band forced, and 8.34 us when REF stopped in the search. drift_after_lock failed again: lock was lost during the 5% ramp in 1 us and the sequence restarted, while the same drift over 4 us (drift_after_lock_slow) kept lock and codes.
+`make logic` on commit 2779163, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 218 s, and 221 s wall with 181 s of user and 38 s of system CPU for the whole target. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
 
-The first run, `signoff sim signoff/pll.toml logic --corner typical` on commit e100467 with the model's first fill of the table, gave the same two figures in 146 s of CPU (191 s wall). There drift_after_lock ran with gain code 1 (N = 26, band 3, residual 2), and the ramp left a phase error of 1.46 ns in the model (10 ns samples), above the 1.42 ns window of WIN code 1.
+`signoff sim signoff/pll.toml logic --corner typical` on commit 0f0dd3a read reset_unknown = 0 and failures = 1 (logic_reset met, logic_bench missed) in 242 s wall, 191 s of user and 37 s of system CPU.
 
-The behavioural ring of the bench holds each corner's band frequencies from the ring bench before the v2i was compensated, which moved the slow and fast bands by about 8%, so its slow and fast cases are not yet on the current ring.
-
-With the band-search fault of tests/faults applied to a copy of commit e100467, `tclsh benches/logic.tcl` printed failures = 11. On commit 832ed4b the fault runner of `signoff run signoff/pll.toml --only faults -j 1` gave logic_bench = 10 with the fault planted, and it was stopped during its clean pass, which reruns every row of the configuration.
+With the band-search fault of tests/faults applied to a copy of commit ae2c13b, `tclsh benches/logic.tcl` printed failures = 12, against 1 on the clean copy. The faults check of `signoff run` was not run on this commit.
