@@ -48,8 +48,8 @@ set shortStep [expr {$period / $modulus / 100.0}]
 set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
 set jobs [setting LOOP_JOBS 2] ;# transistor runs side by side, beside the settling run
-set lockCycles 50 ;# periods of a settling run that looks for the lock skew
-set lockRuns 2
+set lockCycles 25 ;# periods of the two settling runs that find the lock state
+set lockStep 4e-3 ;# C3 start of the second, below the lock voltage, V
 set bandShift 0.1 ;# VTUNE step for the tuning slope of the kept band, V
 set gainTable [file join $root models gain_table.csv]
 
@@ -762,82 +762,98 @@ proc figures_of {arguments} {
 # after REF, later still in the lock-skew run whose receiver delay is a guess. With a pipe
 # variable given, ngspice is left running on that pipe and the run is taken in by
 # settle_finish.
-proc settle_run {name skew state periods maxstep {pipeVariable ""}} {
-    global header cellFiles osdi vdd vcc modulus band gain model session period receiver work \
+# Writes a settling-run deck with the fitted oscillator and divider, every other block on
+# transistors, REF placed skew before the model's first DIV edge and the filter started
+# at state. It runs 2 ns past the last REF edge, because at slow the PFD activity of that
+# edge starts 0.4 ns after REF. The filter voltages are printed 0.7 ns ahead of REF one
+# period (end) and six periods (early) before the last REF edge.
+proc settle_deck {name skew state periods maxstep} {
+    global header cellFiles osdi vdd vcc modulus band gain model session period receiver \
         modelDivEdge
     set firstRef [expr {$modelDivEdge - $skew}]
     set stop [expr {$firstRef + $periods * $period + 2e-9}]
+    set probes [dict create \
+        early [expr {$firstRef + ($periods - 6) * $period - 0.7e-9}] \
+        end [expr {$firstRef + ($periods - 1) * $period - 0.7e-9}]]
     set options [dict create header $header netlists $cellFiles osdi $osdi vdd $vdd vcc $vcc \
         modulus $modulus band $band gain $gain model $model \
         ic [dict create vtune [dict get $state vtune] xlpf.n1 [dict get $state n1] xlpf.n3 [dict get $state n3]] \
         itune [dict get $session itune] refedge [expr {$firstRef - $receiver}] period $period \
         enable [expr {$firstRef - $receiver - 50e-12 - 1e-9}] divedge $modelDivEdge \
-        stop $stop maxstep $maxstep data $name.data probe [expr {$firstRef + ($periods - 1) * $period - 0.7e-9}]]
+        stop $stop maxstep $maxstep data $name.data probes $probes]
     if {[catch {settle::deck $name.sp $options} message]} {
         fail "settling deck $name: $message"
     }
-    if {$pipeVariable ne ""} {
-        upvar $pipeVariable pipe
-        set pipe [open "|ngspice -b $name.sp -o $name.log 2>@1" r]
-        return [dict create refedge [expr {$firstRef - $receiver}]]
-    }
-    set values [simulate $name {refrise endvtune endn1 endn3}]
-    dict set values receiver [expr {[dict get $values refrise] - ($firstRef - $receiver)}]
+    return [expr {$firstRef - $receiver}]
+}
+
+# Measures of a finished settling run, with the receiver delay from source to REF
+proc settle_values {name status output seconds refEdge} {
+    set values [check_run $name $status $output $seconds {refrise earlyvtune earlyn1 earlyn3 endvtune endn1 endn3}]
+    dict set values receiver [expr {[dict get $values refrise] - $refEdge}]
     return $values
 }
 
-proc settle_finish {name pipe started} {
+proc settle_finish {name pipe refEdge} {
     set before [child_seconds]
     set output [read $pipe]
     set status [catch {close $pipe} message]
-    set values [check_run $name $status "$output$message" [expr {[child_seconds] - $before}] {refrise}]
-    dict set values receiver [expr {[dict get $values refrise] - [dict get $started refedge]}]
-    return $values
+    return [settle_values $name $status "$output$message" [expr {[child_seconds] - $before}] $refEdge]
 }
 
-# LOCK SKEW
-# A settling run from every filter node at the lock voltage and REF at the first DIV
-# edge, long enough to leave only the slow tail of the C3 zero, gives the lock skew by
-# extrapolating that tail over its last three blocks of ten periods, and the lock state
-# of the filter (VTUNE, N1 and C3 one REF period before its end, 0.7 ns ahead of REF).
-# Charge injection and the switch ratio of the filter set the skew, which no formula
-# gives to 10 ps, and hold VTUNE some millivolts off C3. A run whose extrapolation lies
-# more than 10 ps beyond its last block, or that rings, is repeated once from its end
-# state and the extrapolated skew. The receiver delay from source to REF is measured in
-# the same run. It runs at 50 points a VCO cycle, because only its DIV and REF edges and
-# the quiet filter voltages are used.
+# LOCK STATE AND SKEW
+# In lock VTUNE sits some millivolts above C3, because of the charge that the R3 switch
+# leaves on C2, and C3 (12 pF behind R3 for 0.8 ns a period) moves to its lock level
+# over microseconds, which no run of the bench can wait for. Two short settling runs side
+# by side start from REF at the model's first DIV edge with VTUNE and N1 at the lock
+# voltage, one with C3 there too and one with C3 lockStep below. Past the fast transient
+# the drift of C3 over the last five periods is nearly linear in its start, so the start
+# of no drift is interpolated, and the skew of the last five periods and the filter
+# voltages one period before the end are taken there by the same weights. Charge
+# injection and the switch ratio of the filter set the skew, which no formula gives to
+# 10 ps. The runs take 50 points a VCO cycle, because only their DIV and REF edges and
+# the quiet filter voltages are used, and measure the receiver delay from source to REF.
 set receiver 100e-12
 set modelDivEdge [expr {$settleTime + 2e-9}]
-set lockSkew 0.0
-set lockState [dict create vtune $vlock n1 $vlock n3 $vlock]
-set lockSeconds 0.0
-for {set attempt 0} {$attempt < $lockRuns} {incr attempt} {
-    set lockRun [settle_run lockskew$attempt $lockSkew $lockState $lockCycles [expr {2 * $shortStep}]]
-    set lockSeconds [expr {$lockSeconds + [dict get $lockRun cpu]}]
-    set receiver [dict get $lockRun receiver]
-    set lockState [dict create vtune [dict get $lockRun endvtune] n1 [dict get $lockRun endn1] \
-        n3 [dict get $lockRun endn3]]
-    set lockFigures [figures_of [list --data lockskew$attempt.data --cycles $lockCycles --last 10 \
-        --start-error-ps 0]]
-    set settled [dict get $lockFigures settled_ps]
-    set drift [expr {$settled - [dict get $lockFigures previous_settled_ps]}]
-    set extrapolated [dict get $lockFigures extrapolated_ps]
-    set ratio [dict get $lockFigures settling_ratio]
-    if {abs($extrapolated - $settled) > 100.0} {
-        set extrapolated $settled
-    }
-    set lockSkew [expr {$extrapolated * 1e-12}]
-    set handle [open [file join $work loop.summary] a]
-    puts $handle [format "lock skew run %d  %.1f s  last block %.2f ps  drift %.2f ps  ratio %.3f  extrapolated %.2f ps  receiver %.1f ps" \
-        $attempt [dict get $lockRun cpu] $settled $drift $ratio $extrapolated [expr {$receiver * 1e12}]]
-    puts $handle [format "lock state  VTUNE %.5f V  N1 %.5f V  C3 %.5f V" [dict get $lockState vtune] \
-        [dict get $lockState n1] [dict get $lockState n3]]
-    close $handle
-    if {abs($extrapolated - $settled) <= 10.0 && $ratio >= 0.0} {
-        break
-    }
+set lockStarts [dict create lockhigh $vlock locklow [expr {$vlock - $lockStep}]]
+set lockEdges {}
+dict for {name c3} $lockStarts {
+    dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vlock n1 $vlock n3 $c3] \
+        $lockCycles [expr {2 * $shortStep}]]
 }
-set lockAttempts [expr {min($attempt + 1, $lockRuns)}]
+set lockSeconds 0.0
+set handle [open [file join $work loop.summary] a]
+dict for {name result} [run_decks [dict keys $lockStarts]] {
+    lassign $result status output seconds
+    set values [settle_values $name $status $output $seconds [dict get $lockEdges $name]]
+    set lockSeconds [expr {$lockSeconds + $seconds}]
+    set figures [figures_of [list --data $name.data --cycles $lockCycles --last 5 --start-error-ps 0]]
+    dict set values skew [dict get $figures settled_ps]
+    dict set values skewdrift [expr {[dict get $figures settled_ps] - [dict get $figures previous_settled_ps]}]
+    dict set values drift [expr {[dict get $values endn3] - [dict get $values earlyn3]}]
+    dict set lockRuns $name $values
+    puts $handle [format "%s  C3 from %.5f V  %.1f s  skew %.2f ps  skew drift %.2f ps  C3 drift %.1f uV  end VTUNE %.5f  N1 %.5f  C3 %.5f V" \
+        $name [dict get $lockStarts $name] $seconds [dict get $values skew] [dict get $values skewdrift] \
+        [expr {[dict get $values drift] * 1e6}] [dict get $values endvtune] [dict get $values endn1] [dict get $values endn3]]
+}
+set high [dict get $lockRuns lockhigh]
+set low [dict get $lockRuns locklow]
+set receiver [dict get $high receiver]
+if {[dict get $high drift] == [dict get $low drift]} {
+    fail "the C3 drift of the two lock-state runs does not depend on C3's start"
+}
+set weight [expr {[dict get $high drift] / ([dict get $high drift] - [dict get $low drift])}]
+proc interpolated {key} {
+    global high low weight
+    return [expr {[dict get $high $key] + $weight * ([dict get $low $key] - [dict get $high $key])}]
+}
+set lockSkew [expr {[interpolated skew] * 1e-12}]
+set lockDrift [interpolated skewdrift]
+set lockState [dict create vtune [interpolated endvtune] n1 [interpolated endn1] n3 [interpolated endn3]]
+puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
+    [expr {$vlock - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
+    [dict get $lockState vtune] [dict get $lockState n1] [dict get $lockState n3]]
+close $handle
 
 # SETTLING RUN
 # Started from the lock state, exactly startErrorPs off the lock skew: DIV lags its lock
@@ -845,7 +861,8 @@ set lockAttempts [expr {min($attempt + 1, $lockRuns)}]
 set step [expr {$startErrorPs * 1e-12}]
 set settlePipe ""
 if {$arrangement eq "two"} {
-    set settleStart [settle_run settle [expr {$lockSkew + $step}] $lockState $cycles $shortStep settlePipe]
+    set settleEdge [settle_deck settle [expr {$lockSkew + $step}] $lockState $cycles $shortStep]
+    set settlePipe [open "|ngspice -b settle.sp -o settle.log 2>@1" r]
 }
 set alignRun [search_run align [dict get $lockState n3] $lockState]
 set startPpm [dict get $alignRun ppm]
@@ -883,7 +900,7 @@ dict for {name offset} $starts {
 }
 set loops [simulate_ip [dict keys $starts] {ivcc ivdd sourcerise refrise}]
 if {$settlePipe ne ""} {
-    set settle [settle_finish settle $settlePipe $settleStart]
+    set settle [settle_finish settle $settlePipe $settleEdge]
 }
 if {$arrangement eq "two"} {
     set settleFigures [figures_of [list --data settle.data --cycles $cycles --last $last \
@@ -943,6 +960,6 @@ puts "hint_cpu_s = [format %.1f $hintSeconds]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
 puts "align_cpu_s = [format %.1f [dict get $alignRun cpu]]"
 puts "lock_skew_cpu_s = [format %.1f $lockSeconds]"
-puts "lock_skew_runs = $lockAttempts"
-puts "lock_skew_drift_ps = [format %.3g $drift]"
+puts "lock_skew_drift_ps = [format %.3g $lockDrift]"
+puts "lock_c3_weight = [format %.3g $weight]"
 puts "loop_plus_cpu_s = [format %.1f [dict get $plus cpu]]"

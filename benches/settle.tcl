@@ -312,7 +312,7 @@ proc settle::bits {value width vdd} {
 #   enable             time at which the PFD is enabled
 #   divedge            time of the first DIV rise that the model must give
 #   stop, maxstep, data
-#   probe              optional time at which the filter voltages are printed
+#   probes             optional dict of name and time at which the filter voltages are printed
 proc settle::deck {path options} {
     foreach key {header netlists osdi vdd vcc modulus band gain model ic itune refedge period
             enable divedge stop maxstep data} {
@@ -407,11 +407,12 @@ proc settle::deck {path options} {
     append text "set wr_vecnames\n"
     append text "wrdata $data v(ckp)-v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3)\n"
     append text "meas tran refrise when v(ref)=[expr {$vdd / 2}] rise=1 td=$gate\n"
-    if {[dict exists $options probe]} {
-        set probe [dict get $options probe]
-        append text "meas tran endvtune find v(vtune) at=$probe\n"
-        append text "meas tran endn1 find v(xlpf.n1) at=$probe\n"
-        append text "meas tran endn3 find v(xlpf.n3) at=$probe\n"
+    if {[dict exists $options probes]} {
+        dict for {name probe} [dict get $options probes] {
+            append text "meas tran ${name}vtune find v(vtune) at=$probe\n"
+            append text "meas tran ${name}n1 find v(xlpf.n1) at=$probe\n"
+            append text "meas tran ${name}n3 find v(xlpf.n3) at=$probe\n"
+        }
     }
     append text ".endc\n.end\n"
 

@@ -126,26 +126,6 @@ def test_correction_against_a_given_settled_skew():
     assert value == pytest.approx(100.0 * (1.0 - later / 60e-12), abs=1e-9)
 
 
-@pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_extrapolated_skew_of_a_slow_tail(sign):
-    errors = 240e-12 + sign * 30e-12 * 0.97 ** np.arange(50)
-    skew, ratio = lf.extrapolated_skew(errors, 50, 10)
-    assert skew == pytest.approx(240e-12, abs=0.05e-12)
-    assert ratio == pytest.approx(0.97 ** 10, rel=1e-6)
-    assert abs(np.mean(errors[40:]) - 240e-12) > 5e-12
-
-
-def test_extrapolated_skew_of_a_ringing_tail_is_its_last_block():
-    errors = 240e-12 + 30e-12 * (-0.9) ** np.arange(50) * 0.99 ** np.arange(50)
-    skew, ratio = lf.extrapolated_skew(errors, 50, 10)
-    assert skew == pytest.approx(np.mean(errors[40:]))
-
-
-def test_extrapolated_skew_needs_three_blocks():
-    with pytest.raises(lf.FigureError):
-        lf.extrapolated_skew(np.zeros(29), 29, 10)
-
-
 def test_phase_errors_pair_each_ref_with_the_nearest_div():
     ref = TREF * np.arange(5) + 1e-9
     div = ref + np.array([50e-12, -30e-12, 10e-12, 0.0, -2e-12])
@@ -317,8 +297,7 @@ def test_whole_run(tmp_path, capsys):
     code, figures, error = run_main(path, capsys)
     assert code == 0, error
     assert list(figures) == ["lock_ppm", "count_error", "tie_pp_ps", "spur_dbc", "gap_ps",
-                             "start_error_ps", "correction_pct", "settled_ps", "previous_settled_ps",
-                             "extrapolated_ps", "settling_ratio"]
+                             "start_error_ps", "correction_pct", "settled_ps", "previous_settled_ps"]
     assert figures["lock_ppm"] == pytest.approx(30.0, abs=1.0)
     assert figures["count_error"] == 0
     assert figures["tie_pp_ps"] == pytest.approx(30e-6 * 10 * TREF * 1e12, rel=0.05)
@@ -329,8 +308,6 @@ def test_whole_run(tmp_path, capsys):
     assert figures["settled_ps"] == pytest.approx(200.0 + 50.0 * np.mean(0.8 ** np.arange(30, 40)), abs=0.1)
     assert figures["previous_settled_ps"] == pytest.approx(200.0 + 50.0 * np.mean(0.8 ** np.arange(20, 30)),
                                                            abs=0.1)
-    assert figures["extrapolated_ps"] == pytest.approx(200.0, abs=0.1)
-    assert figures["settling_ratio"] == pytest.approx(0.8 ** 10, rel=0.01)
 
 
 def test_whole_run_with_a_dropped_cycle(tmp_path, capsys):

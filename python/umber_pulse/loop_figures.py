@@ -304,32 +304,7 @@ def loop_figures(waves, n, fref, vdd, cycles, last, after=10, settled=None):
     figures["settled_ps"] = np.mean(errors[cycles - last:cycles]) * 1e12
     if cycles >= 2 * last:
         figures["previous_settled_ps"] = np.mean(errors[cycles - 2 * last:cycles - last]) * 1e12
-    if cycles >= 3 * last:
-        skew, ratio = extrapolated_skew(errors, cycles, last)
-        figures["extrapolated_ps"] = skew * 1e12
-        figures["settling_ratio"] = ratio
     return figures
-
-
-def extrapolated_skew(errors, cycles, last):
-    """Final skew of a run still on its slow tail, and the tail's ratio.
-
-    The means of the last three blocks of `last` periods, a, b and c, of a
-    tail s + A q^k lie on a geometric series of ratio q = (c - b) / (b - a),
-    so s = c + (c - b) q / (1 - q).  A tail that rings or hardly decays
-    (q outside 0 to 0.9) is given its last block mean, and the ratio says so.
-    """
-    errors = np.asarray(errors[:cycles], dtype=float)
-    if len(errors) < cycles or cycles < 3 * last:
-        raise FigureError(f"the skew extrapolation needs {3 * last} periods")
-    a, b, c = (np.mean(errors[cycles - (3 - block) * last:cycles - (2 - block) * last])
-               for block in range(3))
-    if b == a:
-        return c, 0.0
-    ratio = (c - b) / (b - a)
-    if not 0.0 < ratio < 0.9:
-        return c, ratio
-    return c + (c - b) * ratio / (1.0 - ratio), ratio
 
 
 # TRANSISTOR PAIR
