@@ -416,6 +416,9 @@ foreach n $moduli {
     puts "filter N = $n: [dict get $values cpu] s"
 }
 
+# LOCK TIME
+source [file join $root benches model_lock.tcl]
+
 # PER-PERIOD LOOP
 # The state before the PFD acts in period k is node 1, VTUNE, C3 and the DIV edge time o
 # (all deviations from lock). The PFD moves node 1 by its gain times the phase error and

@@ -1,0 +1,87 @@
+# LOCK FROM ENABLE
+# Sourced by benches/model.tcl once the ring, divider and filter decks of the corner have
+# been fitted. Each N runs ctrl through d_cosim around the fitted oscillator and the
+# per-period filter, from reset to the lock flag.
+set lockModuli $moduli
+
+# The window W of WIN code 1, which the logic sets, is not measured here, because the pfd
+# deck's window search costs over 200 s of CPU. It is the logic bench's typical line between
+# codes 0 and 3, taken at code 1.
+set lockWindow 1.42e-9
+
+if {[catch {exec openvaf [file join $root models vcoband.va] -o [file join $work vcoband.osdi] 2>@1} message]} {
+    fail "openvaf: $message"
+}
+
+# Band curves
+# Kept bands take the quadratic through v = 0.3, 0.5 and 0.7. The others are only counted at
+# VREG/2, so they take the slope and bend of the nearest kept band scaled by frequency.
+proc band_curve {band} {
+    global tune centres ringBands
+    set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
+    set nearest [lindex $ringBands 0]
+    foreach kept $ringBands {
+        if {abs($kept - $band) < abs($nearest - $band)} {
+            set nearest $kept
+        }
+    }
+    lassign $tune($nearest) f30 fk f70
+    set scale [expr {$f50 / $fk}]
+    return [list $f50 [expr {$scale * ($f70 - $f30) / 0.4}] [expr {$scale * ($f70 - 2 * $fk + $f30) / 0.08}]]
+}
+
+set lockCpu 0.0
+foreach n $lockModuli {
+    set case [dict get $cases $n]
+    set filter [dict get $case filter]
+    set v [dict get $case lock]
+    set cycle [expr {1.0 / ($n * $fref)}]
+
+    set parameters [dict create vreg 1.0 fref $fref modulus $n refdelay 5e-9 c0 [expr {$n / 2.0}] \
+        divwidth [expr {$n / 2.0}] window_up $lockWindow window_down $lockWindow]
+    for {set band 0} {$band < 8} {incr band} {
+        lassign [band_curve $band] f s q
+        dict set parameters f$band $f
+        dict set parameters s$band $s
+        dict set parameters q$band $q
+    }
+    foreach gate {p2 p3} stage {r2on r3on} {
+        dict set parameters ${gate}start [expr {[dict get $timing($n) ${stage}_start_ns] * 1e-9 / $cycle}]
+        dict set parameters ${gate}width [expr {[dict get $timing($n) ${stage}_width_ns] * 1e-9 / $cycle}]
+    }
+
+    # Rates that give the fitted node-1 steps at the lock point and the fitted shares over the
+    # measured gate widths
+    dict set parameters rateup [expr {[dict get $filter kUp] / (1.0 - $v)}]
+    dict set parameters ratedown [expr {[dict get $filter kDown] / $v}]
+    dict set parameters overlap [dict get $filter tr]
+    foreach {first second stage} {21 22 r2on 32 33 r3on} {
+        set shareFirst [dict get $filter a$first]
+        set shareSecond [dict get $filter a$second]
+        set share [expr {$shareFirst + $shareSecond}]
+        if {$share <= 0 || $share >= 1} {
+            fail "N = $n: share $share of the $stage gate is outside 0 to 1"
+        }
+        set rate [expr {-log(1 - $share) / ([dict get $timing($n) ${stage}_width_ns] * 1e-9)}]
+        dict set parameters g$first [expr {$rate * $shareFirst / $share}]
+        dict set parameters g$second [expr {$rate * $shareSecond / $share}]
+    }
+
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -P logic_cosim.N_START=$n -o [file join $work ctrl_cosim] \
+            [file join $root benches logic_cosim.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    set values [simulate lock$n model_lock.sp $parameters {release_us lock_us}]
+    set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
+    dict set cases $n lockRun $values
+}
+
+foreach n $lockModuli {
+    set values [dict get $cases $n lockRun]
+    puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
+    puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+}
+foreach n $lockModuli {
+    puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
+}
+puts [format "lock_cpu_s = %.1f" $lockCpu]
