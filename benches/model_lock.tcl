@@ -73,14 +73,35 @@ foreach n $lockModuli {
     }
     set values [simulate lock$n model_lock.sp $parameters {release_us lock_us}]
     set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
+
+    # Codes that the logic held at lock
+    set logBand ""
+    set logGain ""
+    foreach {all signal level} [regexp -all -inline -line {^logic: event \S+ (band|gain|lock) (\d+)} [read_file lock$n.log]] {
+        if {$signal eq "lock" && $level == 1} {
+            break
+        }
+        set log[string totitle $signal] $level
+    }
+    dict set values band $logBand
+    dict set values code $logGain
     dict set cases $n lockRun $values
 }
 
+# The filter rates belong to the code that the bench expects, so a run in which the logic
+# chose another band or code is counted.
+set lockMismatches 0
 foreach n $lockModuli {
     set values [dict get $cases $n lockRun]
+    puts "lock_band_$n = [dict get $values band]"
+    puts "lock_code_$n = [dict get $values code]"
     puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
     puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+    if {[dict get $values band] ne [dict get $cases $n band] || [dict get $values code] ne [dict get $cases $n code]} {
+        incr lockMismatches
+    }
 }
+puts "lock_code_mismatches = $lockMismatches"
 foreach n $lockModuli {
     puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
 }
