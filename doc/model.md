@@ -1,6 +1,6 @@
 # Loop model
 
-The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv.
+The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv, and the lock time from enable with the logic itself in the loop.
 
 ## Measurements
 
@@ -38,6 +38,19 @@ The oscillator is models/vcoband.va, written in continuous time. It integrates t
 | node-1 charge and discharge rates, P2 and P3 shares, reset overlap | model_filter.sp fits at the lock point of each N |
 
 The PFD and filter are not transistors in this run. A first lock deck with the transistor PFD, pulse generator, filter and v2i around the same oscillator took 452 s of CPU for 1 µs at typical, so a run to lock would have taken about 40 to 75 minutes a corner. The lock run therefore uses the per-period model. The PFD is a tristate PFD of XSPICE flip-flops whose reset follows the measured overlap. Node 1 charges towards VREG and discharges towards ground at the rates that give the fitted node-1 step per ns of UP and DN at the lock point. P2 and P3 share charge between node 1, VTUNE and C3 at rates that move the fitted shares over the measured gate widths. The charge-injection offsets of the fit are left out. The preset holds all three nodes at VREG/2, and they start there, so the settling of the preset from 0 V and the start-up of bias and regulator are not in this run (the sequencer waits 160 cycles for them). WIDE samples UP at REF + W and DN at DIV + W. W is not measured by the model bench, because the window search of the pfd deck costs over 200 s of CPU; it is 1.42 ns, the logic bench's typical value for WIN code 1. DIV reaches the PFD and the logic through an adc_bridge, so its edges fall on the time grid of the run (50 ps at most).
+
+The lock runs below come from `signoff sim signoff/pll.toml model --corner typical|slow|fast` on commit 74569bd. The release is the preset's release after enable, and lock_us is lock after enable.
+
+| N | typical band, code | release µs | lock µs | slow band, code | release µs | lock µs | fast band, code | release µs | lock µs |
+|---|---|---|---|---|---|---|---|---|---|
+| 24 | 2, 0 | 5.82 | 7.11 | 5, 2 | 4.45 | 7.02 | 0, 0 | 5.82 | 6.47 |
+| 25 | 3, 0 | 4.45 | 5.10 | 5, 0 | 4.45 | 5.10 | 0, 0 | 5.82 | 7.11 |
+| 26 | 3, 0 | 4.45 | 5.74 | 5, 3 | 4.45 | 6.38 | 1, 0 | 4.45 | 5.74 |
+| 27 | 4, 0 | 5.82 | 7.11 | 6, 2 | 5.82 | 7.11 | 2, 0 | 5.82 | 6.47 |
+| 28 | 4, 0 | 5.82 | 6.47 | 6, 0 | 5.82 | 7.11 | 2, 0 | 5.82 | 6.47 |
+| 29 | 4, 0 | 5.82 | 7.11 | 6, 6 | 5.82 | 7.75 | 2, 0 | 5.82 | 7.11 |
+
+Bands and codes are those that the logic held at lock. At slow N = 24 and fast N = 25 the logic keeps another band than the bench's nearest-frequency rule, at the same code, so those two runs use filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
 
 ## Gain table
 
