@@ -1,6 +1,6 @@
 # Loop model
 
-The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv.
+The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv, and the lock time from enable with the logic itself in the loop.
 
 ## Measurements
 
@@ -22,6 +22,35 @@ From the filter deck we fit, over the last eight periods, the node-1 step per ns
 The state before the PFD acts is node 1, VTUNE, C3 and the DIV edge time, all as deviations from lock. In each period the PFD moves node 1 by its gain on the active side times the phase error and leaks it by the overlap, P2 and P3 share charge at their mid times, and the DIV edge moves by κ times the integral of VTUNE over the period. The bandwidth is the first frequency at which the reference-to-DIV transfer falls below −3 dB, and the phase margin is read where the open loop crosses unity. Both are evaluated on the unit circle at 100 MHz, so the delay from the PFD to P2 and P3 is included.
 
 The supply jitter is 20 mV of 1 MHz ripple on VCC, turned into a frequency deviation by the measured supply sensitivity of the kept band and taken through the closed loop to the DIV edge, as peak to peak.
+
+## Lock from enable
+
+The lock run (benches/model_lock.sp, driven from benches/model_lock.tcl) closes the loop around ctrl, which runs through d_cosim in Icarus with the register script of the logic bench (N written, then enable with WIN code 1). Every N from 24 to 29 is run at each corner, from reset to the lock flag, and lock_us is the time from the enable write to lock. The run stops at lock, and a run with no lock within 12 µs stops the bench.
+
+The oscillator is models/vcoband.va, written in continuous time. It integrates the frequency of the band that the logic drives, and from that phase it gives DIV and the P2 and P3 gates, with no VCO-rate signal. Its fitted values come from this corner's decks:
+
+| Value | Source |
+|---|---|
+| frequency of each band at VTUNE = 0.5 V | model_bands.sp |
+| slope and curvature of each kept band | model_ring.sp at 0.3, 0.5 and 0.7 V |
+| slope and curvature of the other bands | those of the nearest kept band, scaled by frequency (they run only at VREG/2, in the search) |
+| P2 and P3 start and width after DIV, in VCO cycles | model_divider.sp |
+| node-1 charge and discharge rates, P2 and P3 shares, reset overlap | model_filter.sp fits at the lock point of each N |
+
+The PFD and filter are not transistors in this run. A first lock deck with the transistor PFD, pulse generator, filter and v2i around the same oscillator took 452 s of CPU for 1 µs at typical, so a run to lock would have taken about 40 to 75 minutes a corner. The lock run therefore uses the per-period model. The PFD is a tristate PFD of XSPICE flip-flops whose reset follows the measured overlap. Node 1 charges towards VREG and discharges towards ground at the rates that give the fitted node-1 step per ns of UP and DN at the lock point. P2 and P3 share charge between node 1, VTUNE and C3 at rates that move the fitted shares over the measured gate widths. The charge-injection offsets of the fit are left out. The preset holds all three nodes at VREG/2, and they start there, so the settling of the preset from 0 V and the start-up of bias and regulator are not in this run (the sequencer waits 160 cycles for them). WIDE samples UP at REF + W and DN at DIV + W. W is not measured by the model bench, because the window search of the pfd deck costs over 200 s of CPU; it is 1.42 ns, the logic bench's typical value for WIN code 1. DIV reaches the PFD and the logic through an adc_bridge, so its edges fall on the time grid of the run (50 ps at most).
+
+The lock runs below come from `signoff sim signoff/pll.toml model --corner typical|slow|fast` on commit 74569bd. The release is the preset's release after enable, and lock_us is lock after enable.
+
+| N | typical band, code | release µs | lock µs | slow band, code | release µs | lock µs | fast band, code | release µs | lock µs |
+|---|---|---|---|---|---|---|---|---|---|
+| 24 | 2, 0 | 5.82 | 7.11 | 5, 2 | 4.45 | 7.02 | 0, 0 | 5.82 | 6.47 |
+| 25 | 3, 0 | 4.45 | 5.10 | 5, 0 | 4.45 | 5.10 | 0, 0 | 5.82 | 7.11 |
+| 26 | 3, 0 | 4.45 | 5.74 | 5, 3 | 4.45 | 6.38 | 1, 0 | 4.45 | 5.74 |
+| 27 | 4, 0 | 5.82 | 7.11 | 6, 2 | 5.82 | 7.11 | 2, 0 | 5.82 | 6.47 |
+| 28 | 4, 0 | 5.82 | 6.47 | 6, 0 | 5.82 | 7.11 | 2, 0 | 5.82 | 6.47 |
+| 29 | 4, 0 | 5.82 | 7.11 | 6, 6 | 5.82 | 7.75 | 2, 0 | 5.82 | 7.11 |
+
+Bands and codes are those that the logic held at lock. At slow N = 24 and fast N = 25 the logic keeps another band than the bench's nearest-frequency rule, at the same code, so those two runs use filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
 
 ## Gain table
 
