@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop model logic test signoff clean
+.PHONY: all netlist bench loop model budget logic test signoff clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ loop: netlist
 # Model bench (fitted per-period loop) at one corner, outside the sign-off command
 model: netlist
 	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
+
+# Noise budget: the model bench at slow, which runs the budget there, and the plot
+budget: netlist
+	BUDGET_PLOT=$(CURDIR)/doc/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
 
 # LOGIC
 rtl/gain_table.svh: models/gain_table.csv tools/gain_rom.tcl

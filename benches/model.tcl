@@ -611,4 +611,10 @@ foreach item $figures {
 foreach band $ringBands {
     puts [format "vcc_sens_pct_per_v_b%d = %.4f" $band [expr {$supply($band) * 100}]]
 }
+
+# NOISE BUDGET
+# The random-jitter row holds at the slow corner alone, so the budget runs there.
+if {$corner eq "slow" || [info exists env(BUDGET_PLOT)]} {
+    source [file join $root benches budget.tcl]
+}
 puts [format "model_cpu_s = %.1f" $cpuTotal]
