@@ -323,6 +323,8 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
         share = settled[name]
         if not 0 < share <= 1:
             raise BudgetError(f"settled share {share} of {name} lies outside (0, 1]")
+        if inputs[f"{name}_rms_v"] <= 0:
+            raise BudgetError(f"{name}_rms_v is {inputs[f'{name}_rms_v']}, not a noise voltage")
         variance = inputs[f"{name}_rms_v"] ** 2 * share * (2 - share)
         shaped = np.abs(transfer(a, noises[index], offsets, period)) ** 2
         sources[name] = sampled_density(variance, period) * shaped
