@@ -4,10 +4,10 @@
 set budgetN 29
 set kickCharge 0.5e-15
 set kickSpacing 4
-set kickCount 20
+set kickCount 40
 set stepsPerPeriod 100
 set senseOhms 1
-set frozenPoints 16
+set frozenPoints 8  ;# over half a cycle
 
 set case [dict get $cases $budgetN]
 set model [dict get $case model]

@@ -118,7 +118,9 @@ resume
 wrdata budget_kicks.data v(ph0p)-v(ph0n)
 
 * FROZEN POINTS
-* One period just before the first kick, cut into equal steps from a rising crossing of PH0
+* Half a period just before the first kick, cut into equal steps from a rising crossing of
+* PH0. The stage is symmetric, so the second half of the cycle repeats the first with PH0P
+* and PH0N swapped, and the noise across them is the same.
 meas tran frozen_ta when v(ph0p)=v(ph0n) rise=1 from=7.5n
 meas tran frozen_tb when v(ph0p)=v(ph0n) rise=2 from=7.5n
 let frozen_period = frozen_tb - frozen_ta
@@ -126,7 +128,7 @@ let points = v(set_points)[0]
 let frozen = vector(8 * points)
 let k = 0
 repeat $&points
-  let tpoint = frozen_ta + k * frozen_period / points
+  let tpoint = frozen_ta + k * frozen_period / (2 * points)
   meas tran f0p find v(ph0p) at=$&tpoint
   meas tran f0n find v(ph0n) at=$&tpoint
   meas tran f1p find v(ph1p) at=$&tpoint

@@ -275,7 +275,11 @@ def rms_jitter(frequency, time_density):
 # BUDGET
 
 def budget(inputs, kicks, ring_spectra, v2i_spectrum):
-    """Output time-jitter densities (s^2/Hz) by source over the grid, and extras."""
+    """Output time-jitter densities (s^2/Hz) by source over the grid, and extras.
+
+    The ring's spectra cover the first half of the cycle. The second half repeats
+    them with the outputs swapped, which leaves the differential noise unchanged.
+    """
     fout = inputs["fout"]
     period = inputs["period"]
     offsets = grid()
@@ -287,9 +291,9 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
     phases, sensitivity, ring_period = isf_from_kicks(waves.time, waves[0], kick_times,
                                                       inputs["kick_charge"])
     noise_frequency, voltage_density = ring_spectra
-    point_count = voltage_density.shape[0]
-    frozen = np.arange(point_count) / point_count
-    current_density = differential_current(voltage_density, inputs["sense_ohms"])
+    half = differential_current(voltage_density, inputs["sense_ohms"])
+    current_density = np.concatenate([half, half])
+    frozen = np.arange(len(current_density)) / len(current_density)
     at_points = isf_at(phases, sensitivity, frozen)
     ring = ring_phase_noise(offsets, at_points, noise_frequency, current_density, 1 / ring_period)
 
