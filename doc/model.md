@@ -49,3 +49,51 @@ The slow corner lies inside 1.5 to 3 MHz except at N = 29, where the refill rais
 Before the v2i was compensated (commit 366dc92, every N at code 0) the bench gave 3.00 to 3.74 MHz at typical, 1.58 to 2.50 MHz at slow and 4.15 to 4.95 MHz at fast.
 
 With the P3 fault (tests/faults/p3_wrong_stage.patch) applied to a copy of commit 366dc92, the P3 gate shrank from 0.66 to 0.81 ns to 0.25 to 0.37 ns, and at slow the bench gave 3.30 to 4.61 MHz and 19 to 44 degrees. The sign-off faults check cannot catch it while the clean bandwidth row misses at typical and fast.
+
+## Noise budget
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. The budget (python/umber_pulse/budget.py) takes the ring's impulse sensitivity from a transient and every noise density from .noise, shapes each source by the per-period loop above, and integrates the output phase noise from 100 kHz to 50 MHz. The model bench runs it at the slow corner for N = 29 through benches/budget.tcl and prints rj_ps with one figure per source. `make budget` runs the model bench at slow and writes doc/phase_noise.png.
+
+### Sources
+
+| Source | Deck | Measurement |
+|---|---|---|
+| ring devices | benches/budget_ring.sp | ISF from 40 charge kicks in one transient, differential noise current of stage 0 at 8 frozen points over half the cycle |
+| v2i | benches/budget_noise.sp | .noise of the v2i driving the ring's ITUNE input, referred to VTUNE |
+| R1 and the PFD switches | benches/budget_noise.sp | integrated .noise on node 1 with UP and DN both on |
+| R2 and its switch | benches/budget_noise.sp | integrated .noise across node 1 and VTUNE with P2 on |
+| R3 and its switch | benches/budget_noise.sp | integrated .noise across VTUNE and C3 with P3 on |
+
+The ring runs in the kept band with ITUNE from a noiseless source set to the v2i's output at the lock point, so the v2i noise is counted once. From 9 ns, when the ring's period has settled, 0.5 fC kicks go differentially into PH0P and PH0N, spaced by 4 + 1/40 of the measured ring period so that they walk once through the cycle. The phase step of each kick per unit charge gives the ISF g(x) in rad/C. The eight phase nodes are then held at their values at 8 points over half a cycle through noiseless 1 Ω resistors, and .noise across the resistors of stage 0 gives the noise current of everything on PH0P and PH0N (collector and base shot noise, base resistance, the load resistors, the tails and the inputs of stage 1 and of the buffer). The stage is symmetric, so the second half of the cycle has the same noise with the outputs swapped.
+
+For each of the four stages the noise near the carrier converts through g(x) squared, which gives S_φ = 4 ⟨g² S_i⟩ / (2πf)². The density at low frequency lies above that floor, because of flicker noise and because the tails' noise is cut by internal poles near the carrier. It converts through the mean of g(x) times its modulation over the cycle. .noise gives no sign for the modulation, so the budget takes |g(x)|, which is an upper bound (ring_slow). The usual noise-modulating-function estimate, with a modulation that keeps its sign, is printed alongside as rj_ring_slow_nmf_ps.
+
+The filter noise is sampled. With a switch held on, .noise gives the integrated noise across it (kT/C with the switch's own noise). A pulse that moves a share s of the difference leaves a fraction s(2 − s) of that variance as a new sample in every period. The shares are the fitted leak for the PFD overlap and a21 + a22 and a32 + a33 for P2 and P3. A sample enters the per-period state on node 1 alone (overlap), or as charge moved between node 1 and VTUNE (P2) or VTUNE and C3 (P3).
+
+These are not included:
+- reference noise, which the specification does not state;
+- the PFD's delay noise and the regulator's noise on VREG;
+- the bias cell's noise on the IB pins, because the decks feed them from noiseless 50 µA sources as the other model decks do;
+- the jitter of the divider and the output buffers.
+
+### Shaping
+
+The ring and the v2i are frequency sources at the oscillator, so their output density is the free-running one times |1 − H(f)|², where H is the per-period closed-loop transfer from the reference to the DIV edge at z = exp(j2πfT). The v2i's density at VTUNE becomes a fractional frequency through κ. Each filter sample is a white sequence of one value per period (density 2σ²T), taken to the DIV edge by the per-period model. The upper limit of 50 MHz is the Nyquist frequency of that model, so the shaping near the top of the band is approximate.
+
+### Results
+
+`make budget` on commit 0f790c4 (slow corner, N = 29, band 6, code 6, lock point 0.598, κ = 0.426) gave these figures. The ring ran at 344.3 ps (2.905 GHz) with ITUNE = 36.8 µA, and its free-running phase noise was −79.8 dBc/Hz at 1 MHz.
+
+| Source | rj at the output (ps rms, 100 kHz to 50 MHz) |
+|---|---|
+| ring, floor near the carrier | 6.20 |
+| ring, low-frequency noise (upper bound) | 5.99 |
+| v2i | 5.46 |
+| R3 | 2.73 |
+| R1 | 0.76 |
+| R2 | 0.74 |
+| total, rj_ps | 10.62 |
+
+The ISF had an rms of 0.040 rad/fC and a mean of 0.0011 rad/fC. The low-frequency ring noise by the modulating-function estimate was 1.11 ps, which would give a total of 8.8 ps. The figure held against the specification's 10 ps is the bound, so the estimate misses the row by 0.6 ps. The ring and the v2i dominate, because the loop suppresses them only below its 3.7 MHz bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 83 s of CPU, and the whole model bench 707 s of user time at slow.
+
+The same decks, run outside the bench on commit 4dee101 with 20 kicks and 16 points over the whole cycle, gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200. With 20 kicks the ISF's mean was 0.0085 rad/fC, which the 40 kicks of the bench bring down to 0.0011.
