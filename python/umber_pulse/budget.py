@@ -7,7 +7,6 @@ import numpy as np
 
 from umber_pulse.waves import WaveError, differential_crossings, read_wrdata
 
-BOLTZMANN = 1.380649e-23
 BAND = (1e5, 50e6)  # integration band of the integrated jitter row
 GRID_POINTS = 400
 STAGES = 4
@@ -285,10 +284,9 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
     offsets = grid()
 
     # RING
-    waves = kicks
     kick_count = int(round(inputs["kicks"]))
     kick_times = inputs["kick_start"] + KICK_CENTRE + inputs["kick_period"] * np.arange(kick_count)
-    phases, sensitivity, ring_period = isf_from_kicks(waves.time, waves[0], kick_times,
+    phases, sensitivity, ring_period = isf_from_kicks(kicks.time, kicks[0], kick_times,
                                                       inputs["kick_charge"])
     noise_frequency, voltage_density = ring_spectra
     half = differential_current(voltage_density, inputs["sense_ohms"])
