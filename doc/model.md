@@ -94,6 +94,6 @@ The ring and the v2i are frequency sources at the oscillator, so their output de
 | R2 | 0.74 |
 | total, rj_ps | 10.62 |
 
-The ISF had an rms of 0.040 rad/fC and a mean of 0.0011 rad/fC. The low-frequency ring noise by the modulating-function estimate was 1.11 ps, which would give a total of 8.8 ps. The figure held against the specification's 10 ps is the bound, so the estimate misses the row by 0.6 ps. The ring and the v2i dominate, because the loop suppresses them only below its 3.7 MHz bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 83 s of CPU, and the whole model bench 707 s of user time at slow.
+The ISF had an rms of 0.040 rad/fC and a mean of 0.0011 rad/fC. The low-frequency ring noise by the modulating-function estimate was 1.11 ps, which would give a total of 8.8 ps. The figure held against the specification's 10 ps is the bound, so the estimate misses the row by 0.6 ps. The ring and the v2i dominate, because the loop suppresses them only below its 3.7 MHz bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 83 s of CPU, and the whole model bench 707 s of user time at slow. `signoff sim signoff/pll.toml model --corner slow` on commit 3af31e5 printed the same figures (rj_ps = 10.6201), with 95 s of CPU for the budget and 780 s of user time for the bench, on a shared machine.
 
 The same decks, run outside the bench on commit 4dee101 with 20 kicks and 16 points over the whole cycle, gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200. With 20 kicks the ISF's mean was 0.0085 rad/fC, which the 40 kicks of the bench bring down to 0.0011.
