@@ -19,7 +19,7 @@ Xring itune ib_ring 0 0 0 r0p r0n r1p r1n r2p r2n r3p r3n vcc vdd 0 ring
 * FILTER
 * Every switch is held by its gate: the PFD overlap (UP and DN on), P2 or P3 on. The filter
 * nodes keep the voltages that the switches' leakage gives, and only the noise across the
-* conducting switch is read, integrated from 10 kHz, above the leakage poles.
+* conducting switch is read, integrated from 10 kHz to 100 GHz.
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
