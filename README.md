@@ -104,9 +104,10 @@ Pass the tests of the measurement code, the fitted model and the loop figures:
 |---|---|
 | `make netlist` | xschem netlists of every leaf schematic in build/netlist |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command |
-| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, supply jitter for N = 24 to 29) |
+| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) |
+| `make budget` | the model bench at slow with the noise budget, and doc/phase_noise.png |
 | `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench |
-| `make loop CORNER=typical N=29` | the closed loop with all 40 periods on transistors (not run) |
+| `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors (not run) |
 | `make test` | pytest on python/umber_pulse, the fitted model and the loop figures |
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 
@@ -128,8 +129,13 @@ models/gain_table.csv is written by tools/gain_table.tcl from the ring, lpf and 
 benches, and the logic (through rtl/gain_table.svh, written by tools/gain_rom.tcl), the
 model and the loop bench read it. The model bench (benches/model.tcl) measures the
 blocks on each corner's netlists and fits a per-period model of the switched-resistor
-loop, with the loop delay. doc/model.md describes it. Its bandwidths are model figures,
-not transistor figures.
+loop, with the loop delay. It also runs ctrl through d_cosim around a banded Verilog-A
+oscillator (models/vcoband.va) and the fitted per-period filter for the lock time from
+enable, and at slow the noise budget (python/umber_pulse/budget.py): the ring's ISF from
+40 charge kicks, its device noise at frozen bias points, and .noise of the v2i and
+filter, shaped by the per-period loop and integrated from 100 kHz to 50 MHz.
+doc/model.md describes it. Its bandwidths, lock times and jitter are model figures, and
+the jitter is an estimate, not a transistor figure.
 
 ## The loop bench
 
