@@ -139,36 +139,40 @@ the jitter is an estimate, not a transistor figure.
 
 ## The loop bench
 
-benches/loop.tcl runs at N = 29 and is not yet a bench of the sign-off configuration.
+benches/loop.tcl is the bench loop of signoff/pll.toml. It runs at N = 29 at every
+corner in the specification's two runs, because 40 transistor periods with the search
+do not fit in 30 minutes a corner. @TENCYCLE@
 
 - Band and gain are chosen as the logic chooses them. A deck of bias, regulator, filter
   (preset asserted), v2i, ring and buffers measures all eight bands at VTUNE = VREG/2,
   the band nearest N x 100 MHz is kept, and the gain code comes from the table for
   (N, band), raised by the residual count.
-- An open-loop transistor search of the whole IP (PFD off, C3 held) finds the lock
-  voltage to 0.3 mV by the secant method on the DIV period. A whole-IP deck whose
+- The lock voltage is found in one whole-IP run with the PFD off and VTUNE held by a
+  source through 1 ohm. ngspice pauses the transient at the end of each 11.5 ns level,
+  the secant moves the source and the run resumes, until the step is under 0.3 mV. Each
+  level is timed over N output periods from 0.5 ns after its step, which is one DIV
+  period. The run goes on for a whole DIV period at the lock voltage, and the phase-domain
+  oscillator and divider (models/vcodiv.va) are fitted to it. A whole-IP deck whose
   operating point fails is run again along the next of six operating-point paths.
-- The oscillator and divider model (models/vcodiv.va) is fitted to the search runs. A
-  50-period settling run with that model and every other block on transistors gives the
-  lock skew (the mean DIV minus REF skew of its last ten periods).
-- The settling run for the figures starts 50 ps off that skew and gives `lock_ppm` and
-  `tie_pp_ps`. Two ten-period transistor runs start 50 ps either side of it. They give
-  `count_error`, `spur_dbc` and `gap_ps` (the worse of the two), `power_mw` (the +50 ps
-  run), and `correction_pct` from the difference of their phase errors, in which the lock
-  skew cancels. Each run's start error is printed against the lock skew that the pair
-  gives.
+- Two 25-period settling runs with that model and every other block on transistors
+  start side by side from VTUNE and N1 at the lock voltage, with C3 there and 4 mV below.
+  In lock the switch charge holds VTUNE some millivolts above C3, and C3 settles over
+  microseconds, so the C3 start of no C3 drift is interpolated, and the lock skew and the
+  filter voltages of lock are taken there.
+- The settling run for the figures starts from that state 50 ps off the lock skew and
+  gives `lock_ppm` and `tie_pp_ps` over its last ten of 40 periods. An open-loop whole-IP
+  run from the same state places the REF edges of two ten-period transistor runs, which
+  start 50 ps either side of the lock skew. They give `count_error`, `spur_dbc` and
+  `gap_ps` (the worse of the two), `power_mw` (the +50 ps run), and `correction_pct` from
+  the difference of their phase errors, in which the lock skew cancels. Each run's start
+  error is printed against the lock skew that the pair gives.
 - `step_error_pct` is 100 x the largest |d(k)/d(0) - m(k)/m(0)| over REF edges k = 0 to 10,
   where d(k) is the +50 ps run's DIV minus REF error less the -50 ps run's, and m(k) is the
   settling run's error less its settled skew.
 
-No whole run of this arrangement on the current netlists is recorded. The runs made so
-far (`signoff sim signoff/pll.toml loop`, commit 4a3bc8d, netlists before the v2i was
-compensated, one thread) put the cost of a corner at 80 to 100 minutes with three
-processes. At fast the five search runs took 292 to 310 s of CPU each, the lock-skew run
-1715 s at 100 points a VCO cycle (it now runs at 50), and the bench reached its 100-minute
-limit inside the first transistor run. At slow the six search runs took 328 to 345 s
-each. That is too close to the 120 minutes of CI, so the loop rows stand pending until the
-bench is cheaper.
+The bench prints the CPU time of each of its runs (`search_cpu_s`, `lock_skew_cpu_s`,
+`align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and the band and hint
+decks). @LOOPRUN@
 
 doc/lock_transient.png shows the phase error, frequency error and VTUNE of a 40-cycle
 run at typical from an early version of the bench, with the divider replaced by its
