@@ -808,7 +808,7 @@ proc settle_finish {name pipe refEdge} {
 # by side start from REF at the model's first DIV edge with VTUNE and N1 at the lock
 # voltage, one with C3 there too and one with C3 lockStep below. Past the fast transient
 # the drift of C3 over its last five periods is nearly linear in its start, so the start
-# of no drift is interpolated, and the skew of the last two periods and the filter
+# of no drift is interpolated, and the skew of the last five periods and the filter
 # voltages one period before the end are taken there by the same weights. Charge
 # injection and the switch ratio of the filter set the skew, which no formula gives to
 # 10 ps. The runs take 50 points a VCO cycle, because only their DIV and REF edges and
@@ -827,7 +827,7 @@ dict for {name result} [run_decks [dict keys $lockStarts]] {
     lassign $result status output seconds
     set values [settle_values $name $status $output $seconds [dict get $lockEdges $name]]
     set lockSeconds [expr {$lockSeconds + $seconds}]
-    set figures [figures_of [list --data $name.data --cycles $lockCycles --last 2 --start-error-ps 0]]
+    set figures [figures_of [list --data $name.data --cycles $lockCycles --last 5 --start-error-ps 0]]
     dict set values skew [dict get $figures settled_ps]
     dict set values skewdrift [expr {[dict get $figures settled_ps] - [dict get $figures previous_settled_ps]}]
     dict set values drift [expr {[dict get $values endn3] - [dict get $values earlyn3]}]
