@@ -5,37 +5,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set generator [file join $root tools gain_rom.tcl]
 set work [file join $root build logic-gain-rom]
 file mkdir $work
-set failures 0
-
-proc check {name condition} {
-    if {$condition} {
-        puts "test $name: passed"
-    } else {
-        puts "test $name: failed"
-        incr ::failures
-    }
-}
-
-proc generate {csv} {
-    set output [file join $::work out.svh]
-    file delete -force $output
-    set status [catch {exec tclsh $::generator $csv $output 2>@1} message]
-    set text ""
-    if {[file exists $output]} {
-        set handle [open $output r]
-        set text [read $handle]
-        close $handle
-    }
-    return [list $status $text]
-}
-
-proc write_case {name lines} {
-    set file [file join $::work $name.csv]
-    set handle [open $file w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    return $file
-}
+set output out.svh
+set extension csv
+source [file join $root tests logic generator_test.tcl]
 
 # the stand-in table
 set source [file join $root tests cases gain_table.csv]
