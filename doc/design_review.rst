@@ -197,10 +197,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Every whole-IP deck that fails its operating point is run again along the next
        of six paths (four .nodeset variants with and without the first Newton pass and
        with stepping, and two that hold the hinted nodes by .ic), starting from the path
-       that worked last.
-     - loop bench search runs at typical (the path that failed before converged on the
-       .ic path, and on the plain path with the current gain code). Not yet in CI, and
-       no whole run on the current netlists is recorded (pending).
+       that worked last. The search is now one whole-IP run whose transient ngspice
+       pauses, moves the held VTUNE and resumes, so its operating point is solved once.
+     - loop bench in CI at every corner, which prints the CPU time of each run
+       (@V5RUN@).
    * - V6
      - The pulse generator bench judged its gaps against an assumed PFD activity end of
        1.2 ns (1.74 ns measured at slow), and the pfd bench placed the in-lock skew by
@@ -233,13 +233,13 @@ covers a finding is not built yet, the finding says so and stands on the pending
        sources for the divider estimated. At fast it gave -45.5% from a loop that
        corrects, because the estimate was 82 ps off (124 ps at slow).
      - Serious
-     - The lock skew comes from the settling run itself, run until its last ten periods
-       hold. The settling run for the figures starts 50 ps off it, and two transistor
-       runs start 50 ps either side of it. The correction is taken from the difference of
-       their phase errors, in which the lock skew cancels, and each run's start error is
+     - Two short settling runs with C3 started 4 mV apart give, by interpolation to the
+       C3 start of no drift, the lock skew and the filter voltages of lock. The settling
+       run for the figures starts 50 ps off that skew, and two transistor runs start 50 ps
+       either side of it from the same state. The correction is taken from the difference
+       of their phase errors, in which the lock skew cancels, and each run's start error is
        printed against the lock skew that the pair gives.
-     - loop bench and the pair tests in tests/test_loop_figures.py. No whole run on the
-       current netlists yet (pending).
+     - loop bench in CI and the pair tests in tests/test_loop_figures.py (@V9RUN@).
    * - V10
      - The loop bench assembled every deck as Tcl strings, so the deck that CI simulates
        existed in no file a reader could open.
@@ -271,8 +271,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
        settle (about 0.45 us from 0 V).
      - Serious
      - The preset is asserted from reset and settles inside the 160-cycle start-up wait.
-     - logic bench: lock 4.3 to 8.3 us from enable in its behavioural loop with the
-       preset asserted from reset. The model bench's lock_us is not built (pending).
+     - model bench, row lock_time: lock_us from enable with the preset asserted from
+       reset and ctrl through d_cosim, around the banded Verilog-A oscillator and the
+       fitted per-period filter (@A3RUN@). The filter nodes start at VREG/2, so the preset
+       settling from 0 V is not in a model run (pending: lock_run_window).
    * - A4
      - The residual came from the wrong band in 8 of 18 corner cases, because a kept
        band counted only in a 64-cycle window was never recounted (typical, N = 29: band 5

@@ -21,12 +21,14 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 Every figure is from schematic netlists with estimated wire loads, under `signoff run` at
 the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs,
 125 C, -5%; fast: ff and bcs, -40 C, +5%). The table comes from `.ci/run` on a fresh clone
-of commit e1e1add (SIGNOFF OPEN, 28 of 45 rows met, every other row on the pending list).
-The bandwidth, phase margin and supply jitter are figures of the per-period model that the
-model bench fits to the block netlists. The loop rows are not measured, because the loop
-bench is not yet a bench of the sign-off configuration (see below). A dash marks a figure
-that no run has given, and a range gives the least and greatest of the values printed for
-N = 24 to 29. The last rows are the project's own, from the block benches.
+of commit @COMMIT@ (@VERDICT@). The loop rows come from the loop bench at N = 29: lock and
+TIE from its settling run with the fitted oscillator and divider, count, correction, spur,
+gaps and power from its ten-period transistor runs, and the step error from both (see
+below). The bandwidth, phase margin, lock time, supply jitter and integrated jitter are
+figures of the model that the model bench fits to the block netlists, and the integrated
+jitter is an estimate. A dash marks a figure that no run has given, and a range gives the
+least and greatest of the values printed for N = 24 to 29. The last rows are the
+project's own, from the block benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -112,9 +114,8 @@ Pass the tests of the measurement code, the fitted model and the loop figures:
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 
 .ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
-list and runs `signoff run` on each configuration in signoff/. On a fresh clone of commit
-e1e1add it took 3646 s on eight cores, with a loop-bench run at low priority on the same
-machine.
+list and runs `signoff run` on the configurations in signoff/ side by side. On a fresh
+clone of commit @COMMIT@ it took @CITIME@ on eight cores.
 
 ## Control logic and model
 

@@ -57,9 +57,21 @@ Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --co
 | vce_max_v | 1.272 | 1.225 | 1.372 |
 | vcc_sens_pct_per_v | -1.386 | -2.659 | -0.6835 |
 
-## Loop dynamics (model)
+## Loop
 
-The model bench fits a per-period model of the loop to each corner's block netlists (doc/model.md). On commit 0fa2647 it gave a closed-loop bandwidth of 2.98 to 3.74 MHz at typical, 2.16 to 3.73 MHz at slow and 4.18 to 5.33 MHz at fast over N = 24 to 29, with a phase margin of 48.8 to 60.6 degrees. The bandwidth window of 1.5 to 3 MHz is not met at typical and fast, because the R1 trim range of the filter is too low. These are model figures. No transistor loop run on the current netlists is recorded.
+The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
+run with the fitted oscillator and divider and every other block on transistors, and two
+ten-period runs on transistors alone started 50 ps either side of lock. The figures below
+are from `.ci/run` on commit @COMMIT@.
+
+@LOOPTABLE@
+
+The model bench fits a per-period model of the loop to each corner's block netlists
+(doc/model.md). In the same run it gave a closed-loop bandwidth of @BW@ over N = 24 to 29,
+with a phase margin of @PM@ and a lock time from enable of @LOCKUS@. The bandwidth window
+of 1.5 to 3 MHz is not met at typical and fast, because the R1 trim range of the filter
+is too low. The noise budget estimates @RJ@ of random jitter from 100 kHz to 50 MHz at
+slow, N = 29, against 10 ps. These are model figures.
 
 ## Control logic
 
