@@ -1,8 +1,9 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_measures import run_measures
 
 MODEL = Path(__file__).resolve().parents[1] / "models" / "vcoband.va"
 
@@ -52,14 +53,8 @@ meas tran p3fall when v(p3)=0.6 fall=1
 .endc
 .end
 """
-    (work / "check.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=work, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
-    for name in ("early1", "early2", "late1", "late2", "divfall", "p2rise", "p2fall",
-                 "p3rise", "p3fall"):
-        assert name in values, f"measure {name} missing:\n{run.stdout}"
-    return {name: float(value) for name, value in values.items()}
+    names = ("early1", "early2", "late1", "late2", "divfall", "p2rise", "p2fall", "p3rise", "p3fall")
+    return run_measures(work, deck, names)
 
 
 def test_period_follows_the_band(measures):

@@ -1,8 +1,9 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_measures import run_measures
 
 MODEL = Path(__file__).resolve().parents[1] / "models" / "vcodiv.va"
 
@@ -51,14 +52,9 @@ meas tran ckpmin min v(ckp)
 .endc
 .end
 """
-    (work / "check.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=work, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
-    for name in ("early1", "early2", "late1", "late2", "divfall", "mo2rise", "mo2fall",
-                 "mo3fall", "mo3rise", "clock", "ckpmax", "ckpmin"):
-        assert name in values, f"measure {name} missing:\n{run.stdout}"
-    return {name: float(value) for name, value in values.items()}
+    names = ("early1", "early2", "late1", "late2", "divfall", "mo2rise", "mo2fall", "mo3fall",
+             "mo3rise", "clock", "ckpmax", "ckpmin")
+    return run_measures(work, deck, names)
 
 
 def test_period_follows_tuning_law(measures):
