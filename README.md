@@ -175,10 +175,10 @@ The bench prints the CPU time of each of its runs (`search_cpu_s`, `lock_skew_cp
 `align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and the band and hint
 decks). @LOOPRUN@
 
-doc/lock_transient.png shows the phase error, frequency error and VTUNE of a 40-cycle
-run at typical from an early version of the bench, with the divider replaced by its
-stand-in and a start error of 303 ps, as its title says. It is not a figure of the current
-netlists.
+doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
+of the settling run at typical in the CI run of commit @COMMIT@ (fitted oscillator and
+divider, every other block on transistors, started 50 ps off the lock skew). It was drawn
+by `python3 -m umber_pulse.plot` from that run's settle.data.
 
 The transistor decks contain no ideal element between the blocks. Static control bits
 (band, gain, N, window, enables) come from DC sources at the values that the logic would
