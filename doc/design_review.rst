@@ -200,7 +200,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
        that worked last. The search is now one whole-IP run whose transient ngspice
        pauses, moves the held VTUNE and resumes, so its operating point is solved once.
      - loop bench in CI at every corner, which prints the CPU time of each run
-       (@V5RUN@).
+       (CI run of commit edab5c0: every whole-IP operating point converged at the three corners, search in 2 levels and 554 s at typical, 3 levels and 738 s at slow, 2 levels and 585 s at fast).
    * - V6
      - The pulse generator bench judged its gaps against an assumed PFD activity end of
        1.2 ns (1.74 ns measured at slow), and the pfd bench placed the in-lock skew by
@@ -239,7 +239,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
        either side of it from the same state. The correction is taken from the difference
        of their phase errors, in which the lock skew cancels, and each run's start error is
        printed against the lock skew that the pair gives.
-     - loop bench in CI and the pair tests in tests/test_loop_figures.py (@V9RUN@).
+     - loop bench in CI and the pair tests in tests/test_loop_figures.py (CI run of commit edab5c0: correction 72.5% at typical, 72.2% at slow, 94.1% at fast. The pair's own lock skew lies below the settling run's, so its start errors are 140.5 and 40.53 ps at typical, 157.3 and 57.32 ps at slow, 102.8 and 2.81 ps at fast, not 50 within 10 ps (pending: loop_start_error)).
    * - V10
      - The loop bench assembled every deck as Tcl strings, so the deck that CI simulates
        existed in no file a reader could open.
@@ -273,7 +273,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The preset is asserted from reset and settles inside the 160-cycle start-up wait.
      - model bench, row lock_time: lock_us from enable with the preset asserted from
        reset and ctrl through d_cosim, around the banded Verilog-A oscillator and the
-       fitted per-period filter (@A3RUN@). The filter nodes start at VREG/2, so the preset
+       fitted per-period filter (CI run of commit edab5c0: lock_us 5.1 to 7.11 at typical, 5.1 to 7.75 at slow, 5.74 to 7.11 at fast). The filter nodes start at VREG/2, so the preset
        settling from 0 V is not in a model run (pending: lock_run_window).
    * - A4
      - The residual came from the wrong band in 8 of 18 corner cases, because a kept

@@ -21,8 +21,12 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 Every figure is from schematic netlists with estimated wire loads, under `signoff run` at
 the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs,
 125 C, -5%; fast: ff and bcs, -40 C, +5%). The table comes from `.ci/run` on a fresh clone
-of commit @COMMIT@ (@VERDICT@). The loop rows come from the loop bench at N = 29: lock and
-TIE from its settling run with the fitted oscillator and divider, count, correction, spur,
+of commit edab5c0 (SIGNOFF FAIL on signoff/pll.toml, 35 of 45 rows met). The failure is
+the effective-resistance bench, which took longer than its default 30 minutes at fast
+beside the loop bench, so r3_on_time and r3_multiplication have no fast figure. The bench
+now has 60 minutes, which no whole CI run has checked yet. Every other unmet row is on the
+pending list. The loop rows come from the loop bench at N = 29: lock and TIE from its
+settling run with the fitted oscillator and divider, count, correction, spur,
 gaps and power from its ten-period transistor runs, and the step error from both (see
 below). The bandwidth, phase margin, lock time, supply jitter and integrated jitter are
 figures of the model that the model bench fits to the block netlists, and the integrated
@@ -32,24 +36,24 @@ project's own, from the block benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | - |  |  | loop bench | not measured |
-| lock | max 100 ppm | - | - | - | loop bench | not measured |
-| transistor_count | max 0 | - | - | - | loop bench | not measured |
-| transistor_correction | min 1 % | - | - | - | loop bench | not measured |
+| lock_typical | max 100 ppm | 24.1 |  |  | loop bench | met |
+| lock | max 100 ppm | 24.1 | 36.53 | 26.99 | loop bench | met |
+| transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
+| transistor_correction | min 1 % | 72.45 | 72.24 | 94.12 | loop bench | met |
 | band_low | max 2.4 GHz | 1.675 | 1.435 | 1.968 | ring bench | met |
 | band_high | min 2.9 GHz | 4.533 | 3.458 | 5.721 | ring bench | met |
 | band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
-| ref_spur | max -35 dBc | - | - | - | loop bench | not measured |
-| det_jitter | max 6 ps | - | - | - | loop bench | not measured |
-| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | 0.8679 | reff bench | met |
-| r3_multiplication | min 10 | 18.23 | 18.87 | 18.4 | reff bench | met |
-| pulse_gap | min 0 ps | - | - | - | loop bench | not measured |
+| ref_spur | max -35 dBc | -52.25 | -54.13 | -47.27 | loop bench | met |
+| det_jitter | max 6 ps | 2.676 | 4.587 | 3.176 | loop bench | met |
+| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | - | reff bench | timed out at fast |
+| r3_multiplication | min 10 | 18.23 | 18.87 | - | reff bench | timed out at fast |
+| pulse_gap | min 0 ps | 795.2 | 710.3 | 856.1 | loop bench | met |
 | bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
 | phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
-| lock_time | max 10 us | - | - | - | model bench | not measured |
-| integrated_jitter | max 10 ps |  | - |  | model bench | not measured |
-| model_agreement | max 20 % | - | - | - | loop bench | not measured |
-| power | max 50 mW | - |  |  | loop bench | not measured |
+| lock_time | max 10 us | 5.1 to 7.11 | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
+| integrated_jitter | max 10 ps |  | 10.62 |  | model bench | missed |
+| model_agreement | max 20 % | 3.933 | 69.94 | 7.659 | loop bench | missed |
+| power | max 50 mW | 34.11 |  |  | loop bench | met |
 | quadrature | min -5, max 5 ps | - | - | - | mismatch bench | not measured (stretch) |
 | supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | missed (stretch) |
 | logic_bench | max 0 | 1 |  |  | logic bench | missed |
@@ -115,7 +119,8 @@ Pass the tests of the measurement code, the fitted model and the loop figures:
 
 .ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
 list and runs `signoff run` on the configurations in signoff/ side by side. On a fresh
-clone of commit @COMMIT@ it took @CITIME@ on eight cores.
+clone of commit edab5c0 it took 5916 s (99 minutes) on eight cores and ended with SIGNOFF
+FAIL on signoff/pll.toml, for the time-out named above, and SIGNOFF OPEN on signoff/ring.toml.
 
 ## Control logic and model
 
@@ -142,7 +147,7 @@ the jitter is an estimate, not a transistor figure.
 
 benches/loop.tcl is the bench loop of signoff/pll.toml. It runs at N = 29 at every
 corner in the specification's two runs, because 40 transistor periods with the search
-do not fit in 30 minutes a corner. @TENCYCLE@
+do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-period transistor run took 1436 to 1728 s of CPU, so 40 periods with the search would take well over an hour a corner on one thread.
 
 - Band and gain are chosen as the logic chooses them. A deck of bias, regulator, filter
   (preset asserted), v2i, ring and buffers measures all eight bands at VTUNE = VREG/2,
@@ -173,10 +178,10 @@ do not fit in 30 minutes a corner. @TENCYCLE@
 
 The bench prints the CPU time of each of its runs (`search_cpu_s`, `lock_skew_cpu_s`,
 `align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and the band and hint
-decks). @LOOPRUN@
+decks). In the CI run of commit edab5c0 they were, in seconds of CPU at typical: band 185 s, hints 245 s, search 554 s (2 levels), lock state 874 s (two runs), alignment 314 s, settling 1377 s, transistor runs 1436 and 1445 s; slow: band 195 s, hints 142 s, search 738 s (3 levels), lock state 875 s (two runs), alignment 350 s, settling 1417 s, transistor runs 1510 and 1525 s; fast: band 240 s, hints 20 s, search 585 s (2 levels), lock state 928 s (two runs), alignment 289 s, settling 1301 s, transistor runs 1728 and 1726 s.
 
 doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
-of the settling run at typical in the CI run of commit @COMMIT@ (fitted oscillator and
+of the settling run at typical in the CI run of commit edab5c0 (fitted oscillator and
 divider, every other block on transistors, started 50 ps off the lock skew). It was drawn
 by `python3 -m umber_pulse.plot` from that run's settle.data.
 
