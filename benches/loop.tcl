@@ -582,7 +582,7 @@ set half [expr {$vdd / 2}]
 set levelTime 11.5e-9
 set levelSettle 0.5e-9
 proc write_session {name vtune slope} {
-    global settleTime levelTime levelSettle period modulus tolerance maxRuns deckText
+    global settleTime levelTime levelSettle period modulus tolerance maxRuns deckText shortStep
     write_deck $name.sp search $vtune [dict create vtune $vtune n1 $vtune] {} 1e-9 {} {}
     set text [dict get $deckText $name]
     set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
@@ -593,8 +593,7 @@ proc write_session {name vtune slope} {
     append text "let vt = $vtune\nlet slope = $slope\nlet k = 0\nlet converged = 0\n"
     append text "let tstart = $settleTime\nlet tstop = $stop\n"
     append text "stop when time = $stop\n"
-    set maxStep [expr {$period / $modulus / 100.0}]
-    append text "tran [expr {$maxStep * 10}] [expr {$settleTime + ($maxRuns + 3) * $levelTime}] 0 $maxStep\n"
+    append text "tran [expr {$shortStep * 10}] [expr {$settleTime + ($maxRuns + 3) * $levelTime}] 0 $shortStep\n"
     append text [string map [list @N@ [expr {$modulus + 1}] @PERIOD@ $period @TOLERANCE@ $tolerance \
         @MAXRUNS@ $maxRuns @LEVEL@ $levelTime @SETTLE@ $levelSettle @FIT@ [expr {2.2 * $period}]] {while k < @MAXRUNS@
   meas tran first when v(ckip)=v(ckin) rise=1 td=$&tstart
@@ -654,15 +653,15 @@ end
 
 write_session search [format %.6f $guess] [expr {-$period * $tuning / $target}]
 set session [dict get [simulate_ip search {}] search]
+set searchLog [read_file [file join $work search.log]]
 set levels {}
-foreach {all index voltage error} [regexp -all -inline -line {^searchlevel (\d+) (\S+) (\S+)$} \
-        [read_file [file join $work search.log]]] {
+foreach {all index voltage error} [regexp -all -inline -line {^searchlevel (\d+) (\S+) (\S+)$} $searchLog] {
     if {![string is double -strict $voltage] || ![string is double -strict $error]} {
         fail "search: unreadable level $index, see search.log"
     }
     lappend levels [list $voltage $error]
 }
-if {![regexp -line {^searchresult (\S+) (\S+) (\S+)$} [read_file [file join $work search.log]] -> converged vlock lockError]} {
+if {![regexp -line {^searchresult (\S+) (\S+) (\S+)$} $searchLog -> converged vlock lockError]} {
     fail "search: no result line, see search.log"
 }
 set searchSeconds [dict get $session cpu]
@@ -682,7 +681,6 @@ if {!$converged || [llength $levels] < 2} {
 # The search goes on at the lock voltage for a whole DIV period, which gives the edge
 # phases. Its levels give the tuning law, the lock voltage last.
 source [file join $root benches settle.tcl]
-set searchLog [read_file [file join $work search.log]]
 if {![regexp -line {^searchfit (\S+)$} $searchLog -> fitStart] || ![string is double -strict $fitStart]
         || ![dict exists $session itune]} {
     fail "search: no fit period at the lock voltage, see search.log"
@@ -704,7 +702,7 @@ if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} messa
 # An open-loop run of the whole IP from the lock state that the settling run found. It
 # is the transistor runs' own circuit up to their first REF edge, so its first DIV edge
 # places their REF edges, and its DIV period is their start frequency error.
-proc search_run {index vtune start {span 1.3} {data ""}} {
+proc search_run {index vtune start {span 1.3}} {
     global settleTime period half modulus
     set stop [expr {$settleTime + $span * $period}]
 
@@ -724,10 +722,6 @@ proc search_run {index vtune start {span 1.3} {data ""}} {
     }
     lappend measures "meas tran divdown when v(div)=$half fall=1 td=$settleTime"
     lappend wanted divdown
-    if {$data ne ""} {
-        lappend measures "set wr_vecnames" \
-            "wrdata $data v(ckip)-v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4)"
-    }
     set saves {v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.vtune) v(xdut.xlpf.n1) v(xdut.itune)}
 
     write_deck search$index.sp search $vtune $start {} $stop $measures $saves
