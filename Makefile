@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop model budget logic test signoff clean
+.PHONY: all netlist layout bench loop model budget logic test signoff clean
 
 all: netlist
 
@@ -28,6 +28,23 @@ build/netlist/%.spice: xschem/%.sch
 		build/netlist/tmp-$*/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@rm -rf build/netlist/tmp-$*
+
+# LAYOUT
+# The kit's PCells are written to one GDS, which Magic reads as read-only cells, so the
+# devices keep the kit's own layers.
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ring.mag
+
+build/layout/devices.gds: layout/devices.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ -r $<
+
+build/layout/ring.mag: layout/ring.tcl build/layout/devices.gds
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no ring.mag (build/layout/magic.log)"; exit 1; }
 
 # BENCHES
 bench: netlist

@@ -1,0 +1,40 @@
+# Writes the ring's kit devices from the kit's KLayout PCells into one GDS, one flat cell a
+# size, for Magic to read as read-only cells.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -rd out=FILE -r layout/devices.py
+
+import pya
+
+DEVICES = {
+    "npn_x1": ("npn13G2", {"Nx": 1}),
+    "npn_x4": ("npn13G2", {"Nx": 4}),
+    "npn_x6": ("npn13G2", {"Nx": 6}),
+    "nhv_switch": ("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}),
+    "nhv_shift": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": 1}),
+    "phv_shift": ("pmosHV", {"w": "0.5u", "l": "8u", "ng": 1}),
+    "rppd_load": ("rppd", {"w": "2u", "l": "3.1u", "b": 0}),
+    "rppd_input": ("rppd", {"w": "4u", "l": "5.9u", "b": 0}),
+    "rppd_latch": ("rppd", {"w": "4u", "l": "13.8u", "b": 0}),
+    "rppd_top": ("rppd", {"w": "10u", "l": "3.6u", "b": 0}),
+    "rppd_bias": ("rppd", {"w": "1u", "l": "18.2u", "b": 0}),
+    "rppd_tune": ("rppd", {"w": "1u", "l": "20.9u", "b": 0}),
+    "cmim_fixed": ("cmim", {"w": "3u", "l": "3u"}),
+    "cmim_unit": ("cmim", {"w": "2.55u", "l": "2.55u"}),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+for name, (pcell, params) in DEVICES.items():
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    if variant is None:
+        raise SystemExit(f"no PCell {pcell} in SG13_dev")
+    cell = layout.create_cell(name)
+    cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    cell.flatten(True)
+
+# Only the named cells are written, so that no PCell context cell reaches Magic.
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+options.clear_cells()
+for name in DEVICES:
+    options.add_this_cell(layout.cell(name).cell_index())
+layout.write(out, options)

@@ -1,0 +1,247 @@
+# Places and wires the ring, its band bank, bias diodes and level shifters from the kit's
+# devices in build/layout/devices.gds. Run from build/layout:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/ring.tcl
+# Units are um. Device origins are those of the kit's PCells.
+
+gds readonly true
+gds read [file normalize devices.gds]
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+# A via square centred on x y. Stacked cuts are allowed in this kit.
+proc via {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$level == 5 ? 0.36 : 0.2}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc wire {layer x1 y1 x2 y2 {width 0.36}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# FLOORPLAN
+# Each stage is one cell of width W. Its rails (VSS, IB, ITUNE, TOP, SW0 to SW2 for each bank
+# row) run from edge to edge, so that the four stages join by abutment. Every stage sends
+# its outputs and inputs down on four Metal4 straps to eight phase tracks below the stages,
+# and each track runs the whole width, so the four phases see the same wiring.
+set W 42.0
+set slicePitch 4.5
+set rowBase {30.0 43.0}
+
+# STAGE CELL
+load ring_stage -silent
+
+# VSS rail with substrate ties
+rect m1 0 0 $W 1.6
+rect psd 0.3 0.3 [expr {$W - 0.3}] 1.3
+rect psc 0.5 0.5 [expr {$W - 0.5}] 1.1
+
+# IB, ITUNE and TOP rails
+rect m3 0 4.0 $W 4.5
+rect m3 0 5.0 $W 5.5
+rect m3 0 27.3 $W 28.1
+
+# Tails (npn emitter at the origin), tail resistors
+place npn_x4 4.0 8.0
+place npn_x6 17.0 8.0
+place rppd_input 31.0 2.6
+place rppd_latch 36.0 2.6
+
+# Tail bases to IB and ITUNE
+rect m1 3.32 4.05 3.68 6.98
+via 3.5 4.25 1 3
+rect m1 17.02 5.05 17.38 6.98
+via 17.2 5.25 1 3
+
+# Resistor feet to VSS
+rect m1 32.0 0 34.0 2.47
+rect m1 37.0 0 39.0 2.47
+
+# Input tail emitter to its resistor over Metal3
+rect m2 10.4 7.215 11.0 8.96
+via 10.78 8.78 2 3
+wire m3 10.78 8.78 33.0 8.78
+via 33.0 8.78 1 3
+
+# Latch tail emitter to its resistor over Metal2
+rect m2 27.1 7.215 30.3 8.77
+wire m2 30.05 7.9 30.05 12.25 0.5
+wire m2 30.05 12.25 38.0 12.25 0.5
+wire m2 38.0 12.25 38.0 16.68
+via 38.0 16.68 1 2
+
+# Pairs: input pair Q1 Q2, latch pair Q3 Q4
+place npn_x1 4.5 17.0
+place npn_x1 12.5 17.0
+place npn_x1 20.5 17.0
+place npn_x1 28.5 17.0
+
+# Pair emitters down to their tail collectors
+rect m1 10.4 9.02 12.3 9.46
+rect m1 27.1 9.02 28.3 9.46
+foreach x {4.55 11.85 20.55 27.85} {
+    wire m2 $x 16.5 $x 9.24
+    via $x 9.24 1 2
+}
+
+# Output buses OUTN and OUTP
+rect m3 1.8 21.35 40.6 21.75
+rect m3 1.8 22.35 39.6 22.75
+
+# Collectors to the buses
+wire m1 4.5 18.13 4.5 21.55
+via 4.5 21.55 1 3
+wire m1 12.5 18.13 12.5 22.55
+via 12.5 22.55 1 3
+wire m1 20.5 18.13 20.5 21.55
+via 20.5 21.55 1 3
+wire m1 28.5 18.13 28.5 22.55
+via 28.5 22.55 1 3
+
+# Latch bases, crossed: Q3 to OUTP, Q4 to OUTN
+rect m1 18.4 15.74 19.6 15.98
+via 18.6 15.86 1 2
+wire m2 18.6 15.86 18.6 22.55
+via 18.6 22.55 2 3
+rect m1 29.4 15.74 31.4 15.98
+via 31.2 15.86 1 2
+wire m2 31.2 15.86 31.2 21.55
+via 31.2 21.55 2 3
+
+# Input bases up to Metal4 straps (INA, INB), outputs down to theirs (OUTN, OUTP)
+rect m1 1.0 15.74 3.6 15.98
+via 1.2 15.86 1 4
+wire m4 1.2 15.86 1.2 0 0.5
+rect m1 13.4 15.74 15.2 15.98
+via 15.0 15.86 1 4
+wire m4 15.0 15.86 15.0 0 0.5
+via 2.4 21.55 3 4
+wire m4 2.4 21.55 2.4 0 0.5
+via 16.2 22.55 3 4
+wire m4 16.2 22.55 16.2 0 0.5
+
+# Loads from TOP to OUTN and OUTP
+place rppd_load 6.0 24.2
+place rppd_load 9.5 24.2
+via 7.0 23.92 1 2
+wire m2 7.0 23.92 7.0 21.55
+via 7.0 21.55 2 3
+via 10.5 23.92 1 2
+wire m2 10.5 23.92 10.5 22.55
+via 10.5 22.55 2 3
+via 7.0 27.58 1 3
+via 10.5 27.58 1 3
+
+# BAND BANK
+# One row per output, eight slices each: the fixed capacitor to VSS, then the switched
+# units of SW0 (one), SW1 (two) and SW2 (four). The units of one bit share a bottom plate.
+set sliceGate {- 0 1 1 2 2 2 2}
+foreach base $rowBase bar {38.8 40.0} bus {22.55 21.55} {
+    # SW0 to SW2 rails and the switch sources' VSS rail
+    foreach bit {0 1 2} {
+        rect m3 0 [expr {$base + 0.8 * $bit}] $W [expr {$base + 0.8 * $bit + 0.4}]
+    }
+    set sourceY [expr {$base + 3.48}]
+    rect m3 0 [expr {$sourceY - 0.2}] $W [expr {$sourceY + 0.2}]
+    set capY [expr {$base + 8.2}]
+    for {set slice 0} {$slice < 8} {incr slice} {
+        set x [expr {1.0 + $slice * $slicePitch}]
+        set bit [lindex $sliceGate $slice]
+        if {$bit eq "-"} {
+            place cmim_fixed [expr {$x + 0.3}] $capY
+            rect m5 [expr {$x + 0.8}] $sourceY [expr {$x + 1.16}] [expr {$capY - 0.3}]
+            via [expr {$x + 0.98}] $sourceY 3 5
+            continue
+        }
+        place nhv_switch $x [expr {$base + 3.3}]
+        place cmim_unit [expr {$x + 0.3}] $capY
+
+        # gate contact and its rail
+        set gateX [expr {$x + 0.565}]
+        rect poly [expr {$x + 0.34}] [expr {$base + 2.45}] [expr {$x + 0.79}] [expr {$base + 3.2}]
+        rect pc [expr {$gateX - 0.15}] [expr {$base + 2.45}] [expr {$gateX + 0.15}] [expr {$base + 2.75}]
+        via $gateX [expr {$base + 2.6}] 1 2
+        set railY [expr {$base + 0.8 * $bit + 0.2}]
+        wire m2 $gateX [expr {$base + 2.6}] $gateX $railY
+        via $gateX $railY 2 3
+
+        # source to VSS, drain up to the bottom plate
+        via [expr {$x + 0.15}] $sourceY 1 3
+        set drainY [expr {$base + 7.12}]
+        via [expr {$x + 0.98}] $drainY 1 5
+        rect m5 [expr {$x + 0.8}] $drainY [expr {$x + 1.16}] [expr {$capY - 0.3}]
+
+        # bottom plates of one bit joined
+        if {$slice > 1 && [lindex $sliceGate [expr {$slice - 1}]] == $bit} {
+            rect m5 [expr {$x - 1.2}] [expr {$capY + 0.5}] [expr {$x - 0.2}] [expr {$capY + 1.5}]
+        }
+    }
+
+    # substrate ties under the capacitors, within reach of every switch
+    set tieY [expr {$capY + 1.0}]
+    rect psd 0.6 [expr {$tieY - 0.45}] 36.0 [expr {$tieY + 0.45}]
+    rect psc 0.8 [expr {$tieY - 0.25}] 35.8 [expr {$tieY + 0.25}]
+    rect m1 0.6 [expr {$tieY - 0.3}] 36.0 [expr {$tieY + 0.3}]
+    foreach x {3.7 21.7} {
+        via $x $tieY 1 2
+        wire m2 $x $tieY $x $sourceY
+        via $x $sourceY 2 3
+    }
+
+    # top plates joined on TopMetal1, down to the output bus
+    rect m6 1.3 $capY $bar [expr {$capY + 2.55}]
+    set viaY [expr {$capY + 1.275}]
+    rect m5 [expr {$bar - 1.3}] [expr {$viaY - 0.9}] $bar [expr {$viaY + 0.9}]
+    via [expr {$bar - 0.65}] $viaY 5 6
+    via [expr {$bar - 0.65}] $viaY 4 5
+    wire m4 [expr {$bar - 0.65}] $viaY [expr {$bar - 0.65}] $bus 0.5
+    via [expr {$bar - 0.65}] $bus 3 4
+}
+
+# Rows joined: SW0 to SW2 and VSS on Metal2 at the left edge
+foreach bit {0 1 2} x {0.3 0.9 1.5} {
+    set low [expr {[lindex $rowBase 0] + 0.8 * $bit + 0.2}]
+    set high [expr {[lindex $rowBase 1] + 0.8 * $bit + 0.2}]
+    wire m2 $x $low $x $high 0.3
+    via $x $low 2 3
+    via $x $high 2 3
+}
+wire m2 2.1 0.8 2.1 [expr {[lindex $rowBase 1] + 3.48}] 0.3
+via 2.1 0.8 1 2
+foreach base $rowBase {
+    via 2.1 [expr {$base + 3.48}] 2 3
+}
+
+# stage ports, for checks of the stage alone
+pin INA m4 1.2 1.0
+pin INB m4 15.0 1.0
+pin OUTN m4 2.4 1.0
+pin OUTP m4 16.2 1.0
+pin IB m3 0.5 4.25
+pin ITUNE m3 0.5 5.25
+pin TOP m3 0.5 27.7
+pin VSS m1 0.5 0.8
+foreach bit {0 1 2} {
+    pin SW$bit m3 0.5 [expr {[lindex $rowBase 0] + 0.8 * $bit + 0.2}]
+}
+writeall force
+quit -noprompt
