@@ -35,7 +35,13 @@ build/netlist/%.spice: xschem/%.sch
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ring.mag
+layout: build/layout/ring.mag build/layout/ring.spice
+
+# The schematic's estimated wire loads (cparasitic) have no drawn counterpart; the layout is
+# matched against the schematic without them, and its extraction replaces them.
+build/layout/ring.spice: build/netlist/ring.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
 
 build/layout/devices.gds: layout/devices.py
 	@mkdir -p build/layout

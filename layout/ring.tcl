@@ -243,5 +243,133 @@ pin VSS m1 0.5 0.8
 foreach bit {0 1 2} {
     pin SW$bit m3 0.5 [expr {[lindex $rowBase 0] + 0.8 * $bit + 0.2}]
 }
+
+# RING
+# Stage k drives PHk; stage 0 takes PH3 crossed, the others PH(k-1) straight. The phase
+# tracks lie below the stages in this order, from the top down.
+load ring -silent
+set tracks {PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N}
+set width [expr {4 * $W}]
+foreach name $tracks {
+    set index [lsearch $tracks $name]
+    set trackY($name) [expr {-1.5 - $index}]
+    rect m3 0 [expr {$trackY($name) - 0.25}] $width [expr {$trackY($name) + 0.25}]
+    pin $name m3 0.3 $trackY($name)
+}
+for {set k 0} {$k < 4} {incr k} {
+    set x0 [expr {$k * $W}]
+    place ring_stage $x0 0
+    set previous [expr {($k + 3) % 4}]
+    if {$k == 0} {
+        set inputs [list PH3N PH3P]
+    } else {
+        set inputs [list PH${previous}P PH${previous}N]
+    }
+    foreach strapX {1.2 15.0 2.4 16.2} net [concat $inputs PH${k}N PH${k}P] {
+        set x [expr {$x0 + $strapX}]
+        wire m4 $x 0 $x $trackY($net) 0.5
+        via $x $trackY($net) 3 4
+    }
+}
+
+# BIAS DIODES (right of the stages)
+# Q1 sets IB for the input tails and Q2 mirrors ITUNE into the latch tails.
+set right [expr {$width + 2.0}]
+rect m3 $width 4.0 [expr {$right + 16.0}] 4.5
+rect m3 $width 5.0 [expr {$right + 16.0}] 5.5
+rect m1 $width 0 [expr {$right + 21.0}] 1.6
+rect psd [expr {$width + 0.3}] 0.3 [expr {$right + 20.7}] 1.3
+rect psc [expr {$width + 0.5}] 0.5 [expr {$right + 20.5}] 1.1
+foreach name {IB ITUNE} offset {4.0 12.0} railY {4.25 5.25} resistor {rppd_bias rppd_tune} resistorX {17.0 19.5} {
+    set x [expr {$right + $offset}]
+    place npn_x1 $x 8.0
+    rect m1 [expr {$x + 0.9}] 6.74 [expr {$x + 1.5}] 6.98
+    rect m1 [expr {$x + 0.9}] 9.01 [expr {$x + 1.5}] 9.25
+    rect m1 [expr {$x + 1.14}] [expr {$railY - 0.2}] [expr {$x + 1.5}] 9.25
+    via [expr {$x + 1.32}] $railY 1 3
+    pin $name m3 [expr {$right + 15.5}] $railY
+    set rx [expr {$right + $resistorX}]
+    place $resistor $rx 2.6
+    rect m1 $rx 0 [expr {$rx + 1.0}] 2.47
+}
+set x [expr {$right + 4.0}]
+wire m2 [expr {$x + 0.5}] 7.9 [expr {$x + 0.5}] 21.08
+wire m2 [expr {$x + 0.5}] 21.08 [expr {$right + 17.5}] 21.08
+via [expr {$right + 17.5}] 21.08 1 2
+set x [expr {$right + 12.0}]
+via [expr {$x + 0.5}] 8.0 2 3
+wire m3 [expr {$x + 0.5}] 8.0 [expr {$x + 0.5}] 23.78
+wire m3 [expr {$x + 0.5}] 23.78 [expr {$right + 20.0}] 23.78
+via [expr {$right + 20.0}] 23.78 1 3
+pin VSS m1 [expr {$right + 20.0}] 0.8
+
+# SUPPLY RESISTOR AND BAND LEVEL SHIFTERS (left of the stages)
+# Each bit is a long-channel thick-oxide pull-up to VCC and a pull-down from B0 to B2,
+# driving the P-row rails SW0 to SW2, which the N row joins inside each stage.
+set pRow [lindex $rowBase 0]
+foreach bit {0 1 2} {
+    rect m3 -26.0 [expr {$pRow + 0.8 * $bit}] 0 [expr {$pRow + 0.8 * $bit + 0.4}]
+}
+rect m3 -26.0 [expr {$pRow + 3.28}] 0 [expr {$pRow + 3.68}]
+rect m3 -13.0 27.3 0 28.1
+
+place rppd_top -12.0 22.0
+rect m1 -7.2 25.73 -6.8 27.9
+via -7.0 27.7 1 3
+rect m1 -14.7 21.57 -11.9 21.87
+via -14.5 21.72 1 2
+wire m2 -14.5 21.72 -25.5 21.72
+wire m2 -25.5 21.72 -25.5 [expr {$pRow + 18.3}]
+pin VCC m2 -25.5 23.0
+
+# substrate tie below the rails
+rect psd -26.0 [expr {$pRow - 1.5}] -17.0 [expr {$pRow - 0.6}]
+rect psc -25.8 [expr {$pRow - 1.3}] -17.2 [expr {$pRow - 0.8}]
+rect m1 -26.0 [expr {$pRow - 1.35}] -15.8 [expr {$pRow - 0.75}]
+via -16.0 [expr {$pRow - 1.05}] 1 2
+wire m2 -16.0 [expr {$pRow - 1.05}] -16.0 [expr {$pRow + 3.48}]
+via -16.0 [expr {$pRow + 3.48}] 2 3
+
+foreach bit {0 1 2} {
+    # pull-down, gate Bk
+    set x [expr {-24.0 + 3.0 * $bit}]
+    set y [expr {$pRow + 4.5}]
+    set railY [expr {$pRow + 0.8 * $bit + 0.2}]
+    place nhv_shift $x $y
+    rect m1 [expr {$x + 0.07}] [expr {$pRow + 3.3}] [expr {$x + 0.23}] $y
+    via [expr {$x + 0.15}] [expr {$pRow + 3.48}] 1 3
+    via [expr {$x + 0.98}] [expr {$y + 0.2}] 1 2
+    wire m2 [expr {$x + 0.98}] [expr {$y + 0.2}] [expr {$x + 0.98}] $railY
+    via [expr {$x + 0.98}] $railY 2 3
+    rect poly [expr {$x + 0.34}] [expr {$y + 2.1}] [expr {$x + 0.79}] [expr {$y + 2.95}]
+    rect pc [expr {$x + 0.415}] [expr {$y + 2.5}] [expr {$x + 0.715}] [expr {$y + 2.8}]
+    via [expr {$x + 0.565}] [expr {$y + 2.65}] 1 2
+    pin B$bit m2 [expr {$x + 0.565}] [expr {$y + 2.65}]
+
+    # pull-up, gate VDD
+    set x -24.0
+    set y [expr {$pRow + 10.0 + 3.0 * $bit}]
+    place phv_shift $x $y
+    rect m1 -25.7 $y [expr {$x + 0.23}] [expr {$y + 0.5}]
+    via -25.5 [expr {$y + 0.25}] 1 2
+    set drainX [expr {-14.8 + 0.8 * $bit}]
+    rect m1 [expr {$x + 8.45}] $y [expr {$drainX + 0.2}] [expr {$y + 0.5}]
+    via $drainX [expr {$y + 0.25}] 1 2
+    wire m2 $drainX [expr {$y + 0.25}] $drainX $railY
+    via $drainX $railY 2 3
+    rect poly [expr {$x + 4.0}] [expr {$y + 0.6}] [expr {$x + 4.45}] [expr {$y + 1.4}]
+    rect pc [expr {$x + 4.075}] [expr {$y + 1.05}] [expr {$x + 4.375}] [expr {$y + 1.35}]
+    via [expr {$x + 4.225}] [expr {$y + 1.2}] 1 2
+}
+wire m2 -19.775 [expr {$pRow + 11.2}] -19.775 [expr {$pRow + 17.2}]
+pin VDD m2 -19.775 [expr {$pRow + 14.2}]
+
+# n-well of the pull-ups, tied to VCC
+rect nwell -24.9 [expr {$pRow + 9.2}] -14.2 [expr {$pRow + 19.6}]
+rect nsd -24.0 [expr {$pRow + 18.0}] -15.0 [expr {$pRow + 19.0}]
+rect nsc -23.8 [expr {$pRow + 18.25}] -15.2 [expr {$pRow + 18.75}]
+rect m1 -25.7 [expr {$pRow + 18.2}] -15.0 [expr {$pRow + 18.8}]
+via -25.5 [expr {$pRow + 18.3}] 1 2
+
 writeall force
 quit -noprompt
