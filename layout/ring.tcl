@@ -7,14 +7,20 @@ gds readonly true
 gds read [file normalize devices.gds]
 
 # DRAWING HELPERS
+# Every shape is lifted by ::lift, which places a group of shapes relative to a stage row.
+set ::lift 0.0
+
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [expr {$y1 + $::lift}]
+    set y2 [expr {$y2 + $::lift}]
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
+    set y [expr {$y + $::lift}]
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0
 }
 
 # A via square centred on x y. Stacked cuts are allowed in this kit.
@@ -33,6 +39,7 @@ proc wire {layer x1 y1 x2 y2 {width 0.36}} {
 }
 
 proc pin {name layer x y} {
+    set y [expr {$y + $::lift}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
@@ -245,20 +252,24 @@ foreach bit {0 1 2} {
 }
 
 # RING
-# Stage k drives PHk; stage 0 takes PH3 crossed, the others PH(k-1) straight. The phase
-# tracks lie below the stages in this order, from the top down.
+# Stage k drives PHk; stage 0 takes PH3 crossed, the others PH(k-1) straight. Stages 0 and 1
+# form the lower row, flipped so that their straps face up; stages 3 and 2 sit above them
+# mirrored left to right, so that no strap of one row lies above one of the other. The eight
+# phase tracks run between the rows, each the width of two stages.
 load ring -silent
 set tracks {PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N}
-set width [expr {4 * $W}]
+set width [expr {2 * $W}]
+set trackPitch 1.5
+set upper [expr {($trackPitch * 9)}]
 foreach name $tracks {
     set index [lsearch $tracks $name]
-    set trackY($name) [expr {-1.5 - $index}]
-    rect m3 0 [expr {$trackY($name) - 0.25}] $width [expr {$trackY($name) + 0.25}]
+    set trackY($name) [expr {$trackPitch * ($index + 1)}]
+    rect m3 0 [expr {$trackY($name) - 0.2}] $width [expr {$trackY($name) + 0.2}]
     pin $name m3 0.3 $trackY($name)
 }
-for {set k 0} {$k < 4} {incr k} {
-    set x0 [expr {$k * $W}]
-    place ring_stage $x0 0
+foreach k {0 1 2 3} x0 [list 0 $W [expr {2 * $W}] $W] y0 [list 0 0 $upper $upper] \
+        orientation {v v h h} sense {1 1 -1 -1} {
+    place ring_stage $x0 $y0 $orientation
     set previous [expr {($k + 3) % 4}]
     if {$k == 0} {
         set inputs [list PH3N PH3P]
@@ -266,15 +277,30 @@ for {set k 0} {$k < 4} {incr k} {
         set inputs [list PH${previous}P PH${previous}N]
     }
     foreach strapX {1.2 15.0 2.4 16.2} net [concat $inputs PH${k}N PH${k}P] {
-        set x [expr {$x0 + $strapX}]
-        wire m4 $x 0 $x $trackY($net) 0.5
+        set x [expr {$x0 + $sense * $strapX}]
+        wire m4 $x $y0 $x $trackY($net) 0.5
         via $x $trackY($net) 3 4
     }
 }
 
-# BIAS DIODES (right of the stages)
+# ROWS JOINED (right of the stages)
+# VSS on Metal1, the other rails on Metal2; a lower-row rail at local height y lies at -y.
+rect m1 $width -1.6 [expr {$width + 1.0}] [expr {$upper + 1.6}]
+foreach railY {4.25 5.25 27.7 30.2 31.0 31.8} index {0 1 2 3 4 5} {
+    set x [expr {$width + 1.6 + 0.7 * $index}]
+    set low [expr {-$railY}]
+    set high [expr {$upper + $railY}]
+    rect m3 $width [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$low + 0.2}]
+    rect m3 $width [expr {$high - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    wire m2 $x $low $x $high 0.3
+    via $x $low 2 3
+    via $x $high 2 3
+}
+
+# BIAS DIODES (right of the upper row)
 # Q1 sets IB for the input tails and Q2 mirrors ITUNE into the latch tails.
-set right [expr {$width + 2.0}]
+set ::lift $upper
+set right [expr {$width + 6.5}]
 rect m3 $width 4.0 [expr {$right + 16.0}] 4.5
 rect m3 $width 5.0 [expr {$right + 16.0}] 5.5
 rect m1 $width 0 [expr {$right + 21.0}] 1.6
