@@ -48,7 +48,7 @@ proc pin {name layer x y} {
 # FLOORPLAN
 # Each stage is one cell of width W. Its rails (VSS, IB, ITUNE, TOP, SW0 to SW2 for each bank
 # row) run from edge to edge, so that the four stages join by abutment. Every stage sends
-# its outputs and inputs down on four Metal4 straps to eight phase tracks below the stages,
+# its outputs and inputs on four Metal4 straps to eight phase tracks between the stage rows,
 # and each track runs the whole width, so the four phases see the same wiring.
 set W 42.0
 set slicePitch 4.5
@@ -111,24 +111,24 @@ foreach x {4.55 11.85 20.55 27.85} {
 }
 
 # Output buses OUTN and OUTP
-rect m3 1.8 21.35 40.6 21.75
-rect m3 1.8 22.35 39.6 22.75
+rect m3 1.8 21.35 39.0 21.75
+rect m3 1.8 22.8 35.6 23.2
 
 # Collectors to the buses
 wire m1 4.5 18.13 4.5 21.55
 via 4.5 21.55 1 3
-wire m1 12.5 18.13 12.5 22.55
-via 12.5 22.55 1 3
+wire m1 12.5 18.13 12.5 23.0
+via 12.5 23.0 1 3
 wire m1 20.5 18.13 20.5 21.55
 via 20.5 21.55 1 3
-wire m1 28.5 18.13 28.5 22.55
-via 28.5 22.55 1 3
+wire m1 28.5 18.13 28.5 23.0
+via 28.5 23.0 1 3
 
 # Latch bases, crossed: Q3 to OUTP, Q4 to OUTN
 rect m1 18.4 15.74 19.6 15.98
 via 18.6 15.86 1 2
-wire m2 18.6 15.86 18.6 22.55
-via 18.6 22.55 2 3
+wire m2 18.6 15.86 18.6 23.0
+via 18.6 23.0 2 3
 rect m1 29.4 15.74 31.4 15.98
 via 31.2 15.86 1 2
 wire m2 31.2 15.86 31.2 21.55
@@ -137,14 +137,14 @@ via 31.2 21.55 2 3
 # Input bases up to Metal4 straps (INA, INB), outputs down to theirs (OUTN, OUTP)
 rect m1 1.0 15.74 3.6 15.98
 via 1.2 15.86 1 4
-wire m4 1.2 15.86 1.2 0 0.5
+wire m4 1.2 15.86 1.2 0 0.3
 rect m1 13.4 15.74 15.2 15.98
 via 15.0 15.86 1 4
-wire m4 15.0 15.86 15.0 0 0.5
+wire m4 15.0 15.86 15.0 0 0.3
 via 2.4 21.55 3 4
-wire m4 2.4 21.55 2.4 0 0.5
-via 16.2 22.55 3 4
-wire m4 16.2 22.55 16.2 0 0.5
+wire m4 2.4 21.55 2.4 0 0.3
+via 16.2 23.0 3 4
+wire m4 16.2 23.0 16.2 0 0.3
 
 # Loads from TOP to OUTN and OUTP
 place rppd_load 6.0 24.2
@@ -153,8 +153,8 @@ via 7.0 23.92 1 2
 wire m2 7.0 23.92 7.0 21.55
 via 7.0 21.55 2 3
 via 10.5 23.92 1 2
-wire m2 10.5 23.92 10.5 22.55
-via 10.5 22.55 2 3
+wire m2 10.5 23.92 10.5 23.0
+via 10.5 23.0 2 3
 via 7.0 27.58 1 3
 via 10.5 27.58 1 3
 
@@ -162,7 +162,7 @@ via 10.5 27.58 1 3
 # One row per output, eight slices each: the fixed capacitor to VSS, then the switched
 # units of SW0 (one), SW1 (two) and SW2 (four). The units of one bit share a bottom plate.
 set sliceGate {- 0 1 1 2 2 2 2}
-foreach base $rowBase bar {38.8 40.0} bus {22.55 21.55} {
+foreach base $rowBase riser {34.4 37.8} bus {23.0 21.55} {
     # SW0 to SW2 rails and the switch sources' VSS rail
     foreach bit {0 1 2} {
         rect m3 0 [expr {$base + 0.8 * $bit}] $W [expr {$base + 0.8 * $bit + 0.4}]
@@ -214,14 +214,12 @@ foreach base $rowBase bar {38.8 40.0} bus {22.55 21.55} {
         via $x $sourceY 2 3
     }
 
-    # top plates joined on TopMetal1, down to the output bus
-    rect m6 1.3 $capY $bar [expr {$capY + 2.55}]
-    set viaY [expr {$capY + 1.275}]
-    rect m5 [expr {$bar - 1.3}] [expr {$viaY - 0.9}] $bar [expr {$viaY + 0.9}]
-    via [expr {$bar - 0.65}] $viaY 5 6
-    via [expr {$bar - 0.65}] $viaY 4 5
-    wire m4 [expr {$bar - 0.65}] $viaY [expr {$bar - 0.65}] $bus 0.5
-    via [expr {$bar - 0.65}] $bus 3 4
+    # top plates joined on TopMetal1, which also runs down to the output bus, because it
+    # lies farthest from the substrate and the rails
+    set riserEnd [expr {$riser + 1.64}]
+    rect m6 1.3 $capY $riserEnd [expr {$capY + 2.55}]
+    rect m6 $riser [expr {$bus - 0.82}] $riserEnd $capY
+    via [expr {$riser + 0.82}] $bus 3 6
 }
 
 # Rows joined: SW0 to SW2 and VSS on Metal2 at the left edge
@@ -255,16 +253,17 @@ foreach bit {0 1 2} {
 # Stage k drives PHk; stage 0 takes PH3 crossed, the others PH(k-1) straight. Stages 0 and 1
 # form the lower row, flipped so that their straps face up; stages 3 and 2 sit above them
 # mirrored left to right, so that no strap of one row lies above one of the other. The eight
-# phase tracks run between the rows, each the width of two stages.
+# phase tracks run between the rows, each the width of two stages, in phase order so that
+# neighbouring tracks are 45 degrees apart rather than one output's two sides.
 load ring -silent
-set tracks {PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N}
+set tracks {PH0P PH1P PH2P PH3P PH0N PH1N PH2N PH3N}
 set width [expr {2 * $W}]
-set trackPitch 1.5
+set trackPitch 2.0
 set upper [expr {($trackPitch * 9)}]
 foreach name $tracks {
     set index [lsearch $tracks $name]
     set trackY($name) [expr {$trackPitch * ($index + 1)}]
-    rect m3 0 [expr {$trackY($name) - 0.2}] $width [expr {$trackY($name) + 0.2}]
+    rect m3 0 [expr {$trackY($name) - 0.15}] $width [expr {$trackY($name) + 0.15}]
     pin $name m3 0.3 $trackY($name)
 }
 foreach k {0 1 2 3} x0 [list 0 $W [expr {2 * $W}] $W] y0 [list 0 0 $upper $upper] \
@@ -278,7 +277,7 @@ foreach k {0 1 2 3} x0 [list 0 $W [expr {2 * $W}] $W] y0 [list 0 0 $upper $upper
     }
     foreach strapX {1.2 15.0 2.4 16.2} net [concat $inputs PH${k}N PH${k}P] {
         set x [expr {$x0 + $sense * $strapX}]
-        wire m4 $x $y0 $x $trackY($net) 0.5
+        wire m4 $x $y0 $x $trackY($net) 0.3
         via $x $trackY($net) 3 4
     }
 }
