@@ -47,9 +47,8 @@ proc pin {name layer x y} {
 
 # FLOORPLAN
 # Each stage is one cell of width W. Its rails (VSS, IB, ITUNE, TOP, SW0 to SW2 for each bank
-# row) run from edge to edge, so that the four stages join by abutment. Every stage sends
-# its outputs and inputs on four Metal4 straps to eight phase tracks between the stage rows,
-# and each track runs the whole width, so the four phases see the same wiring.
+# row) run from edge to edge, so that the stages of a row join by abutment. Every stage
+# sends its inputs and outputs on four Metal4 straps to the phase tracks between the rows.
 set W 42.0
 set slicePitch 4.5
 set rowBase {30.0 43.0}
@@ -111,16 +110,16 @@ foreach x {4.55 11.85 20.55 27.85} {
 }
 
 # Output buses OUTN and OUTP
-rect m3 1.8 21.35 39.0 21.75
-rect m3 1.8 22.8 35.6 23.2
+rect m3 1.8 20.4 39.4 20.8
+rect m3 1.8 22.8 40.4 23.2
 
 # Collectors to the buses
-wire m1 4.5 18.13 4.5 21.55
-via 4.5 21.55 1 3
+wire m1 4.5 18.13 4.5 20.6
+via 4.5 20.6 1 3
 wire m1 12.5 18.13 12.5 23.0
 via 12.5 23.0 1 3
-wire m1 20.5 18.13 20.5 21.55
-via 20.5 21.55 1 3
+wire m1 20.5 18.13 20.5 20.6
+via 20.5 20.6 1 3
 wire m1 28.5 18.13 28.5 23.0
 via 28.5 23.0 1 3
 
@@ -131,27 +130,30 @@ wire m2 18.6 15.86 18.6 23.0
 via 18.6 23.0 2 3
 rect m1 29.4 15.74 31.4 15.98
 via 31.2 15.86 1 2
-wire m2 31.2 15.86 31.2 21.55
-via 31.2 21.55 2 3
+wire m2 31.2 15.86 31.2 20.6
+via 31.2 20.6 2 3
 
-# Input bases up to Metal4 straps (INA, INB), outputs down to theirs (OUTN, OUTP)
+# Straps to the phase tracks: inputs (INA, INB) at the left edge, outputs (OUTN, OUTP) at
+# the right, so that each stage's outputs meet the next stage's inputs
 rect m1 1.0 15.74 3.6 15.98
 via 1.2 15.86 1 4
 wire m4 1.2 15.86 1.2 0 0.3
 rect m1 13.4 15.74 15.2 15.98
-via 15.0 15.86 1 4
-wire m4 15.0 15.86 15.0 0 0.3
-via 2.4 21.55 3 4
-wire m4 2.4 21.55 2.4 0 0.3
-via 16.2 23.0 3 4
-wire m4 16.2 23.0 16.2 0 0.3
+via 15.0 15.86 1 3
+wire m3 15.0 15.86 3.6 15.86 0.3
+via 3.6 15.86 3 4
+wire m4 3.6 15.86 3.6 0 0.3
+via 37.8 20.6 3 4
+wire m4 37.8 20.6 37.8 0 0.3
+via 40.2 23.0 3 4
+wire m4 40.2 23.0 40.2 0 0.3
 
 # Loads from TOP to OUTN and OUTP
 place rppd_load 6.0 24.2
 place rppd_load 9.5 24.2
 via 7.0 23.92 1 2
-wire m2 7.0 23.92 7.0 21.55
-via 7.0 21.55 2 3
+wire m2 7.0 23.92 7.0 20.6
+via 7.0 20.6 2 3
 via 10.5 23.92 1 2
 wire m2 10.5 23.92 10.5 23.0
 via 10.5 23.0 2 3
@@ -162,7 +164,7 @@ via 10.5 27.58 1 3
 # One row per output, eight slices each: the fixed capacitor to VSS, then the switched
 # units of SW0 (one), SW1 (two) and SW2 (four). The units of one bit share a bottom plate.
 set sliceGate {- 0 1 1 2 2 2 2}
-foreach base $rowBase riser {34.4 37.8} bus {23.0 21.55} {
+foreach base $rowBase riser {1.3 37.8} bus {23.0 20.6} {
     # SW0 to SW2 rails and the switch sources' VSS rail
     foreach bit {0 1 2} {
         rect m3 0 [expr {$base + 0.8 * $bit}] $W [expr {$base + 0.8 * $bit + 0.4}]
@@ -217,7 +219,7 @@ foreach base $rowBase riser {34.4 37.8} bus {23.0 21.55} {
     # top plates joined on TopMetal1, which also runs down to the output bus, because it
     # lies farthest from the substrate and the rails
     set riserEnd [expr {$riser + 1.64}]
-    rect m6 1.3 $capY $riserEnd [expr {$capY + 2.55}]
+    rect m6 1.3 $capY [expr {max($riserEnd, 35.34)}] [expr {$capY + 2.55}]
     rect m6 $riser [expr {$bus - 0.82}] $riserEnd $capY
     via [expr {$riser + 0.82}] $bus 3 6
 }
@@ -238,9 +240,9 @@ foreach base $rowBase {
 
 # stage ports, for checks of the stage alone
 pin INA m4 1.2 1.0
-pin INB m4 15.0 1.0
-pin OUTN m4 2.4 1.0
-pin OUTP m4 16.2 1.0
+pin INB m4 3.6 1.0
+pin OUTN m4 37.8 1.0
+pin OUTP m4 40.2 1.0
 pin IB m3 0.5 4.25
 pin ITUNE m3 0.5 5.25
 pin TOP m3 0.5 27.7
@@ -252,37 +254,52 @@ foreach bit {0 1 2} {
 # RING
 # Stage k drives PHk; stage 0 takes PH3 crossed, the others PH(k-1) straight. Stages 0 and 1
 # form the lower row, flipped so that their straps face up; stages 3 and 2 sit above them
-# mirrored left to right, so that no strap of one row lies above one of the other. The eight
-# phase tracks run between the rows, each the width of two stages, in phase order so that
-# neighbouring tracks are 45 degrees apart rather than one output's two sides.
+# mirrored left to right. Each stage's output straps then lie next to the next stage's
+# input straps, and short tracks between the rows join them. Every track has the same
+# length, and a track that joins two stages of one row lies at mid-channel, so that each
+# phase has the same strap length to within 2 um.
 load ring -silent
-set tracks {PH0P PH1P PH2P PH3P PH0N PH1N PH2N PH3N}
-set width [expr {2 * $W}]
-set trackPitch 2.0
-set upper [expr {($trackPitch * 9)}]
-foreach name $tracks {
-    set index [lsearch $tracks $name]
-    set trackY($name) [expr {$trackPitch * ($index + 1)}]
-    rect m3 0 [expr {$trackY($name) - 0.15}] $width [expr {$trackY($name) + 0.15}]
-    pin $name m3 0.3 $trackY($name)
+set upper 4.0
+set middle [expr {$upper / 2.0}]
+set trackLength 8.4
+set straps {1.2 3.6 37.8 40.2}
+# net: track height, then the strap ends that it joins (stage, strap index)
+set phases [list \
+    PH0P [expr {$middle - 0.9}] {0 3 1 0} \
+    PH0N [expr {$middle - 0.3}] {0 2 1 1} \
+    PH2N [expr {$middle + 0.3}] {2 2 3 1} \
+    PH2P [expr {$middle + 0.9}] {2 3 3 0} \
+    PH1P [expr {$middle + 0.3}] {1 3 2 0} \
+    PH1N [expr {$middle - 0.3}] {1 2 2 1} \
+    PH3P [expr {$middle + 0.3}] {3 3 0 1} \
+    PH3N [expr {$middle - 0.3}] {3 2 0 0}]
+set stageX [list 0 $W [expr {2 * $W}] $W]
+set stageY [list 0 0 $upper $upper]
+set sense {1 1 -1 -1}
+foreach k {0 1 2 3} orientation {v v h h} {
+    place ring_stage [lindex $stageX $k] [lindex $stageY $k] $orientation
 }
-foreach k {0 1 2 3} x0 [list 0 $W [expr {2 * $W}] $W] y0 [list 0 0 $upper $upper] \
-        orientation {v v h h} sense {1 1 -1 -1} {
-    place ring_stage $x0 $y0 $orientation
-    set previous [expr {($k + 3) % 4}]
-    if {$k == 0} {
-        set inputs [list PH3N PH3P]
-    } else {
-        set inputs [list PH${previous}P PH${previous}N]
+foreach {net trackY ends} $phases {
+    set xs {}
+    foreach {k index} $ends {
+        set x [expr {[lindex $stageX $k] + [lindex $sense $k] * [lindex $straps $index]}]
+        lappend xs $x
+        wire m4 $x [lindex $stageY $k] $x $trackY 0.3
+        via $x $trackY 3 4
     }
-    foreach strapX {1.2 15.0 2.4 16.2} net [concat $inputs PH${k}N PH${k}P] {
-        set x [expr {$x0 + $sense * $strapX}]
-        wire m4 $x $y0 $x $trackY($net) 0.3
-        via $x $trackY($net) 3 4
+    lassign [lsort -real $xs] left right
+    if {$right - $left < 1.0} {
+        rect m3 $left [expr {$trackY - 0.2}] $right [expr {$trackY + 0.2}]
+        rect m4 $left [expr {$trackY - 0.2}] $right [expr {$trackY + 0.2}]
     }
+    set centre [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+    set half [expr {$trackLength / 2.0}]
+    rect m3 [expr {$centre - $half}] [expr {$trackY - 0.15}] [expr {$centre + $half}] [expr {$trackY + 0.15}]
+    pin $net m3 $centre $trackY
 }
 
 # ROWS JOINED (right of the stages)
+set width [expr {2 * $W}]
 # VSS on Metal1, the other rails on Metal2; a lower-row rail at local height y lies at -y.
 rect m1 $width -1.6 [expr {$width + 1.0}] [expr {$upper + 1.6}]
 foreach railY {4.25 5.25 27.7 30.2 31.0 31.8} index {0 1 2 3 4 5} {
