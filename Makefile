@@ -89,7 +89,7 @@ logic: netlist rtl/gain_table.svh benches/logic_bands.tcl
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
 

@@ -1,7 +1,3 @@
-# Writes the ring's kit devices from the kit's KLayout PCells into one GDS, one flat cell a
-# size, for Magic to read as read-only cells.
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -rd out=FILE -r layout/devices.py
-
 import pya
 
 DEVICES = {
@@ -21,6 +17,7 @@ DEVICES = {
     "cmim_unit": ("cmim", {"w": "2.55u", "l": "2.55u"}),
 }
 
+# One flat cell for each device size of the ring, named as layout/ring.tcl places it
 layout = pya.Layout()
 layout.dbu = 0.001
 for name, (pcell, params) in DEVICES.items():

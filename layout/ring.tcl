@@ -1,13 +1,9 @@
-# Places and wires the ring, its band bank, bias diodes and level shifters from the kit's
-# devices in build/layout/devices.gds. Run from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/ring.tcl
-# Units are um. Device origins are those of the kit's PCells.
-
 gds readonly true
 gds read [file normalize devices.gds]
 
 # DRAWING HELPERS
-# Every shape is lifted by ::lift, which places a group of shapes relative to a stage row.
+# Units are um, and a device's origin is that of its kit PCell. Every shape is lifted by
+# ::lift, which places a group of shapes relative to a stage row.
 set ::lift 0.0
 
 proc rect {layer x1 y1 x2 y2} {
@@ -110,7 +106,7 @@ foreach x {4.55 11.85 20.55 27.85} {
 }
 
 # Output buses OUTN and OUTP
-rect m3 1.8 20.4 39.4 20.8
+rect m3 4.3 20.4 39.4 20.8
 rect m3 1.8 22.8 40.4 23.2
 
 # Collectors to the buses
@@ -164,7 +160,7 @@ via 10.5 27.58 1 3
 # One row per output, eight slices each: the fixed capacitor to VSS, then the switched
 # units of SW0 (one), SW1 (two) and SW2 (four). The units of one bit share a bottom plate.
 set sliceGate {- 0 1 1 2 2 2 2}
-foreach base $rowBase riser {1.3 37.8} bus {23.0 20.6} {
+foreach base $rowBase output {P N} bus {23.0 20.6} {
     # SW0 to SW2 rails and the switch sources' VSS rail
     foreach bit {0 1 2} {
         rect m3 0 [expr {$base + 0.8 * $bit}] $W [expr {$base + 0.8 * $bit + 0.4}]
@@ -216,12 +212,20 @@ foreach base $rowBase riser {1.3 37.8} bus {23.0 20.6} {
         via $x $sourceY 2 3
     }
 
-    # top plates joined on TopMetal1, which also runs down to the output bus, because it
-    # lies farthest from the substrate and the rails
-    set riserEnd [expr {$riser + 1.64}]
-    rect m6 1.3 $capY [expr {max($riserEnd, 35.34)}] [expr {$capY + 2.55}]
-    rect m6 $riser [expr {$bus - 0.82}] $riserEnd $capY
-    via [expr {$riser + 0.82}] $bus 3 6
+    # top plates joined on TopMetal1, and down to the output bus on the layer with the
+    # least capacitance that fits: TopMetal1 for OUTP at the left, where no TopVia1 may sit
+    # beside the fixed capacitor, and a narrow Metal5 for OUTN at the right
+    if {$output eq "P"} {
+        rect m6 1.3 $capY 35.34 [expr {$capY + 2.55}]
+        rect m6 1.3 [expr {$bus - 0.82}] 2.94 $capY
+        via 2.12 $bus 3 6
+    } else {
+        set viaY [expr {$capY + 1.275}]
+        rect m6 1.3 $capY 39.44 [expr {$capY + 2.55}]
+        via 38.62 $viaY 5 6
+        wire m5 38.62 $viaY 38.62 $bus 0.4
+        via 38.62 $bus 3 5
+    }
 }
 
 # Rows joined: SW0 to SW2 and VSS on Metal2 at the left edge
@@ -257,22 +261,22 @@ foreach bit {0 1 2} {
 # mirrored left to right. Each stage's output straps then lie next to the next stage's
 # input straps, and short tracks between the rows join them. Every track has the same
 # length, and a track that joins two stages of one row lies at mid-channel, so that each
-# phase has the same strap length to within 2 um.
+# phase has the same strap length to within 3 um.
 load ring -silent
-set upper 4.0
+set upper 4.6
 set middle [expr {$upper / 2.0}]
 set trackLength 8.4
 set straps {1.2 3.6 37.8 40.2}
 # net: track height, then the strap ends that it joins (stage, strap index)
 set phases [list \
-    PH0P [expr {$middle - 0.9}] {0 3 1 0} \
-    PH0N [expr {$middle - 0.3}] {0 2 1 1} \
-    PH2N [expr {$middle + 0.3}] {2 2 3 1} \
-    PH2P [expr {$middle + 0.9}] {2 3 3 0} \
-    PH1P [expr {$middle + 0.3}] {1 3 2 0} \
-    PH1N [expr {$middle - 0.3}] {1 2 2 1} \
-    PH3P [expr {$middle + 0.3}] {3 3 0 1} \
-    PH3N [expr {$middle - 0.3}] {3 2 0 0}]
+    PH0P [expr {$middle - 1.5}] {0 3 1 0} \
+    PH0N [expr {$middle - 0.5}] {0 2 1 1} \
+    PH2N [expr {$middle + 0.5}] {2 2 3 1} \
+    PH2P [expr {$middle + 1.5}] {2 3 3 0} \
+    PH1P [expr {$middle + 0.5}] {1 3 2 0} \
+    PH1N [expr {$middle - 0.5}] {1 2 2 1} \
+    PH3P [expr {$middle + 0.5}] {3 3 0 1} \
+    PH3N [expr {$middle - 0.5}] {3 2 0 0}]
 set stageX [list 0 $W [expr {2 * $W}] $W]
 set stageY [list 0 0 $upper $upper]
 set sense {1 1 -1 -1}
