@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist bench loop model budget logic test signoff clean
+.PHONY: all netlist bench loop model budget logic crossings test signoff clean
 
 all: netlist
 
@@ -45,6 +45,12 @@ model: netlist
 # Noise budget: the model bench at slow, which runs the budget there, and the plot
 budget: netlist
 	BUDGET_PLOT=$(CURDIR)/doc/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
+
+# Every block bench at the four crossings of tools/crossing_table.tcl, one run at a time, outside
+# the sign-off command; doc/crossings.md is written from the runs.
+crossings: netlist
+	tclsh tools/crossings.tcl run
+	tclsh tools/crossings.tcl report doc/crossings.md
 
 # LOGIC
 rtl/gain_table.svh: models/gain_table.csv tools/gain_rom.tcl

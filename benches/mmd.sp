@@ -36,6 +36,13 @@ xcr2b r2onb 0 cap_cmim w=8.17u l=8.17u m=1
 xcr3 r3on 0 cap_cmim w=8.17u l=8.17u m=1
 xcr3b r3onb 0 cap_cmim w=8.17u l=8.17u m=1
 
+* HIGHEST CHECKED VCO FREQUENCY
+* The ring saturates at 3.53, 4.70 and 6.00 GHz at the slow, typical and fast corners (ring
+* bench, f_sat_ghz), so the clock runs 5% above that, picked by the corner's supply. A run
+* at a crossing sets fclock_max to 5% above the ring's f_sat_ghz there.
+.param fclock_max={vdd < 1.17 ? 3.71e9 : vdd > 1.23 ? 6.3e9 : 4.93e9}
+.csparam fclock_max_hz={fclock_max}
+
 .control
 set num_threads=1
 option method=trap
@@ -190,16 +197,7 @@ let n_meas_24 = (n_a+n_b)/2
 echo "n_meas_24 = $&n_meas_24"
 
 * HIGHEST CHECKED VCO FREQUENCY
-* The ring saturates at 3.53, 4.70 and 6.00 GHz at the slow, typical and fast corners (ring
-* bench, f_sat_ghz), so the clock runs 5% above that, picked by the corner's supply.
-let vdd_here = $vddv
-let fmax = 4.93e9
-if vdd_here < 1.17
-  let fmax = 3.71e9
-end
-if vdd_here > 1.23
-  let fmax = 6.3e9
-end
+let fmax = fclock_max_hz
 let fmax_ghz = fmax/1e9
 echo "fmax_ghz = $&fmax_ghz"
 let half_period = 0.5/fmax-25e-12

@@ -1,20 +1,30 @@
 #!/usr/bin/env tclsh
 # Runs one bench at one corner outside the sign-off command, with the same environment.
 #
-#   tclsh tools/bench.tcl BENCH CORNER RUNDIR
+#   tclsh tools/bench.tcl BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
 # BENCH is a deck in benches/ (ring, pfd, ...) or one of the command benches (loop, reff).
 # The corner is read from the locked limits, so the header matches the one that sign-off writes.
+# CORNER may also name a crossing of tools/crossing_table.tcl, which takes its supplies from
+# the limits' slow or fast corner. NAME=VALUE pairs become .param lines ahead of a deck's
+# control section, where they override the deck's own value of that parameter.
 
 proc fail {message} {
     puts stderr "bench: $message"
     exit 1
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: tclsh tools/bench.tcl BENCH CORNER RUNDIR"
+if {[llength $argv] < 3} {
+    fail "usage: tclsh tools/bench.tcl BENCH CORNER RUNDIR ?NAME=VALUE ...?"
 }
 lassign $argv bench corner runDir
+set overrides {}
+foreach pair [lrange $argv 3 end] {
+    if {![regexp {^(\w+)=([-0-9.eE+]+)$} $pair -> name value]} {
+        fail "not a NAME=VALUE parameter: $pair"
+    }
+    lappend overrides $name $value
+}
 set root [pwd]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
@@ -23,7 +33,7 @@ set models [file join $kit libs.tech ngspice models]
 set handle [open signoff/pll.limits.toml]
 set limits [read $handle]
 close $handle
-set found {}
+set cornerTable {}
 foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $limits] 0 end] {
     set start [lindex $block 1]
     set rest [string range $limits [expr {$start + 1}] end]
@@ -45,12 +55,28 @@ foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $limits] 0 
             dict set entry $key $value
         }
     }
-    if {[dict exists $entry name] && [dict get $entry name] eq $corner} {
-        set found $entry
+    if {[dict exists $entry name]} {
+        dict set cornerTable [dict get $entry name] $entry
     }
 }
-if {$found eq ""} {
-    fail "no corner $corner in signoff/pll.limits.toml"
+
+# CROSSING FROM ITS TABLE
+source [file join [file dirname [info script]] crossing_table.tcl]
+if {[dict exists $cornerTable $corner]} {
+    set found [dict get $cornerTable $corner]
+} elseif {[dict exists $crossings $corner]} {
+    set crossing [dict get $crossings $corner]
+    set supplyCorner [dict get $crossing supply]
+    if {![dict exists $cornerTable $supplyCorner]} {
+        fail "crossing $corner takes its supplies from $supplyCorner, which the limits lack"
+    }
+    set found [dict get $cornerTable $supplyCorner]
+    dict set found name $corner
+    foreach key {process res cap hbt temp} {
+        dict set found $key [dict get $crossing $key]
+    }
+} else {
+    fail "no corner or crossing $corner in signoff/pll.limits.toml or tools/crossing_table.tcl"
 }
 
 set process [dict get $found process]
@@ -138,7 +164,19 @@ switch -- $bench {
         append composed ".include [file join $runDir header.spice]\n"
         append composed ".include [file join $runDir cells.spice]\n"
         # Decks name the project root as $ROOT, which the sign-off command fills in too
-        append composed [string map [list {$ROOT} $root] [join [lrange $deck 1 end] \n]]
+        set body [string map [list {$ROOT} $root] [join [lrange $deck 1 end] \n]]
+        if {[llength $overrides]} {
+            set control [string first "\n.control" $body]
+            if {$control < 0} {
+                fail "$deckPath has no control section for the parameters $overrides"
+            }
+            set lines ""
+            foreach {name value} $overrides {
+                append lines "\n.param $name=$value"
+            }
+            set body [string replace $body $control $control "$lines\n"]
+        }
+        append composed $body
         set handle [open [file join $runDir $bench.sp] w]
         puts -nonewline $handle $composed
         close $handle
