@@ -49,6 +49,7 @@ budget: netlist
 # Every block bench at the four crossings of tools/crossing_table.tcl, one run at a time, outside
 # the sign-off command; doc/crossings.md is written from the runs.
 crossings: netlist
+	tclsh tests/tools/crossings_test.tcl
 	tclsh tools/crossings.tcl run
 	tclsh tools/crossings.tcl report doc/crossings.md
 

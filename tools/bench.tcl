@@ -3,7 +3,8 @@
 #
 #   tclsh tools/bench.tcl BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
-# BENCH is a deck in benches/ (ring, pfd, ...) or one of the command benches (loop, reff).
+# BENCH is a deck in benches/ (ring, pfd, ...), a path to a deck, or one of the command
+# benches (loop, reff).
 # The corner is read from the locked limits, so the header matches the one that sign-off writes.
 # CORNER may also name a crossing of tools/crossing_table.tcl, which takes its supplies from
 # the limits' slow or fast corner. NAME=VALUE pairs become .param lines ahead of a deck's
@@ -154,6 +155,10 @@ switch -- $bench {
     }
     default {
         set deckPath benches/$bench.sp
+        if {[string match *.sp $bench] && [file exists $bench]} {
+            set deckPath $bench
+            set bench [file rootname [file tail $bench]]
+        }
         if {![file exists $deckPath]} {
             fail "no bench $bench (no $deckPath)"
         }

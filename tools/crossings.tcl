@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/crossings.tcl run ?CROSSING ...? | report OUTPUT
+# Usage: tclsh tools/crossings.tcl run ?CROSSING ...? ?BENCH ...? | report OUTPUT ?RUNS?
 #
-# run:    every block bench at the named crossings (all of them by default), one ngspice at a
-#         time, each in build/crossings/CROSSING/BENCH with its exit status and CPU time.
-# report: judges the printed figures of those runs against the rows that hold them at the
-#         corners and writes the Markdown file OUTPUT.
+# run:    the named block benches (all by default) at the named crossings (all by default), one
+#         ngspice at a time, each in build/crossings/CROSSING/BENCH with its exit status and
+#         CPU time.
+# report: judges the printed figures of those runs (in RUNS, build/crossings by default)
+#         against the rows that hold them at the corners and writes the Markdown file OUTPUT.
 
 proc fail {message} {
     puts stderr "crossings: $message"
@@ -25,15 +26,23 @@ if {[lsort $crossingOrder] ne [lsort [dict keys $crossings]]} {
 
 # FIGURES OF ONE LOG
 # A figure is a line "name = number", as the sign-off command reads it; the last one wins.
-proc figures {logPath} {
+# Measure lines pad the name to a column, which marks the names that are only steps.
+proc figures {logPath {stepsName ""}} {
+    if {$stepsName ne ""} {
+        upvar $stepsName steps
+    }
+    set steps {}
     set result {}
     if {![file exists $logPath]} {
         return $result
     }
     set handle [open $logPath]
     foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_]\w*)(\s*)=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)} $line -> name pad value]} {
             dict set result $name $value
+            if {[string length $pad] > 1} {
+                lappend steps $name
+            }
         }
     }
     close $handle
@@ -76,9 +85,9 @@ proc runOne {crossing bench args} {
     puts "crossings: $bench at $crossing $state, $cpu s of CPU"
 }
 
-proc runCrossing {crossing} {
-    global benches runRoot
-    foreach bench $benches {
+proc runCrossing {crossing chosen} {
+    global runRoot
+    foreach bench $chosen {
         set extra {}
         if {$bench eq "mmd"} {
             set ring [figures [file join $runRoot $crossing ring run.log]]
@@ -165,7 +174,7 @@ proc report {output} {
     append text "Each block's shortest bench was run once at four crossings of the corner ranges, outside the sign-off command, by `make crossings` (tools/crossings.tcl, one ngspice process at a time). "
     append text "A printed figure is judged against the row that holds it at the corners. "
     append text "Rows held at named corners only and stretch rows are left out. "
-    append text "A bench that exits non-zero, or a row whose figure is not printed, counts as a miss.\n\n"
+    append text "A bench that exits non-zero or was not run counts as a miss, and so does a row whose figure a finished run did not print.\n\n"
 
     append text "## Crossings\n\n"
     append text "| Crossing | MOS | Resistors | Capacitors | HBT | Temperature | Supplies | Reason |\n"
@@ -205,10 +214,10 @@ proc report {output} {
                 regexp {cpu_s (\S*)} $statusText -> cpu
                 regexp {parameters \{([^\}]*)\}} $statusText -> parameters
             }
-            set found [figures [file join $runDir run.log]]
+            set found [figures [file join $runDir run.log] steps]
             dict set logs $crossing [dict create status $status cpu $cpu figures $found parameters $parameters]
             foreach name [dict keys $found] {
-                if {$name ni $allFigures} {
+                if {$name ni $allFigures && ($name ni $steps || [dict exists $rowTable $bench.$name])} {
                     lappend allFigures $name
                 }
             }
@@ -238,7 +247,7 @@ proc report {output} {
                             break
                         }
                     }
-                } elseif {[llength $heldBy]} {
+                } elseif {[llength $heldBy] && [dict get $log status] eq "ran"} {
                     set cell "**none**"
                     incr misses
                     lappend summary "$bench at $crossing: $name not printed, so row [dict get [lindex $heldBy 0] name] missed"
@@ -274,7 +283,7 @@ proc report {output} {
             set parameters [dict get [dict get $logs $crossing] parameters]
             if {$parameters ne ""} {
                 lappend notes "$crossing: [join $parameters {, }]"
-            } elseif {$bench eq "mmd"} {
+            } elseif {$bench eq "mmd" && [dict get [dict get $logs $crossing] status] ne "not run"} {
                 lappend notes "$crossing: no ring f_sat_ghz, so the clock followed the supply rule of the deck"
             }
         }
@@ -293,7 +302,7 @@ proc report {output} {
         append text "Every row was met at every crossing.\n"
     }
     append text "\n## Figures\n\n"
-    append text "A bold figure misses its row. The divider (mmd) is clocked 5% above the ring's f_sat_ghz at the same crossing, as at the corners.\n\n"
+    append text "A bold figure misses its row. Intermediate measures that no row holds are left out. The divider (mmd) is clocked 5% above the ring's f_sat_ghz at the same crossing, as at the corners.\n\n"
     append text $details
     writeText $output $text
     puts "crossings: [llength $summary] misses written to $output"
@@ -303,24 +312,37 @@ proc report {output} {
 set mode [lindex $argv 0]
 switch -- $mode {
     run {
-        set chosen [lrange $argv 1 end]
+        set chosen {}
+        set chosenBenches {}
+        foreach name [lrange $argv 1 end] {
+            if {[dict exists $crossings $name]} {
+                lappend chosen $name
+            } elseif {$name in $benches} {
+                lappend chosenBenches $name
+            } else {
+                fail "$name is neither a crossing of tools/crossing_table.tcl nor a block bench"
+            }
+        }
         if {![llength $chosen]} {
             set chosen $crossingOrder
         }
+        if {![llength $chosenBenches]} {
+            set chosenBenches $benches
+        }
         foreach crossing $chosen {
-            if {![dict exists $crossings $crossing]} {
-                fail "no crossing $crossing in tools/crossing_table.tcl"
-            }
-            runCrossing $crossing
+            runCrossing $crossing $chosenBenches
         }
     }
     report {
-        if {[llength $argv] != 2} {
-            fail "usage: tclsh tools/crossings.tcl report OUTPUT"
+        if {[llength $argv] ni {2 3}} {
+            fail "usage: tclsh tools/crossings.tcl report OUTPUT ?RUNS?"
+        }
+        if {[llength $argv] == 3} {
+            set runRoot [file normalize [lindex $argv 2]]
         }
         report [lindex $argv 1]
     }
     default {
-        fail "usage: tclsh tools/crossings.tcl run ?CROSSING ...? | report OUTPUT"
+        fail "usage: tclsh tools/crossings.tcl run ?CROSSING ...? ?BENCH ...? | report OUTPUT ?RUNS?"
     }
 }

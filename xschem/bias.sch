@@ -121,19 +121,19 @@ C {lab_pin.sym} 400.0 780.0 0 0 {name=l60 lab=SU}
 C {lab_pin.sym} 440.0 810.0 0 1 {name=l61 lab=NG}
 C {lab_pin.sym} 440.0 780.0 0 1 {name=l62 lab=VSS}
 T {start-up current into NG} 460 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MB1 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MB1 w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 810.0 0 1 {name=l63 lab=A}
 C {lab_pin.sym} 820.0 780.0 0 0 {name=l64 lab=PB}
 C {lab_pin.sym} 860.0 750.0 0 1 {name=l65 lab=VCC}
 C {lab_pin.sym} 860.0 780.0 0 1 {name=l66 lab=VCC}
-T {8 uA branch, long so that PB stays inside the OTA output range when hot} 880 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 780 0 0 {name=MB2 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 uA branch, 4u/4u: PB stays below the OTA output limit cold and above the triode edge of its load with fast passives, slow MOS and 125 C} 880 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 780 0 0 {name=MB2 w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280.0 810.0 0 1 {name=l67 lab=B}
 C {lab_pin.sym} 1240.0 780.0 0 0 {name=l68 lab=PB}
 C {lab_pin.sym} 1280.0 750.0 0 1 {name=l69 lab=VCC}
 C {lab_pin.sym} 1280.0 780.0 0 1 {name=l70 lab=VCC}
-T {8 uA branch, long so that PB stays inside the OTA output range when hot} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MB3 w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 uA branch, matches MB1} 1300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MB3 w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700.0 810.0 0 1 {name=l71 lab=VREF}
 C {lab_pin.sym} 1660.0 780.0 0 0 {name=l72 lab=PB}
 C {lab_pin.sym} 1700.0 750.0 0 1 {name=l73 lab=VCC}
