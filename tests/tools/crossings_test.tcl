@@ -33,7 +33,7 @@ check missing_bench_fails [expr {$status != 0 && [string match "*no bench nobenc
 set header [readText [file join $runDir header.spice]]
 foreach {file section} {cornerMOSlv.lib mos_ss cornerMOShv.lib mos_ss cornerRES.lib res_bcs
         cornerCAP.lib cap_bcs cornerHBT.lib hbt_wcs cornerDIO.lib dio_ss} {
-    check header_$section [regexp "\\.lib \\S+/$file $section\n" $header]
+    check header_[file rootname $file] [regexp "\\.lib \\S+/$file $section\n" $header]
 }
 check header_temp [regexp {\n\.temp 125\n} $header]
 check header_vdd [regexp {\n\.param vdd=1\.14\n} $header]
