@@ -820,20 +820,21 @@ proc settle_finish {name pipe refEdge} {
 # In lock VTUNE sits some millivolts above C3, because of the charge that the R3 switch
 # leaves on C2, and C3 (12 pF behind R3 for 0.8 ns a period) moves to its lock level
 # over microseconds, which no run of the bench can wait for. Two short settling runs side
-# by side start from REF at the model's first DIV edge with VTUNE and N1 at the lock
-# voltage, one with C3 there too and one with C3 lockStep below. Past the fast transient
-# the drift of C3 over its last five periods is nearly linear in its start, so the start
-# of no drift is interpolated, and the skew of the last five periods and the filter
-# voltages one period before the end are taken there by the same weights. Charge
+# by side start from REF at the model's first DIV edge with VTUNE and N1 where the model
+# runs at N x fref, one with C3 there too and one with C3 lockStep below. Past the fast
+# transient the drift of C3 over its last five periods is nearly linear in its start, so
+# the start of no drift is interpolated, and the skew of the last five periods and the
+# filter voltages one period before the end are taken there by the same weights. Charge
 # injection and the switch ratio of the filter set the skew, which no formula gives to
 # 10 ps. The runs take 50 points a VCO cycle, because only their DIV and REF edges and
 # the quiet filter voltages are used, and measure the receiver delay from source to REF.
 set receiver 100e-12
 set modelDivEdge [expr {$settleTime + 2e-9}]
-set lockStarts [dict create lockhigh $vlock locklow [expr {$vlock - $lockStep}]]
+set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
+set lockStarts [dict create lockhigh $vzero locklow [expr {$vzero - $lockStep}]]
 set lockEdges {}
 dict for {name c3} $lockStarts {
-    dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vlock n1 $vlock n3 $c3] \
+    dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vzero n1 $vzero n3 $c3] \
         $lockCycles [expr {2 * $shortStep}]]
 }
 set lockSeconds 0.0
@@ -866,7 +867,7 @@ set lockSkew [expr {[interpolated skew] * 1e-12}]
 set lockDrift [interpolated skewdrift]
 set lockState [dict create vtune [interpolated endvtune] n1 [interpolated endn1] n3 [interpolated endn3]]
 puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
-    [expr {$vlock - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
+    [expr {$vzero - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
     [dict get $lockState vtune] [dict get $lockState n1] [dict get $lockState n3]]
 close $handle
 
@@ -969,6 +970,7 @@ puts "fit_freq_ppm = [format %.4g [expr {($period / ($period + $fitError) - 1.0)
 puts "fit_slope_ghz_v = [format %.4g [expr {[dict get $model kv] * 1e-9}]]"
 puts "fit_div_edge_cycles = [format %.4g [dict get $model divtau]]"
 puts "vlock_v = [format %.6g $vlock]"
+puts "lock_start_v = [format %.6g $vzero]"
 puts "lock_vtune_v = [format %.6g [dict get $lockState vtune]]"
 puts "lock_c3_v = [format %.6g [dict get $lockState n3]]"
 puts "vmid_v = [format %.6g $vmid]"
