@@ -4,7 +4,7 @@ The settling run with the fitted oscillator and divider and the transistor pair 
 
 The divider's output buffer drives the DIV pin load, so DIV rises far slower than the modulus pulses. In the fit data of those runs DIV rose from 10 to 90% in 492, 324 and 204 ps, against 29 to 129 ps for the edges of MO2, MO3 and MO4. The model gave every output one edge time, the median of all of them, so its DIV rose in 92 ps at slow. The PFD's DIV flop switches later on a slow edge. In the transistor runs DN rose 453.4, 316.5 and 219 ps after DIV crossed mid-level, and in the settling run 355.5, 252.2 and 180.8 ps. For the same PFD timing the transistor DIV therefore sits 98, 64 and 38 ps earlier, which is most of the offset between the two lock skews.
 
-A short deck confirmed it: the settling deck of the slow run, started from its lock state and cut to four periods, with only the model's DIV edge changed. With the DIV edge matched on its 10 to 90% time (0.65 VCO cycles) DN rose 436.4 ps after DIV, and with it matched on the time from mid-level to 90% (0.83 cycles) 456.3 ps, against 453.4 ps on transistors. The DIV rise is slower above mid-level (315 ps from mid-level to 90%, 190 ps from 10% to mid-level at slow) and the flop follows the upper half. The model now has its own DIV edge time, fitted from mid-level to 90% of the divider's DIV rise. The two lock-state runs of the slow run with only this change put the lock skew at -336.1 ps instead of -241.
+A short deck confirmed it: the settling deck of the slow run, started from its lock state and cut to four periods, with only the model's DIV edge changed. With the DIV edge matched on its 10 to 90% time (0.65 VCO cycles) DN rose 436.4 ps after DIV, and with it matched on the time from mid-level to 90% (0.83 cycles) 456.3 ps, against 453.4 ps on transistors. The DIV rise is slower above mid-level (315 ps from mid-level to 90%, 190 ps from 10% to mid-level at slow) and the flop follows the upper half. The same four-period decks at typical and fast with the edge fitted that way gave 319.2 and 220.4 ps against 316.5 and 219 ps on transistors. The model now has its own DIV edge time, fitted from mid-level to 90% of the divider's DIV rise. The two lock-state runs of the slow run with only this change put the lock skew at -336.1 ps instead of -241.
 
 ## Tuning law
 
