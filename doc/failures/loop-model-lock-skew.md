@@ -18,4 +18,4 @@ The lock-state runs start with REF at the model's first DIV edge, hundreds of pi
 
 ## Runs after the fix
 
-The loop bench at slow on the fixed commit is recorded below once it has finished.
+The loop bench at slow on commit ce83fbf (tools/bench.tcl outside the sign-off command) fitted the model at +255.7 ppm and 1.3296 GHz/V with a DIV edge of 0.831 cycles (fit run 527.5 s of CPU), put the lock skew at -347.94 ps and the lock VTUNE at 0.42708 V, and its open-loop alignment run from that state ran +58.5 ppm fast against +197.8 ppm before. Its transistor pair had not finished when this note was written, so the pair's start errors and the step error after the fix are not known yet.
