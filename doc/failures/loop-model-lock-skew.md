@@ -18,4 +18,4 @@ The lock-state runs start with REF at the model's first DIV edge, hundreds of pi
 
 ## Runs after the fix
 
-The loop bench at slow on commit ce83fbf (tools/bench.tcl outside the sign-off command) fitted the model at +255.7 ppm and 1.3296 GHz/V with a DIV edge of 0.831 cycles (fit run 527.5 s of CPU), put the lock skew at -347.94 ps and the lock VTUNE at 0.42708 V, and its open-loop alignment run from that state ran +58.5 ppm fast against +197.8 ppm before. Its transistor pair had not finished when this note was written, so the pair's start errors and the step error after the fix are not known yet.
+The loop bench at slow on commit ce83fbf (tools/bench.tcl outside the sign-off command) fitted the model at +255.7 ppm and 1.3296 GHz/V with a DIV edge of 0.831 cycles (fit run 527.5 s of CPU), put the lock skew at -347.94 ps and the lock VTUNE at 0.42708 V, and its open-loop alignment run from that state ran +58.5 ppm fast against +197.8 ppm before. The transistor pair then gave its own lock skew as -350.35 ps, 2.4 ps from the bench's, and step_error_pct 8.35 (69.9 before), correction_pct 71.4, settling run start error 51.3 ps. The start errors came out at 39.6 and -60.4 ps: both runs started 12.8 ps below where the bench placed them, so the REF placement from the alignment run, not the lock skew, now sets the remaining miss of 0.4 ps against the 10 ps criterion. CPU times: band 225.4 s, hints 138.6 s, search 788.2 s, fit run 527.5 s, lock state 999.9 s, alignment 411.8 s, settling 1757.5 s, transistor runs 1886.6 and 1891.7 s.
