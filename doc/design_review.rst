@@ -187,8 +187,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The mmd bench clocks the divider 5% above the saturated ring frequency of each
        corner (4.93, 3.71 and 6.3 GHz at typical, slow and fast).
      - mmd bench, rows mmd_count_29_fmax and mmd_count_24_fmax at every corner. Still
-       open at the hot fast-passives, slow-MOS crossing, where the divider counts 28 for
-       29 at 4.19 GHz (pending).
+       open at two crossings of make crossings (doc/crossings.md): with fast passives and
+       slow MOS at 125 C the divider counts 28 for 29 at 4.454 GHz, and with slow devices
+       and passives at -40 C at 4.487 GHz, each 5% above the ring's saturation there
+       (pending). It divides at the fast-hot and slow-passives, fast-MOS crossings.
    * - V5
      - The whole-IP operating point failed at the third search voltage at typical: the
        bench's probe picked one operating-point path per corner at the first voltage, and
@@ -238,8 +240,16 @@ covers a finding is not built yet, the finding says so and stands on the pending
        run for the figures starts 50 ps off that skew, and two transistor runs start 50 ps
        either side of it from the same state. The correction is taken from the difference
        of their phase errors, in which the lock skew cancels, and each run's start error is
-       printed against the lock skew that the pair gives.
-     - loop bench in CI and the pair tests in tests/test_loop_figures.py (CI run of commit edab5c0: correction 72.5% at typical, 72.2% at slow, 94.1% at fast. The pair's own lock skew lies below the settling run's, so its start errors are 140.5 and 40.53 ps at typical, 157.3 and 57.32 ps at slow, 102.8 and 2.81 ps at fast, not 50 within 10 ps (pending: loop_start_error)).
+       printed against the lock skew that the pair gives. The offset between the pair's
+       lock skew and the settling run's came from the fitted model: its DIV rose in 92 ps
+       at slow against 492 ps on transistors, which the PFD's flop follows late, and its
+       tuning slope came from search levels that had not settled after a VTUNE step (4.04
+       against 1.33 GHz/V at slow). DIV now has its own fitted edge time and the model is
+       fitted to a run started at the lock voltage.
+     - loop bench outside CI on the fit commit ce83fbf at slow: step error 8.35% (69.9%
+       before), the pair's lock skew 2.4 ps from the estimate, start errors 39.6 and
+       -60.4 ps, so 0.4 ps outside 50 within 10 ps (pending: loop_start_error). Earlier,
+       loop bench in CI and the pair tests in tests/test_loop_figures.py (CI run of commit edab5c0: correction 72.5% at typical, 72.2% at slow, 94.1% at fast. The pair's own lock skew lies below the settling run's, so its start errors are 140.5 and 40.53 ps at typical, 157.3 and 57.32 ps at slow, 102.8 and 2.81 ps at fast, not 50 within 10 ps (pending: loop_start_error)).
    * - V10
      - The loop bench assembled every deck as Tcl strings, so the deck that CI simulates
        existed in no file a reader could open.
