@@ -157,17 +157,11 @@ do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-peri
   source through 1 ohm. ngspice pauses the transient at the end of each 11.5 ns level,
   the secant moves the source and the run resumes, until the step is under 0.3 mV. Each
   level is timed over N output periods from 0.5 ns after its step, which is one DIV
-  period. A whole-IP deck whose operating point fails is run again along the next of six
-  operating-point paths.
-- The phase-domain oscillator and divider (models/vcodiv.va) are fitted to a whole-IP run
-  started from its own operating point at the lock voltage with VTUNE held, timed over the
-  same window as the search's first level. The tuning slope comes from that run and the
-  first level, which starts the same way; a level that follows a VTUNE step still carries
-  the ring's settling and gave three times the ring's slope at slow. DIV has its own edge
-  time, fitted from mid-level to 90% of the divider's DIV rise, which is the part that the
-  PFD's flop follows.
+  period. The run goes on for a whole DIV period at the lock voltage, and the phase-domain
+  oscillator and divider (models/vcodiv.va) are fitted to it. A whole-IP deck whose
+  operating point fails is run again along the next of six operating-point paths.
 - Two 25-period settling runs with that model and every other block on transistors
-  start side by side where the fitted model runs at N x 100 MHz, with C3 there and 4 mV below.
+  start side by side from VTUNE and N1 at the lock voltage, with C3 there and 4 mV below.
   In lock the switch charge holds VTUNE some millivolts above C3, and C3 settles over
   microseconds, so the C3 start of no C3 drift is interpolated, and the lock skew and the
   filter voltages of lock are taken there.
@@ -182,7 +176,7 @@ do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-peri
   where d(k) is the +50 ps run's DIV minus REF error less the -50 ps run's, and m(k) is the
   settling run's error less its settled skew.
 
-The bench prints the CPU time of each of its runs (`search_cpu_s`, `fit_cpu_s`, `lock_skew_cpu_s`,
+The bench prints the CPU time of each of its runs (`search_cpu_s`, `lock_skew_cpu_s`,
 `align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and the band and hint
 decks). In the CI run of commit edab5c0 they were, in seconds of CPU at typical: band 185 s, hints 245 s, search 554 s (2 levels), lock state 874 s (two runs), alignment 314 s, settling 1377 s, transistor runs 1436 and 1445 s; slow: band 195 s, hints 142 s, search 738 s (3 levels), lock state 875 s (two runs), alignment 350 s, settling 1417 s, transistor runs 1510 and 1525 s; fast: band 240 s, hints 20 s, search 585 s (2 levels), lock state 928 s (two runs), alignment 289 s, settling 1301 s, transistor runs 1728 and 1726 s.
 
