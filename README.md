@@ -21,11 +21,14 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 Every figure is from schematic netlists with estimated wire loads, under `signoff run` at
 the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs,
 125 C, -5%; fast: ff and bcs, -40 C, +5%). The table comes from `.ci/run` on a fresh clone
-of commit edab5c0 (SIGNOFF FAIL on signoff/pll.toml, 35 of 45 rows met). The failure is
-the effective-resistance bench, which took longer than its default 30 minutes at fast
-beside the loop bench, so r3_on_time and r3_multiplication have no fast figure. The bench
-now has 60 minutes, which no whole CI run has checked yet. Every other unmet row is on the
-pending list. The loop rows come from the loop bench at N = 29: lock and TIE from its
+of commit edab5c0 (SIGNOFF FAIL on signoff/pll.toml, 35 of 45 rows met). The failure there
+was the effective-resistance bench, which took longer than its default 30 minutes at fast
+beside the loop bench. With 60 minutes it finished at fast in the `.ci/run` on a fresh clone
+of commit aa2d3bf, which gives the fast figures of r3_on_time and r3_multiplication. That run
+failed otherwise: it carried a model fit of the loop bench whose extra fit run made all
+three loop benches overrun their 90 minutes, and the model bench overran 20 minutes at fast.
+The fit was taken out again and the model bench has 30 minutes; no whole CI run has checked
+the product since. Every other unmet row is on the pending list. The loop rows come from the loop bench at N = 29: lock and TIE from its
 settling run with the fitted oscillator and divider, count, correction, spur,
 gaps and power from its ten-period transistor runs, and the step error from both (see
 below). The bandwidth, phase margin, lock time, supply jitter and integrated jitter are
@@ -45,8 +48,8 @@ project's own, from the block benches.
 | band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
 | ref_spur | max -35 dBc | -52.25 | -54.13 | -47.27 | loop bench | met |
 | det_jitter | max 6 ps | 2.676 | 4.587 | 3.176 | loop bench | met |
-| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | - | reff bench | timed out at fast |
-| r3_multiplication | min 10 | 18.23 | 18.87 | - | reff bench | timed out at fast |
+| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | 0.8679 | reff bench | met (fast: CI run of commit aa2d3bf) |
+| r3_multiplication | min 10 | 18.23 | 18.87 | 18.4 | reff bench | met (fast: CI run of commit aa2d3bf) |
 | pulse_gap | min 0 ps | 795.2 | 710.3 | 856.1 | loop bench | met |
 | bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
 | phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
