@@ -57,6 +57,21 @@ Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --co
 | vce_max_v | 1.272 | 1.225 | 1.372 |
 | vcc_sens_pct_per_v | -1.386 | -2.659 | -0.6835 |
 
+## Ring layout
+
+The ring with its band bank, bias diodes and band level shifters is drawn in Magic by layout/ring.tcl (notes in doc/ring_layout.md). The figures below are from `signoff run signoff/ring.toml` in the CI run of commit aa2d3bf (DRC, LVS, extraction) and, for the wiring and the frequency ratio, from the same command on commit 18bb6fb outside CI, on the same layout.
+
+| Figure | Value |
+|---|---|
+| Area | 15,706 um2 |
+| DRC, kit KLayout deck | no violation |
+| LVS | match (107 devices, 16 ports) |
+| Wiring capacitance, whole ring | 596 fF |
+| Wiring capacitance, each phase node | 17.3 to 19.1 fF |
+| Extracted over schematic frequency, every band and corner | 0.85 to 0.94 |
+
+The benches of signoff/pll.toml still simulate the schematic ring with its estimated wire loads.
+
 ## Loop
 
 The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
