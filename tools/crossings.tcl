@@ -24,6 +24,13 @@ if {[lsort $crossingOrder] ne [lsort [dict keys $crossings]]} {
     fail "the run order does not list the crossings of tools/crossing_table.tcl"
 }
 
+proc readText {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # FIGURES OF ONE LOG
 # A figure is a line "name = number", as the sign-off command reads it; the last one wins.
 # Measure lines pad the name to a column, which marks the names that are only steps.
@@ -36,8 +43,7 @@ proc figures {logPath {stepsName ""}} {
     if {![file exists $logPath]} {
         return $result
     }
-    set handle [open $logPath]
-    foreach line [split [read $handle] \n] {
+    foreach line [split [readText $logPath] \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)(\s*)=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$)} $line -> name pad value]} {
             dict set result $name $value
             if {[string length $pad] > 1} {
@@ -45,15 +51,7 @@ proc figures {logPath {stepsName ""}} {
             }
         }
     }
-    close $handle
     return $result
-}
-
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc writeText {path text} {
