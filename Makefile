@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout bench loop model budget logic crossings test signoff clean
+.PHONY: all netlist layout bench loop model budget logic flow crossings test signoff clean
 
 all: netlist
 
@@ -91,6 +91,13 @@ logic: netlist rtl/gain_table.svh benches/logic_bands.tcl
 	verilator --lint-only -Wall -Irtl rtl/ctrl.sv
 	TMPDIR=/tmp yosys -q -p "read_slang -I rtl rtl/ctrl.sv; synth -top ctrl"
 	tclsh benches/logic.tcl
+
+# LOGIC FLOW
+# The kit's OpenROAD flow under FLOW_HOME on copies in build/flow, then the bench's own timing
+# session. The flow's make lvs fails as installed on this kit and is not run.
+flow: netlist rtl/gain_table.svh
+	tclsh tests/flow/flow_figures_test.tcl
+	tclsh benches/flow.tcl
 
 # TESTS AND SIGN-OFF
 test:
