@@ -1,5 +1,5 @@
-# Figures of flow/report.tcl, one "name value" a line. Every name must be there exactly once
-# with a number, or the report is refused.
+# Figures of flow/report.tcl, one "name value" a line, and comment lines. Every name must be
+# there exactly once with a number, or the report is refused.
 set flow_report_names {
     setup_slack_slow hold_slack_slow setup_slack_fast hold_slack_fast
     max_slew_violations max_capacitance_violations max_fanout_violations antenna_violations
@@ -16,7 +16,7 @@ proc read_flow_report {path} {
     set figures [dict create]
     foreach line [split $text "\n"] {
         set line [string trim $line]
-        if {$line eq ""} continue
+        if {$line eq "" || [string index $line 0] eq "#"} continue
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 3 && [lindex $fields 0] in {setup_slack hold_slack}} {
             set fields [list [join [lrange $fields 0 1] _] [lindex $fields 2]]

@@ -13,7 +13,7 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 55
 export PLACE_DENSITY    = 0.6
 export MAKE_TRACKS      = $(FLOW_SOURCE)/tracks.tcl
 

@@ -35,12 +35,13 @@ check power_kept [expr {[dict exists $figures power_typical_mw] && [dict get $fi
 set handle [open $good r]
 set lines [split [string trimright [read $handle] "\n"] "\n"]
 close $handle
+set first [lsearch -regexp $lines {^setup_slack slow }]
 set damaged [dict create \
-    missing_figure [lrange $lines 1 end] \
-    second_figure  [linsert $lines 0 [lindex $lines 0]] \
-    not_a_number   [lreplace $lines 0 0 "setup_slack slow nan"] \
-    unknown_corner [lreplace $lines 0 0 "setup_slack typical 0.5"] \
-    extra_field    [lreplace $lines 0 0 "setup_slack slow 0.5 ns"] \
+    missing_figure [lreplace $lines $first $first] \
+    second_figure  [linsert $lines $first [lindex $lines $first]] \
+    not_a_number   [lreplace $lines $first $first "setup_slack slow nan"] \
+    unknown_corner [lreplace $lines $first $first "setup_slack typical 0.5"] \
+    extra_field    [lreplace $lines $first $first "setup_slack slow 0.5 ns"] \
     empty          {}]
 dict for {name text} $damaged {
     check refuses_$name [catch {read_flow_report [write_case $name.txt [join $text "\n"]]}]
