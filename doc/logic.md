@@ -118,6 +118,49 @@ The loop follows a ring whose frequency drifts at a fractional rate a (per secon
 
 A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz and fz = 0.25 MHz a 5%/us ramp needs about 1.7 ns, which only WIN code 3 would hold, and at the 2.1 MHz of the budget the loop holds about 3%/us. The drift that the loop must hold in use is far slower. The compensated ring moves by 3% or less over the whole range from -40 to 125 C, which a die crosses in milliseconds at the least. drift_after_lock therefore asks more than the loop can give and stays in the bench as a listed failure, and drift_past_reach checks what the logic does when a drift outruns the loop.
 
+## Physical flow
+
+flow/run.tcl takes ctrl through the kit's stock OpenROAD flow for ihp-sg13g2 under $FLOW_HOME, from synthesis with the built-in slang reader to the routed, filled and extracted database and its GDS. The RTL, the constraints and the flow settings are copied into the run's own folder (build/flow for `make flow`), and nothing is written under $FLOW_HOME. The flow runs on two threads. The flow's own `make lvs` fails as installed on this kit, so it is not run, and the routed netlist is not compared with the layout.
+
+| Setting | Value |
+|---|---|
+| corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, repaired and timed together |
+| core utilisation, placement density | 55%, 0.6 |
+| hold margin of the repair | 50 ps |
+| clock tree | at most 8 sinks a cluster, buffers every 100 um |
+| routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| fill | fill cells only, no decap cells |
+
+The constraints are in flow/ctrl.sdc.
+
+| Constraint | Value |
+|---|---|
+| REF (clk) | 10 ns |
+| DIV (div) | 3.8 ns, the divider's highest output at N = 24 with the ring saturated (6.3 GHz) |
+| clock uncertainty | 0.2 ns setup, 0.05 ns hold |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| inputs (wide, register port) | 0.5 to 3.0 ns after REF, driven by sg13g2_buf_4 |
+| outputs | 0 to 2.0 ns before REF, 20 fF each |
+| rst_n | false path, released through the synchronisers |
+| REF to DIV and DIV to REF | 3.8 ns at most without clock latency, no hold check |
+
+The crossing bound holds the Gray-coded count's bits within one DIV period of each other. It also covers the lock output and the status read-back, which see the DIV domain's missing-REF flag without a register.
+
+The flow bench (benches/flow.tcl, `make flow`) runs the flow and then its own OpenROAD session (flow/report.tcl) on the final database with the flow's extracted parasitics, the SDC and the slow and fast Liberty. setup_slack_ns and hold_slack_ns are the worst of the two corners. violations adds the router's DRC violations (its report, checked against the route step's metric), the nets that check_antennas flags, and the max slew, capacitance and fanout violators. The power estimate is taken at typical with both clocks at 100 MHz, as in lock, and the tool's default switching activity. tests/flow/flow_figures_test.tcl checks that the report reader refuses a missing, repeated, garbled or non-numeric figure and a router report that it cannot read or that disagrees with the metric.
+
+`signoff sim signoff/pll.toml flow --corner typical` on commit acba94d gave these figures in 361 s wall, with 544 s of user and 18 s of system CPU, beside the loop benches.
+
+| Figure | Value |
+|---|---|
+| setup slack, slow and fast | 0.534 and 1.293 ns |
+| hold slack, slow and fast | 0.206 and 0.054 ns |
+| routing DRC, antenna, slew, capacitance and fanout violations | 0 |
+| die, core | 225.4 x 225.4 um (50,807 um2), 35,925 um2 |
+| cells (without fill), their area | 1,385, 21,466 um2 |
+| power at typical, 100 MHz | 1.75 mW |
+
+The worst setup path is the DIV domain's missing-REF flag through the status read-back to reg_read_data[0], held by the crossing bound. The worst hold paths are the second stages of the synchronisers at fast. In report_power at typical on the same database, 58% of the estimate is sequential power, from the 181 flip-flops, and 36% is the clock tree. The estimate is well above the 0.5 mW that the power budget of the umber-pulse architecture (Budgets) gives the logic.
+
 ## Results
 
 `make logic` on commit 2779163, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 218 s, and 221 s wall with 181 s of user and 38 s of system CPU for the whole target. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
