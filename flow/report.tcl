@@ -1,4 +1,4 @@
-# Usage: openroad -no_init -exit flow/report.tcl, with FLOW_RESULTS, FLOW_SOURCE and
+# usage: openroad -no_init -exit flow/report.tcl, with FLOW_RESULTS, FLOW_SOURCE and
 # FLOW_REPORT set by the flow bench.
 
 set platform $env(FLOW_HOME)/platforms/ihp-sg13g2

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh flow/run.tcl [WORK] [THREADS]
+# usage: tclsh flow/run.tcl [WORK] [THREADS]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build flow]}]]
