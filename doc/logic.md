@@ -155,7 +155,7 @@ The flow bench (benches/flow.tcl, `make flow`) runs the flow and then its own Op
 | setup slack, slow and fast | 0.534 and 1.293 ns |
 | hold slack, slow and fast | 0.206 and 0.054 ns |
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
-| die, core | 225.4 x 225.4 um (50,807 um2), 35,925 um2 |
+| die, core | 225.4 x 225.4 um (50,807 um2), 190.1 x 189.0 um (35,925 um2) |
 | cells (without fill), their area | 1,385, 21,466 um2 |
 | power at typical, 100 MHz | 1.75 mW |
 
