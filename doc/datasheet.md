@@ -1,8 +1,9 @@
 # umber-pulse datasheet
 
 umber-pulse multiplies a 100 MHz reference by N = 24 to 29 and gives four quadrature
-phases at 2.4 to 2.9 GHz on IHP SG13G2. Every figure here is from schematic netlists with
-estimated wire loads. Nothing is drawn or extracted yet.
+phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring is drawn and extracted (see Ring layout),
+and the control logic is placed and routed by the kit's OpenROAD flow (see Control logic).
+Every other figure is from schematic netlists with estimated wire loads.
 
 ## Ports
 
