@@ -587,7 +587,7 @@ proc write_session {name vtune slope} {
     set text [dict get $deckText $name]
     set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
     append text "\n* VTUNE HELD\nvforce FORCE 0 DC $vtune\nrforce FORCE xdut.vtune 1\n"
-    append text "\n.options method=trap\n.save v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.itune)\n"
+    append text "\n.options method=trap\n.save v(ckip) v(ckin)\n"
     append text ".control\nset num_threads=1\n@OPCONTROLS@"
     set stop [expr {$settleTime + $levelTime}]
     append text "let vt = $vtune\nlet slope = $slope\nlet k = 0\nlet converged = 0\n"
@@ -595,7 +595,7 @@ proc write_session {name vtune slope} {
     append text "stop when time = $stop\n"
     append text "tran [expr {$shortStep * 10}] [expr {$settleTime + ($maxRuns + 3) * $levelTime}] 0 $shortStep\n"
     append text [string map [list @N@ [expr {$modulus + 1}] @PERIOD@ $period @TOLERANCE@ $tolerance \
-        @MAXRUNS@ $maxRuns @LEVEL@ $levelTime @SETTLE@ $levelSettle @FIT@ [expr {2.2 * $period}]] {while k < @MAXRUNS@
+        @MAXRUNS@ $maxRuns @LEVEL@ $levelTime @SETTLE@ $levelSettle] {while k < @MAXRUNS@
   meas tran first when v(ckip)=v(ckin) rise=1 td=$&tstart
   meas tran last when v(ckip)=v(ckin) rise=@N@ td=$&tstart
   let err = last - first - @PERIOD@
@@ -636,16 +636,6 @@ proc write_session {name vtune slope} {
   resume
 end
 echo searchresult $&converged $&vt $&err
-if converged > 0
-  let tfit = tstart + @FIT@
-  delete all
-  stop when time = $&tfit
-  resume
-  meas tran itune avg v(xdut.itune) from=$&tstart to=$&tfit
-  echo searchfit $&tstart
-  set wr_vecnames
-  wrdata fit.data v(ckip)-v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4)
-end
 }]
     append text ".endc\n.end\n"
     dict set deckText $name $text
@@ -678,21 +668,52 @@ if {!$converged || [llength $levels] < 2} {
 }
 
 # OSCILLATOR AND DIVIDER FIT
-# The search goes on at the lock voltage for a whole DIV period, which gives the edge
-# phases. Its levels give the tuning law, the lock voltage last.
+# A search level that follows a VTUNE step still carries the ring's settling from that
+# step. At slow two levels 0.43 mV apart read 589 ppm apart where the ring moves about
+# 200 ppm, which gave the model three times the ring's tuning slope. The model is
+# therefore fitted to a run started from its own operating point at the lock voltage,
+# VTUNE held as in the search and timed over the same window as the search's first level,
+# which started the same way. Those two points give the tuning slope, and the fit run
+# gives the edge phases.
 source [file join $root benches settle.tcl]
-if {![regexp -line {^searchfit (\S+)$} $searchLog -> fitStart] || ![string is double -strict $fitStart]
-        || ![dict exists $session itune]} {
-    fail "search: no fit period at the lock voltage, see search.log"
+proc fit_run {vtune} {
+    global settleTime period modulus deckText
+    set stop [expr {$settleTime + 2.2 * $period}]
+    write_deck fitrun.sp search $vtune [dict create vtune $vtune n1 $vtune] {} $stop {} {}
+    set text [dict get $deckText fitrun]
+    set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
+    append text "\n* VTUNE HELD\nvforce FORCE 0 DC $vtune\nrforce FORCE xdut.vtune 1\n"
+    set measures [list \
+        "meas tran first when v(ckip)=v(ckin) rise=1 td=$settleTime" \
+        "meas tran last when v(ckip)=v(ckin) rise=[expr {$modulus + 1}] td=$settleTime" \
+        "meas tran itune avg v(xdut.itune) from=$settleTime to=$stop" \
+        "set wr_vecnames" \
+        "wrdata fit.data v(ckip)-v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4)"]
+    set saves {v(ckip) v(ckin) v(div) v(xdut.mo2) v(xdut.mo3) v(xdut.mo4) v(xdut.itune)}
+    dict set deckText fitrun "$text[deck_tail $stop $measures $saves {} @OPCONTROLS@]"
+    set values [dict get [simulate_ip fitrun {first last itune}] fitrun]
+    dict set values error [expr {[dict get $values last] - [dict get $values first] - $period}]
+    return $values
 }
-set points {}
-foreach level $levels {
-    lassign $level voltage error
-    lappend points [list $voltage [expr {$modulus / ($period + $error)}]]
+set fitRun [fit_run $vlock]
+lassign [lindex $levels 0] firstVoltage firstError
+set fitError [dict get $fitRun error]
+set points [list [list $firstVoltage [expr {$modulus / ($period + $firstError)}]]]
+# The band deck's slope stands in where the first level lies too close for a slope.
+if {abs($firstVoltage - $vlock) < 2e-3} {
+    set points [list [list [expr {$vlock - $bandShift}] \
+        [expr {$modulus / ($period + $fitError) - $bandShift * $tuning}]]]
 }
-if {[catch {settle::fit $points [file join $work fit.data] $fitStart} model]} {
+lappend points [list $vlock [expr {$modulus / ($period + $fitError)}]]
+if {[catch {settle::fit $points [file join $work fit.data] $settleTime} model]} {
     fail "oscillator and divider fit: $model"
 }
+dict set session itune [dict get $fitRun itune]
+set handle [open [file join $work loop.summary] a]
+puts $handle [format "fit run  %.1f s  %+.1f ppm at %.6f V  slope %.4f GHz/V  DIV edge %.3f cycles" \
+    [dict get $fitRun cpu] [expr {($period / ($period + $fitError) - 1.0) * 1e6}] $vlock \
+    [expr {[dict get $model kv] * 1e-9}] [dict get $model divtau]]
+close $handle
 set osdi [file join $work vcodiv.osdi]
 if {[catch {exec openvaf [file join $root models vcodiv.va] -o $osdi 2>@1} message]} {
     fail "openvaf: $message"
@@ -799,20 +820,21 @@ proc settle_finish {name pipe refEdge} {
 # In lock VTUNE sits some millivolts above C3, because of the charge that the R3 switch
 # leaves on C2, and C3 (12 pF behind R3 for 0.8 ns a period) moves to its lock level
 # over microseconds, which no run of the bench can wait for. Two short settling runs side
-# by side start from REF at the model's first DIV edge with VTUNE and N1 at the lock
-# voltage, one with C3 there too and one with C3 lockStep below. Past the fast transient
-# the drift of C3 over its last five periods is nearly linear in its start, so the start
-# of no drift is interpolated, and the skew of the last five periods and the filter
-# voltages one period before the end are taken there by the same weights. Charge
+# by side start from REF at the model's first DIV edge with VTUNE and N1 where the model
+# runs at N x fref, one with C3 there too and one with C3 lockStep below. Past the fast
+# transient the drift of C3 over its last five periods is nearly linear in its start, so
+# the start of no drift is interpolated, and the skew of the last five periods and the
+# filter voltages one period before the end are taken there by the same weights. Charge
 # injection and the switch ratio of the filter set the skew, which no formula gives to
 # 10 ps. The runs take 50 points a VCO cycle, because only their DIV and REF edges and
 # the quiet filter voltages are used, and measure the receiver delay from source to REF.
 set receiver 100e-12
 set modelDivEdge [expr {$settleTime + 2e-9}]
-set lockStarts [dict create lockhigh $vlock locklow [expr {$vlock - $lockStep}]]
+set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
+set lockStarts [dict create lockhigh $vzero locklow [expr {$vzero - $lockStep}]]
 set lockEdges {}
 dict for {name c3} $lockStarts {
-    dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vlock n1 $vlock n3 $c3] \
+    dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vzero n1 $vzero n3 $c3] \
         $lockCycles [expr {2 * $shortStep}]]
 }
 set lockSeconds 0.0
@@ -845,7 +867,7 @@ set lockSkew [expr {[interpolated skew] * 1e-12}]
 set lockDrift [interpolated skewdrift]
 set lockState [dict create vtune [interpolated endvtune] n1 [interpolated endn1] n3 [interpolated endn3]]
 puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
-    [expr {$vlock - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
+    [expr {$vzero - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
     [dict get $lockState vtune] [dict get $lockState n1] [dict get $lockState n3]]
 close $handle
 
@@ -944,7 +966,11 @@ puts "residual = $residual"
 puts "band_count = $bandCount"
 puts "start_freq_ppm = [format %.4g $startPpm]"
 puts "search_freq_ppm = [format %.4g [expr {($period / ($period + $lockError) - 1.0) * 1e6}]]"
+puts "fit_freq_ppm = [format %.4g [expr {($period / ($period + $fitError) - 1.0) * 1e6}]]"
+puts "fit_slope_ghz_v = [format %.4g [expr {[dict get $model kv] * 1e-9}]]"
+puts "fit_div_edge_cycles = [format %.4g [dict get $model divtau]]"
 puts "vlock_v = [format %.6g $vlock]"
+puts "lock_start_v = [format %.6g $vzero]"
 puts "lock_vtune_v = [format %.6g [dict get $lockState vtune]]"
 puts "lock_c3_v = [format %.6g [dict get $lockState n3]]"
 puts "vmid_v = [format %.6g $vmid]"
@@ -952,6 +978,7 @@ puts "search_levels = [llength $levels]"
 puts "band_cpu_s = [format %.1f $bandSeconds]"
 puts "hint_cpu_s = [format %.1f $hintSeconds]"
 puts "search_cpu_s = [format %.1f $searchSeconds]"
+puts "fit_cpu_s = [format %.1f [dict get $fitRun cpu]]"
 puts "align_cpu_s = [format %.1f [dict get $alignRun cpu]]"
 puts "lock_skew_cpu_s = [format %.1f $lockSeconds]"
 puts "lock_skew_drift_ps = [format %.3g $lockDrift]"

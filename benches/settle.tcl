@@ -1,6 +1,6 @@
 namespace eval settle {
     variable modelNames {f0 v0 kv k2 c0 n divrise divwidth mo2start mo2width mo3start mo3width
-        mo4start mo4width tau ckphase ckamplitude cksharpness ckcommon rout}
+        mo4start mo4width tau divtau ckphase ckamplitude cksharpness ckcommon rout}
 }
 
 # WAVEFORMS
@@ -212,12 +212,12 @@ proc settle::fit {points data {startup 15e-9}} {
     }
 
     # EDGE TIME
-    # The 10 to 90% time of every CMOS edge in the DIV period, in cycles, over 2 atanh(0.8) = ln 9
-    set durations {}
+    # The 10 to 90% time of the modulus pulses' edges, in cycles, over 2 atanh(0.8) = ln 9
     set cycle [expr {([lindex $clockEdges [expr {$origin + $n}]] - [lindex $clockEdges $origin]) / $n}]
     set lower [expr {$divLow + 0.1 * ($divHigh - $divLow)}]
     set upper [expr {$divLow + 0.9 * ($divHigh - $divLow)}]
-    foreach values [list $div $mo2 $mo3 $mo4] {
+    set durations {}
+    foreach values [list $mo2 $mo3 $mo4] {
         foreach {direction first second} {rise lower upper fall upper lower} {
             set middles [crossings $time $values $threshold $direction]
             set starts [crossings $time $values [set $first] $direction]
@@ -234,6 +234,12 @@ proc settle::fit {points data {startup 15e-9}} {
     set durations [lsort -real $durations]
     set median [lindex $durations [expr {[llength $durations] / 2}]]
     dict set model tau [expr {$median / log(9.0)}]
+
+    # DIV rises through the pin load several times slower than the modulus pulses, and slower
+    # above mid-level than below. The PFD flop's delay follows the upper half, so the model's
+    # DIV edge takes the time from mid-level to 90% of the rise, over atanh(0.8) = ln 9 / 2.
+    set upperHalf [expr {[first_after [crossings $time $div $upper rise] $anchor] - $anchor}]
+    dict set model divtau [expr {2 * $upperHalf / $cycle / log(9.0)}]
 
     # CLOCK SHAPE
     # The slope at the crossing over the amplitude sets the sharpness g of

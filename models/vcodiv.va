@@ -26,6 +26,7 @@ module vcodiv(vtune, div, mo2, mo3, mo4, ckp, ckn, vdd, vss);
     parameter real mo4start = 18;
     parameter real mo4width = 8 from (0:inf);
     parameter real tau = 0.1 from (0:inf); // CMOS edge, VCO cycles
+    parameter real divtau = 0.1 from (0:inf); // DIV edge, VCO cycles
 
     // CLOCK
     parameter real ckphase = 0; // rising differential crossing
@@ -72,7 +73,7 @@ module vcodiv(vtune, div, mo2, mo3, mo4, ckp, ckn, vdd, vss);
 
         // DIVIDER OUTPUTS
         level = V(vdd, vss);
-        I(div, vss) <+ (V(div, vss) - level * window(c, divrise, divwidth, n, tau)) / rout;
+        I(div, vss) <+ (V(div, vss) - level * window(c, divrise, divwidth, n, divtau)) / rout;
         I(mo2, vss) <+ (V(mo2, vss) - level * window(c, mo2start, mo2width, n, tau)) / rout;
         I(mo3, vss) <+ (V(mo3, vss) - level * window(c, mo3start, mo3width, n, tau)) / rout;
         I(mo4, vss) <+ (V(mo4, vss) - level * window(c, mo4start, mo4width, n, tau)) / rout;

@@ -1,6 +1,7 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from deck_measures import run_measures
@@ -30,7 +31,7 @@ vtune vtune 0 PWL(0 0.45 25n 0.45 26n 0.55)
 vdd vdd 0 1.2
 Nvco vtune div mo2 mo3 mo4 ckp ckn vdd 0 fitted
 .model fitted vcodiv f0={F0} v0=0.5 kv={KV} k2={K2} n={N} divrise=3.25 divwidth=14
-+ mo2start=20 mo2width=2 mo3start=27 mo3width=26 mo4start=10 mo4width=8 tau=0.1 c0=0.5
++ mo2start=20 mo2width=2 mo3start=27 mo3width=26 mo4start=10 mo4width=8 tau=0.1 divtau=0.5 c0=0.5
 + ckamplitude=0.3 cksharpness=1.5 ckcommon=2.3
 .control
 pre_osdi {work / "vcodiv.osdi"}
@@ -42,6 +43,8 @@ meas tran early2 when v(div)=0.6 rise=2
 meas tran late1 when v(div)=0.6 rise=4
 meas tran late2 when v(div)=0.6 rise=5
 meas tran divfall when v(div)=0.6 fall=1
+meas tran divhigh when v(div)=1.08 rise=1
+meas tran mo2high when v(mo2)=1.08 rise=1
 meas tran mo2rise when v(mo2)=0.6 rise=1
 meas tran mo2fall when v(mo2)=0.6 fall=1
 meas tran mo3fall when v(mo3)=0.6 fall=1
@@ -52,8 +55,8 @@ meas tran ckpmin min v(ckp)
 .endc
 .end
 """
-    names = ("early1", "early2", "late1", "late2", "divfall", "mo2rise", "mo2fall", "mo3fall",
-             "mo3rise", "clock", "ckpmax", "ckpmin")
+    names = ("early1", "early2", "late1", "late2", "divfall", "divhigh", "mo2rise", "mo2high",
+             "mo2fall", "mo3fall", "mo3rise", "clock", "ckpmax", "ckpmin")
     return run_measures(work, deck, names)
 
 
@@ -72,6 +75,13 @@ def test_edges_sit_at_their_phases(measures):
     assert measures["mo2rise"] == pytest.approx(19.5 * cycle, abs=0.5e-12)
     assert measures["mo2fall"] - measures["mo2rise"] == pytest.approx(2 * cycle, abs=0.5e-12)
     assert measures["clock"] == pytest.approx(0.5 * cycle, abs=0.5e-12)
+
+
+def test_div_has_its_own_edge(measures):
+    cycle = 1 / frequency(0.45)
+    # mid-level to 90% is atanh(0.8) edge times
+    assert measures["divhigh"] - measures["early1"] == pytest.approx(0.5 * np.arctanh(0.8) * cycle, rel=0.02)
+    assert measures["mo2high"] - measures["mo2rise"] == pytest.approx(0.1 * np.arctanh(0.8) * cycle, rel=0.1)
 
 
 def test_long_pulse_keeps_its_width(measures):

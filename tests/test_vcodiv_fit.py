@@ -10,23 +10,25 @@ FREQUENCY = 2.9e9
 N = 29
 VDD = 1.2
 TAU = 0.1
+DIV_TAU = 0.6
 PULSES = {"div": (3.4, 16.0), "mo2": (16.3, 2.05), "mo3": (13.8, 4.1), "mo4": (8.2, 8.1)}
 
 
-def window(phase, start, width):
-    """High from start to start + width cycles, with tanh edges of TAU cycles."""
+def window(phase, start, width, tau=TAU):
+    """High from start to start + width cycles, with tanh edges of tau cycles."""
     distance = np.mod(phase - start, N)
     inside = np.minimum(distance, width - distance)
     outside = np.minimum(distance - width, N - distance)
     x = np.where(distance < width, inside, -outside)
-    return 0.5 * VDD * (1 + np.tanh(x / TAU))
+    return 0.5 * VDD * (1 + np.tanh(x / tau))
 
 
 def write_wave(path, paired=True, header=True):
     time = np.arange(0, 40e-9, 1e-12)
     phase = FREQUENCY * time + 0.3
     columns = [0.35 * np.tanh(1.5 * np.sin(2 * np.pi * phase)) / np.tanh(1.5)]
-    columns += [window(phase, *PULSES[name]) for name in ("div", "mo2", "mo3", "mo4")]
+    columns += [window(phase, *PULSES["div"], tau=DIV_TAU)]
+    columns += [window(phase, *PULSES[name]) for name in ("mo2", "mo3", "mo4")]
     with open(path, "w") as handle:
         if header:
             names = ["v(ckip)-v(ckin)", "v(div)", "v(mo2)", "v(mo3)", "v(mo4)"]
@@ -70,6 +72,7 @@ def test_phases_and_shape(tmp_path, paired):
         assert model[key] == pytest.approx(np.mod(start - origin, N), abs=0.005)
         assert model[f"{name}width"] == pytest.approx(width, abs=0.005)
     assert model["tau"] == pytest.approx(TAU, rel=0.05)
+    assert model["divtau"] == pytest.approx(DIV_TAU, rel=0.05)
     assert model["ckamplitude"] == pytest.approx(0.35, rel=0.01)
     assert model["cksharpness"] == pytest.approx(1.5, rel=0.05)
 
