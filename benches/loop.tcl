@@ -41,10 +41,18 @@ if {$cycles < 11} {
     fail "CYCLES = $cycles, but the correction is taken after ten periods"
 }
 set period [expr {1.0 / $fref}]
-# The two-run figures of the transistor run (count, correction, spur, gaps), the search
-# periods and the settling run (lock, TIE of a smooth model clock) hold at 100 points a
-# VCO cycle, which halves their CPU time. The 40-cycle transistor run keeps 200.
-set shortStep [expr {$period / $modulus / 100.0}]
+# STEPS
+# The whole-IP runs of the two-run arrangement (search, fit, alignment and the transistor
+# pair) take 60 points a VCO cycle. Against 100 points a 40 ns stretch of the closed loop at
+# typical took 30% less CPU and put every DIV and PFD edge within 1.6 ps and VTUNE within
+# 13 uV. At 50 points the search runs took more CPU than at 100, and at slow the search
+# stopped on a Newton failure.
+# The settling run with the fitted oscillator and divider takes 50 points for its lock and
+# TIE figures, and the two lock-state runs 25, which moved their skew by 1.6 ps and VTUNE
+# by 40 uV against 50 points in 110 ns at slow. The 40-cycle transistor run keeps 200.
+set shortStep [expr {$period / $modulus / 60.0}]
+set modelStep [expr {$period / $modulus / 50.0}]
+set lockStateStep [expr {$period / $modulus / 25.0}]
 set maxStep [expr {$arrangement eq "two" ? $shortStep : $period / $modulus / 200.0}]
 
 set jobs [setting LOOP_JOBS 2] ;# transistor runs side by side, beside the settling run
@@ -826,8 +834,7 @@ proc settle_finish {name pipe refEdge} {
 # the start of no drift is interpolated, and the skew of the last five periods and the
 # filter voltages one period before the end are taken there by the same weights. Charge
 # injection and the switch ratio of the filter set the skew, which no formula gives to
-# 10 ps. The runs take 50 points a VCO cycle, because only their DIV and REF edges and
-# the quiet filter voltages are used, and measure the receiver delay from source to REF.
+# 10 ps. The runs measure the receiver delay from source to REF.
 set receiver 100e-12
 set modelDivEdge [expr {$settleTime + 2e-9}]
 set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
@@ -835,7 +842,7 @@ set lockStarts [dict create lockhigh $vzero locklow [expr {$vzero - $lockStep}]]
 set lockEdges {}
 dict for {name c3} $lockStarts {
     dict set lockEdges $name [settle_deck $name 0.0 [dict create vtune $vzero n1 $vzero n3 $c3] \
-        $lockCycles [expr {2 * $shortStep}]]
+        $lockCycles $lockStateStep]
 }
 set lockSeconds 0.0
 set handle [open [file join $work loop.summary] a]
@@ -877,7 +884,7 @@ close $handle
 set step [expr {$startErrorPs * 1e-12}]
 set settlePipe ""
 if {$arrangement eq "two"} {
-    set settleEdge [settle_deck settle [expr {$lockSkew + $step}] $lockState $cycles $shortStep]
+    set settleEdge [settle_deck settle [expr {$lockSkew + $step}] $lockState $cycles $modelStep]
     set settlePipe [open "|ngspice -b settle.sp -o settle.log 2>@1" r]
 }
 set alignRun [search_run align [dict get $lockState n3] $lockState]
