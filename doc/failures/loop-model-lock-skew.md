@@ -19,3 +19,15 @@ The lock-state runs start with REF at the model's first DIV edge, hundreds of pi
 ## Runs after the fix
 
 The loop bench at slow on commit ce83fbf (tools/bench.tcl outside the sign-off command) fitted the model at +255.7 ppm and 1.3296 GHz/V with a DIV edge of 0.831 cycles (fit run 527.5 s of CPU), put the lock skew at -347.94 ps and the lock VTUNE at 0.42708 V, and its open-loop alignment run from that state ran +58.5 ppm fast against +197.8 ppm before. The transistor pair then gave its own lock skew as -350.35 ps, 2.4 ps from the bench's, and step_error_pct 8.35 (69.9 before), correction_pct 71.4, settling run start error 51.3 ps. The start errors came out at 39.6 and -60.4 ps: both runs started 12.8 ps below where the bench placed them, so the REF placement from the alignment run, not the lock skew, now sets the remaining miss of 0.4 ps against the 10 ps criterion. CPU times: band 225.4 s, hints 138.6 s, search 788.2 s, fit run 527.5 s, lock state 999.9 s, alignment 411.8 s, settling 1757.5 s, transistor runs 1886.6 and 1891.7 s.
+
+The fit was taken out of the product once, because with its fit run the slow loop bench overran its 90 minutes in a whole CI run. It came back with the loop bench's steps cut (see the note on the loop bench's time). The loop bench on commit e20f007 at all three corners (tools/bench.tcl outside the sign-off command, the three corners side by side) then gave:
+
+| | Typical | Slow | Fast |
+|---|---|---|---|
+| start_error_plus_ps | 58.7 | 43.2 | 54.3 |
+| start_error_minus_ps | -41.4 | -56.8 | -45.2 |
+| lock_skew_ps (pair) | 165.0 | -374.3 | 41.1 |
+| lock skew of the lock-state runs, ps | 182.6 | -368.7 | 55.5 |
+| step_error_pct | 4.30 | 9.48 | 5.80 |
+
+Every start error now lies within 10 ps of 50 ps, with the least margin at typical (8.7 ps off). The pair's own lock skew still lies 5.6 to 17.6 ps from the lock-state runs' estimate, and the unsettled lock-state runs (skew drift of 11.9 ps over their last five periods at typical) remain the largest error in the chain.
