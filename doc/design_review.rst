@@ -244,13 +244,13 @@ covers a finding is not built yet, the finding says so and stands on the pending
        lock skew and the settling run's came from the fitted model: its DIV rose in 92 ps
        at slow against 492 ps on transistors, which the PFD's flop follows late, and its
        tuning slope came from search levels that had not settled after a VTUNE step (4.04
-       against 1.33 GHz/V at slow). Commit ce83fbf gives DIV its own fitted edge time and
-       fits the model to a run started at the lock voltage; it is not in the product yet,
-       because its extra fit run made the slow loop bench overrun its time in CI.
-     - loop bench outside CI on commit ce83fbf at slow: step error 8.35% (69.9%
-       before), the pair's lock skew 2.4 ps from the estimate, start errors 39.6 and
-       -60.4 ps, so 0.4 ps outside 50 within 10 ps (pending: loop_start_error). Earlier,
-       loop bench in CI and the pair tests in tests/test_loop_figures.py (CI run of commit edab5c0: correction 72.5% at typical, 72.2% at slow, 94.1% at fast. The pair's own lock skew lies below the settling run's, so its start errors are 140.5 and 40.53 ps at typical, 157.3 and 57.32 ps at slow, 102.8 and 2.81 ps at fast, not 50 within 10 ps (pending: loop_start_error)).
+       against 1.33 GHz/V at slow). The model now gives DIV its own fitted edge time and
+       is fitted to a whole-IP run started at the lock voltage, and the lock-state runs
+       start where the fitted model runs at N x fref.
+     - loop bench at the three corners outside CI on commit e20f007: start errors 58.7 and
+       -41.4 ps at typical, 43.2 and -56.8 ps at slow, 54.3 and -45.2 ps at fast, all
+       within 10 ps of 50; step error 4.30, 9.48 and 5.80%; correction 73.7, 71.2 and
+       96.8% (the pair tests in tests/test_loop_figures.py check the figure code).
    * - V10
      - The loop bench assembled every deck as Tcl strings, so the deck that CI simulates
        existed in no file a reader could open.
