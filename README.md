@@ -18,52 +18,49 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ## Results
 
-Every figure is from schematic netlists with estimated wire loads, under `signoff run` at
-the corners of the specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs,
-125 C, -5%; fast: ff and bcs, -40 C, +5%). The table comes from `.ci/run` on a fresh clone
-of commit edab5c0 (SIGNOFF FAIL on signoff/pll.toml, 35 of 45 rows met). The failure there
-was the effective-resistance bench, which took longer than its default 30 minutes at fast
-beside the loop bench. With 60 minutes it finished at fast in the `.ci/run` on a fresh clone
-of commit aa2d3bf, which gives the fast figures of r3_on_time and r3_multiplication. That run
-failed otherwise: it carried a model fit of the loop bench whose extra fit run made all
-three loop benches overrun their 90 minutes, and the model bench overran 20 minutes at fast.
-The fit was taken out again and the model bench has 30 minutes; no whole CI run has checked
-the product since. Every other unmet row is on the pending list. The loop rows come from the loop bench at N = 29: lock and TIE from its
-settling run with the fitted oscillator and divider, count, correction, spur,
-gaps and power from its ten-period transistor runs, and the step error from both (see
-below). The bandwidth, phase margin, lock time, supply jitter and integrated jitter are
-figures of the model that the model bench fits to the block netlists, and the integrated
-jitter is an estimate. A dash marks a figure that no run has given, and a range gives the
-least and greatest of the values printed for N = 24 to 29. The last rows are the
-project's own, from the block benches.
+Every figure is from schematic netlists with estimated wire loads, at the corners of the
+specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs, 125 C, -5%; fast: ff
+and bcs, -40 C, +5%). The loop rows come from the loop bench on commit e20f007, run at the
+three corners by tools/bench.tcl outside the sign-off command, with the same script,
+netlists and corner headers that `signoff run` uses. The logic flow rows come from the flow
+bench under `signoff sim` on commit acba94d. Every other row comes from `.ci/run` on a fresh
+clone of commit edab5c0, and the fast figures of r3_on_time and r3_multiplication from the
+`.ci/run` of commit aa2d3bf. The loop rows are from N = 29: lock and TIE from the settling
+run with the fitted oscillator and divider, count, correction, spur, gaps and power from
+the ten-period transistor runs, and the step error from both (see below). The bandwidth,
+phase margin, lock time, supply jitter and integrated jitter are figures of the model that
+the model bench fits to the block netlists, and the integrated jitter is an estimate. A
+dash marks a figure that no run has given, and a range gives the least and greatest of
+the values printed for N = 24 to 29. The last rows are the project's own, from the block
+benches.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | 24.1 |  |  | loop bench | met |
-| lock | max 100 ppm | 24.1 | 36.53 | 26.99 | loop bench | met |
+| lock_typical | max 100 ppm | 18.3 |  |  | loop bench | met |
+| lock | max 100 ppm | 18.3 | 34.43 | 33.21 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 72.45 | 72.24 | 94.12 | loop bench | met |
+| transistor_correction | min 1 % | 73.7 | 71.23 | 96.8 | loop bench | met |
 | band_low | max 2.4 GHz | 1.675 | 1.435 | 1.968 | ring bench | met |
 | band_high | min 2.9 GHz | 4.533 | 3.458 | 5.721 | ring bench | met |
 | band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
-| ref_spur | max -35 dBc | -52.25 | -54.13 | -47.27 | loop bench | met |
-| det_jitter | max 6 ps | 2.676 | 4.587 | 3.176 | loop bench | met |
+| ref_spur | max -35 dBc | -48.33 | -48.82 | -44.64 | loop bench | met |
+| det_jitter | max 6 ps | 2.145 | 3.242 | 3.869 | loop bench | met |
 | r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | 0.8679 | reff bench | met (fast: CI run of commit aa2d3bf) |
 | r3_multiplication | min 10 | 18.23 | 18.87 | 18.4 | reff bench | met (fast: CI run of commit aa2d3bf) |
-| pulse_gap | min 0 ps | 795.2 | 710.3 | 856.1 | loop bench | met |
+| pulse_gap | min 0 ps | 795.9 | 711.4 | 856.7 | loop bench | met |
 | bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
 | phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
 | lock_time | max 10 us | 5.1 to 7.11 | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
 | integrated_jitter | max 10 ps |  | 10.62 |  | model bench | missed |
-| model_agreement | max 20 % | 3.933 | 69.94 | 7.659 | loop bench | missed |
+| model_agreement | max 20 % | 4.295 | 9.485 | 5.796 | loop bench | met |
 | power | max 50 mW | 34.11 |  |  | loop bench | met |
 | quadrature | min -5, max 5 ps | - | - | - | mismatch bench | not measured (stretch) |
 | supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | missed (stretch) |
 | logic_bench | max 0 | 1 |  |  | logic bench | missed |
 | logic_reset | max 0 | 0 |  |  | logic bench | met |
-| logic_setup | min 0 ns | - |  |  | logic flow | not measured |
-| logic_hold | min 0 ns | - |  |  | logic flow | not measured |
-| logic_route | max 0 | - |  |  | logic flow | not measured |
+| logic_setup | min 0 ns | 0.5343 |  |  | logic flow | met |
+| logic_hold | min 0 ns | 0.054 |  |  | logic flow | met |
+| logic_route | max 0 | 0 |  |  | logic flow | met |
 | ring_drift | min -3, max 3 % | -0.7444 | -1.823 | 0.1833 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -94,8 +91,9 @@ top of the fastest band) is held to the schematic until the ring is drawn.
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Icarus
-Verilog, Verilator, Yosys, tclsh, and python3 with numpy, pytest and matplotlib (.ci/run
-puts the Python packages in a venv under build/). Sign-off is the command `signoff`, which
+Verilog, Verilator, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout,
+Netgen, tclsh, and python3 with numpy, pytest and matplotlib (.ci/run puts the Python
+packages in a venv under build/). Sign-off is the command `signoff`, which
 the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows stand on the pending list (signoff/pending) a clean run ends with
 SIGNOFF OPEN.
@@ -105,7 +103,8 @@ configurations at every corner, with the planted faults:
 
     make signoff
 
-Pass the tests of the measurement code, the fitted model and the loop figures:
+Pass the tests of the measurement code, the fitted model, the loop figures, the generators
+and the report readers:
 
     make test
 
@@ -116,14 +115,24 @@ Pass the tests of the measurement code, the fitted model and the loop figures:
 | `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) |
 | `make budget` | the model bench at slow with the noise budget, and doc/phase_noise.png |
 | `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench |
+| `make flow` | the control logic through the kit's OpenROAD flow on copies in build/flow, and its timing session |
 | `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors (not run) |
-| `make test` | pytest on python/umber_pulse, the fitted model and the loop figures |
+| `make test` | the Tcl tests of the generators, the crossing runner and the flow's report reader, then pytest |
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 
-.ci/run installs what it uses, runs `make netlist` and `make test`, prints the pending
-list and runs `signoff run` on the configurations in signoff/ side by side. On a fresh
-clone of commit edab5c0 it took 5916 s (99 minutes) on eight cores and ended with SIGNOFF
-FAIL on signoff/pll.toml, for the time-out named above, and SIGNOFF OPEN on signoff/ring.toml.
+.ci/run installs what it uses, runs `make netlist`, `make layout` and `make test`, prints
+the pending list and runs `signoff run` on the configurations in signoff/ side by side. The
+whole runs on eight cores so far:
+
+| Commit | Time | Verdict |
+|---|---|---|
+| edab5c0 | 5916 s | FAIL: the reff bench overran its 30 minutes at fast beside the loop bench |
+| aa2d3bf | 7566 s | FAIL: the loop bench, carrying the model fit run, overran its 90 minutes at every corner |
+| 937207f | 6706 s | FAIL (the project's CI): the loop bench overran its 90 minutes at slow |
+
+The loop bench's steps were then cut (doc/failures/loop-bench-time.md), which took its
+critical path at slow from 75 to 53 minutes of CPU and its whole CPU from 144 to 90
+minutes, with the model fit back in.
 
 ## Control logic and model
 
@@ -150,7 +159,9 @@ the jitter is an estimate, not a transistor figure.
 
 benches/loop.tcl is the bench loop of signoff/pll.toml. It runs at N = 29 at every
 corner in the specification's two runs, because 40 transistor periods with the search
-do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-period transistor run took 1436 to 1728 s of CPU, so 40 periods with the search would take well over an hour a corner on one thread.
+do not fit in 30 minutes a corner. On commit e20f007 each ten-period transistor run took
+1050 to 1339 s of CPU, so 40 periods with the search would take well over an hour a corner
+on one thread.
 
 - Band and gain are chosen as the logic chooses them. A deck of bias, regulator, filter
   (preset asserted), v2i, ring and buffers measures all eight bands at VTUNE = VREG/2,
@@ -160,11 +171,17 @@ do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-peri
   source through 1 ohm. ngspice pauses the transient at the end of each 11.5 ns level,
   the secant moves the source and the run resumes, until the step is under 0.3 mV. Each
   level is timed over N output periods from 0.5 ns after its step, which is one DIV
-  period. The run goes on for a whole DIV period at the lock voltage, and the phase-domain
-  oscillator and divider (models/vcodiv.va) are fitted to it. A whole-IP deck whose
-  operating point fails is run again along the next of six operating-point paths.
+  period. A whole-IP deck whose operating point fails is run again along the next of six
+  operating-point paths.
+- A whole-IP run from its own operating point at the lock voltage, VTUNE held, fits the
+  phase-domain oscillator and divider (models/vcodiv.va): its frequency and that of the
+  search's first level give the tuning slope, and its edges give the divider's phases,
+  with DIV's own edge time from mid-level to 90% of its rise. A search level that follows
+  a VTUNE step still carries the ring's settling, so the levels alone gave the model up to
+  three times the ring's slope.
 - Two 25-period settling runs with that model and every other block on transistors
-  start side by side from VTUNE and N1 at the lock voltage, with C3 there and 4 mV below.
+  start side by side from VTUNE and N1 where the model runs at N x 100 MHz, with C3 there
+  and 4 mV below.
   In lock the switch charge holds VTUNE some millivolts above C3, and C3 settles over
   microseconds, so the C3 start of no C3 drift is interpolated, and the lock skew and the
   filter voltages of lock are taken there.
@@ -179,9 +196,22 @@ do not fit in 30 minutes a corner. In the CI run of commit edab5c0 each ten-peri
   where d(k) is the +50 ps run's DIV minus REF error less the -50 ps run's, and m(k) is the
   settling run's error less its settled skew.
 
-The bench prints the CPU time of each of its runs (`search_cpu_s`, `lock_skew_cpu_s`,
-`align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and the band and hint
-decks). In the CI run of commit edab5c0 they were, in seconds of CPU at typical: band 185 s, hints 245 s, search 554 s (2 levels), lock state 874 s (two runs), alignment 314 s, settling 1377 s, transistor runs 1436 and 1445 s; slow: band 195 s, hints 142 s, search 738 s (3 levels), lock state 875 s (two runs), alignment 350 s, settling 1417 s, transistor runs 1510 and 1525 s; fast: band 240 s, hints 20 s, search 585 s (2 levels), lock state 928 s (two runs), alignment 289 s, settling 1301 s, transistor runs 1728 and 1726 s.
+The bench prints the CPU time of each of its runs (`search_cpu_s`, `fit_cpu_s`,
+`lock_skew_cpu_s`, `align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and
+the band and hint decks). The whole-IP runs take 60 points a VCO cycle, the settling run
+50 and the lock-state runs 25. On commit e20f007, the three corners side by side outside
+the sign-off command, they were in seconds of CPU:
+
+| Run | Typical | Slow | Fast |
+|---|---|---|---|
+| band deck and slope | 220 | 227 | 285 |
+| operating-point hints | 232 | 149 | 18 |
+| search | 341 (2 levels) | 682 (5 levels) | 359 (2 levels) |
+| fit run | 336 | 389 | 346 |
+| lock-state runs (two) | 586 | 572 | 570 |
+| alignment run | 249 | 355 | 237 |
+| settling run | 841 | 821 | 803 |
+| transistor runs | 1050, 1052 | 1089, 1102 | 1339, 1317 |
 
 doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
 of the settling run at typical in the CI run of commit edab5c0 (fitted oscillator and
