@@ -130,7 +130,7 @@ whole runs on eight cores so far:
 | aa2d3bf | 7566 s | FAIL: the loop bench, carrying the model fit run, overran its 90 minutes at every corner |
 | 937207f | 6706 s | FAIL (the project's CI): the loop bench overran its 90 minutes at slow |
 
-The loop bench's steps were then cut (doc/failures/loop-bench-time.md), which took its
+The loop bench's steps were then cut (see the failure note on the loop bench's time), which took its
 critical path at slow from 75 to 53 minutes of CPU and its whole CPU from 144 to 90
 minutes, with the model fit back in.
 
