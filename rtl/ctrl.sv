@@ -96,6 +96,7 @@ module ctrl (
   logic [1:0] missing_sync;
   logic       locked;
   logic       active;
+  logic       active_registered;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -105,6 +106,12 @@ module ctrl (
       ref_divide <= ~ref_divide;
       if (ref_divide) ref_toggle <= ~ref_toggle;
     end
+
+  // Activity crosses from a flop, because its decode of the state register can glitch
+  // while several state bits change (COUNT to DECIDE is 0011 to 0100).
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) active_registered <= 1'b0;
+    else          active_registered <= active;
 
   always_ff @(posedge div or negedge div_reset_n)
     if (!div_reset_n) begin
@@ -116,7 +123,7 @@ module ctrl (
     end else begin
       toggle_sync <= {toggle_sync[0], ref_toggle};
       toggle_seen <= toggle_sync[1];
-      active_sync <= {active_sync[0], active};
+      active_sync <= {active_sync[0], active_registered};
 
       if (toggle_sync[1] != toggle_seen)   silent_cycles <= '0;
       else if (silent_cycles != 4'd8)      silent_cycles <= silent_cycles + 4'd1;
@@ -226,6 +233,16 @@ module ctrl (
   assign keep_next_full = better || best_full;
   assign residual       = (kept_count > 10'd128) ? kept_count - 10'd128 : 10'd128 - kept_count;
   assign entry          = gain_entry(n_value, best_band);
+
+  // WIDE SYNCHRONISER
+  // Outside lock the UP and DN activity that sets WIDE runs free of REF, and the PFD's
+  // retiming flop can resolve late, so WIDE is taken as asynchronous. Lock detection counts
+  // the synchronised flag, two cycles late.
+  logic [1:0] wide_sync;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) wide_sync <= '0;
+    else          wide_sync <= {wide_sync[0], wide};
 
   // LOCK DETECTION
   logic [5:0] lock_timer;
@@ -356,10 +373,10 @@ module ctrl (
             count_valid <= 1'b1;
           end
 
-          if (wide) quiet <= '0;
+          if (wide_sync[1]) quiet <= '0;
           else if (quiet != 6'(QUIET_CYCLES)) quiet <= quiet + 6'd1;
 
-          if (!wide) wide_run <= '0;
+          if (!wide_sync[1]) wide_run <= '0;
           else if (wide_run != 3'(WIDE_CYCLES)) wide_run <= wide_run + 3'd1;
 
           if (state == ACQUIRE) begin
