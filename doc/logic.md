@@ -32,7 +32,9 @@ The code is read from the (N, band) table of models/gain_table.csv, which tools/
 
 Lock is declared after 32 consecutive REF cycles without WIDE and a 64-cycle DIV count of 63 to 65. Four consecutive cycles with WIDE, or a 64-cycle count outside 63 to 65, drop lock and restart the sequence from the preset. The codes are not searched again while locked.
 
-REF toggles a flag every second cycle, and the DIV domain watches it, so a DIV clock down to half of REF still sees every change. After 8 DIV cycles with no change the DIV domain drops the lock output at once and holds a missing-REF flag. When REF returns during the search or in the closed loop, the REF domain sees the flag and restarts the sequence, so a window that REF missed is never used. The flag clears once the REF domain is back in its wait.
+WIDE is counted only after a two-flop synchroniser in the REF domain. Outside lock the UP and DN activity behind it runs free of REF, so it can change close to the sampling edge. Both the quiet count and the count of WIDE cycles therefore trail the PFD by two REF cycles.
+
+REF toggles a flag every second cycle, and the DIV domain watches it, so a DIV clock down to half of REF still sees every change. After 8 DIV cycles with no change the DIV domain drops the lock output at once and holds a missing-REF flag. When REF returns during the search or in the closed loop, the REF domain sees the flag and restarts the sequence, so a window that REF missed is never used. The flag clears once the REF domain is back in its wait. The DIV domain learns that the REF domain has left its wait from a flop in the REF domain, not from the decode of the state register, which can glitch while several state bits change.
 
 ## Registers
 
@@ -139,9 +141,10 @@ The constraints are in flow/ctrl.sdc.
 | DIV (div) | 3.8 ns, the divider's highest output at N = 24 with the ring saturated (6.3 GHz) |
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
-| inputs (wide, register port) | 0.5 to 3.0 ns after REF, driven by sg13g2_buf_4 |
+| inputs (register port) | 0.5 to 3.0 ns after REF, driven by sg13g2_buf_4 |
 | outputs | 0 to 2.0 ns before REF, 20 fF each |
 | rst_n | false path, released through the synchronisers |
+| wide | false path, into its two-flop synchroniser |
 | REF to DIV and DIV to REF | 3.8 ns at most without clock latency, no hold check |
 
 The crossing bound holds the Gray-coded count's bits within one DIV period of each other. It also covers the lock output and the status read-back, which see the DIV domain's missing-REF flag without a register.
