@@ -29,10 +29,11 @@ set_input_delay 0 -clock ref [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # WIDE leaves the PFD from a flop on REF's falling edge, but that flop samples UP and DN
-# activity that runs free of REF outside lock. It enters a two-flop synchroniser and is not
-# timed. Its delay is set only to keep check_setup clean.
+# activity that runs free of REF outside lock, so WIDE enters a two-flop synchroniser. The
+# bound only keeps the first flop near the port, and hold is not checked.
 set_input_delay 0 -clock ref [get_ports wide]
-set_false_path -from [get_ports wide]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports wide]
+set_false_path -hold -from [get_ports wide]
 
 # CROSSINGS
 # The DIV count crosses in Gray code and the REF flag, activity and missing-REF flags as

@@ -144,7 +144,7 @@ The constraints are in flow/ctrl.sdc.
 | inputs (register port) | 0.5 to 3.0 ns after REF, driven by sg13g2_buf_4 |
 | outputs | 0 to 2.0 ns before REF, 20 fF each |
 | rst_n | false path, released through the synchronisers |
-| wide | false path, into its two-flop synchroniser |
+| wide | 2.0 ns at most without clock latency into its two-flop synchroniser, no hold check |
 | REF to DIV and DIV to REF | 3.8 ns at most without clock latency, no hold check |
 
 The crossing bound holds the Gray-coded count's bits within one DIV period of each other. It also covers the lock output and the status read-back, which see the DIV domain's missing-REF flag without a register.
