@@ -151,22 +151,24 @@ The crossing bound holds the Gray-coded count's bits within one DIV period of ea
 
 The flow bench (benches/flow.tcl, `make flow`) runs the flow and then its own OpenROAD session (flow/report.tcl) on the final database with the flow's extracted parasitics, the SDC and the slow and fast Liberty. setup_slack_ns and hold_slack_ns are the worst of the two corners. violations adds the router's DRC violations (its report, checked against the route step's metric), the nets that check_antennas flags, and the max slew, capacitance and fanout violators. The power estimate is taken at typical with both clocks at 100 MHz, as in lock, and the tool's default switching activity. tests/flow/flow_figures_test.tcl checks that the report reader refuses a missing, repeated, garbled or non-numeric figure and a router report that it cannot read or that disagrees with the metric.
 
-`signoff sim signoff/pll.toml flow --corner typical` on commit acba94d gave these figures in 361 s wall, with 544 s of user and 18 s of system CPU, beside the loop benches.
+`FLOW_THREADS=1 make flow` on commit 7bf5fbb gave these figures in 818 s of flow wall time (824 s for the target), with 772 s of user and 16 s of system CPU, on one thread beside other runs.
 
 | Figure | Value |
 |---|---|
-| setup slack, slow and fast | 0.534 and 1.293 ns |
-| hold slack, slow and fast | 0.206 and 0.054 ns |
+| setup slack, slow and fast | 0.692 and 1.356 ns |
+| hold slack, slow and fast | 0.204 and 0.057 ns |
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
-| die, core | 225.4 x 225.4 um (50,807 um2), 190.1 x 189.0 um (35,925 um2) |
-| cells (without fill), their area | 1,385, 21,466 um2 |
-| power at typical, 100 MHz | 1.75 mW |
+| die, core | 224.6 x 224.6 um (50,425 um2), 189.1 x 185.2 um (35,029 um2) |
+| cells (without fill), their area | 1,331, 21,040 um2 |
+| power at typical, 100 MHz | 1.76 mW |
 
-The worst setup path is the DIV domain's missing-REF flag through the status read-back to reg_read_data[0], held by the crossing bound. The worst hold paths are the second stages of the synchronisers at fast. In report_power at typical on the same database, 58% of the estimate is sequential power, from the 181 flip-flops, and 36% is the clock tree. The estimate is well above the 0.5 mW that the power budget of the umber-pulse architecture (Budgets) gives the logic.
+The worst setup path is the DIV domain's missing-REF flag through the status read-back to reg_read_data[0], held by the crossing bound. The worst hold paths are the second stages of the synchronisers at fast. In report_power at typical on the same database, 58% of the estimate is sequential power, from the 184 flip-flops, and 36% is the clock tree. The estimate is well above the 0.5 mW that the power budget of the umber-pulse architecture (Budgets) gives the logic.
 
 ## Results
 
 `make logic` on commit 2779163, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 218 s, and 221 s wall with 181 s of user and 38 s of system CPU for the whole target. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
+
+`make logic` on commit a48e642, with WIDE synchronised and the activity flag registered, printed reset_unknown = 0 and failures = 1 (drift_after_lock): 22 cases in 298 s, and 301 s wall with 210 s of user and 50 s of system CPU for the whole target. Every first lock came at the same time as on commit d949b9b, and every restart that WIDE caused came 20 ns (two REF cycles) later: lock dropped at 7.71 instead of 7.69 us in drift_after_lock and drift_past_reach and at 7.07 instead of 7.05 us in div_stall, and the relocks moved by the same 20 ns (13.44 us in drift_past_reach).
 
 `signoff sim signoff/pll.toml logic --corner typical` on commit 0f0dd3a read reset_unknown = 0 and failures = 1 (logic_reset met, logic_bench missed) in 242 s wall, 191 s of user and 37 s of system CPU.
 
