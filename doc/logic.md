@@ -168,7 +168,7 @@ The worst setup path is the DIV domain's missing-REF flag through the status rea
 
 `make logic` on commit 2779163, with the band tables from the ring bench on the compensated v2i (tests/cases/ring_figures.txt), printed reset_unknown = 0 and failures = 1: 22 cases in 218 s, and 221 s wall with 181 s of user and 38 s of system CPU for the whole target. Lock came 5.10 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.92 us with the band forced, and 8.34 us when REF stopped in the search. The searches kept band 4 at typical N = 29 (residual -5, gain 0), band 2 at typical N = 24 (-3, gain 0), band 3 at typical N = 26 (-2, gain 0), band 6 at slow N = 27 (+4, gain 2) and band 0 at fast N = 24 (0, gain 0), each the nearest band of its table. drift_after_lock failed (see Drift in lock). In drift_past_reach lock was dropped at 7.69 us and came back at 13.42 us on band 3 with a residual of +4.
 
-`make logic` on commit a48e642, with WIDE synchronised and the activity flag registered, printed reset_unknown = 0 and failures = 1 (drift_after_lock): 22 cases in 298 s, and 301 s wall with 210 s of user and 50 s of system CPU for the whole target. Every first lock came at the same time as on commit d949b9b, and every restart that WIDE caused came 20 ns (two REF cycles) later: lock dropped at 7.71 instead of 7.69 us in drift_after_lock and drift_past_reach and at 7.07 instead of 7.05 us in div_stall, and the relocks moved by the same 20 ns (13.44 us in drift_past_reach).
+`make logic` on commit a48e642, with WIDE synchronised and the activity flag registered, printed reset_unknown = 0 and failures = 1 (drift_after_lock): 22 cases in 298 s, and 301 s wall with 210 s of user and 50 s of system CPU for the whole target. Every first lock came at the same time as on commit d949b9b, and every restart that WIDE caused came 20 ns (two REF cycles) later: lock dropped at 7.71 instead of 7.69 us in drift_after_lock and drift_past_reach and at 7.07 instead of 7.05 us in div_stall, and the relocks moved by the same 20 ns (13.44 us in drift_past_reach). In the model bench at typical (`signoff sim signoff/pll.toml model --corner typical` on commit 9d09593) lock at N = 25 came one 64-cycle count later than on commit d949b9b (5.74 against 5.10 us), and the other N were unchanged.
 
 `signoff sim signoff/pll.toml logic --corner typical` on commit 0f0dd3a read reset_unknown = 0 and failures = 1 (logic_reset met, logic_bench missed) in 242 s wall, 191 s of user and 37 s of system CPU.
 
