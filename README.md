@@ -22,8 +22,8 @@ Every figure is from schematic netlists with estimated wire loads, at the corner
 specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs, 125 C, -5%; fast: ff
 and bcs, -40 C, +5%). The loop rows come from the loop bench on commit e20f007, run at the
 three corners by tools/bench.tcl outside the sign-off command, with the same script,
-netlists and corner headers that `signoff run` uses. The logic flow rows come from the flow
-bench under `signoff sim` on commit acba94d. Every other row comes from `.ci/run` on a fresh
+netlists and corner headers that `signoff run` uses. The logic flow rows come from `make flow`
+on commit 7bf5fbb. Every other row comes from `.ci/run` on a fresh
 clone of commit edab5c0, and the fast figures of r3_on_time and r3_multiplication from the
 `.ci/run` of commit aa2d3bf. The loop rows are from N = 29: lock and TIE from the settling
 run with the fitted oscillator and divider, count, correction, spur, gaps and power from
@@ -50,7 +50,7 @@ benches.
 | pulse_gap | min 0 ps | 795.9 | 711.4 | 856.7 | loop bench | met |
 | bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
 | phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
-| lock_time | max 10 us | 5.1 to 7.11 | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
+| lock_time | max 10 us | 5.1 to 7.11 (5.74 to 7.11 on 9d09593) | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
 | integrated_jitter | max 10 ps |  | 10.62 |  | model bench | missed |
 | model_agreement | max 20 % | 4.295 | 9.485 | 5.796 | loop bench | met |
 | power | max 50 mW | 34.11 |  |  | loop bench | met |
@@ -58,8 +58,8 @@ benches.
 | supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | missed (stretch) |
 | logic_bench | max 0 | 1 |  |  | logic bench | missed |
 | logic_reset | max 0 | 0 |  |  | logic bench | met |
-| logic_setup | min 0 ns | 0.5343 |  |  | logic flow | met |
-| logic_hold | min 0 ns | 0.054 |  |  | logic flow | met |
+| logic_setup | min 0 ns | 0.6921 |  |  | logic flow | met |
+| logic_hold | min 0 ns | 0.0566 |  |  | logic flow | met |
 | logic_route | max 0 | 0 |  |  | logic flow | met |
 | ring_drift | min -3, max 3 % | -0.7444 | -1.823 | 0.1833 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |

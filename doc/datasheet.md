@@ -21,7 +21,7 @@ Every other figure is from schematic netlists with estimated wire loads.
 | CKQP, CKQN | out | VCC | 90 degree differential CML clock |
 | REF | out | VDD | squared reference for the control logic |
 | DIV | out | VDD | divider output |
-| WIDE | out | VDD | lock-window flag, valid at the next REF rising edge |
+| WIDE | out | VDD | lock-window flag, retimed on REF's falling edge; ctrl synchronises it with two flops |
 | VCC, VDD, VSS | supply | | 2.5 V and 1.2 V, both within 5% |
 
 ## Operating conditions
@@ -128,7 +128,21 @@ ctrl (rtl/ctrl.sv) runs on REF. Its register port is synchronous to REF: reg_wri
 | 6 | 7:0 | residual (kept band's 128-cycle count minus 128, two's complement, saturating at 127) | -128 | read only | writes ignored |
 | 7 | | none | 0 | none | writes ignored |
 
-In the logic bench (`make logic`, commit 0fa2647) the loop locked 5.1 to 7.8 us after enable in its behavioural model, and 20 of its 21 cases passed (doc/logic.md).
+In the logic bench (`make logic`, commit a48e642) the loop locked 4.92 to 8.34 us after enable in its behavioural model, and 21 of its 22 cases passed (drift_after_lock is the listed miss, see doc/logic.md).
+
+The logic is placed and routed by the kit's OpenROAD flow (`make flow`, flow/run.tcl) at the slow and fast corners with a 5% derate. On commit 7bf5fbb, one thread:
+
+| Figure | Value |
+|---|---|
+| setup slack, worst of slow and fast | 0.692 ns |
+| hold slack, worst of slow and fast | 0.057 ns |
+| violations (router DRC, antenna, slew, capacitance, fanout) | 0 |
+| die | 50,425 um2 |
+| core | 35,029 um2 |
+| standard cells | 1,331, of them 184 flip-flops, 21,040 um2 |
+| power estimate at typical, 100 MHz on REF and DIV, default activity | 1.76 mW |
+
+The power estimate is above the 0.5 mW that the architecture's budget gives the logic. The flow's `make lvs` fails as installed on this kit, so the routed netlist is not compared with the layout.
 
 ## Block figures
 

@@ -50,6 +50,8 @@ The lock runs below come from `signoff sim signoff/pll.toml model --corner typic
 | 28 | 4, 0 | 5.82 | 6.47 | 6, 0 | 5.82 | 7.11 | 2, 0 | 5.82 | 6.47 |
 | 29 | 4, 0 | 5.82 | 7.11 | 6, 6 | 5.82 | 7.75 | 2, 0 | 5.82 | 7.11 |
 
+Since the WIDE synchroniser (two REF flops) went into the logic, the typical run on commit 9d09593 gave the same figures but lock at N = 25 one 64-cycle count later, 5.74 µs, because the first count ended before the synchronised quiet count reached 32. Slow and fast were not run again on that commit.
+
 Bands and codes are those that the logic held at lock. At slow N = 24 and fast N = 25 the logic keeps another band than the bench's nearest-frequency rule, at the same code, so those two runs use filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
 
 ## Gain table
