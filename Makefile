@@ -35,11 +35,13 @@ build/netlist/%.spice: xschem/%.sch
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ring.mag build/layout/ring.spice
+DRAWN := ring v2i cmlbuf
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
 # The schematic's estimated wire loads (cparasitic) have no drawn counterpart; the layout is
 # matched against the schematic without them, and its extraction replaces them.
-build/layout/ring.spice: build/netlist/ring.spice
+build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
@@ -47,10 +49,12 @@ build/layout/devices.gds: layout/devices.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ -r $<
 
-build/layout/ring.mag: layout/ring.tcl build/layout/devices.gds
-	rm -f build/layout/*.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl > magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no ring.mag (build/layout/magic.log)"; exit 1; }
+# Magic's load takes a cell from disk when it is there, so each block's own cells are removed
+# before its script draws them again.
+build/layout/%.mag: layout/%.tcl layout/draw.tcl build/layout/devices.gds
+	rm -f $@ $(if $(filter ring,$*),build/layout/ring_stage.mag)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $*.mag (build/layout/$*.log)"; exit 1; }
 
 # BENCHES
 bench: netlist

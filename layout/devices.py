@@ -15,9 +15,22 @@ DEVICES = {
     "rppd_tune": ("rppd", {"w": "1u", "l": "20.9u", "b": 0}),
     "cmim_fixed": ("cmim", {"w": "3u", "l": "3u"}),
     "cmim_unit": ("cmim", {"w": "2.55u", "l": "2.55u"}),
+    "npn_x8": ("npn13G2", {"Nx": 8}),
+    "phv_m1": ("pmosHV", {"w": "16u", "l": "4u", "ng": 4}),
+    "phv_m2": ("pmosHV", {"w": "12.8u", "l": "4u", "ng": 4}),
+    "phv_m3": ("pmosHV", {"w": "4u", "l": "4u", "ng": 1}),
+    "phv_m4": ("pmosHV", {"w": "8.64u", "l": "4u", "ng": 2}),
+    "phv_pair": ("pmosHV", {"w": "80u", "l": "0.45u", "ng": 16}),
+    "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
+    "rppd_degen": ("rppd", {"w": "1u", "l": "17u", "b": 0}),
+    "rppd_ref": ("rppd", {"w": "0.5u", "l": "25u", "b": 0}),
+    "rppd_buf_tail": ("rppd", {"w": "4u", "l": "2.2u", "b": 0}),
+    "rppd_buf_bias": ("rppd", {"w": "1u", "l": "22.8u", "b": 0}),
+    "rppd_buf_top": ("rppd", {"w": "4u", "l": "1.4u", "b": 0}),
+    "rppd_buf_load": ("rppd", {"w": "4u", "l": "3.6u", "b": 0}),
 }
 
-# One flat cell for each device size of the ring, named as layout/ring.tcl places it
+# One flat cell for each device size of the ring, v2i and buffer, named as layout/ring.tcl places it
 layout = pya.Layout()
 layout.dbu = 0.001
 for name, (pcell, params) in DEVICES.items():
