@@ -30,7 +30,10 @@ DEVICES = {
     "rppd_buf_load": ("rppd", {"w": "4u", "l": "3.6u", "b": 0}),
 }
 
-# One flat cell for each device size of the ring, v2i and buffer, named as layout/ring.tcl places it
+# Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
+TURNED = {"rppd_mirror", "rppd_degen", "rppd_ref"}
+
+# One flat cell for each device size of the drawn blocks, named as their scripts place it
 layout = pya.Layout()
 layout.dbu = 0.001
 for name, (pcell, params) in DEVICES.items():
@@ -38,7 +41,10 @@ for name, (pcell, params) in DEVICES.items():
     if variant is None:
         raise SystemExit(f"no PCell {pcell} in SG13_dev")
     cell = layout.create_cell(name)
-    cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    turn = pya.DTrans()
+    if name in TURNED:
+        turn = pya.DTrans(pya.DTrans.R270, pya.DVector(0, float(params["w"].rstrip("u"))))
+    cell.insert(pya.DCellInstArray(variant.cell_index(), turn))
     cell.flatten(True)
 
 # Only the named cells are written, so that no PCell context cell reaches Magic.
