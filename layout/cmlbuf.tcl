@@ -52,13 +52,13 @@ foreach x {13.5 20.5} {
     via $x 9.24 1 2
 }
 
-# bases out to the edges on Metal3
+# bases out on Metal3 stubs of equal length, so that both inputs load the ring alike
 rect m1 10.3 15.74 12.1 15.98
 via 10.5 15.86 1 3
-wire m3 0.2 15.86 10.5 15.86
+wire m3 7.0 15.86 10.5 15.86
 rect m1 21.9 15.74 23.7 15.98
 via 23.5 15.86 1 3
-wire m3 23.5 15.86 [expr {$W - 0.2}] 15.86
+wire m3 23.5 15.86 27.0 15.86
 
 # LOADS
 # R3 and R4 stand over their collectors, joined at TOP under R5.
@@ -76,8 +76,8 @@ rect m1 16.6 26.73 17.4 28.07
 rect m1 0 29.73 $W 31.3
 
 # PORTS
-pin INP m3 0.5 15.86
-pin INN m3 [expr {$W - 0.5}] 15.86
+pin INP m3 7.2 15.86
+pin INN m3 26.8 15.86
 pin OUTN m2 13.0 20.5
 pin OUTP m2 21.0 20.5
 pin IB m3 0.5 6.86
