@@ -85,8 +85,10 @@ benches.
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
 
 
-The ring alone is also judged by signoff/ring.toml, whose one row (ring_top_band, the
-top of the fastest band) is held to the schematic until the ring is drawn.
+The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
+extraction pass, and its one row, ring_top_band (the top of the fastest band, at least
+2.9 GHz), is met on the extracted blocks at 3.92, 3.07 and 4.80 GHz at typical, slow and
+fast (`signoff run -j 1 signoff/ring.toml` on commit aae72d5, outside CI).
 
 ## Use
 

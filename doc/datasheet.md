@@ -60,18 +60,19 @@ Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --co
 
 ## Ring layout
 
-The ring with its band bank, bias diodes and band level shifters is drawn in Magic by layout/ring.tcl (notes in doc/ring_layout.md). The figures below are from `signoff run signoff/ring.toml` in the CI run of commit aa2d3bf (DRC, LVS, extraction) and, for the wiring and the frequency ratio, from the same command on commit 18bb6fb outside CI, on the same layout.
+The ring with its band bank, bias diodes and band level shifters, the v2i and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and layout/cmlbuf.tcl (notes in doc/ring_layout.md). The figures below are from `signoff run -j 1 signoff/ring.toml` on commit aae72d5, outside CI (DRC, LVS, extraction and the ring bench on the extracted ring, v2i and buffers).
 
-| Figure | Value |
-|---|---|
-| Area | 15,706 um2 |
-| DRC, kit KLayout deck | no violation |
-| LVS | match (107 devices, 16 ports) |
-| Wiring capacitance, whole ring | 596 fF |
-| Wiring capacitance, each phase node | 17.3 to 19.1 fF |
-| Extracted over schematic frequency, every band and corner | 0.85 to 0.94 |
+| Figure | Ring | v2i | Output buffer |
+|---|---|---|---|
+| Area | 15,706 um2 | 2,223 um2 (56 x 39.7 um) | 923 um2 (29.5 x 31.3 um) |
+| DRC, kit KLayout deck | no violation | no violation | no violation |
+| LVS | match (107 devices, 16 ports) | match (15 devices, 5 ports) | match (9 devices, 7 ports) |
+| Wiring capacitance, whole block | 596 fF | 127 fF | 30 fF |
+| Wiring capacitance, signal nodes | 17.3 to 19.1 fF a phase node | ITUNE 11.0 fF, VTUNE 12.0 fF | inputs 0.81 fF, outputs 1.41 fF each |
 
-The benches of signoff/pll.toml still simulate the schematic ring with its estimated wire loads.
+With every block of the ring bench drawn, the extracted blocks run at 0.84 to 0.93 of the schematic at 0.5 V, and the top of the fastest band (ring_top_band, at least 2.9 GHz) is 3.92 GHz at typical, 3.07 GHz at slow and 4.80 GHz at fast.
+
+The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with their estimated wire loads.
 
 ## Loop
 
