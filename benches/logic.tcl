@@ -8,13 +8,7 @@ proc fail {message} {
     exit 1
 }
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
+source [file join $root benches settings.tcl]
 source [file join $root benches logic_netlist.tcl]
 check_netlist $root
 

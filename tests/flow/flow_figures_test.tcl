@@ -7,15 +7,7 @@ set work [file join $root build flow-figures]
 file mkdir $work
 source [file join $root benches flow_figures.tcl]
 
-set failures 0
-proc check {name condition} {
-    if {$condition} {
-        puts "test $name: passed"
-    } else {
-        puts "test $name: failed"
-        incr ::failures
-    }
-}
+source [file join $root tests check.tcl]
 
 proc write_case {name text} {
     set file [file join $::work $name]

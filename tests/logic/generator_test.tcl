@@ -1,15 +1,6 @@
 # Checks and runs shared by the generator tests. The test sets generator, work, output
 # (the generated file's name) and extension (of its written cases) before sourcing this.
-set failures 0
-
-proc check {name condition} {
-    if {$condition} {
-        puts "test $name: passed"
-    } else {
-        puts "test $name: failed"
-        incr ::failures
-    }
-}
+source [file join [file dirname [info script]] .. check.tcl]
 
 proc generate {source} {
     set output [file join $::work $::output]
