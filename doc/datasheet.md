@@ -79,30 +79,31 @@ The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffe
 The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
 run with the fitted oscillator and divider and every other block on transistors, and two
 ten-period runs on transistors alone started 50 ps either side of lock. The figures below
-are from `.ci/run` on commit edab5c0.
+are from the loop bench on commit e20f007, run at the three corners by tools/bench.tcl
+outside the sign-off command.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| lock_ppm (settling run) | 24.1 | 36.5 | 27 |
-| tie_pp_ps (settling run) | 2.68 | 4.59 | 3.18 |
+| lock_ppm (settling run) | 18.3 | 34.4 | 33.2 |
+| tie_pp_ps (settling run) | 2.15 | 3.24 | 3.87 |
 | count_error (transistor runs) | 0 | 0 | 0 |
-| correction_pct (transistor pair) | 72.5 | 72.2 | 94.1 |
-| spur_dbc (transistor runs) | -52.2 | -54.1 | -47.3 |
-| gap_ps (transistor runs) | 795.2 | 710.3 | 856.1 |
-| power_mw (+50 ps transistor run) | 34.1 | 25.8 | 45.6 |
-| step_error_pct (pair against settling run) | 3.93 | 69.9 | 7.66 |
-| start_error_plus_ps (against the pair's lock skew) | 140.5 | 157.3 | 102.8 |
-| start_error_minus_ps | 40.53 | 57.32 | 2.81 |
-| lock skew of the settling run, ps | 267.2 | -240.9 | 107.2 |
-| lock skew of the transistor pair, ps | 167 | -361.1 | 43.99 |
-| start_freq_ppm (alignment run) | 228 | 198 | 280 |
-| vlock_v (search) | 0.5693 | 0.4275 | 0.5476 |
+| correction_pct (transistor pair) | 73.7 | 71.2 | 96.8 |
+| spur_dbc (transistor runs) | -48.3 | -48.8 | -44.6 |
+| gap_ps (transistor runs) | 795.9 | 711.4 | 856.7 |
+| power_mw (+50 ps transistor run) | 34.1 | 25.8 | 45.7 |
+| step_error_pct (pair against settling run) | 4.30 | 9.48 | 5.80 |
+| start_error_plus_ps (against the pair's lock skew) | 58.7 | 43.2 | 54.3 |
+| start_error_minus_ps | -41.4 | -56.8 | -45.2 |
+| lock skew of the lock-state runs, ps | 182.6 | -368.7 | 55.5 |
+| lock skew of the transistor pair, ps | 165.0 | -374.3 | 41.1 |
+| start_freq_ppm (alignment run) | 112 | 81 | 155 |
+| vlock_v (search) | 0.5692 | 0.4273 | 0.5462 |
 | band | 4 | 7 | 2 |
 | gain | 0 | 6 | 0 |
 | residual | 5 | 5 | 4 |
 
 The model bench fits a per-period model of the loop to each corner's block netlists
-(doc/model.md). In the same run it gave a closed-loop bandwidth of 2.98 to 3.74 MHz at typical; 2.16 to 3.73 MHz at slow; 4.18 to 5.33 MHz at fast over N = 24 to 29,
+(doc/model.md). In the CI run of commit edab5c0 it gave a closed-loop bandwidth of 2.98 to 3.74 MHz at typical; 2.16 to 3.73 MHz at slow; 4.18 to 5.33 MHz at fast over N = 24 to 29,
 with a phase margin of 48.8 to 60.6 degrees and a lock time from enable of 5.1 to 7.75 us. The bandwidth window
 of 1.5 to 3 MHz is not met at typical and fast, because the R1 trim range of the filter
 is too low. The noise budget estimates 10.6 ps of random jitter from 100 kHz to 50 MHz at
