@@ -17,18 +17,6 @@ Each block's shortest bench was run once at four crossings of the corner ranges,
 - ring at passives_fast_mos_slow: row ring_drift (-3 to 3 %) missed, drift_pct = -4.907
 - mmd at passives_fast_mos_slow: row mmd_count_29_fmax (28.5 to 29.5) missed, n_meas_29_fmax = 28
 - mmd at slow_cold: row mmd_count_29_fmax (28.5 to 29.5) missed, n_meas_29_fmax = 28
-- pulsegen at slow_cold: bench not run
-- pulsegen at fast_hot_low: bench not run
-- pulsegen at passives_slow_mos_fast: bench not run
-- div23_cml at slow_cold: bench not run
-- div23_cml at fast_hot_low: bench not run
-- div23_cml at passives_slow_mos_fast: bench not run
-- lpf at slow_cold: bench not run
-- lpf at fast_hot_low: bench not run
-- lpf at passives_slow_mos_fast: bench not run
-- pfd at slow_cold: bench not run
-- pfd at fast_hot_low: bench not run
-- pfd at passives_slow_mos_fast: bench not run
 - bias at passives_fast_mos_slow: row bias_current_high (<= 65 uA) missed, ib_max_ua = 67.57
 
 ## Figures
@@ -100,36 +88,36 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| p2_start_ns_29 | 2.727 |  |  |  |  |
-| p2_width_ns_29 | 1.929 |  |  |  |  |
-| p3_start_ns_29 | 5.34 |  |  |  |  |
-| p3_width_ns_29 | 0.6854 |  |  |  |  |
-| p2_skew_ps_29 | 21.72 |  |  |  |  |
-| p3_skew_ps_29 | 4.76 |  |  |  |  |
-| p2_start_ns_24 | 3.301 |  |  |  |  |
-| p2_width_ns_24 | 2.361 |  |  |  |  |
-| p3_start_ns_24 | 6.559 |  |  |  |  |
-| p3_width_ns_24 | 0.8334 |  |  |  | r3_pulse_n24 (<= 1.0 ns) |
-| p2_skew_ps_24 | 21.77 |  |  |  |  |
-| p3_skew_ps_24 | 4.77 |  |  |  |  |
-| gap_min_ps | 684.1 |  |  |  | pulse_gaps_open_loop (>= 500 ps) |
-| run | ran | **not run** | **not run** | **not run** | |
-| CPU s | 286 |  |  |  | |
+| p2_start_ns_29 | 2.727 | 2.714 | 2.748 | 2.741 |  |
+| p2_width_ns_29 | 1.929 | 1.897 | 2.008 | 2.001 |  |
+| p3_start_ns_29 | 5.34 | 5.325 | 5.521 | 5.576 |  |
+| p3_width_ns_29 | 0.6854 | 0.6574 | 0.7264 | 0.7014 |  |
+| p2_skew_ps_29 | 21.72 | 19.9 | 14.64 | 10.43 |  |
+| p3_skew_ps_29 | 4.76 | 0.23 | 0.32 | 0.73 |  |
+| p2_start_ns_24 | 3.301 | 3.287 | 3.322 | 3.314 |  |
+| p2_width_ns_24 | 2.361 | 2.33 | 2.44 | 2.433 |  |
+| p3_start_ns_24 | 6.559 | 6.543 | 6.741 | 6.796 |  |
+| p3_width_ns_24 | 0.8334 | 0.8051 | 0.8711 | 0.8459 | r3_pulse_n24 (<= 1.0 ns) |
+| p2_skew_ps_24 | 21.77 | 19.93 | 14.61 | 10.47 |  |
+| p3_skew_ps_24 | 4.77 | 0.23 | 0.31 | 0.59 |  |
+| gap_min_ps | 684.1 | 714.2 | 764.5 | 834.5 | pulse_gaps_open_loop (>= 500 ps) |
+| run | ran | ran | ran | ran | |
+| CPU s | 286 | 181 | 146 | 176 | |
 
 ### div23_cml
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| ratio_p0 | 2 |  |  |  | div23_cml_ratio2 (1.95 to 2.05) |
-| ratio_p1 | 3 |  |  |  | div23_cml_ratio3 (2.95 to 3.05) |
-| mo_width_periods_5g | 0.7097 |  |  |  |  |
-| power_mw | 3.1 |  |  |  |  |
-| ib_pin_v | 0.9293 |  |  |  |  |
-| vce_max_v | 1.272 |  |  |  | div23_cml_vce (<= 1.5 V) |
-| mo_width_periods | 0.993 |  |  |  |  |
-| f_max_ghz | 7 |  |  |  | div23_cml_fmax (>= 5 GHz) |
-| run | ran | **not run** | **not run** | **not run** | |
-| CPU s | 355 |  |  |  | |
+| ratio_p0 | 2 | 2 | 2 | 2 | div23_cml_ratio2 (1.95 to 2.05) |
+| ratio_p1 | 3 | 3 | 3 | 3 | div23_cml_ratio3 (2.95 to 3.05) |
+| mo_width_periods_5g | 0.7097 | 0.5276 | 0.7764 | 0.5525 |  |
+| power_mw | 3.1 | 3.668 | 3.328 | 4.323 |  |
+| ib_pin_v | 0.9293 | 1.157 | 0.9184 | 1.15 |  |
+| vce_max_v | 1.272 | 1.389 | 1.25 | 1.392 | div23_cml_vce (<= 1.5 V) |
+| mo_width_periods | 0.993 | 0.9695 | 0.9942 | 0.9701 |  |
+| f_max_ghz | 7 | 7 | 9 | 8 | div23_cml_fmax (>= 5 GHz) |
+| run | ran | ran | ran | ran | |
+| CPU s | 355 | 205 | 245 | 219 | |
 
 ### div23_tspc
 
@@ -205,57 +193,57 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| preset_spread_mv | 2.498 |  |  |  |  |
-| release_step_mv | -5.919 |  |  |  |  |
-| ripple_quiet_pp_mv | 9.074 |  |  |  |  |
-| ripple_pp_mv | 10.84 |  |  |  |  |
-| drift_uv_per_period | -61.36 |  |  |  |  |
-| vreg_current_ua | 0.7151 |  |  |  |  |
-| dvtune_per_ns_mv_g0 | 8.848 |  |  |  |  |
-| dvtune_per_ns_mv_g1 | 9.48 |  |  |  |  |
-| dvtune_per_ns_mv_g2 | 10.63 |  |  |  |  |
-| dvtune_per_ns_mv_g3 | 11.32 |  |  |  |  |
-| dvtune_per_ns_mv_g4 | 11.6 |  |  |  |  |
-| dvtune_per_ns_mv_g5 | 12.34 |  |  |  |  |
-| dvtune_per_ns_mv_g6 | 14.41 |  |  |  |  |
-| dvtune_per_ns_mv_g7 | 16.15 |  |  |  |  |
-| ripple_quiet_h1_uv | 328.4 |  |  |  |  |
-| ripple_h1_uv | 490.4 |  |  |  |  |
-| run | ran | **not run** | **not run** | **not run** | |
-| CPU s | 405 |  |  |  | |
+| preset_spread_mv | 2.498 | 4.515 | 4.81 | 1.047 |  |
+| release_step_mv | -5.919 | -5.763 | -7.021 | -11.38 |  |
+| ripple_quiet_pp_mv | 9.074 | 8.087 | 7.629 | 7.724 |  |
+| ripple_pp_mv | 10.84 | 9.434 | 8.59 | 8.55 |  |
+| drift_uv_per_period | -61.36 | -79.46 | -29.8 | -31.91 |  |
+| vreg_current_ua | 0.7151 | 0.6564 | 0.7586 | 0.6876 |  |
+| dvtune_per_ns_mv_g0 | 8.848 | 5.408 | 9.21 | 6.247 |  |
+| dvtune_per_ns_mv_g1 | 9.48 | 5.727 | 9.931 | 6.638 |  |
+| dvtune_per_ns_mv_g2 | 10.63 | 6.508 | 11.14 | 7.55 |  |
+| dvtune_per_ns_mv_g3 | 11.32 | 6.855 | 11.94 | 8.112 |  |
+| dvtune_per_ns_mv_g4 | 11.6 | 7.513 | 12.06 | 8.587 |  |
+| dvtune_per_ns_mv_g5 | 12.34 | 7.805 | 13.05 | 9.242 |  |
+| dvtune_per_ns_mv_g6 | 14.41 | 8.949 | 15.49 | 10.83 |  |
+| dvtune_per_ns_mv_g7 | 16.15 | 9.869 | 17.63 | 12.52 |  |
+| ripple_quiet_h1_uv | 328.4 | 295.3 | 373.1 | 533.7 |  |
+| ripple_h1_uv | 490.4 | 318.6 | 76.79 | 181.8 |  |
+| run | ran | ran | ran | ran | |
+| CPU s | 405 | 286 | 304 | 284 | |
 
 ### pfd
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| tr_ns | 0.5445 |  |  |  |  |
-| up_lag_ns | 0.7296 |  |  |  |  |
-| dn_lag_ns | 0.5267 |  |  |  |  |
-| up_lead_ns | 0.5203 |  |  |  |  |
-| dn_lead_ns | 0.728 |  |  |  |  |
-| updn_skew_ps | 8.488 |  |  |  |  |
-| activity_end_ns | 1.719 |  |  |  |  |
-| wide_delay_ns | 5.666 |  |  |  |  |
-| line_code0_ns | 1.245 |  |  |  |  |
-| line_code1_ns | 1.484 |  |  |  |  |
-| line_code2_ns | 1.734 |  |  |  |  |
-| line_code3_ns | 1.967 |  |  |  |  |
-| w_up_code0_ns | 1.796 |  |  |  |  |
-| w_up_code1_ns | 2.035 |  |  |  |  |
-| w_up_code2_ns | 2.285 |  |  |  |  |
-| w_up_code3_ns | 2.518 |  |  |  |  |
-| w_dn_code0_ns | 1.796 |  |  |  |  |
-| w_dn_code1_ns | 2.035 |  |  |  |  |
-| w_dn_code2_ns | 2.285 |  |  |  |  |
-| w_dn_code3_ns | 2.518 |  |  |  |  |
-| w_min_ns | 1.796 |  |  |  |  |
-| w_max_ns | 2.518 |  |  |  |  |
-| wide_inlock_fails | 0 |  |  |  | pfd_wide_in_lock (<= 0) |
-| wide_miss_fails | 0 |  |  |  | pfd_wide_miss (<= 0) |
-| en_low_fails | 0 |  |  |  | pfd_enable (<= 0) |
-| power_uw | 111.7 |  |  |  |  |
-| run | ran | **not run** | **not run** | **not run** | |
-| CPU s | 473 |  |  |  | |
+| tr_ns | 0.5445 | 0.5272 | 0.3644 | 0.2853 |  |
+| up_lag_ns | 0.7296 | 0.7174 | 0.5519 | 0.4774 |  |
+| dn_lag_ns | 0.5267 | 0.5131 | 0.3515 | 0.2763 |  |
+| up_lead_ns | 0.5203 | 0.5064 | 0.3523 | 0.2776 |  |
+| dn_lead_ns | 0.728 | 0.7139 | 0.5532 | 0.4781 |  |
+| updn_skew_ps | 8.488 | 13.91 | 5.946 | 8.215 |  |
+| activity_end_ns | 1.719 | 1.698 | 1.142 | 0.9188 |  |
+| wide_delay_ns | 5.666 | 5.717 | 5.419 | 5.38 |  |
+| line_code0_ns | 1.245 | 1.013 | 0.9337 | 0.6369 |  |
+| line_code1_ns | 1.484 | 1.225 | 1.105 | 0.7641 |  |
+| line_code2_ns | 1.734 | 1.449 | 1.282 | 0.8955 |  |
+| line_code3_ns | 1.967 | 1.657 | 1.449 | 1.019 |  |
+| w_up_code0_ns | 1.796 | 1.547 | 1.304 | 0.9159 |  |
+| w_up_code1_ns | 2.035 | 1.759 | 1.438 | 1.043 |  |
+| w_up_code2_ns | 2.285 | 1.983 | 1.615 | 1.175 |  |
+| w_up_code3_ns | 2.518 | 2.19 | 1.782 | 1.298 |  |
+| w_dn_code0_ns | 1.796 | 1.547 | 1.292 | 0.9159 |  |
+| w_dn_code1_ns | 2.035 | 1.759 | 1.463 | 1.043 |  |
+| w_dn_code2_ns | 2.285 | 1.983 | 1.64 | 1.175 |  |
+| w_dn_code3_ns | 2.518 | 2.19 | 1.807 | 1.298 |  |
+| w_min_ns | 1.796 | 1.547 | 1.292 | 0.9159 |  |
+| w_max_ns | 2.518 | 2.19 | 1.807 | 1.298 |  |
+| wide_inlock_fails | 0 | 0 | 0 | 0 | pfd_wide_in_lock (<= 0) |
+| wide_miss_fails | 0 | 0 | 0 | 0 | pfd_wide_miss (<= 0) |
+| en_low_fails | 0 | 0 | 0 | 0 | pfd_enable (<= 0) |
+| power_uw | 111.7 | 121.9 | 118.2 | 154.7 |  |
+| run | ran | ran | ran | ran | |
+| CPU s | 473 | 411 | 414 | 386 | |
 
 ### refrx
 
