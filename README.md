@@ -131,7 +131,7 @@ whole runs on eight cores so far:
 | edab5c0 | 5916 s | FAIL: the reff bench overran its 30 minutes at fast beside the loop bench |
 | aa2d3bf | 7566 s | FAIL: the loop bench, carrying the model fit run, overran its 90 minutes at every corner |
 | 937207f | 6706 s | FAIL (the project's CI): the loop bench overran its 90 minutes at slow |
-| 01c6e46 | see below | FAIL on signoff/ring.toml: its ring bench at fast on the drawn blocks overran 30 minutes; signoff/pll.toml spec OPEN, 41 of 45 rows met in 4560 s, every loop bench done (slow in 72 minutes) |
+| 01c6e46 | 6326 s | FAIL on signoff/ring.toml: its ring bench at fast on the drawn blocks overran 30 minutes; signoff/pll.toml SIGNOFF OPEN (spec 41 of 45 rows met in 4560 s, every loop bench done, slow in 72 minutes) |
 
 The loop bench's steps were then cut (see the failure note on the loop bench's time), which took its
 critical path at slow from 75 to 53 minutes of CPU and its whole CPU from 144 to 90
