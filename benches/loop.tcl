@@ -589,12 +589,19 @@ set half [expr {$vdd / 2}]
 # output periods from 0.5 ns after its step, which is one DIV period.
 set levelTime 11.5e-9
 set levelSettle 0.5e-9
-proc write_session {name vtune slope} {
-    global settleTime levelTime levelSettle period modulus tolerance maxRuns deckText shortStep
+# The search deck of the whole IP up to its options, with VTUNE held by a source through 1 ohm
+proc held_deck {name vtune} {
+    global deckText
     write_deck $name.sp search $vtune [dict create vtune $vtune n1 $vtune] {} 1e-9 {} {}
     set text [dict get $deckText $name]
     set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
     append text "\n* VTUNE HELD\nvforce FORCE 0 DC $vtune\nrforce FORCE xdut.vtune 1\n"
+    return $text
+}
+
+proc write_session {name vtune slope} {
+    global settleTime levelTime levelSettle period modulus tolerance maxRuns deckText shortStep
+    set text [held_deck $name $vtune]
     append text "\n.options method=trap\n.save v(ckip) v(ckin)\n"
     append text ".control\nset num_threads=1\n@OPCONTROLS@"
     set stop [expr {$settleTime + $levelTime}]
@@ -687,10 +694,7 @@ source [file join $root benches settle.tcl]
 proc fit_run {vtune} {
     global settleTime period modulus deckText
     set stop [expr {$settleTime + 2.2 * $period}]
-    write_deck fitrun.sp search $vtune [dict create vtune $vtune n1 $vtune] {} $stop {} {}
-    set text [dict get $deckText fitrun]
-    set text [string range $text 0 [expr {[string first "\n.options method=trap" $text] - 1}]]
-    append text "\n* VTUNE HELD\nvforce FORCE 0 DC $vtune\nrforce FORCE xdut.vtune 1\n"
+    set text [held_deck fitrun $vtune]
     set measures [list \
         "meas tran first when v(ckip)=v(ckin) rise=1 td=$settleTime" \
         "meas tran last when v(ckip)=v(ckin) rise=[expr {$modulus + 1}] td=$settleTime" \
