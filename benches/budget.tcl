@@ -2,7 +2,7 @@
 
 # SETTINGS
 set budgetN 29
-set kickCharge 0.5e-15
+set kickCharge 1e-15  ;# into PH0P alone
 set kickSpacing 4
 set kickCount 40
 set stepsPerPeriod 100
@@ -26,7 +26,7 @@ if {[dict get $noise itune_a] <= 0} {
 
 # RING
 # Every point of the ring run appends its spectrum, so an old file must go first.
-file delete -force budget_ring_noise.data budget_kicks.data
+file delete -force budget_ring_noise.data budget_ring_noise_p.data budget_ring_noise_n.data budget_kicks.data
 set ring [simulate budget_ring budget_ring.sp [dict create band [dict get $case band] \
     itune [dict get $noise itune_a] fvco $fout kick $kickCharge spacing $kickSpacing \
     kicks $kickCount steps $stepsPerPeriod points $frozenPoints] {kick_period kick_start ring_noise_done}]

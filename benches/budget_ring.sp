@@ -1,4 +1,4 @@
-noise budget, ring impulse sensitivity from charge kicks and device noise at frozen bias points
+noise budget, ring impulse sensitivity from charge kicks into one node and device noise at frozen bias points
 * SUPPLIES
 Vcc vcc 0 {vcc}
 Vbias vbias 0 {vcc}
@@ -41,13 +41,13 @@ XL7 dump 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 XL8 dumn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
 * START-UP AND CHARGE KICKS
-* The first pulse starts the ring. From 9 ns the kicks put a charge of kick into PH0P and
-* take it from PH0N, one every spacing + 1/kicks periods, so that they walk once through the
-* cycle. Their period is set from the ring's own period, measured in the same run before
-* the first kick. The ring's period still moves by 0.2% until about 8 ns, which the kicks
-* would read as phase steps, so they start after that.
+* The first pulse starts the ring. From 9 ns the kicks put a charge of kick into PH0P alone,
+* one every spacing + 1/kicks periods, so that they walk once through the cycle. Their
+* period is set from the ring's own period, measured in the same run before the first kick.
+* The ring's period still moves by 0.2% until about 8 ns, which the kicks would read as
+* phase steps, so they start after that.
 Istart ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
-Ikick ph0n ph0p pulse(0 {kick/10p} 9n 5p 5p 5p 1)
+Ikick 0 ph0p pulse(0 {kick/10p} 9n 5p 5p 5p 1)
 
 * FROZEN BIAS POINTS
 * During the transient these resistors are open. For .noise each phase node is held at its
@@ -117,6 +117,10 @@ stop when v(set_clock) > $&tstop
 resume
 wrdata budget_kicks.data v(ph0p)-v(ph0n)
 
+* The stop is removed before the noise runs, because it would be evaluated at their
+* operating points, where set_clock has no vector, and print an error at every one.
+delete all
+
 * FROZEN POINTS
 * Half a period just before the first kick, cut into equal steps from a rising crossing of
 * PH0. The stage is symmetric, so the second half of the cycle repeats the first with PH0P
@@ -149,7 +153,8 @@ repeat $&points
 end
 
 * NOISE AT EACH POINT
-* Every point appends its spectrum of v(ph0p,ph0n) in V/sqrt(Hz), in the order of the points.
+* Every point appends its spectra in V/sqrt(Hz), in the order of the points: across both
+* sense resistors, and across those of PH0P and of PH0N alone.
 unset wr_vecnames
 set appendwrite
 alter rf0p r = 1
@@ -181,6 +186,14 @@ repeat $&points
   noise v(ph0p,ph0n) itune dec 5 1e5 1e10
   setplot previous
   wrdata budget_ring_noise.data onoise_spectrum
+  setplot tran1
+  noise v(ph0p) itune dec 5 1e5 1e10
+  setplot previous
+  wrdata budget_ring_noise_p.data onoise_spectrum
+  setplot tran1
+  noise v(ph0n) itune dec 5 1e5 1e10
+  setplot previous
+  wrdata budget_ring_noise_n.data onoise_spectrum
   setplot tran1
   let k = k + 1
 end

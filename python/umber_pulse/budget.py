@@ -57,7 +57,8 @@ def read_spectra(path, count):
     A block ends where the frequency falls back. Every block must hold the same
     frequencies, and every density must be finite and not negative: the kit's
     noise can come out negative or NaN for a badly biased switch, and such a
-    spectrum is refused rather than read as quiet.
+    spectrum is refused rather than read as quiet. Lines that begin with # are
+    comments.
     """
     try:
         lines = Path(path).read_text().splitlines()
@@ -66,7 +67,7 @@ def read_spectra(path, count):
     rows = []
     for number, line in enumerate(lines, 1):
         tokens = line.split()
-        if not tokens:
+        if not tokens or tokens[0].startswith("#"):
             continue
         if len(tokens) != 2:
             raise BudgetError(f"{path}:{number}: {len(tokens)} columns, not 2")
@@ -155,37 +156,95 @@ def isf_at(phases, sensitivity, points):
 
 # RING PHASE NOISE
 
-def ring_phase_noise(offsets, sensitivity, noise_frequency, current_density, carrier):
+def ring_phase_noise(offsets, node_isf, noise_frequency, differential_density, node_density,
+                     carrier):
     """One-sided S_phi(f) in rad^2/Hz of the free-running ring, by part.
 
-    sensitivity is the phase step per charge (rad/C) at each frozen bias point,
-    current_density the one-sided differential noise current density (A^2/Hz) at
-    each point and frequency. The density nearest the carrier is taken as the
-    floor that every harmonic of the ISF converts. What the low frequencies hold
-    above that floor (flicker, and tail noise that the internal poles remove near
-    the carrier) converts through the mean of the ISF times the modulation. .noise
-    gives no sign for that modulation, so the part returned as slow takes
-    |sensitivity| and is an upper bound. The part returned as slow_nmf takes the
-    signed ISF with a modulation that never changes sign, which is the usual
-    noise-modulating-function estimate and can be far lower.
+    node_isf is the phase step per charge into PH0P (rad/C) at M equally spaced
+    points of the cycle, M even. differential_density holds the density of
+    (i_p - i_n) / 2 and node_density that of the current into PH0P (A^2/Hz) at
+    those points and frequencies. PH0N is PH0P half a cycle later, so its ISF and
+    noise are those of PH0P rolled by M / 2. The cross density of the two nodes
+    follows from the three densities.
+
+    Each source converts through its effective ISF, g(x) alpha(x), where alpha is
+    the square root of the source's density over the cycle normalised to its peak.
+    The density nearest the carrier is the white floor, which converts through the
+    rms of the effective ISF. What the low frequencies hold above that floor
+    (flicker, and tail noise that the internal poles remove near the carrier)
+    converts through its mean. The part returned as bound takes |g| of the
+    differential ISF with the differential density, an upper bound.
     """
-    sensitivity = np.asarray(sensitivity, dtype=float)
-    current_density = np.asarray(current_density, dtype=float)
+    node_isf = np.asarray(node_isf, dtype=float)
+    differential_density = np.asarray(differential_density, dtype=float)
+    positive = np.asarray(node_density, dtype=float)
+    count = len(node_isf)
+    if count % 2 or differential_density.shape != positive.shape \
+            or differential_density.shape != (count, len(noise_frequency)):
+        raise BudgetError(f"ISF at {count} points against spectra of shape "
+                          f"{differential_density.shape} and {positive.shape}")
+    half = count // 2
     top = int(np.argmin(np.abs(np.log(noise_frequency / carrier))))
-    floor = current_density[:, top]
-    excess = np.sqrt(np.clip(current_density - floor[:, None], 0.0, None))
-    parts = {
-        "white": np.full(len(noise_frequency), STAGES * np.mean(sensitivity ** 2 * floor)),
-        "slow": STAGES * np.mean(np.abs(sensitivity)[:, None] * excess, axis=0) ** 2,
-        "slow_nmf": STAGES * np.mean(sensitivity[:, None] * excess, axis=0) ** 2,
-    }
+    negative = np.roll(positive, -half, axis=0)
+    cross = (positive + negative - 4 * differential_density) / 2
+
+    # WHITE
+    sources = weighted_isfs(node_isf, positive[:, top], negative[:, top], cross[:, top])
+    white = STAGES * sum(np.mean(source ** 2) for source in sources)
+
+    # LOW FREQUENCIES
+    excess_positive = np.clip(positive - positive[:, top:top + 1], 0.0, None)
+    excess_negative = np.clip(negative - negative[:, top:top + 1], 0.0, None)
+    excess_cross = cross - cross[:, top:top + 1]
+    slow = np.zeros(len(noise_frequency))
+    for index in range(len(noise_frequency)):
+        sources = weighted_isfs(node_isf, excess_positive[:, index], excess_negative[:, index],
+                                excess_cross[:, index])
+        slow[index] = STAGES * sum(np.mean(source) ** 2 for source in sources)
+
+    # BOUND
+    differential_isf = node_isf - np.roll(node_isf, -half)
+    differential_excess = np.clip(differential_density - differential_density[:, top:top + 1],
+                                  0.0, None)
+    bound = STAGES * np.mean(np.abs(differential_isf)[:, None] * np.sqrt(differential_excess),
+                             axis=0) ** 2
+
     omega = 2 * np.pi * np.asarray(offsets, dtype=float)
     result = {}
-    for name, density in parts.items():
+    for name, density in (("white", np.full(len(noise_frequency), white)), ("flicker", slow),
+                          ("bound", bound)):
         at = np.exp(np.interp(np.log(offsets), np.log(noise_frequency),
                               np.log(np.maximum(density, 1e-300))))
         result[name] = at / omega ** 2
     return result
+
+
+def weighted_isfs(node_isf, positive, negative, cross):
+    """g(x) sqrt(S(x)) over the cycle for each source: its effective ISF times sqrt(peak).
+
+    The correlated part of the two nodes' noise, a share |rho| of each, is taken
+    as one source that drives both nodes, and the rest of each node as its own.
+    The white floor's rms over the sources then holds the cross term exactly.
+    """
+    positive_isf = np.asarray(node_isf, dtype=float)
+    negative_isf = np.roll(positive_isf, -len(positive_isf) // 2)
+    product = positive * negative
+    rho = np.divide(cross, np.sqrt(product), out=np.zeros(len(product)), where=product > 0)
+    shared = np.clip(np.abs(rho), 0.0, 1.0)
+    common = positive_isf * np.sqrt(shared * positive) \
+        + np.sign(rho) * negative_isf * np.sqrt(shared * negative)
+    return [common, positive_isf * np.sqrt((1 - shared) * positive),
+            negative_isf * np.sqrt((1 - shared) * negative)]
+
+
+def effective_isf(isf, density):
+    """Mean and rms over the cycle of g(x) alpha(x), alpha = sqrt(density / peak)."""
+    density = np.asarray(density, dtype=float)
+    peak = np.max(density)
+    if peak <= 0:
+        return 0.0, 0.0
+    effective = np.asarray(isf, dtype=float) * np.sqrt(density / peak)
+    return np.mean(effective), np.sqrt(np.mean(effective ** 2))
 
 
 def differential_current(voltage_density, sense_ohms):
@@ -194,6 +253,11 @@ def differential_current(voltage_density, sense_ohms):
     voltage_density is the .noise output across both sense resistors in V/sqrt(Hz).
     """
     return np.asarray(voltage_density, dtype=float) ** 2 / (4 * sense_ohms ** 2)
+
+
+def node_current(voltage_density, sense_ohms):
+    """Density of the current into one node, from .noise across its sense resistor, in A^2/Hz."""
+    return np.asarray(voltage_density, dtype=float) ** 2 / sense_ohms ** 2
 
 
 def tuning_noise(offsets, kappa, voltage_density):
@@ -273,11 +337,16 @@ def rms_jitter(frequency, time_density):
 
 # BUDGET
 
-def budget(inputs, kicks, ring_spectra, v2i_spectrum):
+def budget(inputs, kicks, ring_spectra, v2i_spectrum, loop_scale=1.0):
     """Output time-jitter densities (s^2/Hz) by source over the grid, and extras.
 
-    The ring's spectra cover the first half of the cycle. The second half repeats
-    them with the outputs swapped, which leaves the differential noise unchanged.
+    ring_spectra holds the frequencies and the .noise voltages across the sense
+    resistors at each frozen point over the first half of the cycle: between the
+    outputs, at PH0P and at PH0N. Over the second half the outputs swap, so the
+    differential noise repeats and the noise into PH0P is that of PH0N.
+
+    loop_scale multiplies kappa in the per-period loop alone, for a what-if at
+    another bandwidth. The v2i's frequency noise at the ring is kept as measured.
     """
     fout = inputs["fout"]
     period = inputs["period"]
@@ -288,15 +357,19 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
     kick_times = inputs["kick_start"] + KICK_CENTRE + inputs["kick_period"] * np.arange(kick_count)
     phases, sensitivity, ring_period = isf_from_kicks(kicks.time, kicks[0], kick_times,
                                                       inputs["kick_charge"])
-    noise_frequency, voltage_density = ring_spectra
-    half = differential_current(voltage_density, inputs["sense_ohms"])
-    current_density = np.concatenate([half, half])
-    frozen = np.arange(len(current_density)) / len(current_density)
-    at_points = isf_at(phases, sensitivity, frozen)
-    ring = ring_phase_noise(offsets, at_points, noise_frequency, current_density, 1 / ring_period)
+    noise_frequency, differential, positive, negative = ring_spectra
+    ohms = inputs["sense_ohms"]
+    half = differential_current(differential, ohms)
+    differential_density = np.concatenate([half, half])
+    node_density = np.concatenate([node_current(positive, ohms), node_current(negative, ohms)])
+    frozen = np.arange(len(differential_density)) / len(differential_density)
+    node_isf = isf_at(phases, sensitivity, frozen)
+    ring = ring_phase_noise(offsets, node_isf, noise_frequency, differential_density,
+                            node_density, 1 / ring_period)
 
     # LOOP
     model = {key: inputs[key] for key in LOOP_KEYS}
+    model["kappa"] *= loop_scale
     a, reference, noises = loop_matrices(model)
     check_stable(a)
     closed = transfer(a, reference, offsets, period)
@@ -305,9 +378,9 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
     to_time = 1 / (2 * np.pi * fout) ** 2
     sources = {
         "ring_white": ring["white"] * to_time * sensitivity_vco,
-        "ring_slow": ring["slow"] * to_time * sensitivity_vco,
+        "ring_flicker": ring["flicker"] * to_time * sensitivity_vco,
     }
-    nmf = ring["slow_nmf"] * to_time * sensitivity_vco
+    bound = ring["bound"] * to_time * sensitivity_vco
 
     # V2I
     v2i_frequency, v2i_density = v2i_spectrum
@@ -331,14 +404,73 @@ def budget(inputs, kicks, ring_spectra, v2i_spectrum):
         shaped = np.abs(transfer(a, noises[index], offsets, period)) ** 2
         sources[name] = sampled_density(variance, period) * shaped
 
+    # EXTRAS
+    # The effective ISF is shown for PH0P's whole excess at the lowest frequency
+    other_isf = np.roll(node_isf, -len(node_isf) // 2)
+    top = np.argmin(np.abs(np.log(noise_frequency * ring_period)))
+    low = np.clip(node_density[:, 0] - node_density[:, top], 0.0, None)
+    flicker_mean, flicker_rms = effective_isf(node_isf, low)
     extras = {
-        "isf_rms_rad_per_fc": np.sqrt(np.mean(sensitivity ** 2)) * 1e-15,
-        "isf_dc_rad_per_fc": np.mean(sensitivity) * 1e-15,
+        "isf_node_rms_rad_per_fc": np.sqrt(np.mean(sensitivity ** 2)) * 1e-15,
+        "isf_node_dc_rad_per_fc": np.mean(sensitivity) * 1e-15,
+        "isf_rms_rad_per_fc": np.sqrt(np.mean((node_isf - other_isf) ** 2)) * 1e-15,
+        "isf_common_rms_rad_per_fc": np.sqrt(np.mean((node_isf + other_isf) ** 2)) * 1e-15,
+        "isf_eff_dc_rad_per_fc": flicker_mean * 1e-15,
+        "isf_eff_rms_rad_per_fc": flicker_rms * 1e-15,
+        "node_correlation_low": node_correlation(half, node_current(positive, ohms),
+                                                 node_current(negative, ohms)),
         "ring_period_ps": ring_period * 1e12,
-        "ring_pn_1mhz_dbc": 10 * np.log10(np.interp(1e6, offsets, ring["white"] + ring["slow"]) / 2),
-        "rj_ring_slow_nmf_ps": rms_jitter(offsets, nmf) * 1e12,
+        "ring_pn_1mhz_dbc": 10 * np.log10(np.interp(1e6, offsets,
+                                                    ring["white"] + ring["flicker"]) / 2),
+        "rj_ring_flicker_bound_ps": rms_jitter(offsets, bound) * 1e12,
+        "bw_mhz": closed_bandwidth(a, reference, period) / 1e6,
     }
     return offsets, sources, extras
+
+
+def node_correlation(differential, positive, negative):
+    """Correlation of the currents into PH0P and PH0N at the lowest frequency, over the points.
+
+    The density of i_p - i_n is 4 times that of the differential source, so the
+    cross density is (S_p + S_n - 4 S_d) / 2.
+    """
+    cross = (positive[:, 0] + negative[:, 0] - 4 * differential[:, 0]) / 2
+    scale = np.sum(np.sqrt(positive[:, 0] * negative[:, 0]))
+    return np.sum(cross) / scale if scale > 0 else 0.0
+
+
+def closed_bandwidth(a, reference, period):
+    """First frequency where the reference-to-DIV transfer is below -3 dB, as in the model bench."""
+    below = lambda f: abs(transfer(a, reference, np.array([f]), period)[0]) < np.sqrt(0.5)
+    previous = 1e4
+    for f in 1e4 * (4.99e7 / 1e4) ** (np.arange(1, 201) / 200):
+        if below(f):
+            low, high = previous, f
+            for _ in range(60):
+                middle = np.sqrt(low * high)
+                low, high = (low, middle) if below(middle) else (middle, high)
+            return np.sqrt(low * high)
+        previous = f
+    raise BudgetError("no -3 dB bandwidth below 50 MHz")
+
+
+def scale_for_bandwidth(inputs, target):
+    """Factor on kappa that puts the per-period loop's -3 dB bandwidth at target (Hz)."""
+    model = {key: inputs[key] for key in LOOP_KEYS}
+
+    def bandwidth(scale):
+        a, reference, _ = loop_matrices(dict(model, kappa=model["kappa"] * scale))
+        check_stable(a)
+        return closed_bandwidth(a, reference, model["period"])
+
+    low, high = 0.05, 1.0
+    if not bandwidth(low) < target <= bandwidth(high):
+        raise BudgetError(f"a bandwidth of {target / 1e6:.3g} MHz lies outside "
+                          f"{bandwidth(low) / 1e6:.3g} to {bandwidth(high) / 1e6:.3g} MHz")
+    for _ in range(50):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if bandwidth(middle) < target else (low, middle)
+    return np.sqrt(low * high)
 
 
 def plot(path, offsets, sources, fout, title):
@@ -363,24 +495,41 @@ def plot(path, offsets, sources, fout, title):
     plt.close(figure)
 
 
+def read_ring_spectra(folder, points):
+    """Frequencies and the three sets of ring spectra, which must share their frequencies."""
+    frequency, differential = read_spectra(folder / "budget_ring_noise.data", points)
+    spectra = [frequency, differential]
+    for name in ("budget_ring_noise_p.data", "budget_ring_noise_n.data"):
+        other, density = read_spectra(folder / name, points)
+        if len(other) != len(frequency) or not np.allclose(other, frequency, rtol=1e-6):
+            raise BudgetError(f"{folder / name}: other frequencies than budget_ring_noise.data")
+        spectra.append(density)
+    return tuple(spectra)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Random-jitter estimate of the loop")
     parser.add_argument("folder", help="run folder with the budget inputs and spectra")
     parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     parser.add_argument("--title", default="")
+    parser.add_argument("--bandwidth", type=float,
+                        help="what-if: scale kappa in the loop to this -3 dB bandwidth (Hz)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         inputs = read_inputs(folder / "budget_inputs.txt")
         kicks = read_wrdata(folder / "budget_kicks.data", min_rows=100)
-        ring_spectra = read_spectra(folder / "budget_ring_noise.data", int(round(inputs["points"])))
+        ring_spectra = read_ring_spectra(folder, int(round(inputs["points"])))
         v2i_spectrum = read_spectra(folder / "budget_v2i.data", 1)
-        offsets, sources, extras = budget(inputs, kicks, ring_spectra, v2i_spectrum)
+        scale = 1.0 if args.bandwidth is None else scale_for_bandwidth(inputs, args.bandwidth)
+        offsets, sources, extras = budget(inputs, kicks, ring_spectra, v2i_spectrum, scale)
     except (BudgetError, WaveError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
 
     n = int(round(inputs["n"]))
+    if args.bandwidth is not None:
+        print(f"what_if_kappa_scale = {scale:.5g}")
     total = rms_jitter(offsets, sum(sources.values()))
     for name, density in sources.items():
         print(f"rj_{name}_ps_{n} = {rms_jitter(offsets, density) * 1e12:.4f}")
