@@ -89,15 +89,25 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Source | Deck | Measurement |
 |---|---|---|
-| ring devices | benches/budget_ring.sp | ISF from 40 charge kicks in one transient, differential noise current of stage 0 at 8 frozen points over half the cycle |
+| ring devices | benches/budget_ring.sp | ISF from 40 charge kicks into PH0P in one transient, noise current into PH0P, into PH0N and between them at 8 frozen points over half the cycle |
 | v2i | benches/budget_noise.sp | .noise of the v2i driving the ring's ITUNE input, referred to VTUNE |
 | R1 and the PFD switches | benches/budget_noise.sp | integrated .noise on node 1 with UP and DN both on |
 | R2 and its switch | benches/budget_noise.sp | integrated .noise across node 1 and VTUNE with P2 on |
 | R3 and its switch | benches/budget_noise.sp | integrated .noise across VTUNE and C3 with P3 on |
 
-The ring runs in the kept band with ITUNE from a noiseless source set to the v2i's output at the lock point, so the v2i noise is counted once. From 9 ns, when the ring's period has settled, 0.5 fC kicks go differentially into PH0P and PH0N, spaced by 4 + 1/40 of the measured ring period so that they walk once through the cycle. The phase step of each kick per unit charge gives the ISF g(x) in rad/C. The eight phase nodes are then held at their values at 8 points over half a cycle through noiseless 1 Ω resistors, and .noise across the resistors of stage 0 gives the noise current of everything on PH0P and PH0N (collector and base shot noise, base resistance, the load resistors, the tails and the inputs of stage 1 and of the buffer). The stage is symmetric, so the second half of the cycle has the same noise with the outputs swapped.
+The ring runs in the kept band with ITUNE from a noiseless source set to the v2i's output at the lock point, so the v2i noise is counted once. From 9 ns, when the ring's period has settled, 1 fC kicks go into PH0P alone, spaced by 4 + 1/40 of the measured ring period so that they walk once through the cycle. The phase step of each kick per unit charge gives the ISF of PH0P, g(x) in rad/C. PH0N is PH0P half a cycle later, so its ISF is g(x + 1/2). The eight phase nodes are then held at their values at 8 points over half a cycle through noiseless 1 Ω resistors, and .noise across the resistors of stage 0 gives the noise current into PH0P, into PH0N and between them, from everything on those nodes (collector and base shot and flicker noise, base resistance, the load resistors, the tails and the inputs of stage 1 and of the buffer). The three densities give each node's density and the cross density of the two. The stage is symmetric, so over the second half of the cycle the two nodes swap.
 
-For each of the four stages the noise near the carrier converts through g(x) squared, which gives S_φ = 4 ⟨g² S_i⟩ / (2πf)². The density at low frequency lies above that floor, because of flicker noise and because the tails' noise is cut by internal poles near the carrier. It converts through the mean of g(x) times its modulation over the cycle. .noise gives no sign for the modulation, so the budget takes |g(x)|, which is an upper bound (ring_slow). The usual noise-modulating-function estimate, with a modulation that keeps its sign, is printed alongside as rj_ring_slow_nmf_ps.
+We follow the cyclostationary treatment of the Hajimiri and Lee paper on phase noise in electrical oscillators (IEEE JSSC, 1998). A source converts through its effective ISF, Γ_eff(x) = g(x) α(x), where the noise-modulating function α is the square root of the source's density over the cycle divided by its peak. The density nearest the carrier is the white floor, and it converts through the rms of Γ_eff:
+
+    S_φ(f) = 4 Σ Γ_eff,rms² S_peak / (2πf)²
+
+What the low frequencies hold above that floor (flicker, and tail noise that the internal poles remove near the carrier) converts through the mean of Γ_eff, at each frequency:
+
+    S_φ(f) = 4 Σ Γ_eff,mean² S_peak,excess(f) / (2πf)²
+
+The factor 4 counts the stages and the sum runs over three sources. The correlated part of the two nodes' noise (a share |ρ| of each node's density, with ρ from the cross density at each point) is one source that drives both nodes, and the rest of each node is a source of its own. Every device on a node is lumped into that node's source, so α is the modulation of their sum rather than of each device. With this split the white part holds the cross term of the two nodes exactly.
+
+The differential density repeats every half cycle while the differential ISF changes sign, so a modulating function taken from it alone has a mean of zero by construction. Each node's own noise does not repeat in that way, which is why the budget takes the nodes apart. The earlier upper bound, |g| of the differential ISF against the differential density, is printed alongside as rj_ring_flicker_bound_ps.
 
 The filter noise is sampled. With a switch held on, .noise gives the integrated noise across it (kT/C with the switch's own noise). A pulse that moves a share s of the difference leaves a fraction s(2 − s) of that variance as a new sample in every period. The shares are the fitted leak for the PFD overlap and a21 + a22 and a32 + a33 for P2 and P3. A sample enters the per-period state on node 1 alone (overlap), or as charge moved between node 1 and VTUNE (P2) or VTUNE and C3 (P3).
 
@@ -111,20 +121,22 @@ These are not included:
 
 The ring and the v2i are frequency sources at the oscillator, so their output density is the free-running one times |1 − H(f)|², where H is the per-period closed-loop transfer from the reference to the DIV edge at z = exp(j2πfT). The v2i's density at VTUNE becomes a fractional frequency through κ. Each filter sample is a white sequence of one value per period (density 2σ²T), taken to the DIV edge by the per-period model. The upper limit of 50 MHz is the Nyquist frequency of that model, so the shaping near the top of the band is approximate.
 
+For a what-if at another bandwidth, `python3 -m umber_pulse.budget RUN --bandwidth F` scales κ in the per-period loop alone until its −3 dB bandwidth is F, and prints the same figures from the same inputs. The v2i's frequency noise at the ring is kept as measured. Without the option the script prints the loop's own bandwidth as bw_mhz, which matches the model bench's.
+
 ### Results
 
-`make budget` on commit 0f790c4 (slow corner, N = 29, band 6, code 6, lock point 0.598, κ = 0.426) gave these figures. The ring ran at 344.3 ps (2.905 GHz) with ITUNE = 36.8 µA, and its free-running phase noise was −79.8 dBc/Hz at 1 MHz.
+`make budget` on commit 7630e7e (slow corner, N = 29, band 6, code 6, lock point 0.598, κ = 0.426, bandwidth 3.73 MHz) gave the first column and doc/phase_noise.png. The ring ran at 344.3 ps (2.905 GHz) with ITUNE = 36.8 µA, and its free-running phase noise was −82.5 dBc/Hz at 1 MHz. For the second column, the ring deck and script of commit bcfe3f3 (differential kicks of 0.5 fC, the bound) were run outside the bench on the parameters and spectra of that run. They gave exactly the figures that `make budget` gave on commit 0f790c4.
 
-| Source | rj at the output (ps rms, 100 kHz to 50 MHz) |
-|---|---|
-| ring, floor near the carrier | 6.20 |
-| ring, low-frequency noise (upper bound) | 5.99 |
-| v2i | 5.46 |
-| R3 | 2.73 |
-| R1 | 0.76 |
-| R2 | 0.74 |
-| total, rj_ps | 10.62 |
+| Source | rj (ps rms, 100 kHz to 50 MHz), 7630e7e | with the bound, bcfe3f3 |
+|---|---|---|
+| ring, floor near the carrier | 6.46 | 6.20 |
+| ring, low-frequency noise | 0.54 | 5.99 (bound) |
+| v2i | 5.46 | 5.46 |
+| R3 | 2.73 | 2.73 |
+| R1 | 0.76 | 0.76 |
+| R2 | 0.74 | 0.74 |
+| total, rj_ps | 8.97 | 10.62 |
 
-The ISF had an rms of 0.040 rad/fC and a mean of 0.0011 rad/fC. The low-frequency ring noise by the modulating-function estimate was 1.11 ps, which would give a total of 8.8 ps. The figure held against the specification's 10 ps is the bound, so the estimate misses the row by 0.6 ps. The ring and the v2i dominate, because the loop suppresses them only below its 3.7 MHz bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 83 s of CPU, and the whole model bench 707 s of user time at slow. `signoff sim signoff/pll.toml model --corner slow` on commit 3af31e5 printed the same figures (rj_ps = 10.6201), with 95 s of CPU for the budget and 780 s of user time for the bench, on a shared machine.
+The estimate meets the specification's 10 ps at slow by 1.0 ps, at the loop's present bandwidth. The ISF of PH0P had an rms of 0.021 rad/fC, the differential ISF built from it 0.040 rad/fC (as the differential kicks gave) and the common-mode ISF 0.010 rad/fC. The effective ISF of PH0P's low-frequency excess at 100 kHz had a mean of 0.00057 rad/fC against an rms of 0.013 rad/fC, and the noise into the two nodes at 100 kHz was correlated by 0.13 over the cycle (0.45 at most at one point). The upper bound gave 5.97 ps on the same run (rj_ring_flicker_bound_ps). The floor's part rose from 6.20 to 6.46 ps, by 2.4% through the ISF from single-node kicks and by 1.7% through the two nodes' cross term. Above about 10 MHz the low-frequency excess is small and the sources' means nearly cancel, so the ring_flicker curve of the plot is irregular there, where it adds little. The ring and the v2i dominate, because the loop suppresses them only below its bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 81 s of CPU, and the whole model bench 587 s (model_cpu_s).
 
-The same decks, run outside the bench on commit 4dee101 with 20 kicks and 16 points over the whole cycle, gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200. With 20 kicks the ISF's mean was 0.0085 rad/fC, which the 40 kicks of the bench bring down to 0.0011.
+A trial of the ring deck outside the bench, with 16 frozen points over half the cycle, lost the operating point of one point. With that point filled from its neighbours, the script of commit 7630e7e gave 0.61 ps for the low-frequency part and 8.88 ps in all. With the bound, the decks of commit 4dee101 run outside the bench with 20 kicks and 16 points over the whole cycle gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200.
