@@ -25,7 +25,7 @@ if {[dict get $noise itune_a] <= 0} {
 }
 
 # RING
-# Every point of the ring run appends its spectrum, so an old file must go first.
+# Every point of the ring run appends its spectra, so old files must go first.
 file delete -force budget_ring_noise.data budget_ring_noise_p.data budget_ring_noise_n.data budget_kicks.data
 set ring [simulate budget_ring budget_ring.sp [dict create band [dict get $case band] \
     itune [dict get $noise itune_a] fvco $fout kick $kickCharge spacing $kickSpacing \
