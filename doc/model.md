@@ -137,6 +137,6 @@ For a what-if at another bandwidth, `python3 -m umber_pulse.budget RUN --bandwid
 | R2 | 0.74 | 0.74 |
 | total, rj_ps | 8.97 | 10.62 |
 
-The estimate meets the specification's 10 ps at slow by 1.0 ps, at the loop's present bandwidth. The ISF of PH0P had an rms of 0.021 rad/fC, the differential ISF built from it 0.040 rad/fC (as the differential kicks gave) and the common-mode ISF 0.010 rad/fC. The effective ISF of PH0P's low-frequency excess at 100 kHz had a mean of 0.00057 rad/fC against an rms of 0.013 rad/fC, and the noise into the two nodes at 100 kHz was correlated by 0.13 over the cycle (0.45 at most at one point). The upper bound gave 5.97 ps on the same run (rj_ring_flicker_bound_ps). The floor's part rose from 6.20 to 6.46 ps, by 2.4% through the ISF from single-node kicks and by 1.7% through the two nodes' cross term. Above about 10 MHz the low-frequency excess is small and the sources' means nearly cancel, so the ring_flicker curve of the plot is irregular there, where it adds little. The ring and the v2i dominate, because the loop suppresses them only below its bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 81 s of CPU, and the whole model bench 587 s (model_cpu_s).
+The estimate meets the specification's 10 ps at slow by 1.0 ps, at the loop's present bandwidth. The ISF of PH0P had an rms of 0.021 rad/fC, the differential ISF built from it 0.040 rad/fC (as the differential kicks gave) and the common-mode ISF 0.010 rad/fC. The effective ISF of PH0P's low-frequency excess at 100 kHz had a mean of 0.00057 rad/fC against an rms of 0.013 rad/fC, and the noise into the two nodes at 100 kHz was correlated by 0.13 over the cycle (0.45 at most at one point). The upper bound gave 5.97 ps on the same run (rj_ring_flicker_bound_ps). The floor's part rose from 6.20 to 6.46 ps, by 2.4% through the ISF from single-node kicks and by 1.7% through the two nodes' cross term. Above about 10 MHz the low-frequency excess is small and the sources' means nearly cancel, so the ring_flicker curve of the plot is irregular there, where it adds little. The ring and the v2i dominate, because the loop suppresses them only below its bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 81 s of CPU, and the whole model bench 587 s (model_cpu_s). `signoff sim signoff/pll.toml model --corner slow` on commit 549c145 printed the same rj_ps (8.9685) and judged the row met.
 
 A trial of the ring deck outside the bench, with 16 frozen points over half the cycle, lost the operating point of one point. With that point filled from its neighbours, the script of commit 7630e7e gave 0.61 ps for the low-frequency part and 8.88 ps in all. With the bound, the decks of commit 4dee101 run outside the bench with 20 kicks and 16 points over the whole cycle gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200.
