@@ -242,7 +242,9 @@ act before the first REF edge only.
 | tests/ | pytest tests, logic generator tests, planted faults in tests/faults/, inputs written here in tests/cases/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, datasheet, logic and model notes, failure notes and plots |
-| tools/ | the schematic placer, the bench runner, the crossing runner, the gain-table generators and the VCE probe writer |
+| tools/ | the bench runner, the crossing runner, the gain-table generators and the VCE probe writer |
 
-The leaf schematics were first written as SPICE subcircuits and placed by
-tools/spice2sch.tcl; the schematics are the source from then on.
+The leaf schematics are wired diagrams drawn in xschem, with the reason for each size beside
+the device, and they are the source of every netlist. Each was redrawn from an earlier grid of
+labelled devices, and netgen matched the redrawn cell's netlist with the earlier one, device
+for device and with equal parameters.
