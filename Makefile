@@ -104,12 +104,14 @@ flow: netlist rtl/gain_table.svh
 	tclsh benches/flow.tcl
 
 # TESTS AND SIGN-OFF
-# The Tcl tests of the generators, the crossing runner and the flow's report reader, then pytest
+# The Tcl tests of the generators, the crossing runner, the flow's report reader and the
+# divider's operating point in shuffled device orders, then pytest
 test:
 	tclsh tests/logic/gain_rom_test.tcl
 	tclsh tests/logic/logic_bands_test.tcl
 	tclsh tests/tools/crossings_test.tcl
 	tclsh tests/flow/flow_figures_test.tcl
+	tclsh tests/loop/divider_order_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
