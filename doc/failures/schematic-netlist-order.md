@@ -15,4 +15,4 @@ On the netlists of commit 5f32b1f (wired) and of bcfe3f3 (placed), at typical, s
 | whole IP (band 4, gain 0, C3 at 0.5614 V), operating point | plain Newton, 6.4 / 7.6 s | gmin stepping, 104 / 102 s | plain Newton, 6.1 / 7.0 s |
 | its largest node difference between orders | 1e-8 V | 1e-8 V | 3.4e-8 V |
 
-The whole-IP deck was the loop bench's search deck with the .nodeset lines of the IP without its divider, the divider held by loop_divider_state.spice and the divider clock held by .ic. Without the held state, the old divider deck (op, straight to gmin stepping) failed again at typical on the wired netlists (dynamic and true gmin stepping, source stepping and the transient operating point, 3 minutes). A test in `make test` (tests/loop/divider_order_test.tcl) holds the divider alone in a typical state and finds the same operating point within 1 mV with the device lines of its four cells shuffled by three seeds.
+The whole-IP deck was the loop bench's search deck with the .nodeset lines of the IP without its divider, the divider held by loop_divider_state.spice and the divider clock held by .ic. Without the held state, the old divider deck (op, straight to gmin stepping) failed again at typical on the wired netlists (dynamic and true gmin stepping, source stepping and the transient operating point, 3 minutes). A copy of the loop bench with two changes (its divider hints taken from the held state in place of the divider's operating-point deck, and loop_divider_state.spice included in every whole-IP deck) ran on the wired netlists of 5f32b1f up to its first search deck, whose operating point was found at typical (band 4, gain 0) and fast (band 2, gain 0) by plain Newton and at slow (band 7, gain 6) by dynamic gmin stepping, each along the bench's first path, and so was the short probe's. The runs were stopped there, and benches/loop.tcl itself does not include the held state yet. A test in `make test` (tests/loop/divider_order_test.tcl) holds the divider alone in a typical state and finds the same operating point within 1 mV with the device lines of its four cells shuffled by three seeds.
