@@ -1,7 +1,7 @@
 pfd testbench
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0 e9=0 e10=0 e11=0
 .param e12=0 e13=0 e14=0 e15=0 e16=0 e17=0 e18=0 e19=0 e20=0 e21=0 e22=0 e23=0
-.param enoff=1
+.param enoff=1 preset_level=1 start_n1=0.5
 .options method=trap
 
 * SUPPLIES
@@ -46,7 +46,7 @@ RDIV DIVS DIV 50
 VEN EN 0 PWL(0 0 2n 0 2.1n {vdd} {enoff} {vdd} {enoff+0.1n} 0)
 VW0 WIN0 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 VW1 WIN1 0 PULSE(0 {vdd} 20n 100p 100p 19.9n 40n)
-VPRE PRESET 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+VPRE PRESET 0 PWL(0 {preset_level*vdd} 2n {preset_level*vdd} 2.1n 0)
 VP2 P2B 0 {vdd}
 VP3 P3B 0 {vdd}
 
@@ -61,8 +61,10 @@ xc2 UPB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc3 DN 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc4 DNB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc5 WIDE 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
+.ic v(xlpf.n1)={start_n1}
 
 .save v(VDDP) v(REF) v(DIV) v(EN) v(UP) v(UPB) v(DN) v(DNB) v(WIDE) v(xdut.act) v(xdut.actd) i(VDDP)
+.save v(xlpf.n1)
 
 .control
 set num_threads=1
@@ -86,6 +88,9 @@ alterparam e9 = -0.2n
 alterparam enoff = 103n
 reset
 tran 10p 125n 0 20p
+* Every run prints its own CPU time ("Total analysis time"), because ngspice restarts its
+* counters at each reset and keeps them out of reach of vectors.
+rusage time
 
 meas tran supply find v(VDDP) at=1n > /dev/null
 let vh[0] = supply/2
@@ -173,6 +178,7 @@ while step < 6
   end
   reset
   tran 10p 85n 0 20p
+  rusage time
   let k = 0
   while k < 8
     let tsample = 14.9n + 10n*k
@@ -189,13 +195,94 @@ while step < 6
   let step = step + 1
 end
 
-* IN-LOCK OFFSETS AND PHASE ERRORS BEYOND THE WINDOW
-* Cycle 4t + code: t = 0 lag and t = 1 lead by the static offset at v = 0.7 and 0.3,
+* LOCK SKEW AT V = 0.7 AND 0.3
+* With the preset off, C1 starts at v x VREG and the DIV delay that leaves N1 where it was
+* over the third cycle is found by bisection. P2 is off, so R1 is the only path into C1.
+* A skew at the end of the search range counts as an in-lock failure.
+alterparam preset_level = 0
+let skew = vector(2)
+let k = 0
+while k < 2
+  let vn1 = 0.7 - 0.4*k
+  alterparam start_n1 = $&vn1
+  let low = -0.5n - 2n*k
+  let high = 2.5n - 2n*k
+  let step = 0
+  while step < 8
+    let mid = (low + high)/2
+    alterparam e0 = $&mid
+    alterparam e1 = $&mid
+    alterparam e2 = $&mid
+    reset
+    tran 10p 33n 0 20p
+    rusage time
+    meas tran n1_before find v(xlpf.n1) at=22n > /dev/null
+    meas tran n1_after find v(xlpf.n1) at=32n > /dev/null
+    if n1_after > n1_before
+      let high = mid
+    else
+      let low = mid
+    end
+    destroy all
+    let step = step + 1
+  end
+  let skew[k] = (low + high)/2
+  if abs(skew[k] - 1n + 2n*k) > 1.45n
+    let inlock_fails[0] = inlock_fails + 1
+  end
+  let k = k + 1
+end
+
+* IN LOCK WITH THE FILTER AT V = 0.7 AND 0.3
+* Eight cycles at the lock skew, two at each WIN code, with C1 at v x VREG as above. The
+* UP pulse at 0.7 and the DN pulse at 0.3 of the last cycle are the in-lock pulses.
+let pulse = vector(2)
+let drift = vector(2)
+let k = 0
+while k < 2
+  let vn1 = 0.7 - 0.4*k
+  alterparam start_n1 = $&vn1
+  let j = 0
+  while j < 8
+    set jj = "$&j"
+    let e_lock = skew[k]
+    alterparam e$jj = $&e_lock
+    let j = j + 1
+  end
+  reset
+  tran 10p 85n 0 20p
+  rusage time
+  let j = 0
+  while j < 8
+    let tsample = 14.9n + 10n*j
+    meas tran w_s find v(WIDE) at=$&tsample > /dev/null
+    if w_s > vh
+      let inlock_fails[0] = inlock_fails + 1
+    end
+    let j = j + 1
+  end
+  if k < 1
+    meas tran width_s trig v(UP) val=vh rise=1 td=73n targ v(UP) val=vh fall=1 td=73n > /dev/null
+  else
+    meas tran width_s trig v(DN) val=vh rise=1 td=73n targ v(DN) val=vh fall=1 td=73n > /dev/null
+  end
+  let pulse[k] = width_s
+  meas tran n1_first find v(xlpf.n1) at=12n > /dev/null
+  meas tran n1_last find v(xlpf.n1) at=82n > /dev/null
+  let drift[k] = n1_last - n1_first
+  destroy all
+  let k = k + 1
+end
+alterparam preset_level = 1
+alterparam start_n1 = 0.5
+
+* IN-LOCK SKEWS AND PHASE ERRORS BEYOND THE WINDOW
+* Cycle 4t + code: t = 0 lag and t = 1 lead by the measured lock skew at v = 0.7 and 0.3,
 * t = 2 lag and t = 3 lead by the line delay + 150 ps, t = 4 a lead of 200 ps, t = 5 a lead of 8 ns.
 let c = 0
 while c < 4
-  let lag_lock = tr*0.4/0.3
-  let lead_lock = -lag_lock
+  let lag_lock = skew[0]
+  let lead_lock = skew[1]
   let lag_wide = line[c] + 150p
   let lead_wide = -lag_wide
   let lead_short = -200p
@@ -221,6 +308,7 @@ while c < 4
 end
 reset
 tran 10p 245n 0 20p
+rusage time
 
 let j = 0
 while j < 24
@@ -272,6 +360,18 @@ let f = fig[5]*1e12
 echo "updn_skew_ps = $&f"
 let f = fig[8]*1e9
 echo "activity_end_ns = $&f"
+let f = skew[0]*1e9
+echo "lock_skew_70_ns = $&f"
+let f = skew[1]*1e9
+echo "lock_skew_30_ns = $&f"
+let f = pulse[0]*1e9
+echo "inlock_up_70_ns = $&f"
+let f = pulse[1]*1e9
+echo "inlock_dn_30_ns = $&f"
+let f = drift[0]*1e3
+echo "inlock_n1_drift_70_mv = $&f"
+let f = drift[1]*1e3
+echo "inlock_n1_drift_30_mv = $&f"
 let f = fig[0]*1e9
 echo "wide_delay_ns = $&f"
 let f = line*1e9
@@ -304,6 +404,17 @@ let f = vecmin(w)*1e9
 echo "w_min_ns = $&f"
 let f = vecmax(w)*1e9
 echo "w_max_ns = $&f"
+let margin = vector(8)
+let k = 0
+while k < 8
+  let margin[k] = (lo[k] + hi[k])/2 - skew[0]
+  if k > 3
+    let margin[k] = (lo[k] + hi[k])/2 + skew[1]
+  end
+  let k = k + 1
+end
+let f = vecmin(margin)*1e12
+echo "lock_margin_ps = $&f"
 echo "wide_inlock_fails = $&inlock_fails"
 echo "wide_miss_fails = $&miss_fails"
 let f = fig[6]

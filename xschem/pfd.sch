@@ -65,7 +65,7 @@ T {UP or DN, into the delay line} 1300 190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1680 260 0 0 {name=x13 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 1720.0 260.0 0 1 {name=l28 lab=AD1}
 C {lab_pin.sym} 1640.0 260.0 0 0 {name=l29 lab=ACT}
-T {base delay, above the longest in-lock pulse at every corner} 1720 190 0 0 0.2 0.2 {}
+T {base delay} 1720 190 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 520 0 0 {name=x14 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 40.0 520.0 0 1 {name=l30 lab=AD2}
 C {lab_pin.sym} -40.0 520.0 0 0 {name=l31 lab=AD1}
@@ -73,21 +73,21 @@ T {base delay} 40 450 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 420 520 0 0 {name=x15 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 460.0 520.0 0 1 {name=l32 lab=AW1}
 C {lab_pin.sym} 380.0 520.0 0 0 {name=l33 lab=AD2}
-T {window step, 0.18 ns at typical} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 840 520 0 0 {name=x16 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {base delay} 460 450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 840 520 0 0 {name=x16 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 880.0 520.0 0 1 {name=l34 lab=AW2}
 C {lab_pin.sym} 800.0 520.0 0 0 {name=l35 lab=AW1}
-T {window step} 880 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1260 520 0 0 {name=x17 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {code 0 tap, past the in-lock UP pulse at v = 0.7 at every corner (1.03 ns at fast)} 880 450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1260 520 0 0 {name=x17 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 1300.0 520.0 0 1 {name=l36 lab=AW3}
 C {lab_pin.sym} 1220.0 520.0 0 0 {name=l37 lab=AW2}
-T {window step} 1300 450 0 0 0.2 0.2 {}
+T {window step, the shortest two-stage cell} 1300 450 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_mux4_1.sym} 1680 520 0 0 {name=x18 prefix=sg13g2_ VDD=VDD VSS=VSS}
 C {lab_pin.sym} 1720.0 520.0 0 1 {name=l38 lab=ACTD}
-C {lab_pin.sym} 1640.0 460.0 0 0 {name=l39 lab=AD2}
-C {lab_pin.sym} 1640.0 500.0 0 0 {name=l40 lab=AW1}
-C {lab_pin.sym} 1640.0 540.0 0 0 {name=l41 lab=AW2}
-C {lab_pin.sym} 1640.0 580.0 0 0 {name=l42 lab=AW3}
+C {lab_pin.sym} 1640.0 460.0 0 0 {name=l39 lab=AW2}
+C {lab_pin.sym} 1640.0 500.0 0 0 {name=l40 lab=AW3}
+C {lab_pin.sym} 1640.0 540.0 0 0 {name=l41 lab=AW4}
+C {lab_pin.sym} 1640.0 580.0 0 0 {name=l42 lab=AW5}
 C {lab_pin.sym} 1640.0 620.0 0 0 {name=l43 lab=WIN0}
 C {lab_pin.sym} 1640.0 650.0 0 0 {name=l44 lab=WIN1}
 T {WIN1 WIN0 pick the tap} 1720 450 0 0 0.2 0.2 {}
@@ -162,3 +162,11 @@ C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CW11 C=2f model=cparasitic spicepre
 C {lab_pin.sym} 0.0 1530.0 0 1 {name=l82 lab=BOTH}
 C {lab_pin.sym} 0.0 1590.0 0 1 {name=l83 lab=VSS}
 T {wire estimate, about 12 um of Metal2} 40 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 420 1560 0 0 {name=x24 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 460.0 1560.0 0 1 {name=l84 lab=AW4}
+C {lab_pin.sym} 380.0 1560.0 0 0 {name=l85 lab=AW3}
+T {window step} 460 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 840 1560 0 0 {name=x25 prefix=sg13g2_ VDD=VDD VSS=VSS}
+C {lab_pin.sym} 880.0 1560.0 0 1 {name=l86 lab=AW5}
+C {lab_pin.sym} 800.0 1560.0 0 0 {name=l87 lab=AW4}
+T {window step} 880 1490 0 0 0.2 0.2 {}
