@@ -163,18 +163,18 @@ N 540 60 1000 60 {lab=QDN}
 N 1000 60 1000 20 {lab=QDN}
 N 1000 20 1040 20 {lab=QDN}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1300 0 0 0 {name=x13 prefix=sg13g2_ VDD=VDD VSS=VSS}
-T {base delay, above the
-longest in-lock pulse at
-every corner} 1260 -90 0 0 0.2 0.2 {}
+T {base delay} 1260 -90 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1440 0 0 0 {name=x14 prefix=sg13g2_ VDD=VDD VSS=VSS}
 T {base delay} 1430 -50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1580 0 0 0 {name=x15 prefix=sg13g2_ VDD=VDD VSS=VSS}
-T {window step, 0.18 ns at
-typical} 1540 -90 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1720 0 0 0 {name=x16 prefix=sg13g2_ VDD=VDD VSS=VSS}
-T {window step} 1710 -50 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1860 0 0 0 {name=x17 prefix=sg13g2_ VDD=VDD VSS=VSS}
-T {window step} 1850 -90 0 0 0.2 0.2 {}
+T {base delay} 1540 -90 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1720 0 0 0 {name=x16 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {code 0 tap, past the in-lock
+UP pulse at v = 0.7 at every
+corner (1.03 ns at fast)} 1680 -150 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1860 0 0 0 {name=x17 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {window step, the shortest
+two-stage cell} 1850 -90 0 0 0.2 0.2 {}
 N 1160 0 1200 0 {lab=ACT}
 N 1200 0 1260 0 {lab=ACT}
 N 1200 0 1200 -100 {lab=ACT}
@@ -188,15 +188,24 @@ N 1760 0 1790 0 {lab=AW2}
 N 1790 0 1820 0 {lab=AW2}
 C {sg13g2_stdcells/sg13g2_mux4_1.sym} 2100 100 0 0 {name=x18 prefix=sg13g2_ VDD=VDD VSS=VSS}
 T {WIN1 WIN0 pick the tap} 2060 -40 0 0 0.2 0.2 {}
-N 1510 0 1510 40 {lab=AD2}
-N 1510 40 2060 40 {lab=AD2}
-N 1650 0 1650 80 {lab=AW1}
-N 1650 80 2060 80 {lab=AW1}
-N 1790 0 1790 120 {lab=AW2}
-N 1790 120 2060 120 {lab=AW2}
+N 1790 0 1790 40 {lab=AW2}
+N 1790 40 2060 40 {lab=AW2}
 N 1900 0 1930 0 {lab=AW3}
-N 1930 0 1930 160 {lab=AW3}
-N 1930 160 2060 160 {lab=AW3}
+N 1930 0 1930 80 {lab=AW3}
+N 1930 80 2060 80 {lab=AW3}
+N 1930 0 1930 -200 {lab=AW3}
+N 1930 -200 1960 -200 {lab=AW3}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 2000 -200 0 0 {name=x24 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {window step} 1980 -250 0 0 0.2 0.2 {}
+N 2040 -200 2070 -200 {lab=AW4}
+N 2070 -200 2100 -200 {lab=AW4}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 2140 -200 0 0 {name=x25 prefix=sg13g2_ VDD=VDD VSS=VSS}
+T {window step} 2120 -250 0 0 0.2 0.2 {}
+N 2180 -200 2210 -200 {lab=AW5}
+C {lab_wire.sym} 2070 -200 0 0 {name=l39 sig_type=std_logic lab=AW4}
+C {lab_pin.sym} 2210 -200 0 1 {name=l40 sig_type=std_logic lab=AW5}
+C {lab_pin.sym} 2060 120 0 0 {name=l41 sig_type=std_logic lab=AW4}
+C {lab_pin.sym} 2060 160 0 0 {name=l42 sig_type=std_logic lab=AW5}
 N 1960 200 2060 200 {lab=WIN0}
 N 1960 230 2060 230 {lab=WIN1}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2400 100 0 0 {name=x20 prefix=sg13g2_ VDD=VDD VSS=VSS}
