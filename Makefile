@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout bench loop model budget logic flow crossings test signoff clean
+.PHONY: all netlist layout bench loop model budget logic flow crossings test signoff datasheet clean
 
 all: netlist
 
@@ -112,11 +112,17 @@ test:
 	tclsh tests/tools/crossings_test.tcl
 	tclsh tests/flow/flow_figures_test.tcl
 	tclsh tests/loop/divider_order_test.tcl
+	tclsh tests/tools/datasheet_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
+
+# The results table of README.md and doc/datasheet.md, from the sign-off reports in
+# build/signoff and the run record build/ci/run.txt that .ci/run leaves
+datasheet:
+	tclsh tools/datasheet.tcl
 
 clean:
 	rm -rf build
