@@ -18,6 +18,8 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ## Results
 
+<!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
+
 Every figure is from schematic netlists with estimated wire loads, at the corners of the
 specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs, 125 C, -5%; fast: ff
 and bcs, -40 C, +5%). The loop rows come from the loop bench on commit e20f007, run at the
@@ -83,6 +85,8 @@ benches.
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 774.2 | 679.5 | 834.6 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
+
+<!-- end of results -->
 
 
 The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and

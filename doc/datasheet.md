@@ -148,4 +148,10 @@ The power estimate is above the 0.5 mW that the architecture's budget gives the 
 
 ## Block figures
 
+The results below are written by `make datasheet` (tools/datasheet.tcl) from the sign-off reports and the run record of one CI run, and are not edited by hand.
+
+<!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
+
 The rows of every block bench, their limits and their figures at each corner are in the results table of the README, from the CI run it names.
+
+<!-- end of results -->
