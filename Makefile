@@ -104,10 +104,11 @@ flow: netlist rtl/gain_table.svh
 	tclsh benches/flow.tcl
 
 # TESTS AND SIGN-OFF
-# The Tcl tests of the generators, the crossing runner and the flow's report reader, then pytest
+# The Tcl tests of the generators, the band rule, the crossing runner and the flow's report reader, then pytest
 test:
 	tclsh tests/logic/gain_rom_test.tcl
 	tclsh tests/logic/logic_bands_test.tcl
+	tclsh tests/logic/band_rule_test.tcl
 	tclsh tests/tools/crossings_test.tcl
 	tclsh tests/flow/flow_figures_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

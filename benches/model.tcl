@@ -109,26 +109,21 @@ source [file join $root tools gain_table_read.tcl]
 set table [gain_table_read $tableFile 1]
 
 # RING
-# Every band at v = 0.5 gives the band that the search keeps for each N and its 128-cycle
-# residual. Each kept band is then run at v = 0.3 and 0.7 and at VCC +-5%.
+# Every band at v = 0.5 gives the band that the logic's search keeps for each N and its
+# 128-cycle residual. Each kept band is then run at v = 0.3 and 0.7 and at VCC +-5%.
 set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
 }
 set centres [simulate bands model_bands.sp {} $bandNames]
+source [file join $root tools band_rule.tcl]
+set frequencies [lmap name $bandNames {expr {[dict get $centres $name] * 1e9}}]
 foreach n $moduli {
-    set goal [expr {$n * $fref}]
-    set kept -1
-    set keptError Inf
-    for {set band 0} {$band < 8} {incr band} {
-        set error [expr {abs([dict get $centres f_b${band}_ghz] * 1e9 - $goal)}]
-        if {$error < $keptError} {
-            set kept $band
-            set keptError $error
-        }
+    set kept [band_rule $frequencies $n $fref]
+    if {[dict get $kept residual] > 16} {
+        fail "N = $n: the search keeps band [dict get $kept band] with a residual of [dict get $kept residual], beyond the logic's reach"
     }
-    set count [expr {round(128 * [dict get $centres f_b${kept}_ghz] * 1e9 / $goal)}]
-    dict set cases $n [dict create band $kept count $count residual [expr {abs($count - 128)}]]
+    dict set cases $n [dict filter $kept key band count residual]
 }
 
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]

@@ -24,6 +24,8 @@ Three decisions reach seven bands. A fourth window counts band 0 when the third 
 
 With the band override set the search is skipped, and the forced band gets one 128-cycle window for its residual.
 
+The benches that must predict the kept band (the model and loop benches) take it from tools/band_rule.tcl, which runs the same windows, doubling, tie rule and recount on the band frequencies at VREG/2. It takes each window's count as the nearest whole number, while the logic's count may be one off by the phase of DIV. tests/logic/band_rule_test.tcl (`make test`) checks the rule on written cases, on the recorded ring tables at slow N = 24 and fast N = 25, and against ctrl in Icarus on twelve band tables whose counts do not depend on that phase. One path keeps band 2 with no 128-cycle count of it (doc/failures/logic-band-two-count.md).
+
 ## Gain code
 
 The code is read from the (N, band) table of models/gain_table.csv, which tools/gain_rom.tcl turns into rtl/gain_table.svh (`make rtl/gain_table.svh`). It is raised by one at r >= raise1 and by two at r >= raise2, saturating at 7. The gain override replaces the output code at once and needs no restart.
