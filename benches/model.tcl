@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 
 proc fail {message} {
+    if {[llength [info commands stop_jobs]] > 0} {
+        stop_jobs
+    }
     puts stderr "model: $message"
     exit 1
 }
@@ -53,27 +56,113 @@ proc child_seconds {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 set ticks [exec getconf CLK_TCK]
-set cpuTotal 0.0
+
+# JOBS
+# Decks that do not wait on each other run MODEL_JOBS at a time (2 unless set). Each deck
+# names the decks whose results it was written from, so the CPU of the longest chain can
+# be printed as the time that the bench needs on enough cores.
+set jobLimit 2
+if {[info exists env(MODEL_JOBS)] && $env(MODEL_JOBS) ne ""} {
+    set jobLimit $env(MODEL_JOBS)
+}
+if {![string is integer -strict $jobLimit] || $jobLimit < 1} {
+    fail "MODEL_JOBS must be a whole number of at least 1, not '$jobLimit'"
+}
+set queue {}
+set running {}
+set finished {}
+set syncAfter {}
+
+proc stop_jobs {} {
+    global running job
+    foreach name $running {
+        if {[info exists job($name,pid)]} {
+            catch {exec kill $job($name,pid)}
+        }
+    }
+}
 
 # Writes a plain bench from benches/ with the corner, the netlist, the kit cells and its
-# parameters, runs it, and returns the figures it printed.
-proc simulate {name deck parameters wanted} {
-    global root header netlist kit cpuTotal
+# parameters, and queues it. A deck of behavioural models alone (withKit 0) gets the
+# supplies as parameters in place of the corner and netlist. Replace maps text of the deck,
+# for the files that a deck writes.
+proc submit {name deck parameters after {replace {}} {withKit 1}} {
+    global root header netlist kit vdd vcc queue job
     set lines [split [read_file [file join $root benches $deck]] \n]
-    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
-    append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    set text "[lindex $lines 0]\n"
+    if {$withKit} {
+        append text ".include $header\n.include $netlist\n"
+        append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    } else {
+        append text ".param vdd=$vdd vcc=$vcc\n"
+    }
     dict for {key value} $parameters {
         append text ".param $key=$value\n"
     }
-    append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    append text [string map [concat [list {$ROOT} $root] $replace] [join [lrange $lines 1 end] \n]]
     write_file $name.sp $text
 
-    set before [child_seconds]
-    set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} output]
-    set seconds [expr {[child_seconds] - $before}]
-    set cpuTotal [expr {$cpuTotal + $seconds}]
-    set log [read_file $name.log]
-    if {$status} {
+    set job($name,after) $after
+    set job($name,state) queued
+    lappend queue $name
+    pump
+}
+
+proc pump {} {
+    global queue running jobLimit job
+    while {[llength $running] < $jobLimit && [llength $queue] > 0} {
+        set name [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        # The shell reports the deck's own CPU (times), and its process id for a stop.
+        set script {ngspice -b "$1" -o "$2" > "$3" 2>&1 & child=$!; echo "pid $child"; wait $child; status=$?; times; exit $status}
+        set channel [open |[list sh -c $script sh $name.sp $name.log $name.out] r]
+        fconfigure $channel -blocking 0
+        set job($name,channel) $channel
+        set job($name,output) ""
+        set job($name,state) running
+        lappend running $name
+        fileevent $channel readable [list job_output $name]
+    }
+}
+
+proc job_output {name} {
+    global job running finished
+    set channel $job($name,channel)
+    append job($name,output) [read $channel]
+    if {![info exists job($name,pid)] && [regexp -line {^pid (\d+)$} $job($name,output) -> pid]} {
+        set job($name,pid) $pid
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set job($name,status) [catch {close $channel}]
+    set times [regexp -all -inline {(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s} $job($name,output)]
+    if {[llength $times] == 10} {
+        lassign [lrange $times 5 end] all userMinutes userSeconds systemMinutes systemSeconds
+        set job($name,cpu) [expr {60 * $userMinutes + $userSeconds + 60 * $systemMinutes + $systemSeconds}]
+    } else {
+        set job($name,cpu) ""
+    }
+    set job($name,state) done
+    set running [lsearch -all -inline -not -exact $running $name]
+    lappend finished $name
+    pump
+    set ::jobDone $name
+}
+
+# Waits for a deck and returns the figures it printed.
+proc collect {name wanted} {
+    global job
+    while {$job($name,state) ne "done"} {
+        vwait ::jobDone
+    }
+    if {$job($name,cpu) eq ""} {
+        fail "$name: no CPU time from its shell"
+    }
+    set log [expr {[file exists $name.log] ? [read_file $name.log] : ""}]
+    if {$job($name,status)} {
+        set output [string trim [expr {[file exists $name.out] ? [read_file $name.out] : ""}]]
         fail "ngspice failed on $name: [lindex [split $output \n] end]"
     }
     regsub -all -line {^\s*Error: measure.*$|^.*meas\w*\s.*failed!.*$} $log {} checked
@@ -83,7 +172,7 @@ proc simulate {name deck parameters wanted} {
             fail "$name: ngspice printed \"$found\", see $name.log"
         }
     }
-    set values [dict create cpu $seconds]
+    set values [dict create cpu $job($name,cpu)]
     foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
         dict set values [string tolower $key] $value
     }
@@ -93,6 +182,28 @@ proc simulate {name deck parameters wanted} {
         }
     }
     return $values
+}
+
+# One deck at once, after the last one run this way (the noise budget's decks)
+proc simulate {name deck parameters wanted} {
+    global syncAfter
+    submit $name $deck $parameters $syncAfter
+    set values [collect $name $wanted]
+    set syncAfter [list $name]
+    return $values
+}
+
+# CPU of a deck and of the longest chain of decks that it was written from
+proc chain_cpu {name} {
+    global job
+    if {![info exists job($name,chain)]} {
+        set longest 0.0
+        foreach before $job($name,after) {
+            set longest [expr {max($longest, [chain_cpu $before])}]
+        }
+        set job($name,chain) [expr {$job($name,cpu) + $longest}]
+    }
+    return $job($name,chain)
 }
 
 proc bits {value width} {
@@ -115,7 +226,18 @@ set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
 }
-set centres [simulate bands model_bands.sp {} $bandNames]
+submit bands model_bands.sp {} {}
+
+# The divider decks need nothing from the others, so they are queued at once.
+set timingNames {div_period_ns mo2_start_ns mo2_width_ns mo3_start_ns mo3_width_ns
+    mo4_start_ns mo4_width_ns r2on_start_ns r2on_width_ns r3on_start_ns r3on_width_ns}
+foreach n {24 29} {
+    lassign [bits [expr {$n - 16}] 4] b3 b2 b1 b0
+    submit divider$n model_divider.sp \
+        [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] {}
+}
+
+set centres [collect bands $bandNames]
 source [file join $root tools band_rule.tcl]
 set frequencies [lmap name $bandNames {expr {[dict get $centres $name] * 1e9}}]
 foreach n $moduli {
@@ -128,8 +250,10 @@ foreach n $moduli {
 
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
 foreach band $ringBands {
-    set values [simulate ring$band model_ring.sp [dict create band $band] \
-        {f_v30_ghz f_v70_ghz f_hi_ghz f_lo_ghz}]
+    submit ring$band model_ring.sp [dict create band $band] {bands}
+}
+foreach band $ringBands {
+    set values [collect ring$band {f_v30_ghz f_v70_ghz f_hi_ghz f_lo_ghz}]
     set f30 [expr {[dict get $values f_v30_ghz] * 1e9}]
     set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
     set f70 [expr {[dict get $values f_v70_ghz] * 1e9}]
@@ -173,12 +297,8 @@ foreach n $moduli {
 # The divider, clocked at the lock frequency, gives the stage pulses that the pulse
 # generator turns into P2 and P3, all against DIV. It runs at N = 24 and 29, and the
 # moduli between take the straight line through both in VCO periods.
-set timingNames {div_period_ns mo2_start_ns mo2_width_ns mo3_start_ns mo3_width_ns
-    mo4_start_ns mo4_width_ns r2on_start_ns r2on_width_ns r3on_start_ns r3on_width_ns}
 foreach n {24 29} {
-    lassign [bits [expr {$n - 16}] 4] b3 b2 b1 b0
-    set timing($n) [simulate divider$n model_divider.sp \
-        [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] $timingNames]
+    set timing($n) [collect divider$n $timingNames]
     if {abs([dict get $timing($n) div_period_ns] - 10) > 0.01} {
         fail "divider at N = $n gives a DIV period of [dict get $timing($n) div_period_ns] ns"
     }
@@ -330,6 +450,10 @@ proc fit {ys regressors} {
     return $result
 }
 
+# LOCK TIME
+# The lock run of each N is queued as soon as its filter is fitted.
+source [file join $root benches model_lock.tcl]
+
 foreach n $moduli {
     set case [dict get $cases $n]
     set parameters [dict create vlock [dict get $case lock]]
@@ -345,8 +469,13 @@ foreach n $moduli {
         dict set parameters ${stage}s [expr {[dict get $timing($n) ${stage}_start_ns] * 1e-9}]
         dict set parameters ${stage}w [expr {[dict get $timing($n) ${stage}_width_ns] * 1e-9}]
     }
-    set values [simulate filter$n model_filter.sp $parameters {filter_done}]
-    file rename -force filter.data filter$n.data
+    set dividers [expr {$n == 24 || $n == 29 ? [list divider$n] : {divider24 divider29}}]
+    submit filter$n model_filter.sp $parameters [list ring[dict get $case band] {*}$dividers] \
+        [list filter.data filter$n.data]
+}
+foreach n $moduli {
+    set case [dict get $cases $n]
+    collect filter$n {filter_done}
     set rows [read_waves filter$n.data 7]
     set half [expr {$vdd / 2}]
 
@@ -408,11 +537,9 @@ foreach n $moduli {
     dict set case filter [dict create kUp $kUp kDown $kDown a21 $a21 a22 $a22 a32 $a32 a33 $a33 \
         tr $tr tP2 [{*}$mean $p2Mid] tP3 [{*}$mean $p3Mid] p3Width [expr {[dict get $timing($n) r3on_width_ns] * 1e-9}]]
     dict set cases $n $case
-    puts "filter N = $n: [dict get $values cpu] s"
+    lock_submit $n
 }
-
-# LOCK TIME
-source [file join $root benches model_lock.tcl]
+lock_report
 
 # PER-PERIOD LOOP
 # The state before the PFD acts in period k is node 1, VTUNE, C3 and the DIV edge time o
@@ -611,8 +738,20 @@ foreach band $ringBands {
 }
 
 # NOISE BUDGET
-# The random-jitter row holds at the slow corner alone, so the budget runs there.
+# The random-jitter row holds at the slow corner alone, so the budget runs there. Its decks
+# start from the N = 29 case.
 if {$corner eq "slow" || [info exists env(BUDGET_PLOT)]} {
+    set syncAfter {filter29}
     source [file join $root benches budget.tcl]
 }
+
+# CPU
+set cpuTotal 0.0
+set cpuPath 0.0
+foreach name $finished {
+    puts [format "deck %s: %.1f s of CPU" $name $job($name,cpu)]
+    set cpuTotal [expr {$cpuTotal + $job($name,cpu)}]
+    set cpuPath [expr {max($cpuPath, [chain_cpu $name])}]
+}
 puts [format "model_cpu_s = %.1f" $cpuTotal]
+puts [format "model_cpu_path_s = %.1f" $cpuPath]

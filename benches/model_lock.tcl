@@ -1,8 +1,7 @@
 # LOCK FROM ENABLE
-# Sourced by benches/model.tcl once the ring, divider and filter decks of the corner have
-# been fitted. Each N runs ctrl through d_cosim around the fitted oscillator and the
-# per-period filter, from reset to the lock flag.
-set lockModuli $moduli
+# Sourced by benches/model.tcl once the ring and divider decks of the corner are in. Each N
+# runs ctrl through d_cosim around the fitted oscillator and the per-period filter, from
+# reset to the lock flag, and is queued once its filter is fitted.
 
 # The window W of WIN code 1, which the logic sets, is not measured here, because the pfd
 # deck's window search costs over 200 s of CPU. It is the logic bench's typical line between
@@ -30,8 +29,8 @@ proc band_curve {band} {
     return [list $f50 [expr {$scale * ($f70 - $f30) / 0.4}] [expr {$scale * ($f70 - 2 * $fk + $f30) / 0.08}]]
 }
 
-set lockCpu 0.0
-foreach n $lockModuli {
+proc lock_submit {n} {
+    global cases fref timing lockWindow root work ringBands
     set case [dict get $cases $n]
     set filter [dict get $case filter]
     set v [dict get $case lock]
@@ -67,42 +66,47 @@ foreach n $lockModuli {
         dict set parameters g$second [expr {$rate * $shareSecond / $share}]
     }
 
-    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -P logic_cosim.N_START=$n -o [file join $work ctrl_cosim] \
+    # Each N has its own logic image, so that two lock runs can share the folder.
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -P logic_cosim.N_START=$n -o [file join $work ctrl_cosim$n] \
             [file join $root benches logic_cosim.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    set values [simulate lock$n model_lock.sp $parameters {release_us lock_us}]
-    set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
-
-    # Codes that the logic held at lock
-    set logBand ""
-    set logGain ""
-    foreach {all signal level} [regexp -all -inline -line {^logic: event \S+ (band|gain|lock) (\d+)} [read_file lock$n.log]] {
-        if {$signal eq "lock" && $level == 1} {
-            break
-        }
-        set log[string totitle $signal] $level
-    }
-    dict set values band $logBand
-    dict set values code $logGain
-    dict set cases $n lockRun $values
+    set after [list filter$n divider24 divider29 {*}[lmap band $ringBands {list ring$band}]]
+    submit lock$n model_lock.sp $parameters $after [list {sim_args=["ctrl_cosim"]} "sim_args=\[\"ctrl_cosim$n\"\]"] 0
 }
 
 # The filter rates belong to the code that the bench expects, so a run in which the logic
 # chose another band or code is counted.
-set lockMismatches 0
-foreach n $lockModuli {
-    set values [dict get $cases $n lockRun]
-    puts "lock_band_$n = [dict get $values band]"
-    puts "lock_code_$n = [dict get $values code]"
-    puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
-    puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
-    if {[dict get $values band] ne [dict get $cases $n band] || [dict get $values code] ne [dict get $cases $n code]} {
-        incr lockMismatches
+proc lock_report {} {
+    global moduli cases
+    set lockCpu 0.0
+    set lockMismatches 0
+    foreach n $moduli {
+        set values [collect lock$n {release_us lock_us}]
+        set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
+
+        # Codes that the logic held at lock
+        set logBand ""
+        set logGain ""
+        foreach {all signal level} [regexp -all -inline -line {^logic: event \S+ (band|gain|lock) (\d+)} [read_file lock$n.log]] {
+            if {$signal eq "lock" && $level == 1} {
+                break
+            }
+            set log[string totitle $signal] $level
+        }
+        dict set cases $n lockRun [dict merge $values [dict create band $logBand code $logGain]]
+
+        puts "lock_band_$n = $logBand"
+        puts "lock_code_$n = $logGain"
+        puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
+        puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+        if {$logBand ne [dict get $cases $n band] || $logGain ne [dict get $cases $n code]} {
+            incr lockMismatches
+        }
     }
+    puts "lock_code_mismatches = $lockMismatches"
+    foreach n $moduli {
+        puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
+    }
+    puts [format "lock_cpu_s = %.1f" $lockCpu]
 }
-puts "lock_code_mismatches = $lockMismatches"
-foreach n $lockModuli {
-    puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
-}
-puts [format "lock_cpu_s = %.1f" $lockCpu]
