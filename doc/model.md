@@ -8,7 +8,7 @@ Each corner runs four kinds of plain decks, all through the corner's header and 
 
 | Deck | Blocks | Result |
 |---|---|---|
-| benches/model_bands.sp | v2i, ring, four cmlbuf | frequency of every band at VTUNE = 0.5 V, hence the band that the search keeps for each N and its 128-cycle residual |
+| benches/model_bands.sp | v2i, ring, four cmlbuf | frequency of every band at VTUNE = 0.5 V, hence the band that the logic's search keeps for each N and its 128-cycle residual (tools/band_rule.tcl) |
 | benches/model_ring.sp | v2i, ring, four cmlbuf | each kept band at VTUNE = 0.3 and 0.7 V and at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
 | benches/model_divider.sp | mmd, pulsegen, lpf as load | stage pulses MO2 to MO4 and the P2 and P3 gates against DIV at the lock frequency, N = 24 and 29 |
 | benches/model_filter.sp | pfd, pulsegen, lpf, v2i | nine periods from the lock point with the table's code, DIV offset by 0 and ±0.2 ns in turn |
@@ -52,7 +52,7 @@ The lock runs below come from `signoff sim signoff/pll.toml model --corner typic
 
 Since the WIDE synchroniser (two REF flops) went into the logic, the typical run on commit 9d09593 gave the same figures but lock at N = 25 one 64-cycle count later, 5.74 µs, because the first count ended before the synchronised quiet count reached 32. Slow and fast were not run again on that commit.
 
-Bands and codes are those that the logic held at lock. At slow N = 24 and fast N = 25 the logic keeps another band than the bench's nearest-frequency rule, at the same code, so those two runs use filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
+Bands and codes are those that the logic held at lock. In these runs the bench kept the band nearest N × 100 MHz by frequency, and at slow N = 24 and fast N = 25 the logic kept another band at the same code, so those two runs used filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The bench now takes the band and residual of every N from tools/band_rule.tcl, which runs the logic's search windows, doubled 64-cycle counts and tie rule on the bands deck's frequencies. On commit 94ba03e (`tclsh tools/bench.tcl model CORNER DIR` with MODEL_JOBS=1) every corner printed lock_code_mismatches = 0. Slow N = 24 then kept band 5 at code 2 and locked 6.38 µs after enable, and fast N = 25 kept band 0 at code 0 and locked at 7.11 µs. The other lock times were those of the table, with typical N = 25 at 5.74 µs as above, except fast N = 27, which locked one 64-cycle count later (7.11 against 6.47 µs). Slow and fast had not been run since the WIDE synchroniser went in, and it moved typical N = 25 in the same way. The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
 
 ## Gain table
 
@@ -76,6 +76,8 @@ These come from `make model CORNER=typical|slow|fast` on commit 0fa2647, with th
 | 29 | 4, 0 | 2.98 | 57.2 | 6, 6 | 3.73 | 51.9 | 2, 0 | 4.93 | 49.6 |
 
 The slow corner lies inside 1.5 to 3 MHz except at N = 29, where the refill raised band 6 to code 6 for a residual that the previous table did not see, so the table wants another pass of the generator with the model run on its own codes. At typical and fast the lowest code still gives too much loop gain, so R1 over its eight codes must rise by about 1.6 (typical) to 2 (fast) before the table can centre those corners. Phase margin misses 50 degrees at fast for N = 26, 27 and 29 (48.8 to 49.6 degrees). The supply jitter is 68 to 86 ps at typical, 125 to 222 ps at slow and 20 to 26 ps at fast, against 3 ps, from the ring's measured supply sensitivity. Each corner took 660 to 770 s of CPU with other runs on the machine.
+
+With the logic's band rule (commit 94ba03e, as above) two cells of this table change. Slow N = 24 runs band 5 at code 2 and gives 2.71 MHz and 57.8 degrees, and fast N = 25 runs band 0 at code 0 and gives 4.82 MHz and 52.8 degrees. Every other cell gave the same band, code, bandwidth and phase margin as the table, to the digits shown.
 
 Before the v2i was compensated (commit 366dc92, every N at code 0) the bench gave 3.00 to 3.74 MHz at typical, 1.58 to 2.50 MHz at slow and 4.15 to 4.95 MHz at fast.
 
