@@ -130,3 +130,23 @@ The ring and the v2i are frequency sources at the oscillator, so their output de
 The ISF had an rms of 0.040 rad/fC and a mean of 0.0011 rad/fC. The low-frequency ring noise by the modulating-function estimate was 1.11 ps, which would give a total of 8.8 ps. The figure held against the specification's 10 ps is the bound, so the estimate misses the row by 0.6 ps. The ring and the v2i dominate, because the loop suppresses them only below its 3.7 MHz bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 83 s of CPU, and the whole model bench 707 s of user time at slow. `signoff sim signoff/pll.toml model --corner slow` on commit 3af31e5 printed the same figures (rj_ps = 10.6201), with 95 s of CPU for the budget and 780 s of user time for the bench, on a shared machine.
 
 The same decks, run outside the bench on commit 4dee101 with 20 kicks and 16 points over the whole cycle, gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200. With 20 kicks the ISF's mean was 0.0085 rad/fC, which the 40 kicks of the bench bring down to 0.0011.
+
+## Run time
+
+The decks run two at a time, or MODEL_JOBS at a time when that is set. The bands deck and both divider decks are queued at once, the ring decks when the bands are in, the filter decks when the ring and divider decks are in, and the lock run of each N as soon as its filter is fitted. Every deck writes its own files, so two can share the run folder. The lock decks hold only behavioural models, so they run without the kit's models and the netlists. The noise budget's two decks run one after the other at the end.
+
+The bench prints the CPU of every deck (from its shell's times), model_cpu_s, their sum, and model_cpu_path_s, the CPU of the longest chain of decks in which each is written from the results of the one before. At typical and fast it is a divider, a filter and a lock deck, and at slow it ends in the budget's two decks. It is the least wall time that enough free cores could give.
+
+These figures come from `tclsh tools/bench.tcl model CORNER DIR` under /usr/bin/time, one deck at a time (MODEL_JOBS=1), because the machine was shared with other runs. Before is commit bcfe3f3 at typical and commit 8c58561 at slow (the logic's band rule, decks one after another), and after is commit 94ba03e. Every figure printed, the CPU figures aside, was the same to the last digit before and after at typical and at slow.
+
+| Run | Commit | Wall time, s | User and system CPU, s | model_cpu_s | lock_cpu_s | model_cpu_path_s | Two decks at a time, s (estimate) |
+|---|---|---|---|---|---|---|---|
+| typical, before | bcfe3f3 | 444 | 440 | 438.3 | 45.9 | | |
+| typical, before | bcfe3f3 | 502 | 499 | 496.9 | 42.1 | | |
+| typical, after | 94ba03e | 506 | 504 | 501.6 | 38.8 | 117.2 | 263 |
+| slow, before | 8c58561 | 460 | 458 | 454.9 | 42.8 | | |
+| slow, after | 94ba03e | 534 | 532 | 529.5 | 39.5 | 159.1 | 298 |
+| slow, after | 94ba03e | 340 | 340 | 337.5 | 25.1 | 111.1 | 189 |
+| fast, after | 94ba03e | 510 | 509 | 506.5 | 36.1 | 131.0 | 260 |
+
+The CPU is not cut, because the decks are the same, and the lock decks without the kit save about half a second each. The same decks took up to 1.6 times the CPU from one run to the next with the load of the machine, so the rows compare only roughly. The wall time with two decks at a time was not measured. The last column replays the measured CPU of every deck of the run through the bench's queue with two decks running, and leaves out the bench's own Tcl and the budget's Python. That is a little over half of the wall time of the same run one deck at a time.
