@@ -178,4 +178,4 @@ The worst setup path is the DIV domain's missing-REF flag through the status rea
 
 With the band-search fault of tests/faults applied to a copy of commit ae2c13b, `tclsh benches/logic.tcl` printed failures = 12, against 1 on the clean copy. The faults check of `signoff run` was not run on this commit.
 
-Since drift_after_lock became a listed miss, `make logic` prints reset_unknown = 0, listed_misses = 1 (drift_after_lock, lock lost during the drift) and failures = 0: 22 cases in 164 s, with the same lock times as on commit a48e642. With tests/faults/band_search_inverted.patch applied to a copy of the same tree, `tclsh benches/logic.tcl` printed failures = 11 and listed_misses = 1 (22 cases in 158 s). Both runs were made on the tree of commit 48f4883. The faults check of `signoff run` was not run.
+Since drift_after_lock became a listed miss, `make logic` prints reset_unknown = 0, listed_misses = 1 (drift_after_lock, lock lost during the drift) and failures = 0: 22 cases in 164 s. Lock came 5.10 to 7.11 us after enable, 4.92 us with the band forced and 8.34 us when REF stopped in the search. With tests/faults/band_search_inverted.patch applied to a copy of the same tree, `tclsh benches/logic.tcl` printed failures = 11 and listed_misses = 1 (22 cases in 158 s). Both runs were made on the tree of commit 48f4883. The faults check of `signoff run` was not run.
