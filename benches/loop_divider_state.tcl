@@ -55,7 +55,7 @@ proc divider_state::run_deck {work name text} {
     set handle [open [file join $work $name.log]]
     set log [read $handle]
     close $handle
-    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {(?m)^\s*(Error|ERROR|Fatal)\b.*$}} {
+    foreach pattern {{Timestep too small} {simulation\(s\) aborted} {(?m)^\s*(Error|ERROR|Fatal)\y.*$}} {
         foreach found [regexp -all -inline $pattern $log] {
             # The kit's start-up file asks for OSDI libraries of another kit, which are absent.
             if {![regexp {osdi|Library .* couldn't be loaded} $found]} {

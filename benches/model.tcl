@@ -166,7 +166,7 @@ proc collect {name wanted} {
         fail "ngspice failed on $name: [lindex [split $output \n] end]"
     }
     regsub -all -line {^\s*Error: measure.*$|^.*meas\w*\s.*failed!.*$} $log {} checked
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted}
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted}
             {(?m)^Undefined parameter} {(?m)^Too (few|many) parameters for subcircuit}} {
         if {[regexp $pattern $checked found]} {
             fail "$name: ngspice printed \"$found\", see $name.log"
