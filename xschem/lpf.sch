@@ -14,9 +14,6 @@ C {ipin.sym} -560 0 0 0 {name=p6 lab=P2B}
 C {ipin.sym} -560 40 0 0 {name=p7 lab=P3}
 C {ipin.sym} -560 80 0 0 {name=p8 lab=P3B}
 C {ipin.sym} -560 120 0 0 {name=p9 lab=PRESET}
-C {ipin.sym} -560 160 0 0 {name=p10 lab=GAIN2}
-C {ipin.sym} -560 200 0 0 {name=p11 lab=GAIN1}
-C {ipin.sym} -560 240 0 0 {name=p12 lab=GAIN0}
 C {opin.sym} -560 280 0 0 {name=p13 lab=VTUNE}
 C {iopin.sym} -560 320 0 0 {name=p14 lab=VREG}
 C {iopin.sym} -560 360 0 0 {name=p15 lab=VDD}
@@ -45,82 +42,18 @@ C {lab_pin.sym} 1240.0 0.0 0 0 {name=l14 lab=DNB}
 C {lab_pin.sym} 1280.0 -30.0 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280.0 0.0 0 1 {name=l16 lab=VDD}
 T {partner, mirrors the UP side so that U and D carry equal capacitance} 1300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RU body=VSS w=0.5e-6 l=56.7e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=RU body=VSS w=0.5e-6 l=211.3e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 -30.0 0 1 {name=l17 lab=U}
-C {lab_pin.sym} 1680.0 30.0 0 1 {name=l18 lab=SW}
-T {29 kOhm of R1 on each side limits the crowbar current when UP and DN turn off a few ps apart} 1720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD body=VSS w=0.5e-6 l=56.7e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1680.0 30.0 0 1 {name=l18 lab=N1}
+T {R1 for UP, 110 kOhm, fixed. The gain trim is in the v2i. About 10 fF sits at each end, and the switch end drains into N1 before P2} 1720 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD body=VSS w=0.5e-6 l=211.3e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 230.0 0 1 {name=l19 lab=D}
-C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=SW}
-T {equal to RU, so the reset overlap pulls SW to VREG/2} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 260 0 0 {name=R1 body=VSS w=0.5e-6 l=10.4e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 420.0 230.0 0 1 {name=l21 lab=R1C}
-C {lab_pin.sym} 420.0 290.0 0 1 {name=l22 lab=N1}
-T {fixed part of R1 next to C1} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=R12 body=VSS w=0.5e-6 l=95e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 840.0 230.0 0 1 {name=l23 lab=R1B}
-C {lab_pin.sym} 840.0 290.0 0 1 {name=l24 lab=R1C}
-T {GAIN2 segment, 49 kOhm, far from SW where a kOhm moves the charge least} 880 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=R11 body=VSS w=0.5e-6 l=40e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260.0 230.0 0 1 {name=l25 lab=R1A}
-C {lab_pin.sym} 1260.0 290.0 0 1 {name=l26 lab=R1B}
-T {GAIN1 segment, 21 kOhm} 1300 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 260 0 0 {name=R10 body=VSS w=0.5e-6 l=13e-6 m=1 b=0 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1680.0 230.0 0 1 {name=l27 lab=SW}
-C {lab_pin.sym} 1680.0 290.0 0 1 {name=l28 lab=R1A}
-T {GAIN0 segment, 7 kOhm, next to SW where it counts most for sub-ns pulses} 1720 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MG2N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20.0 490.0 0 1 {name=l29 lab=R1B}
-C {lab_pin.sym} -20.0 520.0 0 0 {name=l30 lab=GAIN2}
-C {lab_pin.sym} 20.0 550.0 0 1 {name=l31 lab=R1C}
-C {lab_pin.sym} 20.0 520.0 0 1 {name=l32 lab=VSS}
-T {bypass, about 0.7 kOhm at mid-rail} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MG2P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440.0 550.0 0 1 {name=l33 lab=R1B}
-C {lab_pin.sym} 400.0 520.0 0 0 {name=l34 lab=GAIN2B}
-C {lab_pin.sym} 440.0 490.0 0 1 {name=l35 lab=R1C}
-C {lab_pin.sym} 440.0 520.0 0 1 {name=l36 lab=VDD}
-T {bypass} 460 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=MG1N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860.0 490.0 0 1 {name=l37 lab=R1A}
-C {lab_pin.sym} 820.0 520.0 0 0 {name=l38 lab=GAIN1}
-C {lab_pin.sym} 860.0 550.0 0 1 {name=l39 lab=R1B}
-C {lab_pin.sym} 860.0 520.0 0 1 {name=l40 lab=VSS}
-T {bypass} 880 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 520 0 0 {name=MG1P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280.0 550.0 0 1 {name=l41 lab=R1A}
-C {lab_pin.sym} 1240.0 520.0 0 0 {name=l42 lab=GAIN1B}
-C {lab_pin.sym} 1280.0 490.0 0 1 {name=l43 lab=R1B}
-C {lab_pin.sym} 1280.0 520.0 0 1 {name=l44 lab=VDD}
-T {bypass} 1300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MG0N w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700.0 490.0 0 1 {name=l45 lab=SW}
-C {lab_pin.sym} 1660.0 520.0 0 0 {name=l46 lab=GAIN0}
-C {lab_pin.sym} 1700.0 550.0 0 1 {name=l47 lab=R1A}
-C {lab_pin.sym} 1700.0 520.0 0 1 {name=l48 lab=VSS}
-T {bypass} 1720 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MG0P w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20.0 810.0 0 1 {name=l49 lab=SW}
-C {lab_pin.sym} -20.0 780.0 0 0 {name=l50 lab=GAIN0B}
-C {lab_pin.sym} 20.0 750.0 0 1 {name=l51 lab=R1A}
-C {lab_pin.sym} 20.0 780.0 0 1 {name=l52 lab=VDD}
-T {bypass} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 420 780 0 0 {name=x1 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 460.0 780.0 0 1 {name=l53 lab=GAIN2B}
-C {lab_pin.sym} 380.0 780.0 0 0 {name=l54 lab=GAIN2}
-T {static, bypass p gates} 460 710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 780 0 0 {name=x2 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 880.0 780.0 0 1 {name=l55 lab=GAIN1B}
-C {lab_pin.sym} 800.0 780.0 0 0 {name=l56 lab=GAIN1}
-T {static} 880 710 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1260 780 0 0 {name=x3 prefix=sg13g2_ VDD=VDD VSS=VSS}
-C {lab_pin.sym} 1300.0 780.0 0 1 {name=l57 lab=GAIN0B}
-C {lab_pin.sym} 1220.0 780.0 0 0 {name=l58 lab=GAIN0}
-T {static} 1300 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C1 w=7.6e-6 l=7.6e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0.0 290.0 0 1 {name=l20 lab=N1}
+T {R1 for DN, equal to RU, so the reset overlap pulls N1 towards VREG/2} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=C1 w=7.25e-6 l=7.25e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1680.0 750.0 0 1 {name=l59 lab=N1}
 C {lab_pin.sym} 1680.0 810.0 0 1 {name=l60 lab=VSS}
-T {88 fF plus about 12 fF of switch, resistor and wire on N1} 1720 710 0 0 0.2 0.2 {}
+T {80 fF plus about 20 fF of resistor ends, switch and wire on N1} 1720 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M2N w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20.0 1010.0 0 1 {name=l61 lab=N1}
 C {lab_pin.sym} -20.0 1040.0 0 0 {name=l62 lab=P2}
@@ -261,10 +194,6 @@ C {lab_pin.sym} 400.0 2340.0 0 0 {name=l144 lab=PRESETB}
 C {lab_pin.sym} 440.0 2310.0 0 1 {name=l145 lab=MID}
 C {lab_pin.sym} 440.0 2340.0 0 1 {name=l146 lab=VDD}
 T {settles 12 pF} 460 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2340 0 0 {name=CW1 C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840.0 2310.0 0 1 {name=l147 lab=SW}
-C {lab_pin.sym} 840.0 2370.0 0 1 {name=l148 lab=VSS}
-T {wire estimate, about 20 um of Metal2} 880 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1260 2340 0 0 {name=CW2 C=4f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1260.0 2310.0 0 1 {name=l149 lab=N1}
 C {lab_pin.sym} 1260.0 2370.0 0 1 {name=l150 lab=VSS}
