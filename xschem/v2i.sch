@@ -45,7 +45,7 @@ T {mirror reference, 50 uA, long for flicker} 1720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=RF1 body=VSS w=0.5e-6 l=36e-6 m=1 b=0 model=rhigh spiceprefix=X}
 C {lab_pin.sym} 0.0 230.0 0 1 {name=l17 lab=BP}
 C {lab_pin.sym} 0.0 290.0 0 1 {name=l18 lab=BPF}
-T {gate filter, about 120 kOhm. The corner sits near 1.3 MHz, so the mirror settles in about 1 us at power-up, within the wait before the band search} 40 190 0 0 0.2 0.2 {}
+T {gate filter, about 120 kOhm, a corner near 1.3 MHz. A longer time constant than 0.12 us would still be settling when the band search counts} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=CF1 w=25.8e-6 l=25.8e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420.0 230.0 0 1 {name=l19 lab=BPF}
 C {lab_pin.sym} 420.0 290.0 0 1 {name=l20 lab=VCC}
@@ -659,7 +659,7 @@ C {lab_pin.sym} 440.0 6270.0 0 1 {name=l397 lab=A15}
 C {lab_pin.sym} 400.0 6240.0 0 0 {name=l398 lab=G15}
 C {lab_pin.sym} 440.0 6210.0 0 1 {name=l399 lab=B15}
 C {lab_pin.sym} 440.0 6240.0 0 1 {name=l400 lab=VCC}
-T {outermost switch. 40 um keeps its resistance near 0.5 kOhm, a few percent of the bridge at code 15, and the bridge values include it} 460 6170 0 0 0.2 0.2 {}
+T {outermost switch. 40 um keeps its resistance a small part of the bridge at code 15, and the segment values include it} 460 6170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 6240 0 0 {name=MU15 w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860.0 6270.0 0 1 {name=l401 lab=G15}
 C {lab_pin.sym} 820.0 6240.0 0 0 {name=l402 lab=VDD}
