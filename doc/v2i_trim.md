@@ -100,6 +100,8 @@ Runs at typical of `tclsh tools/bench.tcl lpf typical build/run/lpf-typical`: at
 
 The skew is the lengthening of UP (at 0.7 V) or DN (at 0.3 V) that holds node 1 still with the overlap in every period, from two runs that start every node at v. The charge back is the change of node 1 between the end of the overlap and P2, taken on 0.1 pF. The VREG current includes the v2i's 3.3 uA divider.
 
+At slow and fast the same bench at commit 0c1822e (`tclsh tools/bench.tcl lpf CORNER build/run/lpf-CORNER`) gives 4.72 and 8.39 mV per ns of UP, and in-lock skews of 1.93 and 1.70 ns at slow and 1.64 and 1.47 ns at fast (VTUNE = 0.3 and 0.7 V).
+
 At 110 kOhm the skew exceeds every lock window W but the longest (doc/failures/lpf-fixed-r1-skew.md). A 55 kOhm R1 halves it but doubles the loop gain, so it needs the v2i's codes at about half the transconductance (0.18 to 0.58 times the old), which would also double the v2i's linear range at the top codes.
 
 ## Open points
