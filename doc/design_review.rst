@@ -5,8 +5,9 @@ The plan was reviewed before any circuit work by reviewers who had no part in it
 who were given only the requirements and the plan. They worked concrete cases through
 it and recomputed its budgets, and they reported faults only where they could show a
 failing case. A second review of the plan added cases C1 to C3, a review of the first
-transistor-level landing added V1 to V10, and a review of the plan as changed for V1 to V3
-added A1 to A4. The table keeps each
+transistor-level landing added V1 to V10, a review of the plan as changed for V1 to V3
+added A1 to A4, a review of the second landing added W1 to W8, and a review of the plan as
+changed for W1 and W2 added B1 to B10. The table keeps each
 finding with the fix we took and the bench or run that covers it. Where the part that
 covers a finding is not built yet, the finding says so and stands on the pending list
 (signoff/pending).
@@ -255,9 +256,12 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The loop bench assembled every deck as Tcl strings, so the deck that CI simulates
        existed in no file a reader could open.
      - Minor
-     - Not done. The model bench runs plain decks (benches/model_*.sp) with .param
-       lines, but the loop bench still writes its decks from Tcl.
-     - Open.
+     - Every deck that the loop bench simulates is a plain file in benches/ (loop_bands.sp,
+       loop_hint_ip.sp, loop_open.sp, loop_pair.sp, loop_settle.sp with loop_ip.spice, and
+       loop_divider_state.sp) that reads its numbers from a loop_params.spice written into
+       its run folder. The bench still writes one netlist, the IP without its divider, from
+       spice/umber_pulse.spice, so that the two stay in step.
+     - The loop bench at every corner.
    * - A1
      - With codes chosen at -40 C, N = 27 at slow loses a factor of 1.16 of loop gain at
        125 C against 1.13 of margin, and a drift of 6% puts the lock point at 0.84, where
@@ -294,3 +298,189 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The fourth 128-cycle window recounts the kept band whenever it does not count
        band 0, so the residual is always the kept band's own 128-cycle count.
      - logic bench cases gain_typical_n29 and gain_slow_n27, both passing.
+   * - W1
+     - The R1 trim of the filter acted through delay rather than gain: the charge on
+       node 1 before P2 changed by only 1.15 from code 0 to 7, because the bypassed
+       series segments held their charge past P2 behind a fixed 29 kOhm. Code 0 still
+       gave 2.98 to 3.74 MHz at typical and 4.18 to 5.33 MHz at fast, 48.8 deg at fast.
+     - Serious
+     - R1 fixed (one rppd each for UP and DN) and the trim moved into the v2i as a
+       sixteen-code switched bridge between two follower sources, around a fixed centre
+       current, with the pair centred at VREG/2. Designed and benched alone (commits
+       1c94206 and 0c1822e, kept in the history by a merge that takes none of their
+       changes), not yet in any bench of the loop.
+     - v2i bench at the three corners on 1c94206: kappa 0.232 to 0.742 /V at typical,
+       0.168 to 0.538 at slow, 0.289 to 0.923 at fast, span 3.20, 3.21 and 3.20. The
+       model bench's bandwidth and phase margin with the logic's codes wait for the
+       integration (pending: pll:spec:bandwidth, pll:spec:phase_margin, v2i_trim).
+   * - W2
+     - CI took 6326 s on 01c6e46 and 6658 s on bcfe3f3 against its 120 minutes. The loop
+       bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast,
+       31 to 40 of them in the search, fit, lock-state and alignment runs before the
+       transistor pair, and signoff/ring.toml ran the whole ring bench on the extracted
+       blocks for its one row.
+     - Serious
+     - No whole-IP search: the band decks run in two halves side by side, their slope
+       decks give the tuning law, one open-loop whole-IP run is fitted and corrected by
+       one step along the fitted slope, and the pair starts from that run's own operating
+       point. Two short lock-state runs stay (see B5). The bench prints the CPU of every
+       run as cpu_*_s and of its critical path as cpu_path_s. signoff/ring.toml runs band
+       7 at VTUNE 0.8 V alone (benches/ring_top.sp). The loop and model benches are listed
+       first in signoff/pll.toml.
+     - loop bench outside CI, wired schematics with the held divider state (commits
+       6963e7e to 8b5ac45): see the README for cpu_path_s at each corner and the time of
+       the whole CI run. ``signoff run -j 1 signoff/ring.toml``: PASS in 84 s.
+   * - W3
+     - drift_after_lock (ring 5% faster within 1 us after lock) needs about 2.4 ns of
+       steady phase error against lock windows of 1.25 to 1.77 ns, so the logic drops
+       lock and relocks as it should. Counted as a failure, it kept logic_bench unmet and
+       hid the band_search_inverted fault.
+     - Serious
+     - The case stays in and runs, and is printed as a listed miss (listed_misses) that
+       logic.failures does not count. A listed case that passes is printed as such, and a
+       listed case that did not run fails the bench.
+     - ``make logic`` on commit 48f4883: failures 0, listed_misses 1, logic_bench met
+       under ``signoff sim``. The band_search_inverted patch on a copy gives 11 failures.
+       Pending: logic_drift_after_lock.
+   * - W4
+     - Integrated jitter of 10.62 ps at slow against 10 ps, with the ring's low-frequency
+       noise taken as an upper bound (5.99 ps) and the v2i's noise (5.46 ps) as large as
+       the ring's own.
+     - Serious
+     - The ring's low-frequency noise goes through the mean of each source's effective
+       ISF (the ISF times the noise-modulating function, in the treatment of
+       cyclostationary noise by Hajimiri and Lee), from kicks into PH0P and the noise of
+       each output node and their cross density. The bound is still printed. The v2i's
+       mirror-gate filter is not built yet.
+     - model bench at slow (``make budget`` on commit 7630e7e): rj_ps 8.97 (ring 6.46
+       near the carrier and 0.54 low-frequency, v2i 5.46, R3 2.73, R1 0.76, R2 0.74), and
+       ``signoff sim`` on 549c145 judges integrated_jitter met at the loop's present
+       bandwidth. tests/test_budget.py holds a case with a known answer.
+   * - W5
+     - WIN code 0's window (0.867 ns) was shorter than the in-lock skew at v = 0.7
+       (0.943 ns, typical), so WIDE fired in lock; the pfd bench placed its in-lock cases
+       by the overlap formula.
+     - Serious
+     - The delay line's base gained a dlygate4sd2 and a buf_1, and its steps became
+       buf_1 cells. The pfd bench measures the lock skew at v = 0.3 and 0.7 at its corner
+       (C1 held, DIV delay found by bisection) and runs the in-lock cases there for every
+       WIN code. W is 1.47 to 1.66 ns at typical, 2.10 to 2.36 ns at slow and 1.08 to
+       1.21 ns at fast. Codes 2 and 3 end 1 and 55 ps above the plan's 1.6 ns at typical,
+       and no window that clears the slow in-lock pulse (1.70 ns) stays under 1.6 ns at
+       slow.
+     - pfd bench at the three corners on commit 917dd59 (least margin over the skew 132,
+       391 and 45 ps), pfd_wide_in_lock, pfd_wide_miss and pfd_enable met.
+   * - W6
+     - The wired schematics give the same devices in another order, and with that order
+       the divider's operating-point deck (clock held apart, gmin stepping) found no
+       solution at typical and fast: the latch chain has many solutions, and gmin stepping
+       picks one by the matrix order.
+     - Serious
+     - The divider alone counts from a supply ramp with no operating point solved
+       (benches/loop_divider_state.sp), and every named divider node is held by .ic one
+       clock pulse after a DIV rise while each whole-IP deck finds its operating point.
+       The settling decks, whose plain Newton pass ran an npn13G2 into a NaN temperature
+       at slow with the wired netlists, are run again straight from gmin stepping when
+       their operating point fails. The wired schematics are back and tools/spice2sch.tcl
+       is gone.
+     - tests/loop/divider_order_test.tcl in ``make test`` (device lines of the divider's
+       cells shuffled with three seeds, every node within 1 mV, and a copy with the held
+       state emptied fails). The loop bench on the wired netlists at the three corners.
+   * - W7
+     - The divider counts 28 for 29 at the ring's saturated frequency plus 5% at two
+       crossings (fast passives, slow MOS, 125 C, 4.454 GHz; slow and cold, 4.487 GHz).
+     - Serious
+     - Not mended yet. The v2i designed for W1 keeps today's saturated frequency at every
+       code, so the cap does not come down with it.
+     - Pending: divider_crossing_hot, divider_crossing_cold.
+   * - W8
+     - The README's results came from five commits and runs.
+     - Minor
+     - ``make datasheet`` (tools/datasheet.tcl) writes the results table of the README and
+       the datasheet from the reports of one ``signoff run`` of each configuration and the
+       run record that .ci/run writes (build/ci/run.txt), and names that run.
+     - tests/tools/datasheet_test.tcl in ``make test``; the README's table.
+   * - B1
+     - Eight binary-weighted codes over a span of 2.5 start with a step of 1.21.
+     - Serious
+     - Sixteen codes, each with its own bridge value: nested switches decoded so that the
+       code's own switch is the outermost closed one. Designed on commit 1c94206, not yet
+       integrated.
+     - v2i bench on 1c94206: largest step 1.081, 1.083 and 1.083 at typical, slow and
+       fast. Sixteen steps of 1.08 or less cannot reach 3.2 (1.08^15 = 3.17), so the two
+       targets of the plan meet at 1.081.
+   * - B2
+     - Parallel R1 legs of several hundred kOhm hold 26 to 114 fF at their switch ends,
+       which drains into node 1 after every reset overlap.
+     - Serious
+     - R1 is one rppd each for UP and DN, with no switches (commit 0c1822e, not yet
+       integrated). At the 110 kOhm that the gain budget asks for, the lpf bench returns
+       1.4 to 1.9 fC a period and gives an in-lock skew of 1.5 to 1.9 ns, longer than W at
+       every code but the longest. 55 kOhm gives 0.87 to 0.97 ns but needs the v2i's range
+       halved. Open.
+     - lpf bench on 0c1822e (lock_skew_v30_ns, lock_skew_v70_ns, end_charge_*_fc).
+       Pending: v2i_trim.
+   * - B3
+     - By the measured run times the new path was 31 to 33 minutes of CPU, not 25.
+     - Serious
+     - The pair starts from the open-loop run's operating point, which took its CPU from
+       1052 to 1339 s down to 410 to 470 s a run in the runs outside CI, and the band
+       decks run in halves. The limit is 35 minutes a corner.
+     - cpu_path_s at every corner (README, with the run that gave it).
+   * - B4
+     - A supply ramp from zero costs 6,000 to 15,600 s of CPU, because bias and reference
+       take 0.5 to 0.9 us to start.
+     - Serious
+     - None needed: the paths that converged stay (partial hints held by .ic, .nodeset
+       hints, each with and without the plain Newton pass), the pair holds the open-loop
+       run's own operating point first, a transient that cannot start counts as a failed
+       path, and the bench fails when every path fails.
+     - The loop bench's log of operating-point paths (loop.summary) at every corner.
+   * - B5
+     - The settling run's 50 ps start rested on the fit's lock skew, which missed by 32
+       to 74 ps; a 124 ps start at slow would give about 6.9 ps of TIE.
+     - Serious
+     - The settling run is judged against its own settled skew (the mean of its last ten
+       periods) and run again, from its own end state and skew, while its start lies more
+       than 10 ps from 50 ps, up to three runs. Taking the state from the settling run
+       alone failed at typical (C3 settles over microseconds, and the second run drifted
+       0.9 ps a period), so the two short lock-state runs stay before the pair.
+     - settle_first_start_error_ps and settle_start_error_ps printed at every corner.
+   * - B6
+     - The v2i's pair was centred at a reference that follows 0.75 of a VBE, so the
+       temperature compensation scaled with the gain code.
+     - Serious
+     - The new v2i's pair is centred at VREG/2 and the compensation rides on the
+       code-independent branch current (commit 1c94206, not yet integrated). Its drift is
+       the same at every code, but at the bands the loop keeps it is +0.9, -5.9 and +5.5%
+       at typical, slow and fast, because the ring's own drift changes by about 1.5% a
+       band. Open.
+     - v2i bench on 1c94206 (drift at codes 0, 8 and 15). Pending: v2i_trim.
+   * - B7
+     - With kappa trimmed to about 0.29 /V a 3% drift moves the lock point 0.10 V and
+       costs 1.22 to 1.25 of loop gain.
+     - Serious
+     - 2% of drift at every code and a temperature term of 1.16 in the budget. Not met
+       yet (B6).
+     - Pending: temperature_row.
+   * - B8
+     - A span of 2.5 does not reach fast, N = 26 and slow, N = 29 together.
+     - Serious
+     - Code 15 gives 1.15 to 1.18 times the first cut's transconductance and code 0 0.36
+       to 0.37 times (commit 1c94206, not yet integrated).
+     - v2i bench: kappa_span_v50 3.201, 3.206 and 3.195 at typical, slow and fast.
+   * - B9
+     - At the trimmed 2.1 MHz the first cut's ring noise integrates to about 8.4 ps
+       alone.
+     - Serious
+     - Not built yet. On the inputs of the slow budget run of commit 7630e7e the budget's
+       bandwidth what-if gives 10.34 ps at 2.1 MHz (ring 7.69 near the carrier) and 11.21
+       ps at 1.6 MHz, with the v2i's noise held. The ring's own noise must come down by
+       about 0.5 dB at 2.1 MHz and 2.2 dB for the plan's 6 ps share.
+     - rj_ps at slow once the trim is in the loop.
+   * - B10
+     - The ring's highest frequency is set by the v2i's fixed current at every code, so
+       the trim does not move the caps at which the divider miscounts at two crossings.
+     - Serious
+     - Not mended yet (W7).
+     - Pending: divider_crossing_hot, divider_crossing_cold.
