@@ -298,32 +298,21 @@ proc settle::model_card {name model} {
     return $card
 }
 
-proc settle::bits {value width vdd} {
-    set levels {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend levels [expr {($value >> $bit) & 1 ? $vdd : 0}]
-    }
-    return $levels
-}
-
-# Writes the settling-run deck. The options are a dict:
-#   header, netlists   corner file and cell netlists to include
-#   osdi               compiled vcodiv model
-#   vdd, vcc           corner supplies
-#   modulus, band, gain
+# Parameters of a settling run (benches/loop_settle.sp) as .param and .csparam lines with
+# the model card. The options are a dict:
 #   model              dict from settle::fit
-#   ic                 .ic voltages by node, e.g. {vtune 0.45 xlpf.n1 0.45 xlpf.n3 0.45}
-#   itune              ring input voltage from the search run, held by a DC source
+#   modulus, gain, vdd, vcc
+#   ic                 start voltages {vtune V n1 V c3 V}
+#   itune              ring input voltage of the open-loop run, held by a DC source
 #   refedge, period    first rising mid-level crossing of the REF source, and its period
 #   enable             time at which the PFD is enabled
 #   divedge            time of the first DIV rise that the model must give
-#   stop, maxstep, data
-#   probes             optional dict of name and time at which the filter voltages are printed
-proc settle::deck {path options} {
-    foreach key {header netlists osdi vdd vcc modulus band gain model ic itune refedge period
-            enable divedge stop maxstep data} {
+#   stop, maxstep      end of the run and its largest step
+#   early, probe       times of the filter voltages six periods and one period before the end
+proc settle::parameters {options} {
+    foreach key {model modulus gain vdd vcc ic itune refedge period enable divedge stop maxstep early probe} {
         if {![dict exists $options $key]} {
-            error "settle::deck needs the option $key"
+            error "settle::parameters needs the option $key"
         }
         set $key [dict get $options $key]
     }
@@ -339,91 +328,14 @@ proc settle::deck {path options} {
         set c0 [expr {$c0 + $modulus}]
     }
     dict set model c0 $c0
+    dict set model ckcommon [expr {[dict get $options vcc] - [dict get $model ckamplitude] / 2}]
 
-    # The receiver input sits at the inverter threshold in the operating point, which leaves
-    # REF high before the first edge and its coupling node tens of nanoseconds from centre.
-    # It is started at its settled low level instead.
-    if {![dict exists $ic xrefrx.x]} {
-        dict set ic xrefrx.x 0
-    }
-    dict set model ckcommon [expr {$vcc - [dict get $model ckamplitude] / 2}]
-
-    set text "umber-pulse settling run N=$modulus band $band gain $gain (fitted oscillator and divider)\n"
-    append text ".include $header\n"
-    foreach file $netlists {
-        append text ".include $file\n"
-    }
-    append text "[model_card vcodiv_fit $model]\n"
-
-    append text "\n* OSCILLATOR AND DIVIDER MODEL\n"
-    append text "Nvco VTUNE DIV MO2 MO3 MO4 CKP CKN VDD VSS vcodiv_fit\n"
-    append text "* The v2i stays for its gate capacitance on VTUNE, with ITUNE held where the ring kept it.\n"
-    append text "xv2i VTUNE IB1 ITUNE VCC VSS v2i\n"
-    append text "vitune ITUNE 0 $itune\n"
-
-    append text "\n* TRANSISTOR BLOCKS\n"
-    append text "xrefrx REFIN REF VDD VSS refrx\n"
-    append text "xpfd REF DIV PFDEN WIN1 WIN0 UP UPB DN DNB WIDE VDD VSS pfd\n"
-    append text "xpulsegen MO2 MO3 MO4 P2 P2B P3 P3B VDD VSS pulsegen\n"
-    append text "xlpf UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS lpf\n"
-    append text "xldo EN VREF IB0 VREG VCC VSS ldo\n"
-    set pins {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend pins IB$k
-    }
-    append text "xbias EN [join $pins] VREF VCC VSS bias\n"
-
-    append text "\n* LOADS\n"
-    foreach pin {CKP CKN REF DIV WIDE} {
-        append text "xload$pin $pin 0 cap_cmim w=8.1u l=8.1u\n"
-    }
-    append text "* The ring, buffers and divider would sink these bias currents near 1 V.\n"
-    for {set k 2} {$k < 12} {incr k} {
-        append text "rib$k IB$k 0 20k\n"
-    }
-
-    append text "\n* SUPPLIES AND CONTROL BITS\n"
-    append text "vvcc VCC 0 {vcc}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
-    foreach pin {GAIN2 GAIN1 GAIN0} level [bits $gain 3 $vdd] {
-        append text "v$pin $pin 0 $level\n"
-    }
-    append text "vWIN1 WIN1 0 0\nvWIN0 WIN0 0 $vdd\nvEN EN 0 $vdd\nvPRESET PRESET 0 0\n"
-    append text "vPFDEN PFDEN 0 PWL(0 0 $enable 0 [expr {$enable + 100e-12}] $vdd)\n"
-
-    # REFERENCE
-    # The source has no corners, so it sets no breakpoints. With a PWL or PULSE source the
-    # runs stopped at a REF corner after 30 ns with a step of a few ulps of the time, because
-    # the least step that ngspice allows falls below the resolution of the time there.
-    set steepness [expr {0.35 * $period / 100e-12}]
-    set gate [expr {$refedge - $period / 4}]
-    append text "\n* REFERENCE, 100 PS EDGES\n"
-    append text "bsource SOURCE 0 V=[expr {$vdd / 2}]*(1+tanh($steepness*sin(6.283185307179586*(time-$refedge)/$period)))*(time>$gate)\n"
-    append text "rsource SOURCE REFIN 50\n"
-
-    append text "\n* START VOLTAGES\n.ic"
-    dict for {node value} $ic {
-        append text " v($node)=$value"
-    }
-    append text "\n"
-
-    append text "\n.options method=trap\n"
-    append text ".save v(ckp) v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3) v(vtune) v(xlpf.n1) v(xlpf.n3)\n"
-    append text ".control\npre_osdi $osdi\nset num_threads=1\n"
-    append text "tran [expr {$maxstep * 10}] $stop 0 $maxstep\n"
-    append text "set wr_vecnames\n"
-    append text "wrdata $data v(ckp)-v(ckn) v(ref) v(div) v(up) v(dn) v(p2) v(p3)\n"
-    append text "meas tran refrise when v(ref)=[expr {$vdd / 2}] rise=1 td=$gate\n"
-    if {[dict exists $options probes]} {
-        dict for {name probe} [dict get $options probes] {
-            append text "meas tran ${name}vtune find v(vtune) at=$probe\n"
-            append text "meas tran ${name}n1 find v(xlpf.n1) at=$probe\n"
-            append text "meas tran ${name}n3 find v(xlpf.n3) at=$probe\n"
-        }
-    }
-    append text ".endc\n.end\n"
-
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $model
+    set text "[model_card vcodiv_fit $model]\n"
+    append text [format ".param gain=%d itune=%.9g refedge=%.12g period=%.12g enable=%.12g\n" \
+        $gain $itune $refedge $period $enable]
+    append text [format ".param vtune=%.9g n1=%.9g c3=%.9g\n" [dict get $ic vtune] [dict get $ic n1] [dict get $ic c3]]
+    append text [format ".csparam tstep=%.6g tstop=%.12g tmax=%.6g early=%.12g probe=%.12g\n" \
+        [expr {$maxstep * 10}] $stop $maxstep $early $probe]
+    append text [format ".csparam half=%.6g refwatch=%.12g\n" [expr {$vdd / 2}] [expr {$refedge - $period / 4}]]
+    return $text
 }
