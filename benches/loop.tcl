@@ -628,9 +628,9 @@ proc figures_of {arguments} {
 # and six periods (early) before the last REF edge.
 set modelDivEdge [expr {$settleTime + 2e-9}]
 proc start_settle {name skew state periods maxstep} {
-    global modelDivEdge period settleReceiver model modulus gain vdd vcc settleEdges openRun
+    global modelDivEdge period receiver model modulus gain vdd vcc openRun
     set firstRef [expr {$modelDivEdge - $skew}]
-    set refEdge [expr {$firstRef - $settleReceiver}]
+    set refEdge [expr {$firstRef - $receiver}]
     set options [dict create model $model modulus $modulus gain $gain vdd $vdd vcc $vcc ic $state \
         itune [dict get $openRun itune] refedge $refEdge period $period \
         enable [expr {$refEdge - 50e-12 - 1e-9}] divedge $modelDivEdge \
@@ -641,7 +641,6 @@ proc start_settle {name skew state periods maxstep} {
         fail "settling run $name: $text"
     }
     write_params $name $text
-    dict set settleEdges $name $refEdge
     start $name loop_settle.sp
 }
 
@@ -650,11 +649,9 @@ proc end_state {result} {
 }
 
 # Measures and figures of a finished settling run, with its start error against its own
-# settled skew and the receiver delay from source to REF
+# settled skew
 proc settle_result {name periods last} {
-    global settleEdges
     set values [check_run $name {refrise earlyvtune earlyn1 earlyn3 endvtune endn1 endn3}]
-    dict set values receiver [expr {[dict get $values refrise] - [dict get $settleEdges $name]}]
     set figures [figures_of [list --data [file join $name settle.data] --cycles $periods --last $last \
         --start-error-ps 0]]
     return [dict merge $values $figures]
@@ -673,7 +670,6 @@ proc settle_result {name periods last} {
 set lockCycles 25
 set lockStep 4e-3
 set lockStateStep [expr {$period / $modulus / 25.0}]
-set settleReceiver $receiver ;# until a settling run measures its own
 set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
 set lockStarts [dict create lock_high $vzero lock_low [expr {$vzero - $lockStep}]]
 dict for {name c3} $lockStarts {
@@ -694,7 +690,6 @@ dict for {name c3} $lockStarts {
 lappend path [expr {max([cpu_of lock_high], [cpu_of lock_low])}]
 set high [dict get $lockRuns lock_high]
 set low [dict get $lockRuns lock_low]
-set settleReceiver [dict get $high receiver]
 if {[dict get $high drift] == [dict get $low drift]} {
     fail "the C3 drift of the two lock-state runs does not depend on C3's start"
 }
@@ -706,6 +701,10 @@ proc interpolated {key} {
 set lockSkew [expr {[interpolated settled_ps] * 1e-12}]
 set lockDrift [interpolated skewdrift]
 set lockState [dict create vtune [interpolated endvtune] n1 [interpolated endn1] c3 [interpolated endn3]]
+# Both runs placed REF at the model's first DIV edge, and their first DIV minus REF error
+# is the amount by which the model's DIV moves while VTUNE leaves its .ic value. Each
+# settling run's REF is placed that much earlier.
+set placement [expr {([interpolated start_error_ps] + [interpolated settled_ps]) * 1e-12}]
 puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
     [expr {$vzero - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
     [dict get $lockState vtune] [dict get $lockState n1] [dict get $lockState c3]]
@@ -747,8 +746,8 @@ if {$arrangement eq "two"} {
     }
     set pass 1
     set skew [expr {$lockSkew + $step}]
-    start_settle settle1 $skew $lockState $cycles $modelStep
-    dict set passes settle1 [dict create skew $skew]
+    start_settle settle1 [expr {$skew - $placement}] $lockState $cycles $modelStep
+    dict set passes settle1 [dict create skew $skew placement $placement]
     set chosen ""
     set pending $pairNames
     while {[llength $pending] || $chosen eq ""} {
@@ -759,7 +758,6 @@ if {$arrangement eq "two"} {
             set result [settle_result $current $cycles $last]
             set settleLane [expr {$settleLane + [cpu_of $current]}]
             dict set passes $current result $result
-            set settleReceiver [dict get $result receiver]
             puts $handle [format "%s  %.1f s  from skew %.2f ps  settled %.2f ps  start error %.2f ps" $current \
                 [cpu_of $current] [expr {[dict get $passes $current skew] * 1e12}] [dict get $result settled_ps] \
                 [dict get $result start_error_ps]]
@@ -768,10 +766,12 @@ if {$arrangement eq "two"} {
             } elseif {$pass >= $maxPasses} {
                 fail "no settling run started within $startTolerancePs ps of $startErrorPs ps off its own settled skew in $maxPasses runs (last [dict get $result start_error_ps] ps)"
             } else {
+                set first [expr {([dict get $result start_error_ps] + [dict get $result settled_ps]) * 1e-12}]
+                set placement [expr {$first - [dict get $passes $current skew] + [dict get $passes $current placement]}]
                 incr pass
                 set skew [expr {[dict get $result settled_ps] * 1e-12 + $step}]
-                start_settle settle$pass $skew [end_state $result] $cycles $modelStep
-                dict set passes settle$pass [dict create skew $skew]
+                start_settle settle$pass [expr {$skew - $placement}] [end_state $result] $cycles $modelStep
+                dict set passes settle$pass [dict create skew $skew placement $placement]
             }
         }
         foreach name $pending {
@@ -845,6 +845,7 @@ if {$arrangement eq "two"} {
 }
 puts "lock_state_skew_ps = [format %.4g [expr {$lockSkew * 1e12}]]"
 puts "lock_state_skew_drift_ps = [format %.3g $lockDrift]"
+puts "settle_placement_ps = [format %.4g [expr {$placement * 1e12}]]"
 puts "lock_state_c3_weight = [format %.3g $weight]"
 puts "lock_c3_v = [format %.6g [dict get $lockState c3]]"
 puts "lock_vtune_v = [format %.6g [dict get $lockState vtune]]"

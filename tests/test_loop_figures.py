@@ -484,4 +484,3 @@ def test_pair_with_a_garbled_run_fails(tmp_path, capsys):
     plus = write_loop_run(tmp_path / "plus.data", cycles=11, start_error=50e-12)
     code, figures, error = run_pair(plus, CASES / "garbled_ragged.data", capsys)
     assert code == 1 and error.startswith("loop_figures:") and not figures
-
