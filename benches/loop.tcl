@@ -291,8 +291,10 @@ proc cpu_of {name} {
 # node of the open-loop run's own operating point. Each goes with the plain Newton pass
 # or straight to gmin stepping. The first plain pass can run an npn13G2 into a NaN
 # temperature, while gmin stepping alone failed at the fast corner. The .ic holds are
-# released at t = 0, so the simulated circuit is the whole IP.
-set opPaths {{clamp ""} {clamp ".options noopiter"} {nodeset ""} {nodeset ".options noopiter"}}
+# released at t = 0, so the simulated circuit is the whole IP. A path whose operating point
+# the transient cannot leave counts as failed too: at slow the clamp path's point stopped
+# the first time step on an HBT of the divider's first cell.
+set opPaths {{clamp ""} {nodeset ""} {clamp ".options noopiter"} {nodeset ".options noopiter"}}
 set opLog {}
 set ipSeconds {}
 
@@ -334,10 +336,12 @@ proc start_ip {name deck} {
 proc settle_ip {name} {
     global ipPaths ipDeck opLog ipSeconds work lastPath
     lassign [dict get $ipDeck $name] deck path
-    dict incr ipSeconds $name 0
+    if {![dict exists $ipSeconds $name]} {
+        dict set ipSeconds $name 0.0
+    }
     dict set ipSeconds $name [expr {[dict get $ipSeconds $name] + [cpu_of $name]}]
     set log [read_file [file join $work $name run.log]]
-    if {[regexp {Initial Transient Solution} $log]} {
+    if {[regexp {Initial Transient Solution} $log] && ![regexp {initial timepoint|simulation\(s\) aborted} $log]} {
         lappend opLog "$name [join $path { }]"
         if {[lindex $path 0] ne "open"} {
             set lastPath $path
@@ -345,6 +349,7 @@ proc settle_ip {name} {
         return 1
     }
     lappend opLog "$name [join $path { }] failed"
+    file rename -force [file join $work $name run.log] [file join $work $name run[llength $opLog].log]
     if {![llength [dict get $ipPaths $name]]} {
         fail "no operating point for $name along any path, see $name/run.log"
     }

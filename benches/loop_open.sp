@@ -13,7 +13,7 @@ set num_threads=1
 set filetype=ascii
 
 * OPERATING POINT
-stop when time > 1e-15
+stop when time > $&tmax
 tran $&tstep $&tstop 0 $&tmax
 write open_op.raw
 delete all

@@ -20,3 +20,20 @@ Every whole-IP run was limited to 100 points a VCO cycle, so its step was the st
 | settling run (beside them) | 841.3 | 820.8 | 803.4 |
 
 The critical path at slow is now 53 minutes of CPU, against 75 for the same bench at 100 points (commit ce83fbf, outside the sign-off command), and the bench's whole CPU 90 minutes against 144. The slow bench took 64 minutes of wall time in that run, with eleven to twelve simulations on the eight cores. Every loop row held, and the start errors and step errors improved (see the note on the lock skew).
+
+## One open-loop run
+
+With that bench the loop bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast in the CI run of bcfe3f3, and CI as a whole took 111 of its 120 minutes. The whole-IP search, the fit run and the alignment run are now one open-loop whole-IP run at the voltage that the band deck and its slope give, with C3 holding VTUNE. It gives the DIV period there, the first DIV edge, the receiver delay and the divider's edges for the fit, and one step along the band deck's slope corrects the voltage. The eight bands run as two decks side by side beside the divider's operating point, the slope deck beside the IP's, and the probe run is gone. The two transistor runs start from the open-loop run's own operating point held by .ic. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path (`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
+
+The loop bench at typical on commit 307507c (tools/bench.tcl outside the sign-off command, beside the simulations of other work on the eight cores), in seconds of CPU:
+
+| Stage | Runs | Typical |
+|---|---|---|
+| band decks and divider hint | bands_low, bands_high, hint_divider | 58.8, 62.7, 12.4 |
+| slope deck and IP hint | slope, hint_ip | 16.0, 3.5 |
+| open-loop run | open | 211.8 |
+| lock-state runs | lock_high, lock_low | 206.7, 205.2 |
+| transistor pair beside the settling runs | loop_plus, loop_minus; settle, settle2 | 767.9, 747.1; 552.3 + 522.7 |
+| longest path | | 1572.1 |
+
+The transistor runs took 747 to 768 s against 1050 s, because their operating point starts from the open-loop run's. At typical the first settling run started 13.1 ps outside its window, so the second ran after it and that chain set the last stage.
