@@ -429,12 +429,17 @@ set table [gain_table_read $gainTable 1]
 lassign [dict get $table $modulus,$band] tableGain raise1 raise2
 set gain [gain_table_code $table $modulus $band $residual]
 
-# TUNING SLOPE AND OPERATING POINT HINTS
-# The kept band once more with the v2i gate moved up by bandShift gives the tuning slope,
-# beside the operating point of the IP without its divider at the kept band and gain.
-write_params slope "$modulusParam.param shift=$bandShift\n.csparam first=$band count=1\n"
-start slope loop_bands.sp
-set stage [list slope]
+# TUNING LAW AND OPERATING POINT HINTS
+# The kept band once more with the v2i gate moved bandShift up and down gives the band's
+# tuning law as the parabola through three points, beside the operating point of the IP
+# without its divider at the kept band and gain. The ring's slope changes along VTUNE (at
+# slow a straight line from VREG/2 placed the first voltage 14 mV below lock).
+set stage {}
+foreach {name shift} [list slope_up $bandShift slope_down [expr {-$bandShift}]] {
+    write_params $name "$modulusParam.param shift=$shift\n.csparam first=$band count=1\n"
+    start $name loop_bands.sp
+    lappend stage $name
+}
 if {!$standins} {
     set top [read_file [file join $root spice umber_pulse.spice]]
     if {![regsub -line {^xmmd .*$} $top {} top]} {
@@ -448,19 +453,58 @@ if {!$standins} {
     lappend stage hint_ip
 }
 wait_runs $stage
-set slopeRun [check_run slope [list first$band last$band gate$band]]
+set lawPoints [list [list $vmid [dict get $bandFrequency $band]]]
+foreach name {slope_up slope_down} {
+    set values [check_run $name [list first$band last$band gate$band]]
+    lappend lawPoints [list [dict get $values gate$band] [expr {6.0 / ([dict get $values last$band] - [dict get $values first$band])}]]
+}
 set stageSeconds {}
 foreach name $stage {
     dict set cpu $name [cpu_of $name]
     lappend stageSeconds [cpu_of $name]
 }
 lappend path [tcl::mathfunc::max {*}$stageSeconds]
-set slopeFrequency [expr {6.0 / ([dict get $slopeRun last$band] - [dict get $slopeRun first$band])}]
-set tuning [expr {($slopeFrequency - [dict get $bandFrequency $band]) / ([dict get $slopeRun gate$band] - $vmid)}]
-if {$tuning <= 0} {
-    fail "band $band does not tune up with VTUNE ([format %.4g $tuning] Hz/V)"
+
+# Band frequency on the parabola through the three points, and its slope
+proc band_law {v} {
+    global lawPoints
+    set value 0.0
+    set slope 0.0
+    foreach point $lawPoints {
+        lassign $point vi fi
+        set others {}
+        foreach other $lawPoints {
+            if {$other ne $point} {
+                lappend others [lindex $other 0]
+            }
+        }
+        lassign $others va vb
+        set denominator [expr {($vi - $va) * ($vi - $vb)}]
+        set value [expr {$value + $fi * ($v - $va) * ($v - $vb) / $denominator}]
+        set slope [expr {$slope + $fi * (2 * $v - $va - $vb) / $denominator}]
+    }
+    return [list $value $slope]
 }
-set vfirst [expr {max(0.15, min(0.9, $vmid + ($target - [dict get $bandFrequency $band]) / $tuning))}]
+
+# Voltage at which a tuning law (a command prefix returning frequency and slope) gives
+# frequency, by Newton steps from start
+proc solve_law {law frequency start} {
+    set v $start
+    for {set step 0} {$step < 20} {incr step} {
+        lassign [{*}$law $v] value slope
+        if {$slope <= 0} {
+            fail "the tuning law does not rise at [format %.4f $v] V ([format %.4g $slope] Hz/V)"
+        }
+        set move [expr {($frequency - $value) / $slope}]
+        set v [expr {max(0.15, min(0.9, $v + $move))}]
+        if {abs($move) < 1e-7} {
+            break
+        }
+    }
+    return $v
+}
+set tuning [lindex [band_law $vmid] 1]
+set vfirst [solve_law band_law $target $vmid]
 set handle [open [file join $work loop.summary] a]
 puts $handle "corner $corner N $modulus cycles $cycles"
 puts $handle [format "kept band %d  count %d  residual %d  table gain %d raise %d %d  gain %d" \
@@ -484,15 +528,22 @@ proc hint_voltages {name} {
     return $voltages
 }
 
-# Writes the node voltages as .ic lines, leaving out every node of the filter and the
-# divider clock, which each deck sets itself. The hint deck solves a plain operating
-# point, which ignores the .ic on C3, so its filter voltages (C3 at 0.70 V for 0.56 V
-# asked, typical) would start every run at one VTUNE.
+# Nodes that every deck sets itself or that follow VTUNE: the filter, the v2i and the
+# divider clock. The hint deck solves a plain operating point, which ignores the .ic on C3,
+# so its filter voltages (C3 at 0.70 V for 0.56 V asked at typical, VTUNE at 1.10 V at
+# slow) would start every run at one VTUNE. A v2i held at the voltages of another VTUNE
+# kicked VTUNE 42 mV down through its gate when the holds were released at t = 0 (slow).
+proc own_node {node} {
+    return [expr {[string match xdut.xlpf.* $node] || [string match xdut.xv2i.* $node]
+        || $node in {xdut.vtune xdut.itune xdut.ckdp xdut.ckdn}}]
+}
+
+# Writes the node voltages as .ic lines, leaving out the nodes that each deck sets itself
 proc write_holds {path voltages} {
     set handle [open $path w]
     puts $handle "* operating-point holds, written by benches/loop.tcl"
     dict for {node value} $voltages {
-        if {![string match xdut.xlpf.* $node] && $node ni {xdut.vtune xdut.ckdp xdut.ckdn}} {
+        if {![own_node $node]} {
             puts $handle ".ic v($node)=$value"
         }
     }
@@ -516,7 +567,9 @@ if {!$standins} {
     set handle [open [file join $work nodeset.spice] w]
     puts $handle "* operating-point hints, written by benches/loop.tcl"
     dict for {node value} $hinted {
-        puts $handle ".nodeset v($node)=$value"
+        if {![own_node $node]} {
+            puts $handle ".nodeset v($node)=$value"
+        }
     }
     close $handle
     write_holds [file join $work clamp.spice] $hinted
@@ -585,17 +638,26 @@ if {!$standins} {
 
 # OSCILLATOR AND DIVIDER FIT
 # The open-loop run gives the frequency at the VTUNE that it held over its DIV period and
-# the divider's phases and edges. The band deck gives the tuning slope: a whole-IP level that
-# follows a VTUNE step still carries the ring's settling, which gave the model three times
-# the ring's slope at slow. One step along that slope corrects the voltage.
+# the divider's phases and edges. The band decks give the shape of the tuning law: a
+# whole-IP level that follows a VTUNE step still carries the ring's settling, which gave
+# the model three times the ring's slope at slow. One step along the fitted law corrects
+# the voltage, and C3 moves by as much as the VTUNE that the law asks for.
 source [file join $root benches settle.tcl]
 set vheld [dict get $openRun vtuneavg]
-set points [list [list [expr {$vheld - $bandShift}] [expr {$openFrequency - $bandShift * $tuning}]] \
-    [list $vheld $openFrequency]]
+set points {}
+foreach offset {-0.05 0.05 0.0} {
+    set v [expr {$vheld + $offset}]
+    lappend points [list $v [expr {$openFrequency + [lindex [band_law $v] 0] - [lindex [band_law $vheld] 0]}]]
+}
 if {[catch {settle::fit $points [file join $work open fit.data] $settleTime} model]} {
     fail "oscillator and divider fit: $model"
 }
-set vlock [expr {$vfirst + ($target - $openFrequency) / [dict get $model kv]}]
+proc model_law {v} {
+    global model
+    set dv [expr {$v - [dict get $model v0]}]
+    return [list [settle::frequency $model $v] [expr {[dict get $model kv] + 2 * [dict get $model k2] * $dv}]]
+}
+set vlock [expr {$vfirst + [solve_law model_law $target $vheld] - $vheld}]
 # The ring runs from t = 0, so its first DIV edge moves with the frequency step.
 set lockDiv [expr {$div1 * $openFrequency / $target}]
 set osdi [file join $work vcodiv.osdi]
@@ -861,13 +923,14 @@ puts "residual = $residual"
 puts "band_count = $bandCount"
 puts "open_freq_ppm = [format %.4g $openPpm]"
 puts "fit_slope_ghz_v = [format %.4g [expr {[dict get $model kv] * 1e-9}]]"
+puts "fit_curvature_ghz_v2 = [format %.4g [expr {[dict get $model k2] * 1e-9}]]"
 puts "fit_div_edge_cycles = [format %.4g [dict get $model divtau]]"
 puts "first_lock_v = [format %.6g $vfirst]"
 puts "vlock_v = [format %.6g $vlock]"
 puts "vmid_v = [format %.6g $vmid]"
 puts "receiver_ps = [format %.4g [expr {$receiver * 1e12}]]"
 set bandSeconds 0.0
-foreach name {bands_low bands_high slope} {
+foreach name {bands_low bands_high slope_up slope_down} {
     set bandSeconds [expr {$bandSeconds + [dict get $cpu $name]}]
 }
 set hintSeconds 0.0
