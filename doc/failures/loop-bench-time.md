@@ -23,7 +23,7 @@ The critical path at slow is now 53 minutes of CPU, against 75 for the same benc
 
 ## One open-loop run
 
-With that bench the loop bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast in the CI run of bcfe3f3, and CI as a whole took 111 of its 120 minutes. The whole-IP search, the fit run and the alignment run are now one open-loop whole-IP run at the voltage that the band deck and its slope give, with C3 holding VTUNE. It gives the DIV period there, the first DIV edge, the receiver delay and the divider's edges for the fit, and one step along the band deck's slope corrects the voltage. The eight bands run as two decks side by side beside the divider's operating point, the slope deck beside the IP's, and the probe run is gone. The two transistor runs start from the open-loop run's own operating point held by .ic. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path (`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
+With that bench the loop bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast in the CI run of bcfe3f3, and CI as a whole took 111 of its 120 minutes. The whole-IP search, the fit run and the alignment run are now one open-loop whole-IP run at the voltage that the band deck and its slope give, with C3 holding VTUNE. It gives the DIV period there, the first DIV edge, the receiver delay and the divider's edges for the fit, and one step along the fitted tuning law corrects the voltage. The eight bands run as two decks side by side beside the divider's operating point, the kept band 0.1 V above and below VREG/2 beside the IP's operating point, and the probe run is gone. The two transistor runs start from the open-loop run's own operating point held by .ic. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path (`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
 
 The loop bench at typical on commit 307507c (tools/bench.tcl outside the sign-off command, beside the simulations of other work on the eight cores), in seconds of CPU:
 
