@@ -18,6 +18,8 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ## Results
 
+<!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
+
 Every figure is from schematic netlists with estimated wire loads, at the corners of the
 specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs, 125 C, -5%; fast: ff
 and bcs, -40 C, +5%). The loop rows come from the loop bench on commit e20f007, run at the
@@ -83,6 +85,8 @@ benches.
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 774.2 | 679.5 | 834.6 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
+
+<!-- end of results -->
 
 
 The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
@@ -242,7 +246,9 @@ act before the first REF edge only.
 | tests/ | pytest tests, logic generator tests, planted faults in tests/faults/, inputs written here in tests/cases/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, datasheet, logic and model notes, failure notes and plots |
-| tools/ | the schematic placer, the bench runner, the crossing runner, the gain-table generators and the VCE probe writer |
+| tools/ | the bench runner, the crossing runner, the gain-table generators and the VCE probe writer |
 
-The leaf schematics were first written as SPICE subcircuits and placed by
-tools/spice2sch.tcl; the schematics are the source from then on.
+The leaf schematics are wired diagrams drawn in xschem, with the reason for each size beside
+the device, and they are the source of every netlist. Each was redrawn from an earlier grid of
+labelled devices, and netgen matched the redrawn cell's netlist with the earlier one, device
+for device and with equal parameters.
