@@ -155,14 +155,23 @@ proc run_folder {name} {
     return $folder
 }
 
+# Every run folder also gets the divider's held state, which the whole-IP decks include
+# (empty for the stand-ins and the band decks, whose divider needs none).
 proc write_params {name text} {
-    global header cellFiles
+    global header cellFiles dividerState
     set lines "* numbers of this run, written by benches/loop.tcl\n.include $header\n"
     foreach file $cellFiles {
         append lines ".include $file\n"
     }
-    write_file [file join [run_folder $name] loop_params.spice] "$lines$text"
+    set folder [run_folder $name]
+    write_file [file join $folder loop_params.spice] "$lines$text"
+    if {$dividerState ne ""} {
+        file copy -force $dividerState [file join $folder loop_divider_state.spice]
+    } else {
+        write_file [file join $folder loop_divider_state.spice] "* no divider state, written by benches/loop.tcl\n"
+    }
 }
+set dividerState {}
 
 proc bits {value width} {
     global vdd
@@ -388,10 +397,23 @@ foreach {name first} {bands_low 0 bands_high 4} {
     start $name loop_bands.sp
 }
 set stage [list bands_low bands_high]
+
+# DIVIDER STATE
+# With its clock held apart the divider's latch chain has many operating points, and gmin
+# stepping picked one by the order of the netlists' devices. The divider alone counts from
+# a supply ramp beside the band decks, and every named divider node is held at one instant
+# of that count by .ic in every whole-IP deck (benches/loop_divider_state.tcl).
+set stateSeconds {}
 if {!$standins} {
-    write_params hint_divider ".param modulus=$modulus\n"
-    start hint_divider loop_hint_divider.sp
-    lappend stage hint_divider
+    source [file join $root benches loop_divider_state.tcl]
+    set stateFolder [run_folder divider_state]
+    if {[catch {divider_state::write $stateFolder [list $header $netlist \
+            [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] $modulus} state]} {
+        fail "divider state: $state"
+    }
+    set dividerState [dict get $state file]
+    dict set cpu divider_state [dict get $state cpu]
+    set stateSeconds [dict get $state cpu]
 }
 wait_runs $stage
 set bandRun [dict merge [check_run bands_low {}] [check_run bands_high {}]]
@@ -400,7 +422,7 @@ foreach name $stage {
     dict set cpu $name [cpu_of $name]
     lappend stageSeconds [cpu_of $name]
 }
-lappend path [tcl::mathfunc::max {*}$stageSeconds]
+lappend path [tcl::mathfunc::max {*}$stageSeconds {*}$stateSeconds]
 
 set best {}
 set handle [open [file join $work loop.summary] w]
@@ -552,15 +574,9 @@ proc write_holds {path voltages} {
 
 if {!$standins} {
     check_run hint_ip {}
-    check_run hint_divider {}
     set hinted {}
     dict for {node value} [hint_voltages hint_ip] {
         if {[string match xdut.* $node] && ![string match xdut.xmmd.* $node]} {
-            dict set hinted $node $value
-        }
-    }
-    dict for {node value} [hint_voltages hint_divider] {
-        if {[string match xdut.xmmd.* $node]} {
             dict set hinted $node $value
         }
     }
@@ -934,7 +950,7 @@ foreach name {bands_low bands_high slope_up slope_down} {
     set bandSeconds [expr {$bandSeconds + [dict get $cpu $name]}]
 }
 set hintSeconds 0.0
-foreach name {hint_ip hint_divider} {
+foreach name {hint_ip divider_state} {
     if {[dict exists $cpu $name]} {
         set hintSeconds [expr {$hintSeconds + [dict get $cpu $name]}]
     }

@@ -1,9 +1,10 @@
 umber-pulse loop bench: operating point of the IP without its divider
 * ngspice finds no operating point for the whole IP from scratch: the ring rests balanced,
 * so the divider's first CML cell sees no clock difference and the latch loop of the chain
-* has no single solution. This deck and loop_hint_divider.sp solve the two parts apart,
-* and the whole-IP decks start from their node voltages. umber_nodivider is the IP with
-* the divider's pins loaded as the divider loads them, written by the bench.
+* has no single solution. This deck solves the IP without it, the divider's own state
+* comes from benches/loop_divider_state.sp, and the whole-IP decks start from both.
+* umber_nodivider is the IP with the divider's pins loaded as the divider loads them,
+* written by the bench.
 .include loop_params.spice
 
 xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN
