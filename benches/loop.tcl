@@ -269,7 +269,7 @@ proc check_run {name wanted} {
         fail "ngspice failed on $name: [lindex [split [string trim $output] \n] end]"
     }
     regsub -all -line {^\s*Error: measure.*$|^.*meas\w*\s.*failed!.*$} $log {} checked
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted}
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted}
             {(?m)^Undefined parameter} {(?m)^Too (few|many) parameters for subcircuit}} {
         if {[regexp $pattern $checked found]} {
             fail "$name: ngspice printed \"$found\", see $name/run.log"
@@ -723,8 +723,54 @@ proc start_settle {name skew state periods maxstep} {
     if {[catch {settle::parameters $options} text]} {
         fail "settling run $name: $text"
     }
-    write_params $name $text
+    settle_start $name $text $settleFirst
+}
+
+# Settling decks: the first plain Newton pass of the transistor blocks can run an npn13G2
+# into a NaN temperature (slow corner, wired netlists), where going straight to gmin
+# stepping converges. A deck whose operating point fails is run again with the other
+# choice, and the choice that served is tried first on the next deck. The CPU time of a
+# failed attempt counts in the deck's own.
+set settleOptions {"" ".options noopiter"}
+set settleFirst 0
+set settleTries {}
+set settleTried {}
+set settleSpent {}
+proc settle_start {name text choice} {
+    global settleOptions settleTries
+    dict set settleTries $name [list $text $choice]
+    write_params $name "$text[lindex $settleOptions $choice]\n"
     start $name loop_settle.sp
+}
+
+# Takes in a finished settling deck. Returns 1 when its operating point was found and 0
+# when it was started again with the other choice.
+proc settle_op {name} {
+    global settleOptions settleTries settleTried settleSpent settleFirst work opLog
+    lassign [dict get $settleTries $name] text choice
+    set log [read_file [file join $work $name run.log]]
+    if {[regexp {Initial Transient Solution} $log] && ![regexp {initial timepoint|simulation\(s\) aborted} $log]} {
+        set settleFirst $choice
+        lappend opLog "$name settle $choice"
+        return 1
+    }
+    lappend opLog "$name settle $choice failed"
+    dict set settleSpent $name [expr {[settle_cpu $name]}]
+    file rename -force [file join $work $name run.log] [file join $work $name run[llength $opLog].log]
+    dict lappend settleTried $name $choice
+    set next [expr {($choice + 1) % [llength $settleOptions]}]
+    if {$next in [dict get $settleTried $name]} {
+        fail "no operating point for $name with or without the plain Newton pass, see $name/run*.log"
+    }
+    settle_start $name $text $next
+    return 0
+}
+
+# CPU of a settling deck with its failed attempts
+proc settle_cpu {name} {
+    global settleSpent
+    set spent [expr {[dict exists $settleSpent $name] ? [dict get $settleSpent $name] : 0.0}]
+    return [expr {$spent + [cpu_of $name]}]
 }
 
 proc end_state {result} {
@@ -758,19 +804,24 @@ set lockStarts [dict create lock_high $vzero lock_low [expr {$vzero - $lockStep}
 dict for {name c3} $lockStarts {
     start_settle $name 0.0 [dict create vtune $vzero n1 $vzero c3 $c3] $lockCycles $lockStateStep
 }
-wait_runs [dict keys $lockStarts]
+foreach name [dict keys $lockStarts] {
+    wait_runs [list $name]
+    while {![settle_op $name]} {
+        wait_runs [list $name]
+    }
+}
 set handle [open [file join $work loop.summary] a]
 dict for {name c3} $lockStarts {
     set values [settle_result $name $lockCycles 5]
     dict set values skewdrift [expr {[dict get $values settled_ps] - [dict get $values previous_settled_ps]}]
     dict set values drift [expr {[dict get $values endn3] - [dict get $values earlyn3]}]
     dict set lockRuns $name $values
-    dict set cpu $name [cpu_of $name]
+    dict set cpu $name [settle_cpu $name]
     puts $handle [format "%s  C3 from %.5f V  %.1f s  skew %.2f ps  skew drift %.2f ps  C3 drift %.1f uV  end VTUNE %.5f  N1 %.5f  C3 %.5f V" \
-        $name $c3 [cpu_of $name] [dict get $values settled_ps] [dict get $values skewdrift] \
+        $name $c3 [settle_cpu $name] [dict get $values settled_ps] [dict get $values skewdrift] \
         [expr {[dict get $values drift] * 1e6}] [dict get $values endvtune] [dict get $values endn1] [dict get $values endn3]]
 }
-lappend path [expr {max([cpu_of lock_high], [cpu_of lock_low])}]
+lappend path [expr {max([settle_cpu lock_high], [settle_cpu lock_low])}]
 set high [dict get $lockRuns lock_high]
 set low [dict get $lockRuns lock_low]
 if {[dict get $high drift] == [dict get $low drift]} {
@@ -837,12 +888,12 @@ if {$arrangement eq "two"} {
         poll
         set current settle$pass
         if {$chosen eq "" && [dict exists $finished $current] && ![dict exists $running $current]
-                && ![dict exists $passes $current result]} {
+                && ![dict exists $passes $current result] && [settle_op $current]} {
             set result [settle_result $current $cycles $last]
-            set settleLane [expr {$settleLane + [cpu_of $current]}]
+            set settleLane [expr {$settleLane + [settle_cpu $current]}]
             dict set passes $current result $result
             puts $handle [format "%s  %.1f s  from skew %.2f ps  settled %.2f ps  start error %.2f ps" $current \
-                [cpu_of $current] [expr {[dict get $passes $current skew] * 1e12}] [dict get $result settled_ps] \
+                [settle_cpu $current] [expr {[dict get $passes $current skew] * 1e12}] [dict get $result settled_ps] \
                 [dict get $result start_error_ps]]
             if {abs([dict get $result start_error_ps] - $startErrorPs) <= $startTolerancePs} {
                 set chosen $current
@@ -895,7 +946,7 @@ close $handle
 set passNumber 0
 dict for {name entry} $passes {
     incr passNumber
-    dict set cpu [expr {$passNumber == 1 ? "settle" : "settle$passNumber"}] [cpu_of $name]
+    dict set cpu [expr {$passNumber == 1 ? "settle" : "settle$passNumber"}] [settle_cpu $name]
 }
 
 # FIGURES
