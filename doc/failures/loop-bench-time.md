@@ -37,3 +37,6 @@ The loop bench at typical on commit 307507c (tools/bench.tcl outside the sign-of
 | longest path | | 1572.1 |
 
 The transistor runs took 747 to 768 s against 1050 s, because their operating point starts from the open-loop run's. At typical the first settling run started 13.1 ps outside its window, so the second ran after it and that chain set the last stage.
+
+The loop bench at slow on commit a869728 (tools/bench.tcl outside the sign-off command, with fewer simulations beside it than the typical run above) took 39.6, 41.3 and 6.9 s for the band decks and the divider hint, 11.7, 12.1 and 3.9 s for the two slope decks and the IP hint, 128.9 s for the open-loop run, 136.1 and 119.2 s for the lock-state runs, and 466.2, 466.1 and 330.7 s for the pair and the settling run: a longest path of 784.5 s. The load on the machine moves these times a good deal (the earlier pair took 1050 to 1089 s outside the sign-off command and 1077 to 1390 s in the CI run of bcfe3f3), so the longest path still has to be read in a whole CI run against its 35 minutes. At typical on the same commit the runs took 37.5, 38.7 and 6.8 s, then 9.9, 11.0 and 2.1 s, 113.0 s, 115.6 and 121.3 s, and 447.7 and 427.5 s for the pair beside 333.5 and 313.3 s for two settling runs one after the other, so the second settling run set the last stage and the longest path was 930.8 s.
+
