@@ -36,5 +36,5 @@ Every start error now lies within 10 ps of 50 ps, with the least margin at typic
 
 The settling run for the figures is now judged against its own settled skew, the mean of its last ten periods, and not against the lock-state runs' estimate. Where its start lies more than 10 ps from 50 ps off that skew, it is run again from that skew and from its own filter voltages one period before its end, and the figures come from the run within 10 ps. The bench prints the start error of the first run (`settle_first_start_error_ps`) and of the one used (`settle_start_error_ps`). Both lock-state runs place REF at the model's first DIV edge, so their first DIV minus REF error is the amount by which the model's DIV moves while VTUNE leaves its .ic value, and each settling run now places REF that much earlier.
 
-At typical on commit 307507c, before that placement, the first settling run started 63.1 ps off its settled skew of 170.4 ps (REF placed 9.6 ps late), so a second ran from that skew and started 56.5 ps off 166.1 ps, and its figures were used (lock_ppm 20.8, tie_pp_ps 2.38). At slow on commit a869728 the placement was 13.5 ps and the first run started 40.8 ps off its settled skew of -344.0 ps, within the window (lock_ppm 30.4, tie_pp_ps 2.87). At typical on commit a869728 the placement was 9.3 ps and REF landed within 2 ps of where it was placed, but the lock-state runs' skew (180.6 ps, still moving by 10.9 ps over their last five periods) lay 10.5 ps above the settling run's own, so the first run started 62.7 ps off and the second 54.0 ps off its settled skew of 166.1 ps (lock_ppm 29.0, tie_pp_ps 3.16). The unsettled lock-state runs remain the largest error in the chain and cost a second settling run at typical.
+At typical on commit 307507c, before that placement, the first settling run started 63.1 ps off its settled skew of 170.4 ps (REF placed 9.6 ps late), so a second ran from that skew and started 56.5 ps off 166.1 ps, and its figures were used (lock_ppm 20.8, tie_pp_ps 2.38). At slow on commit a869728 the placement was 13.5 ps and the first run started 40.8 ps off its settled skew of -344.0 ps, within the window (lock_ppm 30.4, tie_pp_ps 2.87). At typical on commit a869728 the placement was 9.3 ps and REF landed 2.2 ps from where it was placed, but the lock-state runs' skew (180.6 ps, still moving by 10.9 ps over their last five periods) lay 10.5 ps above the settling run's own, so the first run started 62.7 ps off and the second 54.0 ps off its settled skew of 166.1 ps (lock_ppm 29.0, tie_pp_ps 3.16). The unsettled lock-state runs remain the largest error in the chain and cost a second settling run at typical.
 
