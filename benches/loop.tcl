@@ -560,8 +560,8 @@ if {!$standins} {
         }
     }
     dict for {node value} [hint_voltages hint_divider] {
-        if {[string match xdut.xmmd.* $node]} {
-            dict set hinted $node $value
+        if {[string match xmmd.* $node]} {
+            dict set hinted xdut.$node $value
         }
     }
     set handle [open [file join $work nodeset.spice] w]

@@ -40,9 +40,9 @@ rsource SOURCE REFIN 50
 
 * Straight to gmin stepping: the first plain Newton pass ran the divider's HBTs into a
 * NaN temperature at the fast corner.
-.options noopiter
 .control
 set num_threads=1
+set noopiter
 op
 print all > hint.txt
 .endc
