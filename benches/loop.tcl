@@ -711,7 +711,7 @@ proc figures_of {arguments} {
 # and six periods (early) before the last REF edge.
 set modelDivEdge [expr {$settleTime + 2e-9}]
 proc start_settle {name skew state periods maxstep} {
-    global modelDivEdge period receiver model modulus gain vdd vcc openRun
+    global modelDivEdge period receiver model modulus gain vdd vcc openRun settleFirst
     set firstRef [expr {$modelDivEdge - $skew}]
     set refEdge [expr {$firstRef - $receiver}]
     set options [dict create model $model modulus $modulus gain $gain vdd $vdd vcc $vcc ic $state \
