@@ -384,9 +384,9 @@ set path {}
 set lastPath [lindex $opPaths 0]
 
 # BAND AND GAIN
-# The band is the one whose output frequency at VTUNE = VREG/2 comes nearest N x fref, as
-# the logic's search keeps it, and the residual r = |C - 128| is that band's count of DIV
-# cycles in 128 REF cycles against 128. The gain code comes from the gain table for N and
+# The band and its residual r = |C - 128| (the kept band's count of DIV cycles in 128 REF
+# cycles against 128) come from the logic's own search rule (tools/band_rule.tcl) on the
+# band frequencies at VTUNE = VREG/2. The gain code comes from the gain table for N and
 # the band, raised by one at r >= raise1 and by two at r >= raise2, up to 7. The eight
 # bands run as two decks side by side, beside the divider's operating point.
 set target [expr {$modulus * $fref}]
@@ -424,7 +424,6 @@ foreach name $stage {
 }
 lappend path [tcl::mathfunc::max {*}$stageSeconds {*}$stateSeconds]
 
-set best {}
 set handle [open [file join $work loop.summary] w]
 foreach candidate {0 1 2 3 4 5 6 7} {
     foreach key [list first$candidate last$candidate gate$candidate vreg$candidate] {
@@ -436,15 +435,17 @@ foreach candidate {0 1 2 3 4 5 6 7} {
     dict set bandFrequency $candidate $frequency
     puts $handle [format "band %d  %.4f GHz at VTUNE %.4f V (VREG %.4f V)" $candidate [expr {$frequency * 1e-9}] \
         [dict get $bandRun gate$candidate] [dict get $bandRun vreg$candidate]]
-    if {$best eq "" || abs($frequency - $target) < abs([dict get $bandFrequency $best] - $target)} {
-        set best $candidate
-    }
 }
 close $handle
-set band $best
+source [file join $root tools band_rule.tcl]
+set kept [band_rule [dict values $bandFrequency] $modulus $fref]
+set band [dict get $kept band]
+set bandCount [dict get $kept count]
+set residual [dict get $kept residual]
+if {$residual > 16} {
+    fail "the search keeps band $band with a residual of $residual, beyond the logic's reach"
+}
 set vmid [dict get $bandRun gate$band]
-set bandCount [expr {round(128.0 * [dict get $bandFrequency $band] / $target)}]
-set residual [expr {abs($bandCount - 128)}]
 
 source [file join $root tools gain_table_read.tcl]
 set table [gain_table_read $gainTable 1]
