@@ -18,6 +18,18 @@ ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
 
 ## Results
 
+The table is written by `make datasheet` from one whole CI run, which its first line names.
+The rows of signoff/pll.toml are simulated on the schematic netlists with estimated wire
+loads, and ring_top_band on the extracted ring, v2i and buffers (signoff/ring.toml). The
+corners are typical (tt, 25 C, 1.2 V and 2.5 V), slow (ss and wcs, 125 C, -5%) and fast (ff
+and bcs, -40 C, +5%). The loop rows are from N = 29: lock and TIE from the settling run with
+the fitted oscillator and divider, count, correction, spur, gaps and power from the
+ten-period transistor runs, and the step error from both (see The loop bench). Bandwidth,
+phase margin, lock time, supply jitter and integrated jitter are figures of the model that
+the model bench fits to the block netlists at each corner, and integrated jitter is an
+estimate. A range gives the least and greatest of the values printed for N = 24 to 29. The
+last rows are the project's own, from the block benches.
+
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
 Every figure is from schematic netlists with estimated wire loads, at the corners of the
@@ -90,9 +102,11 @@ benches.
 
 
 The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
-extraction pass, and its one row, ring_top_band (the top of the fastest band, at least
-2.9 GHz), is met on the extracted blocks at 3.92, 3.07 and 4.80 GHz at typical, slow and
-fast (`signoff run -j 1 signoff/ring.toml` on commit aae72d5, outside CI).
+extraction, and its one row, ring_top_band (the top of the fastest band, at least 2.9 GHz,
+on the extracted blocks). Its bench (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V
+alone, the one point of the ring bench that the row reads; on commit 6f410f4 it gave 3.917,
+3.066 and 4.803 GHz at typical, slow and fast, the same as the whole ring bench at slow
+(3.06554 GHz), and `signoff run -j 1 signoff/ring.toml` passed in 84 s outside CI.
 
 ## Use
 
@@ -109,8 +123,8 @@ configurations at every corner, with the planted faults:
 
     make signoff
 
-Pass the tests of the measurement code, the fitted model, the loop figures, the generators
-and the report readers:
+Pass the tests of the measurement code, the fitted model, the loop figures, the generators,
+the band rule, the divider's operating point and the report readers:
 
     make test
 
@@ -123,8 +137,9 @@ and the report readers:
 | `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench |
 | `make flow` | the control logic through the kit's OpenROAD flow on copies in build/flow, and its timing session |
 | `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors (not run) |
-| `make test` | the Tcl tests of the generators, the crossing runner and the flow's report reader, then pytest |
+| `make test` | the Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader, the divider's operating point in shuffled device orders and the datasheet generator, then pytest |
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
+| `make datasheet` | the results tables of this README and doc/datasheet.md from build/signoff/pll, build/signoff/ring and the run record build/ci/run.txt of one CI run |
 
 .ci/run installs what it uses, runs `make netlist`, `make layout` and `make test`, prints
 the pending list and runs `signoff run` on the configurations in signoff/ side by side. The
@@ -158,68 +173,61 @@ blocks on each corner's netlists and fits a per-period model of the switched-res
 loop, with the loop delay. It also runs ctrl through d_cosim around a banded Verilog-A
 oscillator (models/vcoband.va) and the fitted per-period filter for the lock time from
 enable, and at slow the noise budget (python/umber_pulse/budget.py): the ring's ISF from
-40 charge kicks, its device noise at frozen bias points, and .noise of the v2i and
-filter, shaped by the per-period loop and integrated from 100 kHz to 50 MHz.
+charge kicks into one output, its device noise at frozen bias points with each source's
+noise-modulating function, and .noise of the v2i and filter, shaped by the per-period loop
+and integrated from 100 kHz to 50 MHz. It keeps each N's band by the logic's own search
+rule (tools/band_rule.tcl).
 doc/model.md describes it. Its bandwidths, lock times and jitter are model figures, and
 the jitter is an estimate, not a transistor figure.
 
 ## The loop bench
 
-benches/loop.tcl is the bench loop of signoff/pll.toml. It runs at N = 29 at every
-corner in the specification's two runs, because 40 transistor periods with the search
-do not fit in 30 minutes a corner. On commit e20f007 each ten-period transistor run took
-1050 to 1339 s of CPU, so 40 periods with the search would take well over an hour a corner
-on one thread.
+benches/loop.tcl is the bench loop of signoff/pll.toml. It runs at N = 29 at every corner
+in the specification's two runs, because 40 transistor periods do not fit in 30 minutes a
+corner: a settling run of 40 periods with the fitted oscillator and divider
+(models/vcodiv.va) and every other block on transistors, and a pair of ten-period runs
+with every block on transistors, started in lock. Every deck it simulates is a plain file
+in benches/ that reads its numbers from a loop_params.spice written into its own run
+folder. The Tcl chooses the codes, fits the model, steps the voltage and prints the figures.
 
-- Band and gain are chosen as the logic chooses them. A deck of bias, regulator, filter
-  (preset asserted), v2i, ring and buffers measures all eight bands at VTUNE = VREG/2,
-  the band nearest N x 100 MHz is kept, and the gain code comes from the table for
-  (N, band), raised by the residual count.
-- The lock voltage is found in one whole-IP run with the PFD off and VTUNE held by a
-  source through 1 ohm. ngspice pauses the transient at the end of each 11.5 ns level,
-  the secant moves the source and the run resumes, until the step is under 0.3 mV. Each
-  level is timed over N output periods from 0.5 ns after its step, which is one DIV
-  period. A whole-IP deck whose operating point fails is run again along the next of six
-  operating-point paths.
-- A whole-IP run from its own operating point at the lock voltage, VTUNE held, fits the
-  phase-domain oscillator and divider (models/vcodiv.va): its frequency and that of the
-  search's first level give the tuning slope, and its edges give the divider's phases,
-  with DIV's own edge time from mid-level to 90% of its rise. A search level that follows
-  a VTUNE step still carries the ring's settling, so the levels alone gave the model up to
-  three times the ring's slope.
-- Two 25-period settling runs with that model and every other block on transistors
-  start side by side from VTUNE and N1 where the model runs at N x 100 MHz, with C3 there
-  and 4 mV below.
-  In lock the switch charge holds VTUNE some millivolts above C3, and C3 settles over
-  microseconds, so the C3 start of no C3 drift is interpolated, and the lock skew and the
-  filter voltages of lock are taken there.
-- The settling run for the figures starts from that state 50 ps off the lock skew and
-  gives `lock_ppm` and `tie_pp_ps` over its last ten of 40 periods. An open-loop whole-IP
-  run from the same state places the REF edges of two ten-period transistor runs, which
-  start 50 ps either side of the lock skew. They give `count_error`, `spur_dbc` and
-  `gap_ps` (the worse of the two), `power_mw` (the +50 ps run), and `correction_pct` from
-  the difference of their phase errors, in which the lock skew cancels. Each run's start
-  error is printed against the lock skew that the pair gives.
+- Band and gain are chosen as the logic chooses them. Two decks side by side
+  (loop_bands.sp) measure bands 0 to 3 and 4 to 7 at VTUNE = VREG/2 with bias, regulator,
+  filter (preset asserted), v2i, ring and buffers. The band and its 128-cycle residual come
+  from the logic's search rule (tools/band_rule.tcl), and the gain code from the table for
+  (N, band) raised by the residual.
+- Beside them the divider alone counts from a supply ramp (loop_divider_state.sp), and
+  every named divider node is held at one instant of that count by .ic while each whole-IP
+  deck finds its operating point. The divider's latch chain has many operating points with
+  its clock held apart, and gmin stepping picked one by the order of the netlists' devices.
+- The kept band 0.1 V above and below VREG/2 gives the tuning law as a parabola, beside the
+  operating point of the IP without its divider (loop_hint_ip.sp).
+- One open-loop whole-IP run (loop_open.sp, PFD off, C3 holding VTUNE) at the voltage that
+  the law gives measures the DIV period and the first DIV edge there, and the oscillator and
+  divider are fitted to its edges. One step along the fitted law gives the lock voltage.
+- Two short lock-state runs side by side, with the fitted model and C3 started 4 mV apart,
+  give by interpolation the filter voltages and the lock skew where C3 no longer drifts.
+  C3 settles over microseconds, and a settling run started from its own end state alone
+  missed lock at typical.
+- The pair (loop_pair.sp) starts from the open-loop run's own operating point with the
+  filter at the lock state and REF 50 ps either side of the lock skew. Count, spur and
+  gaps are the worse of the two runs, power is the +50 ps run's, and `correction_pct` comes
+  from the difference of their phase errors, which starts at 100 ps and in which the lock
+  skew cancels.
+- Beside the pair the settling run (loop_settle.sp) starts 50 ps off the lock skew. It is
+  judged against its own settled skew (the mean of its last ten periods) and run again from
+  its own end state while its start lies more than 10 ps from 50 ps. `lock_ppm` and
+  `tie_pp_ps` come from the run that started within the window, and both start errors are
+  printed.
 - `step_error_pct` is 100 x the largest |d(k)/d(0) - m(k)/m(0)| over REF edges k = 0 to 10,
   where d(k) is the +50 ps run's DIV minus REF error less the -50 ps run's, and m(k) is the
   settling run's error less its settled skew.
 
-The bench prints the CPU time of each of its runs (`search_cpu_s`, `fit_cpu_s`,
-`lock_skew_cpu_s`, `align_cpu_s`, `settle_cpu_s`, `loop_plus_cpu_s`, `loop_minus_cpu_s` and
-the band and hint decks). The whole-IP runs take 60 points a VCO cycle, the settling run
-50 and the lock-state runs 25. On commit e20f007, the three corners side by side outside
-the sign-off command, they were in seconds of CPU:
-
-| Run | Typical | Slow | Fast |
-|---|---|---|---|
-| band deck and slope | 220 | 227 | 285 |
-| operating-point hints | 232 | 149 | 18 |
-| search | 341 (2 levels) | 682 (5 levels) | 359 (2 levels) |
-| fit run | 336 | 389 | 346 |
-| lock-state runs (two) | 586 | 572 | 570 |
-| alignment run | 249 | 355 | 237 |
-| settling run | 841 | 821 | 803 |
-| transistor runs | 1050, 1052 | 1089, 1102 | 1339, 1317 |
+A whole-IP deck whose operating point fails is run again along the next path (the partial
+hints held by .ic or offered as .nodeset, each with and without the plain Newton pass), a
+settling deck with and without the plain Newton pass, and the bench fails when every path
+fails. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path
+(`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
+@CPUTABLE@
 
 doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
 of the settling run at typical in the CI run of commit edab5c0 (fitted oscillator and
@@ -228,10 +236,10 @@ by `python3 -m umber_pulse.plot` from that run's settle.data.
 
 The transistor decks contain no ideal element between the blocks. Static control bits
 (band, gain, N, window, enables) come from DC sources at the values that the logic would
-drive. The deck holds the divider clock 0.35 V apart by .ic while the operating point is
-found, because ngspice finds none with the ring balanced, and the whole-IP deck also
-starts the ring with a 60 ps, 200 uA current pulse into one ring output at t = 0. Both
-act before the first REF edge only.
+drive. The deck holds the divider clock 0.35 V apart and the divider's latches at their
+counted state by .ic while the operating point is found, because ngspice finds none with
+the ring balanced, and the whole-IP deck also starts the ring with a 60 ps, 200 uA current
+pulse into one ring output at t = 0. Both act before the first REF edge only.
 
 ## Layout of the repository
 
