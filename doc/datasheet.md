@@ -79,35 +79,42 @@ The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffe
 The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
 run with the fitted oscillator and divider and every other block on transistors, and two
 ten-period runs on transistors alone started 50 ps either side of lock. The figures below
-are from the loop bench on commit e20f007, run at the three corners by tools/bench.tcl
-outside the sign-off command.
+are from the loop bench on the wired schematics, run one corner at a time by tools/bench.tcl
+outside the sign-off command: typical on commit 6963e7e, slow on commit 8b5ac45, and fast on
+commit 6963e7e, whose bench was stopped after every run had finished, so its figures were
+computed from those runs by the bench's own figure code (python3 -m umber_pulse.loop_figures)
+and its CPU times were not printed.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| lock_ppm (settling run) | 18.3 | 34.4 | 33.2 |
-| tie_pp_ps (settling run) | 2.15 | 3.24 | 3.87 |
+| lock_ppm (settling run) | 28.7 | 30.4 | 13.0 |
+| tie_pp_ps (settling run) | 3.13 | 2.88 | 2.07 |
 | count_error (transistor runs) | 0 | 0 | 0 |
-| correction_pct (transistor pair) | 73.7 | 71.2 | 96.8 |
-| spur_dbc (transistor runs) | -48.3 | -48.8 | -44.6 |
-| gap_ps (transistor runs) | 795.9 | 711.4 | 856.7 |
+| correction_pct (transistor pair) | 73.7 | 72.5 | 97.4 |
+| spur_dbc (transistor runs) | -48.8 | -48.4 | -44.1 |
+| gap_ps (transistor runs) | 795.8 | 711.1 | 856.6 |
 | power_mw (+50 ps transistor run) | 34.1 | 25.8 | 45.7 |
-| step_error_pct (pair against settling run) | 4.30 | 9.48 | 5.80 |
-| start_error_plus_ps (against the pair's lock skew) | 58.7 | 43.2 | 54.3 |
-| start_error_minus_ps | -41.4 | -56.8 | -45.2 |
-| lock skew of the lock-state runs, ps | 182.6 | -368.7 | 55.5 |
-| lock skew of the transistor pair, ps | 165.0 | -374.3 | 41.1 |
-| start_freq_ppm (alignment run) | 112 | 81 | 155 |
-| vlock_v (search) | 0.5692 | 0.4273 | 0.5462 |
+| step_error_pct (pair against settling run) | 4.52 | 9.01 | 6.10 |
+| start_error_plus_ps (against the pair's lock skew) | 61.3 | 71.3 | 63.7 |
+| start_error_minus_ps | -38.6 | -28.7 | -36.1 |
+| settling runs, start error of the first and of the one used, ps | 62.8, 54.0 | 40.9 | 62.0, 50.2 |
+| lock skew of the transistor pair, ps | 167.6 | -373.1 | 33.0 |
+| open_freq_ppm (open-loop run) | -3390 | -6976 | -1304 |
+| vlock_v (fit and one step) | 0.5675 | 0.4300 | 0.5441 |
 | band | 4 | 7 | 2 |
 | gain | 0 | 6 | 0 |
 | residual | 5 | 5 | 4 |
+| cpu_path_s | 922.7 | 1365.3 | not printed |
 
 The model bench fits a per-period model of the loop to each corner's block netlists
-(doc/model.md). In the CI run of commit edab5c0 it gave a closed-loop bandwidth of 2.98 to 3.74 MHz at typical; 2.16 to 3.73 MHz at slow; 4.18 to 5.33 MHz at fast over N = 24 to 29,
-with a phase margin of 48.8 to 60.6 degrees and a lock time from enable of 5.1 to 7.75 us. The bandwidth window
-of 1.5 to 3 MHz is not met at typical and fast, because the R1 trim range of the filter
-is too low. The noise budget estimates 10.6 ps of random jitter from 100 kHz to 50 MHz at
-slow, N = 29, against 10 ps. These are model figures.
+(doc/model.md). In the CI run of commit edab5c0 it gave a closed-loop bandwidth of 2.98 to
+3.74 MHz at typical, 2.16 to 3.73 MHz at slow and 4.18 to 5.33 MHz at fast over N = 24 to
+29, with a phase margin of 48.8 to 60.6 degrees and a lock time from enable of 5.1 to
+7.75 us. The bandwidth window of 1.5 to 3 MHz is not met at typical and fast, because the
+R1 trim of the filter acts through delay rather than gain; the gain trim in the v2i that
+replaces it is designed but not yet in the loop. The noise budget estimates 8.97 ps of
+random jitter from 100 kHz to 50 MHz at slow, N = 29, against 10 ps (`make budget` on
+commit 7630e7e), at the loop's present bandwidth of 3.73 MHz there. These are model figures.
 
 ## Control logic
 
