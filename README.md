@@ -227,7 +227,21 @@ hints held by .ic or offered as .nodeset, each with and without the plain Newton
 settling deck with and without the plain Newton pass, and the bench fails when every path
 fails. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path
 (`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
-@CPUTABLE@
+On the wired schematics, one corner at a time outside the sign-off command with other
+simulations beside it (typical on commit 6963e7e, slow on 8b5ac45), the runs took in
+seconds of CPU:
+
+| Stage | Runs | Typical | Slow |
+|---|---|---|---|
+| band decks and divider state | bands_low, bands_high; divider_state | 38.1, 38.3; 70.5 | 53.2, 68.4; 107.2 |
+| tuning law and IP hint | slope_up, slope_down, hint_ip | 9.9, 9.7, 2.0 | 14.7, 13.4, 3.7 |
+| open-loop run | open | 96.3 | 187.7 |
+| lock-state runs | lock_high, lock_low | 115.4, 114.9 | 220.8, 219.4 |
+| pair beside the settling runs | loop_plus, loop_minus; settle, settle2 | 428.9, 410.2; 322.8 + 307.9 | 835.0, 828.7; 580.5 |
+| longest path, cpu_path_s | | 922.7 | 1365.3 |
+
+The same runs take up to twice as long on a loaded machine, so the figure that counts is
+the one of the whole CI run below.
 
 doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
 of the settling run at typical in the CI run of commit edab5c0 (fitted oscillator and
