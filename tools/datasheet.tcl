@@ -313,7 +313,23 @@ proc readReport {directory config rows corners} {
         }
         dict lappend values $row,$corner $value
     }
-    return [dict create verdict [dict get $report verdict] items $items values $values]
+    # A stretch row, and a row whose bench is not built yet, has no item but a note of the
+    # spec check.
+    set unmeasured [dict create]
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {![regexp {^(?:stretch )?row ([^ ,]+), (not measured|met|missed)[^:]*: (.*)$} $note -> row verdict text]
+                    || $row ni $rows || [dict exists $items $row]} {
+                continue
+            }
+            switch -- $verdict {
+                "not measured" {dict set unmeasured $row $text}
+                met {dict lappend items $row [list pass $text]}
+                missed {dict lappend items $row [list fail $text]}
+            }
+        }
+    }
+    return [dict create verdict [dict get $report verdict] items $items values $values unmeasured $unmeasured]
 }
 
 # FIGURES
@@ -391,12 +407,15 @@ proc tableRow {config spec columns report} {
     }
     lappend cells $madeBy
 
-    if {![dict exists $report items $row]} {
-        fail "the report of $config has no spec item for row $row"
-    }
     set statuses {}
-    foreach item [dict get $report items $row] {
-        lappend statuses [lindex $item 0]
+    if {[dict exists $report items $row]} {
+        foreach item [dict get $report items $row] {
+            lappend statuses [lindex $item 0]
+        }
+    } elseif {[dict exists $report unmeasured $row]} {
+        set statuses unmeasured
+    } else {
+        fail "the report of $config has no spec item for row $row"
     }
     if {$stretch} {
         set status stretch
@@ -406,11 +425,16 @@ proc tableRow {config spec columns report} {
         set status [expr {[pendingKey $config $row] ne "" ? "pending" : "missed"}]
     } elseif {"pass" in $statuses} {
         set status met
+    } elseif {"unmeasured" in $statuses} {
+        set status "not measured"
     } else {
         set status "not judged"
     }
     if {[llength $missing] > 0} {
         set reason [pendingReason $config $row $bench]
+        if {$reason eq "" && "unmeasured" in $statuses} {
+            set reason [dict get $report unmeasured $row]
+        }
         if {$reason eq ""} {
             set reason "no value at [join $missing {, }]"
         }
