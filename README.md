@@ -32,49 +32,36 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-Every figure is from schematic netlists with estimated wire loads, at the corners of the
-specification (typical: tt, 25 C, 1.2 V and 2.5 V; slow: ss and wcs, 125 C, -5%; fast: ff
-and bcs, -40 C, +5%). The loop rows come from the loop bench on commit e20f007, run at the
-three corners by tools/bench.tcl outside the sign-off command, with the same script,
-netlists and corner headers that `signoff run` uses. The logic flow rows come from `make flow`
-on commit 7bf5fbb. Every other row comes from `.ci/run` on a fresh
-clone of commit edab5c0, and the fast figures of r3_on_time and r3_multiplication from the
-`.ci/run` of commit aa2d3bf. The loop rows are from N = 29: lock and TIE from the settling
-run with the fitted oscillator and divider, count, correction, spur, gaps and power from
-the ten-period transistor runs, and the step error from both (see below). The bandwidth,
-phase margin, lock time, supply jitter and integrated jitter are figures of the model that
-the model bench fits to the block netlists, and the integrated jitter is an estimate. A
-dash marks a figure that no run has given, and a range gives the least and greatest of
-the values printed for N = 24 to 29. The last rows are the project's own, from the block
-benches.
+These results are from the `.ci/run` of commit 569a4b2 on 2026-12-21 20:00 UTC, which took 3022 s (signoff/pll.toml SIGNOFF FAIL, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | 18.3 |  |  | loop bench | met |
-| lock | max 100 ppm | 18.3 | 34.43 | 33.21 | loop bench | met |
+| lock_typical | max 100 ppm | 28.73 | n/a | n/a | loop bench | met |
+| lock | max 100 ppm | 28.73 | 30.44 | 13 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 73.7 | 71.23 | 96.8 | loop bench | met |
+| transistor_correction | min 1 % | 73.73 | 72.46 | 97.45 | loop bench | met |
 | band_low | max 2.4 GHz | 1.675 | 1.435 | 1.968 | ring bench | met |
 | band_high | min 2.9 GHz | 4.533 | 3.458 | 5.721 | ring bench | met |
 | band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
-| ref_spur | max -35 dBc | -48.33 | -48.82 | -44.64 | loop bench | met |
-| det_jitter | max 6 ps | 2.145 | 3.242 | 3.869 | loop bench | met |
-| r3_on_time | max 1.0 ns | 0.8228 | 0.8148 | 0.8679 | reff bench | met (fast: CI run of commit aa2d3bf) |
-| r3_multiplication | min 10 | 18.23 | 18.87 | 18.4 | reff bench | met (fast: CI run of commit aa2d3bf) |
-| pulse_gap | min 0 ps | 795.9 | 711.4 | 856.7 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | missed |
-| phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 60.65 | 48.77 to 54.44 | model bench | missed |
-| lock_time | max 10 us | 5.1 to 7.11 (5.74 to 7.11 on 9d09593) | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
-| integrated_jitter | max 10 ps |  | 10.62 |  | model bench | missed |
-| model_agreement | max 20 % | 4.295 | 9.485 | 5.796 | loop bench | met |
-| power | max 50 mW | 34.11 |  |  | loop bench | met |
-| quadrature | min -5, max 5 ps | - | - | - | mismatch bench | not measured (stretch) |
-| supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | missed (stretch) |
-| logic_bench | max 0 | 1 |  |  | logic bench | missed |
-| logic_reset | max 0 | 0 |  |  | logic bench | met |
-| logic_setup | min 0 ns | 0.6921 |  |  | logic flow | met |
-| logic_hold | min 0 ns | 0.0566 |  |  | logic flow | met |
-| logic_route | max 0 | 0 |  |  | logic flow | met |
+| ref_spur | max -35 dBc | -48.84 | -48.43 | -44.06 | loop bench | met |
+| det_jitter | max 6 ps | 3.128 | 2.878 | 2.073 | loop bench | met |
+| r3_on_time | max 1.0 ns | 0.8217 | 0.8151 | 0.8671 | reff bench | met |
+| r3_multiplication | min 10 | 18.23 | 18.84 | 18.4 | reff bench | met |
+| pulse_gap | min 0 ps | 795.8 | 711.1 | 856.6 | loop bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | pending |
+| phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 58.56 | 48.77 to 54.44 | model bench | pending |
+| lock_time | max 10 us | 5.74 to 7.11 | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
+| integrated_jitter | max 10 ps | n/a | 8.968 | n/a | model bench | met |
+| model_agreement | max 20 % | 4.517 | 9.007 | 6.077 | loop bench | met |
+| power | max 50 mW | 34.11 | n/a | n/a | loop bench | met |
+| quadrature | min -5, max 5 ps | - | - | - | ring_mismatch bench | stretch (the ring's fixed-seed mismatch bench for the quadrature stretch row is not built yet) |
+| supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 25.62 | model bench | stretch |
+| logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
+| logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
+| logic_setup | min 0 ns | 0.6921 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0566 | n/a | n/a | flow bench | met |
+| logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
+| ring_top_band | min 2.9 GHz | 3.917 | 3.066 | 4.803 | ring bench (signoff/ring.toml) | met |
 | ring_drift | min -3, max 3 % | -0.7444 | -1.823 | 0.1833 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -84,10 +71,10 @@ benches.
 | div23_cml_ratio2 | min 1.95, max 2.05 | 2 | 1.999 | 2 | div23_cml bench | met |
 | div23_cml_ratio3 | min 2.95, max 3.05 | 3 | 3 | 3 | div23_cml bench | met |
 | div23_cml_fmax | min 5 GHz | 9 | 6.5 | 10 | div23_cml bench | met |
-| div23_cml_vce | max 1.5 V | 1.326 | 1.199 | 1.413 | div23_cml bench | met |
+| div23_cml_vce | max 1.5 V | 1.331 | 1.199 | 1.413 | div23_cml bench | met |
 | cml2cmos_width | min -40, max 40 ps | 7.576 | -3.215 | 14.57 | cml2cmos bench | met |
 | ldo_vreg | min 0.97, max 1.03 V | 0.997 | 0.9951 | 0.9987 | ldo bench | met |
-| bias_vref | min 0.97, max 1.03 V | 1.001 | 1.001 | 0.9994 | bias bench | met |
+| bias_vref | min 0.97, max 1.03 V | 1.007 | 1.012 | 1.004 | bias bench | met |
 | bias_current_low | min 35 uA | 49.75 | 44.07 | 59.46 | bias bench | met |
 | bias_current_high | max 65 uA | 50.15 | 44.5 | 59.9 | bias bench | met |
 | div23_tspc_ratio2 | min 1.95, max 2.05 | 2 | 2 | 2 | div23_tspc bench | met |
@@ -151,11 +138,18 @@ whole runs on eight cores so far:
 | aa2d3bf | 7566 s | FAIL: the loop bench, carrying the model fit run, overran its 90 minutes at every corner |
 | 937207f | 6706 s | FAIL (the project's CI): the loop bench overran its 90 minutes at slow |
 | 01c6e46 | 6326 s | FAIL on signoff/ring.toml: its ring bench at fast on the drawn blocks overran 30 minutes; signoff/pll.toml SIGNOFF OPEN (spec 41 of 45 rows met in 4560 s, every loop bench done, slow in 72 minutes) |
+| bcfe3f3 | 6658 s | PASS: signoff/pll.toml SIGNOFF OPEN (spec 41 of 45 items in 5015 s, faults 1 of 3 in 1553 s), signoff/ring.toml SIGNOFF PASS (DRC 1210 s, spec 5152 s) |
+| 569a4b2 | 3022 s | FAIL on the faults check of signoff/pll.toml: the patch of band_bits_swapped, written for the placed ring schematic, did not apply to the wired one; spec OPEN, 43 of 45 items in 2620 s (bandwidth and phase margin, both pending); loop cpu_path_s 1555, 1295 and 1564 s at typical, slow and fast; signoff/ring.toml SIGNOFF PASS |
 
-The loop bench's steps were then cut (see the failure note on the loop bench's time), which took its
-critical path at slow from 75 to 53 minutes of CPU and its whole CPU from 144 to 90
-minutes, with the model fit back in. The ring configuration's bench has had 60 minutes
-since the run of 01c6e46, and no whole CI run has checked that yet.
+The run of 569a4b2 is the one that the results table names. Its loop benches took 1555,
+1295 and 1564 s of CPU on their longest paths at typical, slow and fast, inside the 35
+minutes a corner, and the whole run 50 minutes on eight cores. The fault's patch was
+written again for the wired schematic in commit 00f80bf. `signoff run -j 7 signoff/pll.toml
+--only faults` on that commit, outside a whole CI run, then gave band_overlap -42.15% at slow
+under band_bits_swapped, logic_bench 11 under band_search_inverted and bandwidth 3.93 to
+7.77 MHz under p3_wrong_stage (whose clean row still misses, so it stays pending); that run
+was stopped in its pass over the clean rows, so it gave no verdict. No whole CI run has
+checked the commits after 569a4b2.
 
 ## Control logic and model
 
