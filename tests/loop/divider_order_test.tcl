@@ -14,19 +14,6 @@ set dividerCells {div23_cml div23_tspc cml2cmos cmos2cml}
 set seeds {1 2 3}
 set tolerance 1e-3 ;# V
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Device lines of every subcircuit in a random order (fixed seed), each with its
 # continuation lines. Comments, directives and the subcircuit lines stay where they are.
 proc shuffled {text seed} {

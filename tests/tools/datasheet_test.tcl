@@ -10,19 +10,6 @@ file mkdir $work
 
 source [file join $root tests check.tcl]
 
-proc readText {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc writeText {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Each run gets its own copy of the reports and the page, so that a damaged copy can be
 # checked for a page left as it was.
 proc prepare {name} {
@@ -47,16 +34,16 @@ proc generate {directory args} {
 proc refused {name pattern} {
     set directory [file join $::work $name]
     lassign [generate $directory] status message
-    set page [readText [file join $directory page.md]]
+    set page [read_text [file join $directory page.md]]
     check ${name}_fails [expr {$status != 0 && [string match $pattern $message]}]
-    check ${name}_page_kept [expr {$page eq [readText [file join $::cases datasheet_page.md]]}]
+    check ${name}_page_kept [expr {$page eq [read_text [file join $::cases datasheet_page.md]]}]
 }
 
 # WHOLE TABLE
 set directory [prepare good]
 lassign [generate $directory] status message
-set page [readText [file join $directory page.md]]
-set expected [readText [file join $cases datasheet_expected.md]]
+set page [read_text [file join $directory page.md]]
+set expected [read_text [file join $cases datasheet_expected.md]]
 check runs [expr {$status == 0}]
 check whole_page [expr {$page eq $expected}]
 if {$page ne $expected} {
@@ -82,7 +69,7 @@ foreach {name line} {
 check text_kept [string match "*Text above the results stays.*Text below the results stays.*" $page]
 
 lassign [generate $directory] status message
-check second_run_same [expr {$status == 0 && [readText [file join $directory page.md]] eq $expected}]
+check second_run_same [expr {$status == 0 && [read_text [file join $directory page.md]] eq $expected}]
 
 # REFUSED INPUTS
 set directory [prepare garbled]
@@ -95,32 +82,32 @@ refused missing "*no report */signoff/ring/report.json*"
 
 set directory [prepare no_spec]
 set path [file join $directory signoff ring report.json]
-writeText $path [string map {"\"spec\": \{" "\"lvs\": \{"} [readText $path]]
+write_text $path [string map {"\"spec\": \{" "\"lvs\": \{"} [read_text $path]]
 refused no_spec "*signoff/ring/report.json has no spec check*"
 
 set directory [prepare unknown_row]
 set path [file join $directory signoff pll spec values.csv]
-writeText $path "[readText $path]band_middle,typical,3.1,GHz,schematic\n"
+write_text $path "[read_text $path]band_middle,typical,3.1,GHz,schematic\n"
 refused unknown_row "*names row band_middle, which the limits of pll do not hold*"
 
 set directory [prepare unknown_item]
 set path [file join $directory signoff pll report.json]
-writeText $path [string map {"\"name\": \"die_area\"" "\"name\": \"die_height\""} [readText $path]]
+write_text $path [string map {"\"name\": \"die_area\"" "\"name\": \"die_height\""} [read_text $path]]
 refused unknown_item "*has the item die_height, whose row the limits of pll do not hold*"
 
 set directory [prepare row_not_run]
 set path [file join $directory signoff ring report.json]
-writeText $path [string map {"\"name\": \"ring_top_band\"" "\"name\": \"corners\""} [readText $path]]
+write_text $path [string map {"\"name\": \"ring_top_band\"" "\"name\": \"corners\""} [read_text $path]]
 refused row_not_run "*the report of ring has no spec item for row ring_top_band*"
 
 set directory [prepare bad_value]
 set path [file join $directory signoff ring spec values.csv]
-writeText $path [string map {4.8027 nan} [readText $path]]
+write_text $path [string map {4.8027 nan} [read_text $path]]
 refused bad_value "*value \"nan\" is not a number*"
 
 set directory [prepare other_verdict]
 set path [file join $directory run.txt]
-writeText $path [string map {"config ring PASS" "config ring FAIL"} [readText $path]]
+write_text $path [string map {"config ring PASS" "config ring FAIL"} [read_text $path]]
 refused other_verdict "*gives ring the verdict FAIL, but its report gives PASS*"
 
 set directory [prepare no_record]
@@ -130,11 +117,11 @@ refused no_record "*no file */run.txt*"
 # Nothing is written while one page of two lacks its markers.
 set directory [prepare no_markers]
 set other [file join $directory other.md]
-writeText $other "# Other page\n\nNo markers here.\n"
+write_text $other "# Other page\n\nNo markers here.\n"
 lassign [generate $directory [file join $directory page.md] $other] status message
 check no_markers_fails [expr {$status != 0 && [string match "*other.md needs one*" $message]}]
 check no_markers_first_page_kept \
-    [expr {[readText [file join $directory page.md]] eq [readText [file join $cases datasheet_page.md]]}]
+    [expr {[read_text [file join $directory page.md]] eq [read_text [file join $cases datasheet_page.md]]}]
 
 puts "datasheet tests failed: $failures"
 exit [expr {$failures > 0}]
