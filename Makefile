@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist layout bench loop model budget logic flow crossings test signoff datasheet clean
+.PHONY: all netlist layout extract plot bench loop model budget logic flow crossings test signoff datasheet clean
 
 all: netlist
 
@@ -55,6 +55,22 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl build/layout/devices.gds
 	rm -f $@ $(if $(filter ring,$*),build/layout/ring_stage.mag)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $*.mag (build/layout/$*.log)"; exit 1; }
+
+# OWN EXTRACTION
+# Magic's extraction as signoff writes it (flat, with the schematic's port order and net
+# names) goes to build/extracted-own/magic. Every finger and unit that Magic keeps apart is
+# then merged with its parallel twins. The own extraction is switched off for this step,
+# because signoff refuses a configuration whose extracted netlist is not there yet.
+# BLOCK on the command line picks one block; without it every drawn block is extracted.
+EXTRACT := $(if $(filter command line,$(origin BLOCK)),$(BLOCK),$(DRAWN))
+
+extract: $(EXTRACT:%=build/extracted-own/%.spice)
+
+build/extracted-own/%.spice: build/layout/%.mag build/layout/%.spice tools/merge_parallel.tcl
+	@mkdir -p build/extracted-own/magic
+	signoff extract -D extracted= --out build/extracted-own/log/$* --to build/extracted-own/magic \
+		signoff/ring.toml $*
+	tclsh tools/merge_parallel.tcl build/extracted-own/magic/$*.spice $@
 
 # BENCHES
 bench: netlist
@@ -105,7 +121,8 @@ flow: netlist rtl/gain_table.svh
 
 # TESTS AND SIGN-OFF
 # The Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader,
-# the divider's operating point in shuffled device orders and the datasheet generator, then pytest
+# the divider's operating point in shuffled device orders, the datasheet generator and the merge
+# of parallel devices in an extraction, then pytest
 test:
 	tclsh tests/logic/gain_rom_test.tcl
 	tclsh tests/logic/logic_bands_test.tcl
@@ -114,6 +131,7 @@ test:
 	tclsh tests/flow/flow_figures_test.tcl
 	tclsh tests/loop/divider_order_test.tcl
 	tclsh tests/tools/datasheet_test.tcl
+	tclsh tests/tools/merge_parallel_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tests/tools/merge_parallel_test.tcl
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+set cases [file join $root tests cases]
+set work [file join $root build merge-parallel-test]
+file delete -force $work
+file mkdir $work
+
+source [file join $root tests check.tcl]
+
+proc merge {input output} {
+    set status [catch {exec tclsh tools/merge_parallel.tcl $input $output 2>@1} message]
+    return [list $status $message]
+}
+
+proc instance {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} {
+            return $line
+        }
+    }
+    return ""
+}
+
+proc parameter {line key} {
+    foreach word $line {
+        if {[regexp "^$key=(.+)$" $word - value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+proc near {value expected} {
+    return [expr {$value ne "" && abs($value - $expected) <= 1e-6 * abs($expected)}]
+}
+
+# MERGE OF THE CASE
+set merged [file join $work pair.spice]
+lassign [merge [file join $cases merge_parallel_pair.spice] $merged] status message
+check case_merges [expr {$status == 0}]
+check case_summary [string match "*14 instances into 8, 4 capacitors into 3, 2.03 fF kept*" $message]
+set text [read_text $merged]
+
+# Four fingers and one pair of units, two of them drawn with drain and source exchanged
+set fingers [instance $text X0]
+check fingers_summed [expr {[parameter $fingers m] eq "5"}]
+check fingers_drain_first [expr {[lrange $fingers 1 4] eq {OUT IN s VSS}}]
+check fingers_drain_area [near [parameter $fingers ad] 1.488e-12]
+check fingers_source_area [near [parameter $fingers as] 1.04e-12]
+check fingers_drain_perimeter [near [parameter $fingers pd] 8.744e-06]
+check fingers_source_perimeter [near [parameter $fingers ps] 6.2e-06]
+foreach name {X1 X2 X3 X7 X10 XQ2 Cw1} {
+    check gone_$name [expr {[instance $text $name] eq ""}]
+}
+
+# Another length, another device and plates the other way round stay apart
+check other_length_kept [expr {[parameter [instance $text X4] m] eq ""}]
+check other_device_kept [expr {[instance $text X5] ne ""}]
+check plates_kept_apart [expr {[lrange [instance $text X8] 1 2] eq {VSS OUT}}]
+check units_summed [expr {[parameter [instance $text X6] m] eq "2"}]
+check resistors_summed [expr {[parameter [instance $text X9] m] eq "2"}]
+check resistor_continued [expr {[parameter [instance $text X9] b] eq "0"}]
+check transistors_summed [expr {[parameter [instance $text XQ1] m] eq "2"}]
+check capacitors_summed [near [lindex [instance $text Cw0] 3] 2e-15]
+check small_capacitor_kept [near [lindex [instance $text Cw3] 3] 4e-18]
+check floating_net_kept [expr {[instance $text Rfloat0] ne ""}]
+check generator_named [string match "* parallel devices merged by tools/merge_parallel.tcl from *" $text]
+
+# A merged netlist has nothing left to merge.
+lassign [merge $merged [file join $work again.spice]] status message
+check merge_settled [string match "*8 instances into 8, 3 capacitors into 3*" $message]
+
+# REFUSED INPUTS
+proc refused {name text pattern} {
+    set input [file join $::work $name.spice]
+    write_text $input $text
+    lassign [merge $input [file join $::work $name-out.spice]] status message
+    check $name [expr {$status != 0 && [string match $pattern $message]}]
+    check ${name}_nothing_written [expr {![file exists [file join $::work $name-out.spice]]}]
+}
+refused bad_capacitor ".subckt a X VSS\nC0 X VSS large\n.ends\n" "*cannot read capacitor*"
+refused no_model ".subckt a X VSS\nX0 X w=2u l=1u\n.ends\n" "*no model*"
+refused no_ends ".subckt a X VSS\nC0 X VSS 1f\n" "*no .ends*"
+refused bad_multiplier ".subckt a X VSS\nX0 X VSS cap_cmim l=2u w=2u m=0\n.ends\n" "*bad m*"
+refused empty "" "*no .subckt*"
+lassign [merge [file join $work missing_file.spice] [file join $work missing-out.spice]] status message
+check missing_file_named [expr {$status != 0 && [string match "*cannot read*" $message]}]
+
+# SAME CIRCUIT IN NGSPICE
+# The case before and after the merge, at the typical corner, must give the same currents
+# and waveform.
+proc simulate {netlist name} {
+    set directory [file join $::work $name]
+    file mkdir $directory
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set models [file join $kit libs.tech ngspice models]
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $directory .spiceinit]
+    file copy -force $netlist [file join $directory pair.spice]
+    set deck [read_text [file join $::cases merge_parallel_bench.sp]]
+    set header ""
+    foreach {file section} {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ
+            cornerHBT.lib hbt_typ} {
+        append header ".lib [file join $models $file] $section\n"
+    }
+    set lines [split $deck \n]
+    write_text [file join $directory bench.sp] \
+        [join [concat [lrange $lines 0 0] [list $header] [lrange $lines 1 end]] \n]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b bench.sp 2>@1} log]
+    cd $here
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+)\s+=\s+(\S+)} $line - key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures]
+}
+lassign [simulate [file join $cases merge_parallel_pair.spice] separate] separateStatus separate
+lassign [simulate $merged merged] mergedStatus merged
+check simulations_run [expr {$separateStatus == 0 && $mergedStatus == 0}]
+foreach key {i(vcc) v(out) out_low out_fall out_high} {
+    set ok [expr {[dict exists $separate $key] && [dict exists $merged $key]}]
+    if {$ok} {
+        set one [dict get $separate $key]
+        set other [dict get $merged $key]
+        set ok [expr {abs($one - $other) <= 1e-3 * abs($one)}]
+    }
+    check same_$key $ok
+}
+
+puts "merge tests failed: $failures"
+exit [expr {$failures > 0}]
