@@ -72,6 +72,15 @@ build/extracted-own/%.spice: build/layout/%.mag build/layout/%.spice tools/merge
 		signoff/ring.toml $*
 	tclsh tools/merge_parallel.tcl build/extracted-own/magic/$*.spice $@
 
+# LAYOUT PLOT
+# The ring as Magic writes it to GDS for extraction, in the kit's layer colours
+plot: doc/ring_layout.png
+
+doc/ring_layout.png: build/extracted-own/ring.spice tools/layout_plot.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz \
+		-rd gds=build/extracted-own/magic/ring.gds -rd lyp=$(KLAYOUT_TECH)/sg13g2.lyp -rd out=$@ \
+		-r tools/layout_plot.py
+
 # BENCHES
 bench: netlist
 	tclsh tools/bench.tcl $(BLOCK) $(CORNER) $(RUN)
