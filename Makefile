@@ -59,8 +59,9 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl build/layout/devices.gds
 # OWN EXTRACTION
 # Magic's extraction as signoff writes it (flat, with the schematic's port order and net
 # names) goes to build/extracted-own/magic. Every finger and unit that Magic keeps apart is
-# then merged with its parallel twins. The own extraction is switched off for this step,
-# because signoff refuses a configuration whose extracted netlist is not there yet.
+# then merged with its parallel twins, and floating nets are folded into the couplings
+# between their neighbours. The own extraction is switched off for this step, because
+# signoff refuses a configuration whose extracted netlist is not there yet.
 # BLOCK on the command line picks one block; without it every drawn block is extracted.
 EXTRACT := $(if $(filter command line,$(origin BLOCK)),$(BLOCK),$(DRAWN))
 

@@ -70,7 +70,7 @@ proc isMos {model} {
     return [regexp -nocase {^sg13_(lv|hv)_(nmos|pmos)$} $model]
 }
 
-# MERGING
+# PARALLEL DEVICES
 # Drain and source of a MOS are exchanged where that puts them in order, with their areas
 # and perimeters, so that fingers drawn in both directions meet.
 set areaKeys {ad as pd ps}
@@ -104,8 +104,7 @@ proc normalise {nodes model parameters} {
         }
         dict set exchanged $key $value
     }
-    set parameters $exchanged
-    return [list [list $source $gate $drain $bulk] $parameters]
+    return [list [list $source $gate $drain $bulk] $exchanged]
 }
 
 proc multiplier {parameters line} {
@@ -119,20 +118,209 @@ proc multiplier {parameters line} {
     return $value
 }
 
+# Areas and perimeters are summed over a group and shared out again by m, which keeps the
+# junction totals of the separate instances.
+proc addInstance {line} {
+    lassign [parseInstance $line] name nodes model parameters
+    lassign [normalise $nodes $model $parameters] nodes parameters
+    set count [multiplier $parameters $line]
+    set key [instanceKey $nodes $model $parameters]
+    foreach node $nodes {
+        dict set ::block used $node 1
+    }
+    if {![dict exists $::block groups $key]} {
+        set areas [dict create]
+        foreach area $::areaKeys {
+            if {[dict exists $parameters $area]} {
+                set value [spiceValue [dict get $parameters $area]]
+                if {$value eq ""} {
+                    fail "bad $area in '$line'"
+                }
+                dict set areas $area [expr {$value * $count}]
+            }
+        }
+        dict set ::block groups $key [llength [dict get $::block items]]
+        dict lappend ::block items [list instance $name $nodes $model $parameters $count $areas]
+        return
+    }
+
+    set index [dict get $::block groups $key]
+    set items [dict get $::block items]
+    lassign [lindex $items $index] - firstName firstNodes firstModel firstParameters total areas
+    foreach area $::areaKeys {
+        set here [dict exists $parameters $area]
+        if {$here != [dict exists $areas $area]} {
+            fail "$name and $firstName differ in having $area"
+        }
+        if {$here} {
+            set value [spiceValue [dict get $parameters $area]]
+            dict set areas $area [expr {[dict get $areas $area] + $value * $count}]
+        }
+    }
+    lset items $index [list instance $firstName $firstNodes $firstModel $firstParameters \
+        [expr {$total + $count}] $areas]
+    dict set ::block items $items
+}
+
+# CAPACITORS
+# Capacitors between one pair of nets are summed into the first of them.
+proc addCapacitor {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] != 4} {
+        fail "cannot read capacitor '$line'"
+    }
+    lassign $words name plus minus valueText
+    set value [spiceValue $valueText]
+    if {$value eq "" || $value < 0} {
+        fail "cannot read capacitor '$line'"
+    }
+    dict incr ::counts capacitors
+    dict set ::counts capacitance [expr {[dict get $::counts capacitance] + $value}]
+    if {$plus eq $minus} {
+        return
+    }
+    set pair [lsort [list $plus $minus]]
+    if {![dict exists $::block capacitors $pair]} {
+        dict set ::block capacitors $pair [list $name 0.0]
+    }
+    lassign [dict get $::block capacitors $pair] first total
+    dict set ::block capacitors $pair [list $first [expr {$total + $value}]]
+}
+
+# A net that touches only capacitors and a tie of 1 TOhm or more to ground (which the
+# extraction adds for DC) is a floating piece of metal. It is removed by the star-mesh
+# transform, which gives each pair of its neighbours the series coupling through it and is
+# exact for charge moved by the transient. Floating nodes slowed the transient about 1.7
+# times.
+proc foldFloating {ports} {
+    set coupling [dict create]
+    dict for {pair entry} [dict get $::block capacitors] {
+        lassign $pair one other
+        lassign $entry - value
+        dict set coupling $one $other $value
+        dict set coupling $other $one $value
+    }
+    set floating {}
+    foreach net [lsort [dict keys $coupling]] {
+        if {$net ni $ports && $net ne "0" && ![dict exists $::block used $net]} {
+            lappend floating $net
+        }
+    }
+
+    set direct 0.0
+    dict for {pair entry} [dict get $::block capacitors] {
+        if {[lindex $pair 0] ni $floating && [lindex $pair 1] ni $floating} {
+            set direct [expr {$direct + [lindex $entry 1]}]
+        }
+    }
+
+    foreach net $floating {
+        set arms [dict get $coupling $net]
+        dict unset coupling $net
+        set total 0.0
+        dict for {neighbour value} $arms {
+            set total [expr {$total + $value}]
+            dict unset coupling $neighbour $net
+        }
+        set neighbours [dict keys $arms]
+        for {set i 0} {$i < [llength $neighbours]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $neighbours]} {incr j} {
+                set one [lindex $neighbours $i]
+                set other [lindex $neighbours $j]
+                set added [expr {[dict get $arms $one] * [dict get $arms $other] / $total}]
+                set value [expr {[dict exists $coupling $one $other] ? [dict get $coupling $one $other] : 0.0}]
+                dict set coupling $one $other [expr {$value + $added}]
+                dict set coupling $other $one [expr {$value + $added}]
+            }
+        }
+    }
+
+    # capacitors kept under their first names, new couplings named Cf
+    set kept [dict create]
+    set fresh 0
+    dict for {one row} $coupling {
+        dict for {other value} $row {
+            set pair [lsort [list $one $other]]
+            if {[dict exists $kept $pair]} {
+                continue
+            }
+            if {[dict exists $::block capacitors $pair]} {
+                set name [lindex [dict get $::block capacitors $pair] 0]
+            } else {
+                set name Cf$fresh
+                incr fresh
+            }
+            dict set kept $pair [list $name $value]
+        }
+    }
+    dict set ::block capacitors $kept
+    dict set ::block floating $floating
+
+    # Folding can only add to the capacitors between the nets that stay.
+    set written 0.0
+    dict for {pair entry} $kept {
+        set written [expr {$written + [lindex $entry 1]}]
+    }
+    if {$written < $direct * (1.0 - 1e-9)} {
+        fail "[format %.4g $written] F written against [format %.4g $direct] F between the nets kept"
+    }
+    dict incr ::counts floating [llength $floating]
+}
+
+# WRITING
+proc writeBlock {ports} {
+    foldFloating $ports
+    set text ""
+    foreach item [dict get $::block items] {
+        switch [lindex $item 0] {
+            line {
+                append text [lindex $item 1] \n
+            }
+            tie {
+                lassign $item - line net
+                if {$net ni [dict get $::block floating]} {
+                    append text $line \n
+                }
+            }
+            instance {
+                lassign $item - name nodes model parameters count areas
+                dict incr ::counts written
+                set words [concat [list $name] $nodes [list $model]]
+                foreach {key value} $parameters {
+                    if {$key eq "m"} {
+                        continue
+                    }
+                    if {$key in $::areaKeys} {
+                        set value [format %.6g [expr {[dict get $areas $key] / $count}]]
+                    }
+                    lappend words $key=$value
+                }
+                if {$count != 1.0 || [dict exists $parameters m]} {
+                    lappend words m=[spiceText $count]
+                }
+                append text [join $words] \n
+            }
+        }
+    }
+    foreach pair [lsort [dict keys [dict get $::block capacitors]]] {
+        lassign [dict get $::block capacitors $pair] name value
+        dict incr ::counts writtenCapacitors
+        dict set ::counts writtenCapacitance [expr {[dict get $::counts writtenCapacitance] + $value}]
+        append text "$name [join $pair] [format %.6g $value]\n"
+    }
+    return $text
+}
+
 if {$argc != 2} {
     fail "usage: tclsh tools/merge_parallel.tcl EXTRACTED.spice OUT.spice"
 }
 lassign $argv inputPath outputPath
 set lines [readLines $inputPath]
 
-# Each output line is a literal line or a group of instances or of capacitors, in the order
-# in which the first of the group came.
-set output {}
-set groups [dict create]
-set capacitors [dict create]
+set counts [dict create instances 0 written 0 capacitors 0 writtenCapacitors 0 capacitance 0.0 \
+    writtenCapacitance 0.0 floating 0 blocks 0]
+set text "* parallel devices merged and floating nets folded by tools/merge_parallel.tcl from [file tail $inputPath]\n"
 set inside 0
-set blocks 0
-set counts [dict create instances 0 capacitors 0 capacitance 0.0]
 
 foreach line $lines {
     set trimmed [string trim $line]
@@ -142,141 +330,63 @@ foreach line $lines {
             fail "nested .subckt in $inputPath"
         }
         set inside 1
-        incr blocks
-        lappend output [list line $line]
+        dict incr counts blocks
+        set ports [lrange [regexp -all -inline {\S+} $trimmed] 2 end]
+        set block [dict create items {} groups {} capacitors {} used {}]
+        append text $line \n
+        continue
+    }
+    if {!$inside} {
+        append text $line \n
         continue
     }
     if {[regexp -nocase {^\.ends} $trimmed]} {
         set inside 0
-        set groups [dict create]
-        set capacitors [dict create]
-        lappend output [list line $line]
-        continue
-    }
-    if {!$inside || $trimmed eq "" || $letter in {* .}} {
-        lappend output [list line $line]
+        append text [writeBlock $ports] $line \n
         continue
     }
 
-    if {$letter eq "c"} {
-        set words [regexp -all -inline {\S+} $trimmed]
-        if {[llength $words] != 4} {
-            fail "cannot read capacitor '$line'"
+    switch -- $letter {
+        c {
+            addCapacitor $trimmed
         }
-        lassign $words name plus minus valueText
-        set value [spiceValue $valueText]
-        if {$value eq ""} {
-            fail "cannot read capacitor '$line'"
+        x - m {
+            dict incr counts instances
+            addInstance $trimmed
         }
-        dict incr counts capacitors
-        dict set counts capacitance [expr {[dict get $counts capacitance] + $value}]
-        set key [lsort [list $plus $minus]]
-        if {[dict exists $capacitors $key]} {
-            set index [dict get $capacitors $key]
-            lassign [lindex $output $index] - name plus minus total
-            lset output $index [list capacitor $name $plus $minus [expr {$total + $value}]]
-            continue
-        }
-        dict set capacitors $key [llength $output]
-        lappend output [list capacitor $name $plus $minus $value]
-        continue
-    }
-
-    if {$letter ne "x" && $letter ne "m"} {
-        lappend output [list line $line]
-        continue
-    }
-    dict incr counts instances
-    lassign [parseInstance $trimmed] name nodes model parameters
-    lassign [normalise $nodes $model $parameters] nodes parameters
-    set count [multiplier $parameters $line]
-    set key [instanceKey $nodes $model $parameters]
-    if {![dict exists $groups $key]} {
-        set areas [dict create]
-        foreach area $areaKeys {
-            if {[dict exists $parameters $area]} {
-                set value [spiceValue [dict get $parameters $area]]
-                if {$value eq ""} {
-                    fail "bad $area in '$line'"
+        r {
+            set words [regexp -all -inline {\S+} $trimmed]
+            set value [expr {[llength $words] == 4 ? [spiceValue [lindex $words 3]] : ""}]
+            if {$value ne "" && $value >= 1e12 && [lindex $words 2] eq "0"} {
+                dict lappend block items [list tie $line [lindex $words 1]]
+            } else {
+                foreach node [lrange $words 1 2] {
+                    dict set block used $node 1
                 }
-                dict set areas $area [expr {$value * $count}]
+                dict lappend block items [list line $line]
             }
         }
-        dict set groups $key [llength $output]
-        lappend output [list instance $name $nodes $model $parameters $count $areas]
-        continue
-    }
-
-    # Areas and perimeters are summed over the group and shared out again by m, which
-    # keeps the junction totals of the separate instances.
-    set index [dict get $groups $key]
-    lassign [lindex $output $index] - firstName firstNodes firstModel firstParameters total areas
-    foreach area $areaKeys {
-        set here [dict exists $parameters $area]
-        if {$here != [dict exists $areas $area]} {
-            fail "$name and $firstName differ in having $area"
-        }
-        if {$here} {
-            dict set areas $area [expr {[dict get $areas $area] + [spiceValue [dict get $parameters $area]] * $count}]
+        default {
+            if {$trimmed ne "" && $letter ni {* .}} {
+                foreach word [lrange [regexp -all -inline {\S+} $trimmed] 1 end] {
+                    dict set block used $word 1
+                }
+            }
+            dict lappend block items [list line $line]
         }
     }
-    lset output $index [list instance $firstName $firstNodes $firstModel $firstParameters \
-        [expr {$total + $count}] $areas]
 }
 if {$inside} {
     fail "no .ends in $inputPath"
 }
-if {$blocks == 0} {
+if {[dict get $counts blocks] == 0} {
     fail "no .subckt in $inputPath"
-}
-
-# WRITING
-set written 0
-set writtenCapacitors 0
-set writtenCapacitance 0.0
-set text "* parallel devices merged by tools/merge_parallel.tcl from [file tail $inputPath]\n"
-foreach item $output {
-    switch [lindex $item 0] {
-        line {
-            append text [lindex $item 1] \n
-        }
-        capacitor {
-            lassign $item - name plus minus value
-            incr writtenCapacitors
-            set writtenCapacitance [expr {$writtenCapacitance + $value}]
-            append text "$name $plus $minus [format %.6g $value]\n"
-        }
-        instance {
-            lassign $item - name nodes model parameters count areas
-            incr written
-            set words [concat [list $name] $nodes [list $model]]
-            foreach {key value} $parameters {
-                if {$key eq "m"} {
-                    continue
-                }
-                if {$key in $areaKeys} {
-                    set value [format %.6g [expr {[dict get $areas $key] / $count}]]
-                }
-                lappend words $key=$value
-            }
-            if {$count != 1.0 || [dict exists $parameters m]} {
-                lappend words m=[spiceText $count]
-            }
-            append text [join $words] \n
-        }
-    }
-}
-
-# Capacitance in and out must agree, to guard the merge against a dropped line.
-set capacitance [dict get $counts capacitance]
-if {abs($writtenCapacitance - $capacitance) > 1e-6 * max($capacitance, 1e-18)} {
-    fail "capacitance written [format %.4g $writtenCapacitance] F against [format %.4g $capacitance] F read"
 }
 
 set handle [open $outputPath w]
 puts -nonewline $handle $text
 close $handle
-puts [format "%s: %d instances into %d, %d capacitors into %d, %.2f fF kept" \
-    [file tail $outputPath] [dict get $counts instances] $written [dict get $counts capacitors] \
-    $writtenCapacitors \
-    [expr {$capacitance * 1e15}]]
+puts [format "%s: %d instances into %d, %d capacitors into %d, %d floating nets folded, %.2f of %.2f fF kept" \
+    [file tail $outputPath] [dict get $counts instances] [dict get $counts written] \
+    [dict get $counts capacitors] [dict get $counts writtenCapacitors] [dict get $counts floating] \
+    [expr {[dict get $counts writtenCapacitance] * 1e15}] [expr {[dict get $counts capacitance] * 1e15}]]

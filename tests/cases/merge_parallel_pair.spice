@@ -19,5 +19,15 @@ Cw0 OUT VSS 1.5e-15
 Cw1 VSS OUT 0.5f
 Cw2 IN s 2.5e-17
 Cw3 IN net_1 4e-18
+Cw4 OUT net_2 3f
+Cw5 net_2 IN 1f
+Cw6 net_2 VSS 2f
+Cw7 OUT net_3 1f
+Cw8 net_3 net_4 1f
+Cw9 net_4 VSS 1f
 Rfloat0 net_1 0 1e15
+Rfloat1 net_2 0 1e15
+Rfloat2 net_3 0 1e15
+Rfloat3 net_4 0 1e15
+Rfloat4 BIAS 0 1e15
 .ends pair

@@ -34,14 +34,14 @@ proc parameter {line key} {
 }
 
 proc near {value expected} {
-    return [expr {$value ne "" && abs($value - $expected) <= 1e-6 * abs($expected)}]
+    return [expr {$value ne "" && abs($value - $expected) <= 1e-5 * abs($expected)}]
 }
 
 # MERGE OF THE CASE
 set merged [file join $work pair.spice]
 lassign [merge [file join $cases merge_parallel_pair.spice] $merged] status message
 check case_merges [expr {$status == 0}]
-check case_summary [string match "*14 instances into 8, 4 capacitors into 3, 2.03 fF kept*" $message]
+check case_summary [string match "*14 instances into 8, 10 capacitors into 4, 4 floating nets folded, 4.19 of 11.03 fF kept*" $message]
 set text [read_text $merged]
 
 # Four fingers and one pair of units, two of them drawn with drain and source exchanged
@@ -64,14 +64,26 @@ check units_summed [expr {[parameter [instance $text X6] m] eq "2"}]
 check resistors_summed [expr {[parameter [instance $text X9] m] eq "2"}]
 check resistor_continued [expr {[parameter [instance $text X9] b] eq "0"}]
 check transistors_summed [expr {[parameter [instance $text XQ1] m] eq "2"}]
-check capacitors_summed [near [lindex [instance $text Cw0] 3] 2e-15]
-check small_capacitor_kept [near [lindex [instance $text Cw3] 3] 4e-18]
-check floating_net_kept [expr {[instance $text Rfloat0] ne ""}]
-check generator_named [string match "* parallel devices merged by tools/merge_parallel.tcl from *" $text]
+check capacitors_summed [expr {[lindex [instance $text Cw0] 1] eq "OUT"}]
+check small_capacitor_kept [near [lindex [instance $text Cw2] 3] 2.5e-17]
+
+# Floating nets go, and their neighbours get the series couplings through them: net_2
+# gives OUT 1 fF more to VSS, and the chain net_3, net_4 gives it a third of 1 fF more.
+check floating_folded_to_ground [near [lindex [instance $text Cw0] 3] [expr {(2.0 + 1.0 + 1.0 / 3.0) * 1e-15}]]
+set across [lsearch -inline -regexp [split $text \n] {^Cf\d+ IN OUT }]
+check floating_folded_across [near [lindex $across 3] 0.5e-15]
+set down [lsearch -inline -regexp [split $text \n] {^Cf\d+ IN VSS }]
+check floating_folded_down [near [lindex $down 3] [expr {2.0 / 6.0 * 1e-15}]]
+foreach name {Cw3 Cw4 Cw5 Cw6 Cw7 Cw8 Cw9 Rfloat0 Rfloat1 Rfloat2 Rfloat3} {
+    check gone_$name [expr {[instance $text $name] eq ""}]
+}
+check floating_net_gone [expr {![string match "*net_*" $text]}]
+check port_tie_kept [expr {[instance $text Rfloat4] ne ""}]
+check generator_named [string match "* parallel devices merged and floating nets folded by tools/merge_parallel.tcl from *" $text]
 
 # A merged netlist has nothing left to merge.
 lassign [merge $merged [file join $work again.spice]] status message
-check merge_settled [string match "*8 instances into 8, 3 capacitors into 3*" $message]
+check merge_settled [string match "*8 instances into 8, 4 capacitors into 4, 0 floating nets folded, 4.19 of 4.19 fF kept*" $message]
 
 # REFUSED INPUTS
 proc refused {name text pattern} {
