@@ -190,8 +190,8 @@ proc addCapacitor {line} {
 # A net that touches only capacitors and a tie of 1 TOhm or more to ground (which the
 # extraction adds for DC) is a floating piece of metal. It is removed by the star-mesh
 # transform, which gives each pair of its neighbours the series coupling through it and is
-# exact for charge moved by the transient. Floating nodes slowed the transient about 1.7
-# times.
+# exact for charge moved by the transient. The floating nodes made the ring's transient
+# about 1.6 times slower.
 proc foldFloating {ports} {
     set coupling [dict create]
     dict for {pair entry} [dict get $::block capacitors] {
