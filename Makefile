@@ -144,7 +144,7 @@ test:
 	tclsh tests/tools/merge_parallel_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
 

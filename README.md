@@ -128,7 +128,7 @@ the band rule, the divider's operating point and the report readers:
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
 | `make datasheet` | the results tables of this README and doc/datasheet.md from build/signoff/pll, build/signoff/ring and the run record build/ci/run.txt of one CI run |
 
-.ci/run installs what it uses, runs `make netlist`, `make layout` and `make test`, prints
+.ci/run installs what it uses, runs `make netlist`, `make layout`, `make extract` and `make test`, prints
 the pending list and runs `signoff run` on the configurations in signoff/ side by side. The
 whole runs on eight cores so far:
 
