@@ -1,27 +1,32 @@
-umber-pulse lpf testbench: preset, release, ripple and VTUNE step per GAIN code
+umber-pulse lpf testbench: preset, release, ripple, VTUNE step per pulse and in-lock skew
 
 * SUPPLIES
+* For the in-lock runs VREG starts at 2v while PRESET holds, so every filter node starts at v
+* when VREG returns to 1 V at release.
+.param vpre=1.0 trel=1008n tpfd=1200.45n extup=0 extdn=0
 Vdd VDD 0 {vdd}
 Vcc VCC 0 {vcc}
-Vreg VREG 0 1.0
+Vreg VREG 0 PWL(0 {vpre} {trel} {vpre} {trel+0.1n} 1.0)
 
 * DEVICE UNDER TEST
-Xdut UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD 0 lpf
+Xdut UP UPB DN DNB P2 P2B P3 P3B PRESET VTUNE VREG VDD 0 lpf
 
 * VTUNE LOAD
 * The v2i is the whole load on VTUNE. No 100 fF pin cap is added, because the v2i
 * gate is already counted in C2.
+* The v2i sits at code 8, mid-range.
 Iib VCC IB 50u
-Xv2i VTUNE IB ITUNE VCC 0 v2i
+Xv2i VTUNE VDD 0 0 0 IB ITUNE VREG VCC VDD 0 v2i
 XQring ITUNE ITUNE 0 0 npn13G2 Nx=1
 
 * PFD OUTPUTS
 * From 1.2 us on, UP and DN overlap for 0.35 ns every period as after a PFD reset.
-* Each code window adds 0.5 ns of UP alone ahead of one overlap and 0.5 ns of DN
-* alone ahead of another, 40 ns later. Each pair comes from kit inverters, so UP
-* lags UPB by one gate as in the PFD.
-Vup UPS UPM PULSE(0 {vdd} 1200.45n 100p 100p 0.25n 10n)
-Vdn DNS DNM PULSE(0 {vdd} 1200.45n 100p 100p 0.25n 10n)
+* Eight windows from 1.41 us each add 0.5 ns of UP alone ahead of one overlap and
+* 0.5 ns of DN alone ahead of another, 40 ns later. Each pair comes from kit
+* inverters, so UP lags UPB by one gate as in the PFD. The in-lock runs lengthen
+* UP or DN in every period instead.
+Vup UPS UPM PULSE(0 {vdd} {tpfd-extup} 100p 100p {0.25n+extup} 10n)
+Vdn DNS DNM PULSE(0 {vdd} {tpfd-extdn} 100p 100p {0.25n+extdn} 10n)
 Vupx UPM 0 PWL(
 + 0n 0 1409.95n 0 1410.05n {vdd} 1410.45n {vdd} 1410.55n 0 1489.95n 0
 + 1490.05n {vdd} 1490.45n {vdd} 1490.55n 0 1569.95n 0 1570.05n {vdd} 1570.45n {vdd}
@@ -57,29 +62,9 @@ Xip2 P2 P2B VDD 0 sg13g2_inv_2
 Xiq1 P3B P3R VDD 0 sg13g2_inv_4
 Xiq2 P3 P3B VDD 0 sg13g2_inv_4
 
-* PRESET AND GAIN
-* PRESET falls at 1008 ns. GAIN is code 4 until 1.38 us, then codes 0 to 7 in
-* windows of 80 ns.
-Vpr PRS 0 PWL(0 {vdd} 1008n {vdd} 1008.1n 0)
+* PRESET
+Vpr PRS 0 PWL(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
 Rpr PRS PRESET 50
-Vg2 GS2 0 PWL(
-+ 0n {vdd} 1380n {vdd} 1380.1n 0 1460n 0 1460.1n 0 1540n 0
-+ 1540.1n 0 1620n 0 1620.1n 0 1700n 0 1700.1n {vdd} 1780n {vdd}
-+ 1780.1n {vdd} 1860n {vdd} 1860.1n {vdd} 1940n {vdd} 1940.1n {vdd}
-+ )
-Vg1 GS1 0 PWL(
-+ 0n 0 1380n 0 1380.1n 0 1460n 0 1460.1n 0 1540n 0
-+ 1540.1n {vdd} 1620n {vdd} 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1780n 0
-+ 1780.1n 0 1860n 0 1860.1n {vdd} 1940n {vdd} 1940.1n {vdd}
-+ )
-Vg0 GS0 0 PWL(
-+ 0n 0 1380n 0 1380.1n 0 1460n 0 1460.1n {vdd} 1540n {vdd}
-+ 1540.1n 0 1620n 0 1620.1n {vdd} 1700n {vdd} 1700.1n 0 1780n 0
-+ 1780.1n {vdd} 1860n {vdd} 1860.1n 0 1940n 0 1940.1n {vdd}
-+ )
-Rg2 GS2 GAIN2 50
-Rg1 GS1 GAIN1 50
-Rg0 GS0 GAIN0 50
 
 .control
 set num_threads=1
@@ -115,36 +100,38 @@ meas tran vreg_avg avg i(vreg) from=1.27u to=1.36u
 let ireg = -1e6*vreg_avg
 echo vreg_current_ua = $&ireg
 
-* STEP PER GAIN CODE
+* STEP PER PULSE
 * The VTUNE step after the first P2, less the same step one period earlier, is
 * averaged over the UP pulse and the DN pulse 40 ns later with the sign of the DN
-* step turned, which removes the slow drift.
+* step turned, which removes the slow drift. The eight windows are averaged.
 let upw = 0.5
-let code = 0
-while code < 8
-  let ts = 1.41u + code*80n
+let total = 0
+let window = 0
+while window < 8
+  let ts = 1.41u + window*80n
   let t0 = ts - 10n + 0.2n
-  meas tran u0$&code find v(vtune) at=$&t0
+  meas tran u0 find v(vtune) at=$&t0
   let t1 = ts - 10n + 5.8n
-  meas tran u1$&code find v(vtune) at=$&t1
+  meas tran u1 find v(vtune) at=$&t1
   let t2 = ts + 0.2n
-  meas tran u2$&code find v(vtune) at=$&t2
+  meas tran u2 find v(vtune) at=$&t2
   let t3 = ts + 5.8n
-  meas tran u3$&code find v(vtune) at=$&t3
+  meas tran u3 find v(vtune) at=$&t3
   let t0 = t0 + 40n
-  meas tran d0$&code find v(vtune) at=$&t0
+  meas tran d0 find v(vtune) at=$&t0
   let t1 = t1 + 40n
-  meas tran d1$&code find v(vtune) at=$&t1
+  meas tran d1 find v(vtune) at=$&t1
   let t2 = t2 + 40n
-  meas tran d2$&code find v(vtune) at=$&t2
+  meas tran d2 find v(vtune) at=$&t2
   let t3 = t3 + 40n
-  meas tran d3$&code find v(vtune) at=$&t3
-  let kup = (u3$&code - u2$&code) - (u1$&code - u0$&code)
-  let kdn = (d3$&code - d2$&code) - (d1$&code - d0$&code)
-  let kick = 1000*(kup - kdn)/2/upw
-  echo dvtune_per_ns_mv_g$&code = $&kick
-  let code = code + 1
+  meas tran d3 find v(vtune) at=$&t3
+  let kup = (u3 - u2) - (u1 - u0)
+  let kdn = (d3 - d2) - (d1 - d0)
+  let total = total + 1000*(kup - kdn)/2/upw
+  let window = window + 1
 end
+let kick = total / 8
+echo dvtune_per_ns_mv = $&kick
 
 * REFERENCE-RATE RIPPLE
 * one period on the 10 ps grid, quiet (1.18 us) and with the overlap (1.35 us)
@@ -161,5 +148,46 @@ let a1 = mean(vwin*cos(2*pi*1e8*window))
 let b1 = mean(vwin*sin(2*pi*1e8*window))
 let h1 = 2e6*sqrt(a1*a1+b1*b1)
 echo ripple_h1_uv = $&h1
+* IN-LOCK SKEW AND END CHARGE
+* Every node starts at v = 0.3 or 0.7 and the overlap runs every period, once alone and
+* once with UP (at 0.7) or DN (at 0.3) lengthened by 0.5 ns. Node 1 is read just before
+* each P2, and the lengthening that holds it still is the in-lock skew. The change of node
+* 1 between the end of the overlap and P2 is the charge that the resistor ends and switch
+* drains return, counted against the 0.1 pF of C1.
+set lock_runs = ( 70 30 )
+foreach vpct $lock_runs
+  foreach run 0 1
+    let level = 2 * $vpct / 100
+    let extension = 0.5e-9 * $run
+    alterparam vpre = $&level
+    alterparam trel = 300n
+    alterparam tpfd = 320.45n
+    if $vpct > 50
+      alterparam extup = $&extension
+      alterparam extdn = 0
+    else
+      alterparam extup = 0
+      alterparam extdn = $&extension
+    end
+    reset
+    tran 10p 392n
+    meas tran n1a find v(xdut.n1) at=352.9n
+    meas tran n1b find v(xdut.n1) at=382.9n
+    meas tran open_n1 find v(xdut.n1) at=381.2n
+    let step = (n1b - n1a) / 3
+    let back = 1e15 * 0.1e-12 * (n1b - open_n1)
+    let start = 1000 * n1a
+    set step = "$&step"
+    set back{$run} = "$&back"
+    set start = "$&start"
+    setplot const
+    let drift{$run} = $step
+  end
+  let skew = 0.5 * drift0 / (drift0 - drift1)
+  echo "lock_n1_v{$vpct}_mv = $start"
+  echo "lock_skew_v{$vpct}_ns = $&skew"
+  echo "end_charge_v{$vpct}_fc = $back0"
+end
+rusage time
 .endc
 .end
