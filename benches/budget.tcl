@@ -16,7 +16,7 @@ set budgetStart [child_seconds]
 
 # V2I AND FILTER
 set parameters [dict create vlock [dict get $case lock]]
-foreach bit {2 1 0} level [bits [dict get $case code] 3] {
+foreach bit {3 2 1 0} level [bits [dict get $case code] 4] {
     dict set parameters gbit$bit $level
 }
 set noise [simulate budget_noise budget_noise.sp $parameters {itune_a r1_rms_v r2_rms_v r3_rms_v}]

@@ -11,7 +11,11 @@ Vreg vreg 0 1.0
 Vtune vtune_v2i 0 dc {vlock} ac 1
 Iv2i vbias ib_v2i 50u
 Iring vbias ib_ring 50u
-Xv2i vtune_v2i ib_v2i itune_out vcc 0 v2i
+Vg3 gain3 0 {vdd*gbit3}
+Vg2 gain2 0 {vdd*gbit2}
+Vg1 gain1 0 {vdd*gbit1}
+Vg0 gain0 0 {vdd*gbit0}
+Xv2i vtune_v2i gain3 gain2 gain1 gain0 ib_v2i itune_out vreg vcc vdd 0 v2i
 Vsense itune_out itune 0
 Hsense sense 0 Vsense 1
 Xring itune ib_ring 0 0 0 r0p r0n r1p r1n r2p r2n r3p r3n vcc vdd 0 ring
@@ -29,16 +33,13 @@ Vp2b p2b 0 {vdd}
 Vp3 p3 0 0
 Vp3b p3b 0 {vdd}
 Vpreset preset 0 0
-Vg2 gain2 0 {vdd*gbit2}
-Vg1 gain1 0 {vdd*gbit1}
-Vg0 gain0 0 {vdd*gbit0}
-xlpf up upb dn dnb p2 p2b p3 p3b preset gain2 gain1 gain0 vtune vreg vdd 0 lpf
+xlpf up upb dn dnb p2 p2b p3 p3b preset vtune vreg vdd 0 lpf
 
 * VTUNE LOAD
 * A second v2i is the load on VTUNE, with the ring input as a diode on ITUNE, as in the
 * model bench's filter deck.
 Iload vbias ib_load 50u
-Xload vtune ib_load itune_load vcc 0 v2i
+Xload vtune gain3 gain2 gain1 gain0 ib_load itune_load vreg vcc vdd 0 v2i
 XQload itune_load itune_load 0 0 npn13G2 Nx=1
 
 .control

@@ -11,11 +11,14 @@ Ven ENS 0 PWL(0 0 200n 0 200.1n {vdd})
 Ren ENS EN 50
 Xdut EN VREF IB VREG VCC 0 ldo
 
-* FILTER LOAD
-* The filter is the only load. PRESET draws its 25 uA divider from 1 to 1.5 us, and
-* from 2 us UP pulses of 1 ns at GAIN 7 draw about 10 uA peaks through R1.
-Xlpf UP UPB DN DNB 0 VDD 0 VDD PRESET VDD VDD VDD VTUNE VREG VDD 0 lpf
-XCL VTUNE 0 cap_cmim w=7e-6 l=7e-6 m=1
+* FILTER AND V2I LOAD
+* The filter and the v2i's 3.3 uA reference divider are the loads. PRESET draws its 25 uA
+* divider from 1 to 1.5 us, and from 2 us UP pulses of 1 ns draw about 10 uA peaks through
+* R1. The v2i sits on VTUNE as in the IP, with the ring input as a diode on ITUNE.
+Xlpf UP UPB DN DNB 0 VDD 0 VDD PRESET VTUNE VREG VDD 0 lpf
+Iv2i VCC IBV 50u
+Xv2i VTUNE 0 0 0 0 IBV ITUNE VREG VCC VDD 0 v2i
+XQring ITUNE ITUNE 0 0 npn13G2 Nx=1
 Vpr PRS 0 PWL(0 0 1000n 0 1000.1n {vdd} 1500n {vdd} 1500.1n 0)
 Rpr PRS PRESET 50
 Vup UPS 0 PULSE(0 {vdd} 2000n 100p 100p 0.9n 10n)

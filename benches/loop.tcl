@@ -387,13 +387,14 @@ set lastPath [lindex $opPaths 0]
 # The band and its residual r = |C - 128| (the kept band's count of DIV cycles in 128 REF
 # cycles against 128) come from the logic's own search rule (tools/band_rule.tcl) on the
 # band frequencies at VTUNE = VREG/2. The gain code comes from the gain table for N and
-# the band, raised by one at r >= raise1 and by two at r >= raise2, up to 7. The eight
-# bands run as two decks side by side, beside the divider's operating point.
+# the band, raised by one at r >= raise1 and by two at r >= raise2, up to 15. The eight
+# bands run as two decks side by side, beside the divider's operating point, with the v2i
+# at code 8, which does not move the frequency at VREG/2.
 set target [expr {$modulus * $fref}]
 set half [expr {$vdd / 2}]
 set modulusParam [expr {$standins ? ".param modulus=$modulus\n" : ""}]
 foreach {name first} {bands_low 0 bands_high 4} {
-    write_params $name "$modulusParam.param shift=0\n.csparam first=$first count=4\n"
+    write_params $name "$modulusParam.param shift=0 gain=8\n.csparam first=$first count=4\n"
     start $name loop_bands.sp
 }
 set stage [list bands_low bands_high]
@@ -459,7 +460,7 @@ set gain [gain_table_code $table $modulus $band $residual]
 # slow a straight line from VREG/2 placed the first voltage 14 mV below lock).
 set stage {}
 foreach {name shift} [list slope_up $bandShift slope_down [expr {-$bandShift}]] {
-    write_params $name "$modulusParam.param shift=$shift\n.csparam first=$band count=1\n"
+    write_params $name "$modulusParam.param shift=$shift gain=$gain\n.csparam first=$band count=1\n"
     start $name loop_bands.sp
     lappend stage $name
 }

@@ -1,14 +1,15 @@
 umber-pulse loop bench: band frequencies
 * Ring, v2i, buffers, bias, regulator and filter with the filter's preset asserted, so that
 * VTUNE sits at VREG/2 as it does while the logic counts. A zero-volt source between VTUNE
-* and the v2i gate moves the gate by shift. The bench gives the bands first to first+count-1.
+* and the v2i gate moves the gate by shift. The bench gives the bands first to first+count-1
+* at the v2i code gain, which does not move the frequency at shift = 0.
 .include loop_params.spice
 
 xbias VDD IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VREF VCC VSS bias
 xldo VDD VREF IB0 VREG VCC VSS ldo
-xlpf VSS VDD VSS VDD VSS VDD VSS VDD VDD VSS VSS VSS VTUNE VREG VDD VSS lpf
+xlpf VSS VDD VSS VDD VSS VDD VSS VDD VDD VTUNE VREG VDD VSS lpf
 vshift GATE VTUNE {shift}
-xv2i GATE IB1 ITUNE VCC VSS v2i
+xv2i GATE GAIN3 GAIN2 GAIN1 GAIN0 IB1 ITUNE VREG VCC VDD VSS v2i
 xring ITUNE IB2 B2 B1 B0 PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N VCC VDD VSS ring
 xbuf0 PH0P PH0N CKIP CKIN IB3 VCC VSS cmlbuf
 xbuf1 PH1P PH1N CKDP CKDN IB4 VCC VSS cmlbuf
@@ -27,7 +28,7 @@ rib9 IB9 VSS 20k
 rib10 IB10 VSS 20k
 rib11 IB11 VSS 20k
 
-* SUPPLIES AND BAND
+* SUPPLIES, BAND AND GAIN CODE
 vvcc VCC 0 {vcc}
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
@@ -35,6 +36,10 @@ vvss VSS 0 0
 vB2 B2 0 {vdd*floor(band/4)}
 vB1 B1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vB0 B0 0 {vdd*(band-2*floor(band/2))}
+vGAIN3 GAIN3 0 {vdd*floor(gain/8)}
+vGAIN2 GAIN2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+vGAIN1 GAIN1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+vGAIN0 GAIN0 0 {vdd*(gain-2*floor(gain/2))}
 ikick PH0N 0 PULSE(0 200u 10p 20p 20p 60p 1)
 
 * Each band is timed over six output periods after 3 ns of start-up, with its own

@@ -7,7 +7,7 @@ umber-pulse loop bench: operating point of the IP without its divider
 * written by the bench.
 .include loop_params.spice
 
-xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN
+xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN3 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN
 + CKIP CKIN CKQP CKQN REF DIV WIDE VCC VDD VSS umber_nodivider
 xloadCKIP CKIP 0 cap_cmim w=8.1u l=8.1u
 xloadCKIN CKIN 0 cap_cmim w=8.1u l=8.1u
@@ -28,6 +28,7 @@ vP0 P0 0 {vdd*(count-2*floor(count/2))}
 vB2 B2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vB1 B1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vB0 B0 0 {vdd*(band-2*floor(band/2))}
+vGAIN3 GAIN3 0 {vdd*(floor(gain/8)-2*floor(gain/16))}
 vGAIN2 GAIN2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 vGAIN1 GAIN1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 vGAIN0 GAIN0 0 {vdd*(gain-2*floor(gain/2))}

@@ -3,7 +3,7 @@
 * the same operating point and start the divider alike. The numbers come from the run's
 * loop_params.spice: modulus, band, gain, the filter start (c3, vtune, n1), the first REF
 * source edge (refstart), the PFD enable (pfdon, enable) and the REF period.
-xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN
+xdut REFIN P3 P2 P1 P0 B2 B1 B0 GAIN3 GAIN2 GAIN1 GAIN0 WIN1 WIN0 EN PRESET PFDEN
 + CKIP CKIN CKQP CKQN REF DIV WIDE VCC VDD VSS umber_pulse
 xloadCKIP CKIP 0 cap_cmim w=8.1u l=8.1u
 xloadCKIN CKIN 0 cap_cmim w=8.1u l=8.1u
@@ -25,6 +25,7 @@ vP0 P0 0 {vdd*(count-2*floor(count/2))}
 vB2 B2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vB1 B1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vB0 B0 0 {vdd*(band-2*floor(band/2))}
+vGAIN3 GAIN3 0 {vdd*(floor(gain/8)-2*floor(gain/16))}
 vGAIN2 GAIN2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 vGAIN1 GAIN1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 vGAIN0 GAIN0 0 {vdd*(gain-2*floor(gain/2))}
@@ -50,4 +51,4 @@ vPFDEN PFDEN 0 PWL(0 0 {enable} 0 {enable+100p} {vdd*pfdon})
 * FILTER START
 * VTUNE and N1 are set through the far ends of R3 and R1, because an .ic on VTUNE itself
 * stops the operating point.
-.ic v(xdut.xlpf.n3)={c3} v(xdut.xlpf.n3a)={vtune} v(xdut.xlpf.r1a)={n1}
+.ic v(xdut.xlpf.n3)={c3} v(xdut.xlpf.n3a)={vtune} v(xdut.xlpf.u)={n1} v(xdut.xlpf.d)={n1}

@@ -7,14 +7,14 @@ umber-pulse loop bench: settling run with the fitted oscillator and divider
 * OSCILLATOR AND DIVIDER MODEL
 Nvco VTUNE DIV MO2 MO3 MO4 CKP CKN VDD VSS vcodiv_fit
 * The v2i stays for its gate capacitance on VTUNE, with ITUNE held where the ring kept it.
-xv2i VTUNE IB1 ITUNE VCC VSS v2i
+xv2i VTUNE GAIN3 GAIN2 GAIN1 GAIN0 IB1 ITUNE VREG VCC VDD VSS v2i
 vitune ITUNE 0 {itune}
 
 * TRANSISTOR BLOCKS
 xrefrx REFIN REF VDD VSS refrx
 xpfd REF DIV PFDEN WIN1 WIN0 UP UPB DN DNB WIDE VDD VSS pfd
 xpulsegen MO2 MO3 MO4 P2 P2B P3 P3B VDD VSS pulsegen
-xlpf UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS lpf
+xlpf UP UPB DN DNB P2 P2B P3 P3B PRESET VTUNE VREG VDD VSS lpf
 xldo EN VREF IB0 VREG VCC VSS ldo
 xbias EN IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VREF VCC VSS bias
 
@@ -40,6 +40,7 @@ rib11 IB11 0 20k
 vvcc VCC 0 {vcc}
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
+vGAIN3 GAIN3 0 {vdd*(floor(gain/8)-2*floor(gain/16))}
 vGAIN2 GAIN2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 vGAIN1 GAIN1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 vGAIN0 GAIN0 0 {vdd*(gain-2*floor(gain/2))}

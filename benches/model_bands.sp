@@ -6,6 +6,7 @@ Vcc vcc 0 {vcc*supply}
 Vccb vccb 0 {vcc}
 Vbias vbias 0 {vcc}
 Vdd vdd 0 {vdd}
+Vreg vreg 0 1.0
 
 * TUNING AND BAND
 .param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
@@ -18,6 +19,14 @@ Rb2 b2_src b2 10k
 Rb1 b1_src b1 10k
 Rb0 b0_src b0 10k
 
+* GAIN CODE
+* The code does not move the frequency at VTUNE = VREG/2.
+.param gain=8
+Vg3 gain3 0 {vdd*floor(gain/8)}
+Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+Vg0 gain0 0 {vdd*(gain-2*floor(gain/2))}
+
 * BIAS CURRENTS
 Iv2i vbias ib_v2i 50u
 Iring vbias ib_ring 50u
@@ -27,7 +36,7 @@ Ibuf2 vbias ib_buf2 50u
 Ibuf3 vbias ib_buf3 50u
 
 * DUT
-Xv2i vtune ib_v2i itune vcc 0 v2i
+Xv2i vtune gain3 gain2 gain1 gain0 ib_v2i itune vreg vcc vdd 0 v2i
 Xring itune ib_ring b2 b1 b0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vdd 0 ring
 Xbuf0 ph0p ph0n ckip ckin ib_buf0 vccb 0 cmlbuf
 Xbuf1 ph1p ph1n divp divn ib_buf1 vccb 0 cmlbuf

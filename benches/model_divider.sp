@@ -28,7 +28,7 @@ vp0 p0 0 {vdd*pbit0}
 * DIVIDER, PULSE GENERATOR AND FILTER AS THEIR LOADS
 xmmd ckp ckn p3 p2 p1 p0 div mo2 mo3 mo4 ib0 ib1 ib2 ib3 ib4 vcc vdd 0 mmd
 xpulsegen mo2 mo3 mo4 r2on r2onb r3on r3onb vdd 0 pulsegen
-xlpf 0 vdd 0 vdd r2on r2onb r3on r3onb 0 0 0 0 vtune vreg vdd 0 lpf
+xlpf 0 vdd 0 vdd r2on r2onb r3on r3onb 0 vtune vreg vdd 0 lpf
 xcdiv div 0 cap_cmim w=8.17u l=8.17u m=1
 
 .control

@@ -81,6 +81,7 @@ Ven EN 0 {vdd}
 Vwin1 WIN1 0 0
 Vwin0 WIN0 0 0
 Vpreset PRESET 0 0
+Vg3 GAIN3 0 {vdd*gbit3}
 Vg2 GAIN2 0 {vdd*gbit2}
 Vg1 GAIN1 0 {vdd*gbit1}
 Vg0 GAIN0 0 {vdd*gbit0}
@@ -88,19 +89,19 @@ Vg0 GAIN0 0 {vdd*gbit0}
 * DEVICES
 xpfd REF DIV EN WIN1 WIN0 UP UPB DN DNB WIDE VDD 0 pfd
 xpulsegen MO2 MO3 MO4 R2ON R2ONB R3ON R3ONB VDD 0 pulsegen
-xlpf UP UPB DN DNB R2ON R2ONB R3ON R3ONB PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD 0 lpf
+xlpf UP UPB DN DNB R2ON R2ONB R3ON R3ONB PRESET VTUNE VREG VDD 0 lpf
 xcwide WIDE 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 
 * VTUNE LOAD
-* The v2i is the whole load on VTUNE, with the ring input as a diode on ITUNE.
+* The v2i at the case's code is the whole load on VTUNE, with the ring input as a diode on ITUNE.
 Iib VCC IB 50u
-Xv2i VTUNE IB ITUNE VCC 0 v2i
+Xv2i VTUNE GAIN3 GAIN2 GAIN1 GAIN0 IB ITUNE VREG VCC VDD 0 v2i
 XQring ITUNE ITUNE 0 0 npn13G2 Nx=1
 
 * START
 * The filter starts at the lock point with VTUNE above and C3 below it, so that both
 * transfers are seen from the first period.
-.ic v(xlpf.n1)={vlock} v(xlpf.sw)={vlock} v(xlpf.r1a)={vlock} v(xlpf.r1b)={vlock} v(xlpf.r1c)={vlock}
+.ic v(xlpf.n1)={vlock} v(xlpf.u)={vlock} v(xlpf.d)={vlock}
 + v(vtune)={vlock+0.02} v(xlpf.n2)={vlock+0.02} v(xlpf.n3a)={vlock+0.02} v(xlpf.n3)={vlock-0.02}
 
 .control

@@ -54,8 +54,8 @@ VP3 P3B 0 {vdd}
 xdut REF DIV EN WIN1 WIN0 UP UPB DN DNB WIDE VDDP 0 pfd
 
 * LOADS
-* The filter is held with P2, P3 and PRESET off at mid gain, and every pin has its 100 fF.
-xlpf UP UPB DN DNB 0 P2B 0 P3B PRESET VDD 0 0 VTUNE VREG VDD 0 lpf
+* The filter is held with P2, P3 and PRESET off, and every pin has its 100 fF.
+xlpf UP UPB DN DNB 0 P2B 0 P3B PRESET VTUNE VREG VDD 0 lpf
 xc1 UP 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc2 UPB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc3 DN 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1

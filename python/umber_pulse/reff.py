@@ -23,8 +23,7 @@ GRID_STEP = 1e-12
 MAX_STEP = 5e-12
 RETRY_STEP = 4e-12  # largest time step of the one retry after a failed start
 
-LPF_NODES = ("up", "upb", "dn", "dnb", "p2", "p2b", "p3", "p3b", "preset",
-             "gain2", "gain1", "gain0", "vtune", "vreg", "vdd", "0")
+LPF_NODES = ("up", "upb", "dn", "dnb", "p2", "p2b", "p3", "p3b", "preset", "vtune", "vreg", "vdd", "0")
 PROBES = ("p3", "gap", "drop", "current")
 
 NGSPICE_ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|"
@@ -307,17 +306,18 @@ xmmd ckp ckn prog3 prog2 prog1 prog0 div mo2 mo3 mo4 ib0 ib1 ib2 ib3 ib4 vcc vdd
 xpg mo2 mo3 mo4 p2 p2b p3 p3b vdd 0 pulsegen
 xcdiv div 0 cap_cmim w=8.17u l=8.17u m=1
 
-* FILTER WITH THE PFD IDLE, VTUNE INTO THE V2I AND RING
+* FILTER WITH THE PFD IDLE, VTUNE INTO THE V2I (CODE 8) AND RING
 xlpf {' '.join(LPF_NODES)} lpf
 vup up 0 0
 vupb upb 0 pwl(0 0 0.5n {{vdd}})
 vdn dn 0 0
 vdnb dnb 0 pwl(0 0 0.5n {{vdd}})
 vpreset preset 0 0
-vgain2 gain2 0 pwl(0 0 0.5n {{vdd}})
+vgain3 gain3 0 pwl(0 0 0.5n {{vdd}})
+vgain2 gain2 0 0
 vgain1 gain1 0 0
 vgain0 gain0 0 0
-xv2i vtune ibv2i itune vcc 0 v2i
+xv2i vtune gain3 gain2 gain1 gain0 ibv2i itune vreg vcc vdd 0 v2i
 xring itune ibring b2 b1 b0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vdd 0 ring
 xl0p ph0p 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 xl0n ph0n 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1

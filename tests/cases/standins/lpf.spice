@@ -1,8 +1,8 @@
-.subckt lpf UP UPB DN DNB P2 P2B P3 P3B PRESET GAIN2 GAIN1 GAIN0 VTUNE VREG VDD VSS
-Sup VREG sw1 UP VSS switch
-Sdn sw1 VSS DN VSS switch
-R1 sw1 R1A 90k
-R1end R1A N1 10k
+.subckt lpf UP UPB DN DNB P2 P2B P3 P3B PRESET VTUNE VREG VDD VSS
+Sup VREG U UP VSS switch
+Sdn D VSS DN VSS switch
+RU U N1 55k
+RD D N1 55k
 C1 N1 VSS 0.1p
 S2 N1 sw2 P2 VSS switch
 R2 sw2 VTUNE 20k
