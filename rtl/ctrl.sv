@@ -12,7 +12,7 @@ module ctrl (
   output logic       preset,
   output logic       pfd_enable,
   output logic [2:0] band,
-  output logic [2:0] gain,
+  output logic [3:0] gain,            // GAIN<3:0>
   output logic [1:0] window,          // WIN<1:0>
   output logic [3:0] modulus,         // P<3:0> = N - 16
   output logic       lock,
@@ -143,7 +143,7 @@ module ctrl (
   logic       band_override;
   logic [2:0] band_forced;
   logic       gain_override;
-  logic [2:0] gain_forced;
+  logic [3:0] gain_forced;
   logic       restart_request;
   logic [7:0] residual_signed;
 
@@ -156,7 +156,7 @@ module ctrl (
       band_override   <= 1'b0;
       band_forced     <= 3'd4;
       gain_override   <= 1'b0;
-      gain_forced     <= 3'd4;
+      gain_forced     <= 4'd8;
       restart_request <= 1'b0;
     end else begin
       restart_request <= 1'b0;
@@ -181,7 +181,7 @@ module ctrl (
           end
           ADDRESS_GAIN: begin
             gain_override <= reg_write_data[7];
-            gain_forced   <= reg_write_data[2:0];
+            gain_forced   <= reg_write_data[3:0];
           end
           default: ;
         endcase
@@ -194,9 +194,9 @@ module ctrl (
       ADDRESS_CONTROL:  reg_read_data = {5'd0, window, enable};
       ADDRESS_N:        reg_read_data = {3'd0, n_value};
       ADDRESS_BAND:     reg_read_data = {band_override, 4'd0, band_forced};
-      ADDRESS_GAIN:     reg_read_data = {gain_override, 4'd0, gain_forced};
+      ADDRESS_GAIN:     reg_read_data = {gain_override, 3'd0, gain_forced};
       ADDRESS_STATUS:   reg_read_data = {5'd0, n_refused, error, lock};
-      ADDRESS_CODES:    reg_read_data = {1'b0, gain, 1'b0, band};
+      ADDRESS_CODES:    reg_read_data = {gain, 1'b0, band};
       ADDRESS_RESIDUAL: reg_read_data = residual_signed;
       default:          reg_read_data = 8'd0;
     endcase
@@ -215,7 +215,7 @@ module ctrl (
   logic [2:0]  best_band;
   logic        best_full;         // best band counted in a 128-cycle window
   logic [9:0]  kept_count;        // kept band's own 128-cycle count
-  logic [2:0]  gain_chosen;
+  logic [3:0]  gain_chosen;
   logic        full_window;
   logic [9:0]  scaled;
   logic        count_high;
@@ -223,7 +223,7 @@ module ctrl (
   logic        better;
   logic        keep_next_full;
   logic [9:0]  residual;
-  logic [18:0] entry;
+  logic [19:0] entry;
 
   assign full_window    = step >= 2'd2;
   assign scaled         = full_window ? count : {count[8:0], 1'b0};
@@ -269,7 +269,7 @@ module ctrl (
       best_band   <= 3'd4;
       best_full   <= 1'b0;
       kept_count  <= '0;
-      gain_chosen <= 3'd4;
+      gain_chosen <= 4'd8;
       error       <= 1'b0;
       lock_timer  <= '0;
       lock_start  <= '0;
@@ -349,7 +349,7 @@ module ctrl (
 
         CHOOSE: begin
           band        <= best_band;
-          gain_chosen <= gain_raise(entry[18:16], residual >= 10'(entry[15:8]), residual >= 10'(entry[7:0]));
+          gain_chosen <= gain_raise(entry[19:16], residual >= 10'(entry[15:8]), residual >= 10'(entry[7:0]));
           if (residual > 10'(REACH)) begin
             error <= 1'b1;
             state <= FAILED;
@@ -392,10 +392,10 @@ module ctrl (
         default: state <= IDLE;
       endcase
 
-  function automatic logic [2:0] gain_raise(input logic [2:0] base, input logic one, input logic two);
-    logic [3:0] raised;
-    raised = {1'b0, base} + (two ? 4'd2 : (one ? 4'd1 : 4'd0));
-    return (raised > 4'd7) ? 3'd7 : raised[2:0];
+  function automatic logic [3:0] gain_raise(input logic [3:0] base, input logic one, input logic two);
+    logic [4:0] raised;
+    raised = {1'b0, base} + (two ? 5'd2 : (one ? 5'd1 : 5'd0));
+    return (raised > 5'd15) ? 4'd15 : raised[3:0];
   endfunction
 
   assign residual_signed = (kept_count > 10'd255) ? 8'd127 : 8'(kept_count - 10'd128);
