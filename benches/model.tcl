@@ -221,7 +221,8 @@ set table [gain_table_read $tableFile 1]
 
 # RING
 # Every band at v = 0.5 gives the band that the logic's search keeps for each N and its
-# 128-cycle residual. Each kept band is then run at v = 0.3 and 0.7 and at VCC +-5%.
+# 128-cycle residual, and the gain table gives the code. Each kept band is then run with
+# the v2i at that code at v = 0.3 and 0.7 and at VCC +-5%.
 set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
@@ -245,29 +246,39 @@ foreach n $moduli {
     if {[dict get $kept residual] > 16} {
         fail "N = $n: the search keeps band [dict get $kept band] with a residual of [dict get $kept residual], beyond the logic's reach"
     }
-    dict set cases $n [dict filter $kept key band count residual]
+    set case [dict filter $kept key band count residual]
+    dict set case code [gain_table_code $table $n [dict get $case band] [dict get $case residual]]
+    dict set case ring [dict get $case band]_[dict get $case code]
+    dict set cases $n $case
 }
 
+# Each ring deck serves one band and code, named by both as ringBAND_CODE.
+set ringKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
-foreach band $ringBands {
-    submit ring$band model_ring.sp [dict create band $band] {bands}
+foreach key $ringKeys {
+    lassign [split $key _] band code
+    submit ring$key model_ring.sp [dict create band $band gain $code] {bands}
 }
-foreach band $ringBands {
-    set values [collect ring$band {f_v30_ghz f_v70_ghz f_hi_ghz f_lo_ghz}]
+foreach key $ringKeys {
+    lassign [split $key _] band code
+    set values [collect ring$key {f_v30_ghz f_v70_ghz f_hi_ghz f_lo_ghz}]
     set f30 [expr {[dict get $values f_v30_ghz] * 1e9}]
     set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
     set f70 [expr {[dict get $values f_v70_ghz] * 1e9}]
     if {!($f30 < $f50 && $f50 < $f70)} {
-        fail "band $band does not tune upwards: $f30 $f50 $f70 Hz"
+        fail "band $band at code $code does not tune upwards: $f30 $f50 $f70 Hz"
     }
-    set tune($band) [list $f30 $f50 $f70]
-    set supply($band) [expr {([dict get $values f_hi_ghz] - [dict get $values f_lo_ghz]) * 1e9 / $f50 / (0.1 * $vcc)}]
+    set tune($key) [list $f30 $f50 $f70]
+    # The code does not move the ring at v = 0.5, so each band keeps one supply figure.
+    if {![info exists supply($band)]} {
+        set supply($band) [expr {([dict get $values f_hi_ghz] - [dict get $values f_lo_ghz]) * 1e9 / $f50 / (0.1 * $vcc)}]
+    }
 }
 
-# Quadratic through v = 0.3, 0.5 and 0.7, and its slope
-proc tuning {band v} {
+# Quadratic through v = 0.3, 0.5 and 0.7 of one band and code, and its slope
+proc tuning {key v} {
     global tune
-    lassign $tune($band) f30 f50 f70
+    lassign $tune($key) f30 f50 f70
     set slope [expr {($f70 - $f30) / 0.4}]
     set curve [expr {($f70 - 2 * $f50 + $f30) / 0.04}]
     set dv [expr {$v - 0.5}]
@@ -276,20 +287,19 @@ proc tuning {band v} {
 
 foreach n $moduli {
     set case [dict get $cases $n]
-    set band [dict get $case band]
+    set key [dict get $case ring]
     set goal [expr {$n * $fref}]
     set v 0.5
     for {set step 0} {$step < 30} {incr step} {
-        lassign [tuning $band $v] f slope
+        lassign [tuning $key $v] f slope
         set v [expr {$v - ($f - $goal) / $slope}]
     }
-    lassign [tuning $band $v] f slope
+    lassign [tuning $key $v] f slope
     if {abs($f - $goal) > 1e3 || $v < 0.05 || $v > 0.95} {
-        fail "N = $n: no lock point in band $band"
+        fail "N = $n: no lock point in band [dict get $case band] at code [dict get $case code]"
     }
     dict set case lock $v
     dict set case kappa [expr {$slope / $goal}]
-    dict set case code [gain_table_code $table $n $band [dict get $case residual]]
     dict set cases $n $case
 }
 
@@ -457,7 +467,7 @@ source [file join $root benches model_lock.tcl]
 foreach n $moduli {
     set case [dict get $cases $n]
     set parameters [dict create vlock [dict get $case lock]]
-    foreach bit {2 1 0} level [bits [dict get $case code] 3] {
+    foreach bit {3 2 1 0} level [bits [dict get $case code] 4] {
         dict set parameters gbit$bit $level
     }
     set k 0
@@ -470,7 +480,7 @@ foreach n $moduli {
         dict set parameters ${stage}w [expr {[dict get $timing($n) ${stage}_width_ns] * 1e-9}]
     }
     set dividers [expr {$n == 24 || $n == 29 ? [list divider$n] : {divider24 divider29}}]
-    submit filter$n model_filter.sp $parameters [list ring[dict get $case band] {*}$dividers] \
+    submit filter$n model_filter.sp $parameters [list ring[dict get $case ring] {*}$dividers] \
         [list filter.data filter$n.data]
 }
 foreach n $moduli {

@@ -13,24 +13,27 @@ if {[catch {exec openvaf [file join $root models vcoband.va] -o [file join $work
 }
 
 # Band curves
-# Kept bands take the quadratic through v = 0.3, 0.5 and 0.7. The others are only counted at
-# VREG/2, so they take the slope and bend of the nearest kept band scaled by frequency.
-proc band_curve {band} {
-    global tune centres ringBands
+# The oscillator model has no gain input, so every band takes the curves of the code that
+# the N's own case uses. Bands run at that code take the quadratic through v = 0.3, 0.5 and
+# 0.7. The others are only counted at VREG/2, so they take the slope and bend of the nearest
+# band run at that code, scaled by frequency.
+proc band_curve {band code} {
+    global tune centres ringKeys
     set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
-    set nearest [lindex $ringBands 0]
-    foreach kept $ringBands {
-        if {abs($kept - $band) < abs($nearest - $band)} {
+    set nearest ""
+    foreach key $ringKeys {
+        lassign [split $key _] kept keptCode
+        if {$keptCode == $code && ($nearest eq "" || abs($kept - $band) < abs($nearest - $band))} {
             set nearest $kept
         }
     }
-    lassign $tune($nearest) f30 fk f70
+    lassign $tune(${nearest}_$code) f30 fk f70
     set scale [expr {$f50 / $fk}]
     return [list $f50 [expr {$scale * ($f70 - $f30) / 0.4}] [expr {$scale * ($f70 - 2 * $fk + $f30) / 0.08}]]
 }
 
 proc lock_submit {n} {
-    global cases fref timing lockWindow root work ringBands
+    global cases fref timing lockWindow root work ringKeys
     set case [dict get $cases $n]
     set filter [dict get $case filter]
     set v [dict get $case lock]
@@ -39,7 +42,7 @@ proc lock_submit {n} {
     set parameters [dict create vreg 1.0 fref $fref modulus $n refdelay 5e-9 c0 [expr {$n / 2.0}] \
         divwidth [expr {$n / 2.0}] window_up $lockWindow window_down $lockWindow]
     for {set band 0} {$band < 8} {incr band} {
-        lassign [band_curve $band] f s q
+        lassign [band_curve $band [dict get $case code]] f s q
         dict set parameters f$band $f
         dict set parameters s$band $s
         dict set parameters q$band $q
@@ -71,7 +74,7 @@ proc lock_submit {n} {
             [file join $root benches logic_cosim.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    set after [list filter$n divider24 divider29 {*}[lmap band $ringBands {list ring$band}]]
+    set after [list filter$n divider24 divider29 {*}[lmap key $ringKeys {list ring$key}]]
     submit lock$n model_lock.sp $parameters $after [list {sim_args=["ctrl_cosim"]} "sim_args=\[\"ctrl_cosim$n\"\]"] 0
 }
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG lpf=LOG? ?out=FILE?
+# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG v2i_CORNER=LOG lpf=LOG model_CORNER=LOG? ?out=FILE?
 #
-# Without logs it runs the ring bench at the three corners and the lpf bench at typical
-# itself, in build/gain.
+# Without logs it runs the ring bench and the v2i bench at the three corners and the lpf
+# bench at typical itself, in build/gain. Model bench logs are optional.
 
 proc fail {message} {
     puts stderr "gain_table: $message"
@@ -29,6 +29,16 @@ foreach corner $corners {
         fail "ring bench at $corner failed"
     }
     dict set options $corner $runDir/spec/ring/$corner/run.log
+}
+foreach corner $corners {
+    if {[dict exists $options v2i_$corner]} {
+        continue
+    }
+    puts "gain_table: v2i bench at $corner"
+    if {[catch {exec tclsh tools/bench.tcl v2i $corner build/gain/v2i-$corner >@ stdout 2>@ stderr}]} {
+        fail "v2i bench at $corner failed"
+    }
+    dict set options v2i_$corner build/gain/v2i-$corner/run.log
 }
 if {![dict exists $options lpf]} {
     puts "gain_table: lpf bench at typical"
@@ -73,60 +83,81 @@ foreach corner $corners {
     }
 }
 
-# CHARGE RATE BY CODE
+# CHARGE RATE
 # The lpf bench gives the VTUNE step after one P2 per ns of UP, with node 1 near VREG/2.
 # That step is alpha2 Icp / (C1 + C2), so Icp follows from the nominal C1 + C2 of 0.4 pF
 # and a P2 transfer alpha2 of 0.74 (R2 20 kOhm, 2 ns pulse).
 set lpf [figures [dict get $options lpf]]
-for {set code 0} {$code < 8} {incr code} {
-    set name dvtune_per_ns_mv_g$code
-    if {![dict exists $lpf $name]} {
-        fail "[dict get $options lpf]: no $name"
-    }
-    set step [dict get $lpf $name]
-    if {$step <= 0} {
-        fail "[dict get $options lpf]: $name = $step is not a charge step"
-    }
-    set current($code) [expr {$step * 1e-3 / 1e-9 * 0.4e-12 / 0.74}]
-    if {$code > 0 && $current($code) <= $current([expr {$code - 1}])} {
-        fail "[dict get $options lpf]: code $code gives no more charge than code [expr {$code - 1}]"
-    }
+if {![dict exists $lpf dvtune_per_ns_mv]} {
+    fail "[dict get $options lpf]: no dvtune_per_ns_mv"
 }
+set step [dict get $lpf dvtune_per_ns_mv]
+if {$step <= 0} {
+    fail "[dict get $options lpf]: dvtune_per_ns_mv = $step is not a charge step"
+}
+set current [expr {$step * 1e-3 / 1e-9 * 0.4e-12 / 0.74}]
 
-# Codes past 7 continue the mean step, so that the raise counts exist for every code.
-set meanStep [expr {pow($current(7) / $current(0), 1.0 / 7)}]
-for {set code 8} {$code < 16} {incr code} {
-    set current($code) [expr {$current(7) * pow($meanStep, $code - 7)}]
+# V2I CODES
+# The ring bench runs the v2i at code 8. Each code scales kappa by its transconductance at
+# VTUNE = VREG/2 over that of code 8, as the v2i bench gives it at the same corner.
+set ringCode 8
+foreach corner $corners {
+    set path [dict get $options v2i_$corner]
+    set v2i [figures $path]
+    for {set code 0} {$code < 16} {incr code} {
+        set name gm_c${code}_ua_per_v
+        if {![dict exists $v2i $name] || [dict get $v2i $name] <= 0} {
+            fail "$path: no transconductance $name"
+        }
+        set gm($code) [dict get $v2i $name]
+        if {$code > 0 && $gm($code) <= $gm([expr {$code - 1}])} {
+            fail "$path: code $code gives no more transconductance than code [expr {$code - 1}]"
+        }
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        set codeRatio($corner,$code) [expr {$gm($code) / $gm($ringCode)}]
+    }
 }
 
 # LOOP GAIN
-# The continuous formula fc = Icp R3eff kappa fref b/(b + 1) / 2 pi. Without model bench logs
-# it is scaled by 2.1/2.04, so that the architecture's typical point (5 uA, R3eff 53 kOhm,
-# kappa 0.5, b = 30) gives its per-period bandwidth of 2.1 MHz. With them, each pair takes the
-# ratio of the per-period bandwidth to the formula over the cases that chose it.
+# The continuous formula fc = Icp R3eff kappa fref b/(b + 1) / 2 pi, with kappa at the code.
+# Without model bench logs it is scaled by 2.1/2.04, so that the architecture's typical point
+# (5 uA, R3eff 53 kOhm, kappa 0.5, b = 30) gives its per-period bandwidth of 2.1 MHz. With
+# them, each pair takes the ratio of the per-period bandwidth to the formula over the cases
+# that chose it.
 set r3 4.1e3
 set ratio 30.0
 set fref 1e8
 set defaultScale [expr {2.1 / 2.04}]
 set target [expr {sqrt(1.5 * 3.0)}]
 
-proc bandwidth {vx code n kappa {scale 1.0}} {
+proc bandwidth {vx n kappa {scale 1.0}} {
     global current r3 ratio fref
-    set icp [expr {$current($code) * $vx / 0.5}]
+    set icp [expr {$current * $vx / 0.5}]
     set fc [expr {$icp * $r3 * $n / 2.0 * $kappa * $fref * $ratio / ($ratio + 1) / (2 * acos(-1))}]
     return [expr {$scale * $fc / 1e6}]
 }
 
-proc bestCode {vx n kappa scale} {
+# Code whose bandwidth is nearest the target, for kappa at code 8 and the code ratios given,
+# with the lock point r / (128 kappa) from mid-rail at each code
+proc bestCode {r n kappa ratios scale} {
     global target
     set best 0
     set bestError Inf
     for {set code 0} {$code < 16} {incr code} {
-        set error [expr {abs(log([bandwidth $vx $code $n $kappa $scale] / $target))}]
+        set codeKappa [expr {$kappa * [lindex $ratios $code]}]
+        set vx [expr {0.5 - $r / (128.0 * $codeKappa)}]
+        if {$vx <= 0.05} {
+            continue
+        }
+        set error [expr {abs(log([bandwidth $vx $n $codeKappa $scale] / $target))}]
         if {$error < $bestError} {
             set best $code
             set bestError $error
         }
+    }
+    if {$bestError == Inf} {
+        return 16
     }
     return $best
 }
@@ -174,7 +205,7 @@ foreach corner $corners {
         }
         lassign [tuning $corner $kept 0.5] f50 slope50
         lappend cases [dict create corner $corner n $n band $kept count $count residual $residual \
-            lock $v kappa [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
+            lock8 $v kappa8 [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
     }
 }
 
@@ -204,7 +235,7 @@ foreach corner $corners {
             fail "$path: bw_mhz = $width"
         }
         set lock [dict get $model lock_v_$n]
-        set raw [bandwidth [expr {min($lock, 1 - $lock)}] [dict get $model code_$n] $n [dict get $model kappa_$n]]
+        set raw [bandwidth [expr {min($lock, 1 - $lock)}] $n [dict get $model kappa_$n]]
         dict lappend ratios $n,[dict get $model band_$n] [expr {$width / $raw}]
     }
 }
@@ -221,42 +252,47 @@ if {[dict size $ratios]} {
 
 # TABLE
 # A pair's code at zero residual centres the bandwidth for the geometric mean of kappa at
-# v = 0.5 over the cases that choose it, with the lock point at mid-rail. A residual r moves
-# the lock point by r / (128 kappa) from mid-rail, which lowers Vx, and the raise counts are
-# where the best code climbs by one and by two.
+# v = 0.5 and code 8 over the cases that choose it, scaled by the geometric mean of their
+# corners' code ratios, with the lock point at mid-rail. A residual r moves the lock point by
+# r / (128 kappa) from mid-rail, which lowers Vx, and the raise counts are where the best
+# code climbs by one and by two.
 set chosen [dict create]
+set chosenCorners [dict create]
 foreach case $cases {
     dict lappend chosen [dict get $case n],[dict get $case band] [dict get $case kappa50]
+    dict lappend chosenCorners [dict get $case n],[dict get $case band] [dict get $case corner]
 }
 dict for {pair kappas} $chosen {
     lassign [split $pair ,] n band
-    set product 1.0
-    foreach kappa $kappas {
-        set product [expr {$product * $kappa}]
+    set kappa [geometric $kappas]
+    set pairRatios {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend pairRatios [geometric [lmap corner [dict get $chosenCorners $pair] {set codeRatio($corner,$code)}]]
     }
-    set kappa [expr {pow($product, 1.0 / [llength $kappas])}]
     set scale $defaultScale
     if {[dict exists $ratios $pair]} {
         set scale [geometric [dict get $ratios $pair]]
     }
     set pairScale($pair) $scale
-    set code [bestCode 0.5 $n $kappa $scale]
+    set code [bestCode 0 $n $kappa $pairRatios $scale]
+    if {$code > 15} {
+        fail "pair $pair: no code reaches the lock point"
+    }
     set raises {}
     foreach climb {1 2} {
         set raise 0
-        for {set r 1} {$r < 128} {incr r} {
-            set vx [expr {0.5 - $r / (128.0 * $kappa)}]
-            if {$vx <= 0.05 || [bestCode $vx $n $kappa $scale] >= $code + $climb} {
+        for {set r 1} {$r < 256} {incr r} {
+            if {[bestCode $r $n $kappa $pairRatios $scale] >= $code + $climb} {
                 set raise $r
                 break
             }
         }
         if {!$raise} {
-            fail "pair $pair: no raise count for $climb"
+            set raise 255
         }
         lappend raises $raise
     }
-    set table($n,$band) [list [expr {min($code, 7)}] {*}$raises]
+    set table($n,$band) [list $code {*}$raises]
 }
 
 # Cells that no case chooses copy the nearest chosen band at the same N.
@@ -289,7 +325,7 @@ if {[llength $modelCorners]} {
 } else {
     set method "the continuous loop-gain formula calibrated to the architecture's per-period figures (first fill)"
 }
-puts $handle "# generated by tools/gain_table.tcl from the ring bench ([join $corners {, }]) and the lpf bench (typical) by $method; do not edit"
+puts $handle "# generated by tools/gain_table.tcl from the ring bench and the v2i bench ([join $corners {, }]) and the lpf bench (typical) by $method; do not edit"
 puts $handle "n,band,gain,raise1,raise2"
 for {set n 24} {$n <= 29} {incr n} {
     for {set band 0} {$band < 8} {incr band} {
@@ -300,18 +336,17 @@ for {set n 24} {$n <= 29} {incr n} {
 close $handle
 
 # SUMMARY
+# The lock point and kappa at the chosen code follow from those at code 8 by the code ratio.
 puts [format "%-8s %3s %5s %6s %9s %6s %6s %5s %9s" corner N band count residual lock kappa code bw_mhz]
 foreach case $cases {
     dict with case {
         lassign $table($n,$band) code raise1 raise2
-        if {$residual >= $raise2} {
-            set code [expr {min($code + 2, 7)}]
-        } elseif {$residual >= $raise1} {
-            set code [expr {min($code + 1, 7)}]
-        }
+        set code [expr {min($code + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
+        set lock [expr {0.5 + ($lock8 - 0.5) / $codeRatio($corner,$code)}]
+        set kappa [expr {$kappa8 * $codeRatio($corner,$code)}]
         set vx [expr {min($lock, 1 - $lock)}]
         puts [format "%-8s %3d %5d %6d %9d %6.3f %6.3f %5d %9.2f" $corner $n $band $count \
-            $residual $lock $kappa $code [bandwidth $vx $code $n $kappa $pairScale($n,$band)]]
+            $residual $lock $kappa $code [bandwidth $vx $n $kappa $pairScale($n,$band)]]
     }
 }
 dict for {pair kappas} $chosen {

@@ -36,8 +36,8 @@ proc gain_table_read {path {generated 0}} {
         if {$n < 24 || $n > 29 || $band < 0 || $band > 7} {
             fail "$path: row '$line' is outside N = 24 to 29 or band 0 to 7"
         }
-        if {$gain < 0 || $gain > 7} {
-            fail "$path: row '$line' has a gain code outside 0 to 7"
+        if {$gain < 0 || $gain > 15} {
+            fail "$path: row '$line' has a gain code outside 0 to 15"
         }
         if {$raise1 < 0 || $raise2 > 255 || $raise2 < $raise1} {
             fail "$path: row '$line' needs 0 <= raise1 <= raise2 <= 255"
@@ -57,8 +57,8 @@ proc gain_table_read {path {generated 0}} {
     return $table
 }
 
-# Code for the kept band, raised by one at r >= raise1 and by two at r >= raise2, up to 7
+# Code for the kept band, raised by one at r >= raise1 and by two at r >= raise2, up to 15
 proc gain_table_code {table n band residual} {
     lassign [dict get $table $n,$band] gain raise1 raise2
-    return [expr {min($gain + ($residual >= $raise1) + ($residual >= $raise2), 7)}]
+    return [expr {min($gain + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
 }
