@@ -72,6 +72,14 @@ set window_ns {1.25 1.77}
 set lock_limit_us 10.0
 set reach 16
 
+# LOOP GAIN
+# The band tables were taken on the v2i before the gain trim moved into it. The trimmed v2i
+# has 0.18 of that transconductance at code 0, because its bridge was doubled when R1 went to
+# 55 kOhm, and each code multiplies it by 1.0806 (its codes as measured at typical).
+set r1 55e3
+set v2i_low 0.18
+set v2i_step 1.0806
+
 # GAIN TABLE
 set table_file [file join $root models gain_table.csv]
 if {![file exists $table_file]} {
@@ -96,7 +104,7 @@ proc table_gain {n band residual} {
     } elseif {$residual >= $raise1} {
         incr gain
     }
-    return [expr {min($gain, 7)}]
+    return [expr {min($gain, 15)}]
 }
 
 # The count that band b gives in 128 REF cycles with VTUNE at VREG/2.
@@ -350,7 +358,7 @@ proc check_case {name run} {
                     miss "lock lost with the gain forced"
                 }
                 set codes [read_at 5 $start]
-                if {$codes eq "" || (($codes >> 4) & 7) != [dict get $run gain_force]} {
+                if {$codes eq "" || (($codes >> 4) & 15) != [dict get $run gain_force]} {
                     miss "codes register reads $codes"
                 }
             }
@@ -514,7 +522,7 @@ set results {}
 set start_time [clock milliseconds]
 
 dict for {name run} $runs {
-    set run [dict merge {script 0 n_second 24 band_force 4 gain_force 2 speed 1 vtune_start 0.5
+    set run [dict merge {script 0 n_second 24 band_force 4 gain_force 10 speed 1 vtune_start 0.5
         ref_off 1e6 ref_on 2e6 div_off 1e6 div_on 2e6 drift_start 1e6 drift_end 2e6 drift 0} $run]
     set cases [dict get $run cases]
     if {[llength $selected] > 0 && [llength [lmap c $cases {expr {$c in $selected ? $c : [continue]}}]] == 0} {
@@ -543,6 +551,7 @@ dict for {name run} $runs {
         lappend lines ".param f${band}a = $a f${band}b = $b f${band}c = $c"
         incr band
     }
+    lappend lines ".param v2i_low = $v2i_low v2i_step = $v2i_step r1 = $r1"
     lappend lines ".param w0 = [lindex $window_ns 0]n w3 = [lindex $window_ns 1]n"
     set times {}
     foreach key {ref_off ref_on div_off div_on drift_start drift_end} {

@@ -5,10 +5,10 @@ module logic_cosim #(
   parameter int N_START    = 26,
   parameter int N_SECOND   = 24,
   parameter int BAND_FORCE = 4,
-  parameter int GAIN_FORCE = 2
+  parameter int GAIN_FORCE = 10
 ) (
   input  logic [2:0]  inputs,     // REF, DIV, WIDE
-  output logic [16:0] outputs
+  output logic [17:0] outputs
 );
 
   logic       clk, div, wide;
@@ -18,7 +18,8 @@ module logic_cosim #(
   logic [7:0] reg_write_data = 8'd0;
   logic [7:0] reg_read_data;
   logic       bias_enable, preset, pfd_enable, lock, error;
-  logic [2:0] band, gain;
+  logic [2:0] band;
+  logic [3:0] gain;
   logic [1:0] window;
   logic [3:0] modulus;
 

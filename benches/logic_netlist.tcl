@@ -1,7 +1,7 @@
 # The logic benches drive models, not transistors, so the netlist is read only to check
 # that the cells take the pins that ctrl drives.
 proc check_netlist {root} {
-    set pins {pfd {EN WIN1 WIN0 WIDE} lpf {PRESET GAIN2 GAIN1 GAIN0} ring {B2 B1 B0}}
+    set pins {pfd {EN WIN1 WIN0 WIDE} lpf {PRESET} v2i {GAIN3 GAIN2 GAIN1 GAIN0} ring {B2 B1 B0}}
     set netlists {}
     if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
         lappend netlists $::env(SIGNOFF_NETLIST)

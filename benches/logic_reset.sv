@@ -12,7 +12,8 @@ module logic_reset;
 
   logic [7:0] reg_read_data;
   logic       bias_enable, preset, pfd_enable, lock, error;
-  logic [2:0] band, gain;
+  logic [2:0] band;
+  logic [3:0] gain;
   logic [1:0] window;
   logic [3:0] modulus;
 
@@ -41,7 +42,7 @@ module logic_reset;
     sample("preset", {7'd0, preset}, 1, seen, 1);
     sample("pfd_enable", {7'd0, pfd_enable}, 1, seen, 2);
     sample("band", {5'd0, band}, 3, seen, 3);
-    sample("gain", {5'd0, gain}, 3, seen, 4);
+    sample("gain", {4'd0, gain}, 4, seen, 4);
     sample("window", {6'd0, window}, 2, seen, 5);
     sample("modulus", {4'd0, modulus}, 4, seen, 6);
     sample("lock", {7'd0, lock}, 1, seen, 7);

@@ -11,7 +11,8 @@ module band_rule_rtl;
   logic [7:0] reg_write_data = 8'd0;
   logic [7:0] reg_read_data;
   logic       bias_enable, preset, pfd_enable, lock, error;
-  logic [2:0] band, gain;
+  logic [2:0] band;
+  logic [3:0] gain;
   logic [1:0] window;
   logic [3:0] modulus;
 
