@@ -60,7 +60,7 @@ cn3 N3 0 1p
 bn3 0 N3 i = 1p*(g33*v(P3)/{vdd}*(v(VTUNE) - v(N3)) + hold*v(PRESET)/{vdd}*({vreg/2} - v(N3)))
 
 * LOGIC
-actrl [ref_d div_d wide_d] [en_d preset_d pfden_d b2_d b1_d b0_d g2_d g1_d g0_d win1_d win0_d
+actrl [ref_d div_d wide_d] [en_d preset_d pfden_d b2_d b1_d b0_d g3_d g2_d g1_d g0_d win1_d win0_d
 + p3_d p2_d p1_d p0_d lock_d error_d] ctrl_cosim
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["ctrl_cosim"]
 adac [en_d preset_d b2_d b1_d b0_d lock_d error_d] [EN PRESET B2 B1 B0 LOCK ERROR] dac
