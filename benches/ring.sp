@@ -21,9 +21,10 @@ Rb1 b1_src b1 10k
 Rb0 b0_src b0 10k
 
 * GAIN CODE
-* The ring is characterised at one v2i code, 8. Other codes scale its tuning slope by
-* the v2i bench's transconductance ratio.
-.param gain=8
+* The ring is characterised at v2i code 15, which gives each band its widest range, so the
+* band overlap is that of the highest code to which the logic's residual raise can go. Other
+* codes scale the tuning slope by the v2i bench's transconductance ratio.
+.param gain=15
 Vg3 gain3 0 {vdd*floor(gain/8)}
 Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}

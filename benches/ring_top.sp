@@ -22,8 +22,8 @@ Rb1 b1_src b1 10k
 Rb0 b0_src b0 10k
 
 * GAIN CODE
-* Code 8, as in the ring bench
-.param gain=8
+* Code 15, as in the ring bench
+.param gain=15
 Vg3 gain3 0 {vdd*floor(gain/8)}
 Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
