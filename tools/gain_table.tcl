@@ -98,18 +98,19 @@ if {$step <= 0} {
 set current [expr {$step * 1e-3 / 1e-9 * 0.4e-12 / 0.74}]
 
 # V2I CODES
-# The ring bench runs the v2i at code 8. Each code scales kappa by its transconductance at
-# VTUNE = VREG/2 over that of code 8, as the v2i bench gives it at the same corner.
-set ringCode 8
+# The ring bench runs the v2i at code 15. Each code scales kappa by its transconductance at
+# VTUNE = VREG/2 over that of code 15, as the v2i bench gives it at the same corner.
+set ringCode 15
 foreach corner $corners {
     set path [dict get $options v2i_$corner]
     set v2i [figures $path]
     for {set code 0} {$code < 16} {incr code} {
         set name gm_c${code}_ua_per_v
-        if {![dict exists $v2i $name] || [dict get $v2i $name] <= 0} {
+        if {![dict exists $v2i $name] || [dict get $v2i $name] == 0} {
             fail "$path: no transconductance $name"
         }
-        set gm($code) [dict get $v2i $name]
+        # ITUNE falls as VTUNE rises, so the bench prints it negative.
+        set gm($code) [expr {abs([dict get $v2i $name])}]
         if {$code > 0 && $gm($code) <= $gm([expr {$code - 1}])} {
             fail "$path: code $code gives no more transconductance than code [expr {$code - 1}]"
         }
@@ -138,7 +139,7 @@ proc bandwidth {vx n kappa {scale 1.0}} {
     return [expr {$scale * $fc / 1e6}]
 }
 
-# Code whose bandwidth is nearest the target, for kappa at code 8 and the code ratios given,
+# Code whose bandwidth is nearest the target, for kappa at the ring bench's code and the code ratios given,
 # with the lock point r / (128 kappa) from mid-rail at each code
 proc bestCode {r n kappa ratios scale} {
     global target
@@ -205,7 +206,7 @@ foreach corner $corners {
         }
         lassign [tuning $corner $kept 0.5] f50 slope50
         lappend cases [dict create corner $corner n $n band $kept count $count residual $residual \
-            lock8 $v kappa8 [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
+            lockRing $v kappaRing [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
     }
 }
 
@@ -252,7 +253,7 @@ if {[dict size $ratios]} {
 
 # TABLE
 # A pair's code at zero residual centres the bandwidth for the geometric mean of kappa at
-# v = 0.5 and code 8 over the cases that choose it, scaled by the geometric mean of their
+# v = 0.5 and the ring bench's code over the cases that choose it, scaled by the geometric mean of their
 # corners' code ratios, with the lock point at mid-rail. A residual r moves the lock point by
 # r / (128 kappa) from mid-rail, which lowers Vx, and the raise counts are where the best
 # code climbs by one and by two.
@@ -336,14 +337,15 @@ for {set n 24} {$n <= 29} {incr n} {
 close $handle
 
 # SUMMARY
-# The lock point and kappa at the chosen code follow from those at code 8 by the code ratio.
+# The lock point and kappa at the chosen code follow from those at the ring bench's code by
+# the code ratio.
 puts [format "%-8s %3s %5s %6s %9s %6s %6s %5s %9s" corner N band count residual lock kappa code bw_mhz]
 foreach case $cases {
     dict with case {
         lassign $table($n,$band) code raise1 raise2
         set code [expr {min($code + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
-        set lock [expr {0.5 + ($lock8 - 0.5) / $codeRatio($corner,$code)}]
-        set kappa [expr {$kappa8 * $codeRatio($corner,$code)}]
+        set lock [expr {0.5 + ($lockRing - 0.5) / $codeRatio($corner,$code)}]
+        set kappa [expr {$kappaRing * $codeRatio($corner,$code)}]
         set vx [expr {min($lock, 1 - $lock)}]
         puts [format "%-8s %3d %5d %6d %9d %6.3f %6.3f %5d %9.2f" $corner $n $band $count \
             $residual $lock $kappa $code [bandwidth $vx $n $kappa $pairScale($n,$band)]]
