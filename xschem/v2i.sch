@@ -190,131 +190,131 @@ C {lab_pin.sym} 820.0 1560.0 0 0 {name=l106 lab=PO}
 C {lab_pin.sym} 860.0 1530.0 0 1 {name=l107 lab=VCC}
 C {lab_pin.sym} 860.0 1560.0 0 1 {name=l108 lab=VCC}
 T {output mirror} 880 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1560 0 0 {name=RA16 body=VSS w=1e-6 l=43.30e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 1560 0 0 {name=RA16 body=VSS w=1e-6 l=45.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1530.0 0 1 {name=l109 lab=S1}
 C {lab_pin.sym} 1260.0 1590.0 0 1 {name=l110 lab=A15}
-T {bridge end, 5679 Ohm. Twice this sets the gain of code 15} 1300 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=RA15 body=VSS w=1e-6 l=2.96e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {bridge end, 11699 Ohm. Twice this sets the gain of code 15} 1300 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=RA15 body=VSS w=1e-6 l=3.58e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 1530.0 0 1 {name=l111 lab=A15}
 C {lab_pin.sym} 1680.0 1590.0 0 1 {name=l112 lab=A14}
-T {434 Ohm, removed by MW15. Segment lengths come from simulation with the switches in place, so that each code has 1.08 times the gain of the one below} 1720 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RA14 body=VSS w=1e-6 l=3.76e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {990 Ohm, removed by MW15. Segment lengths come from simulation with the switches in place, so that each code has 1.08 times the gain of the one below} 1720 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=RA14 body=VSS w=1e-6 l=4.10e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 1790.0 0 1 {name=l113 lab=A14}
 C {lab_pin.sym} 0.0 1850.0 0 1 {name=l114 lab=A13}
-T {539 Ohm} 40 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=RA13 body=VSS w=1e-6 l=3.48e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1123 Ohm} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=RA13 body=VSS w=1e-6 l=4.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 1790.0 0 1 {name=l115 lab=A13}
 C {lab_pin.sym} 420.0 1850.0 0 1 {name=l116 lab=A12}
-T {502 Ohm} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1820 0 0 {name=RA12 body=VSS w=1e-6 l=4.64e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1169 Ohm} 460 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1820 0 0 {name=RA12 body=VSS w=1e-6 l=4.95e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 1790.0 0 1 {name=l117 lab=A12}
 C {lab_pin.sym} 840.0 1850.0 0 1 {name=l118 lab=A11}
-T {653 Ohm} 880 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=RA11 body=VSS w=1e-6 l=4.44e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1342 Ohm} 880 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1820 0 0 {name=RA11 body=VSS w=1e-6 l=5.23e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 1790.0 0 1 {name=l119 lab=A11}
 C {lab_pin.sym} 1260.0 1850.0 0 1 {name=l120 lab=A10}
-T {626 Ohm} 1300 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=RA10 body=VSS w=1e-6 l=5.34e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1413 Ohm} 1300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 1820 0 0 {name=RA10 body=VSS w=1e-6 l=5.88e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 1790.0 0 1 {name=l121 lab=A10}
 C {lab_pin.sym} 1680.0 1850.0 0 1 {name=l122 lab=A9}
-T {743 Ohm} 1720 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RA9 body=VSS w=1e-6 l=5.20e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1580 Ohm} 1720 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=RA9 body=VSS w=1e-6 l=6.26e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 2050.0 0 1 {name=l123 lab=A9}
 C {lab_pin.sym} 0.0 2110.0 0 1 {name=l124 lab=A8}
-T {726 Ohm} 40 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=RA8 body=VSS w=1e-6 l=6.58e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1678 Ohm} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=RA8 body=VSS w=1e-6 l=7.13e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 2050.0 0 1 {name=l125 lab=A8}
 C {lab_pin.sym} 420.0 2110.0 0 1 {name=l126 lab=A7}
-T {904 Ohm} 460 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2080 0 0 {name=RA7 body=VSS w=1e-6 l=6.56e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {1901 Ohm} 460 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2080 0 0 {name=RA7 body=VSS w=1e-6 l=7.66e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 2050.0 0 1 {name=l127 lab=A7}
 C {lab_pin.sym} 840.0 2110.0 0 1 {name=l128 lab=A6}
-T {903 Ohm} 880 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2080 0 0 {name=RA6 body=VSS w=1e-6 l=7.56e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {2037 Ohm} 880 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2080 0 0 {name=RA6 body=VSS w=1e-6 l=8.54e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 2050.0 0 1 {name=l129 lab=A6}
 C {lab_pin.sym} 1260.0 2110.0 0 1 {name=l130 lab=A5}
-T {1034 Ohm} 1300 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2080 0 0 {name=RA5 body=VSS w=1e-6 l=7.84e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {2264 Ohm} 1300 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2080 0 0 {name=RA5 body=VSS w=1e-6 l=9.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 2050.0 0 1 {name=l131 lab=A5}
 C {lab_pin.sym} 1680.0 2110.0 0 1 {name=l132 lab=A4}
-T {1069 Ohm} 1720 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=RA4 body=VSS w=1e-6 l=9.16e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {2454 Ohm} 1720 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2340 0 0 {name=RA4 body=VSS w=1e-6 l=10.40e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 2310.0 0 1 {name=l133 lab=A4}
 C {lab_pin.sym} 0.0 2370.0 0 1 {name=l134 lab=A3}
-T {1241 Ohm} 40 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2340 0 0 {name=RA3 body=VSS w=1e-6 l=9.60e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {2741 Ohm} 40 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2340 0 0 {name=RA3 body=VSS w=1e-6 l=11.37e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 2310.0 0 1 {name=l135 lab=A3}
 C {lab_pin.sym} 420.0 2370.0 0 1 {name=l136 lab=A2}
-T {1297 Ohm} 460 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2340 0 0 {name=RA2 body=VSS w=1e-6 l=10.84e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {2990 Ohm} 460 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2340 0 0 {name=RA2 body=VSS w=1e-6 l=12.67e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 2310.0 0 1 {name=l137 lab=A2}
 C {lab_pin.sym} 840.0 2370.0 0 1 {name=l138 lab=A1}
-T {1459 Ohm} 880 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2340 0 0 {name=RA1 body=VSS w=1e-6 l=13.68e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {3324 Ohm} 880 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2340 0 0 {name=RA1 body=VSS w=1e-6 l=15.05e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 2310.0 0 1 {name=l139 lab=A1}
 C {lab_pin.sym} 1260.0 2370.0 0 1 {name=l140 lab=MID}
-T {1829 Ohm} 1300 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2340 0 0 {name=RB16 body=VSS w=1e-6 l=43.30e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {3935 Ohm} 1300 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2340 0 0 {name=RB16 body=VSS w=1e-6 l=45.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 2310.0 0 1 {name=l141 lab=S2}
 C {lab_pin.sym} 1680.0 2370.0 0 1 {name=l142 lab=B15}
 T {mirror of RA16} 1720 2270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RB15 body=VSS w=1e-6 l=2.96e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RB15 body=VSS w=1e-6 l=3.58e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 2570.0 0 1 {name=l143 lab=B15}
 C {lab_pin.sym} 0.0 2630.0 0 1 {name=l144 lab=B14}
 T {mirror of RA15} 40 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2600 0 0 {name=RB14 body=VSS w=1e-6 l=3.76e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 2600 0 0 {name=RB14 body=VSS w=1e-6 l=4.10e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 2570.0 0 1 {name=l145 lab=B14}
 C {lab_pin.sym} 420.0 2630.0 0 1 {name=l146 lab=B13}
 T {mirror of RA14} 460 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2600 0 0 {name=RB13 body=VSS w=1e-6 l=3.48e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 2600 0 0 {name=RB13 body=VSS w=1e-6 l=4.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 2570.0 0 1 {name=l147 lab=B13}
 C {lab_pin.sym} 840.0 2630.0 0 1 {name=l148 lab=B12}
 T {mirror of RA13} 880 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2600 0 0 {name=RB12 body=VSS w=1e-6 l=4.64e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 2600 0 0 {name=RB12 body=VSS w=1e-6 l=4.95e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 2570.0 0 1 {name=l149 lab=B12}
 C {lab_pin.sym} 1260.0 2630.0 0 1 {name=l150 lab=B11}
 T {mirror of RA12} 1300 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2600 0 0 {name=RB11 body=VSS w=1e-6 l=4.44e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 2600 0 0 {name=RB11 body=VSS w=1e-6 l=5.23e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 2570.0 0 1 {name=l151 lab=B11}
 C {lab_pin.sym} 1680.0 2630.0 0 1 {name=l152 lab=B10}
 T {mirror of RA11} 1720 2530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RB10 body=VSS w=1e-6 l=5.34e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=RB10 body=VSS w=1e-6 l=5.88e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 2830.0 0 1 {name=l153 lab=B10}
 C {lab_pin.sym} 0.0 2890.0 0 1 {name=l154 lab=B9}
 T {mirror of RA10} 40 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2860 0 0 {name=RB9 body=VSS w=1e-6 l=5.20e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 2860 0 0 {name=RB9 body=VSS w=1e-6 l=6.26e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 2830.0 0 1 {name=l155 lab=B9}
 C {lab_pin.sym} 420.0 2890.0 0 1 {name=l156 lab=B8}
 T {mirror of RA9} 460 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2860 0 0 {name=RB8 body=VSS w=1e-6 l=6.58e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 2860 0 0 {name=RB8 body=VSS w=1e-6 l=7.13e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 2830.0 0 1 {name=l157 lab=B8}
 C {lab_pin.sym} 840.0 2890.0 0 1 {name=l158 lab=B7}
 T {mirror of RA8} 880 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2860 0 0 {name=RB7 body=VSS w=1e-6 l=6.56e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 2860 0 0 {name=RB7 body=VSS w=1e-6 l=7.66e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 2830.0 0 1 {name=l159 lab=B7}
 C {lab_pin.sym} 1260.0 2890.0 0 1 {name=l160 lab=B6}
 T {mirror of RA7} 1300 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2860 0 0 {name=RB6 body=VSS w=1e-6 l=7.56e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 2860 0 0 {name=RB6 body=VSS w=1e-6 l=8.54e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 2830.0 0 1 {name=l161 lab=B6}
 C {lab_pin.sym} 1680.0 2890.0 0 1 {name=l162 lab=B5}
 T {mirror of RA6} 1720 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 3120 0 0 {name=RB5 body=VSS w=1e-6 l=7.84e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 3120 0 0 {name=RB5 body=VSS w=1e-6 l=9.28e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0.0 3090.0 0 1 {name=l163 lab=B5}
 C {lab_pin.sym} 0.0 3150.0 0 1 {name=l164 lab=B4}
 T {mirror of RA5} 40 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 3120 0 0 {name=RB4 body=VSS w=1e-6 l=9.16e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 3120 0 0 {name=RB4 body=VSS w=1e-6 l=10.40e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 420.0 3090.0 0 1 {name=l165 lab=B4}
 C {lab_pin.sym} 420.0 3150.0 0 1 {name=l166 lab=B3}
 T {mirror of RA4} 460 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3120 0 0 {name=RB3 body=VSS w=1e-6 l=9.60e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 3120 0 0 {name=RB3 body=VSS w=1e-6 l=11.37e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 840.0 3090.0 0 1 {name=l167 lab=B3}
 C {lab_pin.sym} 840.0 3150.0 0 1 {name=l168 lab=B2}
 T {mirror of RA3} 880 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 3120 0 0 {name=RB2 body=VSS w=1e-6 l=10.84e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 3120 0 0 {name=RB2 body=VSS w=1e-6 l=12.67e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1260.0 3090.0 0 1 {name=l169 lab=B2}
 C {lab_pin.sym} 1260.0 3150.0 0 1 {name=l170 lab=B1}
 T {mirror of RA2} 1300 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=RB1 body=VSS w=1e-6 l=13.68e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1680 3120 0 0 {name=RB1 body=VSS w=1e-6 l=15.05e-6 m=1 b=0 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1680.0 3090.0 0 1 {name=l171 lab=B1}
 C {lab_pin.sym} 1680.0 3150.0 0 1 {name=l172 lab=MID}
 T {mirror of RA1} 1720 3050 0 0 0.2 0.2 {}
