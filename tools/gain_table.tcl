@@ -223,9 +223,11 @@ foreach corner $corners {
     set handle [open $path]
     set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
     close $handle
-    if {[llength $widths] != 12} {
+    # The noise budget at slow prints its own bw_mhz for N = 29 after the bench's six.
+    if {[llength $widths] < 12} {
         fail "$path: [expr {[llength $widths] / 2}] bw_mhz lines, not 6"
     }
+    set widths [lrange $widths 0 11]
     foreach n {24 25 26 27 28 29} {all width} $widths {
         foreach name [list band_$n code_$n lock_v_$n kappa_$n] {
             if {![dict exists $model $name]} {
