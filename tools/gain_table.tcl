@@ -176,37 +176,59 @@ proc tuning {corner band v} {
 }
 
 # CASES
-# Each corner and N gives the band that the search keeps, its 128-cycle residual, the lock
-# point and kappa there.
+# Each corner and N gives the band that the logic's search rule keeps, its 128-cycle
+# residual, the lock point and kappa there. A model bench log adds its own band and residual
+# for the same corner and N where they differ, because its band deck is the one the logic
+# sees in the model.
+source [file join [file dirname [info script]] band_rule.tcl]
+
+proc addCase {corner n kept count} {
+    global cases fref
+    set goal [expr {$n * $fref}]
+    set residual [expr {abs($count - 128)}]
+
+    # Newton on the quadratic for the lock point
+    set v 0.5
+    for {set step 0} {$step < 20} {incr step} {
+        lassign [tuning $corner $kept $v] f slope
+        set v [expr {$v - ($f - $goal) / $slope}]
+    }
+    lassign [tuning $corner $kept $v] f slope
+    if {abs($f - $goal) > 1e3 || $v < 0 || $v > 1} {
+        fail "$corner N = $n: no lock point in band $kept"
+    }
+    lassign [tuning $corner $kept 0.5] f50 slope50
+    lappend cases [dict create corner $corner n $n band $kept count $count residual $residual \
+        lockRing $v kappaRing [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
+}
+
 set cases {}
 foreach corner $corners {
+    set centres {}
+    for {set band 0} {$band < 8} {incr band} {
+        lappend centres $freq($corner,$band,50)
+    }
     for {set n 24} {$n <= 29} {incr n} {
-        set goal [expr {$n * $fref}]
-        set kept -1
-        set keptError Inf
-        for {set band 0} {$band < 8} {incr band} {
-            set error [expr {abs($freq($corner,$band,50) - $goal)}]
-            if {$error < $keptError} {
-                set kept $band
-                set keptError $error
+        if {[catch {band_rule $centres $n $fref} kept]} {
+            fail "$corner N = $n: $kept"
+        }
+        addCase $corner $n [dict get $kept band] [dict get $kept count]
+        set ruleBand($corner,$n) [dict get $kept band]
+    }
+    if {![dict exists $options model_$corner]} {
+        continue
+    }
+    set model [figures [dict get $options model_$corner]]
+    for {set n 24} {$n <= 29} {incr n} {
+        foreach name [list band_$n residual_$n] {
+            if {![dict exists $model $name]} {
+                fail "[dict get $options model_$corner]: no $name"
             }
         }
-        set count [expr {round(128 * $freq($corner,$kept,50) / $goal)}]
-        set residual [expr {abs($count - 128)}]
-
-        # Newton on the quadratic for the lock point
-        set v 0.5
-        for {set step 0} {$step < 20} {incr step} {
-            lassign [tuning $corner $kept $v] f slope
-            set v [expr {$v - ($f - $goal) / $slope}]
+        set band [dict get $model band_$n]
+        if {$band != $ruleBand($corner,$n)} {
+            addCase $corner $n $band [expr {128 + [dict get $model residual_$n]}]
         }
-        lassign [tuning $corner $kept $v] f slope
-        if {abs($f - $goal) > 1e3 || $v < 0 || $v > 1} {
-            fail "$corner N = $n: no lock point in band $kept"
-        }
-        lassign [tuning $corner $kept 0.5] f50 slope50
-        lappend cases [dict create corner $corner n $n band $kept count $count residual $residual \
-            lockRing $v kappaRing [expr {$slope / $goal}] kappa50 [expr {$slope50 / $f50}]]
     }
 }
 
@@ -261,9 +283,11 @@ if {[dict size $ratios]} {
 # code climbs by one and by two.
 set chosen [dict create]
 set chosenCorners [dict create]
+set chosenResiduals [dict create]
 foreach case $cases {
     dict lappend chosen [dict get $case n],[dict get $case band] [dict get $case kappa50]
     dict lappend chosenCorners [dict get $case n],[dict get $case band] [dict get $case corner]
+    dict lappend chosenResiduals [dict get $case n],[dict get $case band] [dict get $case residual]
 }
 dict for {pair kappas} $chosen {
     lassign [split $pair ,] n band
@@ -280,6 +304,15 @@ dict for {pair kappas} $chosen {
     set code [bestCode 0 $n $kappa $pairRatios $scale]
     if {$code > 15} {
         fail "pair $pair: no code reaches the lock point"
+    }
+
+    # The logic raises the code by two at most, so a case whose residual asks for more sets
+    # the base code two below its own best code.
+    foreach residual [dict get $chosenResiduals $pair] {
+        set best [bestCode $residual $n $kappa $pairRatios $scale]
+        if {$best <= 15} {
+            set code [expr {max($code, $best - 2)}]
+        }
     }
     set raises {}
     foreach climb {1 2} {
