@@ -304,15 +304,20 @@ covers a finding is not built yet, the finding says so and stands on the pending
        series segments held their charge past P2 behind a fixed 29 kOhm. Code 0 still
        gave 2.98 to 3.74 MHz at typical and 4.18 to 5.33 MHz at fast, 48.8 deg at fast.
      - Serious
-     - R1 fixed (one rppd each for UP and DN) and the trim moved into the v2i as a
-       sixteen-code switched bridge between two follower sources, around a fixed centre
-       current, with the pair centred at VREG/2. Designed and benched alone (commits
-       1c94206 and 0c1822e, kept in the history by a merge that takes none of their
-       changes), not yet in any bench of the loop.
-     - v2i bench at the three corners on 1c94206: kappa 0.232 to 0.742 /V at typical,
-       0.168 to 0.538 at slow, 0.289 to 0.923 at fast, span 3.20, 3.21 and 3.20. The
-       model bench's bandwidth and phase margin with the logic's codes wait for the
-       integration (pending: pll:spec:bandwidth, pll:spec:phase_margin, v2i_trim).
+     - R1 fixed at 55 kOhm (one rppd each for UP and DN) and the trim moved into the v2i
+       as a sixteen-code switched bridge between two follower sources, around a fixed
+       centre current, with the pair centred at VREG/2. The IP's GAIN3 to GAIN0 drive the
+       v2i. The gain table picks, for each (N, band) and residual, the code that puts the
+       per-period bandwidth nearest 2.12 MHz, with the ring bench's slope (v2i code 15)
+       scaled to each code by the v2i bench's transconductance ratio and calibrated pair
+       by pair to the model bench. Met.
+     - Model bench at the three corners on commit 5b659b5
+       (``tclsh tools/bench.tcl model CORNER build/run/model-CORNER``), with the codes
+       that the table gives: bandwidth 1.84 to 2.14 MHz and phase margin 63.9 to 64.9 deg
+       at typical (codes 12 to 14), 1.65 to 2.11 MHz and 64.8 to 65.4 deg at slow (code
+       15), 2.00 to 2.15 MHz and 61.2 to 62.4 deg at fast (codes 9 to 13). v2i bench at
+       the three corners on commit 24f2000: kappa 0.116 to 0.371 /V at typical, 0.081 to
+       0.268 at slow and 0.148 to 0.464 at fast at v = 0.5.
    * - W2
      - CI took 6326 s on 01c6e46 and 6658 s on bcfe3f3 against its 120 minutes. The loop
        bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast,
@@ -404,22 +409,23 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Eight binary-weighted codes over a span of 2.5 start with a step of 1.21.
      - Serious
      - Sixteen codes, each with its own bridge value: nested switches decoded so that the
-       code's own switch is the outermost closed one. Designed on commit 1c94206, not yet
-       integrated.
-     - v2i bench on 1c94206: largest step 1.081, 1.083 and 1.083 at typical, slow and
-       fast. Sixteen steps of 1.08 or less cannot reach 3.2 (1.08^15 = 3.17), so the two
-       targets of the plan meet at 1.081.
+       code's own switch is the outermost closed one. In the IP and every loop bench.
+       Met at typical and fast, 1.085 at slow.
+     - v2i bench at the three corners on commit 24f2000: largest step at v = 0.5 1.0807,
+       1.0846 and 1.0807 at typical, slow and fast. Sixteen steps of 1.08 or less cannot
+       reach 3.2 (1.08^15 = 3.17), so the two targets of the plan meet at 1.081.
    * - B2
      - Parallel R1 legs of several hundred kOhm hold 26 to 114 fF at their switch ends,
        which drains into node 1 after every reset overlap.
      - Serious
-     - R1 is one rppd each for UP and DN, with no switches (commit 0c1822e, not yet
-       integrated). At the 110 kOhm that the gain budget asks for, the lpf bench returns
-       1.4 to 1.9 fC a period and gives an in-lock skew of 1.5 to 1.9 ns, longer than W at
-       every code but the longest. 55 kOhm gives 0.87 to 0.97 ns but needs the v2i's range
-       halved. Open.
-     - lpf bench on 0c1822e (lock_skew_v30_ns, lock_skew_v70_ns, end_charge_*_fc).
-       Pending: v2i_trim.
+     - R1 is one rppd of 55 kOhm each for UP and DN, with no switches, and the v2i's
+       transconductance was halved to keep the loop gain. At 110 kOhm the in-lock skew
+       was 1.5 to 1.9 ns, longer than W at every code but the longest. Met at typical.
+     - lpf bench at typical on the filter of commit 9b034ca, whose netlist the final
+       filter keeps (``tclsh tools/bench.tcl lpf typical build/run/lpf-typical``):
+       in-lock skew 0.973 ns at v = 0.3 and 0.867 ns at v = 0.7 against the shortest
+       typical W of 1.47 ns, charge back on node 1 +0.66 and -0.63 fC. Slow and fast were
+       not run here.
    * - B3
      - By the measured run times the new path was 31 to 33 minutes of CPU, not 25.
      - Serious
@@ -450,25 +456,31 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The v2i's pair was centred at a reference that follows 0.75 of a VBE, so the
        temperature compensation scaled with the gain code.
      - Serious
-     - The new v2i's pair is centred at VREG/2 and the compensation rides on the
-       code-independent branch current (commit 1c94206, not yet integrated). Its drift is
-       the same at every code, but at the bands the loop keeps it is +0.9, -5.9 and +5.5%
+     - The v2i's pair is centred at VREG/2 and the compensation rides on the
+       code-independent branch current, in the IP since commit e54377f. Its drift is the
+       same at every code, but at the bands the loop keeps it is +0.92, -5.87 and +5.53%
        at typical, slow and fast, because the ring's own drift changes by about 1.5% a
-       band. Open.
-     - v2i bench on 1c94206 (drift at codes 0, 8 and 15). Pending: v2i_trim.
+       band. Met for the code, open for the band.
+     - v2i bench at the three corners on commit 24f2000 (drift at codes 0, 8 and 15
+       equal within 0.001%). Pending: temperature_row.
    * - B7
      - With kappa trimmed to about 0.29 /V a 3% drift moves the lock point 0.10 V and
        costs 1.22 to 1.25 of loop gain.
      - Serious
-     - 2% of drift at every code and a temperature term of 1.16 in the budget. Not met
-       yet (B6).
-     - Pending: temperature_row.
+     - 2% of drift at every code and a temperature term of 1.16 in the budget. Open: the
+       drift stays within 2.5% at band 4 but not at the bands the loop keeps (B6).
+     - Ring bench at the three corners on commit 24f2000 (v2i code 15, band 4):
+       ring_drift -0.19, -2.44 and +2.34% from -40 to 125 C. Pending: temperature_row.
    * - B8
      - A span of 2.5 does not reach fast, N = 26 and slow, N = 29 together.
      - Serious
-     - Code 15 gives 1.15 to 1.18 times the first cut's transconductance and code 0 0.36
-       to 0.37 times (commit 1c94206, not yet integrated).
-     - v2i bench: kappa_span_v50 3.201, 3.206 and 3.195 at typical, slow and fast.
+     - With R1 at 55 kOhm the codes moved down by about two: code 15 gives 0.58 to 0.59
+       times the first cut's transconductance and code 0 0.18 to 0.19 times. The model
+       bench picks codes 9 to 13 at fast and code 15 for every N at slow, so the slow
+       corner sits at the top of the range. Met at typical and slow, a span of 3.14 at
+       fast.
+     - v2i bench at the three corners on commit 24f2000: kappa_span_v50 3.201, 3.294 and
+       3.139 at typical, slow and fast.
    * - B9
      - At the trimmed 2.1 MHz the first cut's ring noise integrates to about 8.4 ps
        alone.
@@ -476,8 +488,11 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Not built yet. On the inputs of the slow budget run of commit 7630e7e the budget's
        bandwidth what-if gives 10.34 ps at 2.1 MHz (ring 7.69 near the carrier) and 11.21
        ps at 1.6 MHz, with the v2i's noise held. The ring's own noise must come down by
-       about 0.5 dB at 2.1 MHz and 2.2 dB for the plan's 6 ps share.
-     - rj_ps at slow once the trim is in the loop.
+       about 0.5 dB at 2.1 MHz and 2.2 dB for the plan's 6 ps share. Open.
+     - Model bench at slow on commit 5b659b5 with the trim in the loop (2.02 MHz at
+       N = 29, code 15): rj_ps 10.66 against 10 (ring 7.05 near the carrier and 0.40
+       low-frequency, v2i 7.66, R3 2.17, R1 0.46, R2 0.34), an estimate. Pending:
+       pll:spec:integrated_jitter.
    * - B10
      - The ring's highest frequency is set by the v2i's fixed current at every code, so
        the trim does not move the caps at which the divider miscounts at two crossings.
