@@ -120,7 +120,7 @@ At fast the UP pulse at v = 0.7 is longer than W at WIN codes 0 (1.079 ns) and 1
 
 - WIDE fires in lock at fast at WIN codes 0 and 1 (lock margin −60 ps). A shorter R1 with a v2i of still lower transconductance would shorten the pulse, at the cost of each band's tuning range (next point).
 - At half the transconductance a band tunes about half as far over the lock range. From v = 0.3 to 0.7 the frequency moves by 4.7% at code 0 and 16% at code 15, at typical.
-- The drift is the same at every code, as intended, but it is 2% or less only at some bands. The ring's own drift changes with the band, by about 1.5% a band, and the compensation is one current for all bands, so a drift of 2% at every band needs a band-dependent term. In addition, the VBE/R source scales with the rppd corner, so I_d and its swing are 13% lower at slow and 16% higher at fast than at typical, which widens the spread between the corners by about 1% each way (failure note on the compensation's corner).
+- The drift is the same at every code, as intended, but it is 2% or less only at typical. A copy of the bench's drift step on commit 2ccb07c (code 8, VTUNE = 0.5 V, the ring timed at −40 and 125 C) gives +1.80, +0.93 and −0.19% at typical bands 2 to 4, −3.92, −5.87 and −8.38% at slow bands 5 to 7, and +5.53, +4.98 and +4.29% at fast bands 0 to 2 (the loop keeps bands 0 and 1 there). The ring's own drift falls by 0.6 to 2.2% a band, and the compensation is one current for all bands, so 2% at every band needs a band-dependent term. The corner spread is mostly the ring's own, and the VBE/R source widens it by about 1% each way, because it scales with the rppd corner (I_d and its swing are 13% lower at slow and 16% higher at fast than at typical), as the failure note on the compensation's corner describes.
 - The centre current moves with the rppd corner for the same reason (43.4 uA at slow and 49.0 uA at fast, 25 C, against 46.0), which moves the band frequencies at v = 0.5 by −2.6% at slow and +3.6% at fast relative to the old v2i and narrows the ring's corner spread. The band tables of the logic and model change with it.
 - The span is 3.14 at fast and 3.29 at slow, whose largest step is 1.085, since the segments were set at typical.
 - The bench costs about 2.5 to 3 minutes of CPU a corner, most of it in 17 ring transients.
