@@ -1,10 +1,10 @@
 # Gain trim in the v2i
 
-The loop gain is trimmed in the v2i in sixteen steps of 1.0806 (GAIN<3:0>), and R1 in the filter is fixed at 55 kOhm for UP and for DN. The v2i turns VTUNE into the ring's ITUNE as
+The loop gain is trimmed in the v2i in sixteen steps of 1.0806 (GAIN<3:0>), and R1 in the filter is fixed at 42 kOhm for UP and for DN. The v2i turns VTUNE into the ring's ITUNE as
 
 ITUNE = I_floor + I_d − (VTUNE − VREG/2) / (n R_bridge(code)),
 
-where I_floor (27 uA) and I_d (19 uA at 25 C) do not depend on the code, and n (about 1.27) is the body effect of the input devices. The charge per ns of UP is about twice that of a 110 kOhm R1, so the v2i runs at half the transconductance of the first trimmed cut, and the loop gain at each code is where that cut had it.
+where I_floor (27 uA) and I_d (19 uA at 25 C) do not depend on the code, and n (about 1.27) is the body effect of the input devices. The v2i runs at half the transconductance of the first trimmed cut, whose R1 was 110 kOhm. The 42 kOhm R1 gives 2.7 times that cut's charge per ns of UP, so the loop gain at each code is about 1.35 times that cut's.
 
 ## Ports
 
@@ -59,7 +59,7 @@ At half the transconductance the linear range is I_d n R_bridge, which is wider 
 | 14 | 25.4 | 29.70 | 0.3437 | 0.2482 | 0.4292 |
 | 15 | 23.4 | 32.10 | 0.3714 | 0.2684 | 0.4638 |
 
-R_bridge is the rppd left in at each code at typical, without the switch. The segment lengths were set at typical from the gain of each code in the DC part of the v2i bench, so that each step is 1.0806 and the span is 3.2 (a span of 3.2 and steps of at most 1.08 cannot both hold, since 1.08^15 = 3.17). The lengths are on a 0.01 um grid, which leaves the steps between 1.0806 and 1.0807. The old v2i gave 55.6 uA/V at typical, 46.7 at slow and 63.5 at fast. With R1 halved, the codes give 0.36 to 1.15 times the old v2i's loop gain at typical, 0.36 to 1.18 times at slow and 0.37 to 1.18 times at fast.
+R_bridge is the rppd left in at each code at typical, without the switch. The segment lengths were set at typical from the gain of each code in the DC part of the v2i bench, so that each step is 1.0806 and the span is 3.2 (a span of 3.2 and steps of at most 1.08 cannot both hold, since 1.08^15 = 3.17). The lengths are on a 0.01 um grid, which leaves the steps between 1.0806 and 1.0807. The old v2i gave 55.6 uA/V at typical, 46.7 at slow and 63.5 at fast, so the codes span about 0.18 to 0.59 times that at every corner.
 
 ## Measured
 
@@ -88,38 +88,37 @@ The saturation voltage is where ITUNE comes within 5% of its 0 to 1 V span of it
 
 ## Filter
 
-R1 is one fixed rppd from each switch to node 1 (RU for UP, RD for DN, 0.5 um by 105.6 um, 55 kOhm each), and the GAIN pins have left the filter. C1 is 80 fF of cap_cmim, which with the resistor ends, switches and wire on node 1 makes about 0.1 pF. A 110 kOhm R1 gave an in-lock skew of 1.5 to 1.9 ns, longer than the lock window W, as the failure note on the fixed R1's skew describes. At 55 kOhm the skew is about halved and the step per ns of UP doubled, which the v2i's halved transconductance takes back.
+R1 is one fixed rppd from each switch to node 1 (RU for UP, RD for DN, 0.5 um by 74 um, 42 kOhm each), and the GAIN pins have left the filter. C1 is 80 fF of cap_cmim, which with the resistor ends, switches and wire on node 1 makes about 0.1 pF. A 110 kOhm R1 gave an in-lock skew of 1.5 to 1.9 ns, longer than the lock window W, and at 55 kOhm WIDE still fired in lock at fast, as the failure note on the fixed R1's skew describes. At 42 kOhm the step per ns of UP is 1.35 times that at 55 kOhm, chosen to move the codes that the model picks at slow away from the top of the trim, where they sat at 55 kOhm.
 
-Runs of commit 2ccb07c, `tclsh tools/bench.tcl lpf CORNER build/run/lpf-CORNER`, with W from the pfd bench of commit 917dd59 (its shortest and longest WIN codes):
+Runs of commit abec118 (R1 of e8a17aa), `tclsh tools/bench.tcl lpf CORNER build/run42/lpf-CORNER`, with W from the pfd bench of commit 917dd59 (its shortest and longest WIN codes):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| VTUNE step per ns of UP (mV) | 12.92 | 9.69 | 16.55 |
-| in-lock skew at VTUNE = 0.3 and 0.7 V (ns) | 0.973, 0.867 | 0.948, 0.898 | 0.905, 0.851 |
+| VTUNE step per ns of UP (mV) | 17.44 | 13.27 | 21.93 |
+| in-lock skew at VTUNE = 0.3 and 0.7 V (ns) | 0.793, 0.740 | 0.754, 0.751 | 0.757, 0.738 |
 | W, WIN codes 0 to 3 (ns) | 1.468 to 1.655 | 2.103 to 2.360 | 1.079 to 1.214 |
-| charge back on node 1 after the overlap at 0.3 and 0.7 V (fC) | +0.66, −0.63 | +0.68, −0.70 | +0.55, −0.56 |
-| VTUNE drift with the overlap alone (uV a period) | −17.4 | −19.9 | −15.5 |
-| reference-rate ripple with the overlap, quiet (uV) | 174, 443 | 36, 283 | 361, 612 |
-| VREG current (uA) | 4.0 | 3.6 | 4.5 |
+| charge back on node 1 after the overlap at 0.3 and 0.7 V (fC) | +0.18, −0.23 | +0.21, −0.30 | +0.13, −0.17 |
+| VTUNE drift with the overlap alone (uV a period) | −29.5 | −32.6 | −28.0 |
+| reference-rate ripple with the overlap, quiet (uV) | 68, 443 | 159, 283 | 189, 611 |
+| VREG current (uA) | 4.1 | 3.6 | 4.5 |
 
-The skew is the lengthening of UP (at 0.7 V) or DN (at 0.3 V) that holds node 1 still with an overlap of 0.35 ns in every period, from two runs that start every node at v. The charge back is the change of node 1 between the end of the overlap and P2, taken on 0.1 pF. The VREG current includes the v2i's 3.3 uA divider. Every skew is shorter than the shortest W at its corner, by 0.50 ns at typical, 1.16 ns at slow and 0.17 ns at fast.
+The skew is the lengthening of UP (at 0.7 V) or DN (at 0.3 V) that holds node 1 still with an overlap of 0.35 ns in every period, from two runs that start every node at v. The charge back is the change of node 1 between the end of the overlap and P2, taken on 0.1 pF. The VREG current includes the v2i's 3.3 uA divider.
 
-W bounds the whole in-lock pulse, which is the skew plus the PFD's own reset time. The pfd bench finds both with the real PFD and this filter. It was run on commit 2ccb07c as a copy whose filter instance has the new ports (`tclsh tools/bench.tcl build/pfdcheck/pfd.sp CORNER build/run/pfd-CORNER`), since the bench itself still has the old ones:
+W bounds the whole in-lock pulse, which is the skew plus the PFD's own reset time. The pfd bench finds both with the real PFD and this filter. It was run on the same commit as a copy whose filter instance has the new ports (`tclsh tools/bench.tcl build/pfdcheck/pfd.sp CORNER build/run42/pfd-CORNER`), since the bench itself still has the old ones:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | PFD reset time (ns) | 0.389 | 0.542 | 0.286 |
-| lock skew at v = 0.7 and 0.3 (ns) | 1.041, −0.889 | 1.275, −1.111 | 0.854, −0.760 |
-| in-lock UP pulse at 0.7, DN pulse at 0.3 (ns) | 1.420, 1.276 | 1.808, 1.664 | 1.131, 1.047 |
-| least margin of W over the in-lock pulse (ps) | 38 | 285 | −60 |
-| wide_inlock_fails | 0 | 0 | 6 |
+| lock skew at v = 0.7 and 0.3 (ns) | 0.854, −0.631 | 1.064, −0.842 | 0.689, −0.549 |
+| in-lock UP pulse at 0.7, DN pulse at 0.3 (ns) | 1.233, 1.020 | 1.597, 1.391 | 0.967, 0.826 |
+| least margin of W over the in-lock pulse (ps) | 226 | 496 | 104 |
+| wide_inlock_fails | 0 | 0 | 0 |
 
-At fast the UP pulse at v = 0.7 is longer than W at WIN codes 0 (1.079 ns) and 1 (1.124 ns), so WIDE fires in lock there. The old filter, with its R1 trim at mid gain, gave 1.327, 1.703 and 1.025 ns for the same pulse (pfd bench of commit 917dd59), so the fixed 55 kOhm R1 lengthens it by about 0.1 ns at every corner. The margin is the bench's own, the DIV delay at which WIDE starts to fire less the lock skew.
+The margin is the bench's own, the DIV delay at which WIDE starts to fire less the lock skew. The old filter, with its R1 trim at mid gain, gave 1.327, 1.703 and 1.025 ns for the UP pulse (pfd bench of commit 917dd59).
 
 ## Open points
 
-- WIDE fires in lock at fast at WIN codes 0 and 1 (lock margin −60 ps). A shorter R1 with a v2i of still lower transconductance would shorten the pulse, at the cost of each band's tuning range (next point).
-- At half the transconductance a band tunes about half as far over the lock range. From v = 0.3 to 0.7 the frequency moves by 4.7% at code 0 and 16% at code 15, at typical.
+- At half the transconductance a band tunes about half as far over the lock range as in the first trimmed cut. From v = 0.3 to 0.7 the frequency moves by 4.7% at code 0 and 16% at code 15, at typical.
 - The drift is the same at every code, as intended, but it is 2% or less only at typical. A copy of the bench's drift step on commit 2ccb07c (code 8, VTUNE = 0.5 V, the ring timed at −40 and 125 C) gives +1.80, +0.93 and −0.19% at typical bands 2 to 4, −3.92, −5.87 and −8.38% at slow bands 5 to 7, and +5.53, +4.98 and +4.29% at fast bands 0 to 2 (the loop keeps bands 0 and 1 there). The ring's own drift falls by 0.6 to 2.2% a band, and the compensation is one current for all bands, so 2% at every band needs a band-dependent term. The corner spread is mostly the ring's own, and the VBE/R source widens it by about 1% each way, because it scales with the rppd corner (I_d and its swing are 13% lower at slow and 16% higher at fast than at typical), as the failure note on the compensation's corner describes.
 - The centre current moves with the rppd corner for the same reason (43.4 uA at slow and 49.0 uA at fast, 25 C, against 46.0), which moves the band frequencies at v = 0.5 by −2.6% at slow and +3.6% at fast relative to the old v2i and narrows the ring's corner spread. The band tables of the logic and model change with it.
 - The span is 3.14 at fast and 3.29 at slow, whose largest step is 1.085, since the segments were set at typical.
