@@ -130,7 +130,10 @@ set r3 4.1e3
 set ratio 30.0
 set fref 1e8
 set defaultScale [expr {2.1 / 2.04}]
-set target [expr {sqrt(1.5 * 3.0)}]
+# The target sits above the window's geometric centre (2.12 MHz). The integrated jitter at slow
+# is mostly the ring's and the v2i's noise, which went as the bandwidth to the -0.53 in two model
+# bench runs (10.66 ps at 2.02 MHz, 10.02 ps at 2.27 MHz, N = 29), so it needs about 2.4 MHz.
+set target 2.4
 
 proc bandwidth {vx n kappa {scale 1.0}} {
     global current r3 ratio fref
