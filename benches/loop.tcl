@@ -798,7 +798,11 @@ proc settle_result {name periods last} {
 # the drift of C3 over their last five periods is nearly linear in its start, so the start
 # of no drift is interpolated, and the skew of the last five periods and the filter
 # voltages one period before the end are taken there by the same weights.
-set lockCycles 25
+# The runs take 60 periods, because with the trimmed v2i the loop needs about 55 to carry
+# the phase from the model's DIV edge to the in-lock skew of about 0.8 ns (typical), and
+# over 25 periods the skew still rose by 12 ps a period, so the C3 drift held the fast
+# transient and its interpolation missed the lock state.
+set lockCycles 60
 set lockStep 4e-3
 set lockStateStep [expr {$period / $modulus / 25.0}]
 set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
