@@ -132,8 +132,8 @@ set fref 1e8
 set defaultScale [expr {2.1 / 2.04}]
 # The target sits above the window's geometric centre (2.12 MHz). The integrated jitter at slow
 # is mostly the ring's and the v2i's noise, which went as the bandwidth to the -0.53 in two model
-# bench runs (10.66 ps at 2.02 MHz, 10.02 ps at 2.27 MHz, N = 29), so it needs about 2.4 MHz.
-set target 2.4
+# bench runs (10.66 ps at 2.02 MHz, 10.02 ps at 2.27 MHz, N = 29), so it needs about 2.45 MHz there.
+set target 2.5
 
 proc bandwidth {vx n kappa {scale 1.0}} {
     global current r3 ratio fref
