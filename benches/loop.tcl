@@ -387,13 +387,14 @@ set lastPath [lindex $opPaths 0]
 # The band and its residual r = |C - 128| (the kept band's count of DIV cycles in 128 REF
 # cycles against 128) come from the logic's own search rule (tools/band_rule.tcl) on the
 # band frequencies at VTUNE = VREG/2. The gain code comes from the gain table for N and
-# the band, raised by one at r >= raise1 and by two at r >= raise2, up to 7. The eight
-# bands run as two decks side by side, beside the divider's operating point.
+# the band, raised by one at r >= raise1 and by two at r >= raise2, up to 15. The eight
+# bands run as two decks side by side, beside the divider's operating point, with the v2i
+# at code 8, which does not move the frequency at VREG/2.
 set target [expr {$modulus * $fref}]
 set half [expr {$vdd / 2}]
 set modulusParam [expr {$standins ? ".param modulus=$modulus\n" : ""}]
 foreach {name first} {bands_low 0 bands_high 4} {
-    write_params $name "$modulusParam.param shift=0\n.csparam first=$first count=4\n"
+    write_params $name "$modulusParam.param shift=0 gain=8\n.csparam first=$first count=4\n"
     start $name loop_bands.sp
 }
 set stage [list bands_low bands_high]
@@ -459,7 +460,7 @@ set gain [gain_table_code $table $modulus $band $residual]
 # slow a straight line from VREG/2 placed the first voltage 14 mV below lock).
 set stage {}
 foreach {name shift} [list slope_up $bandShift slope_down [expr {-$bandShift}]] {
-    write_params $name "$modulusParam.param shift=$shift\n.csparam first=$band count=1\n"
+    write_params $name "$modulusParam.param shift=$shift gain=$gain\n.csparam first=$band count=1\n"
     start $name loop_bands.sp
     lappend stage $name
 }
@@ -797,7 +798,11 @@ proc settle_result {name periods last} {
 # the drift of C3 over their last five periods is nearly linear in its start, so the start
 # of no drift is interpolated, and the skew of the last five periods and the filter
 # voltages one period before the end are taken there by the same weights.
-set lockCycles 25
+# The runs take 60 periods, because with the trimmed v2i the loop needs about 55 to carry
+# the phase from the model's DIV edge to the in-lock skew of about 0.8 ns (typical), and
+# over 25 periods the skew still rose by 12 ps a period, so the C3 drift held the fast
+# transient and its interpolation missed the lock state.
+set lockCycles 60
 set lockStep 4e-3
 set lockStateStep [expr {$period / $modulus / 25.0}]
 set vzero [expr {$vlock - ([settle::frequency $model $vlock] - $target) / [dict get $model kv]}]
