@@ -45,9 +45,11 @@ build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-build/layout/devices.gds: layout/devices.py
+# The v2i's resistor cells take their lengths from its netlist, and devices_v2i.tcl gives
+# the v2i script their segments.
+build/layout/devices.gds: layout/devices.py build/layout/v2i.spice
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ -r $<
+	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ -rd netlist=build/layout/v2i.spice -r $<
 
 # Magic's load takes a cell from disk when it is there, so each block's own cells are removed
 # before its script draws them again.

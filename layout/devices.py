@@ -1,3 +1,5 @@
+import re
+
 import pya
 
 DEVICES = {
@@ -15,23 +17,85 @@ DEVICES = {
     "rppd_tune": ("rppd", {"w": "1u", "l": "20.9u", "b": 0}),
     "cmim_fixed": ("cmim", {"w": "3u", "l": "3u"}),
     "cmim_unit": ("cmim", {"w": "2.55u", "l": "2.55u"}),
-    "npn_x8": ("npn13G2", {"Nx": 8}),
-    "phv_m1": ("pmosHV", {"w": "16u", "l": "4u", "ng": 4}),
-    "phv_m2": ("pmosHV", {"w": "12.8u", "l": "4u", "ng": 4}),
-    "phv_m3": ("pmosHV", {"w": "4u", "l": "4u", "ng": 1}),
-    "phv_m4": ("pmosHV", {"w": "8.64u", "l": "4u", "ng": 2}),
-    "phv_pair": ("pmosHV", {"w": "80u", "l": "0.45u", "ng": 16}),
-    "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
-    "rppd_degen": ("rppd", {"w": "1u", "l": "17u", "b": 0}),
-    "rppd_ref": ("rppd", {"w": "0.5u", "l": "25u", "b": 0}),
     "rppd_buf_tail": ("rppd", {"w": "4u", "l": "2.2u", "b": 0}),
     "rppd_buf_bias": ("rppd", {"w": "1u", "l": "22.8u", "b": 0}),
     "rppd_buf_top": ("rppd", {"w": "4u", "l": "1.4u", "b": 0}),
     "rppd_buf_load": ("rppd", {"w": "4u", "l": "3.6u", "b": 0}),
+
+    # v2i
+    "npn_x8": ("npn13G2", {"Nx": 8}),
+    "phv_mirror": ("pmosHV", {"w": "16u", "l": "4u", "ng": 4}),
+    "phv_floor": ("pmosHV", {"w": "8.64u", "l": "4u", "ng": 2}),
+    "phv_start": ("pmosHV", {"w": "1.92u", "l": "4u", "ng": 1}),
+    "phv_trim": ("pmosHV", {"w": "8u", "l": "4u", "ng": 2}),
+    "phv_sink": ("pmosHV", {"w": "1.6u", "l": "4u", "ng": 1}),
+    "phv_source": ("pmosHV", {"w": "10.66u", "l": "4u", "ng": 2}),
+    "phv_input": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": 8}),
+    "phv_copy": ("pmosHV", {"w": "20u", "l": "2u", "ng": 2}),
+    "phv_bridge": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": 5}),
+    "phv_pullup": ("pmosHV", {"w": "0.5u", "l": "20u", "ng": 1}),
+    "nhv_follow": ("nmosHV", {"w": "20u", "l": "1u", "ng": 2}),
+    "nhv_sink": ("nmosHV", {"w": "3.18u", "l": "4u", "ng": 1}),
+    "nhv_bias": ("nmosHV", {"w": "2u", "l": "4u", "ng": 1}),
+    "nhv_decode": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "cmim_filter": ("cmim", {"w": "25.8u", "l": "25.8u"}),
+    "cmim_divider": ("cmim", {"w": "31.6u", "l": "31.6u"}),
+    "cmim_start": ("cmim", {"w": "8u", "l": "8u"}),
+    "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
 }
 
 # Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
-TURNED = {"rppd_mirror", "rppd_degen", "rppd_ref"}
+TURNED = {"rppd_mirror"}
+
+# The v2i's pull-ups stand upright, with the channel along y from (0, 0) to (w, l)
+UPRIGHT = {"phv_pullup"}
+
+# V2I RESISTORS
+# Each resistor of the v2i schematic gets its own cell, v2i_NAME, of one segment. A long one
+# is drawn as several equal segments in series; each joint adds two contact ends (35 Ohm um
+# each on rppd), so the segments are shortened by that much body to keep the total. The
+# divider's halves keep the full length, because only their ratio counts and their 32 ends
+# would shorten them past the 1% to which LVS holds a merged length.
+FOLDS = {"XRA16": 2, "XRB16": 2, "XR3": 2, "XR4": 5, "XR5": 16, "XR6": 16, "XRF1": 2, "XRF2": 2}
+EQUAL_ENDS = {"XR5", "XR6"}
+CONTACT_ENDS = {"rppd": (35e-6, 0.006e-6, 260.0), "rhigh": (80e-6, -0.04e-6, 1360.0)}
+
+
+def metres(text):
+    scale = {"u": 1e-6, "n": 1e-9}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def v2i_resistors(path):
+    resistors = {}
+    inside = False
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if words[:2] == [".subckt", "v2i"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and words and words[0].upper().startswith("XR"):
+                model = words[4]
+                params = dict(re.findall(r"(\w+)=(\S+)", line))
+                width = metres(params["w"])
+                length = metres(params["l"])
+                count = FOLDS.get(words[0], 1)
+                end, widening, sheet = CONTACT_ENDS[model]
+                joint = 0.0 if words[0] in EQUAL_ENDS else 2 * end / width * (width + widening) / sheet
+                segment = (length - (count - 1) * joint) / count
+                resistors[words[0]] = (model, round(width * 1e6, 3), round(segment * 2e8) / 200.0, count)
+    if not resistors:
+        raise SystemExit(f"no v2i resistors in {path}")
+    return resistors
+
+
+resistors = v2i_resistors(netlist)
+for name, (model, width, segment, count) in resistors.items():
+    DEVICES[f"v2i_{name}"] = (model, {"w": f"{width}u", "l": f"{segment}u", "b": 0})
 
 # One flat cell for each device size of the drawn blocks, named as their scripts place it
 layout = pya.Layout()
@@ -44,6 +108,8 @@ for name, (pcell, params) in DEVICES.items():
     turn = pya.DTrans()
     if name in TURNED:
         turn = pya.DTrans(pya.DTrans.R270, pya.DVector(0, float(params["w"].rstrip("u"))))
+    if name in UPRIGHT:
+        turn = pya.DTrans(pya.DTrans.R90, pya.DVector(float(params["w"].rstrip("u")), 0))
     cell.insert(pya.DCellInstArray(variant.cell_index(), turn))
     cell.flatten(True)
 
@@ -54,3 +120,8 @@ options.clear_cells()
 for name in DEVICES:
     options.add_this_cell(layout.cell(name).cell_index())
 layout.write(out, options)
+
+# segment count and length of each v2i resistor, for the v2i script
+with open(out.replace(".gds", "_v2i.tcl"), "w") as table:
+    for name, (model, width, segment, count) in resistors.items():
+        table.write(f"set ::segments({name}) {{{count} {segment} {width}}}\n")

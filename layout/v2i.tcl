@@ -1,202 +1,662 @@
 source [file join [file dirname [info script]] draw.tcl]
+source devices_v2i.tcl
 
 # FLOORPLAN
-# From the bottom: the VSS rail, the bipolar row (Q3 left, Q1 and Q2 right), the resistors
-# laid along x, the tuning pair M6 and M5, and the mirror row M3, M1, M2 and M4 under the
-# VCC rail. The mirrors share one gate bar (BP), and the PMOS rows share one n-well.
+# The bridge is on the left: its 36 segment columns in one row, the switches above and below
+# it and their decoding beyond them at the top and bottom edges. The follower pair, the
+# mirrors and the bias are on the right, in rows of devices that face wiring channels, with
+# the long resistors under them and the capacitors over everything.
 load v2i -silent
-set W 56.0
-set pairY 25.0
-set mirrorY 32.5
+set X0 7.6
+set pitch 1.8
+set YB 36.0
 
-# source and drain strips of a kit PMOS at x0 with the given finger pitch
-proc strips {x0 pitch count} {
-    set xs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend xs [expr {$x0 + 0.15 + $k * $pitch}]
+# wiring from a drawn terminal to a channel track, collected so that each track is drawn
+# once over its whole length
+proc track {net y} {
+    set ::trackY($net) $y
+    set ::trackX($net) {}
+}
+
+proc reach {net x} {
+    lappend ::trackX($net) $x
+}
+
+proc tracks {} {
+    foreach net [array names ::trackY] {
+        set xs [lsort -real $::trackX($net)]
+        set y $::trackY($net)
+        rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
     }
-    return $xs
 }
 
-# poly bar under the gates of a kit PMOS at x0, y0, with a contact on every finger
-proc gateBar {x0 y0 length pitch fingers} {
-    set last [expr {$x0 + 0.34 + ($fingers - 1) * $pitch + $length}]
-    rect poly [expr {$x0 + 0.34}] [expr {$y0 - 0.7}] $last [expr {$y0 - 0.18}]
-    for {set k 0} {$k < $fingers} {incr k} {
-        set x [expr {$x0 + 0.34 + $k * $pitch + $length / 2.0}]
-        rect pc [expr {$x - 0.15}] [expr {$y0 - 0.6}] [expr {$x + 0.15}] [expr {$y0 - 0.3}]
+# BRIDGE
+# Columns from the middle out: RA1, RB1, RA2, RB2 and on, then the three pieces of RA16 and
+# RB16. Each side runs as a serpentine, so the taps k of both sides lie next to each other,
+# at the top for odd k and at the bottom for even k. A side's joints are bars on Metal2 and
+# B side's on Metal3, where they cross.
+set columns {}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend columns XRA$k XRB$k
+}
+lappend columns XRA16 XRB16 XRA16 XRB16
+set longest 0.0
+foreach name [lrange $columns 0 29] {
+    set longest [expr {max($longest, [lindex $::segments($name) 1])}]
+}
+set ::top [expr {$YB + $longest + 0.43}]
+set ::bottom [expr {$YB - 0.43}]
+
+# body bottom of a column: the tap segments stand on YB, the pieces of RA16 and RB16 hang
+# from the top line below the array, where no switch is
+proc base {column} {
+    set length [lindex $::segments([lindex $::columns $column]) 1]
+    if {$column < 30} {
+        return $::YB
+    }
+    return [expr {$::top - 0.43 - $length}]
+}
+set ::barA 0.62
+set ::barB 1.62
+
+# y of a height v measured outward from the array, above it (side 1) or below it (side -1)
+proc outward {side v} {
+    if {$side > 0} {
+        return [expr {$::top + $v}]
+    }
+    return [expr {$::bottom - $v}]
+}
+
+proc band {layer x1 x2 side v1 v2} {
+    set y1 [outward $side $v1]
+    set y2 [outward $side $v2]
+    rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+
+proc placeOut {cell x side v1 v2} {
+    if {$side > 0} {
+        place $cell $x [outward $side $v1]
+    } else {
+        place $cell $x [outward $side $v2]
     }
 }
 
-# VSS rail with substrate ties
-rect m1 0 0 $W 1.6
-rect psd 0.3 0.3 [expr {$W - 0.3}] 1.3
-rect psc 0.5 0.5 [expr {$W - 0.5}] 1.1
-
-# BIPOLAR ROW
-place npn_x8 4.0 8.0
-place npn_x1 25.0 8.0
-place npn_x1 33.0 8.0
-
-# Q3 as a diode on DIODE, emitters down to VSS
-rect m1 2.4 6.74 3.1 6.98
-rect m1 2.4 9.02 3.1 9.46
-rect m1 2.4 6.74 2.76 9.46
-foreach x {6.0 10.0 14.0} {
-    wire m2 $x 8.0 $x 0.8 0.6
-    via $x 0.8 1 2
+proc columnX {column} {
+    return [expr {$::X0 + $column * $::pitch}]
 }
 
-# Q1 as a diode on IB, bases of Q1 and Q2 joined
-rect m1 25.9 9.01 26.5 9.25
-rect m1 26.14 6.74 26.5 9.25
-rect m1 25.9 6.74 32.1 6.98
-via 29.0 6.86 1 3
-wire m3 29.0 6.86 [expr {$W - 0.2}] 6.86
-
-# RESISTORS
-# R3 and R6 are eight 25 um segments in series, DIODE at the lower left, REF between
-# the second and third row and VSS at the upper left.
-for {set k 0} {$k < 8} {incr k} {
-    place rppd_ref 3.0 [expr {13.0 + 1.3 * $k}]
-}
-foreach k {0 2 4 6} {
-    rect m1 28.13 [expr {13.02 + 1.3 * $k}] 28.43 [expr {14.78 + 1.3 * $k}]
-}
-foreach k {1 3 5} {
-    rect m1 2.57 [expr {13.02 + 1.3 * $k}] 2.87 [expr {14.78 + 1.3 * $k}]
+proc headV {column side} {
+    if {$side < 0} {
+        return [expr {$::bottom - [base $column] + 0.28}]
+    }
+    set length [lindex $::segments([lindex $::columns $column]) 1]
+    return [expr {[base $column] + $length + 0.28 - $::top}]
 }
 
-# R2, R1 (emitters to VSS) and R4, R5 (pair sources to TAIL)
-place rppd_mirror 31.0 13.0
-place rppd_mirror 31.0 14.8
-place rppd_degen 31.0 16.6
-place rppd_degen 31.0 18.4
-rect m1 49.9 0 50.43 15.78
-rect m1 48.13 16.62 48.43 19.38
+for {set column 0} {$column < [llength $columns]} {incr column} {
+    place v2i_[lindex $columns $column] [columnX $column] [base $column]
+}
 
-# DIODE from Q3 to R6 and up to M3
-rect m1 2.4 9.02 2.87 13.48
-via 2.58 11.0 1 3
-wire m3 2.58 11.0 2.58 34.0
-wire m3 2.58 34.0 6.03 34.0
-via 6.03 34.0 1 3
+# one joint of the columns given, with the switch strips given
+proc joint {kind side columns strips} {
+    set xs $strips
+    set lift 0.0
+    foreach column $columns {
+        set lift [expr {max($lift, [headV $column $side] + 0.15)}]
+    }
+    set barA [expr {$::barA + $lift}]
+    set barB [expr {$::barB + $lift}]
+    foreach column $columns {
+        set x [expr {[columnX $column] + 0.5}]
+        set head [headV $column $side]
+        if {$kind eq "A"} {
+            band m1 [expr {$x - 0.2}] [expr {$x + 0.2}] $side $head [expr {$barA + 0.2}]
+            via $x [outward $side $barA] 1 2
+        } else {
+            via $x [outward $side $head] 1 3
+            band m3 [expr {$x - 0.18}] [expr {$x + 0.18}] $side $head $barB
+        }
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    set left [expr {[lindex $xs 0] - 0.2}]
+    set right [expr {[lindex $xs end] + 0.2}]
+    if {$kind eq "A"} {
+        band m1 $left $right $side [expr {$barA - 0.2}] [expr {$barA + 0.2}]
+        band m2 $left $right $side [expr {$barA - 0.2}] [expr {$barA + 0.2}]
+    } else {
+        band m3 $left $right $side [expr {$barB - 0.2}] [expr {$barB + 0.2}]
+    }
+}
 
-# REF up to the gate of M6
-rect m1 1.4 15.0 2.87 15.4
-via 1.6 15.2 1 2
-wire m2 1.6 15.2 1.6 24.55
-wire m2 1.6 24.55 6.5 24.55
-via 6.5 24.55 1 2
-
-# VSS from R3 and M6 down the left edge
-rect m1 0.5 22.15 2.87 22.55
-via 0.7 22.35 1 3
-via 0.7 0.8 1 3
-wire m3 0.7 0.8 0.7 30.5
-via 0.7 30.5 2 3
-wire m2 0.7 30.5 6.5 30.5
-via 6.5 30.5 1 2
-
-# emitters of Q1 and Q2 to R1 and R2
-wire m2 25.5 8.0 25.5 10.4
-wire m2 25.5 10.4 29.9 10.4
-wire m2 29.9 10.4 29.9 15.3
-wire m2 29.9 15.3 30.72 15.3
-via 30.72 15.3 1 2
-wire m2 32.3 8.0 32.3 11.5
-wire m2 32.3 11.5 30.72 11.5
-wire m2 30.72 11.5 30.72 13.5
-via 30.72 13.5 1 2
-
-# TUNING PAIR
-# M6 (gate REF, drain VSS) and M5 (gate VTUNE, drain ITUNE). Drains join on Metal1 above,
-# sources on Metal2 across the middle.
-foreach x0 {6.0 20.82} {
-    place phv_pair $x0 $pairY
-    gateBar $x0 $pairY 0.45 0.83 16
-    rect m1 [expr {$x0 + 0.3}] [expr {$pairY - 0.6}] [expr {$x0 + 13.3}] [expr {$pairY - 0.3}]
-    foreach {source drain} [strips $x0 0.83 17] {
-        via $source [expr {$pairY + 2.5}] 1 2
-        if {$drain ne ""} {
-            rect m1 [expr {$drain - 0.08}] [expr {$pairY + 5.0}] [expr {$drain + 0.08}] [expr {$pairY + 5.3}]
+# SWITCHES
+# Switch k spans columns 2k-2 to 2k+1; its odd strips go to the A bar and its even ones to
+# the B bar. The gate bar is on the far side, where the decoding meets it.
+proc switch {k side} {
+    set left [columnX [expr {2 * $k - 2}]]
+    set x [expr {$left + 0.975}]
+    placeOut phv_bridge $x $side 2.62 10.62
+    set stripsA {}
+    set stripsB {}
+    for {set j 0} {$j <= 5} {incr j} {
+        set sx [expr {$x + 0.15 + 0.83 * $j}]
+        if {$j % 2} {
+            band m1 [expr {$sx - 0.08}] [expr {$sx + 0.08}] $side [expr {$::barA - 0.2}] 2.7
+            via $sx [outward $side $::barA] 1 2
+            lappend stripsA $sx
+        } else {
+            band m1 [expr {$sx - 0.08}] [expr {$sx + 0.08}] $side [expr {$::barB - 0.2}] 2.7
+            via $sx [outward $side $::barB] 1 3
+            lappend stripsB $sx
         }
     }
-    rect m2 $x0 [expr {$pairY + 2.3}] [expr {$x0 + 13.58}] [expr {$pairY + 2.7}]
-    rect m1 $x0 [expr {$pairY + 5.3}] [expr {$x0 + 13.58}] [expr {$pairY + 5.7}]
+    band poly [expr {$x + 0.34}] [expr {$x + 4.11}] $side 10.8 11.32
+    for {set j 0} {$j < 5} {incr j} {
+        set fx [expr {$x + 0.415 + 0.83 * $j}]
+        band pc $fx [expr {$fx + 0.3}] $side 10.91 11.21
+    }
+    band m1 [expr {$left + 1.34}] [expr {$left + 5.06}] $side 10.86 11.26
+
+    # The wells of a row join, and a tie between the switches keeps each within 20 um of one.
+    if {$k >= 14} {
+        return [list $stripsA $stripsB]
+    }
+    band nwell [expr {$left + 0.355}] [expr {$left + 7.6}] $side 2.0 11.24
+    band nsd [expr {$left + 6.4}] [expr {$left + 7.2}] $side 3.0 10.0
+    band nsc [expr {$left + 6.6}] [expr {$left + 7.0}] $side 3.2 9.8
+    band m1 [expr {$left + 6.55}] [expr {$left + 7.05}] $side 3.15 9.85
+    return [list $stripsA $stripsB]
 }
 
-# S1 to R4 over Metal3, S2 to R5 over Metal2
-via 30.72 27.5 2 3
-wire m3 30.72 27.5 30.72 17.1
-via 30.72 17.1 1 3
-wire m2 19.0 27.5 19.0 18.9
-wire m2 19.0 18.9 30.72 18.9
-via 30.72 18.9 1 2
+# DECODING
+# Above each switch: its pull-up standing in the n-well that joins the switch's well to the
+# VCC rail, and beside it the stack of pull-downs, one level per GAIN bit (GAIN3 nearest the
+# switch), so that every gate sits on its bit's rail. Levels of the bits that are clear in k
+# are left empty. Thick-oxide markers must merge or keep 0.86 apart, which sets the spacing.
+set ::levels {3 12.7 2 15.7 1 18.7 0 21.7}
+proc decoder {k side} {
+    set left [columnX [expr {2 * $k - 2}]]
 
-# VTUNE to the right edge
-rect m1 34.12 24.4 36.0 24.7
-via 35.8 24.55 1 2
-wire m2 35.8 24.55 [expr {$W - 0.2}] 24.55
+    # pull-up, gate on VDD
+    placeOut phv_pullup [expr {$left + 1.4}] $side 11.8 32.48
+    band m1 [expr {$left + 1.4}] [expr {$left + 1.9}] $side 11.0 12.03
+    band m1 [expr {$left + 1.4}] [expr {$left + 1.9}] $side 32.25 33.6
+    band poly [expr {$left + 0.55}] [expr {$left + 1.3}] $side 24.9 25.5
+    band pc [expr {$left + 0.65}] [expr {$left + 0.95}] $side 25.05 25.35
+    band m1 [expr {$left + 0.6}] [expr {$left + 1.0}] $side 25.0 25.4
+    via [expr {$left + 0.8}] [outward $side 25.2] 1 3
 
-# MIRROR ROW
-# M3 (DIODE), M1 (BP), M2 (TAIL) and M4 (ITUNE); sources up to VCC
-set mirrors {
-    phv_m3 1.5 1 4.0
-    phv_m1 7.42 4 4.0
-    phv_m2 26.48 4 3.2
-    phv_m4 45.54 2 4.32
+    # pull-down stack
+    set previous ""
+    foreach {bit v} $::levels {
+        if {!(($k >> $bit) & 1)} {
+            continue
+        }
+        placeOut nhv_decode [expr {$left + 3.7}] $side $v [expr {$v + 1.0}]
+        band poly [expr {$left + 4.04}] [expr {$left + 5.75}] $side [expr {$v - 0.7}] [expr {$v - 0.18}]
+        band pc [expr {$left + 5.2}] [expr {$left + 5.5}] $side [expr {$v - 0.6}] [expr {$v - 0.3}]
+        band m1 [expr {$left + 5.15}] [expr {$left + 5.55}] $side [expr {$v - 0.65}] [expr {$v - 0.25}]
+        via [expr {$left + 5.35}] [outward $side [expr {$v - 0.45}]] 1 3
+        if {$previous eq ""} {
+            band m1 [expr {$left + 4.53}] [expr {$left + 4.83}] $side 11.0 [expr {$v + 0.1}]
+        } else {
+            band m1 [expr {$left + 3.7}] [expr {$left + 4.0}] $side [expr {$previous + 0.9}] [expr {$v - 0.85}]
+            band m1 [expr {$left + 3.7}] [expr {$left + 4.83}] $side [expr {$v - 1.15}] [expr {$v - 0.85}]
+            band m1 [expr {$left + 4.53}] [expr {$left + 4.83}] $side [expr {$v - 1.15}] [expr {$v + 0.1}]
+        }
+        set previous $v
+    }
+
+    # foot of the stack and its substrate tie
+    band m1 [expr {$left + 3.7}] [expr {$left + 4.0}] $side [expr {$previous + 0.9}] 23.6
+    band psd [expr {$left + 3.3}] [expr {$left + 5.7}] $side 23.5 24.3
+    band psc [expr {$left + 3.5}] [expr {$left + 5.5}] $side 23.7 24.1
+    band m1 [expr {$left + 3.3}] [expr {$left + 5.7}] $side 23.5 24.3
+    via [expr {$left + 4.5}] [outward $side 23.9] 1 3
 }
-foreach {device x0 fingers height} $mirrors {
-    place $device $x0 $mirrorY
-    gateBar $x0 $mirrorY 4.0 4.38 $fingers
-    set top [expr {$mirrorY + $height}]
-    foreach {source drain} [strips $x0 4.38 [expr {$fingers + 1}]] {
-        rect m1 [expr {$source - 0.08}] $top [expr {$source + 0.08}] 37.6
+
+# joints and switches
+for {set j 1} {$j <= 16} {incr j} {
+    set side [expr {$j % 2 ? 1 : -1}]
+    set stripsA {}
+    set stripsB {}
+    if {$j <= 15} {
+        lassign [switch $j $side] stripsA stripsB
+        decoder $j $side
+    }
+    joint A $side [list [expr {2 * $j - 2}] [expr {2 * $j}]] $stripsA
+    joint B $side [list [expr {2 * $j - 1}] [expr {2 * $j + 1}]] $stripsB
+}
+
+# MID between the first two columns
+rect m1 [expr {[columnX 0] + 0.02}] [expr {$YB - 0.43}] [expr {[columnX 1] + 0.98}] [expr {$YB - 0.13}]
+
+# decoding rails on Metal3 and VCC on Metal1, joined at the left edge on Metal4
+set railEnd(1) [expr {[columnX 28] + 6.0}]
+set railEnd(-1) [expr {[columnX 26] + 6.0}]
+set lanes {GAIN3 0.6 GAIN2 1.5 GAIN1 2.4 GAIN0 3.3 VDD 4.2 VSS 5.1}
+set railV {GAIN3 12.25 GAIN2 15.25 GAIN1 18.25 GAIN0 21.25 VDD 25.2 VSS 23.9}
+foreach side {1 -1} {
+    foreach {net x} $lanes {
+        set v [dict get $railV $net]
+        band m3 [expr {$x - 0.2}] $railEnd($side) $side [expr {$v - 0.2}] [expr {$v + 0.2}]
+        via $x [outward $side $v] 3 4
+    }
+    band m1 5.6 $railEnd($side) $side 33.5 34.3
+    band nsd 5.8 [expr {$railEnd($side) - 0.2}] $side 33.5 34.3
+    band nsc 6.0 [expr {$railEnd($side) - 0.4}] $side 33.7 34.1
+    band nwell 5.0 [expr {$railEnd($side) + 0.6}] $side 32.5 35.0
+    via 6.0 [outward $side 33.9] 1 4
+}
+foreach {net x} $lanes {
+    wire m4 $x [outward -1 [dict get $railV $net]] $x [outward 1 [dict get $railV $net]] 0.4
+}
+wire m4 6.0 [outward -1 33.9] 6.0 [outward 1 33.9] 0.4
+foreach net {GAIN3 GAIN2 GAIN1 GAIN0 VDD} {
+    pin $net m4 [dict get $lanes $net] $YB
+}
+
+
+# CORE
+# A kit MOS with its gate bar on the side of its channel (face down: below it), its even
+# strips (sources) joined on a Metal1 bar on the far side, and its odd strips (drains) on a
+# Metal2 bar across its middle. Returns the heights of the gate, drain and source bars.
+proc fet {cell x y fingers length height face} {
+    place $cell $x $y
+    set step [expr {$length + 0.38}]
+    set width [expr {$fingers * $step + 0.3}]
+    if {$face eq "down"} {
+        set gate [expr {$y - 0.45}]
+        rect poly [expr {$x + 0.34}] [expr {$y - 0.7}] [expr {$x + 0.34 + ($fingers - 1) * $step + $length}] [expr {$y - 0.18}]
+        set source [expr {$y + $height + 0.7}]
+        set stripLow [expr {$y + $height - 0.1}]
+        set stripHigh $source
+    } else {
+        set gate [expr {$y + $height + 0.45}]
+        rect poly [expr {$x + 0.34}] [expr {$y + $height + 0.18}] [expr {$x + 0.34 + ($fingers - 1) * $step + $length}] [expr {$y + $height + 0.7}]
+        set source [expr {$y - 0.7}]
+        set stripLow $source
+        set stripHigh [expr {$y + 0.1}]
+    }
+    set middle [expr {$y + $height / 2.0}]
+    for {set j 0} {$j < $fingers} {incr j} {
+        set fx [expr {$x + 0.34 + $j * $step + $length / 2.0}]
+        rect pc [expr {$fx - 0.15}] [expr {$gate - 0.15}] [expr {$fx + 0.15}] [expr {$gate + 0.15}]
+    }
+    set first [expr {$x + 0.34 + $length / 2.0 - 0.2}]
+    set last [expr {$x + 0.34 + ($fingers - 1) * $step + $length / 2.0 + 0.2}]
+    rect m1 $first [expr {$gate - 0.2}] $last [expr {$gate + 0.2}]
+    set drains {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set sx [expr {$x + 0.15 + $j * $step}]
+        if {$j % 2} {
+            via $sx $middle 1 2
+            lappend drains $sx
+        } else {
+            rect m1 [expr {$sx - 0.08}] $stripLow [expr {$sx + 0.08}] $stripHigh
+        }
+    }
+    rect m1 $x [expr {$source - 0.2}] [expr {$x + $width}] [expr {$source + 0.2}]
+    if {[llength $drains] > 1} {
+        rect m2 [expr {[lindex $drains 0] - 0.2}] [expr {$middle - 0.2}] [expr {[lindex $drains end] + 0.2}] [expr {$middle + 0.2}]
+    }
+    return [list $gate $middle $source]
+}
+
+# wiring from a terminal to its net's track: drop from Metal1, dropBar from a Metal2 bar,
+# rise on Metal4 from Metal1 (under the rows), link on Metal4 between two tracks
+set ::drops {}
+proc note {x y1 y2} {
+    foreach {x0 low high} $::drops {
+        if {abs($x - $x0) < 0.8 && min($y1, $y2) < $high + 0.3 && max($y1, $y2) > $low - 0.3} {
+            puts "CLASH at x $x and $x0"
+        }
+    }
+    lappend ::drops $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
+}
+
+proc dropBar {net x y} {
+    set trackY $::trackY($net)
+    note $x $y $trackY
+    wire m2 $x $y $x $trackY
+    via $x $trackY 2 3
+    reach $net $x
+}
+
+proc drop {net x y} {
+    via $x $y 1 2
+    dropBar $net $x $y
+}
+
+proc rise {net x y} {
+    via $x $y 1 4
+    wire m4 $x $y $x $::trackY($net) 0.4
+    via $x $::trackY($net) 3 4
+    reach $net $x
+}
+
+proc link {net x} {
+    set low $::trackY($net)
+    set high $::trackY(${net}_upper)
+    via $x $low 3 4
+    via $x $high 3 4
+    wire m4 $x $low $x $high 0.4
+    reach $net $x
+    reach ${net}_upper $x
+}
+
+# channel A, between the upper PMOS row and the NMOS row
+foreach {net y} {S1 71.0 S2 70.2 D1 69.4 VTUNE 68.6 D2 67.8 VR2 67.0 TRF 66.2 PO 65.4 ITUNE 64.6
+        KD 63.8 AG 63.0 TR 62.2 BB 61.4} {
+    track [expr {$net in {KD AG TR TRF VR2 ITUNE BB} ? "${net}_upper" : $net}] $y
+}
+# channel B, between the bipolar row and the lower PMOS row
+foreach {net y} {CA 39.8 BB 39.0 IB 38.2 BP 37.4 BPF 36.6 AG 35.8 TR 35.0 KD 34.2 ITUNE 33.4
+        TRF 32.6 VR2 31.8} {
+    track $net $y
+}
+
+# UPPER PMOS ROW
+# The input devices are split in halves, MI1 MI2 MI2 MI1, with the sources MS1 and MS2 on
+# either side, so the pair and its sources share one centre.
+lassign [fet phv_source 75.0 77.17 2 4 5.33 down] gate middle source
+drop TRF_upper 77.34 $gate
+dropBar S1 79.53 $middle
+lassign [fet phv_input 86.4 77.5 8 0.45 5.0 down] gate middle source
+drop VTUNE 86.965 $gate
+dropBar D1 92.36 $middle
+rect m1 85.6 [expr {$source - 0.2}] 86.4 [expr {$source + 0.2}]
+drop S1 85.8 $source
+lassign [fet phv_input 94.54 77.5 8 0.45 5.0 down] gate middle source
+drop VR2_upper 95.105 $gate
+dropBar D2 100.5 $middle
+lassign [fet phv_input 102.68 77.5 8 0.45 5.0 down] gate middle source
+drop VR2_upper 103.245 $gate
+dropBar D2 108.64 $middle
+rect m1 101.48 [expr {$source - 0.2}] 102.68 [expr {$source + 0.2}]
+drop S2 102.08 $source
+lassign [fet phv_input 110.82 77.5 8 0.45 5.0 down] gate middle source
+drop VTUNE 111.385 $gate
+dropBar D1 116.78 $middle
+rect m1 117.76 [expr {$source - 0.2}] 118.56 [expr {$source + 0.2}]
+drop S1 118.36 $source
+lassign [fet phv_source 119.9 77.17 2 4 5.33 down] gate middle source
+drop TRF_upper 122.24 $gate
+dropBar S2 124.43 $middle
+lassign [fet phv_copy 131.1 72.5 2 2 10.0 down] gate middle source
+drop PO 132.44 $gate
+dropBar PO 133.63 $middle
+lassign [fet phv_copy 137.36 72.5 2 2 10.0 down] gate middle source
+drop PO 138.70 $gate
+dropBar ITUNE_upper 139.89 $middle
+
+# sources of MS1, MS2, MP and MQ up to the VCC rail
+foreach {x width} {75.0 9.06 119.9 9.06 131.1 5.06 137.36 5.06} {
+    rect m1 $x 83.0 [expr {$x + $width}] 84.3
+}
+rect nwell 74.0 71.8 143.4 [expr {[outward 1 33.9] + 1.1}]
+
+# NMOS ROW
+# MF1 and MF2, MK1 and MK2 mirrored about M7 under the pair's centre; MO beside MF1, whose
+# current it copies.
+set rowBottom 50.3
+lassign [fet nhv_follow 82.94 $rowBottom 2 1 10.0 up] gate middle source
+drop D1 83.59 $gate
+dropBar PO 84.47 $middle
+lassign [fet nhv_follow 88.0 $rowBottom 2 1 10.0 up] gate middle source
+drop D1 88.65 $gate
+dropBar S1 89.53 $middle
+lassign [fet nhv_sink 93.06 $rowBottom 1 4 3.18 up] gate middle source
+drop KD_upper 95.40 $gate
+dropBar D1 97.59 $middle
+lassign [fet nhv_bias 99.74 $rowBottom 1 4 2.0 up] gate middle source
+drop KD_upper 102.08 $gate
+dropBar KD_upper 104.27 $middle
+lassign [fet nhv_sink 106.42 $rowBottom 1 4 3.18 up] gate middle source
+drop KD_upper 108.76 $gate
+dropBar D2 110.95 $middle
+lassign [fet nhv_follow 113.1 $rowBottom 2 1 10.0 up] gate middle source
+drop D2 113.75 $gate
+dropBar S2 114.63 $middle
+lassign [fet nhv_follow 118.16 $rowBottom 2 1 10.0 up] gate middle source
+drop AG_upper 118.81 $gate
+dropBar TR_upper 119.69 $middle
+rect m1 121.22 [expr {$source - 0.2}] 122.02 [expr {$source + 0.2}]
+drop BB_upper 121.82 $source
+
+# sources to the VSS rail, which has substrate ties along it
+foreach {x width} {82.94 3.06 88.0 3.06 93.06 4.68 99.74 4.68 106.42 4.68 113.1 3.06} {
+    rect m1 $x 48.9 [expr {$x + $width}] 49.8
+}
+rect m1 74.6 48.3 150.6 49.1
+rect psd 74.8 48.3 142.0 49.1
+rect psc 75.0 48.5 141.8 48.9
+
+# BIPOLAR ROW
+# Q3 (emitter to VSS), Q1 (the IB diode), Q2, and the emitter resistors R1 and R2 lying along x
+place npn_x8 78.4 44.0
+wire m2 84.9 44.0 84.9 48.7
+via 84.9 48.7 1 2
+rect m1 92.2 45.02 93.2 45.46
+drop CA 93.0 45.24
+rect m1 76.6 42.74 77.5 42.98
+drop BB 76.8 42.86
+
+place npn_x1 98.4 44.0
+rect m1 99.3 42.74 99.9 42.98
+rect m1 99.54 42.74 99.9 45.25
+rect m1 99.3 45.01 99.9 45.25
+rect m1 96.8 42.74 97.5 42.98
+drop IB 97.0 42.86
+
+place npn_x1 105.6 44.0
+rect m1 104.0 42.74 104.7 42.98
+drop IB 104.2 42.86
+rect m1 106.5 45.01 107.4 45.25
+drop BP 107.2 45.13
+
+place rppd_mirror 111.5 45.3
+place rppd_mirror 113.0 42.3
+via 98.4 44.3 2 3
+wire m3 98.4 44.3 111.22 44.3
+wire m3 111.22 44.3 111.22 45.8
+via 111.22 45.8 1 3
+via 105.6 43.6 2 3
+wire m3 105.6 43.6 112.72 43.6
+wire m3 112.72 43.6 112.72 42.8
+via 112.72 42.8 1 3
+rect m1 130.58 45.3 130.98 49.1
+rect m1 132.08 42.3 132.48 49.1
+
+# LOWER PMOS ROW
+# the mirror's diode M1 and its copies M2, M3 and M6, then the trim diode M5
+set rowTop 30.6
+lassign [fet phv_mirror 75.0 [expr {$rowTop - 4.0}] 4 4 4.0 up] gate middle source
+drop BP 77.34 $gate
+dropBar BP 83.91 $middle
+lassign [fet phv_floor 95.02 [expr {$rowTop - 4.32}] 2 4 4.32 up] gate middle source
+drop BPF 97.36 $gate
+dropBar ITUNE 99.55 $middle
+lassign [fet phv_start 106.28 [expr {$rowTop - 1.92}] 1 4 1.92 up] gate middle source
+drop BPF 108.62 $gate
+dropBar AG 110.81 $middle
+lassign [fet phv_trim 113.16 [expr {$rowTop - 4.0}] 2 4 4.0 up] gate middle source
+drop TR 115.5 $gate
+dropBar TR 117.69 $middle
+lassign [fet phv_sink 124.42 [expr {$rowTop - 1.6}] 1 4 1.6 up] gate middle source
+drop BPF 126.76 $gate
+dropBar KD 128.95 $middle
+foreach {x width height} {75.0 17.82 4.0 95.02 9.06 4.32 106.28 4.68 1.92 113.16 9.06 4.0 124.42 4.68 1.6} {
+    rect m1 $x 24.6 [expr {$x + $width}] [expr {$rowTop - $height - 0.5}]
+}
+rect m1 74.6 24.2 130.5 25.0
+rect nsd 75.0 24.2 129.0 25.0
+rect nsc 75.2 24.4 128.8 24.8
+rect nwell 74.0 23.5 130.0 31.3
+
+# RESISTOR FIELD
+# R5 and R6 alternate column by column, so the divider's halves share one centre. Each runs
+# as a serpentine, R5 joined on Metal1 and Metal2 bars and R6 on Metal3 bars where they cross.
+set field 3.6
+proc fieldX {column} {
+    if {$column < 38} {
+        return [expr {75.0 + 1.3 * $column}]
+    }
+    return [expr {131.0 + 1.8 * ($column - 38)}]
+}
+set fieldNames {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend fieldNames XR5 XR6
+}
+lappend fieldNames XRF1 XRF1 XRF2 XRF2 XR3 XR3
+for {set k 0} {$k < 5} {incr k} {
+    lappend fieldNames XR4
+}
+for {set column 0} {$column < [llength $fieldNames]} {incr column} {
+    place v2i_[lindex $fieldNames $column] [fieldX $column] $field
+}
+set dividerTop [expr {$field + [lindex $::segments(XR5) 1] + 0.43}]
+set dividerBottom [expr {$field - 0.43}]
+
+# one head of a field column: its centre x and y
+proc head {column end} {
+    set name [lindex $::fieldNames $column]
+    lassign $::segments($name) count length width
+    set x [expr {[fieldX $column] + $width / 2.0}]
+    if {$end eq "top"} {
+        return [list $x [expr {$::field + $length + 0.28}]]
+    }
+    return [list $x [expr {$::field - 0.28}]]
+}
+
+for {set j 1} {$j <= 15} {incr j} {
+    if {$j % 2} {
+        set edge $dividerTop
+        set sign 1
+        set end top
+    } else {
+        set edge $dividerBottom
+        set sign -1
+        set end bottom
+    }
+    set barA [expr {$edge + $sign * 0.62}]
+    set barB [expr {$edge + $sign * 1.62}]
+    foreach {kind ends} [list A [list [expr {2 * $j - 2}] [expr {2 * $j}]] B [list [expr {2 * $j - 1}] [expr {2 * $j + 1}]]] {
+        set xs {}
+        foreach column $ends {
+            lassign [head $column $end] x y
+            if {$kind eq "A"} {
+                rect m1 [expr {$x - 0.2}] [expr {min($y, $barA) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $barA) + 0.2}]
+                via $x $barA 1 2
+            } else {
+                via $x $y 1 3
+                wire m3 $x $y $x $barB
+            }
+            lappend xs $x
+        }
+        lassign $xs left right
+        if {$kind eq "A"} {
+            rect m1 [expr {$left - 0.2}] [expr {$barA - 0.2}] [expr {$right + 0.2}] [expr {$barA + 0.2}]
+            rect m2 [expr {$left - 0.2}] [expr {$barA - 0.2}] [expr {$right + 0.2}] [expr {$barA + 0.2}]
+        } else {
+            rect m3 [expr {$left - 0.2}] [expr {$barB - 0.2}] [expr {$right + 0.2}] [expr {$barB + 0.2}]
+        }
     }
 }
-rect m1 1.5 31.9 54.6 32.2
 
-# M1 drains down to the gate bar, BP down to Q2
-lassign [strips 7.42 4.38 5] - drainLeft - drainRight
-foreach x [list $drainLeft $drainRight] {
-    rect m1 [expr {$x - 0.08}] 32.2 [expr {$x + 0.08}] 32.5
+# joints of neighbouring columns on Metal1 across their heads
+proc pair {column end} {
+    lassign [head $column $end] x1 y
+    lassign [head [expr {$column + 1}] $end] x2
+    rect m1 [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
 }
-via 33.0 32.05 1 3
-wire m3 33.0 32.05 33.0 9.6
-rect m1 32.8 9.01 33.2 9.8
-via 33.0 9.6 1 3
+pair 30 bottom
+pair 32 top
+pair 34 top
+pair 36 top
+for {set k 0} {$k < 4} {incr k} {
+    pair [expr {38 + $k}] [expr {$k % 2 ? "bottom" : "top"}]
+}
 
-# TAIL from M2 to R4 and R5
-lassign [strips 26.48 4.38 5] - tailLeft - tailRight
-via $tailLeft 34.1 1 2
-via $tailRight 34.1 1 3
-wire m2 $tailLeft 34.1 $tailRight 34.1
-wire m3 $tailRight 34.1 $tailRight 20.3
-via $tailRight 20.3 2 3
-wire m2 $tailRight 20.3 48.28 20.3
-wire m2 48.28 20.3 48.28 18.9
-via 48.28 18.9 1 2
+# ends: VREG out on Metal2, VSS down to the rail, the rest up on Metal4 to channel B
+lassign [head 0 bottom] x y
+via $x $y 1 2
+wire m2 73.0 $y $x $y
+pin VREG m2 73.4 $y
+foreach column {1 38} {
+    lassign [head $column bottom] x y
+    rect m1 [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] $y
+}
+foreach {net column end} {VR2 30 bottom BP 32 bottom BPF 33 bottom TR 34 bottom TRF 35 bottom
+        AG 36 bottom CA 37 bottom BB 42 top} {
+    lassign [head $column $end] x y
+    rise $net $x $y
+}
+rect m1 74.6 0.4 150.6 1.2
+rect psd 74.8 0.4 141.0 1.2
+rect psc 75.0 0.6 140.8 1.0
 
-# ITUNE from M4 and M5 to the right edge
-set drainM4 [lindex [strips 45.54 4.38 3] 1]
-via $drainM4 34.5 1 2
-wire m2 $drainM4 34.5 $drainM4 30.5
-via 34.0 30.5 1 2
-wire m2 34.0 30.5 [expr {$W - 0.2}] 30.5
+# CAPACITORS
+# over the rows, bottom plates on their rails and top plates out on TopMetal1 to a via
+# stack on their track, clear of every bottom plate
+place cmim_filter 76.0 58.6
+via 88.0 [outward 1 33.9] 1 5
+rect m6 72.6 35.8 74.4 60.6
+rect m6 72.6 58.9 76.6 60.6
+via 73.5 36.6 3 6
+reach BPF 73.5
+place cmim_filter 103.4 58.6
+via 116.0 [outward 1 33.9] 1 5
+rect m6 128.9 65.3 132.1 67.1
+via 131.2 66.2 3 6
+reach TRF_upper 131.2
+place cmim_divider 76.0 16.9
+via 90.0 48.7 1 5
+rect m6 107.3 30.9 110.8 32.7
+via 109.9 31.8 3 6
+reach VR2 109.9
+place cmim_start 110.0 41.0
+via 114.0 48.7 1 5
+rect m6 114.7 34.9 116.4 41.5
+via 115.55 35.8 3 6
+reach AG 115.55
 
-# VCC rail over the n-well tie
-rect nwell 0.4 23.8 [expr {$W - 0.4}] 39.7
-rect nsd 1.0 38.0 [expr {$W - 1.0}] 38.8
-rect nsc 1.2 38.2 [expr {$W - 1.2}] 38.6
-rect m1 0 37.6 $W 39.2
+# BRIDGE ENDS AND EDGES
+# S1 and S2 rise from the bridge's last columns to channel A
+foreach {net column} {S1 32 S2 33} {
+    set x [expr {[columnX $column] + 0.5}]
+    rise $net $x [outward 1 [headV $column 1]]
+}
+
+# nets on both channels, joined at the right edge, and the supplies
+foreach net {KD AG TR TRF VR2 ITUNE BB} x {144.0 144.8 145.6 146.4 147.2 148.0 148.8} {
+    link $net $x
+}
+foreach net {VTUNE ITUNE_upper IB} {
+    reach $net 150.8
+}
+set vccY [outward 1 33.9]
+rect m1 5.6 [expr {$vccY - 0.4}] 149.8 [expr {$vccY + 0.4}]
+rect nsd 63.8 [expr {$vccY - 0.4}] 142.8 [expr {$vccY + 0.4}]
+rect nsc 64.0 [expr {$vccY - 0.2}] 142.6 [expr {$vccY + 0.2}]
+rect nwell 63.0 [expr {$vccY - 1.0}] 74.6 [expr {$vccY + 1.1}]
+via 130.3 24.6 1 4
+via 130.3 $vccY 1 4
+wire m4 130.3 24.6 130.3 $vccY 0.4
+rect m3 60.0 [expr {[outward -1 23.9] - 0.2}] 150.6 [expr {[outward -1 23.9] + 0.2}]
+foreach y [list 0.8 48.7] {
+    via 150.4 $y 1 4
+}
+via 150.4 [outward -1 23.9] 3 4
+wire m4 150.4 0.8 150.4 48.7 0.4
+tracks
 
 # PORTS
-pin VTUNE m2 [expr {$W - 0.5}] 24.55
-pin ITUNE m2 [expr {$W - 0.5}] 30.5
-pin IB m3 [expr {$W - 0.5}] 6.86
-pin VCC m1 [expr {$W / 2.0}] 38.4
-pin VSS m1 [expr {$W / 2.0}] 0.8
+pin VTUNE m3 150.6 $::trackY(VTUNE)
+pin ITUNE m3 150.6 $::trackY(ITUNE_upper)
+pin IB m3 150.6 $::trackY(IB)
+pin VCC m1 140.0 $vccY
+pin VSS m1 140.0 48.7
 
 writeall force
 quit -noprompt
