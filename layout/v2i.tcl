@@ -2,14 +2,13 @@ source [file join [file dirname [info script]] draw.tcl]
 source devices_v2i.tcl
 
 # FLOORPLAN
-# The bridge is on the left: its 36 segment columns in one row, the switches above and below
+# The bridge is on the left: its 34 segment columns in one row, the switches above and below
 # it and their decoding beyond them at the top and bottom edges. The follower pair, the
 # mirrors and the bias are on the right, in rows of devices that face wiring channels, with
 # the long resistors under them and the capacitors over everything.
 load v2i -silent
 set X0 7.6
 set pitch 1.8
-set YB 36.0
 
 # wiring from a drawn terminal to a channel track, collected so that each track is drawn
 # once over its whole length
@@ -31,7 +30,7 @@ proc tracks {} {
 }
 
 # BRIDGE
-# Columns from the middle out: RA1, RB1, RA2, RB2 and on, then the three pieces of RA16 and
+# Columns from the middle out: RA1, RB1, RA2, RB2 and on, then the two pieces of RA16 and
 # RB16. Each side runs as a serpentine, so the taps k of both sides lie next to each other,
 # at the top for odd k and at the bottom for even k. A side's joints are bars on Metal2 and
 # B side's on Metal3, where they cross.
@@ -44,7 +43,10 @@ set longest 0.0
 foreach name [lrange $columns 0 29] {
     set longest [expr {max($longest, [lindex $::segments($name) 1])}]
 }
-set ::top [expr {$YB + $longest + 0.43}]
+# The array hangs from a fixed top line, so that the rows on the right keep their places
+# whatever the segment lengths; the bottom half moves with the longest tap segment.
+set ::top 50.11
+set YB [expr {$::top - 0.43 - $longest}]
 set ::bottom [expr {$YB - 0.43}]
 
 # body bottom of a column: the tap segments stand on YB, the pieces of RA16 and RB16 hang
@@ -428,7 +430,7 @@ drop BB_upper 121.82 $source
 foreach {x width} {82.94 3.06 88.0 3.06 93.06 4.68 99.74 4.68 106.42 4.68 113.1 3.06} {
     rect m1 $x 48.9 [expr {$x + $width}] 49.8
 }
-rect m1 74.6 48.3 150.6 49.1
+rect m1 74.6 48.3 142.0 49.1
 rect psd 74.8 48.3 142.0 49.1
 rect psc 75.0 48.5 141.8 48.9
 
@@ -592,7 +594,7 @@ foreach {net column end} {VR2 30 bottom BP 32 bottom BPF 33 bottom TR 34 bottom 
     lassign [head $column $end] x y
     rise $net $x $y
 }
-rect m1 74.6 0.4 150.6 1.2
+rect m1 74.6 0.4 142.0 1.2
 rect psd 74.8 0.4 141.0 1.2
 rect psc 75.0 0.6 140.8 1.0
 
@@ -628,33 +630,33 @@ foreach {net column} {S1 32 S2 33} {
     rise $net $x [outward 1 [headV $column 1]]
 }
 
-# nets on both channels, joined at the right edge, and the supplies
-foreach net {KD AG TR TRF VR2 ITUNE BB} x {144.0 144.8 145.6 146.4 147.2 148.0 148.8} {
+# nets on both channels, joined right of the bipolar row (BB straight on from its rise)
+foreach net {KD AG TR TRF VR2 ITUNE BB} x {133.4 134.2 135.0 135.8 136.6 137.4 138.7} {
     link $net $x
 }
 foreach net {VTUNE ITUNE_upper IB} {
-    reach $net 150.8
+    reach $net 143.0
 }
 set vccY [outward 1 33.9]
-rect m1 5.6 [expr {$vccY - 0.4}] 149.8 [expr {$vccY + 0.4}]
+rect m1 5.6 [expr {$vccY - 0.4}] 143.4 [expr {$vccY + 0.4}]
 rect nsd 63.8 [expr {$vccY - 0.4}] 142.8 [expr {$vccY + 0.4}]
 rect nsc 64.0 [expr {$vccY - 0.2}] 142.6 [expr {$vccY + 0.2}]
 rect nwell 63.0 [expr {$vccY - 1.0}] 74.6 [expr {$vccY + 1.1}]
 via 130.3 24.6 1 4
 via 130.3 $vccY 1 4
 wire m4 130.3 24.6 130.3 $vccY 0.4
-rect m3 60.0 [expr {[outward -1 23.9] - 0.2}] 150.6 [expr {[outward -1 23.9] + 0.2}]
+rect m3 60.0 [expr {[outward -1 23.9] - 0.2}] 141.8 [expr {[outward -1 23.9] + 0.2}]
 foreach y [list 0.8 48.7] {
-    via 150.4 $y 1 4
+    via 141.6 $y 1 4
 }
-via 150.4 [outward -1 23.9] 3 4
-wire m4 150.4 0.8 150.4 48.7 0.4
+via 141.6 [outward -1 23.9] 3 4
+wire m4 141.6 0.8 141.6 48.7 0.4
 tracks
 
 # PORTS
-pin VTUNE m3 150.6 $::trackY(VTUNE)
-pin ITUNE m3 150.6 $::trackY(ITUNE_upper)
-pin IB m3 150.6 $::trackY(IB)
+pin VTUNE m3 142.8 $::trackY(VTUNE)
+pin ITUNE m3 142.8 $::trackY(ITUNE_upper)
+pin IB m3 142.8 $::trackY(IB)
 pin VCC m1 140.0 $vccY
 pin VSS m1 140.0 48.7
 
