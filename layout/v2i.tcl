@@ -580,11 +580,12 @@ for {set k 0} {$k < 4} {incr k} {
     pair [expr {38 + $k}] [expr {$k % 2 ? "bottom" : "top"}]
 }
 
-# ends: VREG out on Metal2, VSS down to the rail, the rest up on Metal4 to channel B
+# ends: VREG down to the bottom edge on Metal2, VSS down to the rail, the rest up on Metal4
+# to channel B
 lassign [head 0 bottom] x y
 via $x $y 1 2
-wire m2 73.0 $y $x $y
-pin VREG m2 73.4 $y
+wire m2 $x 0.4 $x $y
+pin VREG m2 $x 0.6
 foreach column {1 38} {
     lassign [head $column bottom] x y
     rect m1 [expr {$x - 0.2}] 0.4 [expr {$x + 0.2}] $y
