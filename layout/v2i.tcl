@@ -32,8 +32,8 @@ proc tracks {} {
 # BRIDGE
 # Columns from the middle out: RA1, RB1, RA2, RB2 and on, then the two pieces of RA16 and
 # RB16. Each side runs as a serpentine, so the taps k of both sides lie next to each other,
-# at the top for odd k and at the bottom for even k. A side's joints are bars on Metal2 and
-# B side's on Metal3, where they cross.
+# at the top for odd k and at the bottom for even k. Side A's joints are bars on Metal1 and
+# Metal2, side B's on Metal3, where they cross.
 set columns {}
 for {set k 1} {$k <= 15} {incr k} {
     lappend columns XRA$k XRB$k
@@ -160,6 +160,7 @@ proc switch {k side} {
     band m1 [expr {$left + 1.34}] [expr {$left + 5.06}] $side 10.86 11.26
 
     # The wells of a row join, and a tie between the switches keeps each within 20 um of one.
+    # The last switch of a row has none, so that its well clears the hanging RA16 and RB16.
     if {$k >= 14} {
         return [list $stripsA $stripsB]
     }
