@@ -27,9 +27,10 @@ The decks and the copies are scratch files that are not part of the project. The
 | gatev2i | gatev2i.sp | band switches on VREG, cascoded v2i |
 | three | three.sp | all three changes |
 | threebw | threeb.sp | all three changes, buffers on the regulated TOP |
+| threef | threef.sp | as threebw, with the v2i's floor drawn through the cascoded output mirror |
 | vreg_RUN, ib_RUN | vreg_RUN.sp, ib_RUN.sp | VREG or every IB feed stepped by 5% instead of VCC, at typical |
 | ron | ron.sp | on-resistance of one band switch, hv at VCC and lv at 1.0 V (DC) |
-| v2idc, v2idcss | v2i_dc.sp, v2i_dc_ss.sp | ITUNE of the product and the cascoded v2i with their VCC pins in groups (DC) |
+| v2idc, v2idcss, v2idcf | v2i_dc.sp, v2i_dc_ss.sp, v2i_dc_floor.sp | ITUNE of the product and the cascoded v2i with their VCC pins in groups (DC) |
 | v2irange, v2irangew | v2i_range.sp | ITUNE over VTUNE, product against the cascoded v2i (DC) |
 | headroom | headroom.sp | operating points of the changed ring and v2i |
 | rails | rails.sp | VREF, VREG and IB of the bias block and the ldo against VCC |
@@ -59,8 +60,9 @@ The paths add up to the whole within 0.02 %/V at the three corners. At the slow-
 | switches on VREG and cascoded v2i | -0.68 | -0.58 | -0.42 | not run | |
 | all three | +0.40 | +1.59 | +0.14 | not run | |
 | all three, buffers on the regulated TOP | -0.26 | -0.25 | -0.30 | -0.62 | |
+| as above, floor through the cascoded mirror | -0.15 | -0.11 | -0.23 | not run | ring-supply-v2i-cascodes |
 
-Each change takes out its own path and leaves the others as they were. With all three, the buffers' path is left, and it has the opposite sign. Only with the buffers on the regulated TOP as well does the ring come to -0.25 to -0.30 %/V at the three corners, and no copy meets 0.2 %/V. At the slow-cold crossing the wider sources of the cascoded v2i also remove the step below the supply range.
+Each change takes out its own path and leaves the others as they were. With all three, the buffers' path is left, and it has the opposite sign. Only with the buffers on the regulated TOP as well does the ring come to -0.25 to -0.30 %/V at the three corners. Drawing the v2i's floor current through its cascoded output mirror then brings typical and slow within 0.2 %/V (-0.15 and -0.11), but fast stays at -0.23, so no copy meets 0.2 %/V at every corner. At the slow-cold crossing the wider sources of the cascoded v2i also remove the step below the supply range.
 
 | Cost against the product | Typical | Slow | Fast |
 |---|---|---|---|
@@ -81,4 +83,4 @@ Taken at typical, these add about -0.24 %/V through VREG and +2.2 %/V through IB
 
 ## Against the rows
 
-The model turns the ring's sensitivity into supply-induced jitter in proportion. Its last figures were 20 to 222 ps at -0.7 to -2.7 %/V, so 3 ps needs about 0.04 %/V at slow, five times less than the plan's 0.2 %/V. The best copy here (-0.25 %/V at the bench) would give about 20 ps at slow by the same proportion, and about 120 ps with the VREG and IB paths (about +1.5 %/V). That is an estimate from the model's last figures, and the model was not run on any copy.
+The model turns the ring's sensitivity into supply-induced jitter in proportion. Its last figures were 20 to 222 ps at -0.7 to -2.7 %/V, so 3 ps needs about 0.04 %/V at slow, five times less than the plan's 0.2 %/V. The best copy here (-0.11 %/V at slow at the bench) would give about 9 ps at slow by the same proportion, and about 130 ps with the VREG and IB paths (about +1.6 %/V). That is an estimate from the model's last figures, and the model was not run on any copy.

@@ -11,6 +11,6 @@ In a scratch copy of the ring, the 100 Ohm resistor gave way to a regulator that
 
 Band 4 at 0.5 V moves by less than 0.2%, the top of band 7 by less than 0.3%, the band ranges by less than 0.1 of a percentage point, and the power from VCC rises by 0.05 mW. The area is about 2000 um2 of cap_cmim and 400 um of narrow rppd besides the devices. The ring then follows VREG through the divider, by -12.5 %/V of VREG at typical against -9.8 for the product. Not landed, because the v2i and the band switches' gates are left, and because the buffers, whose collectors stay on VCC, move the ring by +0.52 to +2.00 %/V the other way.
 
-With the buffers moved onto the same regulated TOP (pass device 600u/0.45u for their further 6 mA) and the other two changes in place, the ring moves by -0.26, -0.25 and -0.30 %/V at typical, slow and fast, which is the closest that any of the copies came (Supply sensitivity of the ring, Attempts).
+With the buffers moved onto the same regulated TOP (pass device 600u/0.45u for their further 6 mA) and the other two changes in place, the ring moves by -0.26, -0.25 and -0.30 %/V at typical, slow and fast, and by -0.15, -0.11 and -0.23 %/V once the v2i's floor current also passes its cascoded output mirror (Supply sensitivity of the ring, Attempts).
 
-The figures come from the runs split, base, reg and threebw at commit cb77fa7, and the operating points from a scratch deck of the changed ring at typical and the slow-cold crossing (Supply sensitivity of the ring, Measurement).
+The figures come from the runs split, base, reg, threebw and threef at commit cb77fa7, and the operating points from a scratch deck of the changed ring at typical and the slow-cold crossing (Supply sensitivity of the ring, Measurement).
