@@ -60,7 +60,7 @@ The paths add up to the whole within 0.02 %/V at the three corners. At the slow-
 | switches on VREG and cascoded v2i | -0.68 | -0.58 | -0.42 | not run | |
 | all three | +0.40 | +1.59 | +0.14 | not run | |
 | all three, buffers on the regulated TOP | -0.26 | -0.25 | -0.30 | -0.62 | |
-| as above, floor through the cascoded mirror | -0.15 | -0.11 | -0.23 | not run | ring-supply-v2i-cascodes |
+| as above, floor through the cascoded mirror | -0.15 | -0.11 | -0.23 | -0.45 | ring-supply-v2i-cascodes |
 
 Each change takes out its own path and leaves the others as they were. With all three, the buffers' path is left, and it has the opposite sign. Only with the buffers on the regulated TOP as well does the ring come to -0.25 to -0.30 %/V at the three corners. Drawing the v2i's floor current through its cascoded output mirror then brings typical and slow within 0.2 %/V (-0.15 and -0.11), but fast stays at -0.23, so no copy meets 0.2 %/V at every corner. At the slow-cold crossing the wider sources of the cascoded v2i also remove the step below the supply range.
 

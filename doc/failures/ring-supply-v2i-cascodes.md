@@ -20,6 +20,6 @@ In a scratch copy, MF1 and MO each got an NMOS cascode (20u/0.5u) with its gate 
 
 What is left in the v2i is mostly the floor mirror, whose M2 runs at a source-gate voltage of 1.6 V and leaves no room for a cascode at the slow corner. The copy costs about 0.01 mW and the area of seven added devices and of the wider sources. Its transconductance at code 8 is 5.4% lower at typical and 5.5% lower at the slow-cold crossing (17.6 against 18.7 uA/V, and 16.1 against 17.0), which narrows band 4 from 13.6 to 12.8% over 0.2 to 0.8 V at typical and would move the gain table by about two thirds of a step. ITUNE at 0.5 V moves by 0.03% at typical and by 1.3% at the slow-cold crossing, where MF1 and MO keep only 0.17 V. Not landed, because the ring's loads and the buffers still move the ring by more than 1 %/V at typical and slow.
 
-In a further copy, M2 was removed and the floor is drawn from the output mirror's diode by an npn copy of IB (npn13G2 with 37.7 um of rppd in its emitter), so it leaves through the cascoded MQ. MP and MQ were made 2.5 times as wide for the larger current. ITUNE at 0.5 V then moves by +0.4, +1.2 and -0.4% against the product at typical, slow and fast, and with VCC by 0.11, 0.05, 0.17 and 0.30 uA/V at typical, slow, fast and the slow-cold crossing. With the other changes and the buffers on the regulated TOP the ring moves by -0.15, -0.11 and -0.23 %/V (run threef). The floor no longer passes the RC filter on the floor mirror's gate, so its noise reaches ITUNE unfiltered, which the noise budget would have to take.
+In a further copy, M2 was removed and the floor is drawn from the output mirror's diode by an npn copy of IB (npn13G2 with 37.7 um of rppd in its emitter), so it leaves through the cascoded MQ. MP and MQ were made 2.5 times as wide for the larger current. ITUNE at 0.5 V then moves by +0.4, +1.2 and -0.4% against the product at typical, slow and fast, and with VCC by 0.11, 0.05, 0.17 and 0.30 uA/V at typical, slow, fast and the slow-cold crossing. With the other changes and the buffers on the regulated TOP the ring moves by -0.15, -0.11 and -0.23 %/V, and by -0.45 %/V at the slow-cold crossing (run threef). The floor no longer passes the RC filter on the floor mirror's gate, so its noise reaches ITUNE unfiltered, which the noise budget would have to take.
 
 The figures come from the runs split, base, v2iw and threef at commit cb77fa7, and from scratch DC decks of the v2i alone with its VCC pins grouped (Supply sensitivity of the ring, Measurement).
