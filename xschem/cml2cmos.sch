@@ -170,18 +170,20 @@ N 780 70 780 90 {lab=VSS}
 C {lab_pin.sym} 780 90 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -160 0 1 {name=MPC w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS diode} 1100 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -160 0 0 {name=MPZ w=2.3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pushes z up, 15
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -160 0 0 {name=MPZ w=2.6e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pushes z up, 30
 percent wider than its
 diode so that both
 edges of z come
 equally late} 1520 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 40 0 0 {name=MNC w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 40 0 0 {name=MNC w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copies the INP side
-current} 1310 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 40 0 0 {name=MNZ w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+current one to one} 1310 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 40 0 0 {name=MNZ w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pulls z down with the
-INN side current} 1510 70 0 0 0.2 0.2 {}
+INN side current, one to
+one so that z slews in
+about 0.1 ns} 1510 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 480 10 0 0 {name=CW4 C=4f model=cparasitic spiceprefix=X}
 T {wire estimate, about
 25 um of Metal2} 330 50 0 0 0.2 0.2 {}

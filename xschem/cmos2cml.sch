@@ -12,10 +12,12 @@ C {iopin.sym} 840 -60 0 0 {name=p4 lab=IB}
 C {iopin.sym} -300 -280 0 0 {name=p5 lab=VCC}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MIP w=2e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {complement for the pair} 60 -224 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MIN w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {complement for the pair} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=MIP w=6e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {complement for the pair,
+wide to drive the 20 um gate} 60 -244 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MIN w=3e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {complement for the pair,
+wide to drive the 20 um gate} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 -20 0 0 {name=CW1 C=2f model=cparasitic spiceprefix=X}
 T {wire estimate, about 15 um
 of Metal1} 180 50 0 0 0.2 0.2 {}
