@@ -15,8 +15,6 @@ Each block's shortest bench was run once at four crossings of the corner ranges,
 ## Misses
 
 - ring at passives_fast_mos_slow: row ring_drift (-3 to 3 %) missed, drift_pct = -4.907
-- mmd at passives_fast_mos_slow: row mmd_count_29_fmax (28.5 to 29.5) missed, n_meas_29_fmax = 28
-- mmd at slow_cold: row mmd_count_29_fmax (28.5 to 29.5) missed, n_meas_29_fmax = 28
 - bias at passives_fast_mos_slow: row bias_current_high (<= 65 uA) missed, ib_max_ua = 67.57
 
 ## Figures
@@ -65,22 +63,22 @@ A bold figure misses its row. Intermediate measures that no row holds are left o
 | f_hot_ghz | 2.947 | 2.291 | 3.353 | 2.537 |  |
 | drift_pct | **-4.907 missed** | -1.823 | -0.1777 | 2.513 | ring_drift (-3 to 3 %) |
 | run | ran | ran | ran | ran | |
-| CPU s | 418 | 506 | 426 | 553 | |
+| CPU s | 173 | 174 | 151 | 166 | |
 
 ### mmd
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | n_meas_29 | 29 | 29 | 29 | 29 |  |
-| power_mw | 9.411 | 10.31 | 10.09 | 12.33 |  |
-| vce_max_v | 1.277 | 1.295 | 1.257 | 1.409 | mmd_vce (<= 1.5 V) |
+| power_mw | 9.563 | 10.42 | 10.25 | 12.44 |  |
+| vce_max_v | 1.277 | 1.296 | 1.257 | 1.409 | mmd_vce (<= 1.5 V) |
 | n_meas_24 | 24 | 24 | 24 | 24 |  |
 | fmax_ghz | 4.454 | 4.487 | 5.233 | 5.011 |  |
-| n_meas_29_fmax | **28 missed** | **28 missed** | 29 | 29 | mmd_count_29_fmax (28.5 to 29.5) |
+| n_meas_29_fmax | 29 | 29 | 29 | 29 | mmd_count_29_fmax (28.5 to 29.5) |
 | n_meas_24_fmax | 24 | 24 | 24 | 24 | mmd_count_24_fmax (23.5 to 24.5) |
-| count_errors | 1 | 1 | 0 | 0 |  |
+| count_errors | 0 | 0 | 0 | 0 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 522 | 618 | 564 | 777 | |
+| CPU s | 173 | 212 | 173 | 220 | |
 
 Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_cold: fclock_max=4.487e+09; fast_hot_low: fclock_max=5.233e+09; passives_slow_mos_fast: fclock_max=5.011e+09.
 
@@ -89,20 +87,20 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | p2_start_ns_29 | 2.727 | 2.714 | 2.748 | 2.741 |  |
-| p2_width_ns_29 | 1.929 | 1.897 | 2.008 | 2.001 |  |
-| p3_start_ns_29 | 5.34 | 5.325 | 5.521 | 5.576 |  |
-| p3_width_ns_29 | 0.6854 | 0.6574 | 0.7264 | 0.7014 |  |
-| p2_skew_ps_29 | 21.72 | 19.9 | 14.64 | 10.43 |  |
-| p3_skew_ps_29 | 4.76 | 0.23 | 0.32 | 0.73 |  |
-| p2_start_ns_24 | 3.301 | 3.287 | 3.322 | 3.314 |  |
-| p2_width_ns_24 | 2.361 | 2.33 | 2.44 | 2.433 |  |
-| p3_start_ns_24 | 6.559 | 6.543 | 6.741 | 6.796 |  |
-| p3_width_ns_24 | 0.8334 | 0.8051 | 0.8711 | 0.8459 | r3_pulse_n24 (<= 1.0 ns) |
-| p2_skew_ps_24 | 21.77 | 19.93 | 14.61 | 10.47 |  |
-| p3_skew_ps_24 | 4.77 | 0.23 | 0.31 | 0.59 |  |
-| gap_min_ps | 684.1 | 714.2 | 764.5 | 834.5 | pulse_gaps_open_loop (>= 500 ps) |
+| p2_width_ns_29 | 2.04 | 2.02 | 2.075 | 2.068 |  |
+| p3_start_ns_29 | 5.338 | 5.323 | 5.52 | 5.576 |  |
+| p3_width_ns_29 | 0.6842 | 0.6696 | 0.717 | 0.7074 |  |
+| p2_skew_ps_29 | 21.69 | 19.86 | 14.58 | 10.34 |  |
+| p3_skew_ps_29 | 4.61 | 0.22 | 0.48 | 0.68 |  |
+| p2_start_ns_24 | 3.301 | 3.287 | 3.322 | 3.315 |  |
+| p2_width_ns_24 | 2.472 | 2.453 | 2.507 | 2.498 |  |
+| p3_start_ns_24 | 6.558 | 6.543 | 6.741 | 6.796 |  |
+| p3_width_ns_24 | 0.8288 | 0.8147 | 0.8601 | 0.8517 | r3_pulse_n24 (<= 1.0 ns) |
+| p2_skew_ps_24 | 21.73 | 19.9 | 14.62 | 10.27 |  |
+| p3_skew_ps_24 | 4.6 | 0.18 | 0.5 | 0.64 |  |
+| gap_min_ps | 570.7 | 588.8 | 696.9 | 767.8 | pulse_gaps_open_loop (>= 500 ps) |
 | run | ran | ran | ran | ran | |
-| CPU s | 286 | 181 | 146 | 176 | |
+| CPU s | 85 | 105 | 84 | 102 | |
 
 ### div23_cml
 
@@ -117,7 +115,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | mo_width_periods | 0.993 | 0.9695 | 0.9942 | 0.9701 |  |
 | f_max_ghz | 7 | 7 | 9 | 8 | div23_cml_fmax (>= 5 GHz) |
 | run | ran | ran | ran | ran | |
-| CPU s | 355 | 205 | 245 | 219 | |
+| CPU s | 116 | 110 | 137 | 116 | |
 
 ### div23_tspc
 
@@ -126,40 +124,40 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | ratio_p0 | 2 | 2 | 2 | 2 | div23_tspc_ratio2 (1.95 to 2.05) |
 | ratio_p1 | 3 | 3 | 3 | 3 | div23_tspc_ratio3 (2.95 to 3.05) |
 | ratio_p1_725m | 3 | 3 | 3 | 3 |  |
-| power_mw | 0.1297 | 0.1415 | 0.1343 | 0.1774 |  |
+| power_mw | 0.1334 | 0.1451 | 0.1382 | 0.1822 |  |
 | ratio_p0_725m | 2 | 2 | 2 | 2 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 19 | 24 | 22 | 24 | |
+| CPU s | 10 | 10 | 10 | 10 | |
 
 ### cml2cmos
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| delay_rise_ps | 472.4 | 534.3 | 382.2 | 392 |  |
-| delay_fall_ps | 473.2 | 514.7 | 408.7 | 412.8 |  |
-| duty_pct | 50.08 | 47.84 | 52.92 | 52.29 |  |
-| rise_ps | 84.48 | 85.13 | 58.71 | 50.81 |  |
-| fall_ps | 80.18 | 79.25 | 60.64 | 49.96 |  |
-| power_mw | 1.362 | 1.293 | 1.424 | 1.581 |  |
+| delay_rise_ps | 395.9 | 445.2 | 318.8 | 321.5 |  |
+| delay_fall_ps | 391.7 | 435.4 | 338.6 | 344.9 |  |
+| duty_pct | 49.53 | 48.93 | 52.17 | 52.57 |  |
+| rise_ps | 82.58 | 84.54 | 56.08 | 48.62 |  |
+| fall_ps | 77.01 | 78.1 | 56.42 | 46.69 |  |
+| power_mw | 1.435 | 1.375 | 1.504 | 1.675 |  |
 | ib_pin_v | 0.9458 | 1.167 | 0.9267 | 1.156 |  |
 | vce_max_v | 1.082 | 1.238 | 1.233 | 1.407 |  |
-| width_error_ps | -3.232 | -25.64 | 23.51 | 17.33 | cml2cmos_width (-40 to 40 ps) |
+| width_error_ps | -4.897 | -14.48 | 19.06 | 21.17 | cml2cmos_width (-40 to 40 ps) |
 | run | ran | ran | ran | ran | |
-| CPU s | 6 | 6 | 5 | 6 | |
+| CPU s | 2 | 2 | 2 | 2 | |
 
 ### cmos2cml
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| delay_rise_ps | 138.3 | 155.3 | 127.2 | 144.8 |  |
-| delay_fall_ps | 186 | 198.2 | 142.1 | 142.2 |  |
-| swing_v | 0.2888 | 0.3191 | 0.3559 | 0.3959 |  |
-| high_below_vcc_v | -0.0218 | -0.00944 | -0.02318 | -0.00558 |  |
-| power_mw | 0.6421 | 0.6719 | 0.7832 | 0.92 |  |
-| ib_pin_v | 0.9237 | 1.048 | 0.822 | 0.9505 |  |
-| vce_max_v | 1.239 | 1.255 | 1.216 | 1.274 |  |
+| delay_rise_ps | 128 | 151.3 | 118.4 | 140.9 |  |
+| delay_fall_ps | 138.8 | 155.5 | 115.3 | 128.3 |  |
+| swing_v | 0.316 | 0.3419 | 0.3714 | 0.4114 |  |
+| high_below_vcc_v | -0.03203 | -0.0139 | -0.03508 | -0.01372 |  |
+| power_mw | 0.6892 | 0.7137 | 0.8139 | 0.9436 |  |
+| ib_pin_v | 0.9244 | 1.048 | 0.8258 | 0.9553 |  |
+| vce_max_v | 1.239 | 1.255 | 1.216 | 1.247 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 7 | 5 | 6 | 5 | |
+| CPU s | 2 | 2 | 2 | 2 | |
 
 ### cmlbuf
 
@@ -171,7 +169,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | current_ma | 1.163 | 1.473 | 1.295 | 1.555 |  |
 | vce_max_v | 1.17 | 1.264 | 1.136 | 1.234 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 1 | 1 | 1 | 1 | |
+| CPU s | 0 | 0 | 0 | 0 | |
 
 ### v2i
 
@@ -187,7 +185,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | v_sat_v | 0.7766 | 0.9125 | 0.7585 | 0.902 |  |
 | cin_ff | 69.46 | 67 | 72.51 | 68.76 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 2 | 1 | 1 | 2 | |
+| CPU s | 1 | 1 | 1 | 1 | |
 
 ### lpf
 
@@ -210,7 +208,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | ripple_quiet_h1_uv | 328.4 | 295.3 | 373.1 | 533.7 |  |
 | ripple_h1_uv | 490.4 | 318.6 | 76.79 | 181.8 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 405 | 286 | 304 | 284 | |
+| CPU s | 145 | 144 | 142 | 142 | |
 
 ### pfd
 
@@ -222,28 +220,35 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | up_lead_ns | 0.5203 | 0.5064 | 0.3523 | 0.2776 |  |
 | dn_lead_ns | 0.728 | 0.7139 | 0.5532 | 0.4781 |  |
 | updn_skew_ps | 8.488 | 13.91 | 5.946 | 8.215 |  |
-| activity_end_ns | 1.719 | 1.698 | 1.142 | 0.9188 |  |
+| activity_end_ns | 2.128 | 2.119 | 1.498 | 1.322 |  |
+| lock_skew_70_ns | 1.135 | 1.123 | 0.8418 | 0.7832 |  |
+| lock_skew_30_ns | -0.8535 | -0.7832 | -0.7012 | -0.5957 |  |
+| inlock_up_70_ns | 1.666 | 1.641 | 1.195 | 1.061 |  |
+| inlock_dn_30_ns | 1.402 | 1.316 | 1.093 | 0.8738 |  |
+| inlock_n1_drift_70_mv | -0.1401 | -0.2803 | 0.3919 | 0.1005 |  |
+| inlock_n1_drift_30_mv | -0.3631 | -0.2556 | 1.193 | 0.3498 |  |
 | wide_delay_ns | 5.666 | 5.717 | 5.419 | 5.38 |  |
-| line_code0_ns | 1.245 | 1.013 | 0.9337 | 0.6369 |  |
-| line_code1_ns | 1.484 | 1.225 | 1.105 | 0.7641 |  |
-| line_code2_ns | 1.734 | 1.449 | 1.282 | 0.8955 |  |
-| line_code3_ns | 1.967 | 1.657 | 1.449 | 1.019 |  |
-| w_up_code0_ns | 1.796 | 1.547 | 1.304 | 0.9159 |  |
-| w_up_code1_ns | 2.035 | 1.759 | 1.438 | 1.043 |  |
-| w_up_code2_ns | 2.285 | 1.983 | 1.615 | 1.175 |  |
-| w_up_code3_ns | 2.518 | 2.19 | 1.782 | 1.298 |  |
-| w_dn_code0_ns | 1.796 | 1.547 | 1.292 | 0.9159 |  |
-| w_dn_code1_ns | 2.035 | 1.759 | 1.463 | 1.043 |  |
-| w_dn_code2_ns | 2.285 | 1.983 | 1.64 | 1.175 |  |
-| w_dn_code3_ns | 2.518 | 2.19 | 1.807 | 1.298 |  |
-| w_min_ns | 1.796 | 1.547 | 1.292 | 0.9159 |  |
-| w_max_ns | 2.518 | 2.19 | 1.807 | 1.298 |  |
+| line_code0_ns | 1.551 | 1.295 | 1.148 | 0.8006 |  |
+| line_code1_ns | 1.638 | 1.378 | 1.205 | 0.846 |  |
+| line_code2_ns | 1.735 | 1.472 | 1.269 | 0.8977 |  |
+| line_code3_ns | 1.81 | 1.543 | 1.32 | 0.9372 |  |
+| w_up_code0_ns | 2.102 | 1.828 | 1.506 | 1.08 |  |
+| w_up_code1_ns | 2.189 | 1.911 | 1.563 | 1.125 |  |
+| w_up_code2_ns | 2.286 | 2.006 | 1.627 | 1.177 |  |
+| w_up_code3_ns | 2.361 | 2.077 | 1.678 | 1.216 |  |
+| w_dn_code0_ns | 2.102 | 1.828 | 1.506 | 1.08 |  |
+| w_dn_code1_ns | 2.189 | 1.911 | 1.563 | 1.125 |  |
+| w_dn_code2_ns | 2.286 | 2.006 | 1.627 | 1.177 |  |
+| w_dn_code3_ns | 2.361 | 2.077 | 1.678 | 1.216 |  |
+| w_min_ns | 2.102 | 1.828 | 1.506 | 1.08 |  |
+| w_max_ns | 2.361 | 2.077 | 1.678 | 1.216 |  |
+| lock_margin_ps | 422.7 | 177.7 | 299.6 | 11.14 |  |
 | wide_inlock_fails | 0 | 0 | 0 | 0 | pfd_wide_in_lock (<= 0) |
 | wide_miss_fails | 0 | 0 | 0 | 0 | pfd_wide_miss (<= 0) |
 | en_low_fails | 0 | 0 | 0 | 0 | pfd_enable (<= 0) |
-| power_uw | 111.7 | 121.9 | 118.2 | 154.7 |  |
+| power_uw | 111.7 | 122 | 118.2 | 154.6 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 473 | 411 | 414 | 386 | |
+| CPU s | 318 | 317 | 307 | 284 | |
 
 ### refrx
 
@@ -262,7 +267,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | delay_large_sine_ns | 0.456 | 0.5968 | 0.2406 | 0.2777 |  |
 | duty_large_sine_pct | 52.02 | 51.46 | 52.53 | 52.02 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 204 | 205 | 207 | 214 | |
+| CPU s | 77 | 82 | 79 | 77 | |
 
 ### ldo
 
@@ -278,7 +283,7 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | power_mw | 0.2431 | 0.2511 | 0.251 | 0.2873 |  |
 | power_off_uw | 118.8 | 118.8 | 118.8 | 131.2 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 80 | 69 | 74 | 82 | |
+| CPU s | 31 | 32 | 31 | 31 | |
 
 ### bias
 
@@ -292,5 +297,5 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | power_mw | 0.4173 | 0.2811 | 0.397 | 0.3051 |  |
 | power_off_uw | 2.408 | 3.777 | 2.83 | 6.439 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 6 | 6 | 6 | 6 | |
+| CPU s | 2 | 2 | 2 | 2 | |
 
