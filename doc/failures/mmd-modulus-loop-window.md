@@ -5,3 +5,5 @@ The loop from a falling O2 to a rising MI2 took 877 ps at the hot crossing and 8
 Three changes shorten the loop. The MO3 pin is driven by a kit buffer, so the M flop drives only cmos2cml. The cml2cmos comparator mirrors the pair currents one to one instead of one to two, and its pull-up device is 30% wider than its diode to keep the pulse width. The cmos2cml input inverter is three times wider. With the same probe at commit bc1b1f4 the rising path took 638 and 656 ps at the hot and cold crossings, and the falling path of MI2 (through the slower precharge side of the M flop) took 717 and 737 ps. MI2 then rose 208 and 183 ps ahead of the latch closing, and fell 130 and 105 ps before the next window opened. N = 26 and 27, where cell 2 swallows too, counted right at both crossings.
 
 The buffer costs pulse gap margin. It delays the MO3 pin about 0.1 ns against DIV and MO4, so P2 ends later. The pulsegen bench at commit bc1b1f4 (`signoff sim signoff/pll.toml pulsegen --corner typical,slow,fast`) gives a least gap of 689, 565 and 772 ps at typical, slow and fast, against 774, 680 and 835 ps in the results table of the CI run of 569a4b2, and the row asks for 500 ps. Driving the pin from a second MO inverter inside div23_tspc would keep both, at the cost of a new port.
+
+Two probe decks built from the mmd bench's circuit and loads (not among the benches) checked the rest at commit bc1b1f4. At the clock of each corner and crossing (5% above the ring's saturated frequency) N = 25, 26, 27 and 28 counted right at the three corners and the four crossings. With N = 29 the divider counted right at every clock from 2.2 to 5.8 GHz in steps of 0.4 GHz at both crossings that had failed, 30% above their 4.454 and 4.487 GHz.
