@@ -84,8 +84,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
        crossing. Loss of lock restarts from the preset, and after an error the loop
        stays open.
      - mmd bench 5% above the saturated ring frequency of each corner (rows
-       mmd_count_29_fmax and mmd_count_24_fmax), and logic bench case div_stall. Still
-       open at the hot fast-passives, slow-MOS crossing (see V4).
+       mmd_count_29_fmax and mmd_count_24_fmax), make crossings, and logic bench case
+       div_stall.
    * - R7
      - A reset delay near 150 ps is not reachable with the kit flip-flops.
      - Minor
@@ -187,11 +187,9 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Serious
      - The mmd bench clocks the divider 5% above the saturated ring frequency of each
        corner (4.93, 3.71 and 6.3 GHz at typical, slow and fast).
-     - mmd bench, rows mmd_count_29_fmax and mmd_count_24_fmax at every corner. Still
-       open at two crossings of make crossings (doc/crossings.md): with fast passives and
-       slow MOS at 125 C the divider counts 28 for 29 at 4.454 GHz, and with slow devices
-       and passives at -40 C at 4.487 GHz, each 5% above the ring's saturation there
-       (pending). It divides at the fast-hot and slow-passives, fast-MOS crossings.
+     - mmd bench, rows mmd_count_29_fmax and mmd_count_24_fmax at every corner, and make
+       crossings (doc/crossings.md), where the two crossings that counted 28 for 29 count
+       right since the divider's modulus loop was shortened (W7).
    * - V5
      - The whole-IP operating point failed at the third search voltage at typical: the
        bench's probe picked one operating-point path per corner at the first voltage, and
@@ -304,20 +302,22 @@ covers a finding is not built yet, the finding says so and stands on the pending
        series segments held their charge past P2 behind a fixed 29 kOhm. Code 0 still
        gave 2.98 to 3.74 MHz at typical and 4.18 to 5.33 MHz at fast, 48.8 deg at fast.
      - Serious
-     - R1 fixed at 55 kOhm (one rppd each for UP and DN) and the trim moved into the v2i
+     - R1 fixed at 42 kOhm (one rppd each for UP and DN) and the trim moved into the v2i
        as a sixteen-code switched bridge between two follower sources, around a fixed
        centre current, with the pair centred at VREG/2. The IP's GAIN3 to GAIN0 drive the
        v2i. The gain table picks, for each (N, band) and residual, the code that puts the
-       per-period bandwidth nearest 2.12 MHz, with the ring bench's slope (v2i code 15)
-       scaled to each code by the v2i bench's transconductance ratio and calibrated pair
-       by pair to the model bench. Met.
-     - Model bench at the three corners on commit 5b659b5
-       (``tclsh tools/bench.tcl model CORNER build/run/model-CORNER``), with the codes
-       that the table gives: bandwidth 1.84 to 2.14 MHz and phase margin 63.9 to 64.9 deg
-       at typical (codes 12 to 14), 1.65 to 2.11 MHz and 64.8 to 65.4 deg at slow (code
-       15), 2.00 to 2.15 MHz and 61.2 to 62.4 deg at fast (codes 9 to 13). v2i bench at
-       the three corners on commit 24f2000: kappa 0.116 to 0.371 /V at typical, 0.081 to
-       0.268 at slow and 0.148 to 0.464 at fast at v = 0.5.
+       per-period bandwidth nearest 2.5 MHz (above the window's centre, for the integrated
+       jitter at slow), with the ring bench's slope (v2i code 15) scaled to each code by
+       the v2i bench's transconductance ratio and calibrated pair by pair to the model
+       bench. Met.
+     - Model bench at the three corners on commit 4eac404
+       (``MODEL_JOBS=1 tclsh tools/bench.tcl model CORNER build/run3/model-CORNER``), with
+       the codes that the table gives: bandwidth 2.27 to 2.55 MHz and phase margin 64.6 to
+       65.3 deg at typical (codes 11 to 13), 2.09 to 2.48 MHz and 64.5 to 66.2 deg at slow
+       (codes 14 and 15), 2.43 to 2.61 MHz and 62.9 to 63.6 deg at fast (codes 8 to 12).
+       With R1 at 55 kOhm (commit 5b659b5) slow took code 15 for every N at 1.65 to
+       2.11 MHz. v2i bench at the three corners on commit 24f2000: kappa 0.116 to
+       0.371 /V at typical, 0.081 to 0.268 at slow and 0.148 to 0.464 at fast at v = 0.5.
    * - W2
      - CI took 6326 s on 01c6e46 and 6658 s on bcfe3f3 against its 120 minutes. The loop
        bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast,
@@ -395,9 +395,15 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - The divider counts 28 for 29 at the ring's saturated frequency plus 5% at two
        crossings (fast passives, slow MOS, 125 C, 4.454 GHz; slow and cold, 4.487 GHz).
      - Serious
-     - Not mended yet. The v2i designed for W1 keeps today's saturated frequency at every
-       code, so the cap does not come down with it.
-     - Pending: divider_crossing_hot, divider_crossing_cold.
+     - The modulus loop from cell 3 back to cell 2 closed 877 ps after a falling cell 2
+       output against a period of 898 ps, so cell 2's control latch missed MI2. A kit
+       buffer now drives the MO3 pin, cml2cmos's comparator mirrors are one to one and
+       cmos2cml's input inverter is three times wider, which closes the loop in 638 to
+       737 ps. Met.
+     - make crossings on commit bc1b1f4 (doc/crossings.md): the mmd bench counts 29 and
+       24 at every corner and crossing at its capped clock plus 5%, and a probe deck
+       counted N = 25 to 28 there. The pulse generator's least gap fell by about 0.1 ns
+       (689, 565 and 772 ps at typical, slow and fast against 500).
    * - W8
      - The README's results came from five commits and runs.
      - Minor
@@ -418,14 +424,16 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Parallel R1 legs of several hundred kOhm hold 26 to 114 fF at their switch ends,
        which drains into node 1 after every reset overlap.
      - Serious
-     - R1 is one rppd of 55 kOhm each for UP and DN, with no switches, and the v2i's
-       transconductance was halved to keep the loop gain. At 110 kOhm the in-lock skew
-       was 1.5 to 1.9 ns, longer than W at every code but the longest. Met at typical.
-     - lpf bench at typical on the filter of commit 9b034ca, whose netlist the final
-       filter keeps (``tclsh tools/bench.tcl lpf typical build/run/lpf-typical``):
-       in-lock skew 0.973 ns at v = 0.3 and 0.867 ns at v = 0.7 against the shortest
-       typical W of 1.47 ns, charge back on node 1 +0.66 and -0.63 fC. Slow and fast were
-       not run here.
+     - R1 is one rppd of 42 kOhm each for UP and DN, with no switches, and the v2i's
+       transconductance was halved. At 110 kOhm the in-lock skew was 1.5 to 1.9 ns, longer
+       than W at every code but the longest, and at 55 kOhm the in-lock UP pulse at fast
+       was 60 ps longer than the shortest W (WIDE in lock at WIN codes 0 and 1). Met.
+     - lpf bench at the three corners on commit e8a17aa
+       (``tclsh tools/bench.tcl lpf CORNER build/run/lpf-CORNER``): in-lock skew 0.79,
+       0.75 and 0.76 ns at v = 0.3 and 0.74, 0.75 and 0.74 ns at v = 0.7 at typical, slow
+       and fast, charge back on node 1 of 0.13 to 0.30 fC; a copy of the pfd bench with the
+       new filter left 226, 496 and 104 ps between the in-lock UP pulse and the shortest
+       W.
    * - B3
      - By the measured run times the new path was 31 to 33 minutes of CPU, not 25.
      - Serious
@@ -474,11 +482,11 @@ covers a finding is not built yet, the finding says so and stands on the pending
    * - B8
      - A span of 2.5 does not reach fast, N = 26 and slow, N = 29 together.
      - Serious
-     - With R1 at 55 kOhm the codes moved down by about two: code 15 gives 0.58 to 0.59
-       times the first cut's transconductance and code 0 0.18 to 0.19 times. The model
-       bench picks codes 9 to 13 at fast and code 15 for every N at slow, so the slow
-       corner sits at the top of the range. Met at typical and slow, a span of 3.14 at
-       fast.
+     - Code 15 gives 0.58 to 0.59 times the first cut's transconductance and code 0 0.18
+       to 0.19 times, and R1 of 42 kOhm gives 1.35 times the charge per ns of 55 kOhm.
+       The model bench picks codes 8 to 12 at fast and 14 or 15 at slow, where code 15
+       gives 2.48 MHz at N = 29, so the slow corner still sits at the top of the range.
+       Met at typical and fast, at the top code at slow, a span of 3.14 at fast.
      - v2i bench at the three corners on commit 24f2000: kappa_span_v50 3.201, 3.294 and
        3.139 at typical, slow and fast.
    * - B9
@@ -489,13 +497,16 @@ covers a finding is not built yet, the finding says so and stands on the pending
        bandwidth what-if gives 10.34 ps at 2.1 MHz (ring 7.69 near the carrier) and 11.21
        ps at 1.6 MHz, with the v2i's noise held. The ring's own noise must come down by
        about 0.5 dB at 2.1 MHz and 2.2 dB for the plan's 6 ps share. Open.
-     - Model bench at slow on commit 5b659b5 with the trim in the loop (2.02 MHz at
-       N = 29, code 15): rj_ps 10.66 against 10 (ring 7.05 near the carrier and 0.40
-       low-frequency, v2i 7.66, R3 2.17, R1 0.46, R2 0.34), an estimate. Pending:
-       pll:spec:integrated_jitter.
+     - Model bench at slow on commit 4eac404 (2.48 MHz at N = 29, code 15): rj_ps 9.63
+       against 10, an estimate. With R1 at 55 kOhm (commit 5b659b5, 2.02 MHz) it was
+       10.66 ps (ring 7.05 near the carrier, v2i 7.66, R3 2.17), and at 2.27 MHz 10.02 ps,
+       so the gain table aims at 2.5 MHz. Met with 4% of margin; the ring's own noise is
+       still to come down.
    * - B10
      - The ring's highest frequency is set by the v2i's fixed current at every code, so
        the trim does not move the caps at which the divider miscounts at two crossings.
      - Serious
-     - Not mended yet (W7).
-     - Pending: divider_crossing_hot, divider_crossing_cold.
+     - Mended in the divider (W7). At half the transconductance code 15 at VTUNE = VREG
+       leaves ITUNE above the floor at typical and fast, so the highest frequency comes
+       down to 4.56 and 5.53 GHz there (slow unchanged at 3.54 GHz).
+     - make crossings on commit bc1b1f4; v2i bench on commit 2ccb07c.
