@@ -56,18 +56,56 @@ module logic_reset;
     checked++;
   endtask
 
+  // RESET VALUES
+  // N = 24, band 4, gain 8 and WIN code 1, with the loop idle.
+  int mismatches;
+
+  function automatic logic [7:0] register_reset(input int address);
+    case (address)
+      0:       return 8'h02;
+      1:       return 8'd24;
+      2:       return 8'h04;
+      3:       return 8'h08;
+      5:       return 8'h84;
+      6:       return 8'h80;
+      default: return 8'h00;
+    endcase
+  endfunction
+
+  task automatic compare_all;
+    for (int a = 0; a < 8; a++) begin
+      reg_address = 3'(a);
+      #0.1;
+      if (reg_read_data !== register_reset(a)) begin
+        $display("register %0d reads %b, reset value %b", a, reg_read_data, register_reset(a));
+        mismatches++;
+      end
+    end
+    reg_address = 3'd0;
+    if ({bias_enable, preset, pfd_enable, band, gain, window, modulus, lock, error} !==
+        {1'b0, 1'b1, 1'b0, 3'd4, 4'd8, 2'd1, 4'd8, 1'b0, 1'b0}) begin
+      $display("outputs %b %b %b %0d %0d %0d %0d %b %b, not their reset values", bias_enable, preset,
+               pfd_enable, band, gain, window, modulus, lock, error);
+      mismatches++;
+    end
+  endtask
+
   initial begin
     checked = 0;
+    mismatches = 0;
     #0.5 rst_n = 1'b0;
     #0.5 sample_all();
     #30  sample_all();
+    compare_all();
     rst_n = 1'b1;
     #2   sample_all();
     #60  sample_all();
+    compare_all();
     unknown = 0;
     for (int i = 0; i < 16; i++) unknown += seen[i];
     $display("reset test: %0d samples", checked);
     $display("reset_unknown = %0d", unknown);
+    $display("reset_mismatches = %0d", mismatches);
     $finish;
   end
 

@@ -30,3 +30,11 @@ puts $output
 if {![regexp -line {^reset_unknown = (\d+)$} $output -> unknown]} {
     fail "no reset_unknown line in the simulation output"
 }
+
+# A wrong reset value stops the logic bench, which has no figure for it.
+if {![regexp -line {^reset_mismatches = (\d+)$} $output -> mismatches]} {
+    fail "no reset_mismatches line in the simulation output"
+}
+if {$mismatches > 0} {
+    fail "$mismatches comparisons with the reset values failed"
+}

@@ -147,10 +147,12 @@ module ctrl (
   logic       restart_request;
   logic [7:0] residual_signed;
 
+  // WIN resets to code 1, the window that the lock runs of the model and the logic bench use,
+  // so that a read-modify-write that sets enable keeps it.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       enable          <= 1'b0;
-      window          <= 2'd0;
+      window          <= 2'd1;
       n_value         <= 5'd24;
       n_refused       <= 1'b0;
       band_override   <= 1'b0;
