@@ -28,7 +28,7 @@ The benches that must predict the kept band (the model and loop benches) take it
 
 ## Gain code
 
-The code is read from the (N, band) table of models/gain_table.csv, which tools/gain_rom.tcl turns into rtl/gain_table.svh (`make rtl/gain_table.svh`). It is raised by one at r >= raise1 and by two at r >= raise2, saturating at 7. The gain override replaces the output code at once and needs no restart.
+The four-bit code goes to the v2i (GAIN<3:0>), whose transconductance grows by about 1.08 a code from code 0. It is read from the (N, band) table of models/gain_table.csv, which tools/gain_rom.tcl turns into rtl/gain_table.svh (`make rtl/gain_table.svh`). Each entry holds the code and the two raise limits, and the generator refuses a code above 15. The code is raised by one at r >= raise1 and by two at r >= raise2, saturating at 15. Until the first choice, and for an (N, band) pair outside the table, the code is 8, the middle of the range. The gain override replaces the output code at once and needs no restart. Note that the v2i holds the ring's frequency at VREG/2 for every code but not elsewhere, so a code forced in lock steps the ring's frequency by the change of slope times the lock point's distance from VREG/2.
 
 ## Lock
 
@@ -45,19 +45,21 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | Address | Bits | Field | Reset | Access | Notes |
 |---|---|---|---|---|---|
 | 0 | 0 | enable | 0 | read/write | starts the sequence; 0 returns to idle |
-| 0 | 2:1 | WIN | 0 | read/write | lock-window code to the PFD, applied at once |
+| 0 | 2:1 | WIN | 1 | read/write | lock-window code to the PFD, applied at once |
 | 1 | 4:0 | N | 24 | read/write | 24 to 29; another value is refused, N and the loop are left alone and refused is set; an accepted write restarts the sequence |
 | 2 | 2:0 | forced band | 4 | read/write | used when the band override is set |
 | 2 | 7 | band override | 0 | read/write | a write restarts the sequence |
-| 3 | 2:0 | forced gain | 4 | read/write | used when the gain override is set |
+| 3 | 3:0 | forced gain | 8 | read/write | used when the gain override is set |
 | 3 | 7 | gain override | 0 | read/write | applied at once |
 | 4 | 0 | lock | 0 | read only | writes ignored |
 | 4 | 1 | error | 0 | read only | writes ignored |
 | 4 | 2 | refused | 0 | read only | set by a refused N, cleared by the next accepted N |
 | 5 | 2:0 | band | 4 | read only | band code driven to the ring |
-| 5 | 6:4 | gain | 4 | read only | gain code driven to the filter |
+| 5 | 7:4 | gain | 8 | read only | gain code driven to the v2i |
 | 6 | 7:0 | residual | -128 | read only | kept band's 128-cycle count minus 128, two's complement, saturating at 127 |
 | 7 | | | 0 | none | writes ignored |
+
+WIN resets to code 1, because the lock runs of the model and of this bench use code 1, and a read-modify-write that sets enable then keeps it. Every code must hold a settled loop without WIDE (the pfd bench checks all four), and code 0 has the shortest window.
 
 ## Ports
 
@@ -73,14 +75,14 @@ The port is synchronous to REF: reg_write with reg_address and reg_write_data wr
 | preset | out | filter preset |
 | pfd_enable | out | PFDEN |
 | band<2:0> | out | B2..B0 |
-| gain<2:0> | out | GAIN2..GAIN0 |
+| gain<3:0> | out | GAIN3..GAIN0 of the v2i |
 | window<1:0> | out | WIN1, WIN0 |
 | modulus<3:0> | out | P3..P0 = N - 16 |
 | lock, error | out | status |
 
 ## Verification
 
-`make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures, the number of cases that missed. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 of the gain code and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. The script checks each case against the band table and the gain table, not against ctrl's own choices.
+`make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It also compares them with their reset values and prints reset_mismatches, and the bench stops when that is not 0. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures, the number of cases that missed. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. R1 is fixed at 55 kOhm. The gain code acts as the v2i does: it scales the slope of the band table about VREG/2 by 0.18 × 1.0806^code, so the frequency at VREG/2 is the same at every code while the lock point moves with the code. The factor 0.18 is the v2i's code-0 transconductance against the v2i that the band tables were taken with, since its bridge was doubled for the 55 kOhm R1, and 1.0806 is its measured step at typical (Gain trim in the v2i, Codes). Both are set in benches/logic.tcl and must follow the band tables when the ring bench is run on the trimmed v2i. The script checks each case against the band table and the gain table, not against ctrl's own choices.
 
 A listed miss is a case that asks more than the design must give. It runs, is checked and is printed with its outcome, but it is counted in listed_misses and not in failures. drift_after_lock is the only one (see Drift in lock). A listed case that passes is printed as such and is not an error.
 
@@ -103,12 +105,12 @@ The band tables are the figures that the ring bench printed at each corner, kept
 | n_rewritten | typical, 29 then 24 | lock dropped, modulus 8, relock with the band and gain for N = 24 |
 | refused_n | typical, 29 | N = 31 refused, refused flag set, modulus and lock kept |
 | band_override | typical, 29, band 5 | band 5 kept and locked, gain from the table for band 5 |
-| gain_override | typical, 29, gain 2 | gain pins and read-back at 2, lock kept |
+| gain_override | typical, 29, gain 10 | gain pins and read-back at 10 (GAIN3 set), lock kept |
 | window_0 to window_3 | typical, 29 | WIN pins follow each code, lock held |
 
 ## Drift in lock
 
-The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop has Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² is 2.1e13 /s² and a ramp of 5% per us needs about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
+The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop with the old R1 trim had Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² was 2.1e13 /s² and a ramp of 5% per us needed about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
 
 `LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked, and no failures figure. On commit 2779163 it gave (98 s wall), and the same figures after the sweep's output was reworded:
 
@@ -155,18 +157,20 @@ The crossing bound holds the Gray-coded count's bits within one DIV period of ea
 
 The flow bench (benches/flow.tcl, `make flow`) runs the flow and then its own OpenROAD session (flow/report.tcl) on the final database with the flow's extracted parasitics, the SDC and the slow and fast Liberty. setup_slack_ns and hold_slack_ns are the worst of the two corners. violations adds the router's DRC violations (its report, checked against the route step's metric), the nets that check_antennas flags, and the max slew, capacitance and fanout violators. The power estimate is taken at typical with both clocks at 100 MHz, as in lock, and the tool's default switching activity. tests/flow/flow_figures_test.tcl checks that the report reader refuses a missing, repeated, garbled or non-numeric figure and a router report that it cannot read or that disagrees with the metric.
 
-`FLOW_THREADS=1 make flow` on commit 7bf5fbb gave these figures in 818 s of flow wall time (824 s for the target), with 772 s of user and 16 s of system CPU, on one thread beside other runs.
+`make flow` on commit 067bedf (four-bit gain code, WIN reset to code 1) gave these figures in 149 s of flow wall time on two threads (151 s for the target, with 218 s of user and 7 s of system CPU). `signoff sim signoff/pll.toml flow` on the same commit gave the same figures.
 
 | Figure | Value |
 |---|---|
-| setup slack, slow and fast | 0.692 and 1.356 ns |
-| hold slack, slow and fast | 0.204 and 0.057 ns |
+| setup slack, slow and fast | 0.720 and 1.363 ns |
+| hold slack, slow and fast | 0.147 and 0.067 ns |
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 |
-| die, core | 224.6 x 224.6 um (50,425 um2), 189.1 x 185.2 um (35,029 um2) |
-| cells (without fill), their area | 1,331, 21,040 um2 |
-| power at typical, 100 MHz | 1.76 mW |
+| die, core | 224.8 x 224.8 um (50,526 um2), 189.1 x 185.2 um (35,029 um2) |
+| cells (without fill), their area | 1,380, 21,287 um2 |
+| power at typical, 100 MHz | 1.91 mW |
 
-The worst setup path is the DIV domain's missing-REF flag through the status read-back to reg_read_data[0], held by the crossing bound. The worst hold paths are the second stages of the synchronisers at fast. In report_power at typical on the same database, 58% of the estimate is sequential power, from the 184 flip-flops, and 36% is the clock tree. The estimate is well above the 0.5 mW that the power budget of the umber-pulse architecture (Budgets) gives the logic.
+On commit 7bf5fbb, with the three-bit code, `FLOW_THREADS=1 make flow` had given setup slacks of 0.692 and 1.356 ns, hold slacks of 0.204 and 0.057 ns, 1,331 cells of 21,040 um2 and 1.76 mW. The four-bit code alone (commit f99b123, `make flow`) gave 0.556 and 1.308 ns of setup slack and 0.128 and 0.065 ns of hold slack on the same worst paths, so the change in slack comes from placement rather than from the wider code.
+
+The worst setup path is the DIV domain's missing-REF flag through the status read-back to reg_read_data[0], held by the crossing bound. The worst hold paths are the second stages of the synchronisers at fast. In report_power at typical on the database of commit 7bf5fbb, 58% of the estimate was sequential power, from the 184 flip-flops, and 36% was the clock tree. The estimate is well above the 0.5 mW that the power budget of the umber-pulse architecture (Budgets) gives the logic.
 
 ## Results
 
@@ -179,3 +183,15 @@ The worst setup path is the DIV domain's missing-REF flag through the status rea
 With the band-search fault of tests/faults applied to a copy of commit ae2c13b, `tclsh benches/logic.tcl` printed failures = 12, against 1 on the clean copy. The faults check of `signoff run` was not run on this commit.
 
 Since drift_after_lock became a listed miss, `make logic` prints reset_unknown = 0, listed_misses = 1 (drift_after_lock, lock lost during the drift) and failures = 0: 22 cases in 164 s. Lock came 5.10 to 7.11 us after enable, 4.92 us with the band forced and 8.34 us when REF stopped in the search. With tests/faults/band_search_inverted.patch applied to a copy of the same tree, `tclsh benches/logic.tcl` printed failures = 11 and listed_misses = 1 (22 cases in 158 s). Both runs were made on the tree of commit 48f4883. The faults check of `signoff run` was not run.
+
+With the four-bit gain code and the trimmed v2i in the bench's loop, `make logic` on commit 067bedf printed reset_unknown = 0, reset_mismatches = 0, listed_misses = 1 (drift_after_lock) and failures = 7: 22 cases in 114 s, and 116 s wall with 91 s of user and 16 s of system CPU for the whole target. `signoff sim signoff/pll.toml logic` on the same commit read the same figures (logic_reset met, logic_bench missed). models/gain_table.csv still held the codes of the old R1 trim (0 to 4), which on the v2i are its lowest gains (0.18 to 0.25 of the band tables' transconductance), so the loop locks far from VREG/2 and slowly:
+
+- lock_n29 and n_rewritten at 0.83 V (typical, N = 29, band 4, code 0), and n_rewritten found no lock at N = 24 before the run ended
+- lock_slow_n27 at 0.18 V (slow, N = 27, band 6, code 2)
+- drift_past_reach relocked at 0.20 V
+- band_override at 0.08 V (band 5 forced at typical, N = 29)
+- drift_after_lock_slow lost lock during its 1%/us ramp at code 0
+- gain_override lost lock when code 10 was forced, because the ring's frequency at 0.83 V steps with the slope
+
+The band, residual and code checks passed in every case that locked. On a copy of the same tree with a scratch table whose codes c became 2c + 8 (up to 15), and the table reader of the copy widened to sixteen codes, `tclsh benches/logic.tcl` printed failures = 1 and listed_misses = 1 (22 cases in 112 s). The one failure is band_override, which locked at 0.16 V at code 8: a band forced one step above the nearest needs the lock point to take up about 6% of frequency, which the v2i's lower codes cannot do within 0.25 to 0.75 V. With tests/faults/band_search_inverted.patch applied to copies of the tree, `tclsh benches/logic.tcl` printed failures = 14 against 7 with the table of the branch, and 12 against 1 with the scratch table. The faults check of `signoff run` was not run.
+
