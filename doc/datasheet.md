@@ -12,7 +12,7 @@ Every other figure is from schematic netlists with estimated wire loads.
 | REFIN | in | VDD | 100 MHz reference, 1.2 V square or AC-coupled sine of 0.4 Vpp or more |
 | P3..P0 | in | VDD | N - 16 |
 | B2..B0 | in | VDD | band code, higher is faster |
-| GAIN2..GAIN0 | in | VDD | R1 trim, 0 is the largest R1 |
+| GAIN3..GAIN0 | in | VDD | loop gain code of the v2i, 0 is the lowest transconductance, steps of 1.08 |
 | WIN1, WIN0 | in | VDD | lock-window code |
 | EN | in | VDD | bias and regulator enable |
 | PRESET | in | VDD | sets every filter node to VREG/2 |
@@ -123,17 +123,17 @@ ctrl (rtl/ctrl.sv) runs on REF. Its register port is synchronous to REF: reg_wri
 | Address | Bits | Field | Reset | Access | A refused or ignored write |
 |---|---|---|---|---|---|
 | 0 | 0 | enable | 0 | read/write | 1 starts the sequence, 0 returns to idle (preset on, PFD and bias off, error cleared) |
-| 0 | 2:1 | WIN | 0 | read/write | applied at once |
+| 0 | 2:1 | WIN | 1 | read/write | applied at once |
 | 1 | 4:0 | N | 24 | read/write | 24 to 29 are accepted and restart the sequence; any other value is refused, N and the loop stay as they were and refused is set |
 | 2 | 2:0 | forced band | 4 | read/write | used with the band override |
 | 2 | 7 | band override | 0 | read/write | a write restarts the sequence |
-| 3 | 2:0 | forced gain | 4 | read/write | used with the gain override |
+| 3 | 3:0 | forced gain | 8 | read/write | used with the gain override |
 | 3 | 7 | gain override | 0 | read/write | applied at once |
 | 4 | 0 | lock | 0 | read only | writes ignored |
 | 4 | 1 | error | 0 | read only | writes ignored |
 | 4 | 2 | refused | 0 | read only | cleared by the next accepted N |
 | 5 | 2:0 | band | 4 | read only | writes ignored |
-| 5 | 6:4 | gain | 4 | read only | writes ignored |
+| 5 | 7:4 | gain | 8 | read only | writes ignored |
 | 6 | 7:0 | residual (kept band's 128-cycle count minus 128, two's complement, saturating at 127) | -128 | read only | writes ignored |
 | 7 | | none | 0 | none | writes ignored |
 
