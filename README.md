@@ -6,7 +6,9 @@ quadrature phases at 2.4 to 2.9 GHz, taken straight from the stages of a four-st
 npn13G2 CML ring with a 3-bit band bank. The loop filter is a switched-resistor network
 with no charge pump. The PFD switches C1 to a regulated 1.0 V rail or to ground through
 R1, and non-overlapping pulses cut from the divider's stage outputs gate R2 and R3, so
-ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger.
+ripple on C1 never reaches the tuning node and R3 acts about N/2 times larger. The loop
+gain is trimmed in the v2i, in sixteen steps of 1.08 (GAIN<3:0>), by a switched bridge
+between two follower sources around a fixed centre current.
 
 ```
  REFIN - refrx - REF -+---------- pfd -- UP/DN --+        VREG (1.0 V) - ldo - bias
@@ -89,11 +91,20 @@ These results are from the `.ci/run` of commit 569a4b2 on 2026-12-21 20:00 UTC, 
 
 
 The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
-extraction, and its one row, ring_top_band (the top of the fastest band, at least 2.9 GHz,
-on the extracted blocks). Its bench (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V
-alone, the one point of the ring bench that the row reads; on commit 6f410f4 it gave 3.917,
-3.066 and 4.803 GHz at typical, slow and fast, the same as the whole ring bench at slow
-(3.06554 GHz), and `signoff run -j 1 signoff/ring.toml` passed in 84 s outside CI.
+extraction, its one row, ring_top_band (the top of the fastest band, at least 2.9 GHz, on
+the extracted blocks), and the planted layout fault band_cap_open (the strap of one band
+capacitor cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
+(benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 alone, the one point of
+the ring bench that the row reads. The configuration signs off on the project's own
+extraction (`make extract`): Magic's netlist from `signoff extract` with parallel fingers
+and units merged and floating nets folded into the couplings between their neighbours
+(tools/merge_parallel.tcl), which keeps 70 to 91% of Magic's capacitance. One 12 ns ring
+transient at typical (band 4, VTUNE 0.5 V) took 4.6 s of CPU on it against 11 to 12 s on
+Magic's netlist and 4.6 to 4.8 s on the schematic with wire loads, at the same frequency
+as Magic's netlist (2.51276 GHz), on commit 6ec3435 outside CI. The v2i is drawn with its
+trim (12,285 um2). On commit 8b44eb2 outside CI `signoff run -j 1 signoff/ring.toml` gave
+SIGNOFF PASS, ring_top_band 4.307, 3.051 and 3.713 GHz at typical, slow and fast.
+doc/ring_layout.png, written by `make plot` (tools/layout_plot.py), shows the drawn ring.
 
 ## Use
 
@@ -118,6 +129,9 @@ the band rule, the divider's operating point and the report readers:
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of every leaf schematic in build/netlist |
+| `make layout` | the drawn ring, v2i and buffers from layout/*.tcl in build/layout |
+| `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all three without BLOCK) |
+| `make plot` | doc/ring_layout.png from the drawn ring |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command |
 | `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) |
 | `make budget` | the model bench at slow with the noise budget, and doc/phase_noise.png |
@@ -160,8 +174,11 @@ and loss of lock, the DIV-domain REF watchdog and the register block. doc/logic.
 its ports, registers and the cases of the logic bench, which closes the loop around a
 behavioural model in ngspice and runs ctrl through d_cosim.
 
-models/gain_table.csv is written by tools/gain_table.tcl from the ring, lpf and model
-benches, and the logic (through rtl/gain_table.svh, written by tools/gain_rom.tcl), the
+models/gain_table.csv is written by tools/gain_table.tcl from the ring, v2i, lpf and
+model benches (the ring's slope at v2i code 15, scaled to each code by the v2i's
+transconductance ratio, and each (N, band) pair calibrated to the model's per-period
+bandwidth), aimed at 2.5 MHz, above the window's centre, because the integrated jitter at
+slow falls with the bandwidth, and the logic (through rtl/gain_table.svh, written by tools/gain_rom.tcl), the
 model and the loop bench read it. The model bench (benches/model.tcl) measures the
 blocks on each corner's netlists and fits a per-period model of the switched-resistor
 loop, with the loop delay. It also runs ctrl through d_cosim around a banded Verilog-A
@@ -254,6 +271,7 @@ pulse into one ring output at t = 0. Both act before the first REF edge only.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic a block, sizes explained beside each device |
+| layout/ | Magic scripts of the drawn ring, v2i and output buffer |
 | spice/ | the levels above the leaf cells: mmd.spice and umber_pulse.spice |
 | rtl/ | the control logic and its generated gain table |
 | models/ | the gain table and the fitted oscillator and divider in Verilog-A |
