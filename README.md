@@ -102,7 +102,7 @@ and units merged and floating nets folded into the couplings between their neigh
 transient at typical (band 4, VTUNE 0.5 V) took 4.6 s of CPU on it against 11 to 12 s on
 Magic's netlist and 4.6 to 4.8 s on the schematic with wire loads, at the same frequency
 as Magic's netlist (2.51276 GHz), on commit 6ec3435 outside CI. The v2i is drawn with its
-trim (12,285 um2). On commit 8b44eb2 outside CI `signoff run -j 1 signoff/ring.toml` gave
+trim (12,285 um2). On commit 42c4a5c outside CI `signoff run -j 1 signoff/ring.toml` gave
 SIGNOFF PASS, ring_top_band 4.307, 3.051 and 3.713 GHz at typical, slow and fast.
 doc/ring_layout.png, written by `make plot` (tools/layout_plot.py), shows the drawn ring.
 
