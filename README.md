@@ -215,10 +215,12 @@ folder. The Tcl chooses the codes, fits the model, steps the voltage and prints 
 - One open-loop whole-IP run (loop_open.sp, PFD off, C3 holding VTUNE) at the voltage that
   the law gives measures the DIV period and the first DIV edge there, and the oscillator and
   divider are fitted to its edges. One step along the fitted law gives the lock voltage.
-- Two short lock-state runs side by side, with the fitted model and C3 started 4 mV apart,
-  give by interpolation the filter voltages and the lock skew where C3 no longer drifts.
-  C3 settles over microseconds, and a settling run started from its own end state alone
-  missed lock at typical.
+- Two lock-state runs of 60 periods side by side, with the fitted model and C3 started
+  4 mV apart, give by interpolation the filter voltages and the lock skew where C3 no
+  longer drifts. C3 settles over microseconds, and a settling run started from its own end
+  state alone missed lock at typical. With the trimmed v2i the loop needs about 55 periods
+  to carry the phase to its in-lock skew of 0.4 to 0.8 ns, so 25 periods were too few
+  (doc/failures/loop-lock-state-trimmed.md).
 - The pair (loop_pair.sp) starts from the open-loop run's own operating point with the
   filter at the lock state and REF 50 ps either side of the lock skew. Count, spur and
   gaps are the worse of the two runs, power is the +50 ps run's, and `correction_pct` comes
@@ -238,18 +240,21 @@ hints held by .ic or offered as .nodeset, each with and without the plain Newton
 settling deck with and without the plain Newton pass, and the bench fails when every path
 fails. The bench prints the CPU time of every run (`cpu_*_s`) and of its longest path
 (`cpu_path_s`, the sum over its stages of the longest run or chain of runs in each).
-On the wired schematics, one corner at a time outside the sign-off command with other
-simulations beside it (typical on commit 6963e7e, slow on 8b5ac45), the runs took in
-seconds of CPU:
+On commit 7eecc58, the three corners side by side outside the sign-off command, the runs
+took in seconds of CPU:
 
-| Stage | Runs | Typical | Slow |
-|---|---|---|---|
-| band decks and divider state | bands_low, bands_high; divider_state | 38.1, 38.3; 70.5 | 53.2, 68.4; 107.2 |
-| tuning law and IP hint | slope_up, slope_down, hint_ip | 9.9, 9.7, 2.0 | 14.7, 13.4, 3.7 |
-| open-loop run | open | 96.3 | 187.7 |
-| lock-state runs | lock_high, lock_low | 115.4, 114.9 | 220.8, 219.4 |
-| pair beside the settling runs | loop_plus, loop_minus; settle, settle2 | 428.9, 410.2; 322.8 + 307.9 | 835.0, 828.7; 580.5 |
-| longest path, cpu_path_s | | 922.7 | 1365.3 |
+| Stage | Runs | Typical | Slow | Fast |
+|---|---|---|---|---|
+| band decks and divider state | bands_low, bands_high; divider_state | 51.3, 53.6; 69.2 | 54.8, 57.5; 61.0 | 72.7, 79.7; 73.5 |
+| tuning law and IP hint | slope_up, slope_down, hint_ip | 13.4, 13.4, 2.6 | 15.1, 14.7, 3.3 | 17.5, 17.4, 2.3 |
+| open-loop run | open | 95.6 | 134.1 | 134.8 |
+| lock-state runs | lock_high, lock_low | 321.3, 320.6 | 350.9, 325.9 | 311.8, 326.3 |
+| pair beside the settling runs | loop_plus, loop_minus; settle (runs) | 442.7, 443.1; 380.3 (3) | 424.6, 437.5; 358.9 (2) | 572.2, 592.4; 375.9 (2) |
+| longest path, cpu_path_s | | 1584.4 | 1265.4 | 1293.3 |
+
+They gave lock 29.8, 3.25 and 12.3 ppm, TIE 3.51, 0.79 and 1.36 ps, count error 0,
+correction 42.8, 41.4 and 59.3%, spur -53.6, -54.6 and -51.4 dBc, step error 6.94, 16.30
+and 6.73% and power 34.4 mW at typical (gain codes 12, 15 and 8 in bands 4, 7 and 2).
 
 The same runs take up to twice as long on a loaded machine, so the figure that counts is
 the one of the whole CI run below.
