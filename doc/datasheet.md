@@ -79,32 +79,36 @@ The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffe
 The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
 run with the fitted oscillator and divider and every other block on transistors, and two
 ten-period runs on transistors alone started 50 ps either side of lock. The figures below
-are from the loop bench on the wired schematics, run one corner at a time by tools/bench.tcl
-outside the sign-off command: typical on commit 6963e7e, slow on commit 8b5ac45, and fast on
-commit 6963e7e, whose bench was stopped after every run had finished, so its figures were
-computed from those runs by the bench's own figure code (python3 -m umber_pulse.loop_figures)
-and its CPU times were not printed.
+are from the loop bench on commit 7eecc58 (the v2i's gain trim, R1 of 42 kOhm, the
+shortened divider modulus loop), the three corners side by side by tools/bench.tcl outside
+the sign-off command.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| lock_ppm (settling run) | 28.7 | 30.4 | 13.0 |
-| tie_pp_ps (settling run) | 3.13 | 2.88 | 2.07 |
+| lock_ppm (settling run) | 29.8 | 3.25 | 12.3 |
+| tie_pp_ps (settling run) | 3.51 | 0.79 | 1.36 |
 | count_error (transistor runs) | 0 | 0 | 0 |
-| correction_pct (transistor pair) | 73.7 | 72.5 | 97.4 |
-| spur_dbc (transistor runs) | -48.8 | -48.4 | -44.1 |
-| gap_ps (transistor runs) | 795.8 | 711.1 | 856.6 |
-| power_mw (+50 ps transistor run) | 34.1 | 25.8 | 45.7 |
-| step_error_pct (pair against settling run) | 4.52 | 9.01 | 6.10 |
-| start_error_plus_ps (against the pair's lock skew) | 61.3 | 71.3 | 63.7 |
-| start_error_minus_ps | -38.6 | -28.7 | -36.1 |
-| settling runs, start error of the first and of the one used, ps | 62.8, 54.0 | 40.9 | 62.0, 50.2 |
-| lock skew of the transistor pair, ps | 167.6 | -373.1 | 33.0 |
-| open_freq_ppm (open-loop run) | -3390 | -6976 | -1304 |
-| vlock_v (fit and one step) | 0.5675 | 0.4300 | 0.5441 |
+| correction_pct (transistor pair) | 42.8 | 41.4 | 59.3 |
+| spur_dbc (transistor runs) | -53.6 | -54.6 | -51.4 |
+| gap_ps (transistor runs) | 711.1 | 595.4 | 792.3 |
+| power_mw (+50 ps transistor run) | 34.4 | 26.1 | 46.1 |
+| step_error_pct (pair against settling run) | 6.94 | 16.30 | 6.73 |
+| start_error_plus_ps (against the pair's lock skew) | 94.9 | 239.9 | -29.6 |
+| start_error_minus_ps | -5.2 | 139.9 | -129.9 |
+| settling runs, start error of the first and of the one used, ps | 40.0, 58.5 (3 runs) | 77.4, 46.4 | 62.0, 50.5 |
+| lock skew of the transistor pair, ps | 432.8 | -848.1 | 77.1 |
+| open_freq_ppm (open-loop run) | -4378 | -8599 | -1624 |
+| vlock_v (fit and one step) | 0.6429 | 0.3773 | 0.5241 |
 | band | 4 | 7 | 2 |
-| gain | 0 | 6 | 0 |
-| residual | 5 | 5 | 4 |
-| cpu_path_s | 922.7 | 1365.3 | not printed |
+| gain | 12 | 15 | 8 |
+| residual | 5 | 6 | 0 |
+| cpu_path_s | 1584.4 | 1265.4 | 1293.3 |
+
+The pair's starts at slow lie 140 and 240 ps from its own lock skew, not 50 ps either
+side: the lock-state runs' interpolated skew misses the pair's by about 190 ps there. The
+correction comes from the difference of the two runs, in which that miss cancels; the
+step error at slow (16.3% against 20) is the largest of the three corners, and whether
+the miss causes it was not checked.
 
 The model bench fits a per-period model of the loop to each corner's block netlists
 (doc/model.md). In the CI run of commit edab5c0 it gave a closed-loop bandwidth of 2.98 to
