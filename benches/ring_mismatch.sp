@@ -6,12 +6,13 @@ Vcc vcc 0 {vcc}
 Vccb vccb 0 {vcc}
 Vbias vbias 0 {vcc}
 Vdd vdd 0 {vdd}
+Vreg vreg 0 1.0
 
-* TUNING AND BAND
+* TUNING, BAND AND GAIN
 * The quadrature row is drawn at the typical corner alone, so the ring runs where the loop
-* locks there at N = 26. The logic's band search keeps band 3 for it, and without mismatch
-* this deck runs at 2.60 GHz at 0.526 V.
-.param vtune=0.526 band=3
+* locks there at N = 26. The logic keeps band 3 and gain code 12 for it, and the model bench
+* puts its lock point at 0.548 V.
+.param vtune=0.548 band=3 gain=12
 .param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
 Vtune tune_src 0 {vtune}
 Rtune tune_src vtune 10k
@@ -21,6 +22,10 @@ Vb0 b0_src 0 {vdd*bit0}
 Rb2 b2_src b2 10k
 Rb1 b1_src b1 10k
 Rb0 b0_src b0 10k
+Vg3 gain3 0 {vdd*floor(gain/8)}
+Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+Vg0 gain0 0 {vdd*(gain-2*floor(gain/2))}
 
 * BIAS CURRENTS
 Iv2i vbias ib_v2i 50u
@@ -31,7 +36,7 @@ Ibuf2 vbias ib_buf2 50u
 Ibuf3 vbias ib_buf3 50u
 
 * DUT
-Xv2i vtune ib_v2i itune vcc 0 v2i
+Xv2i vtune gain3 gain2 gain1 gain0 ib_v2i itune vreg vcc vdd 0 v2i
 Xring itune ib_ring b2 b1 b0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vdd 0 ring
 Xbuf0 ph0p ph0n ckip ckin ib_buf0 vccb 0 cmlbuf
 Xbuf1 ph1p ph1n divp divn ib_buf1 vccb 0 cmlbuf

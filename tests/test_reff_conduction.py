@@ -59,3 +59,21 @@ def test_two_pulses_in_one_period_are_refused():
     share = trapezoid(time, 0.5e-9) + trapezoid(time, 2.5e-9)
     with pytest.raises(reff.FigureError):
         reff.conduction_time(time, share)
+
+
+def test_an_edge_that_crosses_half_height_twice_is_one_pulse():
+    # A 5 ps wobble on the falling edge, as two runs on different time steps give
+    time = np.arange(0.0, 3e-9, 1e-13)
+    share = trapezoid(time, 1e-9)
+    fall_mid = 1e-9 + RISE + TOP + FALL / 2
+    wobble = (time > fall_mid + 2e-12) & (time < fall_mid + 5e-12)
+    share[wobble] = 0.52
+    assert reff.conduction_time(time, share) == pytest.approx(HALF_WIDTH + 5e-12, abs=2e-13)
+
+
+def test_a_dip_below_a_quarter_of_the_peak_splits_the_pulse():
+    time = np.arange(0.0, 3e-9, 1e-13)
+    share = trapezoid(time, 1e-9)
+    share[(time > 1.4e-9) & (time < 1.45e-9)] = 0.2
+    with pytest.raises(reff.FigureError):
+        reff.conduction_time(time, share)

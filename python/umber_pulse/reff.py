@@ -60,16 +60,25 @@ def _resample(time, values, start, stop):
 
 
 def conduction_time(time, share):
-    """Time the share of VTUNE - N3 across R3 spends above half its peak."""
+    """Time the share of VTUNE - N3 across R3 spends above half its peak.
+
+    The span runs from the first rise through half the peak to the last fall. The two
+    runs of the differential sit on different time steps when one was repeated with a
+    shorter step, so an edge can cross the half level more than once; the span is one
+    pulse only while the share stays above a quarter of the peak throughout.
+    """
     peak = share.max()
     if peak <= 0.0:
         raise FigureError(f"R3 never conducts in the period from {time[0]:.4e} s")
     level = share - 0.5 * peak
     rises = crossings(time, level, 0.0, "rise")
     falls = crossings(time, level, 0.0, "fall")
-    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+    if len(rises) == 0 or len(falls) == 0 or falls[-1] <= rises[0]:
         raise FigureError(f"R3 does not conduct in exactly one pulse in the period from {time[0]:.4e} s")
-    return falls[0] - rises[0]
+    inside = (time > rises[0]) & (time < falls[-1])
+    if np.any(share[inside] < 0.25 * peak):
+        raise FigureError(f"R3 does not conduct in exactly one pulse in the period from {time[0]:.4e} s")
+    return falls[-1] - rises[0]
 
 
 def reff_figures(time, p3, gap, drop, current, vdd, settle=SETTLE, periods=PERIODS):
