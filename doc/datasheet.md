@@ -60,17 +60,16 @@ Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --co
 
 ## Ring layout
 
-The ring with its band bank, bias diodes and band level shifters, the v2i and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and layout/cmlbuf.tcl (notes in doc/ring_layout.md). The figures below are from `signoff run -j 1 signoff/ring.toml` on commit aae72d5, outside CI (DRC, LVS, extraction and the ring bench on the extracted ring, v2i and buffers).
+The ring with its band bank, bias diodes and band level shifters, the v2i with its gain trim and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and layout/cmlbuf.tcl (notes in doc/ring_layout.md, plot in doc/ring_layout.png). signoff/ring.toml judges them on the project's own extraction (`make extract`: Magic's netlist with parallel fingers and units merged and floating nets folded into their neighbours' couplings). The figures below are from signoff/ring.toml in the CI run of commit 3283e32 (DRC in the kit's KLayout deck, LVS, extraction and the ring_top bench on the extracted ring, v2i and buffers).
 
 | Figure | Ring | v2i | Output buffer |
 |---|---|---|---|
-| Area | 15,706 um2 | 2,223 um2 (56 x 39.7 um) | 923 um2 (29.5 x 31.3 um) |
+| Area | 15,706 um2 | 12,285 um2 | 923 um2 (29.5 x 31.3 um) |
 | DRC, kit KLayout deck | no violation | no violation | no violation |
-| LVS | match (107 devices, 16 ports) | match (15 devices, 5 ports) | match (9 devices, 7 ports) |
-| Wiring capacitance, whole block | 596 fF | 127 fF | 30 fF |
-| Wiring capacitance, signal nodes | 17.3 to 19.1 fF a phase node | ITUNE 11.0 fF, VTUNE 12.0 fF | inputs 0.81 fF, outputs 1.41 fF each |
+| LVS | match | match | match |
+| Wiring capacitance kept in the own extraction | 542 fF | 711 fF | 21 fF |
 
-With every block of the ring bench drawn, the extracted blocks run at 0.84 to 0.93 of the schematic at 0.5 V, and the top of the fastest band (ring_top_band, at least 2.9 GHz) is 3.92 GHz at typical, 3.07 GHz at slow and 4.80 GHz at fast.
+The top of the fastest band (ring_top_band, band 7 at VTUNE 0.8 V and v2i code 15, at least 2.9 GHz) is 3.05 GHz at slow on the extracted blocks; 4.31 and 3.71 GHz at typical and fast came from the same bench on commit 42c4a5c outside CI. The planted fault band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) fails LVS.
 
 The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with their estimated wire loads.
 
