@@ -34,29 +34,30 @@ Every other figure is from schematic netlists with estimated wire loads.
 
 ## Ring frequency
 
-Ring bench (v2i, ring and four buffers), `signoff sim signoff/pll.toml ring --corner typical|slow|fast` on commit f9b7657 (the compensated v2i), schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band code 7 is the fastest. The v2i's reference follows a divided diode voltage, so a fixed code and VTUNE move the ring by 3% or less from -40 to 125 C (drift_pct, band 4 at 0.5 V, at the process of each corner), and the fast-to-slow ratio at band 4 and VTUNE 0.5 V is 1.46. The supply sensitivity misses the plan's 0.2 %/V, mostly through the band switches, whose gate drive follows VCC.
+Ring bench (v2i at gain code 15, ring and four buffers), signoff/pll.toml in the CI run of commit 3283e32, schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band code 7 is the fastest. Code 15 gives each band its widest range; the other codes scale the slope by the v2i's transconductance ratio and leave the frequency at VTUNE = VREG/2 unchanged. The compensation rides on the v2i's fixed current, so a fixed code and VTUNE move the ring by 3% or less from -40 to 125 C at band 4 (drift_pct, at the process of each corner). The supply sensitivity misses the plan's 0.2 %/V, through the band switches' gate drive, the v2i's output mirror and the ring's loads (doc/supply.md).
 
 | Band | typical 0.2 | typical 0.5 | typical 0.8 | slow 0.2 | slow 0.5 | slow 0.8 | fast 0.2 | fast 0.5 | fast 0.8 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.675 | 2.023 | 2.426 | 1.435 | 1.679 | 1.918 | 1.968 | 2.409 | 3.016 |
-| 1 | 1.802 | 2.175 | 2.605 | 1.540 | 1.800 | 2.055 | 2.119 | 2.591 | 3.240 |
-| 2 | 1.950 | 2.351 | 2.810 | 1.663 | 1.940 | 2.211 | 2.294 | 2.803 | 3.499 |
-| 3 | 2.125 | 2.557 | 3.050 | 1.805 | 2.102 | 2.390 | 2.501 | 3.052 | 3.802 |
-| 4 | 2.334 | 2.802 | 3.330 | 1.973 | 2.291 | 2.598 | 2.750 | 3.350 | 4.159 |
-| 5 | 2.589 | 3.096 | 3.663 | 2.173 | 2.514 | 2.841 | 3.054 | 3.710 | 4.585 |
-| 6 | 2.904 | 3.454 | 4.059 | 2.414 | 2.779 | 3.125 | 3.435 | 4.156 | 5.099 |
-| 7 | 3.301 | 3.894 | 4.533 | 2.707 | 3.095 | 3.458 | 3.925 | 4.715 | 5.721 |
+| 0 | 1.807 | 2.028 | 2.270 | 1.590 | 1.743 | 1.908 | 2.004 | 2.309 | 2.648 |
+| 1 | 1.943 | 2.180 | 2.439 | 1.706 | 1.868 | 2.043 | 2.157 | 2.484 | 2.847 |
+| 2 | 2.102 | 2.357 | 2.634 | 1.839 | 2.013 | 2.199 | 2.336 | 2.688 | 3.078 |
+| 3 | 2.290 | 2.564 | 2.861 | 1.995 | 2.179 | 2.377 | 2.546 | 2.928 | 3.349 |
+| 4 | 2.513 | 2.809 | 3.128 | 2.176 | 2.374 | 2.585 | 2.799 | 3.215 | 3.672 |
+| 5 | 2.783 | 3.104 | 3.447 | 2.392 | 2.603 | 2.827 | 3.108 | 3.564 | 4.061 |
+| 6 | 3.115 | 3.462 | 3.830 | 2.648 | 2.873 | 3.110 | 3.495 | 3.996 | 4.536 |
+| 7 | 3.530 | 3.903 | 4.294 | 2.956 | 3.194 | 3.442 | 3.991 | 4.541 | 5.126 |
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| f_fixed_ghz | 2.802 | 2.291 | 3.35 |
-| f_sat_ghz | 4.695 | 3.533 | 5.995 |
-| kv_ghz_per_v | 1.774 | 1.121 | 2.555 |
-| drift_pct | -0.7444 | -1.823 | 0.1833 |
-| power_ring_mw | 7.82 | 6.554 | 8.744 |
+| f_fixed_ghz | 2.809 | 2.374 | 3.215 |
+| f_sat_ghz | 4.562 | 3.536 | 5.532 |
+| kv_ghz_per_v | 1.026 | 0.681 | 1.452 |
+| drift_pct | -0.1888 | -2.439 | 2.344 |
+| overlap_pct | 39.33 | 31.6 | 48.05 |
+| power_ring_mw | 8.052 | 6.506 | 9.314 |
 | power_buf_mw | 14.03 | 11.81 | 15.51 |
-| vce_max_v | 1.272 | 1.225 | 1.372 |
-| vcc_sens_pct_per_v | -1.386 | -2.659 | -0.6835 |
+| vce_max_v | 1.246 | 1.225 | 1.313 |
+| vcc_sens_pct_per_v | -3.003 | -2.901 | -3.14 |
 
 ## Ring layout
 
