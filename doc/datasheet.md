@@ -111,14 +111,13 @@ step error at slow (16.3% against 20) is the largest of the three corners, and w
 the miss causes it was not checked.
 
 The model bench fits a per-period model of the loop to each corner's block netlists
-(doc/model.md). In the CI run of commit edab5c0 it gave a closed-loop bandwidth of 2.98 to
-3.74 MHz at typical, 2.16 to 3.73 MHz at slow and 4.18 to 5.33 MHz at fast over N = 24 to
-29, with a phase margin of 48.8 to 60.6 degrees and a lock time from enable of 5.1 to
-7.75 us. The bandwidth window of 1.5 to 3 MHz is not met at typical and fast, because the
-R1 trim of the filter acts through delay rather than gain; the gain trim in the v2i that
-replaces it is designed but not yet in the loop. The noise budget estimates 8.97 ps of
-random jitter from 100 kHz to 50 MHz at slow, N = 29, against 10 ps (`make budget` on
-commit 7630e7e), at the loop's present bandwidth of 3.73 MHz there. These are model figures.
+(doc/model.md) and takes each N's band and gain code as the logic picks them. In the CI run
+of commit 3283e32 it gave a closed-loop bandwidth of 2.27 to 2.55 MHz at typical (codes 11
+to 13), 2.08 to 2.52 MHz at slow (codes 14 and 15) and 2.40 to 2.60 MHz at fast (codes 8 to
+12) over N = 24 to 29, with a phase margin of 62.8 to 66.2 degrees and a lock time from
+enable of 5.1 to 7.75 us. The noise budget estimates 9.56 ps of random jitter from 100 kHz
+to 50 MHz at slow, N = 29 (2.52 MHz, code 15), against 10 ps. The slow corner sits at the
+top of the trim, and the temperature ends have not been run. These are model figures.
 
 ## Control logic
 
