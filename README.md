@@ -34,37 +34,37 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit 569a4b2 on 2026-12-21 20:00 UTC, which took 3022 s (signoff/pll.toml SIGNOFF FAIL, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit ff62bf2 on 2026-12-22 01:30 UTC, which took 2685 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | 28.73 | n/a | n/a | loop bench | met |
-| lock | max 100 ppm | 28.73 | 30.44 | 13 | loop bench | met |
+| lock_typical | max 100 ppm | 43.8 | n/a | n/a | loop bench | met |
+| lock | max 100 ppm | 43.8 | 3.207 | 12.35 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 73.73 | 72.46 | 97.45 | loop bench | met |
-| band_low | max 2.4 GHz | 1.675 | 1.435 | 1.968 | ring bench | met |
-| band_high | min 2.9 GHz | 4.533 | 3.458 | 5.721 | ring bench | met |
-| band_overlap | min 10 % | 61.53 | 55.68 | 65.34 | ring bench | met |
-| ref_spur | max -35 dBc | -48.84 | -48.43 | -44.06 | loop bench | met |
-| det_jitter | max 6 ps | 3.128 | 2.878 | 2.073 | loop bench | met |
-| r3_on_time | max 1.0 ns | 0.8217 | 0.8151 | 0.8671 | reff bench | met |
-| r3_multiplication | min 10 | 18.23 | 18.84 | 18.4 | reff bench | met |
-| pulse_gap | min 0 ps | 795.8 | 711.1 | 856.6 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | pending |
-| phase_margin | min 50 deg | 50.25 to 57.22 | 51.95 to 58.56 | 48.77 to 54.44 | model bench | pending |
-| lock_time | max 10 us | 5.74 to 7.11 | 5.1 to 7.75 | 5.74 to 7.11 | model bench | met |
-| integrated_jitter | max 10 ps | n/a | 8.968 | n/a | model bench | met |
-| model_agreement | max 20 % | 4.517 | 9.007 | 6.077 | loop bench | met |
-| power | max 50 mW | 34.11 | n/a | n/a | loop bench | met |
-| quadrature | min -5, max 5 ps | - | - | - | ring_mismatch bench | stretch (the ring's fixed-seed mismatch bench for the quadrature stretch row is not built yet) |
-| supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 25.62 | model bench | stretch |
+| transistor_correction | min 1 % | 42.79 | 41.4 | 59.31 | loop bench | met |
+| band_low | max 2.4 GHz | 1.807 | 1.59 | 2.004 | ring bench | met |
+| band_high | min 2.9 GHz | 4.294 | 3.442 | 5.126 | ring bench | met |
+| band_overlap | min 10 % | 39.33 | 31.6 | 48.05 | ring bench | met |
+| ref_spur | max -35 dBc | -53.65 | -54.57 | -51.36 | loop bench | met |
+| det_jitter | max 6 ps | 4.854 | 0.7932 | 1.359 | loop bench | met |
+| r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
+| r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
+| pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.269 to 2.55 | 2.078 to 2.518 | 2.401 to 2.596 | model bench | met |
+| phase_margin | min 50 deg | 64.68 to 65.4 | 64.43 to 66.2 | 62.8 to 63.64 | model bench | met |
+| lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
+| integrated_jitter | max 10 ps | n/a | 9.558 | n/a | model bench | met |
+| model_agreement | max 20 % | 1.318 | 16.3 | 6.718 | loop bench | met |
+| power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
+| quadrature | min -5, max 5 ps | -12.5 to 11.23 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
+| supply_jitter | max 3 ps | 154.4 to 167.1 | 178.8 to 220.3 | 141.4 to 152.9 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.6921 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0566 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.6763 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0558 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.917 | 3.066 | 4.803 | ring bench (signoff/ring.toml) | met |
-| ring_drift | min -3, max 3 % | -0.7444 | -1.823 | 0.1833 | ring bench | met |
+| ring_top_band | min 2.9 GHz | 3.713 | 3.051 | 4.307 | ring bench (signoff/ring.toml) | met |
+| ring_drift | min -3, max 3 % | -0.1888 | -2.439 | 2.344 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -74,8 +74,8 @@ These results are from the `.ci/run` of commit 569a4b2 on 2026-12-21 20:00 UTC, 
 | div23_cml_ratio3 | min 2.95, max 3.05 | 3 | 3 | 3 | div23_cml bench | met |
 | div23_cml_fmax | min 5 GHz | 9 | 6.5 | 10 | div23_cml bench | met |
 | div23_cml_vce | max 1.5 V | 1.331 | 1.199 | 1.413 | div23_cml bench | met |
-| cml2cmos_width | min -40, max 40 ps | 7.576 | -3.215 | 14.57 | cml2cmos bench | met |
-| ldo_vreg | min 0.97, max 1.03 V | 0.997 | 0.9951 | 0.9987 | ldo bench | met |
+| cml2cmos_width | min -40, max 40 ps | 9.151 | -3.442 | 16.24 | cml2cmos bench | met |
+| ldo_vreg | min 0.97, max 1.03 V | 0.997 | 0.9952 | 0.9987 | ldo bench | met |
 | bias_vref | min 0.97, max 1.03 V | 1.007 | 1.012 | 1.004 | bias bench | met |
 | bias_current_low | min 35 uA | 49.75 | 44.07 | 59.46 | bias bench | met |
 | bias_current_high | max 65 uA | 50.15 | 44.5 | 59.9 | bias bench | met |
@@ -84,8 +84,8 @@ These results are from the `.ci/run` of commit 569a4b2 on 2026-12-21 20:00 UTC, 
 | mmd_count_29_fmax | min 28.5, max 29.5 | 29 | 29 | 29 | mmd bench | met |
 | mmd_count_24_fmax | min 23.5, max 24.5 | 24 | 24 | 24 | mmd bench | met |
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
-| pulse_gaps_open_loop | min 500 ps | 774.2 | 679.5 | 834.6 | pulsegen bench | met |
-| r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8294 | 0.8478 | pulsegen bench | met |
+| pulse_gaps_open_loop | min 500 ps | 689.2 | 564.9 | 772.4 | pulsegen bench | met |
+| r3_pulse_n24 | max 1.0 ns | 0.8372 | 0.8267 | 0.847 | pulsegen bench | met |
 
 <!-- end of results -->
 
@@ -154,16 +154,15 @@ whole runs on eight cores so far:
 | 01c6e46 | 6326 s | FAIL on signoff/ring.toml: its ring bench at fast on the drawn blocks overran 30 minutes; signoff/pll.toml SIGNOFF OPEN (spec 41 of 45 rows met in 4560 s, every loop bench done, slow in 72 minutes) |
 | bcfe3f3 | 6658 s | PASS: signoff/pll.toml SIGNOFF OPEN (spec 41 of 45 items in 5015 s, faults 1 of 3 in 1553 s), signoff/ring.toml SIGNOFF PASS (DRC 1210 s, spec 5152 s) |
 | 569a4b2 | 3022 s | FAIL on the faults check of signoff/pll.toml: the patch of band_bits_swapped, written for the placed ring schematic, did not apply to the wired one; spec OPEN, 43 of 45 items in 2620 s (bandwidth and phase margin, both pending); loop cpu_path_s 1555, 1295 and 1564 s at typical, slow and fast; signoff/ring.toml SIGNOFF PASS |
+| 3283e32 | 2585 s | FAIL on two rows of signoff/pll.toml: the effective-resistance bench at fast stopped on a falling edge that crossed half height twice (r3_on_time and r3_multiplication gave no value), and ring_mismatch still wired the old v2i (stretch row, not measured); spec 43 of 45 items in 1896 s, every loop row met, faults 3 of 3 caught in 644 s; signoff/ring.toml SIGNOFF PASS |
+| ff62bf2 | 2685 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 45 of 45 items in 1992 s, faults 3 of 3 caught in 649 s; loop cpu_path_s 867, 1176 and 1186 s at typical, slow and fast), signoff/ring.toml SIGNOFF PASS |
 
-The run of 569a4b2 is the one that the results table names. Its loop benches took 1555,
-1295 and 1564 s of CPU on their longest paths at typical, slow and fast, inside the 35
-minutes a corner, and the whole run 50 minutes on eight cores. The fault's patch was
-written again for the wired schematic in commit 00f80bf. `signoff run -j 7 signoff/pll.toml
---only faults` on that commit, outside a whole CI run, then gave band_overlap -42.15% at slow
-under band_bits_swapped, logic_bench 11 under band_search_inverted and bandwidth 3.93 to
-7.77 MHz under p3_wrong_stage (whose clean row still misses, so it stays pending); that run
-was stopped in its pass over the clean rows, so it gave no verdict. No whole CI run has
-checked the commits after 569a4b2.
+The run of ff62bf2 is the one that the results table names: a fresh clone with an empty
+HOME, eight cores, 45 minutes, and both configurations signed off. Its loop benches took
+867, 1176 and 1186 s of CPU on their longest paths at typical, slow and fast. The stretch
+rows are printed and gate nothing: quadrature gave a 3 sigma of -12.50 to +11.23 ps over 30
+samples at typical, and supply jitter 141 to 220 ps. The commits after ff62bf2 change only
+the README, the datasheet and the pending list's text.
 
 ## Control logic and model
 
