@@ -25,3 +25,5 @@ The figures are ib_min_ua to ib_max_ua of the bias bench in uA, before (commit 2
 | passives_slow_mos_fast | 41.06 to 41.37 | 42.38 to 42.71 |
 
 At typical the current rises by 2.59 uA from -40 to 125 C (2.68 uA before), but it now rises evenly, where the old core stayed flat up to 25 C and rose only when hot. It is therefore 2.6% lower at both ends than before, with the same value at 25 C. The ring bench drives the v2i and the ring from fixed 50 uA sources, so its drift figures do not see this change, while the loop and model benches, which include the bias cell, do. VREF moved by 1.6 mV or less, startup_ns is 582, 825 and 432 ns at typical, slow and fast (616, 822 and 475 before), and the bias power at the three corners moved by 0.02 mW or less.
+
+Two further checks were run on scratch decks at commit 468853a. With the bias feeding the ldo's IB and VREF, VREG reaches 0.97 V 547, 756 and 394 ns after EN at typical, slow and fast, and 452 to 596 ns at the crossings (574, 784 and 402 ns and 458 to 639 ns with the old core). An operating-point sweep of VCC from 2.375 to 2.625 V at typical moves the output current by 1.5%/V, where the old core moved it by 5.3%/V.
