@@ -1,10 +1,13 @@
 #!/usr/bin/env tclsh
 # Runs one bench at one corner outside the sign-off command, with the same environment.
 #
-#   tclsh tools/bench.tcl BENCH CORNER RUNDIR ?NAME=VALUE ...?
+#   tclsh tools/bench.tcl ?-schematic? BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
 # BENCH is a deck in benches/ (ring, pfd, ...), a path to a deck, or one of the command
 # benches (loop, reff).
+# The cells are those of signoff/pll.toml: a drawn cell's extraction where a [[cell]] entry
+# names one, and build/netlist for the rest. -schematic takes every cell from build/netlist,
+# with the estimated wire loads.
 # The corner is read from the locked limits, so the header matches the one that sign-off writes.
 # CORNER may also name a crossing of tools/crossing_table.tcl, which takes its supplies from
 # the limits' slow or fast corner. NAME=VALUE pairs become .param lines ahead of a deck's
@@ -15,8 +18,13 @@ proc fail {message} {
     exit 1
 }
 
+set schematic 0
+if {[lindex $argv 0] eq "-schematic"} {
+    set schematic 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] < 3} {
-    fail "usage: tclsh tools/bench.tcl BENCH CORNER RUNDIR ?NAME=VALUE ...?"
+    fail "usage: tclsh tools/bench.tcl ?-schematic? BENCH CORNER RUNDIR ?NAME=VALUE ...?"
 }
 lassign $argv bench corner runDir
 set overrides {}
@@ -109,14 +117,44 @@ set handle [open [file join $runDir header.spice] w]
 puts -nonewline $handle $header
 close $handle
 
+# DRAWN CELLS FROM THE CONFIGURATION
+# Each [[cell]] entry of signoff/pll.toml with an extracted key replaces that cell's
+# schematic netlist, as in a sign-off run.
+set handle [open signoff/pll.toml]
+set configuration [read $handle]
+close $handle
+set extracted {}
+set entry {}
+foreach line [concat [split $configuration \n] {[end]}] {
+    if {[regexp {^\s*\[} $line]} {
+        if {[dict exists $entry name] && [dict exists $entry extracted]
+                && [dict get $entry extracted] ne ""} {
+            dict set extracted [dict get $entry name] [dict get $entry extracted]
+        }
+        set entry [expr {[regexp {^\s*\[\[cell\]\]\s*$} $line] ? {kind cell} : {}}]
+    } elseif {[dict exists $entry kind] && [regexp {^\s*(name|extracted)\s*=\s*"([^"]*)"} $line -> key value]} {
+        dict set entry $key $value
+    }
+}
+
 # CELLS
-set cells "* The cells from build/netlist\n"
-append cells ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+set cells "* The cells from build/netlist"
+if {!$schematic && [dict size $extracted]} {
+    append cells ", with [join [lsort [dict keys $extracted]] {, }] from their extraction"
+}
+append cells "\n.include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
 set netlists [lsort [glob -nocomplain build/netlist/*.spice]]
 if {![llength $netlists]} {
     fail "build/netlist is empty; run make netlist"
 }
 foreach netlist $netlists {
+    set cell [file rootname [file tail $netlist]]
+    if {!$schematic && [dict exists $extracted $cell]} {
+        set netlist [dict get $extracted $cell]
+        if {![file exists $netlist]} {
+            fail "no $netlist for the drawn cell $cell; run make extract"
+        }
+    }
     append cells ".include [file normalize $netlist]\n"
 }
 set handle [open [file join $runDir cells.spice] w]
