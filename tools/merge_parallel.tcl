@@ -268,6 +268,12 @@ proc foldFloating {ports} {
 }
 
 # WRITING
+# Capacitors under 10 aF are left out after the fold. The series couplings through a
+# floating net come in every pair of its neighbours, which took the v2i from 1340 to 2575
+# capacitors, and the 1863 under 10 aF (0.6 fF in all) made one ring transient about 1.4
+# times slower.
+set smallest 1e-17
+
 proc writeBlock {ports} {
     foldFloating $ports
     set text ""
@@ -304,6 +310,11 @@ proc writeBlock {ports} {
     }
     foreach pair [lsort [dict keys [dict get $::block capacitors]]] {
         lassign [dict get $::block capacitors $pair] name value
+        if {$value < $::smallest} {
+            dict incr ::counts dropped
+            dict set ::counts droppedCapacitance [expr {[dict get $::counts droppedCapacitance] + $value}]
+            continue
+        }
         dict incr ::counts writtenCapacitors
         dict set ::counts writtenCapacitance [expr {[dict get $::counts writtenCapacitance] + $value}]
         append text "$name [join $pair] [format %.6g $value]\n"
@@ -318,7 +329,7 @@ lassign $argv inputPath outputPath
 set lines [readLines $inputPath]
 
 set counts [dict create instances 0 written 0 capacitors 0 writtenCapacitors 0 capacitance 0.0 \
-    writtenCapacitance 0.0 floating 0 blocks 0]
+    writtenCapacitance 0.0 floating 0 blocks 0 dropped 0 droppedCapacitance 0.0]
 set text "* parallel devices merged and floating nets folded by tools/merge_parallel.tcl from [file tail $inputPath]\n"
 set inside 0
 
@@ -386,7 +397,10 @@ if {[dict get $counts blocks] == 0} {
 set handle [open $outputPath w]
 puts -nonewline $handle $text
 close $handle
-puts [format "%s: %d instances into %d, %d capacitors into %d, %d floating nets folded, %.2f of %.2f fF kept" \
+set total [dict get $counts capacitance]
+puts [format "%s: %d instances into %d, %d capacitors into %d, %d floating nets folded, %.2f of %.2f fF kept (%.0f%%), %d under %g aF dropped (%.2f fF)" \
     [file tail $outputPath] [dict get $counts instances] [dict get $counts written] \
     [dict get $counts capacitors] [dict get $counts writtenCapacitors] [dict get $counts floating] \
-    [expr {[dict get $counts writtenCapacitance] * 1e15}] [expr {[dict get $counts capacitance] * 1e15}]]
+    [expr {[dict get $counts writtenCapacitance] * 1e15}] [expr {$total * 1e15}] \
+    [expr {$total > 0 ? 100.0 * [dict get $counts writtenCapacitance] / $total : 0.0}] \
+    [dict get $counts dropped] [expr {$smallest * 1e18}] [expr {[dict get $counts droppedCapacitance] * 1e15}]]
