@@ -186,12 +186,29 @@ proc bits {value width} {
 # A run is started in its folder and polled. ngspice hands its output to the log at once,
 # which ends the pipe long before the run, so a run has ended when its process is a zombie.
 # Its CPU time is read from /proc then, before its pipe is closed and the process reaped.
+# LOOP_JOBS caps the runs at once (default 3, the most that the bench starts), and the
+# others wait their turn in start order. The CPU figures do not change with it.
 set ticks [exec getconf CLK_TCK]
 set running {}
 set finished {}
+set queued {}
+set reserved 0 ;# slots held by a run outside start, the divider state's
+set jobs [setting LOOP_JOBS 3]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    fail "LOOP_JOBS = $jobs, not a count of one or more"
+}
 proc start {name deck} {
-    global running finished root work
+    global running finished queued jobs reserved
     dict unset finished $name
+    if {[dict size $running] + $reserved >= $jobs} {
+        dict set queued $name $deck
+        return
+    }
+    launch $name $deck
+}
+
+proc launch {name deck} {
+    global running root work
     cd [file join $work $name]
     file delete -force run.log
     set pipe [open "|ngspice -b [file join $root benches $deck] -o run.log 2>@1" r]
@@ -234,22 +251,37 @@ proc close_run {name {killed 0}} {
 }
 
 proc poll {} {
-    global running
+    global running queued jobs reserved
     dict for {name pipe} $running {
         read $pipe
         if {[lindex [process_state [lindex [pid $pipe] 0]] 0] eq "Z"} {
             close_run $name
         }
     }
+    while {[dict size $queued] && [dict size $running] + $reserved < $jobs} {
+        set name [lindex [dict keys $queued] 0]
+        set deck [dict get $queued $name]
+        dict unset queued $name
+        launch $name $deck
+    }
+}
+
+proc reserve_slot {} {
+    global running reserved jobs
+    while {[dict size $running] + $reserved >= $jobs} {
+        after 1000
+        poll
+    }
+    incr reserved
 }
 
 proc wait_runs {names} {
-    global running
+    global running queued
     while 1 {
         poll
         set waiting 0
         foreach name $names {
-            if {[dict exists $running $name]} {
+            if {[dict exists $running $name] || [dict exists $queued $name]} {
                 set waiting 1
             }
         }
@@ -408,10 +440,12 @@ set stateSeconds {}
 if {!$standins} {
     source [file join $root benches loop_divider_state.tcl]
     set stateFolder [run_folder divider_state]
+    reserve_slot
     if {[catch {divider_state::write $stateFolder [list $header $netlist \
             [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] $modulus} state]} {
         fail "divider state: $state"
     }
+    incr reserved -1
     set dividerState [dict get $state file]
     dict set cpu divider_state [dict get $state cpu]
     set stateSeconds [dict get $state cpu]
