@@ -53,7 +53,7 @@ build/layout/devices.gds: layout/devices.py build/layout/v2i.spice
 
 # Magic's load takes a cell from disk when it is there, so each block's own cells are removed
 # before its script draws them again.
-build/layout/%.mag: layout/%.tcl layout/draw.tcl build/layout/devices.gds
+build/layout/%.mag: layout/%.tcl layout/draw.tcl build/layout/devices.gds build/layout/%.spice
 	rm -f $@ $(if $(filter ring,$*),build/layout/ring_stage.mag)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $*.mag (build/layout/$*.log)"; exit 1; }

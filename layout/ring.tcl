@@ -311,6 +311,25 @@ pin VSS m1 [expr {$right + 20.0}] 0.8
 # SUPPLY RESISTOR AND BAND LEVEL SHIFTERS (left of the stages)
 # Each bit is a long-channel thick-oxide pull-up to VCC and a pull-down from B0 to B2,
 # driving the P-row rails SW0 to SW2, which the N row joins inside each stage.
+# The pull-downs' gate pins take their band inputs from the netlist that LVS compares
+# against, so a change of the schematic's band bits reaches the extraction and every bench.
+set bandInput {}
+set handle [open ring.spice]
+foreach line [split [read $handle] \n] {
+    if {[regexp -nocase {^XM\S*\s+SW([0-2])\s+(B[0-2])\s+VSS\s+VSS\s+sg13_hv_nmos\s} $line -> bit input]} {
+        if {[dict exists $bandInput $bit]} {
+            error "ring.spice: two pull-downs drive SW$bit"
+        }
+        dict set bandInput $bit [string toupper $input]
+    }
+}
+close $handle
+foreach bit {0 1 2} {
+    if {![dict exists $bandInput $bit]} {
+        error "ring.spice: no pull-down from B0 to B2 drives SW$bit"
+    }
+}
+
 set pRow [lindex $rowBase 0]
 foreach bit {0 1 2} {
     rect m3 -26.0 [expr {$pRow + 0.8 * $bit}] 0 [expr {$pRow + 0.8 * $bit + 0.4}]
@@ -349,7 +368,7 @@ foreach bit {0 1 2} {
     rect poly [expr {$x + 0.34}] [expr {$y + 2.1}] [expr {$x + 0.79}] [expr {$y + 2.95}]
     rect pc [expr {$x + 0.415}] [expr {$y + 2.5}] [expr {$x + 0.715}] [expr {$y + 2.8}]
     via [expr {$x + 0.565}] [expr {$y + 2.65}] 1 2
-    pin B$bit m2 [expr {$x + 0.565}] [expr {$y + 2.65}]
+    pin [dict get $bandInput $bit] m2 [expr {$x + 0.565}] [expr {$y + 2.65}]
 
     # pull-up, gate VDD
     set x -24.0
