@@ -97,13 +97,16 @@ capacitor cut in a patched copy of layout/ring.tcl), which LVS must catch. Its b
 (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 alone, the one point of
 the ring bench that the row reads. The configuration signs off on the project's own
 extraction (`make extract`): Magic's netlist from `signoff extract` with parallel fingers
-and units merged and floating nets folded into the couplings between their neighbours
-(tools/merge_parallel.tcl), which keeps 70 to 91% of Magic's capacitance. One 12 ns ring
-transient at typical (band 4, VTUNE 0.5 V) took 4.6 s of CPU on it against 11 to 12 s on
-Magic's netlist and 4.6 to 4.8 s on the schematic with wire loads, at the same frequency
-as Magic's netlist (2.51276 GHz), on commit 6ec3435 outside CI. The v2i is drawn with its
-trim (12,285 um2). On commit 42c4a5c outside CI `signoff run -j 1 signoff/ring.toml` gave
-SIGNOFF PASS, ring_top_band 4.307, 3.051 and 3.713 GHz at typical, slow and fast.
+and units merged, floating nets folded into the couplings between their neighbours, and
+the capacitors under 10 aF left out after the fold (tools/merge_parallel.tcl), which keeps
+70 to 91% of Magic's capacitance. signoff/pll.toml simulates the same extraction in every
+bench that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and
+loop), and tools/bench.tcl does so outside the sign-off command. One 12 ns ring transient
+at typical (band 4, VTUNE 0.5 V) took 12.4 to 12.6 s of CPU on it, against 16.6 to 18.4 s
+with every coupling of the fold and 11.5 s on the schematic cells with wire loads, on the
+shared machine outside CI (commit d3eeb3d). The v2i is drawn with its trim (12,285 um2).
+On commit ac05431 outside CI `signoff run -j 1 signoff/ring.toml` gave SIGNOFF PASS in
+90 s, ring_top_band 3.715, 3.053 and 4.311 GHz at typical, slow and fast.
 doc/ring_layout.png, written by `make plot` (tools/layout_plot.py), shows the drawn ring.
 
 ## Use

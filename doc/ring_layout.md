@@ -16,16 +16,14 @@ The bank's top plates are joined on TopMetal1 along each row. OUTP reaches its b
 
 ## v2i
 
-The v2i is 56 um wide and 39.7 um tall. From the bottom it holds the VSS rail with its substrate ties, the bipolar row, the resistors, the tuning pair and the mirror row under the VCC rail:
+The v2i is drawn with its gain trim on 12,285 um2. The trim bridge takes the left side: the 34 segment columns of RA1 to RA16 and RB1 to RB16 stand in one row as two serpentines, so that the taps k of both sides lie next to each other, with the trim switches above and below the row and their GAIN decoding at the top and bottom edges. Each switch has its pull-up in the n-well that joins the switch's well to VCC, and beside it a stack of pull-downs with one level for each GAIN bit that is set in its code. The follower pair, the mirrors and the bias take the right side, in rows of devices that face wiring channels:
 
-- Q3 (Nx = 8) at the left of the bipolar row, as a diode on DIODE with its emitters dropped to VSS, and Q1 and Q2 at the right with their bases joined on IB;
-- the resistors laid along x, with R3 and R6 as eight 25 um segments of 0.5 um width in series, stacked at a 1.3 um pitch with DIODE, REF and VSS at their left end, and R2, R1, R4 and R5 beside them;
-- M6 (gate REF) and M5 (gate VTUNE) side by side, each with its drains joined on Metal1 above and its sources on Metal2 across the middle;
-- M3, M1, M2 and M4 on one poly gate bar and one Metal1 bar (BP), with their sources taken up to the VCC rail.
+- the upper PMOS row, with the input devices split in halves (MI1 MI2 MI2 MI1) and their sources MS1 and MS2 on either side, so that the pair and its sources share one centre;
+- the NMOS row, with MF1, MF2, MK1 and MK2 mirrored about M7 under the pair's centre;
+- the bipolar row with Q3, Q1 (the IB diode), Q2 and the emitter resistors R1 and R2;
+- the lower PMOS row with the mirror's diode M1, its copies M2, M3 and M6, and the trim diode M5.
 
-Both PMOS rows lie in one n-well, tied to VCC under the rail. VTUNE, ITUNE and IB leave at the right edge.
-
-R3 (150 um) and R6 (50 um) are split into segments because a single 150 um resistor would set the block's height. LVS merges the segments and compares their sum. The extracted netlist keeps the eight segments, each with its own contact heads, and the ring bench figures below are simulated with them.
+The long resistors lie in a field under these rows, where the halves R5 and R6 of the VREG divider alternate column by column about one centre, and the capacitors are placed over everything. The long resistors are drawn as segments in series (R5 and R6 as sixteen 18 um segments each, RA16 and RB16 as two pieces). LVS merges the segments and compares their sum, and the extraction keeps every segment with its own contact heads.
 
 ## Output buffer
 
@@ -35,32 +33,76 @@ The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3
 
 The schematics' estimated wire loads (cparasitic, 10 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates. The buffer's drawn outputs carry only its own wiring, not the wires to the next stage that the 8 fF stood for.
 
+## Extraction in the benches
+
+Every bench of signoff/pll.toml that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and loop) simulates the extraction that `make extract` writes into build/extracted-own, through the file's three [[cell]] entries. tools/bench.tcl includes the same netlists outside the sign-off command, or the schematics with their wire loads when it is given -schematic. Magic's netlist from `signoff extract` is flat and keeps the schematic's port order and net names, so the ring bench's probes (v(xring.ei0), v(xbuf0.e) and the like) reach the same nodes as on the schematic. tools/merge_parallel.tcl then changes it in three ways:
+
+- every finger and array unit is merged with its parallel twins, with their junction areas and perimeters summed;
+- every floating piece of metal is folded into the series couplings between its neighbours;
+- every capacitor under 10 aF is left out after the fold.
+
+| Block | Devices, Magic / merged | Capacitors, Magic / kept | Floating nets | Capacitance kept, fF | Share of Magic's |
+|---|---|---|---|---|---|
+| ring | 171 / 107 | 541 / 338 | 19 | 541.98 of 595.62 | 91% |
+| v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
+| buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
+
+The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
+
 ## Results
 
-All figures below come from one run of `signoff run -j 1 signoff/ring.toml` on commit aae72d5 (extraction of capacitance only, Magic), in which the ring bench runs the extracted ring, v2i and buffers. The schematic figures are the ring bench on the schematic through `signoff sim signoff/pll.toml ring` at commit 63a0894 (tests/cases/ring_figures.txt), whose ring, v2i, buffer and bench are unchanged since.
+### Extracted against schematic
+
+The top of the fastest band (band 7, VTUNE 0.8 V, v2i code 15) is where the extraction costs the ring most. benches/ring_top.sp was run at commit 1ad4fb6 by `tclsh tools/bench.tcl -schematic benches/ring_top.sp CORNER DIR` on the schematic cells with their wire loads and by `tclsh tools/bench.tcl benches/ring_top.sp CORNER DIR` on the extraction:
+
+| Corner | Schematic with wire loads, GHz | Extracted, GHz | Ratio |
+|---|---|---|---|
+| typical | 4.29378 | 3.71541 | 0.865 |
+| slow | 3.44214 | 3.05340 | 0.887 |
+| fast | 5.12557 | 4.31074 | 0.841 |
+
+The extracted figures are those that the ring bench prints as f_high_ghz in the runs below, and the schematic figures are those of the ring bench in the CI run of commit ff62bf2 (band_high 4.294, 3.442 and 5.126 GHz).
+
+### Ring bench on the extraction
+
+`signoff sim -j 1 --out build/run/ring-CORNER-pex signoff/pll.toml ring --corner CORNER` on commit d3eeb3d printed these band frequencies at VTUNE 0.2, 0.5 and 0.8 V, in GHz:
+
+| Band | Typical | Slow | Fast |
+|---|---|---|---|
+| 0 | 1.67 / 1.87 / 2.09 | 1.48 / 1.63 / 1.78 | 1.82 / 2.10 / 2.40 |
+| 1 | 1.78 / 1.99 / 2.23 | 1.58 / 1.73 / 1.89 | 1.94 / 2.23 / 2.56 |
+| 2 | 1.92 / 2.15 / 2.39 | 1.70 / 1.86 / 2.03 | 2.09 / 2.40 / 2.75 |
+| 3 | 2.07 / 2.31 / 2.58 | 1.83 / 2.00 / 2.17 | 2.26 / 2.59 / 2.96 |
+| 4 | 2.26 / 2.52 / 2.80 | 1.99 / 2.17 / 2.36 | 2.46 / 2.83 / 3.22 |
+| 5 | 2.46 / 2.74 / 3.04 | 2.16 / 2.35 / 2.54 | 2.69 / 3.08 / 3.50 |
+| 6 | 2.74 / 3.05 / 3.37 | 2.38 / 2.58 / 2.79 | 3.00 / 3.43 / 3.89 |
+| 7 | 3.06 / 3.38 / 3.72 | 2.63 / 2.84 / 3.05 | 3.36 / 3.82 / 4.31 |
+
+Every row of the bench holds at every corner:
+
+| Figure | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| f_low_ghz | 1.667 | 1.485 | 1.821 | band_low, 2.4 at most |
+| f_high_ghz | 3.715 | 3.053 | 4.311 | band_high, 2.9 at least |
+| overlap_pct | 47.03 | 38.84 | 55.78 | band_overlap, 10 at least |
+| drift_pct | -0.39 | -2.66 | +2.13 | ring_drift, -3 to 3 |
+| f_sat_ghz | 3.946 | 3.136 | 4.652 | |
+| kv_ghz_per_v (band 4) | 0.913 | 0.612 | 1.266 | |
+| vcc_sens_pct_per_v | -2.78 | -2.64 | -2.97 | |
+| power_ring_mw, power_buf_mw | 8.05, 14.02 | 6.51, 11.81 | 9.31, 15.50 | |
+| vce_max_v | 1.247 | 1.226 | 1.314 | |
+
+Each run took 505, 599 and 717 s of wall time on one core at typical, slow and fast. In the same run at typical with all the fold's capacitors (commit 3108477) it took 665 s. Some operating points met a singular matrix on their first Newton pass (at v2i resistor joints, and in the buffers at slow), and gmin stepping found each of them.
+
+### Drawn checks
+
+`signoff run -j 1 signoff/ring.toml` on commit ac05431 gave SIGNOFF PASS in 90 s of wall time, with ring_top_band at 3.7154, 3.0534 and 4.3107 GHz at typical, slow and fast, and the fault band_cap_open caught by LVS:
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
 | DRC, kit KLayout deck (main and extra rules) | no violation | no violation | no violation |
-| LVS against the netlist without wire loads | 107 devices, 16 ports | 15 devices, 5 ports | 9 devices, 7 ports |
-| Area | 15,706 um2 | 2,223 um2 | 923 um2 |
-| Wiring capacitance, whole block | 596 fF | 127 fF | 30 fF |
+| LVS against the netlist without wire loads | 107 devices, 16 ports | 127 devices, 11 ports | 9 devices, 7 ports |
+| Area | 15,706 um2 | 12,285 um2 | 923 um2 |
+| Wiring capacitance of the own extraction | 542 fF | 710 fF | 21.1 fF |
 
-Each ring phase node carries 17.3 to 19.1 fF of its own wiring (schematic estimate 10 fF), mostly to VSS (about 10 fF) and to its own bank's bottom plates, and the two sides of one output couple by 2.6 to 2.9 fF. Each buffer input adds 0.81 fF and each buffer output carries 1.41 fF. The v2i's ITUNE and VTUNE carry 11.0 and 12.0 fF.
-
-The extracted blocks run the ring at 0.84 to 0.93 of the schematic, least in band 7 at the fast corner. The ring bench prints, at VTUNE 0.2, 0.5 and 0.8 V, these band frequencies:
-
-| Band | Typical, GHz | Ratio | Slow, GHz | Ratio | Fast, GHz | Ratio |
-|---|---|---|---|---|---|---|
-| 0 | 1.55 / 1.86 / 2.23 | 0.92 | 1.34 / 1.57 / 1.79 | 0.93 | 1.79 / 2.18 / 2.73 | 0.91 |
-| 1 | 1.65 / 1.99 / 2.37 | 0.91 | 1.43 / 1.67 / 1.90 | 0.93 | 1.90 / 2.32 / 2.90 | 0.90 |
-| 2 | 1.78 / 2.14 / 2.55 | 0.91 | 1.54 / 1.79 / 2.04 | 0.92 | 2.05 / 2.50 / 3.12 | 0.89 |
-| 3 | 1.92 / 2.31 / 2.74 | 0.90 | 1.66 / 1.93 / 2.19 | 0.92 | 2.21 / 2.70 / 3.35 | 0.88 |
-| 4 | 2.10 / 2.51 / 2.98 | 0.90 | 1.80 / 2.09 / 2.37 | 0.91 | 2.42 / 2.94 / 3.64 | 0.88 |
-| 5 | 2.29 / 2.73 / 3.23 | 0.88 | 1.96 / 2.27 / 2.56 | 0.90 | 2.64 / 3.20 / 3.95 | 0.86 |
-| 6 | 2.56 / 3.04 / 3.56 | 0.88 | 2.17 / 2.50 / 2.80 | 0.90 | 2.95 / 3.56 / 4.36 | 0.86 |
-| 7 | 2.86 / 3.37 / 3.92 | 0.86 | 2.41 / 2.75 / 3.07 | 0.89 | 3.30 / 3.96 / 4.80 | 0.84 |
-
-The ratio is extracted over schematic at 0.5 V. Band overlap is 66.5, 60.5 and 70.6% at typical, slow and fast, and ring_top_band (band 7 at 0.8 V) is 3.92, 3.07 and 4.80 GHz against its limit of 2.9 GHz, so the row is met on the drawn blocks at every corner.
-
-With the schematic v2i and buffers around the extracted ring (the same command on commit 18bb6fb), band 7 gave 3.97, 3.10 and 4.87 GHz at 0.8 V. The drawn v2i and buffers lower every band by 1 to 2%. No run separates the two blocks' shares.
+An earlier run of the same configuration (commit aae72d5, on Magic's netlist, with the v2i as drawn before its trim) found 17.3 to 19.1 fF of its own wiring on each ring phase node (schematic estimate 10 fF), mostly to VSS (about 10 fF) and to its own bank's bottom plates, and 2.6 to 2.9 fF of coupling between the two sides of one output. Each buffer input added 0.81 fF and each buffer output 1.41 fF.
