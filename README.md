@@ -164,8 +164,17 @@ The run of ff62bf2 is the one that the results table names: a fresh clone with a
 HOME, eight cores, 45 minutes, and both configurations signed off. Its loop benches took
 867, 1176 and 1186 s of CPU on their longest paths at typical, slow and fast. The stretch
 rows are printed and gate nothing: quadrature gave a 3 sigma of -12.50 to +11.23 ps over 30
-samples at typical, and supply jitter 141 to 220 ps. The commits after ff62bf2 change only
-the README, the datasheet and the pending list's text.
+samples at typical, and supply jitter 141 to 220 ps. Later commits changed the bias cell
+and moved the benches to the drawn blocks' extraction.
+
+No whole CI run has been made since the benches of signoff/pll.toml moved to the drawn
+blocks' extraction, and the time above holds for the schematic blocks. Outside CI at
+typical, on the extraction and on a machine shared with other runs, the ring bench took
+505 s on one core, ring_mismatch 992 s of CPU for its 30 samples, the reff bench 926 s, and the loop
+bench 2135 s of CPU on its longest path, with two settling runs (commit 53130ba). The
+whole-IP runs cost about 1.6 times their schematic time on the extraction, most of it
+through the v2i, so the loop bench's 35 minutes a corner and the 60 minutes of CI are at
+risk until that is cut.
 
 ## Control logic and model
 
