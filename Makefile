@@ -150,10 +150,15 @@ signoff: netlist layout extract
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
 
-# The results table of README.md and doc/datasheet.md, from the sign-off reports in
-# build/signoff and the run record build/ci/run.txt that .ci/run leaves
+# README.md's results table, the generated parts of doc/datasheet.md and three of its plots,
+# all from one CI run: the sign-off reports and bench logs in $(BUILD)/signoff and the run
+# record $(BUILD)/ci/run.txt that .ci/run leaves. The lock plot runs that run's model lock
+# deck again with its waveforms written.
+BUILD ?= build
+
 datasheet:
-	tclsh tools/datasheet.tcl
+	tclsh tools/datasheet.tcl -build $(BUILD)
+	PYTHON=$(PYTHON) tclsh tools/datasheet_plots.tcl -build $(BUILD)
 
 clean:
 	rm -rf build

@@ -70,6 +70,7 @@ proc tomlValue {text where} {
 proc readLimits {path} {
     set corners {}
     set specs {}
+    set ::cornerEntries($path) {}
     set table ""
     set lineNumber 0
     set pending ""
@@ -90,6 +91,8 @@ proc readLimits {path} {
         if {[regexp {^\[\[\s*([A-Za-z0-9_.]+)\s*\]\]$} $line -> name]} {
             if {$table eq "spec"} {
                 lappend specs $current
+            } elseif {$table eq "corner"} {
+                lappend ::cornerEntries($path) $current
             }
             set table $name
             set current [dict create]
@@ -98,6 +101,8 @@ proc readLimits {path} {
         if {[regexp {^\[\s*([A-Za-z0-9_.]+)\s*\]$} $line -> name]} {
             if {$table eq "spec"} {
                 lappend specs $current
+            } elseif {$table eq "corner"} {
+                lappend ::cornerEntries($path) $current
             }
             set table $name
             continue
@@ -110,8 +115,11 @@ proc readLimits {path} {
             continue
         }
         set value [tomlValue $text "$path:$lineNumber"]
-        if {$table eq "corner" && $key eq "name"} {
-            lappend corners $value
+        if {$table eq "corner"} {
+            if {$key eq "name"} {
+                lappend corners $value
+            }
+            dict set current $key $value
         }
         if {$table eq "spec"} {
             if {$key in {min max}} {
@@ -125,6 +133,8 @@ proc readLimits {path} {
     }
     if {$table eq "spec"} {
         lappend specs $current
+    } elseif {$table eq "corner"} {
+        lappend ::cornerEntries($path) $current
     }
     foreach spec $specs {
         if {![dict exists $spec name] || ![dict exists $spec figure]} {
@@ -462,51 +472,532 @@ proc runLine {record verdicts} {
         the row is not held, and a dash marks a figure that the run did not give."
 }
 
-proc replaceBlock {path block} {
+# BENCH LOGS OF THE RUN
+# Every figure a bench prints is a line "name = value". A name can repeat (the model bench
+# prints one bandwidth per N), so each keeps the list of its values in order.
+proc benchLog {bench corner} {
+    foreach name {run.log command.log} {
+        set path [file join $::signoffDir pll spec $bench $corner $name]
+        if {[file isfile $path]} {
+            return $path
+        }
+    }
+    fail "no log of the $bench bench at $corner in [file join $::signoffDir pll spec $bench $corner]"
+}
+
+proc readFigures {bench corner} {
+    set key $bench,$corner
+    if {[info exists ::figureCache($key)]} {
+        return $::figureCache($key)
+    }
+    set figures [dict create]
+    foreach line [split [readText [benchLog $bench $corner]] "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    set ::figureCache($key) $figures
+    return $figures
+}
+
+proc figureValues {bench corner name} {
+    set figures [readFigures $bench $corner]
+    if {![dict exists $figures $name]} {
+        fail "the $bench bench printed no $name at $corner ([benchLog $bench $corner])"
+    }
+    set values [dict get $figures $name]
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            fail "the $bench bench printed $name = $value at $corner, which is not a number"
+        }
+    }
+    return $values
+}
+
+proc figure {bench corner name} {
+    return [lindex [figureValues $bench $corner $name] end]
+}
+
+proc markdownTable {header rows} {
+    set lines [list "| [join [lmap text $header {cell $text}] { | }] |"]
+    lappend lines "|[string repeat ---| [llength $header]]"
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            fail "a table row has [llength $row] cells for [llength $header] columns: $row"
+        }
+        lappend lines "| [join [lmap text $row {cell $text}] { | }] |"
+    }
+    return [join $lines "\n"]
+}
+
+proc runName {} {
+    return "the CI run of commit [string range [dict get $::record commit] 0 6]"
+}
+
+# PORTS
+# The table is checked against the top level's own port list, so a port that is added,
+# renamed or removed there stops the datasheet until this table follows.
+set portTable {
+    REFIN {REFIN} in VDD "100 MHz reference, 1.2 V square or AC-coupled sine of 0.4 Vpp or more"
+    P3..P0 {P3 P2 P1 P0} in VDD "N - 16"
+    B2..B0 {B2 B1 B0} in VDD "band code, higher is faster"
+    GAIN3..GAIN0 {GAIN3 GAIN2 GAIN1 GAIN0} in VDD "loop gain code of the v2i, 0 is the lowest transconductance, steps of 1.08"
+    "WIN1, WIN0" {WIN1 WIN0} in VDD "lock-window code"
+    EN {EN} in VDD "bias and regulator enable"
+    PRESET {PRESET} in VDD "sets every filter node to VREG/2"
+    PFDEN {PFDEN} in VDD "PFD enable (low holds UP and DN low)"
+    "CKIP, CKIN" {CKIP CKIN} out VCC "0 degree differential CML clock"
+    "CKQP, CKQN" {CKQP CKQN} out VCC "90 degree differential CML clock"
+    REF {REF} out VDD "squared reference for the control logic"
+    DIV {DIV} out VDD "divider output"
+    WIDE {WIDE} out VDD "lock-window flag, retimed on REF's falling edge and synchronised by ctrl with two flops"
+    "VCC, VDD, VSS" {VCC VDD VSS} supply "" "2.5 V and 1.2 V, both within 5%"
+}
+
+proc topPorts {path} {
+    set text [regsub -all {\n\+} [readText $path] " "]
+    if {![regexp -line {^\.subckt\s+umber_pulse\s+(.*)$} $text -> ports]} {
+        fail "$path has no .subckt umber_pulse line"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+proc portsBlock {path} {
+    set ports [topPorts $path]
+    set listed {}
+    set rows {}
+    foreach {label members direction rail function} $::portTable {
+        foreach port $members {
+            if {$port ni $ports} {
+                fail "port $port of the datasheet is not a port of umber_pulse in $path"
+            }
+            lappend listed $port
+        }
+        lappend rows [list $label $direction $rail $function]
+    }
+    foreach port $ports {
+        if {$port ni $listed} {
+            fail "port $port of umber_pulse in $path has no row in the datasheet's port table"
+        }
+    }
+    return "The ports are those of the subcircuit umber_pulse in $path.\n\n[markdownTable {Port Direction Rail Function} $rows]"
+}
+
+# OPERATING CONDITIONS
+proc suppliesBlock {path} {
+    set rows {}
+    foreach entry $::cornerEntries($path) {
+        set vcc [expr {[dict exists $entry params]
+            && [regexp {vcc\s*=\s*([-0-9.eE+]+)} [dict get $entry params] -> value] ? $value : ""}]
+        if {$vcc eq ""} {
+            fail "$path: corner [dict get $entry name] has no vcc parameter"
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                fail "$path: a corner has no $key"
+            }
+        }
+        set passives {}
+        foreach key {res cap hbt} {
+            lappend passives [expr {[dict exists $entry $key] ? [dict get $entry $key] : "typ"}]
+        }
+        set passives [lsort -unique $passives]
+        lappend rows [list [dict get $entry name] [dict get $entry process] [join $passives ", "] \
+            "[dict get $entry temp] C" [format "%.2f V" [dict get $entry vdd]] [format "%.3f V" $vcc]]
+    }
+    return "The corners are those of the specification's limits ($path), at which every bench runs.\n\n[markdownTable {Corner MOS {Resistors, capacitors and HBT} Temperature VDD VCC} $rows]"
+}
+
+# REGISTERS
+# Addresses, fields and their bits come from the read multiplexer of rtl/ctrl.sv, reset values
+# from its reset branches and the access from its write case. Only the wording is kept here,
+# with the reset of a field that is assigned rather than registered (a value, or the register
+# that it follows out of reset).
+set fieldText {
+    enable "1 starts the sequence, 0 returns to idle (preset on, PFD and bias off, error cleared)" enable
+    window "WIN code, applied at once" window
+    n_value "N, where 24 to 29 are accepted and restart the sequence, and any other value is refused and leaves N and the loop as they were" n_value
+    band_forced "band used with the band override" band_forced
+    band_override "band override, a write restarts the sequence" band_override
+    gain_forced "gain code used with the gain override" gain_forced
+    gain_override "gain override, applied at once" gain_override
+    lock "lock" 0
+    error "the band search found no band" error
+    n_refused "the last N written was refused, cleared by the next accepted N" n_refused
+    band "band in use" band
+    gain "gain code in use" gain_chosen
+    residual_signed "kept band's 128-cycle count minus 128, two's complement, saturating at 127" -128
+}
+set fieldInfo [dict create]
+foreach {name meaning reset} $fieldText {
+    dict set fieldInfo $name [list $meaning $reset]
+}
+
+proc registersBlock {path} {
     set text [readText $path]
-    set lines [split $text "\n"]
-    set first [lsearch -all [lmap line $lines {string match "$::startMarker*" $line}] 1]
-    set last [lsearch -all -exact $lines $::endMarker]
-    if {[llength $first] != 1 || [llength $last] != 1 || $first >= $last} {
+    set widths [dict create]
+    foreach {whole range name} [regexp -all -inline {logic\s+(?:\[(\d+):0\]\s+)?([A-Za-z_]\w*)} $text] {
+        dict set widths $name [expr {$range eq "" ? 1 : $range + 1}]
+    }
+    set addresses [dict create]
+    foreach {whole name value} [regexp -all -inline {localparam\s+logic\s+\[2:0\]\s+(ADDRESS_\w+)\s*=\s*3'd(\d)} $text] {
+        dict set addresses $name $value
+    }
+    set resets [dict create]
+    foreach {whole part} [regexp -all -inline {if \(!reset_n\) begin(.*?)\n\s*end else} $text] {
+        foreach {whole name base value} [regexp -all -inline {(\w+)\s*<=\s*\d+'([dbh])(\w+);} $part] {
+            set number [dict get {d {} b 0b h 0x} $base]$value
+            dict set resets $name [expr {$number}]
+        }
+    }
+    if {![regexp {if \(reg_write\)\s+case \(reg_address\)(.*?)endcase} $text -> writePart]} {
+        fail "$path: no register write case (if (reg_write) case (reg_address)) found"
+    }
+    set written [dict create]
+    foreach {whole name} [regexp -all -inline {(\w+)\s*<=\s*reg_write_data} $writePart] {
+        dict set written $name 1
+    }
+    if {![regexp {always_comb\s+case \(reg_address\)(.*?)endcase} $text -> readPart]} {
+        fail "$path: no read multiplexer (always_comb case (reg_address)) found"
+    }
+    set rows {}
+    foreach line [split $readPart "\n"] {
+        if {![regexp {^\s*(ADDRESS_\w+):\s*reg_read_data\s*=\s*(.+);} $line -> name value]} {
+            continue
+        }
+        if {![dict exists $addresses $name]} {
+            fail "$path: $name has no address"
+        }
+        set bit 8
+        foreach part [split [string trim $value "{} "] ,] {
+            set part [string trim $part]
+            if {[regexp {^(\d+)'[db]\d+$} $part -> width]} {
+                incr bit -$width
+                continue
+            }
+            if {![dict exists $widths $part]} {
+                fail "$path: the register field $part has no declared width"
+            }
+            set width [dict get $widths $part]
+            incr bit -$width
+            if {![dict exists $::fieldInfo $part]} {
+                fail "$path: the register field $part has no description in the datasheet"
+            }
+            lassign [dict get $::fieldInfo $part] meaning resetFrom
+            if {[string is integer -strict $resetFrom]} {
+                set reset $resetFrom
+            } elseif {[dict exists $resets $resetFrom]} {
+                set reset [dict get $resets $resetFrom]
+            } else {
+                fail "$path: no reset value of $resetFrom, which the field $part takes out of reset"
+            }
+            set bits [expr {$width == 1 ? $bit : "[expr {$bit + $width - 1}]:$bit"}]
+            set access [expr {[dict exists $written $part] ? "read/write" : "read only"}]
+            lappend rows [list [dict get $addresses $name] $bits $part $reset $access $meaning]
+        }
+        if {$bit != 0} {
+            fail "$path: the read value of $name is [expr {8 - $bit}] bits wide, not 8"
+        }
+    }
+    if {[llength $rows] == 0} {
+        fail "$path: no register is read back"
+    }
+    return "Registers are written on the rising edge of REF (reg_write with reg_address and reg_write_data), and reg_read_data follows reg_address without a clock. Bits that are not listed read 0, and writes to read-only fields and to address 7 are ignored. The table is read from $path.\n\n[markdownTable {Address Bits Field Reset Access Function} $rows]"
+}
+
+# RING BENCH
+set ringFigures {
+    f_fixed_ghz "frequency at band 4, VTUNE 0.5 V" GHz
+    f_sat_ghz "band 7 at VTUNE 1.0 V, v2i saturated" GHz
+    kv_ghz_per_v "slope at band 4, VTUNE 0.5 V" GHz/V
+    drift_pct "change from -40 to 125 C at band 4, VTUNE 0.5 V" %
+    overlap_pct "least overlap of adjacent bands" %
+    power_ring_mw "power of the ring's VCC feed, bias left out" mW
+    power_buf_mw "power of the four output buffers" mW
+    vce_max_v "largest collector-emitter voltage" V
+    vcc_sens_pct_per_v "frequency change per volt of VCC at band 4, VTUNE 0.5 V" %/V
+}
+
+proc ringPoints {corner} {
+    set points {}
+    dict for {name values} [readFigures ring $corner] {
+        if {[regexp {^f_b(\d+)_v(\d\d)_ghz$} $name -> band vtune]} {
+            lappend points [list $band $vtune]
+        }
+    }
+    if {[llength $points] == 0} {
+        fail "the ring bench printed no f_bN_vXX_ghz at $corner"
+    }
+    return [lsort -unique $points]
+}
+
+proc ringBlock {} {
+    set points [ringPoints [lindex $::columns 0]]
+    foreach corner $::columns {
+        if {[ringPoints $corner] ne $points} {
+            fail "the ring bench printed other bands or VTUNE points at $corner than at [lindex $::columns 0]"
+        }
+    }
+    set bands [lsort -integer -unique [lmap point $points {lindex $point 0}]]
+    set vtunes [lsort -unique [lmap point $points {lindex $point 1}]]
+    set header Band
+    foreach corner $::columns {
+        foreach vtune $vtunes {
+            lappend header "$corner [format %.1f [expr {$vtune / 100.0}]] V"
+        }
+    }
+    set rows {}
+    foreach band $bands {
+        set row $band
+        foreach corner $::columns {
+            foreach vtune $vtunes {
+                lappend row [format %.3f [figure ring $corner f_b${band}_v${vtune}_ghz]]
+            }
+        }
+        lappend rows $row
+    }
+    set figureRows {}
+    foreach {name text unit} $::ringFigures {
+        set row [list $name "$text ($unit)"]
+        foreach corner $::columns {
+            lappend row [formatValue [figure ring $corner $name]]
+        }
+        lappend figureRows $row
+    }
+    return "Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in [runName]. doc/tuning_curves.png plots them.\n\n[markdownTable $header $rows]\n\n[markdownTable [concat Figure Meaning $::columns] $figureRows]"
+}
+
+# LAYOUT
+proc layoutBlock {} {
+    set path [file join $::signoffDir ring report.json]
+    set report [json::json2dict [readText $path]]
+    foreach check {drc lvs pex} {
+        if {![dict exists $report checks $check items]} {
+            fail "$path has no $check check"
+        }
+        foreach item [dict get $report checks $check items] {
+            set text($check,[dict get $item name]) "[dict get $item status]: [dict get $item text]"
+        }
+    }
+    set rows {}
+    foreach item [dict get $report checks lvs items] {
+        set cell [dict get $item name]
+        set area -
+        if {[dict exists $report checks lvs figures $cell.area_um2 value]} {
+            set area [formatValue [dict get $report checks lvs figures $cell.area_um2 value]]
+        }
+        foreach check {drc pex} {
+            if {![info exists text($check,$cell)]} {
+                fail "$path: the $check check has no item for $cell"
+            }
+        }
+        lappend rows [list $cell $area $text(drc,$cell) $text(lvs,$cell) $text(pex,$cell)]
+    }
+    return "From signoff/ring.toml in [runName] (DRC in the kit's KLayout deck, LVS and the project's own extraction).\n\n[markdownTable {Cell {Area (um2)} DRC LVS Extraction} $rows]"
+}
+
+# LOOP BENCH
+set loopFigures {
+    lock_ppm "settling run" "frequency error over the last ten periods (ppm)"
+    tie_pp_ps "settling run" "peak-to-peak TIE over the last ten periods (ps)"
+    count_error "transistor pair" "VCO cycles per period against N"
+    correction_pct "transistor pair" "phase error removed in ten periods (%)"
+    spur_dbc "transistor pair" "reference spur (dBc)"
+    gap_ps "transistor pair" "least gap between PFD activity, P2 and P3 (ps)"
+    power_mw "+50 ps transistor run" "power from both supplies (mW)"
+    step_error_pct "pair against settling run" "step response error (%)"
+    settle_start_error_ps "settling run" "start error against its own settled skew (ps)"
+    settle_runs "settling run" "runs until the start lay within 10 ps of 50 ps"
+    lock_skew_ps "transistor pair" "lock skew (ps)"
+    start_error_plus_ps "transistor pair" "+50 ps run's start against the pair's lock skew (ps)"
+    start_error_minus_ps "transistor pair" "-50 ps run's start against the pair's lock skew (ps)"
+    open_freq_ppm "open-loop run" "DIV frequency error at the fitted voltage (ppm)"
+    vlock_v "fit and one step" "lock voltage (V)"
+    band "band decks" "band kept by the search rule"
+    gain "band decks" "gain code"
+    residual "band decks" "residual count"
+    cpu_path_s "every run" "CPU time on the longest path (s)"
+}
+
+proc loopBlock {} {
+    set rows {}
+    foreach {name run text} $::loopFigures {
+        set row [list $name $run $text]
+        foreach corner $::columns {
+            lappend row [formatValue [figure loop $corner $name]]
+        }
+        lappend rows $row
+    }
+    return "From the loop bench at N = 29 in [runName].\n\n[markdownTable [concat Figure Run Meaning $::columns] $rows]"
+}
+
+# MODEL BENCH
+proc modelBlock {} {
+    set rows {}
+    foreach corner $::columns {
+        set order {}
+        dict for {name printed} [readFigures model $corner] {
+            if {[regexp {^band_(\d+)$} $name -> n]} {
+                lappend order $n
+            }
+        }
+        if {[llength $order] == 0} {
+            fail "the model bench printed no band_N at $corner"
+        }
+        # Bandwidth, phase margin and supply jitter are printed once per N in the order of the
+        # per-N lines; the budget prints one more bandwidth at slow.
+        foreach name {bw_mhz pm_deg supply_dj_ps} {
+            set values($name) [figureValues model $corner $name]
+            if {[llength $values($name)] < [llength $order]} {
+                fail "the model bench printed [llength $values($name)] $name for [llength $order] values of N at $corner"
+            }
+        }
+        set index 0
+        set cornerRows {}
+        foreach n $order {
+            lappend cornerRows [list $corner $n [figure model $corner band_$n] [figure model $corner code_$n] \
+                [format %.3f [figure model $corner lock_v_$n]] \
+                [formatValue [lindex $values(bw_mhz) $index]] [formatValue [lindex $values(pm_deg) $index]] \
+                [formatValue [figure model $corner lock_us_$n]] [formatValue [lindex $values(supply_dj_ps) $index]]]
+            incr index
+        }
+        lappend rows {*}[lsort -integer -index 1 $cornerRows]
+    }
+    set text "From the model bench in [runName]: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.\n\n[markdownTable {Corner N Band {Gain code} {Lock point (V)} {Bandwidth (MHz)} {Phase margin (deg)} {Lock time (us)} {Supply jitter (ps)}} $rows]"
+
+    set budgetRows {}
+    foreach {label name} {"ring, white" rj_ring_white_ps_29 "ring, flicker" rj_ring_flicker_ps_29 v2i rj_v2i_ps_29 R1 rj_r1_ps_29 R2 rj_r2_ps_29 R3 rj_r3_ps_29 total rj_ps} {
+        lappend budgetRows [list $label [formatValue [figure model slow $name]]]
+    }
+    append text "\n\nThe noise budget at slow, N = 29, integrates from 100 kHz to 50 MHz. It is an estimate from device noise and the ring's ISF, because ngspice has no periodic noise analysis. doc/phase_noise.png plots it.\n\n[markdownTable {Source {Random jitter (ps rms)}} $budgetRows]"
+    return $text
+}
+
+# LOGIC AND FLOW
+proc logicBlock {} {
+    set rows {}
+    foreach {bench name text} {
+        logic failures "failed cases of the logic bench"
+        logic listed_misses "listed misses, which do not fail it"
+        logic reset_unknown "unknown outputs after reset in Icarus"
+        flow setup_slack_slow_ns "setup slack at slow, 5% derate (ns)"
+        flow setup_slack_fast_ns "setup slack at fast, 5% derate (ns)"
+        flow hold_slack_slow_ns "hold slack at slow (ns)"
+        flow hold_slack_fast_ns "hold slack at fast (ns)"
+        flow route_violations "router violations"
+        flow antenna_violations "antenna violations"
+        flow die_area_um2 "die area (um2)"
+        flow core_area_um2 "core area (um2)"
+        flow cell_area_um2 "standard cell area (um2)"
+        flow cells "standard cells"
+        flow power_typical_mw "power estimate at typical, default activity (mW)"
+    } {
+        lappend rows [list $name "$bench bench" $text [formatValue [figure $bench typical $name]]]
+    }
+    return "From the logic and flow benches in [runName]. Both run once, at the corners of their own settings.\n\n[markdownTable {Figure Bench Meaning Value} $rows]"
+}
+
+# PLOTS
+proc plotsBlock {} {
+    set commit [string range [dict get $::record commit] 0 6]
+    set rows [list \
+        [list doc/tuning_curves.png "tuning curves of every band at the three corners" \
+            "the ring bench's printed frequencies in [runName]"] \
+        [list doc/lock_transient.png "VTUNE, band and lock from enable at typical, N = 29" \
+            "the model bench's lock deck of [runName] (lock29.sp with that run's fitted parameters), simulated again with its waveforms written"] \
+        [list doc/phase_noise.png "phase noise at the output by source, slow, N = 29" \
+            "the noise budget (python/umber_pulse/budget.py) on the model bench's files of [runName] at slow"] \
+        [list doc/ring_layout.png "the drawn ring" "`make plot` (tools/layout_plot.py) from the own extraction's GDS"]]
+    return "The first three plots are written by `make datasheet` from the same run as the tables.\n\n[markdownTable {Plot Shows {Made from}} $rows]"
+}
+
+# PAGE BLOCKS
+# A block runs from a line "<!-- NAME: ..." to the line "<!-- end of NAME -->". The results
+# block must be on every page; the others are written wherever they stand.
+set blockNames {results ports supplies registers ring layout loop model logic plots}
+
+proc replaceBlocks {path blocks} {
+    set lines [split [readText $path] "\n"]
+    set found {}
+    foreach line $lines {
+        if {[regexp {^<!-- ([a-z]+): } $line -> name]} {
+            if {$name ni $::blockNames} {
+                fail "$path names the block $name, which make datasheet does not write"
+            }
+            if {$name in $found} {
+                fail "$path holds the block $name twice"
+            }
+            lappend found $name
+        }
+    }
+    if {"results" ni $found} {
         fail "$path needs one \"$::startMarker ...\" line and one \"$::endMarker\" line after it"
     }
-    return [join [concat [lrange $lines 0 $first] [list "" {*}[split $block "\n"] ""] \
-        [lrange $lines $last end]] "\n"]
+    foreach name $found {
+        set first [lsearch -regexp $lines "^<!-- $name: "]
+        set last [lsearch -exact $lines "<!-- end of $name -->"]
+        if {$last < 0 || $first >= $last} {
+            fail "$path needs one \"<!-- $name: ...\" line and one \"<!-- end of $name -->\" line after it"
+        }
+        if {![dict exists $blocks $name]} {
+            dict set blocks $name [{*}[dict get $::blockMakers $name]]
+        }
+        set lines [concat [lrange $lines 0 $first] [list "" {*}[split [dict get $blocks $name] "\n"] ""] \
+            [lrange $lines $last end]]
+    }
+    return [join $lines "\n"]
 }
 
 # OPTIONS
 set configDir signoff
-set signoffDir build/signoff
-set recordPath build/ci/run.txt
+set buildDir build
+set signoffDir ""
+set recordPath ""
+set netlistPath spice/umber_pulse.spice
+set rtlPath rtl/ctrl.sv
 set outputs {}
+set usage "usage: tclsh tools/datasheet.tcl ?-build DIR? ?-config DIR? ?-signoff DIR? ?-record FILE? ?-netlist FILE? ?-rtl FILE? ?FILE ...?"
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]
     switch -- $word {
-        -config - -signoff - -record {
+        -build - -config - -signoff - -record - -netlist - -rtl {
             if {$index + 1 >= [llength $argv]} {
                 fail "$word needs a value"
             }
             set value [lindex $argv [incr index]]
             switch -- $word {
+                -build {set buildDir $value}
                 -config {set configDir $value}
                 -signoff {set signoffDir $value}
                 -record {set recordPath $value}
+                -netlist {set netlistPath $value}
+                -rtl {set rtlPath $value}
             }
         }
         default {
             if {[string index $word 0] eq "-"} {
-                fail "unknown option $word (usage: tclsh tools/datasheet.tcl ?-config DIR? ?-signoff DIR? ?-record FILE? ?FILE ...?)"
+                fail "unknown option $word ($usage)"
             }
             lappend outputs $word
         }
     }
 }
+if {$signoffDir eq ""} {
+    set signoffDir [file join $buildDir signoff]
+}
+if {$recordPath eq ""} {
+    set recordPath [file join $buildDir ci run.txt]
+}
 if {[llength $outputs] == 0} {
     set outputs {README.md doc/datasheet.md}
 }
+if {![file isdirectory $signoffDir]} {
+    fail "no sign-off reports in $signoffDir; the datasheet is written from a whole CI run (.ci/run), whose build folder BUILD=DIR names"
+}
 
 # READ EVERY INPUT
-lassign [readLimits [file join $configDir pll.limits.toml]] pllCorners pllLocked
+set pllLimits [file join $configDir pll.limits.toml]
+lassign [readLimits $pllLimits] pllCorners pllLocked
 lassign [readLimits [file join $configDir ring.limits.toml]] ringCorners ringLocked
 lassign [readLimits [file join $configDir pll.toml]] projectCorners pllProject
 set pendingRows [readPending [file join $configDir pending]]
@@ -539,7 +1030,7 @@ foreach {config specs} $tables {
     lappend verdicts $config $verdict
 }
 
-# WRITE THE TABLE
+# RESULTS TABLE
 set header "| Row | Limit |"
 set rule "|---|---|"
 foreach corner $columns {
@@ -558,11 +1049,16 @@ foreach spec $ringLocked {
 foreach spec $pllProject {
     lappend table [tableRow pll $spec $columns $reports(pll)]
 }
-set block "[runLine $record $verdicts]\n\n[join $table \n]"
+set blocks [dict create results "[runLine $record $verdicts]\n\n[join $table \n]"]
+set blockMakers [dict create \
+    ports [list portsBlock $netlistPath] \
+    supplies [list suppliesBlock $pllLimits] \
+    registers [list registersBlock $rtlPath] \
+    ring ringBlock layout layoutBlock loop loopBlock model modelBlock logic logicBlock plots plotsBlock]
 
 # Every file is checked and written to a side copy before any is replaced.
 foreach path $outputs {
-    set texts($path) [replaceBlock $path $block]
+    set texts($path) [replaceBlocks $path $blocks]
 }
 foreach path $outputs {
     set handle [open $path.datasheet w]

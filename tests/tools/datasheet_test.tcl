@@ -123,5 +123,104 @@ check no_markers_fails [expr {$status != 0 && [string match "*other.md needs one
 check no_markers_first_page_kept \
     [expr {[read_text [file join $directory page.md]] eq [read_text [file join $cases datasheet_page.md]]}]
 
+# EVERY BLOCK
+# The full page takes the ring, loop, model, logic and flow figures from the bench logs of
+# the same run, ports from the top level and registers from the control logic.
+proc generateFull {directory args} {
+    file copy -force [file join $::cases datasheet_full_page.md] [file join $directory full.md]
+    set command [list tclsh tools/datasheet.tcl -config [file join $::cases datasheet_config] \
+        -signoff [file join $directory signoff] -record [file join $directory run.txt] {*}$args \
+        [file join $directory full.md]]
+    set status [catch {exec {*}$command 2>@1} message]
+    return [list $status $message [read_text [file join $directory full.md]]]
+}
+
+proc refusedFull {name pattern args} {
+    lassign [generateFull [file join $::work $name] {*}$args] status message page
+    check ${name}_fails [expr {$status != 0 && [string match $pattern $message]}]
+    check ${name}_page_kept [expr {$page eq [read_text [file join $::cases datasheet_full_page.md]]}]
+    if {$status == 0 || ![string match $pattern $message]} {
+        puts $message
+    }
+}
+
+set directory [prepare full]
+lassign [generateFull $directory] status message page
+check full_runs [expr {$status == 0}]
+if {$status != 0} {
+    puts $message
+}
+set lines [split $page "\n"]
+foreach {name line} {
+    full_port "| REFIN | in | VDD | 100 MHz reference, 1.2 V square or AC-coupled sine of 0.4 Vpp or more |"
+    full_supply_passives "| slow | ss | typ, wcs | 125 C | 1.14 V | 2.375 V |"
+    full_results_kept "| lock_typical | max 100 ppm | 18.3 | n/a | n/a | loop bench | met |"
+    full_ring_band "| 6 | 2.816 | 3.200 | 3.584 | 2.394 | 2.720 | 3.046 | 3.238 | 3.680 | 4.122 |"
+    full_ring_figure "| drift_pct | change from -40 to 125 C at band 4, VTUNE 0.5 V (%) | 4.5 | 4.6 | 4.7 |"
+    full_layout "| ring | 15430 | pass: no violation | pass: 107 devices and 16 ports match | pass: 530.0 fF and 0 resistors of wiring |"
+    full_loop "| gap_ps | transistor pair | least gap between PFD activity, P2 and P3 (ps) | 60 | 61 | 62 |"
+    full_model_typical "| typical | 25 | 1 | 5 | 0.410 | 2.1 | 61 | 5.1 | 101 |"
+    full_model_falling_order "| fast | 25 | 3 | 7 | 0.610 | 2.12 | 81 | 7.1 | 121 |"
+    full_budget "| total | 8.25 |"
+    full_register_written "| 1 | 4:0 | n_value | 24 | read/write | N, where 24 to 29 are accepted and restart the sequence, and any other value is refused and leaves N and the loop as they were |"
+    full_register_assigned "| 5 | 7:4 | gain | 8 | read only | gain code in use |"
+    full_register_given "| 6 | 7:0 | residual_signed | -128 | read only | kept band's 128-cycle count minus 128, two's complement, saturating at 127 |"
+    full_flow "| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.05 |"
+} {
+    check $name [expr {$line in $lines}]
+}
+check full_run_named [expr {[regexp -all {in the CI run of commit 0123456} $page] == 6}]
+check full_old_text_gone [expr {[string first "An older table" $page] < 0}]
+check full_text_kept [string match "*Text above every block stays.*Text below every block stays.*" $page]
+
+set directory [prepare full_missing_log]
+file delete [file join $directory signoff pll spec loop slow command.log]
+refusedFull full_missing_log "*no log of the loop bench at slow*"
+
+set directory [prepare full_missing_figure]
+set path [file join $directory signoff pll spec loop typical command.log]
+write_text $path [regsub -line {^gap_ps = .*\n} [read_text $path] ""]
+refusedFull full_missing_figure "*the loop bench printed no gap_ps at typical*"
+
+set directory [prepare full_not_a_number]
+set path [file join $directory signoff pll spec ring fast run.log]
+write_text $path [regsub -line {^f_b3_v50_ghz = .*$} [read_text $path] "f_b3_v50_ghz = nan"]
+refusedFull full_not_a_number "*f_b3_v50_ghz = nan at fast, which is not a number*"
+
+set directory [prepare full_band_missing]
+set path [file join $directory signoff pll spec ring slow run.log]
+write_text $path [regsub -line {^f_b7_v80_ghz = .*\n} [read_text $path] ""]
+refusedFull full_band_missing "*other bands or VTUNE points at slow*"
+
+set directory [prepare full_model_short]
+set path [file join $directory signoff pll spec model typical command.log]
+write_text $path [regsub -line {^bw_mhz = 2.5000\n} [read_text $path] ""]
+refusedFull full_model_short "*printed 5 bw_mhz for 6 values of N at typical*"
+
+set directory [prepare full_port_added]
+set netlist [file join $directory umber_pulse.spice]
+write_text $netlist [string map {"WIDE VCC VDD VSS" "WIDE LOCKOUT VCC VDD VSS"} [read_text spice/umber_pulse.spice]]
+refusedFull full_port_added "*port LOCKOUT of umber_pulse in * has no row*" -netlist $netlist
+
+set directory [prepare full_port_removed]
+set netlist [file join $directory umber_pulse.spice]
+write_text $netlist [string map {"WIN1 WIN0 EN" "WIN1 EN"} [read_text spice/umber_pulse.spice]]
+refusedFull full_port_removed "*port WIN0 of the datasheet is not a port of umber_pulse*" -netlist $netlist
+
+set directory [prepare full_register_unknown]
+set rtl [file join $directory ctrl.sv]
+write_text $rtl [string map {"reg_read_data = {5'd0, n_refused, error, lock}" "reg_read_data = {4'd0, locked, n_refused, error, lock}"} [read_text rtl/ctrl.sv]]
+refusedFull full_register_unknown "*register field locked has no description*" -rtl $rtl
+
+set directory [prepare full_register_wide]
+set rtl [file join $directory ctrl.sv]
+write_text $rtl [string map {"reg_read_data = {5'd0, window, enable}" "reg_read_data = {6'd0, window, enable}"} [read_text rtl/ctrl.sv]]
+refusedFull full_register_wide "*read value of ADDRESS_CONTROL is 9 bits wide, not 8*" -rtl $rtl
+
+set directory [prepare full_unknown_block]
+write_text [file join $directory page.md] "[read_text [file join $directory page.md]]\n<!-- jitter: written by make datasheet -->\n<!-- end of jitter -->\n"
+lassign [generate $directory] status message
+check full_unknown_block_fails [expr {$status != 0 && [string match "*names the block jitter*" $message]}]
+
 puts "datasheet tests failed: $failures"
 exit [expr {$failures > 0}]
