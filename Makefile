@@ -97,9 +97,10 @@ loop: netlist
 model: netlist
 	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
-# Noise budget: the model bench at slow, which runs the budget there, and the plot
+# Noise budget: the model bench at slow, which runs the budget there, and its plot in the run
+# folder. doc/phase_noise.png is written by make datasheet from the CI run's own budget.
 budget: netlist
-	BUDGET_PLOT=$(CURDIR)/doc/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
+	BUDGET_PLOT=$(CURDIR)/build/run/model-slow/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
 
 # Every block bench at the four crossings of tools/crossing_table.tcl, one run at a time, outside
 # the sign-off command; doc/crossings.md is written from the runs.

@@ -258,10 +258,10 @@ and 6.73% and power 34.4 mW at typical (gain codes 12, 15 and 8 in bands 4, 7 an
 The same runs take up to twice as long on a loaded machine, so the figure that counts is
 the one of the whole CI run below.
 
-doc/lock_transient.png shows the DIV minus REF phase error and the output frequency error
-of the settling run at typical in the CI run of commit edab5c0 (fitted oscillator and
-divider, every other block on transistors, started 50 ps off the lock skew). It was drawn
-by `python3 -m umber_pulse.plot` from that run's settle.data.
+`python3 -m umber_pulse.plot --data settle.data --out FILE` draws the DIV minus REF phase
+error and the output frequency error of a settling run from its settle.data. The plots of
+doc/datasheet.md (tuning curves, the model's lock from enable and the noise budget) are
+written by `make datasheet` from the same CI run as the results table.
 
 The transistor decks contain no ideal element between the blocks. Static control bits
 (band, gain, N, window, enables) come from DC sources at the values that the logic would
