@@ -21,11 +21,12 @@ puts $output
 
 # CORNERS
 # The ring bench's band table at each corner comes from benches/logic_bands.tcl. The PFD
-# lock window is given at WIN codes 0 and 3.
+# lock window is given at WIN codes 0 and 3 in ns, as the pfd bench measured it at each corner
+# (w_up_code0_ns and w_up_code3_ns, equal to the DN windows) in the CI run of commit ff62bf2.
 source [file join $root benches logic_bands.tcl]
 set corners {}
-foreach {corner vdd} {typical 1.2 slow 1.14 fast 1.26} {
-    dict set corners $corner [dict create vdd $vdd bands [dict get $ring_bands $corner bands]]
+foreach {corner vdd window} {typical 1.2 {1.468 1.655} slow 1.14 {2.103 2.360} fast 1.26 {1.079 1.214}} {
+    dict set corners $corner [dict create vdd $vdd bands [dict get $ring_bands $corner bands] window $window]
 }
 
 # CASES
@@ -63,12 +64,11 @@ if {$drift_sweep} {
 }
 
 # LISTED MISSES
-# drift_after_lock needs about 2.4 ns of steady phase error against windows of 1.25 to
-# 1.77 ns, so lock is dropped as it should be. It runs and is checked and printed, but
+# drift_after_lock needs about 2.4 ns of steady phase error against typical windows of 1.47
+# to 1.66 ns, so lock is dropped as it should be. It runs and is checked and printed, but
 # is not counted in failures.
 set listed {drift_after_lock}
 
-set window_ns {1.25 1.77}
 set lock_limit_us 10.0
 set reach 16
 
@@ -412,7 +412,8 @@ proc check_case {name run} {
                 } else {
                     # DIV leads while the ring speeds up, so e is negative (DN side).
                     set error [error_at [expr {$dropped - 10}]]
-                    if {$error eq "" || $error*10 > -[lindex $::window_ns 0]} {
+                    set shortest [lindex [dict get $::corners [dict get $run corner] window] 0]
+                    if {$error eq "" || $error*10 > -$shortest} {
                         miss "lock dropped at a phase error of [format %.2f [expr {$error*10}]] ns, not with DIV leading past the window"
                     }
                     set preset [first_at preset 1 [expr {$dropped - 20}]]
@@ -552,7 +553,8 @@ dict for {name run} $runs {
         incr band
     }
     lappend lines ".param v2i_low = $v2i_low v2i_step = $v2i_step r1 = $r1"
-    lappend lines ".param w0 = [lindex $window_ns 0]n w3 = [lindex $window_ns 1]n"
+    lassign [dict get $corners $corner window] w0 w3
+    lappend lines ".param w0 = ${w0}n w3 = ${w3}n"
     set times {}
     foreach key {ref_off ref_on div_off div_on drift_start drift_end} {
         lappend times "$key = [dict get $run $key]u"
