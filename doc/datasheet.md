@@ -1,11 +1,20 @@
 # umber-pulse datasheet
 
 umber-pulse multiplies a 100 MHz reference by N = 24 to 29 and gives four quadrature
-phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring is drawn and extracted (see Ring layout),
-and the control logic is placed and routed by the kit's OpenROAD flow (see Control logic).
-Every other figure is from schematic netlists with estimated wire loads.
+phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i and the output buffer are drawn
+and extracted (see Ring layout), and the control logic is placed and routed by the kit's
+OpenROAD flow (see Control logic). Every other figure is from schematic netlists with
+estimated wire loads.
+
+The tables and plots of this datasheet are written by `make datasheet` (tools/datasheet.tcl
+and tools/datasheet_plots.tcl) from the reports and bench logs of one CI run, which the
+results name, and are not edited by hand. Only the prose between them is.
 
 ## Ports
+
+<!-- ports: written by make datasheet (tools/datasheet.tcl) -->
+
+The ports are those of the subcircuit umber_pulse in spice/umber_pulse.spice.
 
 | Port | Direction | Rail | Function |
 |---|---|---|---|
@@ -21,144 +30,26 @@ Every other figure is from schematic netlists with estimated wire loads.
 | CKQP, CKQN | out | VCC | 90 degree differential CML clock |
 | REF | out | VDD | squared reference for the control logic |
 | DIV | out | VDD | divider output |
-| WIDE | out | VDD | lock-window flag, retimed on REF's falling edge; ctrl synchronises it with two flops |
-| VCC, VDD, VSS | supply | | 2.5 V and 1.2 V, both within 5% |
+| WIDE | out | VDD | lock-window flag, retimed on REF's falling edge and synchronised by ctrl with two flops |
+| VCC, VDD, VSS | supply |  | 2.5 V and 1.2 V, both within 5% |
+
+<!-- end of ports -->
 
 ## Operating conditions
 
-| Corner | MOS | Passives and HBT | Temperature | VDD | VCC |
+<!-- supplies: written by make datasheet (tools/datasheet.tcl) -->
+
+The corners are those of the specification's limits (signoff/pll.limits.toml), at which every bench runs.
+
+| Corner | MOS | Resistors, capacitors and HBT | Temperature | VDD | VCC |
 |---|---|---|---|---|---|
-| typical | tt | typical | 25 C | 1.20 V | 2.500 V |
+| typical | tt | typ | 25 C | 1.20 V | 2.500 V |
 | slow | ss | wcs | 125 C | 1.14 V | 2.375 V |
 | fast | ff | bcs | -40 C | 1.26 V | 2.625 V |
 
-## Ring frequency
+<!-- end of supplies -->
 
-Ring bench (v2i at gain code 15, ring and four buffers), signoff/pll.toml in the CI run of commit 3283e32, schematic netlists, frequency in GHz at VTUNE 0.2, 0.5 and 0.8 V. Band code 7 is the fastest. Code 15 gives each band its widest range; the other codes scale the slope by the v2i's transconductance ratio and leave the frequency at VTUNE = VREG/2 unchanged. The compensation rides on the v2i's fixed current, so a fixed code and VTUNE move the ring by 3% or less from -40 to 125 C at band 4 (drift_pct, at the process of each corner). The supply sensitivity misses the plan's 0.2 %/V, through the band switches' gate drive, the v2i's output mirror and the ring's loads (doc/supply.md).
-
-| Band | typical 0.2 | typical 0.5 | typical 0.8 | slow 0.2 | slow 0.5 | slow 0.8 | fast 0.2 | fast 0.5 | fast 0.8 |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.807 | 2.028 | 2.270 | 1.590 | 1.743 | 1.908 | 2.004 | 2.309 | 2.648 |
-| 1 | 1.943 | 2.180 | 2.439 | 1.706 | 1.868 | 2.043 | 2.157 | 2.484 | 2.847 |
-| 2 | 2.102 | 2.357 | 2.634 | 1.839 | 2.013 | 2.199 | 2.336 | 2.688 | 3.078 |
-| 3 | 2.290 | 2.564 | 2.861 | 1.995 | 2.179 | 2.377 | 2.546 | 2.928 | 3.349 |
-| 4 | 2.513 | 2.809 | 3.128 | 2.176 | 2.374 | 2.585 | 2.799 | 3.215 | 3.672 |
-| 5 | 2.783 | 3.104 | 3.447 | 2.392 | 2.603 | 2.827 | 3.108 | 3.564 | 4.061 |
-| 6 | 3.115 | 3.462 | 3.830 | 2.648 | 2.873 | 3.110 | 3.495 | 3.996 | 4.536 |
-| 7 | 3.530 | 3.903 | 4.294 | 2.956 | 3.194 | 3.442 | 3.991 | 4.541 | 5.126 |
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| f_fixed_ghz | 2.809 | 2.374 | 3.215 |
-| f_sat_ghz | 4.562 | 3.536 | 5.532 |
-| kv_ghz_per_v | 1.026 | 0.681 | 1.452 |
-| drift_pct | -0.1888 | -2.439 | 2.344 |
-| overlap_pct | 39.33 | 31.6 | 48.05 |
-| power_ring_mw | 8.052 | 6.506 | 9.314 |
-| power_buf_mw | 14.03 | 11.81 | 15.51 |
-| vce_max_v | 1.246 | 1.225 | 1.313 |
-| vcc_sens_pct_per_v | -3.003 | -2.901 | -3.14 |
-
-## Ring layout
-
-The ring with its band bank, bias diodes and band level shifters, the v2i with its gain trim and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and layout/cmlbuf.tcl (notes in doc/ring_layout.md, plot in doc/ring_layout.png). signoff/ring.toml judges them on the project's own extraction (`make extract`: Magic's netlist with parallel fingers and units merged and floating nets folded into their neighbours' couplings). The figures below are from signoff/ring.toml in the CI run of commit 3283e32 (DRC in the kit's KLayout deck, LVS, extraction and the ring_top bench on the extracted ring, v2i and buffers).
-
-| Figure | Ring | v2i | Output buffer |
-|---|---|---|---|
-| Area | 15,706 um2 | 12,285 um2 | 923 um2 (29.5 x 31.3 um) |
-| DRC, kit KLayout deck | no violation | no violation | no violation |
-| LVS | match | match | match |
-| Wiring capacitance kept in the own extraction | 542 fF | 711 fF | 21 fF |
-
-The top of the fastest band (ring_top_band, band 7 at VTUNE 0.8 V and v2i code 15, at least 2.9 GHz) is 3.05 GHz at slow on the extracted blocks; 4.31 and 3.71 GHz at typical and fast came from the same bench on commit 42c4a5c outside CI. The planted fault band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) fails LVS.
-
-The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with their estimated wire loads.
-
-## Loop
-
-The loop bench closes the loop at N = 29 at every corner in two runs: a 40-period settling
-run with the fitted oscillator and divider and every other block on transistors, and two
-ten-period runs on transistors alone started 50 ps either side of lock. The figures below
-are from the loop bench on commit 7eecc58 (the v2i's gain trim, R1 of 42 kOhm, the
-shortened divider modulus loop), the three corners side by side by tools/bench.tcl outside
-the sign-off command.
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| lock_ppm (settling run) | 29.8 | 3.25 | 12.3 |
-| tie_pp_ps (settling run) | 3.51 | 0.79 | 1.36 |
-| count_error (transistor runs) | 0 | 0 | 0 |
-| correction_pct (transistor pair) | 42.8 | 41.4 | 59.3 |
-| spur_dbc (transistor runs) | -53.6 | -54.6 | -51.4 |
-| gap_ps (transistor runs) | 711.1 | 595.4 | 792.3 |
-| power_mw (+50 ps transistor run) | 34.4 | 26.1 | 46.1 |
-| step_error_pct (pair against settling run) | 6.94 | 16.30 | 6.73 |
-| start_error_plus_ps (against the pair's lock skew) | 94.9 | 239.9 | -29.6 |
-| start_error_minus_ps | -5.2 | 139.9 | -129.9 |
-| settling runs, start error of the first and of the one used, ps | 40.0, 58.5 (3 runs) | 77.4, 46.4 | 62.0, 50.5 |
-| lock skew of the transistor pair, ps | 432.8 | -848.1 | 77.1 |
-| open_freq_ppm (open-loop run) | -4378 | -8599 | -1624 |
-| vlock_v (fit and one step) | 0.6429 | 0.3773 | 0.5241 |
-| band | 4 | 7 | 2 |
-| gain | 12 | 15 | 8 |
-| residual | 5 | 6 | 0 |
-| cpu_path_s | 1584.4 | 1265.4 | 1293.3 |
-
-The pair's starts at slow lie 140 and 240 ps from its own lock skew, not 50 ps either
-side: the lock-state runs' interpolated skew misses the pair's by about 190 ps there. The
-correction comes from the difference of the two runs, in which that miss cancels; the
-step error at slow (16.3% against 20) is the largest of the three corners, and whether
-the miss causes it was not checked.
-
-The model bench fits a per-period model of the loop to each corner's block netlists
-(doc/model.md) and takes each N's band and gain code as the logic picks them. In the CI run
-of commit 3283e32 it gave a closed-loop bandwidth of 2.27 to 2.55 MHz at typical (codes 11
-to 13), 2.08 to 2.52 MHz at slow (codes 14 and 15) and 2.40 to 2.60 MHz at fast (codes 8 to
-12) over N = 24 to 29, with a phase margin of 62.8 to 66.2 degrees and a lock time from
-enable of 5.1 to 7.75 us. The noise budget estimates 9.56 ps of random jitter from 100 kHz
-to 50 MHz at slow, N = 29 (2.52 MHz, code 15), against 10 ps. The slow corner sits at the
-top of the trim, and the temperature ends have not been run. These are model figures.
-
-## Control logic
-
-ctrl (rtl/ctrl.sv) runs on REF. Its register port is synchronous to REF: reg_write with reg_address and reg_write_data writes on the rising edge, and reg_read_data follows reg_address without a clock. Bits not listed read 0.
-
-| Address | Bits | Field | Reset | Access | A refused or ignored write |
-|---|---|---|---|---|---|
-| 0 | 0 | enable | 0 | read/write | 1 starts the sequence, 0 returns to idle (preset on, PFD and bias off, error cleared) |
-| 0 | 2:1 | WIN | 1 | read/write | applied at once |
-| 1 | 4:0 | N | 24 | read/write | 24 to 29 are accepted and restart the sequence; any other value is refused, N and the loop stay as they were and refused is set |
-| 2 | 2:0 | forced band | 4 | read/write | used with the band override |
-| 2 | 7 | band override | 0 | read/write | a write restarts the sequence |
-| 3 | 3:0 | forced gain | 8 | read/write | used with the gain override |
-| 3 | 7 | gain override | 0 | read/write | applied at once |
-| 4 | 0 | lock | 0 | read only | writes ignored |
-| 4 | 1 | error | 0 | read only | writes ignored |
-| 4 | 2 | refused | 0 | read only | cleared by the next accepted N |
-| 5 | 2:0 | band | 4 | read only | writes ignored |
-| 5 | 7:4 | gain | 8 | read only | writes ignored |
-| 6 | 7:0 | residual (kept band's 128-cycle count minus 128, two's complement, saturating at 127) | -128 | read only | writes ignored |
-| 7 | | none | 0 | none | writes ignored |
-
-In the logic bench (`make logic`, commit a48e642) the loop locked 4.92 to 8.34 us after enable in its behavioural model, and 21 of its 22 cases passed (drift_after_lock is the listed miss, see doc/logic.md).
-
-The logic is placed and routed by the kit's OpenROAD flow (`make flow`, flow/run.tcl) at the slow and fast corners with a 5% derate. On commit 7bf5fbb, one thread:
-
-| Figure | Value |
-|---|---|
-| setup slack, worst of slow and fast | 0.692 ns |
-| hold slack, worst of slow and fast | 0.057 ns |
-| violations (router DRC, antenna, slew, capacitance, fanout) | 0 |
-| die | 50,425 um2 |
-| core | 35,029 um2 |
-| standard cells | 1,331, of them 184 flip-flops, 21,040 um2 |
-| power estimate at typical, 100 MHz on REF and DIV, default activity | 1.76 mW |
-
-The power estimate is above the 0.5 mW that the architecture's budget gives the logic. The flow's `make lvs` fails as installed on this kit, so the routed netlist is not compared with the layout.
-
-## Block figures
-
-The results below are written by `make datasheet` (tools/datasheet.tcl) from the sign-off reports and the run record of one CI run, and are not edited by hand.
+## Results
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
@@ -216,3 +107,225 @@ These results are from the `.ci/run` of commit ff62bf2 on 2026-12-22 01:30 UTC, 
 | r3_pulse_n24 | max 1.0 ns | 0.8372 | 0.8267 | 0.847 | pulsegen bench | met |
 
 <!-- end of results -->
+
+## Ring frequency
+
+Band code 7 is the fastest. Gain code 15 gives each band its widest range, and the other
+codes scale the slope by the v2i's transconductance ratio and leave the frequency at
+VTUNE = VREG/2 unchanged. The temperature compensation rides on the v2i's fixed current. The
+supply sensitivity misses the plan's 0.2 %/V through the band switches' gate drive, the v2i's
+output mirror and the ring's loads (doc/supply.md).
+
+<!-- ring: written by make datasheet (tools/datasheet.tcl) -->
+
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit ff62bf2. doc/tuning_curves.png plots them.
+
+| Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.807 | 2.028 | 2.270 | 1.590 | 1.743 | 1.908 | 2.004 | 2.309 | 2.648 |
+| 1 | 1.943 | 2.180 | 2.439 | 1.706 | 1.868 | 2.043 | 2.157 | 2.484 | 2.847 |
+| 2 | 2.102 | 2.357 | 2.634 | 1.839 | 2.013 | 2.199 | 2.336 | 2.688 | 3.078 |
+| 3 | 2.290 | 2.564 | 2.861 | 1.995 | 2.179 | 2.377 | 2.546 | 2.928 | 3.349 |
+| 4 | 2.513 | 2.809 | 3.128 | 2.176 | 2.374 | 2.585 | 2.799 | 3.215 | 3.672 |
+| 5 | 2.783 | 3.104 | 3.447 | 2.392 | 2.603 | 2.827 | 3.108 | 3.564 | 4.061 |
+| 6 | 3.115 | 3.462 | 3.830 | 2.648 | 2.873 | 3.110 | 3.495 | 3.996 | 4.536 |
+| 7 | 3.530 | 3.903 | 4.294 | 2.956 | 3.194 | 3.442 | 3.991 | 4.541 | 5.126 |
+
+| Figure | Meaning | typical | slow | fast |
+|---|---|---|---|---|
+| f_fixed_ghz | frequency at band 4, VTUNE 0.5 V (GHz) | 2.809 | 2.374 | 3.215 |
+| f_sat_ghz | band 7 at VTUNE 1.0 V, v2i saturated (GHz) | 4.562 | 3.536 | 5.532 |
+| kv_ghz_per_v | slope at band 4, VTUNE 0.5 V (GHz/V) | 1.026 | 0.681 | 1.452 |
+| drift_pct | change from -40 to 125 C at band 4, VTUNE 0.5 V (%) | -0.1888 | -2.439 | 2.344 |
+| overlap_pct | least overlap of adjacent bands (%) | 39.33 | 31.6 | 48.05 |
+| power_ring_mw | power of the ring's VCC feed, bias left out (mW) | 8.052 | 6.506 | 9.314 |
+| power_buf_mw | power of the four output buffers (mW) | 14.03 | 11.81 | 15.51 |
+| vce_max_v | largest collector-emitter voltage (V) | 1.246 | 1.225 | 1.313 |
+| vcc_sens_pct_per_v | frequency change per volt of VCC at band 4, VTUNE 0.5 V (%/V) | -3.003 | -2.901 | -3.14 |
+
+<!-- end of ring -->
+
+![Tuning curves](tuning_curves.png)
+
+## Ring layout
+
+The ring with its band bank, bias diodes and band level shifters, the v2i with its gain trim
+and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and
+layout/cmlbuf.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them on the
+project's own extraction (`make extract`), in which parallel fingers and units are merged and
+floating nets are folded into their neighbours' couplings. Its one row, ring_top_band, is
+band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, and the planted fault
+band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) must fail
+LVS. The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with
+their estimated wire loads.
+
+<!-- layout: written by make datasheet (tools/datasheet.tcl) -->
+
+From signoff/ring.toml in the CI run of commit ff62bf2 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+
+| Cell | Area (um2) | DRC | LVS | Extraction |
+|---|---|---|---|---|
+| cmlbuf | 923.4 | pass: no violation | pass: 9 devices and 7 ports match | pass: 21.15 fF and 0 resistors of wiring in build/signoff/ring/netlists/cmlbuf.spice |
+| ring | 15710 | pass: no violation | pass: 107 devices and 16 ports match | pass: 542.3 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
+| v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710.6 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
+
+<!-- end of layout -->
+
+![Ring layout](ring_layout.png)
+
+## Loop
+
+The loop bench closes the loop at N = 29 at every corner in two runs. The settling run has
+40 periods with the fitted oscillator and divider and every other block on transistors. The
+transistor pair is two ten-period runs with every block on transistors, started 50 ps either
+side of lock. The correction comes from the difference of the pair's phase errors, in which
+a miss of the lock skew cancels. The step error compares the pair with the settling run.
+
+<!-- loop: written by make datasheet (tools/datasheet.tcl) -->
+
+From the loop bench at N = 29 in the CI run of commit ff62bf2.
+
+| Figure | Run | Meaning | typical | slow | fast |
+|---|---|---|---|---|---|
+| lock_ppm | settling run | frequency error over the last ten periods (ppm) | 43.8 | 3.207 | 12.35 |
+| tie_pp_ps | settling run | peak-to-peak TIE over the last ten periods (ps) | 4.854 | 0.7932 | 1.359 |
+| count_error | transistor pair | VCO cycles per period against N | 0 | 0 | 0 |
+| correction_pct | transistor pair | phase error removed in ten periods (%) | 42.79 | 41.4 | 59.31 |
+| spur_dbc | transistor pair | reference spur (dBc) | -53.65 | -54.57 | -51.36 |
+| gap_ps | transistor pair | least gap between PFD activity, P2 and P3 (ps) | 711.1 | 595.4 | 792.3 |
+| power_mw | +50 ps transistor run | power from both supplies (mW) | 34.42 | 26.06 | 46.06 |
+| step_error_pct | pair against settling run | step response error (%) | 1.318 | 16.3 | 6.718 |
+| settle_start_error_ps | settling run | start error against its own settled skew (ps) | 40.01 | 46.43 | 50.54 |
+| settle_runs | settling run | runs until the start lay within 10 ps of 50 ps | 1 | 2 | 2 |
+| lock_skew_ps | transistor pair | lock skew (ps) | 433 | -847.9 | 77.02 |
+| start_error_plus_ps | transistor pair | +50 ps run's start against the pair's lock skew (ps) | 94.75 | 239.8 | -29.49 |
+| start_error_minus_ps | transistor pair | -50 ps run's start against the pair's lock skew (ps) | -5.392 | 139.7 | -129.8 |
+| open_freq_ppm | open-loop run | DIV frequency error at the fitted voltage (ppm) | -4377 | -8598 | -1625 |
+| vlock_v | fit and one step | lock voltage (V) | 0.6429 | 0.3773 | 0.5241 |
+| band | band decks | band kept by the search rule | 4 | 7 | 2 |
+| gain | band decks | gain code | 12 | 15 | 8 |
+| residual | band decks | residual count | 5 | 6 | 0 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 867.2 | 1176 | 1186 |
+
+<!-- end of loop -->
+
+## Model
+
+The model bench fits a per-period model of the switched-resistor loop to each corner's block
+netlists (doc/model.md) and runs ctrl through d_cosim around the fitted oscillator for the
+lock time from enable. The temperature ends have not been run.
+
+<!-- model: written by make datasheet (tools/datasheet.tcl) -->
+
+From the model bench in the CI run of commit ff62bf2: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+
+| Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 24 | 2 | 12 | 0.561 | 2.346 | 65.01 | 7.75 | 160.4 |
+| typical | 25 | 3 | 13 | 0.421 | 2.443 | 64.74 | 5.74 | 158.3 |
+| typical | 26 | 3 | 12 | 0.548 | 2.473 | 64.89 | 5.74 | 156.7 |
+| typical | 27 | 3 | 12 | 0.678 | 2.269 | 65.4 | 7.75 | 167.1 |
+| typical | 28 | 4 | 11 | 0.488 | 2.52 | 64.74 | 6.47 | 155.7 |
+| typical | 29 | 4 | 12 | 0.611 | 2.55 | 64.68 | 7.75 | 154.4 |
+| slow | 24 | 4 | 15 | 0.538 | 2.358 | 65.52 | 7.75 | 209.1 |
+| slow | 25 | 5 | 15 | 0.357 | 2.078 | 66.2 | 6.38 | 220.3 |
+| slow | 26 | 5 | 14 | 0.496 | 2.477 | 65.09 | 5.1 | 195.3 |
+| slow | 27 | 5 | 15 | 0.632 | 2.448 | 64.77 | 7.02 | 198.5 |
+| slow | 28 | 6 | 15 | 0.405 | 2.405 | 65.39 | 7.11 | 182.9 |
+| slow | 29 | 6 | 15 | 0.535 | 2.518 | 64.43 | 7.75 | 178.8 |
+| fast | 24 | 1 | 12 | 0.406 | 2.401 | 62.8 | 7.11 | 151.4 |
+| fast | 25 | 1 | 9 | 0.522 | 2.571 | 63.35 | 5.74 | 141.4 |
+| fast | 26 | 2 | 12 | 0.409 | 2.572 | 63.33 | 7.11 | 144.3 |
+| fast | 27 | 2 | 8 | 0.517 | 2.497 | 63.52 | 7.11 | 148.1 |
+| fast | 28 | 3 | 12 | 0.378 | 2.596 | 63.47 | 5.74 | 144.7 |
+| fast | 29 | 3 | 9 | 0.467 | 2.44 | 63.64 | 5.1 | 152.9 |
+
+The noise budget at slow, N = 29, integrates from 100 kHz to 50 MHz. It is an estimate from device noise and the ring's ISF, because ngspice has no periodic noise analysis. doc/phase_noise.png plots it.
+
+| Source | Random jitter (ps rms) |
+|---|---|
+| ring, white | 6.442 |
+| ring, flicker | 0.3584 |
+| v2i | 6.76 |
+| R1 | 0.4428 |
+| R2 | 0.3393 |
+| R3 | 1.928 |
+| total | 9.558 |
+
+<!-- end of model -->
+
+![Lock transient from enable](lock_transient.png)
+
+![Phase noise by source](phase_noise.png)
+
+## Control logic
+
+ctrl (rtl/ctrl.sv) runs on REF and holds the start-up sequencer, the band search, the gain
+choice, lock and loss of lock and the register block (doc/logic.md).
+
+<!-- registers: written by make datasheet (tools/datasheet.tcl) -->
+
+Registers are written on the rising edge of REF (reg_write with reg_address and reg_write_data), and reg_read_data follows reg_address without a clock. Bits that are not listed read 0, and writes to read-only fields and to address 7 are ignored. The table is read from rtl/ctrl.sv.
+
+| Address | Bits | Field | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0 | 2:1 | window | 1 | read/write | WIN code, applied at once |
+| 0 | 0 | enable | 0 | read/write | 1 starts the sequence, 0 returns to idle (preset on, PFD and bias off, error cleared) |
+| 1 | 4:0 | n_value | 24 | read/write | N, where 24 to 29 are accepted and restart the sequence, and any other value is refused and leaves N and the loop as they were |
+| 2 | 7 | band_override | 0 | read/write | band override, a write restarts the sequence |
+| 2 | 2:0 | band_forced | 4 | read/write | band used with the band override |
+| 3 | 7 | gain_override | 0 | read/write | gain override, applied at once |
+| 3 | 3:0 | gain_forced | 8 | read/write | gain code used with the gain override |
+| 4 | 2 | n_refused | 0 | read only | the last N written was refused, cleared by the next accepted N |
+| 4 | 1 | error | 0 | read only | the band search found no band |
+| 4 | 0 | lock | 0 | read only | lock |
+| 5 | 7:4 | gain | 8 | read only | gain code in use |
+| 5 | 2:0 | band | 4 | read only | band in use |
+| 6 | 7:0 | residual_signed | -128 | read only | kept band's 128-cycle count minus 128, two's complement, saturating at 127 |
+
+<!-- end of registers -->
+
+The logic bench closes its loops around a behavioural model in ngspice with ctrl in
+d_cosim, and drift_after_lock is its listed miss (doc/logic.md). The flow places and routes
+ctrl with the kit's OpenROAD flow (flow/run.tcl) at the slow and fast corners with a 5%
+derate. Its power estimate is above the 0.5 mW that the architecture's budget gives the
+logic. The flow's `make lvs` fails as installed on this kit, so the routed netlist is not
+compared with the layout.
+
+<!-- logic: written by make datasheet (tools/datasheet.tcl) -->
+
+From the logic and flow benches in the CI run of commit ff62bf2. Both run once, at the corners of their own settings.
+
+| Figure | Bench | Meaning | Value |
+|---|---|---|---|
+| failures | logic bench | failed cases of the logic bench | 0 |
+| listed_misses | logic bench | listed misses, which do not fail it | 1 |
+| reset_unknown | logic bench | unknown outputs after reset in Icarus | 0 |
+| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.6763 |
+| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.35 |
+| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1601 |
+| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0558 |
+| route_violations | flow bench | router violations | 0 |
+| antenna_violations | flow bench | antenna violations | 0 |
+| die_area_um2 | flow bench | die area (um2) | 52200 |
+| core_area_um2 | flow bench | core area (um2) | 36470 |
+| cell_area_um2 | flow bench | standard cell area (um2) | 21920 |
+| cells | flow bench | standard cells | 1453 |
+| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.782 |
+
+<!-- end of logic -->
+
+## Plots
+
+<!-- plots: written by make datasheet (tools/datasheet.tcl) -->
+
+The first three plots are written by `make datasheet` from the same run as the tables.
+
+| Plot | Shows | Made from |
+|---|---|---|
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit ff62bf2 |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit ff62bf2 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit ff62bf2 at slow |
+| doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
+
+<!-- end of plots -->
