@@ -1,10 +1,10 @@
 # umber-pulse datasheet
 
 umber-pulse multiplies a 100 MHz reference by N = 24 to 29 and gives four quadrature
-phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i and the output buffer are drawn
-and extracted (see Ring layout), and the control logic is placed and routed by the kit's
-OpenROAD flow (see Control logic). Every other figure is from schematic netlists with
-estimated wire loads.
+phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i and the output buffer are drawn,
+and ring_top_band is judged on their extraction (see Ring layout). The control logic is
+placed and routed by the kit's OpenROAD flow (see Control logic). Every other figure is from
+schematic netlists with estimated wire loads.
 
 The tables and plots of this datasheet are written by `make datasheet` (tools/datasheet.tcl
 and tools/datasheet_plots.tcl) from the reports and bench logs of one CI run, which the
