@@ -88,6 +88,9 @@ set gapv = 1
 
 * N = 29 AT 2.9 GHZ
 tran 6.9p 42n uic
+* The CPU time so far ("Total analysis time") is printed after each run, because the PFDs in
+* lock made the deck longer.
+rusage time
 let vdd_now = v(vdd)[length(v(vdd))-1]
 let vcc_now = v(vcc)[length(v(vcc))-1]
 set vddv = "$&vdd_now"
@@ -218,6 +221,7 @@ alter vp0 dc=0
 alter @vckp[pulse] = [ $lo $hi 0 3.5e-11 3.5e-11 1.73333e-10 4.16667e-10 ]
 alter @vckn[pulse] = [ $hi $lo 0 3.5e-11 3.5e-11 1.73333e-10 4.16667e-10 ]
 tran 8.33p 50.07n uic
+rusage time
 meas tran div24_a when v(div)=$half rise=3
 meas tran div24_b when v(div)=$half rise=4
 meas tran p224_r when v(r2on)=$half rise=1 td=$&div24_a
