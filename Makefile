@@ -100,9 +100,10 @@ loop: netlist $(EXTRACTED)
 model: netlist $(EXTRACTED)
 	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
-# Noise budget: the model bench at slow, which runs the budget there, and the plot
+# Noise budget: the model bench at slow, which runs the budget there, and its plot in the run
+# folder. doc/phase_noise.png is written by make datasheet from the CI run's own budget.
 budget: netlist $(EXTRACTED)
-	BUDGET_PLOT=$(CURDIR)/doc/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
+	BUDGET_PLOT=$(CURDIR)/build/run/model-slow/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
 
 # Every block bench at the four crossings of tools/crossing_table.tcl, one run at a time, outside
 # the sign-off command; doc/crossings.md is written from the runs.
@@ -153,10 +154,15 @@ signoff: netlist layout extract
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
 
-# The results table of README.md and doc/datasheet.md, from the sign-off reports in
-# build/signoff and the run record build/ci/run.txt that .ci/run leaves
+# README.md's results table, the generated parts of doc/datasheet.md and three of its plots,
+# all from one CI run: the sign-off reports and bench logs in $(BUILD)/signoff and the run
+# record $(BUILD)/ci/run.txt that .ci/run leaves. The lock plot runs that run's model lock
+# deck again with its waveforms written.
+BUILD ?= build
+
 datasheet:
-	tclsh tools/datasheet.tcl
+	tclsh tools/datasheet.tcl -build $(BUILD)
+	PYTHON=$(PYTHON) tclsh tools/datasheet_plots.tcl -build $(BUILD)
 
 clean:
 	rm -rf build
