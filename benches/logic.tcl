@@ -73,11 +73,11 @@ set lock_limit_us 10.0
 set reach 16
 
 # LOOP GAIN
-# The band tables were taken on the v2i before the gain trim moved into it. The trimmed v2i
-# has 0.18 of that transconductance at code 0, because its bridge was doubled when R1 went to
-# 55 kOhm, and each code multiplies it by 1.0806 (its codes as measured at typical).
-set r1 55e3
-set v2i_low 0.18
+# The band tables are the ring bench's, taken with the v2i at code 15, so code 0 has
+# 1.0806^-15 of their transconductance and each code multiplies it by 1.0806 (its codes as
+# measured at typical). R1 is the filter's fixed UP and DN resistor.
+set r1 42e3
+set v2i_low 0.3126
 set v2i_step 1.0806
 
 # GAIN TABLE

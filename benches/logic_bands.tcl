@@ -2,18 +2,18 @@
 # Ring bench frequencies (GHz) at VTUNE 0.2, 0.5 and 0.8 V for bands 0 to 7.
 set ring_bands {
     typical {
-        run {signoff sim signoff/pll.toml ring --corner typical, schematic, commit 63a0894}
-        bands {{1.6746 2.0229 2.426} {1.8019 2.1746 2.6046} {1.9503 2.3508 2.8103} {2.125 2.5572 3.0496}
-               {2.3343 2.8019 3.3304} {2.5888 3.0962 3.6627} {2.9039 3.4542 4.0587} {3.3007 3.8942 4.5326}}
+        run {signoff sim signoff/pll.toml ring --corner typical, extracted ring, v2i and buffers, commit d3eeb3d}
+        bands {{1.6671 1.8697 2.0907} {1.7769 1.9917 2.2253} {1.9157 2.1451 2.3941} {2.0679 2.313 2.5774}
+               {2.2578 2.5208 2.8035} {2.4621 2.7433 3.0432} {2.7438 3.0469 3.3668} {3.0573 3.3793 3.7154}}
     }
     slow {
-        run {signoff sim signoff/pll.toml ring --corner slow, schematic, commit 63a0894}
-        bands {{1.4347 1.6787 1.9185} {1.5404 1.8002 2.0547} {1.6626 1.9401 2.2105} {1.8049 2.1019 2.3902}
-               {1.9729 2.2914 2.5983} {2.1728 2.5144 2.8407} {2.4139 2.7793 3.1248} {2.7067 3.0951 3.4576}}
+        run {signoff sim signoff/pll.toml ring --corner slow, extracted ring, v2i and buffers, commit d3eeb3d}
+        bands {{1.4848 1.626 1.7779} {1.5805 1.7292 1.8892} {1.6997 1.8576 2.0271} {1.829 1.9966 2.175}
+               {1.9882 2.1662 2.3554} {2.1571 2.3456 2.544} {2.3828 2.5831 2.7923} {2.6264 2.8358 3.0534}}
     }
     fast {
-        run {signoff sim signoff/pll.toml ring --corner fast, schematic, commit 63a0894}
-        bands {{1.9683 2.4088 3.0159} {2.1185 2.5909 3.2399} {2.2938 2.8026 3.4989} {2.5009 3.0518 3.8016}
-               {2.7497 3.3495 4.1589} {3.0543 3.7104 4.5853} {3.4355 4.156 5.0987} {3.9254 4.7153 5.7211}}
+        run {signoff sim signoff/pll.toml ring --corner fast, extracted ring, v2i and buffers, commit d3eeb3d}
+        bands {{1.8213 2.0968 2.4016} {1.9404 2.2326 2.5554} {2.0911 2.4044 2.7498} {2.2572 2.5928 2.9615}
+               {2.465 2.8277 3.2249} {2.689 3.0794 3.5041} {3.0035 3.4299 3.8899} {3.359 3.8197 4.3107}}
     }
 }
