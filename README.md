@@ -126,21 +126,24 @@ the band rule, the divider's operating point and the report readers:
 
     make test
 
-| Target | What it does |
-|---|---|
-| `make netlist` | xschem netlists of every leaf schematic in build/netlist |
-| `make layout` | the drawn ring, v2i and buffers from layout/*.tcl in build/layout |
-| `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all three without BLOCK) |
-| `make plot` | doc/ring_layout.png from the drawn ring |
-| `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command |
-| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) |
-| `make budget` | the model bench at slow with the noise budget, and doc/phase_noise.png |
-| `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench |
-| `make flow` | the control logic through the kit's OpenROAD flow on copies in build/flow, and its timing session |
-| `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors (not run) |
-| `make test` | the Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader, the divider's operating point in shuffled device orders and the datasheet generator, then pytest |
-| `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml |
-| `make datasheet` | the results tables of this README and doc/datasheet.md from build/signoff/pll, build/signoff/ring and the run record build/ci/run.txt of one CI run |
+Each target below was tried once as a new user would, in a fresh clone with an empty HOME,
+on the shared eight-core machine while other simulations ran, so the wall times are loose.
+
+| Target | What it does | Trial |
+|---|---|---|
+| `make netlist` | xschem netlists of every leaf schematic in build/netlist | 1 s (697a4ef) |
+| `make layout` | the drawn ring, v2i and buffers from layout/*.tcl in build/layout | inside make extract |
+| `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all three without BLOCK) | 19 s for all three with their layout, 11 s of CPU (363f966) |
+| `make plot` | doc/ring_layout.png from the drawn ring | not tried |
+| `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command | 698 s, 407 s of CPU (363f966) |
+| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) | 1012 s with MODEL_JOBS=1, 741 s of CPU (363f966) |
+| `make budget` | the model bench at slow with the noise budget, its plot in build/run/model-slow | 764 s with MODEL_JOBS=1, 714 s of CPU, rj_ps 9.558 as in CI (4bc5979) |
+| `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench | 135 s with the netlists, 111 s of CPU, failures = 0 (4bc5979) |
+| `make flow` | the control logic through the kit's OpenROAD flow on copies in build/flow, and its timing session | 1131 s with FLOW_THREADS=1, 652 s of CPU (363f966) |
+| `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors | 7437 s, 6976 s of CPU of which 5729 s in the 40-period run (363f966): lock 50.2 ppm, TIE 5.21 ps over the last ten periods from a 75 ps start, count error 0, spur -55.4 dBc, gaps 712 ps, power 34.4 mW |
+| `make test` | the Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader, the divider's operating point in shuffled device orders and the datasheet generator, then pytest | 53 s, passed (363f966) |
+| `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml | not tried (hours of CPU, see the CI history below) |
+| `make datasheet BUILD=DIR` | the results table of this README, the generated parts of doc/datasheet.md and three of its plots, from the sign-off reports, bench logs and run record of the CI run whose build folder DIR is (build by default) | 14 s on the build folder of the CI run of ff62bf2 (4bc5979); before that a clone without a CI run stopped on a missing build/ci/run.txt, and now names BUILD |
 
 .ci/run installs what it uses, runs `make netlist`, `make layout`, `make extract` and `make test`, prints
 the pending list and runs `signoff run` on the configurations in signoff/ side by side. The
@@ -161,8 +164,11 @@ The run of ff62bf2 is the one that the results table names: a fresh clone with a
 HOME, eight cores, 45 minutes, and both configurations signed off. Its loop benches took
 867, 1176 and 1186 s of CPU on their longest paths at typical, slow and fast. The stretch
 rows are printed and gate nothing: quadrature gave a 3 sigma of -12.50 to +11.23 ps over 30
-samples at typical, and supply jitter 141 to 220 ps. The commits after ff62bf2 change only
-the README, the datasheet and the pending list's text.
+samples at typical, and supply jitter 141 to 220 ps. After ff62bf2 the pulse
+generator bench takes its gaps against a transistor PFD in lock at each corner (least gap
+689, 565 and 772 ps at typical, slow and fast, `tclsh tools/bench.tcl pulsegen CORNER` on
+commit 311e5a9 outside CI), and the logic bench takes the lock windows of each corner from
+the pfd bench. Neither has been through a whole CI run yet.
 
 ## Control logic and model
 
