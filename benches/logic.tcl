@@ -31,7 +31,8 @@ foreach {corner vdd window} {typical 1.2 {1.468 1.655} slow 1.14 {2.103 2.360} f
 
 # CASES
 # Each run lists the cases that it checks. Times are in microseconds, and the drift is
-# the ring's fractional speed-up between drift_start and drift_end.
+# the ring's fractional speed-up between drift_start and drift_end. Every disturbance after
+# lock starts at 11 us, so that a lock within the 10 us limit has settled for 0.5 us before it.
 set runs {
     typical_n29 {corner typical script 1 n 29 stop 20
                  cases {lock_n29 gain_typical_n29 window_0 window_1 window_2 window_3 refused_n gain_override}}
@@ -40,26 +41,27 @@ set runs {
     fast_n24    {corner fast n 24 stop 10 cases {band_zero_window}}
     start_fast  {corner typical n 26 stop 9 vtune_start 1.0 cases {vco_start_fast}}
     no_band     {corner typical n 29 stop 7 speed 0.55 cases {no_band}}
-    drift       {corner typical n 26 stop 12 drift_start 7 drift_end 8 drift 0.05 cases {drift_after_lock}}
-    drift_slow  {corner typical n 26 stop 14 drift_start 7 drift_end 11 drift 0.04 cases {drift_after_lock_slow}}
-    drift_reach {corner typical n 26 stop 18 drift_start 7 drift_end 8 drift 0.05 cases {drift_past_reach}}
-    ref_stop    {corner typical n 26 stop 16 ref_off 7 ref_on 8 cases {ref_stop}}
+    drift       {corner typical n 26 stop 16 drift_start 11 drift_end 12 drift 0.05 cases {drift_after_lock}}
+    drift_slow  {corner typical n 26 stop 18 drift_start 11 drift_end 15 drift 0.04 cases {drift_after_lock_slow}}
+    drift_reach {corner typical n 26 stop 23 drift_start 11 drift_end 12 drift 0.15 cases {drift_past_reach}}
+    ref_stop    {corner typical n 26 stop 20 ref_off 11 ref_on 12 cases {ref_stop}}
     ref_search  {corner typical n 26 stop 14 ref_off 3 ref_on 3.3 cases {ref_stop_in_search}}
-    div_stall   {corner typical n 26 stop 16 div_off 7 div_on 7.5 cases {div_stall}}
+    div_stall   {corner typical n 26 stop 20 div_off 11 div_on 11.5 cases {div_stall}}
     n_rewritten {corner typical script 2 n 29 n_second 24 stop 16 cases {n_rewritten}}
     band_forced {corner typical script 3 n 29 band_force 5 stop 9 cases {band_override}}
 }
 
 # DRIFT SWEEP
 # With LOGIC_DRIFT_SWEEP=1 the bench runs only the 5% drift of drift_after_lock over
-# longer ramps and prints each run's peak phase error, to find the rate that the loop holds.
+# ramps of 0.25 to 2 us and prints each run's peak phase error, to find the rate that the
+# loop holds.
 set drift_sweep [setting LOGIC_DRIFT_SWEEP 0]
 if {$drift_sweep} {
     set runs {}
-    foreach ramp {1.0 1.25 1.5 1.75 2.0 2.5 3.0} {
-        set end [expr {7 + $ramp}]
+    foreach ramp {0.25 0.33 0.5 0.75 1.0 1.5 2.0} {
+        set end [expr {11 + $ramp}]
         dict set runs drift_ramp_$ramp [list corner typical n 26 stop [expr {$end + 2.5}] \
-            drift_start 7 drift_end $end drift 0.05 cases [list drift_after_lock_ramp_$ramp]]
+            drift_start 11 drift_end $end drift 0.05 cases [list drift_after_lock_ramp_$ramp]]
     }
 }
 
@@ -77,8 +79,24 @@ set reach 16
 # 1.0806^-15 of their transconductance and each code multiplies it by 1.0806 (its codes as
 # measured at typical). R1 is the filter's fixed UP and DN resistor.
 set r1 42e3
+set r1_drawn {0.5e-6 74e-6}
 set v2i_low 0.3126
 set v2i_step 1.0806
+
+# R1's value holds only for the rppd that it was measured on, so the bench stops when the
+# filter schematic draws RU or RD at another width or length.
+set handle [open [file join $root xschem lpf.sch] r]
+set schematic [read $handle]
+close $handle
+foreach name {RU RD} {
+    if {![regexp -line "name=$name .*? w=(\\S+) l=(\\S+) " $schematic -> width length]} {
+        fail "R1 device $name not found in xschem/lpf.sch"
+    }
+    if {$width != [lindex $r1_drawn 0] || $length != [lindex $r1_drawn 1]} {
+        fail "R1 device $name is rppd $width by $length in xschem/lpf.sch, the bench's R1 of $r1 Ohm\
+            is for [join $r1_drawn { by }]"
+    }
+}
 
 # GAIN TABLE
 set table_file [file join $root models gain_table.csv]
@@ -235,6 +253,8 @@ proc miss {text} {
     lappend misses $text
 }
 
+# The lock point is taken 0.5 us after lock, which must come before the run's first
+# disturbance, because a stopped REF or DIV, or a drift, moves VTUNE at once.
 proc check_lock {run} {
     upvar 1 misses misses
     set enable [mark enable]
@@ -250,11 +270,30 @@ proc check_lock {run} {
     if {[value_at error $locked] ne "0"} {
         miss "error set at lock"
     }
+    set disturbed [expr {1000.0*min([dict get $run ref_off], [dict get $run div_off], [dict get $run drift_start])}]
+    if {$locked + 500 > $disturbed && $locked < $disturbed} {
+        miss "lock at [format %.2f [expr {$locked/1000.0}]] us, less than 0.5 us before the disturbance at\
+            [format %.2f [expr {$disturbed/1000.0}]] us, so the lock point is not measured"
+        return $locked
+    }
     set vtune [vtune_at [expr {$locked + 500}]]
     if {$vtune eq "" || $vtune < 0.25 || $vtune > 0.75} {
         miss "lock point $vtune V outside 0.25 to 0.75 V"
     }
     return $locked
+}
+
+proc check_relock {dropped} {
+    upvar 1 misses misses
+    set relocked [first_at lock 1 $dropped]
+    if {$relocked eq ""} {
+        return ""
+    }
+    set vtune [vtune_at [expr {$relocked + 500}]]
+    if {$vtune eq "" || $vtune < 0.25 || $vtune > 0.75} {
+        miss "lock point $vtune V outside 0.25 to 0.75 V after the relock"
+    }
+    return $relocked
 }
 
 proc check_codes {run locked} {
@@ -446,7 +485,7 @@ proc check_case {name run} {
                 if {[first_at preset 1 $back] eq ""} {
                     miss "sequence not restarted when REF returned"
                 }
-                if {[first_at lock 1 $back] eq ""} {
+                if {[check_relock $back] eq ""} {
                     miss "no lock after REF returned"
                 }
             } elseif {$locked ne ""} {
@@ -475,7 +514,7 @@ proc check_case {name run} {
                 set preset [first_at preset 1 $stop]
                 if {$preset eq ""} {
                     miss "preset not asserted after the stall"
-                } elseif {[first_at lock 1 $preset] eq ""} {
+                } elseif {[check_relock $preset] eq ""} {
                     miss "no lock after the divider resumed"
                 }
             } elseif {$locked ne ""} {
