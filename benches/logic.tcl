@@ -66,10 +66,9 @@ if {$drift_sweep} {
 }
 
 # LISTED MISSES
-# drift_after_lock needs about 2.4 ns of steady phase error against typical windows of 1.47
-# to 1.66 ns, so lock is dropped as it should be. It runs and is checked and printed, but
-# is not counted in failures.
-set listed {drift_after_lock}
+# A listed case asks more than the design must give. It runs and is checked and printed,
+# but is not counted in failures.
+set listed {}
 
 set lock_limit_us 10.0
 set reach 16
