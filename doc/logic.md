@@ -82,9 +82,11 @@ WIN resets to code 1, because the lock runs of the model and of this bench use c
 
 ## Verification
 
-`make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It also compares them with their reset values and prints reset_mismatches, and the bench stops when that is not 0. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures, the number of cases that missed. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. R1 is fixed at 55 kOhm. The gain code acts as the v2i does: it scales the slope of the band table about VREG/2 by 0.18 × 1.0806^code, so the frequency at VREG/2 is the same at every code while the lock point moves with the code. The factor 0.18 is the v2i's code-0 transconductance against the v2i that the band tables were taken with, since its bridge was doubled for the 55 kOhm R1, and 1.0806 is its measured step at typical (Gain trim in the v2i, Codes). Both are set in benches/logic.tcl and must follow the band tables when the ring bench is run on the trimmed v2i. The script checks each case against the band table and the gain table, not against ctrl's own choices.
+`make logic` runs benches/logic.tcl, which is also the logic command bench of the sign-off configuration. It first runs the Icarus reset test (benches/logic_reset.sv), which samples every output and every register in reset and after its release and prints reset_unknown. It also compares them with their reset values and prints reset_mismatches, and the bench stops when that is not 0. It then runs ctrl through d_cosim in ngspice around a behavioural loop (benches/logic_bench.sp) and prints failures, the number of cases that missed. The loop model holds the ring bench's band table at the corner of each case (frequency at VTUNE 0.2, 0.5 and 0.8 V), a divider set by the modulus pins, an averaged PFD whose phase error gives WIDE against the window of the WIN code, and a filter in which C3 integrates Vx/R1 and R3eff carries the proportional path, with the preset pulling C3 to VREG/2. The gain code acts as the v2i does: it scales the slope of the band table about VREG/2 by 0.3126 × 1.0806^code, so the frequency at VREG/2 is the same at every code while the lock point moves with the code. The band tables are taken with the v2i at code 15, so code 0 has 1.0806^-15 = 0.3126 of their transconductance, and 1.0806 is the v2i's measured step at typical (Gain trim in the v2i, Codes). R1 is 42 kOhm, the value of RU and RD drawn as rppd 0.5 by 74 um. The bench holds that size beside the value and stops when xschem/lpf.sch draws R1 at another size, so a new R1 must bring its value into benches/logic.tcl. The PFD window of each corner is the pfd bench's (1.468 and 1.655 ns at WIN codes 0 and 3 at typical, 2.103 and 2.360 ns at slow, 1.079 and 1.214 ns at fast), with codes 1 and 2 placed evenly between them, so WIN code 1 is 1.53 ns at typical. The script checks each case against the band table and the gain table, not against ctrl's own choices.
 
-A listed miss is a case that asks more than the design must give. It runs, is checked and is printed with its outcome, but it is counted in listed_misses and not in failures. drift_after_lock is the only one (see Drift in lock). A listed case that passes is printed as such and is not an error.
+Every disturbance after lock (REF stopped, DIV stalled, a drift) starts at 11 us. A lock within the 10 us limit has then settled for 0.5 us, where its lock point is taken, before the disturbance moves VTUNE. A lock that comes later than that is reported as a miss with no lock point.
+
+A listed miss is a case that asks more than the design must give. It runs, is checked and is printed with its outcome, but it is counted in listed_misses and not in failures. No case is listed at present (see Drift in lock). A listed case that passes is printed as such and is not an error.
 
 The band tables are the figures that the ring bench printed at each corner, kept in tests/cases/ring_figures.txt with the run that gave them. tools/logic_bands.tcl turns them into benches/logic_bands.tcl (`make benches/logic_bands.tcl`), and tests/logic/logic_bands_test.tcl checks that it refuses a missing, repeated, garbled or non-rising figure.
 
@@ -96,12 +98,12 @@ The band tables are the figures that the ring bench printed at each corner, kept
 | band_zero_window | fast, 24 | band 0 reached by the fourth window |
 | vco_start_fast | typical, 26 | VTUNE at VREG at power-up; preset settles before the search |
 | no_band | typical, 29, ring at 0.55 of its table | error set, no lock, preset held, PFD off, VTUNE at VREG/2 |
-| drift_after_lock (listed miss) | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
+| drift_after_lock | typical, 26 | ring 5% faster within 1 us after lock: lock held, codes kept, VTUNE follows |
 | drift_after_lock_slow | typical, 26 | the same with 4% within 4 us |
-| drift_past_reach | typical, 26 | ring 5% faster within 1 us after lock: lock dropped with DIV leading past the window, sequence restarted, relock on the nearest band of the drifted ring with its own count and gain |
-| ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart and relock |
+| drift_past_reach | typical, 26 | ring 15% faster within 1 us after lock: lock dropped with DIV leading past the window, sequence restarted, relock on the nearest band of the drifted ring with its own count and gain |
+| ref_stop | typical, 26 | REF stopped for 1 us: lock dropped within 150 ns, restart, relock with its lock point 0.25 to 0.75 V |
 | ref_stop_in_search | typical, 26 | REF stopped for 0.3 us in the second search window: restart, then lock on the nearest band with its own count and gain |
-| div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock |
+| div_stall | typical, 26 | divider stalled for 0.5 us: lock dropped, preset asserted, relock with its lock point 0.25 to 0.75 V |
 | n_rewritten | typical, 29 then 24 | lock dropped, modulus 8, relock with the band and gain for N = 24 |
 | refused_n | typical, 29 | N = 31 refused, refused flag set, modulus and lock kept |
 | band_override | typical, 29, band 5 | band 5 kept and locked, gain from the table for band 5 |
@@ -110,21 +112,21 @@ The band tables are the figures that the ring bench printed at each corner, kept
 
 ## Drift in lock
 
-The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a steady phase error of a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3), which is about (2π)²·fc·fz for crossover fc and zero fz. At typical, N = 26, band 3 and gain code 0 the bench's loop with the old R1 trim had Kv of about 1.54 GHz/V, Icp of 4.2 uA and C3 of 12 pF, so ωn² was 2.1e13 /s² and a ramp of 5% per us needed about 0.24 cycles (2.4 ns) of phase error. That is beyond every lock window (1.25 to 1.77 ns), so lock is dropped with DIV leading and the sequence restarts, as it must.
+The loop follows a ring whose frequency drifts at a fractional rate a (per second) with a phase error that grows towards a·fREF/ωn² cycles, where ωn² = Kv·Icp/(N·C3). A ramp of a microsecond or so ends before the error settles, so the rate that the loop holds is found by simulation.
 
-`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over longer ramps and prints the peak phase error while locked, and no failures figure. On commit 2779163 it gave (98 s wall), and the same figures after the sweep's output was reworded:
+`LOGIC_DRIFT_SWEEP=1 tclsh benches/logic.tcl` runs the 5% drift of drift_after_lock over ramps of 0.25 to 2 us at typical, N = 26 (band 4, gain code 13, or 11 with the 31 kOhm table), and prints the peak phase error while locked, with no failures figure. It was run on commit 94653e5 (111 s), and on a copy of that tree with R1 of 31 kOhm (rppd 0.5 by 54 um) and the gain table filled for it (113 s):
 
-| 5% ramp over | Rate | Peak phase error while locked | Lock at WIN code 1 (1.42 ns) |
+| 5% ramp over | Rate | R1 42 kOhm | R1 31 kOhm |
 |---|---|---|---|
-| 1.0 us | 5.0 %/us | 1.47 ns | dropped at 7.69 us |
-| 1.25 us | 4.0 %/us | 1.45 ns | dropped at 8.08 us |
-| 1.5 us | 3.3 %/us | 1.37 ns | held |
-| 1.75 us | 2.9 %/us | 1.22 ns | held |
-| 2.0 us | 2.5 %/us | 1.10 ns | held |
-| 2.5 us | 2.0 %/us | 0.90 ns | held |
-| 3.0 us | 1.7 %/us | 0.76 ns | held |
+| 0.25 us | 20 %/us | 2.10 ns, dropped | 2.03 ns, dropped |
+| 0.33 us | 15 %/us | 1.93 ns, dropped | 1.85 ns, dropped |
+| 0.5 us | 10 %/us | 1.74 ns, dropped | 1.68 ns, dropped |
+| 0.75 us | 6.7 %/us | 1.59 ns, dropped | 1.42 ns, held |
+| 1.0 us | 5.0 %/us | 1.35 ns, held | 1.17 ns, held |
+| 1.5 us | 3.3 %/us | 0.99 ns, held | 0.86 ns, held |
+| 2.0 us | 2.5 %/us | 0.78 ns, held | 0.68 ns, held |
 
-A loop that meets its bandwidth row cannot do much better. Even at fc = 3 MHz and fz = 0.25 MHz a 5%/us ramp needs about 1.7 ns, which only WIN code 3 would hold, and at the 2.1 MHz of the budget the loop holds about 3%/us. The drift that the loop must hold in use is far slower. The compensated ring moves by 3% or less over the whole range from -40 to 125 C, which a die crosses in milliseconds at the least. drift_after_lock therefore asks more than the loop can give. It stays in the bench as a listed miss, which is printed but not counted in failures, and drift_past_reach checks what the logic does when a drift outruns the loop.
+The peak of a dropped ramp is the error when lock was dropped. WIN code 1 is 1.53 ns at typical, so both loops hold 5%/us (drift_after_lock) and drop lock at 10%/us. The drift that the loop must hold in use is far slower, because the compensated ring moves by 3% or less over the whole range from -40 to 125 C, which a die crosses in milliseconds at the least. drift_past_reach drives the ring 15% faster within 1 us, more than twice the fastest rate that either loop holds, and checks that lock is dropped with DIV leading, the sequence restarts and the loop relocks on the nearest band of the drifted ring.
 
 ## Physical flow
 
@@ -195,3 +197,5 @@ With the four-bit gain code and the trimmed v2i in the bench's loop, `make logic
 
 The band, residual and code checks passed in every case that locked. On a copy of the same tree with a scratch table whose codes c became 2c + 8 (up to 15), and the table reader of the copy widened to sixteen codes, `tclsh benches/logic.tcl` printed failures = 1 and listed_misses = 1 (22 cases in 112 s). The one failure is band_override, which locked at 0.16 V at code 8: a band forced one step above the nearest needs the lock point to take up about 6% of frequency, which the v2i's lower codes cannot do within 0.25 to 0.75 V. With tests/faults/band_search_inverted.patch applied to copies of the tree, `tclsh benches/logic.tcl` printed failures = 14 against 7 with the table of the branch, and 12 against 1 with the scratch table. The faults check of `signoff run` was not run.
 
+
+With the band tables of the extracted ring, v2i and buffers, the v2i's code-0 share of 0.3126, R1 of 42 kOhm, the disturbances after lock at 11 us and drift_past_reach at 15% within 1 us, `make logic` on commit f3e396e printed reset_unknown = 0, reset_mismatches = 0, listed_misses = 0 and failures = 0: 22 cases in 181 s, and 183 s wall with 150 s of user and 25 s of system CPU for the whole target. Lock came 5.74 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.28 us with the band forced and 9.71 us when REF stopped in the search. At typical N = 26 the search kept band 4 (residual -4, gain 13) and the loop locked at 0.60 V. ref_stop and div_stall dropped lock at 11.12 and 11.07 us and relocked at 18.49 and 17.53 us, both at 0.60 V. In drift_past_reach lock was dropped at 11.31 us and came back at 16.40 us on band 3 with a residual of +3, at 0.43 V.
