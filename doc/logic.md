@@ -199,3 +199,5 @@ The band, residual and code checks passed in every case that locked. On a copy o
 
 
 With the band tables of the extracted ring, v2i and buffers, the v2i's code-0 share of 0.3126, R1 of 42 kOhm, the disturbances after lock at 11 us and drift_past_reach at 15% within 1 us, `make logic` on commit f3e396e printed reset_unknown = 0, reset_mismatches = 0, listed_misses = 0 and failures = 0: 22 cases in 181 s, and 183 s wall with 150 s of user and 25 s of system CPU for the whole target. Lock came 5.74 to 7.11 us after enable (typical N = 24, 26 and 29, slow N = 27, fast N = 24), 4.28 us with the band forced and 9.71 us when REF stopped in the search. At typical N = 26 the search kept band 4 (residual -4, gain 13) and the loop locked at 0.60 V. ref_stop and div_stall dropped lock at 11.12 and 11.07 us and relocked at 18.49 and 17.53 us, both at 0.60 V. In drift_past_reach lock was dropped at 11.31 us and came back at 16.40 us on band 3 with a residual of +3, at 0.43 V.
+
+With tests/faults/band_search_inverted.patch applied to a copy of commit 7ab84a7, `tclsh benches/logic.tcl` printed failures = 14 and listed_misses = 0 (22 cases in 161 s). The faults check of `signoff run` was not run.
