@@ -2,18 +2,18 @@
 # Ring bench frequencies (GHz) at VTUNE 0.2, 0.5 and 0.8 V for bands 0 to 7.
 set ring_bands {
     typical {
-        run {signoff sim signoff/pll.toml ring --corner typical, extracted ring, v2i and buffers, commit d3eeb3d}
-        bands {{1.6671 1.8697 2.0907} {1.7769 1.9917 2.2253} {1.9157 2.1451 2.3941} {2.0679 2.313 2.5774}
-               {2.2578 2.5208 2.8035} {2.4621 2.7433 3.0432} {2.7438 3.0469 3.3668} {3.0573 3.3793 3.7154}}
+        run {signoff sim signoff/pll.toml ring --corner typical in the CI run of commit ff62bf2, schematic, v2i at code 15}
+        bands {{1.8067 2.0282 2.2704} {1.9435 2.1803 2.4388} {2.1024 2.3568 2.6336} {2.2896 2.5638 2.8607}
+               {2.5127 2.8091 3.1284} {2.7829 3.1038 3.4473} {3.1153 3.4625 3.8304} {3.53 3.9034 4.2938}}
     }
     slow {
-        run {signoff sim signoff/pll.toml ring --corner slow, extracted ring, v2i and buffers, commit d3eeb3d}
-        bands {{1.4848 1.626 1.7779} {1.5805 1.7292 1.8892} {1.6997 1.8576 2.0271} {1.829 1.9966 2.175}
-               {1.9882 2.1662 2.3554} {2.1571 2.3456 2.544} {2.3828 2.5831 2.7923} {2.6264 2.8358 3.0534}}
+        run {signoff sim signoff/pll.toml ring --corner slow in the CI run of commit ff62bf2, schematic, v2i at code 15}
+        bands {{1.5901 1.7427 1.9077} {1.706 1.8683 2.0434} {1.8395 2.0126 2.1985} {1.9946 2.1794 2.3774}
+               {2.1763 2.3741 2.5848} {2.3915 2.6029 2.8265} {2.6483 2.8733 3.1099} {2.9564 3.1943 3.4421}}
     }
     fast {
-        run {signoff sim signoff/pll.toml ring --corner fast, extracted ring, v2i and buffers, commit d3eeb3d}
-        bands {{1.8213 2.0968 2.4016} {1.9404 2.2326 2.5554} {2.0911 2.4044 2.7498} {2.2572 2.5928 2.9615}
-               {2.465 2.8277 3.2249} {2.689 3.0794 3.5041} {3.0035 3.4299 3.8899} {3.359 3.8197 4.3107}}
+        run {signoff sim signoff/pll.toml ring --corner fast in the CI run of commit ff62bf2, schematic, v2i at code 15}
+        bands {{2.0044 2.3094 2.6481} {2.1573 2.4844 2.847} {2.3356 2.688 3.078} {2.5462 2.928 3.3492}
+               {2.7991 3.215 3.6717} {3.1085 3.5638 4.0606} {3.4955 3.9957 4.5364} {3.9915 4.5406 5.1256}}
     }
 }

@@ -37,10 +37,10 @@ foreach line [read_lines [file join $root tests cases band_rule_cases.txt]] {
 check written_cases_read [expr {$written == 12}]
 
 # RECORDED RING FIGURES
-# The ring bench's bands at slow and fast, where the nearest band by frequency (4 at slow
-# N = 24, 1 at fast N = 25) is not the one that the search keeps.
+# The ring bench's bands at slow and fast of commit 63a0894, where the nearest band by
+# frequency (4 at slow N = 24, 1 at fast N = 25) is not the one that the search keeps.
 set corner ""
-foreach line [read_lines [file join $root tests cases ring_figures.txt]] {
+foreach line [read_lines [file join $root tests cases band_rule_ring_figures.txt]] {
     if {[regexp {^corner (\w+)} $line -> corner]} continue
     if {[regexp {^f_b(\d)_v50_ghz\s*=\s*(\S+)} $line -> band value]} {
         lappend centres($corner) [expr {$value * 1e9}]
