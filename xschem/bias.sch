@@ -62,23 +62,18 @@ outputs saturated up to
 1.6 V} 820 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 -200 0 0 {name=MP2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {mirror} 920 -274 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 100 0 1 {name=Q4 Nx=8 model=npn13G2 spiceprefix=X}
-T {eight emitters, 54 mV of
-delta VBE across RT} 560 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 100 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X}
-T {core diode, unit emitter} 920 162 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 -50 0 0 {name=RS body=VSS w=1e-6 l=21e-6 m=1 b=0 model=rppd spiceprefix=X}
-T {5.5 kOhm drop holds the
-VCE of Q4 under 1.4 V at
-2.625 V and its collector
-above its base slow and
-cold} 560 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 780 280 0 0 {name=RT body=VSS w=0.5e-6 l=82.7e-6 m=1 b=0 model=rsil spiceprefix=X}
-T {1.07 kOhm sets 50 uA as
-VT ln 8 / RT, which goes
-as 1/R, and its 3100 ppm/K
-against that of VT leaves
-+5% from -40 to 125 C} 530 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 1 {name=MN2 w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four times MN1} 580 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 100 0 0 {name=MN1 w=10u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {beta-multiplier diode,
+strong inversion} 920 162 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 190 0 0 {name=RS body=VSS w=1e-6 l=6.9e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {half of the 50 uA setting
+resistor} 580 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 780 280 0 0 {name=RT body=VSS w=0.5e-6 l=133.5e-6 m=1 b=0 model=rsil spiceprefix=X}
+T {other half, its 3100 ppm/K
+offsets the fall of
+mobility with temperature} 550 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 100 0 0 {name=MD1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {off state} 1120 162 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -200 0 0 {name=l4 sig_type=std_logic lab=XB}
@@ -87,8 +82,7 @@ N 600 -140 700 -140 {lab=PG}
 N 700 -140 780 -140 {lab=PG}
 N 700 -170 700 -140 {lab=PG}
 N 780 -170 780 -140 {lab=PG}
-N 780 -140 780 -80 {lab=PG}
-N 780 -20 780 70 {lab=QC}
+N 780 -140 780 70 {lab=PG}
 N 780 -140 880 -140 {lab=PG}
 N 880 -140 880 -200 {lab=PG}
 N 820 -200 880 -200 {lab=PG}
@@ -102,24 +96,24 @@ N 880 100 940 100 {lab=NG}
 N 980 40 1180 40 {lab=NG}
 N 1180 40 1180 70 {lab=NG}
 C {lab_pin.sym} 1140 100 0 0 {name=l5 sig_type=std_logic lab=X}
-N 780 130 780 250 {lab=RT}
+N 780 130 780 160 {lab=RS}
+N 780 220 780 250 {lab=RT}
 N 780 310 780 330 {lab=VSS}
 C {lab_pin.sym} 780 330 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -60 0 1 {name=MS4 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {start-up pull on PG} 1240 -80 0 0 0.2 0.2 {}
+T {start-up current into NG} 1200 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MS1 w=0.3u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {weak start-up pull-up} 1560 -274 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MS2 w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {wide enough to hold SU near
-VSS with NG at the core's
-VBE, 0.66 V hot} 1560 162 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MS2 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a tenth of MN1, releases
+the start-up only once the
+core carries several uA} 1560 162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=MS3 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {no start-up while disabled} 1760 162 0 0 0.2 0.2 {}
 N 880 -140 1440 -140 {lab=PG}
 N 1440 -140 1440 -90 {lab=PG}
 N 1180 40 1440 40 {lab=NG}
-N 1440 -30 1440 -10 {lab=VSS}
-C {lab_pin.sym} 1440 -10 0 1 {name=l88 sig_type=std_logic lab=VSS}
+N 1440 40 1440 -30 {lab=NG}
 C {lab_pin.sym} 1440 -140 0 1 {name=l7 sig_type=std_logic lab=PG}
 N 1440 40 1540 40 {lab=NG}
 N 1540 40 1540 100 {lab=NG}
@@ -207,7 +201,7 @@ T {weak pull on PB to leave
 the zero state} 2920 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -200 0 0 {name=MA5 w=3.2u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {10 uA OTA tail from the
-core} 3360 -286 0 0 0.2 0.2 {}
+beta core} 3360 -286 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -60 0 0 {name=MA1 w=16u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {OTA input, large for low
 offset against 54 mV of
@@ -552,7 +546,7 @@ C {lab_wire.sym} 980 40 0 0 {name=l80 sig_type=std_logic lab=NG}
 C {lab_wire.sym} 3520 40 0 0 {name=l81 sig_type=std_logic lab=OB}
 C {lab_wire.sym} 2120 -200 0 0 {name=l82 sig_type=std_logic lab=PB}
 C {lab_wire.sym} 3320 160 0 0 {name=l83 sig_type=std_logic lab=OS}
-C {lab_wire.sym} 780 20 0 0 {name=l84 sig_type=std_logic lab=QC}
-C {lab_wire.sym} 780 190 0 0 {name=l85 sig_type=std_logic lab=RT}
+C {lab_wire.sym} 780 130 0 0 {name=l84 sig_type=std_logic lab=RS}
+C {lab_wire.sym} 780 220 0 0 {name=l85 sig_type=std_logic lab=RT}
 C {lab_wire.sym} 3420 -120 0 0 {name=l86 sig_type=std_logic lab=TB}
 C {lab_wire.sym} 1620 -60 0 0 {name=l87 sig_type=std_logic lab=SU}

@@ -27,3 +27,5 @@ The figures are ib_min_ua to ib_max_ua of the bias bench in uA, before (commit 2
 At typical the current rises by 2.59 uA from -40 to 125 C (2.68 uA before), but it now rises evenly, where the old core stayed flat up to 25 C and rose only when hot. It is therefore 2.6% lower at both ends than before, with the same value at 25 C. The ring bench drives the v2i and the ring from fixed 50 uA sources, so its drift figures do not see this change, while the loop and model benches, which include the bias cell, do. VREF moved by 1.6 mV or less, startup_ns is 582, 825 and 432 ns at typical, slow and fast (616, 822 and 475 before), and the bias power at the three corners moved by 0.02 mW or less.
 
 Two further checks were run on scratch decks at commit 468853a. With the bias feeding the ldo's IB and VREF, VREG reaches 0.97 V 547, 756 and 394 ns after EN at typical, slow and fast, and 452 to 596 ns at the crossings (574, 784 and 402 ns and 458 to 639 ns with the old core). An operating-point sweep of VCC from 2.375 to 2.625 V at typical moves the output current by 1.5%/V, where the old core moved it by 5.3%/V.
+
+The cell was merged and taken out again before any CI run. With it, the loop bench at slow (`tclsh tools/bench.tcl loop slow DIR` on the netlists of commit 363f966, schematic blocks) gave a step error of 21.98% against the 20% of the model_agreement row (16.3% in the CI run of ff62bf2). The slow lock voltage moved from 0.377 to 0.357 V and the lock skew from -848 to -1027 ps, while the bench's lock-skew estimate stayed at -810 ps, so the transistor pair started 172 and 272 ps off its own lock skew. Every other loop row held at slow and fast. The core comes back with a loop bench whose pair starts near its own lock skew at slow.
