@@ -99,9 +99,12 @@ the ring bench that the row reads. The configuration signs off on the project's 
 extraction (`make extract`): Magic's netlist from `signoff extract` with parallel fingers
 and units merged, floating nets folded into the couplings between their neighbours, and
 the capacitors under 10 aF left out after the fold (tools/merge_parallel.tcl), which keeps
-70 to 91% of Magic's capacitance. signoff/pll.toml simulates the same extraction in every
-bench that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and
-loop), and tools/bench.tcl does so outside the sign-off command. One 12 ns ring transient
+70 to 91% of Magic's capacitance. signoff/pll.toml still simulates the schematics with
+their wire loads. With its benches on the extraction (commits 3108477 to c95596d, outside
+CI) the ring bench met its rows at the three corners and the reff, loop and ring_mismatch
+benches at typical, but the model bench's lock run at slow, N = 27, did not lock within
+10 us, so the configuration went back to the schematics (pending row ring_layout).
+tools/bench.tcl takes the same cells as signoff/pll.toml. One 12 ns ring transient
 at typical (band 4, VTUNE 0.5 V) took 12.4 to 12.6 s of CPU on it, against 16.6 to 18.4 s
 with every coupling of the fold and 11.5 s on the schematic cells with wire loads, on the
 shared machine outside CI (commit d3eeb3d). The v2i is drawn with its trim (12,285 um2).
@@ -167,21 +170,17 @@ The run of ff62bf2 is the one that the results table names: a fresh clone with a
 HOME, eight cores, 45 minutes, and both configurations signed off. Its loop benches took
 867, 1176 and 1186 s of CPU on their longest paths at typical, slow and fast. The stretch
 rows are printed and gate nothing: quadrature gave a 3 sigma of -12.50 to +11.23 ps over 30
-samples at typical, and supply jitter 141 to 220 ps. Later commits changed the bias cell
-and moved the benches to the drawn blocks' extraction. After ff62bf2 the pulse
+samples at typical, and supply jitter 141 to 220 ps. After ff62bf2 the pulse
 generator bench takes its gaps against a transistor PFD in lock at each corner (least gap
 689, 565 and 772 ps at typical, slow and fast, `tclsh tools/bench.tcl pulsegen CORNER` on
 commit 311e5a9 outside CI), and the logic bench takes the lock windows of each corner from
 the pfd bench.
 
-No whole CI run has been made since the benches of signoff/pll.toml moved to the drawn
-blocks' extraction, and the time above holds for the schematic blocks. Outside CI at
-typical, on the extraction and on a machine shared with other runs, the ring bench took
-505 s on one core, ring_mismatch 992 s of CPU for its 30 samples, the reff bench 926 s, and the loop
-bench 2135 s of CPU on its longest path, with two settling runs (commit 53130ba). The
-whole-IP runs cost about 1.6 times their schematic time on the extraction, most of it
-through the v2i, so the loop bench's 35 minutes a corner and the 60 minutes of CI are at
-risk until that is cut.
+Outside CI at typical, on the extraction and on a machine shared with other runs, the ring
+bench took 505 s on one core, ring_mismatch 992 s of CPU for its 30 samples, the reff bench
+926 s, and the loop bench 2135 s of CPU on its longest path, with two settling runs (commit
+53130ba). The whole-IP runs cost about 1.6 times their schematic time on the extraction,
+most of it through the v2i.
 
 ## Control logic and model
 

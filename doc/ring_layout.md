@@ -35,7 +35,9 @@ The schematics' estimated wire loads (cparasitic, 10 fF on each ring output and 
 
 ## Extraction in the benches
 
-Every bench of signoff/pll.toml that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and loop) simulates the extraction that `make extract` writes into build/extracted-own, through the file's three [[cell]] entries. tools/bench.tcl includes the same netlists outside the sign-off command, or the schematics with their wire loads when it is given -schematic. Magic's netlist from `signoff extract` is flat and keeps the schematic's port order and net names, so the ring bench's probes (v(xring.ei0), v(xbuf0.e) and the like) reach the same nodes as on the schematic. tools/merge_parallel.tcl then changes it in three ways:
+Three [[cell]] entries in signoff/pll.toml (ring, v2i and cmlbuf, each with its layout and `extracted = "build/extracted-own/CELL.spice"`) put every bench that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and loop) on the extraction that `make extract` writes. They were in the configuration from commit 3108477 to c95596d and were taken out again at 4e181c2, because on the extraction the model bench's lock run at slow, N = 27, did not lock within 10 µs (below), so signoff/pll.toml simulates the schematics with their wire loads for now. tools/bench.tcl reads the same entries, so it follows the configuration, and takes the schematics when it is given -schematic.
+
+At slow the extraction puts N = 27 between bands 6 and 7 (2.583 and 2.836 GHz at v = 0.5, -4.3% and +5.0% of 2.7 GHz). The logic keeps band 6 and the loop has to pull in from VREG/2 to about 0.67 to 0.7 V. `MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with R1 of 42 kOhm and the gain table of the schematic ring (main at commit b8cfc44 with the delta-VBE bias core since taken out) locked N = 24 to 26 in 6.38 to 7.75 µs and stopped at N = 27 on a lock measure out of its interval, and the same bench with R1 of 31 kOhm and a table refilled on the extraction printed lock_us 11.91 without lock there. A wider band range at slow (pending row ring_slow_band_range) or a band search that breaks near-ties towards the band whose lock point lies nearer mid-rail would be the places to look. Magic's netlist from `signoff extract` is flat and keeps the schematic's port order and net names, so the ring bench's probes (v(xring.ei0), v(xbuf0.e) and the like) reach the same nodes as on the schematic. tools/merge_parallel.tcl then changes it in three ways:
 
 - every finger and array unit is merged with its parallel twins, with their junction areas and perimeters summed;
 - every floating piece of metal is folded into the series couplings between its neighbours;
