@@ -32,8 +32,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
        stops.
      - pfd bench (WIDE for both signs of phase error, DIV leading by most of a cycle).
        Logic bench cases vco_start_fast, ref_stop and ref_stop_in_search pass.
-       drift_after_lock (5% in 1 us) loses lock and is a listed miss, while the same
-       drift over 4 us keeps lock.
+       drift_after_lock (5% in 1 us) keeps lock since the bench's v2i share and R1 were
+       corrected (peak error 1.35 ns against the 1.53 ns window of WIN code 1).
    * - R2
      - The continuous bandwidth formula put the closed-loop bandwidth at 2.2 MHz, while
        a per-period model of the switched filter gives 1.36 MHz nominal and 1.1 to
@@ -209,9 +209,9 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Minor
      - A pfd bench that measures the lock skew, and a pulse generator bench with a
        transistor PFD in lock in the same deck, were built and run at typical.
-     - Open. The measured lock skew at v = 0.7 (0.943 ns, typical) is longer than WIN
-       code 0's window (0.867 ns), so the PFD must be mended before those benches join
-       the sign-off configuration (pending: pfd_lock_skew, pfd_activity_slow).
+     - Done. The PFD's windows were lengthened (W5), and the pulse generator bench takes
+       its gaps against a transistor PFD in lock at each corner's own lock skew (least gap
+       689, 565 and 772 ps at typical, slow and fast, commit 311e5a9 outside CI).
    * - V7
      - Figures with no run behind them (an earlier timing, a minutes estimate, a scratch
        count, saturation frequencies in a comment, credits to runs outside CI) and two
@@ -346,7 +346,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
        listed case that did not run fails the bench.
      - ``make logic`` on commit 48f4883: failures 0, listed_misses 1, logic_bench met
        under ``signoff sim``. The band_search_inverted patch on a copy gives 11 failures.
-       Pending: logic_drift_after_lock.
+       The 2.4 ns came from a stale v2i share (0.18) and R1 (55 kOhm) in the bench. With
+       the share of the tables' code 15 and R1 of the filter the case peaks at 1.35 ns and
+       keeps lock, so it left the listed misses (``make logic`` on commit f3e396e:
+       failures 0, listed_misses 0; the patch gives 14 failures on a copy of 7ab84a7).
    * - W4
      - Integrated jitter of 10.62 ps at slow against 10 ps, with the ring's low-frequency
        noise taken as an upper bound (5.99 ps) and the v2i's noise (5.46 ps) as large as

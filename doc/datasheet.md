@@ -286,7 +286,7 @@ Registers are written on the rising edge of REF (reg_write with reg_address and 
 <!-- end of registers -->
 
 The logic bench closes its loops around a behavioural model in ngspice with ctrl in
-d_cosim, and drift_after_lock is its listed miss (doc/logic.md). The flow places and routes
+d_cosim (doc/logic.md). The flow places and routes
 ctrl with the kit's OpenROAD flow (flow/run.tcl) at the slow and fast corners with a 5%
 derate. Its power estimate is above the 0.5 mW that the architecture's budget gives the
 logic. The flow's `make lvs` fails as installed on this kit, so the routed netlist is not
