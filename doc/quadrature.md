@@ -8,7 +8,7 @@ benches/ring_mismatch.sp is the ring bench's circuit (v2i, ring, four CML buffer
 
 Each sample runs a 24 ns transient with a 4 ps step. We read eight cycles from 20 ns on, because the HBTs' self-heating keeps moving the buffers' duty cycle for tens of ns after start-up. With self-heating switched off in a copy of the netlist, the spacings were settled by 4 ns. Note that eight cycles and the edges after them must fit between 20 and 24 ns, so a ring below about 2.25 GHz leaves the last measure without an edge and the sample gives no value.
 
-For each cycle the deck takes the four spacings I to Q, Q to IB, IB to QB and QB to the next I, averages each over the eight cycles and subtracts a quarter of the mean period. `quad_error_ps` is the one furthest from zero, with its sign. The row judges the mean ± 3σ of that figure over 30 samples. The deck probes only the cells' ports, so the same bench will run on the extracted ring once the ring has its layout key in signoff/pll.toml.
+For each cycle the deck takes the four spacings I to Q, Q to IB, IB to QB and QB to the next I, averages each over the eight cycles and subtracts a quarter of the mean period. `quad_error_ps` is the one furthest from zero, with its sign. The row judges the mean ± 3σ of that figure over 30 samples. The deck probes only the cells' ports, so it runs unchanged on the extracted ring, v2i and buffers once signoff/pll.toml lists their layouts. The figures below are all from the schematic netlists.
 
 ## Results
 
