@@ -45,7 +45,7 @@ With the samples paired, the difference between the product run and a run withou
 | every resistor | 79 | 0.54 to 0.80 ps | 2.44 to 3.17 ps | −11.94, +11.97 ps |
 | every MOS | 110 | 0.02 to 0.03 ps | 1.44 to 3.44 ps | −11.99, +11.43 ps (14 samples) |
 
-The HBTs dominate, and the ring's and the buffers' own are about equal, each with roughly a third of the variance of a spacing. The resistors hold about 6%. The MOS (the ring's band switches and level shifters and the v2i) move the spacings by 0.03 ps at most, although they move the frequency by 21 MHz (σ), because the v2i sets the ITUNE that every stage shares. The parts do not add up to the whole exactly, and the rest (about a sixth of the variance) is within the spread of sums taken over 30 samples. The capacitors were not run alone.
+The HBTs dominate, and the ring's and the buffers' own are about equal, each with roughly a third of the variance of a spacing. The resistors hold about 6%. The MOS (the ring's band switches and level shifters and the v2i) move the spacings by 0.03 ps at most, although they move the frequency by 21 MHz (σ), most likely through the v2i's ITUNE, which every stage shares. The parts do not add up to the whole exactly, and the rest (about a sixth of the variance) is within the spread of sums taken over 30 samples. The capacitors were not run alone.
 
 The kit draws the area factor of every npn13G2 with a σ of 10% whatever its Nx, so a device with more emitters matches no better. An area error of 10% is 2.6 mV of VBE, or 3.7 mV across a pair. Without mismatch the ring's outputs swing 300 mV on each side, so a near-sinusoidal differential wave crosses zero at about 4.9 mV/ps (estimate), and one buffer pair's offset alone moves its output's edges by about 0.75 ps either way.
 
