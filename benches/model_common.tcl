@@ -1,0 +1,636 @@
+proc fail {message} {
+    if {[llength [info commands stop_jobs]] > 0} {
+        stop_jobs
+    }
+    puts stderr "model: $message"
+    exit 1
+}
+
+# SETTINGS
+set root [file normalize [pwd]]
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+set fref 100e6
+set period [expr {1.0 / $fref}]
+set moduli {24 25 26 27 28 29}
+set tableFile [file join $root models gain_table.csv]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VCC} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run under the sign-off command or make model"
+    }
+}
+set header [file normalize $env(SIGNOFF_HEADER)]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set work [file normalize $env(SIGNOFF_DIR)]
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set vcc $env(SIGNOFF_VCC)
+file mkdir $work
+if {![file exists [file join $work .spiceinit]]} {
+    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $work .spiceinit]
+}
+set env(PDK) ihp-sg13g2
+cd $work
+
+# RUNS
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc child_seconds {} {
+    global ticks
+    set handle [open /proc/self/stat]
+    set fields [split [string trim [lindex [split [read $handle] )] end]]]
+    close $handle
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+set ticks [exec getconf CLK_TCK]
+
+# JOBS
+# Decks that do not wait on each other run MODEL_JOBS at a time (2 unless set). Each deck
+# names the decks whose results it was written from, so the CPU of the longest chain can
+# be printed as the time that the bench needs on enough cores.
+set jobLimit 2
+if {[info exists env(MODEL_JOBS)] && $env(MODEL_JOBS) ne ""} {
+    set jobLimit $env(MODEL_JOBS)
+}
+if {![string is integer -strict $jobLimit] || $jobLimit < 1} {
+    fail "MODEL_JOBS must be a whole number of at least 1, not '$jobLimit'"
+}
+set queue {}
+set running {}
+set finished {}
+set syncAfter {}
+
+proc stop_jobs {} {
+    global running job
+    foreach name $running {
+        if {[info exists job($name,pid)]} {
+            catch {exec kill $job($name,pid)}
+        }
+    }
+}
+
+# Writes a plain bench from benches/ with the corner, the netlist, the kit cells and its
+# parameters, and queues it. A deck of behavioural models alone (withKit 0) gets the
+# supplies as parameters in place of the corner and netlist. Replace maps text of the deck,
+# for the files that a deck writes.
+proc submit {name deck parameters after {replace {}} {withKit 1}} {
+    global root header netlist kit vdd vcc queue job
+    set lines [split [read_file [file join $root benches $deck]] \n]
+    set text "[lindex $lines 0]\n"
+    if {$withKit} {
+        append text ".include $header\n.include $netlist\n"
+        append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    } else {
+        append text ".param vdd=$vdd vcc=$vcc\n"
+    }
+    dict for {key value} $parameters {
+        append text ".param $key=$value\n"
+    }
+    append text [string map [concat [list {$ROOT} $root] $replace] [join [lrange $lines 1 end] \n]]
+    write_file $name.sp $text
+
+    set job($name,after) $after
+    set job($name,state) queued
+    lappend queue $name
+    pump
+}
+
+proc pump {} {
+    global queue running jobLimit job
+    while {[llength $running] < $jobLimit && [llength $queue] > 0} {
+        set name [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        # The shell reports the deck's own CPU (times), and its process id for a stop.
+        set script {ngspice -b "$1" -o "$2" > "$3" 2>&1 & child=$!; echo "pid $child"; wait $child; status=$?; times; exit $status}
+        set channel [open |[list sh -c $script sh $name.sp $name.log $name.out] r]
+        fconfigure $channel -blocking 0
+        set job($name,channel) $channel
+        set job($name,output) ""
+        set job($name,state) running
+        lappend running $name
+        fileevent $channel readable [list job_output $name]
+    }
+}
+
+proc job_output {name} {
+    global job running finished
+    set channel $job($name,channel)
+    append job($name,output) [read $channel]
+    if {![info exists job($name,pid)] && [regexp -line {^pid (\d+)$} $job($name,output) -> pid]} {
+        set job($name,pid) $pid
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set job($name,status) [catch {close $channel}]
+    set times [regexp -all -inline {(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s} $job($name,output)]
+    if {[llength $times] == 10} {
+        lassign [lrange $times 5 end] all userMinutes userSeconds systemMinutes systemSeconds
+        set job($name,cpu) [expr {60 * $userMinutes + $userSeconds + 60 * $systemMinutes + $systemSeconds}]
+    } else {
+        set job($name,cpu) ""
+    }
+    set job($name,state) done
+    set running [lsearch -all -inline -not -exact $running $name]
+    lappend finished $name
+    pump
+    set ::jobDone $name
+}
+
+# Waits for a deck and returns the figures it printed.
+proc collect {name wanted} {
+    global job
+    while {$job($name,state) ne "done"} {
+        vwait ::jobDone
+    }
+    if {$job($name,cpu) eq ""} {
+        fail "$name: no CPU time from its shell"
+    }
+    set log [expr {[file exists $name.log] ? [read_file $name.log] : ""}]
+    if {$job($name,status)} {
+        set output [string trim [expr {[file exists $name.out] ? [read_file $name.out] : ""}]]
+        fail "ngspice failed on $name: [lindex [split $output \n] end]"
+    }
+    regsub -all -line {^\s*Error: measure.*$|^.*meas\w*\s.*failed!.*$} $log {} checked
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted}
+            {(?m)^Undefined parameter} {(?m)^Too (few|many) parameters for subcircuit}} {
+        if {[regexp $pattern $checked found]} {
+            fail "$name: ngspice printed \"$found\", see $name.log"
+        }
+    }
+    set values [dict create cpu $job($name,cpu)]
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
+        dict set values [string tolower $key] $value
+    }
+    foreach key $wanted {
+        if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+            fail "$name: measure $key failed, see $name.log"
+        }
+    }
+    return $values
+}
+
+# One deck at once, after the last one run this way (the noise budget's decks)
+proc simulate {name deck parameters wanted} {
+    global syncAfter
+    submit $name $deck $parameters $syncAfter
+    set values [collect $name $wanted]
+    set syncAfter [list $name]
+    return $values
+}
+
+# CPU of a deck and of the longest chain of decks that it was written from
+proc chain_cpu {name} {
+    global job
+    if {![info exists job($name,chain)]} {
+        set longest 0.0
+        foreach before $job($name,after) {
+            set longest [expr {max($longest, [chain_cpu $before])}]
+        }
+        set job($name,chain) [expr {$job($name,cpu) + $longest}]
+    }
+    return $job($name,chain)
+}
+
+proc bits {value width} {
+    set levels {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($value >> $bit) & 1}]
+    }
+    return $levels
+}
+
+
+set kick 0.2e-9
+set offsets {0 0 1 -1 0 1 -1 0 1}
+
+proc read_waves {path columns} {
+    set lines [split [string trim [read_file $path]] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] != $columns + 1} {
+        fail "$path: [llength $names] columns, not [expr {$columns + 1}]"
+    }
+    set rows {}
+    set previous -Inf
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $columns + 1} {
+            fail "$path: ragged row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                fail "$path: '$line' is not numbers"
+            }
+        }
+        # ngspice repeats a time point at a breakpoint
+        if {[lindex $row 0] <= $previous} {
+            continue
+        }
+        set previous [lindex $row 0]
+        lappend rows $row
+    }
+    if {[llength $rows] < 100} {
+        fail "$path: [llength $rows] rows"
+    }
+    return $rows
+}
+
+# Value of a column at time t, by bisection and a straight line
+proc sample {rows column t} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $low 0] || $t > [lindex $rows $high 0]} {
+        fail "sample at $t s is outside the run"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lindex $rows $low] t0
+    lassign [lindex $rows $high] t1
+    set v0 [lindex $rows $low $column]
+    set v1 [lindex $rows $high $column]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# First crossing of a level after t, in the given direction
+proc crossing {rows column level direction after} {
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        set v [lindex $row $column]
+        if {$t > $after && $previous ne ""} {
+            lassign $previous tp vp
+            if {($direction eq "rise" && $vp < $level && $v >= $level)
+                    || ($direction eq "fall" && $vp > $level && $v <= $level)} {
+                return [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    fail "no $direction crossing of column $column after $after s"
+}
+
+# Least squares of y on the given regressors and a constant; returns the constant, then
+# the coefficients
+proc fit_all {ys regressors} {
+    set width [expr {[llength $regressors] + 1}]
+    for {set i 0} {$i < $width} {incr i} {
+        for {set j 0} {$j < $width} {incr j} {
+            set normal($i,$j) 0.0
+        }
+        set right($i) 0.0
+    }
+    for {set k 0} {$k < [llength $ys]} {incr k} {
+        set row [list 1.0]
+        foreach regressor $regressors {
+            lappend row [lindex $regressor $k]
+        }
+        for {set i 0} {$i < $width} {incr i} {
+            for {set j 0} {$j < $width} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set right($i) [expr {$right($i) + [lindex $row $i] * [lindex $ys $k]}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set c 0} {$c < $width} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $width} {incr r} {
+            if {abs($normal($r,$c)) > abs($normal($pivot,$c))} {
+                set pivot $r
+            }
+        }
+        if {abs($normal($pivot,$c)) < 1e-30} {
+            fail "fit: the regressors do not vary"
+        }
+        for {set j 0} {$j < $width} {incr j} {
+            set swap $normal($c,$j)
+            set normal($c,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        set swap $right($c)
+        set right($c) $right($pivot)
+        set right($pivot) $swap
+        for {set r 0} {$r < $width} {incr r} {
+            if {$r == $c} {
+                continue
+            }
+            set factor [expr {$normal($r,$c) / $normal($c,$c)}]
+            for {set j 0} {$j < $width} {incr j} {
+                set normal($r,$j) [expr {$normal($r,$j) - $factor * $normal($c,$j)}]
+            }
+            set right($r) [expr {$right($r) - $factor * $right($c)}]
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $width} {incr i} {
+        lappend result [expr {$right($i) / $normal($i,$i)}]
+    }
+    return $result
+}
+
+proc fit {ys regressors} {
+    return [lrange [fit_all $ys $regressors] 1 end]
+}
+
+# FILTER FIT
+# The nine periods of one filter deck give the node-1 step per second of UP and of DN, the
+# P2 and P3 shares, the overlap at zero error and the mid times of P2 and P3. The offsets of
+# the fits give the DIV delay that holds every node still, the lock skew.
+proc filter_fit {n rows p3Width} {
+    global offsets kick period vdd
+    set half [expr {$vdd / 2}]
+    set pfdY {}; set ups {}; set downs {}
+    set p2Y1 {}; set p2Y2 {}; set p2X {}
+    set p3Y2 {}; set p3Y3 {}; set p3X {}
+    set p2Mid {}; set p3Mid {}; set overlap {}
+    for {set k 1} {$k < [llength $offsets]} {incr k} {
+        set edge [expr {5e-9 + $k * $period}]
+        set e [expr {[lindex $offsets $k] * $kick}]
+        set p2Rise [crossing $rows 6 $half rise [expr {$edge + $e}]]
+        set p2Fall [crossing $rows 6 $half fall $p2Rise]
+        set p3Rise [crossing $rows 7 $half rise $p2Fall]
+        set p3Fall [crossing $rows 7 $half fall $p3Rise]
+        if {$p3Fall > $edge + $period - 0.5e-9} {
+            fail "N = $n: P3 ends [expr {($p3Fall - $edge) * 1e9}] ns after REF"
+        }
+        lappend p2Mid [expr {($p2Rise + $p2Fall) / 2 - $edge}]
+        lappend p3Mid [expr {($p3Rise + $p3Fall) / 2 - $edge}]
+
+        set before [expr {$edge - 0.3e-9}]
+        set beforeP2 [expr {$p2Rise - 0.1e-9}]
+        set between [expr {($p2Fall + $p3Rise) / 2}]
+        set after [expr {$p3Fall + 0.3e-9}]
+        set v1Before [sample $rows 1 $before]
+        set v1P2 [sample $rows 1 $beforeP2]
+        set v2P2 [sample $rows 2 $beforeP2]
+        set v1Mid [sample $rows 1 $between]
+        set v2Mid [sample $rows 2 $between]
+        set v3Mid [sample $rows 3 $between]
+        set v2After [sample $rows 2 $after]
+        set v3After [sample $rows 3 $after]
+
+        lappend pfdY [expr {$v1P2 - $v1Before}]
+        lappend ups [expr {max($e, 0)}]
+        lappend downs [expr {min($e, 0)}]
+        lappend p2X [expr {$v1P2 - $v2P2}]
+        lappend p2Y1 [expr {$v1Mid - $v1P2}]
+        lappend p2Y2 [expr {$v2Mid - $v2P2}]
+        lappend p3X [expr {$v2Mid - $v3Mid}]
+        lappend p3Y2 [expr {$v2After - $v2Mid}]
+        lappend p3Y3 [expr {$v3After - $v3Mid}]
+
+        if {$e == 0} {
+            set upRise [crossing $rows 4 $half rise [expr {$edge - 0.2e-9}]]
+            set downRise [crossing $rows 5 $half rise [expr {$edge - 0.2e-9}]]
+            set upFall [crossing $rows 4 $half fall $upRise]
+            set downFall [crossing $rows 5 $half fall $downRise]
+            lappend overlap [expr {min($upFall, $downFall) - max($upRise, $downRise)}]
+        }
+    }
+    lassign [fit_all $pfdY [list $ups $downs]] c1 kUp kDown
+    lassign [fit_all $p2Y1 [list $p2X]] c21 slope21
+    lassign [fit_all $p2Y2 [list $p2X]] c22 a22
+    lassign [fit_all $p3Y2 [list $p3X]] c32 slope32
+    lassign [fit_all $p3Y3 [list $p3X]] c33 a33
+    set a21 [expr {-$slope21}]
+    set a32 [expr {-$slope32}]
+    set mean [list apply {{values} {expr {[tcl::mathop::+ {*}$values] / [llength $values]}}}]
+
+    # Still state: C3 first, then VTUNE, then node 1 sets the skew on the active side.
+    set x3 [expr {-$c33 / $a33}]
+    set x2 [expr {($a32 * $x3 - $c32 - $c22) / $a22}]
+    set rest [expr {$a21 * $x2 - $c21 - $c1}]
+    set skew [expr {$rest / $kUp}]
+    if {$skew < 0} {
+        set skew [expr {$rest / $kDown}]
+    }
+    return [dict create kUp $kUp kDown $kDown a21 $a21 a22 $a22 a32 $a32 a33 $a33 \
+        tr [{*}$mean $overlap] tP2 [{*}$mean $p2Mid] tP3 [{*}$mean $p3Mid] p3Width $p3Width lockSkew $skew]
+}
+
+# PER-PERIOD LOOP
+# The state before the PFD acts in period k is node 1, VTUNE, C3 and the DIV edge time o
+# (all deviations from lock). The PFD moves node 1 by its gain times the phase error and
+# leaks it through the reset overlap, P2 and P3 share charge at their measured mid times,
+# and o follows from VTUNE held between them. The phase error is o - r for the closed loop
+# and an outside input for the open loop.
+proc loop_step {model state input closed} {
+    dict with model {}
+    lassign $state v1 v2 v3 o
+    set error [expr {$closed ? $o - $input : $input}]
+    set v1a [expr {(1 - $leak) * $v1 + $gain * $error}]
+    set v1b [expr {$v1a - $a21 * ($v1a - $v2)}]
+    set v2b [expr {$v2 + $a22 * ($v1a - $v2)}]
+    set v2c [expr {$v2b - $a32 * ($v2b - $v3)}]
+    set v3c [expr {$v3 + $a33 * ($v2b - $v3)}]
+    set held [expr {$v2 * $tP2 + $v2b * ($tP3 - $tP2) + $v2c * ($period - $tP3)}]
+    return [list $v1b $v2c $v3c [expr {$o - $kappa * $held}]]
+}
+
+# A, B (reference or phase-error input) and B for a frequency step of the VCO
+proc loop_matrices {model closed} {
+    global period
+    set columns {}
+    foreach unit {{1 0 0 0} {0 1 0 0} {0 0 1 0} {0 0 0 1}} {
+        lappend columns [loop_step $model $unit 0 $closed]
+    }
+    set a {}
+    for {set i 0} {$i < 4} {incr i} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        lappend a $row
+    }
+    set b [loop_step $model {0 0 0 0} 1 $closed]
+    return [list $a $b [list 0 0 0 [expr {-$period}]]]
+}
+
+# C (zI - A)^-1 B with C picking o, at z = exp(j 2 pi f T), as {re im}
+proc transfer {a b f} {
+    global period
+    set angle [expr {2 * acos(-1) * $f * $period}]
+    set zr [expr {cos($angle)}]
+    set zi [expr {sin($angle)}]
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < 4} {incr j} {
+            set mr($i,$j) [expr {($i == $j ? $zr : 0) - [lindex $a $i $j]}]
+            set mi($i,$j) [expr {$i == $j ? $zi : 0}]
+        }
+        set rr($i) [lindex $b $i]
+        set ri($i) 0.0
+    }
+    for {set c 0} {$c < 4} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < 4} {incr r} {
+            if {hypot($mr($r,$c), $mi($r,$c)) > hypot($mr($pivot,$c), $mi($pivot,$c))} {
+                set pivot $r
+            }
+        }
+        for {set j 0} {$j < 4} {incr j} {
+            lassign [list $mr($c,$j) $mi($c,$j)] sr si
+            set mr($c,$j) $mr($pivot,$j)
+            set mi($c,$j) $mi($pivot,$j)
+            set mr($pivot,$j) $sr
+            set mi($pivot,$j) $si
+        }
+        lassign [list $rr($c) $ri($c)] sr si
+        set rr($c) $rr($pivot)
+        set ri($c) $ri($pivot)
+        set rr($pivot) $sr
+        set ri($pivot) $si
+        set dr $mr($c,$c)
+        set di $mi($c,$c)
+        set norm [expr {$dr * $dr + $di * $di}]
+        if {$norm < 1e-300} {
+            fail "transfer: singular at $f Hz"
+        }
+        for {set r 0} {$r < 4} {incr r} {
+            if {$r == $c} {
+                continue
+            }
+            # factor = m(r,c) / m(c,c)
+            set fr [expr {($mr($r,$c) * $dr + $mi($r,$c) * $di) / $norm}]
+            set fi [expr {($mi($r,$c) * $dr - $mr($r,$c) * $di) / $norm}]
+            for {set j 0} {$j < 4} {incr j} {
+                set mr($r,$j) [expr {$mr($r,$j) - ($fr * $mr($c,$j) - $fi * $mi($c,$j))}]
+                set mi($r,$j) [expr {$mi($r,$j) - ($fr * $mi($c,$j) + $fi * $mr($c,$j))}]
+            }
+            set rr($r) [expr {$rr($r) - ($fr * $rr($c) - $fi * $ri($c))}]
+            set ri($r) [expr {$ri($r) - ($fr * $ri($c) + $fi * $rr($c))}]
+        }
+    }
+    set dr $mr(3,3)
+    set di $mi(3,3)
+    set norm [expr {$dr * $dr + $di * $di}]
+    return [list [expr {($rr(3) * $dr + $ri(3) * $di) / $norm}] [expr {($ri(3) * $dr - $rr(3) * $di) / $norm}]]
+}
+
+proc magnitude {value} {
+    return [expr {hypot([lindex $value 0], [lindex $value 1])}]
+}
+
+# Bisection on a log-frequency grid for the first frequency where a test turns true
+proc first_where {test low high} {
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$test $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+proc scan_first {test} {
+    set previous 1e4
+    for {set k 1} {$k <= 200} {incr k} {
+        set f [expr {1e4 * pow(4.99e7 / 1e4, $k / 200.0)}]
+        if {[{*}$test $f]} {
+            return [first_where $test $previous $f]
+        }
+        set previous $f
+    }
+    return {}
+}
+
+proc closed_below {a b f} {
+    return [expr {[magnitude [transfer $a $b $f]] < sqrt(0.5)}]
+}
+
+proc open_below {a b f} {
+    return [expr {[magnitude [transfer $a $b $f]] < 1}]
+}
+
+# Bandwidth, phase margin and crossover of one case, and the transfer of a VCO frequency
+# step to the DIV edge at the given frequency
+proc loop_figures {filter v kappa {disturbanceFrequency 1e6}} {
+    global period
+    dict with filter {}
+    set model [dict create gain [expr {$v >= 0.5 ? $kUp : $kDown}] \
+        leak [expr {$tr * ($kUp / (1 - $v) + $kDown / $v)}] \
+        a21 $a21 a22 $a22 a32 $a32 a33 $a33 tP2 $tP2 tP3 $tP3 period $period kappa $kappa]
+
+    lassign [loop_matrices $model 1] a b bFrequency
+    set bw [scan_first [list closed_below $a $b]]
+    lassign [loop_matrices $model 0] aOpen bOpen
+    set crossover [scan_first [list open_below $aOpen $bOpen]]
+    if {$bw eq "" || $crossover eq ""} {
+        return {}
+    }
+    lassign [transfer $aOpen $bOpen $crossover] gr gi
+    set margin [expr {180 + atan2(-$gi, -$gr) * 180 / acos(-1)}]
+    while {$margin > 180} {
+        set margin [expr {$margin - 360}]
+    }
+    set disturbance [magnitude [transfer $a $bFrequency $disturbanceFrequency]]
+    return [dict create bw $bw margin $margin crossover $crossover disturbance $disturbance model $model]
+}
+
+# Quadratic through v = 0.3, 0.5 and 0.7 ({f30 f50 f70}), its frequency and slope at v
+proc tuning_curve {points v} {
+    lassign $points f30 f50 f70
+    set slope [expr {($f70 - $f30) / 0.4}]
+    set curve [expr {($f70 - 2 * $f50 + $f30) / 0.04}]
+    set dv [expr {$v - 0.5}]
+    return [list [expr {$f50 + $slope * $dv + $curve * $dv * $dv / 2}] [expr {$slope + $curve * $dv}]]
+}
+
+# Lock point on a tuning curve by Newton, or {} when it lies outside 0.05 to 0.95
+proc lock_point {points goal} {
+    set v 0.5
+    for {set step 0} {$step < 30} {incr step} {
+        lassign [tuning_curve $points $v] f slope
+        set v [expr {$v - ($f - $goal) / $slope}]
+    }
+    lassign [tuning_curve $points $v] f slope
+    if {abs($f - $goal) > 1e3 || $v < 0.05 || $v > 0.95} {
+        return {}
+    }
+    return [list $v [expr {$slope / $goal}]]
+}
+
+# CPU of every deck, their sum and the longest chain, under the given prefix
+proc cpu_report {prefix} {
+    global finished job
+    set cpuTotal 0.0
+    set cpuPath 0.0
+    foreach name $finished {
+        puts [format "deck %s: %.1f s of CPU" $name $job($name,cpu)]
+        set cpuTotal [expr {$cpuTotal + $job($name,cpu)}]
+        set cpuPath [expr {max($cpuPath, [chain_cpu $name])}]
+    }
+    puts [format "%s_cpu_s = %.1f" $prefix $cpuTotal]
+    puts [format "%s_cpu_path_s = %.1f" $prefix $cpuPath]
+}
+
+# Divider timing at N between 24 and 29, on the straight line through both in VCO periods
+proc divider_timing {timing24 timing29 n names} {
+    set timing [dict create div_period_ns 10.0]
+    set share [expr {($n - 24) / 5.0}]
+    foreach name [lrange $names 1 end] {
+        set low [expr {[dict get $timing24 $name] * 24}]
+        set high [expr {[dict get $timing29 $name] * 29}]
+        dict set timing $name [expr {($low + $share * ($high - $low)) / $n}]
+    }
+    return $timing
+}
