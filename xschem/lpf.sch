@@ -32,13 +32,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 2 1 {name=MDP w=1u l=0.13u ng=1 m=1 model
 T {partner, mirrors the UP
 side so that U and D
 carry equal capacitance} 140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 60 3 0 {name=RU body=VSS w=0.5e-6 l=74e-6 m=1 b=0 model=rppd spiceprefix=X}
-T {R1 for UP, 42 kOhm, fixed.
+C {sg13g2_pr/rppd.sym} 700 60 3 0 {name=RU body=VSS w=0.5e-6 l=54e-6 m=1 b=0 model=rppd spiceprefix=X}
+T {R1 for UP, 31 kOhm, fixed.
 The gain trim is in the v2i.
-About 7 fF sits at each
+About 5 fF sits at each
 end, and the switch end
 drains into N1 before P2} 620 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 240 3 0 {name=RD body=VSS w=0.5e-6 l=74e-6 m=1 b=0 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 700 240 3 0 {name=RD body=VSS w=0.5e-6 l=54e-6 m=1 b=0 model=rppd spiceprefix=X}
 T {R1 for DN, equal to RU,
 so the reset overlap
 pulls N1 towards VREG/2} 620 270 0 0 0.2 0.2 {}
