@@ -25,6 +25,9 @@ foreach n {24 29} {
         [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] {}
 }
 
+# The lock run takes its window W from the PFD at this corner.
+submit window model_window.sp {} {}
+
 set centres [collect bands $bandNames]
 source [file join $root tools band_rule.tcl]
 set frequencies [lmap name $bandNames {expr {[dict get $centres $name] * 1e9}}]

@@ -3,10 +3,10 @@
 # runs ctrl through d_cosim around the fitted oscillator and the per-period filter, from
 # reset to the lock flag, and is queued once its filter is fitted.
 
-# The window W of WIN code 1, which the logic sets, is not measured here, because the pfd
-# deck's window search costs over 200 s of CPU. It is the logic bench's typical line between
-# codes 0 and 3, taken at code 1.
-set lockWindow 1.42e-9
+# The logic sets WIN code 1. The window deck gives the phase error at which the PFD sets
+# WIDE at that code, and the behavioural PFD samples UP and DN that long plus its own
+# overlap after REF and DIV, so it sets WIDE at the same error.
+set lockWindowCode 1
 
 if {[catch {exec openvaf [file join $root models vcoband.va] -o [file join $work vcoband.osdi] 2>@1} message]} {
     fail "openvaf: $message"
@@ -33,14 +33,19 @@ proc band_curve {band code} {
 }
 
 proc lock_submit {n} {
-    global cases fref timing lockWindow root work ringKeys
+    global cases fref timing lockWindowCode lockWindows root work ringKeys
     set case [dict get $cases $n]
     set filter [dict get $case filter]
     set v [dict get $case lock]
     set cycle [expr {1.0 / ($n * $fref)}]
 
+    if {![info exists lockWindows]} {
+        set lockWindows [collect window [list wide_lag_code${lockWindowCode}_ns wide_lead_code${lockWindowCode}_ns]]
+    }
+    set windowUp [expr {[dict get $lockWindows wide_lag_code${lockWindowCode}_ns] * 1e-9 + [dict get $filter tr]}]
+    set windowDown [expr {[dict get $lockWindows wide_lead_code${lockWindowCode}_ns] * 1e-9 + [dict get $filter tr]}]
     set parameters [dict create vreg 1.0 fref $fref modulus $n refdelay 5e-9 c0 [expr {$n / 2.0}] \
-        divwidth [expr {$n / 2.0}] window_up $lockWindow window_down $lockWindow]
+        divwidth [expr {$n / 2.0}] window_up $windowUp window_down $windowDown]
     for {set band 0} {$band < 8} {incr band} {
         lassign [band_curve $band [dict get $case code]] f s q
         dict set parameters f$band $f
@@ -74,7 +79,7 @@ proc lock_submit {n} {
             [file join $root benches logic_cosim.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    set after [list filter$n divider24 divider29 {*}[lmap key $ringKeys {list ring$key}]]
+    set after [list filter$n divider24 divider29 window {*}[lmap key $ringKeys {list ring$key}]]
     submit lock$n model_lock.sp $parameters $after [list {sim_args=["ctrl_cosim"]} "sim_args=\[\"ctrl_cosim$n\"\]"] 0
 }
 

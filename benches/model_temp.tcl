@@ -50,7 +50,7 @@ foreach end $ends {
         submit_at $end divider${n}_$end model_divider.sp \
             [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] {}
     }
-    submit_at $end window_$end model_temp_pfd.sp {} {}
+    submit_at $end window_$end model_window.sp {} {}
 }
 
 # CALIBRATION

@@ -1,4 +1,4 @@
-temperature bench, lock window of the PFD at every WIN code, both signs
+model bench, lock window of the PFD at every WIN code, both signs
 .param e0=0 e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0
 .options method=trap
 
@@ -93,6 +93,22 @@ end
 
 * FIGURES
 let edge = (lo + hi)/2
+let f = 1e9*edge[0]
+echo "wide_lag_code0_ns = $&f"
+let f = 1e9*edge[4]
+echo "wide_lead_code0_ns = $&f"
+let f = 1e9*edge[1]
+echo "wide_lag_code1_ns = $&f"
+let f = 1e9*edge[5]
+echo "wide_lead_code1_ns = $&f"
+let f = 1e9*edge[2]
+echo "wide_lag_code2_ns = $&f"
+let f = 1e9*edge[6]
+echo "wide_lead_code2_ns = $&f"
+let f = 1e9*edge[3]
+echo "wide_lag_code3_ns = $&f"
+let f = 1e9*edge[7]
+echo "wide_lead_code3_ns = $&f"
 let f = 1e9*vecmin(edge[0,3])
 echo "wide_lag_ns = $&f"
 let f = 1e9*vecmin(edge[4,7])
