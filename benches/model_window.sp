@@ -44,7 +44,7 @@ xc3 DN 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc4 DNB 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 xc5 WIDE 0 cap_cmim w=8.16e-6 l=8.16e-6 m=1
 
-.save v(REF) v(DIV) v(UP) v(DN) v(WIDE)
+.save v(VDDP) v(REF) v(DIV) v(UP) v(DN) v(WIDE)
 
 .control
 set num_threads=1
@@ -52,16 +52,16 @@ let lo = vector(8)
 let hi = vector(8)
 
 * WINDOW SEARCH
-* Cycles 0-3 lag and 4-7 lead, codes 0-3 each. Seven bisection steps between 0.2 and 2.8 ns
-* of phase error leave the DIV delay at which WIDE sets to 20 ps.
+* Cycles 0-3 lag and 4-7 lead, codes 0-3 each. Six bisection steps between 0.3 and 2.7 ns
+* of phase error leave the DIV delay at which WIDE sets to 38 ps.
 let k = 0
 while k < 8
-  let lo[k] = 0.2n
-  let hi[k] = 2.8n
+  let lo[k] = 0.3n
+  let hi[k] = 2.7n
   let k = k + 1
 end
 let step = 0
-while step < 7
+while step < 6
   let k = 0
   while k < 8
     let mid = (lo[k] + hi[k])/2
@@ -74,7 +74,8 @@ while step < 7
   end
   reset
   tran 10p 85n 0 20p
-  let vh = 0.5*v(VDDP)[0]
+  meas tran supply find v(VDDP) at=1n > /dev/null
+  let vh = supply/2
   let k = 0
   while k < 8
     let tsample = 14.9n + 10n*k
