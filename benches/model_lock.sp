@@ -72,15 +72,23 @@ adac [en_d preset_d b2_d b1_d b0_d lock_d error_d] [EN PRESET B2 B1 B0 LOCK ERRO
 pre_osdi vcoband.osdi
 set num_threads=1
 option method=trap
-* The run stops at lock, and one that reaches 12 us without it leaves lock_s unmeasured.
+* The run stops at lock. One that reaches 12 us without it prints lock_seen = 0 and its own
+* end as lock_us, which the bench counts as a miss.
 stop when v(lock) > 0.6
 tran 20p 12u 0 50p
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran release_s when v(preset)=0.6 fall=1
-meas tran lock_s when v(lock)=0.6 rise=1
+meas tran lock_peak max v(lock)
+let lock_seen = lock_peak > 0.6
+if lock_seen
+  meas tran lock_s when v(lock)=0.6 rise=1
+else
+  let lock_s = time[length(time) - 1]
+end
 let release_us = (release_s - enable_s)*1e6
 let lock_us = (lock_s - enable_s)*1e6
 echo "release_us = $&release_us"
 echo "lock_us = $&lock_us"
+echo "lock_seen = $&lock_seen"
 .endc
 .end

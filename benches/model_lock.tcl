@@ -89,9 +89,13 @@ proc lock_report {} {
     global moduli cases
     set lockCpu 0.0
     set lockMismatches 0
+    set lockMissed 0
     foreach n $moduli {
-        set values [collect lock$n {release_us lock_us}]
+        set values [collect lock$n {release_us lock_us lock_seen}]
         set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
+        if {![dict get $values lock_seen]} {
+            incr lockMissed
+        }
 
         # Codes that the logic held at lock
         set logBand ""
@@ -113,6 +117,7 @@ proc lock_report {} {
         }
     }
     puts "lock_code_mismatches = $lockMismatches"
+    puts "lock_missed = $lockMissed"
     foreach n $moduli {
         puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
     }

@@ -4,7 +4,7 @@ The model bench (benches/model.tcl, bench `model`) measures the blocks of the lo
 
 ## Measurements
 
-Each corner runs four kinds of plain decks, all through the corner's header and netlist.
+Each corner runs five kinds of plain decks, all through the corner's header and netlist.
 
 | Deck | Blocks | Result |
 |---|---|---|
@@ -12,10 +12,11 @@ Each corner runs four kinds of plain decks, all through the corner's header and 
 | benches/model_ring.sp | v2i, ring, four cmlbuf | each kept band at VTUNE = 0.3 and 0.7 V and at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
 | benches/model_divider.sp | mmd, pulsegen, lpf as load | stage pulses MO2 to MO4 and the P2 and P3 gates against DIV at the lock frequency, N = 24 and 29 |
 | benches/model_filter.sp | pfd, pulsegen, lpf, v2i | nine periods from the lock point with the table's code, DIV offset by 0 and ±0.2 ns in turn |
+| benches/model_window.sp | pfd, lpf as load | phase error at which WIDE sets, every WIN code, both signs |
 
 The ring decks feed the IB pins from 50 µA sources, as the ring bench does. The divider deck clocks the mmd at N × 100 MHz at cmlbuf levels through 50 Ω, so P3 comes from the real pulse generator driven by the divider stage that the IP uses. Moduli 25 to 28 take the pulse timing on the straight line between N = 24 and 29 in VCO periods. The filter deck drives the pulse generator with the measured stage pulses through 50 Ω.
 
-From the filter deck we fit, over the last eight periods, the node-1 step per ns of UP and of DN, the share of the node-1 to VTUNE difference that each P2 moves on both nodes, the share of the VTUNE to C3 difference that each P3 moves on both nodes, the mid times of P2 and P3 after REF, and the UP and DN overlap at zero phase error. Each fit has an offset term, which takes up the charge injection of the switches.
+From the filter deck we fit, over the last eight periods, the node-1 step per ns of UP and of DN, the share of the node-1 to VTUNE difference that each P2 moves on both nodes, the share of the VTUNE to C3 difference that each P3 moves on both nodes, the mid times of P2 and P3 after REF, and the UP and DN overlap at zero phase error. Each fit has an offset term, which takes up the charge injection of the switches. The offsets also give the lock skew (lock_skew_ns), the DIV delay at which every node is still from one period to the next: C3 sets the P3 difference, VTUNE then the P2 difference, and node 1 the UP or DN lengthening that balances the overlap and the injection.
 
 ## Per-period loop
 
@@ -37,7 +38,7 @@ The oscillator is models/vcoband.va, written in continuous time. It integrates t
 | P2 and P3 start and width after DIV, in VCO cycles | model_divider.sp |
 | node-1 charge and discharge rates, P2 and P3 shares, reset overlap | model_filter.sp fits at the lock point of each N |
 
-The PFD and filter are not transistors in this run. A first lock deck with the transistor PFD, pulse generator, filter and v2i around the same oscillator took 452 s of CPU for 1 µs at typical, so a run to lock would have taken about 40 to 75 minutes a corner. The lock run therefore uses the per-period model. The PFD is a tristate PFD of XSPICE flip-flops whose reset follows the measured overlap. Node 1 charges towards VREG and discharges towards ground at the rates that give the fitted node-1 step per ns of UP and DN at the lock point. P2 and P3 share charge between node 1, VTUNE and C3 at rates that move the fitted shares over the measured gate widths. The charge-injection offsets of the fit are left out. The preset holds all three nodes at VREG/2, and they start there, so the settling of the preset from 0 V and the start-up of bias and regulator are not in this run (the sequencer waits 160 cycles for them). WIDE samples UP at REF + W and DN at DIV + W. W is not measured by the model bench, because the window search of the pfd deck costs over 200 s of CPU; it is 1.42 ns, the logic bench's typical value for WIN code 1. DIV reaches the PFD and the logic through an adc_bridge, so its edges fall on the time grid of the run (50 ps at most).
+The PFD and filter are not transistors in this run. A first lock deck with the transistor PFD, pulse generator, filter and v2i around the same oscillator took 452 s of CPU for 1 µs at typical, so a run to lock would have taken about 40 to 75 minutes a corner. The lock run therefore uses the per-period model. The PFD is a tristate PFD of XSPICE flip-flops whose reset follows the measured overlap. Node 1 charges towards VREG and discharges towards ground at the rates that give the fitted node-1 step per ns of UP and DN at the lock point. P2 and P3 share charge between node 1, VTUNE and C3 at rates that move the fitted shares over the measured gate widths. The charge-injection offsets of the fit are left out. The preset holds all three nodes at VREG/2, and they start there, so the settling of the preset from 0 V and the start-up of bias and regulator are not in this run (the sequencer waits 160 cycles for them). WIDE samples UP at REF + W and DN at DIV + W. The logic sets WIN code 1, and W comes from the PFD at the bench's own corner: benches/model_window.sp loads the transistor PFD with the filter as the pfd bench does and finds, in six bisection steps between 0.3 and 2.7 ns, the phase error at which WIDE sets at each WIN code and for both signs. The behavioural PFD samples that long plus the fitted overlap after REF and DIV, so it sets WIDE at the same error. The deck costs about 2 minutes of CPU. Before it, W was 1.42 ns at every corner, the logic bench's typical value for code 1. DIV reaches the PFD and the logic through an adc_bridge, so its edges fall on the time grid of the run (50 ps at most).
 
 The lock runs below come from `signoff sim signoff/pll.toml model --corner typical|slow|fast` on commit 74569bd. The release is the preset's release after enable, and lock_us is lock after enable.
 
