@@ -1,10 +1,10 @@
 # Gain trim in the v2i
 
-The loop gain is trimmed in the v2i in sixteen steps of 1.0806 (GAIN<3:0>), and R1 in the filter is fixed at 42 kOhm for UP and for DN. The v2i turns VTUNE into the ring's ITUNE as
+The loop gain is trimmed in the v2i in sixteen steps of 1.0806 (GAIN<3:0>), and R1 in the filter is a fixed 27.6 kOhm rppd for UP and for DN. The v2i turns VTUNE into the ring's ITUNE as
 
 ITUNE = I_floor + I_d − (VTUNE − VREG/2) / (n R_bridge(code)),
 
-where I_floor (27 uA) and I_d (19 uA at 25 C) do not depend on the code, and n (about 1.27) is the body effect of the input devices. The v2i runs at half the transconductance of the first trimmed cut, whose R1 was 110 kOhm. The 42 kOhm R1 gives 2.7 times that cut's charge per ns of UP, so the loop gain at each code is about 1.35 times that cut's.
+where I_floor (27 uA) and I_d (19 uA at 25 C) do not depend on the code, and n (about 1.27) is the body effect of the input devices. The v2i runs at half the transconductance of the first trimmed cut, whose R1 was 110 kOhm. The present R1 gives about 3.4 times that cut's charge per ns of UP, so the loop gain at each code is about 1.7 times that cut's.
 
 ## Ports
 
@@ -88,33 +88,37 @@ The saturation voltage is where ITUNE comes within 5% of its 0 to 1 V span of it
 
 ## Filter
 
-R1 is one fixed rppd from each switch to node 1 (RU for UP, RD for DN, 0.5 um by 74 um, 42 kOhm each), and the GAIN pins have left the filter. C1 is 80 fF of cap_cmim, which with the resistor ends, switches and wire on node 1 makes about 0.1 pF. A 110 kOhm R1 gave an in-lock skew of 1.5 to 1.9 ns, longer than the lock window W, and at 55 kOhm WIDE still fired in lock at fast, as the failure note on the fixed R1's skew describes. At 42 kOhm the step per ns of UP is 1.35 times that at 55 kOhm, chosen to move the codes that the model picks at slow away from the top of the trim, where they sat at 55 kOhm.
+R1 is one fixed rppd from each switch to node 1 (RU for UP, RD for DN, 0.5 um by 54 um), and the GAIN pins have left the filter. The kit's typical model gives 27.6 kOhm at 25 C for 54 um and 37.7 kOhm for the 74 um of the previous filter, which the earlier notes called 42 kOhm. C1 is 80 fF of cap_cmim, which with the resistor ends, switches and wire on node 1 makes about 0.1 pF. A 110 kOhm R1 gave an in-lock skew of 1.5 to 1.9 ns, longer than the lock window W, and at 55 kOhm WIDE still fired in lock at fast, as the failure note on the fixed R1's skew describes.
 
-Runs of commit abec118 (R1 of e8a17aa), `tclsh tools/bench.tcl lpf CORNER build/run42/lpf-CORNER`, with W from the pfd bench of commit 917dd59 (its shortest and longest WIN codes):
+We shortened R1 from 74 to 54 um to raise the base loop gain by about three codes, so that the codes that the logic picks at slow leave the top of the trim (B8). The charge per ns of UP rises by 1.24 to 1.28, less than the resistance ratio of 1.37, because the switches and the charging of node 1 during the pulse stay as they were. A first step to 57 um gave only 1.21 at typical and 1.23 at slow. The shorter resistor holds less charge at its ends, so the in-lock skew falls.
+
+Runs of `tclsh tools/bench.tcl lpf CORNER build/run/lpf-CORNER`, typical and slow on commit 196354b with the v2i schematic as load, fast on the merge f8fa251 with the extracted v2i. The previous filter's figures are those of commit abec118.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| VTUNE step per ns of UP (mV) | 17.44 | 13.27 | 21.93 |
-| in-lock skew at VTUNE = 0.3 and 0.7 V (ns) | 0.793, 0.740 | 0.754, 0.751 | 0.757, 0.738 |
-| W, WIN codes 0 to 3 (ns) | 1.468 to 1.655 | 2.103 to 2.360 | 1.079 to 1.214 |
-| charge back on node 1 after the overlap at 0.3 and 0.7 V (fC) | +0.18, −0.23 | +0.21, −0.30 | +0.13, −0.17 |
-| VTUNE drift with the overlap alone (uV a period) | −29.5 | −32.6 | −28.0 |
-| reference-rate ripple with the overlap, quiet (uV) | 68, 443 | 159, 283 | 189, 611 |
-| VREG current (uA) | 4.1 | 3.6 | 4.5 |
+| VTUNE step per ns of UP (mV) | 21.95 (17.44) | 16.98 (13.27) | 27.21 (21.93) |
+| in-lock skew at VTUNE = 0.3 and 0.7 V (ns) | 0.705, 0.686 | 0.662, 0.685 | 0.684, 0.686 |
+| charge back on node 1 after the overlap at 0.3 and 0.7 V (fC) | +0.03, −0.06 | +0.04, −0.09 | +0.01, −0.03 |
+| VTUNE drift with the overlap alone (uV a period) | −42.6 | −45.6 | −41.4 |
+| reference-rate ripple with the overlap, quiet (uV) | 271 (68), 443 | 348 (159), 283 | 211 (189), 618 |
+| VREG current (uA) | 4.1 | 3.7 | 4.6 |
 
 The skew is the lengthening of UP (at 0.7 V) or DN (at 0.3 V) that holds node 1 still with an overlap of 0.35 ns in every period, from two runs that start every node at v. The charge back is the change of node 1 between the end of the overlap and P2, taken on 0.1 pF. The VREG current includes the v2i's 3.3 uA divider.
 
-W bounds the whole in-lock pulse, which is the skew plus the PFD's own reset time. The pfd bench finds both with the real PFD and this filter. It was run on the same commit as a copy whose filter instance has the new ports (`tclsh tools/bench.tcl build/pfdcheck/pfd.sp CORNER build/run42/pfd-CORNER`), since the bench itself still has the old ones:
+The reference-rate ripple with the overlap grows by 12.0, 6.8 and 0.9 dB at typical, slow and fast, while the quiet ripple from P2 and P3 stays. The reference spur follows that ripple, so the loop bench's −53.6, −54.6 and −51.4 dBc (CI run of ff62bf2) would become about −42, −48 and −50 dBc. That is an estimate by proportion, against the −35 dBc of the row, and the loop bench has not been run on the new filter.
+
+W bounds the whole in-lock pulse, which is the skew plus the PFD's own reset time. The pfd bench finds both with the real PFD and this filter (`tclsh tools/bench.tcl pfd CORNER build/run/pfd-CORNER` on the cells of f8fa251 with R1 of 54 um; the previous filter's figures in parentheses):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | PFD reset time (ns) | 0.389 | 0.542 | 0.286 |
-| lock skew at v = 0.7 and 0.3 (ns) | 0.854, −0.631 | 1.064, −0.842 | 0.689, −0.549 |
-| in-lock UP pulse at 0.7, DN pulse at 0.3 (ns) | 1.233, 1.020 | 1.597, 1.391 | 0.967, 0.826 |
-| least margin of W over the in-lock pulse (ps) | 226 | 496 | 104 |
-| wide_inlock_fails | 0 | 0 | 0 |
+| lock skew at v = 0.7 and 0.3 (ns) | 0.795, −0.537 | 0.994, −0.713 | 0.619, −0.443 |
+| in-lock UP pulse at 0.7, DN pulse at 0.3 (ns) | 1.174 (1.233), 0.917 | 1.527 (1.597), 1.255 | 0.896 (0.967), 0.721 |
+| W, WIN codes 0 to 3 (ns) | 1.468 to 1.655 | 2.103 to 2.360 | 1.079 to 1.214 |
+| least margin of W over the in-lock pulse (ps) | 284 (226) | 566 (496) | 174 (104) |
+| wide_inlock_fails, wide_miss_fails | 0, 0 | 0, 0 | 0, 0 |
 
-The margin is the bench's own, the DIV delay at which WIDE starts to fire less the lock skew. The old filter, with its R1 trim at mid gain, gave 1.327, 1.703 and 1.025 ns for the UP pulse (pfd bench of commit 917dd59).
+The margin is the bench's own, the DIV delay at which WIDE starts to fire less the lock skew.
 
 ## Open points
 
