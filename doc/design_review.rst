@@ -302,7 +302,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
        series segments held their charge past P2 behind a fixed 29 kOhm. Code 0 still
        gave 2.98 to 3.74 MHz at typical and 4.18 to 5.33 MHz at fast, 48.8 deg at fast.
      - Serious
-     - R1 fixed at 42 kOhm (one rppd each for UP and DN) and the trim moved into the v2i
+     - R1 fixed (one rppd each for UP and DN, 0.5 by 54 um) and the trim moved into the v2i
        as a sixteen-code switched bridge between two follower sources, around a fixed
        centre current, with the pair centred at VREG/2. The IP's GAIN3 to GAIN0 drive the
        v2i. The gain table picks, for each (N, band) and residual, the code that puts the
@@ -310,14 +310,14 @@ covers a finding is not built yet, the finding says so and stands on the pending
        jitter at slow), with the ring bench's slope (v2i code 15) scaled to each code by
        the v2i bench's transconductance ratio and calibrated pair by pair to the model
        bench. Met.
-     - Model bench at the three corners on commit 4eac404
-       (``MODEL_JOBS=1 tclsh tools/bench.tcl model CORNER build/run3/model-CORNER``), with
-       the codes that the table gives: bandwidth 2.27 to 2.55 MHz and phase margin 64.6 to
-       65.3 deg at typical (codes 11 to 13), 2.09 to 2.48 MHz and 64.5 to 66.2 deg at slow
-       (codes 14 and 15), 2.43 to 2.61 MHz and 62.9 to 63.6 deg at fast (codes 8 to 12).
-       With R1 at 55 kOhm (commit 5b659b5) slow took code 15 for every N at 1.65 to
-       2.11 MHz. v2i bench at the three corners on commit 24f2000: kappa 0.116 to
-       0.371 /V at typical, 0.081 to 0.268 at slow and 0.148 to 0.464 at fast at v = 0.5.
+     - Model bench at the three corners on commit 9422d04
+       (``MODEL_JOBS=1 signoff sim signoff/pll.toml model --corner CORNER``, ring, v2i and
+       buffers on their extraction, R1 of 54 um), with the codes that the table gives:
+       bandwidth 2.40 to 2.62 MHz and phase margin 65.5 to 65.9 deg at typical (codes 10
+       to 12), 2.29 to 2.64 MHz and 65.5 to 67.0 deg at slow (codes 14 and 15), 2.38 to
+       2.59 MHz and 63.6 to 64.7 deg at fast (codes 6 to 9). v2i bench at the three
+       corners on commit 24f2000: kappa 0.116 to 0.371 /V at typical, 0.081 to 0.268 at
+       slow and 0.148 to 0.464 at fast at v = 0.5.
    * - W2
      - CI took 6326 s on 01c6e46 and 6658 s on bcfe3f3 against its 120 minutes. The loop
        bench's longest path was 52, 63 and 54 minutes of CPU at typical, slow and fast,
@@ -470,7 +470,10 @@ covers a finding is not built yet, the finding says so and stands on the pending
        at typical, slow and fast, because the ring's own drift changes by about 1.5% a
        band. Met for the code, open for the band.
      - v2i bench at the three corners on commit 24f2000 (drift at codes 0, 8 and 15
-       equal within 0.001%). Pending: temperature_row.
+       equal within 0.001%), and on the extracted v2i and ring of f8fa251 (+0.66, -5.76
+       and +5.10% at bands 3, 6 and 0). Temperature bench (model_temp), rows
+       temp_wide_in_lock, temp_lock_low, temp_lock_high, temp_bandwidth_low and
+       temp_bandwidth_high; their misses stand pending.
    * - B7
      - With kappa trimmed to about 0.29 /V a 3% drift moves the lock point 0.10 V and
        costs 1.22 to 1.25 of loop gain.
@@ -478,17 +481,23 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - 2% of drift at every code and a temperature term of 1.16 in the budget. Open: the
        drift stays within 2.5% at band 4 but not at the bands the loop keeps (B6).
      - Ring bench at the three corners on commit 24f2000 (v2i code 15, band 4):
-       ring_drift -0.19, -2.44 and +2.34% from -40 to 125 C. Pending: temperature_row.
+       ring_drift -0.19, -2.44 and +2.34% from -40 to 125 C. Temperature bench
+       (model_temp) at the three corners, which moves the lock point and loop gain by the
+       drift at the kept bands; see the temperature rows.
    * - B8
      - A span of 2.5 does not reach fast, N = 26 and slow, N = 29 together.
      - Serious
      - Code 15 gives 0.58 to 0.59 times the first cut's transconductance and code 0 0.18
-       to 0.19 times, and R1 of 42 kOhm gives 1.35 times the charge per ns of 55 kOhm.
-       The model bench picks codes 8 to 12 at fast and 14 or 15 at slow, where code 15
-       gives 2.48 MHz at N = 29, so the slow corner still sits at the top of the range.
-       Met at typical and fast, at the top code at slow, a span of 3.14 at fast.
-     - v2i bench at the three corners on commit 24f2000: kappa_span_v50 3.201, 3.294 and
-       3.139 at typical, slow and fast.
+       to 0.19 times. R1 was shortened from 74 to 54 um, which raises the charge per ns
+       of UP by 1.24 to 1.28 and keeps the in-lock pulse within W (pfd lock margin 284,
+       566 and 174 ps). On the extraction the model bench picks codes 10 to 12 at
+       typical, 6 to 9 at fast and 14 or 15 at slow, where code 15 gives 2.29 MHz or
+       more, because the extraction lowered kappa at slow by about as much as R1 raised
+       the gain. No case at code 15 lies below 2.1 MHz and none sits at code 0, but slow
+       keeps no room at the top for its cold end. Open at slow.
+     - lpf and pfd benches at the three corners with R1 of 54 um (commit 196354b and
+       the merge f8fa251); model bench at the three corners on commit 9422d04; v2i bench
+       on the extraction: kappa_span_v50 3.202, 3.297 and 3.138.
    * - B9
      - At the trimmed 2.1 MHz the first cut's ring noise integrates to about 8.4 ps
        alone.
@@ -497,11 +506,11 @@ covers a finding is not built yet, the finding says so and stands on the pending
        bandwidth what-if gives 10.34 ps at 2.1 MHz (ring 7.69 near the carrier) and 11.21
        ps at 1.6 MHz, with the v2i's noise held. The ring's own noise must come down by
        about 0.5 dB at 2.1 MHz and 2.2 dB for the plan's 6 ps share. Open.
-     - Model bench at slow on commit 4eac404 (2.48 MHz at N = 29, code 15): rj_ps 9.63
-       against 10, an estimate. With R1 at 55 kOhm (commit 5b659b5, 2.02 MHz) it was
-       10.66 ps (ring 7.05 near the carrier, v2i 7.66, R3 2.17), and at 2.27 MHz 10.02 ps,
-       so the gain table aims at 2.5 MHz. Met with 4% of margin; the ring's own noise is
-       still to come down.
+     - Model bench at slow on commit 9422d04 (extracted ring, v2i and buffers, R1 of
+       54 um, 2.49 MHz at N = 29, code 14): rj_ps 8.82 against 10, an estimate (ring
+       6.01 near the carrier, v2i 6.23, R3 1.57). On commit 4eac404 (schematic blocks,
+       R1 of 74 um, 2.48 MHz, code 15) it was 9.63 ps. Met with 12% of margin; the
+       ring's own noise is still to come down.
    * - B10
      - The ring's highest frequency is set by the v2i's fixed current at every code, so
        the trim does not move the caps at which the divider miscounts at two crossings.
