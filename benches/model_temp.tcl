@@ -44,11 +44,14 @@ set timingNames {div_period_ns mo2_start_ns mo2_width_ns mo3_start_ns mo3_width_
 foreach end $ends {
     submit_at $end bands_$end model_bands.sp {} {}
 }
+# At slow and -40 C the trapezoidal start from zero stops on a time step in a CML latch of
+# the divider, so the divider decks at the ends integrate by gear.
 foreach end $ends {
     foreach n {24 29} {
         lassign [bits [expr {$n - 16}] 4] b3 b2 b1 b0
         submit_at $end divider${n}_$end model_divider.sp \
-            [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] {}
+            [dict create fvco [expr {$n * $fref}] pbit3 $b3 pbit2 $b2 pbit1 $b1 pbit0 $b0] {} \
+            {{option method=trap} {option method=gear}}
     }
     submit_at $end window_$end model_window.sp {} {}
 }
