@@ -119,7 +119,56 @@ At the other end the band keeps its code, so the lock point moves by the ring's 
 
 The bench runs its decks one at a time unless MODEL_JOBS is set, so it sits on one core beside the other benches.
 
-TEMPRESULTS
+These come from `MODEL_JOBS=1 signoff sim signoff/pll.toml model_temp --corner CORNER` with the table of commit 9422d04, typical and fast on commit fb1108e (divider decks by trap) and slow on commit c97e34d (divider decks by gear). A dash marks a case that cannot reach N × 100 MHz.
+
+Typical:
+
+| N | cold calibration: band, residual, code | v at 125 °C | bw_mhz | window margin, ps | hot calibration: band, residual, code | v at −40 °C | bw_mhz | window margin, ps |
+|---|---|---|---|---|---|---|---|---|
+| 24 | 3, 6, 12 | 0.669 | 1.86 | 836 | 4, 5, 12 | 0.369 | 2.65 | 734 |
+| 25 | 4, 0, 9 | 0.517 | 1.75 | 1198 | 4, 0, 9 | 0.498 | 2.75 | 984 |
+| 26 | 4, 5, 11 | 0.689 | 1.72 | 784 | 5, 4, 11 | 0.324 | 2.40 | 640 |
+| 27 | 5, 2, 10 | 0.516 | 1.92 | 1200 | 5, 0, 9 | 0.447 | 2.63 | 899 |
+| 28 | 5, 3, 11 | 0.681 | 1.77 | 813 | 5, 5, 11 | 0.582 | 2.99 | 838 |
+| 29 | 5, 7, 7 | 1.000 | - | - | 6, 3, 10 | 0.294 | 2.30 | 590 |
+
+Fast:
+
+| N | cold calibration: band, residual, code | v at 125 °C | bw_mhz | window margin, ps | hot calibration: band, residual, code | v at −40 °C | bw_mhz | window margin, ps |
+|---|---|---|---|---|---|---|---|---|
+| 24 | 2, 0, 8 | 0.302 | 1.52 | 576 | 1, 3, 10 | 0.736 | 2.30 | 363 |
+| 25 | 2, 5, 9 | 0.502 | 2.11 | 974 | 2, 0, 7 | 0.661 | 2.13 | 546 |
+| 26 | 3, 0, 6 | 0.337 | 1.44 | 670 | 3, 4, 8 | 0.511 | 2.84 | 801 |
+| 27 | 3, 5, 8 | 0.549 | 1.89 | 940 | 3, 1, 6 | 0.682 | 1.99 | 504 |
+| 28 | 4, 1, 7 | 0.331 | 1.58 | 667 | 4, 4, 8 | 0.463 | 2.59 | 701 |
+| 29 | 4, 3, 7 | 0.524 | 1.83 | 981 | 4, 1, 5 | 0.623 | 2.09 | 624 |
+
+Slow:
+
+| N | cold calibration: band, residual, code | v at 125 °C | bw_mhz | window margin, ps | hot calibration: band, residual, code | v at −40 °C | bw_mhz | window margin, ps |
+|---|---|---|---|---|---|---|---|---|
+| 24 | 5, 2, 14 | 0.591 | 2.39 | 1338 | 5, 3, 14 | 0.448 | 3.58 | 1153 |
+| 25 | 5, 3, 11 | 0.823 | 1.16 | 606 | 6, 4, 15 | 0.230 | 2.59 | 615 |
+| 26 | 6, 7, 15 | 0.525 | 2.64 | 1500 | 6, 1, 14 | 0.332 | 2.97 | 897 |
+| 27 | 6, 2, 10 | 0.752 | 1.30 | 892 | 7, 6, 15 | 0.098 | 1.79 | 226 |
+| 28 | 6, 3, 11 | 0.929 | 0.76 | 188 | 7, 2, 14 | 0.183 | 2.30 | 524 |
+| 29 | 7, 8, 14 | 0.598 | 2.49 | 1329 | 7, 3, 14 | 0.298 | 3.39 | 845 |
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| temp_unreached, temp_wide_fails | 1, 1 | 0, 0 | 0, 0 |
+| temp_lock_v_min, temp_lock_v_max | 0.294, 1.000 | 0.098, 0.929 | 0.302, 0.736 |
+| temp_bw_min_mhz, temp_bw_max_mhz | 1.72, 2.99 | 0.76, 3.58 | 1.44, 2.84 |
+| temp_window_margin_ps | 590 | 188 | 363 |
+| temp_pm_min_deg | 64.5 | 63.1 | 59.2 |
+| window edge at −40 and 125 °C, shortest code (ns) | 0.99, 1.22 | 1.26, 1.56 | 0.77, 0.99 |
+| temp_cpu_s (temp_cpu_path_s) | 1573 (210) | 1679 (234) | 1651 (212) |
+
+At typical every case that locks stays clear of the window by 590 ps or more and within 0.29 to 0.69 and 1.72 to 2.99 MHz. The one miss is N = 29 calibrated at −40 °C, where the search keeps band 5 with a residual of 7 and the table's copied code 7 cannot reach 2.9 GHz at 125 °C, as the failure note on the table's temperature pairs describes. At fast the drift of about +5% at the kept bands moves every lock point calibrated cold down to 0.30 to 0.55 at 125 °C, where Vx and κ are lower, so the bandwidth falls to 1.44 MHz at N = 26 (code 6) and the temp_bandwidth_low row misses. Calibrated hot, the lock points rise to 0.46 to 0.74 at −40 °C, within the window but at its edge for N = 24.
+
+At slow the kept bands drift about −6% from −40 to 125 °C, and the trimmed κ of 0.2 to 0.25 /V turns that into about 0.25 of lock point. Calibrated cold, the loop locks at 0.52 to 0.93 at 125 °C and its bandwidth falls to 0.76 MHz at N = 28 (code 11, v = 0.93). Calibrated hot, it locks at 0.10 to 0.45 at −40 °C, and N = 24 reaches 3.58 MHz. WIDE stays low in every case, with 188 ps or more of margin, because the slow PFD's window is long. So temp_lock_low, temp_lock_high, temp_bandwidth_low and temp_bandwidth_high miss at slow, and the drift at the kept bands (the open part of B6 and B7) is what must come down, to about 2% as the budget assumes.
+
+The bench costs about 26 to 28 minutes of CPU a corner on a loaded machine: about 210 s in the two bands decks, 230 s in four divider decks, 290 s in two window searches, 330 s in ten or eleven ring decks and 550 s in twelve filter decks. The longest chain is about 210 s, so with enough cores it would take under four minutes of wall time a corner, but one core a corner is what it is given. The cheapest cuts would be one window search of the shortest code at each end (about half of the 290 s) and filter decks at N = 24 and 29 alone for each direction with the lock points between them interpolated (about 360 s), which the bench does not do yet.
 
 ## Noise budget
 
