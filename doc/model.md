@@ -119,7 +119,7 @@ At the other end the band keeps its code, so the lock point moves by the ring's 
 
 The bench runs its decks one at a time unless MODEL_JOBS is set, so it sits on one core beside the other benches.
 
-These come from `MODEL_JOBS=1 signoff sim signoff/pll.toml model_temp --corner CORNER` with the table of commit 9422d04, typical and fast on commit fb1108e (divider decks by trap) and slow on commit c97e34d (divider decks by gear). A dash marks a case that cannot reach N × 100 MHz.
+These come from `MODEL_JOBS=1 signoff sim signoff/pll.toml model_temp --corner CORNER` with the table of commit 9422d04, typical and fast on commit 9422d04 (divider decks by trap) and slow on commit c97e34d (divider decks by gear). A dash marks a case that cannot reach N × 100 MHz.
 
 Typical:
 
