@@ -854,6 +854,9 @@ set handle [open [file join $work loop.summary] a]
 dict for {name c3} $lockStarts {
     set values [settle_result $name $lockCycles 5]
     dict set values skewdrift [expr {[dict get $values settled_ps] - [dict get $values previous_settled_ps]}]
+    set earlier [figures_of [list --data [file join $name settle.data] --cycles [expr {$lockCycles - 5}] --last 5 \
+        --start-error-ps 0]]
+    dict set values earlier_ps [dict get $earlier previous_settled_ps]
     dict set values drift [expr {[dict get $values endn3] - [dict get $values earlyn3]}]
     dict set lockRuns $name $values
     dict set cpu $name [settle_cpu $name]
@@ -872,15 +875,24 @@ proc interpolated {key} {
     global high low weight
     return [expr {[dict get $high $key] + $weight * ([dict get $low $key] - [dict get $high $key])}]
 }
-set lockSkew [expr {[interpolated settled_ps] * 1e-12}]
 set lockDrift [interpolated skewdrift]
+
+# SETTLED SKEW
+# After 60 periods the interpolated skew is still on its way in, so a settling run started
+# from it settled tens of ps further on. The rest of the way is taken as the geometric tail
+# of the last three five-period means, with the ratio of their two steps. A ratio outside
+# 0 to 0.9 (an overshoot, or steps lost in noise) leaves the interpolated skew as it is.
+set earlierDrift [expr {[interpolated previous_settled_ps] - [interpolated earlier_ps]}]
+set tailRatio [expr {$earlierDrift != 0 ? $lockDrift / $earlierDrift : 0.0}]
+set tail [expr {$tailRatio > 0 && $tailRatio < 0.9 ? $lockDrift * $tailRatio / (1 - $tailRatio) : 0.0}]
+set lockSkew [expr {([interpolated settled_ps] + $tail) * 1e-12}]
 set lockState [dict create vtune [interpolated endvtune] n1 [interpolated endn1] c3 [interpolated endn3]]
 # Both runs placed REF at the model's first DIV edge, and their first DIV minus REF error
 # is the amount by which the model's DIV moves while VTUNE leaves its .ic value. Each
 # settling run's REF is placed that much earlier.
 set placement [expr {([interpolated start_error_ps] + [interpolated settled_ps]) * 1e-12}]
-puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
-    [expr {$vzero - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift \
+puts $handle [format "lock state  C3 start %.5f V (weight %.3f)  skew %.2f ps  skew drift %.2f ps  tail %.2f ps (ratio %.3f)  VTUNE %.5f  N1 %.5f  C3 %.5f V" \
+    [expr {$vzero - $weight * $lockStep}] $weight [expr {$lockSkew * 1e12}] $lockDrift $tail $tailRatio \
     [dict get $lockState vtune] [dict get $lockState n1] [dict get $lockState c3]]
 
 # CLOSED LOOP ON TRANSISTORS
@@ -1019,6 +1031,8 @@ if {$arrangement eq "two"} {
 }
 puts "lock_state_skew_ps = [format %.4g [expr {$lockSkew * 1e12}]]"
 puts "lock_state_skew_drift_ps = [format %.3g $lockDrift]"
+puts "lock_state_skew_tail_ps = [format %.3g $tail]"
+puts "lock_state_tail_ratio = [format %.3g $tailRatio]"
 puts "settle_placement_ps = [format %.4g [expr {$placement * 1e12}]]"
 puts "lock_state_c3_weight = [format %.3g $weight]"
 puts "lock_c3_v = [format %.6g [dict get $lockState c3]]"
