@@ -47,7 +47,7 @@ Every bench of signoff/pll.toml that holds the ring, the v2i or the buffer (ring
 | v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
 
-The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
+The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares. Joining them into one device each saved no more CPU in the open-loop run than one deck varies by, and with the summed length that the pex check accepts it moved the run's frequency by 0.27%, so the segments stay (failure note on the loop bench's time on the extraction).
 
 ## Results
 

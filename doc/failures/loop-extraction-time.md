@@ -30,3 +30,35 @@ The bench's own decks were run again from the same folder, two at a time on the 
 The whole-IP runs (the open-loop run and the pair) cost about 1.6 times their schematic time on the extraction, and the v2i's share is the larger, although the v2i costs little in the ring bench. The settling and lock-state decks hold the v2i but no ring, and cost about 1.09 times. The new bias block is not the cause. One deck moves by about 10% from run to run on this machine, so no single part of the v2i's extraction stands out: neither its capacitors nor its long resistors, drawn as 79 segments for 40 in the schematic (each an r3_cmc device with its own thermal node), explain the cost alone.
 
 Nothing was cut in the bench. The whole-IP runs set most of the path, so the v2i's extraction is where to look next, with each candidate measured on the open-loop deck of this run on an idle machine.
+
+## Lock skew of the first settling run
+
+The first settling run starts 50 ps off the lock skew that the two lock-state runs give. After their 60 periods the interpolated skew is still on its way in (-5.29 ps over the last five periods in the run above), while a settling run from the interpolated filter state settles in about 30 periods. So the first settling run settled 15 ps past the lock skew and started 65.39 ps off it.
+
+The bench now takes the rest of the way as the geometric tail of the last three five-period means of the interpolated skew. With d1 the last step of those means and q its ratio to the step before, the tail is d1 q / (1 - q). A ratio outside 0 to 0.9 (an overshoot, or steps lost in noise) adds nothing. Replayed on the lock-state runs of the run above, q came to 0.655 and the tail to -10.05 ps, so the lock skew moves from -450.58 to -460.63 ps against the -465.56 and -464.05 ps at which its two settling runs settled. The first settling run would then start about 55 ps off instead of 65.39 ps. The tolerance stays at 10 ps.
+
+## Series segments of the v2i's resistors
+
+The v2i's rppd resistors are drawn in 73 segments for 37 devices in the schematic. R5 and R6 each have 16 segments of 18 um, R4 has four, and RA16 and RB16 two each. RA1 and RB1 meet on MID, which nothing else touches. A step in tools/merge_parallel.tcl that joined two segments of one width on such a net (37 joints, 36 devices written) was measured and is not kept.
+
+The open-loop deck of the run above was copied from its folder with the v2i swapped, and two decks ran side by side (`ngspice -b benches/loop_open.sp` on commit c95596d, one series after the other):
+
+| Series | v2i | CPU, s | DIV period, ns |
+|---|---|---|---|
+| 1 | segments, as extracted | 230.7 | 10.03964 |
+| 1 | joined, each joint's two contact heads added as length | 202.2 | 10.03986 |
+| 2 | segments, as extracted | 223.8 | 10.03964 |
+| 2 | joined, summed length | 212.1 | 10.06716 |
+
+The effective resistance between the ends of each joined device was compared in a deck of the rppd devices alone, at typical (res_typ, 25 C), slow (res_wcs, 125 C) and fast (res_bcs, -40 C):
+
+| Resistor | Summed length, typical / slow / fast | Heads added as length, typical / slow / fast |
+|---|---|---|
+| R5, R6 | -1.42 / -1.15 / -1.68% | -0.02 / +0.25 / -0.29% |
+| R4 | -0.87 / -0.70 / -1.04% | -0.01 / +0.16 / -0.17% |
+| RA1 with RB1 | -0.89 / -0.72 / -1.06% | -0.01 / +0.17 / -0.18% |
+| RA16, RB16 | -0.60 / -0.48 / -0.71% | -0.01 / +0.11 / -0.12% |
+
+Each contact head is 35e-6/w Ohm in the kit's model, so a joint takes 70 Ohm (w = 1 um) or 140 Ohm (w = 0.5 um) with it. The joined netlist with the heads added as length keeps the frequency within 22 ppm, but signoff's pex check refuses it, because R5 and R6 then come to 292.08 um against 288 um in the schematic. With the summed length, which the check accepts (`signoff run -j 1 signoff/ring.toml` passed), the DIV period moved by 0.27%. The CPU fell by 12% and 5% in the two series, which is within the 10% by which one deck moves from run to run. A gain of that size does not pay for a change in the circuit, so the v2i keeps its segments.
+
+Note that R5 and R6 are drawn at the schematic's length without an allowance for their 15 joints each, so the drawn resistors are 1.4% above the schematic's at typical. RA16, RB16 and R4 are drawn shorter than in the schematic, by about the heads of their joints.
