@@ -37,6 +37,33 @@ The first settling run starts 50 ps off the lock skew that the two lock-state ru
 
 The bench now takes the rest of the way as the geometric tail of the last three five-period means of the interpolated skew. With d1 the last step of those means and q its ratio to the step before, the tail is d1 q / (1 - q). A ratio outside 0 to 0.9 (an overshoot, or steps lost in noise) adds nothing. Replayed on the lock-state runs of the run above, q came to 0.655 and the tail to -10.05 ps, so the lock skew moves from -450.58 to -460.63 ps against the -465.56 and -464.05 ps at which its two settling runs settled. The first settling run would then start about 55 ps off instead of 65.39 ps. The tolerance stays at 10 ps.
 
+The bench with the tail (commit 658aee2) was run at typical by `tclsh tools/bench.tcl loop typical build/run/loop-typical`, up to three simulations at once on a machine at a load average of about 7. Its first settling run started 54.14 ps off its own settled skew of -464.4 ps, so one settling run served. Every deck took longer than in the run above (the band decks by 1.38 times, the others by 1.09 to 1.21 times), so the CPU figures compare only in their shape:
+
+| Figure | Run above (commit 53130ba) | With the tail (commit 658aee2) |
+|---|---|---|
+| lock_ppm | 10.46 | 7.82 |
+| tie_pp_ps | 1.149 | 0.974 |
+| count_error | 0 | 0 |
+| correction_pct | 55.73 | 54.66 |
+| spur_dbc | -50.30 | -49.68 |
+| gap_ps | 710.65 | 710.72 |
+| step_error_pct | 6.75 | 7.42 |
+| start_error_plus_ps, start_error_minus_ps | 103.31, 3.25 | 94.24, -5.77 |
+| lock_skew_ps (pair) | -504.21 | -505.30 |
+| settle_first_start_error_ps | 65.39 | 54.14 |
+| settle_runs | 2 | 1 |
+| lock_state_skew_ps | -450.6 | -460.6 |
+| power_mw, open_freq_ppm | 34.88, -3948 | 34.88, -3948 |
+| cpu_bands_s, cpu_hints_s | 194.2, 104.0 | 268.7, 124.4 |
+| cpu_open_s | 209.3 | 228.0 |
+| cpu_lock_high_s, cpu_lock_low_s | 496.2, 461.9 | 586.4, 588.5 |
+| cpu_loop_plus_s, cpu_loop_minus_s | 727.8, 798.1 | 961.6, 948.1 |
+| cpu_settle_s, cpu_settle2_s | 654.5, 652.7 | 785.3, none |
+| cpu_total_s | 4298.9 | 4491.0 |
+| cpu_path_s | 2135.1 | 1932.3 |
+
+Every row of the loop bench was met in both. The last stage is now the pair, not the settling lane, and at the run above's deck times the path would have been 1626 s. Both are inside the 35 minutes that a corner may take (1932 s is 32 minutes), with little to spare on a loaded machine, and the whole-IP runs (open-loop run and pair) remain the larger part of the path.
+
 ## Series segments of the v2i's resistors
 
 The v2i's rppd resistors are drawn in 73 segments for 37 devices in the schematic. R5 and R6 each have 16 segments of 18 um, R4 has four, and RA16 and RB16 two each. RA1 and RB1 meet on MID, which nothing else touches. A step in tools/merge_parallel.tcl that joined two segments of one width on such a net (37 joints, 36 devices written) was measured and is not kept.
