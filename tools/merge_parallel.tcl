@@ -127,6 +127,7 @@ proc addInstance {line} {
     set key [instanceKey $nodes $model $parameters]
     foreach node $nodes {
         dict set ::block used $node 1
+        dict incr ::uses $node
     }
     if {![dict exists $::block groups $key]} {
         set areas [dict create]
@@ -163,6 +164,18 @@ proc addInstance {line} {
 }
 
 # CAPACITORS
+proc addCoupling {one other value name} {
+    if {$one eq $other} {
+        return
+    }
+    set pair [lsort [list $one $other]]
+    if {![dict exists $::block capacitors $pair]} {
+        dict set ::block capacitors $pair [list $name 0.0]
+    }
+    lassign [dict get $::block capacitors $pair] first total
+    dict set ::block capacitors $pair [list $first [expr {$total + $value}]]
+}
+
 # Capacitors between one pair of nets are summed into the first of them.
 proc addCapacitor {line} {
     set words [regexp -all -inline {\S+} $line]
@@ -176,15 +189,115 @@ proc addCapacitor {line} {
     }
     dict incr ::counts capacitors
     dict set ::counts capacitance [expr {[dict get $::counts capacitance] + $value}]
-    if {$plus eq $minus} {
-        return
+    addCoupling $plus $minus $value $name
+}
+
+# SERIES RESISTOR SEGMENTS
+# Two rppd segments of one width that meet on a net that nothing else touches are one
+# resistor, drawn in pieces with metal between their contact heads, and are written as one
+# device of their summed length, as LVS and the schematic count it. Every segment would
+# otherwise bring its own r3_cmc internal and thermal nodes into the deck. The joint's two
+# contact heads (35e-6/w Ohm each in the kit's model) go with it, which takes up to 1.4%
+# off a resistor of many segments. The joint's capacitors are shared out between the ends
+# by the joint's place along the length.
+
+proc isSegment {item} {
+    if {[lindex $item 0] ne "instance"} {
+        return 0
     }
-    set pair [lsort [list $plus $minus]]
-    if {![dict exists $::block capacitors $pair]} {
-        dict set ::block capacitors $pair [list $name 0.0]
+    lassign $item - name nodes model parameters count
+    return [expr {[string tolower $model] eq "rppd" && [llength $nodes] == 3 && $count == 1.0
+        && ![dict exists $parameters m] && [dict exists $parameters l] && [dict exists $parameters w]
+        && [spiceValue [dict get $parameters l]] ne "" && [spiceValue [dict get $parameters w]] ne ""}]
+}
+
+proc mergeSeries {ports} {
+    set fresh 0
+    while 1 {
+        set items [dict get $::block items]
+        set ends [dict create]
+        for {set index 0} {$index < [llength $items]} {incr index} {
+            set item [lindex $items $index]
+            if {[isSegment $item]} {
+                foreach node [lrange [lindex $item 2] 0 1] {
+                    dict lappend ends $node $index
+                }
+            }
+        }
+
+        # a joint of two segments alike
+        set found ""
+        dict for {joint indices} $ends {
+            if {[llength $indices] != 2 || [lindex $indices 0] == [lindex $indices 1]
+                    || $joint in $ports || $joint eq "0" || [dict get $::uses $joint] != 2} {
+                continue
+            }
+            lassign $indices first second
+            set one [lindex $items $first]
+            set other [lindex $items $second]
+            set oneParameters [lindex $one 4]
+            set otherParameters [lindex $other 4]
+            if {[lindex $one 2 2] ne [lindex $other 2 2]
+                    || abs([spiceValue [dict get $oneParameters w]] - [spiceValue [dict get $otherParameters w]]) > 1e-12
+                    || [dict keys $oneParameters] ne [dict keys $otherParameters]} {
+                continue
+            }
+            set alike 1
+            dict for {key value} $oneParameters {
+                if {$key ni {l w} && $value ne [dict get $otherParameters $key]} {
+                    set alike 0
+                }
+            }
+            if {$alike} {
+                set found [list $joint $first $second]
+                break
+            }
+        }
+        if {$found eq ""} {
+            return
+        }
+
+        # one device in place of the two
+        lassign $found joint first second
+        lassign [lindex $items $first] - name oneNodes model parameters
+        lassign [lindex $items $second] - - otherNodes
+        set near [lindex [lsearch -all -inline -not -exact [lrange $oneNodes 0 1] $joint] 0]
+        set far [lindex [lsearch -all -inline -not -exact [lrange $otherNodes 0 1] $joint] 0]
+        set oneLength [spiceValue [dict get $parameters l]]
+        set otherLength [spiceValue [dict get [lindex $items $second 4] l]]
+        set length [expr {$oneLength + $otherLength}]
+        set share [expr {$oneLength / $length}]
+        dict set parameters l [format %.6g $length]
+        lset items $first [list instance $name [list $near $far [lindex $oneNodes 2]] $model $parameters 1.0 {}]
+        set items [lreplace $items $second $second]
+        set kept {}
+        foreach item $items {
+            if {!([lindex $item 0] eq "tie" && [lindex $item 2] eq $joint)} {
+                lappend kept $item
+            }
+        }
+        dict set ::block items $kept
+
+        # joint capacitors to the ends
+        set moved [dict create]
+        dict for {pair entry} [dict get $::block capacitors] {
+            if {$joint in $pair} {
+                dict set moved $pair $entry
+            }
+        }
+        dict for {pair entry} $moved {
+            dict unset ::block capacitors $pair
+            set neighbour [lindex [lsearch -all -inline -not -exact $pair $joint] 0]
+            set value [lindex $entry 1]
+            addCoupling $near $neighbour [expr {$value * (1.0 - $share)}] Cs$fresh
+            incr fresh
+            addCoupling $far $neighbour [expr {$value * $share}] Cs$fresh
+            incr fresh
+        }
+        dict unset ::uses $joint
+        dict unset ::block used $joint
+        dict incr ::counts joints
     }
-    lassign [dict get $::block capacitors $pair] first total
-    dict set ::block capacitors $pair [list $first [expr {$total + $value}]]
 }
 
 # A net that touches only capacitors and a tie of 1 TOhm or more to ground (which the
@@ -275,6 +388,7 @@ proc foldFloating {ports} {
 set smallest 1e-17
 
 proc writeBlock {ports} {
+    mergeSeries $ports
     foldFloating $ports
     set text ""
     foreach item [dict get $::block items] {
@@ -329,8 +443,8 @@ lassign $argv inputPath outputPath
 set lines [readLines $inputPath]
 
 set counts [dict create instances 0 written 0 capacitors 0 writtenCapacitors 0 capacitance 0.0 \
-    writtenCapacitance 0.0 floating 0 blocks 0 dropped 0 droppedCapacitance 0.0]
-set text "* parallel devices merged and floating nets folded by tools/merge_parallel.tcl from [file tail $inputPath]\n"
+    writtenCapacitance 0.0 floating 0 blocks 0 dropped 0 droppedCapacitance 0.0 joints 0]
+set text "* parallel devices merged, series resistor segments joined and floating nets folded by tools/merge_parallel.tcl from [file tail $inputPath]\n"
 set inside 0
 
 foreach line $lines {
@@ -344,6 +458,7 @@ foreach line $lines {
         dict incr counts blocks
         set ports [lrange [regexp -all -inline {\S+} $trimmed] 2 end]
         set block [dict create items {} groups {} capacitors {} used {}]
+        set uses [dict create]
         append text $line \n
         continue
     }
@@ -373,6 +488,7 @@ foreach line $lines {
             } else {
                 foreach node [lrange $words 1 2] {
                     dict set block used $node 1
+                    dict incr uses $node
                 }
                 dict lappend block items [list line $line]
             }
@@ -381,6 +497,7 @@ foreach line $lines {
             if {$trimmed ne "" && $letter ni {* .}} {
                 foreach word [lrange [regexp -all -inline {\S+} $trimmed] 1 end] {
                     dict set block used $word 1
+                    dict incr uses $word
                 }
             }
             dict lappend block items [list line $line]
@@ -398,9 +515,10 @@ set handle [open $outputPath w]
 puts -nonewline $handle $text
 close $handle
 set total [dict get $counts capacitance]
-puts [format "%s: %d instances into %d, %d capacitors into %d, %d floating nets folded, %.2f of %.2f fF kept (%.0f%%), %d under %g aF dropped (%.2f fF)" \
+puts [format "%s: %d instances into %d, %d capacitors into %d, %d floating nets folded, %.2f of %.2f fF kept (%.0f%%), %d under %g aF dropped (%.2f fF), %d resistor joints merged" \
     [file tail $outputPath] [dict get $counts instances] [dict get $counts written] \
     [dict get $counts capacitors] [dict get $counts writtenCapacitors] [dict get $counts floating] \
     [expr {[dict get $counts writtenCapacitance] * 1e15}] [expr {$total * 1e15}] \
     [expr {$total > 0 ? 100.0 * [dict get $counts writtenCapacitance] / $total : 0.0}] \
-    [dict get $counts dropped] [expr {$smallest * 1e18}] [expr {[dict get $counts droppedCapacitance] * 1e15}]]
+    [dict get $counts dropped] [expr {$smallest * 1e18}] [expr {[dict get $counts droppedCapacitance] * 1e15}] \
+    [dict get $counts joints]]

@@ -41,7 +41,7 @@ proc near {value expected} {
 set merged [file join $work pair.spice]
 lassign [merge [file join $cases merge_parallel_pair.spice] $merged] status message
 check case_merges [expr {$status == 0}]
-check case_summary [string match "*14 instances into 8, 10 capacitors into 4, 4 floating nets folded, 4.19 of 11.03 fF kept*" $message]
+check case_summary [string match "*14 instances into 8, 10 capacitors into 4, 4 floating nets folded, 4.19 of 11.03 fF kept*, 0 resistor joints merged" $message]
 set text [read_text $merged]
 
 # Four fingers and one pair of units, two of them drawn with drain and source exchanged
@@ -79,11 +79,41 @@ foreach name {Cw3 Cw4 Cw5 Cw6 Cw7 Cw8 Cw9 Rfloat0 Rfloat1 Rfloat2 Rfloat3} {
 }
 check floating_net_gone [expr {![string match "*net_*" $text]}]
 check port_tie_kept [expr {[instance $text Rfloat4] ne ""}]
-check generator_named [string match "* parallel devices merged and floating nets folded by tools/merge_parallel.tcl from *" $text]
+check generator_named [string match "* parallel devices merged, series resistor segments joined and floating nets folded by tools/merge_parallel.tcl from *" $text]
 
 # A merged netlist has nothing left to merge.
 lassign [merge $merged [file join $work again.spice]] status message
 check merge_settled [string match "*8 instances into 8, 4 capacitors into 4, 0 floating nets folded, 4.19 of 4.19 fF kept*" $message]
+
+# SERIES SEGMENTS
+# Three segments of one width from TOP to the port TAP become one device of their length.
+# The joint to a wider segment, a port and a joint with a parallel pair stay.
+set chain [file join $work chain.spice]
+lassign [merge [file join $cases merge_parallel_series.spice] $chain] status message
+check series_merges [expr {$status == 0}]
+check series_summary [string match "*8 instances into 5, 6 capacitors into 5, 0 floating nets folded, 6.13 of 6.50 fF kept*, 2 resistor joints merged" $message]
+set text [read_text $chain]
+set joined [instance $text X0]
+check series_ends [expr {[lrange $joined 1 3] eq {TOP TAP VSS}}]
+check series_length [near [parameter $joined l] 48e-6]
+foreach name {X1 X2 X7} {
+    check series_gone_$name [expr {[instance $text $name] eq ""}]
+}
+foreach name {X3 X4 X5} {
+    check series_kept_$name [expr {[instance $text $name] ne ""}]
+}
+check series_joints_gone [expr {![string match "*net_1*" $text] && ![string match "*net_2*" $text]}]
+check series_other_joints_kept [expr {[string match "*net_3*" $text] && [string match "*net_4*" $text]}]
+
+# The joints' capacitors go to the ends by their place along the resistance: net_1 sits at
+# three eighths and net_2 at three quarters, so TOP gets 1 + 0.5 fF to VSS beside its own
+# 0.5 fF, and the part of net_1's coupling to TAP that lands on TAP itself is lost.
+set top [lsearch -inline -regexp [split $text \n] {^C\S+ TOP VSS }]
+check series_top_capacitance [expr {abs([lindex $top 3] - 2.0e-15) < 0.01e-15}]
+set tap [lsearch -inline -regexp [split $text \n] {^C\S+ TAP VSS }]
+check series_tap_capacitance [expr {abs([lindex $tap 3] - 1.5e-15) < 0.01e-15}]
+set across [lsearch -inline -regexp [split $text \n] {^C\S+ TAP TOP }]
+check series_across_capacitance [expr {abs([lindex $across 3] - 0.625e-15) < 0.01e-15}]
 
 # REFUSED INPUTS
 proc refused {name text pattern} {
@@ -104,14 +134,14 @@ check missing_file_named [expr {$status != 0 && [string match "*cannot read*" $m
 # SAME CIRCUIT IN NGSPICE
 # The case before and after the merge, at the typical corner, must give the same currents
 # and waveform.
-proc simulate {netlist name} {
+proc simulate {netlist name {deckName merge_parallel_bench.sp} {target pair.spice}} {
     set directory [file join $::work $name]
     file mkdir $directory
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
     set models [file join $kit libs.tech ngspice models]
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $directory .spiceinit]
-    file copy -force $netlist [file join $directory pair.spice]
-    set deck [read_text [file join $::cases merge_parallel_bench.sp]]
+    file copy -force $netlist [file join $directory $target]
+    set deck [read_text [file join $::cases $deckName]]
     set header ""
     foreach {file section} {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ
             cornerHBT.lib hbt_typ} {
@@ -143,6 +173,22 @@ foreach key {i(vcc) v(out) out_low out_fall out_high} {
         set ok [expr {abs($one - $other) <= 1e-3 * abs($one)}]
     }
     check same_$key $ok
+}
+
+# The chain's currents move by the four contact heads that the two joints take with them
+# (280 Ohm of 24.8 kOhm between TOP and TAP) and by no more.
+lassign [simulate [file join $cases merge_parallel_series.spice] segments merge_parallel_series_bench.sp chain.spice] \
+    segmentStatus segments
+lassign [simulate $chain joined merge_parallel_series_bench.sp chain.spice] joinedStatus joined
+check series_simulations_run [expr {$segmentStatus == 0 && $joinedStatus == 0}]
+foreach key {i(vtop) i(vtap) i(vbot)} {
+    set ok [expr {[dict exists $segments $key] && [dict exists $joined $key]}]
+    if {$ok} {
+        set one [dict get $segments $key]
+        set other [dict get $joined $key]
+        set ok [expr {abs($one - $other) <= 0.015 * abs($one)}]
+    }
+    check series_near_$key $ok
 }
 
 puts "merge tests failed: $failures"
