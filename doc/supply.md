@@ -81,6 +81,8 @@ The bench holds VREG and every IB fixed, but in the IP both come from blocks on 
 
 Taken at typical, these add about -0.24 %/V through VREG and +2.2 %/V through IB to the product's -3.00, and about -0.39 and +2.15 %/V to the -0.26 of all four changes. The IB path is the largest that is left, so the bias block's line regulation has to come down before any change in the ring can show at the IP. The run of the bias and the ldo is `tclsh tools/bench.tcl build/supply/rails.sp CORNER build/run/supply-rails-CORNER`.
 
+These IB figures are from the bias cell with the MOS beta-multiplier core. The delta-VBE core that replaced it moves its output current by 1.5 %/V of VCC at typical (operating-point sweep from 2.375 to 2.625 V, in the failure note on the bias current at the crossings), so by the same 0.41 ratio the IB path now adds about +0.6 %/V at typical instead of +2.2 %/V. That is an estimate from the two figures, and the rails run was not repeated with the new core, so the VREG path and the slow and fast corners are not measured again.
+
 ## Against the rows
 
-The model turns the ring's sensitivity into supply-induced jitter in proportion. Its last figures were 20 to 222 ps at -0.7 to -2.7 %/V, so 3 ps needs about 0.04 %/V at slow, five times less than the plan's 0.2 %/V. The best copy here (-0.11 %/V at slow at the bench) would give about 9 ps at slow by the same proportion, and about 130 ps with the VREG and IB paths (about +1.6 %/V). That is an estimate from the model's last figures, and the model was not run on any copy.
+The model turns the ring's sensitivity into supply-induced jitter in proportion. Its last figures were 20 to 222 ps at -0.7 to -2.7 %/V, so 3 ps needs about 0.04 %/V at slow, five times less than the plan's 0.2 %/V. The best copy here (-0.11 %/V at slow at the bench) would give about 9 ps at slow by the same proportion, and about 130 ps with the VREG and IB paths of the old bias core (about +1.6 %/V). That is an estimate from the model's last figures, and the model was not run on any copy.
