@@ -3,6 +3,8 @@
 
 Each block's shortest bench was run once at four crossings of the corner ranges, outside the sign-off command, by `make crossings` (tools/crossings.tcl, one ngspice process at a time). A printed figure is judged against the row that holds it at the corners. Rows held at named corners only and stretch rows are left out. A bench that exits non-zero or was not run counts as a miss, and so does a row whose figure a finished run did not print.
 
+The benches mmd, pulsegen, div23_cml, div23_tspc, cml2cmos, cmos2cml, cmlbuf, v2i, lpf, pfd, refrx, ldo were not rerun for this report. Their figures and misses are carried from the previous version of this document.
+
 ## Crossings
 
 | Crossing | MOS | Resistors | Capacitors | HBT | Temperature | Supplies | Reason |
@@ -14,8 +16,8 @@ Each block's shortest bench was run once at four crossings of the corner ranges,
 
 ## Misses
 
-- ring at passives_fast_mos_slow: row ring_drift (-3 to 3 %) missed, drift_pct = -4.907
-- bias at passives_fast_mos_slow: row bias_current_high (<= 65 uA) missed, ib_max_ua = 67.57
+- ring at passives_fast_mos_slow: row ring_drift (-3 to 3 %) missed, drift_pct = -5.265
+- ring at passives_slow_mos_fast: bench not run
 
 ## Figures
 
@@ -25,47 +27,51 @@ A bold figure misses its row. Intermediate measures that no row holds are left o
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| f_b0_v20_ghz | 1.921 | 1.374 | 2.095 | 1.416 |  |
-| f_b0_v50_ghz | 2.251 | 1.654 | 2.488 | 1.721 |  |
-| f_b0_v80_ghz | 2.547 | 2.022 | 2.824 | 2.127 |  |
-| f_b1_v20_ghz | 2.046 | 1.483 | 2.245 | 1.533 |  |
-| f_b1_v50_ghz | 2.394 | 1.784 | 2.662 | 1.863 |  |
-| f_b1_v80_ghz | 2.705 | 2.179 | 3.017 | 2.301 |  |
-| f_b2_v20_ghz | 2.188 | 1.611 | 2.416 | 1.671 |  |
-| f_b2_v50_ghz | 2.555 | 1.936 | 2.861 | 2.03 |  |
-| f_b2_v80_ghz | 2.882 | 2.362 | 3.237 | 2.506 |  |
-| f_b3_v20_ghz | 2.351 | 1.763 | 2.615 | 1.837 |  |
-| f_b3_v50_ghz | 2.739 | 2.117 | 3.089 | 2.231 |  |
-| f_b3_v80_ghz | 3.082 | 2.577 | 3.488 | 2.75 |  |
-| f_b4_v20_ghz | 2.537 | 1.948 | 2.847 | 2.04 |  |
-| f_b4_v50_ghz | 2.947 | 2.334 | 3.353 | 2.474 |  |
-| f_b4_v80_ghz | 3.309 | 2.833 | 3.776 | 3.045 |  |
-| f_b5_v20_ghz | 2.753 | 2.176 | 3.121 | 2.295 |  |
-| f_b5_v50_ghz | 3.187 | 2.6 | 3.662 | 2.778 |  |
-| f_b5_v80_ghz | 3.566 | 3.143 | 4.109 | 3.409 |  |
-| f_b6_v20_ghz | 3.005 | 2.465 | 3.447 | 2.624 |  |
-| f_b6_v50_ghz | 3.463 | 2.933 | 4.023 | 3.167 |  |
-| f_b6_v80_ghz | 3.859 | 3.521 | 4.495 | 3.865 |  |
-| f_b7_v20_ghz | 3.3 | 2.843 | 3.839 | 3.064 |  |
-| f_b7_v50_ghz | 3.782 | 3.357 | 4.448 | 3.676 |  |
-| f_b7_v80_ghz | 4.194 | 3.987 | 4.942 | 4.443 |  |
-| f_low_ghz | 1.921 | 1.374 | 2.095 | 1.416 | band_low (<= 2.4 GHz) |
-| f_high_ghz | 4.194 | 3.987 | 4.942 | 4.443 | band_high (>= 2.9 GHz) |
-| overlap_pct | 62.52 | 59.28 | 59.51 | 58.06 | band_overlap (>= 10 %) |
-| f_fixed_ghz | 2.947 | 2.334 | 3.353 | 2.474 |  |
-| f_sat_ghz | 4.241 | 4.274 | 4.984 | 4.772 |  |
-| kv_ghz_per_v | 1.441 | 1.542 | 1.768 | 1.756 |  |
-| power_ring_mw | 6.377 | 7.783 | 6.928 | 8.882 |  |
-| power_buf_mw | 11.06 | 13.98 | 12.32 | 16.31 |  |
-| vce_max_v | 1.304 | 1.375 | 1.293 | 1.371 |  |
-| vcc_sens_pct_per_v | -1.477 | -2.809 | -1.239 | -1.008 |  |
-| f_cold_ghz | 3.099 | 2.334 | 3.359 | 2.474 |  |
-| f_hot_ghz | 2.947 | 2.291 | 3.353 | 2.537 |  |
-| drift_pct | **-4.907 missed** | -1.823 | -0.1777 | 2.513 | ring_drift (-3 to 3 %) |
-| run | ran | ran | ran | ran | |
-| CPU s | 173 | 174 | 151 | 166 | |
+| f_b0_v20_ghz | 2.005 | 1.545 | 2.19 |  |  |
+| f_b0_v50_ghz | 2.216 | 1.727 | 2.444 |  |  |
+| f_b0_v80_ghz | 2.447 | 1.927 | 2.722 |  |  |
+| f_b1_v20_ghz | 2.135 | 1.667 | 2.345 |  |  |
+| f_b1_v50_ghz | 2.357 | 1.862 | 2.615 |  |  |
+| f_b1_v80_ghz | 2.6 | 2.077 | 2.91 |  |  |
+| f_b2_v20_ghz | 2.282 | 1.81 | 2.523 |  |  |
+| f_b2_v50_ghz | 2.516 | 2.021 | 2.81 |  |  |
+| f_b2_v80_ghz | 2.772 | 2.252 | 3.123 |  |  |
+| f_b3_v20_ghz | 2.449 | 1.979 | 2.729 |  |  |
+| f_b3_v50_ghz | 2.697 | 2.208 | 3.035 |  |  |
+| f_b3_v80_ghz | 2.967 | 2.458 | 3.368 |  |  |
+| f_b4_v20_ghz | 2.642 | 2.184 | 2.969 |  |  |
+| f_b4_v50_ghz | 2.904 | 2.433 | 3.296 |  |  |
+| f_b4_v80_ghz | 3.188 | 2.705 | 3.649 |  |  |
+| f_b5_v20_ghz | 2.864 | 2.436 | 3.252 |  |  |
+| f_b5_v50_ghz | 3.141 | 2.709 | 3.601 |  |  |
+| f_b5_v80_ghz | 3.439 | 3.005 | 3.976 |  |  |
+| f_b6_v20_ghz | 3.122 | 2.753 | 3.587 |  |  |
+| f_b6_v50_ghz | 3.414 | 3.053 | 3.959 |  |  |
+| f_b6_v80_ghz | 3.727 | 3.373 | 4.355 |  |  |
+| f_b7_v20_ghz | 3.425 | 3.16 | 3.987 |  |  |
+| f_b7_v50_ghz | 3.731 | 3.487 | 4.38 |  |  |
+| f_b7_v80_ghz | 4.057 | 3.83 | 4.796 |  |  |
+| f_low_ghz | 2.005 | 1.545 | 2.19 |  | band_low (<= 2.4 GHz) |
+| f_high_ghz | 4.057 | 3.83 | 4.796 |  | band_high (>= 2.9 GHz) |
+| overlap_pct | 47.83 | 31.79 | 45.43 |  | band_overlap (>= 10 %) |
+| f_fixed_ghz | 2.904 | 2.433 | 3.296 |  |  |
+| f_sat_ghz | 4.243 | 4.09 | 4.984 |  |  |
+| kv_ghz_per_v | 0.9077 | 0.8647 | 1.134 |  |  |
+| power_ring_mw | 6.631 | 7.844 | 7.188 |  |  |
+| power_buf_mw | 11.06 | 13.99 | 12.32 |  |  |
+| vce_max_v | 1.304 | 1.338 | 1.293 |  |  |
+| vcc_sens_pct_per_v | -2.084 | -14.29 | -2.237 |  |  |
+| f_cold_ghz | 3.065 | 2.433 | 3.245 |  |  |
+| f_hot_ghz | 2.904 | 2.374 | 3.296 |  |  |
+| drift_pct | **-5.265 missed** | -2.439 | 1.581 |  | ring_drift (-3 to 3 %) |
+| run | ran | ran | ran | **not run** | |
+| CPU s | 440 | 568 | 574 |  | |
+
+Run at commit 363f966, ff2cd34, 3ebf8e5-dirty.
 
 ### mmd
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -83,6 +89,8 @@ A bold figure misses its row. Intermediate measures that no row holds are left o
 Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_cold: fclock_max=4.487e+09; fast_hot_low: fclock_max=5.233e+09; passives_slow_mos_fast: fclock_max=5.011e+09.
 
 ### pulsegen
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -104,6 +112,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### div23_cml
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | ratio_p0 | 2 | 2 | 2 | 2 | div23_cml_ratio2 (1.95 to 2.05) |
@@ -119,6 +129,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### div23_tspc
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | ratio_p0 | 2 | 2 | 2 | 2 | div23_tspc_ratio2 (1.95 to 2.05) |
@@ -130,6 +142,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | CPU s | 10 | 10 | 10 | 10 | |
 
 ### cml2cmos
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -147,6 +161,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### cmos2cml
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | delay_rise_ps | 128 | 151.3 | 118.4 | 140.9 |  |
@@ -161,6 +177,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### cmlbuf
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | swing_mv | 275 | 405.5 | 305.7 | 427.2 |  |
@@ -172,6 +190,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | CPU s | 0 | 0 | 0 | 0 | |
 
 ### v2i
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -188,6 +208,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | CPU s | 1 | 1 | 1 | 1 | |
 
 ### lpf
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -211,6 +233,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 | CPU s | 145 | 144 | 142 | 142 | |
 
 ### pfd
+
+Not rerun for this report. The figures are those of the previous version.
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
@@ -252,6 +276,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### refrx
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | delay_square_ns | 0.3125 | 0.269 | 0.2179 | 0.1561 |  |
@@ -271,6 +297,8 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 ### ldo
 
+Not rerun for this report. The figures are those of the previous version.
+
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
 | vreg_v | 0.9954 | 0.9941 | 0.9978 | 0.9987 | ldo_vreg (0.97 to 1.03 V) |
@@ -289,13 +317,15 @@ Parameters set for the run: passives_fast_mos_slow: fclock_max=4.454e+09; slow_c
 
 | Figure | passives_fast_mos_slow | slow_cold | fast_hot_low | passives_slow_mos_fast | Row |
 |---|---|---|---|---|---|
-| ib_min_ua | 66.79 | 42.51 | 62.94 | 41.06 | bias_current_low (>= 35 uA) |
-| ib_max_ua | **67.57 missed** | 42.89 | 63.62 | 41.37 | bias_current_high (<= 65 uA) |
-| vref_v | 1.013 | 1.005 | 1.001 | 1.002 | bias_vref (0.97 to 1.03 V) |
-| startup_ns | 504.2 | 721.4 | 460.4 | 699.7 |  |
-| ib_ratio_at_500ns | 1 | 1 | 1 | 1 |  |
-| power_mw | 0.4173 | 0.2811 | 0.397 | 0.3051 |  |
-| power_off_uw | 2.408 | 3.777 | 2.83 | 6.439 |  |
+| ib_min_ua | 59.14 | 42.61 | 59.06 | 42.38 | bias_current_low (>= 35 uA) |
+| ib_max_ua | 59.78 | 42.97 | 59.68 | 42.71 | bias_current_high (<= 65 uA) |
+| vref_v | 1.014 | 1.005 | 1.002 | 1.002 | bias_vref (0.97 to 1.03 V) |
+| startup_ns | 603.2 | 642 | 516.4 | 625.7 |  |
+| ib_ratio_at_500ns | 1 | 1 | 1 | 0.9995 |  |
+| power_mw | 0.3775 | 0.2818 | 0.377 | 0.3129 |  |
+| power_off_uw | 2.408 | 3.777 | 2.829 | 6.44 |  |
 | run | ran | ran | ran | ran | |
-| CPU s | 2 | 2 | 2 | 2 | |
+| CPU s | 6 | 3 | 3 | 3 | |
+
+Run at commit 363f966.
 
