@@ -53,7 +53,7 @@ The corners are those of the specification's limits (signoff/pll.limits.toml), a
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit ff62bf2 on 2026-12-22 01:30 UTC, which took 2685 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, which took 4695 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ These results are from the `.ci/run` of commit ff62bf2 on 2026-12-22 01:30 UTC, 
 | logic_setup | min 0 ns | 0.6763 | n/a | n/a | flow bench | met |
 | logic_hold | min 0 ns | 0.0558 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.713 | 3.051 | 4.307 | ring bench (signoff/ring.toml) | met |
+| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml) | met |
 | ring_drift | min -3, max 3 % | -0.1888 | -2.439 | 2.344 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -104,7 +104,7 @@ These results are from the `.ci/run` of commit ff62bf2 on 2026-12-22 01:30 UTC, 
 | mmd_count_24_fmax | min 23.5, max 24.5 | 24 | 24 | 24 | mmd bench | met |
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 689.2 | 564.9 | 772.4 | pulsegen bench | met |
-| r3_pulse_n24 | max 1.0 ns | 0.8372 | 0.8267 | 0.847 | pulsegen bench | met |
+| r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8267 | 0.8472 | pulsegen bench | met |
 
 <!-- end of results -->
 
@@ -118,7 +118,7 @@ output mirror and the ring's loads (doc/supply.md).
 
 <!-- ring: written by make datasheet (tools/datasheet.tcl) -->
 
-Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit ff62bf2. doc/tuning_curves.png plots them.
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit 103213f. doc/tuning_curves.png plots them.
 
 | Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -161,13 +161,13 @@ their estimated wire loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 
-From signoff/ring.toml in the CI run of commit ff62bf2 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+From signoff/ring.toml in the CI run of commit 103213f (DRC in the kit's KLayout deck, LVS and the project's own extraction).
 
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
-| cmlbuf | 923.4 | pass: no violation | pass: 9 devices and 7 ports match | pass: 21.15 fF and 0 resistors of wiring in build/signoff/ring/netlists/cmlbuf.spice |
-| ring | 15710 | pass: no violation | pass: 107 devices and 16 ports match | pass: 542.3 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
-| v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710.6 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
+| cmlbuf | 923.4 | pass: no violation | pass: 9 devices and 7 ports match | pass: 21.14 fF and 0 resistors of wiring in build/signoff/ring/netlists/cmlbuf.spice |
+| ring | 15710 | pass: no violation | pass: 107 devices and 16 ports match | pass: 542 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
+| v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
 
 <!-- end of layout -->
 
@@ -183,7 +183,7 @@ a miss of the lock skew cancels. The step error compares the pair with the settl
 
 <!-- loop: written by make datasheet (tools/datasheet.tcl) -->
 
-From the loop bench at N = 29 in the CI run of commit ff62bf2.
+From the loop bench at N = 29 in the CI run of commit 103213f.
 
 | Figure | Run | Meaning | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -205,7 +205,7 @@ From the loop bench at N = 29 in the CI run of commit ff62bf2.
 | band | band decks | band kept by the search rule | 4 | 7 | 2 |
 | gain | band decks | gain code | 12 | 15 | 8 |
 | residual | band decks | residual count | 5 | 6 | 0 |
-| cpu_path_s | every run | CPU time on the longest path (s) | 867.2 | 1176 | 1186 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 1730 | 2222 | 2216 |
 
 <!-- end of loop -->
 
@@ -217,7 +217,7 @@ lock time from enable. The temperature ends have not been run.
 
 <!-- model: written by make datasheet (tools/datasheet.tcl) -->
 
-From the model bench in the CI run of commit ff62bf2: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+From the model bench in the CI run of commit 103213f: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
 
 | Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -294,12 +294,12 @@ compared with the layout.
 
 <!-- logic: written by make datasheet (tools/datasheet.tcl) -->
 
-From the logic and flow benches in the CI run of commit ff62bf2. Both run once, at the corners of their own settings.
+From the logic and flow benches in the CI run of commit 103213f. Both run once, at the corners of their own settings.
 
 | Figure | Bench | Meaning | Value |
 |---|---|---|---|
 | failures | logic bench | failed cases of the logic bench | 0 |
-| listed_misses | logic bench | listed misses, which do not fail it | 1 |
+| listed_misses | logic bench | listed misses, which do not fail it | 0 |
 | reset_unknown | logic bench | unknown outputs after reset in Icarus | 0 |
 | setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.6763 |
 | setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.35 |
@@ -323,9 +323,9 @@ The first three plots are written by `make datasheet` from the same run as the t
 
 | Plot | Shows | Made from |
 |---|---|---|
-| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit ff62bf2 |
-| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit ff62bf2 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
-| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit ff62bf2 at slow |
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit 103213f |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit 103213f (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit 103213f at slow |
 | doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
 
 <!-- end of plots -->
