@@ -85,7 +85,7 @@ With the P3 fault (tests/faults/p3_wrong_stage.patch) applied to a copy of commi
 
 ## Noise budget
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. The budget (python/umber_pulse/budget.py) takes the ring's impulse sensitivity from a transient and every noise density from .noise, shapes each source by the per-period loop above, and integrates the output phase noise from 100 kHz to 50 MHz. The model bench runs it at the slow corner for N = 29 through benches/budget.tcl and prints rj_ps with one figure per source. `make budget` runs the model bench at slow and writes doc/phase_noise.png.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. The budget (python/umber_pulse/budget.py) takes the ring's impulse sensitivity from a transient and every noise density from .noise, shapes each source by the per-period loop above, and integrates the output phase noise from 100 kHz to 50 MHz. The model bench runs it at the slow corner for N = 29 through benches/budget.tcl and prints rj_ps with one figure per source. `make budget` runs the model bench at slow and leaves its plot in the run folder (build/run/model-slow/phase_noise.png). doc/phase_noise.png is written by `make datasheet` from the budget of the CI run.
 
 ### Sources
 
