@@ -69,9 +69,6 @@ EXTRACT := $(if $(filter command line,$(origin BLOCK)),$(BLOCK),$(DRAWN))
 
 extract: $(EXTRACT:%=build/extracted-own/%.spice)
 
-# The benches outside the sign-off command take the drawn blocks' extraction, as in signoff/pll.toml.
-EXTRACTED := $(DRAWN:%=build/extracted-own/%.spice)
-
 build/extracted-own/%.spice: build/layout/%.mag build/layout/%.spice tools/merge_parallel.tcl
 	@mkdir -p build/extracted-own/magic
 	signoff extract -D extracted= --out build/extracted-own/log/$* --to build/extracted-own/magic \
@@ -88,26 +85,26 @@ doc/ring_layout.png: build/extracted-own/ring.spice tools/layout_plot.py
 		-r tools/layout_plot.py
 
 # BENCHES
-bench: netlist $(EXTRACTED)
+bench: netlist
 	tclsh tools/bench.tcl $(BLOCK) $(CORNER) $(RUN)
 
 # Every one of the 40 periods on transistors: about two hours a corner on one thread.
 # CI runs the loop bench as two runs instead (LOOP_RUNS=two, the default).
-loop: netlist $(EXTRACTED)
+loop: netlist
 	N=$(N) LOOP_RUNS=transistor CYCLES=40 tclsh tools/bench.tcl loop $(CORNER) build/run/loop-$(CORNER)-N$(N)
 
 # Model bench (fitted per-period loop) at one corner, outside the sign-off command
-model: netlist $(EXTRACTED)
+model: netlist
 	tclsh tools/bench.tcl model $(CORNER) build/run/model-$(CORNER)
 
 # Noise budget: the model bench at slow, which runs the budget there, and its plot in the run
 # folder. doc/phase_noise.png is written by make datasheet from the CI run's own budget.
-budget: netlist $(EXTRACTED)
+budget: netlist
 	BUDGET_PLOT=$(CURDIR)/build/run/model-slow/phase_noise.png tclsh tools/bench.tcl model slow build/run/model-slow
 
 # Every block bench at the four crossings of tools/crossing_table.tcl, one run at a time, outside
 # the sign-off command; doc/crossings.md is written from the runs.
-crossings: netlist $(EXTRACTED)
+crossings: netlist
 	tclsh tests/tools/crossings_test.tcl
 	tclsh tools/crossings.tcl run
 	tclsh tools/crossings.tcl report doc/crossings.md
