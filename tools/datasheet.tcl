@@ -392,6 +392,11 @@ proc limitText {spec} {
 }
 
 # TABLE
+# A row whose deck runs in other conditions than the IP names them after its bench.
+set rowConditions {
+    ring_top_band "ideal 50 uA on every IB pin and 8.2 um cap_cmim on all four buffers; below 2.9 GHz at slow with the bias cell and the IP's loads"
+}
+
 proc tableRow {config spec columns report} {
     set row [dict get $spec name]
     set bench [lindex [split [dict get $spec figure] .] 0]
@@ -414,6 +419,9 @@ proc tableRow {config spec columns report} {
     set madeBy "$bench bench"
     if {$config ne "pll"} {
         append madeBy " (signoff/$config.toml)"
+    }
+    if {[dict exists $::rowConditions $row]} {
+        append madeBy ", [dict get $::rowConditions $row]"
     }
     lappend cells $madeBy
 
@@ -546,8 +554,8 @@ set portTable {
     EN {EN} in VDD "bias and regulator enable"
     PRESET {PRESET} in VDD "sets every filter node to VREG/2"
     PFDEN {PFDEN} in VDD "PFD enable (low holds UP and DN low)"
-    "CKIP, CKIN" {CKIP CKIN} out VCC "0 degree differential CML clock"
-    "CKQP, CKQN" {CKQP CKQN} out VCC "90 degree differential CML clock"
+    "CKIP, CKIN" {CKIP CKIN} out VCC "0 degree differential CML clock, figures for an 8.1 by 8.1 um cap_cmim on each output (the loop decks' load), a lighter load lowers the ring's frequency"
+    "CKQP, CKQN" {CKQP CKQN} out VCC "90 degree differential CML clock, figures for an 8.1 by 8.1 um cap_cmim on each output (the loop decks' load), a lighter load lowers the ring's frequency"
     REF {REF} out VDD "squared reference for the control logic"
     DIV {DIV} out VDD "divider output"
     WIDE {WIDE} out VDD "lock-window flag, retimed on REF's falling edge and synchronised by ctrl with two flops"

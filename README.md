@@ -63,7 +63,7 @@ These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, 
 | logic_setup | min 0 ns | 0.6763 | n/a | n/a | flow bench | met |
 | logic_hold | min 0 ns | 0.0558 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml) | met |
+| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml), ideal 50 uA on every IB pin and 8.2 um cap_cmim on all four buffers; below 2.9 GHz at slow with the bias cell and the IP's loads | met |
 | ring_drift | min -3, max 3 % | -0.1888 | -2.439 | 2.344 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -95,13 +95,16 @@ extraction, its one row, ring_top_band (the top of the fastest band, at least 2.
 the extracted blocks), and the planted layout fault band_cap_open (the strap of one band
 capacitor cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
 (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 alone, the one point of
-the ring bench that the row reads. The configuration signs off on the project's own
+the ring bench that the row reads, with 50 uA from an ideal source on every IB pin and an
+8.2 um cap_cmim on all four buffers. With the bias cell's own currents and umber_pulse's
+buffer loads, band 7 at 0.8 V is below 2.9 GHz at slow, which fails the row. The configuration signs off on the project's own
 extraction (`make extract`): Magic's netlist from `signoff extract` with parallel fingers
 and units merged, floating nets folded into the couplings between their neighbours, and
 the capacitors under 10 aF left out after the fold (tools/merge_parallel.tcl), which keeps
 70 to 91% of Magic's capacitance. signoff/pll.toml still simulates the schematics with
 their wire loads. With its benches on the extraction (commits 3108477 to c95596d, outside
-CI) the ring bench met its rows at the three corners and the reff, loop and ring_mismatch
+CI) the ring bench met its rows at the three corners with its ideal 50 uA sources and 8.2 um
+loads, and the reff, loop and ring_mismatch
 benches at typical, but the model bench's lock run at slow, N = 27, did not lock within
 10 us, so the configuration went back to the schematics (pending row ring_layout).
 tools/bench.tcl takes the same cells as signoff/pll.toml. One 12 ns ring transient

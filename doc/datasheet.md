@@ -26,8 +26,8 @@ The ports are those of the subcircuit umber_pulse in spice/umber_pulse.spice.
 | EN | in | VDD | bias and regulator enable |
 | PRESET | in | VDD | sets every filter node to VREG/2 |
 | PFDEN | in | VDD | PFD enable (low holds UP and DN low) |
-| CKIP, CKIN | out | VCC | 0 degree differential CML clock |
-| CKQP, CKQN | out | VCC | 90 degree differential CML clock |
+| CKIP, CKIN | out | VCC | 0 degree differential CML clock, figures for an 8.1 by 8.1 um cap_cmim on each output (the loop decks' load), a lighter load lowers the ring's frequency |
+| CKQP, CKQN | out | VCC | 90 degree differential CML clock, figures for an 8.1 by 8.1 um cap_cmim on each output (the loop decks' load), a lighter load lowers the ring's frequency |
 | REF | out | VDD | squared reference for the control logic |
 | DIV | out | VDD | divider output |
 | WIDE | out | VDD | lock-window flag, retimed on REF's falling edge and synchronised by ctrl with two flops |
@@ -82,7 +82,7 @@ These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, 
 | logic_setup | min 0 ns | 0.6763 | n/a | n/a | flow bench | met |
 | logic_hold | min 0 ns | 0.0558 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml) | met |
+| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml), ideal 50 uA on every IB pin and 8.2 um cap_cmim on all four buffers; below 2.9 GHz at slow with the bias cell and the IP's loads | met |
 | ring_drift | min -3, max 3 % | -0.1888 | -2.439 | 2.344 | ring bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -154,7 +154,9 @@ and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl 
 layout/cmlbuf.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them on the
 project's own extraction (`make extract`), in which parallel fingers and units are merged and
 floating nets are folded into their neighbours' couplings. Its one row, ring_top_band, is
-band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, and the planted fault
+band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, with 50 uA from an ideal source
+on every IB pin and an 8.2 um cap_cmim on all four buffers. With the bias cell's own currents
+and umber_pulse's buffer loads it is below 2.9 GHz at slow, which fails. The planted fault
 band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) must fail
 LVS. The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with
 their estimated wire loads.

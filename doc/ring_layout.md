@@ -80,7 +80,7 @@ The extracted figures are those that the ring bench prints as f_high_ghz in the 
 | 6 | 2.74 / 3.05 / 3.37 | 2.38 / 2.58 / 2.79 | 3.00 / 3.43 / 3.89 |
 | 7 | 3.06 / 3.38 / 3.72 | 2.63 / 2.84 / 3.05 | 3.36 / 3.82 / 4.31 |
 
-Every row of the bench holds at every corner:
+The ring bench feeds every IB pin 50 uA from an ideal source and loads all four buffers, the dummy too, with an 8.2 um cap_cmim. In these conditions every row of the bench holds at every corner:
 
 | Figure | Typical | Slow | Fast | Row |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ Each run took 505, 599 and 717 s of wall time on one core at typical, slow and f
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` on commit ac05431 gave SIGNOFF PASS in 90 s of wall time, with ring_top_band at 3.7154, 3.0534 and 4.3107 GHz at typical, slow and fast, and the fault band_cap_open caught by LVS:
+`signoff run -j 1 signoff/ring.toml` on commit ac05431 gave SIGNOFF PASS in 90 s of wall time, with ring_top_band at 3.7154, 3.0534 and 4.3107 GHz at typical, slow and fast (ideal 50 uA on every IB pin, 8.2 um cap_cmim on all four buffers), and the fault band_cap_open caught by LVS. In the IP, with the bias cell's own currents and umber_pulse's buffer loads, band 7 at VTUNE 0.8 V is below 2.9 GHz at slow, which fails the row.
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
