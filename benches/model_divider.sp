@@ -14,8 +14,10 @@ ib3 vcc ib3 pwl(0 0 0.5n 50u)
 ib4 vcc ib4 pwl(0 0 0.5n 50u)
 
 * CLOCK AT CMLBUF LEVELS THROUGH 50 OHM
-vckp ckps 0 pulse({vcc-0.375} {vcc-0.025} 0 35p 35p {0.5/fvco-35p} {1/fvco})
-vckn ckns 0 pulse({vcc-0.025} {vcc-0.375} 0 35p 35p {0.5/fvco-35p} {1/fvco})
+* The levels hang from VCC. With them fixed while VCC ramped, an npn13G2 of MO2 reached a NaN
+* temperature at 8 ps on slow devices at -40 C.
+vckp vcc ckps pulse(0.375 0.025 0 35p 35p {0.5/fvco-35p} {1/fvco})
+vckn vcc ckns pulse(0.025 0.375 0 35p 35p {0.5/fvco-35p} {1/fvco})
 rckp ckps ckp 50
 rckn ckns ckn 50
 

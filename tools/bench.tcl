@@ -4,7 +4,7 @@
 #   tclsh tools/bench.tcl ?-schematic? BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
 # BENCH is a deck in benches/ (ring, pfd, ...), a path to a deck, or one of the command
-# benches (loop, reff).
+# benches (loop, reff, model, model_crossings).
 # The cells are those of signoff/pll.toml: a drawn cell's extraction where a [[cell]] entry
 # names one, and build/netlist for the rest. -schematic takes every cell from build/netlist,
 # with the estimated wire loads.
@@ -38,84 +38,25 @@ set root [pwd]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set models [file join $kit libs.tech ngspice models]
 
-# CORNER FROM THE LIMITS
-set handle [open signoff/pll.limits.toml]
-set limits [read $handle]
-close $handle
-set cornerTable {}
-foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $limits] 0 end] {
-    set start [lindex $block 1]
-    set rest [string range $limits [expr {$start + 1}] end]
-    set next [string first {[[} $rest]
-    if {$next >= 0} {
-        set rest [string range $rest 0 [expr {$next - 1}]]
-    }
-    set entry {res typ cap typ hbt typ}
-    foreach line [split $rest \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
-            dict set entry $key $value
-        } elseif {[regexp {^\s*params\s*=\s*\{(.*)\}} $line -> params]} {
-            foreach pair [split $params ,] {
-                if {[regexp {(\w+)\s*=\s*([-0-9.eE+]+)} $pair -> key value]} {
-                    dict set entry param.$key $value
-                }
-            }
-        } elseif {[regexp {^\s*(\w+)\s*=\s*([-0-9.eE+]+)\s*$} $line -> key value]} {
-            dict set entry $key $value
-        }
-    }
-    if {[dict exists $entry name]} {
-        dict set cornerTable [dict get $entry name] $entry
-    }
+# CORNER OR CROSSING
+source [file join [file dirname [info script]] corner_settings.tcl]
+if {[catch {corner_settings $corner} found]} {
+    fail $found
 }
-
-# CROSSING FROM ITS TABLE
-source [file join [file dirname [info script]] crossing_table.tcl]
-if {[dict exists $cornerTable $corner]} {
-    set found [dict get $cornerTable $corner]
-} elseif {[dict exists $crossings $corner]} {
-    set crossing [dict get $crossings $corner]
-    set supplyCorner [dict get $crossing supply]
-    if {![dict exists $cornerTable $supplyCorner]} {
-        fail "crossing $corner takes its supplies from $supplyCorner, which the limits lack"
-    }
-    set found [dict get $cornerTable $supplyCorner]
-    dict set found name $corner
-    foreach key {process res cap hbt temp} {
-        dict set found $key [dict get $crossing $key]
-    }
-} else {
-    fail "no corner or crossing $corner in signoff/pll.limits.toml or tools/crossing_table.tcl"
-}
-
 set process [dict get $found process]
-set dio [dict get {tt dio_tt ss dio_ss ff dio_ff sf dio_tt fs dio_tt} $process]
 file mkdir $runDir
 set runDir [file normalize $runDir]
 
 # HEADER
-set header "* $corner\n"
-foreach {file section} [list \
-        cornerMOSlv.lib mos_$process cornerMOShv.lib mos_$process \
-        cornerRES.lib res_[dict get $found res] cornerCAP.lib cap_[dict get $found cap] \
-        cornerHBT.lib hbt_[dict get $found hbt] cornerDIO.lib $dio] {
-    append header ".lib [file join $models $file] $section\n"
-}
-append header ".include [file join $models sg13g2_bondpad.lib]\n"
-append header ".option seed=1\n"
-append header ".temp [dict get $found temp]\n"
-append header ".param vdd=[dict get $found vdd]\n"
+set handle [open [file join $runDir header.spice] w]
+puts -nonewline $handle [corner_header $found $models]
+close $handle
 set parameters {}
 dict for {key value} $found {
     if {[string match param.* $key]} {
-        set name [string range $key 6 end]
-        append header ".param $name=$value\n"
-        dict set parameters $name $value
+        dict set parameters [string range $key 6 end] $value
     }
 }
-set handle [open [file join $runDir header.spice] w]
-puts -nonewline $handle $header
-close $handle
 
 # DRAWN CELLS FROM THE CONFIGURATION
 # Each [[cell]] entry of signoff/pll.toml with an extracted key replaces that cell's
@@ -190,6 +131,9 @@ switch -- $bench {
     }
     model {
         set command [list tclsh benches/model.tcl]
+    }
+    model_crossings {
+        set command [list tclsh benches/model_crossings.tcl]
     }
     default {
         set deckPath benches/$bench.sp
