@@ -513,3 +513,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
        leaves ITUNE above the floor at typical and fast, so the highest frequency comes
        down to 4.56 and 5.53 GHz there (slow unchanged at 3.54 GHz).
      - make crossings on commit bc1b1f4; v2i bench on commit 2ccb07c.
+   * - I24
+     - slow_cold: model bench 3.08 to 4.08 MHz, 45.2 degrees at N = 28.
+     - Minor
+     - Gain table cells that crossings pick held within 1.6 to 2.9 MHz.
+     - model_crossings bench: 1.72 to 2.89 MHz, at least 57.4 degrees.

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG v2i_CORNER=LOG lpf=LOG model_CORNER=LOG? ?out=FILE?
+# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG v2i_CORNER=LOG lpf=LOG model_CORNER=LOG? ?CROSSING=LOG v2i_CROSSING=LOG model_CROSSING=LOG? ?out=FILE?
 #
 # Without logs it runs the ring bench and the v2i bench at the three corners and the lpf
-# bench at typical itself, in build/gain. Model bench logs are optional.
+# bench at typical itself, in build/gain. Model bench logs are optional. A crossing of
+# tools/crossing_table.tcl joins the corners when its ring bench log is given.
 
 proc fail {message} {
     puts stderr "gain_table: $message"
@@ -16,6 +17,19 @@ foreach argument $argv {
         fail "bad argument $argument"
     }
     dict set options $key $value
+}
+
+# CROSSINGS
+set crossingCorners {}
+source [file join [file dirname [info script]] crossing_table.tcl]
+foreach crossing [dict keys $crossings] {
+    if {[dict exists $options $crossing]} {
+        if {![dict exists $options v2i_$crossing]} {
+            fail "crossing $crossing needs its v2i bench log (v2i_$crossing=LOG)"
+        }
+        lappend corners $crossing
+        lappend crossingCorners $crossing
+    }
 }
 
 # BENCH RUNS
@@ -262,6 +276,10 @@ foreach corner $corners {
         if {![string is double -strict $width] || $width <= 0} {
             fail "$path: bw_mhz = $width"
         }
+        set modelCase($corner,$n) [list [dict get $model band_$n] [dict get $model code_$n] $width]
+        if {$corner in $crossingCorners} {
+            continue
+        }
         set lock [dict get $model lock_v_$n]
         set raw [bandwidth [expr {min($lock, 1 - $lock)}] $n [dict get $model kappa_$n]]
         dict lappend ratios $n,[dict get $model band_$n] [expr {$width / $raw}]
@@ -288,6 +306,9 @@ set chosen [dict create]
 set chosenCorners [dict create]
 set chosenResiduals [dict create]
 foreach case $cases {
+    if {[dict get $case corner] in $crossingCorners} {
+        continue
+    }
     dict lappend chosen [dict get $case n],[dict get $case band] [dict get $case kappa50]
     dict lappend chosenCorners [dict get $case n],[dict get $case band] [dict get $case corner]
     dict lappend chosenResiduals [dict get $case n],[dict get $case band] [dict get $case residual]
@@ -357,6 +378,125 @@ for {set n 24} {$n <= 29} {incr n} {
     }
 }
 
+# WINDOW AT THE CROSSINGS
+# The table above is aimed from the corners alone. Every case of a cell that a crossing picks
+# is predicted at its own code from the model bench's figure at the run's code, carried by the
+# formula's ratio. A cell with a case outside the window takes the base code and raise counts
+# that keep every case inside and its corner cases nearest the target.
+set floor 1.6
+set ceiling 2.9
+
+proc caseCode {entry residual} {
+    lassign $entry code raise1 raise2
+    return [expr {min($code + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
+}
+
+proc formula {case code} {
+    global codeRatio
+    dict with case {}
+    set lock [expr {0.5 + ($lockRing - 0.5) / $codeRatio($corner,$code)}]
+    set kappa [expr {$kappaRing * $codeRatio($corner,$code)}]
+    return [bandwidth [expr {min($lock, 1 - $lock)}] $n $kappa]
+}
+
+proc predicted {case code} {
+    global modelCase pairScale
+    dict with case {}
+    if {[info exists modelCase($corner,$n)]} {
+        lassign $modelCase($corner,$n) modelBand modelCode width
+        if {$modelBand == $band} {
+            return [expr {$width * [formula $case $code] / [formula $case $modelCode]}]
+        }
+    }
+    return [expr {[formula $case $code] * $pairScale($n,$band)}]
+}
+
+# Worst distance outside the window, then worst distance from the target over the aimed cases
+proc windowScore {entry pairCases} {
+    global floor ceiling target crossingCorners
+    set aimed {}
+    foreach case $pairCases {
+        if {[dict get $case corner] ni $crossingCorners} {
+            lappend aimed $case
+        }
+    }
+    if {![llength $aimed]} {
+        set aimed $pairCases
+    }
+    set outside 0.0
+    set aim 0.0
+    foreach case $pairCases {
+        set width [predicted $case [caseCode $entry [dict get $case residual]]]
+        set outside [expr {max($outside, log($floor / $width), log($width / $ceiling))}]
+        if {$case in $aimed} {
+            set aim [expr {max($aim, abs(log($width / $target)))}]
+        }
+    }
+    return [list [expr {max($outside, 0.0)}] $aim]
+}
+
+set crossingPairs {}
+foreach case $cases {
+    if {[dict get $case corner] in $crossingCorners} {
+        lappend crossingPairs [dict get $case n],[dict get $case band]
+    }
+}
+foreach pair [lsort -unique $crossingPairs] {
+    lassign [split $pair ,] n band
+    set pairCases {}
+    foreach case $cases {
+        if {[dict get $case n] == $n && [dict get $case band] == $band} {
+            lappend pairCases $case
+        }
+    }
+    if {![info exists pairScale($pair)]} {
+        set pairScale($pair) $defaultScale
+    }
+    if {[lindex [windowScore $table($pair) $pairCases] 0] == 0} {
+        continue
+    }
+
+    # Ties go to the raise counts nearest the cell's own.
+    lassign $table($pair) -> oldRaise1 oldRaise2
+    set thresholds [list 255 $oldRaise1 $oldRaise2]
+    foreach case $pairCases {
+        lappend thresholds [dict get $case residual] [expr {[dict get $case residual] + 1}]
+    }
+    set thresholds [lsort -integer -unique [lmap value $thresholds {expr {max($value, 1)}}]]
+    set best ""
+    for {set code 15} {$code >= 0} {incr code -1} {
+        foreach raise1 $thresholds {
+            foreach raise2 $thresholds {
+                if {$raise2 < $raise1} {
+                    continue
+                }
+                set entry [list $code $raise1 $raise2]
+                set score [concat [windowScore $entry $pairCases] \
+                    [expr {abs($raise1 - $oldRaise1) + abs($raise2 - $oldRaise2)}]]
+                set better 0
+                if {$best ne ""} {
+                    foreach value $score bestValue $bestScore {
+                        if {$value < $bestValue - 1e-9} {
+                            set better 1
+                            break
+                        }
+                        if {$value > $bestValue + 1e-9} {
+                            break
+                        }
+                    }
+                }
+                if {$best eq "" || $better} {
+                    set best $entry
+                    set bestScore $score
+                }
+            }
+        }
+    }
+    puts [format "window: pair %-5s %s -> %s, outside %.3f, aim %.3f" $pair $table($pair) $best \
+        [lindex $bestScore 0] [lindex $bestScore 1]]
+    set table($pair) $best
+}
+
 # OUTPUT
 set handle [open [dict get $options out] w]
 if {[llength $modelCorners]} {
@@ -386,7 +526,7 @@ foreach case $cases {
         set kappa [expr {$kappaRing * $codeRatio($corner,$code)}]
         set vx [expr {min($lock, 1 - $lock)}]
         puts [format "%-8s %3d %5d %6d %9d %6.3f %6.3f %5d %9.2f" $corner $n $band $count \
-            $residual $lock $kappa $code [bandwidth $vx $n $kappa $pairScale($n,$band)]]
+            $residual $lock $kappa $code [predicted $case $code]]
     }
 }
 dict for {pair kappas} $chosen {
