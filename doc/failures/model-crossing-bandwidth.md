@@ -41,4 +41,10 @@ With the new table (`tclsh tools/bench.tcl model CORNER DIR`, MODEL_JOBS=1):
 
 Both rows now hold at slow_cold, and the model_crossings bench gave the same figures for slow_cold and 1.72 to 2.15 MHz and 61.9 to 63.9 degrees for fast_hot_low. At slow N = 29 the code fell from 15 to 14, so the bandwidth there went from 2.518 to 2.305 MHz and the noise budget's rj_ps from 9.558 to 9.939 ps, against 10. The two corner cases that share a cell with slow_cold (N = 24 and 27) dropped from about 2.4 to about 1.8 MHz. Typical and fast printed every figure as before to the last digit, except that the logic now holds code 12 instead of 11 at typical N = 27, where it keeps band 4 and the bench band 3. Both corners count two such lock runs (lock_code_mismatches = 2) with either table. fast_hot_low picks none of the changed cells. `make logic` gave failures = 0.
 
-The prediction across several codes is rough. At (28, 5) it gave 2.42 MHz for code 8 and the run gave 2.02 MHz, and at (25, 4) 2.44 against 2.82 MHz. The lower bandwidth at slow_cold N = 28 also made lock there take 10.22 µs from enable, against 7.02 µs before and the 10 µs that the lock time row holds at the corners. No row holds lock time at the crossings yet. A second pass of the generator on the model logs of this table should aim those two cells better.
+The prediction across several codes is rough. At (28, 5) it gave 2.42 MHz for code 8 and the run gave 2.02 MHz, and at (25, 4) 2.44 against 2.82 MHz. The lower bandwidth at slow_cold N = 28 also made lock there take 10.22 µs from enable, against 7.02 µs before and the 10 µs that the lock time row holds at the corners. No row holds lock time at the crossings yet.
+
+The loop bench at slow (`LOOP_JOBS=2 tclsh tools/bench.tcl loop slow DIR`) keeps band 7 at N = 29, whose cell did not change, and ran at code 15 as before. It gave lock_ppm 3.25, tie_pp_ps 0.79, count_error 0, correction_pct 41.4, spur_dbc -54.56, gap_ps 595.4, step_error_pct 16.30 and power_mw 26.06, within a few hundredths of the CI run of commit 103213f.
+
+## Attempts
+
+A second pass of the generator on the model logs of the new table (all five places) moved (24, 4) to 13, (25, 4) to 5 and (28, 5) to 8, and the raise2 of (27, 5) to (27, 7) to 5. It predicted 2.52 MHz at slow_cold N = 28 (code 10), and the model bench gave 3.103 MHz and 53.5 degrees there, with lock at 7.66 µs. κ rose by 16.5% from code 8 to code 10 (0.202 to 0.235 /V), while the bandwidth rose by 53%, because the closed loop peaks more as its margin falls and the −3 dB point moves faster than the loop gain. The other slow_cold cases gave 2.41 to 2.90 MHz, and slow gave 1.98 MHz at N = 24 with every other figure unchanged (`tclsh tools/bench.tcl model slow_cold|slow DIR`). That table misses the bandwidth row at slow_cold N = 28, so the first pass stays. A pass that aims the crossing-only cells (25, 4) and (28, 5) would need the model bench at each candidate code rather than the formula's ratio.
