@@ -15,7 +15,7 @@ DEVICES = {
     "rppd_top": ("rppd", {"w": "10u", "l": "3.6u", "b": 0}),
     "rppd_bias": ("rppd", {"w": "1u", "l": "18.2u", "b": 0}),
     "rppd_tune": ("rppd", {"w": "1u", "l": "20.9u", "b": 0}),
-    "cmim_fixed": ("cmim", {"w": "3u", "l": "3u"}),
+    "cmim_fixed": ("cmim", {"w": "2.395u", "l": "2.395u"}),
     "cmim_unit": ("cmim", {"w": "2.55u", "l": "2.55u"}),
     "rppd_buf_tail": ("rppd", {"w": "4u", "l": "2.2u", "b": 0}),
     "rppd_buf_bias": ("rppd", {"w": "1u", "l": "22.8u", "b": 0}),

@@ -188,13 +188,13 @@ N 960 320 1100 320 {lab=PH0N}
 N 1100 320 1280 320 {lab=PH0N}
 N 1280 320 1460 320 {lab=PH0N}
 N 1460 320 1620 320 {lab=PH0N}
-C {sg13g2_pr/cap_cmim.sym} 960 -120 0 0 {name=C11 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
-T {fixed 14 fF, sets the band
+C {sg13g2_pr/cap_cmim.sym} 960 -120 0 0 {name=C11 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
+T {fixed 9 fF, sets the band
 span with the bank} 870 10 0 0 0.2 0.2 {}
 N 960 -180 960 -150 {lab=PH0P}
 N 960 -90 960 -70 {lab=VSS}
 C {lab_pin.sym} 960 -70 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 380 0 0 {name=C12 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 380 0 0 {name=C12 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 920 440 0 0 0.2 0.2 {}
 N 960 320 960 350 {lab=PH0N}
 N 960 410 960 430 {lab=VSS}
@@ -258,14 +258,14 @@ N 1460 410 1460 460 {lab=K0N2}
 C {lab_pin.sym} 1420 490 0 0 {name=l31 sig_type=std_logic lab=SW2}
 N 1460 520 1460 540 {lab=VSS}
 C {lab_pin.sym} 1460 540 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 -120 0 0 {name=CW1 C=10f model=cparasitic spiceprefix=X}
-T {wire estimate, about 80 um
-of Metal2 to the next
-stage, buffer and bank} 1640 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1620 -120 0 0 {name=CW1 C=15f model=cparasitic spiceprefix=X}
+T {wire load as drawn: 10 fF
+to VSS and 2.6 fF to the
+other side, counted twice} 1640 -230 0 0 0.2 0.2 {}
 N 1620 -180 1620 -150 {lab=PH0P}
 N 1620 -90 1620 -70 {lab=VSS}
 C {lab_pin.sym} 1620 -70 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 380 0 0 {name=CW2 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1620 380 0 0 {name=CW2 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 1640 320 0 0 0.2 0.2 {}
 N 1620 320 1620 350 {lab=PH0N}
 N 1620 410 1620 430 {lab=VSS}
@@ -346,12 +346,12 @@ N 2860 320 3000 320 {lab=PH1N}
 N 3000 320 3180 320 {lab=PH1N}
 N 3180 320 3360 320 {lab=PH1N}
 N 3360 320 3520 320 {lab=PH1N}
-C {sg13g2_pr/cap_cmim.sym} 2860 -120 0 0 {name=C21 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2860 -120 0 0 {name=C21 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 2820 -60 0 0 0.2 0.2 {}
 N 2860 -180 2860 -150 {lab=PH1P}
 N 2860 -90 2860 -70 {lab=VSS}
 C {lab_pin.sym} 2860 -70 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2860 380 0 0 {name=C22 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2860 380 0 0 {name=C22 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 2820 440 0 0 0.2 0.2 {}
 N 2860 320 2860 350 {lab=PH1N}
 N 2860 410 2860 430 {lab=VSS}
@@ -410,12 +410,12 @@ N 3360 410 3360 460 {lab=K1N2}
 C {lab_pin.sym} 3320 490 0 0 {name=l49 sig_type=std_logic lab=SW2}
 N 3360 520 3360 540 {lab=VSS}
 C {lab_pin.sym} 3360 540 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3520 -120 0 0 {name=CW3 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3520 -120 0 0 {name=CW3 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 3540 -180 0 0 0.2 0.2 {}
 N 3520 -180 3520 -150 {lab=PH1P}
 N 3520 -90 3520 -70 {lab=VSS}
 C {lab_pin.sym} 3520 -70 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3520 380 0 0 {name=CW4 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3520 380 0 0 {name=CW4 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 3540 320 0 0 0.2 0.2 {}
 N 3520 320 3520 350 {lab=PH1N}
 N 3520 410 3520 430 {lab=VSS}
@@ -496,12 +496,12 @@ N 4760 320 4900 320 {lab=PH2N}
 N 4900 320 5080 320 {lab=PH2N}
 N 5080 320 5260 320 {lab=PH2N}
 N 5260 320 5420 320 {lab=PH2N}
-C {sg13g2_pr/cap_cmim.sym} 4760 -120 0 0 {name=C31 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4760 -120 0 0 {name=C31 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 4720 -60 0 0 0.2 0.2 {}
 N 4760 -180 4760 -150 {lab=PH2P}
 N 4760 -90 4760 -70 {lab=VSS}
 C {lab_pin.sym} 4760 -70 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4760 380 0 0 {name=C32 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4760 380 0 0 {name=C32 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 4720 440 0 0 0.2 0.2 {}
 N 4760 320 4760 350 {lab=PH2N}
 N 4760 410 4760 430 {lab=VSS}
@@ -560,12 +560,12 @@ N 5260 410 5260 460 {lab=K2N2}
 C {lab_pin.sym} 5220 490 0 0 {name=l67 sig_type=std_logic lab=SW2}
 N 5260 520 5260 540 {lab=VSS}
 C {lab_pin.sym} 5260 540 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5420 -120 0 0 {name=CW5 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5420 -120 0 0 {name=CW5 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 5440 -180 0 0 0.2 0.2 {}
 N 5420 -180 5420 -150 {lab=PH2P}
 N 5420 -90 5420 -70 {lab=VSS}
 C {lab_pin.sym} 5420 -70 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5420 380 0 0 {name=CW6 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 5420 380 0 0 {name=CW6 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 5440 320 0 0 0.2 0.2 {}
 N 5420 320 5420 350 {lab=PH2N}
 N 5420 410 5420 430 {lab=VSS}
@@ -646,12 +646,12 @@ N 6660 320 6800 320 {lab=PH3N}
 N 6800 320 6980 320 {lab=PH3N}
 N 6980 320 7160 320 {lab=PH3N}
 N 7160 320 7320 320 {lab=PH3N}
-C {sg13g2_pr/cap_cmim.sym} 6660 -120 0 0 {name=C41 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6660 -120 0 0 {name=C41 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 6620 -60 0 0 0.2 0.2 {}
 N 6660 -180 6660 -150 {lab=PH3P}
 N 6660 -90 6660 -70 {lab=VSS}
 C {lab_pin.sym} 6660 -70 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 6660 380 0 0 {name=C42 w=3e-6 l=3e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6660 380 0 0 {name=C42 w=2.395e-6 l=2.395e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed load} 6620 440 0 0 0.2 0.2 {}
 N 6660 320 6660 350 {lab=PH3N}
 N 6660 410 6660 430 {lab=VSS}
@@ -710,12 +710,12 @@ N 7160 410 7160 460 {lab=K3N2}
 C {lab_pin.sym} 7120 490 0 0 {name=l85 sig_type=std_logic lab=SW2}
 N 7160 520 7160 540 {lab=VSS}
 C {lab_pin.sym} 7160 540 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7320 -120 0 0 {name=CW7 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7320 -120 0 0 {name=CW7 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 7340 -180 0 0 0.2 0.2 {}
 N 7320 -180 7320 -150 {lab=PH3P}
 N 7320 -90 7320 -70 {lab=VSS}
 C {lab_pin.sym} 7320 -70 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7320 380 0 0 {name=CW8 C=10f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7320 380 0 0 {name=CW8 C=15f model=cparasitic spiceprefix=X}
 T {wire estimate} 7340 320 0 0 0.2 0.2 {}
 N 7320 320 7320 350 {lab=PH3N}
 N 7320 410 7320 430 {lab=VSS}
