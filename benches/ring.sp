@@ -1,13 +1,12 @@
 Ring oscillator with v2i and four CML buffers
 
 * SUPPLIES
-* The bias cell, the regulator and the divider cell have their own source, so ring and
-* buffer power leave them out.
+* The IB feeds hang on their own source, so ring and buffer power leave out the bias block.
 Vcc vcc 0 {vcc}
 Vccb vccb 0 {vcc}
 Vbias vbias 0 {vcc}
-Vdiv vdiv 0 {vcc}
 Vdd vdd 0 {vdd}
+Vreg vreg 0 1.0
 
 * TUNING AND BAND
 .param vtune=0.5 band=4
@@ -31,11 +30,13 @@ Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 Vg0 gain0 0 {vdd*(gain-2*floor(gain/2))}
 
-* BIAS AND REGULATOR
-* Enabled and wired as in umber_pulse
-Xbias vdd ib_ldo ib_v2i ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib8 ib9 ib10 ib11
-+ ib12 ib13 ib14 ib15 vref vbias 0 bias
-Xldo vdd vref ib_ldo vreg vbias 0 ldo
+* BIAS CURRENTS
+Iv2i vbias ib_v2i 50u
+Iring vbias ib_ring 50u
+Ibuf0 vbias ib_buf0 50u
+Ibuf1 vbias ib_buf1 50u
+Ibuf2 vbias ib_buf2 50u
+Ibuf3 vbias ib_buf3 50u
 
 * DUT
 Xv2i vtune gain3 gain2 gain1 gain0 ib_v2i itune vreg vcc vdd 0 v2i
@@ -46,27 +47,19 @@ Xbuf2 ph2p ph2n ckqp ckqn ib_buf2 vccb 0 cmlbuf
 Xbuf3 ph3p ph3n dump dumn ib_buf3 vccb 0 cmlbuf
 
 * OUTPUT LOADS
-* CKI and CKQ carry the loop decks' 8.1 um cap_cmim, and the dummy buffer is open. The
-* divider clock drives the first divider cell, which divides by two with P low. Its MI input
-* sits at a CML low level, which keeps the modulus pair out of saturation.
-XL1 ckip 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL2 ckin 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL5 ckqp 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL6 ckqn 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-Vmi vdiv mi 0.5
-Xdiv divp divn mi mi 0 mop mon op on ib_div vdiv 0 div23_cml
+XL1 ckip 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL2 ckin 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL3 divp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL4 divn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL5 ckqp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL6 ckqn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL7 dump 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL8 dumn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
 * START-UP KICK
 * A short pull on one output moves the ring off its balanced operating point. An .ic on the
 * outputs stops the operating point from converging.
 Ikick ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
-
-* OPERATING POINT
-* The bias cell and the regulator start near their enabled state. Without these hints the
-* first Newton pass can take an npn13G2 to a NaN temperature, and gmin stepping then fails
-* at some corners and temperatures.
-.nodeset v(xbias.pg)={vcc-1.1} v(xbias.pb)={vcc-1.42} v(xbias.ng)=1.05 v(vref)=1.0
-+ v(vreg)=1.0 v(xldo.g)={vcc-0.58}
 .options method=trap
 
 .control

@@ -61,7 +61,7 @@ Ikick ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
 * OPERATING POINT
 * The bias cell and the regulator start near their enabled state. Without these hints the
 * first Newton pass can take an npn13G2 to a NaN temperature, and gmin stepping then fails
-* at some corners and temperatures.
+* at some corners and temperatures. Hints on the IB pins made it fail more often.
 .nodeset v(xbias.pg)={vcc-1.1} v(xbias.pb)={vcc-1.42} v(xbias.ng)=1.05 v(vref)=1.0
 + v(vreg)=1.0 v(xldo.g)={vcc-0.58}
 .options method=trap

@@ -513,3 +513,9 @@ covers a finding is not built yet, the finding says so and stands on the pending
        leaves ITUNE above the floor at typical and fast, so the highest frequency comes
        down to 4.56 and 5.53 GHz there (slow unchanged at 3.54 GHz).
      - make crossings on commit bc1b1f4; v2i bench on commit 2ccb07c.
+   * - I23
+     - At slow the extracted ring reached 2.896 GHz at band 7 with the bias cell and the
+       product's loads.
+     - Serious
+     - Wire estimate 15 fF, fixed capacitors 2.395 um: 3.112 GHz.
+     - ring_top in signoff/ring.toml.

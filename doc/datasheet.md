@@ -153,10 +153,13 @@ The ring with its band bank, bias diodes and band level shifters, the v2i with i
 and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and
 layout/cmlbuf.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them on the
 project's own extraction (`make extract`), in which parallel fingers and units are merged and
-floating nets are folded into their neighbours' couplings. Its one row, ring_top_band, is
-band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, and the planted fault
-band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) must fail
-LVS. The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with
+floating nets are folded into their neighbours' couplings. Its rows ring_top_band and
+ring_top_band_ip read band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, with the
+bias cell's currents, VREG from the regulator and umber_pulse's buffer loads. They give 3.95,
+3.11 and 4.88 GHz at typical, slow and fast, and stay pending while the bias cell, the
+regulator and div23_cml, which the bench takes from their schematics, are not drawn. The
+planted fault band_cap_open (a band capacitor's strap cut in a patched copy of
+layout/ring.tcl) must fail LVS. The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with
 their estimated wire loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->

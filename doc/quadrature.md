@@ -74,7 +74,7 @@ A3 combines A1 and A2. It needs band 5 as A1 does (2.538 GHz without mismatch, 2
 | supply current at the operating point | +0.02 mA | −0.04 mA | −0.05 mA |
 | npn13G2 instances | +24 (buffer pairs from 8 to 32) | +48 (ring stages from 24 to 72) | +72 |
 | emitters | +24 | +16 | +40 |
-| cap_cmim | none | −8 (the 3 by 3 um fixed loads) | −8 |
+| cap_cmim | none | −8 (the fixed loads) | −8 |
 | band that holds about 2.6 GHz | 5 | 3 | 5 |
 
 No attempt changes a tail current, so the bench's power stays at 22.2 mW. Each unit needs its own device in the layout, so the ring stage and the buffer grow by their added instances, and every unit brings its own collector-substrate junction. A1 and A3 cost two band steps at the fast end. The slow corner already keeps bands 5 to 7 in the product, so a drawn A1 must give back the added capacitance elsewhere (a smaller bank unit or smaller fixed loads) before the band coverage holds. We did not run the band coverage, the ring bench or the other corners on any copy.
@@ -83,4 +83,4 @@ No attempt changes a tail current, so the bench's power stays at 22.2 mW. Each u
 
 No attempt meets 5 ps. The best, A3, gives −8.15 to +7.96 ps at 3σ, and the row needs about 1.6 times less spread again. With the area error fixed at 10% a device, that would take roughly 2.6 times more units on every ring and buffer HBT (estimate), and the part of the other devices would have to fall too. Their capacitance would take the ring far below its band at these currents, and more current to buy the speed back was not tried.
 
-A redraw should take A1, the buffer input pairs as four units, because its 24 added devices buy most of A3's gain. A3 adds 48 instances in the ring for a gain within the spread of 30 samples. A1 must pay for its capacitance at the ring outputs, for example by removing the fixed 14 fF loads as A2 does, which was not run with A1 alone. The row stays pending with the best figure from A3.
+A redraw should take A1, the buffer input pairs as four units, because its 24 added devices buy most of A3's gain. A3 adds 48 instances in the ring for a gain within the spread of 30 samples. A1 must pay for its capacitance at the ring outputs, for example by removing the fixed loads as A2 does, which was not run with A1 alone. The row stays pending with the best figure from A3.

@@ -31,13 +31,15 @@ The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3
 
 ## Wire loads
 
-The schematics' estimated wire loads (cparasitic, 10 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates. The buffer's drawn outputs carry only its own wiring, not the wires to the next stage that the 8 fF stood for.
+The schematics' estimated wire loads (cparasitic, 15 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates.
+
+The ring's 15 fF is what its drawn wiring puts on each phase: 9.7 to 10.9 fF to VSS and 2.6 to 2.9 fF to the other side of the same output, which counts about twice because the two sides swing apart. The fixed capacitors XC11 to XC42 (2.395 by 2.395 um, 9 fF) are sized with that estimate. Each bank bottom plate adds 2.3 to 6 fF to VSS, which the estimate leaves out, so at band 7 the extraction stays a few percent below the schematic. The buffer's drawn outputs carry only its own wiring, not the wires to the next stage that the 8 fF stood for.
 
 ## Extraction in the benches
 
-Three [[cell]] entries in signoff/pll.toml (ring, v2i and cmlbuf, each with its layout and `extracted = "build/extracted-own/CELL.spice"`) put every bench that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and loop) on the extraction that `make extract` writes. They were in the configuration from commit 3108477 to c95596d and were taken out again at 4e181c2, because on the extraction the model bench's lock run at slow, N = 27, did not lock within 10 µs (below), so signoff/pll.toml simulates the schematics with their wire loads for now. tools/bench.tcl reads the same entries, so it follows the configuration, and takes the schematics when it is given -schematic.
+Three [[cell]] entries in signoff/pll.toml (ring, v2i and cmlbuf, each with its layout and `extracted = "build/extracted-own/CELL.spice"`) put every bench that holds the ring, the v2i or the buffer (ring, ring_mismatch, reff, model and loop) on the extraction that `make extract` writes. They were in the configuration from commit 3108477 to c95596d and were taken out again at 4e181c2, because on the extraction the model bench's lock run at slow, N = 27, did not lock within 10 µs (failure note on the model's lock at slow, N = 27, on the extracted blocks), so signoff/pll.toml simulates the schematics with their wire loads for now. tools/bench.tcl reads the same entries, so it follows the configuration, and takes the schematics when it is given -schematic.
 
-At slow the extraction puts N = 27 between bands 6 and 7 (2.583 and 2.836 GHz at v = 0.5, -4.3% and +5.0% of 2.7 GHz). The logic keeps band 6 and the loop has to pull in from VREG/2 to about 0.67 to 0.7 V. `MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with R1 of 42 kOhm and the gain table of the schematic ring (main at commit b8cfc44 with the delta-VBE bias core since taken out) locked N = 24 to 26 in 6.38 to 7.75 µs and stopped at N = 27 on a lock measure out of its interval, and the same bench with R1 of 31 kOhm and a table refilled on the extraction printed lock_us 11.91 without lock there. A wider band range at slow (pending row ring_slow_band_range) or a band search that breaks near-ties towards the band whose lock point lies nearer mid-rail would be the places to look. Magic's netlist from `signoff extract` is flat and keeps the schematic's port order and net names, so the ring bench's probes (v(xring.ei0), v(xbuf0.e) and the like) reach the same nodes as on the schematic. tools/merge_parallel.tcl then changes it in three ways:
+The model bench locks every N at slow on the extraction (Results below). Magic's netlist from `signoff extract` is flat and keeps the schematic's port order and net names, so the ring bench's probes (v(xring.ei0), v(xbuf0.e) and the like) reach the same nodes as on the schematic. tools/merge_parallel.tcl then changes it in three ways:
 
 - every finger and array unit is merged with its parallel twins, with their junction areas and perimeters summed;
 - every floating piece of metal is folded into the series couplings between its neighbours;
@@ -45,7 +47,7 @@ At slow the extraction puts N = 27 between bands 6 and 7 (2.583 and 2.836 GHz at
 
 | Block | Devices, Magic / merged | Capacitors, Magic / kept | Floating nets | Capacitance kept, fF | Share of Magic's |
 |---|---|---|---|---|---|
-| ring | 171 / 107 | 541 / 338 | 19 | 541.98 of 595.62 | 91% |
+| ring | 171 / 107 | 541 / 338 | 19 | 538.75 of 592.39 | 91% |
 | v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
 
@@ -53,58 +55,68 @@ The fold gives every pair of a floating net's neighbours a capacitor, which took
 
 ## Results
 
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The bias cell, the regulator and the divider cell are not drawn, so they come from their schematics. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+
 ### Extracted against schematic
 
-The top of the fastest band (band 7, VTUNE 0.8 V, v2i code 15) is where the extraction costs the ring most. benches/ring_top.sp was run at commit 1ad4fb6 by `tclsh tools/bench.tcl -schematic benches/ring_top.sp CORNER DIR` on the schematic cells with their wire loads and by `tclsh tools/bench.tcl benches/ring_top.sp CORNER DIR` on the extraction:
+The top of the fastest band (band 7, VTUNE 0.8 V, v2i code 15) is where the extraction costs the ring most. The extracted figures are ring_top_band/schematic of `signoff run -j 1 signoff/ring.toml` (the extracted ring, v2i and buffers), and the schematic figures are those of `tclsh tools/bench.tcl -schematic benches/ring_top.sp CORNER DIR` (with wire loads):
 
 | Corner | Schematic with wire loads, GHz | Extracted, GHz | Ratio |
 |---|---|---|---|
-| typical | 4.29378 | 3.71541 | 0.865 |
-| slow | 3.44214 | 3.05340 | 0.887 |
-| fast | 5.12557 | 4.31074 | 0.841 |
-
-The extracted figures are those that the ring bench prints as f_high_ghz in the runs below, and the schematic figures are those of the ring bench in the CI run of commit ff62bf2 (band_high 4.294, 3.442 and 5.126 GHz).
+| typical | 4.22319 | 3.95467 | 0.936 |
+| slow | 3.25699 | 3.11204 | 0.955 |
+| fast | 5.35138 | 4.88025 | 0.912 |
 
 ### Ring bench on the extraction
 
-`signoff sim -j 1 --out build/run/ring-CORNER-pex signoff/pll.toml ring --corner CORNER` on commit d3eeb3d printed these band frequencies at VTUNE 0.2, 0.5 and 0.8 V, in GHz:
+A copy of the ring bench with the bias cell, the regulator and ring_top's loads in place of its sources and loads was run by `tclsh tools/bench.tcl DECK CORNER DIR`, with the ring, v2i and cmlbuf entries of commit 3108477 in a scratch copy of signoff/pll.toml. At typical, with `noopiter` added, the runs at -40 C and at one VCC step still found no operating point, so drift and supply sensitivity are missing there. It printed these band frequencies at VTUNE 0.2, 0.5 and 0.8 V, in GHz:
 
 | Band | Typical | Slow | Fast |
 |---|---|---|---|
-| 0 | 1.67 / 1.87 / 2.09 | 1.48 / 1.63 / 1.78 | 1.82 / 2.10 / 2.40 |
-| 1 | 1.78 / 1.99 / 2.23 | 1.58 / 1.73 / 1.89 | 1.94 / 2.23 / 2.56 |
-| 2 | 1.92 / 2.15 / 2.39 | 1.70 / 1.86 / 2.03 | 2.09 / 2.40 / 2.75 |
-| 3 | 2.07 / 2.31 / 2.58 | 1.83 / 2.00 / 2.17 | 2.26 / 2.59 / 2.96 |
-| 4 | 2.26 / 2.52 / 2.80 | 1.99 / 2.17 / 2.36 | 2.46 / 2.83 / 3.22 |
-| 5 | 2.46 / 2.74 / 3.04 | 2.16 / 2.35 / 2.54 | 2.69 / 3.08 / 3.50 |
-| 6 | 2.74 / 3.05 / 3.37 | 2.38 / 2.58 / 2.79 | 3.00 / 3.43 / 3.89 |
-| 7 | 3.06 / 3.38 / 3.72 | 2.63 / 2.84 / 3.05 | 3.36 / 3.82 / 4.31 |
-
-Every row of the bench holds at every corner:
+| 0 | 1.73 / 1.94 / 2.17 | 1.46 / 1.61 / 1.77 | 2.08 / 2.34 / 2.63 |
+| 1 | 1.85 / 2.08 / 2.32 | 1.56 / 1.72 / 1.89 | 2.23 / 2.51 / 2.82 |
+| 2 | 2.00 / 2.24 / 2.49 | 1.68 / 1.85 / 2.03 | 2.40 / 2.70 / 3.03 |
+| 3 | 2.17 / 2.43 / 2.70 | 1.82 / 2.00 / 2.19 | 2.61 / 2.93 / 3.29 |
+| 4 | 2.38 / 2.65 / 2.94 | 1.98 / 2.17 / 2.37 | 2.85 / 3.20 / 3.58 |
+| 5 | 2.61 / 2.90 / 3.21 | 2.16 / 2.36 / 2.57 | 3.14 / 3.52 / 3.92 |
+| 6 | 2.92 / 3.23 / 3.56 | 2.39 / 2.60 / 2.83 | 3.52 / 3.93 / 4.36 |
+| 7 | 3.28 / 3.61 / 3.95 | 2.66 / 2.88 / 3.11 | 3.98 / 4.42 / 4.88 |
 
 | Figure | Typical | Slow | Fast | Row |
 |---|---|---|---|---|
-| f_low_ghz | 1.667 | 1.485 | 1.821 | band_low, 2.4 at most |
-| f_high_ghz | 3.715 | 3.053 | 4.311 | band_high, 2.9 at least |
-| overlap_pct | 47.03 | 38.84 | 55.78 | band_overlap, 10 at least |
-| drift_pct | -0.39 | -2.66 | +2.13 | ring_drift, -3 to 3 |
-| f_sat_ghz | 3.946 | 3.136 | 4.652 | |
-| kv_ghz_per_v (band 4) | 0.913 | 0.612 | 1.266 | |
-| vcc_sens_pct_per_v | -2.78 | -2.64 | -2.97 | |
-| power_ring_mw, power_buf_mw | 8.05, 14.02 | 6.51, 11.81 | 9.31, 15.50 | |
-| vce_max_v | 1.247 | 1.226 | 1.314 | |
-
-Each run took 505, 599 and 717 s of wall time on one core at typical, slow and fast. In the same run at typical with all the fold's capacitors (commit 3108477) it took 665 s. Some operating points met a singular matrix on their first Newton pass (at v2i resistor joints, and in the buffers at slow), and gmin stepping found each of them.
+| f_low_ghz | 1.732 | 1.461 | 2.079 | band_low, 2.4 at most |
+| f_high_ghz | 3.955 | 3.112 | 4.880 | band_high, 2.9 at least |
+| overlap_pct | 40.46 | 36.86 | 42.85 | band_overlap, 10 at least |
+| drift_pct | none | -1.34 | +3.33 | ring_drift, -3 to 3 |
+| f_sat_ghz | 4.185 | 3.224 | 5.191 | |
+| kv_ghz_per_v (band 4) | 0.937 | 0.649 | 1.218 | |
+| power_ring_mw, power_buf_mw | 8.06, 14.03 | 5.86, 10.23 | 10.75, 18.97 | |
+| vce_max_v | 1.248 | 1.281 | 1.341 | |
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` on commit ac05431 gave SIGNOFF PASS in 90 s of wall time, with ring_top_band at 3.7154, 3.0534 and 4.3107 GHz at typical, slow and fast, and the fault band_cap_open caught by LVS:
+`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell, the regulator and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
 | DRC, kit KLayout deck (main and extra rules) | no violation | no violation | no violation |
 | LVS against the netlist without wire loads | 107 devices, 16 ports | 127 devices, 11 ports | 9 devices, 7 ports |
-| Area | 15,706 um2 | 12,285 um2 | 923 um2 |
-| Wiring capacitance of the own extraction | 542 fF | 710 fF | 21.1 fF |
+| Area | 15,582 um2 | 12,285 um2 | 923 um2 |
+| Wiring capacitance of the own extraction | 539 fF | 710 fF | 21.1 fF |
 
-An earlier run of the same configuration (commit aae72d5, on Magic's netlist, with the v2i as drawn before its trim) found 17.3 to 19.1 fF of its own wiring on each ring phase node (schematic estimate 10 fF), mostly to VSS (about 10 fF) and to its own bank's bottom plates, and 2.6 to 2.9 fF of coupling between the two sides of one output. Each buffer input added 0.81 fF and each buffer output 1.41 fF.
+Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extraction, of which 9.7 to 10.9 fF go to VSS and 2.6 to 2.9 fF to the other side of the same output.
+
+### Model bench on the extraction
+
+`MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with the same scratch copy of signoff/pll.toml locked every N. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
+
+| N | Band | Code | Lock point, V | Bandwidth, MHz | Phase margin, deg | Lock, us |
+|---|---|---|---|---|---|---|
+| 24 | 5 | 15 | 0.350 | 1.909 | 66.3 | 6.38 |
+| 25 | 5 | 13 | 0.499 | 2.116 | 66.1 | 5.10 |
+| 26 | 5 | 15 | 0.644 | 2.274 | 65.6 | 7.02 |
+| 27 | 6 | 14 | 0.407 | 2.038 | 66.3 | 7.75 |
+| 28 | 6 | 15 | 0.553 | 2.357 | 65.2 | 7.75 |
+| 29 | 6 | 15 | 0.691 | 2.142 | 65.8 | 9.67 |
+
+The integrated-jitter estimate at N = 29 is 9.59 ps (ring 6.75 white and 0.44 flicker, v2i 6.50, R3 1.88 ps), against 10 ps. The bench took 453 s of CPU.
