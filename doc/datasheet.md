@@ -159,8 +159,8 @@ bias cell's currents, VREG from the regulator and umber_pulse's buffer loads. Th
 3.11 and 4.88 GHz at typical, slow and fast, and stay pending while the bias cell, the
 regulator and div23_cml, which the bench takes from their schematics, are not drawn. The
 planted fault band_cap_open (a band capacitor's strap cut in a patched copy of
-layout/ring.tcl) must fail LVS. The benches of signoff/pll.toml still simulate the schematic ring, v2i and buffers with
-their estimated wire loads.
+layout/ring.tcl) must fail LVS. The benches of signoff/pll.toml still simulate the schematic
+ring, v2i and buffers with their estimated wire loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 

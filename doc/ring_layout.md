@@ -93,6 +93,20 @@ A copy of the ring bench with the bias cell, the regulator and ring_top's loads 
 | power_ring_mw, power_buf_mw | 8.06, 14.03 | 5.86, 10.23 | 10.75, 18.97 | |
 | vce_max_v | 1.248 | 1.281 | 1.341 | |
 
+benches/ring.sp itself, with its 50 uA sources, VREG source and 8.2 um loads, gave on the same extraction:
+
+| Figure | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| f_low_ghz | 1.740 | 1.550 | 1.900 | band_low, 2.4 at most |
+| f_high_ghz | 4.017 | 3.288 | 4.670 | band_high, 2.9 at least |
+| overlap_pct | 40.66 | 31.84 | 50.47 | band_overlap, 10 at least |
+| drift_pct | -0.80 | -3.07 | +1.74 | ring_drift, -3 to 3 |
+| f_sat_ghz | 4.257 | 3.373 | 5.028 | |
+| vcc_sens_pct_per_v | -2.88 | -2.80 | -3.02 | |
+| power_ring_mw, power_buf_mw | 8.05, 14.02 | 6.51, 11.81 | 9.31, 15.50 | |
+
+With the smaller fixed capacitors the device capacitance carries a larger share of each phase, so the ideal-source drift at slow is just outside ring_drift on the extraction, while the schematic that signoff/pll.toml simulates keeps its figures. With the bias cell's currents the same point drifts -1.34% at slow and +3.33% at fast.
+
 ### Drawn checks
 
 `signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell, the regulator and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.

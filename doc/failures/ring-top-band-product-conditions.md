@@ -1,4 +1,4 @@
-Band 7 at VTUNE 0.8 V and code 15 met 2.9 GHz at slow on the extracted ring, v2i and buffers only because the ring benches fed every IB pin 50 uA from an ideal source, VREG 1.0 V from a source, and 8.2 um cap_cmim to all eight buffer outputs. In umber_pulse the bias cell gives 44.43 uA to the v2i and 44.45 uA to the ring at slow (regulator at 1.008 V), the divider-clock buffer drives only the first divider cell, the dummy buffer is open, and CKI and CKQ carry the loop decks' 8.1 um cap_cmim. With those conditions in benches/ring_top.sp and benches/ring.sp the extracted blocks gave 2.8959 GHz at slow against the 2.9 GHz of ring_top_band, and 3.6638 and 4.5098 GHz at typical and fast. The schematics with their wire loads gave 3.2577 GHz at slow in the same deck.
+Band 7 at VTUNE 0.8 V and code 15 met 2.9 GHz at slow on the extracted ring, v2i and buffers only because the ring benches fed every IB pin 50 uA from an ideal source, VREG 1.0 V from a source, and 8.2 um cap_cmim to all eight buffer outputs. In umber_pulse the bias cell gives 44.43 uA to the v2i and 44.45 uA to the ring at slow (regulator at 1.008 V), the divider-clock buffer drives only the first divider cell, the dummy buffer is open, and CKI and CKQ carry the loop decks' 8.1 um cap_cmim. With those conditions in benches/ring_top.sp the extracted blocks gave 2.8959 GHz at slow against the 2.9 GHz of ring_top_band, and 3.6638 and 4.5098 GHz at typical and fast. The schematics with their wire loads gave 3.2577 GHz at slow in the same deck.
 
 The schematic carried 10 fF of estimated wiring on each phase. The extraction has about 10 fF from each phase to VSS, spread over its buses, straps, tracks and the bank's top-plate strip on Metal1 to TopMetal1, 2.6 fF between the two sides of one output, and 2.3 to 6 fF from each bank bottom plate to VSS, which band 7 sees in series with the open switches. We ran ring_top at slow on copies of the extracted ring with one group of capacitors left out:
 
@@ -22,6 +22,8 @@ The fix moves capacitance from the fixed load to the wire estimate. XCW1 to XCW8
 | ring_top, schematic, before | 4.22369 | 3.25768 | 5.35119 |
 | ring_top, schematic, after | 4.22319 | 3.25699 | 5.35138 |
 
-The bias cell also moves the ring over temperature. A copy of benches/ring.sp with the bias cell and the regulator gave +3.76% from -40 to 125 C at fast (band 4, VTUNE 0.5 V, schematic) against the 3% of ring_drift, and -0.73% at slow. On the extraction it gave +3.33% at fast and -1.34% at slow. That copy lost the operating point in some of its 31 runs under each hint we tried: none, `noopiter`, and a .nodeset on the bias cell and the regulator, with and without the IB pins (at typical -40 C and the VCC steps, at fast a VCC step). benches/ring.sp therefore keeps its ideal sources, and the drift stays open as its own pending row. ring_top's single point found its operating point at every corner with the .nodeset on the bias cell and the regulator.
+The fix has one cost on the extraction. With less fixed capacitance the devices carry a larger share of each phase, and benches/ring.sp with its ideal sources gives ring_drift -3.07% at slow on the mended extraction (-0.80% at typical, +1.74% at fast). The schematic's figures, which signoff/pll.toml holds, do not move.
+
+The bias cell also moves the ring over temperature. A copy of benches/ring.sp with the bias cell and the regulator gave +3.76% from -40 to 125 C at fast (band 4, VTUNE 0.5 V, schematic) against the 3% of ring_drift, and -0.73% at slow. On the extraction it gave +3.33% at fast and -1.34% at slow. That copy lost the operating point in some of its 31 runs under each hint we tried: none, `noopiter`, and a .nodeset on the bias cell and the regulator, with and without the IB pins (at typical -40 C, 125 C and the VCC steps, at fast a VCC step). benches/ring.sp therefore keeps its ideal sources, and the drift stays open as its own pending row. ring_top's single point found its operating point at every corner with the .nodeset on the bias cell and the regulator.
 
 signoff/ring.toml lists the bias cell, the regulator and div23_cml with no layout, so it holds ring_top_band and ring_top_band_ip to ROW/schematic, which runs the extracted ring, v2i and buffers with those three cells from their schematics. Both rows stay pending until those cells are drawn.
