@@ -122,7 +122,7 @@ Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extracti
 
 ### Model bench on the extraction
 
-`MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with the same scratch copy of signoff/pll.toml locked every N. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
+`MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with the same scratch copy of signoff/pll.toml locked every N at slow. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
 
 | N | Band | Code | Lock point, V | Bandwidth, MHz | Phase margin, deg | Lock, us |
 |---|---|---|---|---|---|---|
@@ -133,4 +133,11 @@ Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extracti
 | 28 | 6 | 15 | 0.553 | 2.357 | 65.2 | 7.75 |
 | 29 | 6 | 15 | 0.691 | 2.142 | 65.8 | 9.67 |
 
-The integrated-jitter estimate at N = 29 is 9.59 ps (ring 6.75 white and 0.44 flicker, v2i 6.50, R3 1.88 ps), against 10 ps. The bench took 453 s of CPU.
+At typical and fast the same bench locked every N as well. At fast, N = 26, the model picks code 12 and gives 3.03 MHz, above the 3 MHz of the bandwidth row, while the lock run's logic settles on code 11. At N = 24, typical, the logic settles one code above the model's pick (13 against 12).
+
+| Corner | Bands, N = 24 to 29 | Codes | Bandwidth, MHz | Phase margin, deg | Lock, us |
+|---|---|---|---|---|---|
+| typical | 3, 3, 4, 4, 5, 5 | 12, 13, 13, 10, 13, 10 | 2.046 to 2.515 | 64.7 to 65.3 | 5.74 to 7.11 |
+| fast | 1, 2, 2, 3, 3, 4 | 12, 9, 12, 10, 10, 12 | 2.115 to 3.032 | 62.5 to 63.7 | 5.74 to 7.11 |
+
+At slow, N = 29, the integrated-jitter estimate is 9.59 ps (ring 6.75 white and 0.44 flicker, v2i 6.50, R3 1.88 ps), against 10 ps. The slow run took 453 s of CPU.
