@@ -394,7 +394,8 @@ proc limitText {spec} {
 # TABLE
 # A row whose deck runs in other conditions than the IP names them after its bench.
 set rowConditions {
-    ring_top_band "ideal 50 uA on every IB pin and 8.2 um cap_cmim on all four buffers; below 2.9 GHz at slow with the bias cell and the IP's loads"
+    ring_top_band "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
+    ring_top_band_ip "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
 }
 
 proc tableRow {config spec columns report} {
@@ -1008,6 +1009,7 @@ set pllLimits [file join $configDir pll.limits.toml]
 lassign [readLimits $pllLimits] pllCorners pllLocked
 lassign [readLimits [file join $configDir ring.limits.toml]] ringCorners ringLocked
 lassign [readLimits [file join $configDir pll.toml]] projectCorners pllProject
+lassign [readLimits [file join $configDir ring.toml]] ringProjectCorners ringProject
 set pendingRows [readPending [file join $configDir pending]]
 set record [readRecord $recordPath]
 
@@ -1018,7 +1020,7 @@ foreach corner $ringCorners {
     }
 }
 
-set tables [list pll [concat $pllLocked $pllProject] ring $ringLocked]
+set tables [list pll [concat $pllLocked $pllProject] ring [concat $ringLocked $ringProject]]
 set verdicts {}
 foreach {config specs} $tables {
     set names [lmap spec $specs {dict get $spec name}]

@@ -91,28 +91,27 @@ These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, 
 
 
 The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
-extraction, its one row, ring_top_band (the top of the fastest band, at least 2.9 GHz, on
-the extracted blocks), and the planted layout fault band_cap_open (the strap of one band
-capacitor cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
-(benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 alone, the one point of
-the ring bench that the row reads, with 50 uA from an ideal source on every IB pin and an
-8.2 um cap_cmim on all four buffers. With the bias cell's own currents and umber_pulse's
-buffer loads, band 7 at 0.8 V is below 2.9 GHz at slow, which fails the row. The configuration signs off on the project's own
-extraction (`make extract`): Magic's netlist from `signoff extract` with parallel fingers
-and units merged, floating nets folded into the couplings between their neighbours, and
-the capacitors under 10 aF left out after the fold (tools/merge_parallel.tcl), which keeps
-70 to 91% of Magic's capacitance. signoff/pll.toml still simulates the schematics with
-their wire loads. With its benches on the extraction (commits 3108477 to c95596d, outside
-CI) the ring bench met its rows at the three corners with its ideal 50 uA sources and 8.2 um
-loads, and the reff, loop and ring_mismatch
-benches at typical, but the model bench's lock run at slow, N = 27, did not lock within
-10 us, so the configuration went back to the schematics (pending row ring_layout).
-tools/bench.tcl takes the same cells as signoff/pll.toml. One 12 ns ring transient
-at typical (band 4, VTUNE 0.5 V) took 12.4 to 12.6 s of CPU on it, against 16.6 to 18.4 s
-with every coupling of the fold and 11.5 s on the schematic cells with wire loads, on the
-shared machine outside CI (commit d3eeb3d). The v2i is drawn with its trim (12,285 um2).
-On commit ac05431 outside CI `signoff run -j 1 signoff/ring.toml` gave SIGNOFF PASS in
-90 s, ring_top_band 3.715, 3.053 and 4.311 GHz at typical, slow and fast.
+extraction, the rows ring_top_band and ring_top_band_ip (the top of the fastest band, at
+least 2.9 GHz), and the planted layout fault band_cap_open (the strap of one band capacitor
+cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
+(benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 as umber_pulse runs it:
+IB from the bias cell, VREG from the regulator, CKI and CKQ on the loop decks' 8.1 um
+cap_cmim, the divider clock into the first div23_cml cell and the dummy buffer open. The
+bias cell, the regulator and div23_cml are not drawn, so signoff holds both rows to their
+items with those three cells from their schematics and the drawn blocks extracted, and the
+rows stay pending; that run gave 3.955, 3.112 and 4.880 GHz at typical, slow and fast on
+branch band outside CI (SIGNOFF OPEN in 139 s, every drawn check passed). The configuration
+signs off on the project's own extraction (`make extract`): Magic's netlist from `signoff
+extract` with parallel fingers and units merged, floating nets folded into the couplings
+between their neighbours, and the capacitors under 10 aF left out after the fold
+(tools/merge_parallel.tcl), which keeps 70 to 91% of Magic's capacitance.
+signoff/pll.toml still simulates the schematics with their wire loads, whose phase-node
+estimate (15 fF) now matches the drawn routes (doc/ring_layout.md gives the figures of the
+ring and model benches on the extraction, and the pending row ring_layout what is still
+open there). tools/bench.tcl takes the same cells as signoff/pll.toml. One 12 ns ring
+transient at typical (band 4, VTUNE 0.5 V) took 12.4 to 12.6 s of CPU on the extraction,
+against 11.5 s on the schematic cells with wire loads, on the shared machine outside CI
+(commit d3eeb3d). The v2i is drawn with its trim (12,285 um2).
 doc/ring_layout.png, written by `make plot` (tools/layout_plot.py), shows the drawn ring.
 
 ## Use
