@@ -1059,6 +1059,9 @@ foreach spec $ringLocked {
 foreach spec $pllProject {
     lappend table [tableRow pll $spec $columns $reports(pll)]
 }
+foreach spec $ringProject {
+    lappend table [tableRow ring $spec $columns $reports(ring)]
+}
 set blocks [dict create results "[runLine $record $verdicts]\n\n[join $table \n]"]
 set blockMakers [dict create \
     ports [list portsBlock $netlistPath] \

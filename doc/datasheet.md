@@ -53,37 +53,39 @@ The corners are those of the specification's limits (signoff/pll.limits.toml), a
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, which took 4695 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, which took 3610 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
-| lock_typical | max 100 ppm | 43.8 | n/a | n/a | loop bench | met |
-| lock | max 100 ppm | 43.8 | 3.207 | 12.35 | loop bench | met |
+| lock_typical | max 100 ppm | 30.22 | n/a | n/a | loop bench | met |
+| lock | max 100 ppm | 30.22 | 1.772 | 12.57 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 42.79 | 41.4 | 59.31 | loop bench | met |
+| transistor_correction | min 1 % | 42.92 | 41.5 | 59.38 | loop bench | met |
 | band_low | max 2.4 GHz | 1.807 | 1.59 | 2.004 | ring bench | met |
-| band_high | min 2.9 GHz | 4.294 | 3.442 | 5.126 | ring bench | met |
-| band_overlap | min 10 % | 39.33 | 31.6 | 48.05 | ring bench | met |
-| ref_spur | max -35 dBc | -53.65 | -54.57 | -51.36 | loop bench | met |
-| det_jitter | max 6 ps | 4.854 | 0.7932 | 1.359 | loop bench | met |
+| band_high | min 2.9 GHz | 4.293 | 3.441 | 5.126 | ring bench | met |
+| band_overlap | min 10 % | 39.34 | 31.62 | 48.04 | ring bench | met |
+| ref_spur | max -35 dBc | -53.63 | -54.66 | -51.34 | loop bench | met |
+| det_jitter | max 6 ps | 3.564 | 0.8762 | 1.379 | loop bench | met |
 | r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
 | r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
 | pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.269 to 2.55 | 2.078 to 2.518 | 2.401 to 2.596 | model bench | met |
-| phase_margin | min 50 deg | 64.68 to 65.4 | 64.43 to 66.2 | 62.8 to 63.64 | model bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.401 to 2.596 | model bench | met |
+| phase_margin | min 50 deg | 64.69 to 65.4 | 65.08 to 66.99 | 62.8 to 63.64 | model bench | met |
 | lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
-| integrated_jitter | max 10 ps | n/a | 9.558 | n/a | model bench | met |
-| model_agreement | max 20 % | 1.318 | 16.3 | 6.718 | loop bench | met |
+| integrated_jitter | max 10 ps | n/a | 9.934 | n/a | model bench | met |
+| model_agreement | max 20 % | 6.717 | 15.89 | 6.822 | loop bench | met |
 | power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
-| quadrature | min -5, max 5 ps | -12.5 to 11.23 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
-| supply_jitter | max 3 ps | 154.4 to 167.1 | 178.8 to 220.3 | 141.4 to 152.9 | model bench | stretch |
+| quadrature | min -5, max 5 ps | -12.49 to 11.22 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
+| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 249.3 | 141.4 to 152.9 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.6763 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0558 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.4695 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0649 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.715 | 3.053 | 4.311 | ring bench (signoff/ring.toml), ideal 50 uA on every IB pin and 8.2 um cap_cmim on all four buffers; below 2.9 GHz at slow with the bias cell and the IP's loads | met |
-| ring_drift | min -3, max 3 % | -0.1888 | -2.439 | 2.344 | ring bench | met |
+| ring_top_band | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
+| ring_drift | min -3, max 3 % | -0.1856 | -2.434 | 2.348 | ring bench | met |
+| bandwidth_crossings | min 1.5, max 3.0 MHz | 1.719 to 2.902 | n/a | n/a | model_crossings bench | met |
+| phase_margin_crossings | min 50 deg | 57.56 to 64.86 | n/a | n/a | model_crossings bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -105,6 +107,7 @@ These results are from the `.ci/run` of commit 103213f on 2026-12-22 06:19 UTC, 
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 689.2 | 564.9 | 772.4 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8267 | 0.8472 | pulsegen bench | met |
+| ring_top_band_ip | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
 
 <!-- end of results -->
 
@@ -118,30 +121,30 @@ output mirror and the ring's loads (doc/supply.md).
 
 <!-- ring: written by make datasheet (tools/datasheet.tcl) -->
 
-Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit 103213f. doc/tuning_curves.png plots them.
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit dced547. doc/tuning_curves.png plots them.
 
 | Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.807 | 2.028 | 2.270 | 1.590 | 1.743 | 1.908 | 2.004 | 2.309 | 2.648 |
+| 0 | 1.807 | 2.028 | 2.270 | 1.590 | 1.742 | 1.907 | 2.004 | 2.309 | 2.648 |
 | 1 | 1.943 | 2.180 | 2.439 | 1.706 | 1.868 | 2.043 | 2.157 | 2.484 | 2.847 |
-| 2 | 2.102 | 2.357 | 2.634 | 1.839 | 2.013 | 2.199 | 2.336 | 2.688 | 3.078 |
-| 3 | 2.290 | 2.564 | 2.861 | 1.995 | 2.179 | 2.377 | 2.546 | 2.928 | 3.349 |
-| 4 | 2.513 | 2.809 | 3.128 | 2.176 | 2.374 | 2.585 | 2.799 | 3.215 | 3.672 |
-| 5 | 2.783 | 3.104 | 3.447 | 2.392 | 2.603 | 2.827 | 3.108 | 3.564 | 4.061 |
-| 6 | 3.115 | 3.462 | 3.830 | 2.648 | 2.873 | 3.110 | 3.495 | 3.996 | 4.536 |
-| 7 | 3.530 | 3.903 | 4.294 | 2.956 | 3.194 | 3.442 | 3.991 | 4.541 | 5.126 |
+| 2 | 2.102 | 2.357 | 2.633 | 1.839 | 2.012 | 2.198 | 2.336 | 2.688 | 3.078 |
+| 3 | 2.289 | 2.564 | 2.860 | 1.994 | 2.179 | 2.377 | 2.546 | 2.928 | 3.349 |
+| 4 | 2.512 | 2.809 | 3.128 | 2.176 | 2.374 | 2.584 | 2.799 | 3.215 | 3.672 |
+| 5 | 2.783 | 3.104 | 3.447 | 2.391 | 2.602 | 2.826 | 3.109 | 3.564 | 4.061 |
+| 6 | 3.115 | 3.462 | 3.830 | 2.648 | 2.873 | 3.109 | 3.496 | 3.996 | 4.537 |
+| 7 | 3.530 | 3.903 | 4.293 | 2.956 | 3.194 | 3.441 | 3.992 | 4.541 | 5.126 |
 
 | Figure | Meaning | typical | slow | fast |
 |---|---|---|---|---|
 | f_fixed_ghz | frequency at band 4, VTUNE 0.5 V (GHz) | 2.809 | 2.374 | 3.215 |
-| f_sat_ghz | band 7 at VTUNE 1.0 V, v2i saturated (GHz) | 4.562 | 3.536 | 5.532 |
-| kv_ghz_per_v | slope at band 4, VTUNE 0.5 V (GHz/V) | 1.026 | 0.681 | 1.452 |
-| drift_pct | change from -40 to 125 C at band 4, VTUNE 0.5 V (%) | -0.1888 | -2.439 | 2.344 |
-| overlap_pct | least overlap of adjacent bands (%) | 39.33 | 31.6 | 48.05 |
+| f_sat_ghz | band 7 at VTUNE 1.0 V, v2i saturated (GHz) | 4.561 | 3.535 | 5.532 |
+| kv_ghz_per_v | slope at band 4, VTUNE 0.5 V (GHz/V) | 1.026 | 0.6809 | 1.452 |
+| drift_pct | change from -40 to 125 C at band 4, VTUNE 0.5 V (%) | -0.1856 | -2.434 | 2.348 |
+| overlap_pct | least overlap of adjacent bands (%) | 39.34 | 31.62 | 48.04 |
 | power_ring_mw | power of the ring's VCC feed, bias left out (mW) | 8.052 | 6.506 | 9.314 |
 | power_buf_mw | power of the four output buffers (mW) | 14.03 | 11.81 | 15.51 |
 | vce_max_v | largest collector-emitter voltage (V) | 1.246 | 1.225 | 1.313 |
-| vcc_sens_pct_per_v | frequency change per volt of VCC at band 4, VTUNE 0.5 V (%/V) | -3.003 | -2.901 | -3.14 |
+| vcc_sens_pct_per_v | frequency change per volt of VCC at band 4, VTUNE 0.5 V (%/V) | -3.006 | -2.902 | -3.141 |
 
 <!-- end of ring -->
 
@@ -155,7 +158,7 @@ layout/cmlbuf.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them o
 project's own extraction (`make extract`), in which parallel fingers and units are merged and
 floating nets are folded into their neighbours' couplings. Its rows ring_top_band and
 ring_top_band_ip read band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, with the
-bias cell's currents, VREG from the regulator and umber_pulse's buffer loads. They give 3.95,
+bias cell's currents, VREG from the regulator and umber_pulse's buffer loads. In the CI run of dced547 they gave 3.95,
 3.11 and 4.88 GHz at typical, slow and fast, and stay pending while the bias cell, the
 regulator and div23_cml, which the bench takes from their schematics, are not drawn. The
 planted fault band_cap_open (a band capacitor's strap cut in a patched copy of
@@ -164,12 +167,12 @@ ring, v2i and buffers with their estimated wire loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 
-From signoff/ring.toml in the CI run of commit 103213f (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+From signoff/ring.toml in the CI run of commit dced547 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
 
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
 | cmlbuf | 923.4 | pass: no violation | pass: 9 devices and 7 ports match | pass: 21.14 fF and 0 resistors of wiring in build/signoff/ring/netlists/cmlbuf.spice |
-| ring | 15710 | pass: no violation | pass: 107 devices and 16 ports match | pass: 542 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
+| ring | 15580 | pass: no violation | pass: 107 devices and 16 ports match | pass: 538.7 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
 | v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
 
 <!-- end of layout -->
@@ -186,29 +189,29 @@ a miss of the lock skew cancels. The step error compares the pair with the settl
 
 <!-- loop: written by make datasheet (tools/datasheet.tcl) -->
 
-From the loop bench at N = 29 in the CI run of commit 103213f.
+From the loop bench at N = 29 in the CI run of commit dced547.
 
 | Figure | Run | Meaning | typical | slow | fast |
 |---|---|---|---|---|---|
-| lock_ppm | settling run | frequency error over the last ten periods (ppm) | 43.8 | 3.207 | 12.35 |
-| tie_pp_ps | settling run | peak-to-peak TIE over the last ten periods (ps) | 4.854 | 0.7932 | 1.359 |
+| lock_ppm | settling run | frequency error over the last ten periods (ppm) | 30.22 | 1.772 | 12.57 |
+| tie_pp_ps | settling run | peak-to-peak TIE over the last ten periods (ps) | 3.564 | 0.8762 | 1.379 |
 | count_error | transistor pair | VCO cycles per period against N | 0 | 0 | 0 |
-| correction_pct | transistor pair | phase error removed in ten periods (%) | 42.79 | 41.4 | 59.31 |
-| spur_dbc | transistor pair | reference spur (dBc) | -53.65 | -54.57 | -51.36 |
+| correction_pct | transistor pair | phase error removed in ten periods (%) | 42.92 | 41.5 | 59.38 |
+| spur_dbc | transistor pair | reference spur (dBc) | -53.63 | -54.66 | -51.34 |
 | gap_ps | transistor pair | least gap between PFD activity, P2 and P3 (ps) | 711.1 | 595.4 | 792.3 |
 | power_mw | +50 ps transistor run | power from both supplies (mW) | 34.42 | 26.06 | 46.06 |
-| step_error_pct | pair against settling run | step response error (%) | 1.318 | 16.3 | 6.718 |
-| settle_start_error_ps | settling run | start error against its own settled skew (ps) | 40.01 | 46.43 | 50.54 |
-| settle_runs | settling run | runs until the start lay within 10 ps of 50 ps | 1 | 2 | 2 |
-| lock_skew_ps | transistor pair | lock skew (ps) | 433 | -847.9 | 77.02 |
-| start_error_plus_ps | transistor pair | +50 ps run's start against the pair's lock skew (ps) | 94.75 | 239.8 | -29.49 |
-| start_error_minus_ps | transistor pair | -50 ps run's start against the pair's lock skew (ps) | -5.392 | 139.7 | -129.8 |
-| open_freq_ppm | open-loop run | DIV frequency error at the fitted voltage (ppm) | -4377 | -8598 | -1625 |
-| vlock_v | fit and one step | lock voltage (V) | 0.6429 | 0.3773 | 0.5241 |
+| step_error_pct | pair against settling run | step response error (%) | 6.717 | 15.89 | 6.822 |
+| settle_start_error_ps | settling run | start error against its own settled skew (ps) | 58.65 | 46.94 | 50.58 |
+| settle_runs | settling run | runs until the start lay within 10 ps of 50 ps | 3 | 2 | 2 |
+| lock_skew_ps | transistor pair | lock skew (ps) | 435.4 | -839.5 | 76.75 |
+| start_error_plus_ps | transistor pair | +50 ps run's start against the pair's lock skew (ps) | 93.75 | 237.9 | -29.69 |
+| start_error_minus_ps | transistor pair | -50 ps run's start against the pair's lock skew (ps) | -6.404 | 137.8 | -129.9 |
+| open_freq_ppm | open-loop run | DIV frequency error at the fitted voltage (ppm) | -4380 | -8587 | -1625 |
+| vlock_v | fit and one step | lock voltage (V) | 0.6432 | 0.3781 | 0.524 |
 | band | band decks | band kept by the search rule | 4 | 7 | 2 |
 | gain | band decks | gain code | 12 | 15 | 8 |
 | residual | band decks | residual count | 5 | 6 | 0 |
-| cpu_path_s | every run | CPU time on the longest path (s) | 1730 | 2222 | 2216 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 1900 | 1541 | 1501 |
 
 <!-- end of loop -->
 
@@ -220,40 +223,40 @@ lock time from enable. The temperature ends have not been run.
 
 <!-- model: written by make datasheet (tools/datasheet.tcl) -->
 
-From the model bench in the CI run of commit 103213f: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+From the model bench in the CI run of commit dced547: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
 
 | Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 24 | 2 | 12 | 0.561 | 2.346 | 65.01 | 7.75 | 160.4 |
-| typical | 25 | 3 | 13 | 0.421 | 2.443 | 64.74 | 5.74 | 158.3 |
-| typical | 26 | 3 | 12 | 0.548 | 2.473 | 64.89 | 5.74 | 156.7 |
-| typical | 27 | 3 | 12 | 0.678 | 2.269 | 65.4 | 7.75 | 167.1 |
-| typical | 28 | 4 | 11 | 0.488 | 2.52 | 64.74 | 6.47 | 155.7 |
-| typical | 29 | 4 | 12 | 0.611 | 2.55 | 64.68 | 7.75 | 154.4 |
-| slow | 24 | 4 | 15 | 0.538 | 2.358 | 65.52 | 7.75 | 209.1 |
-| slow | 25 | 5 | 15 | 0.357 | 2.078 | 66.2 | 6.38 | 220.3 |
-| slow | 26 | 5 | 14 | 0.496 | 2.477 | 65.09 | 5.1 | 195.3 |
-| slow | 27 | 5 | 15 | 0.632 | 2.448 | 64.77 | 7.02 | 198.5 |
-| slow | 28 | 6 | 15 | 0.405 | 2.405 | 65.39 | 7.11 | 182.9 |
-| slow | 29 | 6 | 15 | 0.535 | 2.518 | 64.43 | 7.75 | 178.8 |
-| fast | 24 | 1 | 12 | 0.406 | 2.401 | 62.8 | 7.11 | 151.4 |
+| typical | 24 | 2 | 12 | 0.562 | 2.346 | 65.01 | 7.75 | 160.3 |
+| typical | 25 | 3 | 13 | 0.422 | 2.444 | 64.74 | 5.74 | 158.2 |
+| typical | 26 | 3 | 12 | 0.548 | 2.473 | 64.89 | 5.74 | 156.6 |
+| typical | 27 | 3 | 12 | 0.678 | 2.268 | 65.4 | 7.75 | 167 |
+| typical | 28 | 4 | 11 | 0.489 | 2.522 | 64.73 | 6.47 | 155.5 |
+| typical | 29 | 4 | 12 | 0.611 | 2.549 | 64.69 | 7.75 | 154.3 |
+| slow | 24 | 4 | 12 | 0.549 | 1.817 | 66.69 | 7.75 | 249.3 |
+| slow | 25 | 5 | 15 | 0.357 | 2.079 | 66.2 | 6.38 | 220.1 |
+| slow | 26 | 5 | 14 | 0.497 | 2.48 | 65.08 | 5.1 | 195.1 |
+| slow | 27 | 5 | 12 | 0.669 | 1.779 | 66.99 | 7.02 | 243.9 |
+| slow | 28 | 6 | 15 | 0.405 | 2.407 | 65.38 | 7.11 | 182.7 |
+| slow | 29 | 6 | 14 | 0.539 | 2.306 | 65.2 | 7.75 | 190.4 |
+| fast | 24 | 1 | 12 | 0.406 | 2.401 | 62.8 | 7.11 | 151.3 |
 | fast | 25 | 1 | 9 | 0.522 | 2.571 | 63.35 | 5.74 | 141.4 |
-| fast | 26 | 2 | 12 | 0.409 | 2.572 | 63.33 | 7.11 | 144.3 |
-| fast | 27 | 2 | 8 | 0.517 | 2.497 | 63.52 | 7.11 | 148.1 |
-| fast | 28 | 3 | 12 | 0.378 | 2.596 | 63.47 | 5.74 | 144.7 |
-| fast | 29 | 3 | 9 | 0.467 | 2.44 | 63.64 | 5.1 | 152.9 |
+| fast | 26 | 2 | 12 | 0.409 | 2.571 | 63.33 | 7.11 | 144.2 |
+| fast | 27 | 2 | 8 | 0.517 | 2.497 | 63.52 | 7.11 | 148 |
+| fast | 28 | 3 | 12 | 0.377 | 2.596 | 63.47 | 5.74 | 144.6 |
+| fast | 29 | 3 | 9 | 0.467 | 2.439 | 63.64 | 5.1 | 152.9 |
 
 The noise budget at slow, N = 29, integrates from 100 kHz to 50 MHz. It is an estimate from device noise and the ring's ISF, because ngspice has no periodic noise analysis. doc/phase_noise.png plots it.
 
 | Source | Random jitter (ps rms) |
 |---|---|
-| ring, white | 6.442 |
-| ring, flicker | 0.3584 |
-| v2i | 6.76 |
-| R1 | 0.4428 |
-| R2 | 0.3393 |
-| R3 | 1.928 |
-| total | 9.558 |
+| ring, white | 6.625 |
+| ring, flicker | 0.3722 |
+| v2i | 7.138 |
+| R1 | 0.4272 |
+| R2 | 0.3229 |
+| R3 | 1.849 |
+| total | 9.934 |
 
 <!-- end of model -->
 
@@ -297,24 +300,24 @@ compared with the layout.
 
 <!-- logic: written by make datasheet (tools/datasheet.tcl) -->
 
-From the logic and flow benches in the CI run of commit 103213f. Both run once, at the corners of their own settings.
+From the logic and flow benches in the CI run of commit dced547. Both run once, at the corners of their own settings.
 
 | Figure | Bench | Meaning | Value |
 |---|---|---|---|
 | failures | logic bench | failed cases of the logic bench | 0 |
 | listed_misses | logic bench | listed misses, which do not fail it | 0 |
 | reset_unknown | logic bench | unknown outputs after reset in Icarus | 0 |
-| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.6763 |
-| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.35 |
-| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1601 |
-| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0558 |
+| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.4695 |
+| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.267 |
+| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1647 |
+| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0649 |
 | route_violations | flow bench | router violations | 0 |
 | antenna_violations | flow bench | antenna violations | 0 |
-| die_area_um2 | flow bench | die area (um2) | 52200 |
+| die_area_um2 | flow bench | die area (um2) | 52110 |
 | core_area_um2 | flow bench | core area (um2) | 36470 |
-| cell_area_um2 | flow bench | standard cell area (um2) | 21920 |
-| cells | flow bench | standard cells | 1453 |
-| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.782 |
+| cell_area_um2 | flow bench | standard cell area (um2) | 21810 |
+| cells | flow bench | standard cells | 1414 |
+| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.788 |
 
 <!-- end of logic -->
 
@@ -326,9 +329,9 @@ The first three plots are written by `make datasheet` from the same run as the t
 
 | Plot | Shows | Made from |
 |---|---|---|
-| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit 103213f |
-| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit 103213f (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
-| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit 103213f at slow |
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit dced547 |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit dced547 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit dced547 at slow |
 | doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
 
 <!-- end of plots -->
