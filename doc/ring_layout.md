@@ -122,22 +122,22 @@ Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extracti
 
 ### Model bench on the extraction
 
-`MODEL_JOBS=2 tclsh tools/bench.tcl model slow DIR` with the same scratch copy of signoff/pll.toml locked every N at slow. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
+`MODEL_JOBS=2 tclsh tools/bench.tcl model CORNER DIR` on the tree of commit 571da92, with the ring, v2i and cmlbuf entries of commit 3108477 in a scratch copy of signoff/pll.toml, locked every N at every corner. The gain table is the one aimed from the schematic runs at the three corners and the two crossings. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
 
 | N | Band | Code | Lock point, V | Bandwidth, MHz | Phase margin, deg | Lock, us |
 |---|---|---|---|---|---|---|
 | 24 | 5 | 15 | 0.350 | 1.909 | 66.3 | 6.38 |
 | 25 | 5 | 13 | 0.499 | 2.116 | 66.1 | 5.10 |
-| 26 | 5 | 15 | 0.644 | 2.274 | 65.6 | 7.02 |
+| 26 | 5 | 14 | 0.656 | 2.046 | 66.3 | 7.02 |
 | 27 | 6 | 14 | 0.407 | 2.038 | 66.3 | 7.75 |
 | 28 | 6 | 15 | 0.553 | 2.357 | 65.2 | 7.75 |
-| 29 | 6 | 15 | 0.691 | 2.142 | 65.8 | 9.67 |
+| 29 | 6 | 14 | 0.706 | 1.881 | 66.7 | 9.67 |
 
-At typical and fast the same bench locked every N as well. At fast, N = 26, the model picks code 12 and gives 3.03 MHz, above the 3 MHz of the bandwidth row, while the lock run's logic settles on code 11. At N = 24, typical, the logic settles one code above the model's pick (13 against 12).
+The first table is the slow corner. At N = 29 the integrated-jitter estimate is 10.06 ps (ring 7.03 white and 0.46 flicker, v2i 6.93, R3 1.82 ps), against 10 ps. With the table before the crossing fit (code 15 at N = 29, 2.142 MHz) it was 9.59 ps. The slow run took 537 s of CPU.
 
 | Corner | Bands, N = 24 to 29 | Codes | Bandwidth, MHz | Phase margin, deg | Lock, us |
 |---|---|---|---|---|---|
-| typical | 3, 3, 4, 4, 5, 5 | 12, 13, 13, 10, 13, 10 | 2.046 to 2.515 | 64.7 to 65.3 | 5.74 to 7.11 |
+| typical | 3, 3, 4, 4, 5, 5 | 12, 13, 13, 10, 8, 10 | 1.415 to 2.515 | 63.6 to 65.3 | 5.74 to 7.11 |
 | fast | 1, 2, 2, 3, 3, 4 | 12, 9, 12, 10, 10, 12 | 2.115 to 3.032 | 62.5 to 63.7 | 5.74 to 7.11 |
 
-At slow, N = 29, the integrated-jitter estimate is 9.59 ps (ring 6.75 white and 0.44 flicker, v2i 6.50, R3 1.88 ps), against 10 ps. The slow run took 453 s of CPU.
+Two cases miss the bandwidth row on the extraction. At typical, N = 28 keeps band 5, a cell that the crossing fit set to a low code for slow_cold, and gives 1.415 MHz at code 8. At fast, N = 26 gives 3.03 MHz at code 12, and the lock run's logic settles on code 11. The table is aimed from the schematic runs, which put these N in other bands or other parts of the band, so it must be aimed again from the extraction once signoff/pll.toml simulates it.
