@@ -174,6 +174,7 @@ whole runs on eight cores so far:
 | ff62bf2 | 2685 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 45 of 45 items in 1992 s, faults 3 of 3 caught in 649 s; loop cpu_path_s 867, 1176 and 1186 s at typical, slow and fast), signoff/ring.toml SIGNOFF PASS |
 | 103213f | 4695 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 45 of 45 items in 3780 s, faults 3 of 3 caught in 826 s; loop cpu_path_s 1730, 2222 and 2216 s at typical, slow and fast), signoff/ring.toml SIGNOFF PASS; for its first 20 minutes the machine also carried up to six simulations of other work |
 | dced547 | 3610 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2836 s, faults 3 of 3 caught in 704 s; loop cpu_path_s 1900, 1541 and 1501 s at typical, slow and fast; model_crossings 1061 s of CPU), signoff/ring.toml SIGNOFF OPEN (ring_top_band and ring_top_band_ip pending while the bias cell, regulator and divider cell are undrawn; every drawn check passed) |
+| 4f16215 | 3388 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2664 s, faults 3 of 3 caught in 673 s; loop cpu_path_s 1759, 1389 and 1401 s at typical, slow and fast), signoff/ring.toml SIGNOFF OPEN (the same two rows pending); documents, pending text and the datasheet generator changed since dced547 |
 
 The run of dced547 is the one that the results table names: a fresh clone with an empty
 HOME, eight cores and 60 minutes, with nothing else on the machine. signoff/pll.toml is
