@@ -392,10 +392,10 @@ proc limitText {spec} {
 }
 
 # TABLE
-# A row whose deck runs in other conditions than the IP names them after its bench.
-set rowConditions {
-    ring_top_band "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
-    ring_top_band_ip "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
+# A bench whose deck runs in other conditions than the IP names them after itself, by
+# configuration and bench.
+set benchConditions {
+    ring,ring "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
 }
 
 proc tableRow {config spec columns report} {
@@ -421,8 +421,8 @@ proc tableRow {config spec columns report} {
     if {$config ne "pll"} {
         append madeBy " (signoff/$config.toml)"
     }
-    if {[dict exists $::rowConditions $row]} {
-        append madeBy ", [dict get $::rowConditions $row]"
+    if {[dict exists $::benchConditions $config,$bench]} {
+        append madeBy ", [dict get $::benchConditions $config,$bench]"
     }
     lappend cells $madeBy
 
