@@ -42,6 +42,24 @@ DEVICES = {
     "cmim_divider": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "cmim_start": ("cmim", {"w": "8u", "l": "8u"}),
     "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
+
+    # DIV23_CML
+    # REP and REN are drawn as two equal segments in series and RP2 as four. The segments
+    # keep the whole length between them, so LVS matches the merged sum.
+    "div_load": ("rppd", {"w": "0.5u", "l": "2.68u", "b": 0}),
+    "div_tail": ("rppd", {"w": "1u", "l": "1.9u", "b": 0}),
+    "div_bias_input": ("rppd", {"w": "0.5u", "l": "5.63u", "b": 0}),
+    "div_bias_emitter": ("rppd", {"w": "0.5u", "l": "5.52u", "b": 0}),
+    "div_follower": ("rppd", {"w": "0.5u", "l": "12.34u", "b": 0}),
+    "div_pullup_top": ("rhigh", {"w": "0.5u", "l": "14.66u", "b": 0}),
+    "div_pullup": ("rhigh", {"w": "0.5u", "l": "11.66u", "b": 0}),
+    "div_reference": ("rhigh", {"w": "0.5u", "l": "6.05u", "b": 0}),
+    "div_out_load": ("rppd", {"w": "0.5u", "l": "2.88u", "b": 0}),
+    "div_out_shift": ("rppd", {"w": "0.5u", "l": "3.66u", "b": 0}),
+    "div_out_tail": ("rppd", {"w": "1u", "l": "1.37u", "b": 0}),
+    "div_modulus": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "div_cmim_bias": ("cmim", {"w": "8u", "l": "8u"}),
+    "div_cmim_reference": ("cmim", {"w": "6u", "l": "6u"}),
 }
 
 # Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
