@@ -2,42 +2,61 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # FLOORPLAN
 # Four latches in two rows face a channel in the middle, where the clock tracks CKPL and
-# CKPL2 and the NB track run over a VSS rail with substrate ties. L1 and L2 stand above the
-# channel, L4 and L3 below it upside down, so each clock pair has its bases next to the
-# tracks and every track carries two short and two long drops. The followers QEP and QEN
-# sit between the latch columns, at the middle of the tracks. The bias, the vref network and
-# the modulus pull-up are on the left, the two output stages on the right.
+# CKPL2 and the NB track run beside a VSS rail with substrate ties. L1 and L2 stand above
+# the channel, L4 and L3 below it upside down, so every clock pair has its bases next to the
+# tracks and each track carries two short and two long drops. L1 and L4 are mirrored left
+# to right, so the inputs that come from the right-hand column sit at their right ends. The
+# clock followers stand at the left end of the channel, next to their input pins. The bias,
+# the vref network and the modulus pull-up are on the left, the two output stages on the
+# right.
 load div23_cml -silent
 set P 6.7
 set rowY 5.8
 set dataY 8.0
-set X2 42.0
-set centreX 34.4
-set stageX 80.0
-set left -22.0
-set right 91.2
-set top 25.4
+set X2 [expr {5 * $P}]
+set followerX -7.2
+set stageX 69.5
+set left -23.2
+set right 81.0
+set top 27.0
 
-# channel tracks (global y)
-set trackY(ckpl) 1.4
-set trackY(ckpl2) -1.4
-set trackY(nb) 2.5
-set trackY(vssTop) 0.8
+# channel (global y)
+set trackY(ckpl) 1.6
+set trackY(ckpl2) -1.6
+set trackY(nb) 3.8
+set trackY(vssTop) 0.6
+
+# rows of a latch, over its data row: the QN and QP buses, two input tracks, the loads and
+# the VCC rail
+set busY(qn) [expr {$dataY + 3.0}]
+set busY(qp) [expr {$dataY + 5.0}]
+set busY(t1) [expr {$dataY + 6.4}]
+set busY(t2) [expr {$dataY + 7.6}]
+set loadY [expr {$dataY + 8.9}]
+set railY [expr {$dataY + 11.6}]
+set busWidth 0.3
 
 # GROUP TRANSFORM
 # A latch or an output stage is drawn in its own coordinates, with the clock row at y = 0 and
-# the channel below; a group below the channel is drawn upside down.
-set ::ox 0.0
-set ::oy 0.0
-set ::sy 1
+# the channel below; a group below the channel is drawn upside down, a mirrored one right
+# to left.
+proc frame {x y sx sy} {
+    set ::ox $x
+    set ::oy $y
+    set ::sx $sx
+    set ::sy $sy
+}
+frame 0.0 0.0 1 1
 
-proc gx {x} {expr {$::ox + $x}}
+proc gx {x} {expr {$::ox + $::sx * $x}}
 proc gy {y} {expr {$::oy + $::sy * $y}}
 
 proc lrect {layer x1 y1 x2 y2} {
+    set xa [gx $x1]
+    set xb [gx $x2]
     set ya [gy $y1]
     set yb [gy $y2]
-    rect $layer [gx [expr {min($x1, $x2)}]] [expr {min($ya, $yb)}] [gx [expr {max($x1, $x2)}]] [expr {max($ya, $yb)}]
+    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
 }
 
 proc lwire {layer x1 y1 x2 y2 {width 0.36}} {
@@ -49,7 +68,8 @@ proc lvia {x y from to} {
 }
 
 proc lplace {cell x y} {
-    place $cell [gx $x] [gy $y] [expr {$::sy > 0 ? 0 : "v"}]
+    set orientation [dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} $::sx,$::sy]
+    place $cell [gx $x] [gy $y] $orientation
 }
 
 # local y of a channel track
@@ -57,23 +77,33 @@ proc trackLocal {net} {
     expr {($::trackY($net) - $::oy) * $::sy}
 }
 
+# global y of a latch row's bus, above (1) or below (-1) the channel
+proc busAt {side name} {
+    expr {$side * ($::rowY + $::busY($name))}
+}
+
 # Base drop from the bottom bar of an npn at x to a channel track. Drops above the channel
-# keep left of the device's centre and those below keep right, so the two rows' drops pass
-# each other.
+# keep to one side of the device's centre and those below to the other, so the drops of
+# the two rows pass each other.
 proc baseDrop {x net} {
     set y [trackLocal $net]
-    set x [expr {$x - 0.45 * $::sy}]
+    set x [expr {$x - 0.45 * $::sy * $::sx}]
     lrect m1 [expr {$x - 0.2}] -1.8 [expr {$x + 0.2}] -1.02
     lvia $x -1.6 1 2
     lwire m2 $x -1.6 $x $y
     lvia $x $y 2 3
 }
 
-# Base of an npn at x, y taken out to the left on Metal1 and up on a Metal2 riser to height
-# top, where it meets a Metal3 bus
+# Base of an npn at x, y taken out on Metal1 to the riser position beside it, and up on a
+# Metal2 riser to the bus at height top; with top "m4" a via stack there takes a Metal4
+# line that the caller draws.
 proc baseRiser {x y top} {
     set riser [expr {$x - 2.2}]
     lrect m1 [expr {$riser - 0.2}] [expr {$y - 1.26}] [expr {$x - 0.9}] [expr {$y - 1.02}]
+    if {$top eq "m4"} {
+        lvia $riser [expr {$y - 1.14}] 1 4
+        return
+    }
     lvia $riser [expr {$y - 1.14}] 1 2
     lwire m2 $riser [expr {$y - 1.14}] $riser $top
     lvia $riser $top 2 3
@@ -86,29 +116,19 @@ proc collectorRiser {x y top} {
 }
 
 # LATCH
-# Slots 0 to 4 of the data row hold the input devices and the hold pair C, D (slots 3 and 4).
-# The clock row holds E under slot 1, the tail T under slot 2, F under slot 3 and the tail
-# resistor under slot 4. The latch's own outputs run on Metal3 buses QN and QP over the data
-# row, and its inputs come from the three tracks above them.
-set busY(qn) [expr {$dataY + 3.0}]
-set busY(qp) [expr {$dataY + 3.8}]
-set busY(0) [expr {$dataY + 4.6}]
-set busY(1) [expr {$dataY + 5.4}]
-set busY(2) [expr {$dataY + 6.2}]
-set loadY [expr {$dataY + 7.2}]
-set railY [expr {$dataY + 10.0}]
-
-# inputs: list of {slot collector track}; ckE and ckF: the tracks of E and F
-proc latch {x y flip inputs ckE ckF} {
-    global P dataY busY loadY
-    set ::ox $x
-    set ::oy $y
-    set ::sy $flip
+# Slots 0 to 4 of the data row hold the input devices (slots 0 to 2) and the hold pair C and
+# D (slots 3 and 4). The clock row holds E under slot 1, the tail T under slot 2, F under
+# slot 3 and the tail resistor under slot 4. Each output bus is drawn only as far as its
+# own devices and load reach; the caller extends it.
+# inputs: list of {slot collector target}, with target a bus name or m4
+proc latch {x y sx sy inputs ckE ckF} {
+    global P dataY busY loadY busWidth
+    frame $x $y $sx $sy
 
     # clock row
-    lplace npn_x1 $P 0
-    lplace npn_x1 [expr {2 * $P}] 0
-    lplace npn_x1 [expr {3 * $P}] 0
+    foreach slot {1 2 3} {
+        lplace npn_x1 [expr {$slot * $P}] 0
+    }
     baseDrop $P $ckE
     baseDrop [expr {3 * $P}] $ckF
     baseDrop [expr {2 * $P}] nb
@@ -132,63 +152,65 @@ proc latch {x y flip inputs ckE ckF} {
     lvia $resistor 1.23 1 3
     lrect m1 [expr {$resistor - 0.2}] [trackLocal vssTop] [expr {$resistor + 0.2}] -1.1
 
-    # data row: emitters down to the E and F collectors
+    # data row, emitters down to the E and F collectors
     set slotsT {}
     foreach input $inputs {
         lappend slotsT [lindex $input 0]
     }
-    foreach {group slots device} [list t $slotsT $P h {3 4} [expr {3 * $P}]] {
-        set xs {}
+    foreach slots [list $slotsT {3 4}] device [list $P [expr {3 * $P}]] {
+        set xs [list $device]
         foreach slot $slots {
             set sx [expr {$slot * $P}]
             lplace npn_x1 $sx $dataY
             lwire m2 [expr {$sx + 0.5}] [expr {$dataY - 0.5}] [expr {$sx + 0.5}] 2.4
             lappend xs [expr {$sx + 0.5}]
         }
-        lappend xs $device
         set xs [lsort -real $xs]
         lwire m2 [lindex $xs 0] 2.4 [lindex $xs end] 2.4 0.4
         lvia $device 1.24 1 2
         lwire m2 $device 1.24 $device 2.4
     }
 
-    # inputs
+    # inputs, and the hold pair crossed
+    set reach(qn) [list [expr {4 * $P - 2.2}]]
+    set reach(qp) [list [expr {3 * $P - 2.2}]]
     foreach input $inputs {
-        lassign $input slot collector track
+        lassign $input slot collector target
         set sx [expr {$slot * $P}]
         collectorRiser $sx $dataY $busY($collector)
-        baseRiser $sx $dataY $busY($track)
+        lappend reach($collector) $sx
+        baseRiser $sx $dataY [expr {$target eq "m4" ? "m4" : $busY($target)}]
     }
-
-    # hold pair, crossed
     collectorRiser [expr {3 * $P}] $dataY $busY(qn)
+    lappend reach(qn) [expr {3 * $P}]
     baseRiser [expr {3 * $P}] $dataY $busY(qp)
     collectorRiser [expr {4 * $P}] $dataY $busY(qp)
+    lappend reach(qp) [expr {4 * $P}]
     baseRiser [expr {4 * $P}] $dataY $busY(qn)
 
-    # output buses
-    foreach net {qn qp} {
-        lwire m3 -3.0 $busY($net) [expr {4 * $P + 1.0}] $busY($net) 0.4
+    # loads from the VCC rail down to the buses, at slot boundaries within each bus
+    set dropX(qn) [expr {2.5 * $P}]
+    set dropX(qp) [expr {1.5 * $P}]
+    if {1.5 * $P < [tcl::mathfunc::min {*}$reach(qp)]} {
+        set dropX(qp) [expr {3.5 * $P}]
     }
-
-    # loads from the VCC rail down to the buses
-    foreach net {qp qn} loadX [list [expr {1.5 * $P - 0.25}] [expr {2.5 * $P - 0.25}]] {
-        lplace div_load $loadX $loadY
-        set dropX [expr {$loadX + 0.25}]
-        lrect m1 [expr {$dropX - 0.2}] $busY($net) [expr {$dropX + 0.2}] [expr {$loadY - 0.13}]
-        lvia $dropX $busY($net) 1 3
+    foreach net {qp qn} {
+        lplace div_load [expr {$dropX($net) - 0.25}] $loadY
+        lrect m1 [expr {$dropX($net) - 0.2}] $busY($net) [expr {$dropX($net) + 0.2}] [expr {$loadY - 0.13}]
+        lvia $dropX($net) $busY($net) 1 3
+        lappend reach($net) $dropX($net)
+        set xs [lsort -real $reach($net)]
+        lwire m3 [lindex $xs 0] $busY($net) [lindex $xs end] $busY($net) $busWidth
     }
 }
 
 # OUTPUT STAGE
 # The pair stands over its tail, with the level-shift resistor beside the tail and the tail
-# resistor at the left. inputs: the buses of the bases of A and B (qp, qn)
-proc outputStage {x y flip names} {
+# resistor at the left. The bases of A and B take the QP and QN buses.
+proc outputStage {x y sy names} {
     global P dataY busY loadY
     lassign $names outA outB
-    set ::ox $x
-    set ::oy $y
-    set ::sy $flip
+    frame $x $y 1 $sy
 
     lplace npn_x1 0 $dataY
     lplace npn_x1 $P $dataY
@@ -223,36 +245,31 @@ proc outputStage {x y flip names} {
     foreach sx [list 0 $P] name [list $outA $outB] {
         lplace div_out_load [expr {$sx - 0.25}] $loadY
         lrect m1 [expr {$sx - 0.2}] [expr {$dataY + 1.1}] [expr {$sx + 0.2}] [expr {$loadY - 0.13}]
-        lvia $sx [expr {$dataY + 5.0}] 1 2
-        pin $name m2 [gx $sx] [gy [expr {$dataY + 5.0}]]
+        set pinY [expr {$dataY + 8.2}]
+        lvia $sx $pinY 1 2
+        pin $name m2 [gx $sx] [gy $pinY]
     }
 }
 
 # LATCHES
-# L1 and L3 take S or the modulus input beside the threshold device R. A and B of a latch
-# are alike, so each takes the slot nearest its source.
-latch 0 $rowY 1 {{0 qp 1} {1 qp 2} {2 qn 0}} ckpl2 ckpl
-latch $X2 $rowY 1 {{1 qn 0} {2 qp 1}} ckpl ckpl2
-latch $X2 [expr {-$rowY}] -1 {{0 qp 1} {1 qp 2} {2 qn 0}} ckpl2 ckpl
-latch 0 [expr {-$rowY}] -1 {{0 qp 1} {1 qp 2} {2 qn 0}} ckpl ckpl2
+# L1 takes q2p at slot 0 from the right and S at slot 1 on a Metal4 line from L4, L4 takes
+# q3n at slot 0 from the right, and L3 takes MIN and q2n at slots 0 and 1 on Metal4 lines.
+# R sits in slot 2 of every latch but L2, whose pair takes slots 1 and 2.
+latch [expr {4 * $P}] $rowY -1 1 {{0 qp t2} {1 qp m4} {2 qn t1}} ckpl2 ckpl
+latch $X2 $rowY 1 1 {{1 qn qp} {2 qp t1}} ckpl ckpl2
+latch $X2 [expr {-$rowY}] 1 -1 {{0 qp m4} {1 qp m4} {2 qn t1}} ckpl2 ckpl
+latch [expr {4 * $P}] [expr {-$rowY}] -1 -1 {{0 qp qn} {1 qp t2} {2 qn t1}} ckpl ckpl2
 
 # OUTPUT STAGES
 outputStage $stageX $rowY 1 {ON OP}
 outputStage $stageX [expr {-$rowY}] -1 {MON MOP}
-set ::ox 0.0
-set ::oy 0.0
-set ::sy 1
-
-# global y of a latch row's bus, above (1) or below (-1) the channel
-proc busAt {side name} {
-    expr {$side * ($::rowY + $::busY($name))}
-}
+frame 0.0 0.0 1 1
 
 # RAILS
 # VSS in the channel with substrate ties, VCC along the top and bottom edges
-rect m1 $left -0.8 $right 0.8
-rect psd [expr {$left + 0.3}] -0.5 [expr {$right - 0.3}] 0.5
-rect psc [expr {$left + 0.5}] -0.3 [expr {$right - 0.5}] 0.3
+rect m1 $left -0.6 $right 0.6
+rect psd [expr {$left + 0.3}] -0.4 [expr {$right - 0.3}] 0.4
+rect psc [expr {$left + 0.5}] -0.2 [expr {$right - 0.5}] 0.2
 set railLow [expr {$rowY + $railY}]
 rect m1 $left $railLow $right $top
 rect m1 $left [expr {-$top}] $right [expr {-$railLow}]
@@ -263,39 +280,76 @@ via $strapX [expr {-$top + 0.8}] 1 2
 
 # CHANNEL TRACKS
 foreach net {ckpl ckpl2} {
-    wire m3 [expr {$P - 0.45}] $trackY($net) [expr {$X2 + 3 * $P + 0.45}] $trackY($net) 0.4
+    wire m3 [expr {$followerX + 0.3}] $trackY($net) [expr {$X2 + 3 * $P + 0.6}] $trackY($net) 0.3
 }
-wire m3 -15.95 $trackY(nb) [expr {$stageX + 0.45}] $trackY(nb) 0.4
+wire m3 -20.45 $trackY(nb) [expr {$stageX + 0.6}] $trackY(nb) 0.4
+
+# LATCH NETS
+# q1p runs on to L2 on its own bus. q1n steps up to track 1 right of L1, and q2p up to
+# track 2 in L2, on its way back to L1. q3n reaches L4 on its own bus.
+set upperQP [busAt 1 qp]
+wire m3 [expr {4 * $P}] $upperQP [expr {$X2 + $P - 2.2}] $upperQP $busWidth
+
+set jog 29.8
+wire m3 [expr {4 * $P - 13.4}] [busAt 1 qn] $jog [busAt 1 qn] $busWidth
+via $jog [busAt 1 qn] 2 3
+wire m2 $jog [busAt 1 qn] $jog [busAt 1 t1]
+via $jog [busAt 1 t1] 2 3
+wire m3 $jog [busAt 1 t1] [expr {$X2 + 2 * $P - 2.2}] [busAt 1 t1] $busWidth
+
+set jog [expr {$X2 + 2 * $P + 1.0}]
+via $jog $upperQP 2 3
+wire m2 $jog $upperQP $jog [busAt 1 t2]
+via $jog [busAt 1 t2] 2 3
+wire m3 [expr {4 * $P + 2.2}] [busAt 1 t2] $jog [busAt 1 t2] $busWidth
+
+wire m3 [expr {4 * $P + 2.2}] [busAt -1 qn] [expr {$X2 + 2 * $P}] [busAt -1 qn] $busWidth
+
+# q2n down to L3's slot 1 on Metal4, and S from L4 up to L1's slot 1
+set q2nX [expr {$X2 + $P - 2.2}]
+wire m3 $q2nX [busAt 1 qn] [expr {$X2 + 2 * $P}] [busAt 1 qn] $busWidth
+via $q2nX [busAt 1 qn] 3 4
+wire m4 $q2nX [busAt 1 qn] $q2nX [expr {-($rowY + $dataY - 1.14)}] 0.4
+set spX [expr {4 * $P - $P + 2.2}]
+via $spX [busAt -1 qp] 3 4
+wire m4 $spX [busAt -1 qp] $spX [expr {$rowY + $dataY - 1.14}] 0.4
+
+# MIN from the bottom edge to L3's slot 0
+set minX [expr {$X2 - 2.2}]
+wire m4 $minX [expr {-$top + 0.2}] $minX [expr {-($rowY + $dataY - 1.14)}] 0.4
+pin MIN m4 $minX [expr {-$top + 0.4}]
+
+# L2 and L3 buses on to the output stages
+foreach side {1 -1} {
+    wire m3 [expr {$X2 + 4 * $P}] [busAt $side qp] [expr {$stageX - 2.0}] [busAt $side qp] $busWidth
+    wire m3 [expr {$X2 + 3 * $P}] [busAt $side qn] [expr {$stageX + $P - 2.0}] [busAt $side qn] $busWidth
+}
 
 # CLOCK FOLLOWERS
 # QEP above the channel and QEN below it, each with its emitter resistor in two segments
-# over it. The clock inputs come in on Metal4 over their own follower's track, where the
-# coupling is bootstrapped.
+# over it, the first from the emitter and the second to VSS
 foreach side {1 -1} net {ckpl ckpl2} input {CKP CKN} {
-    set ::oy [expr {$side * $rowY}]
-    set ::sy $side
-    set ::ox $centreX
+    frame $followerX [expr {$side * $rowY}] 1 $side
     lplace npn_x1 0 0
 
     # emitter down to its track
     lwire m2 0.5 0 0.5 [trackLocal $net]
     lvia 0.5 [trackLocal $net] 2 3
 
-    # base to the clock input
+    # base out to the clock pin at the left edge
     lrect m1 -2.4 -1.26 -0.9 -1.02
     lvia -2.2 -1.14 1 4
-    lwire m4 -2.2 -1.14 -2.2 [trackLocal $net] 0.4
-    set ::ox 0.0
-    wire m4 $left [gy [trackLocal $net]] [expr {$centreX - 2.2}] [gy [trackLocal $net]] 0.4
-    pin $input m4 [expr {$left + 0.5}] [gy [trackLocal $net]]
-    set ::ox $centreX
+    frame 0.0 0.0 1 1
+    set pinY [expr {$side * ($rowY - 1.14)}]
+    wire m4 [expr {$left + 0.2}] $pinY [expr {$followerX - 2.2}] $pinY 0.4
+    pin $input m4 [expr {$left + 0.5}] $pinY
+    frame $followerX [expr {$side * $rowY}] 1 $side
 
     # collector to its VCC rail
     lvia 0 1.24 1 2
     lwire m2 0 1.24 0 [expr {$railY + 0.5}]
     lvia 0 [expr {$railY + 0.5}] 1 2
 
-    # emitter resistor: the first segment from the emitter, the second to VSS
     lplace div_follower -1.25 4.9
     lplace div_follower 2.4 4.9
     lvia -1.0 4.62 1 2
@@ -303,161 +357,105 @@ foreach side {1 -1} net {ckpl ckpl2} input {CKP CKN} {
     lrect m1 -1.23 [expr {4.9 + 12.47}] 2.88 [expr {4.9 + 12.77}]
     lrect m1 2.45 [trackLocal vssTop] 2.85 4.77
 }
-set ::ox 0.0
-set ::oy 0.0
-set ::sy 1
-
-# LATCH NETS
-# q1p and q1n step up to L2's input tracks between the latch columns, q2p steps up from L2's
-# QP bus in L2's empty slot 0, and q3n from L3's QN bus left of L3.
-set jog(q1p) 29.5
-set jog(q1n) 30.5
-foreach net {q1p q1n} bus {qp qn} track {0 1} {
-    wire m3 27.0 [busAt 1 $bus] $jog($net) [busAt 1 $bus] 0.4
-    via $jog($net) [busAt 1 $bus] 2 3
-    wire m2 $jog($net) [busAt 1 $bus] $jog($net) [busAt 1 $track]
-    via $jog($net) [busAt 1 $track] 2 3
-}
-wire m3 $jog(q1p) [busAt 1 0] [expr {$X2 + $P - 2.2}] [busAt 1 0] 0.4
-wire m3 $jog(q1n) [busAt 1 1] [expr {$X2 + 2 * $P - 2.2}] [busAt 1 1] 0.4
-
-via $X2 [busAt 1 qp] 2 3
-wire m2 $X2 [busAt 1 qp] $X2 [busAt 1 2]
-via $X2 [busAt 1 2] 2 3
-wire m3 [expr {$P - 2.2}] [busAt 1 2] $X2 [busAt 1 2] 0.4
-
-set jog(q3n) [expr {$X2 - 3.4}]
-wire m3 $jog(q3n) [busAt -1 qn] [expr {$X2 - 3.0}] [busAt -1 qn] 0.4
-via $jog(q3n) [busAt -1 qn] 2 3
-wire m2 $jog(q3n) [busAt -1 qn] $jog(q3n) [busAt -1 2]
-via $jog(q3n) [busAt -1 2] 2 3
-wire m3 [expr {$P - 2.2}] [busAt -1 2] $jog(q3n) [busAt -1 2] 0.4
-
-# L2 and L3 buses on to the output stages; q2n down to L3 on Metal4 beside them
-set q2nX 73.5
-wire m3 [expr {$X2 + 4 * $P}] [busAt 1 qp] [expr {$stageX - 2.0}] [busAt 1 qp] 0.4
-wire m3 [expr {$X2 + 4 * $P}] [busAt 1 qn] [expr {$stageX + $P - 2.0}] [busAt 1 qn] 0.4
-wire m3 [expr {$X2 + 4 * $P}] [busAt -1 qp] [expr {$stageX - 2.0}] [busAt -1 qp] 0.4
-wire m3 [expr {$X2 + 4 * $P}] [busAt -1 qn] [expr {$stageX + $P - 2.0}] [busAt -1 qn] 0.4
-via $q2nX [busAt 1 qn] 3 4
-wire m4 $q2nX [busAt 1 qn] $q2nX [busAt -1 2] 0.4
-via $q2nX [busAt -1 2] 3 4
-wire m3 [expr {$X2 + $P - 2.2}] [busAt -1 2] $q2nX [busAt -1 2] 0.4
-
-# MIN to L3 from the bottom edge
-set minX 72.7
-wire m3 [expr {$X2 - 2.2}] [busAt -1 1] $minX [busAt -1 1] 0.4
-via $minX [busAt -1 1] 3 4
-wire m4 $minX [busAt -1 1] $minX [expr {-$top + 0.2}] 0.4
-pin MIN m4 $minX [expr {-$top + 0.4}]
-
-# sp from L4 up to L1, vref to the R devices of L1, L4 and L3
-set spX -4.2
-set vrefX -5.0
-wire m3 $spX [busAt -1 qp] -3.0 [busAt -1 qp] 0.4
-via $spX [busAt -1 qp] 2 3
-wire m2 $spX [busAt -1 qp] $spX [busAt 1 1]
-via $spX [busAt 1 1] 2 3
-wire m3 $spX [busAt 1 1] -2.2 [busAt 1 1] 0.4
-wire m2 $vrefX [busAt -1 0] $vrefX [busAt 1 0]
-via $vrefX [busAt 1 0] 2 3
-via $vrefX [busAt -1 0] 2 3
-wire m3 $vrefX [busAt 1 0] [expr {2 * $P - 2.2}] [busAt 1 0] 0.4
-wire m3 $vrefX [busAt -1 0] [expr {$X2 + 2 * $P - 2.2}] [busAt -1 0] 0.4
+frame 0.0 0.0 1 1
 
 # BIAS DIODE
-# QB0 with RB0 and RIB above the channel on the left, CB over them
-set ::ox -10.0
-set ::oy $rowY
-place npn_x1 -10.0 $rowY
-rect m1 -9.1 [expr {$rowY - 1.26}] -8.2 [expr {$rowY - 1.02}]
-rect m1 -9.1 [expr {$rowY + 1.01}] -8.2 [expr {$rowY + 1.25}]
-rect m1 -8.6 [expr {$rowY - 1.26}] -8.2 [expr {$rowY + 1.25}]
-rect m1 -10.2 [expr {$rowY - 1.8}] -9.8 [expr {$rowY - 1.02}]
-via -10.0 [expr {$rowY - 1.6}] 1 3
-wire m3 -10.0 [expr {$rowY - 1.6}] -10.0 $trackY(nb) 0.4
+# QB0 with RB0 and RIB left of the followers, CB over them
+set diodeX -14.5
+place npn_x1 $diodeX $rowY
+rect m1 [expr {$diodeX + 0.9}] [expr {$rowY - 1.26}] [expr {$diodeX + 1.8}] [expr {$rowY - 1.02}]
+rect m1 [expr {$diodeX + 0.9}] [expr {$rowY + 1.01}] [expr {$diodeX + 1.8}] [expr {$rowY + 1.25}]
+rect m1 [expr {$diodeX + 1.4}] [expr {$rowY - 1.26}] [expr {$diodeX + 1.8}] [expr {$rowY + 1.25}]
+rect m1 [expr {$diodeX - 0.2}] [expr {$rowY - 1.8}] [expr {$diodeX + 0.2}] [expr {$rowY - 1.02}]
+via $diodeX [expr {$rowY - 1.6}] 1 3
+wire m3 $diodeX [expr {$rowY - 1.6}] $diodeX $trackY(nb) 0.4
 
-place div_bias_emitter -14.6 3.0
-wire m2 -10.9 $rowY -14.35 $rowY 0.4
-wire m2 -14.35 $rowY -14.35 8.8 0.4
-via -14.35 8.8 1 2
-rect m1 -14.55 0 -14.15 2.87
+place div_bias_emitter -19.1 3.0
+wire m2 [expr {$diodeX - 0.9}] $rowY -18.85 $rowY 0.4
+wire m2 -18.85 $rowY -18.85 8.8 0.4
+via -18.85 8.8 1 2
+rect m1 -19.05 0 -18.65 2.87
 
-place div_bias_input -16.2 3.0
-via -15.95 2.72 1 3
-via -15.95 8.9 1 3
-wire m3 -15.95 8.9 $left 8.9 0.4
-pin IB m3 [expr {$left + 0.5}] 8.9
+place div_bias_input -20.7 [expr {$trackY(nb) + 0.3}]
+via -20.45 $trackY(nb) 1 3
+set inputY [expr {$trackY(nb) + 0.3 + 5.63 + 0.28}]
+via -20.45 $inputY 1 3
+wire m3 -20.45 $inputY [expr {$left + 0.2}] $inputY 0.4
+pin IB m3 [expr {$left + 0.5}] $inputY
 
-place div_cmim_bias -19.0 10.5
-rect m6 -12.5 10.98 -7.58 12.62
-rect m6 -9.22 6.3 -7.58 12.62
-via -8.4 7.0 1 6
-rect m5 -18.2 0 -17.8 10.2
-via -18.0 0 1 5
-set ::ox 0.0
-set ::oy 0.0
+place div_cmim_bias -22.5 11.0
+rect m6 -15.0 5.6 -12.08 13.12
+via -12.9 6.4 1 6
+rect m5 -22.3 0 -21.9 10.6
+via -22.1 0 1 5
+
+# VREF NETWORK
+# RM1 and RM2 from L4's outputs, joined at the top onto the vref line, which rises to track
+# 1 of both rows; CR over them
+set vrefX -11.0
+set refTop -9.5
+foreach x {-13.5 -14.9} net {qp qn} {
+    place div_reference $x [expr {$refTop - 6.05}]
+    set headX [expr {$x + 0.25}]
+    rect m1 [expr {$headX - 0.2}] [busAt -1 $net] [expr {$headX + 0.2}] [expr {$refTop - 6.05 - 0.15}]
+    via $headX [busAt -1 $net] 1 3
+}
+wire m3 -13.45 [busAt -1 qp] [expr {4 * $P}] [busAt -1 qp] $busWidth
+wire m3 -14.85 [busAt -1 qn] [expr {4 * $P - 24.6}] [busAt -1 qn] $busWidth
+rect m1 -14.88 [expr {$refTop + 0.15}] -13.02 [expr {$refTop + 0.41}]
+rect m1 -13.1 [expr {$refTop + 0.08}] -10.8 [expr {$refTop + 0.48}]
+via $vrefX [expr {$refTop + 0.28}] 1 2
+wire m2 $vrefX [busAt -1 t1] $vrefX [busAt 1 t1]
+foreach side {1 -1} reach [list [expr {4 * $P - 11.2}] [expr {$X2 + 2 * $P - 2.2}]] {
+    via $vrefX [busAt $side t1] 2 3
+    wire m3 $vrefX [busAt $side t1] $reach [busAt $side t1] $busWidth
+}
+
+place div_cmim_reference -20.5 -16.0
+rect m6 -16.0 -13.8 -10.18 -12.16
+via $vrefX -12.98 2 6
+rect m5 -20.9 -26.2 -20.5 -16.3
+via -20.7 -26.2 1 5
 
 # MODULUS PULL-UP
-# RP1 from the bottom VCC rail, RP2 in four segments as a serpentine, MP at the top by the
-# VSS rail
-set pullTop -7.455
-place div_pullup_top -15.0 [expr {$pullTop - 14.66}]
-rect m1 -14.95 -23.9 -14.55 [expr {$pullTop - 14.66 - 0.13}]
-foreach x {-16.4 -17.8 -19.2 -20.6} {
+# RP1 from the bottom VCC rail, RP2 in four segments as a serpentine, MP by the VSS rail
+set pullTop -9.34
+place div_pullup_top -16.5 [expr {$pullTop - 14.66}]
+rect m1 -16.45 -25.6 -16.05 [expr {$pullTop - 14.66 - 0.13}]
+foreach x {-17.9 -19.3 -20.7 -22.1} {
     place div_pullup $x [expr {$pullTop - 11.66}]
 }
-set headTop [expr {$pullTop + 0.27}]
+set headTop [expr {$pullTop + 0.28}]
 set headLow [expr {$pullTop - 11.66 - 0.28}]
-rect m1 -16.38 [expr {$headTop - 0.13}] -14.52 [expr {$headTop + 0.13}]
-rect m1 -19.18 [expr {$headTop - 0.13}] -17.32 [expr {$headTop + 0.13}]
-rect m1 -17.78 [expr {$headLow - 0.13}] -15.92 [expr {$headLow + 0.13}]
-rect m1 -20.58 [expr {$headLow - 0.13}] -18.72 [expr {$headLow + 0.13}]
+rect m1 -17.88 [expr {$headTop - 0.13}] -16.02 [expr {$headTop + 0.13}]
+rect m1 -20.68 [expr {$headTop - 0.13}] -18.82 [expr {$headTop + 0.13}]
+rect m1 -19.28 [expr {$headLow - 0.13}] -17.42 [expr {$headLow + 0.13}]
+rect m1 -22.08 [expr {$headLow - 0.13}] -20.22 [expr {$headLow + 0.13}]
 
-# pbx to L4's track 1
-via -14.75 $headTop 1 2
-wire m2 -14.75 $headTop -14.75 [busAt -1 1]
-via -14.75 [busAt -1 1] 2 3
-wire m3 -14.75 [busAt -1 1] -2.2 [busAt -1 1] 0.4
+# pbx to L4's slot 1 on track 2
+via -16.25 $headTop 1 2
+wire m2 -16.25 $headTop -16.25 [busAt -1 t2]
+via -16.25 [busAt -1 t2] 2 3
+wire m3 -16.25 [busAt -1 t2] [expr {4 * $P - $P + 2.2}] [busAt -1 t2] $busWidth
 
 # MP: drain from the last segment, source up to VSS, gate to P
-set mosX -19.0
+set mosX -20.5
 set mosY -4.5
 place div_modulus $mosX $mosY
-via -20.35 $headTop 1 2
-wire m2 -20.35 $headTop -20.35 [expr {$mosY + 0.5}]
-wire m2 -20.35 [expr {$mosY + 0.5}] [expr {$mosX + 0.98}] [expr {$mosY + 0.5}]
+via -21.85 $headTop 1 2
+wire m2 -21.85 $headTop -21.85 [expr {$mosY + 0.5}]
+wire m2 -21.85 [expr {$mosY + 0.5}] [expr {$mosX + 0.98}] [expr {$mosY + 0.5}]
 via [expr {$mosX + 0.98}] [expr {$mosY + 0.5}] 1 2
-rect m1 [expr {$mosX + 0.07}] [expr {$mosY + 0.5}] [expr {$mosX + 0.23}] -0.5
+rect m1 [expr {$mosX + 0.07}] [expr {$mosY + 0.5}] [expr {$mosX + 0.23}] -0.3
 rect poly [expr {$mosX + 0.34}] [expr {$mosY - 0.95}] [expr {$mosX + 0.79}] [expr {$mosY - 0.1}]
 rect pc [expr {$mosX + 0.415}] [expr {$mosY - 0.9}] [expr {$mosX + 0.715}] [expr {$mosY - 0.6}]
 via [expr {$mosX + 0.565}] [expr {$mosY - 0.75}] 1 3
-wire m3 $left [expr {$mosY - 0.75}] [expr {$mosX + 0.565}] [expr {$mosY - 0.75}] 0.4
+wire m3 [expr {$left + 0.2}] [expr {$mosY - 0.75}] [expr {$mosX + 0.565}] [expr {$mosY - 0.75}] 0.4
 pin P m3 [expr {$left + 0.5}] [expr {$mosY - 0.75}]
 
-# VREF NETWORK
-# RM1 and RM2 from L4's outputs, joined at the top; CR over them
-set refTop -8.55
-foreach x {-8.0 -9.4} bus {qp qn} {
-    place div_reference $x [expr {$refTop - 6.05}]
-    set headX [expr {$x + 0.25}]
-    rect m1 [expr {$headX - 0.2}] [busAt -1 $bus] [expr {$headX + 0.2}] [expr {$refTop - 6.05 - 0.15}]
-    via $headX [busAt -1 $bus] 1 3
-    wire m3 $headX [busAt -1 $bus] -3.0 [busAt -1 $bus] 0.4
-}
-rect m1 -9.38 [expr {$refTop + 0.15}] -7.52 [expr {$refTop + 0.41}]
-rect m1 -7.6 [expr {$refTop + 0.08}] -4.8 [expr {$refTop + 0.48}]
-via $vrefX [expr {$refTop + 0.28}] 1 2
-
-place div_cmim_reference -13.0 -15.0
-rect m6 -12.52 -13.0 -4.18 -11.36
-via $vrefX -12.18 2 6
-rect m5 -13.0 -24.6 -12.6 -15.3
-via -12.8 -24.6 1 5
-
 # MIP has no device: its pin sits on a Metal3 stub at the left edge
-rect m3 $left -3.2 [expr {$left + 1.0}] -2.8
-pin MIP m3 [expr {$left + 0.5}] -3.0
+rect m3 $left -2.4 [expr {$left + 1.0}] -2.0
+pin MIP m3 [expr {$left + 0.5}] -2.2
 
 # SUPPLY PINS
 pin VCC m1 [expr {$right - 2.0}] [expr {$top - 0.8}]
