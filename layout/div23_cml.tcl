@@ -1,14 +1,11 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # FLOORPLAN
-# Four latches in two rows face a channel in the middle, where the clock tracks CKPL and
-# CKPL2 and the NB track run beside a VSS rail with substrate ties. L1 and L2 stand above
-# the channel, L4 and L3 below it upside down, so every clock pair has its bases next to the
-# tracks and each track carries two short and two long drops. L1 and L4 are mirrored left
-# to right, so the inputs that come from the right-hand column sit at their right ends. The
-# clock followers stand at the left end of the channel, next to their input pins. The bias,
-# the vref network and the modulus pull-up are on the left, the two output stages on the
-# right.
+# L1 and L2 stand above a channel with the clock tracks, NB and a VSS rail, and L4 and L3
+# below it upside down, so every clock pair has its bases next to the tracks. L1 and L4 are
+# mirrored, so their inputs from the right-hand latches sit at their right ends. The
+# followers are at the left end of the channel beside their pins, the bias, vref network
+# and modulus pull-up further left, the output stages on the right.
 load div23_cml -silent
 set P 6.7
 set rowY 5.8
@@ -160,10 +157,10 @@ proc latch {x y sx sy inputs ckE ckF} {
     foreach slots [list $slotsT {3 4}] device [list $P [expr {3 * $P}]] {
         set xs [list $device]
         foreach slot $slots {
-            set sx [expr {$slot * $P}]
-            lplace npn_x1 $sx $dataY
-            lwire m2 [expr {$sx + 0.5}] [expr {$dataY - 0.5}] [expr {$sx + 0.5}] 2.4
-            lappend xs [expr {$sx + 0.5}]
+            set slotX [expr {$slot * $P}]
+            lplace npn_x1 $slotX $dataY
+            lwire m2 [expr {$slotX + 0.5}] [expr {$dataY - 0.5}] [expr {$slotX + 0.5}] 2.4
+            lappend xs [expr {$slotX + 0.5}]
         }
         set xs [lsort -real $xs]
         lwire m2 [lindex $xs 0] 2.4 [lindex $xs end] 2.4 0.4
@@ -176,10 +173,10 @@ proc latch {x y sx sy inputs ckE ckF} {
     set reach(qp) [list [expr {3 * $P - 2.2}]]
     foreach input $inputs {
         lassign $input slot collector target
-        set sx [expr {$slot * $P}]
-        collectorRiser $sx $dataY $busY($collector)
-        lappend reach($collector) $sx
-        baseRiser $sx $dataY [expr {$target eq "m4" ? "m4" : $busY($target)}]
+        set slotX [expr {$slot * $P}]
+        collectorRiser $slotX $dataY $busY($collector)
+        lappend reach($collector) $slotX
+        baseRiser $slotX $dataY [expr {$target eq "m4" ? "m4" : $busY($target)}]
     }
     collectorRiser [expr {3 * $P}] $dataY $busY(qn)
     lappend reach(qn) [expr {3 * $P}]
@@ -220,8 +217,8 @@ proc outputStage {x y sy names} {
     baseRiser $P $dataY $busY(qn)
 
     # emitters to the level shift
-    foreach sx [list 0 $P] {
-        lwire m2 [expr {$sx + 0.5}] [expr {$dataY - 0.5}] [expr {$sx + 0.5}] 2.4
+    foreach slotX [list 0 $P] {
+        lwire m2 [expr {$slotX + 0.5}] [expr {$dataY - 0.5}] [expr {$slotX + 0.5}] 2.4
     }
     lwire m2 0.5 2.4 [expr {$P + 0.5}] 2.4 0.4
     lplace div_out_shift [expr {$P - 0.25}] -2.0
@@ -242,12 +239,12 @@ proc outputStage {x y sy names} {
     lrect m1 -4.7 [trackLocal vssTop] -4.3 -1.13
 
     # loads over the collectors, output pins on the collector risers
-    foreach sx [list 0 $P] name [list $outA $outB] {
-        lplace div_out_load [expr {$sx - 0.25}] $loadY
-        lrect m1 [expr {$sx - 0.2}] [expr {$dataY + 1.1}] [expr {$sx + 0.2}] [expr {$loadY - 0.13}]
+    foreach slotX [list 0 $P] name [list $outA $outB] {
+        lplace div_out_load [expr {$slotX - 0.25}] $loadY
+        lrect m1 [expr {$slotX - 0.2}] [expr {$dataY + 1.1}] [expr {$slotX + 0.2}] [expr {$loadY - 0.13}]
         set pinY [expr {$dataY + 8.2}]
-        lvia $sx $pinY 1 2
-        pin $name m2 [gx $sx] [gy $pinY]
+        lvia $slotX $pinY 1 2
+        pin $name m2 [gx $slotX] [gy $pinY]
     }
 }
 

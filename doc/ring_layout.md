@@ -29,6 +29,41 @@ The long resistors lie in a field under these rows, where the halves R5 and R6 o
 
 The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3 and R4 are mirrored about the middle, with the tail Q3 (Nx = 4) centred below and the supply resistor R5 centred above, under the VCC rail. Each pair emitter drops on Metal2 to the tail collector at the same distance from the middle. The bias diode Q4 with its 22.8 um R2 stands at the left, and the tail resistor R1 at the right. INP and INN leave on Metal3 stubs of equal length, so that both sides of a phase see the same input wiring, and OUTN and OUTP have Metal2 pins on the collector risers.
 
+## First divider cell
+
+layout/div23_cml.tcl draws div23_cml on 104.2 by 54.0 um (5,627 um2). Its four latches stand in two rows about a channel that carries the clock tracks CKPL and CKPL2, the NB track and a VSS rail with substrate ties. L1 and L2 are above the channel and L4 and L3 below it upside down, so every clock pair has its bases next to the tracks and each track takes two short and two long drops. The followers QEP and QEN stand at the left end of the channel beside the CKP and CKN pins. The bias diode with CB, the vref network with CR and the modulus pull-up are on the left, and the two output stages are on the right.
+
+Each latch has its data row (the input devices, R and the hold pair) over its clock row (E, T, F and RE), its QN and QP buses 2 um apart over the data row, and its loads under the VCC rail. A bus runs only as far as its own devices and load. L1 and L4 are mirrored, so the inputs that come from the right-hand latches sit at their right ends, and q2n, S and MIN reach their bases on Metal4 lines without a bus. A first draw with both buses across the whole latch, 0.4 um apart, put 10 to 19 fF on each latch node and took the div23_cml bench's f_max_ghz at slow down to 5.0.
+
+REP and REN are drawn as two segments in series and RP2 as four. LVS merges the segments and compares their sum, and the extraction keeps every contact head, which adds 1.1% to REP and REN and 0.8% to RP2.
+
+The estimated wire loads of the schematic compare with the own extraction as follows:
+
+| Net | Estimate, fF | To VSS, fF | Largest couplings, fF | Total, fF |
+|---|---|---|---|---|
+| q1p | 3 | 4.39 | q1n 1.34, vref 0.70 | 7.75 |
+| q1n | 3 | 3.98 | q1p 1.34, q2p 1.21 | 7.74 |
+| q2p | 5 | 5.26 | q1n 1.21, q2n 0.92 | 8.75 |
+| q2n | 5 | 5.93 | q2p 0.92, e2h 0.46 | 8.78 |
+| q3p | 3 | 4.33 | q3n 1.20, vref 0.56 | 7.27 |
+| q3n | 4 | 4.73 | q3p 1.20, e3h 0.46 | 7.52 |
+| sp | 3 | 6.02 | vref 1.60, sn 0.96 | 10.41 |
+| sn | 2 | 3.15 | sp 0.96, e4h 0.46 | 5.05 |
+| vref | 4 | 8.89 | pbx 1.69, sp 1.60 | 16.33 |
+| ckpl | 6 | 4.50 | nb 1.73, ckpl2 1.61 | 9.59 |
+| ckpl2 | 6 | 5.41 | ckpl 1.61, nb 0.40 | 9.42 |
+
+To VSS the drawn wiring carries 0.75 to 2.2 times the estimates, and the couplings, which the estimates leave out, add 1.9 to 7.4 fF. The schematic keeps its estimates, because div23_cml_fmax is met on the extraction too. The div23_cml bench, run by `signoff sim` on a scratch copy of signoff/pll.toml with a div23_cml entry for the extraction, gives:
+
+| Figure | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| f_max_ghz, schematic / extraction | 9.0 / 8.0 | 6.5 / 6.0 | 10.0 / 10.0 | div23_cml_fmax, 5 at least |
+| mo_width_periods_5g, schematic / extraction | 0.681 / 0.652 | 0.393 / 0.304 | 0.814 / 0.794 | |
+| ratio_p0, ratio_p1 on the extraction | 2.000, 3.000 | 1.999, 3.000 | 2.000, 3.000 | div23_cml_ratio2, div23_cml_ratio3 |
+| vce_max_v on the extraction | 1.296 | 1.173 | 1.378 | div23_cml_vce, 1.5 at most |
+
+`signoff run -j 1 signoff/ring.toml` on commit 9d7c869 gave no DRC violation, an LVS match of 71 devices and 12 ports and 195.1 fF of wiring in the own extraction. Its ring_top_band/schematic items, which now take div23_cml from that extraction, gave 3.95533, 3.11231 and 4.88112 GHz at typical, slow and fast, against 3.95467, 3.11204 and 4.88025 GHz with the schematic cell (Drawn checks below). The operating point converged at all three corners, after dynamic gmin stepping.
+
 ## Wire loads
 
 The schematics' estimated wire loads (cparasitic, 15 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates.
