@@ -263,17 +263,19 @@ outputStage $stageX [expr {-$rowY}] -1 {MON MOP}
 frame 0.0 0.0 1 1
 
 # RAILS
-# VSS in the channel with substrate ties, VCC along the top and bottom edges
+# VSS in the channel with substrate ties, VCC along the top and bottom edges, joined at
+# both ends
 rect m1 $left -0.6 $right 0.6
 rect psd [expr {$left + 0.3}] -0.4 [expr {$right - 0.3}] 0.4
 rect psc [expr {$left + 0.5}] -0.2 [expr {$right - 0.5}] 0.2
 set railLow [expr {$rowY + $railY}]
 rect m1 $left $railLow $right $top
 rect m1 $left [expr {-$top}] $right [expr {-$railLow}]
-set strapX [expr {$right - 0.8}]
-wire m2 $strapX [expr {-$top + 0.4}] $strapX [expr {$top - 0.4}] 0.6
-via $strapX [expr {$top - 0.8}] 1 2
-via $strapX [expr {-$top + 0.8}] 1 2
+foreach strapX [list [expr {$left + 0.3}] [expr {$right - 0.8}]] {
+    wire m2 $strapX [expr {-$top + 0.4}] $strapX [expr {$top - 0.4}] 0.6
+    via $strapX [expr {$top - 0.8}] 1 2
+    via $strapX [expr {-$top + 0.8}] 1 2
+}
 
 # CHANNEL TRACKS
 foreach net {ckpl ckpl2} {
