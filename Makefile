@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := ring v2i cmlbuf
+DRAWN := ring v2i cmlbuf bias
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
@@ -45,11 +45,14 @@ build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-# The v2i's resistor cells take their lengths from its netlist, and devices_v2i.tcl gives
-# the v2i script their segments.
-build/layout/devices.gds: layout/devices.py build/layout/v2i.spice
+# The resistor cells of the v2i and the bias cell take their lengths from their netlists, and
+# devices_CELL.tcl gives each script its segments.
+FOLDED := v2i bias
+
+build/layout/devices.gds: layout/devices.py $(FOLDED:%=build/layout/%.spice)
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ -rd netlist=build/layout/v2i.spice -r $<
+	KLAYOUT_PATH=$(KLAYOUT_TECH) PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz -rd out=$@ \
+		-rd netlists="$(FOLDED:%=build/layout/%.spice)" -r $<
 
 # Magic's load takes a cell from disk when it is there, so each block's own cells are removed
 # before its script draws them again.

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pya
@@ -44,21 +45,42 @@ DEVICES = {
     "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
 }
 
-# Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
+# These resistors lie along x, with the body from (0, 0) to (l, w)
 TURNED = {"rppd_mirror"}
 
 # The v2i's pull-ups stand upright, with the channel along y from (0, 0) to (w, l)
 UPRIGHT = {"phv_pullup"}
 
-# V2I RESISTORS
-# Each resistor of the v2i schematic gets its own cell, v2i_NAME, of one segment. A long one
-# is drawn as several equal segments in series; each joint adds two contact ends (35 Ohm um
-# each on rppd), so the segments are shortened by that much body to keep the total. The
+# FOLDED RESISTORS
+# Each resistor of a block's schematic gets its own cell, BLOCK_NAME, of one segment. A long
+# one is drawn as several equal segments in series; each joint adds two contact ends (35 Ohm um
+# each on rppd), so the segments are shortened by that much body to keep the total. The v2i
 # divider's halves keep the full length, because only their ratio counts and their 32 ends
 # would shorten them past the 1% to which LVS holds a merged length.
-FOLDS = {"XRA16": 2, "XRB16": 2, "XR3": 2, "XR4": 5, "XR5": 16, "XR6": 16, "XRF1": 2, "XRF2": 2}
-EQUAL_ENDS = {"XR5", "XR6"}
-CONTACT_ENDS = {"rppd": (35e-6, 0.006e-6, 260.0), "rhigh": (80e-6, -0.04e-6, 1360.0)}
+FOLDS = {"v2i": {"XRA16": 2, "XRB16": 2, "XR3": 2, "XR4": 5, "XR5": 16, "XR6": 16, "XRF1": 2, "XRF2": 2}}
+EQUAL_ENDS = {"v2i": {"XR5", "XR6"}}
+CONTACT_ENDS = {"rppd": (35e-6, 0.006e-6, 260.0), "rhigh": (80e-6, -0.04e-6, 1360.0), "rsil": (4.5e-6, 0.01e-6, 7.0)}
+
+# BIAS
+# RT's one joint takes 1.31 um of its 133.5 um, just inside the 1% of LVS.
+DEVICES.update({
+    "bias_mirror": ("pmosHV", {"w": "16u", "l": "1u", "ng": 2}),
+    "bias_pair": ("pmosHV", {"w": "16u", "l": "2u", "ng": 2}),
+    "bias_tail": ("pmosHV", {"w": "3.2u", "l": "1u", "ng": 1}),
+    "bias_source": ("pmosHV", {"w": "4u", "l": "4u", "ng": 1}),
+    "bias_switch": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "bias_pullup": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}),
+    "bias_sink": ("nmosHV", {"w": "40u", "l": "2u", "ng": 4}),
+    "bias_diode": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}),
+    "bias_load": ("nmosHV", {"w": "4u", "l": "8u", "ng": 1}),
+    "bias_kick": ("nmosHV", {"w": "2u", "l": "1u", "ng": 1}),
+    "bias_sense": ("nmosHV", {"w": "1u", "l": "2u", "ng": 1}),
+    "bias_hold": ("nmosHV", {"w": "0.5u", "l": "4u", "ng": 1}),
+    "bias_cap": ("cmim", {"w": "20u", "l": "20u"}),
+    "bias_comp": ("cmim", {"w": "26u", "l": "26u"}),
+})
+FOLDS["bias"] = {"XRT": 2, "XR1": 3, "XR2A": 8, "XR2B": 8, "XR3": 8}
+TURNED.add("bias_XRT")
 
 
 def metres(text):
@@ -68,13 +90,14 @@ def metres(text):
     return float(text)
 
 
-def v2i_resistors(path):
+def block_resistors(path, block):
     resistors = {}
     inside = False
+    folds = FOLDS.get(block, {})
     with open(path) as netlist:
         for line in netlist:
             words = line.split()
-            if words[:2] == [".subckt", "v2i"]:
+            if words[:2] == [".subckt", block]:
                 inside = True
             elif words[:1] == [".ends"]:
                 inside = False
@@ -83,19 +106,22 @@ def v2i_resistors(path):
                 params = dict(re.findall(r"(\w+)=(\S+)", line))
                 width = metres(params["w"])
                 length = metres(params["l"])
-                count = FOLDS.get(words[0], 1)
+                count = folds.get(words[0], 1)
                 end, widening, sheet = CONTACT_ENDS[model]
-                joint = 0.0 if words[0] in EQUAL_ENDS else 2 * end / width * (width + widening) / sheet
+                joint = 0.0 if words[0] in EQUAL_ENDS.get(block, ()) else 2 * end / width * (width + widening) / sheet
                 segment = (length - (count - 1) * joint) / count
                 resistors[words[0]] = (model, round(width * 1e6, 3), round(segment * 2e8) / 200.0, count)
     if not resistors:
-        raise SystemExit(f"no v2i resistors in {path}")
+        raise SystemExit(f"no {block} resistors in {path}")
     return resistors
 
 
-resistors = v2i_resistors(netlist)
-for name, (model, width, segment, count) in resistors.items():
-    DEVICES[f"v2i_{name}"] = (model, {"w": f"{width}u", "l": f"{segment}u", "b": 0})
+tables = {}
+for path in netlists.split():
+    block = os.path.basename(path)[: -len(".spice")]
+    tables[block] = block_resistors(path, block)
+    for name, (model, width, segment, count) in tables[block].items():
+        DEVICES[f"{block}_{name}"] = (model, {"w": f"{width}u", "l": f"{segment}u", "b": 0})
 
 # One flat cell for each device size of the drawn blocks, named as their scripts place it
 layout = pya.Layout()
@@ -121,7 +147,8 @@ for name in DEVICES:
     options.add_this_cell(layout.cell(name).cell_index())
 layout.write(out, options)
 
-# segment count and length of each v2i resistor, for the v2i script
-with open(out.replace(".gds", "_v2i.tcl"), "w") as table:
-    for name, (model, width, segment, count) in resistors.items():
-        table.write(f"set ::segments({name}) {{{count} {segment} {width}}}\n")
+# segment count and length of each folded resistor, for the block's script
+for block, resistors in tables.items():
+    with open(out.replace(".gds", f"_{block}.tcl"), "w") as table:
+        for name, (model, width, segment, count) in resistors.items():
+            table.write(f"set ::segments({name}) {{{count} {segment} {width}}}\n")

@@ -1,6 +1,6 @@
 # Ring, v2i and buffer layout
 
-The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, and the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl. The three scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag and the device cells below them. No GDS or extraction output is committed.
+The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, and the bias cell that feeds them by layout/bias.tcl. The four scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag and the device cells below them. No GDS or extraction output is committed.
 
 ## Ring
 
@@ -29,6 +29,48 @@ The long resistors lie in a field under these rows, where the halves R5 and R6 o
 
 The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3 and R4 are mirrored about the middle, with the tail Q3 (Nx = 4) centred below and the supply resistor R5 centred above, under the VCC rail. Each pair emitter drops on Metal2 to the tail collector at the same distance from the middle. The bias diode Q4 with its 22.8 um R2 stands at the left, and the tail resistor R1 at the right. INP and INN leave on Metal3 stubs of equal length, so that both sides of a phase see the same input wiring, and OUTN and OUTP have Metal2 pins on the collector risers.
 
+## Bias cell
+
+The bias cell is 79.8 um wide and 89.2 um tall (7,121 um2). The sixteen output mirrors MO0 to MO15 stand in one row with MP1 and MP2 in its middle and a shorted dummy at each end, all on one PG gate bar, and their drains leave at the top edge as the IB pins. Below the VCC rail, a second PMOS row holds the stacked start-up pull-ups, MB1 to MB3, the amplifier's tail MA5 with its pair MA1 and MA2 side by side, and the enable switches, and the NMOS row under channel A holds the loads MA3 and MA4, the core pair MN1 and MN2 side by side and the start-up and enable devices. At the bottom, R2A and R2B alternate column by column beside R3, R1 and RS, Q1 stands next to Q2, and RT lies in two segments along the VSS rail, with CR over the resistor field and CC and CP over the PMOS rows.
+
+The long resistors are drawn as segments in series, each shortened by the contact ends of its joints as for the v2i:
+
+| Resistor | Segments | Segment length, um | Width, um |
+|---|---|---|---|
+| R2A, R2B (rppd) | 8 | 32.26 | 0.5 |
+| R3 (rppd) | 8 | 30.81 | 0.5 |
+| R1 (rppd) | 3 | 25.82 | 1.0 |
+| RT (rsil) | 2 | 66.095 | 0.5 |
+
+The joint of RT takes 1.31 um of its 133.5 um, which is just inside the 1% to which LVS holds a merged length, so RT is not folded further. Q2 stays one npn13G2 with Nx = 8, as in the schematic, and Q1 stands beside it rather than in its middle. Signoff's LVS multiplies only by m, so eight Nx = 1 units would not match Q2, and that split was not tried.
+
+`signoff run -j 1 signoff/ring.toml` on this layout gave SIGNOFF OPEN, with DRC, LVS and pex of the bias cell passing next to the ring, v2i and buffer:
+
+| Check | Bias cell |
+|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation |
+| LVS against the netlist without wire loads | 55 devices, 20 ports, the two dummies dropped |
+| Area | 7,121 um2 |
+| Wiring capacitance of the own extraction | 328 fF (448 fF in Magic's, 73% kept) |
+| Devices, Magic / merged | 107 / 80 |
+
+The extraction keeps the schematic's net names, so the .nodeset of benches/ring_top.sp on xbias.pg, xbias.pb and xbias.ng reaches the drawn nets. The ring_top item of that run (ring_top_band/schematic, with the extracted ring, v2i, buffers and bias cell) found its operating point at every corner through gmin stepping, with VREF at 1.0067, 1.0121 and 1.0037 V at typical, slow and fast. The same deck with the bias cell's schematic was run by `signoff sim` on a scratch copy of signoff/ring.toml as it stood before the bias cell was drawn:
+
+| Corner | f_high_ghz, bias schematic | f_high_ghz, bias extracted |
+|---|---|---|
+| typical | 3.9547 | 3.95441 |
+| slow | 3.1120 | 3.11313 |
+| fast | 4.8803 | 4.87778 |
+
+The schematic's two wire estimates are lower than the drawn wiring:
+
+| Net | Estimate (to VSS) | Extracted | Largest shares |
+|---|---|---|---|
+| PG | 40 fF | 84.1 fF | 49.6 fF to VCC, 9.2 fF to VSS |
+| VREF | 10 fF | 25.0 fF | 9.6 fF to VSS, 6.7 fF to PB, 5.5 fF to XB |
+
+PG runs as a 68 um gate bar along the mirror row, partly under the bottom plate of CC, and most of its wiring capacitance goes to VCC, in parallel with CP (about 0.6 pF) and the gates of eighteen 16 um devices. VREF carries CR. The difference is a few percent of either node, and ring_top moves by less than 0.1%, so the schematic keeps its estimates.
+
 ## Wire loads
 
 The schematics' estimated wire loads (cparasitic, 15 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates.
@@ -55,7 +97,7 @@ The fold gives every pair of a floating net's neighbours a capacitor, which took
 
 ## Results
 
-benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The bias cell, the regulator and the divider cell are not drawn, so they come from their schematics. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The regulator and the divider cell are not drawn, so they come from their schematics. The tables of this section were run before the bias cell was drawn, on its schematic, and the section on the bias cell gives ring_top on its extraction. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
 
 ### Extracted against schematic
 
