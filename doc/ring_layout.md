@@ -51,15 +51,14 @@ The joint of RT takes 1.31 um of its 133.5 um, which is just inside the 1% to wh
 | DRC, kit KLayout deck (main and extra rules) | no violation |
 | LVS against the netlist without wire loads | 55 devices, 20 ports, the two dummies dropped |
 | Area | 7,121 um2 |
-| Wiring capacitance of the own extraction | 328 fF (448 fF in Magic's, 73% kept) |
-| Devices, Magic / merged | 107 / 80 |
+| Wiring capacitance of the own extraction | 328 fF |
 
 The extraction keeps the schematic's net names, so the .nodeset of benches/ring_top.sp on xbias.pg, xbias.pb and xbias.ng reaches the drawn nets. The ring_top item of that run (ring_top_band/schematic, with the extracted ring, v2i, buffers and bias cell) found its operating point at every corner through gmin stepping, with VREF at 1.0067, 1.0121 and 1.0037 V at typical, slow and fast. The same deck with the bias cell's schematic was run by `signoff sim` on a scratch copy of signoff/ring.toml as it stood before the bias cell was drawn:
 
 | Corner | f_high_ghz, bias schematic | f_high_ghz, bias extracted |
 |---|---|---|
 | typical | 3.9547 | 3.95441 |
-| slow | 3.1120 | 3.11313 |
+| slow | 3.112 | 3.11313 |
 | fast | 4.8803 | 4.87778 |
 
 The schematic's two wire estimates are lower than the drawn wiring:
@@ -92,6 +91,7 @@ The model bench locks every N at slow on the extraction (Results below). Magic's
 | ring | 171 / 107 | 541 / 338 | 19 | 538.75 of 592.39 | 91% |
 | v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
+| bias | 107 / 80 | 511 / 251 | 30 | 327.95 of 447.87 | 73% |
 
 The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
 
