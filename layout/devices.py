@@ -44,6 +44,21 @@ DEVICES = {
     "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
 }
 
+# LDO
+DEVICES.update({
+    "ldo_pair": ("nmosHV", {"w": "20u", "l": "1u", "ng": 4}),
+    "ldo_load": ("pmosHV", {"w": "8u", "l": "1u", "ng": 2}),
+    "ldo_diode": ("nmosHV", {"w": "40u", "l": "2u", "ng": 4}),
+    "ldo_tail": ("nmosHV", {"w": "20u", "l": "2u", "ng": 2}),
+    "ldo_sink": ("nmosHV", {"w": "32u", "l": "2u", "ng": 4}),
+    "ldo_enable": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 2}),
+    "ldo_pass": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": 4}),
+    "ldo_switch": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "ldo_pullup": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}),
+    "ldo_gate_cap": ("cmim", {"w": "57.7u", "l": "57.7u"}),
+    "ldo_output_cap": ("cmim", {"w": "58u", "l": "58u"}),
+})
+
 # Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
 TURNED = {"rppd_mirror"}
 
