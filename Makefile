@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := ring v2i cmlbuf
+DRAWN := ring v2i cmlbuf ldo
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 

@@ -61,9 +61,11 @@ Ikick ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
 * OPERATING POINT
 * The bias cell and the regulator start near their enabled state. Without these hints the
 * first Newton pass can take an npn13G2 to a NaN temperature, and gmin stepping then fails
-* at some corners and temperatures. Hints on the IB pins made it fail more often.
+* at some corners and temperatures. Hints on the IB pins made it fail more often. Which
+* start converges also depends on the device order, and the extracted regulator needed
+* its DP, TAIL and X hinted as well to converge at typical.
 .nodeset v(xbias.pg)={vcc-1.1} v(xbias.pb)={vcc-1.42} v(xbias.ng)=1.05 v(vref)=1.0
-+ v(vreg)=1.0 v(xldo.g)={vcc-0.58}
++ v(vreg)=1.0 v(xldo.g)={vcc-0.58} v(xldo.dp)={vcc-0.93} v(xldo.tail)=0.25 v(xldo.x)=0
 .options method=trap
 
 .control
