@@ -1,6 +1,6 @@
 # Ring, v2i and buffer layout
 
-The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, and the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl. The three scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag and the device cells below them. No GDS or extraction output is committed.
+The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, and the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, and the regulator that gives the v2i its VREG by layout/ldo.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, ldo.mag and the device cells below them. No GDS or extraction output is committed.
 
 ## Ring
 
@@ -29,6 +29,23 @@ The long resistors lie in a field under these rows, where the halves R5 and R6 o
 
 The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3 and R4 are mirrored about the middle, with the tail Q3 (Nx = 4) centred below and the supply resistor R5 centred above, under the VCC rail. Each pair emitter drops on Metal2 to the tail collector at the same distance from the middle. The bias diode Q4 with its 22.8 um R2 stands at the left, and the tail resistor R1 at the right. INP and INN leave on Metal3 stubs of equal length, so that both sides of a phase see the same input wiring, and OUTN and OUTP have Metal2 pins on the collector risers.
 
+## Regulator
+
+The regulator is 120 um wide and 88.4 um tall (10,608 um2), and most of it is taken by its two capacitors, CG (57.7 um) and CO (58 um), which sit side by side along the bottom edge with no device under them. Their bottom plates come up to the VSS rail along their upper edge on via stacks, and their top plates reach the G and VREG tracks on TopMetal1 strips. Above the rail is one NMOS row facing a channel of eight Metal3 tracks, and above the channel the PMOS row under the VCC rail. From the left the rows hold the pair M1 and M2 side by side in one orientation under their loads M3 and M4, the enable switch M7, the mirror M5, M0 and M6 with the diode between its two copies, the enable switch M8, the pass device M9, and the disable switches M11 to M13 under the long pull-up M10.
+
+The VSS rail carries substrate ties over its whole length, and the PMOS row sits in one n-well tied under the VCC rail. `signoff run -j 1 signoff/ring.toml` on commit 1ad5d5f gave:
+
+| Check | Regulator |
+|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation |
+| LVS against the netlist without wire loads | 16 devices (36 in Magic's netlist before the merge), 6 ports |
+| Area | 10,608 um2 |
+| Wiring capacitance of the own extraction | 142 fF |
+
+The schematic estimates 3 fF of wiring on G (XCW2) and 10 fF on VREG (XCW1). The merged extraction has 29.7 fF on G (17.0 fF to VSS, 6.7 fF to VREG, 2.2 fF to VCC) and 40.3 fF on VREG (24.7 fF to VSS). A Magic extraction of the same layout without the two capacitors gives 16.9 and 26.1 fF, so about 13 fF on each node is the edge of its capacitor's top plate over the larger bottom plate, which the kit's cap_cmim model already counts in its perimeter term. Both nodes carry about 5 pF of MIM, so the drawn wiring adds under 1% to their load, and the estimates were left as they are.
+
+With the regulator's extraction in the ring bench, ring_top_band/schematic gave 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast, the same figures as with its schematic. The deck found its operating point at typical only after three more of the regulator's nodes were hinted (failure note on ring_top's operating point with the extracted regulator).
+
 ## Wire loads
 
 The schematics' estimated wire loads (cparasitic, 15 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates.
@@ -50,12 +67,13 @@ The model bench locks every N at slow on the extraction (Results below). Magic's
 | ring | 171 / 107 | 541 / 338 | 19 | 538.75 of 592.39 | 91% |
 | v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
+| regulator | 36 / 16 | 52 / 49 | 0 | 142.11 of 142.14 | 100% |
 
 The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
 
 ## Results
 
-benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The bias cell, the regulator and the divider cell are not drawn, so they come from their schematics. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The bias cell and the divider cell are not drawn, so they come from their schematics, and the regulator comes from its own extraction. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
 
 ### Extracted against schematic
 
@@ -109,7 +127,7 @@ With the smaller fixed capacitors the device capacitance carries a larger share 
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell, the regulator and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
+`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
