@@ -8,8 +8,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # mirror M7, M5, M0, M6, M8, and the pass device M9 with the disable switches on the right.
 load ldo -silent
 set W 120.0
-set nRow 62.5
-set pRow 81.5
+set nmosRow 62.5
+set pmosRow 81.5
 
 # CHANNEL TRACKS
 proc track {net y} {
@@ -143,10 +143,10 @@ reach VREG 90.0
 
 # PAIR
 # M1 and M2 side by side in one orientation, sources joined between them and up to TAIL
-lassign [fet ldo_pair 3.0 $nRow 4 1 5.0 up] gate middle even
+lassign [fet ldo_pair 3.0 $nmosRow 4 1 5.0 up] gate middle even
 drop VREF 3.84 $gate
 dropBar DP 7.29 $middle
-lassign [fet ldo_pair 11.0 $nRow 4 1 5.0 up] gate middle even
+lassign [fet ldo_pair 11.0 $nmosRow 4 1 5.0 up] gate middle even
 drop VREG 11.84 $gate
 dropBar G 15.29 $middle
 rect m1 8.82 [expr {$even - 0.2}] 11.0 [expr {$even + 0.2}]
@@ -155,23 +155,23 @@ rise TAIL 9.91 $even
 # TAIL AND MIRROR
 # The enable switch M7 sits left of the tail M5 and reaches its source on a Metal2 lane
 # under the row. The diode M0 stands between its copies M5 and M6.
-lassign [fet ldo_enable 20.0 $nRow 2 0.45 5.0 up] gate middle even
+lassign [fet ldo_enable 20.0 $nmosRow 2 0.45 5.0 up] gate middle even
 drop EN 20.565 $gate
 toRail 20.0 1.96
 wire m2 20.98 $middle 20.98 $even
 wire m2 20.98 $even 25.0 $even
 via 25.0 $even 1 2
-lassign [fet ldo_tail 24.5 $nRow 2 2 10.0 up] gate middle even
+lassign [fet ldo_tail 24.5 $nmosRow 2 2 10.0 up] gate middle even
 drop IB 25.84 $gate
 dropBar TAIL 27.03 $middle
-lassign [fet ldo_diode 32.0 $nRow 4 2 10.0 up] gate middle even
+lassign [fet ldo_diode 32.0 $nmosRow 4 2 10.0 up] gate middle even
 drop IB 35.72 $gate
 dropBar IB 39.29 $middle
 toRail 32.0 9.82
-lassign [fet ldo_sink 44.5 $nRow 4 2 8.0 up] gate middle even
+lassign [fet ldo_sink 44.5 $nmosRow 4 2 8.0 up] gate middle even
 drop IB 48.22 $gate
 dropBar VREG 51.79 $middle
-lassign [fet ldo_enable 57.0 $nRow 2 0.45 5.0 up] gate middle even
+lassign [fet ldo_enable 57.0 $nmosRow 2 0.45 5.0 up] gate middle even
 drop EN 57.565 $gate
 toRail 57.0 1.96
 wire m2 57.98 $middle 57.98 $even
@@ -180,22 +180,22 @@ via 53.9 $even 1 2
 
 # PASS DEVICE
 # Drains up to the VCC rail on Metal2, sources out to the right and up to VREG
-lassign [fet ldo_pass 62.0 $nRow 4 0.5 5.0 up] gate middle even
+lassign [fet ldo_pass 62.0 $nmosRow 4 0.5 5.0 up] gate middle even
 drop G 62.59 $gate
 rect m1 65.82 [expr {$even - 0.2}] 66.7 [expr {$even + 0.2}]
 rise VREG 66.4 $even
 set passDrain [list 64.79 $middle]
 
 # DISABLE SWITCHES
-lassign [fet ldo_switch 69.5 $nRow 1 0.45 1.0 up] gate middle even
+lassign [fet ldo_switch 69.5 $nmosRow 1 0.45 1.0 up] gate middle even
 gateLeft EN 69.5 $gate
 dropBar X 70.48 $middle
 toRail 69.5 1.13
-lassign [fet ldo_switch 73.5 $nRow 1 0.45 1.0 up] gate middle even
+lassign [fet ldo_switch 73.5 $nmosRow 1 0.45 1.0 up] gate middle even
 gateLeft X 73.5 $gate
 dropBar G 74.48 $middle
 toRail 73.5 1.13
-lassign [fet ldo_switch 77.5 $nRow 1 0.45 1.0 up] gate middle even
+lassign [fet ldo_switch 77.5 $nmosRow 1 0.45 1.0 up] gate middle even
 gateLeft X 77.5 $gate
 dropBar VREG 78.48 $middle
 toRail 77.5 1.13
@@ -203,14 +203,14 @@ toRail 77.5 1.13
 # PMOS ROW
 # M3 and M4 over the pair, gates joined; the long pull-up M10 has its gate down to VSS on
 # Metal4 between the pass device and the switches.
-lassign [fet ldo_load 5.5 $pRow 2 1 4.0 down] gate middle even
+lassign [fet ldo_load 5.5 $pmosRow 2 1 4.0 down] gate middle even
 dropBar DP 7.03 $middle
 set loadSource $even
-lassign [fet ldo_load 11.26 $pRow 2 1 4.0 down] gate middle even
+lassign [fet ldo_load 11.26 $pmosRow 2 1 4.0 down] gate middle even
 dropBar G 12.79 $middle
 rect m1 7.92 [expr {$gate - 0.2}] 11.9 [expr {$gate + 0.2}]
 drop DP 9.91 $gate
-lassign [fet ldo_pullup 57.5 $pRow 1 20 0.3 down] gate middle even
+lassign [fet ldo_pullup 57.5 $pmosRow 1 20 0.3 down] gate middle even
 dropBar X 78.03 $middle
 via 67.84 $gate 1 4
 wire m4 67.84 $gate 67.84 59.5 0.4
