@@ -1,3 +1,4 @@
+import os
 import re
 
 import pya
@@ -42,41 +43,70 @@ DEVICES = {
     "cmim_divider": ("cmim", {"w": "31.6u", "l": "31.6u"}),
     "cmim_start": ("cmim", {"w": "8u", "l": "8u"}),
     "rppd_mirror": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
-
-    # DIV23_CML
-    # REP and REN are drawn as two equal segments in series and RP2 as four. The segments
-    # keep the whole length between them, so LVS matches the merged sum.
-    "div_load": ("rppd", {"w": "0.5u", "l": "2.68u", "b": 0}),
-    "div_tail": ("rppd", {"w": "1u", "l": "1.9u", "b": 0}),
-    "div_bias_input": ("rppd", {"w": "0.5u", "l": "5.63u", "b": 0}),
-    "div_bias_emitter": ("rppd", {"w": "0.5u", "l": "5.52u", "b": 0}),
-    "div_follower": ("rppd", {"w": "0.5u", "l": "12.34u", "b": 0}),
-    "div_pullup_top": ("rhigh", {"w": "0.5u", "l": "14.66u", "b": 0}),
-    "div_pullup": ("rhigh", {"w": "0.5u", "l": "11.66u", "b": 0}),
-    "div_reference": ("rhigh", {"w": "0.5u", "l": "6.05u", "b": 0}),
-    "div_out_load": ("rppd", {"w": "0.5u", "l": "2.88u", "b": 0}),
-    "div_out_shift": ("rppd", {"w": "0.5u", "l": "3.66u", "b": 0}),
-    "div_out_tail": ("rppd", {"w": "1u", "l": "1.37u", "b": 0}),
-    "div_modulus": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
-    "div_cmim_bias": ("cmim", {"w": "8u", "l": "8u"}),
-    "div_cmim_reference": ("cmim", {"w": "6u", "l": "6u"}),
 }
 
-# Resistors of the v2i lie along x, with the body from (0, 0) to (l, w)
+# LDO
+DEVICES.update({
+    "ldo_pair": ("nmosHV", {"w": "20u", "l": "1u", "ng": 4}),
+    "ldo_load": ("pmosHV", {"w": "8u", "l": "1u", "ng": 2}),
+    "ldo_diode": ("nmosHV", {"w": "40u", "l": "2u", "ng": 4}),
+    "ldo_tail": ("nmosHV", {"w": "20u", "l": "2u", "ng": 2}),
+    "ldo_sink": ("nmosHV", {"w": "32u", "l": "2u", "ng": 4}),
+    "ldo_enable": ("nmosHV", {"w": "10u", "l": "0.45u", "ng": 2}),
+    "ldo_pass": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": 4}),
+    "ldo_switch": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "ldo_pullup": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}),
+    "ldo_gate_cap": ("cmim", {"w": "57.7u", "l": "57.7u"}),
+    "ldo_output_cap": ("cmim", {"w": "58u", "l": "58u"}),
+})
+
+# These resistors lie along x, with the body from (0, 0) to (l, w)
 TURNED = {"rppd_mirror"}
 
 # The v2i's pull-ups stand upright, with the channel along y from (0, 0) to (w, l)
 UPRIGHT = {"phv_pullup"}
 
-# V2I RESISTORS
-# Each resistor of the v2i schematic gets its own cell, v2i_NAME, of one segment. A long one
-# is drawn as several equal segments in series; each joint adds two contact ends (35 Ohm um
-# each on rppd), so the segments are shortened by that much body to keep the total. The
+# FOLDED RESISTORS
+# Each resistor of a block's schematic gets its own cell, BLOCK_NAME, of one segment. A long
+# one is drawn as several equal segments in series; each joint adds two contact ends (35 Ohm um
+# each on rppd), so the segments are shortened by that much body to keep the total. The v2i
 # divider's halves keep the full length, because only their ratio counts and their 32 ends
 # would shorten them past the 1% to which LVS holds a merged length.
-FOLDS = {"XRA16": 2, "XRB16": 2, "XR3": 2, "XR4": 5, "XR5": 16, "XR6": 16, "XRF1": 2, "XRF2": 2}
-EQUAL_ENDS = {"XR5", "XR6"}
-CONTACT_ENDS = {"rppd": (35e-6, 0.006e-6, 260.0), "rhigh": (80e-6, -0.04e-6, 1360.0)}
+FOLDS = {"v2i": {"XRA16": 2, "XRB16": 2, "XR3": 2, "XR4": 5, "XR5": 16, "XR6": 16, "XRF1": 2, "XRF2": 2}}
+EQUAL_ENDS = {"v2i": {"XR5", "XR6"}}
+CONTACT_ENDS = {"rppd": (35e-6, 0.006e-6, 260.0), "rhigh": (80e-6, -0.04e-6, 1360.0), "rsil": (4.5e-6, 0.01e-6, 7.0)}
+
+# BIAS
+# RT's one joint takes 1.31 um of its 133.5 um, just inside the 1% of LVS.
+DEVICES.update({
+    "bias_mirror": ("pmosHV", {"w": "16u", "l": "1u", "ng": 2}),
+    "bias_pair": ("pmosHV", {"w": "16u", "l": "2u", "ng": 2}),
+    "bias_tail": ("pmosHV", {"w": "3.2u", "l": "1u", "ng": 1}),
+    "bias_source": ("pmosHV", {"w": "4u", "l": "4u", "ng": 1}),
+    "bias_switch": ("pmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "bias_pullup": ("pmosHV", {"w": "0.3u", "l": "20u", "ng": 1}),
+    "bias_sink": ("nmosHV", {"w": "40u", "l": "2u", "ng": 4}),
+    "bias_diode": ("nmosHV", {"w": "10u", "l": "2u", "ng": 2}),
+    "bias_load": ("nmosHV", {"w": "4u", "l": "8u", "ng": 1}),
+    "bias_kick": ("nmosHV", {"w": "2u", "l": "1u", "ng": 1}),
+    "bias_sense": ("nmosHV", {"w": "1u", "l": "2u", "ng": 1}),
+    "bias_hold": ("nmosHV", {"w": "0.5u", "l": "4u", "ng": 1}),
+    "bias_cap": ("cmim", {"w": "20u", "l": "20u"}),
+    "bias_comp": ("cmim", {"w": "26u", "l": "26u"}),
+})
+FOLDS["bias"] = {"XRT": 2, "XR1": 3, "XR2A": 8, "XR2B": 8, "XR3": 8}
+TURNED.add("bias_XRT")
+
+# DIV23_CML
+# REP and REN keep their whole length in each of their two segments, because the joint's
+# contact ends would take them past the 1% of LVS.
+DEVICES.update({
+    "div_modulus": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "div_cmim_bias": ("cmim", {"w": "8u", "l": "8u"}),
+    "div_cmim_reference": ("cmim", {"w": "6u", "l": "6u"}),
+})
+FOLDS["div23_cml"] = {"XREP": 2, "XREN": 2, "XRP2": 4}
+EQUAL_ENDS["div23_cml"] = {"XREP", "XREN"}
 
 
 def metres(text):
@@ -86,13 +116,14 @@ def metres(text):
     return float(text)
 
 
-def v2i_resistors(path):
+def block_resistors(path, block):
     resistors = {}
     inside = False
+    folds = FOLDS.get(block, {})
     with open(path) as netlist:
         for line in netlist:
             words = line.split()
-            if words[:2] == [".subckt", "v2i"]:
+            if words[:2] == [".subckt", block]:
                 inside = True
             elif words[:1] == [".ends"]:
                 inside = False
@@ -101,19 +132,22 @@ def v2i_resistors(path):
                 params = dict(re.findall(r"(\w+)=(\S+)", line))
                 width = metres(params["w"])
                 length = metres(params["l"])
-                count = FOLDS.get(words[0], 1)
+                count = folds.get(words[0], 1)
                 end, widening, sheet = CONTACT_ENDS[model]
-                joint = 0.0 if words[0] in EQUAL_ENDS else 2 * end / width * (width + widening) / sheet
+                joint = 0.0 if words[0] in EQUAL_ENDS.get(block, ()) else 2 * end / width * (width + widening) / sheet
                 segment = (length - (count - 1) * joint) / count
                 resistors[words[0]] = (model, round(width * 1e6, 3), round(segment * 2e8) / 200.0, count)
     if not resistors:
-        raise SystemExit(f"no v2i resistors in {path}")
+        raise SystemExit(f"no {block} resistors in {path}")
     return resistors
 
 
-resistors = v2i_resistors(netlist)
-for name, (model, width, segment, count) in resistors.items():
-    DEVICES[f"v2i_{name}"] = (model, {"w": f"{width}u", "l": f"{segment}u", "b": 0})
+tables = {}
+for path in netlists.split():
+    block = os.path.basename(path)[: -len(".spice")]
+    tables[block] = block_resistors(path, block)
+    for name, (model, width, segment, count) in tables[block].items():
+        DEVICES[f"{block}_{name}"] = (model, {"w": f"{width}u", "l": f"{segment}u", "b": 0})
 
 # One flat cell for each device size of the drawn blocks, named as their scripts place it
 layout = pya.Layout()
@@ -139,7 +173,8 @@ for name in DEVICES:
     options.add_this_cell(layout.cell(name).cell_index())
 layout.write(out, options)
 
-# segment count and length of each v2i resistor, for the v2i script
-with open(out.replace(".gds", "_v2i.tcl"), "w") as table:
-    for name, (model, width, segment, count) in resistors.items():
-        table.write(f"set ::segments({name}) {{{count} {segment} {width}}}\n")
+# segment count and length of each folded resistor, for the block's script
+for block, resistors in tables.items():
+    with open(out.replace(".gds", f"_{block}.tcl"), "w") as table:
+        for name, (model, width, segment, count) in resistors.items():
+            table.write(f"set ::segments({name}) {{{count} {segment} {width}}}\n")

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] draw.tcl]
+source devices_div23_cml.tcl
 
 # FLOORPLAN
 # L1 and L2 stand above a channel with the clock tracks, NB and a VSS rail, and L4 and L3
@@ -118,7 +119,7 @@ proc collectorRiser {x y top} {
 # slot 3 and the tail resistor under slot 4. Each output bus is drawn only as far as its
 # own devices and load reach; the caller extends it.
 # inputs: list of {slot collector target}, with target a bus name or m4
-proc latch {x y sx sy inputs ckE ckF} {
+proc latch {index x y sx sy inputs ckE ckF} {
     global P dataY busY loadY busWidth
     frame $x $y $sx $sy
 
@@ -142,7 +143,7 @@ proc latch {x y sx sy inputs ckE ckF} {
 
     # tail emitter to RE, RE to the VSS rail
     set resistor [expr {4 * $P}]
-    lplace div_tail [expr {$resistor - 0.5}] -0.95
+    lplace div23_cml_XRE$index [expr {$resistor - 0.5}] -0.95
     lvia $tail 0 2 3
     lwire m3 $tail 0 $resistor 0 0.4
     lwire m3 $resistor 0 $resistor 1.23 0.4
@@ -191,8 +192,8 @@ proc latch {x y sx sy inputs ckE ckF} {
     if {1.5 * $P < [tcl::mathfunc::min {*}$reach(qp)]} {
         set dropX(qp) [expr {3.5 * $P}]
     }
-    foreach net {qp qn} {
-        lplace div_load [expr {$dropX($net) - 0.25}] $loadY
+    foreach net {qp qn} load {P N} {
+        lplace div23_cml_XRL$index$load [expr {$dropX($net) - 0.25}] $loadY
         lrect m1 [expr {$dropX($net) - 0.2}] $busY($net) [expr {$dropX($net) + 0.2}] [expr {$loadY - 0.13}]
         lvia $dropX($net) $busY($net) 1 3
         lappend reach($net) $dropX($net)
@@ -203,10 +204,12 @@ proc latch {x y sx sy inputs ckE ckF} {
 
 # OUTPUT STAGE
 # The pair stands over its tail, with the level-shift resistor beside the tail and the tail
-# resistor at the left. The bases of A and B take the QP and QN buses.
-proc outputStage {x y sy names} {
+# resistor at the left. The bases of A and B take the QP and QN buses. resistors: the loads
+# of A and B, the level shift and the tail resistor
+proc outputStage {x y sy names resistors} {
     global P dataY busY loadY
     lassign $names outA outB
+    lassign $resistors loadA loadB shift tail
     frame $x $y 1 $sy
 
     lplace npn_x1 0 $dataY
@@ -221,7 +224,7 @@ proc outputStage {x y sy names} {
         lwire m2 [expr {$slotX + 0.5}] [expr {$dataY - 0.5}] [expr {$slotX + 0.5}] 2.4
     }
     lwire m2 0.5 2.4 [expr {$P + 0.5}] 2.4 0.4
-    lplace div_out_shift [expr {$P - 0.25}] -2.0
+    lplace div23_cml_$shift [expr {$P - 0.25}] -2.0
     lvia $P 1.94 1 2
     lrect m2 [expr {$P - 0.2}] 1.74 [expr {$P + 0.2}] 2.6
 
@@ -231,7 +234,7 @@ proc outputStage {x y sy names} {
     lrect m1 0.5 1.01 1.8 1.25
 
     # tail emitter to its resistor, and on to VSS
-    lplace div_out_tail -5.0 -1.0
+    lplace div23_cml_$tail -5.0 -1.0
     lvia 0 0 2 3
     lwire m3 0 0 -4.5 0 0.4
     lwire m3 -4.5 0 -4.5 0.65 0.4
@@ -239,8 +242,8 @@ proc outputStage {x y sy names} {
     lrect m1 -4.7 [trackLocal vssTop] -4.3 -1.13
 
     # loads over the collectors, output pins on the collector risers
-    foreach slotX [list 0 $P] name [list $outA $outB] {
-        lplace div_out_load [expr {$slotX - 0.25}] $loadY
+    foreach slotX [list 0 $P] name [list $outA $outB] load [list $loadA $loadB] {
+        lplace div23_cml_$load [expr {$slotX - 0.25}] $loadY
         lrect m1 [expr {$slotX - 0.2}] [expr {$dataY + 1.1}] [expr {$slotX + 0.2}] [expr {$loadY - 0.13}]
         set pinY [expr {$dataY + 8.2}]
         lvia $slotX $pinY 1 2
@@ -252,14 +255,14 @@ proc outputStage {x y sy names} {
 # L1 takes q2p at slot 0 from the right and S at slot 1 on a Metal4 line from L4, L4 takes
 # q3n at slot 0 from the right, and L3 takes MIN and q2n at slots 0 and 1 on Metal4 lines.
 # R sits in slot 2 of every latch but L2, whose pair takes slots 1 and 2.
-latch [expr {4 * $P}] $rowY -1 1 {{0 qp t2} {1 qp m4} {2 qn t1}} ckpl2 ckpl
-latch $X2 $rowY 1 1 {{1 qn qp} {2 qp t1}} ckpl ckpl2
-latch $X2 [expr {-$rowY}] 1 -1 {{0 qp m4} {1 qp m4} {2 qn t1}} ckpl2 ckpl
-latch [expr {4 * $P}] [expr {-$rowY}] -1 -1 {{0 qp qn} {1 qp t2} {2 qn t1}} ckpl ckpl2
+latch 1 [expr {4 * $P}] $rowY -1 1 {{0 qp t2} {1 qp m4} {2 qn t1}} ckpl2 ckpl
+latch 2 $X2 $rowY 1 1 {{1 qn qp} {2 qp t1}} ckpl ckpl2
+latch 3 $X2 [expr {-$rowY}] 1 -1 {{0 qp m4} {1 qp m4} {2 qn t1}} ckpl2 ckpl
+latch 4 [expr {4 * $P}] [expr {-$rowY}] -1 -1 {{0 qp qn} {1 qp t2} {2 qn t1}} ckpl ckpl2
 
 # OUTPUT STAGES
-outputStage $stageX $rowY 1 {ON OP}
-outputStage $stageX [expr {-$rowY}] -1 {MON MOP}
+outputStage $stageX $rowY 1 {ON OP} {XRLON XRLOP XRSO XREO}
+outputStage $stageX [expr {-$rowY}] -1 {MON MOP} {XRLMN XRLMP XRSM XREM}
 frame 0.0 0.0 1 1
 
 # RAILS
@@ -327,7 +330,7 @@ foreach side {1 -1} {
 # CLOCK FOLLOWERS
 # QEP above the channel and QEN below it, each with its emitter resistor in two segments
 # over it, the first from the emitter and the second to VSS
-foreach side {1 -1} net {ckpl ckpl2} input {CKP CKN} {
+foreach side {1 -1} net {ckpl ckpl2} input {CKP CKN} resistor {XREP XREN} {
     frame $followerX [expr {$side * $rowY}] 1 $side
     lplace npn_x1 0 0
 
@@ -349,11 +352,12 @@ foreach side {1 -1} net {ckpl ckpl2} input {CKP CKN} {
     lwire m2 0 1.24 0 [expr {$railY + 0.5}]
     lvia 0 [expr {$railY + 0.5}] 1 2
 
-    lplace div_follower -1.25 4.9
-    lplace div_follower 2.4 4.9
+    set length [lindex $::segments($resistor) 1]
+    lplace div23_cml_$resistor -1.25 4.9
+    lplace div23_cml_$resistor 2.4 4.9
     lvia -1.0 4.62 1 2
     lwire m2 -1.0 0 -1.0 4.62
-    lrect m1 -1.23 [expr {4.9 + 12.47}] 2.88 [expr {4.9 + 12.77}]
+    lrect m1 -1.23 [expr {4.9 + $length + 0.13}] 2.88 [expr {4.9 + $length + 0.43}]
     lrect m1 2.45 [trackLocal vssTop] 2.85 4.77
 }
 frame 0.0 0.0 1 1
@@ -369,15 +373,15 @@ rect m1 [expr {$diodeX - 0.2}] [expr {$rowY - 1.8}] [expr {$diodeX + 0.2}] [expr
 via $diodeX [expr {$rowY - 1.6}] 1 3
 wire m3 $diodeX [expr {$rowY - 1.6}] $diodeX $trackY(nb) 0.4
 
-place div_bias_emitter -19.1 3.0
+place div23_cml_XRB0 -19.1 3.0
 wire m2 [expr {$diodeX - 0.9}] $rowY -18.85 $rowY 0.4
 wire m2 -18.85 $rowY -18.85 8.8 0.4
 via -18.85 8.8 1 2
 rect m1 -19.05 0 -18.65 2.87
 
-place div_bias_input -20.7 [expr {$trackY(nb) + 0.3}]
+place div23_cml_XRIB -20.7 [expr {$trackY(nb) + 0.3}]
 via -20.45 $trackY(nb) 1 3
-set inputY [expr {$trackY(nb) + 0.3 + 5.63 + 0.28}]
+set inputY [expr {$trackY(nb) + 0.3 + [lindex $::segments(XRIB) 1] + 0.28}]
 via -20.45 $inputY 1 3
 wire m3 -20.45 $inputY [expr {$left + 0.2}] $inputY 0.4
 pin IB m3 [expr {$left + 0.5}] $inputY
@@ -393,10 +397,11 @@ via -22.1 0 1 5
 # 1 of both rows; CR over them
 set vrefX -11.0
 set refTop -9.5
-foreach x {-13.5 -14.9} net {qp qn} {
-    place div_reference $x [expr {$refTop - 6.05}]
+foreach x {-13.5 -14.9} net {qp qn} resistor {XRM1 XRM2} {
+    set refLow [expr {$refTop - [lindex $::segments($resistor) 1]}]
+    place div23_cml_$resistor $x $refLow
     set headX [expr {$x + 0.25}]
-    rect m1 [expr {$headX - 0.2}] [busAt -1 $net] [expr {$headX + 0.2}] [expr {$refTop - 6.05 - 0.15}]
+    rect m1 [expr {$headX - 0.2}] [busAt -1 $net] [expr {$headX + 0.2}] [expr {$refLow - 0.15}]
     via $headX [busAt -1 $net] 1 3
 }
 wire m3 -13.45 [busAt -1 qp] [expr {4 * $P}] [busAt -1 qp] $busWidth
@@ -419,13 +424,15 @@ via -20.7 -26.2 1 5
 # MODULUS PULL-UP
 # RP1 from the bottom VCC rail, RP2 in four segments as a serpentine, MP by the VSS rail
 set pullTop -9.34
-place div_pullup_top -16.5 [expr {$pullTop - 14.66}]
-rect m1 -16.45 -25.6 -16.05 [expr {$pullTop - 14.66 - 0.13}]
+set topLength [lindex $::segments(XRP1) 1]
+set segment [lindex $::segments(XRP2) 1]
+place div23_cml_XRP1 -16.5 [expr {$pullTop - $topLength}]
+rect m1 -16.45 -25.6 -16.05 [expr {$pullTop - $topLength - 0.13}]
 foreach x {-17.9 -19.3 -20.7 -22.1} {
-    place div_pullup $x [expr {$pullTop - 11.66}]
+    place div23_cml_XRP2 $x [expr {$pullTop - $segment}]
 }
 set headTop [expr {$pullTop + 0.28}]
-set headLow [expr {$pullTop - 11.66 - 0.28}]
+set headLow [expr {$pullTop - $segment - 0.28}]
 rect m1 -17.88 [expr {$headTop - 0.13}] -16.02 [expr {$headTop + 0.13}]
 rect m1 -20.68 [expr {$headTop - 0.13}] -18.82 [expr {$headTop + 0.13}]
 rect m1 -19.28 [expr {$headLow - 0.13}] -17.42 [expr {$headLow + 0.13}]

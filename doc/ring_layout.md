@@ -1,6 +1,6 @@
 # Ring, v2i and buffer layout
 
-The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, and the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl. The three scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag and the device cells below them. No GDS or extraction output is committed.
+The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, the bias cell that feeds them by layout/bias.tcl, and the regulator that gives the v2i its VREG by layout/ldo.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag, ldo.mag and the device cells below them. No GDS or extraction output is committed.
 
 ## Ring
 
@@ -29,13 +29,71 @@ The long resistors lie in a field under these rows, where the halves R5 and R6 o
 
 The buffer is 29.5 um wide and 31.3 um tall. The pair Q1 and Q2 and its loads R3 and R4 are mirrored about the middle, with the tail Q3 (Nx = 4) centred below and the supply resistor R5 centred above, under the VCC rail. Each pair emitter drops on Metal2 to the tail collector at the same distance from the middle. The bias diode Q4 with its 22.8 um R2 stands at the left, and the tail resistor R1 at the right. INP and INN leave on Metal3 stubs of equal length, so that both sides of a phase see the same input wiring, and OUTN and OUTP have Metal2 pins on the collector risers.
 
+## Bias cell
+
+The bias cell is 79.8 um wide and 89.2 um tall (7,121 um2). The sixteen output mirrors MO0 to MO15 stand in one row with MP1 and MP2 in its middle and a shorted dummy at each end, all on one PG gate bar, and their drains leave at the top edge as the IB pins. Below the VCC rail, a second PMOS row holds the stacked start-up pull-ups, MB1 to MB3, the amplifier's tail MA5 with its pair MA1 and MA2 side by side, and the enable switches, and the NMOS row under channel A holds the loads MA3 and MA4, the core pair MN1 and MN2 side by side and the start-up and enable devices. At the bottom, R2A and R2B alternate column by column beside R3, R1 and RS, Q1 stands next to Q2, and RT lies in two segments along the VSS rail, with CR over the resistor field and CC and CP over the PMOS rows.
+
+The long resistors are drawn as segments in series, each shortened by the contact ends of its joints as for the v2i:
+
+| Resistor | Segments | Segment length, um | Width, um |
+|---|---|---|---|
+| R2A, R2B (rppd) | 8 | 32.26 | 0.5 |
+| R3 (rppd) | 8 | 30.81 | 0.5 |
+| R1 (rppd) | 3 | 25.82 | 1.0 |
+| RT (rsil) | 2 | 66.095 | 0.5 |
+
+The joint of RT takes 1.31 um of its 133.5 um, which is just inside the 1% to which LVS holds a merged length, so RT is not folded further. Q2 stays one npn13G2 with Nx = 8, as in the schematic, and Q1 stands beside it rather than in its middle. Signoff's LVS multiplies only by m, so eight Nx = 1 units would not match Q2, and that split was not tried.
+
+`signoff run -j 1 signoff/ring.toml` on this layout gave SIGNOFF OPEN, with DRC, LVS and pex of the bias cell passing next to the ring, v2i and buffer:
+
+| Check | Bias cell |
+|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation |
+| LVS against the netlist without wire loads | 55 devices, 20 ports, the two dummies dropped |
+| Area | 7,121 um2 |
+| Wiring capacitance of the own extraction | 328 fF |
+
+The extraction keeps the schematic's net names, so the .nodeset of benches/ring_top.sp on xbias.pg, xbias.pb and xbias.ng reaches the drawn nets. The ring_top item of that run (ring_top_band/schematic, with the extracted ring, v2i, buffers and bias cell) found its operating point at every corner through gmin stepping, with VREF at 1.0067, 1.0121 and 1.0037 V at typical, slow and fast. The same deck with the bias cell's schematic was run by `signoff sim` on a scratch copy of signoff/ring.toml as it stood before the bias cell was drawn:
+
+| Corner | f_high_ghz, bias schematic | f_high_ghz, bias extracted |
+|---|---|---|
+| typical | 3.9547 | 3.95441 |
+| slow | 3.112 | 3.11313 |
+| fast | 4.8803 | 4.87778 |
+
+The schematic's two wire estimates are lower than the drawn wiring:
+
+| Net | Estimate (to VSS) | Extracted | Largest shares |
+|---|---|---|---|
+| PG | 40 fF | 84.1 fF | 49.6 fF to VCC, 9.2 fF to VSS |
+| VREF | 10 fF | 25.0 fF | 9.6 fF to VSS, 6.7 fF to PB, 5.5 fF to XB |
+
+PG runs as a 68 um gate bar along the mirror row, partly under the bottom plate of CC, and most of its wiring capacitance goes to VCC, in parallel with CP (about 0.6 pF) and the gates of eighteen 16 um devices. VREF carries CR. The difference is a few percent of either node, and ring_top moves by less than 0.1%, so the schematic keeps its estimates.
+
+## Regulator
+
+The regulator is 120 um wide and 88.4 um tall (10,608 um2), and most of it is taken by its two capacitors, CG (57.7 um) and CO (58 um), which sit side by side along the bottom edge with no device under them. Their bottom plates come up to the VSS rail along their upper edge on via stacks, and their top plates reach the G and VREG tracks on TopMetal1 strips. Above the rail is one NMOS row facing a channel of eight Metal3 tracks, and above the channel the PMOS row under the VCC rail. From the left the rows hold the pair M1 and M2 side by side in one orientation under their loads M3 and M4, the enable switch M7, the mirror M5, M0 and M6 with the diode between its two copies, the enable switch M8, the pass device M9, and the disable switches M11 to M13 under the long pull-up M10.
+
+The VSS rail carries substrate ties over its whole length, and the PMOS row sits in one n-well tied under the VCC rail. `signoff run -j 1 signoff/ring.toml` on commit 1ad5d5f gave:
+
+| Check | Regulator |
+|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation |
+| LVS against the netlist without wire loads | 16 devices (36 in Magic's netlist before the merge), 6 ports |
+| Area | 10,608 um2 |
+| Wiring capacitance of the own extraction | 142 fF |
+
+The schematic estimates 3 fF of wiring on G (XCW2) and 10 fF on VREG (XCW1). The merged extraction has 29.7 fF on G (17.0 fF to VSS, 6.7 fF to VREG, 2.2 fF to VCC) and 40.3 fF on VREG (24.7 fF to VSS). A Magic extraction of the same layout without the two capacitors gives 16.9 and 26.1 fF, so about 13 fF on each node is the edge of its capacitor's top plate over the larger bottom plate, which the kit's cap_cmim model already counts in its perimeter term. Both nodes carry about 5 pF of MIM, so the drawn wiring adds under 1% to their load, and the estimates were left as they are.
+
+With the regulator's extraction in the ring bench, ring_top_band/schematic gave 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast, the same figures as with its schematic. The deck found its operating point at typical only after three more of the regulator's nodes were hinted (failure note on ring_top's operating point with the extracted regulator).
+
 ## First divider cell
 
 layout/div23_cml.tcl draws div23_cml on 104.2 by 54.0 um (5,627 um2). Its four latches stand in two rows about a channel that carries the clock tracks CKPL and CKPL2, the NB track and a VSS rail with substrate ties. L1 and L2 are above the channel and L4 and L3 below it upside down, so every clock pair has its bases next to the tracks and each track takes two short and two long drops. The followers QEP and QEN stand at the left end of the channel beside the CKP and CKN pins. The bias diode with CB, the vref network with CR and the modulus pull-up are on the left, and the two output stages are on the right.
 
 Each latch has its data row (the input devices, R and the hold pair) over its clock row (E, T, F and RE), its QN and QP buses 2 um apart over the data row, and its loads under the VCC rail. A bus runs only as far as its own devices and load. L1 and L4 are mirrored, so the inputs that come from the right-hand latches sit at their right ends, and q2n, S and MIN reach their bases on Metal4 lines without a bus. A first draw with both buses across the whole latch, 0.4 um apart, put 10 to 19 fF on each latch node and took the div23_cml bench's f_max_ghz at slow down to 5.0.
 
-REP and REN are drawn as two segments in series and RP2 as four. LVS merges the segments and compares their sum, and the extraction keeps every contact head, which adds 1.1% to REP and REN and 0.8% to RP2.
+The fold of layout/devices.py draws REP and REN as two segments in series and RP2 as four, and LVS compares their merged lengths. RP2's segments are shortened by the contact ends of their joints, as for the v2i. REP and REN keep their whole length, because their joint would take them past the 1% of LVS, so the extraction gives them 1.1% more resistance than the schematic.
 
 The estimated wire loads of the schematic compare with the own extraction as follows:
 
@@ -49,7 +107,7 @@ The estimated wire loads of the schematic compare with the own extraction as fol
 | q3n | 4 | 4.73 | q3p 1.20, e3h 0.46 | 7.52 |
 | sp | 3 | 6.02 | vref 1.60, sn 0.96 | 10.41 |
 | sn | 2 | 3.15 | sp 0.96, e4h 0.46 | 5.05 |
-| vref | 4 | 8.89 | pbx 1.69, sp 1.60 | 16.33 |
+| vref | 4 | 8.88 | pbx 1.69, sp 1.60 | 16.33 |
 | ckpl | 6 | 4.50 | nb 1.73, ckpl2 1.61 | 9.59 |
 | ckpl2 | 6 | 5.41 | ckpl 1.61, nb 0.40 | 9.42 |
 
@@ -58,11 +116,11 @@ To VSS the drawn wiring carries 0.75 to 2.2 times the estimates, and the couplin
 | Figure | Typical | Slow | Fast | Row |
 |---|---|---|---|---|
 | f_max_ghz, schematic / extraction | 9.0 / 8.0 | 6.5 / 6.0 | 10.0 / 10.0 | div23_cml_fmax, 5 at least |
-| mo_width_periods_5g, schematic / extraction | 0.681 / 0.652 | 0.393 / 0.304 | 0.814 / 0.794 | |
+| mo_width_periods_5g, schematic / extraction | 0.681 / 0.653 | 0.393 / 0.304 | 0.814 / 0.794 | |
 | ratio_p0, ratio_p1 on the extraction | 2.000, 3.000 | 1.999, 3.000 | 2.000, 3.000 | div23_cml_ratio2, div23_cml_ratio3 |
-| vce_max_v on the extraction | 1.296 | 1.173 | 1.378 | div23_cml_vce, 1.5 at most |
+| vce_max_v on the extraction | 1.300 | 1.173 | 1.378 | div23_cml_vce, 1.5 at most |
 
-`signoff run -j 1 signoff/ring.toml` on commit 9d7c869 gave no DRC violation, an LVS match of 71 devices and 12 ports and 195.1 fF of wiring in the own extraction. Its ring_top_band/schematic items, which now take div23_cml from that extraction, gave 3.95533, 3.11231 and 4.88112 GHz at typical, slow and fast, against 3.95467, 3.11204 and 4.88025 GHz with the schematic cell (Drawn checks below). The operating point converged at all three corners, after dynamic gmin stepping.
+`signoff run -j 1 signoff/ring.toml` with the bias cell, the regulator and the divider cell all drawn gave no DRC violation in any cell, an LVS match of 71 devices and 12 ports for div23_cml and 199.8 fF of wiring in its own extraction. ring_top_band and ring_top_band_ip are then measured on the layout and met at 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast, once the deck hints the divider's NB (failure note on ring_top's operating point with the extracted divider cell). With the bias cell and the regulator still on their schematics, the ring_top_band/schematic items gave 3.95534, 3.11231 and 4.88113 GHz (commit b8c4f82).
 
 ## Wire loads
 
@@ -85,12 +143,15 @@ The model bench locks every N at slow on the extraction (Results below). Magic's
 | ring | 171 / 107 | 541 / 338 | 19 | 538.75 of 592.39 | 91% |
 | v2i | 269 / 166 | 1340 / 712 | 79 | 709.95 of 866.73 | 82% |
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
+| bias | 107 / 80 | 511 / 251 | 30 | 327.95 of 447.87 | 73% |
+| regulator | 36 / 16 | 52 / 49 | 0 | 142.11 of 142.14 | 100% |
+| divider cell | 76 / 76 | 500 / 257 | 33 | 199.81 of 224.03 | 89% |
 
 The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
 
 ## Results
 
-benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The bias cell, the regulator and the divider cell are not drawn, so they come from their schematics. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The tables of this section were run before the bias cell, the regulator and the divider cell were drawn, on their schematics, and the sections on those cells give ring_top on their extractions. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
 
 ### Extracted against schematic
 
@@ -144,7 +205,7 @@ With the smaller fixed capacitors the device capacitance carries a larger share 
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell, the regulator and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
+`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip were not measured on the layout, because the bias cell, the regulator and div23_cml had none then, and stood pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
