@@ -1,6 +1,6 @@
 # Ring, v2i and buffer layout
 
-The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, the bias cell that feeds them by layout/bias.tcl, and the regulator that gives the v2i its VREG by layout/ldo.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag, ldo.mag and the device cells below them. No GDS or extraction output is committed.
+The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, the bias cell that feeds them by layout/bias.tcl, the regulator that gives the v2i its VREG by layout/ldo.tcl, and the first divider cell on the divider clock by layout/div23_cml.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag, ldo.mag, div23_cml.mag and the device cells below them. No GDS or extraction output is committed.
 
 ## Ring
 
