@@ -45,8 +45,8 @@ build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-# The resistor cells of the v2i and the bias cell take their lengths from their netlists, and
-# devices_CELL.tcl gives each script its segments.
+# The resistor cells of the v2i, the bias cell and the divider cell take their lengths from
+# their netlists, and devices_CELL.tcl gives each script its segments.
 FOLDED := v2i bias div23_cml
 
 build/layout/devices.gds: layout/devices.py $(FOLDED:%=build/layout/%.spice)
