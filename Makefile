@@ -35,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN := ring v2i cmlbuf bias ldo
+DRAWN := ring v2i cmlbuf bias ldo div23_cml
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.spice)
 
@@ -45,9 +45,9 @@ build/layout/%.spice: build/netlist/%.spice
 	@mkdir -p build/layout
 	grep -v ' cparasitic ' $< > $@
 
-# The resistor cells of the v2i and the bias cell take their lengths from their netlists, and
-# devices_CELL.tcl gives each script its segments.
-FOLDED := v2i bias
+# The resistor cells of the v2i, the bias cell and the divider cell take their lengths from
+# their netlists, and devices_CELL.tcl gives each script its segments.
+FOLDED := v2i bias div23_cml
 
 build/layout/devices.gds: layout/devices.py $(FOLDED:%=build/layout/%.spice)
 	@mkdir -p build/layout

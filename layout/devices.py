@@ -97,6 +97,17 @@ DEVICES.update({
 FOLDS["bias"] = {"XRT": 2, "XR1": 3, "XR2A": 8, "XR2B": 8, "XR3": 8}
 TURNED.add("bias_XRT")
 
+# DIV23_CML
+# REP and REN keep their whole length in each of their two segments, because the joint's
+# contact ends would take them past the 1% of LVS.
+DEVICES.update({
+    "div_modulus": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+    "div_cmim_bias": ("cmim", {"w": "8u", "l": "8u"}),
+    "div_cmim_reference": ("cmim", {"w": "6u", "l": "6u"}),
+})
+FOLDS["div23_cml"] = {"XREP": 2, "XREN": 2, "XRP2": 4}
+EQUAL_ENDS["div23_cml"] = {"XREP", "XREN"}
+
 
 def metres(text):
     scale = {"u": 1e-6, "n": 1e-9}

@@ -1,6 +1,6 @@
 # Ring, v2i and buffer layout
 
-The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, the bias cell that feeds them by layout/bias.tcl, and the regulator that gives the v2i its VREG by layout/ldo.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag, ldo.mag and the device cells below them. No GDS or extraction output is committed.
+The ring, its band bank, the two bias diodes and the band level shifters are drawn by layout/ring.tcl in Magic, the v2i and the CML output buffer that the ring bench places around the ring by layout/v2i.tcl and layout/cmlbuf.tcl, the bias cell that feeds them by layout/bias.tcl, the regulator that gives the v2i its VREG by layout/ldo.tcl, and the first divider cell on the divider clock by layout/div23_cml.tcl. The scripts share their drawing helpers in layout/draw.tcl. The devices are the kit's own: layout/devices.py writes one flat cell for each device size from the kit's KLayout PCells into build/layout/devices.gds, and Magic reads that file after `gds readonly true`, so each device keeps the kit's layers when the layout is written back to GDS. `make layout` builds it, and writes build/layout/ring.mag, v2i.mag, cmlbuf.mag, bias.mag, ldo.mag, div23_cml.mag and the device cells below them. No GDS or extraction output is committed.
 
 ## Ring
 
@@ -87,6 +87,41 @@ The schematic estimates 3 fF of wiring on G (XCW2) and 10 fF on VREG (XCW1). The
 
 With the regulator's extraction in the ring bench, ring_top_band/schematic gave 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast, the same figures as with its schematic. The deck found its operating point at typical only after three more of the regulator's nodes were hinted (failure note on ring_top's operating point with the extracted regulator).
 
+## First divider cell
+
+layout/div23_cml.tcl draws div23_cml on 104.2 by 54.0 um (5,627 um2). Its four latches stand in two rows about a channel that carries the clock tracks CKPL and CKPL2, the NB track and a VSS rail with substrate ties. L1 and L2 are above the channel and L4 and L3 below it upside down, so every clock pair has its bases next to the tracks and each track takes two short and two long drops. The followers QEP and QEN stand at the left end of the channel beside the CKP and CKN pins. The bias diode with CB, the vref network with CR and the modulus pull-up are on the left, and the two output stages are on the right.
+
+Each latch has its data row (the input devices, R and the hold pair) over its clock row (E, T, F and RE), its QN and QP buses 2 um apart over the data row, and its loads under the VCC rail. A bus runs only as far as its own devices and load. L1 and L4 are mirrored, so the inputs that come from the right-hand latches sit at their right ends, and q2n, S and MIN reach their bases on Metal4 lines without a bus. A first draw with both buses across the whole latch, 0.4 um apart, put 10 to 19 fF on each latch node and took the div23_cml bench's f_max_ghz at slow down to 5.0.
+
+The fold of layout/devices.py draws REP and REN as two segments in series and RP2 as four, and LVS compares their merged lengths. RP2's segments are shortened by the contact ends of their joints, as for the v2i. REP and REN keep their whole length, because their joint would take them past the 1% of LVS, so the extraction gives them 1.1% more resistance than the schematic.
+
+The estimated wire loads of the schematic compare with the own extraction as follows:
+
+| Net | Estimate, fF | To VSS, fF | Largest couplings, fF | Total, fF |
+|---|---|---|---|---|
+| q1p | 3 | 4.39 | q1n 1.34, vref 0.70 | 7.75 |
+| q1n | 3 | 3.98 | q1p 1.34, q2p 1.21 | 7.74 |
+| q2p | 5 | 5.26 | q1n 1.21, q2n 0.92 | 8.75 |
+| q2n | 5 | 5.93 | q2p 0.92, e2h 0.46 | 8.78 |
+| q3p | 3 | 4.33 | q3n 1.20, vref 0.56 | 7.27 |
+| q3n | 4 | 4.73 | q3p 1.20, e3h 0.46 | 7.52 |
+| sp | 3 | 6.02 | vref 1.60, sn 0.96 | 10.41 |
+| sn | 2 | 3.15 | sp 0.96, e4h 0.46 | 5.05 |
+| vref | 4 | 8.88 | pbx 1.69, sp 1.60 | 16.33 |
+| ckpl | 6 | 4.50 | nb 1.73, ckpl2 1.61 | 9.59 |
+| ckpl2 | 6 | 5.41 | ckpl 1.61, nb 0.40 | 9.42 |
+
+To VSS the drawn wiring carries 0.75 to 2.2 times the estimates, and the couplings, which the estimates leave out, add 1.9 to 7.4 fF. The schematic keeps its estimates, because div23_cml_fmax is met on the extraction too. The div23_cml bench, run by `signoff sim` on a scratch copy of signoff/pll.toml with a div23_cml entry for the extraction, gives:
+
+| Figure | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| f_max_ghz, schematic / extraction | 9.0 / 8.0 | 6.5 / 6.0 | 10.0 / 10.0 | div23_cml_fmax, 5 at least |
+| mo_width_periods_5g, schematic / extraction | 0.681 / 0.653 | 0.393 / 0.304 | 0.814 / 0.794 | |
+| ratio_p0, ratio_p1 on the extraction | 2.000, 3.000 | 1.999, 3.000 | 2.000, 3.000 | div23_cml_ratio2, div23_cml_ratio3 |
+| vce_max_v on the extraction | 1.300 | 1.173 | 1.378 | div23_cml_vce, 1.5 at most |
+
+`signoff run -j 1 signoff/ring.toml` with the bias cell, the regulator and the divider cell all drawn gave no DRC violation in any cell, an LVS match of 71 devices and 12 ports for div23_cml and 199.8 fF of wiring in its own extraction. ring_top_band and ring_top_band_ip are then measured on the layout and met at 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast, once the deck hints the divider's NB (failure note on ring_top's operating point with the extracted divider cell). With the bias cell and the regulator still on their schematics, the ring_top_band/schematic items gave 3.95534, 3.11231 and 4.88113 GHz (commit b8c4f82).
+
 ## Wire loads
 
 The schematics' estimated wire loads (cparasitic, 15 fF on each ring output and 8 fF on each buffer output) have no drawn counterpart, so each block is matched against build/layout/CELL.spice, its netlist without the cparasitic lines, which `make layout` writes. The extraction then stands in for the estimates.
@@ -110,12 +145,13 @@ The model bench locks every N at slow on the extraction (Results below). Magic's
 | buffer | 9 / 9 | 45 / 25 | 5 | 21.14 of 30.27 | 70% |
 | bias | 107 / 80 | 511 / 251 | 30 | 327.95 of 447.87 | 73% |
 | regulator | 36 / 16 | 52 / 49 | 0 | 142.11 of 142.14 | 100% |
+| divider cell | 76 / 76 | 500 / 257 | 33 | 199.81 of 224.03 | 89% |
 
 The fold gives every pair of a floating net's neighbours a capacitor, which took the v2i to 2575 capacitors, most of them under 1 aF. One 12 ns ring transient at typical (benches/ring_top.sp at band 4 and VTUNE 0.5 V, composed by tools/bench.tcl) took 16.6 and 18.4 s of CPU with them, and 12.4 and 12.6 s once those under 10 aF were left out (commit d3eeb3d), against 11.5 s on the schematic cells with wire loads in the same series. The frequency moved from 2.51986 to 2.52080 GHz. The machine carried other work at a load average of about 10 on its eight cores, so only times of one series compare. In the whole IP the extraction costs more: the loop bench's open-loop run took about 1.6 times its schematic time, mostly through the v2i (failure note on the loop bench's time on the extraction). The v2i keeps the segments of its long resistors, each with its own contact heads, and LVS merges them before it compares.
 
 ## Results
 
-benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The divider cell is not drawn, so it comes from its schematic. The tables of this section were run before the bias cell and the regulator were drawn, on their schematics, and the sections on the bias cell and the regulator give ring_top on their extractions. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The tables of this section were run before the bias cell, the regulator and the divider cell were drawn, on their schematics, and the sections on those cells give ring_top on their extractions. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
 
 ### Extracted against schematic
 
@@ -169,7 +205,7 @@ With the smaller fixed capacitors the device capacitance carries a larger share 
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip are not measured on the layout, because the bias cell and div23_cml have none, and stand pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
+`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip were not measured on the layout, because the bias cell, the regulator and div23_cml had none then, and stood pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
 
 | Check | Ring | v2i | Buffer |
 |---|---|---|---|
