@@ -395,7 +395,7 @@ proc limitText {spec} {
 # A bench whose deck runs in other conditions than the IP names them after itself, by
 # configuration and bench.
 set benchConditions {
-    ring,ring "IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn)"
+    ring,ring "IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted"
 }
 
 proc tableRow {config spec columns report} {

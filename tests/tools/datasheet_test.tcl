@@ -59,7 +59,7 @@ foreach {name line} {
     missing_value_reason "| ref_spur | max -35 dBc | -48.33 | -48.82 | - | loop bench | pending (no transistor run at fast \\| not yet) |"
     stretch_without_values "| quadrature | min -5, max 5 ps | - | - | - | ring_mismatch bench | stretch (the mismatch bench is not built yet) |"
     stretch_row "| supply_jitter | max 3 ps | 67.82 to 85.63 | 125.1 to 222.4 | 19.96 to 26.3 | model bench | stretch |"
-    ring_row "| ring_top_band | min 2.9 GHz | 3.917 | 3.066 | 4.803 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | met |"
+    ring_row "| ring_top_band | min 2.9 GHz | 3.917 | 3.066 | 4.803 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |"
     missing_value_no_reason "| pfd_enable | max 0 | 0 | - | 0 | pfd bench | missed (no value at slow) |"
     large_rounded "| die_area | max 60000 um2 | 50430 | n/a | n/a | flow bench | met |"
     small_rounded "| bias_leakage | max 1e-6 A | 1.2e-9 | 2e-9 | 2.346e-9 | bias bench | met |"
