@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG v2i_CORNER=LOG lpf=LOG model_CORNER=LOG? ?CROSSING=LOG v2i_CROSSING=LOG model_CROSSING=LOG? ?out=FILE?
+# tclsh tools/gain_table.tcl ?typical=LOG slow=LOG fast=LOG v2i_CORNER=LOG lpf=LOG model_CORNER=LOG? ?CROSSING=LOG v2i_CROSSING=LOG model_CROSSING=LOG? ?model_PLACE_ext=LOG? ?out=FILE?
 #
 # Without logs it runs the ring bench and the v2i bench at the three corners and the lpf
 # bench at typical itself, in build/gain. Model bench logs are optional. A crossing of
-# tools/crossing_table.tcl joins the corners when its ring bench log is given.
+# tools/crossing_table.tcl joins the corners when its ring bench log is given. A model bench
+# log on the extracted blocks (model_PLACE_ext, PLACE a corner or crossing that is given)
+# adds that run's cases to the window check.
 
 proc fail {message} {
     puts stderr "gain_table: $message"
@@ -31,6 +33,20 @@ foreach crossing [dict keys $crossings] {
         lappend crossingCorners $crossing
     }
 }
+
+# EXTRACTION RUNS
+set extractedPlaces {}
+foreach corner $corners {
+    if {[dict exists $options model_${corner}_ext]} {
+        lappend extractedPlaces ${corner}_ext
+    }
+}
+foreach key [dict keys $options model_*_ext] {
+    if {[string range $key 6 end] ni $extractedPlaces} {
+        fail "$key needs the logs of its corner or crossing"
+    }
+}
+set heldPlaces [concat $crossingCorners $extractedPlaces]
 
 # BENCH RUNS
 foreach corner $corners {
@@ -77,6 +93,50 @@ proc figures {path} {
     }
     close $handle
     return $found
+}
+
+# Band, residual, code, lock point, kappa and bandwidth of each N in a model bench log
+proc modelRuns {path} {
+    set model [figures $path]
+    set handle [open $path]
+    set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
+    close $handle
+    # The noise budget at slow prints its own bw_mhz for N = 29 after the bench's six.
+    if {[llength $widths] < 12} {
+        fail "$path: [expr {[llength $widths] / 2}] bw_mhz lines, not 6"
+    }
+    set runs [dict create]
+    foreach n {24 25 26 27 28 29} {all width} [lrange $widths 0 11] {
+        foreach name [list band_$n residual_$n code_$n lock_v_$n kappa_$n] {
+            if {![dict exists $model $name]} {
+                fail "$path: no $name"
+            }
+        }
+        if {![string is double -strict $width] || $width <= 0} {
+            fail "$path: bw_mhz = $width"
+        }
+        dict set runs $n [dict create band [dict get $model band_$n] residual [dict get $model residual_$n] \
+            code [dict get $model code_$n] lock [dict get $model lock_v_$n] kappa [dict get $model kappa_$n] \
+            width $width]
+    }
+    return $runs
+}
+
+# Bandwidth at which the noise budget of a model bench log reaches the jitter limit, or
+# nothing where the log has no budget
+proc jitterFloor {path} {
+    global jitterLimit jitterSlope
+    set model [figures $path]
+    if {![dict exists $model rj_ps]} {
+        return ""
+    }
+    set handle [open $path]
+    set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
+    close $handle
+    if {[llength $widths] < 14} {
+        fail "$path: rj_ps without the noise budget's bw_mhz"
+    }
+    return [expr {[lindex $widths 13] * ([dict get $model rj_ps] / $jitterLimit) ** (1.0 / $jitterSlope)}]
 }
 
 # RING FIGURES
@@ -148,6 +208,12 @@ set defaultScale [expr {2.1 / 2.04}]
 # is mostly the ring's and the v2i's noise, which went as the bandwidth to the -0.53 in two model
 # bench runs (10.66 ps at 2.02 MHz, 10.02 ps at 2.27 MHz, N = 29), so it needs about 2.45 MHz there.
 set target 2.5
+
+# The noise budget runs at N = 29 alone. Its case is held above the bandwidth where rj_ps
+# reaches the limit, with rj_ps going as the bandwidth to -0.37, the flatter slope of two runs
+# on the extraction (10.06 ps at 1.881 MHz, 9.59 ps at 2.142 MHz), because it asks for more.
+set jitterLimit 10.0
+set jitterSlope 0.37
 
 proc bandwidth {vx n kappa {scale 1.0}} {
     global current r3 ratio fref
@@ -257,32 +323,33 @@ foreach corner $corners {
         continue
     }
     lappend modelCorners $corner
-    set path [dict get $options model_$corner]
-    set model [figures $path]
-    set handle [open $path]
-    set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
-    close $handle
-    # The noise budget at slow prints its own bw_mhz for N = 29 after the bench's six.
-    if {[llength $widths] < 12} {
-        fail "$path: [expr {[llength $widths] / 2}] bw_mhz lines, not 6"
-    }
-    set widths [lrange $widths 0 11]
-    foreach n {24 25 26 27 28 29} {all width} $widths {
-        foreach name [list band_$n code_$n lock_v_$n kappa_$n] {
-            if {![dict exists $model $name]} {
-                fail "$path: no $name"
-            }
-        }
-        if {![string is double -strict $width] || $width <= 0} {
-            fail "$path: bw_mhz = $width"
-        }
-        set modelCase($corner,$n) [list [dict get $model band_$n] [dict get $model code_$n] $width]
+    set widthFloor($corner,29) [jitterFloor [dict get $options model_$corner]]
+    dict for {n run} [modelRuns [dict get $options model_$corner]] {
+        dict with run {}
+        set modelCase($corner,$n) [list $band $code $width]
         if {$corner in $crossingCorners} {
             continue
         }
-        set lock [dict get $model lock_v_$n]
-        set raw [bandwidth [expr {min($lock, 1 - $lock)}] $n [dict get $model kappa_$n]]
-        dict lappend ratios $n,[dict get $model band_$n] [expr {$width / $raw}]
+        set raw [bandwidth [expr {min($lock, 1 - $lock)}] $n $kappa]
+        dict lappend ratios $n,$band [expr {$width / $raw}]
+    }
+}
+
+# EXTRACTION CASES
+# A run on the extraction has no ring bench of its own, so each case carries the lock point
+# and kappa of its run back to the ring bench's code by the code ratio of its corner.
+foreach place $extractedPlaces {
+    set corner [string range $place 0 end-4]
+    for {set code 0} {$code < 16} {incr code} {
+        set codeRatio($place,$code) $codeRatio($corner,$code)
+    }
+    set widthFloor($place,29) [jitterFloor [dict get $options model_$place]]
+    dict for {n run} [modelRuns [dict get $options model_$place]] {
+        dict with run {}
+        set modelCase($place,$n) [list $band $code $width]
+        lappend cases [dict create corner $place n $n band $band count - residual [expr {abs($residual)}] \
+            lockRing [expr {0.5 + ($lock - 0.5) * $codeRatio($place,$code)}] \
+            kappaRing [expr {$kappa / $codeRatio($place,$code)}]]
     }
 }
 proc geometric {values} {
@@ -306,7 +373,7 @@ set chosen [dict create]
 set chosenCorners [dict create]
 set chosenResiduals [dict create]
 foreach case $cases {
-    if {[dict get $case corner] in $crossingCorners} {
+    if {[dict get $case corner] in $heldPlaces} {
         continue
     }
     dict lappend chosen [dict get $case n],[dict get $case band] [dict get $case kappa50]
@@ -378,11 +445,14 @@ for {set n 24} {$n <= 29} {incr n} {
     }
 }
 
-# WINDOW AT THE CROSSINGS
-# The table above is aimed from the corners alone. Every case of a cell that a crossing picks
-# is predicted at its own code from the model bench's figure at the run's code, carried by the
-# formula's ratio. A cell with a case outside the window takes the base code and raise counts
-# that keep every case inside and its corner cases nearest the target.
+# WINDOW AT THE CROSSINGS AND ON THE EXTRACTION
+# The table above is aimed from the corners alone. Every case of a cell that a crossing or an
+# extraction run picks is predicted at its own code from the model bench's figure at the run's
+# code, carried by the formula's ratio. A cell with a case outside the window takes the base
+# code and raise counts that keep every case inside and its corner cases nearest the target.
+# Ties, and cells without a corner case, go to the codes nearest those of the runs, because the
+# ratio is rough across several codes (the bandwidth climbs faster than the loop gain as the
+# margin falls). The noise budget's case is held above its jitter floor as well.
 set floor 1.6
 set ceiling 2.9
 
@@ -411,37 +481,44 @@ proc predicted {case code} {
     return [expr {[formula $case $code] * $pairScale($n,$band)}]
 }
 
-# Worst distance outside the window, then worst distance from the target over the aimed cases
+# Worst distance outside the window, worst distance from the target over the corner cases,
+# then the codes' distance from those of the model runs
 proc windowScore {entry pairCases} {
-    global floor ceiling target crossingCorners
-    set aimed {}
-    foreach case $pairCases {
-        if {[dict get $case corner] ni $crossingCorners} {
-            lappend aimed $case
-        }
-    }
-    if {![llength $aimed]} {
-        set aimed $pairCases
-    }
+    global floor ceiling target heldPlaces modelCase widthFloor
     set outside 0.0
     set aim 0.0
+    set moved 0
     foreach case $pairCases {
-        set width [predicted $case [caseCode $entry [dict get $case residual]]]
-        set outside [expr {max($outside, log($floor / $width), log($width / $ceiling))}]
-        if {$case in $aimed} {
+        set code [caseCode $entry [dict get $case residual]]
+        set width [predicted $case $code]
+        set key [dict get $case corner],[dict get $case n]
+        set lowest $floor
+        if {[info exists modelCase($key)] && [lindex $modelCase($key) 0] == [dict get $case band]} {
+            incr moved [expr {abs($code - [lindex $modelCase($key) 1])}]
+            if {[info exists widthFloor($key)] && $widthFloor($key) ne ""} {
+                set lowest [expr {max($lowest, $widthFloor($key))}]
+            }
+        }
+        if {$width <= 0} {
+            # no lock point at this code
+            set outside 1e9
+            continue
+        }
+        set outside [expr {max($outside, log($lowest / $width), log($width / $ceiling))}]
+        if {[dict get $case corner] ni $heldPlaces} {
             set aim [expr {max($aim, abs(log($width / $target)))}]
         }
     }
-    return [list [expr {max($outside, 0.0)}] $aim]
+    return [list [expr {max($outside, 0.0)}] $aim $moved]
 }
 
-set crossingPairs {}
+set heldPairs {}
 foreach case $cases {
-    if {[dict get $case corner] in $crossingCorners} {
-        lappend crossingPairs [dict get $case n],[dict get $case band]
+    if {[dict get $case corner] in $heldPlaces} {
+        lappend heldPairs [dict get $case n],[dict get $case band]
     }
 }
-foreach pair [lsort -unique $crossingPairs] {
+foreach pair [lsort -unique $heldPairs] {
     lassign [split $pair ,] n band
     set pairCases {}
     foreach case $cases {
@@ -492,8 +569,8 @@ foreach pair [lsort -unique $crossingPairs] {
             }
         }
     }
-    puts [format "window: pair %-5s %s -> %s, outside %.3f, aim %.3f" $pair $table($pair) $best \
-        [lindex $bestScore 0] [lindex $bestScore 1]]
+    puts [format "window: pair %-5s %s -> %s, outside %.3f, aim %.3f, codes moved %d" $pair $table($pair) \
+        $best {*}[lrange $bestScore 0 2]]
     set table($pair) $best
 }
 
@@ -503,6 +580,9 @@ if {[llength $modelCorners]} {
     set method "the continuous loop-gain formula scaled pair by pair to the per-period model bench ([join $modelCorners {, }])"
 } else {
     set method "the continuous loop-gain formula calibrated to the architecture's per-period figures (first fill)"
+}
+if {[llength $extractedPlaces]} {
+    append method ", held in the window on the extraction by the model bench ([join [lmap place $extractedPlaces {string range $place 0 end-4}] {, }])"
 }
 puts $handle "# generated by tools/gain_table.tcl from the ring bench and the v2i bench ([join $corners {, }]) and the lpf bench (typical) by $method; do not edit"
 puts $handle "n,band,gain,raise1,raise2"
@@ -517,7 +597,7 @@ close $handle
 # SUMMARY
 # The lock point and kappa at the chosen code follow from those at the ring bench's code by
 # the code ratio.
-puts [format "%-8s %3s %5s %6s %9s %6s %6s %5s %9s" corner N band count residual lock kappa code bw_mhz]
+puts [format "%-12s %3s %5s %6s %9s %6s %6s %5s %9s" corner N band count residual lock kappa code bw_mhz]
 foreach case $cases {
     dict with case {
         lassign $table($n,$band) code raise1 raise2
@@ -525,7 +605,7 @@ foreach case $cases {
         set lock [expr {0.5 + ($lockRing - 0.5) / $codeRatio($corner,$code)}]
         set kappa [expr {$kappaRing * $codeRatio($corner,$code)}]
         set vx [expr {min($lock, 1 - $lock)}]
-        puts [format "%-8s %3d %5d %6d %9d %6.3f %6.3f %5d %9.2f" $corner $n $band $count \
+        puts [format "%-12s %3d %5d %6s %9d %6.3f %6.3f %5d %9.2f" $corner $n $band $count \
             $residual $lock $kappa $code [predicted $case $code]]
     }
 }
