@@ -122,7 +122,7 @@ Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extracti
 
 ### Model bench on the extraction
 
-`MODEL_JOBS=2 tclsh tools/bench.tcl model CORNER DIR` on the tree of commit 571da92, with the ring, v2i and cmlbuf entries of commit 3108477 in a scratch copy of signoff/pll.toml, locked every N at every corner. The gain table is the one aimed from the schematic runs at the three corners and the two crossings. The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
+`MODEL_JOBS=1 tclsh tools/bench.tcl model CORNER DIR`, with the ring, v2i and cmlbuf entries of commit 3108477 in a scratch copy of signoff/pll.toml, locked every N at every corner. The gain table is aimed from the schematic runs at the three corners and the two crossings and held in the bandwidth window on the extraction runs (Loop model, Gain table). The model bench measures the ring in its own decks with 50 uA IB sources, VREG from a source and 8.2 um cap_cmim on every buffer output, so its bands at slow sit a few percent above the ring bench's.
 
 | N | Band | Code | Lock point, V | Bandwidth, MHz | Phase margin, deg | Lock, us |
 |---|---|---|---|---|---|---|
@@ -133,11 +133,11 @@ Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extracti
 | 28 | 6 | 15 | 0.553 | 2.357 | 65.2 | 7.75 |
 | 29 | 6 | 14 | 0.706 | 1.881 | 66.7 | 9.67 |
 
-The first table is the slow corner. At N = 29 the integrated-jitter estimate is 10.06 ps (ring 7.03 white and 0.46 flicker, v2i 6.93, R3 1.82 ps), against 10 ps. With the table before the crossing fit (code 15 at N = 29, 2.142 MHz) it was 9.59 ps. The slow run took 537 s of CPU.
+The first table is the slow corner, where no code changed with the new table. At N = 29 the integrated-jitter estimate is 10.06 ps (ring 7.03 white and 0.46 flicker, v2i 6.93, R3 1.82 ps), against 10 ps. Code 15 there gives 2.142 MHz and 9.59 ps, but slow_cold picks the same cell with a larger residual and would then run at 3.22 MHz (failure note on the integrated jitter at slow on the extraction). The slow run took 490 s of CPU.
 
 | Corner | Bands, N = 24 to 29 | Codes | Bandwidth, MHz | Phase margin, deg | Lock, us |
 |---|---|---|---|---|---|
-| typical | 3, 3, 4, 4, 5, 5 | 12, 13, 13, 10, 8, 10 | 1.415 to 2.515 | 63.6 to 65.3 | 5.74 to 7.11 |
-| fast | 1, 2, 2, 3, 3, 4 | 12, 9, 12, 10, 10, 12 | 2.115 to 3.032 | 62.5 to 63.7 | 5.74 to 7.11 |
+| typical | 3, 3, 4, 4, 5, 5 | 12, 13, 13, 10, 10, 10 | 1.709 to 2.515 | 64.7 to 65.3 | 5.74 to 7.11 |
+| fast | 1, 2, 2, 3, 3, 4 | 11, 9, 11, 10, 10, 12 | 2.115 to 2.766 | 62.5 to 63.7 | 5.74 to 7.11 |
 
-Two cases miss the bandwidth row on the extraction. At typical, N = 28 keeps band 5, a cell that the crossing fit set to a low code for slow_cold, and gives 1.415 MHz at code 8. At fast, N = 26 gives 3.03 MHz at code 12, and the lock run's logic settles on code 11. The table is aimed from the schematic runs, which put these N in other bands or other parts of the band, so it must be aimed again from the extraction once signoff/pll.toml simulates it.
+Every case now lies inside the bandwidth row. Typical N = 28 gives 1.709 MHz at code 10 (1.415 MHz at code 8 before), and fast N = 24 and 26 give 2.679 and 2.766 MHz at code 11 (2.928 and 3.032 MHz at code 12 before). Both corners print lock_code_mismatches = 1. The lock run's logic settles on code 13 instead of 12 at typical N = 24 and on code 10 instead of 11 at fast N = 26. On the schematics these changes moved slow and slow_cold N = 24 to code 13 (1.980 and 2.860 MHz) and fast N = 26 to code 11 (2.350 MHz), and every other case kept its code and figures.

@@ -50,3 +50,5 @@ The loop bench at slow (`LOOP_JOBS=2 tclsh tools/bench.tcl loop slow DIR`) keeps
 A second pass of the generator on the model logs of the new table (all five places) moved (24, 4) to 13, (25, 4) to 5 and (28, 5) to 8, and the raise2 of (27, 5) to (27, 7) to 5. It predicted 2.52 MHz at slow_cold N = 28 (code 10), and the model bench gave 3.103 MHz and 53.5 degrees there, with lock at 7.66 µs. κ rose by 16.5% from code 8 to code 10 (0.202 to 0.235 /V), while the bandwidth rose by 53%, because the closed loop peaks more as its margin falls and the −3 dB point moves faster than the loop gain. The other slow_cold cases gave 2.41 to 2.90 MHz, and slow gave 1.98 MHz at N = 24 with every other figure unchanged (`tclsh tools/bench.tcl model slow_cold|slow DIR`). That table misses the bandwidth row at slow_cold N = 28, so the first pass stays. A pass that aims the crossing-only cells (25, 4) and (28, 5) would need the model bench at each candidate code rather than the formula's ratio.
 
 On the extraction (ring, v2i and buffers from make extract, model bench at the three corners on the tree of commit 571da92) typical N = 28 keeps band 5, the cell (28, 5) that the fit lowered for slow_cold, and gives 1.415 MHz at code 8 against 1.5. Slow N = 29 takes code 14 there and the integrated-jitter estimate rises to 10.06 ps against 10. The table is aimed from the schematic runs alone, which put these cases elsewhere, so it must be aimed again from the extraction with the crossings before signoff/pll.toml simulates it (Ring layout, Model bench on the extraction).
+
+The generator now takes the extraction runs as further cases and holds their cells in the window, which brought typical N = 28 and fast N = 26 inside the bandwidth row. Slow N = 29 stays at 10.06 ps, because the cell it shares with slow_cold cannot give it a higher code (failure note on the integrated jitter at slow on the extraction).
