@@ -73,7 +73,7 @@ and without arguments it runs the ring, v2i and lpf benches at the corners itsel
 
 The bandwidth and phase margin rows hold over the whole temperature and supply range, so the model_crossings bench (benches/model_crossings.tcl) runs the model bench at slow_cold (ss, wcs, -40 C) and fast_hot_low (ff, bcs, 125 C), both on VDD 1.14 V and VCC 2.375 V. It writes each crossing's header itself, runs the two one after the other without the noise budget, and prints all twelve bandwidths and phase margins. A failed deck, a missing figure or a lock run without lock stops it.
 
-With the gain table as committed, the model bench at each crossing (`MODEL_JOBS=1 tclsh tools/bench.tcl model CROSSING DIR`, the decks that model_crossings runs) gave these figures in 522 s of CPU at slow_cold and 371 s at fast_hot_low. Both crossings printed lock_code_mismatches = 0.
+With the gain table as committed, `MODEL_JOBS=2 tclsh tools/bench.tcl model_crossings typical DIR` gave these figures in 1215 s of CPU. Both crossings printed lock_code_mismatches = 0.
 
 | N | slow_cold band, code | bw_mhz | pm_deg | lock µs | fast_hot_low band, code | bw_mhz | pm_deg | lock µs |
 |---|---|---|---|---|---|---|---|---|
