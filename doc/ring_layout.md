@@ -44,14 +44,7 @@ The long resistors are drawn as segments in series, each shortened by the contac
 
 The joint of RT takes 1.31 um of its 133.5 um, which is just inside the 1% to which LVS holds a merged length, so RT is not folded further. Q2 stays one npn13G2 with Nx = 8, as in the schematic, and Q1 stands beside it rather than in its middle. Signoff's LVS multiplies only by m, so eight Nx = 1 units would not match Q2, and that split was not tried.
 
-`signoff run -j 1 signoff/ring.toml` on this layout gave SIGNOFF OPEN, with DRC, LVS and pex of the bias cell passing next to the ring, v2i and buffer:
-
-| Check | Bias cell |
-|---|---|
-| DRC, kit KLayout deck (main and extra rules) | no violation |
-| LVS against the netlist without wire loads | 55 devices, 20 ports, the two dummies dropped |
-| Area | 7,121 um2 |
-| Wiring capacitance of the own extraction | 328 fF |
+LVS drops the two dummies, and the checks of all six cells are under Results.
 
 The extraction keeps the schematic's net names, so the .nodeset of benches/ring_top.sp on xbias.pg, xbias.pb and xbias.ng reaches the drawn nets. The ring_top item of that run (ring_top_band/schematic, with the extracted ring, v2i, buffers and bias cell) found its operating point at every corner through gmin stepping, with VREF at 1.0067, 1.0121 and 1.0037 V at typical, slow and fast. The same deck with the bias cell's schematic was run by `signoff sim` on a scratch copy of signoff/ring.toml as it stood before the bias cell was drawn:
 
@@ -74,14 +67,7 @@ PG runs as a 68 um gate bar along the mirror row, partly under the bottom plate 
 
 The regulator is 120 um wide and 88.4 um tall (10,608 um2), and most of it is taken by its two capacitors, CG (57.7 um) and CO (58 um), which sit side by side along the bottom edge with no device under them. Their bottom plates come up to the VSS rail along their upper edge on via stacks, and their top plates reach the G and VREG tracks on TopMetal1 strips. Above the rail is one NMOS row facing a channel of eight Metal3 tracks, and above the channel the PMOS row under the VCC rail. From the left the rows hold the pair M1 and M2 side by side in one orientation under their loads M3 and M4, the enable switch M7, the mirror M5, M0 and M6 with the diode between its two copies, the enable switch M8, the pass device M9, and the disable switches M11 to M13 under the long pull-up M10.
 
-The VSS rail carries substrate ties over its whole length, and the PMOS row sits in one n-well tied under the VCC rail. `signoff run -j 1 signoff/ring.toml` on commit 1ad5d5f gave:
-
-| Check | Regulator |
-|---|---|
-| DRC, kit KLayout deck (main and extra rules) | no violation |
-| LVS against the netlist without wire loads | 16 devices (36 in Magic's netlist before the merge), 6 ports |
-| Area | 10,608 um2 |
-| Wiring capacitance of the own extraction | 142 fF |
+The VSS rail carries substrate ties over its whole length, and the PMOS row sits in one n-well tied under the VCC rail. Magic's netlist has 36 devices, which the merge of fingers takes to 16.
 
 The schematic estimates 3 fF of wiring on G (XCW2) and 10 fF on VREG (XCW1). The merged extraction has 29.7 fF on G (17.0 fF to VSS, 6.7 fF to VREG, 2.2 fF to VCC) and 40.3 fF on VREG (24.7 fF to VSS). A Magic extraction of the same layout without the two capacitors gives 16.9 and 26.1 fF, so about 13 fF on each node is the edge of its capacitor's top plate over the larger bottom plate, which the kit's cap_cmim model already counts in its perimeter term. Both nodes carry about 5 pF of MIM, so the drawn wiring adds under 1% to their load, and the estimates were left as they are.
 
@@ -151,17 +137,19 @@ The fold gives every pair of a floating net's neighbours a capacitor, which took
 
 ## Results
 
-benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. The tables of this section were run before the bias cell, the regulator and the divider cell were drawn, on their schematics, and the sections on those cells give ring_top on their extractions. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
+benches/ring_top.sp runs the ring, the v2i and the four buffers as umber_pulse has them: the bias cell's currents on every IB pin, VREG from the regulator, the first divider cell on the divider-clock buffer, 8.1 um cap_cmim on CKI and CKQ and the dummy buffer open. Every one of these cells is drawn, and signoff/ring.toml runs the deck on their extractions. The ring bench tables below were run before the bias cell, the regulator and the divider cell were drawn, with those three from their schematics. benches/ring.sp still feeds 50 uA from ideal sources, because with the bias cell it lost the operating point in some of its runs (failure note on band 7 in the product's conditions).
 
 ### Extracted against schematic
 
-The top of the fastest band (band 7, VTUNE 0.8 V, v2i code 15) is where the extraction costs the ring most. The extracted figures are ring_top_band/schematic of `signoff run -j 1 signoff/ring.toml` (the extracted ring, v2i and buffers), and the schematic figures are those of `tclsh tools/bench.tcl -schematic benches/ring_top.sp CORNER DIR` (with wire loads):
+The top of the fastest band (band 7, VTUNE 0.8 V, v2i code 15) is where the extraction costs the ring most. The extracted figures are ring_top_band of `signoff run -j 1 signoff/ring.toml` on commit 0abb049, with all six cells extracted, and the schematic figures are those of `tclsh tools/bench.tcl -schematic benches/ring_top.sp CORNER DIR` (with wire loads):
 
 | Corner | Schematic with wire loads, GHz | Extracted, GHz | Ratio |
 |---|---|---|---|
-| typical | 4.22319 | 3.95467 | 0.936 |
-| slow | 3.25699 | 3.11204 | 0.955 |
-| fast | 5.35138 | 4.88025 | 0.912 |
+| typical | 4.22319 | 3.95507 | 0.937 |
+| slow | 3.25699 | 3.11341 | 0.956 |
+| fast | 5.35138 | 4.87930 | 0.912 |
+
+Almost all of the loss is in the ring, the v2i and the buffers. With the bias cell, the regulator and the divider cell from their schematics beside the extracted ring, v2i and buffers, the same deck gave 3.95467, 3.11204 and 4.88025 GHz.
 
 ### Ring bench on the extraction
 
@@ -205,14 +193,14 @@ With the smaller fixed capacitors the device capacitance carries a larger share 
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` gave SIGNOFF OPEN in 139 s of wall time. DRC, LVS, extraction and the fault band_cap_open (caught by LVS) pass. ring_top_band and ring_top_band_ip were not measured on the layout, because the bias cell, the regulator and div23_cml had none then, and stood pending. Their ring_top_band/schematic items, which run the extracted blocks, are met at 3.95467, 3.11204 and 4.88025 GHz at typical, slow and fast.
+`signoff run -j 1 signoff/ring.toml` on commit 0abb049, after a clean `make netlist layout extract`, gave SIGNOFF PASS. DRC, LVS and extraction pass for all six cells, the fault band_cap_open is caught by LVS, and ring_top_band and ring_top_band_ip are met on the layout at 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast.
 
-| Check | Ring | v2i | Buffer |
-|---|---|---|---|
-| DRC, kit KLayout deck (main and extra rules) | no violation | no violation | no violation |
-| LVS against the netlist without wire loads | 107 devices, 16 ports | 127 devices, 11 ports | 9 devices, 7 ports |
-| Area | 15,582 um2 | 12,285 um2 | 923 um2 |
-| Wiring capacitance of the own extraction | 539 fF | 710 fF | 21.1 fF |
+| Check | Ring | v2i | Buffer | Bias cell | Regulator | Divider cell |
+|---|---|---|---|---|---|---|
+| DRC, kit KLayout deck (main and extra rules) | no violation | no violation | no violation | no violation | no violation | no violation |
+| LVS against the netlist without wire loads | 107 devices, 16 ports | 127 devices, 11 ports | 9 devices, 7 ports | 55 devices, 20 ports | 16 devices, 6 ports | 71 devices, 12 ports |
+| Area | 15,582 um2 | 12,285 um2 | 923 um2 | 7,121 um2 | 10,608 um2 | 5,627 um2 |
+| Wiring capacitance of the own extraction | 539 fF | 710 fF | 21.1 fF | 328 fF | 142 fF | 200 fF |
 
 Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extraction, of which 9.7 to 10.9 fF go to VSS and 2.6 to 2.9 fF to the other side of the same output.
 
