@@ -517,8 +517,9 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - At slow the extracted ring reached 2.896 GHz at band 7 with the bias cell and the
        product's loads.
      - Serious
-     - Wire estimate 15 fF, fixed capacitors 2.395 um: 3.112 GHz.
-     - ring_top in signoff/ring.toml.
+     - Wire estimate 15 fF, fixed capacitors 2.395 um; bias cell, regulator and divider
+       cell drawn: 3.113 GHz.
+     - ring_top in signoff/ring.toml, every cell extracted.
    * - I24
      - slow_cold: model bench 3.08 to 4.08 MHz, 45.2 degrees at N = 28.
      - Minor
