@@ -92,11 +92,13 @@ The ring bench (ideal sources, schematics) with attempt 3 and the VCE fix:
 | vce_max_v | | 1.313 | 1.323 | 1.225 | 1.335 |
 | drift_pct | -3 to 3 | +2.35 | -0.59 | -2.43 | +0.50 |
 
+At typical the attempt found the operating point in all 31 runs and gave f_low_ghz 1.8733, f_high_ghz 4.4158, overlap_pct 37.22, f_sat_ghz 4.6803, power_ring_mw 8.403 and power_buf_mw 14.022 (the product's ring bench was not run at typical for this note).
+
 The follower gives back the input tails the current that their base current took from IB, most at slow, where the ring draws 0.93 mW more. The saturated frequency rises by 2.9% at fast and 7.5% at slow, so the divider's test frequency rises with it. The attempt's vce_max_v at fast comes from the bench's VCE list with CQ and the follower in place of IB. At slow the list ran as it stands, so there its IB to EB1 term spans RC and Q1.
 
 The follower raises the ring's IB pin by one VBE, to 1.93 V at slow and -40 C, so the bias cell's output keeps about 0.45 V on 2.375 V there and gives the ring about 1.3% less current than the v2i. Band 7 in the product's conditions gains 5.6 to 6.1% at slow on the extraction. The bias cell of attempt 3 moves the bias current at 25 C by +0.5% at typical and +1.0% at fast, the bias bench's largest current at the fast corner by +3.1% (still under 65 uA), and VREF by 0.3 mV or less.
 
-A redraw of the ring and the v2i (and of the bias cell for attempt 3) should take attempt 3 with the VCE fix. The loop and model benches, the crossings, the v2i bench, the gain table and the ring's layout were not run on it, and the band tables and the divider's test frequency follow the ring bench's new figures.
+A redraw of the ring and the v2i (and of the bias cell for attempt 3) should take attempt 3 with the VCE fix, with ring_top's .nodeset extended as described below. The loop and model benches, the crossings, the v2i bench, the gain table and the ring's layout were not run on it, and the band tables and the divider's test frequency follow the ring bench's new figures.
 
 ## Operating point with the bias cell
 
@@ -104,6 +106,8 @@ A copy of the ring bench with the bias cell and the regulator in place of the id
 
 With ring_top's loads the same .nodeset failed at typical and -40 C. The first Newton pass took the thermal nodes of resistors in the bias cell and the v2i to NaN, and gmin stepping, source stepping and the transient operating point failed after it. `.options noopiter` did not help. Without the .nodeset that point converged at 2.7628 GHz, and with `optran 0 0 0 100n 10u 0` after each reset it converged at 2.8090 GHz. The two runs differ in the bottom plates of the bank that band 4 switches off (K0P2 to K3N2), which the Newton solution puts near 0 V and the transient operating point leaves at 1.59 V, and both states held for 40 ns. These plates float while their switch is off, so only leakage sets their level, and band 4 moved by 1.7% between the two states. A transient operating point is therefore no hint for the ring benches.
 
+Attempt 3 with the VCE fix makes this worse. ring_top (extraction) lost the operating point at typical with its .nodeset, without it and with `noopiter`, and so did a copy with only the follower's collector moved to TOP, or with the follower's collector on VCC through a 0.5 by 29 um rppd. Attempts 2 and 3 without the fix converged there (4.04457 and 4.0479 GHz). With v(xring.bf) = 0.9 V, v(xring.cq) = 1.1 V and the ring's IB pin at 1.65 V added to the .nodeset, ring_top converged at all three corners (4.0518, 3.28653 and 4.94776 GHz, against 3.95467, 3.11204 and 4.88025 GHz for the product). The drift deck with ring_top's loads still lost the operating point at -40 C at typical and slow with that .nodeset, with the same nodes set for -40 C, and without any hint. Only the fast pair ran there (+0.44%).
+
 ## Runs
 
-The scratch deck is the ring bench's drift section with 0 V ammeters on the ring's and the v2i's IB and on ITUNE. Its copies with the bias cell and the regulator carry ring_top's .nodeset. It was run on the netlists and extraction of commit f5356e0 (`make netlist layout extract`), with the header that tools/bench.tcl writes for each corner, the temperature set after each reset, and the extracted ring, v2i and buffers in place of their schematics for the extraction rows. The mixed sections were written into that header by hand. The bias cell's currents at 25 C come from an operating-point deck of the cell alone with its outputs held at 1.15 V. The bias bench was run on the same header with the bias netlist of attempt 3, and the ring bench (ideal sources, schematics) with the ring and v2i netlists of the attempts at fast and slow, once more at fast with its VCE list reading Q1's collector CQ and the follower (TOP to BF) in place of IB.
+The scratch deck is the ring bench's drift section with 0 V ammeters on the ring's and the v2i's IB and on ITUNE. Its copies with the bias cell and the regulator carry ring_top's .nodeset. It was run on the netlists and extraction of commit f5356e0 (`make netlist layout extract`), with the header that tools/bench.tcl writes for each corner, the temperature set after each reset, and the extracted ring, v2i and buffers in place of their schematics for the extraction rows. The mixed sections were written into that header by hand. The bias cell's currents at 25 C come from an operating-point deck of the cell alone with its outputs held at 1.15 V. The bias bench was run on the same header with the bias netlist of attempt 3, and the ring bench (ideal sources, schematics) with the ring and v2i netlists of the attempts at fast and slow, and with attempt 3 and the VCE fix at fast and typical with its VCE list reading Q1's collector CQ and the follower (TOP to BF) in place of IB.
