@@ -146,6 +146,7 @@ test:
 	tclsh tests/tools/crossings_test.tcl
 	tclsh tests/flow/flow_figures_test.tcl
 	tclsh tests/loop/divider_order_test.tcl
+	tclsh tests/loop/ring_top_order_test.tcl
 	tclsh tests/tools/datasheet_test.tcl
 	tclsh tests/tools/merge_parallel_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
