@@ -30,4 +30,4 @@ The fixes above each suited one netlist, so the deck now hints every named node 
 | Schematic with wire loads | slow | 4 | 4, dynamic gmin |
 | Schematic with wire loads | fast | 4 | 4, plain Newton |
 
-At typical and fast the kit's NaN temperature warning is gone. At slow (125 C) it stays, and hints on the HBT temperature nodes did not remove it, but dynamic gmin stepping converges in every order. The frequency did not move where both decks converge: `signoff run -j 1 signoff/ring.toml` gave 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast, and the whole transient in file order gave 4.22319 and 5.35138 GHz at typical and fast with wire loads and 4.19242 GHz at slow without them, with either deck. When a netlist change moves a cell's operating point, the hints are taken again from a converged run at the three corners.
+At typical and fast the kit's NaN temperature warning is gone. At slow (125 C) it stays, and hints on the HBT temperature nodes did not remove it, but dynamic gmin stepping converges in every order. The frequency did not move where both decks converge: `signoff run -j 1 signoff/ring.toml` gave 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast, and the whole transient in file order gave 4.22319 and 5.35138 GHz at typical and fast with wire loads and 4.19242 GHz at slow without them, with either deck. When a netlist change moves a cell's operating point, tools/ring_top_nodeset.tcl takes the hints again from the extraction's operating point at the three corners.
