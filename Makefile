@@ -137,8 +137,8 @@ flow: netlist rtl/gain_table.svh
 
 # TESTS AND SIGN-OFF
 # The Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader,
-# the divider's operating point in shuffled device orders, the datasheet generator and the merge
-# of parallel devices in an extraction, then pytest
+# the operating points of the divider and of ring_top in shuffled device orders, the datasheet
+# generator and the merge of parallel devices in an extraction, then pytest
 test:
 	tclsh tests/logic/gain_rom_test.tcl
 	tclsh tests/logic/logic_bands_test.tcl
