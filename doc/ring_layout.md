@@ -225,3 +225,22 @@ The first table is the slow corner, where no code changed with the new table. At
 | fast | 1, 2, 2, 3, 3, 4 | 11, 9, 11, 10, 10, 12 | 2.115 to 2.766 | 62.5 to 63.7 | 5.74 to 7.11 |
 
 Every case now lies inside the bandwidth row. Typical N = 28 gives 1.709 MHz at code 10 (1.415 MHz at code 8 before), and fast N = 24 and 26 give 2.679 and 2.766 MHz at code 11 (2.928 and 3.032 MHz at code 12 before). Both corners print lock_code_mismatches = 1. The lock run's logic settles on code 13 instead of 12 at typical N = 24 and on code 10 instead of 11 at fast N = 26. On the schematics these changes moved slow and slow_cold N = 24 to code 13 (1.980 and 2.860 MHz) and fast N = 26 to code 11 (2.350 MHz), and every other case kept its code and figures.
+
+### Loop bench on the extraction
+
+`LOOP_JOBS=3 tclsh tools/bench.tcl loop slow DIR` (LOOP_JOBS=2 at typical and fast), with [[cell]] entries for all six drawn cells in a scratch copy of signoff/pll.toml on commit 37458a0, ran the loop bench at N = 29 on the extracted ring, v2i, buffers, bias cell, regulator and first divider cell, with the other blocks from their schematics. Every loop row is met at every corner:
+
+| Figure | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| band, gain code | 5, 10 | 7, 14 | 3, 10 | |
+| lock_ppm | 5.05 | 4.11 | 23.69 | lock, 100 at most |
+| tie_pp_ps | 0.585 | 0.505 | 2.520 | det_jitter, 6 at most |
+| count_error | 0 | 0 | 0 | transistor_count, 0 |
+| correction_pct | 59.67 | 55.19 | 58.62 | transistor_correction, 1 at least |
+| spur_dbc | -51.88 | -58.89 | -48.97 | ref_spur, -35 at most |
+| gap_ps | 715 | 603 | 796 | pulse_gap, 0 at least |
+| step_error_pct | 4.49 | 7.54 | 13.51 | model_agreement, 20 at most |
+| power_mw | 34.64 | 25.85 | 46.11 | power, 50 at most |
+| cpu_path_s | 1229 | 1165 | 1470 | |
+
+The fast corner ran its settling run twice. The runs shared the machine with other work, so their CPU times compare only roughly with those of a CI run. The reff and ring_mismatch benches were not run on the extraction.
