@@ -33,51 +33,6 @@ foreach {net y} {EN 74.2 IB 75.0 VREF 75.8 TAIL 76.6 VREG 77.4 X 78.2 G 79.0 DP 
     track $net $y
 }
 
-# A kit MOS with its gate bar on one side of its channel (face up: above it), its even
-# strips joined on a Metal1 bar on the far side and its odd strips on a Metal2 bar across
-# its middle. Returns the heights of the gate, odd and even bars.
-proc fet {cell x y fingers length height face} {
-    place $cell $x $y
-    set step [expr {$length + 0.38}]
-    set width [expr {$fingers * $step + 0.3}]
-    if {$face eq "down"} {
-        set gate [expr {$y - 0.45}]
-        rect poly [expr {$x + 0.34}] [expr {$y - 0.7}] [expr {$x + 0.34 + ($fingers - 1) * $step + $length}] [expr {$y - 0.18}]
-        set even [expr {$y + $height + 0.7}]
-        set stripLow [expr {$y + $height - 0.1}]
-        set stripHigh $even
-    } else {
-        set gate [expr {$y + $height + 0.45}]
-        rect poly [expr {$x + 0.34}] [expr {$y + $height + 0.18}] [expr {$x + 0.34 + ($fingers - 1) * $step + $length}] [expr {$y + $height + 0.7}]
-        set even [expr {$y - 0.7}]
-        set stripLow $even
-        set stripHigh [expr {$y + 0.1}]
-    }
-    set middle [expr {$y + $height / 2.0}]
-    for {set j 0} {$j < $fingers} {incr j} {
-        set fx [expr {$x + 0.34 + $j * $step + $length / 2.0}]
-        rect pc [expr {$fx - 0.15}] [expr {$gate - 0.15}] [expr {$fx + 0.15}] [expr {$gate + 0.15}]
-    }
-    set first [expr {$x + 0.34 + $length / 2.0 - 0.2}]
-    set last [expr {$x + 0.34 + ($fingers - 1) * $step + $length / 2.0 + 0.2}]
-    rect m1 $first [expr {$gate - 0.2}] $last [expr {$gate + 0.2}]
-    set odd {}
-    for {set j 0} {$j <= $fingers} {incr j} {
-        set sx [expr {$x + 0.15 + $j * $step}]
-        if {$j % 2} {
-            via $sx $middle 1 2
-            lappend odd $sx
-        } else {
-            rect m1 [expr {$sx - 0.08}] $stripLow [expr {$sx + 0.08}] $stripHigh
-        }
-    }
-    rect m1 $x [expr {$even - 0.2}] [expr {$x + $width}] [expr {$even + 0.2}]
-    if {[llength $odd] > 1} {
-        rect m2 [expr {[lindex $odd 0] - 0.2}] [expr {$middle - 0.2}] [expr {[lindex $odd end] + 0.2}] [expr {$middle + 0.2}]
-    }
-    return [list $gate $middle $even]
-}
-
 # wiring to a track: drop from Metal1, dropBar from a Metal2 bar, rise on Metal4 from
 # Metal1 under the row
 set ::drops {}
