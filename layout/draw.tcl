@@ -43,7 +43,8 @@ proc pin {name layer x y} {
 
 # A kit MOS with its gate bar on the side of its channel (face down: below it), its even
 # strips (sources) joined on a Metal1 bar on the far side, and its odd strips (drains) on a
-# Metal2 bar across its middle. Returns the heights of the gate, drain and source bars.
+# Metal2 bar across its middle. Returns the heights of the gate, drain and source bars and
+# the device's width.
 proc fet {cell x y fingers length height face} {
     place $cell $x $y
     set step [expr {$length + 0.38}]
@@ -83,5 +84,5 @@ proc fet {cell x y fingers length height face} {
     if {[llength $drains] > 1} {
         rect m2 [expr {[lindex $drains 0] - 0.2}] [expr {$middle - 0.2}] [expr {[lindex $drains end] + 0.2}] [expr {$middle + 0.2}]
     }
-    return [list $gate $middle $source]
+    return [list $gate $middle $source $width]
 }
