@@ -22,8 +22,8 @@ between two follower sources around a fixed centre current.
 
 The table is written by `make datasheet` from one whole CI run, which its first line names.
 The rows of signoff/pll.toml are simulated on the schematic netlists with estimated wire
-loads, and ring_top_band and ring_top_band_ip on the extracted ring, v2i and buffers with the
-undrawn bias cell, regulator and divider cell from their schematics (signoff/ring.toml). The
+loads, and ring_top_band and ring_top_band_ip on the extracted ring, v2i, buffers, bias cell,
+regulator and first divider cell (signoff/ring.toml). The
 corners are typical (tt, 25 C, 1.2 V and 2.5 V), slow (ss and wcs, 125 C, -5%) and fast (ff
 and bcs, -40 C, +5%). The loop rows are from N = 29: lock and TIE from the settling run with
 the fitted oscillator and divider, count, correction, spur, gaps and power from the
@@ -35,7 +35,7 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, which took 3610 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 7631610 on 2026-12-23 05:15 UTC, which took 3146 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -51,23 +51,23 @@ These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, 
 | r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
 | r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
 | pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.401 to 2.596 | model bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.35 to 2.596 | model bench | met |
 | phase_margin | min 50 deg | 64.69 to 65.4 | 65.08 to 66.99 | 62.8 to 63.64 | model bench | met |
 | lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
 | integrated_jitter | max 10 ps | n/a | 9.934 | n/a | model bench | met |
 | model_agreement | max 20 % | 6.717 | 15.89 | 6.822 | loop bench | met |
 | power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
 | quadrature | min -5, max 5 ps | -12.49 to 11.22 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
-| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 249.3 | 141.4 to 152.9 | model bench | stretch |
+| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 243.9 | 141.4 to 156.9 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.4695 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0649 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.5718 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0551 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
+| ring_top_band | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 | ring_drift | min -3, max 3 % | -0.1856 | -2.434 | 2.348 | ring bench | met |
 | bandwidth_crossings | min 1.5, max 3.0 MHz | 1.719 to 2.902 | n/a | n/a | model_crossings bench | met |
-| phase_margin_crossings | min 50 deg | 57.56 to 64.86 | n/a | n/a | model_crossings bench | met |
+| phase_margin_crossings | min 50 deg | 57.56 to 64.59 | n/a | n/a | model_crossings bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -89,30 +89,29 @@ These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, 
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 689.2 | 564.9 | 772.4 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8267 | 0.8472 | pulsegen bench | met |
-| ring_top_band_ip | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
+| ring_top_band_ip | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 
 <!-- end of results -->
 
 
-The drawn ring, v2i and output buffer are also judged by signoff/ring.toml: DRC, LVS and
-extraction, the rows ring_top_band and ring_top_band_ip (the top of the fastest band, at
+The drawn ring, v2i, output buffer, bias cell, regulator and first divider cell are judged by
+signoff/ring.toml: DRC, LVS and extraction, the rows ring_top_band and ring_top_band_ip (the top of the fastest band, at
 least 2.9 GHz), and the planted layout fault band_cap_open (the strap of one band capacitor
 cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
 (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 as umber_pulse runs it:
 IB from the bias cell, VREG from the regulator, CKI and CKQ on the loop decks' 8.1 um
-cap_cmim, the divider clock into the first div23_cml cell and the dummy buffer open. The
-bias cell, the regulator and div23_cml are not drawn, so signoff holds both rows to their
-items with those three cells from their schematics and the drawn blocks extracted, and the
-rows stay pending, so the configuration ends SIGNOFF OPEN, which is not signed off. In the CI
-run of dced547 they gave 3.955, 3.112 and 4.880 GHz at typical, slow and fast, and every
-drawn check passed. The configuration
-signs off on the project's own extraction (`make extract`): Magic's netlist from `signoff
+cap_cmim, the divider clock into the first div23_cml cell and the dummy buffer open, every
+one of them extracted. In the CI run of 7631610 the configuration gave SIGNOFF PASS, with
+3.955, 3.113 and 4.879 GHz at typical, slow and fast. The deck hints every node at its
+operating point on the extraction (tools/ring_top_nodeset.tcl writes the hints), and `make
+test` runs its operating point in shuffled device orders on the extraction and on the
+schematics. The configuration signs off on the project's own extraction (`make extract`): Magic's netlist from `signoff
 extract` with parallel fingers and units merged, floating nets folded into the couplings
 between their neighbours, and the capacitors under 10 aF left out after the fold
-(tools/merge_parallel.tcl), which keeps 70 to 91% of Magic's capacitance.
+(tools/merge_parallel.tcl), which keeps 70 to 100% of Magic's capacitance.
 signoff/pll.toml still simulates the schematics with their wire loads, whose phase-node
 estimate (15 fF) now matches the drawn routes (doc/ring_layout.md gives the figures of the
-ring and model benches on the extraction, and the pending row ring_layout what is still
+ring, model and loop benches on the extraction, and the pending row ring_layout what is still
 open there). tools/bench.tcl takes the same cells as signoff/pll.toml. One 12 ns ring
 transient at typical (band 4, VTUNE 0.5 V) took 12.4 to 12.6 s of CPU on the extraction,
 against 11.5 s on the schematic cells with wire loads, on the shared machine outside CI
@@ -145,8 +144,8 @@ on the shared eight-core machine while other simulations ran, so the wall times 
 | Target | What it does | Trial |
 |---|---|---|
 | `make netlist` | xschem netlists of every leaf schematic in build/netlist | 1 s (697a4ef) |
-| `make layout` | the drawn ring, v2i and buffers from layout/*.tcl in build/layout | inside make extract |
-| `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all three without BLOCK) | 19 s for all three with their layout, 11 s of CPU (363f966) |
+| `make layout` | the six drawn blocks (ring, v2i, buffer, bias cell, regulator, first divider cell) from layout/*.tcl in build/layout | inside make extract |
+| `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all six without BLOCK) | 19 s for the first three with their layout, 11 s of CPU (363f966); all six not timed |
 | `make plot` | doc/ring_layout.png from the drawn ring | not tried |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command | 698 s, 407 s of CPU (363f966) |
 | `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) | 1012 s with MODEL_JOBS=1, 741 s of CPU (363f966) |
@@ -175,27 +174,26 @@ whole runs on eight cores so far:
 | 103213f | 4695 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 45 of 45 items in 3780 s, faults 3 of 3 caught in 826 s; loop cpu_path_s 1730, 2222 and 2216 s at typical, slow and fast), signoff/ring.toml SIGNOFF PASS; for its first 20 minutes the machine also carried up to six simulations of other work |
 | dced547 | 3610 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2836 s, faults 3 of 3 caught in 704 s; loop cpu_path_s 1900, 1541 and 1501 s at typical, slow and fast; model_crossings 1061 s of CPU), signoff/ring.toml SIGNOFF OPEN (ring_top_band and ring_top_band_ip pending while the bias cell, regulator and divider cell are undrawn; every drawn check passed) |
 | 4f16215 | 3388 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2664 s, faults 3 of 3 caught in 673 s; loop cpu_path_s 1759, 1389 and 1401 s at typical, slow and fast), signoff/ring.toml SIGNOFF OPEN (the same two rows pending); documents, pending text and the datasheet generator changed since dced547 |
+| f5356e0 | 3008 s | PASS, as the landing check reported it; its logs were not kept here |
+| 7631610 | 3146 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2394 s, faults 3 of 3 caught in 640 s; loop cpu_path_s 1582, 1245 and 1234 s at typical, slow and fast; model_crossings 984 s of CPU), signoff/ring.toml SIGNOFF PASS (every cell of the ring bench drawn) |
 
-The run of dced547 is the one that the results table names: a fresh clone with an empty
-HOME, eight cores and 60 minutes, with nothing else on the machine. signoff/pll.toml is
-signed off; signoff/ring.toml ends SIGNOFF OPEN, because its two rows run the undrawn bias
-cell, regulator and divider cell beside the extracted blocks and stand pending. Since
-103213f the ring's fixed capacitors are smaller and its wire estimate matches the drawn
-routes (the schematic's band figures move by 0.02% at most), benches/ring_top.sp runs the
-IP's bias, regulator and loads, the gain table holds the cells that the slow_cold and
-fast_hot_low crossings pick within the bandwidth window, and the model_crossings bench
-judges bandwidth and phase margin there. That table moved slow, N = 29, from code 15 to 14,
-so integrated jitter rose from 9.558 to 9.934 ps against 10, and supply jitter at slow to
-249 ps. The stretch rows gate nothing: quadrature gave a 3 sigma of -12.49 to +11.22 ps over
-30 samples at typical, and supply jitter 141 to 249 ps. The loop benches' longest paths took
-1900, 1541 and 1501 s of CPU at typical, slow and fast. A CI run of 60 minutes is met by this run
-only at its edge.
+The run of 7631610 is the one that the results table names: a fresh clone with an empty
+HOME, eight cores and 60 minutes, with nothing else on the machine. Both configurations are
+signed off. Since dced547 the bias cell, the regulator and the first divider cell are drawn,
+so signoff/ring.toml measures its two rows on the layout, and the gain table is also held in
+the bandwidth window on model runs of the extraction (Loop model, Gain table). Integrated
+jitter at slow is 9.934 ps against 10 on the schematics. The stretch rows gate nothing:
+quadrature gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply
+jitter 141 to 244 ps. The loop benches' longest paths took 1582, 1245 and 1234 s of CPU at
+typical, slow and fast. The commits after 7631610 change documents and pending text, and
+move one layout helper into layout/draw.tcl, after which make layout writes the same
+blocks.
 
-Outside CI at typical, on the extraction and on a machine shared with other runs, the ring
-bench took 505 s on one core, ring_mismatch 992 s of CPU for its 30 samples, the reff bench
-926 s, and the loop bench 2135 s of CPU on its longest path, with two settling runs (commit
-53130ba). The whole-IP runs cost about 1.6 times their schematic time on the extraction,
-most of it through the v2i.
+Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
+(scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,
+with 1229, 1165 and 1470 s of CPU on its longest path. At typical on the extraction the ring
+bench took 505 s on one core, ring_mismatch 992 s of CPU for its 30 samples and the reff
+bench 926 s (commit 53130ba).
 
 ## Control logic and model
 

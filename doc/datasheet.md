@@ -1,8 +1,9 @@
 # umber-pulse datasheet
 
 umber-pulse multiplies a 100 MHz reference by N = 24 to 29 and gives four quadrature
-phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i and the output buffer are drawn,
-and ring_top_band is judged on their extraction (see Ring layout). The control logic is
+phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i, the output buffer, the bias cell,
+the regulator and the first divider cell are drawn, and ring_top_band is judged on their
+extraction (see Ring layout). The control logic is
 placed and routed by the kit's OpenROAD flow (see Control logic). Every other figure is from
 schematic netlists with estimated wire loads.
 
@@ -53,7 +54,7 @@ The corners are those of the specification's limits (signoff/pll.limits.toml), a
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, which took 3610 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 7631610 on 2026-12-23 05:15 UTC, which took 3146 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -69,23 +70,23 @@ These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, 
 | r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
 | r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
 | pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.401 to 2.596 | model bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.35 to 2.596 | model bench | met |
 | phase_margin | min 50 deg | 64.69 to 65.4 | 65.08 to 66.99 | 62.8 to 63.64 | model bench | met |
 | lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
 | integrated_jitter | max 10 ps | n/a | 9.934 | n/a | model bench | met |
 | model_agreement | max 20 % | 6.717 | 15.89 | 6.822 | loop bench | met |
 | power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
 | quadrature | min -5, max 5 ps | -12.49 to 11.22 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
-| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 249.3 | 141.4 to 152.9 | model bench | stretch |
+| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 243.9 | 141.4 to 156.9 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.4695 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0649 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.5718 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0551 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
-| ring_top_band | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
+| ring_top_band | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 | ring_drift | min -3, max 3 % | -0.1856 | -2.434 | 2.348 | ring bench | met |
 | bandwidth_crossings | min 1.5, max 3.0 MHz | 1.719 to 2.902 | n/a | n/a | model_crossings bench | met |
-| phase_margin_crossings | min 50 deg | 57.56 to 64.86 | n/a | n/a | model_crossings bench | met |
+| phase_margin_crossings | min 50 deg | 57.56 to 64.59 | n/a | n/a | model_crossings bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -107,7 +108,7 @@ These results are from the `.ci/run` of commit dced547 on 2026-12-22 22:59 UTC, 
 | mmd_vce | max 1.5 V | 1.233 | 1.15 | 1.433 | mmd bench | met |
 | pulse_gaps_open_loop | min 500 ps | 689.2 | 564.9 | 772.4 | pulsegen bench | met |
 | r3_pulse_n24 | max 1.0 ns | 0.8366 | 0.8267 | 0.8472 | pulsegen bench | met |
-| ring_top_band_ip | min 2.9 GHz | 3.955 | 3.112 | 4.88 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads (bias, ldo and div23_cml undrawn) | pending |
+| ring_top_band_ip | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 
 <!-- end of results -->
 
@@ -121,7 +122,7 @@ output mirror and the ring's loads (doc/supply.md).
 
 <!-- ring: written by make datasheet (tools/datasheet.tcl) -->
 
-Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit dced547. doc/tuning_curves.png plots them.
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit 7631610. doc/tuning_curves.png plots them.
 
 | Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -152,26 +153,29 @@ Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffe
 
 ## Ring layout
 
-The ring with its band bank, bias diodes and band level shifters, the v2i with its gain trim
-and the CML output buffer are drawn in Magic by layout/ring.tcl, layout/v2i.tcl and
-layout/cmlbuf.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them on the
+The ring with its band bank, bias diodes and band level shifters, the v2i with its gain trim,
+the CML output buffer, the bias cell, the regulator and the first divider cell are drawn in
+Magic by layout/ring.tcl, layout/v2i.tcl, layout/cmlbuf.tcl, layout/bias.tcl, layout/ldo.tcl
+and layout/div23_cml.tcl (notes in doc/ring_layout.md). signoff/ring.toml judges them on the
 project's own extraction (`make extract`), in which parallel fingers and units are merged and
 floating nets are folded into their neighbours' couplings. Its rows ring_top_band and
-ring_top_band_ip read band 7 at VTUNE 0.8 V and v2i code 15 on the extracted blocks, with the
-bias cell's currents, VREG from the regulator and umber_pulse's buffer loads. In the CI run of dced547 they gave 3.95,
-3.11 and 4.88 GHz at typical, slow and fast, and stay pending while the bias cell, the
-regulator and div23_cml, which the bench takes from their schematics, are not drawn. The
-planted fault band_cap_open (a band capacitor's strap cut in a patched copy of
-layout/ring.tcl) must fail LVS. The benches of signoff/pll.toml still simulate the schematic
-ring, v2i and buffers with their estimated wire loads.
+ring_top_band_ip read band 7 at VTUNE 0.8 V and v2i code 15 with the bias cell's currents,
+VREG from the regulator and umber_pulse's buffer loads, all of them extracted. In the CI run
+of 7631610 they gave 3.955, 3.113 and 4.879 GHz at typical, slow and fast. The planted fault
+band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) must fail
+LVS. The benches of signoff/pll.toml still simulate the schematics with their estimated wire
+loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 
-From signoff/ring.toml in the CI run of commit dced547 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+From signoff/ring.toml in the CI run of commit 7631610 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
 
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
+| bias | 7121 | pass: no violation | pass: 55 devices and 20 ports match | pass: 327.9 fF and 0 resistors of wiring in build/signoff/ring/netlists/bias.spice |
 | cmlbuf | 923.4 | pass: no violation | pass: 9 devices and 7 ports match | pass: 21.14 fF and 0 resistors of wiring in build/signoff/ring/netlists/cmlbuf.spice |
+| div23_cml | 5627 | pass: no violation | pass: 71 devices and 12 ports match | pass: 199.8 fF and 0 resistors of wiring in build/signoff/ring/netlists/div23_cml.spice |
+| ldo | 10610 | pass: no violation | pass: 16 devices and 6 ports match | pass: 142.1 fF and 0 resistors of wiring in build/signoff/ring/netlists/ldo.spice |
 | ring | 15580 | pass: no violation | pass: 107 devices and 16 ports match | pass: 538.7 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
 | v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
 
@@ -189,7 +193,7 @@ a miss of the lock skew cancels. The step error compares the pair with the settl
 
 <!-- loop: written by make datasheet (tools/datasheet.tcl) -->
 
-From the loop bench at N = 29 in the CI run of commit dced547.
+From the loop bench at N = 29 in the CI run of commit 7631610.
 
 | Figure | Run | Meaning | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -211,7 +215,7 @@ From the loop bench at N = 29 in the CI run of commit dced547.
 | band | band decks | band kept by the search rule | 4 | 7 | 2 |
 | gain | band decks | gain code | 12 | 15 | 8 |
 | residual | band decks | residual count | 5 | 6 | 0 |
-| cpu_path_s | every run | CPU time on the longest path (s) | 1900 | 1541 | 1501 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 1582 | 1245 | 1234 |
 
 <!-- end of loop -->
 
@@ -223,7 +227,7 @@ lock time from enable. The temperature ends have not been run.
 
 <!-- model: written by make datasheet (tools/datasheet.tcl) -->
 
-From the model bench in the CI run of commit dced547: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+From the model bench in the CI run of commit 7631610: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
 
 | Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -233,7 +237,7 @@ From the model bench in the CI run of commit dced547: the per-period model fitte
 | typical | 27 | 3 | 12 | 0.678 | 2.268 | 65.4 | 7.75 | 167 |
 | typical | 28 | 4 | 11 | 0.489 | 2.522 | 64.73 | 6.47 | 155.5 |
 | typical | 29 | 4 | 12 | 0.611 | 2.549 | 64.69 | 7.75 | 154.3 |
-| slow | 24 | 4 | 12 | 0.549 | 1.817 | 66.69 | 7.75 | 249.3 |
+| slow | 24 | 4 | 13 | 0.545 | 1.98 | 66.41 | 7.75 | 236 |
 | slow | 25 | 5 | 15 | 0.357 | 2.079 | 66.2 | 6.38 | 220.1 |
 | slow | 26 | 5 | 14 | 0.497 | 2.48 | 65.08 | 5.1 | 195.1 |
 | slow | 27 | 5 | 12 | 0.669 | 1.779 | 66.99 | 7.02 | 243.9 |
@@ -241,7 +245,7 @@ From the model bench in the CI run of commit dced547: the per-period model fitte
 | slow | 29 | 6 | 14 | 0.539 | 2.306 | 65.2 | 7.75 | 190.4 |
 | fast | 24 | 1 | 12 | 0.406 | 2.401 | 62.8 | 7.11 | 151.3 |
 | fast | 25 | 1 | 9 | 0.522 | 2.571 | 63.35 | 5.74 | 141.4 |
-| fast | 26 | 2 | 12 | 0.409 | 2.571 | 63.33 | 7.11 | 144.2 |
+| fast | 26 | 2 | 11 | 0.402 | 2.35 | 63.1 | 7.11 | 156.9 |
 | fast | 27 | 2 | 8 | 0.517 | 2.497 | 63.52 | 7.11 | 148 |
 | fast | 28 | 3 | 12 | 0.377 | 2.596 | 63.47 | 5.74 | 144.6 |
 | fast | 29 | 3 | 9 | 0.467 | 2.439 | 63.64 | 5.1 | 152.9 |
@@ -300,24 +304,24 @@ compared with the layout.
 
 <!-- logic: written by make datasheet (tools/datasheet.tcl) -->
 
-From the logic and flow benches in the CI run of commit dced547. Both run once, at the corners of their own settings.
+From the logic and flow benches in the CI run of commit 7631610. Both run once, at the corners of their own settings.
 
 | Figure | Bench | Meaning | Value |
 |---|---|---|---|
 | failures | logic bench | failed cases of the logic bench | 0 |
 | listed_misses | logic bench | listed misses, which do not fail it | 0 |
 | reset_unknown | logic bench | unknown outputs after reset in Icarus | 0 |
-| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.4695 |
-| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.267 |
-| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1647 |
-| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0649 |
+| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.5718 |
+| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.312 |
+| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1456 |
+| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0551 |
 | route_violations | flow bench | router violations | 0 |
 | antenna_violations | flow bench | antenna violations | 0 |
-| die_area_um2 | flow bench | die area (um2) | 52110 |
-| core_area_um2 | flow bench | core area (um2) | 36470 |
-| cell_area_um2 | flow bench | standard cell area (um2) | 21810 |
-| cells | flow bench | standard cells | 1414 |
-| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.788 |
+| die_area_um2 | flow bench | die area (um2) | 52950 |
+| core_area_um2 | flow bench | core area (um2) | 37480 |
+| cell_area_um2 | flow bench | standard cell area (um2) | 22330 |
+| cells | flow bench | standard cells | 1466 |
+| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.774 |
 
 <!-- end of logic -->
 
@@ -329,9 +333,9 @@ The first three plots are written by `make datasheet` from the same run as the t
 
 | Plot | Shows | Made from |
 |---|---|---|
-| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit dced547 |
-| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit dced547 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
-| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit dced547 at slow |
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit 7631610 |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit 7631610 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit 7631610 at slow |
 | doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
 
 <!-- end of plots -->
