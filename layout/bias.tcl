@@ -8,25 +8,7 @@ source devices_bias.tcl
 # outputs. The capacitors lie over the field (CR) and over the PMOS rows (CC, CP).
 load bias -silent
 set W 81.0
-
-# wiring from a drawn terminal to a channel track, collected so that each track is drawn
-# once over its whole length
-proc track {net y} {
-    set ::trackY($net) $y
-    set ::trackX($net) {}
-}
-
-proc reach {net x} {
-    lappend ::trackX($net) $x
-}
-
-proc tracks {} {
-    foreach net [array names ::trackY] {
-        set xs [lsort -real $::trackX($net)]
-        set y $::trackY($net)
-        rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    }
-}
+set ::clashPitch 0.62
 
 # A second gate contact left of a single narrow finger, so that the gate and the drain can
 # both drop to the channel. Returns its x.
@@ -35,38 +17,6 @@ proc sideGate {x gate} {
     rect pc [expr {$x - 0.6}] [expr {$gate - 0.15}] [expr {$x - 0.3}] [expr {$gate + 0.15}]
     rect m1 [expr {$x - 0.65}] [expr {$gate - 0.2}] [expr {$x - 0.25}] [expr {$gate + 0.2}]
     return [expr {$x - 0.45}]
-}
-
-# wiring from a terminal to its net's track: drop from Metal1, dropBar from a Metal2 bar,
-# rise on Metal4 from Metal1 across the rows
-set ::drops {}
-proc note {x y1 y2} {
-    foreach {x0 low high} $::drops {
-        if {abs($x - $x0) < 0.62 && min($y1, $y2) < $high + 0.3 && max($y1, $y2) > $low - 0.3} {
-            puts "CLASH at x $x and $x0"
-        }
-    }
-    lappend ::drops $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
-}
-
-proc dropBar {net x y} {
-    set trackY $::trackY($net)
-    note $x $y $trackY
-    wire m2 $x $y $x $trackY
-    via $x $trackY 2 3
-    reach $net $x
-}
-
-proc drop {net x y} {
-    via $x $y 1 2
-    dropBar $net $x $y
-}
-
-proc rise {net x y} {
-    via $x $y 1 4
-    wire m4 $x $y $x $::trackY($net) 0.4
-    via $x $::trackY($net) 3 4
-    reach $net $x
 }
 
 # RAILS

@@ -86,3 +86,57 @@ proc fet {cell x y fingers length height face} {
     }
     return [list $gate $middle $source $width]
 }
+
+# CHANNEL WIRING
+# A terminal reaches its net's Metal3 track by drop (from Metal1), dropBar (from a Metal2
+# bar) or rise (on Metal4 from Metal1, across the rows). Each track is drawn once, by tracks,
+# over the span of every terminal that reached it. Two drops of different nets closer than
+# ::clashPitch whose spans overlap are reported as a CLASH in the script's log.
+set ::drops {}
+set ::clashPitch 0.8
+
+proc track {net y} {
+    set ::trackY($net) $y
+    set ::trackX($net) {}
+}
+
+proc reach {net x} {
+    lappend ::trackX($net) $x
+}
+
+proc tracks {} {
+    foreach net [array names ::trackY] {
+        set xs [lsort -real $::trackX($net)]
+        set y $::trackY($net)
+        rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+proc note {net x y1 y2} {
+    foreach {other x0 low high} $::drops {
+        if {$other ne $net && abs($x - $x0) < $::clashPitch && min($y1, $y2) < $high + 0.3 && max($y1, $y2) > $low - 0.3} {
+            puts "CLASH of $net and $other at x $x and $x0"
+        }
+    }
+    lappend ::drops $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
+}
+
+proc dropBar {net x y} {
+    set trackY $::trackY($net)
+    note $net $x $y $trackY
+    wire m2 $x $y $x $trackY
+    via $x $trackY 2 3
+    reach $net $x
+}
+
+proc drop {net x y} {
+    via $x $y 1 2
+    dropBar $net $x $y
+}
+
+proc rise {net x y} {
+    via $x $y 1 4
+    wire m4 $x $y $x $::trackY($net) 0.4
+    via $x $::trackY($net) 3 4
+    reach $net $x
+}

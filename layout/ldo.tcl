@@ -11,58 +11,8 @@ set W 120.0
 set nmosRow 62.5
 set pmosRow 81.5
 
-# CHANNEL TRACKS
-proc track {net y} {
-    set ::trackY($net) $y
-    set ::trackX($net) {}
-}
-
-proc reach {net x} {
-    lappend ::trackX($net) $x
-}
-
-proc tracks {} {
-    foreach net [array names ::trackY] {
-        set xs [lsort -real $::trackX($net)]
-        set y $::trackY($net)
-        rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
 foreach {net y} {EN 74.2 IB 75.0 VREF 75.8 TAIL 76.6 VREG 77.4 X 78.2 G 79.0 DP 79.8} {
     track $net $y
-}
-
-# wiring to a track: drop from Metal1, dropBar from a Metal2 bar, rise on Metal4 from
-# Metal1 under the row
-set ::drops {}
-proc note {net x y1 y2} {
-    foreach {other x0 low high} $::drops {
-        if {$other ne $net && abs($x - $x0) < 0.8 && min($y1, $y2) < $high + 0.3 && max($y1, $y2) > $low - 0.3} {
-            puts "CLASH of $net and $other at x $x and $x0"
-        }
-    }
-    lappend ::drops $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
-}
-
-proc dropBar {net x y} {
-    set trackY $::trackY($net)
-    note $net $x $y $trackY
-    wire m2 $x $y $x $trackY
-    via $x $trackY 2 3
-    reach $net $x
-}
-
-proc drop {net x y} {
-    via $x $y 1 2
-    dropBar $net $x $y
-}
-
-proc rise {net x y} {
-    via $x $y 1 4
-    wire m4 $x $y $x $::trackY($net) 0.4
-    via $x $::trackY($net) 3 4
-    reach $net $x
 }
 
 # a single-finger gate bar reaches out to the left, clear of the drain's drop

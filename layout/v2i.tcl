@@ -10,25 +10,6 @@ load v2i -silent
 set X0 7.6
 set pitch 1.8
 
-# wiring from a drawn terminal to a channel track, collected so that each track is drawn
-# once over its whole length
-proc track {net y} {
-    set ::trackY($net) $y
-    set ::trackX($net) {}
-}
-
-proc reach {net x} {
-    lappend ::trackX($net) $x
-}
-
-proc tracks {} {
-    foreach net [array names ::trackY] {
-        set xs [lsort -real $::trackX($net)]
-        set y $::trackY($net)
-        rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
 # BRIDGE
 # Columns from the middle out: RA1, RB1, RA2, RB2 and on, then the two pieces of RA16 and
 # RB16. Each side runs as a serpentine, so the taps k of both sides lie next to each other,
@@ -261,37 +242,7 @@ foreach net {GAIN3 GAIN2 GAIN1 GAIN0 VDD} {
 
 # CORE
 
-# wiring from a terminal to its net's track: drop from Metal1, dropBar from a Metal2 bar,
-# rise on Metal4 from Metal1 (under the rows), link on Metal4 between two tracks
-set ::drops {}
-proc note {x y1 y2} {
-    foreach {x0 low high} $::drops {
-        if {abs($x - $x0) < 0.8 && min($y1, $y2) < $high + 0.3 && max($y1, $y2) > $low - 0.3} {
-            puts "CLASH at x $x and $x0"
-        }
-    }
-    lappend ::drops $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
-}
-
-proc dropBar {net x y} {
-    set trackY $::trackY($net)
-    note $x $y $trackY
-    wire m2 $x $y $x $trackY
-    via $x $trackY 2 3
-    reach $net $x
-}
-
-proc drop {net x y} {
-    via $x $y 1 2
-    dropBar $net $x $y
-}
-
-proc rise {net x y} {
-    via $x $y 1 4
-    wire m4 $x $y $x $::trackY($net) 0.4
-    via $x $::trackY($net) 3 4
-    reach $net $x
-}
+# link on Metal4 between a net's two tracks
 
 proc link {net x} {
     set low $::trackY($net)
