@@ -186,8 +186,9 @@ jitter at slow is 9.934 ps against 10 on the schematics. The stretch rows gate n
 quadrature gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply
 jitter 141 to 244 ps. The loop benches' longest paths took 1582, 1245 and 1234 s of CPU at
 typical, slow and fast. The commits after 7631610 change documents and pending text, and
-move one layout helper into layout/draw.tcl, after which make layout writes the same
-blocks.
+move helpers that three layout scripts each had into layout/draw.tcl, after which make
+layout writes the same .mag files and signoff/ring.toml still gives SIGNOFF PASS with the
+same figures.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,
