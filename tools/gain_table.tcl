@@ -95,8 +95,10 @@ proc figures {path} {
     return $found
 }
 
-# Band, residual, code, lock point, kappa and bandwidth of each N in a model bench log
-proc modelRuns {path} {
+# Band, residual, code, lock point, kappa and bandwidth of each N in a model bench log, and
+# the bandwidth at which its noise budget reaches the jitter limit (empty without a budget)
+proc modelLog {path} {
+    global jitterLimit jitterSlope
     set model [figures $path]
     set handle [open $path]
     set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
@@ -119,24 +121,14 @@ proc modelRuns {path} {
             code [dict get $model code_$n] lock [dict get $model lock_v_$n] kappa [dict get $model kappa_$n] \
             width $width]
     }
-    return $runs
-}
-
-# Bandwidth at which the noise budget of a model bench log reaches the jitter limit, or
-# nothing where the log has no budget
-proc jitterFloor {path} {
-    global jitterLimit jitterSlope
-    set model [figures $path]
-    if {![dict exists $model rj_ps]} {
-        return ""
+    set floor ""
+    if {[dict exists $model rj_ps]} {
+        if {[llength $widths] < 14} {
+            fail "$path: rj_ps without the noise budget's bw_mhz"
+        }
+        set floor [expr {[lindex $widths 13] * ([dict get $model rj_ps] / $jitterLimit) ** (1.0 / $jitterSlope)}]
     }
-    set handle [open $path]
-    set widths [regexp -all -inline -line {^bw_mhz\s*=\s*(\S+)\s*$} [read $handle]]
-    close $handle
-    if {[llength $widths] < 14} {
-        fail "$path: rj_ps without the noise budget's bw_mhz"
-    }
-    return [expr {[lindex $widths 13] * ([dict get $model rj_ps] / $jitterLimit) ** (1.0 / $jitterSlope)}]
+    return [dict create runs $runs floor $floor]
 }
 
 # RING FIGURES
@@ -323,8 +315,9 @@ foreach corner $corners {
         continue
     }
     lappend modelCorners $corner
-    set widthFloor($corner,29) [jitterFloor [dict get $options model_$corner]]
-    dict for {n run} [modelRuns [dict get $options model_$corner]] {
+    set log [modelLog [dict get $options model_$corner]]
+    set widthFloor($corner,29) [dict get $log floor]
+    dict for {n run} [dict get $log runs] {
         dict with run {}
         set modelCase($corner,$n) [list $band $code $width]
         if {$corner in $crossingCorners} {
@@ -343,8 +336,9 @@ foreach place $extractedPlaces {
     for {set code 0} {$code < 16} {incr code} {
         set codeRatio($place,$code) $codeRatio($corner,$code)
     }
-    set widthFloor($place,29) [jitterFloor [dict get $options model_$place]]
-    dict for {n run} [modelRuns [dict get $options model_$place]] {
+    set log [modelLog [dict get $options model_$place]]
+    set widthFloor($place,29) [dict get $log floor]
+    dict for {n run} [dict get $log runs] {
         dict with run {}
         set modelCase($place,$n) [list $band $code $width]
         lappend cases [dict create corner $place n $n band $band count - residual [expr {abs($residual)}] \
