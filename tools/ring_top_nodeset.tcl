@@ -20,6 +20,7 @@ proc write_text {path text} {
 }
 
 set root [pwd]
+source [file join [file dirname [info script]] ring_top_deck.tcl]
 set deckPath benches/ring_top.sp
 set work [file join $root build ring-top-nodeset]
 set cells {v2i ring cmlbuf bias ldo div23_cml}
@@ -68,16 +69,8 @@ foreach corner $corners {
     }
     regexp {\.param vcc=(\S+)} [read_text $header] -> vcc
     dict set supply $corner $vcc
-    set lines [split $deck \n]
-    set text "[lindex $lines 0]\n.include $header\n"
-    append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
-    foreach cell $cells {
-        append text ".include [file join $root build extracted-own $cell.spice]\n"
-    }
-    set body [join [lrange $lines 1 end] \n]
-    append text [string range $body 0 [string first "\n.control" $body]]
-    append text ".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n"
-    write_text [file join $work $corner.sp] $text
+    set paths [lmap cell $cells {file join $root build extracted-own $cell.spice}]
+    write_text [file join $work $corner.sp] [ring_top_op_deck $deck $header $kit $paths all]
     cd $work
     set status [catch {exec ngspice -b $corner.sp -o $corner.log 2>@1} message]
     cd $root

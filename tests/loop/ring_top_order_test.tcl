@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tests check.tcl]
 source [file join $root tests loop shuffled.tcl]
+source [file join $root tools ring_top_deck.tcl]
 cd $root
 set work [file join $root build ring-top-order-test]
 file delete -force $work
@@ -21,20 +22,9 @@ set tolerance 1e-3 ;# V
 # Probe voltages at the deck's operating point, or an error
 proc operating_point {name corner paths} {
     global work root kit probes
-    set deck [split [read_text [file join $root benches ring_top.sp]] \n]
-    set text "[lindex $deck 0]\n.include [file join $work $corner header.spice]\n"
-    append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
-    foreach path $paths {
-        append text ".include $path\n"
-    }
-    set body [join [lrange $deck 1 end] \n]
-    set control [string first "\n.control" $body]
-    if {$control < 0} {
-        error "$name: the deck has no control section"
-    }
-    append text [string range $body 0 $control]
-    append text ".control\nset num_threads=1\nop\nprint [join [lmap node $probes {format v(%s) $node}]]\n.endc\n.end\n"
-    write_text [file join $work $name.sp] $text
+    set deck [read_text [file join $root benches ring_top.sp]]
+    set print [join [lmap node $probes {format v(%s) $node}]]
+    write_text [file join $work $name.sp] [ring_top_op_deck $deck [file join $work $corner header.spice] $kit $paths $print]
     set here [pwd]
     cd $work
     set status [catch {exec ngspice -b $name.sp -o $name.log 2>@1} message]
