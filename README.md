@@ -188,7 +188,8 @@ jitter 141 to 244 ps. The loop benches' longest paths took 1582, 1245 and 1234 s
 typical, slow and fast. The commits after 7631610 change documents and pending text, and
 move helpers that three layout scripts each had into layout/draw.tcl, after which make
 layout writes the same .mag files and signoff/ring.toml still gives SIGNOFF PASS with the
-same figures.
+same figures. Two generators were also tidied: tools/gain_table.tcl writes the same table
+from the same logs, and tools/ring_top_nodeset.tcl the same hints.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,
