@@ -227,7 +227,16 @@ set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
 }
-submit bands model_bands.sp {} {}
+# The ring decks feed the ring as umber_pulse does, from the bias cell and the regulator,
+# and take ring_top's operating-point hints, which tools/ring_top_nodeset.tcl writes.
+set ringTop [read_file [file join $root benches ring_top.sp]]
+set hintStart [string first "* The hints below are written by tools/ring_top_nodeset.tcl.\n" $ringTop]
+set hintEnd [string first "\n.options" $ringTop]
+if {$hintStart < 0 || $hintEnd < $hintStart} {
+    fail "benches/ring_top.sp has no operating-point hints ahead of its .options line"
+}
+set hints [list {$HINTS} [string range $ringTop $hintStart $hintEnd]]
+submit bands model_bands.sp {} {} $hints
 
 # The divider decks need nothing from the others, so they are queued at once.
 set timingNames {div_period_ns mo2_start_ns mo2_width_ns mo3_start_ns mo3_width_ns
@@ -257,7 +266,7 @@ set ringKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
 foreach key $ringKeys {
     lassign [split $key _] band code
-    submit ring$key model_ring.sp [dict create band $band gain $code] {bands}
+    submit ring$key model_ring.sp [dict create band $band gain $code] {bands} $hints
 }
 foreach key $ringKeys {
     lassign [split $key _] band code

@@ -1,12 +1,13 @@
 model bench, ring with v2i and buffers, every band at VTUNE = 0.5 V
 .param band=0 vtune=0.5 supply=1
 * SUPPLIES
-* The IB feeds hang on their own source, as in the ring bench.
+* The bias cell, the regulator and the divider cell have their own source, as in
+* benches/ring_top.sp, so a VCC step moves the ring and the v2i alone.
 Vcc vcc 0 {vcc*supply}
 Vccb vccb 0 {vcc}
 Vbias vbias 0 {vcc}
+Vdiv vdiv 0 {vcc}
 Vdd vdd 0 {vdd}
-Vreg vreg 0 1.0
 
 * TUNING AND BAND
 .param bit2={floor(band/4)} bit1={floor(band/2)-2*floor(band/4)} bit0={band-2*floor(band/2)}
@@ -27,13 +28,11 @@ Vg2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 Vg1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 Vg0 gain0 0 {vdd*(gain-2*floor(gain/2))}
 
-* BIAS CURRENTS
-Iv2i vbias ib_v2i 50u
-Iring vbias ib_ring 50u
-Ibuf0 vbias ib_buf0 50u
-Ibuf1 vbias ib_buf1 50u
-Ibuf2 vbias ib_buf2 50u
-Ibuf3 vbias ib_buf3 50u
+* BIAS AND REGULATOR
+* Enabled and wired as in umber_pulse
+Xbias vdd ib_ldo ib_v2i ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib8 ib9 ib10 ib11
++ ib12 ib13 ib14 ib15 vref vbias 0 bias
+Xldo vdd vref ib_ldo vreg vbias 0 ldo
 
 * DUT
 Xv2i vtune gain3 gain2 gain1 gain0 ib_v2i itune vreg vcc vdd 0 v2i
@@ -44,20 +43,24 @@ Xbuf2 ph2p ph2n ckqp ckqn ib_buf2 vccb 0 cmlbuf
 Xbuf3 ph3p ph3n dump dumn ib_buf3 vccb 0 cmlbuf
 
 * OUTPUT LOADS
-XL1 ckip 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL2 ckin 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL3 divp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL4 divn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL5 ckqp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL6 ckqn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL7 dump 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
-XL8 dumn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+* As in umber_pulse and the datasheet: 8.1 um cap_cmim on each side of CKI and CKQ, the
+* divider clock on the first divider cell (divide by two, MI at a CML low level) and the
+* dummy buffer open.
+XL1 ckip 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+XL2 ckin 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+XL5 ckqp 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+XL6 ckqn 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
+Vmi vdiv mi 0.5
+Xdiv divp divn mi mi 0 mop mon op on ib_div vdiv 0 div23_cml
 
 * START-UP KICK
 * A short pull on one output moves the ring off its balanced operating point. An .ic on the
 * outputs stops the operating point from converging.
 Ikick ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
 
+* OPERATING POINT
+* The operating-point hints of benches/ring_top.sp, copied in by benches/model.tcl
+$HINTS
 .options method=trap
 
 .control

@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # Runs one bench at one corner outside the sign-off command, with the same environment.
 #
-#   tclsh tools/bench.tcl ?-schematic? BENCH CORNER RUNDIR ?NAME=VALUE ...?
+#   tclsh tools/bench.tcl ?-schematic? ?-config CONFIG? BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
 # BENCH is a deck in benches/ (ring, pfd, ...), a path to a deck, or one of the command
 # benches (loop, reff, model, model_crossings).
-# The cells are those of signoff/pll.toml: a drawn cell's extraction where a [[cell]] entry
-# names one, and build/netlist for the rest. -schematic takes every cell from build/netlist,
-# with the estimated wire loads.
+# The cells are those of the configuration (signoff/pll.toml unless -config names another):
+# a drawn cell's extraction where a [[cell]] entry names one (extracted or netlist), and
+# build/netlist for the rest. -schematic takes every cell from build/netlist, with the
+# estimated wire loads.
 # The corner is read from the locked limits, so the header matches the one that sign-off writes.
 # CORNER may also name a crossing of tools/crossing_table.tcl, which takes its supplies from
 # the limits' slow or fast corner. NAME=VALUE pairs become .param lines ahead of a deck's
@@ -19,12 +20,24 @@ proc fail {message} {
 }
 
 set schematic 0
-if {[lindex $argv 0] eq "-schematic"} {
-    set schematic 1
-    set argv [lrange $argv 1 end]
+set configPath signoff/pll.toml
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -schematic {
+            set schematic 1
+            set argv [lrange $argv 1 end]
+        }
+        -config {
+            set configPath [lindex $argv 1]
+            set argv [lrange $argv 2 end]
+        }
+        default {
+            fail "unknown option [lindex $argv 0]"
+        }
+    }
 }
 if {[llength $argv] < 3} {
-    fail "usage: tclsh tools/bench.tcl ?-schematic? BENCH CORNER RUNDIR ?NAME=VALUE ...?"
+    fail "usage: tclsh tools/bench.tcl ?-schematic? ?-config CONFIG? BENCH CORNER RUNDIR ?NAME=VALUE ...?"
 }
 lassign $argv bench corner runDir
 set overrides {}
@@ -59,21 +72,24 @@ dict for {key value} $found {
 }
 
 # DRAWN CELLS FROM THE CONFIGURATION
-# Each [[cell]] entry of signoff/pll.toml with an extracted key replaces that cell's
-# schematic netlist, as in a sign-off run.
-set handle [open signoff/pll.toml]
+# Each [[cell]] entry of the configuration with an extracted or netlist key replaces that
+# cell's schematic netlist, as in a sign-off run.
+if {[catch {open $configPath} handle]} {
+    fail "cannot read $configPath"
+}
 set configuration [read $handle]
 close $handle
 set extracted {}
 set entry {}
 foreach line [concat [split $configuration \n] {[end]}] {
     if {[regexp {^\s*\[} $line]} {
-        if {[dict exists $entry name] && [dict exists $entry extracted]
-                && [dict get $entry extracted] ne ""} {
-            dict set extracted [dict get $entry name] [dict get $entry extracted]
+        foreach key {extracted netlist} {
+            if {[dict exists $entry name] && [dict exists $entry $key] && [dict get $entry $key] ne ""} {
+                dict set extracted [dict get $entry name] [dict get $entry $key]
+            }
         }
         set entry [expr {[regexp {^\s*\[\[cell\]\]\s*$} $line] ? {kind cell} : {}}]
-    } elseif {[dict exists $entry kind] && [regexp {^\s*(name|extracted)\s*=\s*"([^"]*)"} $line -> key value]} {
+    } elseif {[dict exists $entry kind] && [regexp {^\s*(name|extracted|netlist)\s*=\s*"([^"]*)"} $line -> key value]} {
         dict set entry $key $value
     }
 }
