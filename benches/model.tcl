@@ -235,8 +235,10 @@ set hintEnd [string first "\n.options" $ringTop]
 if {$hintStart < 0 || $hintEnd < $hintStart} {
     fail "benches/ring_top.sp has no operating-point hints ahead of its .options line"
 }
-set hints [list {$HINTS} [string range $ringTop $hintStart $hintEnd]]
-submit bands model_bands.sp {} {} $hints
+write_file model_oscillator.spice [string map [list {$HINTS} [string range $ringTop $hintStart $hintEnd]] \
+    [read_file [file join $root benches model_oscillator.spice]]]
+submit bands model_bands.sp {} {}
+submit codes model_codes.sp {} {}
 
 # The divider decks need nothing from the others, so they are queued at once.
 set timingNames {div_period_ns mo2_start_ns mo2_width_ns mo3_start_ns mo3_width_ns
@@ -266,7 +268,7 @@ set ringKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
 foreach key $ringKeys {
     lassign [split $key _] band code
-    submit ring$key model_ring.sp [dict create band $band gain $code] {bands} $hints
+    submit ring$key model_ring.sp [dict create band $band gain $code] {bands}
 }
 foreach key $ringKeys {
     lassign [split $key _] band code
@@ -472,6 +474,7 @@ proc fit {ys regressors} {
 # LOCK TIME
 # The lock run of each N is queued as soon as its filter is fitted.
 source [file join $root benches model_lock.tcl]
+set unlocked {}
 
 foreach n $moduli {
     set case [dict get $cases $n]
@@ -695,36 +698,89 @@ proc open_below {a b f} {
     return [expr {[magnitude [transfer $a $b $f]] < 1}]
 }
 
-# FIGURES
-set ripple 0.02
-set rippleFrequency 1e6
-set figures {}
-foreach n $moduli {
-    set case [dict get $cases $n]
-    set filter [dict get $case filter]
-    set v [dict get $case lock]
+# Per-period model at a lock point v with the filter fitted at the case's own lock point
+# vFit. The rates through R1 do not depend on v, so the PFD gain follows the charge towards
+# VREG or ground.
+proc case_model {filter vFit v kappa} {
+    global period
     dict with filter {}
-    set model [dict create gain [expr {$v >= 0.5 ? $kUp : $kDown}] \
-        leak [expr {$tr * ($kUp / (1 - $v) + $kDown / $v)}] \
-        a21 $a21 a22 $a22 a32 $a32 a33 $a33 tP2 $tP2 tP3 $tP3 period $period kappa [dict get $case kappa]]
+    set rateUp [expr {$kUp / (1 - $vFit)}]
+    set rateDown [expr {$kDown / $vFit}]
+    return [dict create gain [expr {$v >= 0.5 ? $rateUp * (1 - $v) : $rateDown * $v}] \
+        leak [expr {$tr * ($rateUp + $rateDown)}] \
+        a21 $a21 a22 $a22 a32 $a32 a33 $a33 tP2 $tP2 tP3 $tP3 period $period kappa $kappa]
+}
 
-    lassign [loop_matrices $model 1] a b bFrequency
+# Bandwidth, phase margin and crossover of a model, or nothing without them below 50 MHz
+proc loop_figures {model} {
+    lassign [loop_matrices $model 1] a b
     set bw [scan_first [list closed_below $a $b]]
     lassign [loop_matrices $model 0] aOpen bOpen
     set crossover [scan_first [list open_below $aOpen $bOpen]]
     if {$bw eq "" || $crossover eq ""} {
-        fail "N = $n: no bandwidth or crossover below 50 MHz"
+        return {}
     }
     lassign [transfer $aOpen $bOpen $crossover] gr gi
     set margin [expr {180 + atan2(-$gi, -$gr) * 180 / acos(-1)}]
     while {$margin > 180} {
         set margin [expr {$margin - 360}]
     }
+    return [list $bw $margin $crossover]
+}
+
+# FIGURES
+set ripple 0.02
+set rippleFrequency 1e6
+set figures {}
+foreach n $moduli {
+    set case [dict get $cases $n]
+    set v [dict get $case lock]
+    set model [case_model [dict get $case filter] $v $v [dict get $case kappa]]
+    set found [loop_figures $model]
+    if {![llength $found]} {
+        fail "N = $n: no bandwidth or crossover below 50 MHz"
+    }
+    lassign $found bw margin crossover
+    lassign [loop_matrices $model 1] a b bFrequency
     set disturbance [magnitude [transfer $a $bFrequency $rippleFrequency]]
     set dj [expr {2 * $disturbance * abs($supply([dict get $case band])) * $ripple}]
 
     lappend figures [list $n $bw $margin $dj $crossover]
     dict set cases $n model $model
+}
+
+# OTHER CODES
+# The code scales the v2i's transconductance about VREG/2 and leaves the ring's current at the
+# lock frequency as it is, so at code k the lock point moves to 0.5 + (v - 0.5) / s and kappa
+# to s kappa, with s the ratio of the codes' transconductance from the codes deck. The gain
+# table is aimed from these figures.
+set codeNames {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend codeNames gm_c${code}_ua_per_v
+}
+set transconductance [collect codes $codeNames]
+for {set code 1} {$code < 16} {incr code} {
+    if {abs([dict get $transconductance gm_c${code}_ua_per_v]) <= abs([dict get $transconductance gm_c[expr {$code - 1}]_ua_per_v])} {
+        fail "the v2i gives no more transconductance at code $code than at code [expr {$code - 1}]"
+    }
+}
+foreach n $moduli {
+    set case [dict get $cases $n]
+    set own [dict get $transconductance gm_c[dict get $case code]_ua_per_v]
+    set v [dict get $case lock]
+    for {set code 0} {$code < 16} {incr code} {
+        set scale [expr {[dict get $transconductance gm_c${code}_ua_per_v] / $own}]
+        set vCode [expr {0.5 + ($v - 0.5) / $scale}]
+        if {$scale <= 0 || $vCode < 0.05 || $vCode > 0.95} {
+            continue
+        }
+        set found [loop_figures [case_model [dict get $case filter] $v $vCode [expr {$scale * [dict get $case kappa]}]]]
+        if {[llength $found]} {
+            lassign $found bw margin
+            puts [format "bw_mhz_%d_c%d = %.4f" $n $code [expr {$bw / 1e6}]]
+            puts [format "pm_deg_%d_c%d = %.3f" $n $code $margin]
+        }
+    }
 }
 
 foreach item $figures {
@@ -754,6 +810,10 @@ foreach item $figures {
 }
 foreach band $ringBands {
     puts [format "vcc_sens_pct_per_v_b%d = %.4f" $band [expr {$supply($band) * 100}]]
+}
+
+if {[llength $unlocked]} {
+    fail "no lock within the run at N = [join $unlocked {, }]"
 }
 
 # NOISE BUDGET

@@ -77,10 +77,14 @@ stop when v(lock) > 0.6
 tran 20p 12u 0 50p
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran release_s when v(preset)=0.6 fall=1
-meas tran lock_s when v(lock)=0.6 rise=1
 let release_us = (release_s - enable_s)*1e6
-let lock_us = (lock_s - enable_s)*1e6
 echo "release_us = $&release_us"
+* A run without lock prints no lock_us, and the bench reports it.
+let locked = vecmax(v(lock)) gt 0.6
+if locked
+meas tran lock_s when v(lock)=0.6 rise=1
+let lock_us = (lock_s - enable_s)*1e6
 echo "lock_us = $&lock_us"
+end
 .endc
 .end

@@ -81,11 +81,15 @@ proc lock_submit {n} {
 # The filter rates belong to the code that the bench expects, so a run in which the logic
 # chose another band or code is counted.
 proc lock_report {} {
-    global moduli cases
+    global moduli cases unlocked
     set lockCpu 0.0
     set lockMismatches 0
     foreach n $moduli {
-        set values [collect lock$n {release_us lock_us}]
+        set values [collect lock$n {release_us}]
+        if {![dict exists $values lock_us]} {
+            lappend unlocked $n
+            dict set values lock_us none
+        }
         set lockCpu [expr {$lockCpu + [dict get $values cpu]}]
 
         # Codes that the logic held at lock
@@ -102,14 +106,20 @@ proc lock_report {} {
         puts "lock_band_$n = $logBand"
         puts "lock_code_$n = $logGain"
         puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
-        puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+        if {$n in $unlocked} {
+            puts "lock_us_$n = none"
+        } else {
+            puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+        }
         if {$logBand ne [dict get $cases $n band] || $logGain ne [dict get $cases $n code]} {
             incr lockMismatches
         }
     }
     puts "lock_code_mismatches = $lockMismatches"
     foreach n $moduli {
-        puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
+        if {$n ni $unlocked} {
+            puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
+        }
     }
     puts [format "lock_cpu_s = %.1f" $lockCpu]
 }
