@@ -398,7 +398,10 @@ set benchConditions {
     ring,ring "IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted"
 }
 
-proc tableRow {config spec columns report} {
+set legend "A range gives the least and greatest of the values printed at a corner, n/a marks\
+    a corner at which the row is not held, and a dash marks a figure that the run did not give."
+
+proc tableRow {config spec columns report home} {
     set row [dict get $spec name]
     set bench [lindex [split [dict get $spec figure] .] 0]
     set held [expr {[dict exists $spec corners] ? [dict get $spec corners] : $columns}]
@@ -418,7 +421,7 @@ proc tableRow {config spec columns report} {
         }
     }
     set madeBy "$bench bench"
-    if {$config ne "pll"} {
+    if {$config ne $home} {
         append madeBy " (signoff/$config.toml)"
     }
     if {[dict exists $::benchConditions $config,$bench]} {
@@ -468,6 +471,24 @@ proc tableRow {config spec columns report} {
     return $line
 }
 
+# Rows come in pairs of configuration and [[spec]] row. Made by names the configuration only
+# where it is not the table's own (home).
+proc resultsTable {home columns rows} {
+    set header "| Row | Limit |"
+    set rule "|---|---|"
+    foreach corner $columns {
+        append header " [string totitle $corner] |"
+        append rule "---|"
+    }
+    append header " Made by | Status |"
+    append rule "---|---|"
+    set table [list $header $rule]
+    foreach {config spec} $rows {
+        lappend table [tableRow $config $spec $columns $::reports($config) $home]
+    }
+    return [join $table "\n"]
+}
+
 proc runLine {record verdicts} {
     set parts {}
     foreach {config verdict} $verdicts {
@@ -476,9 +497,7 @@ proc runLine {record verdicts} {
     set commit [string range [dict get $record commit] 0 6]
     return "These results are from the `.ci/run` of commit $commit on [dict get $record date],\
         which took [dict get $record seconds] s ([join $parts {, }]), and were written by\
-        `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the\
-        least and greatest of the values printed at a corner, n/a marks a corner at which\
-        the row is not held, and a dash marks a figure that the run did not give."
+        `make datasheet` (tools/datasheet.tcl) from its sign-off reports. $::legend"
 }
 
 # BENCH LOGS OF THE RUN
@@ -923,7 +942,7 @@ proc plotsBlock {} {
 # PAGE BLOCKS
 # A block runs from a line "<!-- NAME: ..." to the line "<!-- end of NAME -->". The results
 # block must be on every page; the others are written wherever they stand.
-set blockNames {results ports supplies registers ring layout loop model logic plots}
+set blockNames {results product ports supplies registers ring layout loop model logic plots}
 
 proc replaceBlocks {path blocks} {
     set lines [split [readText $path] "\n"]
@@ -1010,6 +1029,7 @@ lassign [readLimits $pllLimits] pllCorners pllLocked
 lassign [readLimits [file join $configDir ring.limits.toml]] ringCorners ringLocked
 lassign [readLimits [file join $configDir pll.toml]] projectCorners pllProject
 lassign [readLimits [file join $configDir ring.toml]] ringProjectCorners ringProject
+lassign [readLimits [file join $configDir product.toml]] productCorners productSpecs
 set pendingRows [readPending [file join $configDir pending]]
 set record [readRecord $recordPath]
 
@@ -1020,15 +1040,16 @@ foreach corner $ringCorners {
     }
 }
 
-set tables [list pll [concat $pllLocked $pllProject] ring [concat $ringLocked $ringProject]]
+set tables [list pll [concat $pllLocked $pllProject] ring [concat $ringLocked $ringProject] \
+    product $productSpecs]
+set configCorners [dict create pll $pllCorners ring $ringCorners product $productCorners]
 set verdicts {}
 foreach {config specs} $tables {
     set names [lmap spec $specs {dict get $spec name}]
     if {[llength [lsort -unique $names]] != [llength $names]} {
         fail "a row name of $config is given twice"
     }
-    set corners [expr {$config eq "pll" ? $pllCorners : $ringCorners}]
-    set reports($config) [readReport $signoffDir $config $names $corners]
+    set reports($config) [readReport $signoffDir $config $names [dict get $configCorners $config]]
     set verdict [dict get $reports($config) verdict]
     if {![dict exists $record configs $config]} {
         fail "$recordPath has no config line for $config"
@@ -1040,29 +1061,22 @@ foreach {config specs} $tables {
     lappend verdicts $config $verdict
 }
 
-# RESULTS TABLE
-set header "| Row | Limit |"
-set rule "|---|---|"
-foreach corner $columns {
-    append header " [string totitle $corner] |"
-    append rule "---|"
+# RESULTS TABLES
+set rows {}
+foreach {config specs} [list pll $pllLocked ring $ringLocked pll $pllProject ring $ringProject] {
+    foreach spec $specs {
+        lappend rows $config $spec
+    }
 }
-append header " Made by | Status |"
-append rule "---|---|"
-set table [list $header $rule]
-foreach spec $pllLocked {
-    lappend table [tableRow pll $spec $columns $reports(pll)]
+set blocks [dict create results "[runLine $record $verdicts]\n\n[resultsTable pll $columns $rows]"]
+
+set rows {}
+foreach spec $productSpecs {
+    lappend rows product $spec
 }
-foreach spec $ringLocked {
-    lappend table [tableRow ring $spec $columns $reports(ring)]
-}
-foreach spec $pllProject {
-    lappend table [tableRow pll $spec $columns $reports(pll)]
-}
-foreach spec $ringProject {
-    lappend table [tableRow ring $spec $columns $reports(ring)]
-}
-set blocks [dict create results "[runLine $record $verdicts]\n\n[join $table \n]"]
+dict set blocks product "From signoff/product.toml in [runName], which gave SIGNOFF\
+    [dict get $verdicts product]. $legend\n\n[resultsTable product $productCorners $rows]"
+
 set blockMakers [dict create \
     ports [list portsBlock $netlistPath] \
     supplies [list suppliesBlock $pllLimits] \

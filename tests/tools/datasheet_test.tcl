@@ -51,7 +51,7 @@ if {$page ne $expected} {
     catch {exec diff [file join $cases datasheet_expected.md] [file join $directory page.md]} difference
     puts $difference
 }
-check run_named [string match "*commit 0123456 on 2026-12-21 09:30 UTC, which took 6326 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS)*" $page]
+check run_named [string match "*commit 0123456 on 2026-12-21 09:30 UTC, which took 6326 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF FAIL)*" $page]
 foreach {name line} {
     one_corner "| lock_typical | max 100 ppm | 18.3 | n/a | n/a | loop bench | met |"
     ranges_pending "| bandwidth | min 1.5, max 3.0 MHz | 2.98 to 3.744 | 2.158 to 3.728 | 4.184 to 5.33 | model bench | pending |"
@@ -63,10 +63,16 @@ foreach {name line} {
     missing_value_no_reason "| pfd_enable | max 0 | 0 | - | 0 | pfd bench | missed (no value at slow) |"
     large_rounded "| die_area | max 60000 um2 | 50430 | n/a | n/a | flow bench | met |"
     small_rounded "| bias_leakage | max 1e-6 A | 1.2e-9 | 2e-9 | 2.346e-9 | bias bench | met |"
+    product_run_named "From signoff/product.toml in the CI run of commit 0123456, which gave SIGNOFF FAIL. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give."
+    product_corners "| Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |"
+    product_met "| bandwidth | min 1.5, max 3.0 MHz | 2.215 to 2.56 | 1.81 to 2.47 | 2.33 to 2.61 | 1.93 to 2.881 | 1.72 to 2.35 | model bench | met |"
+    product_missed "| phase_margin | min 50 deg | 63.1 to 64.9 | 64.2 to 66.5 | 61.8 to 63.2 | 57.4 to 61 | 48.62 to 58.3 | model bench | missed |"
+    product_pending "| lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | 6.02 to 9.03 | - | model bench | pending (no lock run at fast_hot_low yet) |"
+    product_one_corner "| integrated_jitter | max 10 ps | n/a | 9.617 | n/a | n/a | n/a | model bench | met |"
 } {
     check $name [expr {$line in [split $page "\n"]}]
 }
-check text_kept [string match "*Text above the results stays.*Text below the results stays.*" $page]
+check text_kept [string match "*Text above the results stays.*Text below the results stays.*Text below the product table stays.*" $page]
 
 lassign [generate $directory] status message
 check second_run_same [expr {$status == 0 && [read_text [file join $directory page.md]] eq $expected}]
@@ -79,6 +85,15 @@ refused garbled "*signoff/pll/report.json is not JSON*"
 set directory [prepare missing]
 file delete [file join $directory signoff ring report.json]
 refused missing "*no report */signoff/ring/report.json*"
+
+set directory [prepare product_missing]
+file delete [file join $directory signoff product report.json]
+refused product_missing "*no report */signoff/product/report.json (from signoff run signoff/product.toml)*"
+
+set directory [prepare product_not_recorded]
+set path [file join $directory run.txt]
+write_text $path [string map {"config product FAIL\n" ""} [read_text $path]]
+refused product_not_recorded "*run.txt has no config line for product*"
 
 set directory [prepare no_spec]
 set path [file join $directory signoff ring report.json]
@@ -155,6 +170,7 @@ foreach {name line} {
     full_port "| REFIN | in | VDD | 100 MHz reference, 1.2 V square or AC-coupled sine of 0.4 Vpp or more |"
     full_supply_passives "| slow | ss | typ, wcs | 125 C | 1.14 V | 2.375 V |"
     full_results_kept "| lock_typical | max 100 ppm | 18.3 | n/a | n/a | loop bench | met |"
+    full_product "| integrated_jitter | max 10 ps | n/a | 9.617 | n/a | n/a | n/a | model bench | met |"
     full_ring_band "| 6 | 2.816 | 3.200 | 3.584 | 2.394 | 2.720 | 3.046 | 3.238 | 3.680 | 4.122 |"
     full_ring_figure "| drift_pct | change from -40 to 125 C at band 4, VTUNE 0.5 V (%) | 4.5 | 4.6 | 4.7 |"
     full_layout "| ring | 15430 | pass: no violation | pass: 107 devices and 16 ports match | pass: 530.0 fF and 0 resistors of wiring |"
@@ -169,7 +185,7 @@ foreach {name line} {
 } {
     check $name [expr {$line in $lines}]
 }
-check full_run_named [expr {[regexp -all {in the CI run of commit 0123456} $page] == 6}]
+check full_run_named [expr {[regexp -all {in the CI run of commit 0123456} $page] == 7}]
 check full_old_text_gone [expr {[string first "An older table" $page] < 0}]
 check full_text_kept [string match "*Text above every block stays.*Text below every block stays.*" $page]
 

@@ -118,6 +118,21 @@ against 11.5 s on the schematic cells with wire loads, on the shared machine out
 (commit d3eeb3d). The v2i is drawn with its trim (12,285 um2).
 doc/ring_layout.png, written by `make plot` (tools/layout_plot.py), shows the drawn ring.
 
+### In the product's conditions
+
+signoff/product.toml runs the model bench on the extraction of the six drawn blocks, with
+the ring decks fed by the bias cell and the regulator and loaded as umber_pulse loads them,
+while the blocks that are not drawn yet run from their schematics. Its rows are held at
+typical, slow and fast and at the crossings slow_cold (ss and wcs, -40 C) and fast_hot_low
+(ff and bcs, 125 C), both on the slow corner's supplies, except integrated jitter, which is
+held at slow alone.
+
+<!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
+
+No CI run of signoff/product.toml has been recorded yet. The first `make datasheet` after one writes its table here.
+
+<!-- end of product -->
+
 ## Use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, OpenVAF, Icarus
@@ -155,7 +170,7 @@ on the shared eight-core machine while other simulations ran, so the wall times 
 | `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors | 7437 s, 6976 s of CPU of which 5729 s in the 40-period run (363f966): lock 50.2 ppm, TIE 5.21 ps over the last ten periods from a 75 ps start, count error 0, spur -55.4 dBc, gaps 712 ps, power 34.4 mW |
 | `make test` | the Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader, the divider's operating point in shuffled device orders and the datasheet generator, then pytest | 53 s, passed (363f966) |
 | `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml | not tried (hours of CPU, see the CI history below) |
-| `make datasheet BUILD=DIR` | the results table of this README, the generated parts of doc/datasheet.md and three of its plots, from the sign-off reports, bench logs and run record of the CI run whose build folder DIR is (build by default) | 14 s on the build folder of the CI run of ff62bf2 (4bc5979); before that a clone without a CI run stopped on a missing build/ci/run.txt, and now names BUILD |
+| `make datasheet BUILD=DIR` | the two results tables of this README, the generated parts of doc/datasheet.md and three of its plots, from the sign-off reports, bench logs and run record of the CI run whose build folder DIR is (build by default) | 14 s on the build folder of the CI run of ff62bf2 (4bc5979); before that a clone without a CI run stopped on a missing build/ci/run.txt, and now names BUILD |
 
 .ci/run installs what it uses, runs `make netlist`, `make layout`, `make extract` and `make test`, prints
 the pending list and runs `signoff run` on the configurations in signoff/ side by side. The

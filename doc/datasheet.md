@@ -3,9 +3,9 @@
 umber-pulse multiplies a 100 MHz reference by N = 24 to 29 and gives four quadrature
 phases at 2.4 to 2.9 GHz on IHP SG13G2. The ring, the v2i, the output buffer, the bias cell,
 the regulator and the first divider cell are drawn, and ring_top_band is judged on their
-extraction (see Ring layout). The control logic is
-placed and routed by the kit's OpenROAD flow (see Control logic). Every other figure is from
-schematic netlists with estimated wire loads.
+extraction (see Ring layout), as are the model bench's rows in the product's conditions.
+The control logic is placed and routed by the kit's OpenROAD flow (see Control logic).
+Every other figure is from schematic netlists with estimated wire loads.
 
 The tables and plots of this datasheet are written by `make datasheet` (tools/datasheet.tcl
 and tools/datasheet_plots.tcl) from the reports and bench logs of one CI run, which the
@@ -111,6 +111,21 @@ These results are from the `.ci/run` of commit 7631610 on 2026-12-23 05:15 UTC, 
 | ring_top_band_ip | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 
 <!-- end of results -->
+
+## In the product's conditions
+
+signoff/product.toml runs the model bench on the extraction of the six drawn blocks, with
+the ring decks fed by the bias cell and the regulator and loaded as umber_pulse loads them,
+while the blocks that are not drawn yet run from their schematics. Its rows are held at
+typical, slow and fast and at the crossings slow_cold (ss and wcs, -40 C) and fast_hot_low
+(ff and bcs, 125 C), both on the slow corner's supplies, except integrated jitter, which is
+held at slow alone.
+
+<!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
+
+No CI run of signoff/product.toml has been recorded yet. The first `make datasheet` after one writes its table here.
+
+<!-- end of product -->
 
 ## Ring frequency
 

@@ -4,7 +4,7 @@ Text above the results stays.
 
 <!-- results: written by make datasheet -->
 
-These results are from the `.ci/run` of commit 0123456 on 2026-12-21 09:30 UTC, which took 6326 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 0123456 on 2026-12-21 09:30 UTC, which took 6326 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF FAIL), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -24,3 +24,18 @@ These results are from the `.ci/run` of commit 0123456 on 2026-12-21 09:30 UTC, 
 <!-- end of results -->
 
 Text below the results stays.
+
+<!-- product: written by make datasheet -->
+
+From signoff/product.toml in the CI run of commit 0123456, which gave SIGNOFF FAIL. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+
+| Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth | min 1.5, max 3.0 MHz | 2.215 to 2.56 | 1.81 to 2.47 | 2.33 to 2.61 | 1.93 to 2.881 | 1.72 to 2.35 | model bench | met |
+| phase_margin | min 50 deg | 63.1 to 64.9 | 64.2 to 66.5 | 61.8 to 63.2 | 57.4 to 61 | 48.62 to 58.3 | model bench | missed |
+| lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | 6.02 to 9.03 | - | model bench | pending (no lock run at fast_hot_low yet) |
+| integrated_jitter | max 10 ps | n/a | 9.617 | n/a | n/a | n/a | model bench | met |
+
+<!-- end of product -->
+
+Text below the product table stays.

@@ -11,6 +11,9 @@ Text above every block stays.
 <!-- results: written by make datasheet -->
 <!-- end of results -->
 
+<!-- product: written by make datasheet -->
+<!-- end of product -->
+
 <!-- ring: written by make datasheet -->
 <!-- end of ring -->
 
