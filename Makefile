@@ -149,6 +149,7 @@ test:
 	tclsh tests/loop/ring_top_order_test.tcl
 	tclsh tests/tools/datasheet_test.tcl
 	tclsh tests/tools/merge_parallel_test.tcl
+	tclsh tests/tools/gain_table_test.tcl
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: netlist layout extract

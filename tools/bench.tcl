@@ -4,7 +4,7 @@
 #   tclsh tools/bench.tcl ?-schematic? ?-config CONFIG? BENCH CORNER RUNDIR ?NAME=VALUE ...?
 #
 # BENCH is a deck in benches/ (ring, pfd, ...), a path to a deck, or one of the command
-# benches (loop, reff, model, model_crossings).
+# benches (loop, reff, model).
 # The cells are those of the configuration (signoff/pll.toml unless -config names another):
 # a drawn cell's extraction where a [[cell]] entry names one (extracted or netlist), and
 # build/netlist for the rest. -schematic takes every cell from build/netlist, with the
@@ -147,9 +147,6 @@ switch -- $bench {
     }
     model {
         set command [list tclsh benches/model.tcl]
-    }
-    model_crossings {
-        set command [list tclsh benches/model_crossings.tcl]
     }
     default {
         set deckPath benches/$bench.sp
