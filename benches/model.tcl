@@ -185,9 +185,9 @@ proc collect {name wanted} {
 }
 
 # One deck at once, after the last one run this way (the noise budget's decks)
-proc simulate {name deck parameters wanted} {
+proc simulate {name deck parameters wanted {replace {}}} {
     global syncAfter
-    submit $name $deck $parameters $syncAfter
+    submit $name $deck $parameters $syncAfter $replace
     set values [collect $name $wanted]
     set syncAfter [list $name]
     return $values
