@@ -235,7 +235,8 @@ set hintEnd [string first "\n.options" $ringTop]
 if {$hintStart < 0 || $hintEnd < $hintStart} {
     fail "benches/ring_top.sp has no operating-point hints ahead of its .options line"
 }
-write_file model_oscillator.spice [string map [list {$HINTS} [string range $ringTop $hintStart $hintEnd]] \
+set hints [list {$HINTS} [string range $ringTop $hintStart $hintEnd]]
+write_file model_oscillator.spice [string map $hints \
     [read_file [file join $root benches model_oscillator.spice]]]
 submit bands model_bands.sp {} {}
 submit codes model_codes.sp {} {}

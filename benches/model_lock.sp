@@ -72,9 +72,10 @@ adac [en_d preset_d b2_d b1_d b0_d lock_d error_d] [EN PRESET B2 B1 B0 LOCK ERRO
 pre_osdi vcoband.osdi
 set num_threads=1
 option method=trap
-* The run stops at lock, and one that reaches 12 us without it leaves lock_s unmeasured.
+* The run stops at lock. It runs to 24 us, past the 10 us of the lock time, so that a slow lock
+* is still timed.
 stop when v(lock) > 0.6
-tran 20p 12u 0 50p
+tran 20p 24u 0 50p
 meas tran enable_s when v(en)=0.6 rise=1
 meas tran release_s when v(preset)=0.6 fall=1
 let release_us = (release_s - enable_s)*1e6

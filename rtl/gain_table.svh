@@ -31,15 +31,15 @@ function automatic logic [19:0] gain_entry(input logic [4:0] n_code, input logic
     {5'd27, 3'd3}: gain_entry = {4'd11, 8'd2, 8'd3};
     {5'd27, 3'd4}: gain_entry = {4'd11, 8'd2, 8'd6};
     {5'd27, 3'd5}: gain_entry = {4'd11, 8'd2, 8'd6};
-    {5'd27, 3'd6}: gain_entry = {4'd11, 8'd3, 8'd5};
-    {5'd27, 3'd7}: gain_entry = {4'd11, 8'd3, 8'd5};
+    {5'd27, 3'd6}: gain_entry = {4'd11, 8'd5, 8'd5};
+    {5'd27, 3'd7}: gain_entry = {4'd11, 8'd5, 8'd5};
     {5'd28, 3'd0}: gain_entry = {4'd11, 8'd3, 8'd6};
     {5'd28, 3'd1}: gain_entry = {4'd11, 8'd3, 8'd6};
     {5'd28, 3'd2}: gain_entry = {4'd11, 8'd3, 8'd6};
     {5'd28, 3'd3}: gain_entry = {4'd11, 8'd3, 8'd6};
     {5'd28, 3'd4}: gain_entry = {4'd11, 8'd2, 8'd3};
-    {5'd28, 3'd5}: gain_entry = {4'd10, 8'd5, 8'd5};
-    {5'd28, 3'd6}: gain_entry = {4'd9, 8'd1, 8'd4};
+    {5'd28, 3'd5}: gain_entry = {4'd11, 8'd5, 8'd5};
+    {5'd28, 3'd6}: gain_entry = {4'd9, 8'd2, 8'd4};
     {5'd28, 3'd7}: gain_entry = {4'd13, 8'd1, 8'd2};
     {5'd29, 3'd0}: gain_entry = {4'd10, 8'd1, 8'd4};
     {5'd29, 3'd1}: gain_entry = {4'd10, 8'd1, 8'd4};
@@ -47,7 +47,7 @@ function automatic logic [19:0] gain_entry(input logic [4:0] n_code, input logic
     {5'd29, 3'd3}: gain_entry = {4'd9, 8'd1, 8'd1};
     {5'd29, 3'd4}: gain_entry = {4'd10, 8'd3, 8'd4};
     {5'd29, 3'd5}: gain_entry = {4'd10, 8'd3, 8'd4};
-    {5'd29, 3'd6}: gain_entry = {4'd11, 8'd1, 8'd16};
+    {5'd29, 3'd6}: gain_entry = {4'd13, 8'd1, 8'd16};
     {5'd29, 3'd7}: gain_entry = {4'd15, 8'd1, 8'd16};
     default: gain_entry = {4'd8, 8'd255, 8'd255};
   endcase

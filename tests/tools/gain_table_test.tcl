@@ -10,9 +10,16 @@ file mkdir $work
 
 source [file join $root tests check.tcl]
 
+# The places held first are those that the committed table names.
+set held {}
+regexp {\(held first: ([^)]*)\)} [read_text models/gain_table.csv] -> held
+
 proc generate {logs out} {
     file copy -force [file join $::root models gain_table.csv] $out
     set arguments [lmap path $logs {string cat [file rootname [file tail $path]] = $path}]
+    if {$::held ne ""} {
+        lappend arguments held=[string map {", " ,} $::held]
+    }
     return [catch {exec tclsh tools/gain_table.tcl {*}$arguments out=$out 2>@1} message]
 }
 
