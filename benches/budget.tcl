@@ -14,91 +14,22 @@ set model [dict get $case model]
 set fout [expr {$budgetN * $fref}]
 set budgetStart [child_seconds]
 
-# OPERATING-POINT HINTS
-# ngspice rejects the whole deck on a .nodeset of a missing node whose value is an
-# expression, so each deck takes ring_top's hints only for its own nets and instances, less
-# the nodes that match a pattern of leave.
-proc deck_hints {deck {leave {}}} {
-    global root hints
-    set nets {}
-    set instances {}
-    foreach line [split [read_file [file join $root benches $deck]] \n] {
-        set line [string tolower [string trim $line]]
-        if {[string match .control* $line]} {
-            break
-        }
-        if {$line eq "" || [regexp {^[*.$]} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} [string trimleft $line +]]
-        if {![string match +* $line]} {
-            lappend instances [lindex $words 0]
-        }
-        lappend nets {*}$words
-    }
-
-    set text ""
-    set label ""
-    set kept {}
-    foreach line [split [lindex $hints 1] \n] {
-        if {[string match {\**} $line]} {
-            append text [nodeset_block $label $kept]
-            set label $line
-            set kept {}
-            continue
-        }
-        foreach {item node} [regexp -all -inline {v\(([^)]+)\)=\S+} $line] {
-            set node [string tolower $node]
-            set found [expr {[string first . $node] < 0 ? $node in $nets
-                : [lindex [split $node .] 0] in $instances}]
-            foreach pattern $leave {
-                if {[string match $pattern $node]} {
-                    set found 0
-                }
-            }
-            if {$found} {
-                lappend kept $item
-            }
-        }
-    }
-    append text [nodeset_block $label $kept]
-    return [list {$HINTS} $text]
-}
-
-proc nodeset_block {label items} {
-    if {[llength $items] == 0} {
-        return ""
-    }
-    set out "$label\n"
-    set line ".nodeset"
-    foreach item $items {
-        if {[string length $line] + [string length $item] > 90} {
-            append out $line\n
-            set line "+"
-        }
-        append line " $item"
-    }
-    return "$out$line\n"
-}
-
 # V2I AND FILTER
 set parameters [dict create vlock [dict get $case lock]]
 foreach bit {3 2 1 0} level [bits [dict get $case code] 4] {
     dict set parameters gbit$bit $level
 }
-set noise [simulate budget_noise budget_noise.sp $parameters {itune_a r1_rms_v r2_rms_v r3_rms_v} [deck_hints budget_noise.sp]]
+set noise [simulate budget_noise budget_noise.sp $parameters {itune_a r1_rms_v r2_rms_v r3_rms_v}]
 if {[dict get $noise itune_a] <= 0} {
     fail "budget: the v2i gives no tuning current at the lock point"
 }
 
 # RING
 # Every point of the ring run appends its spectra, so old files must go first.
-# The deck carries its own hints for the divider cell (see there), so ring_top's are left out.
 file delete -force budget_ring_noise.data budget_ring_noise_p.data budget_ring_noise_n.data budget_kicks.data
 set ring [simulate budget_ring budget_ring.sp [dict create band [dict get $case band] \
     itune [dict get $noise itune_a] fvco $fout kick $kickCharge spacing $kickSpacing \
-    kicks $kickCount steps $stepsPerPeriod points $frozenPoints] {kick_period kick_start ring_noise_done} \
-    [deck_hints budget_ring.sp {xdiv.* mop mon op on}]]
+    kicks $kickCount steps $stepsPerPeriod points $frozenPoints] {kick_period kick_start ring_noise_done}]
 
 # ESTIMATE
 set inputs "n = $budgetN\nfout = $fout\n"

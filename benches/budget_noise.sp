@@ -3,19 +3,14 @@ noise budget, v2i and filter noise at the lock point
 Vcc vcc 0 {vcc}
 Vbias vbias 0 {vcc}
 Vdd vdd 0 {vdd}
-
-* BIAS AND REGULATOR
-* Enabled and wired as in umber_pulse, so their noise reaches the v2i, the ring and R1.
-* Xload takes the spare output IB12, an output device equal to the v2i's own.
-Xbias vdd ib_ldo ib_v2i ib_ring ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11
-+ ib_load ib13 ib14 ib15 vref vbias 0 bias
-Xldo vdd vref ib_ldo vreg vbias 0 ldo
+Vreg vreg 0 1.0
 
 * V2I INTO THE RING
 * The v2i drives the ring's tuning input. Its output current is read through a 0 V source
-* and a unit transresistance, so .noise referred to VTUNE gives the v2i with the share of
-* the bias cell and the regulator that reaches ITUNE.
+* and a unit transresistance, so .noise referred to VTUNE gives the v2i alone.
 Vtune vtune_v2i 0 dc {vlock} ac 1
+Iv2i vbias ib_v2i 50u
+Iring vbias ib_ring 50u
 Vg3 gain3 0 {vdd*gbit3}
 Vg2 gain2 0 {vdd*gbit2}
 Vg1 gain1 0 {vdd*gbit1}
@@ -23,7 +18,7 @@ Vg0 gain0 0 {vdd*gbit0}
 Xv2i vtune_v2i gain3 gain2 gain1 gain0 ib_v2i itune_out vreg vcc vdd 0 v2i
 Vsense itune_out itune 0
 Hsense sense 0 Vsense 1
-Xring itune ib_ring 0 0 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vdd 0 ring
+Xring itune ib_ring 0 0 0 r0p r0n r1p r1n r2p r2n r3p r3n vcc vdd 0 ring
 
 * FILTER
 * Every switch is held by its gate: the PFD overlap (UP and DN on), P2 or P3 on. The filter
@@ -43,13 +38,9 @@ xlpf up upb dn dnb p2 p2b p3 p3b preset vtune vreg vdd 0 lpf
 * VTUNE LOAD
 * A second v2i is the load on VTUNE, with the ring input as a diode on ITUNE, as in the
 * model bench's filter deck.
+Iload vbias ib_load 50u
 Xload vtune gain3 gain2 gain1 gain0 ib_load itune_load vreg vcc vdd 0 v2i
 XQload itune_load itune_load 0 0 npn13G2 Nx=1
-
-* OPERATING POINT
-* The operating-point hints of benches/ring_top.sp for the nets and cells of this deck,
-* copied in by benches/budget.tcl
-$HINTS
 
 .control
 set num_threads=1

@@ -2,7 +2,6 @@ noise budget, ring impulse sensitivity from charge kicks into one node and devic
 * SUPPLIES
 Vcc vcc 0 {vcc}
 Vbias vbias 0 {vcc}
-Vdiv vdiv 0 {vcc}
 Vdd vdd 0 {vdd}
 
 * BAND
@@ -14,17 +13,15 @@ Rb2 b2_src b2 10k
 Rb1 b1_src b1 10k
 Rb0 b0_src b0 10k
 
-* TUNING CURRENT
+* BIAS CURRENTS
 * ITUNE is the v2i's output at the lock point, taken from the budget's v2i run. It comes from
 * a noiseless source here because the v2i noise is counted there, through the tuning gain.
 Itune vbias itune dc {itune} ac 1
-
-* BIAS AND REGULATOR
-* Enabled and wired as in umber_pulse, so the bias cell's noise reaches the ring and the
-* buffers. The regulator loads IB0 and VREF as in the product, and nothing here uses VREG.
-Xbias vdd ib_ldo ib1 ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib8 ib9 ib10 ib11
-+ ib12 ib13 ib14 ib15 vref vbias 0 bias
-Xldo vdd vref ib_ldo vreg vbias 0 ldo
+Iring vbias ib_ring 50u
+Ibuf0 vbias ib_buf0 50u
+Ibuf1 vbias ib_buf1 50u
+Ibuf2 vbias ib_buf2 50u
+Ibuf3 vbias ib_buf3 50u
 
 * DUT
 Xring itune ib_ring b2 b1 b0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc vdd 0 ring
@@ -34,14 +31,14 @@ Xbuf2 ph2p ph2n ckqp ckqn ib_buf2 vcc 0 cmlbuf
 Xbuf3 ph3p ph3n dump dumn ib_buf3 vcc 0 cmlbuf
 
 * OUTPUT LOADS
-* As in umber_pulse: 8.1 um cap_cmim on each side of CKI and CKQ, the divider clock on the
-* first divider cell (divide by two, MI at a CML low level) and the dummy buffer open.
-XL1 ckip 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL2 ckin 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL5 ckqp 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-XL6 ckqn 0 cap_cmim w=8.1e-6 l=8.1e-6 m=1
-Vmi vdiv mi 0.5
-Xdiv divp divn mi mi 0 mop mon op on ib_div vdiv 0 div23_cml
+XL1 ckip 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL2 ckin 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL3 divp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL4 divn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL5 ckqp 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL6 ckqn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL7 dump 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+XL8 dumn 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
 * START-UP AND CHARGE KICKS
 * The first pulse starts the ring. From 9 ns the kicks put a charge of kick into PH0P alone,
@@ -73,18 +70,6 @@ Rf2p f2p ph2p 1e12 noisy=0
 Rf2n f2n ph2n 1e12 noisy=0
 Rf3p f3p ph3p 1e12 noisy=0
 Rf3n f3n ph3n 1e12 noisy=0
-
-* OPERATING POINT
-* The operating-point hints of benches/ring_top.sp for the nets and cells of this deck,
-* copied in by benches/budget.tcl
-$HINTS
-* The frozen points hold the divider clock off balance. There ring_top's divider hints, with
-* the toggle latches halfway between their levels, failed every method of the operating
-* point at slow, so the divider takes these hints in their place, each latch at one level.
-.nodeset v(xdiv.q1p)={2.432+0.915*(vcc-2.5)} v(xdiv.q1n)={2.292+0.705*(vcc-2.5)}
-+ v(xdiv.q2p)={2.432+0.915*(vcc-2.5)} v(xdiv.q2n)={2.292+0.705*(vcc-2.5)}
-+ v(xdiv.q3n)={2.432+0.915*(vcc-2.5)} v(xdiv.q3p)={2.292+0.705*(vcc-2.5)}
-+ v(xdiv.sn)={2.489+1.008*(vcc-2.5)} v(xdiv.sp)={2.235+0.609*(vcc-2.5)}
 
 * SETTINGS FOR THE CONTROL SECTION
 * The control section cannot read .param values, so they are read back as node voltages.

@@ -185,9 +185,9 @@ proc collect {name wanted} {
 }
 
 # One deck at once, after the last one run this way (the noise budget's decks)
-proc simulate {name deck parameters wanted {replace {}}} {
+proc simulate {name deck parameters wanted} {
     global syncAfter
-    submit $name $deck $parameters $syncAfter $replace
+    submit $name $deck $parameters $syncAfter
     set values [collect $name $wanted]
     set syncAfter [list $name]
     return $values
@@ -235,8 +235,7 @@ set hintEnd [string first "\n.options" $ringTop]
 if {$hintStart < 0 || $hintEnd < $hintStart} {
     fail "benches/ring_top.sp has no operating-point hints ahead of its .options line"
 }
-set hints [list {$HINTS} [string range $ringTop $hintStart $hintEnd]]
-write_file model_oscillator.spice [string map $hints \
+write_file model_oscillator.spice [string map [list {$HINTS} [string range $ringTop $hintStart $hintEnd]] \
     [read_file [file join $root benches model_oscillator.spice]]]
 submit bands model_bands.sp {} {}
 submit codes model_codes.sp {} {}

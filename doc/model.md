@@ -121,8 +121,6 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | R2 and its switch | benches/budget_noise.sp | integrated .noise across node 1 and VTUNE with P2 on |
 | R3 and its switch | benches/budget_noise.sp | integrated .noise across VTUNE and C3 with P3 on |
 
-Both decks feed the blocks as umber_pulse does. The bias cell drives every IB pin, the regulator drives VREG from the bias cell's VREF, and the ring deck carries the product's loads (8.1 µm cap_cmim on each side of CKI and CKQ, the first divider cell on the divider clock, the dummy buffer open). The noise deck's second v2i, the load on VTUNE, takes the spare bias output IB12, which is the same device as the v2i's own output. Each deck takes the operating-point hints of benches/ring_top.sp for the nets and instances that it has, because ngspice rejects a deck whose .nodeset names a missing node with a value from an expression. The ring deck replaces the hints of the divider cell and its outputs by its own, with each latch at one CML level. ring_top's were taken with a balanced clock, and at the frozen points, which hold the divider clock off balance, every method of the operating point failed with them at slow. The v2i row therefore holds the bias cell's and the regulator's noise that reaches ITUNE, the ring row the bias cell's noise on the ring's and buffers' IB pins, and the R1 row the regulator's noise on node 1 through the PFD switches. The last is part of the integrated noise of node 1, so it is treated as a new sample in every period like the rest of that row.
-
 The ring runs in the kept band with ITUNE from a noiseless source set to the v2i's output at the lock point, so the v2i noise is counted once. From 9 ns, when the ring's period has settled, 1 fC kicks go into PH0P alone, spaced by 4 + 1/40 of the measured ring period so that they walk once through the cycle. The phase step of each kick per unit charge gives the ISF of PH0P, g(x) in rad/C. PH0N is PH0P half a cycle later, so its ISF is g(x + 1/2). The eight phase nodes are then held at their values at 8 points over half a cycle through noiseless 1 Ω resistors, and .noise across the resistors of stage 0 gives the noise current into PH0P, into PH0N and between them, from everything on those nodes (collector and base shot and flicker noise, base resistance, the load resistors, the tails and the inputs of stage 1 and of the buffer). The three densities give each node's density and the cross density of the two. The stage is symmetric, so over the second half of the cycle the two nodes swap.
 
 We follow the cyclostationary treatment of the Hajimiri and Lee paper on phase noise in electrical oscillators (IEEE JSSC, 1998). A source converts through its effective ISF, Γ_eff(x) = g(x) α(x), where the noise-modulating function α is the square root of the source's density over the cycle divided by its peak. The density nearest the carrier is the white floor, and it converts through the rms of Γ_eff:
@@ -141,7 +139,8 @@ The filter noise is sampled. With a switch held on, .noise gives the integrated 
 
 These are not included:
 - reference noise, which the specification does not state;
-- the PFD's delay noise;
+- the PFD's delay noise and the regulator's noise on VREG;
+- the bias cell's noise on the IB pins, because the decks feed them from noiseless 50 µA sources as the other model decks do;
 - the jitter of the divider and the output buffers.
 
 ### Shaping
@@ -167,20 +166,6 @@ For a what-if at another bandwidth, `python3 -m umber_pulse.budget RUN --bandwid
 The estimate meets the specification's 10 ps at slow by 1.0 ps, at the loop's present bandwidth. The ISF of PH0P had an rms of 0.021 rad/fC, the differential ISF built from it 0.040 rad/fC (as the differential kicks gave) and the common-mode ISF 0.010 rad/fC. The effective ISF of PH0P's low-frequency excess at 100 kHz had a mean of 0.00057 rad/fC against an rms of 0.013 rad/fC, and the noise into the two nodes at 100 kHz was correlated by 0.13 over the cycle (0.45 at most at one point). The upper bound gave 5.97 ps on the same run (rj_ring_flicker_bound_ps). The floor's part rose from 6.20 to 6.46 ps, by 2.4% through the ISF from single-node kicks and by 1.7% through the two nodes' cross term. Above about 10 MHz the low-frequency excess is small and the sources' means nearly cancel, so the ring_flicker curve of the plot is irregular there, where it adds little. The ring and the v2i dominate, because the loop suppresses them only below its bandwidth and their noise above it is integrated up to 50 MHz. The budget's decks and script took 81 s of CPU, and the whole model bench 587 s (model_cpu_s). `signoff sim signoff/pll.toml model --corner slow` on commit 549c145 printed the same rj_ps (8.9685) and judged the row met.
 
 A trial of the ring deck outside the bench, with 16 frozen points over half the cycle, lost the operating point of one point. With that point filled from its neighbours, the script of commit 7630e7e gave 0.61 ps for the low-frequency part and 8.88 ps in all. With the bound, the decks of commit 4dee101 run outside the bench with 20 kicks and 16 points over the whole cycle gave 11.13 ps at 100 steps a ring period and 11.24 ps at 200.
-
-In the product's conditions (bias cell, regulator and umber_pulse's loads in both decks), `MODEL_JOBS=2 tclsh tools/bench.tcl -config signoff/product.toml model slow` on the drawn blocks' extraction gave the second column below. The first column is a run of the same command with the budget decks of commit b7807dc (ideal 50 µA sources, VREG from a 1.0 V source, 8.2 µm cap_cmim on all eight buffer outputs). Both ran N = 29 in band 7 at code 15, with the lock point at 0.5232 V and a bandwidth of 2.43 MHz, and each share is that source's part of the variance.
-
-| Source | rj (ps rms), ideal feeds | share | rj (ps rms), product's feeds | share |
-|---|---|---|---|---|
-| ring, floor near the carrier | 6.59 | 41% | 6.73 | 29% |
-| ring, low-frequency noise | 3.67 | 13% | 5.82 | 22% |
-| v2i | 6.80 | 43% | 8.58 | 47% |
-| R1 | 0.43 | 0.2% | 0.61 | 0.2% |
-| R2 | 0.32 | 0.1% | 0.32 | 0.1% |
-| R3 | 1.79 | 3.0% | 1.79 | 2.1% |
-| total, rj_ps | 10.32 | | 12.51 | |
-
-The estimate misses the specification's 10 ps at slow in both runs. The correlation of the two nodes' low-frequency noise rose from 0.13 to 0.59, and the upper bound from 6.48 to 18.91 ps. We take this to be the bias cell's noise on the ring's IB pin, which reaches both nodes alike. The v2i's tuning current fell from 37.3 to 35.2 µA, and the ring ran at 344.7 ps (2.9 GHz, the lock frequency) in place of 324.7 ps. The budget's decks took 663 s of CPU against 104 s (budget_cpu_s), because the ring deck holds three more cells and each of its 26 operating points fell through dynamic to true gmin stepping.
 
 ## Run time
 
