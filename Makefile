@@ -155,6 +155,7 @@ test:
 signoff: netlist layout extract
 	signoff run signoff/pll.toml
 	signoff run signoff/ring.toml
+	signoff run signoff/product.toml
 
 # README.md's results table, the generated parts of doc/datasheet.md and three of its plots,
 # all from one CI run: the sign-off reports and bench logs in $(BUILD)/signoff and the run

@@ -163,13 +163,13 @@ on the shared eight-core machine while other simulations ran, so the wall times 
 | `make extract BLOCK=ring` | the block drawn and extracted, with parallel devices merged, into build/extracted-own (all six without BLOCK) | 19 s for the first three with their layout, 11 s of CPU (363f966); all six not timed |
 | `make plot` | doc/ring_layout.png from the drawn ring | not tried |
 | `make bench BLOCK=ring CORNER=typical` | one bench at one corner, outside the sign-off command | 698 s, 407 s of CPU (363f966) |
-| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) | 1012 s with MODEL_JOBS=1, 741 s of CPU (363f966) |
+| `make model CORNER=fast` | the model bench at one corner (bandwidth, phase margin, lock time and supply jitter for N = 24 to 29) | 1012 s with MODEL_JOBS=1, 741 s of CPU (363f966), before its ring decks took the bias cell and the regulator; `tclsh tools/bench.tcl -config signoff/product.toml model fast DIR` on the extraction took 1733 s of CPU (9bd56c6) |
 | `make budget` | the model bench at slow with the noise budget, its plot in build/run/model-slow | 764 s with MODEL_JOBS=1, 714 s of CPU, rj_ps 9.558 as in CI (4bc5979) |
 | `make logic` | gain-table generator tests, Verilator lint, a Yosys synthesis, the reset test and the logic bench | 135 s with the netlists, 111 s of CPU, failures = 0 (4bc5979) |
 | `make flow` | the control logic through the kit's OpenROAD flow on copies in build/flow, and its timing session | 1131 s with FLOW_THREADS=1, 652 s of CPU (363f966) |
 | `make loop CORNER=typical N=29` | the loop bench with all 40 periods on transistors | 7437 s, 6976 s of CPU of which 5729 s in the 40-period run (363f966): lock 50.2 ppm, TIE 5.21 ps over the last ten periods from a 75 ps start, count error 0, spur -55.4 dBc, gaps 712 ps, power 34.4 mW |
 | `make test` | the Tcl tests of the generators, the band rule, the crossing runner, the flow's report reader, the divider's operating point in shuffled device orders and the datasheet generator, then pytest | 53 s, passed (363f966) |
-| `make signoff` | `signoff run` on signoff/pll.toml and signoff/ring.toml | not tried (hours of CPU, see the CI history below) |
+| `make signoff` | `signoff run` on signoff/pll.toml, signoff/ring.toml and signoff/product.toml | not tried (hours of CPU, see the CI history below) |
 | `make datasheet BUILD=DIR` | the two results tables of this README, the generated parts of doc/datasheet.md and three of its plots, from the sign-off reports, bench logs and run record of the CI run whose build folder DIR is (build by default) | 14 s on the build folder of the CI run of ff62bf2 (4bc5979); before that a clone without a CI run stopped on a missing build/ci/run.txt, and now names BUILD |
 
 .ci/run installs what it uses, runs `make netlist`, `make layout`, `make extract` and `make test`, prints

@@ -8,12 +8,13 @@ Each corner runs four kinds of plain decks, all through the corner's header and 
 
 | Deck | Blocks | Result |
 |---|---|---|
-| benches/model_bands.sp | v2i, ring, four cmlbuf | frequency of every band at VTUNE = 0.5 V, hence the band that the logic's search keeps for each N and its 128-cycle residual (tools/band_rule.tcl) |
-| benches/model_ring.sp | v2i, ring, four cmlbuf | each kept band at VTUNE = 0.3 and 0.7 V and at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
+| benches/model_bands.sp | v2i, ring, four cmlbuf, bias, ldo, div23_cml | frequency of every band at VTUNE = 0.5 V, hence the band that the logic's search keeps for each N and its 128-cycle residual (tools/band_rule.tcl) |
+| benches/model_codes.sp | v2i | ITUNE per volt of VTUNE at every gain code, about VREG/2 |
+| benches/model_ring.sp | v2i, ring, four cmlbuf, bias, ldo, div23_cml | each kept band at VTUNE = 0.3 and 0.7 V and at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
 | benches/model_divider.sp | mmd, pulsegen, lpf as load | stage pulses MO2 to MO4 and the P2 and P3 gates against DIV at the lock frequency, N = 24 and 29 |
 | benches/model_filter.sp | pfd, pulsegen, lpf, v2i | nine periods from the lock point with the table's code, DIV offset by 0 and ±0.2 ns in turn |
 
-The ring decks feed the IB pins from 50 µA sources, as the ring bench does. The divider deck clocks the mmd at N × 100 MHz at cmlbuf levels through 50 Ω, so P3 comes from the real pulse generator driven by the divider stage that the IP uses. Moduli 25 to 28 take the pulse timing on the straight line between N = 24 and 29 in VCO periods. The filter deck drives the pulse generator with the measured stage pulses through 50 Ω.
+The ring decks share one circuit, benches/model_oscillator.spice, which feeds and loads the ring as umber_pulse does: IB from the bias cell, VREG from the regulator, 8.1 µm cap_cmim on each side of CKI and CKQ, the divider clock on the first div23_cml cell and the dummy buffer open. The bench copies the operating-point hints of benches/ring_top.sp into it, because without them the bias cell, the regulator and the divider cell found no operating point in some device orders. The codes deck runs the v2i alone from an ideal 50 µA IB into a diode-connected npn13G2, because only the ratio between codes is used and the oscillator's own operating point is slow to find at every code. The divider deck clocks the mmd at N × 100 MHz at cmlbuf levels through 50 Ω, so P3 comes from the real pulse generator driven by the divider stage that the IP uses. Moduli 25 to 28 take the pulse timing on the straight line between N = 24 and 29 in VCO periods. The filter deck drives the pulse generator with the measured stage pulses through 50 Ω.
 
 From the filter deck we fit, over the last eight periods, the node-1 step per ns of UP and of DN, the share of the node-1 to VTUNE difference that each P2 moves on both nodes, the share of the VTUNE to C3 difference that each P3 moves on both nodes, the mid times of P2 and P3 after REF, and the UP and DN overlap at zero phase error. Each fit has an offset term, which takes up the charge injection of the switches.
 
@@ -25,7 +26,7 @@ The supply jitter is 20 mV of 1 MHz ripple on VCC, turned into a frequency devia
 
 ## Lock from enable
 
-The lock run (benches/model_lock.sp, driven from benches/model_lock.tcl) closes the loop around ctrl, which runs through d_cosim in Icarus with the register script of the logic bench (N written, then enable with WIN code 1). Every N from 24 to 29 is run at each corner, from reset to the lock flag, and lock_us is the time from the enable write to lock. The run stops at lock, and a run with no lock within 12 µs stops the bench.
+The lock run (benches/model_lock.sp, driven from benches/model_lock.tcl) closes the loop around ctrl, which runs through d_cosim in Icarus with the register script of the logic bench (N written, then enable with WIN code 1). Every N from 24 to 29 is run at each corner, from reset to the lock flag, and lock_us is the time from the enable write to lock. The run stops at lock and goes on to 24 µs at most, so that a lock later than the 10 µs of the row is still timed. A run with no lock within 24 µs stops the bench after its figures are printed.
 
 The oscillator is models/vcoband.va, written in continuous time. It integrates the frequency of the band that the logic drives, and from that phase it gives DIV and the P2 and P3 gates, with no VCO-rate signal. Its fitted values come from this corner's decks:
 
@@ -56,35 +57,35 @@ Bands and codes are those that the logic held at lock. In these runs the bench k
 
 ## Gain table
 
-tools/gain_table.tcl reads the ring and v2i benches at the three corners, the lpf bench at typical and, when given, the model bench logs. The continuous formula fc = Icp R3eff κ fref b/(b + 1)/2π ranks the codes, and each (N, band) pair is scaled to the bandwidth that the model bench printed for it. The code at zero residual is the one nearest 2.5 MHz, above the window's geometric centre because the integrated jitter at slow needs it, and the raise counts are where a lower Vx from an off-centre lock point calls for one and two codes more.
+The code scales the v2i's transconductance about VREG/2 and leaves the ring's current at the lock frequency as it is. At code k the lock point therefore moves to 0.5 + (v − 0.5)/s and κ to s κ, with s the ratio of the two codes' transconductance from the codes deck. From the filter fit at the case's own lock point, the bench gives the per-period loop's bandwidth and phase margin at every code for which the lock point stays inside 0.05 to 0.95 V (bw_mhz_N_cK and pm_deg_N_cK). Against ring decks run at two codes in the same band, the ratio of κ matched the transconductance ratio within 0.5% at slow, slow_cold and fast on the extraction. Far from the case's own code the figures are rough: at slow_cold N = 25 the run at code 15 predicted 2.99 MHz for code 10, and the run at code 10 gave 3.57 MHz.
 
-The slow_cold and fast_hot_low crossings join as further cases when their ring, v2i and model logs are given, and so does a model bench run on the extracted ring, v2i and buffers (model_slow_ext and the like). The table is still aimed from the corners. Each cell that a crossing or an extraction run picks is then predicted for every case at its own code, and a cell with a case outside 1.6 to 2.9 MHz gets the base code and raise counts that keep every case inside and its corner cases nearest 2.5 MHz. A cell that no corner picks keeps the codes nearest those of its runs, because the formula's ratio is rough across several codes. An extraction run has no ring bench of its own, so its cases carry the lock point and κ that the run printed to the other codes by the v2i's code ratios at the same corner of the schematic.
+tools/gain_table.tcl reads those figures from model bench logs, one log per place, and picks for each (N, band) cell the base code and the two raise counts. Every case of the cell must hold 1.6 to 2.9 MHz at its own residual and 1.5 to 3 MHz with at least 50 degrees when the residual is up to two counts off, because the count of a window moves by one with the phase of DIV and the ring drifts between calibrations. The cases of the held places (the three corners of signoff/pll.toml on the schematics) are kept inside first, then the worst and the summed distance of all cases outside the window decide, then the distance from 2.3 MHz, then the distance from the previous table. Slow N = 29 is held above the bandwidth at which rj_ps would reach 10 ps, with rj_ps going as the bandwidth to the −0.37. A cell that no case picks copies the nearest picked band at the same N. Per-code figures beyond a step where the bandwidth stops climbing with the code are not used, because at a low loop gain the closed loop can dip under −3 dB early.
 
-The noise budget's case (slow, N = 29) is held above the bandwidth at which rj_ps would reach 10 ps, taken from the run's own rj_ps with rj_ps going as the bandwidth to the −0.37. The logic's raise counts only climb with the residual, so one cell cannot give a low code to a large residual and a high code to a smaller one. That keeps slow N = 29 at code 14 on the extraction, where rj_ps is 10.06 ps, because slow_cold shares the cell with a larger residual and needs code 14 (failure note on the integrated jitter at slow on the extraction). The table is regenerated by
+The committed table comes from the logs in tests/cases/gain_table (the lines that the generator reads, from runs on commit df1b129 at the five places of signoff/product.toml and the three corners of signoff/pll.toml), and `make test` checks that they give it again:
 
-    tclsh tools/gain_table.tcl typical=LOG slow=LOG fast=LOG v2i_typical=LOG v2i_slow=LOG v2i_fast=LOG lpf=LOG \
-        model_typical=LOG model_slow=LOG model_fast=LOG slow_cold=LOG v2i_slow_cold=LOG model_slow_cold=LOG \
-        fast_hot_low=LOG v2i_fast_hot_low=LOG model_fast_hot_low=LOG \
-        model_typical_ext=LOG model_slow_ext=LOG model_fast_ext=LOG
+    tclsh tools/gain_table.tcl fast_ext=LOG fast_hot_low_ext=LOG fast_sch=LOG slow_cold_ext=LOG \
+        slow_ext=LOG slow_sch=LOG typical_ext=LOG typical_sch=LOG held=typical_sch,slow_sch,fast_sch
 
-and without arguments it runs the ring, v2i and lpf benches at the corners itself.
+One code gives a different loop gain at each place. Within one cell the bandwidth at the same code is up to 2.2 times higher at slow_cold on the extraction than at slow on the schematics (κ 1.33 times, the rest from the filter's charge rate), so where such places share a cell one of them leaves the window (pending rows product:spec:bandwidth and ring_gain_spread).
 
-## Crossings
+## In the product's conditions
 
-The bandwidth and phase margin rows hold over the whole temperature and supply range, so the model_crossings bench (benches/model_crossings.tcl) runs the model bench at slow_cold (ss, wcs, -40 C) and fast_hot_low (ff, bcs, 125 C), both on VDD 1.14 V and VCC 2.375 V. It writes each crossing's header itself, runs the two one after the other without the noise budget, and prints all twelve bandwidths and phase margins. A failed deck, a missing figure or a lock run without lock stops it.
+signoff/product.toml runs the model bench on the extraction of the six drawn blocks at typical, slow and fast and at the crossings slow_cold (ss and wcs, −40 °C) and fast_hot_low (ff and bcs, 125 °C), both on VDD 1.14 V and VCC 2.375 V. The blocks that are not drawn run from their schematics. The crossing bench on the schematics (model_crossings) left signoff/pll.toml, because on the schematics the bias cell's current at fast_hot_low puts band 0 11% above 2.4 GHz at VREG/2, so N = 24 kept a residual of 14 with its lock point at 0.087 V and found no lock. The extraction runs slower and locks there at 0.36 V.
 
-With the gain table as committed, `MODEL_JOBS=2 tclsh tools/bench.tcl model_crossings typical DIR` gave these figures in 1215 s of CPU. Both crossings printed lock_code_mismatches = 0.
+With the table of commit df1b129, `MODEL_JOBS=1 tclsh tools/bench.tcl -config signoff/product.toml model PLACE DIR` gave these ranges over N = 24 to 29, and `tclsh tools/bench.tcl -schematic model CORNER DIR` the schematic rows:
 
-| N | slow_cold band, code | bw_mhz | pm_deg | lock µs | fast_hot_low band, code | bw_mhz | pm_deg | lock µs |
-|---|---|---|---|---|---|---|---|---|
-| 24 | 4, 13 | 2.86 | 64.1 | 7.11 | 0, 10 | 1.82 | 61.9 | 7.11 |
-| 25 | 4, 8 | 2.80 | 57.6 | 9.03 | 0, 10 | 1.77 | 62.6 | 7.75 |
-| 26 | 5, 14 | 2.77 | 64.6 | 6.38 | 1, 10 | 2.04 | 63.3 | 6.47 |
-| 27 | 5, 10 | 2.70 | 63.7 | 5.74 | 1, 10 | 1.72 | 63.1 | 6.38 |
-| 28 | 5, 8 | 1.98 | 62.0 | 10.22 | 2, 10 | 2.15 | 63.9 | 6.47 |
-| 29 | 6, 14 | 2.90 | 64.0 | 7.75 | 2, 10 | 1.78 | 63.9 | 8.39 |
+| Place | Netlist | Bandwidth, MHz | Phase margin, deg | Lock, µs | rj_ps |
+|---|---|---|---|---|---|
+| typical | extraction | 2.144 to 2.346 | 64.8 | 5.10 to 7.11 | |
+| slow | extraction | 1.824 to 2.434 | 64.9 | 5.74 to 8.39 | 10.32 |
+| fast | extraction | 2.334 to 2.716 | 63.1 | 5.74 to 7.75 | |
+| slow_cold | extraction | 1.824 to 3.572 | 51.8 | 5.74 to 8.39, none within 12 µs at N = 29 | |
+| fast_hot_low | extraction | 1.724 to 2.014 | 62.4 | 5.74 to 7.75 | |
+| typical | schematics | 2.249 to 2.420 | 64.8 | 5.74 to 8.39 | |
+| slow | schematics | 1.633 to 2.420 | 65.4 | 6.38 to 8.39 | 10.70 |
+| fast | schematics | 2.246 to 2.842 | 62.5 | 5.74 to 7.11 | |
 
-Slow_cold N = 28 locks 10.22 µs after enable, beyond the 10 µs that the lock time row holds at the corners.
+The table of commit bf2fa9d, aimed again from these runs, changes five cells, and every schematic case keeps its code. The failure note on the loop in the product's conditions gives the figures of the earlier table and what stays open.
 
 ## Results
 
@@ -140,7 +141,7 @@ The filter noise is sampled. With a switch held on, .noise gives the integrated 
 These are not included:
 - reference noise, which the specification does not state;
 - the PFD's delay noise and the regulator's noise on VREG;
-- the bias cell's noise on the IB pins, because the decks feed them from noiseless 50 µA sources as the other model decks do;
+- the bias cell's noise on the IB pins, because the decks feed them from noiseless 50 µA sources (a copy of the decks fed by the bias cell and the regulator gave 12.51 ps on the extraction at slow, against 10.32 ps, but found no operating point at the ring deck's frozen points on the schematics);
 - the jitter of the divider and the output buffers.
 
 ### Shaping
