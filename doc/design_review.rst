@@ -524,7 +524,7 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - slow_cold: model bench 3.08 to 4.08 MHz, 45.2 degrees at N = 28.
      - Minor
      - Gain table cells that crossings pick held within 1.6 to 2.9 MHz.
-     - model_crossings bench (since moved to signoff/product.toml): 1.72 to 2.89 MHz, at least 57.4 degrees.
+     - Model bench at the crossings on the schematics: 1.72 to 2.89 MHz, at least 57.4 degrees.
    * - I25
      - Product feeds: slow_cold 2.85 to 4.53 MHz, 49 degrees; fast_hot_low down to 1.47 MHz.
      - Serious
