@@ -139,11 +139,6 @@ if {[file exists $out]} {
 }
 
 # SCORE OF AN ENTRY
-proc entry_code {entry residual} {
-    lassign $entry code raise1 raise2
-    return [expr {min($code + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
-}
-
 # Worst distance outside the window over the held places' cases and their drifted residuals,
 # then over every case, their sum, the worst distance from the target, and the distance from
 # the previous entry
@@ -156,7 +151,7 @@ proc score {entry pairCases old} {
     foreach case $pairCases {
         set residual [dict get $case residual]
         for {set offset -$drift} {$offset <= $drift} {incr offset} {
-            set code [entry_code $entry [expr {abs($residual + $offset)}]]
+            set code [gain_entry_code $entry [expr {abs($residual + $offset)}]]
             set width [lindex [dict get $case widths] $code]
             set margin [lindex [dict get $case margins] $code]
             if {$width <= 0} {
@@ -267,7 +262,7 @@ close $handle
 puts [format "%-18s %3s %5s %9s %6s %5s %7s %7s" place N band residual lock code bw_mhz pm_deg]
 foreach case $cases {
     dict with case {
-        set chosenCode [entry_code $table($n,$band) $residual]
+        set chosenCode [gain_entry_code $table($n,$band) $residual]
         puts [format "%-18s %3d %5d %9d %6.3f %5d %7.3f %7.2f" $place $n $band $residual $lock_v \
             $chosenCode [lindex $widths $chosenCode] [lindex $margins $chosenCode]]
     }

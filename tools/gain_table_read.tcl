@@ -57,8 +57,14 @@ proc gain_table_read {path {generated 0}} {
     return $table
 }
 
-# Code for the kept band, raised by one at r >= raise1 and by two at r >= raise2, up to 15
-proc gain_table_code {table n band residual} {
-    lassign [dict get $table $n,$band] gain raise1 raise2
+# Code of one entry {gain raise1 raise2}, raised by one at r >= raise1 and by two at
+# r >= raise2, up to 15
+proc gain_entry_code {entry residual} {
+    lassign $entry gain raise1 raise2
     return [expr {min($gain + ($residual >= $raise1) + ($residual >= $raise2), 15)}]
+}
+
+# Code for the kept band
+proc gain_table_code {table n band residual} {
+    return [gain_entry_code [dict get $table $n,$band] $residual]
 }
