@@ -222,7 +222,7 @@ set table [gain_table_read $tableFile 1]
 # RING
 # Every band at v = 0.5 gives the band that the logic's search keeps for each N and its
 # 128-cycle residual, and the gain table gives the code. Each kept band is then run with
-# the v2i at that code at v = 0.3 and 0.7 and at VCC +-5%.
+# the v2i at that code at v = 0.3 and 0.7, and the first deck of a band also at VCC +-5%.
 set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
@@ -266,13 +266,22 @@ foreach n $moduli {
 # Each ring deck serves one band and code, named by both as ringBAND_CODE.
 set ringKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
+set supplyKeys {}
 foreach key $ringKeys {
     lassign [split $key _] band code
-    submit ring$key model_ring.sp [dict create band $band gain $code] {bands}
+    set first [expr {$band ni [lmap done $supplyKeys {lindex [split $done _] 0}]}]
+    if {$first} {
+        lappend supplyKeys $key
+    }
+    submit ring$key model_ring.sp [dict create band $band gain $code] {bands} [list {$SUPPLY} $first]
 }
 foreach key $ringKeys {
     lassign [split $key _] band code
-    set values [collect ring$key {f_v30_ghz f_v70_ghz f_hi_ghz f_lo_ghz}]
+    set wanted {f_v30_ghz f_v70_ghz}
+    if {$key in $supplyKeys} {
+        lappend wanted f_hi_ghz f_lo_ghz
+    }
+    set values [collect ring$key $wanted]
     set f30 [expr {[dict get $values f_v30_ghz] * 1e9}]
     set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
     set f70 [expr {[dict get $values f_v70_ghz] * 1e9}]
@@ -280,8 +289,7 @@ foreach key $ringKeys {
         fail "band $band at code $code does not tune upwards: $f30 $f50 $f70 Hz"
     }
     set tune($key) [list $f30 $f50 $f70]
-    # The code does not move the ring at v = 0.5, so each band keeps one supply figure.
-    if {![info exists supply($band)]} {
+    if {$key in $supplyKeys} {
         set supply($band) [expr {([dict get $values f_hi_ghz] - [dict get $values f_lo_ghz]) * 1e9 / $f50 / (0.1 * $vcc)}]
     }
 }

@@ -5,6 +5,7 @@ model bench, ring with v2i and buffers, every band at VTUNE = 0.5 V
 .include model_oscillator.spice
 
 .options method=trap
+.save v(ph0p) v(ph0n)
 
 .control
 set num_threads=1

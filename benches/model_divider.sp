@@ -33,6 +33,8 @@ xpulsegen mo2 mo3 mo4 r2on r2onb r3on r3onb vdd 0 pulsegen
 xlpf 0 vdd 0 vdd r2on r2onb r3on r3onb 0 vtune vreg vdd 0 lpf
 xcdiv div 0 cap_cmim w=8.17u l=8.17u m=1
 
+.save v(vdd) v(div) v(mo2) v(mo3) v(mo4) v(r2on) v(r3on)
+
 .control
 set num_threads=1
 option method=trap

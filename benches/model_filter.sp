@@ -104,6 +104,8 @@ XQring ITUNE ITUNE 0 0 npn13G2 Nx=1
 .ic v(xlpf.n1)={vlock} v(xlpf.u)={vlock} v(xlpf.d)={vlock}
 + v(vtune)={vlock+0.02} v(xlpf.n2)={vlock+0.02} v(xlpf.n3a)={vlock+0.02} v(xlpf.n3)={vlock-0.02}
 
+.save v(xlpf.n1) v(vtune) v(xlpf.n3) v(up) v(dn) v(r2on) v(r3on)
+
 .control
 set num_threads=1
 option method=trap

@@ -3,6 +3,7 @@ model bench, ring with v2i and buffers, tuning and supply sensitivity of one ban
 .include model_oscillator.spice
 
 .options method=trap
+.save v(ph0p) v(ph0n)
 
 .control
 set num_threads=1
@@ -20,6 +21,9 @@ meas tran ta1 when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb1 when v(ph0p)=v(ph0n) rise=7 from=3n
 let f = 6 / (tb1 - ta1) / 1e9
 echo "f_v70_ghz = $&f"
+* The supply steps run in the first deck of each band alone, because the code does not move
+* the ring at v = 0.5.
+if $SUPPLY
 alterparam vtune = 0.5
 alterparam supply = 1.05
 reset
@@ -35,5 +39,6 @@ meas tran ta3 when v(ph0p)=v(ph0n) rise=1 from=3n
 meas tran tb3 when v(ph0p)=v(ph0n) rise=7 from=3n
 let f = 6 / (tb3 - ta3) / 1e9
 echo "f_lo_ghz = $&f"
+end
 .endc
 .end

@@ -10,7 +10,7 @@ Each corner runs four kinds of plain decks, all through the corner's header and 
 |---|---|---|
 | benches/model_bands.sp | v2i, ring, four cmlbuf, bias, ldo, div23_cml | frequency of every band at VTUNE = 0.5 V, hence the band that the logic's search keeps for each N and its 128-cycle residual (tools/band_rule.tcl) |
 | benches/model_codes.sp | v2i | ITUNE per volt of VTUNE at every gain code, about VREG/2 |
-| benches/model_ring.sp | v2i, ring, four cmlbuf, bias, ldo, div23_cml | each kept band at VTUNE = 0.3 and 0.7 V and at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
+| benches/model_ring.sp | v2i, ring, four cmlbuf, bias, ldo, div23_cml | each kept band and code at VTUNE = 0.3 and 0.7 V, and the first deck of each band also at VCC ± 5% (quadratic tuning curve, lock point, κ, supply sensitivity) |
 | benches/model_divider.sp | mmd, pulsegen, lpf as load | stage pulses MO2 to MO4 and the P2 and P3 gates against DIV at the lock frequency, N = 24 and 29 |
 | benches/model_filter.sp | pfd, pulsegen, lpf, v2i | nine periods from the lock point with the table's code, DIV offset by 0 and ±0.2 ns in turn |
 
@@ -187,3 +187,5 @@ These figures come from `tclsh tools/bench.tcl model CORNER DIR` under /usr/bin/
 | fast, after | 94ba03e | 510 | 509 | 506.5 | 36.1 | 131.0 | 260 |
 
 The CPU is not cut, because the decks are the same, and the lock decks without the kit save about half a second each. The same decks took up to 1.6 times the CPU from one run to the next with the load of the machine, so the rows compare only roughly. The wall time with two decks at a time was not measured. The last column replays the measured CPU of every deck of the run through the bench's queue with two decks running, and leaves out the bench's own Tcl and the budget's Python. That is a little over half of the wall time of the same run one deck at a time.
+
+The ring decks now feed the ring from the bias cell and the regulator with umber_pulse's loads, which made the bench about twice as costly. Two changes cut that back without moving a figure. The ring, band, filter and divider decks save only the nodes that they measure or write, and only the first ring deck of each band runs the two supply steps, whose figure belongs to the band alone. `tclsh tools/bench.tcl -config signoff/product.toml model typical DIR` (two decks at a time, beside other runs) printed every figure as before to the last digit. It took 625.8 s of CPU (model_cpu_s) and 360 s of wall time, against 710.1 s in a sign-off run of the same configuration before the change. A ring deck's peak memory fell from 209 to 31 MB (one deck run alone under /usr/bin/time).
