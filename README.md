@@ -35,39 +35,37 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit 7631610 on 2026-12-23 05:15 UTC, which took 3146 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit df49eed on 2026-12-23 21:55 UTC, which took 4446 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | max 100 ppm | 30.22 | n/a | n/a | loop bench | met |
-| lock | max 100 ppm | 30.22 | 1.772 | 12.57 | loop bench | met |
+| lock | max 100 ppm | 30.22 | 1.772 | 15.58 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 42.92 | 41.5 | 59.38 | loop bench | met |
+| transistor_correction | min 1 % | 42.92 | 41.5 | 69.02 | loop bench | met |
 | band_low | max 2.4 GHz | 1.807 | 1.59 | 2.004 | ring bench | met |
 | band_high | min 2.9 GHz | 4.293 | 3.441 | 5.126 | ring bench | met |
 | band_overlap | min 10 % | 39.34 | 31.62 | 48.04 | ring bench | met |
-| ref_spur | max -35 dBc | -53.63 | -54.66 | -51.34 | loop bench | met |
-| det_jitter | max 6 ps | 3.564 | 0.8762 | 1.379 | loop bench | met |
+| ref_spur | max -35 dBc | -53.63 | -54.66 | -51.28 | loop bench | met |
+| det_jitter | max 6 ps | 3.564 | 0.8762 | 1.686 | loop bench | met |
 | r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
 | r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
-| pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.35 to 2.596 | model bench | met |
-| phase_margin | min 50 deg | 64.69 to 65.4 | 65.08 to 66.99 | 62.8 to 63.64 | model bench | met |
-| lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
-| integrated_jitter | max 10 ps | n/a | 9.934 | n/a | model bench | met |
-| model_agreement | max 20 % | 6.717 | 15.89 | 6.822 | loop bench | met |
+| pulse_gap | min 0 ps | 711.1 | 595.4 | 792.4 | loop bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.249 to 2.42 | 1.633 to 2.42 | 2.246 to 2.842 | model bench | met |
+| phase_margin | min 50 deg | 64.84 to 65.14 | 65.4 to 67.14 | 62.49 to 63.59 | model bench | met |
+| lock_time | max 10 us | 5.74 to 8.39 | 6.38 to 8.39 | 5.74 to 7.11 | model bench | met |
+| integrated_jitter | max 10 ps | n/a | 10.7 | n/a | model bench | pending |
+| model_agreement | max 20 % | 6.717 | 15.89 | 2.531 | loop bench | met |
 | power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
 | quadrature | min -5, max 5 ps | -12.49 to 11.22 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
-| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 243.9 | 141.4 to 156.9 | model bench | stretch |
+| supply_jitter | max 3 ps | 162.6 to 172.5 | 135.5 to 220 | 132.4 to 162.8 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.5718 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0551 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.5212 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0596 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
 | ring_top_band | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 | ring_drift | min -3, max 3 % | -0.1856 | -2.434 | 2.348 | ring bench | met |
-| bandwidth_crossings | min 1.5, max 3.0 MHz | 1.719 to 2.902 | n/a | n/a | model_crossings bench | met |
-| phase_margin_crossings | min 50 deg | 57.56 to 64.59 | n/a | n/a | model_crossings bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -101,7 +99,7 @@ cut in a patched copy of layout/ring.tcl), which LVS must catch. Its bench
 (benches/ring_top.sp) runs band 7 at VTUNE 0.8 V and v2i code 15 as umber_pulse runs it:
 IB from the bias cell, VREG from the regulator, CKI and CKQ on the loop decks' 8.1 um
 cap_cmim, the divider clock into the first div23_cml cell and the dummy buffer open, every
-one of them extracted. In the CI run of 7631610 the configuration gave SIGNOFF PASS, with
+one of them extracted. In the CI run of df49eed the configuration gave SIGNOFF PASS, with
 3.955, 3.113 and 4.879 GHz at typical, slow and fast. The deck hints every node at its
 operating point on the extraction (tools/ring_top_nodeset.tcl writes the hints), and `make
 test` runs its operating point in shuffled device orders on the extraction and on the
@@ -129,7 +127,14 @@ held at slow alone.
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 
-No CI run of signoff/product.toml has been recorded yet. The first `make datasheet` after one writes its table here.
+From signoff/product.toml in the CI run of commit df49eed, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+
+| Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.824 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
+| phase_margin | min 50 deg | 64.8 to 65.33 | 64.85 to 66.78 | 63.1 to 63.88 | 51.76 to 64.81 | 62.44 to 63.49 | model bench | met |
+| lock_time | max 10 us | 5.1 to 7.11 | 5.74 to 8.39 | 5.74 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
+| integrated_jitter | max 10 ps | n/a | 10.32 | n/a | n/a | n/a | model bench | pending |
 
 <!-- end of product -->
 
@@ -191,20 +196,24 @@ whole runs on eight cores so far:
 | 4f16215 | 3388 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2664 s, faults 3 of 3 caught in 673 s; loop cpu_path_s 1759, 1389 and 1401 s at typical, slow and fast), signoff/ring.toml SIGNOFF OPEN (the same two rows pending); documents, pending text and the datasheet generator changed since dced547 |
 | f5356e0 | 3008 s | PASS, as the landing check reported it; its logs were not kept here |
 | 7631610 | 3146 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2394 s, faults 3 of 3 caught in 640 s; loop cpu_path_s 1582, 1245 and 1234 s at typical, slow and fast; model_crossings 984 s of CPU), signoff/ring.toml SIGNOFF PASS (every cell of the ring bench drawn) |
+| 827eb3d | over 7140 s | not finished: at 119 minutes signoff/pll.toml was in its faults; signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 3326 s, model_cpu_s 1778 to 2701 s a place), signoff/ring.toml SIGNOFF PASS; the landing check's run of the same commits also ran past its 7200 s |
+| df49eed | 4446 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 3568 s, integrated_jitter pending; faults 3 of 3 caught in 714 s; loop cpu_path_s 2036, 1593 and 1688 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 1438 s, three rows pending; model_cpu_s 774 to 1164 s a place), signoff/ring.toml SIGNOFF PASS |
 
-The run of 7631610 is the one that the results table names: a fresh clone with an empty
-HOME, eight cores and 60 minutes, with nothing else on the machine. Both configurations are
-signed off. Since dced547 the bias cell, the regulator and the first divider cell are drawn,
-so signoff/ring.toml measures its two rows on the layout, and the gain table is also held in
-the bandwidth window on model runs of the extraction (Loop model, Gain table). Integrated
-jitter at slow is 9.934 ps against 10 on the schematics. The stretch rows gate nothing:
-quadrature gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply
-jitter 141 to 244 ps. The loop benches' longest paths took 1582, 1245 and 1234 s of CPU at
-typical, slow and fast. The commits after 7631610 change documents and pending text, and
-move helpers that three layout scripts each had into layout/draw.tcl, after which make
-layout writes the same .mag files and signoff/ring.toml still gives SIGNOFF PASS with the
-same figures. Two generators were also tidied: tools/gain_table.tcl writes the same table
-from the same logs, and tools/ring_top_nodeset.tcl the same hints.
+The run of df49eed is the one that the results tables name: a fresh clone with an empty
+HOME, eight cores and CI=true, with nothing else on the machine. Its processes took 30,014 s
+of user and 326 s of system CPU, so the eight cores were busy for about 85% of the run, and
+the run was limited by that work rather than by one bench. signoff/ring.toml is signed off.
+signoff/pll.toml and signoff/product.toml end SIGNOFF OPEN, which is not signed off, with
+their misses on the pending list: integrated jitter at slow (10.70 ps on the schematics and
+10.32 ps on the extraction against 10 ps), and on the extraction the bandwidth at slow_cold
+N = 25 and 28 (3.57 and 3.52 MHz) and the lock time at slow_cold N = 29 (12.23 us). The
+model bench had become about twice as costly once its ring decks ran on the bias cell, the
+regulator and the divider cell; its decks now save only the nodes they measure, and only the
+first ring deck of each band runs the supply steps, which cut its CPU at typical on the
+extraction from 710 to 626 s with every figure unchanged (Loop model, Run time). The stretch rows gate nothing: quadrature gave
+a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply jitter 132 to 220 ps.
+The commits after df49eed change two failure notes, pending text and what `make datasheet`
+writes from this run.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,

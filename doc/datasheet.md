@@ -54,39 +54,37 @@ The corners are those of the specification's limits (signoff/pll.limits.toml), a
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit 7631610 on 2026-12-23 05:15 UTC, which took 3146 s (signoff/pll.toml SIGNOFF PASS, signoff/ring.toml SIGNOFF PASS), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit df49eed on 2026-12-23 21:55 UTC, which took 4446 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | max 100 ppm | 30.22 | n/a | n/a | loop bench | met |
-| lock | max 100 ppm | 30.22 | 1.772 | 12.57 | loop bench | met |
+| lock | max 100 ppm | 30.22 | 1.772 | 15.58 | loop bench | met |
 | transistor_count | max 0 | 0 | 0 | 0 | loop bench | met |
-| transistor_correction | min 1 % | 42.92 | 41.5 | 59.38 | loop bench | met |
+| transistor_correction | min 1 % | 42.92 | 41.5 | 69.02 | loop bench | met |
 | band_low | max 2.4 GHz | 1.807 | 1.59 | 2.004 | ring bench | met |
 | band_high | min 2.9 GHz | 4.293 | 3.441 | 5.126 | ring bench | met |
 | band_overlap | min 10 % | 39.34 | 31.62 | 48.04 | ring bench | met |
-| ref_spur | max -35 dBc | -53.63 | -54.66 | -51.34 | loop bench | met |
-| det_jitter | max 6 ps | 3.564 | 0.8762 | 1.379 | loop bench | met |
+| ref_spur | max -35 dBc | -53.63 | -54.66 | -51.28 | loop bench | met |
+| det_jitter | max 6 ps | 3.564 | 0.8762 | 1.686 | loop bench | met |
 | r3_on_time | max 1.0 ns | 0.8176 | 0.7807 | 0.8697 | reff bench | met |
 | r3_multiplication | min 10 | 18.23 | 18.76 | 18.71 | reff bench | met |
-| pulse_gap | min 0 ps | 711.1 | 595.4 | 792.3 | loop bench | met |
-| bandwidth | min 1.5, max 3.0 MHz | 2.268 to 2.549 | 1.779 to 2.48 | 2.35 to 2.596 | model bench | met |
-| phase_margin | min 50 deg | 64.69 to 65.4 | 65.08 to 66.99 | 62.8 to 63.64 | model bench | met |
-| lock_time | max 10 us | 5.74 to 7.75 | 5.1 to 7.75 | 5.1 to 7.11 | model bench | met |
-| integrated_jitter | max 10 ps | n/a | 9.934 | n/a | model bench | met |
-| model_agreement | max 20 % | 6.717 | 15.89 | 6.822 | loop bench | met |
+| pulse_gap | min 0 ps | 711.1 | 595.4 | 792.4 | loop bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.249 to 2.42 | 1.633 to 2.42 | 2.246 to 2.842 | model bench | met |
+| phase_margin | min 50 deg | 64.84 to 65.14 | 65.4 to 67.14 | 62.49 to 63.59 | model bench | met |
+| lock_time | max 10 us | 5.74 to 8.39 | 6.38 to 8.39 | 5.74 to 7.11 | model bench | met |
+| integrated_jitter | max 10 ps | n/a | 10.7 | n/a | model bench | pending |
+| model_agreement | max 20 % | 6.717 | 15.89 | 2.531 | loop bench | met |
 | power | max 50 mW | 34.42 | n/a | n/a | loop bench | met |
 | quadrature | min -5, max 5 ps | -12.49 to 11.22 | - | - | ring_mismatch bench | stretch (no value at slow, fast) |
-| supply_jitter | max 3 ps | 154.3 to 167 | 182.7 to 243.9 | 141.4 to 156.9 | model bench | stretch |
+| supply_jitter | max 3 ps | 162.6 to 172.5 | 135.5 to 220 | 132.4 to 162.8 | model bench | stretch |
 | logic_bench | max 0 | 0 | n/a | n/a | logic bench | met |
 | logic_reset | max 0 | 0 | n/a | n/a | logic bench | met |
-| logic_setup | min 0 ns | 0.5718 | n/a | n/a | flow bench | met |
-| logic_hold | min 0 ns | 0.0551 | n/a | n/a | flow bench | met |
+| logic_setup | min 0 ns | 0.5212 | n/a | n/a | flow bench | met |
+| logic_hold | min 0 ns | 0.0596 | n/a | n/a | flow bench | met |
 | logic_route | max 0 | 0 | n/a | n/a | flow bench | met |
 | ring_top_band | min 2.9 GHz | 3.955 | 3.113 | 4.879 | ring bench (signoff/ring.toml), IB from the bias cell, VREG from the regulator, the IP's buffer loads, every cell extracted | met |
 | ring_drift | min -3, max 3 % | -0.1856 | -2.434 | 2.348 | ring bench | met |
-| bandwidth_crossings | min 1.5, max 3.0 MHz | 1.719 to 2.902 | n/a | n/a | model_crossings bench | met |
-| phase_margin_crossings | min 50 deg | 57.56 to 64.59 | n/a | n/a | model_crossings bench | met |
 | pfd_wide_in_lock | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_wide_miss | max 0 | 0 | 0 | 0 | pfd bench | met |
 | pfd_enable | max 0 | 0 | 0 | 0 | pfd bench | met |
@@ -123,7 +121,14 @@ held at slow alone.
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 
-No CI run of signoff/product.toml has been recorded yet. The first `make datasheet` after one writes its table here.
+From signoff/product.toml in the CI run of commit df49eed, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+
+| Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.824 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
+| phase_margin | min 50 deg | 64.8 to 65.33 | 64.85 to 66.78 | 63.1 to 63.88 | 51.76 to 64.81 | 62.44 to 63.49 | model bench | met |
+| lock_time | max 10 us | 5.1 to 7.11 | 5.74 to 8.39 | 5.74 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
+| integrated_jitter | max 10 ps | n/a | 10.32 | n/a | n/a | n/a | model bench | pending |
 
 <!-- end of product -->
 
@@ -137,7 +142,7 @@ output mirror and the ring's loads (doc/supply.md).
 
 <!-- ring: written by make datasheet (tools/datasheet.tcl) -->
 
-Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit 7631610. doc/tuning_curves.png plots them.
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit df49eed. doc/tuning_curves.png plots them.
 
 | Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -176,14 +181,14 @@ project's own extraction (`make extract`), in which parallel fingers and units a
 floating nets are folded into their neighbours' couplings. Its rows ring_top_band and
 ring_top_band_ip read band 7 at VTUNE 0.8 V and v2i code 15 with the bias cell's currents,
 VREG from the regulator and umber_pulse's buffer loads, all of them extracted. In the CI run
-of 7631610 they gave 3.955, 3.113 and 4.879 GHz at typical, slow and fast. The planted fault
+of df49eed they gave 3.955, 3.113 and 4.879 GHz at typical, slow and fast. The planted fault
 band_cap_open (a band capacitor's strap cut in a patched copy of layout/ring.tcl) must fail
 LVS. The benches of signoff/pll.toml still simulate the schematics with their estimated wire
 loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 
-From signoff/ring.toml in the CI run of commit 7631610 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+From signoff/ring.toml in the CI run of commit df49eed (DRC in the kit's KLayout deck, LVS and the project's own extraction).
 
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
@@ -208,29 +213,29 @@ a miss of the lock skew cancels. The step error compares the pair with the settl
 
 <!-- loop: written by make datasheet (tools/datasheet.tcl) -->
 
-From the loop bench at N = 29 in the CI run of commit 7631610.
+From the loop bench at N = 29 in the CI run of commit df49eed.
 
 | Figure | Run | Meaning | typical | slow | fast |
 |---|---|---|---|---|---|
-| lock_ppm | settling run | frequency error over the last ten periods (ppm) | 30.22 | 1.772 | 12.57 |
-| tie_pp_ps | settling run | peak-to-peak TIE over the last ten periods (ps) | 3.564 | 0.8762 | 1.379 |
+| lock_ppm | settling run | frequency error over the last ten periods (ppm) | 30.22 | 1.772 | 15.58 |
+| tie_pp_ps | settling run | peak-to-peak TIE over the last ten periods (ps) | 3.564 | 0.8762 | 1.686 |
 | count_error | transistor pair | VCO cycles per period against N | 0 | 0 | 0 |
-| correction_pct | transistor pair | phase error removed in ten periods (%) | 42.92 | 41.5 | 59.38 |
-| spur_dbc | transistor pair | reference spur (dBc) | -53.63 | -54.66 | -51.34 |
-| gap_ps | transistor pair | least gap between PFD activity, P2 and P3 (ps) | 711.1 | 595.4 | 792.3 |
+| correction_pct | transistor pair | phase error removed in ten periods (%) | 42.92 | 41.5 | 69.02 |
+| spur_dbc | transistor pair | reference spur (dBc) | -53.63 | -54.66 | -51.28 |
+| gap_ps | transistor pair | least gap between PFD activity, P2 and P3 (ps) | 711.1 | 595.4 | 792.4 |
 | power_mw | +50 ps transistor run | power from both supplies (mW) | 34.42 | 26.06 | 46.06 |
-| step_error_pct | pair against settling run | step response error (%) | 6.717 | 15.89 | 6.822 |
-| settle_start_error_ps | settling run | start error against its own settled skew (ps) | 58.65 | 46.94 | 50.58 |
+| step_error_pct | pair against settling run | step response error (%) | 6.717 | 15.89 | 2.531 |
+| settle_start_error_ps | settling run | start error against its own settled skew (ps) | 58.65 | 46.94 | 51.3 |
 | settle_runs | settling run | runs until the start lay within 10 ps of 50 ps | 3 | 2 | 2 |
-| lock_skew_ps | transistor pair | lock skew (ps) | 435.4 | -839.5 | 76.75 |
-| start_error_plus_ps | transistor pair | +50 ps run's start against the pair's lock skew (ps) | 93.75 | 237.9 | -29.69 |
-| start_error_minus_ps | transistor pair | -50 ps run's start against the pair's lock skew (ps) | -6.404 | 137.8 | -129.9 |
-| open_freq_ppm | open-loop run | DIV frequency error at the fitted voltage (ppm) | -4380 | -8587 | -1625 |
-| vlock_v | fit and one step | lock voltage (V) | 0.6432 | 0.3781 | 0.524 |
+| lock_skew_ps | transistor pair | lock skew (ps) | 435.4 | -839.5 | 57.76 |
+| start_error_plus_ps | transistor pair | +50 ps run's start against the pair's lock skew (ps) | 93.75 | 237.9 | -19.71 |
+| start_error_minus_ps | transistor pair | -50 ps run's start against the pair's lock skew (ps) | -6.404 | 137.8 | -119.2 |
+| open_freq_ppm | open-loop run | DIV frequency error at the fitted voltage (ppm) | -4380 | -8587 | -1488 |
+| vlock_v | fit and one step | lock voltage (V) | 0.6432 | 0.3781 | 0.5203 |
 | band | band decks | band kept by the search rule | 4 | 7 | 2 |
-| gain | band decks | gain code | 12 | 15 | 8 |
+| gain | band decks | gain code | 12 | 15 | 10 |
 | residual | band decks | residual count | 5 | 6 | 0 |
-| cpu_path_s | every run | CPU time on the longest path (s) | 1582 | 1245 | 1234 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 2036 | 1592 | 1688 |
 
 <!-- end of loop -->
 
@@ -242,40 +247,40 @@ lock time from enable. The temperature ends have not been run.
 
 <!-- model: written by make datasheet (tools/datasheet.tcl) -->
 
-From the model bench in the CI run of commit 7631610: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+From the model bench in the CI run of commit df49eed: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
 
 | Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 24 | 2 | 12 | 0.562 | 2.346 | 65.01 | 7.75 | 160.3 |
-| typical | 25 | 3 | 13 | 0.422 | 2.444 | 64.74 | 5.74 | 158.2 |
-| typical | 26 | 3 | 12 | 0.548 | 2.473 | 64.89 | 5.74 | 156.6 |
-| typical | 27 | 3 | 12 | 0.678 | 2.268 | 65.4 | 7.75 | 167 |
-| typical | 28 | 4 | 11 | 0.489 | 2.522 | 64.73 | 6.47 | 155.5 |
-| typical | 29 | 4 | 12 | 0.611 | 2.549 | 64.69 | 7.75 | 154.3 |
-| slow | 24 | 4 | 13 | 0.545 | 1.98 | 66.41 | 7.75 | 236 |
-| slow | 25 | 5 | 15 | 0.357 | 2.079 | 66.2 | 6.38 | 220.1 |
-| slow | 26 | 5 | 14 | 0.497 | 2.48 | 65.08 | 5.1 | 195.1 |
-| slow | 27 | 5 | 12 | 0.669 | 1.779 | 66.99 | 7.02 | 243.9 |
-| slow | 28 | 6 | 15 | 0.405 | 2.407 | 65.38 | 7.11 | 182.7 |
-| slow | 29 | 6 | 14 | 0.539 | 2.306 | 65.2 | 7.75 | 190.4 |
-| fast | 24 | 1 | 12 | 0.406 | 2.401 | 62.8 | 7.11 | 151.3 |
-| fast | 25 | 1 | 9 | 0.522 | 2.571 | 63.35 | 5.74 | 141.4 |
-| fast | 26 | 2 | 11 | 0.402 | 2.35 | 63.1 | 7.11 | 156.9 |
-| fast | 27 | 2 | 8 | 0.517 | 2.497 | 63.52 | 7.11 | 148 |
-| fast | 28 | 3 | 12 | 0.377 | 2.596 | 63.47 | 5.74 | 144.6 |
-| fast | 29 | 3 | 9 | 0.467 | 2.439 | 63.64 | 5.1 | 152.9 |
+| typical | 24 | 2 | 12 | 0.586 | 2.273 | 65.14 | 7.75 | 166.3 |
+| typical | 25 | 3 | 12 | 0.441 | 2.288 | 64.84 | 5.74 | 170.2 |
+| typical | 26 | 3 | 12 | 0.576 | 2.394 | 65.05 | 6.38 | 163.7 |
+| typical | 27 | 4 | 12 | 0.394 | 2.249 | 64.97 | 7.75 | 172.5 |
+| typical | 28 | 4 | 11 | 0.522 | 2.343 | 65.03 | 6.47 | 166.9 |
+| typical | 29 | 4 | 12 | 0.645 | 2.42 | 65.02 | 8.39 | 162.6 |
+| slow | 24 | 5 | 12 | 0.402 | 1.779 | 66.34 | 6.38 | 210.6 |
+| slow | 25 | 5 | 10 | 0.588 | 1.633 | 67.14 | 7.02 | 220 |
+| slow | 26 | 6 | 14 | 0.348 | 2.043 | 66.31 | 7.75 | 178.1 |
+| slow | 27 | 6 | 11 | 0.486 | 1.994 | 66.34 | 6.47 | 181.7 |
+| slow | 28 | 6 | 11 | 0.661 | 1.744 | 67.08 | 8.39 | 197.5 |
+| slow | 29 | 7 | 15 | 0.368 | 2.42 | 65.4 | 6.38 | 135.5 |
+| fast | 24 | 0 | 13 | 0.411 | 2.246 | 62.49 | 7.11 | 162.8 |
+| fast | 25 | 0 | 12 | 0.534 | 2.756 | 63.42 | 6.47 | 133.5 |
+| fast | 26 | 1 | 13 | 0.432 | 2.475 | 63.26 | 7.11 | 150.7 |
+| fast | 27 | 1 | 12 | 0.547 | 2.842 | 63.52 | 5.74 | 132.4 |
+| fast | 28 | 2 | 12 | 0.412 | 2.348 | 63.4 | 7.11 | 161.5 |
+| fast | 29 | 2 | 11 | 0.527 | 2.797 | 63.59 | 6.47 | 137.7 |
 
 The noise budget at slow, N = 29, integrates from 100 kHz to 50 MHz. It is an estimate from device noise and the ring's ISF, because ngspice has no periodic noise analysis. doc/phase_noise.png plots it.
 
 | Source | Random jitter (ps rms) |
 |---|---|
-| ring, white | 6.625 |
-| ring, flicker | 0.3722 |
-| v2i | 7.138 |
-| R1 | 0.4272 |
-| R2 | 0.3229 |
-| R3 | 1.849 |
-| total | 9.934 |
+| ring, white | 6.714 |
+| ring, flicker | 3.08 |
+| v2i | 7.49 |
+| R1 | 0.4212 |
+| R2 | 0.3177 |
+| R3 | 1.904 |
+| total | 10.7 |
 
 <!-- end of model -->
 
@@ -319,24 +324,24 @@ compared with the layout.
 
 <!-- logic: written by make datasheet (tools/datasheet.tcl) -->
 
-From the logic and flow benches in the CI run of commit 7631610. Both run once, at the corners of their own settings.
+From the logic and flow benches in the CI run of commit df49eed. Both run once, at the corners of their own settings.
 
 | Figure | Bench | Meaning | Value |
 |---|---|---|---|
 | failures | logic bench | failed cases of the logic bench | 0 |
 | listed_misses | logic bench | listed misses, which do not fail it | 0 |
 | reset_unknown | logic bench | unknown outputs after reset in Icarus | 0 |
-| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.5718 |
-| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.312 |
-| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1456 |
-| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0551 |
+| setup_slack_slow_ns | flow bench | setup slack at slow, 5% derate (ns) | 0.5212 |
+| setup_slack_fast_ns | flow bench | setup slack at fast, 5% derate (ns) | 1.29 |
+| hold_slack_slow_ns | flow bench | hold slack at slow (ns) | 0.1654 |
+| hold_slack_fast_ns | flow bench | hold slack at fast (ns) | 0.0596 |
 | route_violations | flow bench | router violations | 0 |
 | antenna_violations | flow bench | antenna violations | 0 |
-| die_area_um2 | flow bench | die area (um2) | 52950 |
-| core_area_um2 | flow bench | core area (um2) | 37480 |
-| cell_area_um2 | flow bench | standard cell area (um2) | 22330 |
-| cells | flow bench | standard cells | 1466 |
-| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.774 |
+| die_area_um2 | flow bench | die area (um2) | 51940 |
+| core_area_um2 | flow bench | core area (um2) | 36380 |
+| cell_area_um2 | flow bench | standard cell area (um2) | 21890 |
+| cells | flow bench | standard cells | 1417 |
+| power_typical_mw | flow bench | power estimate at typical, default activity (mW) | 1.78 |
 
 <!-- end of logic -->
 
@@ -348,9 +353,9 @@ The first three plots are written by `make datasheet` from the same run as the t
 
 | Plot | Shows | Made from |
 |---|---|---|
-| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit 7631610 |
-| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit 7631610 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
-| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit 7631610 at slow |
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit df49eed |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit df49eed (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit df49eed at slow |
 | doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
 
 <!-- end of plots -->
