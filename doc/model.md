@@ -188,4 +188,4 @@ These figures come from `tclsh tools/bench.tcl model CORNER DIR` under /usr/bin/
 
 The CPU is not cut, because the decks are the same, and the lock decks without the kit save about half a second each. The same decks took up to 1.6 times the CPU from one run to the next with the load of the machine, so the rows compare only roughly. The wall time with two decks at a time was not measured. The last column replays the measured CPU of every deck of the run through the bench's queue with two decks running, and leaves out the bench's own Tcl and the budget's Python. That is a little over half of the wall time of the same run one deck at a time.
 
-The ring decks now feed the ring from the bias cell and the regulator with umber_pulse's loads, which made the bench about twice as costly. Two changes cut that back without moving a figure. The ring, band, filter and divider decks save only the nodes that they measure or write, and only the first ring deck of each band runs the two supply steps, whose figure belongs to the band alone. `tclsh tools/bench.tcl -config signoff/product.toml model typical DIR` (two decks at a time, beside other runs) printed every figure as before to the last digit. It took 625.8 s of CPU (model_cpu_s) and 360 s of wall time, against 710.1 s in a sign-off run of the same configuration before the change. A ring deck's peak memory fell from 209 to 31 MB (one deck run alone under /usr/bin/time).
+The ring decks now feed the ring from the bias cell and the regulator with umber_pulse's loads, which made the bench about twice as costly. Two changes cut that back without moving a figure. The ring, band, filter and divider decks save only the nodes that they measure or write, and only the first ring deck of each band runs the two supply steps, whose figure belongs to the band alone. `tclsh tools/bench.tcl -config signoff/product.toml model typical DIR` with the decks of commit 9123735 (two decks at a time, beside other runs) printed every figure as before to the last digit. It took 625.8 s of CPU (model_cpu_s) and 360 s of wall time, against 710.1 s in a sign-off run of the same configuration before the change. A ring deck's peak memory fell from 209 to 31 MB (one deck run alone under /usr/bin/time).
