@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // ctrl with its register-write script for the logic bench, run by d_cosim in ngspice.
 module logic_cosim #(
-  parameter int SCRIPT     = 0,   // 0 plain, 1 window and register sequence, 2 N rewritten, 3 band forced
+  parameter int SCRIPT     = 0,   // 0 plain, 1 window and register sequence, 2 N rewritten, 3 band forced, 4 gain forced
   parameter int N_START    = 26,
   parameter int N_SECOND   = 24,
   parameter int BAND_FORCE = 4,
@@ -76,6 +76,7 @@ module logic_cosim #(
     cycles(4);
     write_register(3'd1, 8'(N_START));
     if (SCRIPT == 3) write_register(3'd2, 8'h80 | 8'(BAND_FORCE));
+    if (SCRIPT == 4) write_register(3'd3, 8'h80 | 8'(GAIN_FORCE));
     write_register(3'd0, 8'b0000_0011);
     $display("logic: mark %0.1f enable", $realtime);
 

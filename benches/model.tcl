@@ -222,7 +222,8 @@ set table [gain_table_read $tableFile 1]
 # RING
 # Every band at v = 0.5 gives the band that the logic's search keeps for each N and its
 # 128-cycle residual, and the gain table gives the code. Each kept band is then run with
-# the v2i at that code at v = 0.3 and 0.7, and the first deck of a band also at VCC +-5%.
+# the v2i at that code at v = 0.3 and 0.7, and the first deck of a band at a case's own code
+# also at VCC +-5%.
 set bandNames {}
 for {set band 0} {$band < 8} {incr band} {
     lappend bandNames f_b${band}_ghz
@@ -258,18 +259,47 @@ foreach n $moduli {
         fail "N = $n: the search keeps band [dict get $kept band] with a residual of [dict get $kept residual], beyond the logic's reach"
     }
     set case [dict filter $kept key band count residual]
+    dict set case n $n
     dict set case code [gain_table_code $table $n [dict get $case band] [dict get $case residual]]
     dict set case ring [dict get $case band]_[dict get $case code]
+    dict set case forced 0
     dict set cases $n $case
 }
 
+# RESIDUALS NEAR THE COUNTED ONE
+# The count of a window moves by one with the phase of DIV at its start, and the ring drifts
+# between calibrations, so the logic may count a residual up to two counts either side of the
+# one that the band rule gives. Every code that the table gives there, other than the case's
+# own, runs on the same ring as a case of its own, named N and code as in 27c11: its ring deck,
+# lock point and filter deck, and a lock run in which the gain register forces that code while
+# the logic searches the band from enable as before.
+set drift 2
+set near {}
+foreach n $moduli {
+    set case [dict get $cases $n]
+    set drifted {}
+    for {set offset -$drift} {$offset <= $drift} {incr offset} {
+        set residual [expr {abs([dict get $case residual] + $offset)}]
+        set code [gain_table_code $table $n [dict get $case band] $residual]
+        dict set drifted $residual [expr {$code == [dict get $case code] ? $n : "${n}c$code"}]
+        if {$code != [dict get $case code] && "${n}c$code" ni $near} {
+            dict set cases ${n}c$code [dict merge $case \
+                [dict create code $code ring [dict get $case band]_$code forced 1]]
+            lappend near ${n}c$code
+        }
+    }
+    dict set cases $n drifted $drifted
+}
+set runs [concat $moduli $near]
+
 # Each ring deck serves one band and code, named by both as ringBAND_CODE.
-set ringKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
+set ringKeys [lsort -unique [lmap run $runs {dict get $cases $run ring}]]
 set ringBands [lsort -unique -integer [lmap n $moduli {dict get $cases $n band}]]
+set ownKeys [lsort -unique [lmap n $moduli {dict get $cases $n ring}]]
 set supplyKeys {}
 foreach key $ringKeys {
     lassign [split $key _] band code
-    set first [expr {$band ni [lmap done $supplyKeys {lindex [split $done _] 0}]}]
+    set first [expr {$key in $ownKeys && $band ni [lmap done $supplyKeys {lindex [split $done _] 0}]}]
     if {$first} {
         lappend supplyKeys $key
     }
@@ -304,10 +334,10 @@ proc tuning {key v} {
     return [list [expr {$f50 + $slope * $dv + $curve * $dv * $dv / 2}] [expr {$slope + $curve * $dv}]]
 }
 
-foreach n $moduli {
-    set case [dict get $cases $n]
+foreach run $runs {
+    set case [dict get $cases $run]
     set key [dict get $case ring]
-    set goal [expr {$n * $fref}]
+    set goal [expr {[dict get $case n] * $fref}]
     set v 0.5
     for {set step 0} {$step < 30} {incr step} {
         lassign [tuning $key $v] f slope
@@ -315,11 +345,11 @@ foreach n $moduli {
     }
     lassign [tuning $key $v] f slope
     if {abs($f - $goal) > 1e3 || $v < 0.05 || $v > 0.95} {
-        fail "N = $n: no lock point in band [dict get $case band] at code [dict get $case code]"
+        fail "N = [dict get $case n]: no lock point in band [dict get $case band] at code [dict get $case code]"
     }
     dict set case lock $v
     dict set case kappa [expr {$slope / $goal}]
-    dict set cases $n $case
+    dict set cases $run $case
 }
 
 # DIVIDER TIMING
@@ -484,8 +514,9 @@ proc fit {ys regressors} {
 source [file join $root benches model_lock.tcl]
 set unlocked {}
 
-foreach n $moduli {
-    set case [dict get $cases $n]
+foreach run $runs {
+    set case [dict get $cases $run]
+    set n [dict get $case n]
     set parameters [dict create vlock [dict get $case lock]]
     foreach bit {3 2 1 0} level [bits [dict get $case code] 4] {
         dict set parameters gbit$bit $level
@@ -500,13 +531,14 @@ foreach n $moduli {
         dict set parameters ${stage}w [expr {[dict get $timing($n) ${stage}_width_ns] * 1e-9}]
     }
     set dividers [expr {$n == 24 || $n == 29 ? [list divider$n] : {divider24 divider29}}]
-    submit filter$n model_filter.sp $parameters [list ring[dict get $case ring] {*}$dividers] \
-        [list filter.data filter$n.data]
+    submit filter$run model_filter.sp $parameters [list ring[dict get $case ring] {*}$dividers] \
+        [list filter.data filter$run.data]
 }
-foreach n $moduli {
-    set case [dict get $cases $n]
-    collect filter$n {filter_done}
-    set rows [read_waves filter$n.data 7]
+foreach run $runs {
+    set case [dict get $cases $run]
+    set n [dict get $case n]
+    collect filter$run {filter_done}
+    set rows [read_waves filter$run.data 7]
     set half [expr {$vdd / 2}]
 
     set pfdY {}; set ups {}; set downs {}
@@ -566,8 +598,8 @@ foreach n $moduli {
     set tr [{*}$mean $overlap]
     dict set case filter [dict create kUp $kUp kDown $kDown a21 $a21 a22 $a22 a32 $a32 a33 $a33 \
         tr $tr tP2 [{*}$mean $p2Mid] tP3 [{*}$mean $p3Mid] p3Width [expr {[dict get $timing($n) r3on_width_ns] * 1e-9}]]
-    dict set cases $n $case
-    lock_submit $n
+    dict set cases $run $case
+    lock_submit $run
 }
 lock_report
 
@@ -787,8 +819,24 @@ foreach n $moduli {
             lassign $found bw margin
             puts [format "bw_mhz_%d_c%d = %.4f" $n $code [expr {$bw / 1e6}]]
             puts [format "pm_deg_%d_c%d = %.3f" $n $code $margin]
+            puts [format "lock_v_%d_c%d = %.4f" $n $code $vCode]
         }
     }
+}
+
+# Each near case's own figures, from its own ring deck, lock point and filter fit
+foreach run $near {
+    set case [dict get $cases $run]
+    set v [dict get $case lock]
+    set found [loop_figures [case_model [dict get $case filter] $v $v [dict get $case kappa]]]
+    if {![llength $found]} {
+        fail "$run: no bandwidth or crossover below 50 MHz"
+    }
+    dict set cases $run figures [lrange $found 0 1]
+}
+foreach item $figures {
+    lassign $item n bw margin
+    dict set cases $n figures [list $bw $margin]
 }
 
 foreach item $figures {
@@ -820,8 +868,42 @@ foreach band $ringBands {
     puts [format "vcc_sens_pct_per_v_b%d = %.4f" $band [expr {$supply($band) * 100}]]
 }
 
+# Every N at each residual within two counts of its own, in the order -2 to +2: the residual,
+# the code that the table gives there and the figures of the case that runs that code
+foreach run $near {
+    set case [dict get $cases $run]
+    puts [format "near_lock_v_%s = %.4f" $run [dict get $case lock]]
+    puts [format "near_kappa_%s = %.4f" $run [dict get $case kappa]]
+}
+foreach n $moduli {
+    foreach {residual run} [dict get $cases $n drifted] {
+        lassign [dict get $cases $run figures] bw margin
+        set lock [dict get $cases $run lockRun lock_us]
+        puts [format "drift: N %d residual %d code %d, %.4f MHz, %.3f deg, lock %s us" $n $residual \
+            [dict get $cases $run code] [expr {$bw / 1e6}] $margin \
+            [expr {$lock eq "none" ? $lock : [format %.3f $lock]}]]
+    }
+}
+foreach name {bw_mhz pm_deg lock_us} {
+    foreach n $moduli {
+        foreach {residual run} [dict get $cases $n drifted] {
+            lassign [dict get $cases $run figures] bw margin
+            set lock [dict get $cases $run lockRun lock_us]
+            switch $name {
+                bw_mhz {puts [format "bw_mhz_drift = %.4f" [expr {$bw / 1e6}]]}
+                pm_deg {puts [format "pm_deg_drift = %.3f" $margin]}
+                lock_us {
+                    if {$lock ne "none"} {
+                        puts [format "lock_us_drift = %.3f" $lock]
+                    }
+                }
+            }
+        }
+    }
+}
+
 if {[llength $unlocked]} {
-    fail "no lock within the run at N = [join $unlocked {, }]"
+    fail "no lock within the run at [join $unlocked {, }]"
 }
 
 # NOISE BUDGET

@@ -32,9 +32,10 @@ proc band_curve {band code} {
     return [list $f50 [expr {$scale * ($f70 - $f30) / 0.4}] [expr {$scale * ($f70 - 2 * $fk + $f30) / 0.08}]]
 }
 
-proc lock_submit {n} {
+proc lock_submit {run} {
     global cases fref timing lockWindow root work ringKeys
-    set case [dict get $cases $n]
+    set case [dict get $cases $run]
+    set n [dict get $case n]
     set filter [dict get $case filter]
     set v [dict get $case lock]
     set cycle [expr {1.0 / ($n * $fref)}]
@@ -69,22 +70,27 @@ proc lock_submit {n} {
         dict set parameters g$second [expr {$rate * $shareSecond / $share}]
     }
 
-    # Each N has its own logic image, so that two lock runs can share the folder.
-    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -P logic_cosim.N_START=$n -o [file join $work ctrl_cosim$n] \
+    # Each case has its own logic image, so that two lock runs can share the folder. A near case
+    # writes its code to the gain register ahead of enable (script 4 of the logic bench).
+    set script [list -P logic_cosim.N_START=$n]
+    if {[dict get $case forced]} {
+        lappend script -P logic_cosim.SCRIPT=4 -P logic_cosim.GAIN_FORCE=[dict get $case code]
+    }
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] {*}$script -o [file join $work ctrl_cosim$run] \
             [file join $root benches logic_cosim.sv] [file join $root rtl ctrl.sv] 2>@1} message]} {
         fail "iverilog: $message"
     }
-    set after [list filter$n divider24 divider29 {*}[lmap key $ringKeys {list ring$key}]]
-    submit lock$n model_lock.sp $parameters $after [list {sim_args=["ctrl_cosim"]} "sim_args=\[\"ctrl_cosim$n\"\]"] 0
+    set after [list filter$run divider24 divider29 {*}[lmap key $ringKeys {list ring$key}]]
+    submit lock$run model_lock.sp $parameters $after [list {sim_args=["ctrl_cosim"]} "sim_args=\[\"ctrl_cosim$run\"\]"] 0
 }
 
 # The filter rates belong to the code that the bench expects, so a run in which the logic
-# chose another band or code is counted.
+# chose another band or code is counted. Near cases are reported after the six own ones.
 proc lock_report {} {
-    global moduli cases unlocked
+    global runs cases unlocked
     set lockCpu 0.0
     set lockMismatches 0
-    foreach n $moduli {
+    foreach n $runs {
         set values [collect lock$n {release_us}]
         if {![dict exists $values lock_us]} {
             lappend unlocked $n
@@ -105,18 +111,18 @@ proc lock_report {} {
 
         puts "lock_band_$n = $logBand"
         puts "lock_code_$n = $logGain"
-        puts [format "release_us_%d = %.3f" $n [dict get $values release_us]]
+        puts [format "release_us_%s = %.3f" $n [dict get $values release_us]]
         if {$n in $unlocked} {
             puts "lock_us_$n = none"
         } else {
-            puts [format "lock_us_%d = %.3f" $n [dict get $values lock_us]]
+            puts [format "lock_us_%s = %.3f" $n [dict get $values lock_us]]
         }
         if {$logBand ne [dict get $cases $n band] || $logGain ne [dict get $cases $n code]} {
             incr lockMismatches
         }
     }
     puts "lock_code_mismatches = $lockMismatches"
-    foreach n $moduli {
+    foreach n [lsearch -all -inline -regexp $runs {^\d+$}] {
         if {$n ni $unlocked} {
             puts [format "lock_us = %.3f" [dict get $cases $n lockRun lock_us]]
         }
