@@ -269,7 +269,8 @@ foreach n $moduli {
 # RESIDUALS NEAR THE COUNTED ONE
 # The count of a window moves by one with the phase of DIV at its start, and the ring drifts
 # between calibrations, so the logic may count a residual up to two counts either side of the
-# one that the band rule gives. Every code that the table gives there, other than the case's
+# one that the band rule gives, up to the 16 that the logic reaches. Every code that the table
+# gives there, other than the case's
 # own, runs on the same ring as a case of its own, named N and code as in 27c11: its ring deck,
 # lock point and filter deck, and a lock run in which the gain register forces that code while
 # the logic searches the band from enable as before.
@@ -280,6 +281,9 @@ foreach n $moduli {
     set drifted {}
     for {set offset -$drift} {$offset <= $drift} {incr offset} {
         set residual [expr {abs([dict get $case residual] + $offset)}]
+        if {$residual > 16} {
+            continue
+        }
         set code [gain_table_code $table $n [dict get $case band] $residual]
         dict set drifted $residual [expr {$code == [dict get $case code] ? $n : "${n}c$code"}]
         if {$code != [dict get $case code] && "${n}c$code" ni $near} {

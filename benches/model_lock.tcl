@@ -16,12 +16,13 @@ if {[catch {exec openvaf [file join $root models vcoband.va] -o [file join $work
 # The oscillator model has no gain input, so every band takes the curves of the code that
 # the N's own case uses. Bands run at that code take the quadratic through v = 0.3, 0.5 and
 # 0.7. The others are only counted at VREG/2, so they take the slope and bend of the nearest
-# band run at that code, scaled by frequency.
-proc band_curve {band code} {
-    global tune centres ringKeys
+# band run at that code, scaled by frequency: among the own cases' decks for an own case, and
+# among all decks for a near case.
+proc band_curve {band code keys} {
+    global tune centres
     set f50 [expr {[dict get $centres f_b${band}_ghz] * 1e9}]
     set nearest ""
-    foreach key $ringKeys {
+    foreach key $keys {
         lassign [split $key _] kept keptCode
         if {$keptCode == $code && ($nearest eq "" || abs($kept - $band) < abs($nearest - $band))} {
             set nearest $kept
@@ -33,7 +34,7 @@ proc band_curve {band code} {
 }
 
 proc lock_submit {run} {
-    global cases fref timing lockWindow root work ringKeys
+    global cases fref timing lockWindow root work ringKeys ownKeys
     set case [dict get $cases $run]
     set n [dict get $case n]
     set filter [dict get $case filter]
@@ -43,7 +44,7 @@ proc lock_submit {run} {
     set parameters [dict create vreg 1.0 fref $fref modulus $n refdelay 5e-9 c0 [expr {$n / 2.0}] \
         divwidth [expr {$n / 2.0}] window_up $lockWindow window_down $lockWindow]
     for {set band 0} {$band < 8} {incr band} {
-        lassign [band_curve $band [dict get $case code]] f s q
+        lassign [band_curve $band [dict get $case code] [expr {[dict get $case forced] ? $ringKeys : $ownKeys}]] f s q
         dict set parameters f$band $f
         dict set parameters s$band $s
         dict set parameters q$band $q
