@@ -530,3 +530,8 @@ covers a finding is not built yet, the finding says so and stands on the pending
      - Serious
      - Gain table aimed per code from model runs in product conditions.
      - signoff/product.toml; slow_cold N = 25, 28, 29 and jitter pending.
+   * - I26
+     - Lock one or two counts under the counted residual: slow N = 27, code 11, put at 11.59 us.
+     - Minor
+     - Bench runs each such code; generator holds lock time.
+     - Drift rows: 9.03 us, 1.570 MHz there; slow_cold pending.

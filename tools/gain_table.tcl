@@ -3,7 +3,8 @@
 #
 # Each LOG is the model bench's log of one place (a corner or crossing, on the extraction or
 # the schematics), which prints for every N the band and residual that the logic keeps and the
-# per-period loop's bandwidth and phase margin at every gain code. The held places come first
+# per-period loop's bandwidth, phase margin and lock point at every gain code, and the lock
+# times of its own and near cases. The held places come first
 # where two places of one cell cannot both stay in the window. The table that the output
 # replaces breaks ties.
 
@@ -48,6 +49,21 @@ set marginFloor 50.0
 set drift 2
 set target 2.3
 
+# LOCK TIME
+# The preset holds VTUNE at VREG/2 until the release, and the filter then slews it to the lock
+# point, so the lock time climbs steeply with the lock point's distance from VREG/2. Every case
+# locks within the limit at each residual within two counts: by its lock run where the log has
+# one at that code (the case's own code, where the logic ran it, and the near cases' codes),
+# and otherwise by a lock point nearer to VREG/2 than REACH. REACH is the least distance at
+# which a lock run of the logs locked late, and no more than the greatest at which one locked
+# in time. A code without a run whose lock point lies farther out than a late run of the same
+# case counts as later than that run, by its distance beyond it at 0.1 V a unit of the log of
+# the lock time.
+set lockLimit 10.0
+
+# A code whose lock run did not lock counts as this far outside the window.
+set unlocked 10.0
+
 # The noise budget at slow runs at N = 29 alone. Its case is held above the bandwidth at which
 # rj_ps reaches the limit, with rj_ps going as the bandwidth to -0.37, the flatter slope of two
 # runs on the extraction (10.06 ps at 1.881 MHz, 9.59 ps at 2.142 MHz).
@@ -66,6 +82,14 @@ proc read_log {path} {
         dict lappend figures $name $value
     }
     return $figures
+}
+
+# A lock time, or none for a run that did not lock
+proc lock_figure {figures name path} {
+    if {[dict exists $figures $name] && [lindex [dict get $figures $name] 0] eq "none"} {
+        return none
+    }
+    return [figure $figures $name $path]
 }
 
 proc figure {figures name path} {
@@ -89,15 +113,31 @@ dict for {place path} $places {
         }
         set widths {}
         set margins {}
+        set points {}
         for {set code 0} {$code < 16} {incr code} {
             if {[dict exists $figures bw_mhz_${n}_c$code]} {
                 lappend widths [figure $figures bw_mhz_${n}_c$code $path]
                 lappend margins [figure $figures pm_deg_${n}_c$code $path]
+                lappend points [figure $figures lock_v_${n}_c$code $path]
             } else {
                 lappend widths 0
                 lappend margins 0
+                lappend points 0
             }
         }
+        # Lock runs at this case: the own run counts where the logic ran the bench's code.
+        set locks {}
+        if {[figure $figures lock_code_$n $path] == [dict get $case code]} {
+            dict set locks [dict get $case code] [list [lock_figure $figures lock_us_$n $path] [dict get $case lock_v]]
+        }
+        for {set code 0} {$code < 16} {incr code} {
+            if {[dict exists $figures lock_us_${n}c$code]} {
+                dict set locks $code [list [lock_figure $figures lock_us_${n}c$code $path] \
+                    [figure $figures near_lock_v_${n}c$code $path]]
+            }
+        }
+        dict set case locks $locks
+
         set own [dict get $case code]
         if {[lindex $widths $own] <= 0} {
             fail "$path: no bandwidth at N = $n and its own code"
@@ -121,6 +161,7 @@ dict for {place path} $places {
         }
         dict set case widths $widths
         dict set case margins $margins
+        dict set case points $points
         dict set case lowest $floor
         if {$n == 29 && [dict exists $figures rj_ps]} {
             set width [lindex $widths [dict get $case code]]
@@ -131,6 +172,28 @@ dict for {place path} $places {
     }
 }
 
+# Reach of the lock point where a code has no lock run: 0.1 mV short of the nearest late one
+set late {}
+set inTime {}
+foreach case $cases {
+    dict for {code run} [dict get $case locks] {
+        lassign $run lock point
+        if {$lock eq "none" || $lock > $lockLimit} {
+            lappend late [expr {abs($point - 0.5)}]
+        } else {
+            lappend inTime [expr {abs($point - 0.5)}]
+        }
+    }
+}
+if {![llength $inTime]} {
+    fail "no lock run locked within $lockLimit us"
+}
+set reach [tcl::mathfunc::max {*}$inTime]
+if {[llength $late]} {
+    set reach [expr {min($reach, [tcl::mathfunc::min {*}$late] - 1e-4)}]
+}
+puts [format "lock point reach %.4f V from VREG/2 (%d lock runs in time, %d late)" $reach [llength $inTime] [llength $late]]
+
 # PREVIOUS TABLE
 source [file join [file dirname [info script]] gain_table_read.tcl]
 set previous {}
@@ -139,17 +202,19 @@ if {[file exists $out]} {
 }
 
 # SCORE OF AN ENTRY
-# Worst distance outside the window over the held places' cases and their drifted residuals,
-# then over every case, their sum, the worst distance from the target, and the distance from
-# the previous entry
+# Worst distance outside the bandwidth and phase-margin window over the held places' cases and
+# their drifted residuals, then over every case, and their sum; then the same three for the lock
+# time; then the worst distance from the target, and the distance from the previous entry. The
+# window comes before the lock time, because a loop outside it is a worse part at every lock
+# than one that locks late once from enable; a loop that does not lock is outside the window.
 proc score {entry pairCases old} {
-    global floor ceiling outerFloor outerCeiling marginFloor drift target held
-    set heldOutside 0.0
-    set outside 0.0
-    set outsideSum 0.0
-    set aim 0.0
+    global floor ceiling outerFloor outerCeiling marginFloor drift target held reach lockLimit unlocked
+    foreach name {heldOutside outside outsideSum lockHeld lockOutside lockSum aim} {
+        set $name 0.0
+    }
     foreach case $pairCases {
         set residual [dict get $case residual]
+        set isHeld [expr {[dict get $case place] in $held}]
         for {set offset -$drift} {$offset <= $drift} {incr offset} {
             set code [gain_entry_code $entry [expr {abs($residual + $offset)}]]
             set width [lindex [dict get $case widths] $code]
@@ -169,11 +234,36 @@ proc score {entry pairCases old} {
                 set high $outerCeiling
             }
             set distance [expr {max(0.0, log($low / $width), log($width / $high), ($marginFloor - $margin) / 10.0)}]
+            set run [expr {[dict exists $case locks $code] ? [dict get $case locks $code] : {}}]
+            if {[lindex $run 0] eq "none"} {
+                set distance [expr {max($distance, $unlocked)}]
+            }
             set outside [expr {max($outside, $distance)}]
-            if {[dict get $case place] in $held} {
+            set outsideSum [expr {$outsideSum + $distance}]
+            if {$isHeld} {
                 set heldOutside [expr {max($heldOutside, $distance)}]
             }
-            set outsideSum [expr {$outsideSum + $distance}]
+
+            if {[lindex $run 0] eq "none"} {
+                set late 0.0
+            } elseif {[llength $run]} {
+                set late [expr {max(0.0, log([lindex $run 0] / $lockLimit))}]
+            } else {
+                set away [expr {abs([lindex [dict get $case points] $code] - 0.5)}]
+                set late [expr {max(0.0, ($away - $reach) / 0.1)}]
+                dict for {runCode run} [dict get $case locks] {
+                    lassign $run runLock runPoint
+                    set runAway [expr {abs($runPoint - 0.5)}]
+                    if {$runLock ne "none" && $runLock > $lockLimit && $runAway <= $away} {
+                        set late [expr {max($late, log($runLock / $lockLimit) + ($away - $runAway) / 0.1)}]
+                    }
+                }
+            }
+            set lockOutside [expr {max($lockOutside, $late)}]
+            set lockSum [expr {$lockSum + $late}]
+            if {$isHeld} {
+                set lockHeld [expr {max($lockHeld, $late)}]
+            }
         }
     }
     set moved 0
@@ -182,7 +272,7 @@ proc score {entry pairCases old} {
             incr moved [expr {abs($value - $oldValue)}]
         }
     }
-    return [list $heldOutside $outside $outsideSum $aim $moved]
+    return [list $heldOutside $outside $outsideSum $lockHeld $lockOutside $lockSum $aim $moved]
 }
 
 proc better {score best} {
@@ -226,7 +316,8 @@ dict for {pair pairCases} $chosen {
         }
     }
     set table($pair) $best
-    puts [format "pair %-5s %-12s held outside %.3f, outside %.3f (sum %.3f), aim %.3f, moved %d" $pair $best {*}$bestScore]
+    puts [format "pair %-5s %-12s held outside %.3f, outside %.3f (sum %.3f), lock held %.3f, late %.3f (sum %.3f), aim %.3f, moved %d" \
+        $pair $best {*}$bestScore]
 }
 
 # Cells that no case chooses copy the nearest chosen band at the same N.

@@ -123,7 +123,9 @@ the ring decks fed by the bias cell and the regulator and loaded as umber_pulse 
 while the blocks that are not drawn yet run from their schematics. Its rows are held at
 typical, slow and fast and at the crossings slow_cold (ss and wcs, -40 C) and fast_hot_low
 (ff and bcs, 125 C), both on the slow corner's supplies, except integrated jitter, which is
-held at slow alone.
+held at slow alone. Bandwidth, phase margin and lock time are also held at every residual
+within two counts of the one that the band rule gives, with the code that the gain table
+gives there (rows bandwidth_drift, phase_margin_drift and lock_time_drift).
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv, and the lock time from enable with the logic itself in the loop.
+The model bench (benches/model.tcl, bench `model`) measures the blocks of the loop on the corner's own netlists and fits a per-period model of the switched-resistor loop from them. It then gives the closed-loop bandwidth, phase margin and supply jitter for N = 24 to 29 with the gain codes that the logic reads from models/gain_table.csv, and the lock time from enable with the logic itself in the loop, each also at every residual within two counts of the one that the band rule gives.
 
 ## Measurements
 
@@ -55,13 +55,21 @@ Since the WIDE synchroniser (two REF flops) went into the logic, the typical run
 
 Bands and codes are those that the logic held at lock. In these runs the bench kept the band nearest N × 100 MHz by frequency, and at slow N = 24 and fast N = 25 the logic kept another band at the same code, so those two runs used filter rates fitted for the bench's band (lock_code_mismatches = 1 at slow and at fast). The bench now takes the band and residual of every N from tools/band_rule.tcl, which runs the logic's search windows, doubled 64-cycle counts and tie rule on the bands deck's frequencies. On commit 94ba03e (`tclsh tools/bench.tcl model CORNER DIR` with MODEL_JOBS=1) every corner printed lock_code_mismatches = 0. Slow N = 24 then kept band 5 at code 2 and locked 6.38 µs after enable, and fast N = 25 kept band 0 at code 0 and locked at 7.11 µs. The other lock times were those of the table, with typical N = 25 at 5.74 µs as above, except fast N = 27, which locked one 64-cycle count later (7.11 against 6.47 µs). Slow and fast had not been run since the WIDE synchroniser went in, and it moved typical N = 25 in the same way. The release comes 4.45 µs after enable when three search windows suffice and 5.82 µs when the fourth is needed, and lock follows in whole 64-cycle counts. The six lock runs took 72.7 s (typical), 74.3 s (slow) and 80.3 s (fast) of CPU, and the whole bench 714.3, 681.8 and 778.1 s (model_cpu_s, the CPU of its ngspice runs).
 
+## Residuals near the counted one
+
+The count of a search window moves by one with the phase of DIV at its start, and the ring drifts between calibrations, so the logic may count a residual up to two counts either side of the band rule's and run another code of the table. Each code that the table gives there, other than the case's own, runs as a near case on the same ring, named by N and code (27c11): a ring deck of its band at that code, its own lock point, a filter deck there, the per-period loop from that fit, and a lock run. In the lock run the logic writes the code to the gain register ahead of enable (script 4 of the logic bench's cosim) and searches the band as before; the model's oscillator has no gain input, so the code acts through the ring curves and the filter rates. The bench prints, for every N and every residual within two counts, the code and that case's bandwidth, phase margin and lock time, and the rows bw_mhz_drift, pm_deg_drift and lock_us_drift, which signoff/product.toml holds to the specification's limits. The supply steps stay on the first ring deck of a band at a case's own code, so the own cases' figures are as before.
+
+When the logic counts another residual than the band rule at a case's own run, that run keeps the filter rates of the bench's code and counts in lock_code_mismatches. The near case of the logic's code times it on its own rates.
+
 ## Gain table
 
-The code scales the v2i's transconductance about VREG/2 and leaves the ring's current at the lock frequency as it is. At code k the lock point therefore moves to 0.5 + (v − 0.5)/s and κ to s κ, with s the ratio of the two codes' transconductance from the codes deck. From the filter fit at the case's own lock point, the bench gives the per-period loop's bandwidth and phase margin at every code for which the lock point stays inside 0.05 to 0.95 V (bw_mhz_N_cK and pm_deg_N_cK). Against ring decks run at two codes in the same band, the ratio of κ matched the transconductance ratio within 0.5% at slow, slow_cold and fast on the extraction. Far from the case's own code the figures are rough: at slow_cold N = 25 the run at code 15 predicted 2.99 MHz for code 10, and the run at code 10 gave 3.57 MHz.
+The code scales the v2i's transconductance about VREG/2 and leaves the ring's current at the lock frequency as it is. At code k the lock point therefore moves to 0.5 + (v − 0.5)/s and κ to s κ, with s the ratio of the two codes' transconductance from the codes deck. From the filter fit at the case's own lock point, the bench gives the per-period loop's bandwidth and phase margin at every code for which the lock point stays inside 0.05 to 0.95 V (bw_mhz_N_cK and pm_deg_N_cK), and that lock point (lock_v_N_cK). Against ring decks run at two codes in the same band, the ratio of κ matched the transconductance ratio within 0.5% at slow, slow_cold and fast on the extraction. Far from the case's own code the figures are rough: at slow_cold N = 25 the run at code 15 predicted 2.99 MHz for code 10, and the run at code 10 gave 3.57 MHz.
 
-tools/gain_table.tcl reads those figures from model bench logs, one log per place, and picks for each (N, band) cell the base code and the two raise counts. Every case of the cell must hold 1.6 to 2.9 MHz at its own residual and 1.5 to 3 MHz with at least 50 degrees when the residual is up to two counts off, because the count of a window moves by one with the phase of DIV and the ring drifts between calibrations. The cases of the held places (the three corners of signoff/pll.toml on the schematics) are kept inside first, then the worst and the summed distance of all cases outside the window decide, then the distance from 2.3 MHz, then the distance from the previous table. Slow N = 29 is held above the bandwidth at which rj_ps would reach 10 ps, with rj_ps going as the bandwidth to the −0.37. A cell that no case picks copies the nearest picked band at the same N. Per-code figures beyond a step where the bandwidth stops climbing with the code are not used, because at a low loop gain the closed loop can dip under −3 dB early.
+tools/gain_table.tcl reads those figures from model bench logs, one log per place, and picks for each (N, band) cell the base code and the two raise counts. Every case of the cell must hold 1.6 to 2.9 MHz at its own residual and 1.5 to 3 MHz with at least 50 degrees when the residual is up to two counts off, because the count of a window moves by one with the phase of DIV and the ring drifts between calibrations. The cases of the held places (the three corners of signoff/pll.toml on the schematics) are kept inside first, then the worst and the summed distance of all cases outside the window decide, then the distance from 2.3 MHz, then the distance from the previous table. Slow N = 29 is held above the bandwidth at which rj_ps would reach 10 ps, with rj_ps going as the bandwidth to the −0.37.
 
-The committed table comes from the logs in tests/cases/gain_table (the lines that the generator reads, from runs on commit df1b129 at the five places of signoff/product.toml and the three corners of signoff/pll.toml), and `make test` checks that they give it again:
+Lock time is held within 10 µs at the same residuals. A code that has a lock run at the case (the case's own code where the logic ran it, and the near cases' codes) counts by its lock time. A code without one counts by its lock point, which must lie nearer to VREG/2 than the least distance at which a run of the logs locked late (and no farther than the greatest at which one locked in time), because the filter slews VTUNE from its preset at VREG/2 and the lock time climbs steeply with that distance. Where a late run of the same case lies nearer to VREG/2, such a code counts as later than that run. Bandwidth and phase margin are scored first and lock time after them, because a loop outside its window is a worse part at every lock than one that locks late once from enable. A code whose lock run does not lock counts as outside the window. A cell that no case picks copies the nearest picked band at the same N. Per-code figures beyond a step where the bandwidth stops climbing with the code are not used, because at a low loop gain the closed loop can dip under −3 dB early.
+
+The committed table was aimed at commit bf2fa9d from runs on commit df1b129. Aimed again with the lock rule from the logs in tests/cases/gain_table (the lines that the generator reads, from `tclsh tools/bench.tcl model` runs on commit 4a7f0ed with that table, MODEL_JOBS=1, at the five places of signoff/product.toml and the three corners of signoff/pll.toml), it is the same table, every cell as before, and `make test` checks that they give it again:
 
     tclsh tools/gain_table.tcl fast_ext=LOG fast_hot_low_ext=LOG fast_sch=LOG slow_cold_ext=LOG \
         slow_ext=LOG slow_sch=LOG typical_ext=LOG typical_sch=LOG held=typical_sch,slow_sch,fast_sch
@@ -85,7 +93,22 @@ With the table of commit df1b129, `MODEL_JOBS=1 tclsh tools/bench.tcl -config si
 | slow | schematics | 1.633 to 2.420 | 65.4 | 6.38 to 8.39 | 10.70 |
 | fast | schematics | 2.246 to 2.842 | 62.5 | 5.74 to 7.11 | |
 
-The table of commit bf2fa9d, aimed again from these runs, changes five cells, and every schematic case keeps its code. The failure note on the loop in the product's conditions gives the figures of the earlier table and what stays open.
+The table of commit bf2fa9d, aimed again from these runs, changes five cells, and every schematic case keeps its code.
+
+With that table and the near cases (commit 4a7f0ed, `tclsh tools/bench.tcl model` with MODEL_JOBS=1 at each place, the schematic rows with signoff/pll.toml), every residual within two counts of each case's own gave:
+
+| Place | Netlist | Bandwidth, MHz | Phase margin, deg | Lock, µs |
+|---|---|---|---|---|
+| typical | extraction | 1.951 to 2.465 | 64.7 | 5.10 to 7.75 |
+| slow | extraction | 1.570 to 2.436 | 64.9 | 5.74 to 9.03 |
+| fast | extraction | 1.983 to 2.853 | 63.0 | 5.10 to 7.75 |
+| slow_cold | extraction | 2.618 to 3.679 | 51.2 | 5.74 to 12.23 |
+| fast_hot_low | extraction | 1.585 to 2.014 | 60.8 | 5.74 to 7.75 |
+| typical | schematics | 1.919 to 2.788 | 64.2 | 5.74 to 8.39 |
+| slow | schematics | 1.561 to 2.420 | 65.4 | 6.38 to 9.03 |
+| fast | schematics | 2.080 to 2.842 | 62.5 | 5.74 to 7.11 |
+
+Slow_cold misses at N = 25 and 28 (bandwidth) and N = 29 (lock time), the cases of the pending rows product:spec:bandwidth_drift and product:spec:lock_time_drift; the failure note on lock time one or two counts off the counted residual has the cases and the attempts. The own cases' figures were those of the runs without near cases to the last digit. The failure note on the loop in the product's conditions gives the figures of the earlier table and what stays open.
 
 ## Results
 
@@ -189,3 +212,5 @@ These figures come from `tclsh tools/bench.tcl model CORNER DIR` under /usr/bin/
 The CPU is not cut, because the decks are the same, and the lock decks without the kit save about half a second each. The same decks took up to 1.6 times the CPU from one run to the next with the load of the machine, so the rows compare only roughly. The wall time with two decks at a time was not measured. The last column replays the measured CPU of every deck of the run through the bench's queue with two decks running, and leaves out the bench's own Tcl and the budget's Python. That is a little over half of the wall time of the same run one deck at a time.
 
 The ring decks now feed the ring from the bias cell and the regulator with umber_pulse's loads, which made the bench about twice as costly. Two changes cut that back without moving a figure. The ring, band, filter and divider decks save only the nodes that they measure or write, and only the first ring deck of each band runs the two supply steps, whose figure belongs to the band alone. `tclsh tools/bench.tcl -config signoff/product.toml model typical DIR` with the decks of commit 9123735 (two decks at a time, beside other runs) printed every figure as before to the last digit. It took 625.8 s of CPU (model_cpu_s) and 360 s of wall time, against 710.1 s in a sign-off run of the same configuration before the change. A ring deck's peak memory fell from 209 to 31 MB (one deck run alone under /usr/bin/time).
+
+The near cases add a ring, a filter and a lock deck for each code that the table gives within two counts of a case's residual, two to nine a place with the table of commit bf2fa9d. On commit 4a7f0ed (MODEL_JOBS=1, eight places at once on the eight cores) model_cpu_s rose from 602 to 977 s a place to 853 to 1275 s, 23% in all over the eight places, against the same benches without them run the same way on commit 377747c.
