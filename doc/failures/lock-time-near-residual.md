@@ -4,7 +4,7 @@ A per-period loop model outside the bench put slow N = 27 at 11.59 µs to lock a
 
 ## What the bench now shows
 
-Each code that the table gives within two counts of a case's residual now runs as a case of its own on the same ring, with its own ring deck, lock point, filter deck and a lock run with that code forced in the gain register (Loop model, Gain table). On the extraction in the product's conditions:
+Each code that the table gives within two counts of a case's residual now runs as a case of its own on the same ring, with its own ring deck, lock point, filter deck and a lock run with that code forced in the gain register (Loop model, Residuals near the counted one). On the extraction in the product's conditions:
 
 | Case | Residual | Code | Lock point, V | Bandwidth, MHz | Phase margin, deg | Lock, µs |
 |---|---|---|---|---|---|---|
