@@ -35,7 +35,7 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit df49eed on 2026-12-23 21:55 UTC, which took 4446 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit be44ff5 on 2026-12-24 09:32 UTC, which took 5124 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ gives there (rows bandwidth_drift, phase_margin_drift and lock_time_drift).
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 
-From signoff/product.toml in the CI run of commit df49eed, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+From signoff/product.toml in the CI run of commit be44ff5, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -137,6 +137,9 @@ From signoff/product.toml in the CI run of commit df49eed, which gave SIGNOFF OP
 | phase_margin | min 50 deg | 64.8 to 65.33 | 64.85 to 66.78 | 63.1 to 63.88 | 51.76 to 64.81 | 62.44 to 63.49 | model bench | met |
 | lock_time | max 10 us | 5.1 to 7.11 | 5.74 to 8.39 | 5.74 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 | integrated_jitter | max 10 ps | n/a | 10.32 | n/a | n/a | n/a | model bench | pending |
+| bandwidth_drift | min 1.5, max 3.0 MHz | 1.951 to 2.465 | 1.57 to 2.436 | 1.983 to 2.853 | 2.618 to 3.679 | 1.585 to 2.014 | model bench | pending |
+| phase_margin_drift | min 50 deg | 64.69 to 65.39 | 64.85 to 67.49 | 63.05 to 63.92 | 51.25 to 64.81 | 60.84 to 63.88 | model bench | met |
+| lock_time_drift | max 10 us | 5.1 to 7.75 | 5.74 to 9.03 | 5.1 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 
 <!-- end of product -->
 
@@ -200,22 +203,22 @@ whole runs on eight cores so far:
 | 7631610 | 3146 s | PASS: signoff/pll.toml SIGNOFF PASS (spec 47 of 47 items in 2394 s, faults 3 of 3 caught in 640 s; loop cpu_path_s 1582, 1245 and 1234 s at typical, slow and fast; model_crossings 984 s of CPU), signoff/ring.toml SIGNOFF PASS (every cell of the ring bench drawn) |
 | 827eb3d | over 7140 s | not finished: at 119 minutes signoff/pll.toml was in its faults; signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 3326 s, model_cpu_s 1778 to 2701 s a place), signoff/ring.toml SIGNOFF PASS; the landing check's run of the same commits also ran past its 7200 s |
 | df49eed | 4446 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 3568 s, integrated_jitter pending; faults 3 of 3 caught in 714 s; loop cpu_path_s 2036, 1593 and 1688 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 1438 s, three rows pending; model_cpu_s 774 to 1164 s a place), signoff/ring.toml SIGNOFF PASS |
+| be44ff5 | 5124 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 3781 s, integrated_jitter pending; faults 3 of 3 caught in 1169 s; loop cpu_path_s 1964, 1561 and 1545 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 2 of 7 in 1901 s, five rows pending; model_cpu_s 1098 to 1507 s a place), signoff/ring.toml SIGNOFF PASS |
 
-The run of df49eed is the one that the results tables name: a fresh clone with an empty
-HOME, eight cores and CI=true, with nothing else on the machine. Its processes took 30,014 s
-of user and 326 s of system CPU, so the eight cores were busy for about 85% of the run, and
-the run was limited by that work rather than by one bench. signoff/ring.toml is signed off.
-signoff/pll.toml and signoff/product.toml end SIGNOFF OPEN, which is not signed off, with
-their misses on the pending list: integrated jitter at slow (10.70 ps on the schematics and
-10.32 ps on the extraction against 10 ps), and on the extraction the bandwidth at slow_cold
-N = 25 and 28 (3.57 and 3.52 MHz) and the lock time at slow_cold N = 29 (12.23 us). The
-model bench had become about twice as costly once its ring decks ran on the bias cell, the
-regulator and the divider cell; its decks now save only the nodes they measure, and only the
-first ring deck of each band runs the supply steps, which cut its CPU at typical on the
-extraction from 710 to 626 s with every figure unchanged (Loop model, Run time). The stretch rows gate nothing: quadrature gave
-a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply jitter 132 to 220 ps.
-The commits after df49eed change two failure notes, pending text and what `make datasheet`
-writes from this run.
+The run of be44ff5 is the one that the results tables name: a fresh clone with an empty
+HOME, eight cores and CI=true, with nothing else on the machine. Its processes took 32,591 s
+of user and 294 s of system CPU, so the eight cores were busy for about 80% of the run.
+signoff/ring.toml is signed off. signoff/pll.toml and signoff/product.toml end SIGNOFF OPEN,
+which is not signed off, with their misses on the pending list: integrated jitter at slow
+(10.70 ps on the schematics and 10.32 ps on the extraction against 10 ps), and on the
+extraction the bandwidth at slow_cold N = 25 and 28 (3.57 and 3.52 MHz, up to 3.68 MHz one
+or two counts off the counted residual) and the lock time at slow_cold N = 29 (12.23 us).
+Against the run of df49eed it took 678 s longer, because the model bench now also runs each
+code that the gain table gives within two counts of a case's residual (Loop model, Run
+time); the faults check took 1169 s against 714. The stretch rows gate nothing: quadrature
+gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply jitter 132 to
+220 ps. The one commit after be44ff5 changes pending text, a comment and a section name in a
+failure note; the commit after that holds what `make datasheet` writes from this run.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,
