@@ -267,24 +267,26 @@ foreach {net y} {CA 39.8 BB 39.0 IB 38.2 BP 37.4 BPF 36.6 AG 35.8 TR 35.0 KD 34.
 
 # UPPER PMOS ROW
 # The input devices are split in halves, MI1 MI2 MI2 MI1, with the sources MS1 and MS2 on
-# either side, so the pair and its sources share one centre.
+# either side, so the pair and its sources share one centre. The halves stand 0.05 um lower
+# than the sources, so that their source bars keep 0.26 um from the VCC rail above them: both
+# are wider than 0.3 um over a run of more than 1 um, where Metal1 needs 0.22 um (M1.e).
 lassign [fet phv_source 75.0 77.17 2 4 5.33 down] gate middle source
 drop TRF_upper 77.34 $gate
 dropBar S1 79.53 $middle
-lassign [fet phv_input 86.4 77.5 8 0.45 5.0 down] gate middle source
+lassign [fet phv_input 86.4 77.45 8 0.45 5.0 down] gate middle source
 drop VTUNE 86.965 $gate
 dropBar D1 92.36 $middle
 rect m1 85.6 [expr {$source - 0.2}] 86.4 [expr {$source + 0.2}]
 drop S1 85.8 $source
-lassign [fet phv_input 94.54 77.5 8 0.45 5.0 down] gate middle source
+lassign [fet phv_input 94.54 77.45 8 0.45 5.0 down] gate middle source
 drop VR2_upper 95.105 $gate
 dropBar D2 100.5 $middle
-lassign [fet phv_input 102.68 77.5 8 0.45 5.0 down] gate middle source
+lassign [fet phv_input 102.68 77.45 8 0.45 5.0 down] gate middle source
 drop VR2_upper 103.245 $gate
 dropBar D2 108.64 $middle
 rect m1 101.48 [expr {$source - 0.2}] 102.68 [expr {$source + 0.2}]
 drop S2 102.08 $source
-lassign [fet phv_input 110.82 77.5 8 0.45 5.0 down] gate middle source
+lassign [fet phv_input 110.82 77.45 8 0.45 5.0 down] gate middle source
 drop VTUNE 111.385 $gate
 dropBar D1 116.78 $middle
 rect m1 117.76 [expr {$source - 0.2}] 118.56 [expr {$source + 0.2}]
@@ -508,14 +510,15 @@ rect psc 75.0 0.6 140.8 1.0
 
 # CAPACITORS
 # over the rows, bottom plates on their rails and top plates out on TopMetal1 to a via
-# stack on their track, clear of every bottom plate
+# stack on their track, clear of every bottom plate. The two filter plates keep 0.65 um
+# apart on Metal5, where lines wider than 10 um over a run of more than 10 um need 0.6 um (M5.f).
 place cmim_filter 76.0 58.6
 via 88.0 [outward 1 33.9] 1 5
 rect m6 72.6 35.8 74.4 60.6
 rect m6 72.6 58.9 76.6 60.6
 via 73.5 36.6 3 6
 reach BPF 73.5
-place cmim_filter 103.4 58.6
+place cmim_filter 103.65 58.6
 via 116.0 [outward 1 33.9] 1 5
 rect m6 128.9 65.3 132.1 67.1
 via 131.2 66.2 3 6
