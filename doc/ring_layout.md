@@ -193,14 +193,16 @@ With the smaller fixed capacitors the device capacitance carries a larger share 
 
 ### Drawn checks
 
-`signoff run -j 1 signoff/ring.toml` on commit 0abb049, after a clean `make netlist layout extract`, gave SIGNOFF PASS. DRC, LVS and extraction pass for all six cells, the fault band_cap_open is caught by LVS, and ring_top_band and ring_top_band_ip are met on the layout at 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast.
+`signoff run -j 1 signoff/ring.toml` on commit 15ccf34, after a clean `make netlist layout extract`, gave SIGNOFF PASS. DRC, LVS and extraction pass for all six cells, the fault band_cap_open is caught by LVS, and ring_top_band and ring_top_band_ip are met on the layout at 3.95507, 3.11341 and 4.8793 GHz at typical, slow and fast.
+
+The kit's deck, as signoff runs it, does not report a space beside wide metal, the kit's rules M1.e (0.22 um beside Metal1 wider than 0.3 um over more than 1 um) and M5.f (0.6 um beside Metal5 wider than 10 um over more than 10 um). In the v2i the input halves' source bars keep 0.26 um from the VCC rail, and the two filter capacitors' bottom plates keep 0.65 um apart on Metal5 (layout/v2i.tcl, upper PMOS row and capacitors). No check in the project measures these two rules. A scratch KLayout script run on the six cells' GDS on commit 15ccf34 found no space under either rule, nor under M1.f, or Mn.e and Mn.f on Metal2 to Metal5.
 
 | Check | Ring | v2i | Buffer | Bias cell | Regulator | Divider cell |
 |---|---|---|---|---|---|---|
 | DRC, kit KLayout deck (main and extra rules) | no violation | no violation | no violation | no violation | no violation | no violation |
 | LVS against the netlist without wire loads | 107 devices, 16 ports | 127 devices, 11 ports | 9 devices, 7 ports | 55 devices, 20 ports | 16 devices, 6 ports | 71 devices, 12 ports |
 | Area | 15,582 um2 | 12,285 um2 | 923 um2 | 7,121 um2 | 10,608 um2 | 5,627 um2 |
-| Wiring capacitance of the own extraction | 539 fF | 710 fF | 21.1 fF | 328 fF | 142 fF | 200 fF |
+| Wiring capacitance of the own extraction | 539 fF | 708 fF | 21.1 fF | 328 fF | 142 fF | 200 fF |
 
 Each ring phase carries 17.3 to 19.1 fF of its own wiring in the merged extraction, of which 9.7 to 10.9 fF go to VSS and 2.6 to 2.9 fF to the other side of the same output.
 
