@@ -236,8 +236,15 @@ set hintEnd [string first "\n.options" $ringTop]
 if {$hintStart < 0 || $hintEnd < $hintStart} {
     fail "benches/ring_top.sp has no operating-point hints ahead of its .options line"
 }
-write_file model_oscillator.spice [string map [list {$HINTS} [string range $ringTop $hintStart $hintEnd]] \
-    [read_file [file join $root benches model_oscillator.spice]]]
+# Dynamic gmin stepping divides gmin by 10 a step by default, which reaches the DC operating
+# point on every deck at every place but slow_cold. There, on the extraction of commit 15ccf34,
+# the band deck failed or took ngspice's transient operating point, which leaves the band
+# switches' floating nodes charged and moves bands 3 to 6 by about 1%. A factor of 3 reaches
+# the DC point on every deck at slow_cold, but fails on the band deck at slow (failure note
+# on the model bench's operating point at slow_cold).
+set gmin [expr {$corner eq "slow_cold" ? ".options gminfactor=3" : "* default gmin stepping"}]
+write_file model_oscillator.spice [string map [list {$HINTS} [string range $ringTop $hintStart $hintEnd] \
+    {$GMIN} $gmin] [read_file [file join $root benches model_oscillator.spice]]]
 submit bands model_bands.sp {} {}
 submit codes model_codes.sp {} {}
 

@@ -57,10 +57,7 @@ Xdiv divp divn mi mi 0 mop mon op on ib_div vdiv 0 div23_cml
 Ikick ph0n 0 pulse(0 200u 10p 20p 20p 60p 1)
 
 * OPERATING POINT
-* benches/model.tcl fills in the hints of benches/ring_top.sp. Dynamic gmin stepping divides
-* gmin by 3 a step instead of 10: at slow_cold with the default, ngspice fell back to its
-* transient operating point on the band deck, which leaves the band switches' floating nodes
-* at 1.5 V instead of 0 V and moves bands 3 to 6 by about 1%, or failed (failure note on the
-* model bench's operating point at slow_cold).
-.options gminfactor=3
+* benches/model.tcl fills in the hints of benches/ring_top.sp, and at slow_cold a smaller step
+* of dynamic gmin stepping.
+$GMIN
 $HINTS
