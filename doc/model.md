@@ -14,7 +14,7 @@ Each corner runs four kinds of plain decks, all through the corner's header and 
 | benches/model_divider.sp | mmd, pulsegen, lpf as load | stage pulses MO2 to MO4 and the P2 and P3 gates against DIV at the lock frequency, N = 24 and 29 |
 | benches/model_filter.sp | pfd, pulsegen, lpf, v2i | nine periods from the lock point with the table's code, DIV offset by 0 and ±0.2 ns in turn |
 
-The ring decks share one circuit, benches/model_oscillator.spice, which feeds and loads the ring as umber_pulse does: IB from the bias cell, VREG from the regulator, 8.1 µm cap_cmim on each side of CKI and CKQ, the divider clock on the first div23_cml cell and the dummy buffer open. The bench copies the operating-point hints of benches/ring_top.sp into it, because without them the bias cell, the regulator and the divider cell found no operating point in some device orders. The codes deck runs the v2i alone from an ideal 50 µA IB into a diode-connected npn13G2, because only the ratio between codes is used and the oscillator's own operating point is slow to find at every code. The divider deck clocks the mmd at N × 100 MHz at cmlbuf levels through 50 Ω, so P3 comes from the real pulse generator driven by the divider stage that the IP uses. Moduli 25 to 28 take the pulse timing on the straight line between N = 24 and 29 in VCO periods. The filter deck drives the pulse generator with the measured stage pulses through 50 Ω.
+The ring decks share one circuit, benches/model_oscillator.spice, which feeds and loads the ring as umber_pulse does: IB from the bias cell, VREG from the regulator, 8.1 µm cap_cmim on each side of CKI and CKQ, the divider clock on the first div23_cml cell and the dummy buffer open. The bench copies the operating-point hints of benches/ring_top.sp into it, because without them the bias cell, the regulator and the divider cell found no operating point in some device orders. At slow_cold the bench also sets dynamic gmin stepping to divide by 3 a step instead of 10 (failure note on the model bench's operating point at slow_cold). The codes deck runs the v2i alone from an ideal 50 µA IB into a diode-connected npn13G2, because only the ratio between codes is used and the oscillator's own operating point is slow to find at every code. The divider deck clocks the mmd at N × 100 MHz at cmlbuf levels through 50 Ω, so P3 comes from the real pulse generator driven by the divider stage that the IP uses. Moduli 25 to 28 take the pulse timing on the straight line between N = 24 and 29 in VCO periods. The filter deck drives the pulse generator with the measured stage pulses through 50 Ω.
 
 From the filter deck we fit, over the last eight periods, the node-1 step per ns of UP and of DN, the share of the node-1 to VTUNE difference that each P2 moves on both nodes, the share of the VTUNE to C3 difference that each P3 moves on both nodes, the mid times of P2 and P3 after REF, and the UP and DN overlap at zero phase error. Each fit has an offset term, which takes up the charge injection of the switches.
 
