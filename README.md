@@ -35,7 +35,7 @@ last rows are the project's own, from the block benches.
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit be44ff5 on 2026-12-24 09:32 UTC, which took 5124 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 9ebb80e on 2026-12-25 18:58 UTC, which took 5621 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -129,16 +129,16 @@ gives there (rows bandwidth_drift, phase_margin_drift and lock_time_drift).
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 
-From signoff/product.toml in the CI run of commit be44ff5, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+From signoff/product.toml in the CI run of commit 9ebb80e, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.824 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
-| phase_margin | min 50 deg | 64.8 to 65.33 | 64.85 to 66.78 | 63.1 to 63.88 | 51.76 to 64.81 | 62.44 to 63.49 | model bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.823 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
+| phase_margin | min 50 deg | 64.8 to 65.33 | 64.86 to 66.78 | 63.1 to 63.88 | 51.76 to 64.82 | 62.44 to 63.49 | model bench | met |
 | lock_time | max 10 us | 5.1 to 7.11 | 5.74 to 8.39 | 5.74 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 | integrated_jitter | max 10 ps | n/a | 10.32 | n/a | n/a | n/a | model bench | pending |
-| bandwidth_drift | min 1.5, max 3.0 MHz | 1.951 to 2.465 | 1.57 to 2.436 | 1.983 to 2.853 | 2.618 to 3.679 | 1.585 to 2.014 | model bench | pending |
-| phase_margin_drift | min 50 deg | 64.69 to 65.39 | 64.85 to 67.49 | 63.05 to 63.92 | 51.25 to 64.81 | 60.84 to 63.88 | model bench | met |
+| bandwidth_drift | min 1.5, max 3.0 MHz | 1.951 to 2.465 | 1.569 to 2.436 | 1.983 to 2.853 | 2.618 to 3.679 | 1.584 to 2.014 | model bench | pending |
+| phase_margin_drift | min 50 deg | 64.69 to 65.39 | 64.86 to 67.49 | 63.05 to 63.92 | 51.25 to 64.82 | 60.84 to 63.88 | model bench | met |
 | lock_time_drift | max 10 us | 5.1 to 7.75 | 5.74 to 9.03 | 5.1 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 
 <!-- end of product -->
@@ -204,21 +204,25 @@ whole runs on eight cores so far:
 | 827eb3d | over 7140 s | not finished: at 119 minutes signoff/pll.toml was in its faults; signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 3326 s, model_cpu_s 1778 to 2701 s a place), signoff/ring.toml SIGNOFF PASS; the landing check's run of the same commits also ran past its 7200 s |
 | df49eed | 4446 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 3568 s, integrated_jitter pending; faults 3 of 3 caught in 714 s; loop cpu_path_s 2036, 1593 and 1688 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 1 of 4 in 1438 s, three rows pending; model_cpu_s 774 to 1164 s a place), signoff/ring.toml SIGNOFF PASS |
 | be44ff5 | 5124 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 3781 s, integrated_jitter pending; faults 3 of 3 caught in 1169 s; loop cpu_path_s 1964, 1561 and 1545 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 2 of 7 in 1901 s, five rows pending; model_cpu_s 1098 to 1507 s a place), signoff/ring.toml SIGNOFF PASS |
+| c921959 | stopped at about 5500 s | FAIL on signoff/product.toml: the model bench at slow_cold found no operating point on its band deck with the v2i as now drawn (failure note on the model bench's operating point at slow_cold); signoff/ring.toml SIGNOFF PASS; signoff/pll.toml was stopped while it ran |
+| 1393ce1 | stopped at about 2750 s | FAIL on signoff/product.toml: with the smaller gmin step at every place the band deck at slow found no operating point; signoff/ring.toml SIGNOFF PASS; signoff/pll.toml was stopped while it ran |
+| 9ebb80e | 5621 s | exit 0: signoff/pll.toml SIGNOFF OPEN (spec 44 of 45 items in 4343 s, integrated_jitter pending; faults 3 of 3 caught in 1091 s; loop cpu_path_s 2229, 1734 and 1892 s at typical, slow and fast), signoff/product.toml SIGNOFF OPEN (spec 2 of 7 in 2368 s, five rows pending; model_cpu_s 1285 to 1903 s a place), signoff/ring.toml SIGNOFF PASS |
 
-The run of be44ff5 is the one that the results tables name: a fresh clone with an empty
-HOME, eight cores and CI=true, with nothing else on the machine. Its processes took 32,591 s
-of user and 294 s of system CPU, so the eight cores were busy for about 80% of the run.
+The run of 9ebb80e is the one that the results tables name: a fresh clone with an empty
+HOME, eight cores and CI=true, with nothing else on the machine. Its processes took 36,940 s
+of user and 427 s of system CPU, so the eight cores were busy for about 84% of the run.
 signoff/ring.toml is signed off. signoff/pll.toml and signoff/product.toml end SIGNOFF OPEN,
 which is not signed off, with their misses on the pending list: integrated jitter at slow
 (10.70 ps on the schematics and 10.32 ps on the extraction against 10 ps), and on the
 extraction the bandwidth at slow_cold N = 25 and 28 (3.57 and 3.52 MHz, up to 3.68 MHz one
 or two counts off the counted residual) and the lock time at slow_cold N = 29 (12.23 us).
-Against the run of df49eed it took 678 s longer, because the model bench now also runs each
-code that the gain table gives within two counts of a case's residual (Loop model, Run
-time); the faults check took 1169 s against 714. The stretch rows gate nothing: quadrature
-gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply jitter 132 to
-220 ps. The one commit after be44ff5 changes pending text, a comment and a section name in a
-failure note; the commit after that holds what `make datasheet` writes from this run.
+Against the run of be44ff5 it took 497 s longer, with the same benches, the v2i's two spaces
+beside wide metal widened, and the model bench's smaller gmin step at slow_cold; the loop
+bench's longest path took 2229 s at typical against 1964. The stretch rows gate nothing:
+quadrature gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply
+jitter 132 to 220 ps. The commit after 9ebb80e changes a
+paragraph of Loop model; the commit after that holds what `make datasheet` writes from this
+run.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,

@@ -54,7 +54,7 @@ The corners are those of the specification's limits (signoff/pll.limits.toml), a
 
 <!-- results: written by make datasheet (tools/datasheet.tcl) from build/signoff/pll, build/signoff/ring and build/ci/run.txt -->
 
-These results are from the `.ci/run` of commit be44ff5 on 2026-12-24 09:32 UTC, which took 5124 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+These results are from the `.ci/run` of commit 9ebb80e on 2026-12-25 18:58 UTC, which took 5621 s (signoff/pll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, signoff/product.toml SIGNOFF OPEN), and were written by `make datasheet` (tools/datasheet.tcl) from its sign-off reports. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Made by | Status |
 |---|---|---|---|---|---|---|
@@ -121,16 +121,16 @@ held at slow alone.
 
 <!-- product: written by make datasheet (tools/datasheet.tcl) from build/signoff/product and build/ci/run.txt -->
 
-From signoff/product.toml in the CI run of commit be44ff5, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
+From signoff/product.toml in the CI run of commit 9ebb80e, which gave SIGNOFF OPEN. A range gives the least and greatest of the values printed at a corner, n/a marks a corner at which the row is not held, and a dash marks a figure that the run did not give.
 
 | Row | Limit | Typical | Slow | Fast | Slow_cold | Fast_hot_low | Made by | Status |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.824 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
-| phase_margin | min 50 deg | 64.8 to 65.33 | 64.85 to 66.78 | 63.1 to 63.88 | 51.76 to 64.81 | 62.44 to 63.49 | model bench | met |
+| bandwidth | min 1.5, max 3.0 MHz | 2.222 to 2.365 | 1.823 to 2.434 | 2.334 to 2.716 | 2.618 to 3.572 | 1.724 to 2.014 | model bench | pending |
+| phase_margin | min 50 deg | 64.8 to 65.33 | 64.86 to 66.78 | 63.1 to 63.88 | 51.76 to 64.82 | 62.44 to 63.49 | model bench | met |
 | lock_time | max 10 us | 5.1 to 7.11 | 5.74 to 8.39 | 5.74 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 | integrated_jitter | max 10 ps | n/a | 10.32 | n/a | n/a | n/a | model bench | pending |
-| bandwidth_drift | min 1.5, max 3.0 MHz | 1.951 to 2.465 | 1.57 to 2.436 | 1.983 to 2.853 | 2.618 to 3.679 | 1.585 to 2.014 | model bench | pending |
-| phase_margin_drift | min 50 deg | 64.69 to 65.39 | 64.85 to 67.49 | 63.05 to 63.92 | 51.25 to 64.81 | 60.84 to 63.88 | model bench | met |
+| bandwidth_drift | min 1.5, max 3.0 MHz | 1.951 to 2.465 | 1.569 to 2.436 | 1.983 to 2.853 | 2.618 to 3.679 | 1.584 to 2.014 | model bench | pending |
+| phase_margin_drift | min 50 deg | 64.69 to 65.39 | 64.86 to 67.49 | 63.05 to 63.92 | 51.25 to 64.82 | 60.84 to 63.88 | model bench | met |
 | lock_time_drift | max 10 us | 5.1 to 7.75 | 5.74 to 9.03 | 5.1 to 7.75 | 5.74 to 12.23 | 5.74 to 7.75 | model bench | pending |
 
 <!-- end of product -->
@@ -145,7 +145,7 @@ output mirror and the ring's loads (doc/supply.md).
 
 <!-- ring: written by make datasheet (tools/datasheet.tcl) -->
 
-Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit be44ff5. doc/tuning_curves.png plots them.
+Frequencies in GHz from the ring bench (v2i at gain code 15, ring and four buffers, schematic netlists with estimated wire loads) in the CI run of commit 9ebb80e. doc/tuning_curves.png plots them.
 
 | Band | typical 0.2 V | typical 0.5 V | typical 0.8 V | slow 0.2 V | slow 0.5 V | slow 0.8 V | fast 0.2 V | fast 0.5 V | fast 0.8 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ loads.
 
 <!-- layout: written by make datasheet (tools/datasheet.tcl) -->
 
-From signoff/ring.toml in the CI run of commit be44ff5 (DRC in the kit's KLayout deck, LVS and the project's own extraction).
+From signoff/ring.toml in the CI run of commit 9ebb80e (DRC in the kit's KLayout deck, LVS and the project's own extraction).
 
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
@@ -200,7 +200,7 @@ From signoff/ring.toml in the CI run of commit be44ff5 (DRC in the kit's KLayout
 | div23_cml | 5627 | pass: no violation | pass: 71 devices and 12 ports match | pass: 199.8 fF and 0 resistors of wiring in build/signoff/ring/netlists/div23_cml.spice |
 | ldo | 10610 | pass: no violation | pass: 16 devices and 6 ports match | pass: 142.1 fF and 0 resistors of wiring in build/signoff/ring/netlists/ldo.spice |
 | ring | 15580 | pass: no violation | pass: 107 devices and 16 ports match | pass: 538.7 fF and 0 resistors of wiring in build/signoff/ring/netlists/ring.spice |
-| v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 710 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
+| v2i | 12290 | pass: no violation | pass: 127 devices and 11 ports match | pass: 708.4 fF and 0 resistors of wiring in build/signoff/ring/netlists/v2i.spice |
 
 <!-- end of layout -->
 
@@ -216,7 +216,7 @@ a miss of the lock skew cancels. The step error compares the pair with the settl
 
 <!-- loop: written by make datasheet (tools/datasheet.tcl) -->
 
-From the loop bench at N = 29 in the CI run of commit be44ff5.
+From the loop bench at N = 29 in the CI run of commit 9ebb80e.
 
 | Figure | Run | Meaning | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -238,7 +238,7 @@ From the loop bench at N = 29 in the CI run of commit be44ff5.
 | band | band decks | band kept by the search rule | 4 | 7 | 2 |
 | gain | band decks | gain code | 12 | 15 | 10 |
 | residual | band decks | residual count | 5 | 6 | 0 |
-| cpu_path_s | every run | CPU time on the longest path (s) | 1964 | 1561 | 1545 |
+| cpu_path_s | every run | CPU time on the longest path (s) | 2229 | 1734 | 1892 |
 
 <!-- end of loop -->
 
@@ -250,7 +250,7 @@ lock time from enable. The temperature ends have not been run.
 
 <!-- model: written by make datasheet (tools/datasheet.tcl) -->
 
-From the model bench in the CI run of commit be44ff5: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
+From the model bench in the CI run of commit 9ebb80e: the per-period model fitted to each corner's block netlists, with each N's band and gain code as the logic picks them. These are model figures, and the supply jitter is for 20 mV of 1 MHz ripple on VCC.
 
 | Corner | N | Band | Gain code | Lock point (V) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | Supply jitter (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -327,7 +327,7 @@ compared with the layout.
 
 <!-- logic: written by make datasheet (tools/datasheet.tcl) -->
 
-From the logic and flow benches in the CI run of commit be44ff5. Both run once, at the corners of their own settings.
+From the logic and flow benches in the CI run of commit 9ebb80e. Both run once, at the corners of their own settings.
 
 | Figure | Bench | Meaning | Value |
 |---|---|---|---|
@@ -356,9 +356,9 @@ The first three plots are written by `make datasheet` from the same run as the t
 
 | Plot | Shows | Made from |
 |---|---|---|
-| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit be44ff5 |
-| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit be44ff5 (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
-| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit be44ff5 at slow |
+| doc/tuning_curves.png | tuning curves of every band at the three corners | the ring bench's printed frequencies in the CI run of commit 9ebb80e |
+| doc/lock_transient.png | VTUNE, band and lock from enable at typical, N = 29 | the model bench's lock deck of the CI run of commit 9ebb80e (lock29.sp with that run's fitted parameters), simulated again with its waveforms written |
+| doc/phase_noise.png | phase noise at the output by source, slow, N = 29 | the noise budget (python/umber_pulse/budget.py) on the model bench's files of the CI run of commit 9ebb80e at slow |
 | doc/ring_layout.png | the drawn ring | `make plot` (tools/layout_plot.py) from the own extraction's GDS |
 
 <!-- end of plots -->
