@@ -20,6 +20,8 @@ On commit 15ccf34's extraction, with the factor of 3 at every place, `MODEL_JOBS
 - typical: all 523 figures were the same to the last digit as in that CI run of c921959 without the option.
 - fast_hot_low: all 523 figures were the same to the last digit as in that CI run without the option.
 
+In the CI run of commit 9ebb80e, with the factor of 3 at slow_cold alone, no deck of the model bench took the transient operating point at any of the five places of signoff/product.toml or the three corners of signoff/pll.toml.
+
 ## Not done
 
 The bench still accepts a deck whose operating point came from ngspice's transient fallback. In the CI run of c921959, four of five places took the DC point on every deck and slow_cold did not.
