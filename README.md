@@ -222,7 +222,7 @@ bench's longest path took 2229 s at typical against 1964. The stretch rows gate 
 quadrature gave a 3 sigma of -12.49 to +11.22 ps over 30 samples at typical, and supply
 jitter 132 to 220 ps. The commit after 9ebb80e changes a
 paragraph of Loop model; the commit after that holds what `make datasheet` writes from this
-run.
+run, and the last one adds a sentence on this run to a failure note.
 
 Outside CI, on a machine shared with other runs, the loop bench on all six extracted cells
 (scratch copy of signoff/pll.toml on 37458a0) met every loop row at typical, slow and fast,
